@@ -1,0 +1,45 @@
+# menflat
+
+PYTHON ?= python3
+CORNER ?= typical
+SIGNOFF ?= signoff
+XSCHEM = xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
+CELLS = vco bank cmldiv fabbuf tspc fabdrv pfd cp lpf ldo bias
+NETLISTS = $(CELLS:%=build/netlist/%.spice)
+CONFIGS = $(wildcard signoff/*.toml)
+
+.PHONY: all netlist bench loop unit test clean
+
+all: netlist
+
+# leaf netlists from xschem
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p build/netlist $(HOME)/.xschem
+	$(XSCHEM) -o build/netlist $< >build/netlist/$*.log 2>&1 || (cat build/netlist/$*.log; false)
+	@test -s $@ || (echo "xschem wrote no netlist for $*"; false)
+
+# frequency and Kvco per band code
+bench: netlist
+	MENFLAT_CORNER=$(CORNER) $(PYTHON) -m menflat.tuning --out build/run/tuning-$(CORNER)
+
+# closed loop on transistors, with its lock transient
+loop: netlist
+	MENFLAT_CORNER=$(CORNER) $(PYTHON) -m menflat.loop --out build/run/loop-$(CORNER) --plot doc/lock_transient.png
+
+# measurement code
+unit:
+	$(PYTHON) -m pytest -q tests
+
+# unit tests, then every sign-off configuration
+test: netlist unit
+	@for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "signoff run $$config"; \
+	  $(SIGNOFF) run $$config | tee build/signoff-$$(basename $$config .toml).log; \
+	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
+	done
+
+clean:
+	rm -rf build

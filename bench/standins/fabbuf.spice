@@ -1,0 +1,4 @@
+* fabbuf stand-in
+.subckt fabbuf inp inn ck vclk vss
+bck ck vss v='v(vclk)*(0.5 + 0.5*tanh(40*(v(inp)-v(inn))))'
+.ends fabbuf

@@ -1,0 +1,111 @@
+"""ngspice runs for the benches"""
+
+import os
+import re
+import subprocess
+import threading
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "menflat.limits.toml"
+NETLIST_DIR = ROOT / "build" / "netlist"
+STANDIN_DIR = ROOT / "bench" / "standins"
+CELLS = ["vco", "bank", "cmldiv", "fabbuf", "tspc", "fabdrv", "pfd", "cp", "lpf", "ldo", "bias"]
+INCLUDES = [ROOT / "spice" / "coil.spice"]
+
+ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
+                   r"unable to open input file|could not find a valid modelname|"
+                   r"too (few|many) parameters for subcircuit|^undefined parameter", re.I | re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner(name=None):
+    """The corner's settings from the specification's limits: signoff's corner, else MENFLAT_CORNER, else typical."""
+    name = name or os.environ.get("SIGNOFF_CORNER") or os.environ.get("MENFLAT_CORNER", "typical")
+    for entry in tomllib.loads(LIMITS.read_text())["corner"]:
+        if entry["name"] == name:
+            return entry
+    raise SimulationError(f"no corner {name} in {LIMITS.name}")
+
+
+def header_lines(name=None):
+    """Models, temperature and parameters of one corner, as signoff writes them."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        return [f'.include "{os.environ["SIGNOFF_HEADER"]}"']
+    settings = corner(name)
+    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models"
+    process = settings["process"]
+    sections = {"MOSlv": f"mos_{process}", "MOShv": f"mos_{process}", "RES": f"res_{settings['res']}",
+                "CAP": f"cap_{settings['cap']}", "HBT": f"hbt_{settings['hbt']}",
+                "DIO": f"dio_{process if process in ('ss', 'ff') else 'tt'}"}
+    lines = [f".lib {models}/corner{part}.lib {section}" for part, section in sections.items()]
+    lines += [f".temp {settings['temp']}", f".param vdd={settings['vdd']}"]
+    lines += [f".param {key}={value}" for key, value in settings.get("params", {}).items()]
+    lines += [f'.include "{path}"' for path in INCLUDES]
+    return lines
+
+
+def netlist_lines(standins=()):
+    """The leaf cells: signoff's netlist where it gives one, else the xschem netlists.
+
+    Cells named in standins take their behavioural stand-ins from bench/standins instead."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        if standins:
+            raise SimulationError("stand-ins are for benches run by hand, never under signoff")
+        return [f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
+    unknown = set(standins) - set(CELLS)
+    if unknown:
+        raise SimulationError(f"no such cell: {', '.join(sorted(unknown))}")
+    files = [STANDIN_DIR / f"{cell}.spice" if cell in standins else NETLIST_DIR / f"{cell}.spice" for cell in CELLS]
+    missing = [file for file in files if not file.exists()]
+    if missing:
+        raise SimulationError(f"no netlist {', '.join(map(str, missing))}; run make netlist")
+    return [f'.include "{file}"' for file in files]
+
+
+def spiceinit(folder):
+    """A start-up file beside a hand-run deck; signoff writes its own."""
+    if os.environ.get("SPICE_USERINIT_DIR"):
+        return os.environ["SPICE_USERINIT_DIR"]
+    osdi = sorted((Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {path}" for path in osdi]
+    # Write it whole under another name first: runs that share the folder may read it meanwhile.
+    text = "\n".join(lines) + "\n"
+    target = Path(folder) / ".spiceinit"
+    if not target.exists() or target.read_text() != text:
+        spare = target.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+        spare.write_text(text)
+        spare.replace(target)
+    return str(folder)
+
+
+def run(body, folder, name, minutes=30):
+    """Run one deck in folder and return its log. Any ngspice error raises."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.spice"
+    deck.write_text(body if body.endswith("\n") else body + "\n")
+    environment = dict(os.environ, PDK="ihp-sg13g2", OPENBLAS_NUM_THREADS="1",
+                       SPICE_USERINIT_DIR=spiceinit(folder))
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
+                              capture_output=True, text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice ran over {minutes} minutes") from None
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = ERROR.search(log)
+    if done.returncode != 0 or bad:
+        where = bad.group(0) if bad else f"exit code {done.returncode}"
+        raise SimulationError(f"{name}: ngspice failed ({where}); see {folder / name}.log")
+    return log
+
+
+def deck(title, body, corner_name=None, standins=()):
+    """A whole deck: title, corner header, leaf cells, then the bench's own lines."""
+    return "\n".join([f"* {title}", *header_lines(corner_name), *netlist_lines(standins), body, ".end"])

@@ -1,0 +1,125 @@
+"""Oscillator and divider sweeps over band codes and tune"""
+
+import os
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from menflat import measure, spice
+
+SETTLE = 3e-9
+POINT = 4e-9
+DIVIDE_POINT = 18e-9
+STEP = 4e-12
+
+# Bench around the tank: both regulators, the divider chain and its real loads.
+BENCH = """
+vsupply vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+{bands}
+vtune tune 0 pwl({tune_pwl})
+xbias vdd en icp itail icml ildo_osc ildo_clk vref vclamp 0 bias
+xldo_osc vdd en vref ildo_osc vreg 0 ldo
+xldo_clk vdd en vref ildo_clk vclk 0 ldo
+xcoil outp outn vreg coil
+xvco outp outn itail 0 vco
+xbank outp outn tune band3 band2 band1 band0 vreg vdd 0 bank
+xcmldiv outp outn div2p div2n icml vreg 0 cmldiv
+xfabbuf div2p div2n div2 vclk 0 fabbuf
+xtspc1 div2 0 div4 div4b vclk 0 tspc
+xfabdrv div4 clk_fab vclk vdd 0 fabdrv
+xload clk_fab 0 cap_cmim w=11.4u l=11.4u
+xtspc2 div4 0 div8 div8b vclk 0 tspc
+xtspc3 div8 0 tap tapb vclk 0 tspc
+xtspc4 tap 0 fb fbb vclk 0 tspc
+xfbload fb 0 cparasitic C=10f
+xicp_load icp icp 0 0 sg13_lv_nmos w=2u l=1u
+.ic v(outp)=1.1 v(outn)=0.9
+.option method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn) v(fb) v(vclk)
+tran {step} {stop} 0 {step}
+wrdata {table} v(outp) v(outn) v(fb) v(vclk)
+quit
+.endc
+"""
+
+
+@dataclass
+class Point:
+    tune: float
+    start: float
+    stop: float
+    divide: bool
+
+
+@dataclass
+class Sweep:
+    """Frequency in Hz for each (code, tune), and the divider's periods that were not 32 oscillator cycles."""
+    frequency: dict = field(default_factory=dict)
+    divide_errors: list = field(default_factory=list)
+
+
+def schedule(tunes, divide_tunes):
+    """Tune steps of one run: each point settles, then is measured."""
+    points, time = [], 0.0
+    for index, tune in enumerate(tunes):
+        length = DIVIDE_POINT if tune in divide_tunes else POINT
+        settle = SETTLE if index == 0 else 0.6e-9
+        points.append(Point(tune, time + settle, time + length, tune in divide_tunes))
+        time += length
+    return points
+
+
+def pwl(points):
+    """Tune as steps with 50 ps ramps."""
+    pairs = []
+    for index, point in enumerate(points):
+        begin = 0.0 if index == 0 else points[index - 1].stop
+        pairs += [(begin + (50e-12 if index else 0.0), point.tune), (point.stop, point.tune)]
+    return " ".join(f"{time:.4g} {volts:g}" for time, volts in pairs)
+
+
+def band_sources(code):
+    return "\n".join(f"vband{bit} band{bit} 0 {'{vdd}' if code >> bit & 1 else 0}" for bit in range(4))
+
+
+def run_code(code, tunes, divide_tunes, folder, standins=()):
+    points = schedule(tunes, divide_tunes)
+    name = f"tank_code{code:02d}"
+    table = Path(folder) / f"{name}.txt"
+    body = BENCH.format(bands=band_sources(code), tune_pwl=pwl(points), step=f"{STEP:g}",
+                        stop=f"{points[-1].stop:.4g}", table=table.name)
+    spice.run(spice.deck(f"menflat tank sweep, band code {code}", body, standins=standins), folder, name)
+    data = measure.read_table(table, ["v(outp)", "v(outn)", "v(fb)", "v(vclk)"])
+    time, differential = data["time"], data["v(outp)"] - data["v(outn)"]
+    oscillator_edges = measure.crossings(time, differential, 0.0)
+    threshold = 0.5 * float(np.median(data["v(vclk)"]))
+    divided_edges = measure.crossings(time, data["v(fb)"], threshold)
+    frequency, errors = {}, []
+    for point in points:
+        frequency[point.tune] = measure.frequency(time, differential, 0.0, point.start, point.stop)
+        if point.divide:
+            inside = divided_edges[(divided_edges > point.start) & (divided_edges <= point.stop)]
+            ratios = measure.divide_ratios(oscillator_edges, inside) if len(inside) >= 2 else []
+            if not ratios or any(ratio != 32 for ratio in ratios):
+                errors.append((code, point.tune, ratios))
+    print(f"code {code:2d}: " + "  ".join(f"{tune:.2f} V {value / 1e9:.4f} GHz" for tune, value in frequency.items()), flush=True)
+    return code, frequency, errors
+
+
+def sweep(codes, tunes, divide_tunes=(), folder=None, workers=None, standins=()):
+    """Run every code, one ngspice process a worker."""
+    folder = Path(folder or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "run" / "tank")
+    workers = workers or int(os.environ.get("MENFLAT_WORKERS", "3"))
+    result = Sweep()
+    with ThreadPoolExecutor(workers) as pool:
+        for code, frequency, errors in pool.map(lambda code: run_code(code, tunes, divide_tunes, folder, standins), codes):
+            for tune, value in frequency.items():
+                result.frequency[(code, tune)] = value
+            result.divide_errors += errors
+    return result

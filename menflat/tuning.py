@@ -1,0 +1,65 @@
+"""Frequency and Kvco per band code"""
+
+import argparse
+import sys
+
+from menflat import measure, spice, tank
+
+TUNES = (0.3, 0.45, 0.55, 0.6, 0.65, 0.8, 0.9)
+DIVIDE_TUNES = (0.3, 0.6, 0.9)
+
+
+def figures(sweep):
+    """The specification's tuning figures from a sweep of every code."""
+    codes = sorted({code for code, _ in sweep.frequency})
+    spans, kvco = [], {}
+    for code in codes:
+        values = [sweep.frequency[(code, tune)] for tune in TUNES]
+        spans.append((min(values), max(values)))
+        kvco[code] = measure.slope(TUNES, values, 0.6)
+    every = [value for span in spans for value in span]
+    return {
+        "fmin_ghz": min(every) / 1e9,
+        "fmax_ghz": max(every) / 1e9,
+        "overlap_mhz": measure.band_overlap(spans) / 1e6,
+        "kvco_ratio": measure.spread_ratio(list(kvco.values())),
+        "divide_errors": len(sweep.divide_errors),
+    }, kvco
+
+
+def table(sweep, kvco):
+    """Per-code lines: frequency at each tune, Kvco at 0.6 V and its share at 0.45 and 0.8 V."""
+    lines = ["code  " + "  ".join(f"{tune:.2f} V" for tune in TUNES) + "   Kvco(0.6)  K(0.45)/K  K(0.8)/K"]
+    for code in sorted(kvco):
+        values = [sweep.frequency[(code, tune)] for tune in TUNES]
+        low = measure.slope(TUNES, values, 0.45) / kvco[code]
+        high = measure.slope(TUNES, values, 0.8) / kvco[code]
+        lines.append(f"{code:4d}  " + "  ".join(f"{value / 1e9:.4f}" for value in values)
+                     + f"   {kvco[code] / 1e6:6.1f}     {low:5.2f}      {high:5.2f}")
+    lines.append("frequencies in GHz, Kvco in MHz/V")
+    return "\n".join(lines)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--standins", default="", help="cells replaced by their behavioural stand-ins, comma separated")
+    parser.add_argument("--out", help="run folder")
+    arguments = parser.parse_args()
+    standins = [cell for cell in arguments.standins.split(",") if cell]
+
+    print(f"sweeping 16 band codes at tune {', '.join(map(str, TUNES))} V", flush=True)
+    try:
+        sweep = tank.sweep(range(16), TUNES, DIVIDE_TUNES, folder=arguments.out, standins=standins)
+        values, kvco = figures(sweep)
+    except (spice.SimulationError, measure.MeasureError) as error:
+        sys.exit(f"tuning: {error}")
+
+    print(table(sweep, kvco))
+    for code, tune, ratios in sweep.divide_errors:
+        print(f"divider error: code {code}, tune {tune} V, oscillator cycles per feedback period {ratios}")
+    for name, value in values.items():
+        print(f"{name} = {value:.5g}")
+
+
+if __name__ == "__main__":
+    main()

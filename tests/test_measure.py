@@ -1,0 +1,135 @@
+"""Measurement code against signals with known answers"""
+
+import numpy as np
+import pytest
+
+from menflat import measure
+
+
+def sine(frequency, stop=20e-9, step=2e-12, phase=0.0):
+    time = np.arange(0, stop, step)
+    return time, np.sin(2 * np.pi * frequency * time + phase)
+
+
+def test_frequency_of_known_sine():
+    time, value = sine(4.977e9)
+    assert measure.frequency(time, value, 0.0, 2e-9, 18e-9) == pytest.approx(4.977e9, rel=1e-4)
+
+
+def test_frequency_is_not_off_by_two():
+    time, value = sine(2.5e9)
+    found = measure.frequency(time, value, 0.0, 1e-9, 19e-9)
+    assert abs(found / 2.5e9 - 1) < 1e-3
+
+
+def test_differential_frequency_uses_both_sides():
+    time, plus = sine(5e9)
+    minus = -plus
+    assert measure.differential_frequency(time, 1.0 + 0.3 * plus, 1.0 + 0.3 * minus, 1e-9, 19e-9) == pytest.approx(5e9, rel=1e-4)
+
+
+def test_rising_and_falling_edges_differ():
+    time = np.linspace(0, 10, 1001)
+    square = np.where((time % 4) < 1, 1.0, 0.0)
+    rises = measure.crossings(time, square, 0.5, "rise")
+    falls = measure.crossings(time, square, 0.5, "fall")
+    assert rises[0] == pytest.approx(4.0, abs=0.02)
+    assert falls[0] == pytest.approx(1.0, abs=0.02)
+
+
+def test_bad_edge_name_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0, 1], [0, 1], 0.5, "up")
+
+
+def test_too_few_edges_fail():
+    time, value = sine(1e9, stop=2e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.frequency(time, value, 0.0, 0, 1.5e-9)
+
+
+def test_divide_ratio_counts_fast_edges():
+    fast = np.arange(0, 200e-9, 0.2e-9)
+    slow = fast[::32]
+    assert measure.divide_ratios(fast, slow) == [32] * (len(slow) - 1)
+    assert measure.divide_ratios(fast, fast[::16])[0] == 16
+
+
+def test_slope_sign_and_size():
+    tune = [0.3, 0.45, 0.55, 0.6, 0.65, 0.8, 0.9]
+    rising = [4.9e9 + 0.2e9 * v for v in tune]
+    falling = [5.1e9 - 0.4e9 * v for v in tune]
+    assert measure.slope(tune, rising, 0.6) == pytest.approx(0.2e9)
+    assert measure.slope(tune, falling, 0.6) == pytest.approx(-0.4e9)
+    assert measure.slope(list(reversed(tune)), list(reversed(rising)), 0.6) == pytest.approx(0.2e9)
+
+
+def test_slope_needs_both_sides():
+    with pytest.raises(measure.MeasureError):
+        measure.slope([0.3, 0.4], [1, 2], 0.6)
+
+
+def test_spread_ratio_either_order():
+    assert measure.spread_ratio([200, 230, 210]) == pytest.approx(1.15)
+    assert measure.spread_ratio([230, 200, 210]) == pytest.approx(1.15)
+    with pytest.raises(measure.MeasureError):
+        measure.spread_ratio([200, 0])
+
+
+def test_band_overlap_finds_the_gap():
+    overlapping = [(5.30, 5.42), (5.26, 5.38), (5.22, 5.34)]
+    assert measure.band_overlap(overlapping) == pytest.approx(0.08)
+    gapped = [(5.30, 5.42), (5.10, 5.25), (5.00, 5.15)]
+    assert measure.band_overlap(gapped) == pytest.approx(-0.05)
+    assert measure.band_overlap(list(reversed(gapped))) == pytest.approx(-0.05)
+
+
+def test_phase_error_sign_and_size():
+    reference = np.arange(10) * 6.4e-9
+    late = reference + 300e-12
+    early = reference - 120e-12
+    times, errors = measure.phase_errors(reference, late)
+    assert np.allclose(errors, 300e-12)
+    assert len(times) == 10
+    _, errors = measure.phase_errors(reference, early)
+    assert np.allclose(errors, -120e-12)
+
+
+def test_phase_error_fails_without_edges():
+    with pytest.raises(measure.MeasureError):
+        measure.phase_errors([0.0], [0.0])
+
+
+def test_average_power_of_known_current():
+    time = np.linspace(0, 10e-9, 1001)
+    current = -np.where(time < 5e-9, 1e-3, 3e-3)
+    assert measure.average_power(time, current, 1.2, 0, 10e-9) == pytest.approx(2.4e-3, rel=0.01)
+    assert measure.average_power(time, current, 1.2, 6e-9, 10e-9) == pytest.approx(3.6e-3, rel=1e-3)
+
+
+def test_worst_either_order():
+    assert measure.worst([0.1, -0.4, 0.3]) == -0.4
+    assert measure.worst([0.3, -0.4, 0.1]) == -0.4
+    with pytest.raises(measure.MeasureError):
+        measure.worst([])
+
+
+def test_read_table(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text("time v(a) v(b)\n0 1 2\n1e-9 3 4\n2e-9 5 6\n")
+    table = measure.read_table(good, ["v(a)", "v(b)"])
+    assert list(table["v(b)"]) == [2, 4, 6]
+
+
+@pytest.mark.parametrize("text", ["time v(a)\n0 1\n1e-9 x\n2e-9 3\n", "time v(a)\n0 1\n1e-9\n2e-9 3\n",
+                                  "time v(c)\n0 1\n1e-9 2\n2e-9 3\n", "", "time v(a)\n0 1\n2e-9 2\n1e-9 3\n"])
+def test_read_table_fails_on_garbled_input(tmp_path, text):
+    path = tmp_path / "bad.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(path, ["v(a)"])
+
+
+def test_read_table_fails_on_missing_file(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(tmp_path / "none.txt", ["v(a)"])
