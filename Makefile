@@ -8,7 +8,7 @@ CELLS = vco bank cmldiv fabbuf tspc fabdrv pfd cp lpf ldo bias
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 CONFIGS = $(wildcard signoff/*.toml)
 
-.PHONY: all netlist bench loop unit test clean
+.PHONY: all netlist bench loop unit test clean review supply-delay ldo-psrr pump-currents
 
 all: netlist
 
@@ -27,6 +27,19 @@ bench: netlist
 # closed loop on transistors, with its lock transient
 loop: netlist
 	MENFLAT_CORNER=$(CORNER) $(PYTHON) -m menflat.loop --out build/run/loop-$(CORNER) --plot doc/lock_transient.png
+
+# design review runs, outside CI: R1, R2 and R5 at typical and slow
+REVIEW_CORNERS = typical slow
+review: supply-delay ldo-psrr pump-currents
+
+supply-delay: netlist
+	for corner in $(REVIEW_CORNERS); do $(PYTHON) -m menflat.run --corner $$corner bench/blocks/divider_supply.spice || exit 1; done
+
+ldo-psrr: netlist
+	for corner in $(REVIEW_CORNERS); do $(PYTHON) -m menflat.run --corner $$corner bench/blocks/ldo_psrr.spice || exit 1; done
+
+pump-currents: netlist
+	for corner in $(REVIEW_CORNERS); do $(PYTHON) -m menflat.run --corner $$corner bench/blocks/cp_currents.spice || exit 1; done
 
 # measurement code
 unit:

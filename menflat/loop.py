@@ -40,7 +40,8 @@ xtapload tap 0 cparasitic C=5f
 xwideload wide 0 cparasitic C=5f
 xref2load ref2 0 cparasitic C=5f
 xfb2load fb2 0 cparasitic C=5f
-.ic v(xpll.tune)={tune} v(xpll.outp)=1.1 v(xpll.outn)=0.9
+* Start the PFD idle: its flop nodes are dynamic and have no DC value.
+.ic v(xpll.tune)={tune} v(xpll.outp)=1.1 v(xpll.outn)=0.9 v(xpll.xpfd.qbu)={volts} v(xpll.xpfd.qbd)={volts}
 .option method=trap
 .control
 set wr_singlescale
@@ -65,14 +66,14 @@ def preset(standins=(), folder=None):
     return code, tune, kvco
 
 
-def loop_deck(code, tune, cycles, table, standins=()):
+def loop_deck(code, tune, cycles, table, volts, standins=()):
     period = 1 / REFERENCE_HZ
     # Release the dividers 0.3 ns after the first reference edge, so that feedback starts late by 0.3 ns or more.
     release = FIRST_REFERENCE + 0.3e-9
     bands = "\n".join(f"vband{bit} band{bit} 0 {'{vdd}' if code >> bit & 1 else 0}" for bit in range(4))
     body = BENCH.format(top=spice.ROOT / "spice" / "menflat.spice", period=f"{period:.6g}", first=f"{FIRST_REFERENCE:g}", bands=bands,
                         trim1="{vdd}" if RESET_CODE & 2 else 0, trim0="{vdd}" if RESET_CODE & 1 else 0,
-                        release=f"{release:.4g}", release_end=f"{release + 30e-12:.4g}", tune=f"{tune:.4f}",
+                        release=f"{release:.4g}", release_end=f"{release + 30e-12:.4g}", tune=f"{tune:.4f}", volts=f"{volts:g}",
                         step=f"{STEP:g}", stop=f"{FIRST_REFERENCE + (cycles + 0.5) * period:.6g}",
                         table=table, vectors=" ".join(VECTORS))
     return spice.deck("menflat closed loop", body, standins=standins)
@@ -141,7 +142,7 @@ def main():
 
         print(f"running {arguments.cycles} reference cycles of the closed loop", flush=True)
         started = clock.time()
-        spice.run(loop_deck(code, tune, arguments.cycles, "loop.txt", standins), folder, "loop", minutes=60)
+        spice.run(loop_deck(code, tune, arguments.cycles, "loop.txt", volts, standins), folder, "loop", minutes=90)
         minutes = (clock.time() - started) / 60
         data = measure.read_table(folder / "loop.txt", VECTORS[:-1] + ["i(vsupply)"])
         values, errors = figures(data, kvco, volts)

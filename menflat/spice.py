@@ -32,18 +32,18 @@ def corner(name=None):
     raise SimulationError(f"no corner {name} in {LIMITS.name}")
 
 
-def header_lines(name=None):
-    """Models, temperature and parameters of one corner, as signoff writes them."""
+def header_lines(name=None, seed=None):
+    """Models, temperature and parameters of one corner, as signoff writes them. A seed draws one mismatch sample."""
     if os.environ.get("SIGNOFF_HEADER"):
         return [f'.include "{os.environ["SIGNOFF_HEADER"]}"']
     settings = corner(name)
     models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models"
-    process = settings["process"]
-    sections = {"MOSlv": f"mos_{process}", "MOShv": f"mos_{process}", "RES": f"res_{settings['res']}",
-                "CAP": f"cap_{settings['cap']}", "HBT": f"hbt_{settings['hbt']}",
+    process, end = settings["process"], "_mismatch" if seed else ""
+    sections = {"MOSlv": f"mos_{process}{end}", "MOShv": f"mos_{process}{end}", "RES": f"res_{settings['res']}{end}",
+                "CAP": f"cap_{settings['cap']}{end}", "HBT": f"hbt_{settings['hbt']}{end}",
                 "DIO": f"dio_{process if process in ('ss', 'ff') else 'tt'}"}
     lines = [f".lib {models}/corner{part}.lib {section}" for part, section in sections.items()]
-    lines += [f".temp {settings['temp']}", f".param vdd={settings['vdd']}"]
+    lines += [f".option seed={seed or 1}", f".temp {settings['temp']}", f".param vdd={settings['vdd']}"]
     lines += [f".param {key}={value}" for key, value in settings.get("params", {}).items()]
     lines += [f'.include "{path}"' for path in INCLUDES]
     return lines
@@ -106,6 +106,6 @@ def run(body, folder, name, minutes=30):
     return log
 
 
-def deck(title, body, corner_name=None, standins=()):
+def deck(title, body, corner_name=None, standins=(), seed=None):
     """A whole deck: title, corner header, leaf cells, then the bench's own lines."""
-    return "\n".join([f"* {title}", *header_lines(corner_name), *netlist_lines(standins), body, ".end"])
+    return "\n".join([f"* {title}", *header_lines(corner_name, seed), *netlist_lines(standins), body, ".end"])

@@ -17,4 +17,7 @@ bupb upb vss v='v(vdd)*v(lupb)'
 bdn dn vss v='v(vdd)*v(ldn)'
 bdnb dnb vss v='v(vdd)*v(ldnb)'
 rwide wide vss 1meg
+* nodes that the loop bench sets at the start, as in the transistor cell
+rqbu qbu vss 1meg
+rqbd qbd vss 1meg
 .ends pfd

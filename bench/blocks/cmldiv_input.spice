@@ -1,0 +1,36 @@
+* cmldiv input capacitance at 5 GHz
+.option method=trap
+
+* supply and bias
+vreg vreg 0 1.0
+vclk vclk 0 1.0
+vdd vdd 0 {vdd}
+ibias vdd ibias 50u
+
+* stand in for the tank, 100 ohm a side
+vsp sp 0 sin(1.0 0.5 5e9)
+vsn sn 0 sin(1.0 -0.5 5e9)
+rsp sp inp 100
+rsn sn inn 100
+
+* load the divider with its buffer
+xdiv inp inn divp divn ibias vreg 0 cmldiv
+xbuf divp divn ck vclk 0 fabbuf
+
+.control
+* save ten input periods once the bias has settled
+tran 0.5p 6n 4n 0.5p
+linearize v(sp) v(inp)
+
+* project the input current and voltage on the 5 GHz fundamental
+let w = 2 * pi * 5e9
+let current = (v(sp) - v(inp)) / 100
+let voltage = v(inp) - mean(v(inp))
+let ic = mean(current * cos(w * time))
+let is = mean(current * sin(w * time))
+let vc = mean(voltage * cos(w * time))
+let vs = mean(voltage * sin(w * time))
+let cin_ff = 1e15 * (ic * vs - is * vc) / (vc * vc + vs * vs) / w
+let gin_ms = 1e3 * (ic * vc + is * vs) / (vc * vc + vs * vs)
+print cin_ff gin_ms
+.endc

@@ -1,0 +1,68 @@
+* vco start-up margin per code
+
+.param b3=0 b2=0 b1=0 b0=0
+
+* supplies and bias
+vvreg vreg 0 dc 1.0
+vvdd vdd 0 dc {vdd}
+vtune tune 0 dc 0.6
+ibias 0 ibias dc 50u
+vb3 band3 0 dc {b3*vdd}
+vb2 band2 0 dc {b2*vdd}
+vb1 band1 0 dc {b1*vdd}
+vb0 band0 0 dc {b0*vdd}
+
+* oscillator, bank, coil and divider input
+xvco outp outn ibias 0 vco
+xbank outp outn tune band3 band2 band1 band0 vreg vdd 0 bank
+xcoil outp outn vreg coil
+cloadp outp 0 30f
+cloadn outn 0 30f
+
+* differential test current
+iprobe outn outp dc 0 ac 1
+
+.control
+set num_threads=1
+let codes = vector(16)
+let ic = 0
+while ic < 16
+  let code = codes[ic]
+  set codev = $&code
+
+  * set the band bits from the code
+  let bit3 = floor(code / 8)
+  let bit2 = floor(code / 4) - 2 * bit3
+  let bit1 = floor(code / 2) - 2 * floor(code / 4)
+  let bit0 = code - 2 * floor(code / 2)
+  alterparam b3 = $&bit3
+  alterparam b2 = $&bit2
+  alterparam b1 = $&bit1
+  alterparam b0 = $&bit0
+  reset
+
+  * pair conductances at the balanced operating point
+  op
+  let gm = @n.xvco.xm1.nsg13_lv_nmos[gm]
+  let gds = @n.xvco.xm1.nsg13_lv_nmos[gds]
+  let itail = -i(vvreg)
+  set gmv = $&gm
+  set gdsv = $&gds
+  set itailv = $&itail
+
+  * tank admittance where its susceptance crosses zero
+  ac lin 801 3.5e9 6.5e9
+  let ydiff = 1 / v(outp, outn)
+  let yim = imag(ydiff)
+  let yre = real(ydiff)
+  let f0 = 0
+  let gnet = 0
+  meas ac f0 when yim=0 cross=1
+  meas ac gnet find yre at=f0
+  let gneg = ($gmv - $gdsv) / 2
+  let gtank = gnet + gneg
+  let margin = gneg / gtank
+  echo "startup $codev $&f0 $gmv $gdsv $&gtank $&margin $itailv"
+  let ic = ic + 1
+end
+.endc

@@ -1,0 +1,96 @@
+# menflat
+
+menflat is a 5.0 GHz integer-N charge-pump PLL with its own oscillator regulators, built as clock IP for the fabric
+of a network-switch chip on IHP SG13G2 at 1.2 V ±5% and −40 to 125 °C. It multiplies a 155.52 or 156.25 MHz
+reference by 32 and gives the fabric the oscillator divided by 4, 1.244 or 1.25 GHz, as a CMOS clock into 200 fF.
+Its LC oscillator tunes through a Kvco-flattened switched bank, so the loop bandwidth stays nearly constant across
+its 16 bands, and fast lock and relock are the point of the design.
+
+```
+ ref ─┬────────────────────────────────────────► pfd ──up/dn──► cp ──tune──┬── lpf (returns to vreg)
+      └─► tspc_ref ─► ref2 (logic clock)          ▲ fb   └─ wide          │
+ 1.2 V ─► ldo_osc ─► vreg 1.0 V ─► vco + bank + coil ─► cmldiv ─► fabbuf ─► tspc1 ─┬─► fabdrv (1.2 V) ─► clk_fab, 200 fF
+ 1.2 V ─► ldo_clk ─► vclk 1.0 V (fabbuf, tspc1 to tspc4)                           └─► tspc2 ─► tspc3 (tap) ─► tspc4 (fb)
+ bias ─► icp, itail, icml, ildo_osc, ildo_clk, vref 1.0 V, vclamp 0.6 V                                ─► tspc5 (fb2)
+```
+
+## Results
+
+Each figure names the run that made it and whether it comes from the schematic, the model or an extracted layout.
+Nothing is extracted yet, and the model, logic and flow are not built, so their rows are pending
+(`signoff/pending` lists every open item with its reason).
+
+| Figure | Specification | Typical | Slow | Fast | Source and run |
+|---|---|---|---|---|---|
+| Lowest frequency reached, tune 0.3 to 0.9 V | ≤ 4.85 GHz | | | | schematic, bench `tuning` |
+| Highest frequency reached | ≥ 5.10 GHz | | | | schematic, bench `tuning` |
+| Smallest overlap of adjacent bands | ≥ 0 MHz | | | | schematic, bench `tuning` |
+| Kvco ratio across the 16 bands at 0.6 V | ≤ 1.25 | | | | schematic, bench `tuning` |
+| Divider errors over 16 bands at 0.3, 0.6, 0.9 V | 0 | | | | schematic, bench `tuning` |
+| Phase error left after 120 cycles (last 16) | ≤ 10% | | | | schematic, bench `loop` |
+| Count error over the last 10 cycles | 0 | | | | schematic, bench `loop` |
+| Correction sign | 1 | | | | schematic, bench `loop` |
+| Power at 5.0 GHz, fabric load included | ≤ 35 mW | | | | schematic, bench `loop` |
+| Loop bandwidth, peaking, cold start, relock, jitter | see the specification | pending | pending | pending | model, not built |
+| Pump mismatch, reference spur | ≤ 5%, ≤ −45 dBc (stretch) | pending | pending | pending | benches `pump`, `spur`, not built |
+| Logic bench, reset, flow slack and routing | see the specification | pending | | | logic and flow, not built |
+
+## Getting started
+
+You need the IHP SG13G2 kit under `PDK_ROOT`, ngspice, xschem, Python 3.11, and the sign-off command `signoff`.
+`signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that everything that failed is on the pending list.
+
+Two commands do all the set-up on a fresh clone:
+
+```
+make loop     # netlists, the tank sweep, then the closed loop at typical; writes doc/lock_transient.png
+make test     # unit tests of the measurement code, then signoff run on every configuration in signoff/
+```
+
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make netlist` | netlists every leaf cell from xschem into build/netlist |
+| `make bench` | frequency and Kvco per band code at typical (CORNER=slow or fast for the others) |
+| `make unit` | the unit tests alone |
+
+A block bench runs by hand at one corner with `python3 -m menflat.run --corner slow bench/blocks/FILE.spice`. While
+you design, `signoff sim signoff/menflat.toml loop --corner typical` runs one sign-off bench at one corner.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | one schematic a leaf cell, with the reason for each size beside its device |
+| `spice/` | the coil's pi model and the analog top `menflat.spice` |
+| `menflat/` | the sign-off benches `tuning` and `loop`, the tank sweep, and the measurement code |
+| `bench/blocks/` | block benches run by hand |
+| `bench/standins/` | behavioural stand-ins of the leaves, for loop debugging only |
+| `signoff/` | the sign-off configuration, the specification's locked limits, and the pending list |
+| `tests/` | unit tests of the measurement code |
+| `doc/` | design review, design notes and plots |
+
+## Leaf cells
+
+| Cell | Ports | Supply | Function |
+|---|---|---|---|
+| `vco` | outp outn ibias vss | coil centre tap at vreg | NMOS cross-coupled pair and tail |
+| `bank` | outp outn tune band3 band2 band1 band0 vreg vdd vss | vreg, gates at 1.2 V | base varactor and four binary bits of cap_cmim and tuned varactor |
+| `cmldiv` | inp inn outp outn ibias vreg vss | vreg | CML ÷2 |
+| `fabbuf` | inp inn ck vclk vss | vclk | CML to CMOS |
+| `tspc` | ck rst q qb vdd vss | vclk or 1.2 V | TSPC ÷2 with reset, used six times |
+| `fabdrv` | in out vclk vdd vss | 1.2 V | level-up and fabric driver |
+| `pfd` | ref fb up upb dn dnb wide vdd vss | 1.2 V | tristate PFD with reset delay and wide-pulse flag |
+| `cp` | up upb dn dnb en clamp trim1 trim0 ibias vclamp tune vdd vss | 1.2 V | replica-biased current-steering pump |
+| `lpf` | tune vreg | none | second-order passive filter returned to vreg |
+| `ldo` | vdd en vref ibias vreg vss | 1.2 V in, 1.0 V out | PMOS-pass regulator, used twice |
+| `bias` | vdd en icp itail icml ildo_osc ildo_clk vref vclamp vss | 1.2 V | bias currents and references |
+
+The coil (1.0 nH differential, Q from the corner parameter `coil_q`) is a pi model in `spice/coil.spice`, outside
+every cell, because the kit has no inductor model. The bias cell has two regulator outputs, `ildo_osc` and
+`ildo_clk`, where the plan names one, because each regulator takes its own reference current.
+
+Junction areas: the kit's sg13_lv_nmos and sg13_lv_pmos subcircuits compute source and drain areas and perimeters
+from w and ng when the schematic leaves them at zero, so every schematic simulation includes junction capacitance.
