@@ -35,7 +35,7 @@ T {divider switch, 20 uA with a small drop} 640 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=R1 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 -30 0 0 {name=l13 lab=top}
 C {lab_pin.sym} 900 30 0 0 {name=l14 lab=t10}
-T {divider 10k, 20k and 10k over a diode, vref moves 0.73 x vdd} 940 -60 0 0 0.15 0.15 {}
+T {divider 10k, 20k and 10k over a diode, vref moves 0.78 x vdd} 940 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=R2 w=0.5e-6 l=38.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -30 0 0 {name=l15 lab=t10}
 C {lab_pin.sym} 1200 30 0 0 {name=l16 lab=t06}

@@ -39,7 +39,7 @@ C {lab_pin.sym} 1220 -30 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=pb}
 C {lab_pin.sym} 1220 30 0 0 {name=l19 lab=a}
 C {lab_pin.sym} 1220 0 0 0 {name=l20 lab=vdd}
-T {fold source, about 33 uA, sets the pair at 1:1 with a 47 uA tail} 1240 -60 0 0 0.15 0.15 {}
+T {fold source, 3.2 x Mpd, sized so the pair balances at vreg = vref} 1240 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=Ma l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 0 {name=l21 lab=a}
 C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=vreg}
@@ -69,7 +69,7 @@ C {lab_pin.sym} 920 270 0 0 {name=l37 lab=g}
 C {lab_pin.sym} 880 300 0 0 {name=l38 lab=b}
 C {lab_pin.sym} 920 330 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 920 300 0 0 {name=l40 lab=vss}
-T {24 x M6, about 240 uA into the gate diode at 6 mA} 940 240 0 0 0.15 0.15 {}
+T {sinks M8 and Minj, about 250 uA at 6 mA} 940 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=M8 l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} 1180 300 0 0 {name=l42 lab=g}

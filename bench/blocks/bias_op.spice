@@ -20,7 +20,7 @@ Vck clamp 0 pwl(0 0 3u 0 3.03u {vdd})
 Xsw vclamp clamp tune 0 sg13_lv_nmos w=10u l=0.13u ng=2
 Xct tune 0 cap_cmim w=20e-6 l=20e-6 m=50
 
-* Give tune a DC path: with the switch off it floats, and at -40 C the operating point fails to converge.
+* Tie tune to ground through 1 G, because with the switch off it floats and the operating point at -40 C does not converge.
 Rtune tune 0 1g
 
 .option method=trap

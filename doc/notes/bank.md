@@ -35,7 +35,7 @@ The tune net sees only the varactor gates and the leakage of the off gates. At t
 
 ## Results
 
-All figures come from schematic runs (`bench/blocks/vco_tuning.spice`, with `vco`, `bank`, the coil and 30 fF a side for the divider input), at 4 ps steps with trap integration. Each point counts 15 cycles after 4 ns of start-up. Kvco at a tune voltage is the slope over ±50 mV around it. The run folders are `build/run/vco_tuning-CORNER-a` (codes 0 to 7) and `build/run/vco_tuning-CORNER-b` (codes 8 to 15). The two halves ran in parallel with the corner header and the two netlists only, because the other leaves were not all present yet. Later the whole bench ran at typical through `python3 -m menflat.run` (`build/run/vco_tuning-typical`) and gave identical figures.
+All figures come from schematic runs (`bench/blocks/vco_tuning.spice`, with `vco`, `bank`, the coil and 30 fF a side for the divider input), at 4 ps steps with trap integration. Each point counts 15 cycles after 4 ns of start-up. Kvco at a tune voltage is the slope over ±50 mV around it. The run folders are `build/run/vco_tuning-CORNER-a` (codes 0 to 7) and `build/run/vco_tuning-CORNER-b` (codes 8 to 15). The two halves ran in parallel with the corner header and the two netlists only, because the other leaves were not all present yet. Later the whole bench ran at each corner through `python3 -m menflat.run` (`build/run/vco_tuning-typical`, `-slow` and `-fast`) and gave identical figures.
 
 | Corner | Range, tune 0.3 to 0.9 V (GHz) | Band step at 0.6 V (MHz) | Smallest overlap (MHz) | Kvco at 0.6 V (MHz/V) | Kvco ratio | Smallest Kvco(0.45 or 0.8) / Kvco(0.6) |
 |---|---|---|---|---|---|---|

@@ -43,7 +43,7 @@ The cells contain 17, 12, 14 and 6 transistors, 119 for the whole chain with six
 
 ## Results
 
-Every figure below comes from the schematics with estimated wire loads. Runs `fabdrv`, `cmldiv_input` and `divider_chain` at slow went through `python3 -m menflat.run`. The other runs were made before the bias netlist existed, with each bench body unchanged, the corner header that `menflat/spice.py` writes and only these four leaf netlists included. The tank stand-in is a 0.5 V sine a side at 1.0 V common mode behind 100 Ω, vreg and vclk are 1.0 V, and `ibias` is 50 µA.
+Every figure below comes from the schematics with estimated wire loads. Runs `fabdrv`, `cmldiv_input` and `divider_chain` went through `python3 -m menflat.run` at every corner. Runs `cmldiv_range` and `divider_supply` were made before the bias netlist existed, with each bench body unchanged, the corner header that `menflat/spice.py` writes and only these four leaf netlists included. The tank stand-in is a 0.5 V sine a side at 1.0 V common mode behind 100 Ω, vreg and vclk are 1.0 V, and `ibias` is 50 µA.
 
 ### Division
 
@@ -106,13 +106,15 @@ At the slow corner, 10 mV pk-pk on vdd moves clk_fab by 0.83 ps pk-pk, inside th
 
 ## Problems found and fixes
 
+The figures in this table come from scratch runs of the earlier schematics, on the chain and corners named.
+
 | Problem | Cause | Fix |
 |---|---|---|
-| First three-level `cmldiv` never divided | tail at 0.09 V at the balanced point, too little loop gain to regenerate | two-level latch with clock followers on split tails |
+| First three-level `cmldiv` never divided at typical | tail at 0.09 V at the balanced point, too little loop gain to regenerate | two-level latch with clock followers on split tails |
 | Divider stayed balanced after the fix | symmetric circuit and drive, nothing to break the tie in simulation | 1 fF of extra wire load on one master output |
 | `tspc1` divided by 3 at slow and 5.5 GHz | stage 2 precharged through a series reset PMOS while `ck` stopped 0.15 V short of ground | reset moved to an NMOS beside the stage-2 data device, `fabbuf` input stage raised to 8/4 µm |
 | `fabbuf` with a fourth inverter or a 16/8 µm last stage did not reach the rails at slow | the weak first stage lost its bias centring through extra stages | three stages, 10/5 µm last |
-| `fabdrv` took 185 ps, all of it on vdd | whole taper on the raw rail | taper moved to vclk, one stage on vdd |
+| `fabdrv` took 185 ps at typical, all of it on vdd | whole taper on the raw rail | taper moved to vclk, one stage on vdd |
 
 ## Open items
 

@@ -15,90 +15,128 @@ The regulator drops the 1.2 V rail to 1.0 V through a PMOS pass device and follo
 
 ## Design
 
-The error amplifier is an NMOS pair at the 1.0 V common mode, folded into a wide PMOS common-gate device so that the pair keeps about 0.3 V of drain headroom down to a 1.07 V rail. The folded current is mirrored 24 times into the pass-gate node `g`, which is loaded by a diode PMOS (`M8`). The pass device (1000 µm, minimum length) mirrors `M8` at about 50 times its width. All internal nodes are low impedance, so the loop has its dominant pole at the output, set by 200 pF of `cap_cmim` (`C1`, 334 units of 20 µm × 20 µm, about 134,000 µm²). The same capacitor holds the oscillator's and dividers' high-frequency current.
+The error amplifier is an NMOS pair at the 1.0 V common mode, folded into a wide PMOS common-gate device (`Mcg`) so that the pair keeps drain headroom down to a 1.07 V rail. The fold node `b` drives `M7`, which sinks current from the pass-gate node `g`. Node `g` is loaded by a diode PMOS (`M8`), and the pass device (1000 µm, minimum length) is 50 times `M8`. The loop has its dominant pole at the output, set by 200 pF of `cap_cmim` (`C1`, 334 units of 20 µm × 20 µm, about 134,000 µm²), which also holds the oscillator's and dividers' high-frequency current.
 
-At 1.135 V the pass device has only 135 mV across it and sits at the edge of saturation, with an output conductance of about 17 mS against a transconductance of about 61 mS at 6 mA. A diode-referenced gate would follow `vdd` exactly, so the full 17 mS would reach the output and the loop alone cannot reject it. To cancel it, the gate is driven slightly above the supply ripple: `Minj` injects a current proportional to the ripple into `g`, because its gate (`vbf`) is held to ground by `Cb` above about 50 kHz while `Rb` ties it to its diode `Mdi` at DC. The gate then moves about 1.18 times the ripple, and the extra change in the pass device's gate-source voltage cancels most of its drain conductance. `Minj` has no effect at DC.
+The diode on `b` (`M6`) is a diode only above about 0.4 MHz. Its gate `h` is tied to `b` through `Ch` (1.8 pF) and to the `ibias` diode through `Rh` (234 kΩ), so at DC `M6` is a 10 µA current source matched to `M0`. The fold node then has a high impedance at low frequency, and the loop gain at DC and 6 mA rises from 20 dB to 45 dB at typical. Because the fold current is fixed by `M6`, the pair settles where the fold source (`Mps`, 3.2 times `Mpd`) less 10 µA equals half the tail current, which puts `vreg` within about 5 mV of `vref`. `Mpc` matches `Mcg` and holds the drain of `Mpd` at the drain voltage of `Mps`, so the fold current follows `ibias` over the corners. When `en` is low, `M6` is off and `Mbz` holds `b` low; without it, leakage lifts `b` and turns the pass device on.
 
-When `en` is low, `Moff` holds the pass gate at `vdd`, `Mdis` pulls `vreg` low, `Mbo` stops every mirror, and `Mpre` parks `vbf` at `vdd`. Note that after `en` rises the injection takes about 3 µs (the `Rb`·`Cb` time constant) to reach full strength. Until then the PSRR is lower and `vreg` sits up to 40 mV higher at light load.
+At 1.135 V the pass device has 135 mV across it and sits at the edge of saturation, with an output conductance of 16 to 19 mS against a transconductance of 52 to 70 mS at 6 mA (`ldo_pass-typical`, `-slow`, `-fast`). A diode-referenced gate follows `vdd` exactly, so the full output conductance reaches the output. To cancel it, the gate is driven slightly above the supply ripple: `Minj` injects a current proportional to the ripple into `g`, because its gate (`vbf`) is held to ground by `Cb` above about 50 kHz while `Rb` ties it to its diode `Mdi` at DC. The gate then moves about 1.2 times the ripple. `Minj` carries about 85 µA at DC in a 50 µm device, so it runs deeper in weak inversion and gives more transconductance per microampere than the first version's 100 µA in 20 µm.
 
-The cell has 21 transistors, 2 `cap_cmim`, 1 `rppd` and a wire load, above the 10 to 16 devices first planned, because the injection needs its own bias diode, filter and pre-charge switch. It draws about 0.31 mA besides its load at typical, so the two regulators and the bias cell take about 1.1 mW against the 0.8 mW row of the power budget.
+When `en` is low, `Moff` holds the pass gate at `vdd`, `Mdis` pulls `vreg` low, `Mbo` stops every mirror, and `Mpre` parks `vbf` at `vdd`. Note that after `en` rises the injection takes about 3 µs (the `Rb`·`Cb` time constant) to reach full strength, and the DC gain takes about 1 µs (`Rh`·`Ch`) to settle.
+
+The cell has 23 transistors, 3 `cap_cmim`, 2 `rppd` and a wire load.
 
 ## Results
 
-The results below come from schematic simulation of `ldo_psrr` and `ldo_start` at typical, slow and fast. Because the other leaf netlists did not exist yet, the runs included only the `ldo` and `bias` netlists with the corner's models. `ldo_psrr` drives `vref` and `ibias` from ideal sources with a 6 mA load, and measures small-signal PSRR, the rejection of a 10 mV pk-pk sine in a transient, and dropout.
+Every figure below comes from schematic simulation of the benches named, with all leaf netlists included. Runs are named by bench and corner. `-slow-crossing` is the slow process at −40 °C and `-fast-crossing` the fast process at 125 °C, both with the corner's `vdd` at 1.14 V. `ldo_psrr` drives `vref` and `ibias` from ideal sources with a 6 mA load, and measures `vreg` and the quiescent current from 1 to 8 mA, small-signal PSRR, the rejection of a 10 mV pk-pk sine in a transient, output impedance and dropout.
 
-PSRR at 6 mA (the 1.135 V rows at typical and slow are the R2 run of the design review):
+### R2 run
 
-| Corner | vdd | vreg | 1 MHz | 1.7 MHz | 5 MHz | 50 MHz |
+Rejection at 1.135 V with 6 mA (`ldo_psrr-typical` and `ldo_psrr-slow`). Dropout is taken where `vreg` has fallen 10 mV below its value at 1.135 V, and the margin is 1.135 V less the supply at that point.
+
+| Corner | `vreg` | 1 MHz | 1.7 MHz | 5 MHz | 50 MHz | Dropout | Margin |
+|---|---|---|---|---|---|---|---|
+| typical | 0.995 V | 31.5 dB | 34.2 dB | 35.9 dB | 19.0 dB | 21 mV | 119 mV |
+| slow | 0.997 V | 27.6 dB | 28.1 dB | 28.1 dB | 15.9 dB | 33 mV | 106 mV |
+
+The 10 mV sine gives the same rejection in the transient (typical 31.3, 33.6, 35.9 and 18.9 dB, slow 27.4, 28.0, 28.0 and 15.9 dB at 1, 1.7, 5 and 50 MHz), so the troughs do not push the pass device out of regulation. At 1.14 V the slow corner gives 30.3, 31.6, 31.9 and 16.4 dB.
+
+### Rejection at the other corners
+
+| Run | vdd | 1 MHz | 1.7 MHz | 5 MHz | 50 MHz |
+|---|---|---|---|---|---|
+| `ldo_psrr-typical` | 1.14 V | 29.7 dB | 31.1 dB | 31.8 dB | 18.8 dB |
+| `ldo_psrr-fast` | 1.135 V | 25.6 dB | 25.9 dB | 26.0 dB | 18.9 dB |
+| `ldo_psrr-fast` | 1.14 V | 24.6 dB | 24.7 dB | 24.7 dB | 18.4 dB |
+| `ldo_psrr-slow-crossing` | 1.135 V | 28.5 dB | 29.2 dB | 29.5 dB | 20.6 dB |
+| `ldo_psrr-fast-crossing` | 1.135 V | 40.8 dB | 41.8 dB | 36.1 dB | 13.5 dB |
+
+### Accuracy, dropout and current
+
+`vreg` at 1.135 V against an ideal 1.0 V `vref`, and the current drawn besides the load:
+
+| Run | 1 mA | 3 mA | 6 mA | 8 mA | Quiescent, 1 / 6 / 8 mA | Dropout at 6 mA |
 |---|---|---|---|---|---|---|
-| typical | 1.135 V | 0.967 V | 35.2 dB | 35.8 dB | 35.0 dB | 18.6 dB |
-| typical | 1.14 V | 0.968 V | 32.9 dB | 33.3 dB | 32.8 dB | 18.6 dB |
-| slow | 1.135 V | 0.963 V | 38.3 dB | 39.5 dB | 36.3 dB | 16.8 dB |
-| slow | 1.14 V | 0.964 V | 43.6 dB | 50.2 dB | 39.1 dB | 16.9 dB |
-| fast | 1.135 V | 0.972 V | 30.0 dB | 30.2 dB | 30.1 dB | 20.2 dB |
-| fast | 1.14 V | 0.973 V | 29.0 dB | 29.1 dB | 29.0 dB | 20.1 dB |
-| ss, −40 °C | 1.135 V | 0.953 V | 30.7 dB | 30.8 dB | 30.6 dB | 20.0 dB |
-| ff, 125 °C | 1.135 V | 0.989 V | 41.1 dB | 51.4 dB | 38.3 dB | 14.7 dB |
+| `ldo_psrr-typical` | 0.9963 V | 0.9955 V | 0.9945 V | 0.9940 V | 0.20 / 0.35 / 0.42 mA | 21 mV |
+| `ldo_psrr-slow` | 0.9993 V | 0.9981 V | 0.9967 V | 0.9959 V | 0.19 / 0.35 / 0.42 mA | 33 mV |
+| `ldo_psrr-fast` | 0.9968 V | 0.9961 V | 0.9954 V | 0.9950 V | 0.20 / 0.36 / 0.42 mA | 12 mV |
+| `ldo_psrr-slow-crossing` | 0.9881 V | 0.9874 V | 0.9867 V | 0.9862 V | 0.20 / 0.37 / 0.44 mA | 23 mV |
+| `ldo_psrr-fast-crossing` | 1.0133 V | 1.0117 V | 1.0100 V | 1.0091 V | 0.19 / 0.35 / 0.41 mA | 10 mV |
 
-The two crossing rows come from `ldo_psrr` run with the slow and fast models at the other end of the temperature range (`ldo_psrr-slow-crossing` and `ldo_psrr-fast-crossing`). The 10 mV sine at 1.135 V gives the same figures in the transient (typical 34.9, 35.6, 34.7 and 18.6 dB, slow 37.0, 38.8, 35.6 and 16.8 dB, fast 30.0, 30.1, 30.1 and 20.2 dB at 1, 1.7, 5 and 50 MHz), so the ripple troughs do not push the pass device out of regulation.
+From 1 to 8 mA `vreg` moves by 1.8 to 4.2 mV. The quiescent current follows the load, because the gate diode carries 1/50 of the pass current. The first version under the same conditions (`ldo_first-typical`, `ldo_first-slow`, trial deck) drew 0.35 mA at 6 mA and 0.40 to 0.41 mA at 8 mA, so the current is unchanged.
 
-Dropout and margin at 6 mA. Dropout is taken where `vreg` has fallen 10 mV below its value at 1.135 V:
+### Loop gain
 
-| Corner | Dropout | Margin at 1.135 V | Pass gate at 1.135 V |
+Loop gain is measured by breaking the loop at the gate of `Ma` in a copy of the netlist with that gate brought out (`ldo_loop`, trial deck). The first version is `ldo_loop_first`.
+
+| Run | DC gain, 1 / 6 / 8 mA | Crossover, 1 / 6 / 8 mA | Phase margin, 1 / 6 / 8 mA |
 |---|---|---|---|
-| typical | 119 mV | 50 mV | 0.576 V |
-| slow | 131 mV | 41 mV | 0.562 V |
-| fast | 105 mV | 58 mV | 0.607 V |
+| `ldo_loop-typical` | 59 / 45 / 43 dB | 42 / 64 / 68 MHz | 37° / 48° / 52° |
+| `ldo_loop-slow` | 55 / 40 / 38 dB | 32 / 47 / 48 MHz | 42° / 57° / 63° |
+| `ldo_loop-fast` | 61 / 48 / 46 dB | 52 / 82 / 88 MHz | 33° / 42° / 45° |
+| `ldo_loop-slow-crossing` | 59 / 47 / 45 dB | 43 / 70 / 75 MHz | 45° / 48° / 50° |
+| `ldo_loop-fast-crossing` | 52 / 39 / 37 dB | 35 / 51 / 53 MHz | 35° / 57° / 65° |
+| `ldo_loop_first-typical` | 35 / 20 / 17 dB | 53 / 62 / 60 MHz | 23° / 54° / 61° |
+| `ldo_loop_first-fast` | 37 / 22 / 19 dB | 68 / 83 / 81 MHz | 14° / 46° / 53° |
 
-The output impedance at 1.135 V and 6 mA (`ldo_psrr`) is flat up to about 10 MHz and peaks near the loop's crossover:
+The boost sits below 0.4 MHz, so the gain at 1 MHz and above is nearly that of the first version, and the phase margin at light load is better.
 
-| Corner | 1 MHz | 50 MHz | Peak |
+### Output impedance at 1.135 V and 6 mA
+
+| Run | 1 MHz | 50 MHz | Peak |
 |---|---|---|---|
-| typical | 8.3 Ω | 11.8 Ω | 13.5 Ω at 75 MHz |
-| slow | 10.9 Ω | 14.7 Ω | 14.7 Ω at 53 MHz |
-| fast | 6.5 Ω | 9.0 Ω | 13.3 Ω at 100 MHz |
+| `ldo_psrr-typical` | 6.5 Ω | 11.8 Ω | 14.7 Ω at 75 MHz |
+| `ldo_psrr-slow` | 8.2 Ω | 15.2 Ω | 15.5 Ω at 56 MHz |
+| `ldo_psrr-fast` | 5.3 Ω | 9.1 Ω | 14.6 Ω at 94 MHz |
 
-Start and load steps come from `ldo_start`. Its first instance gets an ideal 1.0 V `vref` and 10 µA before `en` rises at 0.23 µs, then load steps of 1, 8, 1, 6, 3, 1 and 8 mA. Its second instance takes `vref` and `ibias` from the bias cell, with `en` shared, as in the chip.
+### Start and load steps
 
-| Figure | typical | slow | fast |
-|---|---|---|---|
-| Start to 0.95 V after `en`, ideal `vref` | 4 ns | 7 ns | 1 ns |
-| Peak `vreg` during that start | 1.112 V | 1.092 V | 1.136 V |
-| Inrush from the rail | 27 mA | 24 mA | 30 mA |
-| With the bias cell: 98% of final after `en` | 0.52 µs | 0.66 µs | 0.40 µs |
-| With the bias cell: peak, `vreg` at 3 µs | 0.998 V, 0.998 V | 0.941 V, 0.941 V | 1.054 V, 1.053 V |
-| With the bias cell: inrush | 21 mA | 17 mA | 25 mA |
-| `vreg` at 1 mA, 2.8 µs after `en` | 1.038 V | 1.054 V | 1.007 V |
-| Dip on the 1 to 8 mA step at 3 µs | 0.976 V | 0.953 V | 0.952 V |
-| Peak on the 8 to 1 mA step at 4 µs | 1.056 V | 1.071 V | 1.050 V |
-| Ripple 0.3 to 1 µs after the 8 mA step (pk-pk) | 2.0 mV | 1.7 mV | 2.5 mV |
-| `vreg` at 6 mA, 9 µs after the step | 0.977 V | 0.967 V | 0.985 V |
-| `vreg` at 3 mA | 0.998 V | 0.998 V | 1.000 V |
-| `vreg` at 1 mA, 21.8 µs after `en` | 1.012 V | 1.020 V | 1.011 V |
-| `vreg` at 8 mA, 23.8 µs after `en` | 0.961 V | 0.942 V | 0.975 V |
+`ldo_start` gives its first instance an ideal 1.0 V `vref` and 10 µA before `en` rises at 0.23 µs, then load steps of 1, 8, 1, 6, 3, 1 and 8 mA, each in 10 ns. Its second instance takes `vref` and `ibias` from the bias cell with a 6 mA load, as in the chip. The supply is the corner's.
 
-The steps settle without ringing at every corner, so the loop is stable from 1 to 8 mA, although the impedance peaks show only a moderate phase margin.
+| Figure | typical | slow | fast | slow, −40 °C | fast, 125 °C |
+|---|---|---|---|---|---|
+| Start to 0.95 V after `en`, ideal `vref` | 9 ns | 11 ns | 7 ns | 22 ns | 5 ns |
+| Peak `vreg` during that start | 1.099 V | 1.096 V | 1.099 V | 1.018 V | 1.123 V |
+| `vreg` 1 µs after `en`, 1 mA | 1.007 V | 1.016 V | 1.006 V | 0.992 V | 1.029 V |
+| Inrush from the rail | 23 mA | 24 mA | 23 mA | 15 mA | 29 mA |
+| With the bias cell: 98% of final after `en` | 0.48 µs | 0.60 µs | 0.36 µs | 0.91 µs | 0.27 µs |
+| With the bias cell: final `vreg` | 1.001 V | 0.956 V | 1.045 V | 0.953 V | 0.952 V |
+| With the bias cell: peak | 1.001 V | 0.956 V | 1.045 V | 0.953 V | 0.970 V |
+| Dip on the 1 to 8 mA step at 3 µs | 0.856 V | 0.829 V | 0.887 V | 0.835 V | 0.864 V |
+| Peak on the 8 to 1 mA step at 4 µs | 1.073 V | 1.080 V | 1.062 V | 1.047 V | 1.103 V |
+| Recovery within 5 mV after the 1 to 6 mA step | 1.17 µs | 1.66 µs | 0.83 µs | 1.30 µs | 1.10 µs |
+| `vreg` settled at 1 / 3 / 6 / 8 mA | 0.9994 / 0.9986 / 0.9976 / 0.9966 V | 0.9995 / 0.9983 / 0.9967 / 0.9932 V | 1.0020 / 1.0014 / 1.0008 / 1.0003 V | 0.9883 / 0.9875 / 0.9866 / 0.9849 V | 1.0132 / 1.0117 / 1.0100 / 1.0085 V |
 
-With an ideal `vref` already at 1.0 V, the enable step lets the gate sink pull the pass device fully on before the loop closes. In the chip `vref` rises with the bias cell, and the second instance shows no overshoot. Its final value follows `vref`, which is 0.947 V at slow and 1.047 V at fast (see the bias note).
+The runs are `ldo_start-typical`, `-slow`, `-fast`, `-slow-crossing` and `-fast-crossing`. Every step recovers without ringing. The step response has two parts: the fast path holds `vreg` within its own load regulation of about 10 mV/mA in the first nanoseconds, and the DC gain removes the rest with the `Rh`·`Ch` time constant, so a 7 mA step leaves a tail of 1 to 2 µs. The first step, 2.8 µs after `en`, also comes before `vbf` has settled.
+
+With the bias cell, `vreg` follows `vref` to within 2 mV at the three corners. The bias cell's `vref` at the fast process and 125 °C is 0.943 V, below its window (see the bias note).
+
+## Supply rejection at 50 MHz
+
+At 50 MHz the output capacitor is 62.8 mS (16 Ω), and the pass device's output conductance is 17 mS at typical and 19 mS at slow. With the gate following `vdd` exactly and no loop, rejection would be |gds + jωC| / gds, which is 11.7 dB. The loop crosses over at 47 to 82 MHz at 6 mA and adds only a few dB there, so the injection does most of the work.
+
+The injection must move the gate by k = 1 + gds/gm, which is 1.28 at typical and 1.37 at slow. Node `g` carries the gate capacitance of the pass device (about 1.5 to 2 pF) against the diode's 1/gm of 1.2 to 2 mS, so its pole sits at 200 to 300 MHz. With the loop broken (`ldo_gate_first-typical`, trial deck of the first version), the gate moves 1.16 times the ripple with a lag of 6.9° at 50 MHz. The lag leaves a quadrature current of gm·k·sin φ = 61 mS × 1.16 × 0.12 = 8.5 mS, against 65 mS of output admittance, which limits rejection to about 18 dB. This matches the 16 to 21 dB measured at 50 MHz at every corner.
+
+For 30 dB the residual must be below 65 mS / 31.6 = 2.1 mS, so the lag must be under about 1.5°. The pole at `g` must then sit above 1.9 GHz, which needs about 20 mS in the gate diode, or about 1 mA, three times the regulator's whole current budget. Keeping the lag as it is, the output capacitor would have to reach 31.6 × 8.5 mS / (2π × 50 MHz) = 860 pF (about 580,000 µm²), and without any cancellation 1.7 nF. A wider or longer pass device lowers the output conductance only modestly (2000 µm: 13.9 mS, 4000 µm × 0.3 µm: 9.1 mS at typical, `ldo_pass-typical`) while it doubles or triples the gate capacitance, which lowers the pole at `g` in proportion. So 30 dB at 50 MHz is out of reach with a PMOS pass device on a 1.135 V rail and a sensible capacitor. The best figure is the 19.0 dB at typical and 15.9 dB at slow above. The 200 pF capacitor is kept, because a smaller one lowers the 50 MHz figure further in proportion.
 
 ## Failures met
 
-These failures were found in schematic trial runs of earlier versions of the cell.
+These failures were found in schematic trial runs of this version.
 
 | Failure | Cause | Fix |
 |---|---|---|
-| PSRR far below 30 dB at every frequency in the first cut | The pass device's drain conductance at 135 mV (15 to 20 mS) is of the same order as the loop's transconductance, and 200 pF only reaches 63 mS at 50 MHz. | Ripple injection into the gate through `Minj`, with its gate held to ground by `Rb` and `Cb`. |
-| The error amplifier had no headroom (pair drains below the tail) | NMOS inputs at 1.0 V leave about 0.1 V for PMOS loads at 1.135 V. | Folded the pair into a wide common-gate PMOS biased from a long, narrow diode. |
-| Regulation lost at light load | The folded current never reached zero, so the pass device carried at least 6 mA. | Tail raised to 40 µA against a 30 µA fold source. |
-| Start took 3.7 µs | `vbf` started at 0 V, so `Minj` held the pass device off until `Cb` charged. | `Mpre` parks `vbf` at `vdd` while `en` is low, so the injection ramps in instead of out. |
-| Output not off with `en` low | With the bias still on, the 240 µA gate sink overpowered `Moff`. | `Mbo` pulls `ibias` low when `en` is low. |
-| No regulation at ff and 125 °C (PSRR 7 dB, 1.12 V at 1 mA) | With a 1 µm `Mpd` the fold node `a` sat 50 mV above the pair's tail, so `Ma` ran in triode and the fold current never reached zero. | `Mpd` and `Mps` doubled in width, which lifts `a` by about 0.1 V. |
+| `vreg` 28 to 37 mV below `vref` at 6 mA and dropout of 105 to 131 mV in the first version | The loop's DC gain was about 7, set by diode loads on `b` and `g`. | `M6` made a diode only above 0.4 MHz through `Rh` and `Ch`, which raises the DC gain to 40 to 61 dB. |
+| The DC gain placed on `g` instead of `b` wrecked the rejection from 1 to 5 MHz | With `M8` as a current source at low frequency, `Minj`'s ripple current met a high impedance at `g` and moved the gate far more than 1.2 times the ripple. | The high impedance was moved to the fold node `b`, so `g` stays a diode at every frequency. |
+| `vreg` still 30 mV below `vref` | The fold source ran at 0.24 V drain voltage against 0.69 V on its diode, and the tail carried 47 µA, not 40 µA. | `Mpc` holds `Mpd` at the drain voltage of `Mps`, and `Mps` was sized at 3.2 times `Mpd`. |
+| Rejection from 1 to 5 MHz fell to 20 to 25 dB with `vreg` at 1.00 V | The injection was sized for the 165 mV across the pass device that the first version's offset gave, and at 135 mV the output conductance is larger. | `Minj` raised to 50 µm on a 6 µm diode (85 µA), chosen from a sweep of 50 to 70 µm at five corners (`ldo_injection`). |
+| `vreg` near 1.0 V with `en` low, then an overshoot to 1.17 V at start | `M6` is off with `en` low, so leakage through the fold lifted `b`, and `M7` pulled the gate down against `Moff`. | `Mbz` holds `b` low while `en` is low. |
+
+A replica of the pass device was also tried in place of the injection: `M8` had its drain held at `vreg`'s level by a cascode biased from `vref`, so its current carries the same output conductance as the pass device at every corner. It gave 30 to 40 dB from 1 to 5 MHz at typical, slow and fast with half the current, but the gate node lagged more and 50 MHz fell to 8 to 14 dB (`ldo_replica`). It was not kept.
 
 ## Open items
 
-- PSRR at 50 MHz is 17 to 20 dB against the 30 dB row. The residual at 50 MHz is a quadrature current from the gate node's lag and the pass device's capacitances, so more injection makes it worse. A schematic trial with 500 pF instead of 200 pF barely helped.
-- PSRR from 1 to 5 MHz is 29.0 to 30.2 dB at fast and 29.6 to 30.8 dB at ss and −40 °C, at the limit, because the injection is sized for typical and slow.
-- The PSRR above is measured where the loop settles, 28 to 37 mV below `vref`, so the pass device has about 170 mV across it rather than 135 mV. A schematic trial that moved `vreg` to 1.00 V by halving `Ma` lowered PSRR from 1 to 5 MHz to 16 to 24 dB at typical and slow, and raising the injection did not recover it at every corner. The cancellation is a narrow optimum that depends on the pass device's headroom, so the DC offset and the injection have to be designed together.
-- Dropout by the 10 mV criterion is 105 to 131 mV against 70 mV. The pass gate still has about 0.56 V of drive left at 1.135 V, so the pass device is not saturated. The sag comes from the loop's low DC gain (about 7), which also sets `vreg` 28 to 37 mV below `vref` at 6 mA (47 mV at ss and −40 °C).
-- Load regulation is about 11 mV/mA at slow (1.020 V at 1 mA, 0.942 V at 8 mA).
-- The regulator was not run with the bias cell at the crossings.
+- Rejection from 1 to 5 MHz is 27.6 to 28.1 dB at slow and 25.6 to 26.0 dB at fast at 1.135 V, against 30 dB. The cancellation needs k − 1 = gds/gm, which is 0.23 at fast, 0.28 at typical and 0.37 at slow (`ldo_pass`), while the injection gives a fixed ratio. The first version's 30 to 40 dB came from the 28 to 37 mV offset, which left 165 mV across the pass device.
+- Rejection at 50 MHz is 13.5 to 20.6 dB, for the reason above.
+- The offset from `vref` is −6 to −1 mV at the three corners, −13 mV at the slow process and −40 °C and +10 mV at the fast process and 125 °C. The offset moves with temperature by about 25 mV over the range, and its cause was not isolated.
+- The dip on a 1 to 8 mA step in 10 ns is 116 to 173 mV, against 62 mV at typical and 101 mV at slow in the first version (`ldo_start_first`, the first version in the same bench), whose 8 mA level then sat 55 to 83 mV below its 1 mA level. A trial with `Ch` at one unit (0.6 pF) shortened the recovery to 0.38 µs at typical and 0.55 µs at slow (`ldo_start_ch1`) but cost 1 to 3 dB at 1 MHz (`ldo_psrr_ch1`).
+- The quiescent current reaches 0.42 mA at 8 mA.
+- `ldo_psrr` uses an ideal 10 µA `ibias`. The bias cell gives 9 to 12 µA over the corners, which scales the injection with it.

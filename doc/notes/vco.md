@@ -1,6 +1,6 @@
 # vco
 
-The oscillator core is an NMOS cross-coupled pair on an NMOS tail. The coil (`spice/coil.spice`, 1.0 nH differential) sits outside the cell with its centre tap on vreg, so both drains rest at 1.0 V. The tail mirrors the 50 µA that the bias cell sources into `ibias` up to 3.1 mA. The tank capacitance and all tuning are in `bank` (see `doc/notes/bank.md`).
+The oscillator core is an NMOS cross-coupled pair on an NMOS tail. The coil (`spice/coil.spice`, 1.0 nH differential) sits outside the cell with its centre tap on vreg, so both drains rest at 1.0 V. The tail mirrors the 50 µA that the bias cell sources into `ibias` up to about 3.05 mA (62 times). The tank capacitance and all tuning are in `bank` (see `doc/notes/bank.md`).
 
 | Port | Direction | Use |
 |---|---|---|
