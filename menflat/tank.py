@@ -9,9 +9,10 @@ import numpy as np
 
 from menflat import measure, spice
 
-SETTLE = 3e-9
-POINT = 4e-9
-DIVIDE_POINT = 18e-9
+START = 10e-9
+SETTLE = 0.6e-9
+POINT = 3.4e-9
+DIVIDE_POINT = 15e-9
 STEP = 4e-12
 
 # Bench around the tank: both regulators, the divider chain and its real loads.
@@ -65,11 +66,14 @@ class Sweep:
 
 
 def schedule(tunes, divide_tunes):
-    """Tune steps of one run: each point settles, then is measured."""
+    """Tune steps of one run: each point settles, then is measured.
+
+    The first point waits for the oscillator and the dividers to start. A divider point is long enough for two
+    feedback periods at the bottom of the range."""
     points, time = [], 0.0
     for index, tune in enumerate(tunes):
-        length = DIVIDE_POINT if tune in divide_tunes else POINT
-        settle = SETTLE if index == 0 else 0.6e-9
+        settle = START if index == 0 else SETTLE
+        length = settle + (DIVIDE_POINT if tune in divide_tunes else POINT)
         points.append(Point(tune, time + settle, time + length, tune in divide_tunes))
         time += length
     return points
