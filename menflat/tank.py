@@ -119,7 +119,8 @@ def run_code(code, tunes, divide_tunes, folder, standins=()):
 def sweep(codes, tunes, divide_tunes=(), folder=None, workers=None, standins=()):
     """Run every code, one ngspice process a worker."""
     folder = Path(folder or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "run" / "tank")
-    workers = workers or int(os.environ.get("MENFLAT_WORKERS", "3"))
+    # Under signoff the corners already run side by side, so each sweep takes fewer cores.
+    workers = workers or int(os.environ.get("MENFLAT_WORKERS", "2" if os.environ.get("SIGNOFF_DIR") else "3"))
     result = Sweep()
     with ThreadPoolExecutor(workers) as pool:
         for code, frequency, errors in pool.map(lambda code: run_code(code, tunes, divide_tunes, folder, standins), codes):
