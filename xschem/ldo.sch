@@ -60,10 +60,10 @@ C {lab_pin.sym} 320 300 0 0 {name=l32 lab=vdd}
 T {wide fold device, keeps node a about 0.2 V below vdd} 340 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=M6 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 270 0 0 {name=l33 lab=b}
-C {lab_pin.sym} 580 300 0 0 {name=l34 lab=h}
+C {lab_pin.sym} 580 300 0 0 {name=l34 lab=b}
 C {lab_pin.sym} 620 330 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 620 300 0 0 {name=l36 lab=vss}
-T {10 uA like M0 at DC, a diode of b above 0.4 MHz through Ch} 640 240 0 0 0.15 0.15 {}
+T {diode load of the fold; a diode only at high frequency let the loop drift off at slow and fast} 640 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=M7 l=0.25u w=24u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 270 0 0 {name=l37 lab=g}
 C {lab_pin.sym} 880 300 0 0 {name=l38 lab=b}
@@ -158,14 +158,6 @@ C {lab_pin.sym} 280 1200 0 0 {name=l94 lab=pb}
 C {lab_pin.sym} 320 1230 0 0 {name=l95 lab=pb}
 C {lab_pin.sym} 320 1200 0 0 {name=l96 lab=vdd}
 T {matches Mcg, holds Mpd at the drain voltage of Mps} 340 1140 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 600 1200 0 0 {name=Rh w=0.5e-6 l=450e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 1170 0 0 {name=l97 lab=ibias}
-C {lab_pin.sym} 600 1230 0 0 {name=l98 lab=h}
-T {234k with Ch, corner near 0.4 MHz} 640 1140 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 900 1200 0 0 {name=Ch model=cap_cmim w=20e-6 l=20e-6 m=3 spiceprefix=X}
-C {lab_pin.sym} 900 1170 0 0 {name=l99 lab=b}
-C {lab_pin.sym} 900 1230 0 0 {name=l100 lab=h}
-T {1.8 pF, ties the M6 gate to b at high frequency} 940 1140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=Mbz l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1170 0 0 {name=l101 lab=b}
 C {lab_pin.sym} 1180 1200 0 0 {name=l102 lab=enb}

@@ -19,6 +19,7 @@ leaf), then with the leaves swapped for their transistor cells one group at a ti
 | every leaf | none | 607 ps | 1.75 | 0.35 min | `build/run/beh` |
 | vco, bank, cmldiv, fabbuf, tspc, fabdrv, pfd, cp | lpf, ldo, bias | 587 ps | 1.09 | 9.7 min | `build/run/swap1` |
 | vco, bank, cmldiv, fabbuf, tspc, fabdrv | + pfd, cp | 603 ps | 41.9 (failed, see below) | 25.9 min | `build/run/swap2` |
+| vco, bank | + cmldiv, fabbuf, tspc, fabdrv | 1302 ps | 0.32 | 44.7 min | `build/run/swap3` |
 
 ## Failures met
 
