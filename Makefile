@@ -22,7 +22,7 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 
 # frequency and Kvco per band code
 bench: netlist
-	MENFLAT_CORNER=$(CORNER) $(PYTHON) -m menflat.tuning --out build/run/tuning-$(CORNER)
+	MENFLAT_CORNER=$(CORNER) $(PYTHON) -m menflat.tuning --out build/run/tuning-$(CORNER) --plot doc/tuning_$(CORNER).png
 
 # closed loop on transistors, with its lock transient
 loop: netlist

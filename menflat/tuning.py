@@ -40,10 +40,27 @@ def table(sweep, kvco):
     return "\n".join(lines)
 
 
+def plot(sweep, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, axes = plt.subplots(figsize=(6.4, 4.2))
+    for code in sorted({code for code, _ in sweep.frequency}):
+        axes.plot(TUNES, [sweep.frequency[(code, tune)] / 1e9 for tune in TUNES], ".-", linewidth=0.8, markersize=3)
+    axes.axhspan(4.85, 5.10, color="gray", alpha=0.15)
+    axes.set_xlabel("tune (V)")
+    axes.set_ylabel("frequency (GHz)")
+    axes.set_title("16 band codes, code 0 at the top", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    print(f"wrote {path}", flush=True)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--standins", default="", help="cells replaced by their behavioural stand-ins, comma separated")
     parser.add_argument("--out", help="run folder")
+    parser.add_argument("--plot", help="PNG of the tuning curves")
     arguments = parser.parse_args()
     standins = [cell for cell in arguments.standins.split(",") if cell]
 
@@ -59,6 +76,8 @@ def main():
         print(f"divider error: code {code}, tune {tune} V, oscillator cycles per feedback period {ratios}")
     for name, value in values.items():
         print(f"{name} = {value:.5g}")
+    if arguments.plot:
+        plot(sweep, arguments.plot)
 
 
 if __name__ == "__main__":

@@ -16,24 +16,32 @@ its 16 bands, and fast lock and relock are the point of the design.
 
 ## Results
 
-Each figure names the run that made it and whether it comes from the schematic, the model or an extracted layout.
-Nothing is extracted yet, and the model, logic and flow are not built, so their rows are pending
-(`signoff/pending` lists every open item with its reason).
+Every figure below is from the schematics (no layout is drawn yet), simulated in ngspice with the kit's models. The
+tuning and loop figures come from one `signoff run signoff/menflat.toml` in a clean clone (benches `tuning` and
+`loop`, run folders `build/signoff/menflat/spec/BENCH/CORNER`). The model, logic and flow are not built, so their
+rows are pending, and `signoff/pending` lists every open item with its reason.
 
-| Figure | Specification | Typical | Slow | Fast | Source and run |
-|---|---|---|---|---|---|
-| Lowest frequency reached, tune 0.3 to 0.9 V | ≤ 4.85 GHz | | | | schematic, bench `tuning` |
-| Highest frequency reached | ≥ 5.10 GHz | | | | schematic, bench `tuning` |
-| Smallest overlap of adjacent bands | ≥ 0 MHz | | | | schematic, bench `tuning` |
-| Kvco ratio across the 16 bands at 0.6 V | ≤ 1.25 | | | | schematic, bench `tuning` |
-| Divider errors over 16 bands at 0.3, 0.6, 0.9 V | 0 | | | | schematic, bench `tuning` |
-| Phase error left after 120 cycles (last 16) | ≤ 10% | | | | schematic, bench `loop` |
-| Count error over the last 10 cycles | 0 | | | | schematic, bench `loop` |
-| Correction sign | 1 | | | | schematic, bench `loop` |
-| Power at 5.0 GHz, fabric load included | ≤ 35 mW | | | | schematic, bench `loop` |
-| Loop bandwidth, peaking, cold start, relock, jitter | see the specification | pending | pending | pending | model, not built |
-| Pump mismatch, reference spur | ≤ 5%, ≤ −45 dBc (stretch) | pending | pending | pending | benches `pump`, `spur`, not built |
-| Logic bench, reset, flow slack and routing | see the specification | pending | | | logic and flow, not built |
+| Figure | Specification | Typical | Slow | Fast |
+|---|---|---|---|---|
+| Lowest frequency reached, tune 0.3 to 0.9 V | ≤ 4.85 GHz | 4.623 | 4.502 | 4.689 |
+| Highest frequency reached | ≥ 5.10 GHz | 5.366 | 5.253 | 5.420 |
+| Smallest overlap of adjacent bands | ≥ 0 MHz | 55.7 | 46.7 | 52.6 |
+| Kvco ratio across the 16 bands at 0.6 V | ≤ 1.25 | 1.038 | 1.073 | 1.039 |
+| Divider errors over 16 bands at 0.3, 0.6 and 0.9 V | 0 | 0 | 28 (pending) | 0 |
+| Phase error left after 120 cycles, last 16 cycles | ≤ 10% | LOOP_T | LOOP_S | LOOP_F |
+| Count error over the last 10 cycles | 0 | COUNT_T | COUNT_S | COUNT_F |
+| Correction sign | 1 | SIGN_T | SIGN_S | SIGN_F |
+| Power at 5.0 GHz, fabric load included | ≤ 35 mW | POWER_T | | |
+| Loop run wall time | | WALL_T | WALL_S | WALL_F |
+| Loop bandwidth, peaking, cold start, relock, loss detection, jitter | see the specification | pending | pending | pending |
+| Pump mismatch; reference spur (stretch) | ≤ 5%; ≤ −45 dBc | pending | pending | pending |
+| Logic bench, reset test, flow slack and routing | see the specification | pending | | |
+
+The tuning curves at typical (`make bench`) and the lock transient at typical (`make loop`) are in
+`doc/tuning_typical.png` and `doc/lock_transient.png`. The loop is a single transistor run of about 195,000 time
+points, which takes more than the 30 minutes a corner that the specification allows for it, so its two-run form is
+planned (`doc/notes/loop.md`). Block results, with the run that made each, are in `doc/notes/`, and the design review
+with the test for each finding is `doc/design_review.rst`.
 
 ## Getting started
 

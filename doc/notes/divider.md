@@ -121,3 +121,4 @@ The figures in this table come from scratch runs of the earlier schematics, on t
 - The slow process at −40 °C fails. On a 12 ns cut of `divider_chain` at 5.0 GHz with ss models, 1.14 V and −40 °C, the `fabbuf` input stage has a gain below one at 2.5 GHz on 1.0 V, `ck` stays high and the chain stops. The same cut with vclk at 1.1 V divides correctly. The fast process at 125 °C and 1.14 V divides correctly on the same cut. Neither cut is a project bench.
 - The whole of `fabdrv` takes 222/233 ps at slow against the 60 ps in the plan. Only its output stage (44/61 ps) is on vdd, and the vdd sensitivity above is what the supply jitter budget uses. A stage takes about 50 ps at slow, so 60 ps for the whole cell would leave one stage and put its 164 µm of gate on `tspc1`.
 - The reset of `tspc2` to `tspc4` while the clocks run was checked only in a scratch run, where they went low within one `ck` period and resumed on release.
+- In the sign-off bench `tuning` at slow (`build/signoff/menflat/spec/tuning/slow`, schematic), the chain miscounts on 28 of 48 band and tune points, on every code from 0 to 10 above about 4.8 GHz. There the CML divider sees `vreg` at 0.94 V from the regulator and a tank swing of 0.23 V a side (0.46 V peak differential), against 1.0 V and 0.5 V a side in its block bench. Typical and fast miscount nowhere. The divider needs its sensitivity checked at the regulator's low output and the oscillator's slow-corner swing, and either a larger swing or more gain in the latch.

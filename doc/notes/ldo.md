@@ -17,13 +17,13 @@ The regulator drops the 1.2 V rail to 1.0 V through a PMOS pass device and follo
 
 The error amplifier is an NMOS pair at the 1.0 V common mode, folded into a wide PMOS common-gate device (`Mcg`) so that the pair keeps drain headroom down to a 1.07 V rail. The fold node `b` drives `M7`, which sinks current from the pass-gate node `g`. Node `g` is loaded by a diode PMOS (`M8`), and the pass device (1000 µm, minimum length) is 50 times `M8`. The loop has its dominant pole at the output, set by 200 pF of `cap_cmim` (`C1`, 334 units of 20 µm × 20 µm, about 134,000 µm²), which also holds the oscillator's and dividers' high-frequency current.
 
-The diode on `b` (`M6`) is a diode only above about 0.4 MHz. Its gate `h` is tied to `b` through `Ch` (1.8 pF) and to the `ibias` diode through `Rh` (234 kΩ), so at DC `M6` is a 10 µA current source matched to `M0`. The fold node then has a high impedance at low frequency, and the loop gain at DC and 6 mA rises from 20 dB to 45 dB at typical. Because the fold current is fixed by `M6`, the pair settles where the fold source (`Mps`, 3.2 times `Mpd`) less 10 µA equals half the tail current, which puts `vreg` within about 5 mV of `vref`. `Mpc` matches `Mcg` and holds the drain of `Mpd` at the drain voltage of `Mps`, so the fold current follows `ibias` over the corners. When `en` is low, `M6` is off and `Mbz` holds `b` low; without it, leakage lifts `b` and turns the pass device on.
+`M6` is a plain diode load on the fold node `b`, so the loop's DC gain is about 20 dB and `vreg` sits below `vref` by about 10 mV for each milliampere of load. A higher-gain version, with `M6` a diode only above 0.4 MHz, regulated well in the block bench but drifted off under the oscillator's load at slow and fast (see Failures met), and was taken back. `Mpc` matches `Mcg` and holds the drain of `Mpd` at the drain voltage of `Mps`, so the fold current follows `ibias` over the corners. When `en` is low, `Mbz` holds `b` low; without it, leakage lifts `b` and turns the pass device on.
 
 At 1.135 V the pass device has 135 mV across it and sits at the edge of saturation, with an output conductance of 16 to 19 mS against a transconductance of 52 to 70 mS at 6 mA (`ldo_pass-typical`, `-slow`, `-fast`). A diode-referenced gate follows `vdd` exactly, so the full output conductance reaches the output. To cancel it, the gate is driven slightly above the supply ripple: `Minj` injects a current proportional to the ripple into `g`, because its gate (`vbf`) is held to ground by `Cb` above about 50 kHz while `Rb` ties it to its diode `Mdi` at DC. The gate then moves about 1.2 times the ripple. `Minj` carries about 85 µA at DC in a 50 µm device, so it runs deeper in weak inversion and gives more transconductance per microampere than the first version's 100 µA in 20 µm.
 
-When `en` is low, `Moff` holds the pass gate at `vdd`, `Mdis` pulls `vreg` low, `Mbo` stops every mirror, and `Mpre` parks `vbf` at `vdd`. Note that after `en` rises the injection takes about 3 µs (the `Rb`·`Cb` time constant) to reach full strength, and the DC gain takes about 1 µs (`Rh`·`Ch`) to settle.
+When `en` is low, `Moff` holds the pass gate at `vdd`, `Mdis` pulls `vreg` low, `Mbo` stops every mirror, and `Mpre` parks `vbf` at `vdd`. Note that after `en` rises the injection takes about 3 µs (the `Rb`·`Cb` time constant) to reach full strength.
 
-The cell has 23 transistors, 3 `cap_cmim`, 2 `rppd` and a wire load.
+The cell has 23 transistors, 2 `cap_cmim`, 1 `rppd` and a wire load.
 
 ## Results
 
@@ -31,14 +31,14 @@ Every figure below comes from schematic simulation of the benches named, with al
 
 ### R2 run
 
-Rejection at 1.135 V with 6 mA (`ldo_psrr-typical` and `ldo_psrr-slow`). Dropout is taken where `vreg` has fallen 10 mV below its value at 1.135 V, and the margin is 1.135 V less the supply at that point.
+Rejection at 1.135 V with 6 mA, with the plain diode on `b` (`ldo_psrr-typical` and `ldo_psrr-slow`, run again after the change). Dropout is taken where `vreg` has fallen 10 mV below its value at 1.135 V, and the margin is 1.135 V less the supply at that point.
 
-| Corner | `vreg` | 1 MHz | 1.7 MHz | 5 MHz | 50 MHz | Dropout | Margin |
+| Corner | `vreg` at 1 / 6 / 8 mA | 1 MHz | 1.7 MHz | 5 MHz | 50 MHz | Dropout | Margin |
 |---|---|---|---|---|---|---|---|
-| typical | 0.995 V | 31.5 dB | 34.2 dB | 35.9 dB | 19.0 dB | 21 mV | 119 mV |
-| slow | 0.997 V | 27.6 dB | 28.1 dB | 28.1 dB | 15.9 dB | 33 mV | 106 mV |
+| typical | 1.003 / 0.952 / 0.932 V | 18.2 dB | 18.2 dB | 18.1 dB | 14.3 dB | 137 mV | 46 mV |
+| slow | 1.022 / 0.966 / 0.945 V | 27.2 dB | 27.3 dB | 27.1 dB | 16.9 dB | 129 mV | 41 mV |
 
-The 10 mV sine gives the same rejection in the transient (typical 31.3, 33.6, 35.9 and 18.9 dB, slow 27.4, 28.0, 28.0 and 15.9 dB at 1, 1.7, 5 and 50 MHz), so the troughs do not push the pass device out of regulation. At 1.14 V the slow corner gives 30.3, 31.6, 31.9 and 16.4 dB.
+The 10 mV sine gives the same rejection in the transient (typical 18.1 dB at 1 MHz and 14.3 dB at 50 MHz, slow 27.2 and 16.9 dB). Every table below this one was measured on the higher-gain version that was taken back, and is kept as the record of that attempt.
 
 ### Rejection at the other corners
 
@@ -129,10 +129,14 @@ These failures were found in schematic trial runs of this version.
 | `vreg` still 30 mV below `vref` | The fold source ran at 0.24 V drain voltage against 0.69 V on its diode, and the tail carried 47 µA, not 40 µA. | `Mpc` holds `Mpd` at the drain voltage of `Mps`, and `Mps` was sized at 3.2 times `Mpd`. |
 | Rejection from 1 to 5 MHz fell to 20 to 25 dB with `vreg` at 1.00 V | The injection was sized for the 165 mV across the pass device that the first version's offset gave, and at 135 mV the output conductance is larger. | `Minj` raised to 50 µm on a 6 µm diode (85 µA), chosen from a sweep of 50 to 70 µm at five corners (`ldo_injection`). |
 | `vreg` near 1.0 V with `en` low, then an overshoot to 1.17 V at start | `M6` is off with `en` low, so leakage through the fold lifted `b`, and `M7` pulled the gate down against `Moff`. | `Mbz` holds `b` low while `en` is low. |
+| In the tuning bench (bias cell, oscillator and CML divider as the load) `vreg` fell from 0.96 V to 0.67 V in 20 ns at slow, with the pass gate at the rail, and rose to 1.23 V at fast, so the oscillator died at slow and every band was wrong at fast. The operating point was right at every corner. | The AC-only diode on `b` left the fold node at high impedance below 0.4 MHz, and the oscillator's start-up current moved `b` and `h` together through `Ch`; the loop did not pull back within the run. Not isolated further. | `M6` made a plain diode again and `Rh`, `Ch` removed. A 40 ns tank run at each corner, the tuning deck with only that change, then held `vreg` at 0.940, 0.975 and 1.015 V at slow, typical and fast. The cost is the first version's low gain: load regulation of about 10 mV/mA and less rejection (R2 run above). |
 
 A replica of the pass device was also tried in place of the injection: `M8` had its drain held at `vreg`'s level by a cascode biased from `vref`, so its current carries the same output conductance as the pass device at every corner. It gave 30 to 40 dB from 1 to 5 MHz at typical, slow and fast with half the current, but the gate node lagged more and 50 MHz fell to 8 to 14 dB (`ldo_replica`). It was not kept.
 
 ## Open items
+
+- The regulator needs a second gain stage with its own compensation, so that the DC gain is high without a slow internal node. Until then rejection is 18 dB at typical and 27 dB at slow from 1 to 5 MHz against a 30 dB target, dropout is 129 to 137 mV against 70 mV, and `vreg` moves about 10 mV/mA.
+- The items below were found on the higher-gain version and still apply to the injection.
 
 - Rejection from 1 to 5 MHz is 27.6 to 28.1 dB at slow and 25.6 to 26.0 dB at fast at 1.135 V, against 30 dB. The cancellation needs k − 1 = gds/gm, which is 0.23 at fast, 0.28 at typical and 0.37 at slow (`ldo_pass`), while the injection gives a fixed ratio. The first version's 30 to 40 dB came from the 28 to 37 mV offset, which left 165 mV across the pass device.
 - Rejection at 50 MHz is 13.5 to 20.6 dB, for the reason above.
