@@ -8,9 +8,17 @@ CELLS = vco bank cmldiv fabbuf tspc fabdrv pfd cp lpf ldo bias
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 CONFIGS = $(wildcard signoff/*.toml)
 
-.PHONY: all netlist bench loop unit test clean review supply-delay ldo-psrr pump-currents
+.PHONY: all deps netlist bench loop unit test clean review supply-delay ldo-psrr pump-currents
 
 all: netlist
+
+# Python packages that the benches and tests import
+deps: build/.deps
+
+build/.deps: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 # leaf netlists from xschem
 netlist: $(NETLISTS)
@@ -21,11 +29,11 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@test -s $@ || (echo "xschem wrote no netlist for $*"; false)
 
 # frequency and Kvco per band code
-bench: netlist
+bench: deps netlist
 	MENFLAT_CORNER=$(CORNER) $(PYTHON) -m menflat.tuning --out build/run/tuning-$(CORNER) --plot doc/tuning_$(CORNER).png
 
 # closed loop on transistors, with its lock transient
-loop: netlist
+loop: deps netlist
 	MENFLAT_CORNER=$(CORNER) $(PYTHON) -m menflat.loop --out build/run/loop-$(CORNER) --plot doc/lock_transient.png
 
 # design review runs, outside CI: R1, R2 and R5 at typical and slow
@@ -42,7 +50,7 @@ pump-currents: netlist
 	for corner in $(REVIEW_CORNERS); do $(PYTHON) -m menflat.run --corner $$corner bench/blocks/cp_currents.spice || exit 1; done
 
 # measurement code
-unit:
+unit: deps
 	$(PYTHON) -m pytest -q tests
 
 # unit tests, then every sign-off configuration

@@ -89,8 +89,9 @@ that comes with a part not yet built (those parts stand in ``signoff/pending``).
      - serious
      - The transistor loop runs 120 reference cycles from a phase error of 300 ps or more, and the two-run form is
        used where a corner would pass 30 minutes.
-     - Now: bench ``loop`` (``loop.lock_error_pct``) and its wall time at typical (loop note). Later: model phase
-       step at each corner's trimmed gain at 80, 100 and 120 cycles.
+     - Now: bench ``loop`` (``loop.lock_error_pct``, 1.09% at typical after 120 cycles) and its wall time, 50 minutes
+       a corner, so the two-run form is planned (loop note). Later: model phase step at each corner's trimmed gain at
+       80, 100 and 120 cycles.
    * - R10
      - The reference returns at a random phase up to 6.4 ns, so settling takes 1.1 to 1.2 µs plus 0.41 µs of lock
        detection, over 1.5 µs; tune rails through R during the loss, outside a fit over 0.3 to 0.9 V.

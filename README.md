@@ -23,19 +23,23 @@ rows are pending, and `signoff/pending` lists every open item with its reason.
 
 | Figure | Specification | Typical | Slow | Fast |
 |---|---|---|---|---|
-| Lowest frequency reached, tune 0.3 to 0.9 V | ≤ 4.85 GHz | 4.623 | 4.502 | 4.689 |
-| Highest frequency reached | ≥ 5.10 GHz | 5.366 | 5.253 | 5.420 |
-| Smallest overlap of adjacent bands | ≥ 0 MHz | 55.7 | 46.7 | 52.6 |
+| Lowest frequency reached, tune 0.3 to 0.9 V (GHz) | ≤ 4.85 | 4.623 | 4.502 | 4.689 |
+| Highest frequency reached (GHz) | ≥ 5.10 | 5.366 | 5.253 | 5.420 |
+| Smallest overlap of adjacent bands (MHz) | ≥ 0 | 55.7 | 46.7 | 52.6 |
 | Kvco ratio across the 16 bands at 0.6 V | ≤ 1.25 | 1.038 | 1.073 | 1.039 |
 | Divider errors over 16 bands at 0.3, 0.6 and 0.9 V | 0 | 0 | 28 (pending) | 0 |
-| Phase error left after 120 cycles, last 16 cycles | ≤ 10% | LOOP_T | LOOP_S | LOOP_F |
-| Count error over the last 10 cycles | 0 | COUNT_T | COUNT_S | COUNT_F |
-| Correction sign | 1 | SIGN_T | SIGN_S | SIGN_F |
-| Power at 5.0 GHz, fabric load included | ≤ 35 mW | POWER_T | | |
-| Loop run wall time | | WALL_T | WALL_S | WALL_F |
+| Largest phase error over the last 16 of 120 cycles, % of the initial error | ≤ 10 | 1.09 | 210.7 (pending) | 1.18 |
+| Count error over the last 10 cycles | 0 | 0 | −4 (pending) | 0 |
+| Correction sign | 1 | 1 | 1 | 1 |
+| Power at 5.0 GHz in lock, fabric load included (mW) | ≤ 35 | 10.2 | | |
+| Loop run wall time | | 50 min | 47 min | 52 min |
 | Loop bandwidth, peaking, cold start, relock, loss detection, jitter | see the specification | pending | pending | pending |
 | Pump mismatch; reference spur (stretch) | ≤ 5%; ≤ −45 dBc | pending | pending | pending |
 | Logic bench, reset test, flow slack and routing | see the specification | pending | | |
+
+At the slow corner the CML divider stops above about 4.8 GHz with the regulator's 0.94 V and the tank's slow-corner
+swing, so the divider row and the slow loop are open. The loop started 1215 ps (typical), 1309 ps (slow) and 971 ps
+(fast) from lock.
 
 The tuning curves at typical (`make bench`) and the lock transient at typical (`make loop`) are in
 `doc/tuning_typical.png` and `doc/lock_transient.png`. The loop is a single transistor run of about 195,000 time

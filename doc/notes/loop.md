@@ -20,6 +20,24 @@ leaf), then with the leaves swapped for their transistor cells one group at a ti
 | vco, bank, cmldiv, fabbuf, tspc, fabdrv, pfd, cp | lpf, ldo, bias | 587 ps | 1.09 | 9.7 min | `build/run/swap1` |
 | vco, bank, cmldiv, fabbuf, tspc, fabdrv | + pfd, cp | 603 ps | 41.9 (failed, see below) | 25.9 min | `build/run/swap2` |
 | vco, bank | + cmldiv, fabbuf, tspc, fabdrv | 1302 ps | 0.32 | 44.7 min | `build/run/swap3` |
+| none | every leaf | 1266 ps | 1.51 | 60.6 min | `build/run/loop-typical`, with the regulator's earlier fold load |
+
+The wall times were taken with other simulations sharing the machine.
+
+## Results
+
+With every leaf on transistors, from `signoff run signoff/menflat.toml` (bench `loop`, schematic, run folders
+`build/signoff/menflat/spec/loop/CORNER`):
+
+| Corner | Band, preset tune | Initial error | lock_error_pct | count_error | correction_sign | power_mw | Wall time |
+|---|---|---|---|---|---|---|---|
+| typical | 7, 0.656 V | 1215 ps | 1.09 | 0 | 1 | 10.23 | 50.3 min |
+| slow | 4, 0.568 V | 1309 ps | 210.7 | −4 | 1 | 7.33 | 46.8 min |
+| fast | 8, 0.594 V | 971 ps | 1.18 | 0 | 1 | 12.47 | 51.7 min |
+
+`make loop` gave the same typical figures (`build/run/loop-typical`, 51.6 min) and drew `doc/lock_transient.png`.
+At slow the loop does not lock: the CML divider miscounts above about 4.8 GHz there (bench `tuning` at slow, see the
+divider note), and band 4 sits at 5.0 GHz.
 
 ## Failures met
 
@@ -45,7 +63,8 @@ leaf), then with the leaves swapped for their transistor cells one group at a ti
 With every leaf on transistors the deck has 338 MOS devices. A 14 ns stretch of the typical deck
 (`build/run/timing`) took 51.5 s of transient analysis for 3,521 time points, 14.6 ms a point at 4.4 iterations a
 point, with the machine busy. The 120-cycle run is about 195,000 points, so it takes about 48 minutes a corner,
-over the 30 minutes that the specification allows for a single settling run.
+over the 30 minutes that the specification allows for a single settling run. The whole runs took 47 to 52 minutes a
+corner in `signoff run`, with the three corners side by side on eight cores.
 
 ## Two-run form (planned)
 
