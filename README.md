@@ -67,6 +67,7 @@ Other targets:
 | `make netlist` | netlists every leaf cell from xschem into build/netlist |
 | `make bench` | frequency and Kvco per band code at typical (CORNER=slow or fast for the others) |
 | `make unit` | the unit tests alone |
+| `make review` | the design-review runs outside CI at typical and slow: delay against supply of the divider paths, regulator dropout and rejection, pump currents against tune |
 
 A block bench runs by hand at one corner with `python3 -m menflat.run --corner slow bench/blocks/FILE.spice`. While
 you design, `signoff sim signoff/menflat.toml loop --corner typical` runs one sign-off bench at one corner.
