@@ -70,7 +70,7 @@ def loop_deck(code, tune, cycles, table, volts, standins=()):
     period = 1 / REFERENCE_HZ
     # Release the dividers 0.3 ns after the first reference edge, so that feedback starts late by 0.3 ns or more.
     release = FIRST_REFERENCE + 0.3e-9
-    bands = "\n".join(f"vband{bit} band{bit} 0 {'{vdd}' if code >> bit & 1 else 0}" for bit in range(4))
+    bands = tank.band_sources(code)
     body = BENCH.format(top=spice.ROOT / "spice" / "menflat.spice", period=f"{period:.6g}", first=f"{FIRST_REFERENCE:g}", bands=bands,
                         trim1="{vdd}" if RESET_CODE & 2 else 0, trim0="{vdd}" if RESET_CODE & 1 else 0,
                         release=f"{release:.4g}", release_end=f"{release + 30e-12:.4g}", tune=f"{tune:.4f}", volts=f"{volts:g}",
