@@ -8,7 +8,7 @@ CELLS = vco bank cmldiv fabbuf tspc fabdrv pfd cp lpf ldo bias
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 CONFIGS = $(wildcard signoff/*.toml)
 
-.PHONY: all deps netlist bench loop unit test clean review supply-delay ldo-psrr pump-currents
+.PHONY: all deps netlist bench loop unit test clean review supply-delay ldo-psrr pump-currents crossings
 
 all: netlist
 
@@ -48,6 +48,18 @@ ldo-psrr: netlist
 
 pump-currents: netlist
 	for corner in $(REVIEW_CORNERS); do $(PYTHON) -m menflat.run --corner $$corner bench/blocks/cp_currents.spice || exit 1; done
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+CROSSINGS = slow_cold fast_hot_low slow_passives_fast fast_passives_slow
+CROSSING_BENCHES = bias_op ldo_start vco_startup cmldiv_input divider_chain fabdrv pfd_recovery cp_currents lpf_values
+
+crossings: netlist
+	@mkdir -p build/run
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  $(PYTHON) -m menflat.run --corner $$corner bench/blocks/$$bench.spice >build/run/crossing-$$bench-$$corner.log 2>&1 \
+	    && echo "$$bench at $$corner: ran, log build/run/crossing-$$bench-$$corner.log" \
+	    || echo "$$bench at $$corner: FAILED, log build/run/crossing-$$bench-$$corner.log"; \
+	done; done
 
 # measurement code
 unit: deps

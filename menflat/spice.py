@@ -19,17 +19,30 @@ ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) abor
                    r"too (few|many) parameters for subcircuit|^undefined parameter", re.I | re.M)
 
 
+# Crossings of the specification's ranges, run by hand outside sign-off
+CROSSINGS = [
+    {"name": "slow_cold", "process": "ss", "vdd": 1.14, "temp": -40, "res": "wcs", "cap": "wcs", "hbt": "wcs",
+     "params": {"coil_q": 10}},
+    {"name": "fast_hot_low", "process": "ff", "vdd": 1.14, "temp": 125, "res": "bcs", "cap": "bcs", "hbt": "bcs",
+     "params": {"coil_q": 12}},
+    {"name": "slow_passives_fast", "process": "ss", "vdd": 1.14, "temp": 125, "res": "bcs", "cap": "bcs", "hbt": "wcs",
+     "params": {"coil_q": 12}},
+    {"name": "fast_passives_slow", "process": "ff", "vdd": 1.26, "temp": -40, "res": "wcs", "cap": "wcs", "hbt": "bcs",
+     "params": {"coil_q": 10}},
+]
+
+
 class SimulationError(RuntimeError):
     pass
 
 
 def corner(name=None):
-    """The corner's settings from the specification's limits: signoff's corner, else MENFLAT_CORNER, else typical."""
+    """A corner of the specification's limits or a crossing: signoff's corner, else MENFLAT_CORNER, else typical."""
     name = name or os.environ.get("SIGNOFF_CORNER") or os.environ.get("MENFLAT_CORNER", "typical")
-    for entry in tomllib.loads(LIMITS.read_text())["corner"]:
+    for entry in tomllib.loads(LIMITS.read_text())["corner"] + CROSSINGS:
         if entry["name"] == name:
             return entry
-    raise SimulationError(f"no corner {name} in {LIMITS.name}")
+    raise SimulationError(f"no corner or crossing {name}")
 
 
 def header_lines(name=None, seed=None):

@@ -89,3 +89,11 @@ def test_loop_figures_fail_without_feedback():
     data["v(fb)"] = np.zeros_like(data["time"])
     with pytest.raises(measure.MeasureError):
         loop.figures(data, kvco=200e6, volts=1.2)
+
+
+def test_crossing_corners_are_found():
+    from menflat import spice
+    assert spice.corner("slow_cold")["temp"] == -40
+    assert spice.corner("fast_hot_low")["vdd"] == 1.14
+    with pytest.raises(spice.SimulationError):
+        spice.corner("nokit")
