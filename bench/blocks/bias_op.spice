@@ -1,69 +1,59 @@
-* bias with diode loads, clamp switch into 30 pF
+* bias operating point and supply sweep, loaded by its consumers
 Vdd vdd 0 dc {vdd} ac 1
-Ven en 0 pwl(0 0 200n 0 230n {vdd})
-X1 vdd en icp itail icml ildo_osc ildo_clk vref vclamp 0 bias
+Ven en vdd dc 0
+Vmdd vdd vddb 0
+X1 vddb en icp itail icml ildo_osc ildo_clk vref vclamp 0 bias
 
-* consumer diodes, through ammeters
-Vm1 icp d1 0
-Xd1 d1 d1 0 0 sg13_lv_nmos w=10u l=1u ng=2
+* pump with its switches open and its clamp closed onto the loop filter
+Vreg vreg 0 dc 1.0
+Vm1 icp icp_in 0
+Xcp 0 vdd 0 vdd 0 vdd 0 vdd icp_in vclamp tune vdd 0 cp
+Xlpf tune vreg lpf
+
+* oscillator tail bias, as drawn in the oscillator
 Vm2 itail d2 0
-Xd2 d2 d2 0 0 sg13_lv_nmos w=10u l=1u ng=2
+Xd2 d2 d2 0 0 sg13_lv_nmos w=4u l=1u ng=2
+Xr2 d2 g2 0 rppd w=0.5e-6 l=19e-6 b=0
+Xc2 g2 0 cap_cmim w=26e-6 l=26e-6
+Xg2 vreg g2 0 0 sg13_lv_nmos w=248u l=1u ng=124
+
+* divider current mirror, as drawn in the divider
 Vm3 icml d3 0
-Xd3 d3 d3 0 0 sg13_lv_nmos w=10u l=1u ng=2
+Xd3 d3 d3 0 0 sg13_lv_nmos w=2u l=0.3u ng=1
+Xg3 vreg d3 0 0 sg13_lv_nmos w=80u l=0.3u ng=40
+
+* regulator bias mirrors and their reference inputs
 Vm4 ildo_osc d4 0
 Xd4 d4 d4 0 0 sg13_lv_nmos w=2u l=1u ng=1
+Xg4 vreg d4 0 0 sg13_lv_nmos w=12u l=1u ng=4
 Vm5 ildo_clk d5 0
 Xd5 d5 d5 0 0 sg13_lv_nmos w=2u l=1u ng=1
+Xg5 vreg d5 0 0 sg13_lv_nmos w=12u l=1u ng=4
+Xe1 vdd vref s1 0 sg13_lv_nmos w=10u l=0.5u ng=2
+Xe2 vdd vref s2 0 sg13_lv_nmos w=10u l=0.5u ng=2
+Xt1 s1 d4 0 0 sg13_lv_nmos w=8u l=1u ng=2
+Xt2 s2 d5 0 0 sg13_lv_nmos w=8u l=1u ng=2
 
-* tune node at 0 V, clamped at 3 us through the pump's clamp switch
-Vck clamp 0 pwl(0 0 3u 0 3.03u {vdd})
-Xsw vclamp clamp tune 0 sg13_lv_nmos w=10u l=0.13u ng=2
-Xct tune 0 cap_cmim w=20e-6 l=20e-6 m=50
-
-* Tie tune to ground through 1 G, because with the switch off it floats and the operating point at -40 C does not converge.
-Rtune tune 0 1g
-
-.option method=trap
-.tran 2n 6u
 .control
 set num_threads=1
-run
+op
+let i_icp = i(vm1)
+let i_itail = i(vm2)
+let i_icml = i(vm3)
+let i_ldo_osc = i(vm4)
+let i_ldo_clk = i(vm5)
+let idd = i(vmdd)
+print i_icp i_itail i_icml i_ldo_osc i_ldo_clk idd
+print v(vref) v(vclamp) v(tune) v(x1.vbg) v(x1.a) v(x1.b) v(x1.pg) v(x1.x) v(x1.tl) v(x1.nb)
 
-* currents and voltages after start
-meas tran i_icp find i(vm1) at=2.9u
-meas tran i_itail find i(vm2) at=2.9u
-meas tran i_icml find i(vm3) at=2.9u
-meas tran i_ldo_osc find i(vm4) at=2.9u
-meas tran i_ldo_clk find i(vm5) at=2.9u
-meas tran v_icp find v(icp) at=2.9u
-meas tran v_ldo find v(ildo_osc) at=2.9u
-meas tran vref_dc find v(vref) at=2.9u
-meas tran vclamp_dc find v(vclamp) at=2.9u
-meas tran idd find i(vdd) at=2.9u
-
-* start from en: currents within 5% and vref within 2% of their final values
-let icp_95 = 0.95 * i_icp
-let ildo_95 = 0.95 * i_ldo_osc
-meas tran t_icp when i(vm1)=icp_95 rise=1
-meas tran t_ldo when i(vm4)=ildo_95 rise=1
-let vref_98 = 0.98 * vref_dc
-meas tran t_vref when v(vref)=vref_98 rise=1
-meas tran vref_1u find v(vref) at=1.23u
-
-* clamp: tune to within 20 mV of vclamp
-let tune_end = vclamp_dc - 0.02
-meas tran t_tune when v(tune)=tune_end rise=1
-let t_clamp = t_tune - 3e-6
-echo "clamp settles in $&t_clamp s"
-
-* ripple rejection at vref and vclamp, enabled
-let vhigh = v(vdd)[0]
-alter @ven[pwl] = [ 0 $&vhigh 1 $&vhigh ]
-ac dec 20 100k 100meg
-let rej_vref = db(v(vref))
-let rej_vclamp = db(v(vclamp))
-meas ac vref_1m find rej_vref at=1e6
-meas ac vref_50m find rej_vref at=50e6
-meas ac vclamp_1m find rej_vclamp at=1e6
-meas ac vclamp_50m find rej_vclamp at=50e6
+* sweep the supply over the specification's range
+dc vdd 1.14 1.26 0.01
+meas dc vref_min min v(vref)
+meas dc vref_max max v(vref)
+meas dc vclamp_min min v(vclamp)
+meas dc vclamp_max max v(vclamp)
+meas dc icp_min min i(vm1)
+meas dc icp_max max i(vm1)
+meas dc ildo_min min i(vm4)
+meas dc ildo_max max i(vm4)
 .endc
