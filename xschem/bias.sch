@@ -67,7 +67,7 @@ C {sg13g2_pr/rppd.sym} 1200 300 0 0 {name=R0 w=1e-6 l=73.6e-6 model=rppd body=vs
 C {lab_pin.sym} 1200 270 0 0 {name=l31 lab=b}
 C {lab_pin.sym} 1200 330 0 0 {name=l32 lab=eb}
 T {PTAT resistor} 1240 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1500 300 0 0 {name=R2 w=1e-6 l=237.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 300 0 0 {name=R2 w=1e-6 l=235.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 270 0 0 {name=l33 lab=vt}
 C {lab_pin.sym} 1500 330 0 0 {name=l34 lab=vss}
 T {sets 0.6 V} 1540 240 0 0 0.15 0.15 {}
@@ -75,142 +75,142 @@ C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=R2t w=1e-6 l=1e-6 model=rppd body=vss spi
 C {lab_pin.sym} 0 570 0 0 {name=l35 lab=vbg}
 C {lab_pin.sym} 0 630 0 0 {name=l36 lab=vt}
 T {clamp buffer tap} 40 540 0 0 0.15 0.15 {}
-C {sg13g2_pr/pnpMPA.sym} 300 600 0 0 {name=Q1 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
-C {lab_pin.sym} 320 630 0 0 {name=l37 lab=vss}
-C {lab_pin.sym} 280 600 0 0 {name=l38 lab=vss}
-C {lab_pin.sym} 320 570 0 0 {name=l39 lab=a}
-T {unit pnp} 340 540 0 0 0.15 0.15 {}
-C {sg13g2_pr/pnpMPA.sym} 600 600 0 0 {name=Q2_1 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
-C {lab_pin.sym} 620 630 0 0 {name=l40 lab=vss}
-C {lab_pin.sym} 580 600 0 0 {name=l41 lab=vss}
-C {lab_pin.sym} 620 570 0 0 {name=l42 lab=eb}
-T {one of 24} 640 540 0 0 0.15 0.15 {}
-C {sg13g2_pr/pnpMPA.sym} 900 600 0 0 {name=Q2_2 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
-C {lab_pin.sym} 920 630 0 0 {name=l43 lab=vss}
-C {lab_pin.sym} 880 600 0 0 {name=l44 lab=vss}
-C {lab_pin.sym} 920 570 0 0 {name=l45 lab=eb}
-C {sg13g2_pr/pnpMPA.sym} 1200 600 0 0 {name=Q2_3 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
-C {lab_pin.sym} 1220 630 0 0 {name=l46 lab=vss}
-C {lab_pin.sym} 1180 600 0 0 {name=l47 lab=vss}
-C {lab_pin.sym} 1220 570 0 0 {name=l48 lab=eb}
-C {sg13g2_pr/pnpMPA.sym} 1500 600 0 0 {name=Q2_4 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
-C {lab_pin.sym} 1520 630 0 0 {name=l49 lab=vss}
-C {lab_pin.sym} 1480 600 0 0 {name=l50 lab=vss}
-C {lab_pin.sym} 1520 570 0 0 {name=l51 lab=eb}
-C {sg13g2_pr/pnpMPA.sym} 0 900 0 0 {name=Q2_5 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
-C {lab_pin.sym} 20 930 0 0 {name=l52 lab=vss}
-C {lab_pin.sym} -20 900 0 0 {name=l53 lab=vss}
-C {lab_pin.sym} 20 870 0 0 {name=l54 lab=eb}
-C {sg13g2_pr/pnpMPA.sym} 300 900 0 0 {name=Q2_6 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
-C {lab_pin.sym} 320 930 0 0 {name=l55 lab=vss}
-C {lab_pin.sym} 280 900 0 0 {name=l56 lab=vss}
-C {lab_pin.sym} 320 870 0 0 {name=l57 lab=eb}
-C {sg13g2_pr/pnpMPA.sym} 600 900 0 0 {name=Q2_7 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
-C {lab_pin.sym} 620 930 0 0 {name=l58 lab=vss}
-C {lab_pin.sym} 580 900 0 0 {name=l59 lab=vss}
-C {lab_pin.sym} 620 870 0 0 {name=l60 lab=eb}
-C {sg13g2_pr/pnpMPA.sym} 900 900 0 0 {name=Q2_8 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
-C {lab_pin.sym} 920 930 0 0 {name=l61 lab=vss}
-C {lab_pin.sym} 880 900 0 0 {name=l62 lab=vss}
-C {lab_pin.sym} 920 870 0 0 {name=l63 lab=eb}
-C {sg13g2_pr/pnpMPA.sym} 1200 900 0 0 {name=Q2_9 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
-C {lab_pin.sym} 1220 930 0 0 {name=l64 lab=vss}
-C {lab_pin.sym} 1180 900 0 0 {name=l65 lab=vss}
-C {lab_pin.sym} 1220 870 0 0 {name=l66 lab=eb}
-C {sg13g2_pr/pnpMPA.sym} 1500 900 0 0 {name=Q2_10 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
-C {lab_pin.sym} 1520 930 0 0 {name=l67 lab=vss}
-C {lab_pin.sym} 1480 900 0 0 {name=l68 lab=vss}
-C {lab_pin.sym} 1520 870 0 0 {name=l69 lab=eb}
-C {sg13g2_pr/pnpMPA.sym} 0 1200 0 0 {name=Q2_11 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
-C {lab_pin.sym} 20 1230 0 0 {name=l70 lab=vss}
-C {lab_pin.sym} -20 1200 0 0 {name=l71 lab=vss}
-C {lab_pin.sym} 20 1170 0 0 {name=l72 lab=eb}
-C {sg13g2_pr/pnpMPA.sym} 300 1200 0 0 {name=Q2_12 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
-C {lab_pin.sym} 320 1230 0 0 {name=l73 lab=vss}
-C {lab_pin.sym} 280 1200 0 0 {name=l74 lab=vss}
-C {lab_pin.sym} 320 1170 0 0 {name=l75 lab=eb}
-C {sg13g2_pr/pnpMPA.sym} 600 1200 0 0 {name=Q2_13 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
-C {lab_pin.sym} 620 1230 0 0 {name=l76 lab=vss}
-C {lab_pin.sym} 580 1200 0 0 {name=l77 lab=vss}
-C {lab_pin.sym} 620 1170 0 0 {name=l78 lab=eb}
-C {sg13g2_pr/pnpMPA.sym} 900 1200 0 0 {name=Q2_14 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
-C {lab_pin.sym} 920 1230 0 0 {name=l79 lab=vss}
-C {lab_pin.sym} 880 1200 0 0 {name=l80 lab=vss}
-C {lab_pin.sym} 920 1170 0 0 {name=l81 lab=eb}
-C {sg13g2_pr/pnpMPA.sym} 1200 1200 0 0 {name=Q2_15 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
-C {lab_pin.sym} 1220 1230 0 0 {name=l82 lab=vss}
-C {lab_pin.sym} 1180 1200 0 0 {name=l83 lab=vss}
-C {lab_pin.sym} 1220 1170 0 0 {name=l84 lab=eb}
-C {sg13g2_pr/pnpMPA.sym} 1500 1200 0 0 {name=Q2_16 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
-C {lab_pin.sym} 1520 1230 0 0 {name=l85 lab=vss}
-C {lab_pin.sym} 1480 1200 0 0 {name=l86 lab=vss}
-C {lab_pin.sym} 1520 1170 0 0 {name=l87 lab=eb}
-C {sg13g2_pr/pnpMPA.sym} 0 1500 0 0 {name=Q2_17 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
-C {lab_pin.sym} 20 1530 0 0 {name=l88 lab=vss}
-C {lab_pin.sym} -20 1500 0 0 {name=l89 lab=vss}
-C {lab_pin.sym} 20 1470 0 0 {name=l90 lab=eb}
-C {sg13g2_pr/pnpMPA.sym} 300 1500 0 0 {name=Q2_18 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
-C {lab_pin.sym} 320 1530 0 0 {name=l91 lab=vss}
-C {lab_pin.sym} 280 1500 0 0 {name=l92 lab=vss}
-C {lab_pin.sym} 320 1470 0 0 {name=l93 lab=eb}
-C {sg13g2_pr/pnpMPA.sym} 600 1500 0 0 {name=Q2_19 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
-C {lab_pin.sym} 620 1530 0 0 {name=l94 lab=vss}
-C {lab_pin.sym} 580 1500 0 0 {name=l95 lab=vss}
-C {lab_pin.sym} 620 1470 0 0 {name=l96 lab=eb}
-C {sg13g2_pr/pnpMPA.sym} 900 1500 0 0 {name=Q2_20 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
-C {lab_pin.sym} 920 1530 0 0 {name=l97 lab=vss}
-C {lab_pin.sym} 880 1500 0 0 {name=l98 lab=vss}
-C {lab_pin.sym} 920 1470 0 0 {name=l99 lab=eb}
-C {sg13g2_pr/pnpMPA.sym} 1200 1500 0 0 {name=Q2_21 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
-C {lab_pin.sym} 1220 1530 0 0 {name=l100 lab=vss}
-C {lab_pin.sym} 1180 1500 0 0 {name=l101 lab=vss}
-C {lab_pin.sym} 1220 1470 0 0 {name=l102 lab=eb}
-C {sg13g2_pr/pnpMPA.sym} 1500 1500 0 0 {name=Q2_22 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
-C {lab_pin.sym} 1520 1530 0 0 {name=l103 lab=vss}
-C {lab_pin.sym} 1480 1500 0 0 {name=l104 lab=vss}
-C {lab_pin.sym} 1520 1470 0 0 {name=l105 lab=eb}
-C {sg13g2_pr/pnpMPA.sym} 0 1800 0 0 {name=Q2_23 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
-C {lab_pin.sym} 20 1830 0 0 {name=l106 lab=vss}
-C {lab_pin.sym} -20 1800 0 0 {name=l107 lab=vss}
-C {lab_pin.sym} 20 1770 0 0 {name=l108 lab=eb}
-C {sg13g2_pr/pnpMPA.sym} 300 1800 0 0 {name=Q2_24 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
-C {lab_pin.sym} 320 1830 0 0 {name=l109 lab=vss}
-C {lab_pin.sym} 280 1800 0 0 {name=l110 lab=vss}
-C {lab_pin.sym} 320 1770 0 0 {name=l111 lab=eb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1800 0 0 {name=M1 l=8u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 1770 0 0 {name=l112 lab=od}
-C {lab_pin.sym} 580 1800 0 0 {name=l113 lab=b}
-C {lab_pin.sym} 620 1830 0 0 {name=l114 lab=tl}
-C {lab_pin.sym} 620 1800 0 0 {name=l115 lab=vss}
-T {amplifier input} 640 1740 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1800 0 0 {name=M2 l=8u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 1770 0 0 {name=l116 lab=pg}
-C {lab_pin.sym} 880 1800 0 0 {name=l117 lab=a}
-C {lab_pin.sym} 920 1830 0 0 {name=l118 lab=tl}
-C {lab_pin.sym} 920 1800 0 0 {name=l119 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 300 600 0 0 {name=Ca model=cap_cmim w=25e-6 l=25e-6 m=4 spiceprefix=X}
+C {lab_pin.sym} 300 570 0 0 {name=l37 lab=a}
+C {lab_pin.sym} 300 630 0 0 {name=l38 lab=vss}
+T {matches the 24 emitters on b at start} 340 540 0 0 0.15 0.15 {}
+C {sg13g2_pr/pnpMPA.sym} 600 600 0 0 {name=Q1 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
+C {lab_pin.sym} 620 630 0 0 {name=l39 lab=vss}
+C {lab_pin.sym} 580 600 0 0 {name=l40 lab=vss}
+C {lab_pin.sym} 620 570 0 0 {name=l41 lab=a}
+T {unit pnp} 640 540 0 0 0.15 0.15 {}
+C {sg13g2_pr/pnpMPA.sym} 900 600 0 0 {name=Q2_1 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
+C {lab_pin.sym} 920 630 0 0 {name=l42 lab=vss}
+C {lab_pin.sym} 880 600 0 0 {name=l43 lab=vss}
+C {lab_pin.sym} 920 570 0 0 {name=l44 lab=eb}
+T {one of 24} 940 540 0 0 0.15 0.15 {}
+C {sg13g2_pr/pnpMPA.sym} 1200 600 0 0 {name=Q2_2 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
+C {lab_pin.sym} 1220 630 0 0 {name=l45 lab=vss}
+C {lab_pin.sym} 1180 600 0 0 {name=l46 lab=vss}
+C {lab_pin.sym} 1220 570 0 0 {name=l47 lab=eb}
+C {sg13g2_pr/pnpMPA.sym} 1500 600 0 0 {name=Q2_3 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
+C {lab_pin.sym} 1520 630 0 0 {name=l48 lab=vss}
+C {lab_pin.sym} 1480 600 0 0 {name=l49 lab=vss}
+C {lab_pin.sym} 1520 570 0 0 {name=l50 lab=eb}
+C {sg13g2_pr/pnpMPA.sym} 0 900 0 0 {name=Q2_4 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
+C {lab_pin.sym} 20 930 0 0 {name=l51 lab=vss}
+C {lab_pin.sym} -20 900 0 0 {name=l52 lab=vss}
+C {lab_pin.sym} 20 870 0 0 {name=l53 lab=eb}
+C {sg13g2_pr/pnpMPA.sym} 300 900 0 0 {name=Q2_5 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
+C {lab_pin.sym} 320 930 0 0 {name=l54 lab=vss}
+C {lab_pin.sym} 280 900 0 0 {name=l55 lab=vss}
+C {lab_pin.sym} 320 870 0 0 {name=l56 lab=eb}
+C {sg13g2_pr/pnpMPA.sym} 600 900 0 0 {name=Q2_6 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
+C {lab_pin.sym} 620 930 0 0 {name=l57 lab=vss}
+C {lab_pin.sym} 580 900 0 0 {name=l58 lab=vss}
+C {lab_pin.sym} 620 870 0 0 {name=l59 lab=eb}
+C {sg13g2_pr/pnpMPA.sym} 900 900 0 0 {name=Q2_7 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
+C {lab_pin.sym} 920 930 0 0 {name=l60 lab=vss}
+C {lab_pin.sym} 880 900 0 0 {name=l61 lab=vss}
+C {lab_pin.sym} 920 870 0 0 {name=l62 lab=eb}
+C {sg13g2_pr/pnpMPA.sym} 1200 900 0 0 {name=Q2_8 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
+C {lab_pin.sym} 1220 930 0 0 {name=l63 lab=vss}
+C {lab_pin.sym} 1180 900 0 0 {name=l64 lab=vss}
+C {lab_pin.sym} 1220 870 0 0 {name=l65 lab=eb}
+C {sg13g2_pr/pnpMPA.sym} 1500 900 0 0 {name=Q2_9 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
+C {lab_pin.sym} 1520 930 0 0 {name=l66 lab=vss}
+C {lab_pin.sym} 1480 900 0 0 {name=l67 lab=vss}
+C {lab_pin.sym} 1520 870 0 0 {name=l68 lab=eb}
+C {sg13g2_pr/pnpMPA.sym} 0 1200 0 0 {name=Q2_10 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
+C {lab_pin.sym} 20 1230 0 0 {name=l69 lab=vss}
+C {lab_pin.sym} -20 1200 0 0 {name=l70 lab=vss}
+C {lab_pin.sym} 20 1170 0 0 {name=l71 lab=eb}
+C {sg13g2_pr/pnpMPA.sym} 300 1200 0 0 {name=Q2_11 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
+C {lab_pin.sym} 320 1230 0 0 {name=l72 lab=vss}
+C {lab_pin.sym} 280 1200 0 0 {name=l73 lab=vss}
+C {lab_pin.sym} 320 1170 0 0 {name=l74 lab=eb}
+C {sg13g2_pr/pnpMPA.sym} 600 1200 0 0 {name=Q2_12 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
+C {lab_pin.sym} 620 1230 0 0 {name=l75 lab=vss}
+C {lab_pin.sym} 580 1200 0 0 {name=l76 lab=vss}
+C {lab_pin.sym} 620 1170 0 0 {name=l77 lab=eb}
+C {sg13g2_pr/pnpMPA.sym} 900 1200 0 0 {name=Q2_13 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
+C {lab_pin.sym} 920 1230 0 0 {name=l78 lab=vss}
+C {lab_pin.sym} 880 1200 0 0 {name=l79 lab=vss}
+C {lab_pin.sym} 920 1170 0 0 {name=l80 lab=eb}
+C {sg13g2_pr/pnpMPA.sym} 1200 1200 0 0 {name=Q2_14 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
+C {lab_pin.sym} 1220 1230 0 0 {name=l81 lab=vss}
+C {lab_pin.sym} 1180 1200 0 0 {name=l82 lab=vss}
+C {lab_pin.sym} 1220 1170 0 0 {name=l83 lab=eb}
+C {sg13g2_pr/pnpMPA.sym} 1500 1200 0 0 {name=Q2_15 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
+C {lab_pin.sym} 1520 1230 0 0 {name=l84 lab=vss}
+C {lab_pin.sym} 1480 1200 0 0 {name=l85 lab=vss}
+C {lab_pin.sym} 1520 1170 0 0 {name=l86 lab=eb}
+C {sg13g2_pr/pnpMPA.sym} 0 1500 0 0 {name=Q2_16 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
+C {lab_pin.sym} 20 1530 0 0 {name=l87 lab=vss}
+C {lab_pin.sym} -20 1500 0 0 {name=l88 lab=vss}
+C {lab_pin.sym} 20 1470 0 0 {name=l89 lab=eb}
+C {sg13g2_pr/pnpMPA.sym} 300 1500 0 0 {name=Q2_17 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
+C {lab_pin.sym} 320 1530 0 0 {name=l90 lab=vss}
+C {lab_pin.sym} 280 1500 0 0 {name=l91 lab=vss}
+C {lab_pin.sym} 320 1470 0 0 {name=l92 lab=eb}
+C {sg13g2_pr/pnpMPA.sym} 600 1500 0 0 {name=Q2_18 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
+C {lab_pin.sym} 620 1530 0 0 {name=l93 lab=vss}
+C {lab_pin.sym} 580 1500 0 0 {name=l94 lab=vss}
+C {lab_pin.sym} 620 1470 0 0 {name=l95 lab=eb}
+C {sg13g2_pr/pnpMPA.sym} 900 1500 0 0 {name=Q2_19 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
+C {lab_pin.sym} 920 1530 0 0 {name=l96 lab=vss}
+C {lab_pin.sym} 880 1500 0 0 {name=l97 lab=vss}
+C {lab_pin.sym} 920 1470 0 0 {name=l98 lab=eb}
+C {sg13g2_pr/pnpMPA.sym} 1200 1500 0 0 {name=Q2_20 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
+C {lab_pin.sym} 1220 1530 0 0 {name=l99 lab=vss}
+C {lab_pin.sym} 1180 1500 0 0 {name=l100 lab=vss}
+C {lab_pin.sym} 1220 1470 0 0 {name=l101 lab=eb}
+C {sg13g2_pr/pnpMPA.sym} 1500 1500 0 0 {name=Q2_21 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
+C {lab_pin.sym} 1520 1530 0 0 {name=l102 lab=vss}
+C {lab_pin.sym} 1480 1500 0 0 {name=l103 lab=vss}
+C {lab_pin.sym} 1520 1470 0 0 {name=l104 lab=eb}
+C {sg13g2_pr/pnpMPA.sym} 0 1800 0 0 {name=Q2_22 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
+C {lab_pin.sym} 20 1830 0 0 {name=l105 lab=vss}
+C {lab_pin.sym} -20 1800 0 0 {name=l106 lab=vss}
+C {lab_pin.sym} 20 1770 0 0 {name=l107 lab=eb}
+C {sg13g2_pr/pnpMPA.sym} 300 1800 0 0 {name=Q2_23 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
+C {lab_pin.sym} 320 1830 0 0 {name=l108 lab=vss}
+C {lab_pin.sym} 280 1800 0 0 {name=l109 lab=vss}
+C {lab_pin.sym} 320 1770 0 0 {name=l110 lab=eb}
+C {sg13g2_pr/pnpMPA.sym} 600 1800 0 0 {name=Q2_24 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
+C {lab_pin.sym} 620 1830 0 0 {name=l111 lab=vss}
+C {lab_pin.sym} 580 1800 0 0 {name=l112 lab=vss}
+C {lab_pin.sym} 620 1770 0 0 {name=l113 lab=eb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1800 0 0 {name=M1 l=8u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1770 0 0 {name=l114 lab=od}
+C {lab_pin.sym} 880 1800 0 0 {name=l115 lab=b}
+C {lab_pin.sym} 920 1830 0 0 {name=l116 lab=tl}
+C {lab_pin.sym} 920 1800 0 0 {name=l117 lab=vss}
 T {amplifier input} 940 1740 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1800 0 0 {name=M3 l=2u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 1830 0 0 {name=l120 lab=od}
-C {lab_pin.sym} 1180 1800 0 0 {name=l121 lab=od}
-C {lab_pin.sym} 1220 1770 0 0 {name=l122 lab=vdd}
-C {lab_pin.sym} 1220 1800 0 0 {name=l123 lab=vdd}
-T {amplifier load} 1240 1740 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1800 0 0 {name=M4 l=2u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 1830 0 0 {name=l124 lab=pg}
-C {lab_pin.sym} 1480 1800 0 0 {name=l125 lab=od}
-C {lab_pin.sym} 1520 1770 0 0 {name=l126 lab=vdd}
-C {lab_pin.sym} 1520 1800 0 0 {name=l127 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1800 0 0 {name=M2 l=8u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1770 0 0 {name=l118 lab=pg}
+C {lab_pin.sym} 1180 1800 0 0 {name=l119 lab=a}
+C {lab_pin.sym} 1220 1830 0 0 {name=l120 lab=tl}
+C {lab_pin.sym} 1220 1800 0 0 {name=l121 lab=vss}
+T {amplifier input} 1240 1740 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1800 0 0 {name=M3 l=2u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 1830 0 0 {name=l122 lab=od}
+C {lab_pin.sym} 1480 1800 0 0 {name=l123 lab=od}
+C {lab_pin.sym} 1520 1770 0 0 {name=l124 lab=vdd}
+C {lab_pin.sym} 1520 1800 0 0 {name=l125 lab=vdd}
 T {amplifier load} 1540 1740 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2100 0 0 {name=M5 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2070 0 0 {name=l128 lab=tl}
-C {lab_pin.sym} -20 2100 0 0 {name=l129 lab=nb}
-C {lab_pin.sym} 20 2130 0 0 {name=l130 lab=vss}
-C {lab_pin.sym} 20 2100 0 0 {name=l131 lab=vss}
-T {amplifier tail} 40 2040 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 300 2100 0 0 {name=Cc model=cap_cmim w=25e-6 l=25e-6 m=4 spiceprefix=X}
-C {lab_pin.sym} 300 2070 0 0 {name=l132 lab=vdd}
-C {lab_pin.sym} 300 2130 0 0 {name=l133 lab=pg}
-T {compensation} 340 2040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2100 0 0 {name=M4 l=2u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2130 0 0 {name=l126 lab=pg}
+C {lab_pin.sym} -20 2100 0 0 {name=l127 lab=od}
+C {lab_pin.sym} 20 2070 0 0 {name=l128 lab=vdd}
+C {lab_pin.sym} 20 2100 0 0 {name=l129 lab=vdd}
+T {amplifier load} 40 2040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2100 0 0 {name=M5 l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 2070 0 0 {name=l130 lab=tl}
+C {lab_pin.sym} 280 2100 0 0 {name=l131 lab=nb}
+C {lab_pin.sym} 320 2130 0 0 {name=l132 lab=vss}
+C {lab_pin.sym} 320 2100 0 0 {name=l133 lab=vss}
+T {amplifier tail} 340 2040 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 2100 0 0 {name=Mn l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 2130 0 0 {name=l134 lab=nr}
 C {lab_pin.sym} 580 2100 0 0 {name=l135 lab=pg}
@@ -232,199 +232,204 @@ C {lab_pin.sym} 1520 2070 0 0 {name=l144 lab=nb}
 C {lab_pin.sym} 1480 2100 0 0 {name=l145 lab=enb}
 C {lab_pin.sym} 1520 2130 0 0 {name=l146 lab=vss}
 C {lab_pin.sym} 1520 2100 0 0 {name=l147 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=Moff l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 2430 0 0 {name=l148 lab=pg}
-C {lab_pin.sym} -20 2400 0 0 {name=l149 lab=en}
-C {lab_pin.sym} 20 2370 0 0 {name=l150 lab=vdd}
-C {lab_pin.sym} 20 2400 0 0 {name=l151 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 2400 0 0 {name=Ms1 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 2430 0 0 {name=l152 lab=x}
-C {lab_pin.sym} 280 2400 0 0 {name=l153 lab=enb}
-C {lab_pin.sym} 320 2370 0 0 {name=l154 lab=vdd}
-C {lab_pin.sym} 320 2400 0 0 {name=l155 lab=vdd}
-T {start-up} 340 2340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 2400 0 0 {name=Ms2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 2370 0 0 {name=l156 lab=x}
-C {lab_pin.sym} 580 2400 0 0 {name=l157 lab=a}
-C {lab_pin.sym} 620 2430 0 0 {name=l158 lab=vss}
-C {lab_pin.sym} 620 2400 0 0 {name=l159 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 2400 0 0 {name=Ms3 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 2370 0 0 {name=l160 lab=pg}
-C {lab_pin.sym} 880 2400 0 0 {name=l161 lab=x}
-C {lab_pin.sym} 920 2430 0 0 {name=l162 lab=vss}
-C {lab_pin.sym} 920 2400 0 0 {name=l163 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2400 0 0 {name=Ms4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 2370 0 0 {name=l164 lab=x}
-C {lab_pin.sym} 1180 2400 0 0 {name=l165 lab=enb}
-C {lab_pin.sym} 1220 2430 0 0 {name=l166 lab=vss}
-C {lab_pin.sym} 1220 2400 0 0 {name=l167 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2400 0 0 {name=Mm l=1u w=8.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 2430 0 0 {name=l168 lab=rs}
-C {lab_pin.sym} 1480 2400 0 0 {name=l169 lab=pgo}
-C {lab_pin.sym} 1520 2370 0 0 {name=l170 lab=vdd}
-C {lab_pin.sym} 1520 2400 0 0 {name=l171 lab=vdd}
-T {master, 10 uA} 1540 2340 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 0 2700 0 0 {name=Rs w=1e-6 l=234.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 2670 0 0 {name=l172 lab=rs}
-C {lab_pin.sym} 0 2730 0 0 {name=l173 lab=vss}
-T {0.6 V over Rs sets 10 uA} 40 2640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 2700 0 0 {name=Mv1 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 2670 0 0 {name=l174 lab=ov}
-C {lab_pin.sym} 280 2700 0 0 {name=l175 lab=rs}
-C {lab_pin.sym} 320 2730 0 0 {name=l176 lab=sv}
-C {lab_pin.sym} 320 2700 0 0 {name=l177 lab=vss}
-T {current amplifier input} 340 2640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 2700 0 0 {name=Mv2 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 2670 0 0 {name=l178 lab=pgo}
-C {lab_pin.sym} 580 2700 0 0 {name=l179 lab=vbg}
-C {lab_pin.sym} 620 2730 0 0 {name=l180 lab=sv}
-C {lab_pin.sym} 620 2700 0 0 {name=l181 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 2700 0 0 {name=Mv3 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 2730 0 0 {name=l182 lab=ov}
-C {lab_pin.sym} 880 2700 0 0 {name=l183 lab=ov}
-C {lab_pin.sym} 920 2670 0 0 {name=l184 lab=vdd}
-C {lab_pin.sym} 920 2700 0 0 {name=l185 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2700 0 0 {name=Mv4 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 2730 0 0 {name=l186 lab=pgo}
-C {lab_pin.sym} 1180 2700 0 0 {name=l187 lab=ov}
-C {lab_pin.sym} 1220 2670 0 0 {name=l188 lab=vdd}
-C {lab_pin.sym} 1220 2700 0 0 {name=l189 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2700 0 0 {name=Mv5 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 2670 0 0 {name=l190 lab=sv}
-C {lab_pin.sym} 1480 2700 0 0 {name=l191 lab=nb}
-C {lab_pin.sym} 1520 2730 0 0 {name=l192 lab=vss}
-C {lab_pin.sym} 1520 2700 0 0 {name=l193 lab=vss}
-T {10 uA tail} 1540 2640 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 3000 0 0 {name=Cv model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 2970 0 0 {name=l194 lab=vdd}
-C {lab_pin.sym} 0 3030 0 0 {name=l195 lab=pgo}
-T {compensation} 40 2940 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 3000 0 0 {name=Moff2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 3030 0 0 {name=l196 lab=pgo}
-C {lab_pin.sym} 280 3000 0 0 {name=l197 lab=en}
-C {lab_pin.sym} 320 2970 0 0 {name=l198 lab=vdd}
-C {lab_pin.sym} 320 3000 0 0 {name=l199 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 3000 0 0 {name=Mo1 l=1u w=43.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 3030 0 0 {name=l200 lab=icp}
-C {lab_pin.sym} 580 3000 0 0 {name=l201 lab=pgo}
-C {lab_pin.sym} 620 2970 0 0 {name=l202 lab=vdd}
-C {lab_pin.sym} 620 3000 0 0 {name=l203 lab=vdd}
-T {5 x Mm} 640 2940 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 3000 0 0 {name=Mo2 l=1u w=43.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 3030 0 0 {name=l204 lab=itail}
-C {lab_pin.sym} 880 3000 0 0 {name=l205 lab=pgo}
-C {lab_pin.sym} 920 2970 0 0 {name=l206 lab=vdd}
-C {lab_pin.sym} 920 3000 0 0 {name=l207 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 0 2400 0 0 {name=Cc model=cap_cmim w=25e-6 l=25e-6 m=4 spiceprefix=X}
+C {lab_pin.sym} 0 2370 0 0 {name=l148 lab=vdd}
+C {lab_pin.sym} 0 2430 0 0 {name=l149 lab=pg}
+T {compensation} 40 2340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 2400 0 0 {name=Moff l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 2430 0 0 {name=l150 lab=pg}
+C {lab_pin.sym} 280 2400 0 0 {name=l151 lab=en}
+C {lab_pin.sym} 320 2370 0 0 {name=l152 lab=vdd}
+C {lab_pin.sym} 320 2400 0 0 {name=l153 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2400 0 0 {name=Ms1 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 2430 0 0 {name=l154 lab=x}
+C {lab_pin.sym} 580 2400 0 0 {name=l155 lab=enb}
+C {lab_pin.sym} 620 2370 0 0 {name=l156 lab=vdd}
+C {lab_pin.sym} 620 2400 0 0 {name=l157 lab=vdd}
+T {start-up} 640 2340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2400 0 0 {name=Ms2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 2370 0 0 {name=l158 lab=x}
+C {lab_pin.sym} 880 2400 0 0 {name=l159 lab=a}
+C {lab_pin.sym} 920 2430 0 0 {name=l160 lab=vss}
+C {lab_pin.sym} 920 2400 0 0 {name=l161 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2400 0 0 {name=Ms3 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2370 0 0 {name=l162 lab=pg}
+C {lab_pin.sym} 1180 2400 0 0 {name=l163 lab=x}
+C {lab_pin.sym} 1220 2430 0 0 {name=l164 lab=vss}
+C {lab_pin.sym} 1220 2400 0 0 {name=l165 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2400 0 0 {name=Ms4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 2370 0 0 {name=l166 lab=x}
+C {lab_pin.sym} 1480 2400 0 0 {name=l167 lab=enb}
+C {lab_pin.sym} 1520 2430 0 0 {name=l168 lab=vss}
+C {lab_pin.sym} 1520 2400 0 0 {name=l169 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2700 0 0 {name=Mm l=1u w=8.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2730 0 0 {name=l170 lab=rs}
+C {lab_pin.sym} -20 2700 0 0 {name=l171 lab=pgo}
+C {lab_pin.sym} 20 2670 0 0 {name=l172 lab=vdd}
+C {lab_pin.sym} 20 2700 0 0 {name=l173 lab=vdd}
+T {master, 10 uA} 40 2640 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 300 2700 0 0 {name=Rs w=1e-6 l=234.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 2670 0 0 {name=l174 lab=rs}
+C {lab_pin.sym} 300 2730 0 0 {name=l175 lab=vss}
+T {0.6 V over Rs sets 10 uA} 340 2640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 2700 0 0 {name=Mv1 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 2670 0 0 {name=l176 lab=ov}
+C {lab_pin.sym} 580 2700 0 0 {name=l177 lab=rs}
+C {lab_pin.sym} 620 2730 0 0 {name=l178 lab=sv}
+C {lab_pin.sym} 620 2700 0 0 {name=l179 lab=vss}
+T {current amplifier input} 640 2640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2700 0 0 {name=Mv2 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 2670 0 0 {name=l180 lab=pgo}
+C {lab_pin.sym} 880 2700 0 0 {name=l181 lab=vbg}
+C {lab_pin.sym} 920 2730 0 0 {name=l182 lab=sv}
+C {lab_pin.sym} 920 2700 0 0 {name=l183 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2700 0 0 {name=Mv3 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 2730 0 0 {name=l184 lab=ov}
+C {lab_pin.sym} 1180 2700 0 0 {name=l185 lab=ov}
+C {lab_pin.sym} 1220 2670 0 0 {name=l186 lab=vdd}
+C {lab_pin.sym} 1220 2700 0 0 {name=l187 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2700 0 0 {name=Mv4 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 2730 0 0 {name=l188 lab=pgo}
+C {lab_pin.sym} 1480 2700 0 0 {name=l189 lab=ov}
+C {lab_pin.sym} 1520 2670 0 0 {name=l190 lab=vdd}
+C {lab_pin.sym} 1520 2700 0 0 {name=l191 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3000 0 0 {name=Mv5 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2970 0 0 {name=l192 lab=sv}
+C {lab_pin.sym} -20 3000 0 0 {name=l193 lab=nb}
+C {lab_pin.sym} 20 3030 0 0 {name=l194 lab=vss}
+C {lab_pin.sym} 20 3000 0 0 {name=l195 lab=vss}
+T {10 uA tail} 40 2940 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 300 3000 0 0 {name=Cv model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 2970 0 0 {name=l196 lab=vdd}
+C {lab_pin.sym} 300 3030 0 0 {name=l197 lab=pgo}
+T {compensation} 340 2940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 3000 0 0 {name=Moff2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 3030 0 0 {name=l198 lab=pgo}
+C {lab_pin.sym} 580 3000 0 0 {name=l199 lab=en}
+C {lab_pin.sym} 620 2970 0 0 {name=l200 lab=vdd}
+C {lab_pin.sym} 620 3000 0 0 {name=l201 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 3000 0 0 {name=Mo1 l=1u w=43.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 3030 0 0 {name=l202 lab=icp}
+C {lab_pin.sym} 880 3000 0 0 {name=l203 lab=pgo}
+C {lab_pin.sym} 920 2970 0 0 {name=l204 lab=vdd}
+C {lab_pin.sym} 920 3000 0 0 {name=l205 lab=vdd}
 T {5 x Mm} 940 2940 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3000 0 0 {name=Mo3 l=1u w=43.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 3030 0 0 {name=l208 lab=icml}
-C {lab_pin.sym} 1180 3000 0 0 {name=l209 lab=pgo}
-C {lab_pin.sym} 1220 2970 0 0 {name=l210 lab=vdd}
-C {lab_pin.sym} 1220 3000 0 0 {name=l211 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3000 0 0 {name=Mo2 l=1u w=43.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 3030 0 0 {name=l206 lab=itail}
+C {lab_pin.sym} 1180 3000 0 0 {name=l207 lab=pgo}
+C {lab_pin.sym} 1220 2970 0 0 {name=l208 lab=vdd}
+C {lab_pin.sym} 1220 3000 0 0 {name=l209 lab=vdd}
 T {5 x Mm} 1240 2940 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 3000 0 0 {name=Mo4 l=1u w=8.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 3030 0 0 {name=l212 lab=ildo_osc}
-C {lab_pin.sym} 1480 3000 0 0 {name=l213 lab=pgo}
-C {lab_pin.sym} 1520 2970 0 0 {name=l214 lab=vdd}
-C {lab_pin.sym} 1520 3000 0 0 {name=l215 lab=vdd}
-T {1 x Mm} 1540 2940 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3300 0 0 {name=Mo5 l=1u w=8.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 3330 0 0 {name=l216 lab=ildo_clk}
-C {lab_pin.sym} -20 3300 0 0 {name=l217 lab=pgo}
-C {lab_pin.sym} 20 3270 0 0 {name=l218 lab=vdd}
-C {lab_pin.sym} 20 3300 0 0 {name=l219 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 3000 0 0 {name=Mo3 l=1u w=43.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 3030 0 0 {name=l210 lab=icml}
+C {lab_pin.sym} 1480 3000 0 0 {name=l211 lab=pgo}
+C {lab_pin.sym} 1520 2970 0 0 {name=l212 lab=vdd}
+C {lab_pin.sym} 1520 3000 0 0 {name=l213 lab=vdd}
+T {5 x Mm} 1540 2940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3300 0 0 {name=Mo4 l=1u w=8.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3330 0 0 {name=l214 lab=ildo_osc}
+C {lab_pin.sym} -20 3300 0 0 {name=l215 lab=pgo}
+C {lab_pin.sym} 20 3270 0 0 {name=l216 lab=vdd}
+C {lab_pin.sym} 20 3300 0 0 {name=l217 lab=vdd}
 T {1 x Mm} 40 3240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 3300 0 0 {name=Mc1 l=6u w=48u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 3270 0 0 {name=l220 lab=oc}
-C {lab_pin.sym} 280 3300 0 0 {name=l221 lab=vt}
-C {lab_pin.sym} 320 3330 0 0 {name=l222 lab=sc}
-C {lab_pin.sym} 320 3300 0 0 {name=l223 lab=vss}
-T {clamp buffer input} 340 3240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 3300 0 0 {name=Mc2 l=6u w=48u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 3270 0 0 {name=l224 lab=vclamp}
-C {lab_pin.sym} 580 3300 0 0 {name=l225 lab=vclamp}
-C {lab_pin.sym} 620 3330 0 0 {name=l226 lab=sc}
-C {lab_pin.sym} 620 3300 0 0 {name=l227 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 3300 0 0 {name=Mc3 l=2u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 3330 0 0 {name=l228 lab=oc}
-C {lab_pin.sym} 880 3300 0 0 {name=l229 lab=oc}
-C {lab_pin.sym} 920 3270 0 0 {name=l230 lab=vdd}
-C {lab_pin.sym} 920 3300 0 0 {name=l231 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3300 0 0 {name=Mc4 l=2u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 3330 0 0 {name=l232 lab=vclamp}
-C {lab_pin.sym} 1180 3300 0 0 {name=l233 lab=oc}
-C {lab_pin.sym} 1220 3270 0 0 {name=l234 lab=vdd}
-C {lab_pin.sym} 1220 3300 0 0 {name=l235 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3300 0 0 {name=Mc5 l=2u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 3270 0 0 {name=l236 lab=sc}
-C {lab_pin.sym} 1480 3300 0 0 {name=l237 lab=nb}
-C {lab_pin.sym} 1520 3330 0 0 {name=l238 lab=vss}
-C {lab_pin.sym} 1520 3300 0 0 {name=l239 lab=vss}
-T {60 uA tail} 1540 3240 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 3600 0 0 {name=Ccl model=cap_cmim w=25e-6 l=25e-6 m=16 spiceprefix=X}
-C {lab_pin.sym} 0 3570 0 0 {name=l240 lab=vclamp}
-C {lab_pin.sym} 0 3630 0 0 {name=l241 lab=vss}
-T {reservoir} 40 3540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 3600 0 0 {name=Mcoff l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 3570 0 0 {name=l242 lab=vclamp}
-C {lab_pin.sym} 280 3600 0 0 {name=l243 lab=enb}
-C {lab_pin.sym} 320 3630 0 0 {name=l244 lab=vss}
-C {lab_pin.sym} 320 3600 0 0 {name=l245 lab=vss}
-C {sg13g2_pr/rppd.sym} 600 3600 0 0 {name=Rf w=0.5e-6 l=1250e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 3570 0 0 {name=l246 lab=vbg}
-C {lab_pin.sym} 600 3630 0 0 {name=l247 lab=vref}
-T {650k} 640 3540 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 900 3600 0 0 {name=Cf model=cap_cmim w=25e-6 l=25e-6 m=13 spiceprefix=X}
-C {lab_pin.sym} 900 3570 0 0 {name=l248 lab=vref}
-C {lab_pin.sym} 900 3630 0 0 {name=l249 lab=vss}
-T {12 pF} 940 3540 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1200 3600 0 0 {name=Rd w=0.5e-6 l=385e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 3570 0 0 {name=l250 lab=en}
-C {lab_pin.sym} 1200 3630 0 0 {name=l251 lab=ds}
-T {bypass delay} 1240 3540 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 3600 0 0 {name=Cd model=cap_cmim w=25e-6 l=25e-6 m=5 spiceprefix=X}
-C {lab_pin.sym} 1500 3570 0 0 {name=l252 lab=ds}
-C {lab_pin.sym} 1500 3630 0 0 {name=l253 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3900 0 0 {name=Md1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 3870 0 0 {name=l254 lab=dsb}
-C {lab_pin.sym} -20 3900 0 0 {name=l255 lab=ds}
-C {lab_pin.sym} 20 3930 0 0 {name=l256 lab=vss}
-C {lab_pin.sym} 20 3900 0 0 {name=l257 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 3900 0 0 {name=Md2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 3930 0 0 {name=l258 lab=dsb}
-C {lab_pin.sym} 280 3900 0 0 {name=l259 lab=ds}
-C {lab_pin.sym} 320 3870 0 0 {name=l260 lab=vdd}
-C {lab_pin.sym} 320 3900 0 0 {name=l261 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 3900 0 0 {name=Md3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 3870 0 0 {name=l262 lab=dsd}
-C {lab_pin.sym} 580 3900 0 0 {name=l263 lab=dsb}
-C {lab_pin.sym} 620 3930 0 0 {name=l264 lab=vss}
-C {lab_pin.sym} 620 3900 0 0 {name=l265 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 3900 0 0 {name=Md4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 3930 0 0 {name=l266 lab=dsd}
-C {lab_pin.sym} 880 3900 0 0 {name=l267 lab=dsb}
-C {lab_pin.sym} 920 3870 0 0 {name=l268 lab=vdd}
-C {lab_pin.sym} 920 3900 0 0 {name=l269 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3900 0 0 {name=Mbn l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 3870 0 0 {name=l270 lab=vclamp}
-C {lab_pin.sym} 1180 3900 0 0 {name=l271 lab=dsb}
-C {lab_pin.sym} 1220 3930 0 0 {name=l272 lab=vref}
-C {lab_pin.sym} 1220 3900 0 0 {name=l273 lab=vss}
-T {bypass} 1240 3840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 3900 0 0 {name=Mbp l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 3930 0 0 {name=l274 lab=vclamp}
-C {lab_pin.sym} 1480 3900 0 0 {name=l275 lab=dsd}
-C {lab_pin.sym} 1520 3870 0 0 {name=l276 lab=vref}
-C {lab_pin.sym} 1520 3900 0 0 {name=l277 lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 0 4200 0 0 {name=Cw1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 4170 0 0 {name=l278 lab=vref}
-C {lab_pin.sym} 0 4230 0 0 {name=l279 lab=vss}
-T {wire} 40 4140 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 300 4200 0 0 {name=Cw2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 300 4170 0 0 {name=l280 lab=vclamp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 3300 0 0 {name=Mo5 l=1u w=8.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 3330 0 0 {name=l218 lab=ildo_clk}
+C {lab_pin.sym} 280 3300 0 0 {name=l219 lab=pgo}
+C {lab_pin.sym} 320 3270 0 0 {name=l220 lab=vdd}
+C {lab_pin.sym} 320 3300 0 0 {name=l221 lab=vdd}
+T {1 x Mm} 340 3240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 3300 0 0 {name=Mc1 l=3u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 3270 0 0 {name=l222 lab=oc}
+C {lab_pin.sym} 580 3300 0 0 {name=l223 lab=vt}
+C {lab_pin.sym} 620 3330 0 0 {name=l224 lab=sc}
+C {lab_pin.sym} 620 3300 0 0 {name=l225 lab=vss}
+T {clamp buffer input} 640 3240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 3300 0 0 {name=Mc2 l=3u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 3270 0 0 {name=l226 lab=vclamp}
+C {lab_pin.sym} 880 3300 0 0 {name=l227 lab=vclamp}
+C {lab_pin.sym} 920 3330 0 0 {name=l228 lab=sc}
+C {lab_pin.sym} 920 3300 0 0 {name=l229 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3300 0 0 {name=Mc3 l=2u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 3330 0 0 {name=l230 lab=oc}
+C {lab_pin.sym} 1180 3300 0 0 {name=l231 lab=oc}
+C {lab_pin.sym} 1220 3270 0 0 {name=l232 lab=vdd}
+C {lab_pin.sym} 1220 3300 0 0 {name=l233 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 3300 0 0 {name=Mc4 l=2u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 3330 0 0 {name=l234 lab=vclamp}
+C {lab_pin.sym} 1480 3300 0 0 {name=l235 lab=oc}
+C {lab_pin.sym} 1520 3270 0 0 {name=l236 lab=vdd}
+C {lab_pin.sym} 1520 3300 0 0 {name=l237 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3600 0 0 {name=Mc5 l=2u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3570 0 0 {name=l238 lab=sc}
+C {lab_pin.sym} -20 3600 0 0 {name=l239 lab=nb}
+C {lab_pin.sym} 20 3630 0 0 {name=l240 lab=vss}
+C {lab_pin.sym} 20 3600 0 0 {name=l241 lab=vss}
+T {60 uA tail} 40 3540 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 300 3600 0 0 {name=Ccl model=cap_cmim w=25e-6 l=25e-6 m=8 spiceprefix=X}
+C {lab_pin.sym} 300 3570 0 0 {name=l242 lab=vclamp}
+C {lab_pin.sym} 300 3630 0 0 {name=l243 lab=vss}
+T {reservoir} 340 3540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 3600 0 0 {name=Mcoff l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 3570 0 0 {name=l244 lab=vclamp}
+C {lab_pin.sym} 580 3600 0 0 {name=l245 lab=enb}
+C {lab_pin.sym} 620 3630 0 0 {name=l246 lab=vss}
+C {lab_pin.sym} 620 3600 0 0 {name=l247 lab=vss}
+C {sg13g2_pr/rppd.sym} 900 3600 0 0 {name=Rf w=0.5e-6 l=1250e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 3570 0 0 {name=l248 lab=vbg}
+C {lab_pin.sym} 900 3630 0 0 {name=l249 lab=vref}
+T {650k} 940 3540 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 3600 0 0 {name=Cf model=cap_cmim w=25e-6 l=25e-6 m=13 spiceprefix=X}
+C {lab_pin.sym} 1200 3570 0 0 {name=l250 lab=vref}
+C {lab_pin.sym} 1200 3630 0 0 {name=l251 lab=vss}
+T {12 pF} 1240 3540 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1500 3600 0 0 {name=Rd w=0.5e-6 l=385e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 3570 0 0 {name=l252 lab=en}
+C {lab_pin.sym} 1500 3630 0 0 {name=l253 lab=ds}
+T {bypass delay} 1540 3540 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 0 3900 0 0 {name=Cd model=cap_cmim w=25e-6 l=25e-6 m=7 spiceprefix=X}
+C {lab_pin.sym} 0 3870 0 0 {name=l254 lab=ds}
+C {lab_pin.sym} 0 3930 0 0 {name=l255 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3900 0 0 {name=Md1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 3870 0 0 {name=l256 lab=dsb}
+C {lab_pin.sym} 280 3900 0 0 {name=l257 lab=ds}
+C {lab_pin.sym} 320 3930 0 0 {name=l258 lab=vss}
+C {lab_pin.sym} 320 3900 0 0 {name=l259 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 3900 0 0 {name=Md2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 3930 0 0 {name=l260 lab=dsb}
+C {lab_pin.sym} 580 3900 0 0 {name=l261 lab=ds}
+C {lab_pin.sym} 620 3870 0 0 {name=l262 lab=vdd}
+C {lab_pin.sym} 620 3900 0 0 {name=l263 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 3900 0 0 {name=Md3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 3870 0 0 {name=l264 lab=dsd}
+C {lab_pin.sym} 880 3900 0 0 {name=l265 lab=dsb}
+C {lab_pin.sym} 920 3930 0 0 {name=l266 lab=vss}
+C {lab_pin.sym} 920 3900 0 0 {name=l267 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3900 0 0 {name=Md4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 3930 0 0 {name=l268 lab=dsd}
+C {lab_pin.sym} 1180 3900 0 0 {name=l269 lab=dsb}
+C {lab_pin.sym} 1220 3870 0 0 {name=l270 lab=vdd}
+C {lab_pin.sym} 1220 3900 0 0 {name=l271 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3900 0 0 {name=Mbn l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 3870 0 0 {name=l272 lab=vclamp}
+C {lab_pin.sym} 1480 3900 0 0 {name=l273 lab=dsb}
+C {lab_pin.sym} 1520 3930 0 0 {name=l274 lab=vref}
+C {lab_pin.sym} 1520 3900 0 0 {name=l275 lab=vss}
+T {bypass} 1540 3840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4200 0 0 {name=Mbp l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 4230 0 0 {name=l276 lab=vclamp}
+C {lab_pin.sym} -20 4200 0 0 {name=l277 lab=dsd}
+C {lab_pin.sym} 20 4170 0 0 {name=l278 lab=vref}
+C {lab_pin.sym} 20 4200 0 0 {name=l279 lab=vref}
+T {own well on vref} 40 4140 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 300 4200 0 0 {name=Cw1 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 300 4170 0 0 {name=l280 lab=vref}
 C {lab_pin.sym} 300 4230 0 0 {name=l281 lab=vss}
 T {wire} 340 4140 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 600 4200 0 0 {name=Cw3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 600 4170 0 0 {name=l282 lab=vbg}
+C {sg13g2_pr/cap_cpara.sym} 600 4200 0 0 {name=Cw2 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 600 4170 0 0 {name=l282 lab=vclamp}
 C {lab_pin.sym} 600 4230 0 0 {name=l283 lab=vss}
 T {wire} 640 4140 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 900 4200 0 0 {name=Cw3 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 900 4170 0 0 {name=l284 lab=vbg}
+C {lab_pin.sym} 900 4230 0 0 {name=l285 lab=vss}
+T {wire} 940 4140 0 0 0.15 0.15 {}

@@ -1,0 +1,59 @@
+* bias supply rejection at vref and vclamp, en high
+Vdd vdd 0 dc {vdd} ac 1
+Ven en vdd dc 0
+Vmdd vdd vddb 0
+X1 vddb en icp itail icml ildo_osc ildo_clk vref vclamp 0 bias
+
+* pump with its switches open and its clamp closed onto the loop filter
+Vreg vreg 0 dc 1.0
+Vm1 icp icp_in 0
+Xcp 0 vdd 0 vdd 0 vdd 0 vdd icp_in vclamp tune vdd 0 cp
+Xlpf tune vreg lpf
+
+* oscillator tail bias, as drawn in the oscillator
+Vm2 itail d2 0
+Xd2 d2 d2 0 0 sg13_lv_nmos w=4u l=1u ng=2
+Xr2 d2 g2 0 rppd w=0.5e-6 l=19e-6 b=0
+Xc2 g2 0 cap_cmim w=26e-6 l=26e-6
+Xg2 vreg g2 0 0 sg13_lv_nmos w=248u l=1u ng=124
+
+* divider current mirror, as drawn in the divider
+Vm3 icml d3 0
+Xd3 d3 d3 0 0 sg13_lv_nmos w=2u l=0.3u ng=1
+Xg3 vreg d3 0 0 sg13_lv_nmos w=80u l=0.3u ng=40
+
+* regulator bias mirrors and their reference inputs
+Vm4 ildo_osc d4 0
+Xd4 d4 d4 0 0 sg13_lv_nmos w=2u l=1u ng=1
+Xg4 vreg d4 0 0 sg13_lv_nmos w=12u l=1u ng=4
+Vm5 ildo_clk d5 0
+Xd5 d5 d5 0 0 sg13_lv_nmos w=2u l=1u ng=1
+Xg5 vreg d5 0 0 sg13_lv_nmos w=12u l=1u ng=4
+Xe1 vdd vref s1 0 sg13_lv_nmos w=10u l=0.5u ng=2
+Xe2 vdd vref s2 0 sg13_lv_nmos w=10u l=0.5u ng=2
+Xt1 s1 d4 0 0 sg13_lv_nmos w=8u l=1u ng=2
+Xt2 s2 d5 0 0 sg13_lv_nmos w=8u l=1u ng=2
+
+.control
+set num_threads=1
+ac dec 40 100k 100meg
+
+* ripple gain from vdd, dB
+let rej_vref = db(v(vref))
+let rej_vclamp = db(v(vclamp))
+let rej_vbg = db(v(x1.vbg))
+let rej_icp = db(i(vm1) / 50u)
+meas ac vref_1m find rej_vref at=1e6
+meas ac vref_2m find rej_vref at=2e6
+meas ac vref_5m find rej_vref at=5e6
+meas ac vref_10m find rej_vref at=10e6
+meas ac vref_20m find rej_vref at=20e6
+meas ac vref_50m find rej_vref at=50e6
+meas ac vref_worst max rej_vref from=1e6 to=50e6
+meas ac vbg_worst max rej_vbg from=1e6 to=50e6
+meas ac vclamp_1m find rej_vclamp at=1e6
+meas ac vclamp_50m find rej_vclamp at=50e6
+meas ac vclamp_worst max rej_vclamp from=1e6 to=50e6
+meas ac icp_worst max rej_icp from=1e6 to=50e6
+meas ac vref_100k find rej_vref at=1e5
+.endc

@@ -1,0 +1,89 @@
+* bias start-up from en, clamp onto the loop filter, and shutdown
+Vdd vdd 0 dc {vdd}
+
+* enable from logic on the 1.2 V rail: up at 0.2 us, down at 4 us
+Ven enx 0 pwl(0 0 200n 0 230n {vdd} 4u {vdd} 4.03u 0)
+Ren enx en 1k
+Vmdd vdd vddb 0
+X1 vddb en icp itail icml ildo_osc ildo_clk vref vclamp 0 bias
+
+* pump with its switches open and its clamp closed onto the loop filter
+Vreg vreg 0 dc 1.0
+Vm1 icp icp_in 0
+* clamp closed 1.23 us after en, as the sequencer does, and opened at 3 us
+Vck clamp 0 pwl(0 0 1.43u 0 1.46u {vdd} 3u {vdd} 3.03u 0)
+Xcp 0 vdd 0 vdd 0 clamp 0 vdd icp_in vclamp tune vdd 0 cp
+
+* Start tune at 0 V, the far end from vclamp. The 1 G path gives the solver a DC level while the switch is off.
+Rtune tune 0 1g
+Xlpf tune vreg lpf
+
+* oscillator tail bias, as drawn in the oscillator
+Vm2 itail d2 0
+Xd2 d2 d2 0 0 sg13_lv_nmos w=4u l=1u ng=2
+Xr2 d2 g2 0 rppd w=0.5e-6 l=19e-6 b=0
+Xc2 g2 0 cap_cmim w=26e-6 l=26e-6
+Xg2 vreg g2 0 0 sg13_lv_nmos w=248u l=1u ng=124
+
+* divider current mirror, as drawn in the divider
+Vm3 icml d3 0
+Xd3 d3 d3 0 0 sg13_lv_nmos w=2u l=0.3u ng=1
+Xg3 vreg d3 0 0 sg13_lv_nmos w=80u l=0.3u ng=40
+
+* regulator bias mirrors and their reference inputs
+Vm4 ildo_osc d4 0
+Xd4 d4 d4 0 0 sg13_lv_nmos w=2u l=1u ng=1
+Xg4 vreg d4 0 0 sg13_lv_nmos w=12u l=1u ng=4
+Vm5 ildo_clk d5 0
+Xd5 d5 d5 0 0 sg13_lv_nmos w=2u l=1u ng=1
+Xg5 vreg d5 0 0 sg13_lv_nmos w=12u l=1u ng=4
+Xe1 vdd vref s1 0 sg13_lv_nmos w=10u l=0.5u ng=2
+Xe2 vdd vref s2 0 sg13_lv_nmos w=10u l=0.5u ng=2
+Xt1 s1 d4 0 0 sg13_lv_nmos w=8u l=1u ng=2
+Xt2 s2 d5 0 0 sg13_lv_nmos w=8u l=1u ng=2
+
+.option method=trap
+.tran 1n 6u
+.control
+set num_threads=1
+run
+
+* settled values, just before the clamp opens
+meas tran vref_end find v(vref) at=2.95u
+meas tran vclamp_end find v(vclamp) at=2.95u
+meas tran icp_end find i(vm1) at=2.95u
+meas tran ildo_end find i(vm4) at=2.95u
+meas tran idd_on find i(vmdd) at=2.95u
+
+* start from en at 0.23 us: last entry into 2% of the settled value
+meas tran vref_1us find v(vref) at=1.23u
+meas tran vclamp_1us find v(vclamp) at=1.23u
+meas tran icp_1us find i(vm1) at=1.23u
+meas tran vref_peak max v(vref) from=0.23u to=1.43u
+meas tran vclamp_peak max v(vclamp) from=0.23u to=1.43u
+let vref_dev = abs(v(vref) - vref_end) - 0.02 * vref_end
+let vclamp_dev = abs(v(vclamp) - vclamp_end) - 0.02 * vclamp_end
+let icp_dev = abs(i(vm1) - icp_end) - 0.02 * icp_end
+meas tran t_vref_in when vref_dev=0 fall=last to=1.43u
+meas tran t_vclamp_in when vclamp_dev=0 fall=last to=1.43u
+meas tran t_icp_in when icp_dev=0 fall=last to=1.43u
+let start_vref = t_vref_in - 0.23u
+let start_vclamp = t_vclamp_in - 0.23u
+let start_icp = t_icp_in - 0.23u
+print start_vref start_vclamp start_icp
+
+* clamp: tune from 0 V to within 12 mV of its final value
+meas tran vclamp_dip min v(vclamp) from=1.43u to=2.95u
+meas tran tune_end find v(tune) at=2.95u
+let tune_low = tune_end - 0.012
+meas tran t_tune_in when v(tune)=tune_low rise=last from=1.43u to=2.95u
+meas tran vref_clamp_min min v(vref) from=1.43u to=2.95u
+meas tran vref_clamp_max max v(vref) from=1.43u to=2.95u
+let clamp_settle = t_tune_in - 1.46u
+print clamp_settle
+
+* shutdown, 2 us after en falls
+meas tran idd_off find i(vmdd) at=5.95u
+meas tran vref_off find v(vref) at=5.95u
+meas tran icp_off find i(vm1) at=5.95u
+.endc
