@@ -1,8 +1,8 @@
 * bias start-up from en, clamp onto the loop filter, and shutdown
 Vdd vdd 0 dc {vdd}
 
-* enable from logic on the 1.2 V rail: up at 0.2 us, down at 4 us
-Ven enx 0 pwl(0 0 200n 0 230n {vdd} 4u {vdd} 4.03u 0)
+* enable from logic on the 1.2 V rail: up at 0.2 us, down at 5 us
+Ven enx 0 pwl(0 0 200n 0 230n {vdd} 5u {vdd} 5.03u 0)
 Ren enx en 1k
 Vmdd vdd vddb 0
 X1 vddb en icp itail icml ildo_osc ildo_clk vref vclamp 0 bias
@@ -10,8 +10,8 @@ X1 vddb en icp itail icml ildo_osc ildo_clk vref vclamp 0 bias
 * pump with its switches open and its clamp closed onto the loop filter
 Vreg vreg 0 dc 1.0
 Vm1 icp icp_in 0
-* clamp closed 1.23 us after en, as the sequencer does, and opened at 3 us
-Vck clamp 0 pwl(0 0 1.43u 0 1.46u {vdd} 3u {vdd} 3.03u 0)
+* clamp closed 1.23 us after en, as the sequencer does, and opened at 4 us
+Vck clamp 0 pwl(0 0 1.43u 0 1.46u {vdd} 4u {vdd} 4.03u 0)
 Xcp 0 vdd 0 vdd 0 clamp 0 vdd icp_in vclamp tune vdd 0 cp
 
 * Start tune at 0 V, the far end from vclamp. The 1 G path gives the solver a DC level while the switch is off.
@@ -43,27 +43,24 @@ Xt1 s1 d4 0 0 sg13_lv_nmos w=8u l=1u ng=2
 Xt2 s2 d5 0 0 sg13_lv_nmos w=8u l=1u ng=2
 
 .option method=trap
-.tran 1n 6u
+.tran 1n 7u
 .control
 set num_threads=1
 run
 
-* settled values, just before the clamp opens
-meas tran vref_end find v(vref) at=2.95u
-meas tran vclamp_end find v(vclamp) at=2.95u
-meas tran icp_end find i(vm1) at=2.95u
-meas tran ildo_end find i(vm4) at=2.95u
-meas tran idd_on find i(vmdd) at=2.95u
+* settled values, just before the clamp closes
+meas tran vref_set find v(vref) at=1.42u
+meas tran vclamp_set find v(vclamp) at=1.42u
+meas tran icp_set find i(vm1) at=1.42u
+meas tran ildo_set find i(vm4) at=1.42u
+meas tran idd_on find i(vmdd) at=1.42u
 
-* start from en at 0.23 us: last entry into 2% of the settled value
-meas tran vref_1us find v(vref) at=1.23u
-meas tran vclamp_1us find v(vclamp) at=1.23u
-meas tran icp_1us find i(vm1) at=1.23u
+* start from en at 0.23 us: last entry into 0.6 V +-2%, and icp into 2% of its settled value
 meas tran vref_peak max v(vref) from=0.23u to=1.43u
 meas tran vclamp_peak max v(vclamp) from=0.23u to=1.43u
-let vref_dev = abs(v(vref) - vref_end) - 0.02 * vref_end
-let vclamp_dev = abs(v(vclamp) - vclamp_end) - 0.02 * vclamp_end
-let icp_dev = abs(i(vm1) - icp_end) - 0.02 * icp_end
+let vref_dev = abs(v(vref) - 0.6) - 0.012
+let vclamp_dev = abs(v(vclamp) - 0.6) - 0.012
+let icp_dev = abs(i(vm1) - icp_set) - 0.02 * icp_set
 meas tran t_vref_in when vref_dev=0 fall=last to=1.43u
 meas tran t_vclamp_in when vclamp_dev=0 fall=last to=1.43u
 meas tran t_icp_in when icp_dev=0 fall=last to=1.43u
@@ -72,18 +69,28 @@ let start_vclamp = t_vclamp_in - 0.23u
 let start_icp = t_icp_in - 0.23u
 print start_vref start_vclamp start_icp
 
-* clamp: tune from 0 V to within 12 mV of its final value
-meas tran vclamp_dip min v(vclamp) from=1.43u to=2.95u
-meas tran tune_end find v(tune) at=2.95u
-let tune_low = tune_end - 0.012
-meas tran t_tune_in when v(tune)=tune_low rise=last from=1.43u to=2.95u
-meas tran vref_clamp_min min v(vref) from=1.43u to=2.95u
-meas tran vref_clamp_max max v(vref) from=1.43u to=2.95u
-let clamp_settle = t_tune_in - 1.46u
-print clamp_settle
+* bypass release, dsb falling through half the supply
+let half = 0.5 * v(vdd)
+meas tran t_release when v(x1.dsb)=half fall=1
+let release = t_release - 0.23u
+print release
+
+* clamp: tune from 0 V to within 12 and 20 mV of the vclamp set before it, and vclamp back inside 0.6 V +-2%
+meas tran vclamp_dip min v(vclamp) from=1.43u to=3.95u
+meas tran t_vclamp_back when vclamp_dev=0 fall=last from=1.43u to=3.95u
+let vclamp_recover = t_vclamp_back - 1.46u
+let tune_12mv = vclamp_set - 0.012
+let tune_20mv = vclamp_set - 0.02
+meas tran t_tune_12mv when v(tune)=tune_12mv rise=last from=1.43u to=3.95u
+meas tran t_tune_20mv when v(tune)=tune_20mv rise=last from=1.43u to=3.95u
+let clamp_settle_12mv = t_tune_12mv - 1.46u
+let clamp_settle_20mv = t_tune_20mv - 1.46u
+meas tran vref_clamp_min min v(vref) from=1.43u to=3.95u
+meas tran vref_clamp_max max v(vref) from=1.43u to=3.95u
+print clamp_settle_12mv clamp_settle_20mv vclamp_recover
 
 * shutdown, 2 us after en falls
-meas tran idd_off find i(vmdd) at=5.95u
-meas tran vref_off find v(vref) at=5.95u
-meas tran icp_off find i(vm1) at=5.95u
+meas tran idd_off find i(vmdd) at=6.95u
+meas tran vref_off find v(vref) at=6.95u
+meas tran icp_off find i(vm1) at=6.95u
 .endc

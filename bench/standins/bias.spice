@@ -5,6 +5,6 @@ iitail vdd itail 50u
 iicml vdd icml 50u
 iildo_osc vdd ildo_osc 10u
 iildo_clk vdd ildo_clk 10u
-vvref vref vss 1.0
+vvref vref vss 0.6
 vvclamp vclamp vss 0.6
 .ends bias
