@@ -19,46 +19,47 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=enb}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=en}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {en inverter} 40 -60 0 0 0.15 0.15 {}
+T {en inverter, minimum size} 40 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=Mi2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 30 0 0 {name=l5 lab=enb}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=en}
 C {lab_pin.sym} 320 -30 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} 320 0 0 0 {name=l8 lab=vdd}
+T {en inverter, twice Mi1} 340 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=Rsa w=1e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -30 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 600 30 0 0 {name=l10 lab=sa}
-T {degeneration} 640 -60 0 0 0.15 0.15 {}
+T {5k, 50 mV at 10 uA, halves the mirror's threshold mismatch} 640 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=Ma l=4u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 30 0 0 {name=l11 lab=a}
 C {lab_pin.sym} 880 0 0 0 {name=l12 lab=pg}
 C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=sa}
 C {lab_pin.sym} 920 0 0 0 {name=l14 lab=vdd}
-T {core branch A, 10 uA, 128 um2 for matching} 940 -60 0 0 0.15 0.15 {}
+T {branch A, 10 uA, W/L 16 keeps pg above the amplifier's floor at 1.14 V and -40 C, 256 um2 for matching} 940 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=Rsb w=1e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -30 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 1200 30 0 0 {name=l16 lab=sb}
-T {degeneration} 1240 -60 0 0 0.15 0.15 {}
+T {matches Rsa} 1240 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=Mb l=4u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 30 0 0 {name=l17 lab=b}
 C {lab_pin.sym} 1480 0 0 0 {name=l18 lab=pg}
 C {lab_pin.sym} 1520 -30 0 0 {name=l19 lab=sb}
 C {lab_pin.sym} 1520 0 0 0 {name=l20 lab=vdd}
-T {core branch B, matches Ma} 1540 -60 0 0 0.15 0.15 {}
+T {branch B, matches Ma} 1540 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=Rsr w=1e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 270 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 0 330 0 0 {name=l22 lab=sr}
-T {degeneration} 40 240 0 0 0.15 0.15 {}
+T {matches Rsa} 40 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 300 0 0 {name=Mr l=4u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 330 0 0 {name=l23 lab=vbg}
 C {lab_pin.sym} 280 300 0 0 {name=l24 lab=pg}
 C {lab_pin.sym} 320 270 0 0 {name=l25 lab=sr}
 C {lab_pin.sym} 320 300 0 0 {name=l26 lab=vdd}
-T {reference branch, matches Ma} 340 240 0 0 0.15 0.15 {}
+T {reference branch, matches Ma, its current over R2 gives 0.6 V} 340 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 600 300 0 0 {name=R1a w=1e-6 l=480e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 270 0 0 {name=l27 lab=a}
 C {lab_pin.sym} 600 330 0 0 {name=l28 lab=vss}
-T {Vbe current, 125k} 640 240 0 0 0.15 0.15 {}
+T {125k, Vbe/R1 part of the current, 5.4 uA} 640 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 900 300 0 0 {name=R1b w=1e-6 l=480e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 270 0 0 {name=l29 lab=b}
 C {lab_pin.sym} 900 330 0 0 {name=l30 lab=vss}
@@ -66,161 +67,184 @@ T {matches R1a} 940 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1200 300 0 0 {name=R0 w=1e-6 l=73.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 270 0 0 {name=l31 lab=b}
 C {lab_pin.sym} 1200 330 0 0 {name=l32 lab=eb}
-T {PTAT resistor} 1240 240 0 0 0.15 0.15 {}
+T {19k, dVbe/R0 = 4.3 uA, length sets the temperature slope of vref} 1240 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1500 300 0 0 {name=R2 w=1e-6 l=235.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 270 0 0 {name=l33 lab=vt}
 C {lab_pin.sym} 1500 330 0 0 {name=l34 lab=vss}
-T {sets 0.6 V} 1540 240 0 0 0.15 0.15 {}
+T {61k, length sets vref = 0.600 V at the centre of the corners} 1540 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=R2t w=1e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 570 0 0 {name=l35 lab=vbg}
 C {lab_pin.sym} 0 630 0 0 {name=l36 lab=vt}
-T {clamp buffer tap} 40 540 0 0 0.15 0.15 {}
+T {about 3 mV tap, cancels the clamp buffer's mean offset} 40 540 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 300 600 0 0 {name=Ca model=cap_cmim w=25e-6 l=25e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 300 570 0 0 {name=l37 lab=a}
 C {lab_pin.sym} 300 630 0 0 {name=l38 lab=vss}
-T {matches the 24 emitters on b at start} 340 540 0 0 0.15 0.15 {}
+T {3.7 pF, matches the 24 emitters on b so a and b rise together at start} 340 540 0 0 0.15 0.15 {}
 C {sg13g2_pr/pnpMPA.sym} 600 600 0 0 {name=Q1 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
 C {lab_pin.sym} 620 630 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 580 600 0 0 {name=l40 lab=vss}
 C {lab_pin.sym} 620 570 0 0 {name=l41 lab=a}
-T {unit pnp} 640 540 0 0 0.15 0.15 {}
+T {10 x 10 um, Vbe 0.50 to 0.79 V stays inside the amplifier's input range} 640 540 0 0 0.15 0.15 {}
 C {sg13g2_pr/pnpMPA.sym} 900 600 0 0 {name=Q2_1 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
 C {lab_pin.sym} 920 630 0 0 {name=l42 lab=vss}
 C {lab_pin.sym} 880 600 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 920 570 0 0 {name=l44 lab=eb}
-T {one of 24} 940 540 0 0 0.15 0.15 {}
+T {one of 24, dVbe = Ut ln 24 = 82 mV shrinks the amplifier offset's weight} 940 540 0 0 0.15 0.15 {}
 C {sg13g2_pr/pnpMPA.sym} 1200 600 0 0 {name=Q2_2 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
 C {lab_pin.sym} 1220 630 0 0 {name=l45 lab=vss}
 C {lab_pin.sym} 1180 600 0 0 {name=l46 lab=vss}
 C {lab_pin.sym} 1220 570 0 0 {name=l47 lab=eb}
+T {one of 24, dVbe = Ut ln 24 = 82 mV shrinks the amplifier offset's weight} 1240 540 0 0 0.15 0.15 {}
 C {sg13g2_pr/pnpMPA.sym} 1500 600 0 0 {name=Q2_3 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
 C {lab_pin.sym} 1520 630 0 0 {name=l48 lab=vss}
 C {lab_pin.sym} 1480 600 0 0 {name=l49 lab=vss}
 C {lab_pin.sym} 1520 570 0 0 {name=l50 lab=eb}
+T {one of 24, dVbe = Ut ln 24 = 82 mV shrinks the amplifier offset's weight} 1540 540 0 0 0.15 0.15 {}
 C {sg13g2_pr/pnpMPA.sym} 0 900 0 0 {name=Q2_4 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
 C {lab_pin.sym} 20 930 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} -20 900 0 0 {name=l52 lab=vss}
 C {lab_pin.sym} 20 870 0 0 {name=l53 lab=eb}
+T {one of 24, dVbe = Ut ln 24 = 82 mV shrinks the amplifier offset's weight} 40 840 0 0 0.15 0.15 {}
 C {sg13g2_pr/pnpMPA.sym} 300 900 0 0 {name=Q2_5 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
 C {lab_pin.sym} 320 930 0 0 {name=l54 lab=vss}
 C {lab_pin.sym} 280 900 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 320 870 0 0 {name=l56 lab=eb}
+T {one of 24, dVbe = Ut ln 24 = 82 mV shrinks the amplifier offset's weight} 340 840 0 0 0.15 0.15 {}
 C {sg13g2_pr/pnpMPA.sym} 600 900 0 0 {name=Q2_6 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
 C {lab_pin.sym} 620 930 0 0 {name=l57 lab=vss}
 C {lab_pin.sym} 580 900 0 0 {name=l58 lab=vss}
 C {lab_pin.sym} 620 870 0 0 {name=l59 lab=eb}
+T {one of 24, dVbe = Ut ln 24 = 82 mV shrinks the amplifier offset's weight} 640 840 0 0 0.15 0.15 {}
 C {sg13g2_pr/pnpMPA.sym} 900 900 0 0 {name=Q2_7 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
 C {lab_pin.sym} 920 930 0 0 {name=l60 lab=vss}
 C {lab_pin.sym} 880 900 0 0 {name=l61 lab=vss}
 C {lab_pin.sym} 920 870 0 0 {name=l62 lab=eb}
+T {one of 24, dVbe = Ut ln 24 = 82 mV shrinks the amplifier offset's weight} 940 840 0 0 0.15 0.15 {}
 C {sg13g2_pr/pnpMPA.sym} 1200 900 0 0 {name=Q2_8 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
 C {lab_pin.sym} 1220 930 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 1180 900 0 0 {name=l64 lab=vss}
 C {lab_pin.sym} 1220 870 0 0 {name=l65 lab=eb}
+T {one of 24, dVbe = Ut ln 24 = 82 mV shrinks the amplifier offset's weight} 1240 840 0 0 0.15 0.15 {}
 C {sg13g2_pr/pnpMPA.sym} 1500 900 0 0 {name=Q2_9 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
 C {lab_pin.sym} 1520 930 0 0 {name=l66 lab=vss}
 C {lab_pin.sym} 1480 900 0 0 {name=l67 lab=vss}
 C {lab_pin.sym} 1520 870 0 0 {name=l68 lab=eb}
+T {one of 24, dVbe = Ut ln 24 = 82 mV shrinks the amplifier offset's weight} 1540 840 0 0 0.15 0.15 {}
 C {sg13g2_pr/pnpMPA.sym} 0 1200 0 0 {name=Q2_10 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
 C {lab_pin.sym} 20 1230 0 0 {name=l69 lab=vss}
 C {lab_pin.sym} -20 1200 0 0 {name=l70 lab=vss}
 C {lab_pin.sym} 20 1170 0 0 {name=l71 lab=eb}
+T {one of 24, dVbe = Ut ln 24 = 82 mV shrinks the amplifier offset's weight} 40 1140 0 0 0.15 0.15 {}
 C {sg13g2_pr/pnpMPA.sym} 300 1200 0 0 {name=Q2_11 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
 C {lab_pin.sym} 320 1230 0 0 {name=l72 lab=vss}
 C {lab_pin.sym} 280 1200 0 0 {name=l73 lab=vss}
 C {lab_pin.sym} 320 1170 0 0 {name=l74 lab=eb}
+T {one of 24, dVbe = Ut ln 24 = 82 mV shrinks the amplifier offset's weight} 340 1140 0 0 0.15 0.15 {}
 C {sg13g2_pr/pnpMPA.sym} 600 1200 0 0 {name=Q2_12 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
 C {lab_pin.sym} 620 1230 0 0 {name=l75 lab=vss}
 C {lab_pin.sym} 580 1200 0 0 {name=l76 lab=vss}
 C {lab_pin.sym} 620 1170 0 0 {name=l77 lab=eb}
+T {one of 24, dVbe = Ut ln 24 = 82 mV shrinks the amplifier offset's weight} 640 1140 0 0 0.15 0.15 {}
 C {sg13g2_pr/pnpMPA.sym} 900 1200 0 0 {name=Q2_13 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
 C {lab_pin.sym} 920 1230 0 0 {name=l78 lab=vss}
 C {lab_pin.sym} 880 1200 0 0 {name=l79 lab=vss}
 C {lab_pin.sym} 920 1170 0 0 {name=l80 lab=eb}
+T {one of 24, dVbe = Ut ln 24 = 82 mV shrinks the amplifier offset's weight} 940 1140 0 0 0.15 0.15 {}
 C {sg13g2_pr/pnpMPA.sym} 1200 1200 0 0 {name=Q2_14 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
 C {lab_pin.sym} 1220 1230 0 0 {name=l81 lab=vss}
 C {lab_pin.sym} 1180 1200 0 0 {name=l82 lab=vss}
 C {lab_pin.sym} 1220 1170 0 0 {name=l83 lab=eb}
+T {one of 24, dVbe = Ut ln 24 = 82 mV shrinks the amplifier offset's weight} 1240 1140 0 0 0.15 0.15 {}
 C {sg13g2_pr/pnpMPA.sym} 1500 1200 0 0 {name=Q2_15 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
 C {lab_pin.sym} 1520 1230 0 0 {name=l84 lab=vss}
 C {lab_pin.sym} 1480 1200 0 0 {name=l85 lab=vss}
 C {lab_pin.sym} 1520 1170 0 0 {name=l86 lab=eb}
+T {one of 24, dVbe = Ut ln 24 = 82 mV shrinks the amplifier offset's weight} 1540 1140 0 0 0.15 0.15 {}
 C {sg13g2_pr/pnpMPA.sym} 0 1500 0 0 {name=Q2_16 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
 C {lab_pin.sym} 20 1530 0 0 {name=l87 lab=vss}
 C {lab_pin.sym} -20 1500 0 0 {name=l88 lab=vss}
 C {lab_pin.sym} 20 1470 0 0 {name=l89 lab=eb}
+T {one of 24, dVbe = Ut ln 24 = 82 mV shrinks the amplifier offset's weight} 40 1440 0 0 0.15 0.15 {}
 C {sg13g2_pr/pnpMPA.sym} 300 1500 0 0 {name=Q2_17 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
 C {lab_pin.sym} 320 1530 0 0 {name=l90 lab=vss}
 C {lab_pin.sym} 280 1500 0 0 {name=l91 lab=vss}
 C {lab_pin.sym} 320 1470 0 0 {name=l92 lab=eb}
+T {one of 24, dVbe = Ut ln 24 = 82 mV shrinks the amplifier offset's weight} 340 1440 0 0 0.15 0.15 {}
 C {sg13g2_pr/pnpMPA.sym} 600 1500 0 0 {name=Q2_18 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
 C {lab_pin.sym} 620 1530 0 0 {name=l93 lab=vss}
 C {lab_pin.sym} 580 1500 0 0 {name=l94 lab=vss}
 C {lab_pin.sym} 620 1470 0 0 {name=l95 lab=eb}
+T {one of 24, dVbe = Ut ln 24 = 82 mV shrinks the amplifier offset's weight} 640 1440 0 0 0.15 0.15 {}
 C {sg13g2_pr/pnpMPA.sym} 900 1500 0 0 {name=Q2_19 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
 C {lab_pin.sym} 920 1530 0 0 {name=l96 lab=vss}
 C {lab_pin.sym} 880 1500 0 0 {name=l97 lab=vss}
 C {lab_pin.sym} 920 1470 0 0 {name=l98 lab=eb}
+T {one of 24, dVbe = Ut ln 24 = 82 mV shrinks the amplifier offset's weight} 940 1440 0 0 0.15 0.15 {}
 C {sg13g2_pr/pnpMPA.sym} 1200 1500 0 0 {name=Q2_20 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
 C {lab_pin.sym} 1220 1530 0 0 {name=l99 lab=vss}
 C {lab_pin.sym} 1180 1500 0 0 {name=l100 lab=vss}
 C {lab_pin.sym} 1220 1470 0 0 {name=l101 lab=eb}
+T {one of 24, dVbe = Ut ln 24 = 82 mV shrinks the amplifier offset's weight} 1240 1440 0 0 0.15 0.15 {}
 C {sg13g2_pr/pnpMPA.sym} 1500 1500 0 0 {name=Q2_21 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
 C {lab_pin.sym} 1520 1530 0 0 {name=l102 lab=vss}
 C {lab_pin.sym} 1480 1500 0 0 {name=l103 lab=vss}
 C {lab_pin.sym} 1520 1470 0 0 {name=l104 lab=eb}
+T {one of 24, dVbe = Ut ln 24 = 82 mV shrinks the amplifier offset's weight} 1540 1440 0 0 0.15 0.15 {}
 C {sg13g2_pr/pnpMPA.sym} 0 1800 0 0 {name=Q2_22 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
 C {lab_pin.sym} 20 1830 0 0 {name=l105 lab=vss}
 C {lab_pin.sym} -20 1800 0 0 {name=l106 lab=vss}
 C {lab_pin.sym} 20 1770 0 0 {name=l107 lab=eb}
+T {one of 24, dVbe = Ut ln 24 = 82 mV shrinks the amplifier offset's weight} 40 1740 0 0 0.15 0.15 {}
 C {sg13g2_pr/pnpMPA.sym} 300 1800 0 0 {name=Q2_23 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
 C {lab_pin.sym} 320 1830 0 0 {name=l108 lab=vss}
 C {lab_pin.sym} 280 1800 0 0 {name=l109 lab=vss}
 C {lab_pin.sym} 320 1770 0 0 {name=l110 lab=eb}
+T {one of 24, dVbe = Ut ln 24 = 82 mV shrinks the amplifier offset's weight} 340 1740 0 0 0.15 0.15 {}
 C {sg13g2_pr/pnpMPA.sym} 600 1800 0 0 {name=Q2_24 model=pnpMPA spiceprefix=X w=10e-6 l=10e-6 m=1}
 C {lab_pin.sym} 620 1830 0 0 {name=l111 lab=vss}
 C {lab_pin.sym} 580 1800 0 0 {name=l112 lab=vss}
 C {lab_pin.sym} 620 1770 0 0 {name=l113 lab=eb}
+T {one of 24, dVbe = Ut ln 24 = 82 mV shrinks the amplifier offset's weight} 640 1740 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1800 0 0 {name=M1 l=8u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 1770 0 0 {name=l114 lab=od}
 C {lab_pin.sym} 880 1800 0 0 {name=l115 lab=b}
 C {lab_pin.sym} 920 1830 0 0 {name=l116 lab=tl}
 C {lab_pin.sym} 920 1800 0 0 {name=l117 lab=vss}
-T {amplifier input} 940 1740 0 0 0.15 0.15 {}
+T {NMOS input, 128 um2 for 0.34 mV spread, weak inversion for gain} 940 1740 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1800 0 0 {name=M2 l=8u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1770 0 0 {name=l118 lab=pg}
 C {lab_pin.sym} 1180 1800 0 0 {name=l119 lab=a}
 C {lab_pin.sym} 1220 1830 0 0 {name=l120 lab=tl}
 C {lab_pin.sym} 1220 1800 0 0 {name=l121 lab=vss}
-T {amplifier input} 1240 1740 0 0 0.15 0.15 {}
+T {matches M1} 1240 1740 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1800 0 0 {name=M3 l=2u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 1830 0 0 {name=l122 lab=od}
 C {lab_pin.sym} 1480 1800 0 0 {name=l123 lab=od}
 C {lab_pin.sym} 1520 1770 0 0 {name=l124 lab=vdd}
 C {lab_pin.sym} 1520 1800 0 0 {name=l125 lab=vdd}
-T {amplifier load} 1540 1740 0 0 0.15 0.15 {}
+T {load, W/L 8 keeps od 0.13 V above the tail node at 1.14 V} 1540 1740 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2100 0 0 {name=M4 l=2u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2130 0 0 {name=l126 lab=pg}
 C {lab_pin.sym} -20 2100 0 0 {name=l127 lab=od}
 C {lab_pin.sym} 20 2070 0 0 {name=l128 lab=vdd}
 C {lab_pin.sym} 20 2100 0 0 {name=l129 lab=vdd}
-T {amplifier load} 40 2040 0 0 0.15 0.15 {}
+T {matches M3} 40 2040 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 2100 0 0 {name=M5 l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 2070 0 0 {name=l130 lab=tl}
 C {lab_pin.sym} 280 2100 0 0 {name=l131 lab=nb}
 C {lab_pin.sym} 320 2130 0 0 {name=l132 lab=vss}
 C {lab_pin.sym} 320 2100 0 0 {name=l133 lab=vss}
-T {amplifier tail} 340 2040 0 0 0.15 0.15 {}
+T {20 uA tail, 2 x Mnd} 340 2040 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 2100 0 0 {name=Mn l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 2130 0 0 {name=l134 lab=nr}
 C {lab_pin.sym} 580 2100 0 0 {name=l135 lab=pg}
 C {lab_pin.sym} 620 2070 0 0 {name=l136 lab=vdd}
 C {lab_pin.sym} 620 2100 0 0 {name=l137 lab=vdd}
-T {tail bias} 640 2040 0 0 0.15 0.15 {}
+T {tail bias from the core mirror, 10 uA} 640 2040 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 900 2100 0 0 {name=Rn w=1e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 2070 0 0 {name=l138 lab=nr}
 C {lab_pin.sym} 900 2130 0 0 {name=l139 lab=nb}
-T {limits the tails at start} 940 2040 0 0 0.15 0.15 {}
+T {30k, limits the tails to about twice their current while pg is pulled low} 940 2040 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2100 0 0 {name=Mnd l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 2070 0 0 {name=l140 lab=nb}
 C {lab_pin.sym} 1180 2100 0 0 {name=l141 lab=nb}
@@ -232,152 +256,165 @@ C {lab_pin.sym} 1520 2070 0 0 {name=l144 lab=nb}
 C {lab_pin.sym} 1480 2100 0 0 {name=l145 lab=enb}
 C {lab_pin.sym} 1520 2130 0 0 {name=l146 lab=vss}
 C {lab_pin.sym} 1520 2100 0 0 {name=l147 lab=vss}
+T {clears nb when en is low} 1540 2040 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2400 0 0 {name=Cc model=cap_cmim w=25e-6 l=25e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 0 2370 0 0 {name=l148 lab=vdd}
 C {lab_pin.sym} 0 2430 0 0 {name=l149 lab=pg}
-T {compensation} 40 2340 0 0 0.15 0.15 {}
+T {3.7 pF compensation, ties pg to vdd above the loop bandwidth} 40 2340 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 2400 0 0 {name=Moff l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 2430 0 0 {name=l150 lab=pg}
 C {lab_pin.sym} 280 2400 0 0 {name=l151 lab=en}
 C {lab_pin.sym} 320 2370 0 0 {name=l152 lab=vdd}
 C {lab_pin.sym} 320 2400 0 0 {name=l153 lab=vdd}
+T {holds pg at vdd when en is low} 340 2340 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 2400 0 0 {name=Ms1 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 2430 0 0 {name=l154 lab=x}
 C {lab_pin.sym} 580 2400 0 0 {name=l155 lab=enb}
 C {lab_pin.sym} 620 2370 0 0 {name=l156 lab=vdd}
 C {lab_pin.sym} 620 2400 0 0 {name=l157 lab=vdd}
-T {start-up} 640 2340 0 0 0.15 0.15 {}
+T {start-up pull-up, under 1 uA} 640 2340 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 2400 0 0 {name=Ms2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 2370 0 0 {name=l158 lab=x}
 C {lab_pin.sym} 880 2400 0 0 {name=l159 lab=a}
 C {lab_pin.sym} 920 2430 0 0 {name=l160 lab=vss}
 C {lab_pin.sym} 920 2400 0 0 {name=l161 lab=vss}
+T {pulls x low once a passes one threshold} 940 2340 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2400 0 0 {name=Ms3 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 2370 0 0 {name=l162 lab=pg}
 C {lab_pin.sym} 1180 2400 0 0 {name=l163 lab=x}
 C {lab_pin.sym} 1220 2430 0 0 {name=l164 lab=vss}
 C {lab_pin.sym} 1220 2400 0 0 {name=l165 lab=vss}
+T {kick, pulls pg down while x is high} 1240 2340 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2400 0 0 {name=Ms4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 2370 0 0 {name=l166 lab=x}
 C {lab_pin.sym} 1480 2400 0 0 {name=l167 lab=enb}
 C {lab_pin.sym} 1520 2430 0 0 {name=l168 lab=vss}
 C {lab_pin.sym} 1520 2400 0 0 {name=l169 lab=vss}
+T {clears x when en is low} 1540 2340 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2700 0 0 {name=Mm l=1u w=8.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2730 0 0 {name=l170 lab=rs}
 C {lab_pin.sym} -20 2700 0 0 {name=l171 lab=pgo}
 C {lab_pin.sym} 20 2670 0 0 {name=l172 lab=vdd}
 C {lab_pin.sym} 20 2700 0 0 {name=l173 lab=vdd}
-T {master, 10 uA} 40 2640 0 0 0.15 0.15 {}
+T {master, 10 uA, same L as the outputs so the ratios hold} 40 2640 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 300 2700 0 0 {name=Rs w=1e-6 l=234.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 2670 0 0 {name=l174 lab=rs}
 C {lab_pin.sym} 300 2730 0 0 {name=l175 lab=vss}
-T {0.6 V over Rs sets 10 uA} 340 2640 0 0 0.15 0.15 {}
+T {61k, vbg over Rs sets 10 uA, tracks the loop filter's rppd} 340 2640 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 2700 0 0 {name=Mv1 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 2670 0 0 {name=l176 lab=ov}
 C {lab_pin.sym} 580 2700 0 0 {name=l177 lab=rs}
 C {lab_pin.sym} 620 2730 0 0 {name=l178 lab=sv}
 C {lab_pin.sym} 620 2700 0 0 {name=l179 lab=vss}
-T {current amplifier input} 640 2640 0 0 0.15 0.15 {}
+T {current amplifier input, 1 mV offset is 0.2% of the current} 640 2640 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 2700 0 0 {name=Mv2 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 2670 0 0 {name=l180 lab=pgo}
 C {lab_pin.sym} 880 2700 0 0 {name=l181 lab=vbg}
 C {lab_pin.sym} 920 2730 0 0 {name=l182 lab=sv}
 C {lab_pin.sym} 920 2700 0 0 {name=l183 lab=vss}
+T {matches Mv1} 940 2640 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2700 0 0 {name=Mv3 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 2730 0 0 {name=l184 lab=ov}
 C {lab_pin.sym} 1180 2700 0 0 {name=l185 lab=ov}
 C {lab_pin.sym} 1220 2670 0 0 {name=l186 lab=vdd}
 C {lab_pin.sym} 1220 2700 0 0 {name=l187 lab=vdd}
+T {current amplifier load} 1240 2640 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2700 0 0 {name=Mv4 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 2730 0 0 {name=l188 lab=pgo}
 C {lab_pin.sym} 1480 2700 0 0 {name=l189 lab=ov}
 C {lab_pin.sym} 1520 2670 0 0 {name=l190 lab=vdd}
 C {lab_pin.sym} 1520 2700 0 0 {name=l191 lab=vdd}
+T {matches Mv3} 1540 2640 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 3000 0 0 {name=Mv5 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2970 0 0 {name=l192 lab=sv}
 C {lab_pin.sym} -20 3000 0 0 {name=l193 lab=nb}
 C {lab_pin.sym} 20 3030 0 0 {name=l194 lab=vss}
 C {lab_pin.sym} 20 3000 0 0 {name=l195 lab=vss}
-T {10 uA tail} 40 2940 0 0 0.15 0.15 {}
+T {10 uA tail, 1 x Mnd} 40 2940 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 300 3000 0 0 {name=Cv model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 2970 0 0 {name=l196 lab=vdd}
 C {lab_pin.sym} 300 3030 0 0 {name=l197 lab=pgo}
-T {compensation} 340 2940 0 0 0.15 0.15 {}
+T {0.9 pF compensation on pgo} 340 2940 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 3000 0 0 {name=Moff2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 3030 0 0 {name=l198 lab=pgo}
 C {lab_pin.sym} 580 3000 0 0 {name=l199 lab=en}
 C {lab_pin.sym} 620 2970 0 0 {name=l200 lab=vdd}
 C {lab_pin.sym} 620 3000 0 0 {name=l201 lab=vdd}
+T {holds pgo at vdd when en is low} 640 2940 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 3000 0 0 {name=Mo1 l=1u w=43.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 3030 0 0 {name=l202 lab=icp}
 C {lab_pin.sym} 880 3000 0 0 {name=l203 lab=pgo}
 C {lab_pin.sym} 920 2970 0 0 {name=l204 lab=vdd}
 C {lab_pin.sym} 920 3000 0 0 {name=l205 lab=vdd}
-T {5 x Mm} 940 2940 0 0 0.15 0.15 {}
+T {5 x Mm, 50 uA} 940 2940 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3000 0 0 {name=Mo2 l=1u w=43.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 3030 0 0 {name=l206 lab=itail}
 C {lab_pin.sym} 1180 3000 0 0 {name=l207 lab=pgo}
 C {lab_pin.sym} 1220 2970 0 0 {name=l208 lab=vdd}
 C {lab_pin.sym} 1220 3000 0 0 {name=l209 lab=vdd}
-T {5 x Mm} 1240 2940 0 0 0.15 0.15 {}
+T {5 x Mm, 50 uA} 1240 2940 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 3000 0 0 {name=Mo3 l=1u w=43.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 3030 0 0 {name=l210 lab=icml}
 C {lab_pin.sym} 1480 3000 0 0 {name=l211 lab=pgo}
 C {lab_pin.sym} 1520 2970 0 0 {name=l212 lab=vdd}
 C {lab_pin.sym} 1520 3000 0 0 {name=l213 lab=vdd}
-T {5 x Mm} 1540 2940 0 0 0.15 0.15 {}
+T {5 x Mm, 50 uA} 1540 2940 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 3300 0 0 {name=Mo4 l=1u w=8.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3330 0 0 {name=l214 lab=ildo_osc}
 C {lab_pin.sym} -20 3300 0 0 {name=l215 lab=pgo}
 C {lab_pin.sym} 20 3270 0 0 {name=l216 lab=vdd}
 C {lab_pin.sym} 20 3300 0 0 {name=l217 lab=vdd}
-T {1 x Mm} 40 3240 0 0 0.15 0.15 {}
+T {1 x Mm, 10 uA} 40 3240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 3300 0 0 {name=Mo5 l=1u w=8.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 3330 0 0 {name=l218 lab=ildo_clk}
 C {lab_pin.sym} 280 3300 0 0 {name=l219 lab=pgo}
 C {lab_pin.sym} 320 3270 0 0 {name=l220 lab=vdd}
 C {lab_pin.sym} 320 3300 0 0 {name=l221 lab=vdd}
-T {1 x Mm} 340 3240 0 0 0.15 0.15 {}
+T {1 x Mm, 10 uA} 340 3240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 3300 0 0 {name=Mc1 l=3u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 3270 0 0 {name=l222 lab=oc}
 C {lab_pin.sym} 580 3300 0 0 {name=l223 lab=vt}
 C {lab_pin.sym} 620 3330 0 0 {name=l224 lab=sc}
 C {lab_pin.sym} 620 3300 0 0 {name=l225 lab=vss}
-T {clamp buffer input} 640 3240 0 0 0.15 0.15 {}
+T {clamp buffer input, 72 um2 for 0.46 mV spread} 640 3240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 3300 0 0 {name=Mc2 l=3u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 3270 0 0 {name=l226 lab=vclamp}
 C {lab_pin.sym} 880 3300 0 0 {name=l227 lab=vclamp}
 C {lab_pin.sym} 920 3330 0 0 {name=l228 lab=sc}
 C {lab_pin.sym} 920 3300 0 0 {name=l229 lab=vss}
+T {matches Mc1, unity feedback} 940 3240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3300 0 0 {name=Mc3 l=2u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 3330 0 0 {name=l230 lab=oc}
 C {lab_pin.sym} 1180 3300 0 0 {name=l231 lab=oc}
 C {lab_pin.sym} 1220 3270 0 0 {name=l232 lab=vdd}
 C {lab_pin.sym} 1220 3300 0 0 {name=l233 lab=vdd}
+T {load, W/L 24 keeps oc high enough at 1.14 V and 125 C} 1240 3240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 3300 0 0 {name=Mc4 l=2u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 3330 0 0 {name=l234 lab=vclamp}
 C {lab_pin.sym} 1480 3300 0 0 {name=l235 lab=oc}
 C {lab_pin.sym} 1520 3270 0 0 {name=l236 lab=vdd}
 C {lab_pin.sym} 1520 3300 0 0 {name=l237 lab=vdd}
+T {matches Mc3} 1540 3240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 3600 0 0 {name=Mc5 l=2u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3570 0 0 {name=l238 lab=sc}
 C {lab_pin.sym} -20 3600 0 0 {name=l239 lab=nb}
 C {lab_pin.sym} 20 3630 0 0 {name=l240 lab=vss}
 C {lab_pin.sym} 20 3600 0 0 {name=l241 lab=vss}
-T {60 uA tail} 40 3540 0 0 0.15 0.15 {}
+T {60 uA tail, 6 x Mnd, recharges the tune node through the pump's clamp} 40 3540 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 300 3600 0 0 {name=Ccl model=cap_cmim w=25e-6 l=25e-6 m=8 spiceprefix=X}
 C {lab_pin.sym} 300 3570 0 0 {name=l242 lab=vclamp}
 C {lab_pin.sym} 300 3630 0 0 {name=l243 lab=vss}
-T {reservoir} 340 3540 0 0 0.15 0.15 {}
+T {7.4 pF reservoir against the clamp's first charge step} 340 3540 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 3600 0 0 {name=Mcoff l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 3570 0 0 {name=l244 lab=vclamp}
 C {lab_pin.sym} 580 3600 0 0 {name=l245 lab=enb}
 C {lab_pin.sym} 620 3630 0 0 {name=l246 lab=vss}
 C {lab_pin.sym} 620 3600 0 0 {name=l247 lab=vss}
+T {pulls vclamp low when en is low} 640 3540 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 900 3600 0 0 {name=Rf w=0.5e-6 l=1250e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 3570 0 0 {name=l248 lab=vbg}
 C {lab_pin.sym} 900 3630 0 0 {name=l249 lab=vref}
-T {650k} 940 3540 0 0 0.15 0.15 {}
+T {650k with Cf, 20 kHz filter on vref} 940 3540 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 3600 0 0 {name=Cf model=cap_cmim w=25e-6 l=25e-6 m=13 spiceprefix=X}
 C {lab_pin.sym} 1200 3570 0 0 {name=l250 lab=vref}
 C {lab_pin.sym} 1200 3630 0 0 {name=l251 lab=vss}
@@ -385,51 +422,56 @@ T {12 pF} 1240 3540 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1500 3600 0 0 {name=Rd w=0.5e-6 l=385e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 3570 0 0 {name=l252 lab=en}
 C {lab_pin.sym} 1500 3630 0 0 {name=l253 lab=ds}
-T {bypass delay} 1540 3540 0 0 0.15 0.15 {}
+T {200k with Cd, bypass held about 0.6 to 0.95 us after en} 1540 3540 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 0 3900 0 0 {name=Cd model=cap_cmim w=25e-6 l=25e-6 m=7 spiceprefix=X}
 C {lab_pin.sym} 0 3870 0 0 {name=l254 lab=ds}
 C {lab_pin.sym} 0 3930 0 0 {name=l255 lab=vss}
+T {6.4 pF} 40 3840 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 3900 0 0 {name=Md1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 3870 0 0 {name=l256 lab=dsb}
 C {lab_pin.sym} 280 3900 0 0 {name=l257 lab=ds}
 C {lab_pin.sym} 320 3930 0 0 {name=l258 lab=vss}
 C {lab_pin.sym} 320 3900 0 0 {name=l259 lab=vss}
+T {0.5 um long to limit the crossbar current while ds rises slowly} 340 3840 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 3900 0 0 {name=Md2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 3930 0 0 {name=l260 lab=dsb}
 C {lab_pin.sym} 580 3900 0 0 {name=l261 lab=ds}
 C {lab_pin.sym} 620 3870 0 0 {name=l262 lab=vdd}
 C {lab_pin.sym} 620 3900 0 0 {name=l263 lab=vdd}
+T {matches Md1} 640 3840 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 3900 0 0 {name=Md3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 3870 0 0 {name=l264 lab=dsd}
 C {lab_pin.sym} 880 3900 0 0 {name=l265 lab=dsb}
 C {lab_pin.sym} 920 3930 0 0 {name=l266 lab=vss}
 C {lab_pin.sym} 920 3900 0 0 {name=l267 lab=vss}
+T {second inverter, minimum size} 940 3840 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3900 0 0 {name=Md4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 3930 0 0 {name=l268 lab=dsd}
 C {lab_pin.sym} 1180 3900 0 0 {name=l269 lab=dsb}
 C {lab_pin.sym} 1220 3870 0 0 {name=l270 lab=vdd}
 C {lab_pin.sym} 1220 3900 0 0 {name=l271 lab=vdd}
+T {second inverter, twice Md3} 1240 3840 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3900 0 0 {name=Mbn l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 3870 0 0 {name=l272 lab=vclamp}
 C {lab_pin.sym} 1480 3900 0 0 {name=l273 lab=dsb}
 C {lab_pin.sym} 1520 3930 0 0 {name=l274 lab=vref}
 C {lab_pin.sym} 1520 3900 0 0 {name=l275 lab=vss}
-T {bypass} 1540 3840 0 0 0.15 0.15 {}
+T {bypass, vref follows vclamp until released} 1540 3840 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 4200 0 0 {name=Mbp l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 4230 0 0 {name=l276 lab=vclamp}
 C {lab_pin.sym} -20 4200 0 0 {name=l277 lab=dsd}
 C {lab_pin.sym} 20 4170 0 0 {name=l278 lab=vref}
 C {lab_pin.sym} 20 4200 0 0 {name=l279 lab=vref}
-T {own well on vref} 40 4140 0 0 0.15 0.15 {}
+T {bypass, own well on vref so vdd ripple stays off vref} 40 4140 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 300 4200 0 0 {name=Cw1 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 300 4170 0 0 {name=l280 lab=vref}
 C {lab_pin.sym} 300 4230 0 0 {name=l281 lab=vss}
-T {wire} 340 4140 0 0 0.15 0.15 {}
+T {vref wire} 340 4140 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 600 4200 0 0 {name=Cw2 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 600 4170 0 0 {name=l282 lab=vclamp}
 C {lab_pin.sym} 600 4230 0 0 {name=l283 lab=vss}
-T {wire} 640 4140 0 0 0.15 0.15 {}
+T {vclamp wire} 640 4140 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 900 4200 0 0 {name=Cw3 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 900 4170 0 0 {name=l284 lab=vbg}
 C {lab_pin.sym} 900 4230 0 0 {name=l285 lab=vss}
-T {wire} 940 4140 0 0 0.15 0.15 {}
+T {vbg wire} 940 4140 0 0 0.15 0.15 {}
