@@ -257,10 +257,10 @@ C {lab_pin.sym} 1480 2100 0 0 {name=l145 lab=enb}
 C {lab_pin.sym} 1520 2130 0 0 {name=l146 lab=vss}
 C {lab_pin.sym} 1520 2100 0 0 {name=l147 lab=vss}
 T {clears nb when en is low} 1540 2040 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2400 0 0 {name=Cc model=cap_cmim w=25e-6 l=25e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 2400 0 0 {name=Cc model=cap_cmim w=25e-6 l=25e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 0 2370 0 0 {name=l148 lab=vdd}
 C {lab_pin.sym} 0 2430 0 0 {name=l149 lab=pg}
-T {3.7 pF compensation, ties pg to vdd above the loop bandwidth} 40 2340 0 0 0.15 0.15 {}
+T {1.8 pF compensation, about 55 degrees at -40 C, and ties pg to vdd above the loop bandwidth} 40 2340 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 2400 0 0 {name=Moff l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 2430 0 0 {name=l150 lab=pg}
 C {lab_pin.sym} 280 2400 0 0 {name=l151 lab=en}

@@ -22,15 +22,20 @@ Vm3 icml d3 0
 Xd3 d3 d3 0 0 sg13_lv_nmos w=2u l=0.3u ng=1
 Xg3 vreg d3 0 0 sg13_lv_nmos w=80u l=0.3u ng=40
 
-* regulator bias mirrors and their reference inputs
+* regulator bias mirrors
 Vm4 ildo_osc d4 0
 Xd4 d4 d4 0 0 sg13_lv_nmos w=2u l=1u ng=1
 Xg4 vreg d4 0 0 sg13_lv_nmos w=12u l=1u ng=4
 Vm5 ildo_clk d5 0
 Xd5 d5 d5 0 0 sg13_lv_nmos w=2u l=1u ng=1
 Xg5 vreg d5 0 0 sg13_lv_nmos w=12u l=1u ng=4
-Xe1 vdd vref s1 0 sg13_lv_nmos w=10u l=0.5u ng=2
-Xe2 vdd vref s2 0 sg13_lv_nmos w=10u l=0.5u ng=2
+
+* Each regulator's reference input is a 20 um NMOS with 2 pF on its gate. Its drain goes to vdd here,
+* the worst case for ripple coupled into vref.
+Xe1 vdd vref s1 0 sg13_lv_nmos w=20u l=0.5u ng=4
+Xe2 vdd vref s2 0 sg13_lv_nmos w=20u l=0.5u ng=4
+Xcr1 vref 0 cap_cmim w=36e-6 l=36e-6
+Xcr2 vref 0 cap_cmim w=36e-6 l=36e-6
 Xt1 s1 d4 0 0 sg13_lv_nmos w=8u l=1u ng=2
 Xt2 s2 d5 0 0 sg13_lv_nmos w=8u l=1u ng=2
 
