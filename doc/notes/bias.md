@@ -59,6 +59,7 @@ The cell has 42 transistors, 25 `pnpMPA`, 12 `rppd`, 6 `cap_cmim` and 3 wire loa
 | `bias_start` | `en` raised at 0.2 µs through 1 kΩ with a 30 ns edge, the pump's clamp closed 1.23 µs later onto a tune node at 0 V, `en` lowered at 5 µs |
 | `bias_psrr` | AC ripple on `vdd` (and on `en`, which comes from the same rail) from 100 kHz to 100 MHz, seen at `vref`, `vclamp`, `vbg` and `icp` |
 | `bias_step` | a 10 mV supply step with a 1 ns edge, to check the core loop's damping |
+| `bias_ramp` | `en` tied to `vdd` while `vdd` ramps from 0 V in 2 µs |
 
 Run a bench by hand with `python3 -m menflat.run --corner CORNER bench/blocks/bias_op.spice`, and a mismatch sample with `--seed N`. `bias_op` is the cell's entry in `make crossings`.
 
@@ -131,6 +132,10 @@ Ripple gain from `vdd` in dB. For `icp` it is the ripple current relative to 50 
 
 After a 10 mV step, `vbg` swings back below its final value by 0.02 (slow) to 0.35 (fast_passives_slow) of its first peak, and settles within about 0.3 µs. The first peak includes the step's direct coupling, so the ratio is a check on the loop's damping, not a phase margin. No loop-gain analysis was run.
 
+### Supply ramp with `en` high (`bias_ramp`)
+
+`en` must rise after `vdd` has reached its range. If `en` is tied to a supply that ramps from 0 V in 2 µs, the core and `vclamp` start normally, but the bypass timer runs during the ramp and releases `vref` before the core has settled. One microsecond after the ramp ends `vref` is 0.602 V at typical and 0.628 V at slow, but 0.496 V at fast, 0.587 V at slow_cold, 0.308 V at fast_hot_low, 0.329 V at slow_passives_fast and 0.417 V at fast_passives_slow. It then approaches 0.6 V with the filter's 8 µs time constant, and while it does, the 650 kΩ filter draws current from `vbg` and pulls it and `vclamp` down by up to 20 mV. The sequencer's `en` comes from a register that is reset to 0, so this case is outside normal operation.
+
 ## Failures met
 
 | Failure | Cause | Fix |
@@ -151,4 +156,5 @@ After a 10 mV step, `vbg` swings back below its final value by 0.02 (slow) to 0.
 - During start, `vref` peaks at 0.64 to 0.85 V between 0.17 and 0.35 µs after `en`, while the bypass ties it to a `vclamp` that follows the core's overshoot. The regulators see this as a reference step above its final value.
 - The clamp's settling at slow_cold (1.19 µs to 20 mV from a tune node at 0 V) is set by the pump's clamp switch, not by `vclamp`.
 - Supply current 2 µs after `en` falls is up to 2.3 µA at 125 °C. This is device leakage in the large mirrors.
-- Not run: mismatch at the slow and fast corners, mismatch in the start bench, a supply ramp with `en` already high, a loop-gain analysis of the core, and any layout.
+- `en` must not rise before `vdd` is in range (see the supply ramp above). A supply detector on the bypass timer would remove this condition.
+- Not run: mismatch at the slow and fast corners, mismatch in the start bench, a loop-gain analysis of the core, and any layout.
