@@ -68,14 +68,14 @@ C {sg13g2_pr/rppd.sym} 1200 300 0 0 {name=R0 w=1e-6 l=73.6e-6 model=rppd body=vs
 C {lab_pin.sym} 1200 270 0 0 {name=l31 lab=b}
 C {lab_pin.sym} 1200 330 0 0 {name=l32 lab=eb}
 T {19k, dVbe/R0 = 4.3 uA, length sets the temperature slope of vref} 1240 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1500 300 0 0 {name=R2 w=1e-6 l=235.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 300 0 0 {name=R2 w=1e-6 l=235.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 270 0 0 {name=l33 lab=vt}
 C {lab_pin.sym} 1500 330 0 0 {name=l34 lab=vss}
 T {61k, length sets vref = 0.600 V at the centre of the corners} 1540 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=R2t w=1e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=R2t w=1e-6 l=1.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 570 0 0 {name=l35 lab=vbg}
 C {lab_pin.sym} 0 630 0 0 {name=l36 lab=vt}
-T {about 3 mV tap, cancels the clamp buffer's mean offset} 40 540 0 0 0.15 0.15 {}
+T {about 4 mV tap, centres the clamp buffer offset over the corners} 40 540 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 300 600 0 0 {name=Ca model=cap_cmim w=25e-6 l=25e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 300 570 0 0 {name=l37 lab=a}
 C {lab_pin.sym} 300 630 0 0 {name=l38 lab=vss}
