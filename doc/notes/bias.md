@@ -137,7 +137,7 @@ Ripple gain from `vdd` in dB. For `icp` it is the ripple current relative to 50 
 | `vbg`, worst from 1 to 50 MHz | −15.9 | −18.2 | −13.3 | −12.9 | −18.4 | −18.6 | −12.7 |
 | `icp`, worst from 1 to 50 MHz | −6.9 | −9.6 | −5.9 | −5.5 | −8.1 | −8.1 | −6.0 |
 
-`vref` rejects ripple by at least 52.5 dB from 1 to 50 MHz, so behind a regulator's gain of 1/0.6 it adds at most −48 dB to the regulated rail. The level is flat from 100 kHz up. It comes from the regulator inputs' gate-drain capacitance, with the drains on `vdd` in the bench, charging the 16 pF on `vref`. `vclamp` and `vbg` peak near 4 to 7 MHz, where the core loop runs out of gain. A 10 mV ripple moves `vclamp`, and tune during the band search, by at most 1.8 mV.
+`vref` rejects ripple by at least 52.5 dB from 1 to 50 MHz, so behind a regulator's gain of 1/0.6 it adds at most −48 dB to the regulated rail. The level is flat from 100 kHz up, which points to capacitive coupling rather than the core: the regulator inputs' gate-drain capacitance, with their drains on `vdd` in the bench, against the 16 pF on `vref`. `vclamp` and `vbg` peak near 4 to 7 MHz, where the core loop runs out of gain. A 10 mV ripple moves `vclamp`, and tune during the band search, by at most 1.8 mV.
 
 ### Supply step (`bias_step`)
 
@@ -145,7 +145,7 @@ After a 10 mV step, `vbg` swings back below its final value by 0.02 (slow) to 0.
 
 ### Supply ramp with `en` high (`bias_ramp`)
 
-`en` must rise after `vdd` has reached its range. If `en` is tied to a supply that ramps from 0 V in 2 µs, the core and `vclamp` start normally, but the bypass timer runs during the ramp and releases `vref` before the core has settled. One microsecond after the ramp ends `vref` is 0.601 V at typical and 0.627 V at slow, but 0.495 V at fast, 0.586 V at slow_cold, 0.308 V at fast_hot_low, 0.329 V at slow_passives_fast and 0.417 V at fast_passives_slow. It then approaches 0.6 V with the filter's 8 µs time constant, and while it does, the 650 kΩ filter draws current from `vbg` and pulls it and `vclamp` down by up to 21 mV. The sequencer's `en` comes from a register that is reset to 0, so this case is outside normal operation.
+`en` must rise after `vdd` has reached its range. If `en` is tied to a supply that ramps from 0 V in 2 µs, the core and `vclamp` start normally, but the bypass timer runs during the ramp and releases `vref` before the core has settled. One microsecond after the ramp ends `vref` is 0.601 V at typical and 0.627 V at slow, but 0.495 V at fast, 0.586 V at slow_cold, 0.308 V at fast_hot_low, 0.329 V at slow_passives_fast and 0.417 V at fast_passives_slow. It then approaches 0.6 V with the filter's 8 µs time constant, and while it does, the 650 kΩ filter draws current from `vbg` and pulls it and `vclamp` down by up to 21 mV. In the architecture plan the sequencer raises `en`, so `en` follows the supply as long as the logic's reset holds it low during the ramp.
 
 ## Failures met
 
@@ -160,6 +160,7 @@ After a 10 mV step, `vbg` swings back below its final value by 0.02 (slow) to 0.
 | A softer kick (20 kΩ under `Ms3`) cut the start overshoot below 0.8 V. | It also slowed the start to 0.95 µs at slow_cold, and the bypass then released `vref` up to 7.6% high (slow_passives_fast). | Not kept. |
 | Without `Cc` the start was faster, but the supply step rang for several cycles and `vbg`'s ripple peaked at −7.7 dB at slow_cold. | Too little phase margin in the core loop. | `Cc` of 1.8 pF, a compromise between start and damping. |
 | The start bench failed at slow_cold, because tune never came within 12 mV of `vclamp` in 1.5 µs. | The pump's clamp switch is near its threshold there, and the filter's RC follows it. | The bench now runs 2.5 µs of clamp. The pump can shorten it with a CMOS clamp switch. |
+| In the mismatch run at fast_hot_low one sample put `vclamp` at 0.6128 V (+2.13%) at 1.26 V. | With a 3 mV tap, `vclamp` sat between −0.83% and +1.28% over the corners, off centre. | The tap was lengthened to about 4 mV, which centres the corners on −0.98% to +1.12%. The same sample is now +1.97%. |
 | `vref` ripple stayed at −53 dB down to 100 kHz, below the filter's corner. | The regulator inputs' gate-drain capacitance to `vdd`, not the filter. Moving `Mbp` into its own well changed it by less than 1 dB. | None needed. |
 
 ## Open items
