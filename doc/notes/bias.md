@@ -122,7 +122,7 @@ Times are from `en` at 0.23 µs. A start time is the last entry into 0.600 V ± 
 | Tune within 12 mV of `vclamp` | 0.90 µs | 0.47 µs | 0.59 µs | 1.49 µs | 0.87 µs | 0.37 µs | 0.83 µs |
 | Supply current 2 µs after `en` falls | 0.35 µA | 1.37 µA | 0.05 µA | 0.05 µA | 2.12 µA | 0.33 µA | 2.34 µA |
 
-Every output starts within 0.51 µs, against 1 µs. The clamp times start from a tune node at 0 V, the far end of its range. They are set mostly by the pump's clamp switch (10 µm NMOS with 0.54 V of gate drive at 1.14 V) and the filter's 8.4 kΩ and 28 pF, whose time constant alone is 0.24 µs. At the slow process and −40 °C the switch is close to its threshold and the clamp is slowest.
+Every output starts within 0.51 µs, against 1 µs. With mismatch (seeds 1 to 5 at typical, slow_cold and slow_passives_fast, `build/run/bias_start-CORNER-seedN`) the latest start is 0.54 µs, for `vref` at slow_passives_fast. The clamp times start from a tune node at 0 V, the far end of its range. They are set mostly by the pump's clamp switch (10 µm NMOS with 0.54 V of gate drive at 1.14 V) and the filter's 8.4 kΩ and 28 pF, whose time constant alone is 0.24 µs. At the slow process and −40 °C the switch is close to its threshold and the clamp is slowest.
 
 ### Supply rejection (`bias_psrr`)
 
@@ -169,4 +169,4 @@ After a 10 mV step, `vbg` swings back below its final value by 0.02 (slow) to 0.
 - The clamp's settling at slow_cold (1.18 µs to 20 mV from a tune node at 0 V) is set by the pump's clamp switch, not by `vclamp`.
 - Supply current 2 µs after `en` falls is up to 2.3 µA at 125 °C. This is device leakage in the large mirrors.
 - `en` must not rise before `vdd` is in range (see the supply ramp above). A supply detector on the bypass timer would remove this condition.
-- Not run: mismatch at slow_passives_fast and fast_passives_slow, mismatch in the start bench, a loop-gain analysis of the core, and any layout.
+- Not run: `bias_op` mismatch at slow_passives_fast and fast_passives_slow, `bias_start` mismatch at the other corners, a loop-gain analysis of the core, and any layout.
