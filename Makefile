@@ -46,6 +46,18 @@ supply-delay: netlist
 ldo-psrr: netlist
 	for corner in $(REVIEW_CORNERS); do $(PYTHON) -m menflat.run --corner $$corner bench/blocks/ldo_psrr.spice || exit 1; done
 
+# regulator copy with the amplifier input apart from the divider tap, for ldo_loop
+build/netlist/ldo_open.spice: build/netlist/ldo.spice
+	sed -e 's/^\.subckt ldo vdd en vref ibias vreg vss$$/.subckt ldo_open vdd en vref ibias vreg vss fb fbin/' \
+	    -e 's/^XMin d1 fb /XMin d1 fbin /' $< >$@
+	@grep -q '^\.subckt ldo_open ' $@ && grep -q '^XMin d1 fbin ' $@ || (rm -f $@; echo "ldo_open: no amplifier input found in $<"; false)
+
+# regulator benches at every corner and crossing, outside CI
+LDO_BENCHES = ldo_dc ldo_loop ldo_psrr ldo_start ldo_step
+ldo: netlist build/netlist/ldo_open.spice
+	for corner in typical slow fast $(CROSSINGS); do for bench in $(LDO_BENCHES); do \
+	  $(PYTHON) -m menflat.run --corner $$corner bench/blocks/$$bench.spice || exit 1; done; done
+
 pump-currents: netlist
 	for corner in $(REVIEW_CORNERS); do $(PYTHON) -m menflat.run --corner $$corner bench/blocks/cp_currents.spice || exit 1; done
 

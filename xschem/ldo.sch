@@ -83,97 +83,103 @@ T {53 pF of gate, lag zero near 250 kHz} 340 540 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=M7 l=0.13u w=100u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 570 0 0 {name=l47 lab=g}
 C {lab_pin.sym} 580 600 0 0 {name=l48 lab=x}
-C {lab_pin.sym} 620 630 0 0 {name=l49 lab=vss}
+C {lab_pin.sym} 620 630 0 0 {name=l49 lab=s7}
 C {lab_pin.sym} 620 600 0 0 {name=l50 lab=vss}
 T {gate driver, carries pass current / 31} 640 540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 600 0 0 {name=M8 l=0.2u w=96u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 630 0 0 {name=l51 lab=g}
-C {lab_pin.sym} 880 600 0 0 {name=l52 lab=g}
-C {lab_pin.sym} 920 570 0 0 {name=l53 lab=vdd}
-C {lab_pin.sym} 920 600 0 0 {name=l54 lab=vdd}
-T {gate diode, pass = 31 x M8, holds g to vdd} 940 540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=Mp l=0.2u w=3000u ng=300 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 630 0 0 {name=l55 lab=vreg}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=Mlim l=0.5u w=300u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 570 0 0 {name=l51 lab=s7}
+C {lab_pin.sym} 880 600 0 0 {name=l52 lab=ibias}
+C {lab_pin.sym} 920 630 0 0 {name=l53 lab=vss}
+C {lab_pin.sym} 920 600 0 0 {name=l54 lab=vss}
+T {limits M7 to about 3 mA, so the pass current at start} 940 540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=M8 l=0.2u w=96u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 630 0 0 {name=l55 lab=g}
 C {lab_pin.sym} 1180 600 0 0 {name=l56 lab=g}
 C {lab_pin.sym} 1220 570 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 1220 600 0 0 {name=l58 lab=vdd}
-T {pass, gm/gds 5.7 at 6 mA and 140 mV at ss, 125 C} 1240 540 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 0 900 0 0 {name=Rt1 w=1e-6 l=70e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 870 0 0 {name=l59 lab=vreg}
-C {lab_pin.sym} 0 930 0 0 {name=l60 lab=t1}
-T {divider, 2 of 5 equal units above fb} 40 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 300 900 0 0 {name=Rt2 w=1e-6 l=70e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 870 0 0 {name=l61 lab=t1}
-C {lab_pin.sym} 300 930 0 0 {name=l62 lab=fb}
-C {sg13g2_pr/rppd.sym} 600 900 0 0 {name=Rb1 w=1e-6 l=70e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 870 0 0 {name=l63 lab=fb}
-C {lab_pin.sym} 600 930 0 0 {name=l64 lab=b1}
-T {divider, 3 of 5 units below fb, fb = 0.6 x vreg} 640 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 900 900 0 0 {name=Rb2 w=1e-6 l=70e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 900 870 0 0 {name=l65 lab=b1}
-C {lab_pin.sym} 900 930 0 0 {name=l66 lab=b2}
-C {sg13g2_pr/rppd.sym} 1200 900 0 0 {name=Rb3 w=1e-6 l=70e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 870 0 0 {name=l67 lab=b2}
-C {lab_pin.sym} 1200 930 0 0 {name=l68 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=Ct model=cap_cmim w=10e-6 l=10e-6 m=6 spiceprefix=X}
-C {lab_pin.sym} 0 1170 0 0 {name=l69 lab=vreg}
-C {lab_pin.sym} 0 1230 0 0 {name=l70 lab=fb}
-T {keeps the divider at 0.6 above its RC corner} 40 1140 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 300 1200 0 0 {name=Cb model=cap_cmim w=10e-6 l=10e-6 m=3 spiceprefix=X}
-C {lab_pin.sym} 300 1170 0 0 {name=l71 lab=fb}
-C {lab_pin.sym} 300 1230 0 0 {name=l72 lab=vss}
-T {3 units, Min's gate makes up the rest} 340 1140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1200 0 0 {name=Co l=10u w=100u ng=10 m=240 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 1170 0 0 {name=l73 lab=vss}
-C {lab_pin.sym} 580 1200 0 0 {name=l74 lab=vreg}
-C {lab_pin.sym} 620 1230 0 0 {name=l75 lab=vss}
-C {lab_pin.sym} 620 1200 0 0 {name=l76 lab=vss}
-T {3 nF output, 240,000 um2 of gate, the dominant pole} 640 1140 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 900 1200 0 0 {name=Cvr model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 900 1170 0 0 {name=l77 lab=vref}
-C {lab_pin.sym} 900 1230 0 0 {name=l78 lab=vss}
-T {2 pF, holds vref against the pair's drain ripple} 940 1140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=Moff l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 1230 0 0 {name=l79 lab=g}
-C {lab_pin.sym} 1180 1200 0 0 {name=l80 lab=en}
-C {lab_pin.sym} 1220 1170 0 0 {name=l81 lab=vdd}
-C {lab_pin.sym} 1220 1200 0 0 {name=l82 lab=vdd}
-T {holds the pass gate at vdd while en is low} 1240 1140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=Mi1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1470 0 0 {name=l83 lab=enb}
+T {gate diode, pass = 31 x M8, holds g to vdd} 1240 540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=Mp l=0.2u w=3000u ng=300 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 930 0 0 {name=l59 lab=vreg}
+C {lab_pin.sym} -20 900 0 0 {name=l60 lab=g}
+C {lab_pin.sym} 20 870 0 0 {name=l61 lab=vdd}
+C {lab_pin.sym} 20 900 0 0 {name=l62 lab=vdd}
+T {pass, gm/gds 5.7 at 6 mA and 140 mV at ss, 125 C} 40 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 300 900 0 0 {name=Rt1 w=1e-6 l=70e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 870 0 0 {name=l63 lab=vreg}
+C {lab_pin.sym} 300 930 0 0 {name=l64 lab=t1}
+T {divider, 2 of 5 equal units above fb} 340 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 600 900 0 0 {name=Rt2 w=1e-6 l=70e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 870 0 0 {name=l65 lab=t1}
+C {lab_pin.sym} 600 930 0 0 {name=l66 lab=fb}
+C {sg13g2_pr/rppd.sym} 900 900 0 0 {name=Rb1 w=1e-6 l=70e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 870 0 0 {name=l67 lab=fb}
+C {lab_pin.sym} 900 930 0 0 {name=l68 lab=b1}
+T {divider, 3 of 5 units below fb, fb = 0.6 x vreg} 940 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1200 900 0 0 {name=Rb2 w=1e-6 l=70e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 870 0 0 {name=l69 lab=b1}
+C {lab_pin.sym} 1200 930 0 0 {name=l70 lab=b2}
+C {sg13g2_pr/rppd.sym} 0 1200 0 0 {name=Rb3 w=1e-6 l=70e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1170 0 0 {name=l71 lab=b2}
+C {lab_pin.sym} 0 1230 0 0 {name=l72 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 300 1200 0 0 {name=Ct model=cap_cmim w=10e-6 l=10e-6 m=6 spiceprefix=X}
+C {lab_pin.sym} 300 1170 0 0 {name=l73 lab=vreg}
+C {lab_pin.sym} 300 1230 0 0 {name=l74 lab=fb}
+T {keeps the divider at 0.6 above its RC corner} 340 1140 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 600 1200 0 0 {name=Cb model=cap_cmim w=10e-6 l=10e-6 m=3 spiceprefix=X}
+C {lab_pin.sym} 600 1170 0 0 {name=l75 lab=fb}
+C {lab_pin.sym} 600 1230 0 0 {name=l76 lab=vss}
+T {3 units, Min's gate makes up the rest} 640 1140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1200 0 0 {name=Co l=10u w=100u ng=10 m=240 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1170 0 0 {name=l77 lab=vss}
+C {lab_pin.sym} 880 1200 0 0 {name=l78 lab=vreg}
+C {lab_pin.sym} 920 1230 0 0 {name=l79 lab=vss}
+C {lab_pin.sym} 920 1200 0 0 {name=l80 lab=vss}
+T {3 nF output, 240,000 um2 of gate, the dominant pole} 940 1140 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 1200 0 0 {name=Cvr model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1170 0 0 {name=l81 lab=vref}
+C {lab_pin.sym} 1200 1230 0 0 {name=l82 lab=vss}
+T {2 pF, holds vref against the pair's drain ripple} 1240 1140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=Moff l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1530 0 0 {name=l83 lab=g}
 C {lab_pin.sym} -20 1500 0 0 {name=l84 lab=en}
-C {lab_pin.sym} 20 1530 0 0 {name=l85 lab=vss}
-C {lab_pin.sym} 20 1500 0 0 {name=l86 lab=vss}
-T {en inverter} 40 1440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1500 0 0 {name=Mi2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 1530 0 0 {name=l87 lab=enb}
+C {lab_pin.sym} 20 1470 0 0 {name=l85 lab=vdd}
+C {lab_pin.sym} 20 1500 0 0 {name=l86 lab=vdd}
+T {holds the pass gate at vdd while en is low} 40 1440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1500 0 0 {name=Mi1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1470 0 0 {name=l87 lab=enb}
 C {lab_pin.sym} 280 1500 0 0 {name=l88 lab=en}
-C {lab_pin.sym} 320 1470 0 0 {name=l89 lab=vdd}
-C {lab_pin.sym} 320 1500 0 0 {name=l90 lab=vdd}
+C {lab_pin.sym} 320 1530 0 0 {name=l89 lab=vss}
+C {lab_pin.sym} 320 1500 0 0 {name=l90 lab=vss}
 T {en inverter} 340 1440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1500 0 0 {name=Mdis l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 1470 0 0 {name=l91 lab=vreg}
-C {lab_pin.sym} 580 1500 0 0 {name=l92 lab=enb}
-C {lab_pin.sym} 620 1530 0 0 {name=l93 lab=vss}
-C {lab_pin.sym} 620 1500 0 0 {name=l94 lab=vss}
-T {discharges vreg while en is low} 640 1440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1500 0 0 {name=Mbo l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 1470 0 0 {name=l95 lab=ibias}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1500 0 0 {name=Mi2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1530 0 0 {name=l91 lab=enb}
+C {lab_pin.sym} 580 1500 0 0 {name=l92 lab=en}
+C {lab_pin.sym} 620 1470 0 0 {name=l93 lab=vdd}
+C {lab_pin.sym} 620 1500 0 0 {name=l94 lab=vdd}
+T {en inverter} 640 1440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1500 0 0 {name=Mdis l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1470 0 0 {name=l95 lab=vreg}
 C {lab_pin.sym} 880 1500 0 0 {name=l96 lab=enb}
 C {lab_pin.sym} 920 1530 0 0 {name=l97 lab=vss}
 C {lab_pin.sym} 920 1500 0 0 {name=l98 lab=vss}
-T {stops every mirror while en is low} 940 1440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1500 0 0 {name=Mxz l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1470 0 0 {name=l99 lab=x}
+T {discharges vreg while en is low} 940 1440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1500 0 0 {name=Mbo l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1470 0 0 {name=l99 lab=ibias}
 C {lab_pin.sym} 1180 1500 0 0 {name=l100 lab=enb}
 C {lab_pin.sym} 1220 1530 0 0 {name=l101 lab=vss}
 C {lab_pin.sym} 1220 1500 0 0 {name=l102 lab=vss}
-T {holds x low while en is low} 1240 1440 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1800 0 0 {name=Cw1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 1770 0 0 {name=l103 lab=vreg}
-C {lab_pin.sym} 0 1830 0 0 {name=l104 lab=vss}
-T {vreg wire} 40 1740 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 300 1800 0 0 {name=Cw2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 300 1770 0 0 {name=l105 lab=g}
-C {lab_pin.sym} 300 1830 0 0 {name=l106 lab=vss}
-T {pass gate wire} 340 1740 0 0 0.15 0.15 {}
+T {stops every mirror while en is low} 1240 1440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=Mxz l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1770 0 0 {name=l103 lab=x}
+C {lab_pin.sym} -20 1800 0 0 {name=l104 lab=enb}
+C {lab_pin.sym} 20 1830 0 0 {name=l105 lab=vss}
+C {lab_pin.sym} 20 1800 0 0 {name=l106 lab=vss}
+T {holds x low while en is low} 40 1740 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 300 1800 0 0 {name=Cw1 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 300 1770 0 0 {name=l107 lab=vreg}
+C {lab_pin.sym} 300 1830 0 0 {name=l108 lab=vss}
+T {vreg wire} 340 1740 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 600 1800 0 0 {name=Cw2 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 600 1770 0 0 {name=l109 lab=g}
+C {lab_pin.sym} 600 1830 0 0 {name=l110 lab=vss}
+T {pass gate wire} 640 1740 0 0 0.15 0.15 {}

@@ -1,76 +1,46 @@
-* supply with ripple, regulator, 6 mA load
-.param vin=1.135 fr=1e6
-Vdd vdd 0 dc {vin} ac 1 sin({vin} 5m {fr})
-Ven en 0 {vdd}
-Vref vref 0 1.0
-Ib 0 ibias 10u
-Il vreg 0 dc 6m ac 0
-X1 vdd en vref ibias vreg 0 ldo
+* supply rejection at 1.14 V, both instances at their loads
+.param vin=1.14
+Vdd vdd 0 dc {vin} ac 1
+Ven enr 0 1.2
+Ren enr en 1k
+Vr vr 0 0.6
 
-.option method=trap
+* ldo_osc at 6 mA
+Rr1 vr vref1 10k
+Ib1 vdd ibias1 10u
+Il1 vreg 0 6m
+X1 vdd en vref1 ibias1 vreg 0 ldo
+
+* ldo_clk at 3 mA and at 1.1 mA
+Rr2 vr vref2 10k
+Ib2 vdd ibias2 10u
+Il2 vclk 0 3m
+X2 vdd en vref2 ibias2 vclk 0 ldo
+Rr3 vr vref3 10k
+Ib3 vdd ibias3 10u
+Il3 vclk1 0 1.1m
+X3 vdd en vref3 ibias3 vclk1 0 ldo
+
 .control
 set num_threads=1
+op
+let vo1 = v(vreg)
+let vo2 = v(vclk)
+let vo3 = v(vclk1)
+echo "operating point at 1.14 V: vreg $&vo1 V at 6 mA, vclk $&vo2 V at 3 mA, $&vo3 V at 1.1 mA"
 
-* vreg and quiescent current from 1 to 8 mA at 1.135 V
-foreach load 1m 3m 6m 8m
-  alter il dc=$load
-  op
-  let vout = v(vreg)
-  let iq = -i(vdd) - $load
-  echo "load $load: vreg $&vout V, quiescent $&iq A"
-end
-alter il dc=6m
-
-* small-signal rejection at 1.135 V and 1.14 V
-foreach v 1.135 1.14
-  alterparam vin=$v
-  reset
-  op
-  let vout = v(vreg)
-  let vgate = v(x1.g)
-  echo "vdd $v: vreg $&vout V, pass gate $&vgate V"
-  ac dec 40 100k 100meg
-  let psrr = db(v(vreg))
-  meas ac psrr_1 find psrr at=1e6
-  meas ac psrr_1p7 find psrr at=1.7e6
-  meas ac psrr_5 find psrr at=5e6
-  meas ac psrr_50 find psrr at=50e6
-  meas ac psrr_worst max psrr from=1e6 to=50e6
-end
-
-* output impedance at 1.135 V
-alterparam vin=1.135
-reset
-alter @vdd[acmag]=0
-alter @il[acmag]=1
-ac dec 40 100k 1g
-let zout = mag(v(vreg))
-meas ac zout_1 find zout at=1e6
-meas ac zout_50 find zout at=50e6
-meas ac zout_peak max zout from=1e6 to=1e9
-alter @vdd[acmag]=1
-alter @il[acmag]=0
-
-* dropout: lowest supply that holds vreg within 10 mV of its value at 1.135 V
-alterparam vin=1.135
-reset
-dc vdd 1.3 0.95 -0.001
-let vnom = v(vreg)[0]
-meas dc vreg_135 find v(vreg) at=1.135
-let vlow = vreg_135 - 0.01
-meas dc vdd_drop find v(vdd) when v(vreg)=vlow
-let dropout = vdd_drop - vreg_135
-let margin = 1.135 - vdd_drop
-echo "dropout $&dropout V, margin at 1.135 V $&margin V"
-
-* large-signal ripple, 10 mV pk-pk at each frequency
-foreach f 1e6 1.7e6 5e6 50e6
-  alterparam fr=$f
-  reset
-  tran 0.2n 4u 1u
-  meas tran vin_pp pp v(vdd) from=2u to=4u
-  meas tran vout_pp pp v(vreg) from=2u to=4u
-  let rej = db(vout_pp / vin_pp)
-  echo "ripple at $f Hz: vreg $&vout_pp V pk-pk, rejection $&rej dB"
+* rejection is -20 log of the output per volt of supply
+ac dec 50 100k 100meg
+let rej1 = -db(v(vreg))
+let rej2 = -db(v(vclk))
+let rej3 = -db(v(vclk1))
+foreach node rej1 rej2 rej3
+  meas ac r1 find $node at=1e6
+  meas ac r5 find $node at=5e6
+  meas ac r20 find $node at=20e6
+  meas ac r50 find $node at=50e6
+  meas ac low5 min $node from=1e6 to=5e6
+  meas ac low50 min $node from=1e6 to=50e6
+  echo "rejection $node: 1 MHz $&r1 dB, 5 MHz $&r5 dB, 20 MHz $&r20 dB, 50 MHz $&r50 dB, worst 1-5 MHz $&low5 dB, worst 1-50 MHz $&low50 dB"
 end
 .endc

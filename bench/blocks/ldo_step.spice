@@ -1,0 +1,30 @@
+* oscillator start-up step: 0 to 5 mA in 1 ns, then back
+Vdd vdd 0 {vdd}
+Ven enr 0 1.2
+Ren enr en 1k
+Vr vr 0 0.6
+Rr vr vref 10k
+Ib vdd ibias 10u
+Il vreg 0 pwl(0 0 1u 0 1.001u 5m 6u 5m 6.001u 0)
+X1 vdd en vref ibias vreg 0 ldo
+
+.option method=trap
+.tran 0.5n 11u
+.control
+set num_threads=1
+run
+meas tran before find v(vreg) at=0.99u
+meas tran loaded find v(vreg) at=5.99u
+meas tran droop_min min v(vreg) from=1u to=2u
+let droop = before - droop_min
+let high = loaded + 0.01
+let low = loaded - 0.01
+meas tran t_low when v(vreg)=low cross=last from=1u to=5.99u
+meas tran t_high when v(vreg)=high cross=last from=1u to=5.99u
+echo "0 to 5 mA: vreg $&before V before, droop $&droop V, settled $&loaded V"
+echo "last crossings of the 10 mV band after the step: $&t_low s and $&t_high s (step at 1 us)"
+meas tran unloaded find v(vreg) at=10.99u
+meas tran peak max v(vreg) from=6u to=7u
+let rise = peak - unloaded
+echo "5 to 0 mA: peak $&peak V, $&rise V over the settled $&unloaded V"
+.endc
