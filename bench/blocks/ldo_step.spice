@@ -17,12 +17,10 @@ meas tran before find v(vreg) at=0.99u
 meas tran loaded find v(vreg) at=5.99u
 meas tran droop_min min v(vreg) from=1u to=2u
 let droop = before - droop_min
-let high = loaded + 0.01
-let low = loaded - 0.01
-meas tran t_low when v(vreg)=low cross=last from=1u to=5.99u
-meas tran t_high when v(vreg)=high cross=last from=1u to=5.99u
-echo "0 to 5 mA: vreg $&before V before, droop $&droop V, settled $&loaded V"
-echo "last crossings of the 10 mV band after the step: $&t_low s and $&t_high s (step at 1 us)"
+let deviation = abs(v(vreg) - loaded)
+meas tran t_out when deviation=0.01 cross=last from=1u to=5.99u
+let settle = t_out - 1.001e-6
+echo "0 to 5 mA: vreg $&before V before, droop $&droop V, settled $&loaded V, within 10 mV $&settle s after the step"
 meas tran unloaded find v(vreg) at=10.99u
 meas tran peak max v(vreg) from=6u to=7u
 let rise = peak - unloaded

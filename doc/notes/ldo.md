@@ -1,6 +1,6 @@
 # ldo
 
-The regulator drops the 1.2 V rail to 1.0 V through a PMOS pass device and follows `vref`. It is used twice: `ldo_osc` feeds the oscillator, the bank parking and the CML divider (about 6 mA), and `ldo_clk` feeds fabbuf and tspc1 to tspc4 (about 3 mA).
+The regulator drops the 1.2 V rail to 1.0 V through a PMOS pass device. It compares a 3:5 `rppd` divider of its output with the 0.6 V `vref` of the bandgap, so `vreg` is `vref` / 0.6. It is used twice: `ldo_osc` feeds the oscillator and the CML divider (about 6 mA), and `ldo_clk` feeds fabbuf and tspc1 to tspc4 (1.1 to 3 mA).
 
 ## Ports
 
@@ -8,139 +8,119 @@ The regulator drops the 1.2 V rail to 1.0 V through a PMOS pass device and follo
 |---|---|---|
 | `vdd` | supply | 1.2 V rail, 1.14 to 1.26 V |
 | `en` | input | 1.2 V logic, high to regulate |
-| `vref` | input | 1.0 V from bias, gate load only |
+| `vref` | input | 0.6 V from the bandgap, gate load and 1.9 pF only |
 | `ibias` | input | 10 µA sourced by bias into a diode NMOS |
 | `vreg` | output | regulated 1.0 V |
 | `vss` | supply | ground |
 
 ## Design
 
-The error amplifier is an NMOS pair at the 1.0 V common mode, folded into a wide PMOS common-gate device (`Mcg`) so that the pair keeps drain headroom down to a 1.07 V rail. The fold node `b` drives `M7`, which sinks current from the pass-gate node `g`. Node `g` is loaded by a diode PMOS (`M8`), and the pass device (1000 µm, minimum length) is 50 times `M8`. The loop has its dominant pole at the output, set by 200 pF of `cap_cmim` (`C1`, 334 units of 20 µm × 20 µm, about 134,000 µm²), which also holds the oscillator's and dividers' high-frequency current.
+The output capacitor is the dominant pole. `Co` is 3 nF of `sg13_lv_nmos` gate (240,000 µm² at about 12.5 fF/µm²) and holds the load's high-frequency current. Everything between the divider and the pass gate stays wideband, with its gain close to 10 above 1 MHz, so the loop crosses over at 2 to 45 MHz, rising with load, and the crossover is set by the pass device's transconductance against `Co`.
 
-`M6` is a plain diode load on the fold node `b`, so the loop's DC gain is about 20 dB and `vreg` sits below `vref` by about 10 mV for each milliampere of load. A higher-gain version, with `M6` a diode only above 0.4 MHz, regulated well in the block bench but drifted off under the oscillator's load at slow and fast (see Failures met), and was taken back. `Mpc` matches `Mcg` and holds the drain of `Mpd` at the drain voltage of `Mps`, so the fold current follows `ibias` over the corners. When `en` is low, `Mbz` holds `b` low; without it, leakage lifts `b` and turns the pass device on.
+The error amplifier is an NMOS pair (`Min` on the divider tap `fb`, `Mref` on `vref`) with PMOS diode loads, folded into a symmetrical transconductor: `M5` copies the `Mref` side into node `x` and `M6`, `M9` and `M10` copy the `Min` side out of it, both at twice the pair current. `x` drives `M7`, which sinks the current of the gate diode `M8`. The pass device `Mp` is 31 times `M8`, so the gate node has the diode's low impedance and follows `vdd`, and `Mp`'s source-gate capacitance is also referred to `vdd`. There is no feed-forward path whose cancellation depends on a gm or gds.
 
-At 1.135 V the pass device has 135 mV across it and sits at the edge of saturation, with an output conductance of 16 to 19 mS against a transconductance of 52 to 70 mS at 6 mA (`ldo_pass-typical`, `-slow`, `-fast`). A diode-referenced gate follows `vdd` exactly, so the full output conductance reaches the output. To cancel it, the gate is driven slightly above the supply ripple: `Minj` injects a current proportional to the ripple into `g`, because its gate (`vbf`) is held to ground by `Cb` above about 50 kHz while `Rb` ties it to its diode `Mdi` at DC. The gate then moves about 1.2 times the ripple. `Minj` carries about 85 µA at DC in a 50 µm device, so it runs deeper in weak inversion and gives more transconductance per microampere than the first version's 100 µA in 20 µm.
+Node `x` is loaded by the output resistance of `M5` and `M10` at DC and by `Rlo` (12 kΩ) above the lag zero, because `Clag` (53 pF of NMOS gate) holds the far end of `Rlo`. This lag doublet gives about 30 dB of gain at `x` at DC and about 17 dB above 250 kHz, so the DC loop gain is 39 to 56 dB (23 dB at the fast process, 125 °C and light load) while the gain near crossover is that of the wideband path. Its zero sits near 250 kHz and its pole about four times lower.
 
-When `en` is low, `Moff` holds the pass gate at `vdd`, `Mdis` pulls `vreg` low, `Mbo` stops every mirror, and `Mpre` parks `vbf` at `vdd`. Note that after `en` rises the injection takes about 3 µs (the `Rb`·`Cb` time constant) to reach full strength.
+`Ct` and `Cb` make the divider capacitive in the same 3:5 ratio above its RC corner, so `Min`'s gate capacitance adds no pole in the loop. `Cvr` (1.9 pF) holds `vref` against the ripple that the pair's drains couple back through the 10 kΩ or more of the bandgap's output. `Mlim` in `M7`'s source limits `M7` to about 3 mA, and so the pass current while the output charges at start.
 
-The cell has 23 transistors, 2 `cap_cmim`, 1 `rppd` and a wire load.
+When `en` is low, `Moff` holds the pass gate at `vdd`, `Mbo` stops every mirror, `Mxz` holds `x` low and `Mdis` discharges `vreg`. The output then falls through its load (to 0.26 to 0.35 V 2 µs after `en` falls with 1 kΩ), or through `Mdis` alone with no load (0.31 to 0.67 V after 4 µs, so a restart may find `vreg` partly charged). The supply current with `en` low is at most 12 µA besides `ibias`, at fast_hot_low, and under 1.2 µA elsewhere (`ldo_dc`).
+
+### Sizes
+
+| Device | Size | Reason |
+|---|---|---|
+| `Mp` | 3000 µm / 0.2 µm | gm/gds of 5.7 at 6 mA and 9.2 at 3 mA with 140 mV across it at ss and 125 °C, where 2000 µm gave 4.0 and 7.0; longer devices gave less at the same gate area |
+| `M8` | 96 µm / 0.2 µm | 1/31 of `Mp`: the gate pole stays about 2.5 times above crossover at 8 mA, at 3.2% of the load current |
+| `M7` | 100 µm / 0.13 µm | weak inversion for gain, small enough that `x` stays above 100 MHz with `Rlo` |
+| `Mlim` | 300 µm / 0.5 µm | 3 mA limit for `M7`; 1.5 mA halved the start current but cost 1.7 dB of rejection at 1 MHz by degenerating `M7` |
+| `Min`, `Mref` | 20 µm / 0.5 µm | weak inversion at 27 µA, leaves 0.26 V across the tail at the 0.6 V common mode |
+| `Mt` | 10.8 µm / 1 µm | 5.4 times `M0`, 54 µA |
+| `M3`, `M4` | 8 µm / 0.5 µm | 0.3 V of drain headroom for the pair; 4 µm / 1 µm put the pair in triode |
+| `M5`, `M6` | 16 µm / 0.5 µm | twice the loads; 1 µm length cost 20° of phase margin |
+| `M9`, `M10` | 16 µm / 1 µm | sets `d3` inside the range that `x` spans from 0.5 to 8 mA, which centres the systematic offset |
+| `Rlo`, `Clag` | 12 kΩ, 53 pF | gain of about 7 at `x` above the lag zero at 250 kHz |
+| `Rt1` to `Rb3` | 5 × 18 kΩ, 1 µm wide | equal units for a ratio that tracks; about 11 µA |
+| `Co` | 240,000 µm² NMOS gate | 3 nF, above the plan's 2 nF, because the rejection near crossover rests on `Co` against gds |
+
+The cell draws 0.26 mA at 0.5 mA of load and 0.48 mA at 6 mA at typical (`ldo_dc-typical`), because the gate diode carries 1/31 of the load.
+
+## Testbenches
+
+Every bench drives `vref` from 0.6 V through 10 kΩ and `ibias` with 10 µA from `vdd`, and loads the output with a current sink (or a resistor where the output starts from 0 V). `make ldo` runs all five at the three corners and the four crossings. `ldo_loop` includes a copy of the netlist in which `Min`'s gate is a port of its own (`make build/netlist/ldo_open.spice`, which `make ldo` builds), and breaks the loop there with 1 kH and 1 F.
+
+| Bench | What it measures |
+|---|---|
+| `ldo_dc` | `vreg` at 0.5, 1, 3, 6 and 8 mA at 1.14, 1.2 and 1.26 V, quiescent current, dropout at 6 mA (supply minus `vreg` where `vreg` has fallen 10 mV below its value at 1.14 V), shutdown |
+| `ldo_loop` | loop gain, crossover and phase margin at the same loads at 1.14 and 1.26 V |
+| `ldo_psrr` | rejection at 1.14 V from 0.1 to 100 MHz: `ldo_osc` at 6 mA (`rej1`), `ldo_clk` at 3 mA (`rej2`) and 1.1 mA (`rej3`), small signal only |
+| `ldo_start` | `en` rising in 1 ns with 1 kΩ, 167 Ω and no load, start time to within 10 mV of final, peak supply current of the three, then `en` falling |
+| `ldo_step` | the oscillator's start: 0 to 5 mA in 1 ns, droop and time to within 10 mV, then 5 to 0 mA |
 
 ## Results
 
-Every figure below comes from schematic simulation of the benches named, with all leaf netlists included. Runs are named by bench and corner. `-slow-crossing` is the slow process at −40 °C and `-fast-crossing` the fast process at 125 °C, both with the corner's `vdd` at 1.14 V. `ldo_psrr` drives `vref` and `ibias` from ideal sources with a 6 mA load, and measures `vreg` and the quiescent current from 1 to 8 mA, small-signal PSRR, the rejection of a 10 mV pk-pk sine in a transient, output impedance and dropout.
+Every figure comes from schematic simulation with the kit's devices, junction areas computed by the kit and the wire loads in the cell. Runs are named bench-corner and sit in `build/run/`.
 
-### R2 run
-
-Rejection at 1.135 V with 6 mA, with the plain diode on `b` (`ldo_psrr-typical` and `ldo_psrr-slow`, run again after the change). Dropout is taken where `vreg` has fallen 10 mV below its value at 1.135 V, and the margin is 1.135 V less the supply at that point.
-
-| Corner | `vreg` at 1 / 6 / 8 mA | 1 MHz | 1.7 MHz | 5 MHz | 50 MHz | Dropout | Margin |
-|---|---|---|---|---|---|---|---|
-| typical | 1.003 / 0.952 / 0.932 V | 18.2 dB | 18.2 dB | 18.1 dB | 14.3 dB | 137 mV | 46 mV |
-| slow | 1.022 / 0.966 / 0.945 V | 27.2 dB | 27.3 dB | 27.1 dB | 16.9 dB | 129 mV | 41 mV |
-
-The 10 mV sine gives the same rejection in the transient (typical 18.1 dB at 1 MHz and 14.3 dB at 50 MHz, slow 27.2 and 16.9 dB). Every table below this one was measured on the higher-gain version that was taken back, and is kept as the record of that attempt.
-
-### Rejection at the other corners
-
-| Run | vdd | 1 MHz | 1.7 MHz | 5 MHz | 50 MHz |
+| Corner | `vreg` 0.5 to 8 mA, 1.14 to 1.26 V | Dropout at 6 mA | Phase margin | DC loop gain | Loop gain at 1 MHz, 1 / 3 / 6 mA |
 |---|---|---|---|---|---|
-| `ldo_psrr-typical` | 1.14 V | 29.7 dB | 31.1 dB | 31.8 dB | 18.8 dB |
-| `ldo_psrr-fast` | 1.135 V | 25.6 dB | 25.9 dB | 26.0 dB | 18.9 dB |
-| `ldo_psrr-fast` | 1.14 V | 24.6 dB | 24.7 dB | 24.7 dB | 18.4 dB |
-| `ldo_psrr-slow-crossing` | 1.135 V | 28.5 dB | 29.2 dB | 29.5 dB | 20.6 dB |
-| `ldo_psrr-fast-crossing` | 1.135 V | 40.8 dB | 41.8 dB | 36.1 dB | 13.5 dB |
+| typical | 0.9967 to 1.0044 V | 20 mV | 51.4 to 77.1° | ≥ 42.8 dB | 16.5 / 24.0 / 27.1 dB |
+| slow | 0.9974 to 1.0083 V | 28 mV | 55.8 to 78.5° | ≥ 38.8 dB | 13.7 / 21.4 / 24.1 dB |
+| fast | 0.9965 to 1.0027 V | 16 mV | 49.2 to 76.1° | ≥ 45.2 dB | 18.7 / 25.8 / 28.9 dB |
+| slow_cold | 0.9951 to 1.0008 V | 17 mV | 40.3 to 73.7° | ≥ 45.9 dB | 20.7 / 27.7 / 30.6 dB |
+| fast_hot_low | 0.9999 to 1.0240 V | 28 mV | 63.9 to 87.6° | ≥ 23.2 dB | 8.9 / 18.6 / 22.1 dB |
+| slow_passives_fast | 0.9974 to 1.0083 V | 28 mV | 62.1 to 78.6° | ≥ 38.8 dB | 12.5 / 20.2 / 22.9 dB |
+| fast_passives_slow | 0.9965 to 1.0027 V | 16 mV | 42.3 to 74.2° | ≥ 45.2 dB | 19.8 / 26.9 / 30.0 dB |
 
-### Accuracy, dropout and current
+The smallest phase margins fall at 8 mA and 1.26 V, where the crossover reaches 38 to 45 MHz. The loop gain at 1 MHz is at least 8.5 (18.6 dB) from 3 mA up at every run. At 1 mA it is 8.9 to 20.7 dB and at 0.5 mA 2.5 to 15.5 dB.
 
-`vreg` at 1.135 V against an ideal 1.0 V `vref`, and the current drawn besides the load:
+Rejection at 1.14 V (`ldo_psrr`), in dB at 1, 5, 20 and 50 MHz:
 
-| Run | 1 mA | 3 mA | 6 mA | 8 mA | Quiescent, 1 / 6 / 8 mA | Dropout at 6 mA |
-|---|---|---|---|---|---|---|
-| `ldo_psrr-typical` | 0.9963 V | 0.9955 V | 0.9945 V | 0.9940 V | 0.20 / 0.35 / 0.42 mA | 21 mV |
-| `ldo_psrr-slow` | 0.9993 V | 0.9981 V | 0.9967 V | 0.9959 V | 0.19 / 0.35 / 0.42 mA | 33 mV |
-| `ldo_psrr-fast` | 0.9968 V | 0.9961 V | 0.9954 V | 0.9950 V | 0.20 / 0.36 / 0.42 mA | 12 mV |
-| `ldo_psrr-slow-crossing` | 0.9881 V | 0.9874 V | 0.9867 V | 0.9862 V | 0.20 / 0.37 / 0.44 mA | 23 mV |
-| `ldo_psrr-fast-crossing` | 1.0133 V | 1.0117 V | 1.0100 V | 1.0091 V | 0.19 / 0.35 / 0.41 mA | 10 mV |
-
-From 1 to 8 mA `vreg` moves by 1.8 to 4.2 mV. The quiescent current follows the load, because the gate diode carries 1/50 of the pass current. The first version under the same conditions (`ldo_first-typical`, `ldo_first-slow`, trial deck) drew 0.35 mA at 6 mA and 0.40 to 0.41 mA at 8 mA, so the current is unchanged.
-
-### Loop gain
-
-Loop gain is measured by breaking the loop at the gate of `Ma` in a copy of the netlist with that gate brought out (`ldo_loop`, trial deck). The first version is `ldo_loop_first`.
-
-| Run | DC gain, 1 / 6 / 8 mA | Crossover, 1 / 6 / 8 mA | Phase margin, 1 / 6 / 8 mA |
+| Corner | `ldo_osc`, 6 mA | `ldo_clk`, 3 mA | `ldo_clk`, 1.1 mA |
 |---|---|---|---|
-| `ldo_loop-typical` | 59 / 45 / 43 dB | 42 / 64 / 68 MHz | 37° / 48° / 52° |
-| `ldo_loop-slow` | 55 / 40 / 38 dB | 32 / 47 / 48 MHz | 42° / 57° / 63° |
-| `ldo_loop-fast` | 61 / 48 / 46 dB | 52 / 82 / 88 MHz | 33° / 42° / 45° |
-| `ldo_loop-slow-crossing` | 59 / 47 / 45 dB | 43 / 70 / 75 MHz | 45° / 48° / 50° |
-| `ldo_loop-fast-crossing` | 52 / 39 / 37 dB | 35 / 51 / 53 MHz | 35° / 57° / 65° |
-| `ldo_loop_first-typical` | 35 / 20 / 17 dB | 53 / 62 / 60 MHz | 23° / 54° / 61° |
-| `ldo_loop_first-fast` | 37 / 22 / 19 dB | 68 / 83 / 81 MHz | 14° / 46° / 53° |
+| typical | 30.3 / 31.1 / 28.5 / 27.2 | 33.2 / 34.3 / 30.6 / 32.8 | 35.8 / 36.7 / 34.7 / 39.9 |
+| slow | 26.8 / 27.5 / 25.5 / 27.4 | 29.9 / 30.8 / 29.1 / 33.2 | 32.4 / 33.7 / 34.8 / 40.7 |
+| fast | 32.5 / 33.4 / 30.8 / 27.4 | 35.1 / 36.3 / 32.1 / 32.3 | 37.7 / 38.7 / 34.7 / 39.0 |
+| slow_cold | 33.2 / 34.6 / 31.1 / 25.4 | 35.7 / 37.5 / 32.1 / 30.7 | 38.6 / 40.2 / 33.9 / 38.1 |
+| fast_hot_low | 25.5 / 26.0 / 25.8 / 28.6 | 27.4 / 28.2 / 29.8 / 34.0 | 26.5 / 30.3 / 35.2 / 40.4 |
+| slow_passives_fast | 25.5 / 25.9 / 25.5 / 28.1 | 28.5 / 29.2 / 29.6 / 33.7 | 31.0 / 32.7 / 35.3 / 40.9 |
+| fast_passives_slow | 33.7 / 35.3 / 31.3 / 26.2 | 36.4 / 38.4 / 32.1 / 31.5 | 39.2 / 40.5 / 34.0 / 38.7 |
 
-The boost sits below 0.4 MHz, so the gain at 1 MHz and above is nearly that of the first version, and the phase margin at light load is better.
+The worst point of `ldo_clk` at 3 mA from 1 to 50 MHz is 30.2 dB at typical, 29.0 dB at slow and 27.3 to 30.8 dB at the other runs, near 20 to 30 MHz.
 
-### Output impedance at 1.135 V and 6 mA
+Start and load step (`ldo_start`, `ldo_step`, each at the corner's own supply):
 
-| Run | 1 MHz | 50 MHz | Peak |
-|---|---|---|---|
-| `ldo_psrr-typical` | 6.5 Ω | 11.8 Ω | 14.7 Ω at 75 MHz |
-| `ldo_psrr-slow` | 8.2 Ω | 15.2 Ω | 15.5 Ω at 56 MHz |
-| `ldo_psrr-fast` | 5.3 Ω | 9.1 Ω | 14.6 Ω at 94 MHz |
-
-### Start and load steps
-
-`ldo_start` gives its first instance an ideal 1.0 V `vref` and 10 µA before `en` rises at 0.23 µs, then load steps of 1, 8, 1, 6, 3, 1 and 8 mA, each in 10 ns. Its second instance takes `vref` and `ibias` from the bias cell with a 6 mA load, as in the chip. The supply is the corner's.
-
-| Figure | typical | slow | fast | slow, −40 °C | fast, 125 °C |
+| Corner | Start to within 10 mV, 1 / 6 mA | Start current, three cells | Droop, 0 to 5 mA | Within 10 mV after the step | Rise, 5 to 0 mA |
 |---|---|---|---|---|---|
-| Start to 0.95 V after `en`, ideal `vref` | 9 ns | 11 ns | 7 ns | 22 ns | 5 ns |
-| Peak `vreg` during that start | 1.099 V | 1.096 V | 1.099 V | 1.018 V | 1.123 V |
-| `vreg` 1 µs after `en`, 1 mA | 1.007 V | 1.016 V | 1.006 V | 0.992 V | 1.029 V |
-| Inrush from the rail | 23 mA | 24 mA | 23 mA | 15 mA | 29 mA |
-| With the bias cell: 98% of final after `en` | 0.48 µs | 0.60 µs | 0.36 µs | 0.91 µs | 0.27 µs |
-| With the bias cell: final `vreg` | 1.001 V | 0.956 V | 1.045 V | 0.953 V | 0.952 V |
-| With the bias cell: peak | 1.001 V | 0.956 V | 1.045 V | 0.953 V | 0.970 V |
-| Dip on the 1 to 8 mA step at 3 µs | 0.856 V | 0.829 V | 0.887 V | 0.835 V | 0.864 V |
-| Peak on the 8 to 1 mA step at 4 µs | 1.073 V | 1.080 V | 1.062 V | 1.047 V | 1.103 V |
-| Recovery within 5 mV after the 1 to 6 mA step | 1.17 µs | 1.66 µs | 0.83 µs | 1.30 µs | 1.10 µs |
-| `vreg` settled at 1 / 3 / 6 / 8 mA | 0.9994 / 0.9986 / 0.9976 / 0.9966 V | 0.9995 / 0.9983 / 0.9967 / 0.9932 V | 1.0020 / 1.0014 / 1.0008 / 1.0003 V | 0.9883 / 0.9875 / 0.9866 / 0.9849 V | 1.0132 / 1.0117 / 1.0100 / 1.0085 V |
+| typical | 0.39 / 0.70 µs | 281 mA | 39 mV | 0.57 µs | 19 mV |
+| slow | 0.60 / 0.98 µs | 235 mA | 74 mV | 0.90 µs | 13 mV |
+| fast | 0.24 / 0.49 µs | 341 mA | 26 mV | 0.31 µs | 14 mV |
+| slow_cold | 0.51 / 0.74 µs | 262 mA | 31 mV | 0.46 µs | 17 mV |
+| fast_hot_low | 0.25 / 0.67 µs | 263 mA | 69 mV | 0.59 µs | 14 mV |
+| slow_passives_fast | 0.58 / 0.92 µs | 242 mA | 79 mV | 0.86 µs | 17 mV |
+| fast_passives_slow | 0.23 / 0.46 µs | 329 mA | 24 mV | 0.24 µs | 12 mV |
 
-The runs are `ldo_start-typical`, `-slow`, `-fast`, `-slow-crossing` and `-fast-crossing`. Every step recovers without ringing. The step response has two parts: the fast path holds `vreg` within its own load regulation of about 10 mV/mA in the first nanoseconds, and the DC gain removes the rest with the `Rh`·`Ch` time constant, so a 7 mA step leaves a tail of 1 to 2 µs. The first step, 2.8 µs after `en`, also comes before `vbf` has settled.
-
-With the bias cell, `vreg` follows `vref` to within 2 mV at the three corners. The bias cell's `vref` at the fast process and 125 °C is 0.943 V, below its window (see the bias note).
-
-## Supply rejection at 50 MHz
-
-At 50 MHz the output capacitor is 62.8 mS (16 Ω), and the pass device's output conductance is 17 mS at typical and 19 mS at slow. With the gate following `vdd` exactly and no loop, rejection would be |gds + jωC| / gds, which is 11.7 dB. The loop crosses over at 47 to 82 MHz at 6 mA and adds only a few dB there, so the injection does most of the work.
-
-The injection must move the gate by k = 1 + gds/gm, which is 1.28 at typical and 1.37 at slow. Node `g` carries the gate capacitance of the pass device (about 1.5 to 2 pF) against the diode's 1/gm of 1.2 to 2 mS, so its pole sits at 200 to 300 MHz. With the loop broken (`ldo_gate_first-typical`, trial deck of the first version), the gate moves 1.16 times the ripple with a lag of 6.9° at 50 MHz. The lag leaves a quadrature current of gm·k·sin φ = 61 mS × 1.16 × 0.12 = 8.5 mS, against 65 mS of output admittance, which limits rejection to about 18 dB. This matches the 16 to 21 dB measured at 50 MHz at every corner.
-
-For 30 dB the residual must be below 65 mS / 31.6 = 2.1 mS, so the lag must be under about 1.5°. The pole at `g` must then sit above 1.9 GHz, which needs about 20 mS in the gate diode, or about 1 mA, three times the regulator's whole current budget. Keeping the lag as it is, the output capacitor would have to reach 31.6 × 8.5 mS / (2π × 50 MHz) = 860 pF (about 580,000 µm²), and without any cancellation 1.7 nF. A wider or longer pass device lowers the output conductance only modestly (2000 µm: 13.9 mS, 4000 µm × 0.3 µm: 9.1 mS at typical, `ldo_pass-typical`) while it doubles or triples the gate capacitance, which lowers the pole at `g` in proportion. So 30 dB at 50 MHz is out of reach with a PMOS pass device on a 1.135 V rail and a sensible capacitor. The best figure is the 19.0 dB at typical and 15.9 dB at slow above. The 200 pF capacitor is kept, because a smaller one lowers the 50 MHz figure further in proportion.
+The droop is measured from the unloaded level, which sits 6 to 45 mV above the 5 mA level because the output has only the divider's 11 µA to pull it down after an overshoot, so the droop below the loaded level is smaller than the figure. No step rings.
 
 ## Failures met
 
-These failures were found in schematic trial runs of this version.
+These were found in schematic trial runs of this version.
 
 | Failure | Cause | Fix |
 |---|---|---|
-| `vreg` 28 to 37 mV below `vref` at 6 mA and dropout of 105 to 131 mV in the first version | The loop's DC gain was about 7, set by diode loads on `b` and `g`. | `M6` made a diode only above 0.4 MHz through `Rh` and `Ch`, which raises the DC gain to 40 to 61 dB. |
-| The DC gain placed on `g` instead of `b` wrecked the rejection from 1 to 5 MHz | With `M8` as a current source at low frequency, `Minj`'s ripple current met a high impedance at `g` and moved the gate far more than 1.2 times the ripple. | The high impedance was moved to the fold node `b`, so `g` stays a diode at every frequency. |
-| `vreg` still 30 mV below `vref` | The fold source ran at 0.24 V drain voltage against 0.69 V on its diode, and the tail carried 47 µA, not 40 µA. | `Mpc` holds `Mpd` at the drain voltage of `Mps`, and `Mps` was sized at 3.2 times `Mpd`. |
-| Rejection from 1 to 5 MHz fell to 20 to 25 dB with `vreg` at 1.00 V | The injection was sized for the 165 mV across the pass device that the first version's offset gave, and at 135 mV the output conductance is larger. | `Minj` raised to 50 µm on a 6 µm diode (85 µA), chosen from a sweep of 50 to 70 µm at five corners (`ldo_injection`). |
-| `vreg` near 1.0 V with `en` low, then an overshoot to 1.17 V at start | `M6` is off with `en` low, so leakage through the fold lifted `b`, and `M7` pulled the gate down against `Moff`. | `Mbz` holds `b` low while `en` is low. |
-| In the tuning bench (bias cell, oscillator and CML divider as the load) `vreg` fell from 0.96 V to 0.67 V in 20 ns at slow, with the pass gate at the rail, and rose to 1.23 V at fast, so the oscillator died at slow and every band was wrong at fast. The operating point was right at every corner. | The AC-only diode on `b` left the fold node at high impedance below 0.4 MHz, and the oscillator's start-up current moved `b` and `h` together through `Ch`; the loop did not pull back within the run. Not isolated further. | `M6` made a plain diode again and `Rh`, `Ch` removed. A 40 ns tank run at each corner, the tuning deck with only that change, then held `vreg` at 0.940, 0.975 and 1.015 V at slow, typical and fast. The cost is the first version's low gain: load regulation of about 10 mV/mA and less rejection (R2 run above). |
+| Loop crossover at 90 to 300 MHz and negative phase margin in the first trial | The output MOS capacitor had its gate on the drain pin, which gave 0.08 fF/µm² instead of 12.5. | The kit's pin order is drain, gate, source, bulk; `Co` and `Clag` have their gate on the second pin. |
+| Rejection of 16 to 24 dB at 20 and 50 MHz with 0.25 V/V of ripple at `x` even at 5 MHz | 4 µm / 1 µm diode loads left 0.1 V across the pair, which then ran in triode, and the two halves of the transconductor picked up unequal ripple. | Loads widened to 8 µm / 0.5 µm. |
+| `vref` carried 37 mV/V of the supply ripple at 50 MHz | The pair's drain ripple reached the gate of `Mref` through its overlap capacitance against the 10 kΩ source. | `Cvr`, 1.9 pF of `cap_cmim`, on `vref` inside the cell. |
+| Rejection at 20 MHz of `ldo_clk` at 3 mA 6 dB below the ratio of the output capacitor's admittance to gds | `Mp`'s drain overlap to the quiet output lets the gate follow `vdd` only to within 10 to 15%, so a part of gm adds to gds. Near crossover the loop cannot help. | `Co` raised from 2 to 3 nF; the rest is open (below). |
+| 1.5% offset at the slow corner and 0.5 mA | `x` sits 0.2 V below the NMOS mirror's diode at light load, and the mirrors' output resistance is low. | `M9` and `M10` sized so that `d3` lies inside the range of `x`. Mirrors of 1 µm length halved the offset but cost 20° of phase margin. |
+| 0.86 A from the rail at start for three cells, with 40 mV of overshoot | At start `fb` is 0 V and the transconductor drives `x`, and so `M7`, to the rail, and the pass current is 31 times `M7`'s. | `Mlim` limits `M7` to about 3 mA. |
 
-A replica of the pass device was also tried in place of the injection: `M8` had its drain held at `vreg`'s level by a cascode biased from `vref`, so its current carries the same output conductance as the pass device at every corner. It gave 30 to 40 dB from 1 to 5 MHz at typical, slow and fast with half the current, but the gate node lagged more and 50 MHz fell to 8 to 14 dB (`ldo_replica`). It was not kept.
+The benches also had two faults of their own, both fixed: `alter` on a source was lost on the `reset` that followed, so `ldo_dc` first reported a shutdown at 1.01 V, and a `meas` on one edge of a band failed when the step never crossed that edge.
 
 ## Open items
 
-- The regulator needs a second gain stage with its own compensation, so that the DC gain is high without a slow internal node. Until then rejection is 18 dB at typical and 27 dB at slow from 1 to 5 MHz against a 30 dB target, dropout is 129 to 137 mV against 70 mV, and `vreg` moves about 10 mV/mA.
-- The items below were found on the higher-gain version and still apply to the injection.
-
-- Rejection from 1 to 5 MHz is 27.6 to 28.1 dB at slow and 25.6 to 26.0 dB at fast at 1.135 V, against 30 dB. The cancellation needs k − 1 = gds/gm, which is 0.23 at fast, 0.28 at typical and 0.37 at slow (`ldo_pass`), while the injection gives a fixed ratio. The first version's 30 to 40 dB came from the 28 to 37 mV offset, which left 165 mV across the pass device.
-- Rejection at 50 MHz is 13.5 to 20.6 dB, for the reason above.
-- The offset from `vref` is −6 to −1 mV at the three corners, −13 mV at the slow process and −40 °C and +10 mV at the fast process and 125 °C. The offset moves with temperature by about 25 mV over the range, and its cause was not isolated.
-- The dip on a 1 to 8 mA step in 10 ns is 116 to 173 mV, against 62 mV at typical and 101 mV at slow in the first version (`ldo_start_first`, the first version in the same bench), whose 8 mA level then sat 55 to 83 mV below its 1 mA level. A trial with `Ch` at one unit (0.6 pF) shortened the recovery to 0.38 µs at typical and 0.55 µs at slow (`ldo_start_ch1`) but cost 1 to 3 dB at 1 MHz (`ldo_psrr_ch1`).
-- The quiescent current reaches 0.42 mA at 8 mA.
-- `ldo_psrr` uses an ideal 10 µA `ibias`. The bias cell gives 9 to 12 µA over the corners, which scales the injection with it.
+- Rejection of `ldo_osc` at 6 mA from 1 to 5 MHz is 25.5 to 27.5 dB at slow, fast_hot_low and slow_passives_fast against 30 dB, and 30.3 dB at typical. It is set by the gain of about 10 times gm/gds of `Mp` (5.7 at slow), and more gain moves the crossover at 8 mA and 1.26 V past the gate pole. A larger `Co` would allow more gain at the same phase margin.
+- Rejection of `ldo_clk` at 3 mA reaches 32 dB from 1 to 50 MHz at none of the seven runs; its worst point is 27.3 to 30.8 dB near 20 MHz, at crossover, where it rests on `Co` against gds and the gate's 10 to 15% tracking error.
+- The phase margin falls to 40.3° at slow_cold and 42.3° at fast_passives_slow, both at 8 mA and 1.26 V.
+- At fast_hot_low `vreg` reaches 1.024 V at 0.5 mA and 1.26 V, and 1.013 to 1.015 V at 1 mA. The quiescent current there is 0.51 mA at light load, twice that at typical, so `M7` still conducts with `x` at its lowest. A longer `M7` is the likely fix and has not been tried.
+- The start current peaks at 235 to 341 mA for three cells (about 80 to 115 mA each). A lower limit costs rejection through `M7`'s degeneration.
+- The benches load the regulator with current sinks and resistors, not with the oscillator and dividers, and `ldo_psrr` is small signal only.
+- With the bias cell's present 1.0 V `vref` the regulator would aim at 1.67 V. It needs the 0.6 V bandgap.
