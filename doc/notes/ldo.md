@@ -120,7 +120,7 @@ The benches also had two faults of their own, both fixed: `alter` on a source wa
 - Rejection of `ldo_osc` at 6 mA from 1 to 5 MHz is 25.5 to 27.5 dB at slow, fast_hot_low and slow_passives_fast against 30 dB, and 30.3 dB at typical. It is set by the gain of about 10 times gm/gds of `Mp` (5.7 at slow), and more gain moves the crossover at 8 mA and 1.26 V past the gate pole. A larger `Co` would allow more gain at the same phase margin.
 - Rejection of `ldo_clk` at 3 mA reaches 32 dB from 1 to 50 MHz at none of the seven runs; its worst point is 27.3 to 30.8 dB near 20 MHz, at crossover, where it rests on `Co` against gds and the gate's 10 to 15% tracking error.
 - The phase margin falls to 40.3° at slow_cold and 42.3° at fast_passives_slow, both at 8 mA and 1.26 V.
-- At fast_hot_low `vreg` reaches 1.024 V at 0.5 mA and 1.26 V, and 1.013 to 1.015 V at 1 mA. The quiescent current there is 0.51 mA at light load, twice that at typical, so `M7` still conducts with `x` at its lowest. A longer `M7` is the likely fix and has not been tried.
+- At fast_hot_low `vreg` reaches 1.024 V at 0.5 mA and 1.26 V, and 1.013 to 1.015 V at 1 mA. There, at 0.5 mA and 1.14 V, `x` sits at 0.15 V, where `M10` leaves saturation, and `M7` still carries 28 µA, so the pass carries 0.79 mA (an operating point of the trial deck `fhl`). The cell's supply current is 0.51 mA at light load, twice that at typical. A longer `M7` is the likely fix and has not been tried.
 - The start current peaks at 235 to 341 mA for three cells (about 80 to 115 mA each). A lower limit costs rejection through `M7`'s degeneration.
 - The benches load the regulator with current sinks and resistors, not with the oscillator and dividers, and `ldo_psrr` is small signal only.
 - With the bias cell's present 1.0 V `vref` the regulator would aim at 1.67 V. It needs the 0.6 V bandgap.
