@@ -16,18 +16,18 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
 T {ibias diode, 10 uA} 40 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=Mt l=1u w=10.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=Mt l=1u w=15.12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=tail}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=ibias}
 C {lab_pin.sym} 320 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 320 0 0 0 {name=l8 lab=vss}
-T {tail, 5.4 x M0 for 54 uA} 340 -60 0 0 0.15 0.15 {}
+T {tail, 7.56 x M0 for 76 uA} 340 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=Min l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=d1}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=fb}
 C {lab_pin.sym} 620 30 0 0 {name=l11 lab=tail}
 C {lab_pin.sym} 620 0 0 0 {name=l12 lab=vss}
-T {pair, weak inversion at the 0.6 V common mode} 640 -60 0 0 0.15 0.15 {}
+T {pair at the 0.6 V common mode} 640 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=Mref l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=d2}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=vref}
@@ -58,52 +58,52 @@ C {lab_pin.sym} 580 300 0 0 {name=l30 lab=d1}
 C {lab_pin.sym} 620 270 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 620 300 0 0 {name=l32 lab=vdd}
 T {2 x M3 into the NMOS mirror} 640 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=M9 l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=M9 l=1u w=22u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 270 0 0 {name=l33 lab=d3}
 C {lab_pin.sym} 880 300 0 0 {name=l34 lab=d3}
 C {lab_pin.sym} 920 330 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 920 300 0 0 {name=l36 lab=vss}
 T {mirror diode, sized so d3 sits inside the range of x} 940 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=M10 l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=M10 l=1u w=22u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 0 {name=l37 lab=x}
 C {lab_pin.sym} 1180 300 0 0 {name=l38 lab=d3}
 C {lab_pin.sym} 1220 330 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 1220 300 0 0 {name=l40 lab=vss}
 T {mirror out of x, matches M9} 1240 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=Rlo w=1e-6 l=46e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=Rlo w=1e-6 l=130e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 570 0 0 {name=l41 lab=x}
 C {lab_pin.sym} 0 630 0 0 {name=l42 lab=h}
-T {12 k, sets the amplifier's gain above the lag zero} 40 540 0 0 0.15 0.15 {}
+T {34 k, sets the amplifier's gain above the lag zero} 40 540 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=Clag l=10u w=10u ng=1 m=53 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 570 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 280 600 0 0 {name=l44 lab=h}
 C {lab_pin.sym} 320 630 0 0 {name=l45 lab=vss}
 C {lab_pin.sym} 320 600 0 0 {name=l46 lab=vss}
-T {53 pF of gate, lag zero near 250 kHz} 340 540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=M7 l=0.13u w=100u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {53 pF of gate, lag zero near 90 kHz} 340 540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=M7 l=0.13u w=50u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 570 0 0 {name=l47 lab=g}
 C {lab_pin.sym} 580 600 0 0 {name=l48 lab=x}
 C {lab_pin.sym} 620 630 0 0 {name=l49 lab=s7}
 C {lab_pin.sym} 620 600 0 0 {name=l50 lab=vss}
-T {gate driver, carries pass current / 31} 640 540 0 0 0.15 0.15 {}
+T {gate driver, narrow so x stays above 0.2 V at light load when fast and hot} 640 540 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=Mlim l=0.5u w=300u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 570 0 0 {name=l51 lab=s7}
 C {lab_pin.sym} 880 600 0 0 {name=l52 lab=ibias}
 C {lab_pin.sym} 920 630 0 0 {name=l53 lab=vss}
 C {lab_pin.sym} 920 600 0 0 {name=l54 lab=vss}
 T {limits M7 to about 3 mA, so the pass current at start} 940 540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=M8 l=0.2u w=96u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=M8 l=0.2u w=200u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 630 0 0 {name=l55 lab=g}
 C {lab_pin.sym} 1180 600 0 0 {name=l56 lab=g}
 C {lab_pin.sym} 1220 570 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 1220 600 0 0 {name=l58 lab=vdd}
-T {gate diode, pass = 31 x M8, holds g to vdd} 1240 540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=Mp l=0.2u w=3000u ng=300 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {gate diode, pass = 20 x M8, holds g to vdd} 1240 540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=Mp l=0.2u w=4000u ng=400 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 930 0 0 {name=l59 lab=vreg}
 C {lab_pin.sym} -20 900 0 0 {name=l60 lab=g}
 C {lab_pin.sym} 20 870 0 0 {name=l61 lab=vdd}
 C {lab_pin.sym} 20 900 0 0 {name=l62 lab=vdd}
-T {pass, gm/gds 5.7 at 6 mA and 140 mV at ss, 125 C} 40 840 0 0 0.15 0.15 {}
+T {pass, gm/gds 7.0 at 6 mA and 140 mV at ss, 125 C} 40 840 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 300 900 0 0 {name=Rt1 w=1e-6 l=70e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 870 0 0 {name=l63 lab=vreg}
 C {lab_pin.sym} 300 930 0 0 {name=l64 lab=t1}
@@ -129,12 +129,12 @@ C {sg13g2_pr/cap_cmim.sym} 600 1200 0 0 {name=Cb model=cap_cmim w=10e-6 l=10e-6 
 C {lab_pin.sym} 600 1170 0 0 {name=l75 lab=fb}
 C {lab_pin.sym} 600 1230 0 0 {name=l76 lab=vss}
 T {3 units, Min's gate makes up the rest} 640 1140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1200 0 0 {name=Co l=10u w=100u ng=10 m=240 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1200 0 0 {name=Co l=10u w=100u ng=10 m=360 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 1170 0 0 {name=l77 lab=vss}
 C {lab_pin.sym} 880 1200 0 0 {name=l78 lab=vreg}
 C {lab_pin.sym} 920 1230 0 0 {name=l79 lab=vss}
 C {lab_pin.sym} 920 1200 0 0 {name=l80 lab=vss}
-T {3 nF output, 240,000 um2 of gate, the dominant pole} 940 1140 0 0 0.15 0.15 {}
+T {4.5 nF output, 360,000 um2 of gate, the dominant pole} 940 1140 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 1200 0 0 {name=Cvr model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 1170 0 0 {name=l81 lab=vref}
 C {lab_pin.sym} 1200 1230 0 0 {name=l82 lab=vss}

@@ -17,10 +17,20 @@ meas tran before find v(vreg) at=0.99u
 meas tran loaded find v(vreg) at=5.99u
 meas tran droop_min min v(vreg) from=1u to=2u
 let droop = before - droop_min
+let undershoot = loaded - droop_min
+
+* settling into bands of 10 and 2 mV around the loaded level, zero if the step never leaves one
 let deviation = abs(v(vreg) - loaded)
-meas tran t_out when deviation=0.01 cross=last from=1u to=5.99u
-let settle = t_out - 1.001e-6
-echo "0 to 5 mA: vreg $&before V before, droop $&droop V, settled $&loaded V, within 10 mV $&settle s after the step"
+meas tran deviation_max max deviation from=1.002u to=5.99u
+foreach band 0.01 0.002
+  let settle = 0
+  if deviation_max > $band
+    meas tran t_out when deviation=$band cross=last from=1.002u to=5.99u
+    let settle = t_out - 1.001e-6
+  end
+  echo "band $band V: settled $&settle s after the step"
+end
+echo "0 to 5 mA: vreg $&before V before, droop $&droop V, $&undershoot V below the settled $&loaded V"
 meas tran unloaded find v(vreg) at=10.99u
 meas tran peak max v(vreg) from=6u to=7u
 let rise = peak - unloaded
