@@ -70,16 +70,16 @@ C {lab_pin.sym} 1180 300 0 0 {name=l38 lab=d3}
 C {lab_pin.sym} 1220 330 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 1220 300 0 0 {name=l40 lab=vss}
 T {mirror out of x, matches M9} 1240 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=Rlo w=1e-6 l=130e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=Rlo w=1e-6 l=145e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 570 0 0 {name=l41 lab=x}
 C {lab_pin.sym} 0 630 0 0 {name=l42 lab=h}
-T {34 k, sets the amplifier's gain above the lag zero} 40 540 0 0 0.15 0.15 {}
+T {38 k, sets the amplifier's gain above the lag zero} 40 540 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=Clag l=10u w=10u ng=1 m=53 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 570 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 280 600 0 0 {name=l44 lab=h}
 C {lab_pin.sym} 320 630 0 0 {name=l45 lab=vss}
 C {lab_pin.sym} 320 600 0 0 {name=l46 lab=vss}
-T {53 pF of gate, lag zero near 90 kHz} 340 540 0 0 0.15 0.15 {}
+T {53 pF of gate, lag zero near 80 kHz} 340 540 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=M7 l=0.13u w=50u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 570 0 0 {name=l47 lab=g}
 C {lab_pin.sym} 580 600 0 0 {name=l48 lab=x}
@@ -92,18 +92,18 @@ C {lab_pin.sym} 880 600 0 0 {name=l52 lab=ibias}
 C {lab_pin.sym} 920 630 0 0 {name=l53 lab=vss}
 C {lab_pin.sym} 920 600 0 0 {name=l54 lab=vss}
 T {limits M7 to about 3 mA, so the pass current at start} 940 540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=M8 l=0.2u w=200u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=M8 l=0.2u w=250u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 630 0 0 {name=l55 lab=g}
 C {lab_pin.sym} 1180 600 0 0 {name=l56 lab=g}
 C {lab_pin.sym} 1220 570 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 1220 600 0 0 {name=l58 lab=vdd}
 T {gate diode, pass = 20 x M8, holds g to vdd} 1240 540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=Mp l=0.2u w=4000u ng=400 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=Mp l=0.2u w=5000u ng=500 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 930 0 0 {name=l59 lab=vreg}
 C {lab_pin.sym} -20 900 0 0 {name=l60 lab=g}
 C {lab_pin.sym} 20 870 0 0 {name=l61 lab=vdd}
 C {lab_pin.sym} 20 900 0 0 {name=l62 lab=vdd}
-T {pass, gm/gds 7.0 at 6 mA and 140 mV at ss, 125 C} 40 840 0 0 0.15 0.15 {}
+T {pass, low gds at 140 mV and 6 mA at ss, 125 C} 40 840 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 300 900 0 0 {name=Rt1 w=1e-6 l=70e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 870 0 0 {name=l63 lab=vreg}
 C {lab_pin.sym} 300 930 0 0 {name=l64 lab=t1}
@@ -129,12 +129,12 @@ C {sg13g2_pr/cap_cmim.sym} 600 1200 0 0 {name=Cb model=cap_cmim w=10e-6 l=10e-6 
 C {lab_pin.sym} 600 1170 0 0 {name=l75 lab=fb}
 C {lab_pin.sym} 600 1230 0 0 {name=l76 lab=vss}
 T {3 units, Min's gate makes up the rest} 640 1140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1200 0 0 {name=Co l=10u w=100u ng=10 m=360 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1200 0 0 {name=Co l=10u w=100u ng=10 m=400 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 1170 0 0 {name=l77 lab=vss}
 C {lab_pin.sym} 880 1200 0 0 {name=l78 lab=vreg}
 C {lab_pin.sym} 920 1230 0 0 {name=l79 lab=vss}
 C {lab_pin.sym} 920 1200 0 0 {name=l80 lab=vss}
-T {4.5 nF output, 360,000 um2 of gate, the dominant pole} 940 1140 0 0 0.15 0.15 {}
+T {5 nF output, 400,000 um2 of gate, the dominant pole} 940 1140 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 1200 0 0 {name=Cvr model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 1170 0 0 {name=l81 lab=vref}
 C {lab_pin.sym} 1200 1230 0 0 {name=l82 lab=vss}
