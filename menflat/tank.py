@@ -28,13 +28,13 @@ xcoil outp outn vreg coil
 xvco outp outn itail 0 vco
 xbank outp outn tune band3 band2 band1 band0 vreg vdd 0 bank
 xcmldiv outp outn div2p div2n icml vreg 0 cmldiv
-xfabbuf div2p div2n div2 vclk 0 fabbuf
+xfabbuf div2p div2n div2 icml vclk 0 fabbuf
 xtspc1 div2 0 div4 div4b vclk 0 tspc
 xfabdrv div4 clk_fab vclk vdd 0 fabdrv
 xload clk_fab 0 cap_cmim w=11.4u l=11.4u
-xtspc2 div4 0 div8 div8b vclk 0 tspc
-xtspc3 div8 0 tap tapb vclk 0 tspc
-xtspc4 tap 0 fb fbb vclk 0 tspc
+xtspc2 div4b 0 div8 div8b vclk 0 tspc
+xtspc3 div8b 0 tap tapb vclk 0 tspc
+xtspc4 tapb 0 fbb fb vclk 0 tspc
 xfbload fb 0 cparasitic C=10f
 xicp_load icp icp 0 0 sg13_lv_nmos w=2u l=1u
 .ic v(outp)=1.1 v(outn)=0.9

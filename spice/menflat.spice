@@ -15,12 +15,14 @@ xbank outp outn tune band3 band2 band1 band0 vreg vdd vss bank
 
 * dividers and fabric path
 xcmldiv outp outn div2p div2n icml vreg vss cmldiv
-xfabbuf div2p div2n div2 vclk vss fabbuf
+xfabbuf div2p div2n div2 icml vclk vss fabbuf
 xtspc1 div2 vss div4 div4b vclk vss tspc
 xfabdrv div4 clk_fab vclk vdd vss fabdrv
-xtspc2 div4 hold div8 div8b vclk vss tspc
-xtspc3 div8 hold tap tapb vclk vss tspc
-xtspc4 tap hold fb fbb vclk vss tspc
+
+* Clock each stage from the previous qb and take fb from qb, so the reset state is the one just after a rising fb edge.
+xtspc2 div4b hold div8 div8b vclk vss tspc
+xtspc3 div8b hold tap tapb vclk vss tspc
+xtspc4 tapb hold fbb fb vclk vss tspc
 
 * Clock tspc5 from fbb, so fb2 moves on the falling edge of fb.
 xtspc5 fbb vss fb2 fb2b vdd vss tspc
