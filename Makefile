@@ -51,7 +51,7 @@ pump-currents: netlist
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 CROSSINGS = slow_cold fast_hot_low slow_passives_fast fast_passives_slow
-CROSSING_BENCHES = bias_op ldo_start vco_startup cmldiv_input divider_chain fabdrv pfd_recovery cp_currents lpf_values
+CROSSING_BENCHES = bias_op ldo_start vco_startup divider_chain pfd_recovery cp_currents lpf_values
 
 crossings: netlist
 	@mkdir -p build/run

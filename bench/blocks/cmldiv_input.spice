@@ -1,21 +1,23 @@
 * cmldiv input capacitance at 5 GHz
 .option method=trap
 
-* supply and bias
-vreg vreg 0 1.0
-vclk vclk 0 1.0
+* supplies at the 0.96 V floor through a small resistance
+vreg vreg_source 0 0.96
+rreg vreg_source vreg 1
+vclk vclk_source 0 0.96
+rclk vclk_source vclk 1
 vdd vdd 0 {vdd}
 ibias vdd ibias 50u
 
-* stand in for the tank, 100 ohm a side
-vsp sp 0 sin(1.0 0.5 5e9)
-vsn sn 0 sin(1.0 -0.5 5e9)
+* stand in for the tank, 0.23 V a side behind 100 ohm
+vsp sp 0 sin(0.96 0.23 5e9)
+vsn sn 0 sin(0.96 -0.23 5e9)
 rsp sp inp 100
 rsn sn inn 100
 
 * load the divider with its buffer
 xdiv inp inn divp divn ibias vreg 0 cmldiv
-xbuf divp divn ck vclk 0 fabbuf
+xbuf divp divn ck ibias vclk 0 fabbuf
 
 .control
 * save ten input periods once the bias has settled

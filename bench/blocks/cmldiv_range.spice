@@ -1,35 +1,44 @@
-* cmldiv division range with its buffer load
+* cmldiv range and input sensitivity at the 0.96 V floor, with its buffer load
 .option method=trap
-.param fin=5e9
+.param fin=5e9 swing=0.23 rail=0.96
 
-* supply and bias
-vreg vreg 0 1.0
-vclk vclk 0 1.0
+* supplies through a small resistance
+vreg vreg_source 0 {rail}
+rreg vreg_source vreg 1
+vclk vclk_source 0 {rail}
+rclk vclk_source vclk 1
 vdd vdd 0 {vdd}
 ibias vdd ibias 50u
 
-* stand in for the tank, 100 ohm a side
-vsp sp 0 sin(1.0 0.5 {fin})
-vsn sn 0 sin(1.0 -0.5 {fin})
+* stand in for the tank, swing a side around vreg behind 100 ohm
+vsp sp 0 sin({rail} {swing} {fin})
+vsn sn 0 sin({rail} {-swing} {fin})
 rsp sp inp 100
 rsn sn inn 100
 
 xdiv inp inn divp divn ibias vreg 0 cmldiv
-xbuf divp divn ck vclk 0 fabbuf
+xbuf divp divn ck ibias vclk 0 fabbuf
 
 .control
-foreach f 3e9 4e9 4.5e9 5e9 5.5e9 6e9 6.5e9
-  alterparam fin=$f
-  reset
-  tran 2p 10n 0 2p
-  let ddiv = v(divp) - v(divn)
+foreach f 4.4e9 5.0e9 5.6e9
+  foreach a 0.23 0.18 0.14 0.11 0.08 0.06 0.04
+    alterparam fin=$f
+    alterparam swing=$a
+    reset
+    tran 2.5p 9n 0 2.5p
 
-  * time six output periods, 12 input periods when it divides
-  echo "input $f Hz"
-  meas tran six_periods trig ddiv val=0 rise=5 targ ddiv val=0 rise=11
-  meas tran six_ck trig v(ck) val=0.5 rise=5 targ v(ck) val=0.5 rise=11
-  meas tran swing max ddiv from=4n to=10n
-  meas tran ck_low min v(ck) from=4n to=10n
-  meas tran ck_high max v(ck) from=4n to=10n
+    * count the output's sign changes over the last 5 ns, 2.5 ps a point
+    linearize v(divp) v(divn)
+    let output = v(divp) - v(divn)
+    let window = output[1600,3599]
+    let positive = window gt 0
+    let last = length(positive) - 1
+    let prior = last - 1
+    let changes = mean(abs(positive[1,$&last] - positive[0,$&prior])) * last
+    let ratio = 2 * 5n * $f / changes
+    let swing_v = (max(window) - min(window)) / 2
+    echo "input $f Hz, $a V a side"
+    print ratio swing_v
+  end
 end
 .endc

@@ -1,74 +1,90 @@
-* divider and fabric clock chain
+* divider and fabric clock chain at the regulators' 0.96 V floor
 .option method=trap
-.param fin=5e9
+.param fin=5e9 swing=0.23 rail=0.96
 
-* give each block its own supply source to split the currents
-vreg vreg 0 1.0
-vbuf vclk_buf 0 1.0
-vt1 vclk_t1 0 1.0
-vt24 vclk_t24 0 1.0
-vdrv vdd_drv 0 {vdd}
-vdrvl vclk_drv 0 1.0
+* supplies through a small resistance, vclk shared as on the chip
+vreg vreg_source 0 {rail}
+rreg vreg_source vreg 1
+vclk vclk_source 0 {rail}
+rclk vclk_source vclk 1
 vdd vdd 0 {vdd}
 ibias vdd ibias 50u
 
-* stand in for the tank, 100 ohm a side
-vsp sp 0 sin(1.0 0.5 {fin})
-vsn sn 0 sin(1.0 -0.5 {fin})
+* stand in for the tank, 0.23 V a side around vreg behind 100 ohm
+vsp sp 0 sin({rail} {swing} {fin})
+vsn sn 0 sin({rail} {-swing} {fin})
 rsp sp inp 100
 rsn sn inn 100
 
-* hold tspc2 to tspc4 in reset for the first 1 ns
-vrst rst 0 pwl(0 {vdd} 1n {vdd} 1.03n 0)
+* hold tspc2 to tspc4 in reset for the first 2 ns
+vrst rst 0 pwl(0 {vdd} 2n {vdd} 2.03n 0)
 
-* build the chain
+* build the chain as the top level wires it
 xdiv inp inn divp divn ibias vreg 0 cmldiv
-xbuf divp divn ck vclk_buf 0 fabbuf
-xt1 ck 0 q1 qb1 vclk_t1 0 tspc
-xdrv qb1 clk_fab vclk_drv vdd_drv 0 fabdrv
-xt2 q1 rst q2 qb2 vclk_t24 0 tspc
-xt3 q2 rst q3 qb3 vclk_t24 0 tspc
-xt4 q3 rst fb qb4 vclk_t24 0 tspc
-xt5 qb4 0 q5 qb5 vdd 0 tspc
+xbuf divp divn ck ibias vclk 0 fabbuf
+xt1 ck 0 div4 div4b vclk 0 tspc
+xdrv div4 clk_fab vclk vdd 0 fabdrv
+xt2 div4b rst div8 div8b vclk 0 tspc
+xt3 div8b rst tap tapb vclk 0 tspc
+xt4 tapb rst fbb fb vclk 0 tspc
+xt5 fbb 0 fb2 fb2b vdd 0 tspc
 
-* load clk_fab with the fabric wire and fb with a kit-size inverter
-cfab clk_fab 0 200f
+* load clk_fab with the fabric and fb with the phase detector's input
+xload clk_fab 0 cap_cmim w=11.4u l=11.4u
 xlp fbl fb vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1
 xln fbl fb 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1
 
 .control
-set wr_singlescale
-set wr_vecnames
-foreach f 4.5e9 5.5e9 5.0e9
+foreach f 4.4e9 5.0e9 5.6e9
   alterparam fin=$f
   reset
-  tran 4p 40n 0 4p
-  let ddiv = v(divp) - v(divn)
+  tran 3p 52n 0 3p
+  echo "case fin $f"
+  let clock = 0.48
   let half = v(vdd)[0] / 2
+
+  * check that reset holds fb high, the state just after its rising edge
+  meas tran fb_in_reset min v(fb) from=1n to=2n
+  meas tran div8_in_reset max v(div8) from=1n to=2n
+
+  * time the first rising fb edge after release in input periods
+  meas tran first_fb when v(fb)=$&clock rise=1 td=2.03n
+  let release_cycles = (first_fb - 2.03n) * $f
+  print release_cycles
+
+  * count every stage over the last 30 ns
+  meas tran t_ck trig v(ck) val=$&clock rise=1 td=20n targ v(ck) val=$&clock rise=41 td=20n
+  meas tran t_div4 trig v(div4) val=$&clock rise=1 td=20n targ v(div4) val=$&clock rise=21 td=20n
+  meas tran t_fab trig v(clk_fab) val=$&half rise=1 td=20n targ v(clk_fab) val=$&half rise=21 td=20n
+  meas tran t_tap trig v(tap) val=$&clock rise=1 td=20n targ v(tap) val=$&clock rise=6 td=20n
+  meas tran t_fb trig v(fb) val=$&clock rise=1 td=20n targ v(fb) val=$&clock rise=3 td=20n
+  meas tran t_fb2 trig v(fb2) val=$&half rise=1 td=20n targ v(fb2) val=$&half rise=2 td=20n
+  let ratio_ck = t_ck / 40 * $f
+  let ratio_div4 = t_div4 / 20 * $f
+  let ratio_fab = t_fab / 20 * $f
+  let ratio_tap = t_tap / 5 * $f
+  let ratio_fb = t_fb / 2 * $f
+  let ratio_fb2 = t_fb2 * $f
+  print ratio_ck ratio_div4 ratio_fab ratio_tap ratio_fb ratio_fb2
+
+  * check that each clock reaches both rails
+  meas tran ck_low min v(ck) from=20n to=52n
+  meas tran ck_high max v(ck) from=20n to=52n
+  meas tran div4_low min v(div4) from=20n to=52n
+  meas tran div4_high max v(div4) from=20n to=52n
+  meas tran div8_low min v(div8) from=20n to=52n
+  meas tran div8_high max v(div8) from=20n to=52n
+  meas tran fb_low min v(fb) from=20n to=52n
+  meas tran fb_high max v(fb) from=20n to=52n
+
+  * measure the clk_fab edges and the supply currents over two fb periods
   let low = v(vdd)[0] * 0.1
   let high = v(vdd)[0] * 0.9
-
-  * average the periods over the last 20 ns
-  meas tran tdiv trig ddiv val=0 rise=1 td=18n targ ddiv val=0 rise=41 td=18n
-  meas tran tck trig v(ck) val=0.5 rise=1 td=18n targ v(ck) val=0.5 rise=41 td=18n
-  meas tran tfab trig v(clk_fab) val=$&half rise=1 td=18n targ v(clk_fab) val=$&half rise=21 td=18n
-  meas tran tfb trig v(fb) val=0.5 rise=1 td=8n targ v(fb) val=0.5 rise=5 td=8n
-  meas tran t5 trig v(q5) val=$&half rise=1 td=8n targ v(q5) val=$&half rise=2 td=8n
-  let ratio_fab = tfab / 20 * $f
-  let ratio_fb = tfb / 4 * $f
-  let ratio_5 = t5 * $f
-  print ratio_fab ratio_fb ratio_5
-
-  * measure edges and supply currents
-  meas tran rise_fab trig v(clk_fab) val=$&low rise=10 targ v(clk_fab) val=$&high rise=10
-  meas tran fall_fab trig v(clk_fab) val=$&high fall=10 targ v(clk_fab) val=$&low fall=10
-  meas tran ireg avg i(vreg) from=14.4n to=27.2n
-  meas tran ibuf avg i(vbuf) from=14.4n to=27.2n
-  meas tran it1 avg i(vt1) from=14.4n to=27.2n
-  meas tran it24 avg i(vt24) from=14.4n to=27.2n
-  meas tran idrv avg i(vdrv) from=14.4n to=27.2n
-  meas tran ipre avg i(vdrvl) from=14.4n to=27.2n
-  meas tran idd avg i(vdd) from=14.4n to=27.2n
-  wrdata divider_chain_{$f}.dat ddiv v(ck) v(q1) v(qb1) v(q2) v(q3) v(fb) v(clk_fab) v(q5) v(rst)
+  meas tran fab_rise trig v(clk_fab) val=$&low rise=30 targ v(clk_fab) val=$&high rise=30
+  let fb_periods = 64 / $f
+  let stop = 20n + fb_periods
+  meas tran i_vreg avg i(vreg) from=20n to=$&stop
+  meas tran i_vclk avg i(vclk) from=20n to=$&stop
+  meas tran i_vdd avg i(vdd) from=20n to=$&stop
 end
 .endc
