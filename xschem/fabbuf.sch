@@ -10,13 +10,13 @@ C {opin.sym} -300 -120 0 0 {name=p3 lab=ck}
 C {ipin.sym} -300 -80 0 0 {name=p4 lab=ibias}
 C {iopin.sym} -300 -40 0 0 {name=p5 lab=vclk}
 C {iopin.sym} -300 0 0 0 {name=p6 lab=vss}
-T {tail, 8 units of the cmldiv bias diode for 0.4 mA} -40 -110 0 0 0.2 0.2 {}
+T {tail, 12 units of the cmldiv bias diode for 0.6 mA} -40 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.3u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=tail}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {input pair} 260 -110 0 0 0.2 0.2 {}
+T {input pair, 8 um keeps the load on cmldiv low} 260 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M2 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=a}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=inn}
@@ -27,14 +27,14 @@ C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=ab}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=inp}
 C {lab_pin.sym} 620 30 0 0 {name=l11 lab=tail}
 C {lab_pin.sym} 620 0 0 0 {name=l12 lab=vss}
-T {loads, about 1.6 kohm} 860 -110 0 0 0.2 0.2 {}
+T {loads, about 2 kohm for 0.5 V swing at ss} 860 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=R1 w=0.5e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 -30 0 0 {name=l13 lab=vclk}
 C {lab_pin.sym} 900 30 0 0 {name=l14 lab=a}
 C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=R2 w=0.5e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -30 0 0 {name=l15 lab=vclk}
 C {lab_pin.sym} 1200 30 0 0 {name=l16 lab=ab}
-T {threshold references, about 10 uA each} 1460 -110 0 0 0.2 0.2 {}
+T {threshold references, about 11 kohm for 30 uA each} 1460 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1500 0 0 0 {name=R3 w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 -30 0 0 {name=l17 lab=vclk}
 C {lab_pin.sym} 1500 30 0 0 {name=l18 lab=vbn}
@@ -51,7 +51,7 @@ C {lab_pin.sym} 20 270 0 0 {name=l25 lab=vclk}
 C {lab_pin.sym} -20 300 0 0 {name=l26 lab=vbp}
 C {lab_pin.sym} 20 330 0 0 {name=l27 lab=vbp}
 C {lab_pin.sym} 20 300 0 0 {name=l28 lab=vclk}
-T {each gate coupled on its own and biased at its threshold} 260 190 0 0 0.2 0.2 {}
+T {each gate coupled on its own by 96 fF and biased at its threshold through 21 kohm} 260 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 300 0 0 {name=C1 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 270 0 0 {name=l29 lab=a}
 C {lab_pin.sym} 300 330 0 0 {name=l30 lab=gn}
@@ -76,7 +76,7 @@ C {lab_pin.sym} 2100 330 0 0 {name=l42 lab=gnb}
 C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=R8 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 570 0 0 {name=l43 lab=vbp}
 C {lab_pin.sym} 0 630 0 0 {name=l44 lab=gpb}
-T {split-gate inverters, both halves so the pair sees equal loads} 260 490 0 0 0.2 0.2 {}
+T {split-gate inverters, 3x the references, both halves so the pair sees equal loads} 260 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 600 0 0 {name=M6p l=0.13u w=9u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 570 0 0 {name=l45 lab=vclk}
 C {lab_pin.sym} 280 600 0 0 {name=l46 lab=gp}
@@ -97,7 +97,7 @@ C {lab_pin.sym} 1220 570 0 0 {name=l57 lab=yb}
 C {lab_pin.sym} 1180 600 0 0 {name=l58 lab=gnb}
 C {lab_pin.sym} 1220 630 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 1220 600 0 0 {name=l60 lab=vss}
-T {drives the tspc1 clock gates} 1460 490 0 0 0.2 0.2 {}
+T {drives the 14 um of tspc1 clock gates} 1460 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 600 0 0 {name=M8p l=0.13u w=18u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 570 0 0 {name=l61 lab=vclk}
 C {lab_pin.sym} 1480 600 0 0 {name=l62 lab=y}

@@ -10,7 +10,7 @@ C {opin.sym} -300 -120 0 0 {name=p3 lab=q}
 C {opin.sym} -300 -80 0 0 {name=p4 lab=qb}
 C {iopin.sym} -300 -40 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -300 0 0 0 {name=p6 lab=vss}
-T {stage 1, follows x while ck is low} -40 -110 0 0 0.2 0.2 {}
+T {stage 1, follows x while ck is low, PMOS 2x for the stack} -40 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=x}
@@ -26,7 +26,7 @@ C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=n1}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=x}
 C {lab_pin.sym} 620 30 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 620 0 0 0 {name=l12 lab=vss}
-T {stage 2, precharged while ck is low} 860 -110 0 0 0.2 0.2 {}
+T {stage 2, precharged while ck is low, 3 um stack discharges n2 in time at ss} 860 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=M4 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=ck}
@@ -48,7 +48,7 @@ C {lab_pin.sym} 1820 -30 0 0 {name=l25 lab=s2}
 C {lab_pin.sym} 1780 0 0 0 {name=l26 lab=rst}
 C {lab_pin.sym} 1820 30 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 1820 0 0 0 {name=l28 lab=vss}
-T {stage 3} 2060 -110 0 0 0.2 0.2 {}
+T {stage 3, same sizes as stage 2} 2060 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=M8 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 2080 0 0 0 {name=l30 lab=n2}
@@ -64,7 +64,7 @@ C {lab_pin.sym} 320 270 0 0 {name=l37 lab=s3}
 C {lab_pin.sym} 280 300 0 0 {name=l38 lab=n2}
 C {lab_pin.sym} 320 330 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 320 300 0 0 {name=l40 lab=vss}
-T {q output} 560 190 0 0 0.2 0.2 {}
+T {q drives fabdrv, 18 um} 560 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 300 0 0 {name=M11p l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 270 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} 580 300 0 0 {name=l42 lab=x}
@@ -75,7 +75,7 @@ C {lab_pin.sym} 920 270 0 0 {name=l45 lab=q}
 C {lab_pin.sym} 880 300 0 0 {name=l46 lab=x}
 C {lab_pin.sym} 920 330 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 920 300 0 0 {name=l48 lab=vss}
-T {qb from x by its own pair, so a load on q never reaches qb} 1160 190 0 0 0.2 0.2 {}
+T {qb through its own pair from x, so the next stage loads neither q nor fabdrv} 1160 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=M12p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 0 {name=l49 lab=vdd}
 C {lab_pin.sym} 1180 300 0 0 {name=l50 lab=x}
