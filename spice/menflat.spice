@@ -24,8 +24,9 @@ xtspc2 div4b hold div8 div8b vclk vss tspc
 xtspc3 div8b hold tap tapb vclk vss tspc
 xtspc4 tapb hold fbb fb vclk vss tspc
 
-* Clock tspc5 from fbb, so fb2 moves on the falling edge of fb.
-xtspc5 fbb vss fb2 fb2b vdd vss tspc
+* Clock tspc5 from fbb, so fb2 moves on the falling edge of fb. It runs on vclk, because on 1.2 V its clock
+* PMOS see only 0.18 V off at the fast process and 125 C, and it passed fb through undivided there.
+xtspc5 fbb vss fb2 fb2b vclk vss tspc
 xtspc_ref ref vss ref2 ref2b vdd vss tspc
 
 * phase detector, pump and filter

@@ -36,7 +36,7 @@ foreach f 4.4e9 5.0e9 5.6e9
     let prior = last - 1
     let changes = mean(abs(positive[1,$&last] - positive[0,$&prior])) * last
     let ratio = 2 * 5n * $f / changes
-    let swing_v = (max(window) - min(window)) / 2
+    let swing_v = (vecmax(window) - vecmin(window)) / 2
     echo "input $f Hz, $a V a side"
     print ratio swing_v
   end

@@ -27,7 +27,7 @@ xdrv div4 clk_fab vclk vdd 0 fabdrv
 xt2 div4b rst div8 div8b vclk 0 tspc
 xt3 div8b rst tap tapb vclk 0 tspc
 xt4 tapb rst fbb fb vclk 0 tspc
-xt5 fbb 0 fb2 fb2b vdd 0 tspc
+xt5 fbb 0 fb2 fb2b vclk 0 tspc
 
 * load clk_fab with the fabric and fb with the phase detector's input
 xload clk_fab 0 cap_cmim w=11.4u l=11.4u

@@ -25,7 +25,7 @@ xdrv div4 clk_fab vclk vdd 0 fabdrv
 xt2 div4b 0 div8 div8b vclk 0 tspc
 xt3 div8b 0 tap tapb vclk 0 tspc
 xt4 tapb 0 fbb fb vclk 0 tspc
-xt5 fbb 0 fb2 fb2b vdd 0 tspc
+xt5 fbb 0 fb2 fb2b vclk 0 tspc
 xload clk_fab 0 cap_cmim w=11.4u l=11.4u
 xlp fbl fb vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1
 xln fbl fb 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1
@@ -60,9 +60,9 @@ while p < 8
   let phase[$&p] = (residual[$&p] + residual[$&second] + residual[$&third]) / 3
   let p = p + 1
 end
-let pattern_ps = 1e12 * (max(phase) - min(phase))
+let pattern_ps = 1e12 * (vecmax(phase) - vecmin(phase))
 let alternation_ps = 1e12 * (phase[0] + phase[2] + phase[4] + phase[6] - phase[1] - phase[3] - phase[5] - phase[7]) / 4
-let spread_ps = 1e12 * (max(residual) - min(residual))
+let spread_ps = 1e12 * (vecmax(residual) - vecmin(residual))
 print pattern_ps alternation_ps spread_ps
-print phase
+echo "phase $&phase"
 .endc

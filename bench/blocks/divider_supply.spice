@@ -26,7 +26,7 @@ xdrv div4 clk_fab vclk vdd_drv 0 fabdrv
 xt2 div4b 0 div8 div8b vclk 0 tspc
 xt3 div8b 0 tap tapb vclk 0 tspc
 xt4 tapb 0 fbb fb vclk 0 tspc
-xt5 fbb 0 fb2 fb2b vdd 0 tspc
+xt5 fbb 0 fb2 fb2b vclk 0 tspc
 xload clk_fab 0 cap_cmim w=11.4u l=11.4u
 xlp fbl fb vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1
 xln fbl fb 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1

@@ -1,12 +1,31 @@
 # Divider and fabric clock path
 
-The tank drives `cmldiv` directly, at its own 1.0 V common mode. `cmldiv` halves the oscillator on vreg, `fabbuf` turns its CML output into a CMOS clock on vclk, and `tspc1` halves it again to the 1.25 GHz fabric clock. `fabdrv` carries that clock onto the 1.2 V rail and into the 200 fF fabric load. `tspc2` to `tspc4` divide `tspc1` down to fb (÷32), and `tspc5` and `tspc_ref` are the same cell on the 1.2 V rail.
+The tank drives `cmldiv` directly, at its own common mode of vreg. `cmldiv` halves the oscillator on vreg, `fabbuf` turns its CML output into a CMOS clock on vclk, and `tspc1` halves it again to the 1.25 GHz fabric clock. `fabdrv` takes `q` of `tspc1` onto the 1.2 V rail and into the 200 fF fabric load. `tspc2` to `tspc4` divide `qb` of `tspc1` down to fb (÷32). `tspc5` divides fb by two for the loss-of-reference detector, and `tspc_ref` divides the reference for the logic. Every stage but `tspc_ref` runs on a regulated rail, and every one must work with that rail at 0.96 V, the lowest that the regulators guarantee.
+
+## Chain
+
+| Instance | Clock | q | qb | Supply |
+|---|---|---|---|---|
+| `tspc1` | div2 (from `fabbuf`) | div4, to `fabdrv` | div4b | vclk |
+| `tspc2` | div4b | div8 | div8b | vclk |
+| `tspc3` | div8b | tap (÷16) | tapb | vclk |
+| `tspc4` | tapb | fbb | fb | vclk |
+| `tspc5` | fbb | fb2 | fb2b | vclk |
+| `tspc_ref` | ref | ref2 | ref2b | 1.2 V |
+
+Each feedback stage is clocked by the previous `qb` and fb is taken from `qb` of `tspc4`, so the chain counts up and fb rises when the count wraps. While `hold` is high, `tspc2` to `tspc4` sit with `q` low and `qb` high, fb high, and the next rising fb edge comes eight `tspc1` periods after release, 32 to 38 oscillator periods in the `divider_chain` runs below. That is the state just after a rising fb edge. The reset holds because each held stage sees its clock high (`qb` of the stage before), and the reset discharges stage 2 on a high clock. `tspc2` sees div4b running during the loss and is held by its clock's high phases.
+
+The first loop clocked each stage from the previous `q` and took fb from `q`. Its reset state was the one just before a rising fb edge: on release fb rose at the first div4 edge, within a nanosecond.
+
+`fabdrv` takes `q` of `tspc1` and `tspc2` takes `qb`, and the cell drives `qb` from its internal node through its own pair of inverters, so the load and switching of `tspc2` never reach the fabric path. In the first loop both shared div4, and the state of `tspc2` moved clk_fab by 3.4 ps on every other edge.
+
+`tspc5` runs on vclk, because on 1.2 V at the fast process, 125 °C and 1.14 V it did not divide: with its clock high at vclk, its clock PMOS had 0.18 V of gate drive left and conducted, and fb2 came out at the rate of fb (`divider_chain` at fast_hot_low, before the change). fb2, fb and the tap reach the logic at vclk levels.
 
 ## Cells
 
 ### cmldiv
 
-`cmldiv` is a master-slave pair of CML latches on vreg. The usual three-level latch (tail, clock pair, data pair) does not fit in 1.0 V with the kit's low-voltage NMOS, whose threshold is near 0.5 V and rises steeply with source voltage. Each latch therefore has two mirrored tails, one under the data pair and one under the latch pair. The clock drives NMOS followers from vreg onto those tails: on its high half a follower lifts its tail above the data levels and cuts that pair off. This works because the tank swings 0.5 V a side around 1.0 V, and it leaves only two levels under the loads.
+`cmldiv` is a master-slave pair of CML latches on vreg. The usual three-level latch (tail, clock pair, data pair) does not fit under 1 V with the kit's low-voltage NMOS, whose threshold is near 0.5 V and rises steeply with source voltage. Each latch therefore has two mirrored tails, one under the data pair and one under the latch pair. The clock drives NMOS followers from vreg onto those tails: on its high half a follower lifts its tail above the data levels and cuts that pair off. This leaves only two levels under the loads.
 
 | Device | Size | Reason |
 |---|---|---|
@@ -18,107 +37,77 @@ The tank drives `cmldiv` directly, at its own 1.0 V common mode. `cmldiv` halves
 
 The master outputs carry 1 fF and 2 fF of wire load. The difference is deliberate, because a perfectly symmetric divider driven by a symmetric source sits at its balanced point forever in simulation. Keep it when the cell is drawn, or give the top-level deck its own start-up kick.
 
+The cell is unchanged from the first loop. It was checked again at 0.96 V with 0.23 V a side, the design case, and its sensitivity is given under Results.
+
 ### fabbuf
 
-Each divider output is coupled through a 6 × 6 µm `cap_cmim` (55 fF) into an inverter of 8/4 µm biased at its own threshold by an 11 kΩ `rppd` from output to input. A weak inverter pair (1.5/0.75 µm) couples the two halves, so they stay in antiphase. Its gain at DC is below one, so it never latches. The `inp` half drives two more inverters (8/4 and 10/5 µm) into `ck`, and the `inn` half is a matched load that keeps the divider balanced.
+At the slow process and −40 °C the kit's NMOS and PMOS thresholds add up to more than 0.96 V, so an inverter biased at its own trip point has both devices below threshold and almost no gain at 2.8 GHz. The first loop's `fabbuf` (a self-biased inverter fed through a coupling capacitor) stopped there. The new cell never biases a device near that point.
+
+1. An NMOS pair with a mirrored tail and rppd loads amplifies the CML output on vclk. Its tail takes 12 units from the `cmldiv` bias diode, so `fabbuf` has an `ibias` port on the same node as `cmldiv`.
+2. Each pair output drives an inverter whose NMOS and PMOS gates are coupled separately through 96 fF of `cap_cmim` and biased through 21 kΩ from two diode references, one NMOS and one PMOS, each at its own threshold. On the high half of the swing only the NMOS conducts and on the low half only the PMOS, each with the whole swing as overdrive. The inverter devices are three times their references, so the quiescent currents of the two halves match at every corner.
+3. One inverter of 18/6 µm drives the clock gates of `tspc1`.
+
+| Device | Size | Reason |
+|---|---|---|
+| tail | 24/0.3 µm, 12 fingers | 12 units of the `cmldiv` bias diode, 0.6 mA |
+| input pair | 8/0.13 µm | low load on `cmldiv`, whose swing is smallest at the slow process and 125 °C |
+| loads | rppd 0.5 × 3.6 µm, about 2 kΩ | about 0.5 V swing at ss |
+| references | NMOS 1/0.13 µm, PMOS 3/0.13 µm, each with rppd 0.5 × 20 µm (about 11 kΩ) | about 30 µA, just above threshold |
+| coupling | `cap_cmim` 8 × 8 µm (96 fF), four | about 8 times the gate they drive |
+| gate bias | rppd 0.5 × 40 µm (about 21 kΩ), four | 2 ns with the coupling, long against a 357 ps period |
+| split-gate inverters | 9/0.13 µm PMOS, 3/0.13 µm NMOS, two | three times the references; the second is a matched load |
+| output inverter | 18/6 µm | drives the 14 µm of `tspc1` clock gates |
+
+Two variants were rejected on the way. With the pair outputs DC-coupled into inverters, the pair's low level stayed at 0.45 V, above the NMOS threshold, and ck stuck high at every corner. With the split-gate inverter feeding a 24/8 µm output stage directly, slow at 125 °C lost its swing, and with an extra inverter between them, the slow process at −40 °C lost it, because each extra stage shortens the narrow half of the clock. The final cell has the smaller output stage and a narrower input pair.
 
 ### tspc
 
-The core is a nine-transistor true single-phase flip-flop with its internal output `x` fed back to its input, so every rising edge of `ck` toggles it. `q` is `x` inverted and `qb` is `q` inverted (4/2 µm each). Reset is an NMOS in parallel with the stage-2 data device. While `rst` is high, every `ck` high discharges stage 2, which holds `x` high and `q` low. The reset path has no PMOS, so a 1.2 V `rst` works when the cell runs on vclk. Note that the reset acts on `ck` high phases, so `q` is held low only while `ck` runs, which is the case for `tspc2` to `tspc4` during a reference loss.
+The core is a nine-transistor true single-phase flip-flop with its internal output `x` fed back to its input, so every rising edge of `ck` toggles it. `q` is `x` inverted (4/2 µm). `qb` comes from `x` through its own pair (2/1 µm, then 4/2 µm), not from `q`. Reset is an NMOS in parallel with the stage-2 data device. While `rst` is high, every `ck` high discharges stage 2, which holds `x` high and `q` low. The reset path has no PMOS, so a 1.2 V `rst` works when the cell runs on vclk. Note that the reset acts on `ck` high, so `q` is held low only while `ck` runs or stays high. In the chain above both hold during a reference loss.
+
+| Device | Size | Reason |
+|---|---|---|
+| stage 1 PMOS (2, stacked) | 4/0.13 µm | twice the NMOS for the stack |
+| stage 1 NMOS | 2/0.13 µm | |
+| stage 2 and 3 NMOS stacks | 3/0.13 µm | discharge in half a period at 2.8 GHz at ss |
+| stage 2 and 3 PMOS | 4/0.13 µm | |
+| reset NMOS | 1.5/0.13 µm | discharges stage 2 in one high clock phase |
+| `q` inverter | 4/2 µm | drives `fabdrv` (18 µm) |
+| `qb` pair | 2/1 µm, 4/2 µm | drives the next stage's 14 µm of clock gates |
+
+The core sizes are those of the first loop. With a clean clock of 40 ps edges through 50 Ω, the core toggles at 2.8 GHz at the slow process and −40 °C on 0.96 V (a scratch run, not a project bench), so the core sizes were kept.
 
 ### fabdrv
 
-The taper runs on vclk (10/5 µm, then 36/18 µm) and a single inverter of 100/64 µm on vdd drives the load. That inverter is also the level-up stage: its input swings from 0 to vclk, which leaves its PMOS gate 0.14 to 0.26 V below vdd and costs 0.6 to 4 µA of leakage. Only this stage's delay sits on the unregulated rail.
+The predriver runs on vclk (12/6 µm, then 56/28 µm), and a single inverter of 100/120 µm on vdd drives the load. That inverter is also the level-up stage: its input swings from 0 to vclk, which leaves its PMOS gate 0.18 to 0.30 V below vdd and costs about 1.4 µA of leakage at slow. Only this stage's delay sits on the unregulated rail. Its NMOS is wider than its PMOS because its gate rises only to vclk, and its fall at slow was 70 ps with 64 µm.
 
 ## Ports
 
 | Cell | Ports | Supply |
 |---|---|---|
 | `cmldiv` | inp inn outp outn ibias vreg vss | vreg, `ibias` takes 50 µA into a diode |
-| `fabbuf` | inp inn ck vclk vss | vclk |
+| `fabbuf` | inp inn ck ibias vclk vss | vclk, mirrors 0.6 mA from the `cmldiv` diode on `ibias` |
 | `tspc` | ck rst q qb vdd vss | vclk or 1.2 V, `rst` at 1.2 V logic |
 | `fabdrv` | in out vclk vdd vss | vclk predriver, vdd output stage |
 
-The cells contain 17, 12, 14 and 6 transistors, 119 for the whole chain with six `tspc`.
-
 ## Results
 
-Every figure below comes from the schematics with estimated wire loads. Runs `fabdrv`, `cmldiv_input` and `divider_chain` went through `python3 -m menflat.run` at every corner. Runs `cmldiv_range` and `divider_supply` were made before the bias netlist existed, with each bench body unchanged, the corner header that `menflat/spice.py` writes and only these four leaf netlists included. The tank stand-in is a 0.5 V sine a side at 1.0 V common mode behind 100 Ω, vreg and vclk are 1.0 V, and `ibias` is 50 µA.
-
-### Division
-
-Run `divider_chain` (bench/blocks/divider_chain.spice) at typical, slow and fast, each at 4.5, 5.0 and 5.5 GHz. In all nine cases clk_fab measured exactly 4 input periods over 20 cycles, fb exactly 32 over 4 cycles, and `tspc5` exactly 64. `tspc2` to `tspc4` held q low while `rst` was high at start-up.
-
-Run `cmldiv_range` checks `cmldiv` with `fabbuf` as its load from 3 to 6.5 GHz. It divided over the whole sweep at all three corners. `ck` reached both rails over the whole sweep at typical and fast, and up to 5.5 GHz at slow.
-
-### Input capacitance
-
-Run `cmldiv_input` projects the input current on the 5 GHz fundamental while the divider runs.
-
-| Corner | C a side (fF) | G a side (mS) |
-|---|---|---|
-| typical | 13.6 | −0.017 |
-| slow | 13.6 | −0.019 |
-| fast | 13.9 | −0.015 |
-
-This includes the 2 fF of wire on each input. The small negative conductance comes from the clock followers and is negligible against the tank.
-
-### Fabric driver
-
-Run `fabdrv` drives the cell from a vclk inverter with a 1.25 GHz clock into 200 fF. Delays are from the input at 0.5 V to the output at vdd/2, edges are 10 to 90%, and the static current is taken with the input high.
-
-| Corner | Cell delay rise/fall (ps) | Output stage rise/fall (ps) | Edges rise/fall (ps) | Static (µA) |
-|---|---|---|---|---|
-| typical | 177 / 193 | 30 / 52 | 46 / 47 | 0.75 |
-| slow | 222 / 233 | 44 / 61 | 58 / 57 | 0.59 |
-| fast | 140 / 158 | 18 / 43 | 37 / 40 | 4.0 |
-
-In `divider_chain` the loaded clk_fab edges are 46/48 ps at typical, 58/57 ps at slow and 37/40 ps at fast.
-
-### Supply currents
-
-Run `divider_chain` at 5.0 GHz, averaged over two fb periods, in mA.
-
-| Supply | Block | typical | slow | fast |
-|---|---|---|---|---|
-| vreg | cmldiv | 1.79 | 1.72 | 1.86 |
-| vclk | fabbuf | 0.31 | 0.26 | 0.36 |
-| vclk | tspc1 | 0.18 | 0.17 | 0.19 |
-| vclk | tspc2 to tspc4 | 0.13 | 0.12 | 0.13 |
-| vclk | fabdrv predriver | 0.54 | 0.51 | 0.58 |
-| vdd | fabdrv output stage | 0.50 | 0.47 | 0.55 |
-
-### Delay against supply
-
-Run `divider_supply` steps vclk, or the fabdrv vdd, by ±10 mV at 20 ns and walks the first clk_fab and fb rising edges after 26 ns back to the divider edge that launched them. Sensitivities are taken over the 20 mV span at 5.0 GHz, and a negative figure means the path gets faster as the supply rises.
-
-| Figure | typical | slow | fast |
-|---|---|---|---|
-| fabric path delay, divider output to clk_fab (ps) | 575 | 703 | 459 |
-| feedback path delay, divider output to fb (ps) | 754 | 911 | 607 |
-| fabdrv share of the fabric path (ps) | 174 | 217 | 137 |
-| fabric path on vclk (ps/mV) | −1.45 | −1.50 | −1.20 |
-| feedback path on vclk (ps/mV) | −2.09 | −2.33 | −1.70 |
-| fabric path on vdd (ps/mV) | −0.063 | −0.083 | −0.049 |
-| feedback path on vdd (ps/mV) | 0 | 0 | 0 |
-
-At the slow corner, 10 mV pk-pk on vdd moves clk_fab by 0.83 ps pk-pk, inside the 1.0 ps the plan gives `fabdrv`. The vclk paths are much longer than the plan assumed, because 1.0 V is barely twice the threshold. If 20 dB of regulator rejection leaves 1 mV pk-pk on vclk, the fabric path alone moves 1.5 ps pk-pk above the loop bandwidth and |1.50 − 2.33| × 1 mV = 0.83 ps pk-pk inside it, against 0.5 ps in the plan's supply jitter table. The 30 dB that the regulator must reach cuts these to 0.47 and 0.26 ps.
+RESULTS_HERE
 
 ## Problems found and fixes
-
-The figures in this table come from scratch runs of the earlier schematics, on the chain and corners named.
 
 | Problem | Cause | Fix |
 |---|---|---|
 | First three-level `cmldiv` never divided at typical | tail at 0.09 V at the balanced point, too little loop gain to regenerate | two-level latch with clock followers on split tails |
 | Divider stayed balanced after the fix | symmetric circuit and drive, nothing to break the tie in simulation | 1 fF of extra wire load on one master output |
-| `tspc1` divided by 3 at slow and 5.5 GHz | stage 2 precharged through a series reset PMOS while `ck` stopped 0.15 V short of ground | reset moved to an NMOS beside the stage-2 data device, `fabbuf` input stage raised to 8/4 µm |
-| `fabbuf` with a fourth inverter or a 16/8 µm last stage did not reach the rails at slow | the weak first stage lost its bias centring through extra stages | three stages, 10/5 µm last |
+| `tspc1` divided by 3 at slow and 5.5 GHz (first loop) | stage 2 precharged through a series reset PMOS while `ck` stopped 0.15 V short of ground | reset moved to an NMOS beside the stage-2 data device |
 | `fabdrv` took 185 ps at typical, all of it on vdd | whole taper on the raw rail | taper moved to vclk, one stage on vdd |
+| Slow miss of the first loop's `tuning`, `lock` and `lock_count` (28 of 48 points miscounted) | `tspc1` on the real vclk (0.98 V at slow) divided by 3; with vclk forced to 1.0 V the chain divided, and with vreg forced it still failed. `cmldiv` was not the cause | `fabbuf` redesigned so its clock reaches both rails at 0.96 V; the chain now divides at 0.96 V at every corner and crossing |
+| `fabbuf` stopped at the slow process and −40 °C (first loop, and the first two redesigns) | NMOS and PMOS thresholds add up to more than vclk, so a self-biased inverter has no gain | preamplifier and split-gate inverter biased at each device's threshold |
+| clk_fab delay alternated 580.2 and 583.6 ps on every other edge with no ripple | `fabdrv` and `tspc2` shared div4, and the input capacitance of `tspc2` depends on its state | `fabdrv` on `q`, `tspc2` on `qb`, `qb` driven from `x` through its own pair |
+| fb released from reset rose within a nanosecond | chain clocked from `q` with fb on `q`, so reset was the state just before a rising fb edge | chain clocked from `qb`, fb on `qb` of `tspc4` |
+| `tspc5` on 1.2 V passed fb through undivided at the fast process, 125 °C and 1.14 V | clock high at vclk left its clock PMOS conducting | `tspc5` on vclk |
+| `fabdrv` output stage fell in 70 ps at slow | NMOS gate driven only to vclk | NMOS 120 µm, predriver 56/28 µm |
 
 ## Open items
 
-- The slow process at −40 °C fails. On a 12 ns cut of `divider_chain` at 5.0 GHz with ss models, 1.14 V and −40 °C, the `fabbuf` input stage has a gain below one at 2.5 GHz on 1.0 V, `ck` stays high and the chain stops. The same cut with vclk at 1.1 V divides correctly. The fast process at 125 °C and 1.14 V divides correctly on the same cut. Neither cut is a project bench.
-- The whole of `fabdrv` takes 222/233 ps at slow against the 60 ps in the plan. Only its output stage (44/61 ps) is on vdd, and the vdd sensitivity above is what the supply jitter budget uses. A stage takes about 50 ps at slow, so 60 ps for the whole cell would leave one stage and put its 164 µm of gate on `tspc1`.
-- The reset of `tspc2` to `tspc4` while the clocks run was checked only in a scratch run, where they went low within one `ck` period and resumed on release.
-- In the sign-off bench `tuning` at slow (`build/signoff/menflat/spec/tuning/slow`, schematic), the chain miscounts on 28 of 48 band and tune points, on every code from 0 to 10 above about 4.8 GHz. There the CML divider sees `vreg` at 0.94 V from the regulator and a tank swing of 0.23 V a side (0.46 V peak differential), against 1.0 V and 0.5 V a side in its block bench. Typical and fast miscount nowhere. The divider needs its sensitivity checked at the regulator's low output and the oscillator's slow-corner swing, and either a larger swing or more gain in the latch.
+OPEN_HERE
