@@ -37,8 +37,11 @@ foreach f 4.4e9 5.0e9 5.6e9
     let changes = mean(abs(positive[1,$&last] - positive[0,$&prior])) * last
     let ratio = 2 * 5n * $f / changes
     let swing_v = (vecmax(window) - vecmin(window)) / 2
+
+    * count it as dividing only with half its full swing, since a stalled output can still ripple at fin/2
+    let divides = (ratio gt 1.99) * (ratio lt 2.01) * (swing_v gt 0.1)
     echo "input $f Hz, $a V a side"
-    print ratio swing_v
+    print ratio swing_v divides
   end
 end
 .endc

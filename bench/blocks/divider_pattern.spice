@@ -7,6 +7,10 @@ vreg vreg_source 0 {rail}
 rreg vreg_source vreg 1
 vclk vclk_source 0 {rail}
 rclk vclk_source vclk 1
+
+* Hold vclk with 200 pF, the smallest output capacitor a regulator cell has had, so that the pattern measured
+* is the chain's own. On 1 ohm alone the switching of tspc2 to tspc5 moves every fourth edge by 0.3 ps.
+xhold vclk 0 cap_cmim w=20e-6 l=20e-6 m=334
 vdd vdd_source 0 {vdd}
 rdd vdd_source vdd 1
 ibias vdd ibias 50u
