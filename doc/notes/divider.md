@@ -91,7 +91,96 @@ The predriver runs on vclk (12/6 µm, then 56/28 µm), and a single inverter of 
 
 ## Results
 
-RESULTS_HERE
+Every figure below comes from the schematics with estimated wire loads, run with `python3 -m menflat.run --corner CORNER bench/blocks/BENCH.spice` into `build/run/BENCH-CORNER`. Unless a bench says otherwise, vreg and vclk are 0.96 V sources behind 1 Ω, `ibias` is 50 µA, and the tank stand-in is a sine of 0.23 V a side around vreg behind 100 Ω. clk_fab drives a `cap_cmim` of 11.4 × 11.4 µm (200 fF) and fb a minimum inverter on 1.2 V.
+
+### Division at the 0.96 V floor
+
+Run `divider_chain` at 4.4, 5.0 and 5.6 GHz, holding `tspc2` to `tspc4` in reset for the first 2 ns. At every corner and crossing and every frequency, counted over the last 30 ns, ck divided by exactly 2, div4 and clk_fab by 4, the tap by 16, fb by 32 and fb2 by 64 (each to within 1 part in 10⁴, the resolution of the count). In reset fb sat at vclk and div8 at ground.
+
+| Corner | Smallest peak (V) | Largest trough (V) | Release to first rising fb (oscillator periods) | clk_fab rise, 10 to 90% (ps) |
+|---|---|---|---|---|
+| typical | 1.000 | −0.027 | 33.5 to 35.0 | 49 |
+| slow | 0.972 | 0.026 | 32.7 to 34.4 | 63 to 65 |
+| fast | 1.005 | −0.030 | 31.8 to 33.0 | 39 |
+| slow_cold | 1.012 | 0.028 | 35.0 to 35.6 | 58 to 70 |
+| fast_hot_low | 0.974 | −0.014 | 31.5 to 32.8 | 41 |
+| slow_passives_fast | 0.955 | 0.040 | 36.7 to 38.4 | 60 to 63 |
+| fast_passives_slow | 1.003 | −0.030 | 31.8 to 33.1 | 40 |
+
+The peak and trough are the highest and lowest levels of ck, div4, div8 and fb over the last 32 ns, the worst of the four signals and three frequencies, against a rail of 0.958 V after the 1 Ω. Overshoot takes some peaks above the rail. The 5.6 GHz case sets the worst levels. These runs had `tspc5` on 1.2 V, except fast_hot_low, which was run again with `tspc5` on vclk after it failed there.
+
+### cmldiv sensitivity
+
+SENSITIVITY
+
+### Input capacitance
+
+Run `cmldiv_input` projects the input current on the 5 GHz fundamental while the divider runs, with `fabbuf` as its load.
+
+| Corner | C a side (fF) | G a side (mS) |
+|---|---|---|
+| typical | 14.4 | −0.009 |
+| slow | 14.4 | −0.012 |
+| fast | 14.8 | −0.008 |
+| slow_cold | 14.5 | −0.005 |
+| fast_hot_low | 14.5 | −0.016 |
+| slow_passives_fast | 14.0 | −0.017 |
+| fast_passives_slow | 14.9 | −0.004 |
+
+This includes the 2 fF of wire on each input. The small negative conductance comes from the clock followers and is negligible against the tank.
+
+### Fabric clock pattern
+
+PATTERN
+
+### Fabric driver
+
+Run `fabdrv` drives the cell from the 4/2 µm `q` inverter of a `tspc` with a 1.4 GHz clock into 200 fF of `cap_cmim`. Delays are from the input at vclk/2 to the output at vdd/2, the output stage is timed from its input at vclk/2, edges are 10 to 90%, and the static vdd current is taken with the input high.
+
+| Corner | Cell delay rise/fall (ps) | Output stage rise/fall (ps) | Edges rise/fall (ps) | Static on vdd (µA) |
+|---|---|---|---|---|
+| typical | 207 / 214 | 32 / 48 | 50 / 44 | 2.2 |
+| slow | 255 / 256 | 49 / 56 | 64 / 53 | 1.4 |
+| fast | 163 / 176 | 18 / 40 | 39 / 37 | 14 |
+| slow_cold | 278 / 285 | 55 / 67 | 60 / 53 | 0.001 |
+| fast_hot_low | 159 / 159 | 26 / 32 | 42 / 36 | 38 |
+| slow_passives_fast | 252 / 253 | 46 / 54 | 61 / 51 | 1.4 |
+| fast_passives_slow | 165 / 177 | 20 / 42 | 41 / 38 | 14 |
+
+The output stage meets 60 ps at typical, slow and fast. At slow and −40 °C its fall is 67 ps.
+
+### Supply currents
+
+Run `divider_chain`, averaged over two fb periods, in mA. vreg feeds `cmldiv` alone. vclk feeds `fabbuf`, `tspc1` to `tspc4` and the `fabdrv` predriver, and vdd the `fabdrv` output stage, `tspc5` (in these runs), the fb load and the 50 µA of `ibias`.
+
+| Supply | Frequency | typical | slow | fast |
+|---|---|---|---|---|
+| vreg | 4.4 GHz | 1.73 | 1.65 | 1.79 |
+| vreg | 5.0 GHz | 1.72 | 1.65 | 1.78 |
+| vreg | 5.6 GHz | 1.72 | 1.64 | 1.78 |
+| vclk | 4.4 GHz | 1.63 | 1.52 | 1.75 |
+| vclk | 5.0 GHz | 1.78 | 1.65 | 1.91 |
+| vclk | 5.6 GHz | 1.92 | 1.73 | 2.07 |
+| vdd | 4.4 GHz | 0.57 | 0.56 | 0.63 |
+| vdd | 5.0 GHz | 0.64 | 0.62 | 0.70 |
+| vdd | 5.6 GHz | 0.71 | 0.69 | 0.78 |
+
+### Delay against supply
+
+Run `divider_supply` holds vreg and vclk at 1.0 V, the regulators' target, with 0.35 V a side from the tank stand-in, and steps vclk, or the `fabdrv` vdd, by ±10 mV at 20 ns. It times the first clk_fab and fb rising edges after 26 ns. The sensitivities are the change of those edge times over the 20 mV span, because the tank stand-in's edges do not move. The path delays walk each edge back through the chain to the `cmldiv` output edge that launched it. A negative figure means that the path gets faster as the supply rises.
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| fabric path delay, `cmldiv` output to clk_fab (ps) | 510 | 617 | 423 |
+| feedback path delay, `cmldiv` output to fb (ps) | 1069 | 1302 | 873 |
+| `fabdrv` share of the fabric path (ps) | 195 | 243 | 153 |
+| fabric path on vclk (ps/mV) | −0.93 | −1.03 | −0.74 |
+| feedback path on vclk (ps/mV) | −2.41 | −2.78 | −1.90 |
+| fabric path on vdd (ps/mV) | −0.065 | −0.085 | −0.050 |
+| feedback path on vdd (ps/mV) | 0 | 0.005 | 0 |
+
+At slow, 10 mV pk-pk on vdd moves clk_fab by 0.85 ps pk-pk, inside 1 ps. The feedback path is now twice as long as the fabric path, because each feedback stage is clocked through the two inverters of `qb`, and it carries 2.6 to 2.7 times the fabric path's vclk sensitivity. Inside the loop bandwidth the vclk ripple therefore reaches clk_fab as |d_fabric − H·d_feedback|, which is 1.48 ps/mV at typical and 1.75 ps/mV at slow with H = 1, and more where H peaks. The typical run had `tspc5` on 1.2 V, the slow and fast runs on vclk; `tspc5` is on neither path.
+
 
 ## Problems found and fixes
 
