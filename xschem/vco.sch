@@ -8,37 +8,39 @@ C {opin.sym} -400 -400 0 0 {name=p1 lab=outp}
 C {opin.sym} -400 -360 0 0 {name=p2 lab=outn}
 C {ipin.sym} -400 -320 0 0 {name=p3 lab=ibias}
 C {iopin.sym} -400 -280 0 0 {name=p4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=256u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=448u ng=112 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=outp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=outn}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=tail}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {pair: 256 um, widest before gds eats the start-up margin} 50 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M2 l=0.13u w=256u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pair: 448 um, start-up margin 3 at slow with the least tail current} 50 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M2 l=0.13u w=448u ng=112 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=outn}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=outp}
 C {lab_pin.sym} 320 30 0 0 {name=l7 lab=tail}
 C {lab_pin.sym} 320 0 0 0 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M3 l=1u w=4u ng=2 m=62 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M3 l=1u w=4u ng=2 m=86 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l9 lab=tail}
 C {lab_pin.sym} -20 300 0 0 {name=l10 lab=nbias}
 C {lab_pin.sym} 20 330 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 20 300 0 0 {name=l12 lab=vss}
-T {tail: 62 x the diode, 3.1 mA from 50 uA} 50 240 0 0 0.2 0.2 {}
+T {tail: 86 x the diode, 4.3 mA from 50 uA} 50 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=M4 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 270 0 0 {name=l13 lab=ibias}
 C {lab_pin.sym} 280 300 0 0 {name=l14 lab=ibias}
 C {lab_pin.sym} 320 330 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 320 300 0 0 {name=l16 lab=vss}
 T {diode: takes the 50 uA from bias} 350 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 300 0 0 {name=R1 w=0.5e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 300 0 0 {name=R1 w=0.5e-6 l=300e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 270 0 0 {name=l17 lab=ibias}
 C {lab_pin.sym} 600 330 0 0 {name=l18 lab=nbias}
-T {filter: 10 kohm, corner 16 kHz} 650 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 300 0 0 {name=C1 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 800 270 0 0 {name=l19 lab=nbias}
-C {lab_pin.sym} 800 330 0 0 {name=l20 lab=vss}
-T {filter: 1 pF} 850 240 0 0 0.2 0.2 {}
+T {filter: 156 kohm} 650 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MC1 l=10u w=10u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 270 0 0 {name=l19 lab=vss}
+C {lab_pin.sym} 780 300 0 0 {name=l20 lab=nbias}
+C {lab_pin.sym} 820 330 0 0 {name=l25 lab=vss}
+C {lab_pin.sym} 820 300 0 0 {name=l26 lab=vss}
+T {filter: 1200 um2 of gate, about 14 pF, corner near 70 kHz} 850 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 600 0 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=l21 lab=outp}
 C {lab_pin.sym} 600 30 0 0 {name=l22 lab=vss}
