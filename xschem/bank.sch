@@ -19,7 +19,7 @@ C {lab_pin.sym} 20 -630 0 0 {name=l1 lab=outp}
 C {lab_pin.sym} 20 -570 0 0 {name=l2 lab=outp}
 C {lab_pin.sym} 20 -600 0 0 {name=l3 lab=outp}
 C {lab_pin.sym} -20 -600 0 0 {name=l4 lab=tune}
-T {base varactor: 17 um sets Kvco of code 0} 50 -660 0 0 0.2 0.2 {}
+T {base varactor: 33 um sets Kvco near 210 MHz/V} 50 -660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -600 0 0 {name=MV2 l=0.5u w=33u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -630 0 0 {name=l5 lab=outn}
 C {lab_pin.sym} 320 -570 0 0 {name=l6 lab=outn}
@@ -28,7 +28,7 @@ C {lab_pin.sym} 280 -600 0 0 {name=l8 lab=tune}
 C {sg13g2_pr/cap_cmim.sym} 600 -600 0 0 {name=CF1 model=cap_cmim w=8.1e-6 l=8.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -630 0 0 {name=l9 lab=outp}
 C {lab_pin.sym} 600 -570 0 0 {name=l10 lab=outn}
-T {fixed cap: 460 fF sets code 0 near 5.28 GHz} 650 -660 0 0 0.2 0.2 {}
+T {fixed cap: 98 fF puts code 0 near 5.3 GHz at typical} 650 -660 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 800 -600 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 800 -630 0 0 {name=l11 lab=outp}
 C {lab_pin.sym} 800 -570 0 0 {name=l12 lab=vss}
@@ -61,23 +61,30 @@ C {lab_pin.sym} 380 0 0 0 {name=l28 lab=band0}
 C {lab_pin.sym} 420 30 0 0 {name=l29 lab=sb0}
 C {lab_pin.sym} 420 0 0 0 {name=l30 lab=vss}
 T {switch: 24 um a unit, 27 ohm, Q about 28} 450 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MD0A l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MD0A l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l31 lab=sa0}
-C {lab_pin.sym} 580 0 0 0 {name=l32 lab=vdd}
+C {lab_pin.sym} 580 0 0 0 {name=l32 lab=band0}
 C {lab_pin.sym} 620 30 0 0 {name=l33 lab=vss}
 C {lab_pin.sym} 620 0 0 0 {name=l34 lab=vss}
-T {park: 0.15 um / 2 um, about 60 kohm, holds the open switch at vss} 650 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MD0B l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pull-down: 0.5 um, only holds dc} 650 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MD0B l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 170 0 0 {name=l35 lab=sb0}
-C {lab_pin.sym} 580 200 0 0 {name=l36 lab=vdd}
+C {lab_pin.sym} 580 200 0 0 {name=l36 lab=band0}
 C {lab_pin.sym} 620 230 0 0 {name=l37 lab=vss}
 C {lab_pin.sym} 620 200 0 0 {name=l38 lab=vss}
+C {sg13g2_pr/rppd.sym} 1150 0 0 0 {name=RU0A w=0.5e-6 l=27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1150 -30 0 0 {name=l39 lab=sa0}
+C {lab_pin.sym} 1150 30 0 0 {name=l40 lab=vss}
+T {14 kohm a unit: holds the open switch at vss against rectification} 1200 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1150 200 0 0 {name=RU0B w=0.5e-6 l=27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1150 170 0 0 {name=l41 lab=sb0}
+C {lab_pin.sym} 1150 230 0 0 {name=l42 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -100 0 0 {name=MV0A l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -130 0 0 {name=l43 lab=outp}
 C {lab_pin.sym} 1020 -70 0 0 {name=l44 lab=outp}
 C {lab_pin.sym} 1020 -100 0 0 {name=l45 lab=outp}
 C {lab_pin.sym} 980 -100 0 0 {name=l46 lab=vg0}
-T {varactor: 0.75 um a unit, dC/dV grows as C^1.5} 1050 -160 0 0 0.2 0.2 {}
+T {varactor: 0.5 um a unit, dC/dV grows as C^1.5} 1050 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 100 0 0 {name=MV0B l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 70 0 0 {name=l47 lab=outn}
 C {lab_pin.sym} 1020 130 0 0 {name=l48 lab=outn}
@@ -122,16 +129,22 @@ C {lab_pin.sym} 420 370 0 0 {name=l75 lab=sa1}
 C {lab_pin.sym} 380 400 0 0 {name=l76 lab=band1}
 C {lab_pin.sym} 420 430 0 0 {name=l77 lab=sb1}
 C {lab_pin.sym} 420 400 0 0 {name=l78 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MD1A l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MD1A l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 370 0 0 {name=l79 lab=sa1}
-C {lab_pin.sym} 580 400 0 0 {name=l80 lab=vdd}
+C {lab_pin.sym} 580 400 0 0 {name=l80 lab=band1}
 C {lab_pin.sym} 620 430 0 0 {name=l81 lab=vss}
 C {lab_pin.sym} 620 400 0 0 {name=l82 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MD1B l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MD1B l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 570 0 0 {name=l83 lab=sb1}
-C {lab_pin.sym} 580 600 0 0 {name=l84 lab=vdd}
+C {lab_pin.sym} 580 600 0 0 {name=l84 lab=band1}
 C {lab_pin.sym} 620 630 0 0 {name=l85 lab=vss}
 C {lab_pin.sym} 620 600 0 0 {name=l86 lab=vss}
+C {sg13g2_pr/rppd.sym} 1150 400 0 0 {name=RU1A w=1.0e-6 l=27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1150 370 0 0 {name=l87 lab=sa1}
+C {lab_pin.sym} 1150 430 0 0 {name=l88 lab=vss}
+C {sg13g2_pr/rppd.sym} 1150 600 0 0 {name=RU1B w=1.0e-6 l=27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1150 570 0 0 {name=l89 lab=sb1}
+C {lab_pin.sym} 1150 630 0 0 {name=l90 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 300 0 0 {name=MV1A l=0.5u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 270 0 0 {name=l91 lab=outp}
 C {lab_pin.sym} 1020 330 0 0 {name=l92 lab=outp}
@@ -179,16 +192,22 @@ C {lab_pin.sym} 420 770 0 0 {name=l123 lab=sa2}
 C {lab_pin.sym} 380 800 0 0 {name=l124 lab=band2}
 C {lab_pin.sym} 420 830 0 0 {name=l125 lab=sb2}
 C {lab_pin.sym} 420 800 0 0 {name=l126 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 800 0 0 {name=MD2A l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 800 0 0 {name=MD2A l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 770 0 0 {name=l127 lab=sa2}
-C {lab_pin.sym} 580 800 0 0 {name=l128 lab=vdd}
+C {lab_pin.sym} 580 800 0 0 {name=l128 lab=band2}
 C {lab_pin.sym} 620 830 0 0 {name=l129 lab=vss}
 C {lab_pin.sym} 620 800 0 0 {name=l130 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=MD2B l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=MD2B l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 970 0 0 {name=l131 lab=sb2}
-C {lab_pin.sym} 580 1000 0 0 {name=l132 lab=vdd}
+C {lab_pin.sym} 580 1000 0 0 {name=l132 lab=band2}
 C {lab_pin.sym} 620 1030 0 0 {name=l133 lab=vss}
 C {lab_pin.sym} 620 1000 0 0 {name=l134 lab=vss}
+C {sg13g2_pr/rppd.sym} 1150 800 0 0 {name=RU2A w=2.0e-6 l=27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1150 770 0 0 {name=l135 lab=sa2}
+C {lab_pin.sym} 1150 830 0 0 {name=l136 lab=vss}
+C {sg13g2_pr/rppd.sym} 1150 1000 0 0 {name=RU2B w=2.0e-6 l=27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1150 970 0 0 {name=l137 lab=sb2}
+C {lab_pin.sym} 1150 1030 0 0 {name=l138 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 700 0 0 {name=MV2A l=0.5u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 670 0 0 {name=l139 lab=outp}
 C {lab_pin.sym} 1020 730 0 0 {name=l140 lab=outp}
@@ -236,16 +255,22 @@ C {lab_pin.sym} 420 1170 0 0 {name=l171 lab=sa3}
 C {lab_pin.sym} 380 1200 0 0 {name=l172 lab=band3}
 C {lab_pin.sym} 420 1230 0 0 {name=l173 lab=sb3}
 C {lab_pin.sym} 420 1200 0 0 {name=l174 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1200 0 0 {name=MD3A l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1200 0 0 {name=MD3A l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1170 0 0 {name=l175 lab=sa3}
-C {lab_pin.sym} 580 1200 0 0 {name=l176 lab=vdd}
+C {lab_pin.sym} 580 1200 0 0 {name=l176 lab=band3}
 C {lab_pin.sym} 620 1230 0 0 {name=l177 lab=vss}
 C {lab_pin.sym} 620 1200 0 0 {name=l178 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1400 0 0 {name=MD3B l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1400 0 0 {name=MD3B l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1370 0 0 {name=l179 lab=sb3}
-C {lab_pin.sym} 580 1400 0 0 {name=l180 lab=vdd}
+C {lab_pin.sym} 580 1400 0 0 {name=l180 lab=band3}
 C {lab_pin.sym} 620 1430 0 0 {name=l181 lab=vss}
 C {lab_pin.sym} 620 1400 0 0 {name=l182 lab=vss}
+C {sg13g2_pr/rppd.sym} 1150 1200 0 0 {name=RU3A w=4.0e-6 l=27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1150 1170 0 0 {name=l183 lab=sa3}
+C {lab_pin.sym} 1150 1230 0 0 {name=l184 lab=vss}
+C {sg13g2_pr/rppd.sym} 1150 1400 0 0 {name=RU3B w=4.0e-6 l=27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1150 1370 0 0 {name=l185 lab=sb3}
+C {lab_pin.sym} 1150 1430 0 0 {name=l186 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1100 0 0 {name=MV3A l=0.5u w=4.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 1070 0 0 {name=l187 lab=outp}
 C {lab_pin.sym} 1020 1130 0 0 {name=l188 lab=outp}

@@ -53,8 +53,11 @@ while ic < nc
     let tb = 0
     meas tran ta when v(diff)=0 rise=1 td=4n
     meas tran tb when v(diff)=0 rise=16 td=4n
+    meas tran vhi max v(outp) from=4n to=7.6n
+    meas tran vlo min v(outp) from=4n to=7.6n
     let freq = 15 / (tb - ta)
-    echo "push $&code $&vs $&freq"
+    let swing = (vhi - vlo) / 2
+    echo "push $&code $&vs $&freq $&swing"
     let is = is + 1
   end
   let ic = ic + 1
