@@ -31,7 +31,7 @@ T {trim0 switch} 940 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MB4 l=0.5u w=63.4u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 0 {name=l17 lab=vbp}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=vbp}
-C {lab_pin.sym} 1220 -30 0 0 {name=l19 lab=vdd}
+C {lab_pin.sym} 1220 -30 0 0 {name=l19 lab=vbph}
 C {lab_pin.sym} 1220 0 0 0 {name=l20 lab=vdd}
 T {source reference, MS is 8.52 x, 9.52 less the drain error of MB1} 1240 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MB5 l=0.5u w=31.07u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -49,7 +49,7 @@ T {trim1 switch, low side on at trim1 low} 1840 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=MS l=0.5u w=540u ng=54 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 30 0 0 {name=l29 lab=srcp}
 C {lab_pin.sym} 2080 0 0 0 {name=l30 lab=vbp}
-C {lab_pin.sym} 2120 -30 0 0 {name=l31 lab=vdd}
+C {lab_pin.sym} 2120 -30 0 0 {name=l31 lab=srch}
 C {lab_pin.sym} 2120 0 0 0 {name=l32 lab=vdd}
 T {up source, Vov 101 mV at the top code, slow} 2140 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MU1 l=0.13u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -84,14 +84,14 @@ C {lab_pin.sym} 1220 300 0 0 {name=l52 lab=vss}
 T {sink, long for matching, servoed to the source} 1240 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 300 0 0 {name=MKF l=0.13u w=100u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 270 0 0 {name=l53 lab=snkf}
-C {lab_pin.sym} 1480 300 0 0 {name=l54 lab=en}
+C {lab_pin.sym} 1480 300 0 0 {name=l54 lab=run}
 C {lab_pin.sym} 1520 330 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 1520 300 0 0 {name=l56 lab=vss}
-T {footer, en low stops the sink leaking 2 uA at slow} 1540 230 0 0 0.2 0.2 {}
+T {footer, run low stops the sink leaking 2 uA at slow} 1540 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 300 0 0 {name=MRS l=0.5u w=270.0u ng=27 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 330 0 0 {name=l57 lab=srcr}
 C {lab_pin.sym} 1780 300 0 0 {name=l58 lab=vbp}
-C {lab_pin.sym} 1820 270 0 0 {name=l59 lab=vdd}
+C {lab_pin.sym} 1820 270 0 0 {name=l59 lab=srcrh}
 C {lab_pin.sym} 1820 300 0 0 {name=l60 lab=vdd}
 T {replica source, half of MS for matching} 1840 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 300 0 0 {name=MRU l=0.13u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -258,18 +258,6 @@ C {sg13g2_pr/cap_cmim.sym} 1200 1500 0 0 {name=CD model=cap_cmim w=26e-6 l=26e-6
 C {lab_pin.sym} 1200 1470 0 0 {name=l175 lab=dump}
 C {lab_pin.sym} 1200 1530 0 0 {name=l176 lab=vss}
 T {dump reservoir, 1 pF} 1240 1430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1500 0 0 {name=ME l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 1530 0 0 {name=l177 lab=vbp}
-C {lab_pin.sym} 1480 1500 0 0 {name=l178 lab=en}
-C {lab_pin.sym} 1520 1470 0 0 {name=l179 lab=vdd}
-C {lab_pin.sym} 1520 1500 0 0 {name=l180 lab=vdd}
-T {en low stops the sources, wide to win over MB1} 1540 1430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1500 0 0 {name=MC1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 1530 0 0 {name=l181 lab=vbp}
-C {lab_pin.sym} 1780 1500 0 0 {name=l182 lab=clampb}
-C {lab_pin.sym} 1820 1470 0 0 {name=l183 lab=vdd}
-C {lab_pin.sym} 1820 1500 0 0 {name=l184 lab=vdd}
-T {clamp stops the sources} 1840 1430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1500 0 0 {name=MC2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 1530 0 0 {name=l185 lab=clampb}
 C {lab_pin.sym} 2080 1500 0 0 {name=l186 lab=clamp}
@@ -297,6 +285,67 @@ C {lab_pin.sym} 900 1830 0 0 {name=l200 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1200 1800 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1200 1770 0 0 {name=l201 lab=vbn}
 C {lab_pin.sym} 1200 1830 0 0 {name=l202 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=MSH l=0.13u w=540u ng=54 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2430 0 0 {name=l401 lab=srch}
+C {lab_pin.sym} -20 2400 0 0 {name=l402 lab=stop}
+C {lab_pin.sym} 20 2370 0 0 {name=l403 lab=vdd}
+C {lab_pin.sym} 20 2400 0 0 {name=l404 lab=vdd}
+T {source header, 3.6 mV at the top code, stop high turns the source off with its gate left on vbp} 40 2330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 2400 0 0 {name=MRSH l=0.13u w=270u ng=27 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 2430 0 0 {name=l405 lab=srcrh}
+C {lab_pin.sym} 280 2400 0 0 {name=l406 lab=vss}
+C {lab_pin.sym} 320 2370 0 0 {name=l407 lab=vdd}
+C {lab_pin.sym} 320 2400 0 0 {name=l408 lab=vdd}
+T {replica header, half of MSH, always on} 340 2330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2400 0 0 {name=MB4H l=0.13u w=63.4u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 2430 0 0 {name=l409 lab=vbph}
+C {lab_pin.sym} 580 2400 0 0 {name=l410 lab=vss}
+C {lab_pin.sym} 620 2370 0 0 {name=l411 lab=vdd}
+C {lab_pin.sym} 620 2400 0 0 {name=l412 lab=vdd}
+T {reference header, MB4 over MS times MSH, so the headers drop alike} 640 2330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2700 0 0 {name=MN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2730 0 0 {name=l413 lab=halt}
+C {lab_pin.sym} -20 2700 0 0 {name=l414 lab=en}
+C {lab_pin.sym} 20 2670 0 0 {name=l415 lab=vdd}
+C {lab_pin.sym} 20 2700 0 0 {name=l416 lab=vdd}
+T {halt high when en is low or clamp is high} 40 2630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 2700 0 0 {name=MN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 2730 0 0 {name=l417 lab=halt}
+C {lab_pin.sym} 280 2700 0 0 {name=l418 lab=clampb}
+C {lab_pin.sym} 320 2670 0 0 {name=l419 lab=vdd}
+C {lab_pin.sym} 320 2700 0 0 {name=l420 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 2700 0 0 {name=MN3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 2670 0 0 {name=l421 lab=halt}
+C {lab_pin.sym} 580 2700 0 0 {name=l422 lab=en}
+C {lab_pin.sym} 620 2730 0 0 {name=l423 lab=ns}
+C {lab_pin.sym} 620 2700 0 0 {name=l424 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2700 0 0 {name=MN4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 2670 0 0 {name=l425 lab=ns}
+C {lab_pin.sym} 880 2700 0 0 {name=l426 lab=clampb}
+C {lab_pin.sym} 920 2730 0 0 {name=l427 lab=vss}
+C {lab_pin.sym} 920 2700 0 0 {name=l428 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2700 0 0 {name=MN5 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 2730 0 0 {name=l429 lab=run}
+C {lab_pin.sym} 1180 2700 0 0 {name=l430 lab=halt}
+C {lab_pin.sym} 1220 2670 0 0 {name=l431 lab=vdd}
+C {lab_pin.sym} 1220 2700 0 0 {name=l432 lab=vdd}
+T {run drives the sink footer MKF} 1240 2630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2700 0 0 {name=MN6 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 2670 0 0 {name=l433 lab=run}
+C {lab_pin.sym} 1480 2700 0 0 {name=l434 lab=halt}
+C {lab_pin.sym} 1520 2730 0 0 {name=l435 lab=vss}
+C {lab_pin.sym} 1520 2700 0 0 {name=l436 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2700 0 0 {name=MN7 l=0.13u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 2730 0 0 {name=l437 lab=stop}
+C {lab_pin.sym} 1780 2700 0 0 {name=l438 lab=run}
+C {lab_pin.sym} 1820 2670 0 0 {name=l439 lab=vdd}
+C {lab_pin.sym} 1820 2700 0 0 {name=l440 lab=vdd}
+T {stop drives the 540 um header, about 1 pF} 1840 2630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 2700 0 0 {name=MN8 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 2670 0 0 {name=l441 lab=stop}
+C {lab_pin.sym} 2080 2700 0 0 {name=l442 lab=run}
+C {lab_pin.sym} 2120 2730 0 0 {name=l443 lab=vss}
+C {lab_pin.sym} 2120 2700 0 0 {name=l444 lab=vss}
 C {ipin.sym} -400 -600 0 0 {name=p1 lab=up}
 C {ipin.sym} -400 -580 0 0 {name=p2 lab=upb}
 C {ipin.sym} -400 -560 0 0 {name=p3 lab=dn}

@@ -209,13 +209,13 @@ C {lab_pin.sym} 1520 1170 0 0 {name=l149 lab=XW1s}
 C {lab_pin.sym} 1480 1200 0 0 {name=l150 lab=qbd}
 C {lab_pin.sym} 1520 1230 0 0 {name=l151 lab=vss}
 C {lab_pin.sym} 1520 1200 0 0 {name=l152 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1200 0 0 {name=XW2P1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1200 0 0 {name=XW2P1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 1230 0 0 {name=l153 lab=first}
 C {lab_pin.sym} 1780 1200 0 0 {name=l154 lab=refb}
 C {lab_pin.sym} 1820 1170 0 0 {name=l155 lab=vdd}
 C {lab_pin.sym} 1820 1200 0 0 {name=l156 lab=vdd}
 T {first edge of ref or fb} 1840 1130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1200 0 0 {name=XW2P2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1200 0 0 {name=XW2P2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 1230 0 0 {name=l157 lab=first}
 C {lab_pin.sym} 2080 1200 0 0 {name=l158 lab=fbb}
 C {lab_pin.sym} 2120 1170 0 0 {name=l159 lab=vdd}
@@ -230,45 +230,25 @@ C {lab_pin.sym} 320 1470 0 0 {name=l165 lab=XW2s}
 C {lab_pin.sym} 280 1500 0 0 {name=l166 lab=fbb}
 C {lab_pin.sym} 320 1530 0 0 {name=l167 lab=vss}
 C {lab_pin.sym} 320 1500 0 0 {name=l168 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1500 0 0 {name=XW3P l=0.65u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1500 0 0 {name=XW3P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 1530 0 0 {name=l169 lab=w1}
 C {lab_pin.sym} 580 1500 0 0 {name=l170 lab=first}
 C {lab_pin.sym} 620 1470 0 0 {name=l171 lab=vdd}
 C {lab_pin.sym} 620 1500 0 0 {name=l172 lab=vdd}
-T {delay about 0.5 ns after the pulse edge, long devices} 640 1430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1500 0 0 {name=XW3N l=0.65u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 1470 0 0 {name=l173 lab=w1}
+T {sampling delay: w1 falls through RW onto CWD, about 0.33 ns of the 0.5 ns} 640 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1500 0 0 {name=XW3N l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1470 0 0 {name=l173 lab=wr}
 C {lab_pin.sym} 880 1500 0 0 {name=l174 lab=first}
 C {lab_pin.sym} 920 1530 0 0 {name=l175 lab=vss}
 C {lab_pin.sym} 920 1500 0 0 {name=l176 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1500 0 0 {name=XW4P l=0.65u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 1530 0 0 {name=l177 lab=w2}
-C {lab_pin.sym} 1180 1500 0 0 {name=l178 lab=w1}
-C {lab_pin.sym} 1220 1470 0 0 {name=l179 lab=vdd}
-C {lab_pin.sym} 1220 1500 0 0 {name=l180 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1500 0 0 {name=XW4N l=0.65u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 1470 0 0 {name=l181 lab=w2}
-C {lab_pin.sym} 1480 1500 0 0 {name=l182 lab=w1}
-C {lab_pin.sym} 1520 1530 0 0 {name=l183 lab=vss}
-C {lab_pin.sym} 1520 1500 0 0 {name=l184 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1500 0 0 {name=XW5P l=0.65u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 1530 0 0 {name=l185 lab=w3}
-C {lab_pin.sym} 1780 1500 0 0 {name=l186 lab=w2}
-C {lab_pin.sym} 1820 1470 0 0 {name=l187 lab=vdd}
-C {lab_pin.sym} 1820 1500 0 0 {name=l188 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1500 0 0 {name=XW5N l=0.65u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 1470 0 0 {name=l189 lab=w3}
-C {lab_pin.sym} 2080 1500 0 0 {name=l190 lab=w2}
-C {lab_pin.sym} 2120 1530 0 0 {name=l191 lab=vss}
-C {lab_pin.sym} 2120 1500 0 0 {name=l192 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=XW6P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=XW6P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1830 0 0 {name=l193 lab=late}
-C {lab_pin.sym} -20 1800 0 0 {name=l194 lab=w3}
+C {lab_pin.sym} -20 1800 0 0 {name=l194 lab=w1}
 C {lab_pin.sym} 20 1770 0 0 {name=l195 lab=vdd}
 C {lab_pin.sym} 20 1800 0 0 {name=l196 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1800 0 0 {name=XW6N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1800 0 0 {name=XW6N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1770 0 0 {name=l197 lab=late}
-C {lab_pin.sym} 280 1800 0 0 {name=l198 lab=w3}
+C {lab_pin.sym} 280 1800 0 0 {name=l198 lab=w1}
 C {lab_pin.sym} 320 1830 0 0 {name=l199 lab=vss}
 C {lab_pin.sym} 320 1800 0 0 {name=l200 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 1800 0 0 {name=MW1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -344,6 +324,61 @@ C {lab_pin.sym} 0 2430 0 0 {name=l252 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 300 2400 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 300 2370 0 0 {name=l253 lab=wide}
 C {lab_pin.sym} 300 2430 0 0 {name=l254 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2700 0 0 {name=MU6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2670 0 0 {name=l401 lab=yU}
+C {lab_pin.sym} -20 2700 0 0 {name=l402 lab=rsth}
+C {lab_pin.sym} 20 2730 0 0 {name=l403 lab=vss}
+C {lab_pin.sym} 20 2700 0 0 {name=l404 lab=vss}
+T {hold keeps y low after the reset, same as MU2} 40 2630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2700 0 0 {name=MD6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 2670 0 0 {name=l405 lab=yD}
+C {lab_pin.sym} 280 2700 0 0 {name=l406 lab=rsth}
+C {lab_pin.sym} 320 2730 0 0 {name=l407 lab=vss}
+C {lab_pin.sym} 320 2700 0 0 {name=l408 lab=vss}
+T {hold keeps y low after the reset, same as MD2} 340 2630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2700 0 0 {name=XH1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 2730 0 0 {name=l409 lab=hr}
+C {lab_pin.sym} 580 2700 0 0 {name=l410 lab=rst}
+C {lab_pin.sym} 620 2670 0 0 {name=l411 lab=vdd}
+C {lab_pin.sym} 620 2700 0 0 {name=l412 lab=vdd}
+T {hold release, charges hb through RH} 640 2630 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 2700 0 0 {name=RH w=0.5e-6 l=13e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 2670 0 0 {name=l413 lab=hr}
+C {lab_pin.sym} 900 2730 0 0 {name=l414 lab=hb}
+T {RH about 7 kohm with CH sets the hold, 0.3 to 0.5 ns} 940 2630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2700 0 0 {name=XH1N l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2670 0 0 {name=l415 lab=hb}
+C {lab_pin.sym} 1180 2700 0 0 {name=l416 lab=rst}
+C {lab_pin.sym} 1220 2730 0 0 {name=l417 lab=vss}
+C {lab_pin.sym} 1220 2700 0 0 {name=l418 lab=vss}
+T {wide, so rsth rises before rst falls} 1240 2630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2700 0 0 {name=CH l=1.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 2670 0 0 {name=l419 lab=vss}
+C {lab_pin.sym} 1480 2700 0 0 {name=l420 lab=hb}
+C {lab_pin.sym} 1520 2730 0 0 {name=l421 lab=vss}
+C {lab_pin.sym} 1520 2700 0 0 {name=l422 lab=vss}
+T {MOS capacitor about 40 fF} 1540 2630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2700 0 0 {name=XH2P l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 2730 0 0 {name=l423 lab=rsth}
+C {lab_pin.sym} 1780 2700 0 0 {name=l424 lab=hb}
+C {lab_pin.sym} 1820 2670 0 0 {name=l425 lab=vdd}
+C {lab_pin.sym} 1820 2700 0 0 {name=l426 lab=vdd}
+T {drives MU6 and MD6} 1840 2630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 2700 0 0 {name=XH2N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 2670 0 0 {name=l427 lab=rsth}
+C {lab_pin.sym} 2080 2700 0 0 {name=l428 lab=hb}
+C {lab_pin.sym} 2120 2730 0 0 {name=l429 lab=vss}
+C {lab_pin.sym} 2120 2700 0 0 {name=l430 lab=vss}
+C {sg13g2_pr/rppd.sym} 0 3000 0 0 {name=RW w=0.5e-6 l=18e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 2970 0 0 {name=l431 lab=w1}
+C {lab_pin.sym} 0 3030 0 0 {name=l432 lab=wr}
+T {RW about 10 kohm, with CWD the RC part of the sampling delay} 40 2930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3000 0 0 {name=CWD l=1.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 2970 0 0 {name=l433 lab=vss}
+C {lab_pin.sym} 280 3000 0 0 {name=l434 lab=w1}
+C {lab_pin.sym} 320 3030 0 0 {name=l435 lab=vss}
+C {lab_pin.sym} 320 3000 0 0 {name=l436 lab=vss}
+T {MOS capacitor, falls at slow where RW rises} 340 2930 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -600 0 0 {name=p1 lab=ref}
 C {ipin.sym} -400 -580 0 0 {name=p2 lab=fb}
 C {opin.sym} -400 -560 0 0 {name=p3 lab=up}

@@ -29,15 +29,27 @@ Xlpf tune vreg lpf
 
 .option method=trap
 .control
+save all @n.xcp.xmk.nsg13_lv_nmos[ids] @n.xcp.xms.nsg13_lv_pmos[ids]
 tran 10p 300n 0 20p
+let isink = @n.xcp.xmk.nsg13_lv_nmos[ids]
+let isource = @n.xcp.xms.nsg13_lv_pmos[ids]
 
-* report the sink gate settling after en rises
+* report the clamp and the currents while off
 meas tran tune_clamped find v(tune) at=60n
+meas tran sink_off find isink at=99n
+meas tran source_off find isource at=99n
+
+* time the sink and the source to within 5% of their final currents after en rises
+meas tran sink_final find isink at=299n
+meas tran source_final find isource at=299n
+let sink_target = 0.95 * sink_final
+let source_target = 0.95 * source_final
+meas tran sink_settled when isink=sink_target rise=last
+meas tran source_settled when isource=source_target rise=last
+let sink_recovery = (sink_settled - 101n) * 1e9
+let source_recovery = (source_settled - 101n) * 1e9
+echo "sink within 5% $&sink_recovery ns after en, source $&source_recovery ns"
 meas tran vbn_final find v(xcp.vbn) at=299n
-let target = 0.95 * vbn_final
-meas tran vbn_settled when v(xcp.vbn)=target rise=1 td=101n
-let recovery = (vbn_settled - 101n) * 1e9
-echo "sink gates at 95% $&recovery ns after en"
+meas tran vbn_off find v(xcp.vbn) at=99n
 meas tran vbp_final find v(xcp.vbp) at=299n
-meas tran vbp_off find v(xcp.vbp) at=99n
 .endc
