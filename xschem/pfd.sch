@@ -369,7 +369,7 @@ C {lab_pin.sym} 2120 2670 0 0 {name=l427 lab=rsth}
 C {lab_pin.sym} 2080 2700 0 0 {name=l428 lab=hb}
 C {lab_pin.sym} 2120 2730 0 0 {name=l429 lab=vss}
 C {lab_pin.sym} 2120 2700 0 0 {name=l430 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 3000 0 0 {name=RW w=0.5e-6 l=18e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 3000 0 0 {name=RW w=0.5e-6 l=31e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 2970 0 0 {name=l431 lab=w1}
 C {lab_pin.sym} 0 3030 0 0 {name=l432 lab=wr}
 T {RW about 10 kohm, with CWD the RC part of the sampling delay} 40 2930 0 0 0.2 0.2 {}
