@@ -25,16 +25,19 @@ module window_counter #(
     if (!reset_n) rise_count <= '0;
     else if (open_2) rise_count <= (open_3 ? rise_count : '0) + 1'b1;
 
-  // count falling edges on the same window
+  // Count falling edges through a synchroniser of their own, so the two halves of the window
+  // end on different edges and the sum resolves one edge, not two.
   generate
     if (BOTH_EDGES) begin : falling
+      logic fall_1, fall_2;
+
       always_ff @(negedge clock or negedge reset_n)
         if (!reset_n) begin
-          fall_open <= 1'b0;
+          {fall_1, fall_2, fall_open} <= '0;
           fall_count <= '0;
         end else begin
-          fall_open <= open_2;
-          if (open_2) fall_count <= (fall_open ? fall_count : '0) + 1'b1;
+          {fall_open, fall_2, fall_1} <= {fall_2, fall_1, window};
+          if (fall_2) fall_count <= (fall_open ? fall_count : '0) + 1'b1;
         end
     end else begin : rising_only
       assign fall_open = 1'b0;

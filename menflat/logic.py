@@ -1,0 +1,470 @@
+"""Logic bench and model runner: the RTL in closed loop around the real-number model, in Icarus."""
+
+import argparse
+import math
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+NOMINAL = ROOT / "model" / "params_nominal.txt"
+CASES = ROOT / "tests" / "cases"
+
+MODEL_FILES = ["menflat_params.sv", "supplies.sv", "oscillator.sv", "dividers.sv", "pfd.sv", "pump.sv",
+               "loop_filter.sv", "menflat_model.sv"]
+RTL_FILES = ["synchronizer.sv", "window_counter.sv", "loss_detector.sv", "menflat_logic.sv"]
+
+LOCK_ERROR = 20e-12
+KEEP_COUNT = 510
+WALL_SECONDS = 900
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)\s*$")
+
+
+class LogicError(RuntimeError):
+    pass
+
+
+# parameter files
+
+def read_parameters(path):
+    """Entries of a parameter file as {(name, i, j): value}."""
+    entries = {}
+    lines = Path(path).read_text().splitlines()
+    if not lines or not lines[0].startswith("#"):
+        raise LogicError(f"{path}: a parameter file begins with a comment line")
+    for number, line in enumerate(lines, 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        fields = line.split()
+        try:
+            name, i, j, value = fields[0], int(fields[1]), int(fields[2]), float(fields[3])
+        except (IndexError, ValueError):
+            raise LogicError(f"{path}:{number}: unreadable entry: {line!r}") from None
+        if len(fields) != 4 or not math.isfinite(value):
+            raise LogicError(f"{path}:{number}: unreadable entry: {line!r}")
+        entries[(name, i, j)] = value
+    return entries
+
+
+def write_parameters(path, entries, header):
+    lines = [f"# {line}" for line in header]
+    lines += [f"{name} {i} {j} {value:.9e}" for (name, i, j), value in sorted(entries.items())]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def tank_at(entries, code, tune=0.6):
+    position = tune / 0.1
+    index = min(int(position), 11)
+    low, high = entries[("tank_hz", code, index)], entries[("tank_hz", code, index + 1)]
+    return low + (position - index) * (high - low)
+
+
+def search_band(entries, fref):
+    """The band that the binary search picks when every count is exact: 16 f / fref counts a window."""
+    band = 0
+    for bit in (8, 4, 2, 1):
+        if 16 * tank_at(entries, band | bit) / fref >= KEEP_COUNT:
+            band |= bit
+    return band
+
+
+def adjust_tank(entries, fref, scale=1.0, shift_code=None, shift_hz=0.0):
+    """Scale the tank table, or shift it so that one code sits shift_hz above 32 fref at 0.6 V."""
+    entries = dict(entries)
+    for key in [key for key in entries if key[0] == "tank_hz"]:
+        entries[key] *= scale
+    if shift_code is not None:
+        offset = 32 * fref + shift_hz - tank_at(entries, shift_code)
+        for key in [key for key in entries if key[0] == "tank_hz"]:
+            entries[key] += offset
+    return entries
+
+
+# simulation
+
+def compile_sources(folder, top):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if top == "reset_tb":
+        sources = [ROOT / "model" / "reset_tb.sv"]
+    else:
+        sources = [ROOT / "model" / name for name in MODEL_FILES] + [ROOT / "model" / "menflat_tb.sv"]
+    sources += [ROOT / "rtl" / name for name in RTL_FILES]
+    output = folder / f"{top}.vvp"
+    command = ["iverilog", "-g2012", "-s", top, "-o", str(output)] + [str(source) for source in sources]
+    result = subprocess.run(command, capture_output=True, text=True)
+    (folder / f"{top}.compile.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not output.exists():
+        raise LogicError(f"iverilog failed for {top}:\n{result.stdout}{result.stderr}")
+    return output
+
+
+def parse_figures(text):
+    """name = number lines of a run; a line with '=' that does not parse is an error."""
+    figures = {}
+    for line in text.splitlines():
+        if " = " not in line:
+            continue
+        match = FIGURE.match(line)
+        if not match:
+            raise LogicError(f"unparsed figure line: {line!r}")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise LogicError(f"unparsed figure line: {line!r}") from None
+        if not math.isfinite(value):
+            raise LogicError(f"figure is not a number: {line!r}")
+        figures[match.group(1)] = value
+    return figures
+
+
+def simulate(program, folder, plusargs, stop_us=None):
+    folder = Path(folder)
+    command = ["vvp", "-n", str(program)] + [f"+{name}={value}" for name, value in plusargs.items()]
+    try:
+        result = subprocess.run(command, capture_output=True, text=True, cwd=folder, timeout=WALL_SECONDS)
+    except subprocess.TimeoutExpired:
+        raise LogicError(f"vvp ran past {WALL_SECONDS} s in {folder}") from None
+    text = result.stdout + result.stderr
+    (folder / "run.log").write_text(text)
+    if result.returncode != 0:
+        raise LogicError(f"vvp exited with {result.returncode} in {folder}")
+    errors = [line for line in text.splitlines() if line.startswith("model error")]
+    if errors:
+        raise LogicError("; ".join(errors))
+    figures = parse_figures(text)
+    assertions = [line for line in text.splitlines() if line.startswith("assertion failed")]
+    if stop_us is not None:
+        if "end_s" not in figures:
+            raise LogicError(f"the run in {folder} stopped before its end")
+        if abs(figures["end_s"] - stop_us * 1e-6) > 1e-9:
+            raise LogicError(f"the run in {folder} ended at {figures['end_s']:.4g} s, not at {stop_us} us")
+    return figures, assertions, text
+
+
+# event log
+
+def parse_events(path):
+    """The bench's event log: reference and fb edges, phase errors and pin changes."""
+    events = {"ref": [], "fb": [], "error": [], "changes": {}, "period": None, "enable": None,
+              "missing": None, "return": None, "step": None}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        fields = line.split()
+        try:
+            kind = fields[0]
+            if kind == "period":
+                events["period"] = float(fields[1])
+            elif kind in ("enable", "missing", "return"):
+                events[kind] = float(fields[1])
+            elif kind == "step":
+                events["step"] = (float(fields[1]), float(fields[2]))
+            elif kind in ("ref", "fb"):
+                events[kind].append(float(fields[1]))
+            elif kind == "error":
+                events["error"].append((float(fields[1]), float(fields[2])))
+            else:
+                events["changes"].setdefault(kind, []).append((float(fields[1]), int(fields[2])))
+        except (IndexError, ValueError):
+            raise LogicError(f"{path}:{number}: unreadable event: {line!r}") from None
+    if events["period"] is None:
+        raise LogicError(f"{path}: no reference period")
+    return events
+
+
+def final_error(errors, count=16):
+    if len(errors) < count:
+        raise LogicError(f"only {len(errors)} phase comparisons, too few for a final value")
+    tail = [error for _, error in errors[-count:]]
+    return sum(tail) / count
+
+
+def settle_time(errors, lock_changes, start, end, limit=LOCK_ERROR):
+    """Time after start from which lock stays high and the phase error stays within limit of its final value."""
+    final = final_error(errors)
+    level, rise = 0, None
+    for when, value in sorted(lock_changes):
+        if value and not level:
+            rise = when
+        elif not value:
+            rise = None
+        level = value
+    if not level or rise is None:
+        raise LogicError("lock is not high at the end of the run")
+    last_bad = start
+    for when, error in errors:
+        if when > start and abs(error - final) > limit:
+            last_bad = when
+    if last_bad > end:
+        raise LogicError("the phase error is not settled at the end of the run")
+    return max(rise, last_bad) - start
+
+
+def detect_periods(events):
+    """From the missing reference edge to en_cp falling, in reference periods."""
+    missing = events["missing"]
+    if missing is None:
+        raise LogicError("no missing reference edge in the run")
+    falls = [when for when, value in events["changes"].get("en_cp", []) if not value and when >= missing]
+    if not falls:
+        raise LogicError("en_cp never fell after the missing edge")
+    return (falls[0] - missing) / events["period"]
+
+
+def codes_changed(events, since):
+    return sum(1 for kind in ("band", "trim") for when, _ in events["changes"].get(kind, []) if when >= since)
+
+
+def release_offset(events):
+    """First fb edge after the returning reference edge, less one period (S1: about zero)."""
+    back = events["return"]
+    if back is None:
+        raise LogicError("the reference never returned")
+    after = [when for when in events["fb"] if when > back]
+    if not after:
+        raise LogicError("no fb edge after the reference returned")
+    return after[0] - back - events["period"]
+
+
+# model runner
+
+def run_model(params, scenario, folder, **options):
+    """Run one scenario of the model around the RTL, and return its figures."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    params = Path(params).resolve()
+    read_parameters(params)
+    fref = float(options.get("fref_hz", 155.52e6))
+    plusargs = {"params": params, "log": "events.txt", "fref": repr(fref)}
+
+    if scenario == "cold_start":
+        stop_us = options.get("stop_us", 14.0)
+    elif scenario == "relock":
+        stop_us = options.get("stop_us", 16.0)
+        plusargs.update(gap_after_lock_us=options.get("after_lock_us", 1.0), gap_us=options.get("loss_us", 2.0),
+                        return_phase=options.get("return_phase", 0.0))
+    elif scenario == "phase_step":
+        cycles = int(options.get("cycles", 120))
+        stop_us = options.get("stop_us", 8.0 + (cycles + 20) / fref * 1e6)
+        plusargs.update(override=int(options["band"]), trim=int(options.get("trim", 1)),
+                        step_after_lock_us=options.get("after_lock_us", 1.0), step_s=repr(float(options["step_s"])))
+        if "tune" in options:
+            print("note: the loop sets its own tune in lock, so the tune option is not used", flush=True)
+    else:
+        raise LogicError(f"unknown scenario {scenario}")
+    if scenario != "phase_step" and "trim" in options:
+        plusargs["trim"] = int(options["trim"])
+    plusargs["stop_us"] = stop_us
+
+    program = compile_sources(folder, "menflat_tb")
+    figures, assertions, _ = simulate(program, folder, plusargs, stop_us)
+    if assertions:
+        raise LogicError("; ".join(assertions))
+    for name in ("band", "cal_fail", "lock"):
+        if name not in figures:
+            raise LogicError(f"the run in {folder} printed no {name}")
+    events = parse_events(folder / "events.txt")
+    end = stop_us * 1e-6
+
+    if scenario == "cold_start":
+        return {"cold_start_us": settle_time(events["error"], events["changes"].get("lock", []), events["enable"], end) * 1e6,
+                "band": int(figures["band"]), "cal_fail": int(figures["cal_fail"])}
+    if scenario == "relock":
+        back = events["return"]
+        if back is None:
+            raise LogicError("the reference never returned")
+        return {"relock_us": settle_time(events["error"], events["changes"].get("lock", []), back, end) * 1e6,
+                "codes_changed": codes_changed(events, events["missing"]),
+                "lor_detect_periods": detect_periods(events)}
+    step = events["step"]
+    if step is None:
+        raise LogicError("the phase step never happened")
+    errors = [error for when, error in events["error"] if when >= step[0]][:cycles]
+    if len(errors) < cycles:
+        raise LogicError(f"only {len(errors)} comparisons after the step, {cycles} asked")
+    return {"errors": errors}
+
+
+# sign-off bench
+
+def read_case(path):
+    settings = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        if "=" not in line:
+            raise LogicError(f"{path}:{number}: expected NAME = VALUE")
+        name, value = (part.strip() for part in line.split("=", 1))
+        settings[name] = value
+    return settings
+
+
+def run_case(path, folder):
+    """Run one case file; return the list of its failed checks."""
+    case = read_case(path)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    fref = float(case.get("fref", 155.52e6))
+    stop_us = float(case.get("stop_us", 14.0))
+
+    entries = read_parameters(NOMINAL)
+    shift_code = int(case["tank_shift_code"]) if "tank_shift_code" in case else None
+    entries = adjust_tank(entries, fref, float(case.get("tank_scale", 1.0)), shift_code,
+                          float(case.get("tank_shift_hz", 0.0)))
+    params = folder / "params.txt"
+    write_parameters(params, entries, [f"Written by menflat.logic for case {Path(path).stem}",
+                                       "from the nominal design values, with the case's tank adjustment"])
+
+    plusargs = {"params": params.resolve(), "log": "events.txt", "fref": repr(fref), "stop_us": stop_us}
+    for name in ("override", "trim", "pump_off", "gap_at_us", "gap_after_lock_us", "gap_us", "return_phase",
+                 "register_test"):
+        if name in case:
+            plusargs[name] = case[name]
+
+    program = compile_sources(folder, "menflat_tb")
+    figures, assertions, _ = simulate(program, folder, plusargs, stop_us)
+    events = parse_events(folder / "events.txt")
+    failures = list(assertions)
+
+    def check(condition, message):
+        if not condition:
+            failures.append(message)
+
+    def figure(name):
+        if name not in figures:
+            raise LogicError(f"the run in {folder} printed no {name}")
+        return int(figures[name])
+
+    lock_changes = events["changes"].get("lock", [])
+    rises = [when for when, value in lock_changes if value]
+    enable = events["enable"]
+    if "expect_lock" in case:
+        check(figure("lock") == int(case["expect_lock"]), f"lock {figure('lock')}, expected {case['expect_lock']}")
+    if "expect_lock_rises" in case:
+        check(len(rises) == int(case["expect_lock_rises"]), f"lock rose {len(rises)} times, expected {case['expect_lock_rises']}")
+    if "expect_cal_fail" in case:
+        check(figure("cal_fail") == int(case["expect_cal_fail"]), f"cal_fail {figure('cal_fail')}, expected {case['expect_cal_fail']}")
+    if "expect_en_cp" in case:
+        check(figure("en_cp") == int(case["expect_en_cp"]), f"en_cp {figure('en_cp')}, expected {case['expect_en_cp']}")
+    if "expect_band" in case:
+        expected = [search_band(entries, fref)] if case["expect_band"] == "search" else [int(item) for item in case["expect_band"].split()]
+        check(figure("band") in expected, f"band {figure('band')}, expected {' or '.join(map(str, expected))}")
+    if "expect_band_changes" in case:
+        changes = [when for when, _ in events["changes"].get("band", []) if when > 0]
+        check(len(changes) == int(case["expect_band_changes"]), f"band changed {len(changes)} times, expected {case['expect_band_changes']}")
+    if "max_lock_us" in case:
+        try:
+            lock_us = settle_time(events["error"], lock_changes, enable, stop_us * 1e-6) * 1e6
+            print(f"  lock {lock_us:.3f} us after enable", flush=True)
+            check(lock_us <= float(case["max_lock_us"]), f"lock took {lock_us:.3f} us, limit {case['max_lock_us']} us")
+        except LogicError as error:
+            failures.append(f"no lock: {error}")
+    if "max_fail_us" in case:
+        fails = [when for when, value in events["changes"].get("cal_fail", []) if value]
+        check(bool(fails) and (fails[0] - enable) * 1e6 <= float(case["max_fail_us"]),
+              f"cal_fail not raised within {case['max_fail_us']} us")
+    if "max_relock_us" in case:
+        try:
+            relock_us = settle_time(events["error"], lock_changes, events["return"], stop_us * 1e-6) * 1e6
+            print(f"  relock {relock_us:.3f} us after the reference returned", flush=True)
+            check(relock_us <= float(case["max_relock_us"]), f"relock took {relock_us:.3f} us, limit {case['max_relock_us']} us")
+        except LogicError as error:
+            failures.append(f"no relock: {error}")
+    if "max_detect_periods" in case:
+        periods = detect_periods(events)
+        print(f"  pump open {periods:.2f} reference periods after the missing edge", flush=True)
+        check(periods <= float(case["max_detect_periods"]), f"pump opened {periods:.2f} periods after the missing edge")
+    if "expect_codes_held" in case:
+        changed = codes_changed(events, events["missing"])
+        check(changed == 0, f"{changed} code changes during or after the loss")
+    if "max_release_offset_ns" in case:
+        offset = release_offset(events) * 1e9
+        print(f"  first fb edge {offset:+.3f} ns from one period after the returning edge", flush=True)
+        check(abs(offset) <= float(case["max_release_offset_ns"]), f"first fb edge {offset:+.3f} ns off one period after release")
+    if "register_test" in case:
+        check(figure("register_errors") == 0, f"{figure('register_errors')} register errors")
+    return failures
+
+
+def reset_test(folder):
+    program = compile_sources(folder, "reset_tb")
+    figures, _, _ = simulate(program, folder, {})
+    if "unknown_outputs" not in figures or figures.get("checks", 0) < 1:
+        raise LogicError("the reset test printed no result")
+    return int(figures["unknown_outputs"])
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default=None, help="run folder (default SIGNOFF_DIR or build/run/logic)")
+    parser.add_argument("--case", action="append", help="run only these cases (file stems)")
+    sub = parser.add_subparsers(dest="command")
+    model = sub.add_parser("model", help="run one model scenario")
+    model.add_argument("scenario", choices=["cold_start", "relock", "phase_step"])
+    model.add_argument("--params", default=str(NOMINAL))
+    model.add_argument("--option", action="append", default=[], help="NAME=VALUE")
+    arguments = parser.parse_args()
+
+    import os
+    out = Path(arguments.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "run" / "logic")
+
+    if arguments.command == "model":
+        options = {}
+        for item in arguments.option:
+            name, value = item.split("=", 1)
+            options[name] = float(value)
+        try:
+            result = run_model(arguments.params, arguments.scenario, out, **options)
+        except LogicError as error:
+            sys.exit(f"model: {error}")
+        for name, value in result.items():
+            if isinstance(value, list):
+                print(f"{name}: " + " ".join(f"{item:.4e}" for item in value))
+            else:
+                print(f"{name} = {value:.6g}")
+        return
+
+    started = time.time()
+    paths = sorted(CASES.glob("*.txt"))
+    if arguments.case:
+        paths = [path for path in paths if path.stem in arguments.case]
+    if not paths:
+        sys.exit(f"logic: no cases in {CASES}")
+
+    failures = 0
+    missed = []
+    for path in paths:
+        print(f"case {path.stem}", flush=True)
+        try:
+            problems = run_case(path, out / path.stem)
+        except LogicError as error:
+            problems = [f"could not run: {error}"]
+        for problem in problems:
+            print(f"  FAIL {problem}", flush=True)
+        if problems:
+            failures += len(problems)
+            missed.append(path.stem)
+        else:
+            print("  pass", flush=True)
+
+    print("reset test", flush=True)
+    try:
+        unknown = reset_test(out / "reset")
+    except LogicError as error:
+        print(f"  FAIL {error}", flush=True)
+        sys.exit(1)
+    print(f"  {unknown} unknown output bits after reset", flush=True)
+
+    if missed:
+        print("missed cases: " + ", ".join(missed))
+    print(f"failures = {failures}")
+    print(f"cases = {len(paths)}")
+    print(f"unknown_outputs = {unknown}")
+    print(f"wall_minutes = {(time.time() - started) / 60:.2f}")
+
+
+if __name__ == "__main__":
+    main()
