@@ -8,7 +8,7 @@ CELLS = vco bank cmldiv fabbuf tspc fabdrv pfd cp lpf ldo bias
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 CONFIGS = $(wildcard signoff/*.toml)
 
-.PHONY: all deps netlist bench loop unit test clean review supply-delay ldo-psrr pump-currents crossings
+.PHONY: all deps netlist bench loop unit test clean review supply-delay ldo-psrr pump-currents crossings logic
 
 all: netlist
 
@@ -35,6 +35,10 @@ bench: deps netlist
 # closed loop on transistors, with its lock transient
 loop: deps netlist
 	MENFLAT_CORNER=$(CORNER) $(PYTHON) -m menflat.loop --out build/run/loop-$(CORNER) --plot doc/lock_transient.png
+
+# logic bench: the RTL around the real-number model in Icarus, and the reset test
+logic:
+	$(PYTHON) -m menflat.logic --out build/run/logic
 
 # design review runs, outside CI: R1, R2 and R5 at typical and slow
 REVIEW_CORNERS = typical slow

@@ -32,7 +32,10 @@ class LogicError(RuntimeError):
 def read_parameters(path):
     """Entries of a parameter file as {(name, i, j): value}."""
     entries = {}
-    lines = Path(path).read_text().splitlines()
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise LogicError(f"cannot read parameter file: {error}") from None
     if not lines or not lines[0].startswith("#"):
         raise LogicError(f"{path}: a parameter file begins with a comment line")
     for number, line in enumerate(lines, 1):
@@ -106,7 +109,7 @@ def parse_figures(text):
     """name = number lines of a run; a line with '=' that does not parse is an error."""
     figures = {}
     for line in text.splitlines():
-        if " = " not in line:
+        if "=" not in line:
             continue
         match = FIGURE.match(line)
         if not match:

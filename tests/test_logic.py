@@ -1,0 +1,126 @@
+"""Tests of the logic bench's parsing and measurement code."""
+
+import pytest
+
+from menflat import logic
+
+PERIOD = 1 / 155.52e6
+
+
+def write(tmp_path, name, text):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def test_figures_known_answer():
+    figures = logic.parse_figures("case x\nband = 8\ncal_fail = 0\nend_s = 1.2e-05\n")
+    assert figures == {"band": 8.0, "cal_fail": 0.0, "end_s": 1.2e-05}
+
+
+@pytest.mark.parametrize("line", ["band = eight", "lock = nan", "= 3", "band = 1 2"])
+def test_figures_garbled_line_fails(line):
+    with pytest.raises(logic.LogicError):
+        logic.parse_figures(line)
+
+
+def test_parameters_known_answer(tmp_path):
+    path = write(tmp_path, "p.txt", "# made here\ntank_hz 3 6 4.97e9\nfilter_r 0 0 8400\n")
+    entries = logic.read_parameters(path)
+    assert entries[("tank_hz", 3, 6)] == 4.97e9
+    assert entries[("filter_r", 0, 0)] == 8400
+
+
+@pytest.mark.parametrize("text", ["tank_hz 3 6 4.97e9\n", "# header\ntank_hz 3 x 4.97e9\n",
+                                  "# header\nfilter_r 0 0\n", "# header\nfilter_r 0 0 inf\n"])
+def test_parameters_garbled_fail(tmp_path, text):
+    with pytest.raises(logic.LogicError):
+        logic.read_parameters(write(tmp_path, "p.txt", text))
+
+
+def test_parameters_missing_file_fails(tmp_path):
+    with pytest.raises(logic.LogicError):
+        logic.read_parameters(tmp_path / "none.txt")
+
+
+def test_nominal_search_bands():
+    entries = logic.read_parameters(logic.NOMINAL)
+    assert logic.search_band(entries, 155.52e6) == 8
+    assert logic.search_band(entries, 156.25e6) == 7
+
+
+def test_tank_shift_and_scale():
+    entries = logic.read_parameters(logic.NOMINAL)
+    shifted = logic.adjust_tank(entries, 155.52e6, shift_code=15, shift_hz=40e6)
+    assert logic.tank_at(shifted, 15) == pytest.approx(32 * 155.52e6 + 40e6)
+    assert logic.tank_at(shifted, 14) == pytest.approx(32 * 155.52e6 + 80e6)
+    scaled = logic.adjust_tank(entries, 155.52e6, scale=0.92)
+    assert logic.tank_at(scaled, 0) == pytest.approx(0.92 * 5.29e9)
+
+
+def errors_decaying(start, settle, count=400):
+    """Phase errors every period from start: 200 ps until settle, then 1 ps."""
+    return [(start + n * PERIOD, 200e-12 if start + n * PERIOD < settle else 1e-12) for n in range(count)]
+
+
+def test_settle_time_error_last():
+    errors = errors_decaying(0.0, 1.5e-6)
+    lock = [(0.0, 0), (1.0e-6, 1)]
+    time = logic.settle_time(errors, lock, 0.0, 3e-6)
+    assert time == pytest.approx(1.5e-6, abs=PERIOD)
+
+
+def test_settle_time_lock_last():
+    errors = errors_decaying(0.0, 1.0e-6)
+    lock = [(0.0, 0), (1.5e-6, 1)]
+    assert logic.settle_time(errors, lock, 0.0, 3e-6) == pytest.approx(1.5e-6)
+
+
+def test_settle_time_counts_from_start():
+    errors = errors_decaying(0.0, 1.0e-6)
+    lock = [(1.2e-6, 1)]
+    assert logic.settle_time(errors, lock, 0.2e-6, 3e-6) == pytest.approx(1.0e-6)
+
+
+def test_settle_time_lock_dropped_fails():
+    errors = errors_decaying(0.0, 1.0e-6)
+    with pytest.raises(logic.LogicError):
+        logic.settle_time(errors, [(1.2e-6, 1), (2.0e-6, 0)], 0.0, 3e-6)
+
+
+def test_settle_time_unsettled_fails():
+    errors = errors_decaying(0.0, 1.0e-6)[:10]
+    with pytest.raises(logic.LogicError):
+        logic.settle_time(errors, [(1.2e-6, 1)], 0.0, 3e-6)
+
+
+def test_events_known_answer(tmp_path):
+    text = (f"period {PERIOD:.6e}\nenable 5e-08\nref 6.43e-09\nmissing 1e-06\n"
+            f"en_cp 1.00964e-06 0\nen_cp 3.1e-06 1\nband 2e-06 9\nfb 3.2e-06\nreturn 3.0e-06\n")
+    events = logic.parse_events(write(tmp_path, "events.txt", text))
+    assert logic.detect_periods(events) == pytest.approx(1.5, abs=0.01)
+    assert logic.codes_changed(events, events["missing"]) == 1
+    assert logic.release_offset(events) == pytest.approx(0.2e-6 - PERIOD)
+
+
+def test_events_garbled_fail(tmp_path):
+    with pytest.raises(logic.LogicError):
+        logic.parse_events(write(tmp_path, "events.txt", f"period {PERIOD}\nlock 1e-6\n"))
+    with pytest.raises(logic.LogicError):
+        logic.parse_events(write(tmp_path, "events.txt", "lock 1e-6 1\n"))
+
+
+def test_detect_without_loss_fails(tmp_path):
+    events = logic.parse_events(write(tmp_path, "events.txt", f"period {PERIOD}\nen_cp 1e-6 0\n"))
+    with pytest.raises(logic.LogicError):
+        logic.detect_periods(events)
+
+
+def test_unknown_scenario_fails(tmp_path):
+    with pytest.raises(logic.LogicError):
+        logic.run_model(logic.NOMINAL, "warm_start", tmp_path)
+
+
+def test_case_without_equals_fails(tmp_path):
+    with pytest.raises(logic.LogicError):
+        logic.read_case(write(tmp_path, "case.txt", "fref 155.52e6\n"))
