@@ -305,9 +305,31 @@ def read_case(path):
     return settings
 
 
+CASE_KEYS = {"fref", "stop_us", "override", "trim", "pump_off", "gap_at_us", "gap_after_lock_us", "gap_us",
+             "return_phase", "register_test", "tank_scale", "tank_shift_code", "tank_shift_hz", "expect_lock",
+             "expect_lock_rises", "expect_cal_fail", "expect_en_cp", "expect_band", "expect_band_changes",
+             "max_lock_us", "max_fail_us", "max_relock_us", "max_detect_periods", "expect_codes_held",
+             "max_release_offset_ns", "expect_release_edges"}
+
+
+def release_edges(events):
+    """hold falling and en_cp rising after the returning reference edge, in reference periods."""
+    back = events["return"]
+    if back is None:
+        raise LogicError("the reference never returned")
+    holds = [when for when, value in events["changes"].get("hold", []) if not value and when >= back]
+    enables = [when for when, value in events["changes"].get("en_cp", []) if value and when >= back]
+    if not holds or not enables:
+        raise LogicError("hold never fell or en_cp never rose after the reference returned")
+    return (holds[0] - back) / events["period"], (enables[0] - back) / events["period"]
+
+
 def run_case(path, folder):
     """Run one case file; return the list of its failed checks."""
     case = read_case(path)
+    unknown = set(case) - CASE_KEYS
+    if unknown:
+        raise LogicError(f"{path}: unknown settings {', '.join(sorted(unknown))}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     fref = float(case.get("fref", 155.52e6))
@@ -387,6 +409,11 @@ def run_case(path, folder):
         offset = release_offset(events) * 1e9
         print(f"  first fb edge {offset:+.3f} ns from one period after the returning edge", flush=True)
         check(abs(offset) <= float(case["max_release_offset_ns"]), f"first fb edge {offset:+.3f} ns off one period after release")
+    if "expect_release_edges" in case:
+        released, enabled = release_edges(events)
+        print(f"  dividers released {released:.2f} and pump enabled {enabled:.2f} periods after the returning edge", flush=True)
+        check(released < 0.1, f"dividers released {released:.2f} periods after the returning edge, not on it")
+        check(abs(enabled - 1) < 0.1, f"pump enabled {enabled:.2f} periods after the returning edge, not on the second")
     if "register_test" in case:
         check(figure("register_errors") == 0, f"{figure('register_errors')} register errors")
     return failures

@@ -124,3 +124,17 @@ def test_unknown_scenario_fails(tmp_path):
 def test_case_without_equals_fails(tmp_path):
     with pytest.raises(logic.LogicError):
         logic.read_case(write(tmp_path, "case.txt", "fref 155.52e6\n"))
+
+
+def test_release_edges_known_answer(tmp_path):
+    text = (f"period {PERIOD:.6e}\nreturn 3.0e-06\nhold 1.2e-06 1\nhold 3.0001e-06 0\n"
+            f"en_cp 1.1e-06 0\nen_cp {3.0e-06 + PERIOD + 1e-12:.6e} 1\n")
+    events = logic.parse_events(write(tmp_path, "events.txt", text))
+    released, enabled = logic.release_edges(events)
+    assert released == pytest.approx(0.0, abs=0.02)
+    assert enabled == pytest.approx(1.0, abs=0.01)
+
+
+def test_case_unknown_setting_fails(tmp_path):
+    with pytest.raises(logic.LogicError):
+        logic.run_case(write(tmp_path, "case.txt", "fref = 155.52e6\nexpect_lok = 1\n"), tmp_path / "run")
