@@ -168,6 +168,8 @@ def parse_events(path):
                 events[kind].append(float(fields[1]))
             elif kind == "error":
                 events["error"].append((float(fields[1]), float(fields[2])))
+            elif kind == "count":
+                events["changes"].setdefault("count", []).append((int(fields[2]), int(fields[3])))
             else:
                 events["changes"].setdefault(kind, []).append((float(fields[1]), int(fields[2])))
         except (IndexError, ValueError):
@@ -309,7 +311,14 @@ CASE_KEYS = {"fref", "stop_us", "override", "trim", "pump_off", "gap_at_us", "ga
              "return_phase", "register_test", "tank_scale", "tank_shift_code", "tank_shift_hz", "expect_lock",
              "expect_lock_rises", "expect_cal_fail", "expect_en_cp", "expect_band", "expect_band_changes",
              "max_lock_us", "max_fail_us", "max_relock_us", "max_detect_periods", "expect_codes_held",
-             "max_release_offset_ns", "expect_release_edges"}
+             "max_release_offset_ns", "expect_release_edges", "max_count_error"}
+
+
+def count_error(counts, entries, fref):
+    """Largest difference of the logged search counts from 16 f / fref, f at tune 0.6 V."""
+    if not counts:
+        raise LogicError("no search counts")
+    return max(abs(count - 16 * tank_at(entries, band) / fref) for band, count in counts)
 
 
 def release_edges(events):
@@ -409,6 +418,12 @@ def run_case(path, folder):
         offset = release_offset(events) * 1e9
         print(f"  first fb edge {offset:+.3f} ns from one period after the returning edge", flush=True)
         check(abs(offset) <= float(case["max_release_offset_ns"]), f"first fb edge {offset:+.3f} ns off one period after release")
+    if "max_count_error" in case:
+        counts = events["changes"].get("count", [])
+        check(bool(counts), "no search counts in the event log")
+        worst = count_error(counts, entries, fref)
+        print(f"  search counts within {worst:.2f} of 16 f / fref", flush=True)
+        check(worst <= float(case["max_count_error"]), f"a search count is {worst:.2f} off 16 f / fref")
     if "expect_release_edges" in case:
         released, enabled = release_edges(events)
         print(f"  dividers released {released:.2f} and pump enabled {enabled:.2f} periods after the returning edge", flush=True)

@@ -211,6 +211,8 @@ module menflat_tb;
   always @(hold) $fdisplay(log_file, "hold %.6e %0d", now_s(), hold);
   always @(band) $fdisplay(log_file, "band %.6e %0d", now_s(), band);
   always @(trim) $fdisplay(log_file, "trim %.6e %0d", now_s(), trim);
+  always @(logic_top.step_count)
+    if (logic_top.step_count != 0) $fdisplay(log_file, "count %.6e %0d %0d", now_s(), logic_top.band, logic_top.step_count);
   always @(cal_fail) $fdisplay(log_file, "cal_fail %.6e %0d", now_s(), cal_fail);
 
   // assertions

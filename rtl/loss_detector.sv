@@ -12,13 +12,11 @@ module loss_detector (
   output logic pump_enable,
   output logic closed
 );
-  localparam logic [1:0] RUN = 2'd0, HELD = 2'd1, RELEASED = 2'd2;
-
   logic [1:0] reference_gray;
   logic [1:0] rise_seen, fall_seen;
   logic rise_primed, fall_primed;
   logic rise_toggle, fall_toggle, clear_toggle;
-  logic [1:0] state;
+  logic release_seen, close_hold, close_release;
   logic request_1, request_2;
 
   // count reference edges in Gray code, so fb2 can sample them safely
@@ -57,32 +55,36 @@ module loss_detector (
   assign loss_count = rise_toggle ^ fall_toggle;
   assign loss = loss_count ^ clear_toggle;
 
-  // release on the first returning edge, clear the flag on the second
+  // Release on the first returning edge and clear the flag on the second. release_seen falls
+  // only on the third edge, so hold never sees loss and release_seen change together.
+  always_ff @(posedge reference or negedge reset_n)
+    if (!reset_n) begin
+      release_seen <= 1'b0;
+      clear_toggle <= 1'b0;
+    end else if (loss) begin
+      release_seen <= 1'b1;
+      if (release_seen) clear_toggle <= ~clear_toggle;
+    end else begin
+      release_seen <= 1'b0;
+    end
+
+  // Close the loop through the same release: hold for one period, release, enable on the next edge.
   always_ff @(posedge reference or negedge reset_n)
     if (!reset_n) begin
       request_1 <= 1'b0;
       request_2 <= 1'b0;
-      state <= RUN;
+      close_hold <= 1'b0;
+      close_release <= 1'b0;
       closed <= 1'b0;
-      clear_toggle <= 1'b0;
     end else begin
       request_1 <= close_request;
       request_2 <= request_1;
-      case (state)
-        RUN:
-          if (loss) state <= RELEASED;
-          else if (request_2 && !closed) state <= HELD;
-        HELD:
-          state <= RELEASED;
-        default: begin
-          state <= RUN;
-          if (loss) clear_toggle <= ~clear_toggle;
-          if (request_2) closed <= 1'b1;
-        end
-      endcase
+      close_hold <= request_2 && !closed && !close_hold && !close_release && !loss;
+      close_release <= close_hold;
       if (!request_2) closed <= 1'b0;
+      else if (close_release) closed <= 1'b1;
     end
 
-  assign hold = (state == HELD) || (loss && state == RUN);
-  assign pump_enable = closed && !loss && state == RUN;
+  assign hold = close_hold || (loss && !release_seen);
+  assign pump_enable = closed && !loss && !close_hold && !close_release;
 endmodule

@@ -138,3 +138,13 @@ def test_release_edges_known_answer(tmp_path):
 def test_case_unknown_setting_fails(tmp_path):
     with pytest.raises(logic.LogicError):
         logic.run_case(write(tmp_path, "case.txt", "fref = 155.52e6\nexpect_lok = 1\n"), tmp_path / "run")
+
+
+def test_count_error_known_answer():
+    entries = logic.read_parameters(logic.NOMINAL)
+    exact = 16 * logic.tank_at(entries, 8) / 155.52e6
+    assert logic.count_error([(8, round(exact))], entries, 155.52e6) == pytest.approx(abs(round(exact) - exact))
+    assert logic.count_error([(8, 511), (12, 480)], entries, 155.52e6) > 10
+    assert logic.count_error([(12, 480), (8, 511)], entries, 155.52e6) > 10
+    with pytest.raises(logic.LogicError):
+        logic.count_error([], entries, 155.52e6)
