@@ -160,6 +160,8 @@ def parse_events(path):
             kind = fields[0]
             if kind == "period":
                 events["period"] = float(fields[1])
+            elif kind == "drift":
+                events["drift"] = (float(fields[1]), float(fields[2]))
             elif kind in ("enable", "missing", "return"):
                 events[kind] = float(fields[1])
             elif kind == "step":
@@ -311,7 +313,8 @@ CASE_KEYS = {"fref", "stop_us", "override", "trim", "pump_off", "gap_at_us", "ga
              "return_phase", "register_test", "tank_scale", "tank_shift_code", "tank_shift_hz", "expect_lock",
              "expect_lock_rises", "expect_cal_fail", "expect_en_cp", "expect_band", "expect_band_changes",
              "max_lock_us", "max_fail_us", "max_relock_us", "max_detect_periods", "expect_codes_held",
-             "max_release_offset_ns", "expect_release_edges", "max_count_error"}
+             "max_release_offset_ns", "expect_release_edges", "max_count_error", "drift_hz", "drift_us",
+             "drift_after_lock_us", "expect_band_changes_after_lock"}
 
 
 def count_error(counts, entries, fref):
@@ -354,7 +357,7 @@ def run_case(path, folder):
 
     plusargs = {"params": params.resolve(), "log": "events.txt", "fref": repr(fref), "stop_us": stop_us}
     for name in ("override", "trim", "pump_off", "gap_at_us", "gap_after_lock_us", "gap_us", "return_phase",
-                 "register_test"):
+                 "register_test", "drift_hz", "drift_us", "drift_after_lock_us"):
         if name in case:
             plusargs[name] = case[name]
 
@@ -389,6 +392,9 @@ def run_case(path, folder):
     if "expect_band_changes" in case:
         changes = [when for when, _ in events["changes"].get("band", []) if when > 0]
         check(len(changes) == int(case["expect_band_changes"]), f"band changed {len(changes)} times, expected {case['expect_band_changes']}")
+    if "expect_band_changes_after_lock" in case:
+        after = [when for when, _ in events["changes"].get("band", []) if rises and when > rises[0]]
+        check(len(after) == int(case["expect_band_changes_after_lock"]), f"band changed {len(after)} times after lock")
     if "max_lock_us" in case:
         try:
             lock_us = settle_time(events["error"], lock_changes, enable, stop_us * 1e-6) * 1e6

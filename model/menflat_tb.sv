@@ -8,6 +8,7 @@ module menflat_tb;
 
   // settings from plusargs
   string params_path, log_path;
+  real drift_hz, drift_us, drift_after_lock_us;
   real fref, stop_us, gap_at_us, gap_after_lock_us, gap_us, return_phase, step_at_us, step_after_lock_us, step_s;
   int override_band, trim_code, pump_off, register_test;
 
@@ -63,6 +64,9 @@ module menflat_tb;
     if (!$value$plusargs("trim=%d", trim_code)) trim_code = 1;
     if (!$value$plusargs("pump_off=%d", pump_off)) pump_off = 0;
     if (!$value$plusargs("register_test=%d", register_test)) register_test = 0;
+    if (!$value$plusargs("drift_hz=%f", drift_hz)) drift_hz = 0.0;
+    if (!$value$plusargs("drift_us=%f", drift_us)) drift_us = 5.0;
+    if (!$value$plusargs("drift_after_lock_us=%f", drift_after_lock_us)) drift_after_lock_us = -1.0;
     period = 1.0 / fref;
     gap_start = gap_at_us >= 0.0 ? gap_at_us * 1e-6 : 1.0;
     step_time = step_at_us >= 0.0 ? step_at_us * 1e-6 : 1.0;
@@ -124,6 +128,19 @@ module menflat_tb;
     @(posedge lock);
     if (gap_after_lock_us >= 0.0) gap_start = now_s() + gap_after_lock_us * 1e-6;
     if (step_after_lock_us >= 0.0) step_time = now_s() + step_after_lock_us * 1e-6;
+  end
+
+  // ramp the tank by drift_hz over drift_us after lock
+  initial begin
+    @(posedge lock);
+    if (drift_after_lock_us >= 0.0) begin
+      #(drift_after_lock_us * 1e6);
+      $fdisplay(log_file, "drift %.6e %.6e", now_s(), drift_hz);
+      for (int n = 1; n <= 1000; n++) begin
+        #(drift_us * 1e3);
+        analog.vco.offset = drift_hz * n / 1000.0;
+      end
+    end
   end
 
   // register port

@@ -12,6 +12,9 @@ module oscillator (
   localparam real STEP = 10.0;
 
   real phase, frequency, previous, threshold, delay;
+
+  // frequency offset that a bench may ramp to stand for a change of temperature
+  real offset = 0.0;
   logic level;
 
   initial begin
@@ -31,7 +34,7 @@ module oscillator (
       threshold = 2.0;
     end else begin
       previous = frequency;
-      frequency = tank_frequency(band, tune);
+      frequency = tank_frequency(band, tune) + offset;
       if (previous == 0.0) previous = frequency;
       phase = phase + 0.5 * (previous + frequency) * STEP * 1e-12;
       if (phase + frequency * STEP * 1e-12 >= threshold) begin
