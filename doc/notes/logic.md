@@ -1,0 +1,125 @@
+# Logic and model
+
+The control logic of menflat is synthesisable SystemVerilog in `rtl/`, clocked by `ref2`, the reference divided by two (77.76 or 78.125 MHz). It starts the bias cell and the regulators, finds the band by counting the divide-by-16 tap against the reference, closes the loop through the same divider release that it uses after a reference loss, and flags lock. Four more clock domains sit beside the logic clock: the tap counter (both edges of `tap`, 311 MHz), the feedback counter (`fb`), the loss-of-reference counter (both edges of `fb2`) and the release flops on `ref`. Every flop has an asynchronous reset, and there are no latches and no initial blocks.
+
+The real-number model in `model/` stands in for the analog top, so you can run the RTL in closed loop in Icarus. Its parameters come from a parameter file, and `model/params_nominal.txt` holds the design values of the architecture.
+
+## Pins
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| `clock` | input | | `ref2` from tspc_ref, the logic clock |
+| `reference` | input | | the reference itself (`ref` of the analog top), for the release flops and the loss detector |
+| `reset_n` | input | asynchronous | resets every flop |
+| `tap`, `fb`, `fb2` | input | own clocks | divide-by-16 tap, feedback and feedback divided by two from the analog top |
+| `wide` | input | asynchronous | PFD flag, sampled on both reference falling edges of each logic cycle |
+| `register_write`, `register_address[1:0]`, `register_write_data[7:0]` | input | `clock` | register write port |
+| `register_read_data[7:0]` | output | `clock` | the addressed register, one cycle after the address |
+| `en_bias`, `en_ldo` | output | `clock` | start the bias cell and both regulators |
+| `clamp` | output | `clock` | ties `tune` to `vclamp` during the search |
+| `band[3:0]`, `trim[1:0]` | output | `clock` | band code and pump current code, to `band3`..`band0`, `trim1`, `trim0` |
+| `en_cp` | output | `ref` | pump enable, opened at once by a loss |
+| `hold` | output | `ref` | holds tspc2 to tspc4 in reset |
+| `lock`, `lor`, `cal_fail` | output | | status pins, valid while the logic clock is stopped |
+
+The analog top calls the reference `ref`, which is a keyword in SystemVerilog, so the logic and the model call it `reference` and `ref_clock`.
+
+## Registers
+
+| Address | Register | Bits | Reset | Meaning |
+|---|---|---|---|---|
+| 0 | `ctrl` | [0] enable, [1] band_override_en, [5:2] band_override | 0 | enable starts the sequence and its clearing stops it; the override is read when the search would start |
+| 1 | `trim` | [1:0] icp_trim | 1 | pump current 336, 400, 476, 566 µA |
+| 2 | `status` | [0] lock, [1] lor, [2] cal_done, [3] cal_fail, [7:4] band | 0 | read only, writes are ignored |
+
+## Sequence
+
+Writing `enable` raises `en_bias`, `en_ldo` and `clamp` with the pump off. After 96 logic cycles the search sets band 8 and then works from the MSB down. Each step waits 8 reference cycles and then counts both edges of `tap` over a window of 128 reference cycles, where 512 is on target and one count is 9.7 MHz at the oscillator. A step keeps its bit when the count is 510 or more. The final code is counted once more, and calibration fails when that count is 506 or less on code 0 or 518 or more on code 15. The loop then stays open with `clamp` high.
+
+Otherwise `clamp` falls and the logic asks the release flops to close the loop. They hold the dividers for one reference period, release them on the next reference edge and enable the pump on the edge after, exactly as after a loss. Lock is flagged at the end of a window of 128 reference cycles in which every `wide` sample was low and the feedback counter saw 128 `fb` edges. It drops at the first `wide` sample, and at once when the loss flag rises. If lock has not come 512 reference cycles after the loop closed, the search runs once more from the 96-cycle wait, and a second miss sets `cal_fail`.
+
+A window is opened and closed by a level that passes through two flops in the counter's domain, and the counter returns a done level through two flops in the logic domain. The falling-edge half of the tap counter has its own two flops on the falling edge, so the two halves of the window end on different edges and the sum resolves one edge. The logic waits for done to follow each change of the window before the next. Should a counter clock never run, a timeout of 16 cycles gives a count of zero, so a dead oscillator ends in `cal_fail`.
+
+## Loss of reference
+
+The reference edges are counted in a two-bit Gray code on `ref`. Each edge of `fb2` samples that code, and when three successive `fb2` edges see the same code the loss flag rises, 1.5 reference periods after the missing edge. `fb2` moves on the falling edge of `fb`, half a period away from the reference edges in lock, so the code is sampled without a synchroniser. With the oscillator up to 8% off target no more than two `fb2` edges fall between reference edges, so the search does not raise false losses.
+
+The flag opens the pump at once through `en_cp` and raises `hold`, which keeps tspc2 to tspc4 in the state just after a rising `fb` edge. The first returning reference edge releases the dividers, so the first `fb` edge comes one reference period later. The second returning edge clears the flag and enables the pump. The codes cannot change during the loss because the logic clock stops with the reference, and a loss seen during a search step makes that step run again with the same code. A code decision also waits while a loss is still passing through the logic's synchroniser.
+
+## Model
+
+Each block of the analog top is a module in `model/`, with its parameters read by the package `menflat_params`.
+
+| Module | Behaviour |
+|---|---|
+| `supplies` | the bias is ready `bias_start` after `en_bias`; the regulators give `vreg` `ldo_start` after the later of `en_ldo` and the bias |
+| `oscillator` | integrates phase in 10 ps steps from the `tank_hz` table (16 codes, tune 0 to 1.2 V, linear between points) and gives the divide-by-4 clock at the predicted crossing of each pair of cycles |
+| `dividers` | count the divide-by-4 clock to `fb` and `tap` after `fb_delay` and `tap_delay`, `fb2` on the falling edge of `fb`; `hold` sets the state just after a rising `fb` edge |
+| `pfd` | tristate detector whose flops keep their state for as long as an edge is missing; both pulses end `pfd_reset` after the second edge; `wide` samples the pulses `wide_threshold` after the first edge |
+| `pump` | up and down currents from the `icp_up` and `icp_dn` tables at the present tune and trim, zero with `en` low or `clamp` high; the sink recovers as 1 − exp(−3t/`cp_enable`) after `en` rises |
+| `loop_filter` | exact solution for a constant current between events: the charge on C1 and C2 ramps, and the voltage across R settles with τ = R·C1·C2/(C1 + C2); both capacitors return to `vreg`; `clamp` ties tune to `vclamp` |
+
+The bench `model/menflat_tb.sv` asserts that the band and trim codes never change while `lock` or `lor` is high or while the bench holds the reference off, and that `lock` never rises with a phase error over 20 ps. The regulators' supply rejection is not modelled.
+
+The parameter file has a comment header and one `NAME I J VALUE` entry a line in SI units. `model/params_nominal.txt` is written by `menflat.logic` from the architecture's design values (Kvco 200 MHz/V over 0 to 1.2 V, band 0 at 5.29 GHz and 40 MHz a band at 0.6 V, Icp 336 to 566 µA, R 8.4 kΩ, C1 28 pF, C2 1.4 pF, reset delay 150 ps, `wide` threshold 0.5 ns, `vclamp` 0.6 V, `vreg` 1.0 V). Values that the architecture does not give are taken from the block notes at typical (`fb_delay` 0.754 ns from the divider note, `cp_enable` 51 ns from the pump note), estimated (`tap_delay` 0.68 ns, one TSPC stage ahead of `fb`), or set so that both starts fit the 96-cycle wait (0.5 µs each). The pump currents fall to zero at the rail where the source or the sink has no headroom.
+
+## Running
+
+`make logic` runs every case in `tests/cases/` and the reset test, with run folders under `build/run/logic`. `signoff sim signoff/menflat.toml logic` runs the sign-off bench `logic`, which prints `failures`, `cases` and `unknown_outputs`. Each case is a small file of `NAME = VALUE` settings that the bench passes to the testbench as plusargs, with the checks it expects, and an unknown setting stops the bench. A case that fails stays in and is listed as missed.
+
+The model bench calls `menflat.logic.run_model(params, scenario, folder, **options)`, or from the command line:
+
+```
+python3 -m menflat.logic --out build/run/cold model cold_start --option fref_hz=155.52e6
+python3 -m menflat.logic --out build/run/relock model relock --option return_phase=0.5 --option loss_us=2
+python3 -m menflat.logic --out build/run/step model phase_step --option band=8 --option step_s=1e-9 --option cycles=40
+```
+
+| Scenario | Options | Returns |
+|---|---|---|
+| `cold_start` | `fref_hz`, `trim`, `stop_us` (14) | `cold_start_us`, `band`, `cal_fail` |
+| `relock` | `fref_hz`, `return_phase`, `loss_us` (2), `after_lock_us` (1), `trim`, `stop_us` (16) | `relock_us`, `codes_changed`, `lor_detect_periods` |
+| `phase_step` | `fref_hz`, `band`, `trim`, `step_s`, `cycles` (120), `after_lock_us` (1) | `errors`, the phase error at each reference edge after the step (s, positive when `fb` is late) |
+
+Cold start and relock are timed to the point after which `lock` stays high and the phase error stays within 20 ps of its mean over the last 16 comparisons. The phase step starts from a cold start on the forced band, so the loop finds its own tune, and a `tune` option is not used. Any compile error, model error, failed assertion, missing figure or run that stops short raises `LogicError`.
+
+## Results
+
+Runs of the sign-off bench `logic` on the model with the nominal design values (run folders `build/signoff/menflat.sim.logic/spec/logic/typical/CASE`).
+
+| Case | What it shows | Result |
+|---|---|---|
+| `cold_start_155` | search at 155.52 MHz | band 8, counts within 0.68 of 16 f/fref, lock 7.02 µs after enable |
+| `cold_start_156` | search at 156.25 MHz | band 7, counts within 0.31, lock 7.87 µs |
+| `band_override` | band 9 forced, search skipped | band 9 only, locks |
+| `tank_slow` | oscillator at 0.92 (R8) | code 0, `cal_fail` within 8 µs, pump off |
+| `band15_high` | band 15 at 32·fref + 40 MHz (R8) | band 15, lock 7.28 µs |
+| `band0_high` | band 0 at 32·fref + 20 MHz (R8) | band 1 (20 MHz low, within one count of the threshold), lock 7.92 µs |
+| `band0_near` | band 0 at 32·fref + 10 MHz (R8) | band 0, lock 7.14 µs |
+| `gap_in_search` | 2 µs gap in the first step (R7) | loss-free band 8, locks |
+| `pump_off` | band 8 at 39 MHz off, pump held off (R6) | lock never rises |
+| `loss_in_lock` | 2 µs loss in lock (R10, S1, R26) | pump open 1.53 periods after the missing edge, codes held, first `fb` 0.56 ns after one period, release on the first and pump on the second returning edge, relock 0.97 µs |
+| `override_unreachable` | band 0 forced far above target (R7) | no lock, `cal_fail` after the retry, pump off |
+| `registers` | reset values, writes, read-only status | no register errors |
+| `drift_up`, `drift_down` | tank moved ±40 MHz after lock (S2, test value) | band held, lock stays, tune 0.43 and 0.83 V |
+
+The reset test (`model/reset_tb.sv`) asserts `reset_n` with every clock stopped, then releases it with the clocks running, and checks every output bit 22 times: none is X or Z.
+
+`yosys -p "read_slang rtl/*.sv --top menflat_logic; synth -flatten -top menflat_logic"` synthesises the RTL with no latch, to 641 generic cells, 142 of them flops (yosys 0.69).
+
+The fault `tests/faults/keep_threshold.patch` clears a search bit only on a count of 506 or less. On a copy of the project the bench then ends one band low in four cases (`band0_near`, `cold_start_155`, `cold_start_156`, `gap_in_search`) and prints 4 failures.
+
+## Known limits
+
+- Lock after 64 reference cycles, the rule that the design review replaced, passed the seven cases that were run with it on a copy (both cold starts, `band15_high`, `band0_high`, `gap_in_search`, `pump_off`, `loss_in_lock`), with at most 14 ps at the rise of lock. The 128-cycle rule rests on the review's own cases, which the model with fitted parameters must show.
+- The model has no supply rejection, no mismatch between the up and down currents beyond its tables and no leakage of the PFD's dynamic nodes during a loss.
+- The flow and its timing constraints are not part of this work. The clocks `ref2`, `ref`, `tap`, `fb` and `fb2` are asynchronous groups, `wide` and the loss flag are asynchronous inputs, and the flag also clears the lock flop asynchronously.
+
+## Failures met
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Every search count was even, and a band 20 MHz short was kept at 156.25 MHz | Both halves of the tap counter used the rising-edge synchroniser, so their windows ended on the same tap period and the sum resolved two counts (19.4 MHz) | The falling-edge half has its own two flops on the falling edge |
+| `hold` pulsed for zero time at the second returning edge in simulation | `hold` was decoded from the release state and the loss flag, which changed on the same edge: a real hazard on a divider reset | `hold` comes from flops that never change together with the flag: the release flop falls only on the third edge |
+| `band0_high` expected band 0 and got band 1 | With band 0 at +20 MHz, band 1 sits 20 MHz low and counts 509.9, within one count of the threshold | The case accepts band 0 or 1, and `band0_near` (+10 MHz) shows the final count on code 0 |
+| Icarus rejected the table lookup | Icarus 13 does not pass unpacked arrays to functions | The lookup reads the package's tables by index |
