@@ -1,7 +1,8 @@
-"""Logic bench and model runner: the RTL in closed loop around the real-number model, in Icarus."""
+"""Logic bench and model runner"""
 
 import argparse
 import math
+import os
 import re
 import subprocess
 import sys
@@ -459,7 +460,6 @@ def main():
     model.add_argument("--option", action="append", default=[], help="NAME=VALUE")
     arguments = parser.parse_args()
 
-    import os
     out = Path(arguments.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "run" / "logic")
 
     if arguments.command == "model":
