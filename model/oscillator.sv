@@ -35,6 +35,10 @@ module oscillator (
     end else begin
       previous = frequency;
       frequency = tank_frequency(band, tune) + offset;
+      if (frequency <= 0.0) begin
+        $display("model error: tank frequency %g Hz on band %0d at tune %.3f V", frequency, band, tune);
+        $finish;
+      end
       if (previous == 0.0) previous = frequency;
       phase = phase + 0.5 * (previous + frequency) * STEP * 1e-12;
       if (phase + frequency * STEP * 1e-12 >= threshold) begin

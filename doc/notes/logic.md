@@ -96,12 +96,14 @@ Runs of the sign-off bench `logic` on the model with the nominal design values (
 | `band15_high` | band 15 at 32·fref + 40 MHz (R8) | band 15, lock 7.28 µs |
 | `band0_high` | band 0 at 32·fref + 20 MHz (R8) | band 1 (20 MHz low, within one count of the threshold), lock 7.92 µs |
 | `band0_near` | band 0 at 32·fref + 10 MHz (R8) | band 0, lock 7.14 µs |
-| `gap_in_search` | 2 µs gap in the first step (R7) | loss-free band 8, locks |
+| `gap_in_search` | 2 µs gap in the first step (R7) | the step runs again, loss-free band 8, locks |
 | `pump_off` | band 8 at 39 MHz off, pump held off (R6) | lock never rises |
 | `loss_in_lock` | 2 µs loss in lock (R10, S1, R26) | pump open 1.53 periods after the missing edge, codes held, first `fb` 0.56 ns after one period, release on the first and pump on the second returning edge, relock 0.97 µs |
 | `override_unreachable` | band 0 forced far above target (R7) | no lock, `cal_fail` after the retry, pump off |
 | `registers` | reset values, writes, read-only status | no register errors |
 | `drift_up`, `drift_down` | tank moved ±40 MHz after lock (S2, test value) | band held, lock stays, tune 0.43 and 0.83 V |
+
+A relock at each of 16 return phases (0 to 15/16 of a period, `run_model` with the nominal parameters, run by hand outside the bench) took 0.965 µs every time, with no code change and the pump open 1.53 periods after the missing edge. The divider release makes the restart independent of the return phase, and relock ends with the first clean lock window after the return.
 
 The reset test (`model/reset_tb.sv`) asserts `reset_n` with every clock stopped, then releases it with the clocks running, and checks every output bit 22 times: none is X or Z.
 
