@@ -64,6 +64,7 @@ module menflat_logic (
 
   // cross-domain signals
   logic [9:0] tap_count;
+  logic fb_falling;
   logic [7:0] fb_count;
   logic tap_done, fb_done, tap_done_synced, fb_done_synced;
   logic loss, loss_count, pump_enable, closed, closed_synced, loss_synced;
@@ -74,8 +75,12 @@ module menflat_logic (
   window_counter #(.WIDTH(10), .BOTH_EDGES(1)) tap_counter (
     .clock(tap), .reset_n, .window(tap_window), .count(tap_count), .done(tap_done));
 
+  // Count fb on its falling edge, half a period from the reference edges in lock, so the window
+  // boundaries stay clear of the fb edges while the phase settles.
+  assign fb_falling = ~fb;
+
   window_counter #(.WIDTH(8), .BOTH_EDGES(0)) fb_counter (
-    .clock(fb), .reset_n, .window(fb_window), .count(fb_count), .done(fb_done));
+    .clock(fb_falling), .reset_n, .window(fb_window), .count(fb_count), .done(fb_done));
 
   synchronizer tap_done_sync (.clock, .reset_n, .data(tap_done), .synced(tap_done_synced));
   synchronizer fb_done_sync (.clock, .reset_n, .data(fb_done), .synced(fb_done_synced));
