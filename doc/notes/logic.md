@@ -36,7 +36,7 @@ The analog top calls the reference `ref`, which is a keyword in SystemVerilog, s
 
 Writing `enable` raises `en_bias`, `en_ldo` and `clamp` with the pump off. After 96 logic cycles the search sets band 8 and then works from the MSB down. Each step waits 8 reference cycles and then counts both edges of `tap` over a window of 128 reference cycles, where 512 is on target and one count is 9.7 MHz at the oscillator. A step keeps its bit when the count is 510 or more. The final code is counted once more, and calibration fails when that count is 506 or less on code 0 or 518 or more on code 15. The loop then stays open with `clamp` high.
 
-Otherwise `clamp` falls and the logic asks the release flops to close the loop. They hold the dividers for one reference period, release them on the next reference edge and enable the pump on the edge after, exactly as after a loss. Lock is flagged at the end of a window of 128 reference cycles in which every `wide` sample was low and the feedback counter saw 128 `fb` edges. It drops at the first `wide` sample, and at once when the loss flag rises. If lock has not come 512 reference cycles after the loop closed, the search runs once more from the 96-cycle wait, and a second miss sets `cal_fail`.
+Otherwise `clamp` falls and the logic asks the release flops to close the loop. They hold the dividers for one reference period, release them on the next reference edge and enable the pump on the edge after, exactly as after a loss. Lock is flagged at the end of a window of 128 reference cycles in which every `wide` sample was low and the feedback counter saw 128 `fb` edges. The feedback counter counts the falling edges of `fb`, which lie half a period from the reference edges in lock, so the window boundaries stay clear of them while the phase settles. It drops at the first `wide` sample, and at once when the loss flag rises. If lock has not come 512 reference cycles after the loop closed, the search runs once more from the 96-cycle wait, and a second miss sets `cal_fail`.
 
 A window is opened and closed by a level that passes through two flops in the counter's domain, and the counter returns a done level through two flops in the logic domain. The falling-edge half of the tap counter has its own two flops on the falling edge, so the two halves of the window end on different edges and the sum resolves one edge. The logic waits for done to follow each change of the window before the next. Should a counter clock never run, a timeout of 16 cycles gives a count of zero, so a dead oscillator ends in `cal_fail`.
 
@@ -90,17 +90,19 @@ Runs of the sign-off bench `logic` on the model with the nominal design values (
 | Case | What it shows | Result |
 |---|---|---|
 | `cold_start_155` | search at 155.52 MHz | band 8, counts within 0.68 of 16 f/fref, lock 7.02 µs after enable |
-| `cold_start_156` | search at 156.25 MHz | band 7, counts within 0.31, lock 7.87 µs |
+| `cold_start_156` | search at 156.25 MHz | band 7, counts within 0.31, lock 6.99 µs |
 | `band_override` | band 9 forced, search skipped | band 9 only, locks |
 | `tank_slow` | oscillator at 0.92 (R8) | code 0, `cal_fail` within 8 µs, pump off |
 | `band15_high` | band 15 at 32·fref + 40 MHz (R8) | band 15, lock 7.28 µs |
-| `band0_high` | band 0 at 32·fref + 20 MHz (R8) | band 1 (20 MHz low, within one count of the threshold), lock 7.92 µs |
+| `band0_high` | band 0 at 32·fref + 20 MHz (R8) | band 1 (20 MHz low, within one count of the threshold), lock 7.03 µs |
 | `band0_near` | band 0 at 32·fref + 10 MHz (R8) | band 0, lock 7.14 µs |
 | `gap_in_search` | 2 µs gap in the first step (R7) | the step runs again, loss-free band 8, locks |
 | `pump_off` | band 8 at 39 MHz off, pump held off (R6) | lock never rises |
 | `loss_in_lock` | 2 µs loss in lock (R10, S1, R26) | pump open 1.53 periods after the missing edge, codes held, first `fb` 0.56 ns after one period, release on the first and pump on the second returning edge, relock 0.97 µs |
 | `override_unreachable` | band 0 forced far above target (R7) | no lock, `cal_fail` after the retry, pump off |
 | `registers` | reset values, writes, read-only status | no register errors |
+| `band15_high_trim0` | band 15 at 32·fref + 40 MHz with trim 0 (R8, R24) | band 15, lock 7.29 µs |
+| `loss_in_lock_trim0`, `loss_in_lock_trim3` | the loss case at both trim ends (R10, R24) | relock 0.965 µs at both |
 | `drift_up`, `drift_down` | tank moved ±40 MHz after lock (S2, test value) | band held, lock stays, tune 0.43 and 0.83 V |
 
 A relock at each of 16 return phases (0 to 15/16 of a period, `run_model` with the nominal parameters, run by hand outside the bench) took 0.965 µs every time, with no code change and the pump open 1.53 periods after the missing edge. The divider release makes the restart independent of the return phase, and relock ends with the first clean lock window after the return.
@@ -113,7 +115,7 @@ The fault `tests/faults/keep_threshold.patch` clears a search bit only on a coun
 
 ## Known limits
 
-- Lock after 64 reference cycles, the rule that the design review replaced, passed the seven cases that were run with it on a copy (both cold starts, `band15_high`, `band0_high`, `gap_in_search`, `pump_off`, `loss_in_lock`), with at most 14 ps at the rise of lock. The 128-cycle rule rests on the review's own cases, which the model with fitted parameters must show.
+- Lock after 64 reference cycles, the rule that the design review replaced, passed the nine cases that were run with it on copies (both cold starts, `band15_high`, `band0_high`, `gap_in_search`, `pump_off`, `loss_in_lock`, `band15_high_trim0`, `loss_in_lock_trim0`), with at most 14 ps at the rise of lock in the first seven. The 128-cycle rule rests on the review's own cases, which the model with fitted parameters must show.
 - The model has no supply rejection, no mismatch between the up and down currents beyond its tables and no leakage of the PFD's dynamic nodes during a loss.
 - The flow and its timing constraints are not part of this work. The clocks `ref2`, `ref`, `tap`, `fb` and `fb2` are asynchronous groups, `wide` and the loss flag are asynchronous inputs, and the flag also clears the lock flop asynchronously.
 
@@ -124,4 +126,5 @@ The fault `tests/faults/keep_threshold.patch` clears a search bit only on a coun
 | Every search count was even, and a band 20 MHz short was kept at 156.25 MHz | Both halves of the tap counter used the rising-edge synchroniser, so their windows ended on the same tap period and the sum resolved two counts (19.4 MHz) | The falling-edge half has its own two flops on the falling edge |
 | `hold` pulsed for zero time at the second returning edge in simulation | `hold` was decoded from the release state and the loss flag, which changed on the same edge: a real hazard on a divider reset | `hold` comes from flops that never change together with the flag: the release flop falls only on the third edge |
 | `band0_high` expected band 0 and got band 1 | With band 0 at +20 MHz, band 1 sits 20 MHz low and counts 509.9, within one count of the threshold | The case accepts band 0 or 1, and `band0_near` (+10 MHz) shows the final count on code 0 |
+| At the lowest pump current, relock took 1.85 µs against 1.5 µs: the first clean window counted 129 `fb` edges | The window toggle reaches the counter about 0.1 ns after a reference edge. `fb` crossed that instant while the phase settled, so the window ended one `fb` edge later than it began | The feedback counter counts the falling edges of `fb`, half a period from the toggle; relock is 0.965 µs at trims 0, 1 and 3, and the cold starts at 156.25 MHz and with band 0 at +20 MHz lock about 0.9 µs sooner |
 | Icarus rejected the table lookup | Icarus 13 does not pass unpacked arrays to functions | The lookup reads the package's tables by index |
