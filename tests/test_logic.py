@@ -148,3 +148,41 @@ def test_count_error_known_answer():
     assert logic.count_error([(12, 480), (8, 511)], entries, 155.52e6) > 10
     with pytest.raises(logic.LogicError):
         logic.count_error([], entries, 155.52e6)
+
+
+def tiny_program(tmp_path, body):
+    """A one-module Icarus program that prints the given lines."""
+    import subprocess
+    source = tmp_path / "tiny.sv"
+    source.write_text("`timescale 1ns / 1ps\nmodule tiny;\n  initial begin\n" +
+                      "".join(f'    $display("{line}");\n' for line in body) + "    $finish;\n  end\nendmodule\n")
+    program = tmp_path / "tiny.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(program), str(source)], check=True)
+    return program
+
+
+def test_simulate_known_answer(tmp_path):
+    program = tiny_program(tmp_path, ["band = 8", "end_s = 1.000000e-06"])
+    figures, assertions, _ = logic.simulate(program, tmp_path, {}, stop_us=1.0)
+    assert figures["band"] == 8 and assertions == []
+
+
+def test_simulate_short_run_fails(tmp_path):
+    program = tiny_program(tmp_path, ["band = 8"])
+    with pytest.raises(logic.LogicError):
+        logic.simulate(program, tmp_path, {}, stop_us=1.0)
+    program = tiny_program(tmp_path, ["band = 8", "end_s = 5.000000e-07"])
+    with pytest.raises(logic.LogicError):
+        logic.simulate(program, tmp_path, {}, stop_us=1.0)
+
+
+def test_simulate_model_error_fails(tmp_path):
+    program = tiny_program(tmp_path, ["model error: tank_hz 3 6 missing", "end_s = 1.000000e-06"])
+    with pytest.raises(logic.LogicError):
+        logic.simulate(program, tmp_path, {}, stop_us=1.0)
+
+
+def test_simulate_reports_assertions(tmp_path):
+    program = tiny_program(tmp_path, ["assertion failed: lock rose with 30 ps", "end_s = 1.000000e-06"])
+    _, assertions, _ = logic.simulate(program, tmp_path, {}, stop_us=1.0)
+    assert len(assertions) == 1
