@@ -109,7 +109,7 @@ A relock at each of 16 return phases (0 to 15/16 of a period, `run_model` with t
 
 The reset test (`model/reset_tb.sv`) asserts `reset_n` with every clock stopped, then releases it with the clocks running, and checks every output bit 22 times: none is X or Z.
 
-`yosys -p "read_slang rtl/*.sv --top menflat_logic; synth -flatten -top menflat_logic"` synthesises the RTL with no latch, to 641 generic cells, 142 of them flops (yosys 0.69).
+`yosys -p "read_slang rtl/*.sv --top menflat_logic; synth -flatten -top menflat_logic"` synthesises the RTL with no latch, to 635 generic cells, 142 of them flops (yosys 0.69).
 
 The fault `tests/faults/keep_threshold.patch` clears a search bit only on a count of 506 or less. On a copy of the project the bench then ends one band low in four cases (`band0_near`, `cold_start_155`, `cold_start_156`, `gap_in_search`) and prints 4 failures.
 
