@@ -36,7 +36,7 @@ The analog top calls the reference `ref`, which is a keyword in SystemVerilog, s
 
 Writing `enable` raises `en_bias`, `en_ldo` and `clamp` with the pump off. After 96 logic cycles the search sets band 8 and then works from the MSB down. Each step waits 8 reference cycles and then counts both edges of `tap` over a window of 128 reference cycles, where 512 is on target and one count is 9.7 MHz at the oscillator. A step keeps its bit when the count is 510 or more. The final code is counted once more, and calibration fails when that count is 506 or less on code 0 or 518 or more on code 15. The loop then stays open with `clamp` high.
 
-Otherwise `clamp` falls and the logic asks the release flops to close the loop. They hold the dividers for one reference period, release them on the next reference edge and enable the pump on the edge after, exactly as after a loss. Lock is flagged at the end of a window of 128 reference cycles in which every `wide` sample was low and the feedback counter saw 128 `fb` edges. The feedback counter counts the falling edges of `fb`, which lie half a period from the reference edges in lock, so the window boundaries stay clear of them while the phase settles. It drops at the first `wide` sample, and at once when the loss flag rises. If lock has not come 512 reference cycles after the loop closed, the search runs once more from the 96-cycle wait, and a second miss sets `cal_fail`.
+Otherwise `clamp` falls and the logic asks the release flops to close the loop. They hold the dividers for one reference period, release them on the next reference edge and enable the pump on the edge after, exactly as after a loss. Lock is flagged at the end of a window of 128 reference cycles in which every `wide` sample was low and the feedback counter saw 128 `fb` edges. The feedback counter counts the falling edges of `fb`, which lie half a period from the reference edges in lock, so the window boundaries stay clear of them while the phase settles. Lock drops at the first `wide` sample, and at once when the loss flag rises. If lock has not come 512 reference cycles after the loop closed, the search runs once more from the 96-cycle wait, and a second miss sets `cal_fail`.
 
 A window is opened and closed by a level that passes through two flops in the counter's domain, and the counter returns a done level through two flops in the logic domain. The falling-edge half of the tap counter has its own two flops on the falling edge, so the two halves of the window end on different edges and the sum resolves one edge. The logic waits for done to follow each change of the window before the next. Should a counter clock never run, a timeout of 16 cycles gives a count of zero, so a dead oscillator ends in `cal_fail`.
 
@@ -53,7 +53,7 @@ Each block of the analog top is a module in `model/`, with its parameters read b
 | Module | Behaviour |
 |---|---|
 | `supplies` | the bias is ready `bias_start` after `en_bias`; the regulators give `vreg` `ldo_start` after the later of `en_ldo` and the bias |
-| `oscillator` | integrates phase in 10 ps steps from the `tank_hz` table (16 codes, tune 0 to 1.2 V, linear between points) and gives the divide-by-4 clock at the predicted crossing of each pair of cycles |
+| `oscillator` | integrates phase in 10 ps steps from the `tank_hz` table (16 codes, tune 0 to 1.2 V, linear between points) and gives the divide-by-4 clock at the predicted crossing of each pair of cycles; a bench may ramp its `offset` to stand for a change of temperature |
 | `dividers` | count the divide-by-4 clock to `fb` and `tap` after `fb_delay` and `tap_delay`, `fb2` on the falling edge of `fb`; `hold` sets the state just after a rising `fb` edge |
 | `pfd` | tristate detector whose flops keep their state for as long as an edge is missing; both pulses end `pfd_reset` after the second edge; `wide` samples the pulses `wide_threshold` after the first edge |
 | `pump` | up and down currents from the `icp_up` and `icp_dn` tables at the present tune and trim, zero with `en` low or `clamp` high; the sink recovers as 1 − exp(−3t/`cp_enable`) after `en` rises |
