@@ -1,0 +1,737 @@
+"""Block runs and fits for the model"""
+
+import re
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from menflat import measure, spice
+
+TUNES = tuple(round(0.1 * step, 1) for step in range(13))
+TRIMS = range(4)
+CODES = range(16)
+DIVIDER_CELLS = {"cmldiv", "fabbuf", "tspc", "fabdrv"}
+RIPPLE_FREQUENCIES = np.geomspace(1e6, 50e6, 41)
+
+
+class FitError(ValueError):
+    pass
+
+
+def bits(code, count=4):
+    return [f"{{vdd}}" if code >> bit & 1 else "0" for bit in range(count)]
+
+
+# Tank with its regulators
+TANK = """
+vsupply vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+{bands}
+vtune tune 0 pwl({tune_pwl})
+xbias vdd en icp itail icml ildo_osc ildo_clk vref vclamp 0 bias
+xldo_osc vdd en vref ildo_osc vreg 0 ldo
+xldo_clk vdd en vref ildo_clk vclk 0 ldo
+xcoil outp outn vreg coil
+xvco outp outn itail 0 vco
+xbank outp outn tune band3 band2 band1 band0 vreg vdd 0 bank
+xcmldiv outp outn div2p div2n icml vreg 0 cmldiv
+xfabbuf div2p div2n div2 vclk 0 fabbuf
+xdiv2load div2 0 cparasitic C=5f
+xicp_load icp icp 0 0 sg13_lv_nmos w=2u l=1u
+.ic v(outp)=1.1 v(outn)=0.9
+.option method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn) v(vreg)
+tran {step} {stop} 0 {step}
+wrdata {table} v(outp) v(outn) v(vreg)
+quit
+.endc
+"""
+TANK_START = 8e-9
+TANK_SETTLE = 0.4e-9
+TANK_WINDOW = 2.0e-9
+TANK_STEP = 4e-12
+
+
+def tank_schedule(tunes):
+    """Start, then for each tune a settling gap and a counting window; returns (tune, start, stop) rows."""
+    rows, time = [], 0.0
+    for index, tune in enumerate(tunes):
+        time += TANK_START if index == 0 else TANK_SETTLE
+        rows.append((tune, time, time + TANK_WINDOW))
+        time += TANK_WINDOW
+    return rows
+
+
+def tank_pwl(rows):
+    pairs = []
+    for index, (tune, start, stop) in enumerate(rows):
+        begin = 0.0 if index == 0 else rows[index - 1][2] + 50e-12
+        pairs += [(begin, tune), (stop, tune)]
+    return " ".join(f"{time:.5g} {volts:g}" for time, volts in pairs)
+
+
+def tank_code(code, folder):
+    rows = tank_schedule(TUNES)
+    name = f"tank_code{code:02d}"
+    table = Path(folder) / f"{name}.txt"
+    table.unlink(missing_ok=True)
+    bands = "\n".join(f"vband{bit} band{bit} 0 {level}" for bit, level in enumerate(bits(code)))
+    body = TANK.format(bands=bands, tune_pwl=tank_pwl(rows), step=f"{TANK_STEP:g}", stop=f"{rows[-1][2]:.5g}",
+                       table=table.name)
+    spice.run(spice.deck(f"menflat model: tank, band code {code}", body), folder, name)
+    data = measure.read_table(table, ["v(outp)", "v(outn)", "v(vreg)"])
+    differential = data["v(outp)"] - data["v(outn)"]
+    values = [measure.frequency(data["time"], differential, 0.0, start, stop) for _, start, stop in rows]
+    print(f"tank code {code:2d}: " + " ".join(f"{value / 1e9:.4f}" for value in values) + " GHz", flush=True)
+    return values
+
+
+def tank_table(folder, codes=CODES, workers=1):
+    """Oscillator frequency (Hz) against band code and tune step."""
+    table = {}
+    with ThreadPoolExecutor(workers) as pool:
+        for code, values in zip(codes, pool.map(lambda code: tank_code(code, folder), codes)):
+            for step, value in enumerate(values):
+                table[(code, step)] = value
+    return table
+
+
+# Pump currents against tune, each trim
+PUMP = """
+vsupply vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+vclampoff clamp 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+vup up 0 0
+vupb upb 0 {{vdd}}
+vdn dn 0 0
+vdnb dnb 0 {{vdd}}
+vtune tune 0 0.6
+xbias vdd en icp itail icml ildo_osc ildo_clk vref vclamp 0 bias
+xcp up upb dn dnb en clamp trim1 trim0 icp vclamp tune vdd 0 cp
+xtail itail itail 0 0 sg13_lv_nmos w=2u l=1u
+xcml icml icml 0 0 sg13_lv_nmos w=2u l=1u
+xldo1 ildo_osc ildo_osc 0 0 sg13_lv_nmos w=2u l=1u
+xldo2 ildo_clk ildo_clk 0 0 sg13_lv_nmos w=2u l=1u
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let supply = v(vdd)
+set high = "$&supply"
+destroy all
+{sweeps}
+quit
+.endc
+"""
+
+
+def pump_sweeps():
+    lines = []
+    for trim in TRIMS:
+        lines += [f"alter vtrim1 dc = {'$high' if trim & 2 else 0}", f"alter vtrim0 dc = {'$high' if trim & 1 else 0}"]
+        for side, (up, dn) in (("up", (1, 0)), ("dn", (0, 1))):
+            lines += [f"alter vup dc = {'$high' if up else 0}", f"alter vupb dc = {0 if up else '$high'}",
+                      f"alter vdn dc = {'$high' if dn else 0}", f"alter vdnb dc = {0 if dn else '$high'}",
+                      "dc vtune 0 1.2 0.1", f"wrdata pump_{side}_trim{trim}.txt i(vtune)", "destroy all"]
+    return "\n".join(lines)
+
+
+def pump_table(folder):
+    """Up and down current magnitudes (A) against trim and tune step."""
+    folder = Path(folder)
+    for old in folder.glob("pump_*_trim*.txt"):
+        old.unlink()
+    spice.run(spice.deck("menflat model: pump currents", PUMP.format(sweeps=pump_sweeps())), folder, "pump")
+    up, down = {}, {}
+    for trim in TRIMS:
+        for side, target in (("up", up), ("dn", down)):
+            data = read_sweep(folder / f"pump_{side}_trim{trim}.txt", "i(vtune)")
+            # Current into the tune source is positive when the pump sources.
+            current = data if side == "up" else -data
+            for step, value in enumerate(current):
+                target[(trim, step)] = float(value)
+        print(f"pump trim {trim}: up {up[(trim, 6)] * 1e6:.1f} uA, dn {down[(trim, 6)] * 1e6:.1f} uA at 0.6 V", flush=True)
+    return up, down
+
+
+def read_sweep(path, name):
+    """One column of a DC sweep written by wrdata, checked to hold one value per tune step."""
+    path = Path(path)
+    if not path.exists():
+        raise FitError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    header = [word.lower() for word in lines[0].split()] if lines else []
+    if name not in header:
+        raise FitError(f"{path} has no column {name}")
+    try:
+        rows = [[float(word) for word in line.split()] for line in lines[1:] if line.strip()]
+    except ValueError as error:
+        raise FitError(f"{path}: {error}") from None
+    if len(rows) != len(TUNES) or any(len(row) != len(header) for row in rows):
+        raise FitError(f"{path} holds {len(rows)} rows, not {len(TUNES)}")
+    sweep = np.array([row[0] for row in rows])
+    if not np.allclose(sweep, TUNES, atol=1e-6):
+        raise FitError(f"{path} is not a sweep of tune from 0 to 1.2 V")
+    return np.array([row[header.index(name)] for row in rows])
+
+
+# PFD pulse widths and the wide flag, one cycle for each fb offset
+PFD = """
+vsupply vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+vclampoff clamp 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 {{vdd}}
+vtune tune 0 0.6
+vrefsource refsource 0 pwl({ref_pwl})
+rref refsource ref 50
+vfbsource fbsource 0 pwl({fb_pwl})
+rfb fbsource fb 50
+xrefload ref 0 cparasitic C=5f
+xfbload fb 0 cparasitic C=5f
+xbias vdd en icp itail icml ildo_osc ildo_clk vref vclamp 0 bias
+xpfd ref fb up upb dn dnb wide vdd 0 pfd
+xcp up upb dn dnb en clamp trim1 trim0 icp vclamp tune vdd 0 cp
+xwideload wide 0 cparasitic C=5f
+.ic v(xpfd.qbu)={{vdd}} v(xpfd.qbd)={{vdd}}
+.option method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+save v(ref) v(fb) v(up) v(dn) v(wide)
+tran 5p {stop} 0 5p
+wrdata pfd.txt v(ref) v(fb) v(up) v(dn) v(wide)
+quit
+.endc
+"""
+PFD_PERIOD = 6.4e-9
+PFD_FIRST = 5e-9
+PFD_EDGE = 40e-12
+PFD_OFFSETS = tuple(round(0.1 * step, 1) for step in range(-10, 11))
+
+
+def pulse_pwl(edges, high, period, edge=PFD_EDGE):
+    """Square wave with one rising edge at each given time, high for half a period."""
+    pairs = [(0.0, 0.0)]
+    for time in edges:
+        pairs += [(time, 0.0), (time + edge, high), (time + period / 2, high), (time + period / 2 + edge, 0.0)]
+    return " ".join(f"{time:.6g} {volts}" for time, volts in pairs)
+
+
+def pfd_fit(folder):
+    """Reset delay, wide threshold and the pulse widths they come from."""
+    folder = Path(folder)
+    volts = float(spice.corner()["vdd"])
+    references = [PFD_FIRST + (index + 2) * PFD_PERIOD for index in range(len(PFD_OFFSETS))]
+    # Two aligned cycles first, so the PFD starts from its steady state.
+    references = [PFD_FIRST, PFD_FIRST + PFD_PERIOD] + references
+    offsets = (0.0, 0.0) + PFD_OFFSETS
+    feedback = [time + offset * 1e-9 for time, offset in zip(references, offsets)]
+    stop = references[-1] + PFD_PERIOD
+    (folder / "pfd.txt").unlink(missing_ok=True)
+    body = PFD.format(ref_pwl=pulse_pwl(references, volts, PFD_PERIOD), fb_pwl=pulse_pwl(feedback, volts, PFD_PERIOD),
+                      stop=f"{stop:.6g}")
+    spice.run(spice.deck("menflat model: pfd pulses and wide flag", body), folder, "pfd")
+    data = measure.read_table(folder / "pfd.txt", ["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(wide)"])
+    rows = []
+    for reference, offset in zip(references[2:], PFD_OFFSETS):
+        start, stop = reference - 1.2e-9, reference + PFD_PERIOD - 1.2e-9
+        up = pulse_width(data, "v(up)", volts / 2, start, stop)
+        down = pulse_width(data, "v(dn)", volts / 2, start, stop)
+        flag = float(np.interp(reference + PFD_PERIOD - 1.5e-9, data["time"], data["v(wide)"])) > volts / 2
+        rows.append((offset, up, down, flag))
+    return pfd_figures(rows)
+
+
+def pulse_width(data, name, level, start, stop):
+    """Width of the first high pulse of a signal that rises between start and stop."""
+    rises = measure.crossings(data["time"], data[name], level, "rise")
+    falls = measure.crossings(data["time"], data[name], level, "fall")
+    rises = rises[(rises >= start) & (rises < stop)]
+    if len(rises) == 0:
+        raise FitError(f"{name} gives no pulse between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    after = falls[falls > rises[0]]
+    if len(after) == 0:
+        raise FitError(f"{name} does not fall after {rises[0] * 1e9:.2f} ns")
+    return float(after[0] - rises[0])
+
+
+def pfd_figures(rows):
+    """rows: (fb offset in ns, up width, dn width, wide flag). The reset delay is the mean width at zero offset.
+
+    The wide threshold is the width midway between the widest unflagged pulse and the narrowest flagged one, taken on
+    each side (up for a late fb, dn for an early one); the smaller of the two is returned."""
+    aligned = [row for row in rows if abs(row[0]) < 1e-9]
+    if not aligned:
+        raise FitError("no aligned cycle among the PFD rows")
+    reset = float(np.mean([(row[1] + row[2]) / 2 for row in aligned]))
+    thresholds = {}
+    for side, sign, index in (("up", 1, 1), ("dn", -1, 2)):
+        cases = sorted((row[index], row[3]) for row in rows if sign * row[0] > 0)
+        flagged = [width for width, flag in cases if flag]
+        quiet = [width for width, flag in cases if not flag]
+        if not flagged or not quiet:
+            raise FitError(f"the {side} side never {'sets' if not flagged else 'clears'} wide over the offsets run")
+        if max(quiet) > min(flagged):
+            raise FitError(f"wide on the {side} side is not monotonic in pulse width")
+        thresholds[side] = (max(quiet) + min(flagged)) / 2
+    return {"pfd_reset": reset, "wide_threshold": min(thresholds.values()),
+            "wide_up": thresholds["up"], "wide_dn": thresholds["dn"]}
+
+
+# Filter and tune-node loads by AC
+FILTER = """
+vsupply vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+voff off 0 0
+vupb upb 0 {{vdd}}
+vdnb dnb 0 {{vdd}}
+vtune tune 0 dc {tune} ac 1
+xbias vdd en icp itail icml ildo_osc ildo_clk vref vclamp 0 bias
+xldo_osc vdd en vref ildo_osc vreg 0 ldo
+iload vreg 0 5m
+xlpf tune vreg lpf
+xcp off upb off dnb en off off en icp vclamp tune vdd 0 cp
+xcoil outp outn vreg coil
+xbank outp outn tune off off off off vreg vdd 0 bank
+.control
+set wr_singlescale
+set wr_vecnames
+ac dec 10 1k 10g
+let admittance = -i(vtune)
+wrdata filter.txt real(admittance) imag(admittance)
+quit
+.endc
+"""
+
+
+def filter_fit(folder, tune=0.6):
+    """R, C1 and C2 of the filter with the pump and bank loads on tune, from the tune node's admittance."""
+    folder = Path(folder)
+    (folder / "filter.txt").unlink(missing_ok=True)
+    spice.run(spice.deck("menflat model: filter by AC", FILTER.format(tune=tune)), folder, "filter")
+    path = folder / "filter.txt"
+    if not path.exists():
+        raise FitError(f"{path} is missing")
+    rows = [line.split() for line in path.read_text().splitlines()[1:] if line.strip()]
+    try:
+        data = np.array([[float(word) for word in row] for row in rows])
+    except ValueError as error:
+        raise FitError(f"{path}: {error}") from None
+    if data.ndim != 2 or data.shape[0] < 20:
+        raise FitError(f"{path} holds too few points")
+    if data.shape[1] != 3:
+        raise FitError(f"{path} is not a table of frequency, real and imaginary parts")
+    frequency, admittance = data[:, 0], data[:, 1] + 1j * data[:, 2]
+    return fit_filter(frequency, admittance)
+
+
+def filter_admittance(frequency, r, c1, c2):
+    omega = 2j * np.pi * np.asarray(frequency)
+    return omega * c2 + 1 / (r + 1 / (omega * c1))
+
+
+def fit_filter(frequency, admittance):
+    """R, C1 and C2 that best give the measured admittance, fitted on a log scale."""
+    frequency, admittance = np.asarray(frequency, float), np.asarray(admittance, complex)
+    if len(frequency) < 5 or not np.all(np.isfinite(admittance)):
+        raise FitError("the filter admittance is short or not finite")
+    low = admittance.imag[0] / (2 * np.pi * frequency[0])
+    high = admittance.imag[-1] / (2 * np.pi * frequency[-1])
+    if low <= 0 or high <= 0:
+        raise FitError("the tune node does not look capacitive")
+    start = np.log([1e4, max(low - high, low / 2), high])
+
+    def residual(logs):
+        model = filter_admittance(frequency, *np.exp(logs))
+        return np.concatenate([np.log(np.abs(model) / np.abs(admittance)), np.angle(model / admittance)])
+
+    result = least_squares(residual, start, x_scale=1.0)
+    r, c1, c2 = np.exp(result.x)
+    if np.max(np.abs(result.fun)) > 0.05:
+        raise FitError(f"the filter does not fit R, C1 and C2 (worst residual {np.max(np.abs(result.fun)):.3f})")
+    return {"filter_r": float(r), "filter_c1": float(c1), "filter_c2": float(c2)}
+
+
+# Regulators: rejection by AC, levels and start times
+REGULATORS = """
+vsupply vdd 0 dc {{vdd}} ac 1
+ven en 0 pwl(0 0 {enable} 0 {enable_end} {{vdd}})
+xbias vdd en icp itail icml ildo_osc ildo_clk vref vclamp 0 bias
+xldo_osc vdd en vref ildo_osc vreg 0 ldo
+xldo_clk vdd en vref ildo_clk vclk 0 ldo
+iosc vreg 0 5m
+iclk vclk 0 2m
+vicp icp icpd 0
+xicp icpd icpd 0 0 sg13_lv_nmos w=10u l=1u ng=2
+xtail itail itail 0 0 sg13_lv_nmos w=10u l=1u ng=2
+xcml icml icml 0 0 sg13_lv_nmos w=10u l=1u ng=2
+.option method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1n {stop}
+wrdata start.txt v(en) v(vreg) v(vclk) v(vref) v(vclamp) i(vicp)
+destroy all
+alter @ven[pwl] = [ 0 {volts} 1 {volts} ]
+op
+echo "level vreg $&v(vreg) vclk $&v(vclk) vref $&v(vref) vclamp $&v(vclamp)"
+ac dec 20 0.5meg 100meg
+wrdata rejection.txt mag(v(vreg)) mag(v(vclk))
+quit
+.endc
+"""
+ENABLE_AT = 100e-9
+START_STOP = 4e-6
+
+
+def regulator_fit(folder):
+    folder = Path(folder)
+    for name in ("start.txt", "levels.txt", "rejection.txt"):
+        (folder / name).unlink(missing_ok=True)
+    volts = float(spice.corner()["vdd"])
+    body = REGULATORS.format(enable=f"{ENABLE_AT:g}", enable_end=f"{ENABLE_AT + 30e-12:g}", stop=f"{START_STOP:g}",
+                             volts=volts)
+    log = spice.run(spice.deck("menflat model: regulators and bias", body), folder, "regulators")
+    start = measure.read_table(folder / "start.txt", ["v(en)", "v(vreg)", "v(vclk)", "v(vref)", "v(vclamp)", "i(vicp)"])
+    levels = read_levels(log)
+    rejection = read_columns(folder / "rejection.txt", 3)
+    result = {"vreg": levels["vreg"], "vclk": levels["vclk"], "vclamp": levels["vclamp"], "vref": levels["vref"],
+              "rejection_hz": rejection[:, 0], "rejection_osc": rejection[:, 1], "rejection_clk": rejection[:, 2]}
+    time = start["time"]
+    result["bias_start"] = max(settle_time(time, start["v(vref)"], 0.02, ENABLE_AT),
+                               settle_time(time, start["i(vicp)"], 0.05, ENABLE_AT))
+    result["ldo_start"] = max(settle_time(time, start["v(vreg)"], 0.02, ENABLE_AT),
+                              settle_time(time, start["v(vclk)"], 0.02, ENABLE_AT))
+    return result
+
+
+def read_levels(log):
+    """The regulated levels that the regulator deck echoes."""
+    found = re.findall(r"^level vreg (\S+) vclk (\S+) vref (\S+) vclamp (\S+)\s*$", log, re.M)
+    if len(found) != 1:
+        raise FitError("the regulator deck printed no levels line")
+    try:
+        values = [float(word) for word in found[0]]
+    except ValueError:
+        raise FitError(f"the levels line is garbled: {found[0]}") from None
+    return dict(zip(("vreg", "vclk", "vref", "vclamp"), values))
+
+
+def read_columns(path, count):
+    """A wrdata table of numbers with count columns after its header."""
+    path = Path(path)
+    if not path.exists():
+        raise FitError(f"{path} is missing")
+    lines = [line for line in path.read_text().splitlines()[1:] if line.strip()]
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines])
+    except ValueError as error:
+        raise FitError(f"{path}: {error}") from None
+    if data.ndim != 2 or len(data) == 0 or data.shape[1] != count:
+        raise FitError(f"{path} is not a table of {count} columns")
+    return data
+
+
+def settle_time(time, value, tolerance, enable):
+    """Time after enable at which value enters, for good, the band of tolerance (a fraction) around its final value."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    final = value[-1]
+    if final == 0:
+        raise FitError("a start waveform ends at zero")
+    outside = np.nonzero(np.abs(value - final) > tolerance * abs(final))[0]
+    if len(outside) == 0:
+        return 0.0
+    if outside[-1] == len(value) - 1 or time[outside[-1] + 1] > time[-1] - 0.2 * (time[-1] - enable):
+        raise FitError("a start waveform has not settled by the end of the run")
+    return max(float(time[outside[-1] + 1]) - enable, 0.0)
+
+
+def rejection_at(frequency, table_hz, table_gain):
+    """Supply-to-output gain (V/V) at frequency, log-interpolated."""
+    if frequency < table_hz[0] or frequency > table_hz[-1]:
+        raise FitError(f"{frequency:g} Hz is outside the rejection table")
+    return float(np.exp(np.interp(np.log(frequency), np.log(table_hz), np.log(table_gain))))
+
+
+# Pump recovery after en rises
+ENABLE = """
+vsupply vdd 0 {{vdd}}
+vbiasen biasen 0 {{vdd}}
+ven en 0 pwl(0 0 {enable} 0 {enable_end} {{vdd}})
+vclampoff clamp 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 {{vdd}}
+vhigh high 0 {{vdd}}
+vlow low 0 0
+vtuneup tuneup 0 0.6
+vtunedn tunedn 0 0.6
+xbiasup vdd biasen icpu itailu icmlu ildo1u ildo2u vrefu vclampu 0 bias
+xbiasdn vdd biasen icpd itaild icmld ildo1d ildo2d vrefd vclampd 0 bias
+xcpup high low low high en clamp trim1 trim0 icpu vclampu tuneup vdd 0 cp
+xcpdn low high high low en clamp trim1 trim0 icpd vclampd tunedn vdd 0 cp
+.option method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+tran 50p {stop} 0 200p
+wrdata enable.txt i(vtuneup) i(vtunedn)
+quit
+.endc
+"""
+
+
+def enable_fit(folder):
+    """Time from en rising to the up and down currents within 5% of their final values, the later of the two."""
+    folder = Path(folder)
+    (folder / "enable.txt").unlink(missing_ok=True)
+    enable = 1.5e-6
+    body = ENABLE.format(enable=f"{enable:g}", enable_end=f"{enable + 30e-12:g}", stop=f"{enable + 400e-9:g}")
+    spice.run(spice.deck("menflat model: pump recovery after en", body), folder, "enable")
+    data = measure.read_table(folder / "enable.txt", ["i(vtuneup)", "i(vtunedn)"])
+    after = data["time"] >= enable
+    times = [settle_time(data["time"][after], data[name][after], 0.05, enable) for name in ("i(vtuneup)", "i(vtunedn)")]
+    return {"cp_enable": max(times)}
+
+
+# Divider chain: delays, supply sensitivities and the fabric period pattern
+DIVIDERS = """
+vreg vreg 0 pwl({vreg_pwl})
+vclk vclk 0 pwl({vclk_pwl})
+vsupply vdd 0 pwl({vdd_pwl})
+vcore vcore 0 {{vdd}}
+ven en 0 {{vdd}}
+xbias vcore en icp itail icml ildo_osc ildo_clk vref vclamp 0 bias
+xicp icp icp 0 0 sg13_lv_nmos w=2u l=1u
+vsp sp 0 sin({vreg_dc} {swing} {frequency})
+vsn sn 0 sin({vreg_dc} -{swing} {frequency})
+rsp sp outp 100
+rsn sn outn 100
+{chain}
+xfabric clk_fab 0 cap_cmim w=11.4u l=11.4u
+xfbload fb 0 cparasitic C=5f
+xtapload tap 0 cparasitic C=5f
+.option method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+save {saved}
+tran {step} {stop} 0 {step}
+wrdata dividers.txt {saved}
+quit
+.endc
+"""
+DIVIDER_FREQUENCY = 5.0e9
+DIVIDER_SWING = 0.3
+DIVIDER_STEP = 1e-12
+DIVIDER_START = 14e-9
+DIVIDER_INTERVAL = 12.8e-9
+SUPPLY_STEP = 0.01
+CASES = (("nominal", 0, 0, 0), ("vclk_up", 0, 1, 0), ("vclk_down", 0, -1, 0), ("vdd_up", 0, 0, 1),
+         ("vdd_down", 0, 0, -1), ("vreg_up", 1, 0, 0), ("vreg_down", -1, 0, 0))
+PORTS = {"cmldiv": (("inp", "inn"), ("outp", "outn")), "fabbuf": (("inp", "inn"), ("ck",)), "tspc": (("ck",), ("q", "qb")),
+         "fabdrv": (("in",), ("out",))}
+PORT_ORDER = {"cmldiv": ("inp", "inn", "outp", "outn", "ibias", "vreg", "vss"), "fabbuf": ("inp", "inn", "ck", "vclk", "vss"),
+              "tspc": ("ck", "rst", "q", "qb", "vdd", "vss"), "fabdrv": ("in", "out", "vclk", "vdd", "vss")}
+
+
+def chain_lines(top=None):
+    """The divider-path instances of the analog top, with the hold line tied low and vss to ground.
+
+    Instances clocked from the reference are left out, because the bench drives no reference."""
+    text = Path(top or spice.ROOT / "spice" / "menflat.spice").read_text()
+    lines, instances = [], []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        cell = words[-1]
+        if cell not in DIVIDER_CELLS and not cell.startswith(("div", "tspc", "fab")):
+            continue
+        if cell not in PORT_ORDER:
+            raise FitError(f"the analog top has a divider-path cell {cell} whose ports the model does not know")
+        nets = ["0" if net in ("vss", "hold") else net for net in words[1:-1]]
+        if "ref" in nets:
+            continue
+        lines.append(" ".join([words[0], *nets, cell]))
+        instances.append((words[0], cell, dict(zip(PORT_ORDER[cell], nets))))
+    if not instances:
+        raise FitError("no divider-path instance in the analog top")
+    return lines, instances
+
+
+def drivers(instances):
+    """For each output net, the input nets of the instance that drives it."""
+    found = {}
+    for name, cell, ports in instances:
+        inputs, outputs = PORTS[cell]
+        for port in outputs:
+            found[ports[port]] = tuple(ports[port_name] for port_name in inputs)
+    return found
+
+
+def supply_pwl(dc, shifts):
+    """A supply that sits at dc, then at dc plus each shift in turn, one interval each."""
+    pairs, time = [(0.0, dc)], DIVIDER_START
+    for shift in shifts:
+        level = dc + shift * SUPPLY_STEP
+        pairs += [(time, pairs[-1][1]), (time + 100e-12, level)]
+        time += DIVIDER_INTERVAL
+    return " ".join(f"{time:.6g} {volts:.6g}" for time, volts in pairs)
+
+
+def divider_fit(folder, vreg, vclk):
+    """Delays from the oscillator to fb and to the tap, and delay per mV of each supply on the fabric and fb paths."""
+    folder = Path(folder)
+    (folder / "dividers.txt").unlink(missing_ok=True)
+    lines, instances = chain_lines()
+    volts = float(spice.corner()["vdd"])
+    path_nets = sorted({net for _, _, ports in instances for net in ports.values()} - {"0", "vdd", "vclk", "vreg", "icml", "ibias"})
+    saved = " ".join(f"v({net})" for net in ["outp", "outn", *path_nets, "clk_fab", "fb", "tap"] if net not in ("outp", "outn") or True)
+    saved = " ".join(dict.fromkeys(saved.split()))
+    stop = DIVIDER_START + len(CASES) * DIVIDER_INTERVAL
+    body = DIVIDERS.format(vreg_pwl=supply_pwl(vreg, [case[1] for case in CASES]),
+                           vclk_pwl=supply_pwl(vclk, [case[2] for case in CASES]),
+                           vdd_pwl=supply_pwl(volts, [case[3] for case in CASES]),
+                           vreg_dc=f"{vreg:.5g}", swing=DIVIDER_SWING, frequency=f"{DIVIDER_FREQUENCY:g}",
+                           chain="\n".join(line.replace(" icml ", " icp ") for line in lines),
+                           saved=saved, step=f"{DIVIDER_STEP:g}", stop=f"{stop:.6g}")
+    spice.run(spice.deck("menflat model: divider delays and supply sensitivity", body), folder, "dividers", minutes=40)
+    data = measure.read_table(folder / "dividers.txt", saved.split())
+    return divider_figures(data, drivers(instances), volts)
+
+
+def edge_times(data, net):
+    """Crossings of a net at the middle of its swing (differential pairs at zero), as (times, rising flags)."""
+    time = data["time"]
+    if isinstance(net, tuple):
+        value = data[f"v({net[0]})"] - data[f"v({net[1]})"]
+        level = 0.0
+    else:
+        value = data[f"v({net})"]
+        settled = value[time > DIVIDER_START / 2]
+        level = (np.max(settled) + np.min(settled)) / 2
+    rises = measure.crossings(time, value, level, "rise")
+    falls = measure.crossings(time, value, level, "fall")
+    times = np.concatenate([rises, falls])
+    flags = np.concatenate([np.ones(len(rises), bool), np.zeros(len(falls), bool)])
+    order = np.argsort(times)
+    return times[order], flags[order]
+
+
+def walk_back(edge, net, sources, edges, oscillator):
+    """Follow an output edge back through the chain to the oscillator's rising crossing that launched it."""
+    while net != oscillator:
+        if net not in sources:
+            raise FitError(f"net {net} has no driver in the divider chain")
+        inputs = sources[net]
+        net = inputs if len(inputs) == 2 else inputs[0]
+        times, rising = edges[net]
+        before = np.nonzero(times < edge)[0]
+        if len(before) == 0:
+            raise FitError(f"no edge on {net} before {edge * 1e9:.3f} ns")
+        edge = times[before[-1]]
+        if net == oscillator and not rising[before[-1]]:
+            earlier = before[rising[before]]
+            if len(earlier) == 0:
+                raise FitError("no rising oscillator crossing before the chain's first edge")
+            edge = times[earlier[-1]]
+    return edge
+
+
+def divider_figures(data, sources, volts):
+    oscillator = ("outp", "outn")
+    edges = {oscillator: edge_times(data, oscillator)}
+    for net, inputs in sources.items():
+        edges[net] = edge_times(data, net)
+        for source in inputs:
+            if source not in ("outp", "outn"):
+                edges[source] = edge_times(data, source)
+    fabric_level = volts / 2
+    fabric = measure.crossings(data["time"], data["v(clk_fab)"], fabric_level, "rise")
+    feedback, _ = edge_times(data, "fb")
+    feedback = feedback[_]
+    tap, tap_rising = edge_times(data, "tap")
+    period = 1 / DIVIDER_FREQUENCY
+    results, delays = {}, {}
+    for index, (name, *_) in enumerate(CASES):
+        start = DIVIDER_START + index * DIVIDER_INTERVAL
+        window = (start + DIVIDER_INTERVAL / 3, start + DIVIDER_INTERVAL)
+        delays[name] = {}
+        for label, times in (("fabric", fabric), ("fb", feedback)):
+            inside = times[(times > window[0]) & (times <= window[1])]
+            if len(inside) == 0:
+                raise FitError(f"no {label} edge in the {name} interval")
+            delays[name][label] = float(np.mean([time - walk_back(time, "clk_fab" if label == "fabric" else "fb", sources,
+                                                                   edges, oscillator) for time in inside]))
+        if name == "nominal":
+            inside = tap[(tap > window[0]) & (tap <= window[1])]
+            results["tap_delay"] = float(np.mean([time - walk_back(time, "tap", sources, edges, oscillator) for time in inside]))
+            periods = np.diff(fabric[(fabric > start) & (fabric <= window[1])])
+            if len(periods) < 8:
+                raise FitError("too few fabric periods for the period pattern")
+            results["fabric_pattern"] = float(np.max(periods) - np.min(periods))
+    results["fb_delay"] = delays["nominal"]["fb"]
+    results["fabric_delay"] = delays["nominal"]["fabric"]
+    span = 2 * SUPPLY_STEP * 1e3
+    for supply in ("vclk", "vdd", "vreg"):
+        for label in ("fabric", "fb"):
+            results[f"{label}_per_mv_{supply}"] = (delays[f"{supply}_up"][label] - delays[f"{supply}_down"][label]) / span
+    for name, value in results.items():
+        print(f"divider {name}: {value * 1e12:.3f} ps{'/mV' if 'per_mv' in name else ''}", flush=True)
+    return results
+
+
+# Oscillator pushing from vreg, tune moving with vreg as the filter makes it
+PUSHING = """
+vsupply vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+{bands}
+vreg vreg 0 pwl(0 {low} {step_at} {low} {step_end} {high})
+vtune tune vreg {offset}
+xbias vdd en icp itail icml ildo_osc ildo_clk vref vclamp 0 bias
+xcoil outp outn vreg coil
+xvco outp outn itail 0 vco
+xbank outp outn tune band3 band2 band1 band0 vreg vdd 0 bank
+xcmldiv outp outn div2p div2n icml vreg 0 cmldiv
+xdivload1 div2p 0 cparasitic C=10f
+xdivload2 div2n 0 cparasitic C=10f
+xicp_load icp icp 0 0 sg13_lv_nmos w=2u l=1u
+.ic v(outp)={ic_high} v(outn)={ic_low}
+.option method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn)
+tran 4p {stop} 0 4p
+wrdata pushing.txt v(outp) v(outn)
+quit
+.endc
+"""
+
+
+def pushing_fit(folder, code, tune, vreg):
+    """Frequency change per volt of vreg (Hz/V) on one band, with tune held at its offset from vreg."""
+    folder = Path(folder)
+    (folder / "pushing.txt").unlink(missing_ok=True)
+    step_at = TANK_START + TANK_WINDOW
+    bands = "\n".join(f"vband{bit} band{bit} 0 {level}" for bit, level in enumerate(bits(code)))
+    body = PUSHING.format(bands=bands, low=f"{vreg - SUPPLY_STEP:.5g}", high=f"{vreg + SUPPLY_STEP:.5g}",
+                          step_at=f"{step_at:g}", step_end=f"{step_at + 100e-12:g}", offset=f"{tune - vreg:.5g}",
+                          ic_high=f"{vreg + 0.1:.4g}", ic_low=f"{vreg - 0.1:.4g}",
+                          stop=f"{step_at + 2 * TANK_SETTLE + TANK_WINDOW:g}")
+    spice.run(spice.deck(f"menflat model: pushing on band {code}", body), folder, "pushing")
+    data = measure.read_table(folder / "pushing.txt", ["v(outp)", "v(outn)"])
+    differential = data["v(outp)"] - data["v(outn)"]
+    low = measure.frequency(data["time"], differential, 0.0, TANK_START, step_at)
+    high = measure.frequency(data["time"], differential, 0.0, step_at + 2 * TANK_SETTLE, step_at + 2 * TANK_SETTLE + TANK_WINDOW)
+    pushing = (high - low) / (2 * SUPPLY_STEP)
+    print(f"pushing on band {code}: {pushing / 1e6:.1f} MHz/V", flush=True)
+    return pushing

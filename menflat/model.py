@@ -1,0 +1,397 @@
+"""Model bench: block fits, loop bandwidth, supply jitter and the time-domain runs"""
+
+import argparse
+import math
+import os
+import sys
+import time as clock
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+from scipy.optimize import brentq
+
+from menflat import fit, measure, spice
+
+DIVIDE = 32
+REFERENCES = (155.52e6, 156.25e6)
+TUNES = fit.TUNES
+SEARCH_TUNE = 0.6
+SEARCH_COUNTS = 16
+KEEP_COUNT = 510
+RIPPLE_PP = 10e-3
+RETURN_PHASES = 16
+WINDOW = (0.3, 0.9)
+
+# Trim code that a part of each process carries at every temperature (see the model note, trim rule).
+TRIM_BY_PROCESS = {"tt": 1, "ss": 1, "ff": 1}
+
+TABLES = {"tank_hz": (16, 13), "icp_up": (4, 13), "icp_dn": (4, 13)}
+SCALARS = ("filter_r", "filter_c1", "filter_c2", "pfd_reset", "wide_threshold", "fb_delay", "tap_delay", "cp_enable",
+           "ldo_start", "bias_start", "vclamp", "vreg")
+
+
+class ModelError(ValueError):
+    pass
+
+
+# Parameter file
+def write_params(path, params, comments):
+    lines = [f"# {line}" for line in comments]
+    for name, (codes, steps) in TABLES.items():
+        for first in range(codes):
+            for second in range(steps):
+                lines.append(f"{name} {first} {second} {params[name][(first, second)]:.9g}")
+    for name in SCALARS:
+        lines.append(f"{name} 0 0 {params[name]:.9g}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_params(path):
+    """Tables as dicts keyed by (I, J), scalars as floats; every entry of the interface must be there."""
+    path = Path(path)
+    if not path.exists():
+        raise ModelError(f"{path} is missing")
+    params = {name: {} for name in TABLES}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        words = line.split()
+        try:
+            name, first, second, value = words[0], int(words[1]), int(words[2]), float(words[3])
+        except (ValueError, IndexError):
+            raise ModelError(f"{path}:{number}: not NAME I J VALUE: {line!r}") from None
+        if len(words) != 4 or not math.isfinite(value):
+            raise ModelError(f"{path}:{number}: not NAME I J VALUE: {line!r}")
+        if name in TABLES:
+            codes, steps = TABLES[name]
+            if not (0 <= first < codes and 0 <= second < steps):
+                raise ModelError(f"{path}:{number}: {name} index {first} {second} out of range")
+            params[name][(first, second)] = value
+        elif name in SCALARS:
+            if (first, second) != (0, 0):
+                raise ModelError(f"{path}:{number}: scalar {name} needs indices 0 0")
+            params[name] = value
+        else:
+            raise ModelError(f"{path}:{number}: unknown entry {name}")
+    for name, (codes, steps) in TABLES.items():
+        if len(params[name]) != codes * steps:
+            raise ModelError(f"{path}: {name} has {len(params[name])} of {codes * steps} entries")
+    missing = [name for name in SCALARS if name not in params]
+    if missing:
+        raise ModelError(f"{path}: no {', '.join(missing)}")
+    return params
+
+
+# Tables against tune
+def row(table, first):
+    return np.array([table[(first, step)] for step in range(len(TUNES))])
+
+
+def frequency_at(params, code, tune):
+    return float(CubicSpline(TUNES, row(params["tank_hz"], code))(tune))
+
+
+def kvco_at(params, code, tune):
+    """Tank slope (Hz/V) at a tune voltage, from a cubic spline through the 0.1 V table."""
+    return float(CubicSpline(TUNES, row(params["tank_hz"], code))(tune, 1))
+
+
+def icp_at(params, trim, tune):
+    """Mean of the up and down currents (A) at a tune voltage."""
+    up = np.interp(tune, TUNES, row(params["icp_up"], trim))
+    down = np.interp(tune, TUNES, row(params["icp_dn"], trim))
+    return float((up + down) / 2)
+
+
+def lock_tune(params, code, target):
+    """Lowest tune on the rising part of the band's curve at which it reaches target, or None."""
+    values = row(params["tank_hz"], code)
+    for step in range(len(TUNES) - 1):
+        low, high = values[step], values[step + 1]
+        if high > low and low <= target <= high:
+            spline = CubicSpline(TUNES, values)
+            return float(brentq(lambda tune: spline(tune) - target, TUNES[step], TUNES[step + 1]))
+    return None
+
+
+# Band search as the sequencer runs it
+def count(frequency, reference):
+    """Both edges of the ÷16 tap over a 128-reference-cycle window."""
+    return int(math.floor(SEARCH_COUNTS * frequency / reference + 1e-9))
+
+
+def calibrate(params, reference):
+    """Band code from the binary search at tune 0.6 V: a bit is kept while the count stays at or above 510.
+
+    Returns the code and its final count."""
+    code = 0
+    for bit in (8, 4, 2, 1):
+        trial = code | bit
+        if count(frequency_at(params, trial, SEARCH_TUNE), reference) >= KEEP_COUNT:
+            code = trial
+    return code, count(frequency_at(params, code, SEARCH_TUNE), reference)
+
+
+# Linear loop in the phase domain
+def open_loop(frequency, kvco, icp, r, c1, c2, divide=DIVIDE):
+    """Loop gain of the type II, third-order loop: Icp·Z(s)·Kvco/(N·s), with Kvco in Hz/V."""
+    s = 2j * np.pi * np.asarray(frequency, float)
+    impedance = (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
+    return icp * impedance * kvco / (divide * s)
+
+
+def closed_loop(frequency, kvco, icp, r, c1, c2, divide=DIVIDE):
+    """Reference (or feedback delay) to output phase, one at low frequency."""
+    gain = open_loop(frequency, kvco, icp, r, c1, c2, divide)
+    return gain / (1 + gain)
+
+
+def bandwidth(kvco, icp, r, c1, c2, divide=DIVIDE):
+    """Closed-loop -3 dB frequency (Hz) and peaking (dB)."""
+    if kvco <= 0 or icp <= 0:
+        raise ModelError(f"no loop with Kvco {kvco:g} Hz/V and Icp {icp:g} A")
+    grid = np.geomspace(1e3, 1e10, 3000)
+    magnitude = np.abs(closed_loop(grid, kvco, icp, r, c1, c2, divide))
+    peak = int(np.argmax(magnitude))
+    below = np.nonzero(magnitude[peak:] < 1 / math.sqrt(2))[0]
+    if len(below) == 0:
+        raise ModelError("the closed loop does not fall 3 dB below 10 GHz")
+    index = peak + int(below[0])
+
+    def excess(logf):
+        return abs(closed_loop(10 ** logf, kvco, icp, r, c1, c2, divide)) - 1 / math.sqrt(2)
+
+    edge = 10 ** brentq(excess, math.log10(grid[index - 1]), math.log10(grid[index]))
+    return edge, 20 * math.log10(max(magnitude[peak], 1.0))
+
+
+def cases(params, trim):
+    """Every band at tune 0.6 V, and the calibrated band at its lock point for each reference."""
+    found = []
+    for code in range(16):
+        found.append({"case": f"band {code} at 0.6 V", "code": code, "tune": SEARCH_TUNE})
+    for reference in REFERENCES:
+        code, final = calibrate(params, reference)
+        tune = lock_tune(params, code, DIVIDE * reference)
+        label = f"{reference / 1e6:.2f} MHz, band {code} (count {final})"
+        if tune is None:
+            raise ModelError(f"{label}: the band does not reach {DIVIDE * reference / 1e9:.4f} GHz from 0 to 1.2 V")
+        found.append({"case": f"{label} at its lock point", "code": code, "tune": tune, "reference": reference})
+    for case in found:
+        case["kvco"] = kvco_at(params, case["code"], case["tune"])
+        case["icp"] = icp_at(params, trim, case["tune"])
+        case["bw"], case["peaking"] = bandwidth(case["kvco"], case["icp"], params["filter_r"], params["filter_c1"],
+                                                params["filter_c2"])
+        case["trim"] = trim
+    return found
+
+
+def bandwidth_figures(found):
+    low = min(found, key=lambda case: case["bw"])
+    high = max(found, key=lambda case: case["bw"])
+    peak = max(found, key=lambda case: case["peaking"])
+    return {"bw_min_mhz": (low["bw"] / 1e6, low), "bw_max_mhz": (high["bw"] / 1e6, high),
+            "peaking_db": (peak["peaking"], peak)}
+
+
+def trim_for(process):
+    if process not in TRIM_BY_PROCESS:
+        raise ModelError(f"no trim code for process {process}")
+    return TRIM_BY_PROCESS[process]
+
+
+def best_trim(case_sets):
+    """The code whose worst bandwidth lies deepest inside 3.5 to 6.5 MHz, in ratio, over every case set given."""
+    scores = {}
+    for trim, found in case_sets.items():
+        bws = [case["bw"] for found_cases in found for case in found_cases]
+        scores[trim] = min(math.log(min(bws) / 3.5e6), math.log(6.5e6 / max(bws)))
+    return max(scores, key=scores.get), scores
+
+
+# Supply jitter
+def supply_jitter(frequency, fits, case):
+    """Fabric jitter (s pk-pk) for RIPPLE_PP on the 1.2 V rail at one ripple frequency, by term."""
+    h = complex(closed_loop(frequency, case["kvco"], case["icp"], fits["filter_r"], fits["filter_c1"], fits["filter_c2"]))
+    osc = fit.rejection_at(frequency, fits["rejection_hz"], fits["rejection_osc"])
+    clk = fit.rejection_at(frequency, fits["rejection_hz"], fits["rejection_clk"])
+    millivolts = RIPPLE_PP * 1e3
+    terms = {
+        "vclk_paths": millivolts * clk * abs(fits["fabric_per_mv_vclk"] - h * fits["fb_per_mv_vclk"]),
+        "vreg_paths": millivolts * osc * abs(fits["fabric_per_mv_vreg"] - h * fits["fb_per_mv_vreg"]),
+        "vdd_paths": millivolts * abs(fits["fabric_per_mv_vdd"] - h * fits["fb_per_mv_vdd"]),
+        # Peak-to-peak phase of the pushed oscillator, in time, through the loop's high-pass.
+        "pushing": 2 * abs(fits["pushing"]) * (RIPPLE_PP / 2) * osc * abs(1 - h)
+        / (2 * math.pi * frequency * case["frequency"]),
+        "pattern": fits["fabric_pattern"],
+    }
+    return terms
+
+
+def jitter_sweep(fits, found, frequencies=fit.RIPPLE_FREQUENCIES):
+    """Worst total over the ripple frequencies and the lock cases given: (seconds, frequency, case, terms)."""
+    worst = None
+    for case in found:
+        for frequency in frequencies:
+            terms = supply_jitter(frequency, fits, case)
+            total = sum(terms.values())
+            if worst is None or total > worst[0]:
+                worst = (total, frequency, case, terms)
+    if worst is None:
+        raise ModelError("no case or frequency for the supply jitter")
+    return worst
+
+
+# Time-domain runs on the real-number model
+def runner():
+    try:
+        from menflat import logic
+    except ImportError:
+        raise ModelError("menflat.logic is missing, so the real-number model cannot run") from None
+    if not hasattr(logic, "run_model"):
+        raise ModelError("menflat.logic has no run_model")
+    return logic.run_model
+
+
+def time_figures(params_path, folder, run=None):
+    """Cold start at 155.52 MHz, and relock over 16 return phases after a 2 us loss."""
+    run = run or runner()
+    folder = Path(folder)
+    reference = REFERENCES[0]
+    cold = run(str(params_path), "cold_start", folder / "cold_start", fref_hz=reference)
+    figures = {"cold_start_us": need(cold, "cold_start_us", "cold_start")}
+    if need(cold, "cal_fail", "cold_start"):
+        raise ModelError("calibration failed in the cold start")
+    relocks, changes, detects = [], [], []
+    for index in range(RETURN_PHASES):
+        phase = index / RETURN_PHASES
+        result = run(str(params_path), "relock", folder / f"relock_{index:02d}", fref_hz=reference, return_phase=phase,
+                     loss_us=2)
+        relocks.append((need(result, "relock_us", "relock"), phase))
+        changes.append(need(result, "codes_changed", "relock"))
+        detects.append(need(result, "lor_detect_periods", "relock"))
+    worst = max(relocks)
+    figures.update(relock_us=worst[0], relock_phase=worst[1], codes_changed=max(changes), lor_detect_periods=max(detects))
+    return figures
+
+
+def need(result, name, scenario):
+    if not isinstance(result, dict) or name not in result:
+        raise ModelError(f"the {scenario} run returned no {name}")
+    value = result[name]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ModelError(f"the {scenario} run returned {name} = {value!r}")
+    return value
+
+
+def step_response(params, band, trim, tune, step_s, cycles, fref_hz, folder, run=None):
+    """Phase error (s) at each reference edge after a reference phase step, from the real-number model."""
+    run = run or runner()
+    result = run(str(params), "phase_step", str(folder), fref_hz=fref_hz, band=band, trim=trim, tune=tune,
+                 step_s=step_s, cycles=cycles)
+    if not isinstance(result, dict) or "errors" not in result:
+        raise ModelError("the phase_step run returned no errors")
+    errors = np.asarray(result["errors"], float)
+    if errors.ndim != 1 or len(errors) == 0 or not np.all(np.isfinite(errors)):
+        raise ModelError("the phase_step errors are empty or not finite")
+    return errors
+
+
+def model_error_pct(transistor_errors, model_errors, step):
+    """Largest difference of two phase-step responses, edge by edge, as a percentage of the step."""
+    transistor, model = np.asarray(transistor_errors, float), np.asarray(model_errors, float)
+    if transistor.ndim != 1 or model.ndim != 1 or len(transistor) == 0:
+        raise ModelError("phase-step responses must be non-empty lists")
+    if len(transistor) != len(model):
+        raise ModelError(f"responses of {len(transistor)} and {len(model)} edges cannot be compared")
+    if not (np.all(np.isfinite(transistor)) and np.all(np.isfinite(model))):
+        raise ModelError("a phase-step response holds a value that is not finite")
+    if step == 0 or not math.isfinite(step):
+        raise ModelError("the step must be finite and non-zero")
+    return 100 * float(np.max(np.abs(transistor - model))) / abs(step)
+
+
+# Bench
+def measure_blocks(folder, workers=1):
+    """Every block run at the corner, in turn."""
+    fits = {}
+    print("regulators and bias: levels, start and rejection", flush=True)
+    fits.update(fit.regulator_fit(folder))
+    print("filter: R, C1 and C2 by AC on the tune node", flush=True)
+    fits.update(fit.filter_fit(folder))
+    print("pump: up and down currents against tune, every trim", flush=True)
+    fits["icp_up"], fits["icp_dn"] = fit.pump_table(folder)
+    print("pump: recovery after en", flush=True)
+    fits.update(fit.enable_fit(folder))
+    print("pfd: pulse widths and wide flag", flush=True)
+    fits.update(fit.pfd_fit(folder))
+    print("dividers: delays, supply sensitivity and fabric pattern", flush=True)
+    fits.update(fit.divider_fit(folder, fits["vreg"], fits["vclk"]))
+    print("tank: 16 band codes, tune 0 to 1.2 V", flush=True)
+    fits["tank_hz"] = fit.tank_table(folder, workers=workers)
+    return fits
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", help="run folder")
+    parser.add_argument("--workers", type=int, default=int(os.environ.get("MENFLAT_WORKERS", "1")),
+                        help="ngspice processes for the tank table")
+    arguments = parser.parse_args()
+    folder = Path(arguments.out or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "run" / "model").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    corner = spice.corner()
+    started = clock.time()
+    failures = []
+
+    try:
+        fits = measure_blocks(folder, arguments.workers)
+        trim = trim_for(corner["process"])
+        found = cases(fits, trim)
+        lock_cases = [case for case in found if "reference" in case]
+        band, tune = lock_cases[-1]["code"], lock_cases[-1]["tune"]
+        print(f"pushing: band {band} at tune {tune:.3f} V", flush=True)
+        fits["pushing"] = fit.pushing_fit(folder, band, tune, fits["vreg"])
+    except (spice.SimulationError, measure.MeasureError, fit.FitError, ModelError) as error:
+        sys.exit(f"model: {error}")
+
+    params_path = folder / "model_params.txt"
+    write_params(params_path, fits, [
+        f"fitted by menflat.model at corner {corner['name']} ({corner['process']}, {corner['vdd']} V, {corner['temp']} C)",
+        "from the block runs in this folder, schematic netlists"])
+    print(f"wrote {params_path}", flush=True)
+
+    print(f"bandwidth cases, trim code {trim} for process {corner['process']}:")
+    for case in found:
+        print(f"  {case['case']}: tune {case['tune']:.3f} V, Kvco {case['kvco'] / 1e6:.1f} MHz/V, "
+              f"Icp {case['icp'] * 1e6:.1f} uA, bandwidth {case['bw'] / 1e6:.2f} MHz, peaking {case['peaking']:.2f} dB")
+    for name, (value, case) in bandwidth_figures(found).items():
+        print(f"{name} = {value:.4g}")
+        print(f"  from {case['case']}")
+
+    for case in lock_cases:
+        case["frequency"] = frequency_at(fits, case["code"], case["tune"])
+    total, frequency, case, terms = jitter_sweep(fits, lock_cases)
+    print("dj_ps = " + f"{total * 1e12:.4g}")
+    print(f"  worst at {frequency / 1e6:.2f} MHz ripple, {case['case']}: "
+          + ", ".join(f"{name} {value * 1e12:.3f} ps" for name, value in terms.items()))
+
+    try:
+        for name, value in time_figures(params_path, folder).items():
+            if name == "relock_phase":
+                print(f"  worst relock at return phase {value:.4f} of a reference period")
+            else:
+                print(f"{name} = {value:.4g}")
+    except ModelError as error:
+        failures.append(f"time-domain figures not computed: {error}")
+    except Exception as error:
+        failures.append(f"the real-number model failed: {error}")
+
+    print(f"wall_minutes = {(clock.time() - started) / 60:.2f}")
+    if failures:
+        sys.exit("model: " + "; ".join(failures))
+
+
+if __name__ == "__main__":
+    main()

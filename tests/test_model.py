@@ -1,0 +1,365 @@
+"""Model bench: parameter file, fits, linear loop, supply jitter and the model runs"""
+
+import math
+
+import numpy as np
+import pytest
+
+from menflat import fit, model
+
+
+def nominal_params(kvco=200e6, icp=400e-6):
+    """Straight tank lines with a known slope, 40 MHz between bands, and flat pump currents."""
+    params = {"tank_hz": {}, "icp_up": {}, "icp_dn": {}}
+    for code in range(16):
+        for step, tune in enumerate(model.TUNES):
+            params["tank_hz"][(code, step)] = 5.30e9 - 40e6 * code + kvco * (tune - 0.6)
+    for trim in range(4):
+        for step in range(13):
+            params["icp_up"][(trim, step)] = icp * 1.19 ** (trim - 1)
+            params["icp_dn"][(trim, step)] = icp * 1.19 ** (trim - 1)
+    params.update(filter_r=8.4e3, filter_c1=28e-12, filter_c2=1.4e-12, pfd_reset=150e-12, wide_threshold=0.5e-9,
+                  fb_delay=600e-12, tap_delay=500e-12, cp_enable=50e-9, ldo_start=1e-6, bias_start=0.5e-6,
+                  vclamp=0.6, vreg=1.0)
+    return params
+
+
+# Parameter file
+def test_params_round_trip(tmp_path):
+    print("writing and reading a parameter file")
+    path = tmp_path / "params.txt"
+    params = nominal_params()
+    model.write_params(path, params, ["fitted by a test at corner typical"])
+    assert path.read_text().startswith("# fitted by a test at corner typical")
+    back = model.read_params(path)
+    assert back["tank_hz"][(3, 6)] == pytest.approx(5.30e9 - 120e6)
+    assert back["filter_c1"] == pytest.approx(28e-12)
+
+
+def test_params_missing_entry_fails(tmp_path):
+    print("a parameter file with a table entry cut fails")
+    path = tmp_path / "params.txt"
+    model.write_params(path, nominal_params(), ["test"])
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("icp_dn 3 12 ")]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(model.ModelError, match="icp_dn"):
+        model.read_params(path)
+
+
+def test_params_garbled_line_fails(tmp_path):
+    print("a garbled line or a missing file fails")
+    path = tmp_path / "params.txt"
+    model.write_params(path, nominal_params(), ["test"])
+    path.write_text(path.read_text().replace("filter_r 0 0 8400", "filter_r 0 0 8.4k"))
+    with pytest.raises(model.ModelError, match="NAME I J VALUE"):
+        model.read_params(path)
+    with pytest.raises(model.ModelError, match="missing"):
+        model.read_params(tmp_path / "none.txt")
+
+
+def test_params_scalar_needs_zero_indices(tmp_path):
+    path = tmp_path / "params.txt"
+    model.write_params(path, nominal_params(), ["test"])
+    path.write_text(path.read_text().replace("vreg 0 0 1", "vreg 1 0 1"))
+    with pytest.raises(model.ModelError, match="0 0"):
+        model.read_params(path)
+
+
+# Linear loop
+def test_loop_matches_the_plan():
+    print("200 MHz/V, 400 uA, 8.4 k, 28 p, 1.4 p give 4.7 MHz and 1.3 dB")
+    edge, peaking = model.bandwidth(200e6, 400e-6, 8.4e3, 28e-12, 1.4e-12)
+    assert edge == pytest.approx(4.70e6, rel=0.01)
+    assert peaking == pytest.approx(1.32, abs=0.02)
+
+
+def test_bandwidth_grows_with_gain():
+    print("doubling Kvco raises the bandwidth, halving it lowers it")
+    nominal, _ = model.bandwidth(200e6, 400e-6, 8.4e3, 28e-12, 1.4e-12)
+    double, _ = model.bandwidth(400e6, 400e-6, 8.4e3, 28e-12, 1.4e-12)
+    half, _ = model.bandwidth(100e6, 400e-6, 8.4e3, 28e-12, 1.4e-12)
+    assert double > 1.4 * nominal and half < nominal / 1.4
+
+
+def test_closed_loop_is_one_at_low_frequency():
+    h = model.closed_loop(np.array([1e3, 1e9]), 200e6, 400e-6, 8.4e3, 28e-12, 1.4e-12)
+    assert abs(h[0]) == pytest.approx(1, abs=1e-3)
+    assert abs(h[1]) < 0.01
+
+
+def test_negative_kvco_fails():
+    with pytest.raises(model.ModelError):
+        model.bandwidth(-200e6, 400e-6, 8.4e3, 28e-12, 1.4e-12)
+
+
+def test_bandwidth_figures_pick_each_worst_in_both_orders():
+    print("the smallest and largest bandwidth and the largest peaking, in either order")
+    low = {"case": "low", "bw": 3.6e6, "peaking": 1.9}
+    high = {"case": "high", "bw": 6.0e6, "peaking": 0.9}
+    for found in ([low, high], [high, low]):
+        figures = model.bandwidth_figures(found)
+        assert figures["bw_min_mhz"][0] == pytest.approx(3.6) and figures["bw_min_mhz"][1] is low
+        assert figures["bw_max_mhz"][0] == pytest.approx(6.0) and figures["bw_max_mhz"][1] is high
+        assert figures["peaking_db"][0] == pytest.approx(1.9)
+
+
+# Tank table and calibration
+def test_kvco_and_lock_tune_from_the_table():
+    params = nominal_params()
+    assert model.kvco_at(params, 5, 0.45) == pytest.approx(200e6, rel=1e-6)
+    target = 5.30e9 - 200e6 + 200e6 * (0.7 - 0.6)
+    assert model.lock_tune(params, 5, target) == pytest.approx(0.7, abs=1e-6)
+    assert model.lock_tune(params, 5, 6e9) is None
+
+
+def test_lock_tune_ignores_the_falling_end():
+    print("a curve that rises then falls gives the rising crossing")
+    params = nominal_params()
+    for step, tune in enumerate(model.TUNES):
+        params["tank_hz"][(0, step)] = 5.0e9 + 100e6 * (1 - (tune - 1.0) ** 2)
+    tune = model.lock_tune(params, 0, 5.0e9 + 100e6 * 0.75)
+    assert tune == pytest.approx(0.5, abs=0.01)
+
+
+def test_calibration_finds_the_band_above_threshold():
+    print("the search keeps the lowest band whose count is at least 510")
+    params = nominal_params()
+    reference = 156.25e6
+    code, final = model.calibrate(params, reference)
+    threshold = 510 / 16 * reference
+    frequencies = [model.frequency_at(params, c, 0.6) for c in range(16)]
+    expected = max(c for c in range(16) if frequencies[c] >= threshold)
+    assert code == expected and final >= 510
+    assert frequencies[code + 1] < threshold
+
+
+def test_count_is_both_edges_of_the_tap():
+    assert model.count(32 * 156.25e6, 156.25e6) == 512
+    assert model.count(32 * 156.25e6 - 10e6, 156.25e6) == 510
+
+
+def test_best_trim_centres_the_window_in_both_orders():
+    print("the code whose bandwidths sit deepest in 3.5 to 6.5 MHz wins, whatever the order")
+    sets = {0: [[{"bw": 3.6e6}, {"bw": 4.0e6}]], 1: [[{"bw": 4.3e6}, {"bw": 5.1e6}]], 2: [[{"bw": 5.2e6}, {"bw": 6.4e6}]]}
+    assert model.best_trim(sets)[0] == 1
+    assert model.best_trim(dict(reversed(list(sets.items()))))[0] == 1
+
+
+# Supply jitter
+def jitter_fits(fabric_vclk=2.0e-12, fb_vclk=2.0e-12):
+    frequencies = np.geomspace(0.5e6, 100e6, 30)
+    return {"filter_r": 8.4e3, "filter_c1": 28e-12, "filter_c2": 1.4e-12, "rejection_hz": frequencies,
+            "rejection_osc": np.full(30, 10 ** (-30 / 20)), "rejection_clk": np.full(30, 10 ** (-32 / 20)),
+            "fabric_per_mv_vclk": fabric_vclk, "fb_per_mv_vclk": fb_vclk, "fabric_per_mv_vreg": 0.0,
+            "fb_per_mv_vreg": 0.0, "fabric_per_mv_vdd": 0.07e-12, "fb_per_mv_vdd": 0.0, "pushing": 0.0,
+            "fabric_pattern": 0.0}
+
+
+CASE = {"kvco": 200e6, "icp": 400e-6, "frequency": 5e9, "case": "test"}
+
+
+def test_supply_jitter_known_terms():
+    print("the raw-rail stage gives 10 mV times its ps/mV; equal paths cancel inside the bandwidth")
+    terms = model.supply_jitter(10e3 * 100, jitter_fits(), CASE)
+    assert terms["vdd_paths"] == pytest.approx(0.7e-12, rel=1e-6)
+    low = model.supply_jitter(0.6e6, jitter_fits(), CASE)["vclk_paths"]
+    high = model.supply_jitter(50e6, jitter_fits(), CASE)["vclk_paths"]
+    ceiling = 10 * 10 ** (-32 / 20) * 2.0e-12
+    gain = model.closed_loop(0.6e6, 200e6, 400e-6, 8.4e3, 28e-12, 1.4e-12)
+    assert low == pytest.approx(ceiling * abs(1 - gain), rel=1e-6)
+    assert low < 0.2 * ceiling
+    assert high == pytest.approx(ceiling, rel=0.05)
+
+
+def test_supply_jitter_fabric_alone_is_not_filtered():
+    terms = model.supply_jitter(1e6, jitter_fits(fb_vclk=0.0), CASE)
+    assert terms["vclk_paths"] == pytest.approx(10 * 10 ** (-32 / 20) * 2.0e-12, rel=1e-6)
+
+
+def test_pushing_term_known_answer():
+    print("20 MHz/V behind 30 dB at 50 MHz, far above the loop, is 2·P·5 mV·A/(2π·f·f0)")
+    fits = jitter_fits(0.0, 0.0)
+    fits.update(pushing=20e6, fabric_per_mv_vdd=0.0)
+    value = model.supply_jitter(50e6, fits, CASE)["pushing"]
+    expected = 2 * 20e6 * 5e-3 * 10 ** (-30 / 20) / (2 * math.pi * 50e6 * 5e9)
+    assert value == pytest.approx(expected, rel=0.03)
+
+
+def test_jitter_sweep_takes_the_worst_case_in_both_orders():
+    weak = dict(CASE, case="weak")
+    strong = dict(CASE, case="strong", kvco=400e6)
+    fits = jitter_fits(fabric_vclk=2.0e-12, fb_vclk=2.0e-12)
+    first = model.jitter_sweep(fits, [weak, strong])
+    second = model.jitter_sweep(fits, [strong, weak])
+    assert first[0] == pytest.approx(second[0]) and first[2]["case"] == second[2]["case"]
+
+
+def test_rejection_outside_the_table_fails():
+    with pytest.raises(fit.FitError):
+        fit.rejection_at(200e6, np.array([1e6, 100e6]), np.array([0.03, 0.1]))
+
+
+# Fits
+def test_filter_fit_known_answer():
+    print("R, C1 and C2 come back from a synthetic admittance")
+    frequency = np.geomspace(1e3, 1e10, 71)
+    admittance = fit.filter_admittance(frequency, 9.0e3, 30e-12, 1.3e-12)
+    found = fit.fit_filter(frequency, admittance)
+    assert found["filter_r"] == pytest.approx(9.0e3, rel=0.01)
+    assert found["filter_c1"] == pytest.approx(30e-12, rel=0.01)
+    assert found["filter_c2"] == pytest.approx(1.3e-12, rel=0.01)
+
+
+def test_filter_fit_rejects_a_resistor():
+    frequency = np.geomspace(1e3, 1e10, 71)
+    with pytest.raises(fit.FitError):
+        fit.fit_filter(frequency, np.full(71, 1e-3 + 0j))
+
+
+def test_pfd_figures_known_answer_both_sides():
+    print("reset delay from aligned edges, threshold between quiet and flagged widths on each side")
+    rows = [(0.0, 150e-12, 152e-12, False)]
+    for offset in (0.1, 0.2, 0.3, 0.4, 0.5):
+        width = offset * 1e-9 + 150e-12
+        rows.append((offset, width, 150e-12, width > 0.58e-9))
+        rows.append((-offset, 150e-12, width, width > 0.48e-9))
+    figures = fit.pfd_figures(rows)
+    assert figures["pfd_reset"] == pytest.approx(150.5e-12, rel=1e-3)
+    assert figures["wide_up"] == pytest.approx(0.6e-9, rel=1e-3)
+    assert figures["wide_dn"] == pytest.approx(0.5e-9, rel=1e-3)
+    assert figures["wide_threshold"] == pytest.approx(0.5e-9, rel=1e-3)
+    mirrored = fit.pfd_figures([(-offset, down, up, flag) for offset, up, down, flag in rows])
+    assert mirrored["wide_up"] == pytest.approx(0.5e-9, rel=1e-3)
+    assert mirrored["wide_threshold"] == pytest.approx(0.5e-9, rel=1e-3)
+
+
+def test_pfd_figures_never_flagged_fails():
+    rows = [(0.0, 150e-12, 150e-12, False), (0.5, 650e-12, 150e-12, False), (-0.5, 150e-12, 650e-12, True)]
+    with pytest.raises(fit.FitError, match="up"):
+        fit.pfd_figures(rows)
+
+
+def test_settle_time_known_answer_and_unsettled_fails():
+    time = np.linspace(0, 4e-6, 4001)
+    value = np.where(time < 1.1e-6, 0.0, 1.0 - np.exp(-(time - 1.1e-6) / 100e-9))
+    found = fit.settle_time(time, value, 0.02, 1e-6)
+    assert found == pytest.approx(0.1e-6 + 100e-9 * math.log(50), rel=0.01)
+    with pytest.raises(fit.FitError):
+        fit.settle_time(time, time, 0.02, 1e-6)
+
+
+def test_walk_back_follows_the_launching_edges():
+    print("an fb edge walks back through two stages to the rising oscillator crossing before it")
+    period = 200e-12
+    oscillator = np.arange(0, 40) * period / 2
+    rising = np.arange(40) % 2 == 0
+    edges = {("outp", "outn"): (oscillator, rising),
+             "div2": (np.array([0.25e-9, 0.65e-9, 1.05e-9]), np.array([True, False, True])),
+             "fb": (np.array([1.12e-9]), np.array([True]))}
+    sources = {"div2": ("outp", "outn"), "fb": ("div2",)}
+    origin = fit.walk_back(1.12e-9, "fb", sources, edges, ("outp", "outn"))
+    assert origin == pytest.approx(1.0e-9)
+    with pytest.raises(fit.FitError):
+        fit.walk_back(1.12e-9, "tap", sources, edges, ("outp", "outn"))
+
+
+def test_read_sweep_rejects_a_short_table(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text(" v-sweep i(vtune)\n 0 1e-4\n 0.1 1e-4\n")
+    with pytest.raises(fit.FitError):
+        fit.read_sweep(path, "i(vtune)")
+    with pytest.raises(fit.FitError):
+        fit.read_sweep(tmp_path / "none.txt", "i(vtune)")
+
+
+def test_read_levels_needs_one_line():
+    assert fit.read_levels("level vreg 1.0 vclk 0.99 vref 0.6 vclamp 0.6\n")["vclk"] == pytest.approx(0.99)
+    with pytest.raises(fit.FitError):
+        fit.read_levels("nothing here\n")
+
+
+# Model runs, through a stand-in for the runner
+def stand_in_runner(relock_by_phase=None, missing=None):
+    calls = []
+
+    def run(params, scenario, folder, **options):
+        calls.append((scenario, options))
+        if scenario == "cold_start":
+            result = {"cold_start_us": 7.1, "band": 7, "cal_fail": 0}
+        elif scenario == "relock":
+            phase = options["return_phase"]
+            value = relock_by_phase(phase) if relock_by_phase else 1.0
+            result = {"relock_us": value, "codes_changed": 0, "lor_detect_periods": 1.7}
+        else:
+            result = {"errors": [100e-12, 60e-12, 30e-12]}
+        if missing in result:
+            del result[missing]
+        return result
+
+    return run, calls
+
+
+def test_time_figures_take_the_worst_return_phase_in_both_orders(tmp_path):
+    print("relock is the worst of 16 return phases wherever it falls")
+    for worst_phase in (0.0625, 0.9375):
+        run, calls = stand_in_runner(lambda phase: 1.3 if abs(phase - worst_phase) < 1e-9 else 0.9)
+        figures = model.time_figures(tmp_path / "p.txt", tmp_path, run)
+        assert figures["relock_us"] == pytest.approx(1.3)
+        assert figures["relock_phase"] == pytest.approx(worst_phase)
+        assert figures["cold_start_us"] == pytest.approx(7.1)
+        assert sum(1 for scenario, _ in calls if scenario == "relock") == 16
+        assert calls[0] == ("cold_start", {"fref_hz": 155.52e6})
+
+
+def test_time_figures_missing_figure_fails(tmp_path):
+    run, _ = stand_in_runner(missing="lor_detect_periods")
+    with pytest.raises(model.ModelError, match="lor_detect_periods"):
+        model.time_figures(tmp_path / "p.txt", tmp_path, run)
+
+
+def test_step_response_passes_the_options(tmp_path):
+    run, calls = stand_in_runner()
+    errors = model.step_response(tmp_path / "p.txt", 7, 1, 0.6, 100e-12, 40, 156.25e6, tmp_path, run)
+    assert list(errors) == pytest.approx([100e-12, 60e-12, 30e-12])
+    assert calls[0][1] == {"fref_hz": 156.25e6, "band": 7, "trim": 1, "tune": 0.6, "step_s": 100e-12, "cycles": 40}
+
+
+def test_step_response_without_errors_fails(tmp_path):
+    run, _ = stand_in_runner(missing="errors")
+    with pytest.raises(model.ModelError):
+        model.step_response(tmp_path / "p.txt", 7, 1, 0.6, 100e-12, 40, 156.25e6, tmp_path, run)
+
+
+def test_missing_runner_fails(monkeypatch):
+    import builtins
+    real_import = builtins.__import__
+
+    def refuse(name, *args, **kwargs):
+        if name == "menflat" and args and args[2] and "logic" in args[2]:
+            raise ImportError("no logic")
+        return real_import(name, *args, **kwargs)
+
+    monkeypatch.setattr(builtins, "__import__", refuse)
+    with pytest.raises(model.ModelError, match="logic"):
+        model.runner()
+
+
+# Model against transistors
+def test_model_error_known_answer_both_orders():
+    print("largest difference of two responses as a share of the step, whichever is first")
+    transistor = [100e-12, 50e-12, 20e-12]
+    model_run = [100e-12, 62e-12, 18e-12]
+    assert model.model_error_pct(transistor, model_run, 100e-12) == pytest.approx(12.0)
+    assert model.model_error_pct(model_run, transistor, 100e-12) == pytest.approx(12.0)
+    assert model.model_error_pct(transistor, model_run, -100e-12) == pytest.approx(12.0)
+
+
+def test_model_error_bad_input_fails():
+    with pytest.raises(model.ModelError):
+        model.model_error_pct([1e-12, 2e-12], [1e-12], 1e-10)
+    with pytest.raises(model.ModelError):
+        model.model_error_pct([], [], 1e-10)
+    with pytest.raises(model.ModelError):
+        model.model_error_pct([1e-12, float("nan")], [1e-12, 0.0], 1e-10)
+    with pytest.raises(model.ModelError):
+        model.model_error_pct([1e-12], [1e-12], 0.0)
