@@ -8,7 +8,7 @@ CELLS = vco bank cmldiv fabbuf tspc fabdrv pfd cp lpf ldo bias
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 CONFIGS = $(wildcard signoff/*.toml)
 
-.PHONY: all deps netlist bench loop unit test clean review supply-delay ldo-psrr pump-currents crossings
+.PHONY: all deps netlist bench loop unit test clean review supply-delay ldo-psrr pump-currents crossings model trim
 
 all: netlist
 
@@ -35,6 +35,14 @@ bench: deps netlist
 # closed loop on transistors, with its lock transient
 loop: deps netlist
 	MENFLAT_CORNER=$(CORNER) $(PYTHON) -m menflat.loop --out build/run/loop-$(CORNER) --plot doc/lock_transient.png
+
+# block fits, loop bandwidth, supply jitter and the real-number model at one corner
+model: deps netlist
+	MENFLAT_CORNER=$(CORNER) $(PYTHON) -m menflat.model --out build/run/model-$(CORNER)
+
+# one trim code per process across temperature, and band hold across temperature, outside CI
+trim: deps netlist
+	$(PYTHON) -m menflat.fit_trim --out build/run/trim
 
 # design review runs, outside CI: R1, R2 and R5 at typical and slow
 REVIEW_CORNERS = typical slow

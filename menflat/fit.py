@@ -21,7 +21,7 @@ class FitError(ValueError):
 
 
 def bits(code, count=4):
-    return [f"{{vdd}}" if code >> bit & 1 else "0" for bit in range(count)]
+    return ["{vdd}" if code >> bit & 1 else "0" for bit in range(count)]
 
 
 # Tank with its regulators
@@ -57,38 +57,52 @@ TANK_WINDOW = 2.0e-9
 TANK_STEP = 4e-12
 
 
-def tank_schedule(tunes):
-    """Start, then for each tune a settling gap and a counting window; returns (tune, start, stop) rows."""
+def tank_schedule(points):
+    """Start, then for each (code, tune) point a settling gap and a counting window: (code, tune, start, stop) rows."""
     rows, time = [], 0.0
-    for index, tune in enumerate(tunes):
+    for index, (code, tune) in enumerate(points):
         time += TANK_START if index == 0 else TANK_SETTLE
-        rows.append((tune, time, time + TANK_WINDOW))
+        rows.append((code, tune, time, time + TANK_WINDOW))
         time += TANK_WINDOW
     return rows
 
 
-def tank_pwl(rows):
+def steps_pwl(rows, level):
+    """A source that takes level(row) through each row's settling gap and window, with 50 ps ramps."""
     pairs = []
-    for index, (tune, start, stop) in enumerate(rows):
-        begin = 0.0 if index == 0 else rows[index - 1][2] + 50e-12
-        pairs += [(begin, tune), (stop, tune)]
-    return " ".join(f"{time:.5g} {volts:g}" for time, volts in pairs)
+    for index, row in enumerate(rows):
+        begin = 0.0 if index == 0 else rows[index - 1][3] + 50e-12
+        pairs += [(begin, level(row)), (row[3], level(row))]
+    return " ".join(f"{time:.5g} {volts}" for time, volts in pairs)
+
+
+def tank_run(points, folder, name):
+    """Oscillator frequency at each (code, tune) point of one run; band bits and tune are stepped in the run."""
+    rows = tank_schedule(points)
+    table = Path(folder) / f"{name}.txt"
+    table.unlink(missing_ok=True)
+    volts = float(spice.corner()["vdd"])
+    bands = "\n".join(f"vband{bit} band{bit} 0 pwl({steps_pwl(rows, lambda row: volts if row[0] >> bit & 1 else 0)})"
+                      for bit in range(4))
+    body = TANK.format(bands=bands, tune_pwl=steps_pwl(rows, lambda row: f"{row[1]:g}"), step=f"{TANK_STEP:g}",
+                       stop=f"{rows[-1][3]:.5g}", table=table.name)
+    spice.run(spice.deck(f"menflat model: tank, {name}", body), folder, name)
+    data = measure.read_table(table, ["v(outp)", "v(outn)", "v(vreg)"])
+    differential = data["v(outp)"] - data["v(outn)"]
+    return [measure.frequency(data["time"], differential, 0.0, start, stop) for _, _, start, stop in rows]
 
 
 def tank_code(code, folder):
-    rows = tank_schedule(TUNES)
-    name = f"tank_code{code:02d}"
-    table = Path(folder) / f"{name}.txt"
-    table.unlink(missing_ok=True)
-    bands = "\n".join(f"vband{bit} band{bit} 0 {level}" for bit, level in enumerate(bits(code)))
-    body = TANK.format(bands=bands, tune_pwl=tank_pwl(rows), step=f"{TANK_STEP:g}", stop=f"{rows[-1][2]:.5g}",
-                       table=table.name)
-    spice.run(spice.deck(f"menflat model: tank, band code {code}", body), folder, name)
-    data = measure.read_table(table, ["v(outp)", "v(outn)", "v(vreg)"])
-    differential = data["v(outp)"] - data["v(outn)"]
-    values = [measure.frequency(data["time"], differential, 0.0, start, stop) for _, start, stop in rows]
+    values = tank_run([(code, tune) for tune in TUNES], folder, f"tank_code{code:02d}")
     print(f"tank code {code:2d}: " + " ".join(f"{value / 1e9:.4f}" for value in values) + " GHz", flush=True)
     return values
+
+
+def tank_codes_at(tune, folder, codes=CODES):
+    """Every band at one tune voltage, in one run, as the band search steps the code."""
+    values = tank_run([(code, tune) for code in codes], folder, f"tank_at_{tune:g}V")
+    print(f"tank at {tune:g} V: " + " ".join(f"{value / 1e9:.4f}" for value in values) + " GHz", flush=True)
+    return dict(zip(codes, values))
 
 
 def tank_table(folder, codes=CODES, workers=1):
@@ -601,7 +615,7 @@ def divider_fit(folder, vreg, vclk):
                            vclk_pwl=supply_pwl(vclk, [case[2] for case in CASES]),
                            vdd_pwl=supply_pwl(volts, [case[3] for case in CASES]),
                            vreg_dc=f"{vreg:.5g}", swing=DIVIDER_SWING, frequency=f"{DIVIDER_FREQUENCY:g}",
-                           chain="\n".join(line.replace(" icml ", " icp ") for line in lines),
+                           chain="\n".join(lines),
                            saved=saved, step=f"{DIVIDER_STEP:g}", stop=f"{stop:.6g}")
     spice.run(spice.deck("menflat model: divider delays and supply sensitivity", body), folder, "dividers", minutes=40)
     data = measure.read_table(folder / "dividers.txt", saved.split())
@@ -629,9 +643,10 @@ def edge_times(data, net):
 def walk_back(edge, net, sources, edges, oscillator):
     """Follow an output edge back through the chain to the oscillator's rising crossing that launched it."""
     while net != oscillator:
-        if net not in sources:
-            raise FitError(f"net {net} has no driver in the divider chain")
-        inputs = sources[net]
+        output = net[0] if isinstance(net, tuple) else net
+        if output not in sources:
+            raise FitError(f"net {output} has no driver in the divider chain")
+        inputs = sources[output]
         net = inputs if len(inputs) == 2 else inputs[0]
         times, rising = edges[net]
         before = np.nonzero(times < edge)[0]
@@ -646,14 +661,25 @@ def walk_back(edge, net, sources, edges, oscillator):
     return edge
 
 
+def time_interval_error(edges, period):
+    """Peak-to-peak deviation of edges from an ideal clock of the given period, its phase fitted."""
+    edges = np.asarray(edges, float)
+    if len(edges) < 8:
+        raise FitError("too few fabric edges for the period pattern")
+    count = np.round((edges - edges[0]) / period)
+    if np.any(np.diff(count) != 1):
+        raise FitError("the fabric clock skips or doubles an edge")
+    error = edges - edges[0] - count * period
+    return float(np.max(error) - np.min(error))
+
+
 def divider_figures(data, sources, volts):
     oscillator = ("outp", "outn")
     edges = {oscillator: edge_times(data, oscillator)}
-    for net, inputs in sources.items():
-        edges[net] = edge_times(data, net)
-        for source in inputs:
-            if source not in ("outp", "outn"):
-                edges[source] = edge_times(data, source)
+    for inputs in sources.values():
+        key = inputs if len(inputs) == 2 else inputs[0]
+        if key not in edges:
+            edges[key] = edge_times(data, key)
     fabric_level = volts / 2
     fabric = measure.crossings(data["time"], data["v(clk_fab)"], fabric_level, "rise")
     feedback, _ = edge_times(data, "fb")
@@ -674,10 +700,8 @@ def divider_figures(data, sources, volts):
         if name == "nominal":
             inside = tap[(tap > window[0]) & (tap <= window[1])]
             results["tap_delay"] = float(np.mean([time - walk_back(time, "tap", sources, edges, oscillator) for time in inside]))
-            periods = np.diff(fabric[(fabric > start) & (fabric <= window[1])])
-            if len(periods) < 8:
-                raise FitError("too few fabric periods for the period pattern")
-            results["fabric_pattern"] = float(np.max(periods) - np.min(periods))
+            results["fabric_pattern"] = time_interval_error(fabric[(fabric > window[0]) & (fabric <= window[1])],
+                                                            4 / DIVIDER_FREQUENCY)
     results["fb_delay"] = delays["nominal"]["fb"]
     results["fabric_delay"] = delays["nominal"]["fabric"]
     span = 2 * SUPPLY_STEP * 1e3

@@ -121,16 +121,18 @@ def count(frequency, reference):
     return int(math.floor(SEARCH_COUNTS * frequency / reference + 1e-9))
 
 
-def calibrate(params, reference):
+def calibrate(params, reference, search=None):
     """Band code from the binary search at tune 0.6 V: a bit is kept while the count stays at or above 510.
 
-    Returns the code and its final count."""
+    search gives the frequency of a code at 0.6 V where no whole table is at hand. Returns the code and its final
+    count."""
+    search = search or (lambda code: frequency_at(params, code, SEARCH_TUNE))
     code = 0
     for bit in (8, 4, 2, 1):
         trial = code | bit
-        if count(frequency_at(params, trial, SEARCH_TUNE), reference) >= KEEP_COUNT:
+        if count(search(trial), reference) >= KEEP_COUNT:
             code = trial
-    return code, count(frequency_at(params, code, SEARCH_TUNE), reference)
+    return code, count(search(code), reference)
 
 
 # Linear loop in the phase domain

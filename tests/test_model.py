@@ -363,3 +363,12 @@ def test_model_error_bad_input_fails():
         model.model_error_pct([1e-12, float("nan")], [1e-12, 0.0], 1e-10)
     with pytest.raises(model.ModelError):
         model.model_error_pct([1e-12], [1e-12], 0.0)
+
+
+def test_time_interval_error_of_an_alternating_delay():
+    print("delays alternating by 3.4 ps give 3.4 ps pk-pk, not the 6.8 ps period spread")
+    period = 800e-12
+    edges = np.arange(20) * period + np.where(np.arange(20) % 2, 3.4e-12, 0.0)
+    assert fit.time_interval_error(edges, period) == pytest.approx(3.4e-12, rel=1e-6)
+    with pytest.raises(fit.FitError):
+        fit.time_interval_error(np.delete(edges, 10), period)
