@@ -140,7 +140,7 @@ def main():
         sys.exit(f"trim: {error}")
 
     text = "\n".join(report) + "\n"
-    Path(arguments.out, "trim.md").write_text(text)
+    Path(arguments.out, f"trim_{arguments.processes.replace(',', '_')}.md").write_text(text)
     print(text)
     for failure in failures:
         print(f"FAIL {failure}")

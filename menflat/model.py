@@ -23,8 +23,10 @@ RIPPLE_PP = 10e-3
 RETURN_PHASES = 16
 WINDOW = (0.3, 0.9)
 
-# Trim code that a part of each process carries at every temperature (see the model note, trim rule).
-TRIM_BY_PROCESS = {"tt": 1, "ss": 1, "ff": 1}
+# Trim rule: the band that calibration finds tells a fast part from the others (see the model note).
+FAST_BAND = 8
+TRIM_FAST = 2
+TRIM_OTHER = 1
 
 TABLES = {"tank_hz": (16, 13), "icp_up": (4, 13), "icp_dn": (4, 13)}
 SCALARS = ("filter_r", "filter_c1", "filter_c2", "pfd_reset", "wide_threshold", "fb_delay", "tap_delay", "cp_enable",
@@ -168,24 +170,28 @@ def bandwidth(kvco, icp, r, c1, c2, divide=DIVIDE):
     return edge, 20 * math.log10(max(magnitude[peak], 1.0))
 
 
-def cases(params, trim):
-    """Every band at tune 0.6 V, and the calibrated band at its lock point for each reference."""
+def cases(params, rule=None):
+    """For each reference: the calibrated band at its lock point, and every band at tune 0.6 V, with the trim code
+    that the rule gives for the calibrated band."""
+    rule = rule or trim_for_band
     found = []
-    for code in range(16):
-        found.append({"case": f"band {code} at 0.6 V", "code": code, "tune": SEARCH_TUNE})
     for reference in REFERENCES:
         code, final = calibrate(params, reference)
+        trim = rule(code)
         tune = lock_tune(params, code, DIVIDE * reference)
-        label = f"{reference / 1e6:.2f} MHz, band {code} (count {final})"
+        label = f"{reference / 1e6:.2f} MHz, band {code} (count {final}), trim {trim}"
         if tune is None:
             raise ModelError(f"{label}: the band does not reach {DIVIDE * reference / 1e9:.4f} GHz from 0 to 1.2 V")
-        found.append({"case": f"{label} at its lock point", "code": code, "tune": tune, "reference": reference})
+        found.append({"case": f"{label} at its lock point", "code": code, "tune": tune, "reference": reference,
+                      "trim": trim})
+        for other in range(16):
+            found.append({"case": f"band {other} at 0.6 V, trim {trim} of the {reference / 1e6:.2f} MHz part",
+                          "code": other, "tune": SEARCH_TUNE, "trim": trim})
     for case in found:
         case["kvco"] = kvco_at(params, case["code"], case["tune"])
-        case["icp"] = icp_at(params, trim, case["tune"])
+        case["icp"] = icp_at(params, case["trim"], case["tune"])
         case["bw"], case["peaking"] = bandwidth(case["kvco"], case["icp"], params["filter_r"], params["filter_c1"],
                                                 params["filter_c2"])
-        case["trim"] = trim
     return found
 
 
@@ -197,10 +203,12 @@ def bandwidth_figures(found):
             "peaking_db": (peak["peaking"], peak)}
 
 
-def trim_for(process):
-    if process not in TRIM_BY_PROCESS:
-        raise ModelError(f"no trim code for process {process}")
-    return TRIM_BY_PROCESS[process]
+def trim_for_band(band):
+    """Pump trim code from the calibrated band: the fast process calibrates to band 8 or above at both references
+    over temperature, the typical and slow processes to band 7 or below."""
+    if not 0 <= band <= 15:
+        raise ModelError(f"no band {band}")
+    return TRIM_FAST if band >= FAST_BAND else TRIM_OTHER
 
 
 def best_trim(case_sets):
@@ -256,12 +264,12 @@ def runner():
     return logic.run_model
 
 
-def time_figures(params_path, folder, run=None):
-    """Cold start at 155.52 MHz, and relock over 16 return phases after a 2 us loss."""
+def time_figures(params_path, folder, trim, run=None):
+    """Cold start at 155.52 MHz, and relock over 16 return phases after a 2 us loss, with the part's trim code."""
     run = run or runner()
     folder = Path(folder)
     reference = REFERENCES[0]
-    cold = run(str(params_path), "cold_start", folder / "cold_start", fref_hz=reference)
+    cold = run(str(params_path), "cold_start", folder / "cold_start", fref_hz=reference, trim=trim)
     figures = {"cold_start_us": need(cold, "cold_start_us", "cold_start")}
     if need(cold, "cal_fail", "cold_start"):
         raise ModelError("calibration failed in the cold start")
@@ -269,7 +277,7 @@ def time_figures(params_path, folder, run=None):
     for index in range(RETURN_PHASES):
         phase = index / RETURN_PHASES
         result = run(str(params_path), "relock", folder / f"relock_{index:02d}", fref_hz=reference, return_phase=phase,
-                     loss_us=2)
+                     loss_us=2, trim=trim)
         relocks.append((need(result, "relock_us", "relock"), phase))
         changes.append(need(result, "codes_changed", "relock"))
         detects.append(need(result, "lor_detect_periods", "relock"))
@@ -349,8 +357,7 @@ def main():
 
     try:
         fits = measure_blocks(folder, arguments.workers)
-        trim = trim_for(corner["process"])
-        found = cases(fits, trim)
+        found = cases(fits)
         lock_cases = [case for case in found if "reference" in case]
         band, tune = lock_cases[-1]["code"], lock_cases[-1]["tune"]
         print(f"pushing: band {band} at tune {tune:.3f} V", flush=True)
@@ -364,7 +371,7 @@ def main():
         "from the block runs in this folder, schematic netlists"])
     print(f"wrote {params_path}", flush=True)
 
-    print(f"bandwidth cases, trim code {trim} for process {corner['process']}:")
+    print("bandwidth cases, trim code from the calibrated band:")
     for case in found:
         print(f"  {case['case']}: tune {case['tune']:.3f} V, Kvco {case['kvco'] / 1e6:.1f} MHz/V, "
               f"Icp {case['icp'] * 1e6:.1f} uA, bandwidth {case['bw'] / 1e6:.2f} MHz, peaking {case['peaking']:.2f} dB")
@@ -380,7 +387,8 @@ def main():
           + ", ".join(f"{name} {value * 1e12:.3f} ps" for name, value in terms.items()))
 
     try:
-        for name, value in time_figures(params_path, folder).items():
+        trim = lock_cases[0]["trim"]
+        for name, value in time_figures(params_path, folder, trim).items():
             if name == "relock_phase":
                 print(f"  worst relock at return phase {value:.4f} of a reference period")
             else:

@@ -303,18 +303,19 @@ def test_time_figures_take_the_worst_return_phase_in_both_orders(tmp_path):
     print("relock is the worst of 16 return phases wherever it falls")
     for worst_phase in (0.0625, 0.9375):
         run, calls = stand_in_runner(lambda phase: 1.3 if abs(phase - worst_phase) < 1e-9 else 0.9)
-        figures = model.time_figures(tmp_path / "p.txt", tmp_path, run)
+        figures = model.time_figures(tmp_path / "p.txt", tmp_path, 2, run)
         assert figures["relock_us"] == pytest.approx(1.3)
         assert figures["relock_phase"] == pytest.approx(worst_phase)
         assert figures["cold_start_us"] == pytest.approx(7.1)
         assert sum(1 for scenario, _ in calls if scenario == "relock") == 16
-        assert calls[0] == ("cold_start", {"fref_hz": 155.52e6})
+        assert calls[0] == ("cold_start", {"fref_hz": 155.52e6, "trim": 2})
+        assert all(options["trim"] == 2 and options["loss_us"] == 2 for scenario, options in calls[1:])
 
 
 def test_time_figures_missing_figure_fails(tmp_path):
     run, _ = stand_in_runner(missing="lor_detect_periods")
     with pytest.raises(model.ModelError, match="lor_detect_periods"):
-        model.time_figures(tmp_path / "p.txt", tmp_path, run)
+        model.time_figures(tmp_path / "p.txt", tmp_path, 2, run)
 
 
 def test_step_response_passes_the_options(tmp_path):
@@ -372,3 +373,20 @@ def test_time_interval_error_of_an_alternating_delay():
     assert fit.time_interval_error(edges, period) == pytest.approx(3.4e-12, rel=1e-6)
     with pytest.raises(fit.FitError):
         fit.time_interval_error(np.delete(edges, 10), period)
+
+
+def test_trim_rule_by_band():
+    print("bands 8 and above take trim 2, the rest trim 1; a band outside 0 to 15 fails")
+    assert [model.trim_for_band(band) for band in (0, 7, 8, 15)] == [1, 1, 2, 2]
+    with pytest.raises(model.ModelError):
+        model.trim_for_band(16)
+
+
+def test_cases_cover_every_band_and_both_lock_points():
+    found = model.cases(nominal_params())
+    assert len(found) == 2 * 17
+    locks = [case for case in found if "reference" in case]
+    assert [case["reference"] for case in locks] == list(model.REFERENCES)
+    assert all(case["trim"] == model.trim_for_band(case["code"]) for case in locks)
+    for case in locks:
+        assert model.frequency_at(nominal_params(), case["code"], case["tune"]) == pytest.approx(32 * case["reference"])
