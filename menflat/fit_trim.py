@@ -115,6 +115,12 @@ def main():
             low = min(case[0]["bw"] for case in chosen_bws) / 1e6
             high = max(case[0]["bw"] for case in chosen_bws) / 1e6
             verdict = "holds" if low >= 3.5 and high <= 6.5 else "misses"
+            ruled = [results[model.trim_for_band(code)][0] / 1e6 for _, _, code, _, _, results in rows]
+            if ruled:
+                report.append(f"\nTrim rule (code from the calibrated band): bandwidth {min(ruled):.2f} to "
+                              f"{max(ruled):.2f} MHz at the lock points.")
+                if min(ruled) < 3.5 or max(ruled) > 6.5:
+                    failures.append(f"{process}: the trim rule gives {min(ruled):.2f} to {max(ruled):.2f} MHz")
             report.append(f"\nBest single code {chosen}: bandwidth {low:.2f} to {high:.2f} MHz over the three "
                           f"temperatures and both references, which {verdict} 3.5 to 6.5 MHz "
                           f"(margin score {scores[chosen]:+.3f}, natural log).")
