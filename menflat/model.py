@@ -352,10 +352,15 @@ def measure_blocks(folder, workers=1):
     fits.update(fit.pfd_fit(folder))
     print(f"  shortest pulse {fits['pfd_reset'] * 1e12:.0f} ps, wide above {fits['wide_up'] * 1e12:.0f} ps (up) "
           f"and {fits['wide_dn'] * 1e12:.0f} ps (dn)", flush=True)
-    print("dividers: delays, supply sensitivity and fabric pattern", flush=True)
-    fits.update(fit.divider_fit(folder, fits["vreg"], fits["vclk"]))
     print("tank: 16 band codes, tune 0 to 1.2 V", flush=True)
     fits["tank_hz"] = fit.tank_table(folder, workers=workers)
+    print("dividers: delays, supply sensitivity and fabric pattern", flush=True)
+    try:
+        fits.update(fit.divider_fit(folder, fits["vreg"], fits["vclk"]))
+    except (fit.FitError, measure.MeasureError) as error:
+        # The chain ran but did not divide: keep the figures that need no divider fit.
+        fits["divider_error"] = str(error)
+        print(f"  the divider chain gives no delays at this corner: {error}", flush=True)
     return fits
 
 
@@ -381,12 +386,6 @@ def main():
     except (spice.SimulationError, measure.MeasureError, fit.FitError, ModelError) as error:
         sys.exit(f"model: {error}")
 
-    params_path = folder / "model_params.txt"
-    write_params(params_path, fits, [
-        f"fitted by menflat.model at corner {corner['name']} ({corner['process']}, {corner['vdd']} V, {corner['temp']} C)",
-        "from the block runs in this folder, schematic netlists"])
-    print(f"wrote {params_path}", flush=True)
-
     print("bandwidth cases, trim code from the calibrated band:")
     for case in found:
         print(f"  {case['case']}: tune {case['tune']:.3f} V, Kvco {case['kvco'] / 1e6:.1f} MHz/V, "
@@ -394,6 +393,18 @@ def main():
     for name, (value, case) in bandwidth_figures(found).items():
         print(f"{name} = {value:.4g}")
         print(f"  from {case['case']}")
+
+    if "divider_error" in fits:
+        print(f"dj_ps and the time-domain figures not printed: the divider chain does not divide at this corner "
+              f"({fits['divider_error']}), so the model has no divider delays or supply sensitivities")
+        print(f"wall_minutes = {(clock.time() - started) / 60:.2f}")
+        return
+
+    params_path = folder / "model_params.txt"
+    write_params(params_path, fits, [
+        f"fitted by menflat.model at corner {corner['name']} ({corner['process']}, {corner['vdd']} V, {corner['temp']} C)",
+        "from the block runs in this folder, schematic netlists"])
+    print(f"wrote {params_path}", flush=True)
 
     for case in lock_cases:
         case["frequency"] = frequency_at(fits, case["code"], case["tune"])

@@ -61,9 +61,11 @@ temperature. The code must be written once after the first calibration and held 
 changes no code.
 
 The rule is forgiving at its edge. A typical or slow part that reaches band 8 gets trim 2, and a fast part that
-stays at band 7 gets trim 1; the tables below show that each process holds 3.5 to 6.5 MHz with either code, with the
-least margin for the fast process at 125 °C on trim 1 (3.53 MHz) and the slow process at 125 °C on trim 2
-(6.47 MHz).
+stays at band 7 gets trim 1. The trim tables below show that each process holds 3.5 to 6.5 MHz at its lock points
+with either code.
+
+The rule is not in the RTL yet. Until it is, the code must be written to the `trim` register after `cal_done` from
+`status.band`, before the loop is relied on.
 
 ## Supply jitter
 
@@ -80,3 +82,79 @@ paths from each supply, P the oscillator's pushing from vreg, f0 the oscillator 
 peak-to-peak edge error of the fabric clock with no ripple at all (R16). The terms are added linearly, and
 `model.dj_ps` is the largest J over 41 frequencies from 1 to 50 MHz and the two lock points. The reference input
 and the PFD on the 1.2 V rail are not included, because their delays move ref and fb alike.
+
+## Trim and temperature runs (S2, S3)
+
+`make trim` (outside CI, `menflat/fit_trim.py`) runs each process at its own sign-off settings of supply, passives
+and coil Q, at −40, 27 and 125 °C. At each of the nine points it fits the pump and the filter, steps every band
+through tune 0.6 V in one oscillator run as the band search does, calibrates for both references, and sweeps the
+calibrated bands from 0 to 1.2 V. It then computes the bandwidth at each lock point with each trim code, and checks
+that each band calibrated at one temperature end still reaches its target at the other. The runs below are from
+the schematic, run folder `build/run/trim` (the tt and ss processes in one run, ff in a second after the filter fit
+was mended, see below). Every figure is from the model.
+
+Bandwidth (MHz) and peaking (dB) at the calibrated lock points:
+
+| Process | Temp (°C) | Ref (MHz) | Band | Lock tune (V) | Kvco (MHz/V) | Trim 0 | Trim 1 | Trim 2 | Trim 3 |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | −40 | 155.52 | 7 | 0.514 | 207.5 | 4.35, 1.39 | 5.15, 1.24 | 6.22, 1.10 | 7.35, 0.99 |
+| tt | −40 | 156.25 | 7 | 0.630 | 196.4 | 4.09, 1.45 | 4.83, 1.29 | 5.84, 1.14 | 6.91, 1.03 |
+| tt | 27 | 155.52 | 7 | 0.537 | 206.0 | 4.27, 1.41 | 5.08, 1.25 | 6.12, 1.11 | 7.27, 1.00 |
+| tt | 27 | 156.25 | 7 | 0.652 | 199.5 | 4.10, 1.45 | 4.88, 1.29 | 5.88, 1.14 | 6.99, 1.02 |
+| tt | 125 | 155.52 | 7 | 0.649 | 206.8 | 4.19, 1.41 | 5.03, 1.25 | 6.04, 1.12 | 7.22, 1.00 |
+| tt | 125 | 156.25 | 6 | 0.558 | 190.7 | 3.89, 1.49 | 4.66, 1.32 | 5.60, 1.17 | 6.69, 1.05 |
+| ss | −40 | 155.52 | 5 | 0.523 | 225.5 | 4.41, 1.19 | 5.21, 1.07 | 6.31, 0.95 | 7.41, 0.86 |
+| ss | −40 | 156.25 | 5 | 0.636 | 179.4 | 3.48, 1.40 | 4.09, 1.25 | 4.95, 1.11 | 5.83, 1.00 |
+| ss | 27 | 155.52 | 5 | 0.552 | 227.5 | 4.43, 1.19 | 5.28, 1.06 | 6.36, 0.94 | 7.50, 0.85 |
+| ss | 27 | 156.25 | 5 | 0.661 | 188.7 | 3.64, 1.35 | 4.32, 1.21 | 5.21, 1.07 | 6.17, 0.96 |
+| ss | 125 | 155.52 | 5 | 0.663 | 215.1 | 4.14, 1.24 | 4.96, 1.10 | 5.97, 0.98 | 7.08, 0.89 |
+| ss | 125 | 156.25 | 4 | 0.566 | 231.3 | 4.49, 1.17 | 5.39, 1.04 | 6.47, 0.93 | 7.65, 0.85 |
+| ff | −40 | 155.52 | 9 | 0.678 | 183.6 | 4.08, 1.72 | 4.81, 1.53 | 5.78, 1.35 | 6.85, 1.21 |
+| ff | −40 | 156.25 | 8 | 0.590 | 184.4 | 4.13, 1.70 | 4.87, 1.52 | 5.86, 1.34 | 6.94, 1.20 |
+| ff | 27 | 155.52 | 9 | 0.687 | 188.4 | 4.10, 1.70 | 4.86, 1.51 | 5.84, 1.34 | 6.96, 1.20 |
+| ff | 27 | 156.25 | 8 | 0.601 | 185.0 | 4.06, 1.71 | 4.81, 1.52 | 5.78, 1.35 | 6.88, 1.20 |
+| ff | 125 | 155.52 | 8 | 0.553 | 135.4 | 3.00, 2.11 | 3.53, 1.87 | 4.18, 1.66 | 4.97, 1.47 |
+| ff | 125 | 156.25 | 8 | 0.693 | 186.7 | 3.98, 1.72 | 4.74, 1.52 | 5.68, 1.35 | 6.81, 1.20 |
+
+One code per process holds 3.5 to 6.5 MHz at every temperature: trim 1 gives 4.66 to 5.15 MHz for tt and 4.09 to
+5.39 MHz for ss, and trim 2 gives 4.18 to 5.86 MHz for ff, with peaking at most 1.66 dB. These are the codes that the
+trim rule gives. Kvco now spans 1.29 times over the lock points and temperatures for ss and 1.39 times for ff,
+against the 2.2 and 3.1 times that the design review found with the first varactor (R22). The weakest point is ff
+at 125 °C with 155.52 MHz, where band 8 locks at 0.553 V on the lower knee of its curve (135 MHz/V).
+
+A band calibrated at one temperature end keeps lock at the other (lock tune on the same band at the other end):
+
+| Process | Calibrated at | Ref (MHz) | Band | Run at | Lock tune there (V) |
+|---|---|---|---|---|---|
+| tt | −40 °C | 155.52 | 7 | 125 °C | 0.649 |
+| tt | −40 °C | 156.25 | 7 | 125 °C | 0.763 |
+| tt | 125 °C | 155.52 | 7 | −40 °C | 0.514 |
+| tt | 125 °C | 156.25 | 6 | −40 °C | 0.424 |
+| ss | −40 °C | 155.52 | 5 | 125 °C | 0.663 |
+| ss | −40 °C | 156.25 | 5 | 125 °C | 0.795 |
+| ss | 125 °C | 155.52 | 5 | −40 °C | 0.523 |
+| ss | 125 °C | 156.25 | 4 | −40 °C | 0.431 |
+| ff | −40 °C | 155.52 | 9 | 125 °C | 0.773 |
+| ff | −40 °C | 156.25 | 8 | 125 °C | 0.693 |
+| ff | 125 °C | 155.52 | 8 | −40 °C | 0.460 |
+| ff | 125 °C | 156.25 | 8 | −40 °C | 0.590 |
+
+Every lock tune stays inside 0.42 to 0.80 V, so no band falls out of lock across temperature. The bandwidth of these
+carried-over lock points was not computed. The crossings of passives against transistors (slow_passives_fast and
+fast_passives_slow) were not run through the trim rule; their cap_cmim corner moves the band by several codes, so
+there a typical or slow part can take trim 2 and a fast part trim 1, which the tables above keep inside the window
+with the least margin (6.47 MHz for ss at 125 °C on trim 2, 3.53 MHz for ff at 125 °C on trim 1) before the filter's
+own change with the capacitor corner is counted.
+
+## Failures met
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The first pump fit read both currents as negative | the up current into the tune source is positive in ngspice, and the parser negated it | the up current is taken as read and the down current negated; the typical run now gives 413 µA for both at trim 1 |
+| The first divider run fed the CML divider from the pump's bias output | a substitution of `icml` by `icp` in the deck | the divider takes `icml` from the bias cell, as in the analog top |
+| The walk back from fb stopped at the CML divider's outputs | the differential output was looked up as a pair rather than by one of its nets | the driver of a pair is found through its first net |
+| The fabric pattern read 6.89 ps at typical | it was taken as the spread of the periods, which counts an alternating delay twice | it is now the peak-to-peak error of the edges against an ideal clock, 3.45 ps, which agrees with the 3.4 ps of R16 |
+| The PFD run with 41 offsets at a 2 ps step ran for over 4 minutes and was stopped | step count | 21 offsets at a 5 ps step, 78 s, with the threshold known to ±50 ps |
+| The tank with the whole divider chain took 100 s a band code | the chain's edges set the step | the tank deck keeps the CML divider and fabbuf as its load and drops the TSPC chain: 26 s a code, and band 7 at 0.6 V reads 4.9895 GHz against 4.9897 GHz with the chain |
+| The filter fit failed for ff at −40 °C with a residual of 5.1% | above 1 GHz the rppd resistor's substrate capacitance makes it a line, which three lumped elements cannot follow | the fit runs from 1 kHz to 1 GHz with a tolerance of 8%, and prints its worst residual (3.4% at typical, 4.5% for ff) |
+| With the runner missing, the whole bench exited with an error, so the bandwidth rows were not judged either | a missing runner was handled as a failed simulation | a missing `menflat.logic` leaves the four time-domain figures unprinted with a message, while a failed model run still fails the bench |
