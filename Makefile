@@ -9,6 +9,7 @@ NETLISTS = $(CELLS:%=build/netlist/%.spice)
 CONFIGS = $(wildcard signoff/*.toml)
 
 .PHONY: all deps netlist bench loop unit test clean review supply-delay ldo-psrr pump-currents crossings logic
+.PHONY: all deps netlist bench loop unit test clean review supply-delay ldo-psrr pump-currents crossings model trim
 
 all: netlist
 
@@ -39,6 +40,13 @@ loop: deps netlist
 # logic bench: the RTL around the real-number model in Icarus, and the reset test
 logic:
 	$(PYTHON) -m menflat.logic --out build/run/logic
+# block fits, loop bandwidth, supply jitter and the real-number model at one corner
+model: deps netlist
+	MENFLAT_CORNER=$(CORNER) $(PYTHON) -m menflat.model --out build/run/model-$(CORNER)
+
+# one trim code per process across temperature, and band hold across temperature, outside CI
+trim: deps netlist
+	$(PYTHON) -m menflat.fit_trim --out build/run/trim
 
 # design review runs, outside CI: R1, R2 and R5 at typical and slow
 REVIEW_CORNERS = typical slow

@@ -1,0 +1,160 @@
+# Model
+
+The model bench (`menflat/model.py` with the block runs in `menflat/fit.py`, sign-off bench `model`) measures every
+block at its corner on transistors, fits the parameters of the real-number model from those runs, and computes the
+loop bandwidth, the peaking and the supply jitter from the fit in the linear phase domain. The time-domain figures
+(cold start, relock, codes held, loss detection) come from the real-number SystemVerilog model of the logic, run in
+Icarus through `menflat.logic.run_model` with the fitted parameter file. The bench reads no result of another bench
+and keeps nothing between runs.
+
+You run it at one corner with `make model CORNER=slow` (run folder `build/run/model-CORNER`) or under sign-off with
+`signoff sim signoff/menflat.toml model --corner slow`. It writes `model_params.txt` in its run folder, in the
+format that `model/params_nominal.txt` uses, with a first comment line that names the corner.
+
+## Block runs
+
+Every run includes the corner's models and the leaf netlists through the sign-off header, and feeds each block from
+the bias cell and, where the block sits behind one, from a regulator. Stimuli come through 50 or 100 Ω.
+
+| Run | What is in the deck | What it gives |
+|---|---|---|
+| `regulators` | bias, ldo_osc with 5 mA, ldo_clk with 2 mA, enable at 100 ns | `vreg`, `vclamp`, start times (`bias_start`: vref within 2% and icp within 5%; `ldo_start`: vreg and vclk within 2%), rejection from the 1.2 V rail to vreg and vclk by AC from 0.5 to 100 MHz |
+| `filter` | lpf, pump (idle), bank (code 0) and coil on tune, ldo_osc on vreg | R, C1 and C2 fitted to the tune node's admittance from 1 kHz to 1 GHz, so C2 includes the pump and bank loads |
+| `pump` | bias and pump, tune held by a source | up and down current against tune from 0 to 1.2 V for trim 0 to 3 |
+| `enable` | two bias cells and pumps, one sourcing and one sinking | `cp_enable`, en rising to both currents within 5% |
+| `pfd` | bias, PFD and pump, ref and fb through 50 Ω with 40 ps edges, fb offset by −1.0 to 1.0 ns in 0.1 ns steps | `pfd_reset` (width of the up and dn pulses with aligned edges), `wide_threshold` (the smaller of the up and dn thresholds, to ±50 ps) |
+| `dividers` | the divider-path instances of the analog top, driven by a 5.0 GHz sine of 0.3 V a side through 100 Ω; vclk, the 1.2 V rail and vreg each stepped by ±10 mV in turn | `fb_delay`, `tap_delay`, delay per mV of each supply on the fabric and feedback paths, the fabric clock's edge pattern |
+| `tank_codeNN` | bias, both regulators, coil, oscillator, bank, CML divider and fabbuf | `tank_hz`: 16 codes at tune 0 to 1.2 V in 0.1 V steps, 2 ns a point |
+| `pushing` | bias, coil, oscillator, bank and CML divider, vreg stepped by ±10 mV with tune moving with it | frequency per volt of vreg on the band calibrated at 156.25 MHz, at its lock tune |
+
+The divider deck takes its instances from the analog top (`spice/menflat.spice`), so it follows any change of the
+divider wiring. A delay is found by walking an output edge back through the chain, stage by stage, to the rising
+oscillator crossing that launched it.
+
+## Loop equations
+
+The loop is type II and third order. With Kvco in Hz/V, the filter impedance and the loop gain are
+
+    Z(s) = (1 + s·R·C1) / (s·(C1 + C2)·(1 + s·R·C1·C2/(C1 + C2)))
+    G(s) = Icp·Kvco·Z(s) / (N·s),   N = 32
+    H(s) = G(s) / (1 + G(s))
+
+H is the transfer from reference phase to output phase over N, and also from a feedback-path delay to the output.
+The bandwidth is the frequency at which |H| falls to −3 dB past its peak, and the peaking is the peak of |H| in dB.
+With the plan's values (200 MHz/V, 400 µA, 8.4 kΩ, 28 pF, 1.4 pF) this gives 4.70 MHz and 1.32 dB, and a crossover
+of 3.18 MHz with 65.4° of phase margin, as the plan states.
+
+Kvco is the slope of a cubic spline through the band's 0.1 V table at the lock tune, and Icp is the mean of the up and
+down currents there. The band search is run on the fitted table as the sequencer runs it: the count is
+⌊16·f/fref⌋ (both edges of the ÷16 tap over 128 reference cycles), and a bit is kept when the count at tune 0.6 V is
+510 or more. The lock tune is where the calibrated band's curve, on its rising part, reaches 32·fref.
+
+The bandwidth rows cover, for each reference, the calibrated band at its lock tune and every band at tune 0.6 V,
+each with the trim code that the trim rule gives for that reference's calibrated band.
+
+## Trim rule
+
+The pump trim code is set from the band that calibration finds: band 8 or above takes trim code 2, band 7 or below
+takes trim code 1 (the reset value). The fast process calibrates to bands 8 and 9 at both references from −40 to
+125 °C, and the typical and slow processes to bands 4 to 7, so the rule gives one code per process at every
+temperature. The code must be written once after the first calibration and held afterwards, so that a relock
+changes no code.
+
+The rule is forgiving at its edge. A typical or slow part that reaches band 8 gets trim 2, and a fast part that
+stays at band 7 gets trim 1. The trim tables below show that each process holds 3.5 to 6.5 MHz at its lock points
+with either code.
+
+The rule is not in the RTL yet. Until it is, the code must be written to the `trim` register after `cal_done` from
+`status.band`, before the loop is relied on.
+
+## Supply jitter
+
+For a ripple of ΔV = 10 mV pk-pk on the 1.2 V rail at frequency f, the fabric clock moves by
+
+    J(f) = ΔV·A_clk(f)·|S_fab,vclk − H(f)·S_fb,vclk|
+         + ΔV·A_osc(f)·|S_fab,vreg − H(f)·S_fb,vreg|
+         + ΔV·|S_fab,vdd − H(f)·S_fb,vdd|
+         + P·ΔV·A_osc(f)·|1 − H(f)| / (2π·f·f0)
+         + pattern
+
+with A_clk and A_osc the rejections of ldo_clk and ldo_osc (as gains), S the delay per mV of the fabric and feedback
+paths from each supply, P the oscillator's pushing from vreg, f0 the oscillator frequency and `pattern` the
+peak-to-peak edge error of the fabric clock with no ripple at all (R16). The terms are added linearly, and
+`model.dj_ps` is the largest J over 41 frequencies from 1 to 50 MHz and the two lock points. The reference input
+and the PFD on the 1.2 V rail are not included, because their delays move ref and fb alike.
+
+## Trim and temperature runs (S2, S3)
+
+`make trim` (outside CI, `menflat/fit_trim.py`) runs each process at its own sign-off settings of supply, passives
+and coil Q, at −40, 27 and 125 °C. At each of the nine points it fits the pump and the filter, steps every band
+through tune 0.6 V in one oscillator run as the band search does, calibrates for both references, and sweeps the
+calibrated bands from 0 to 1.2 V. It then computes the bandwidth at each lock point with each trim code, and checks
+that each band calibrated at one temperature end still reaches its target at the other. The runs below are from
+the schematic, run folder `build/run/trim` (the tt and ss processes in one run, ff in a second after the filter fit
+was mended, see below). Every figure is from the model.
+
+Bandwidth (MHz) and peaking (dB) at the calibrated lock points:
+
+| Process | Temp (°C) | Ref (MHz) | Band | Lock tune (V) | Kvco (MHz/V) | Trim 0 | Trim 1 | Trim 2 | Trim 3 |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | −40 | 155.52 | 7 | 0.514 | 207.5 | 4.35, 1.39 | 5.15, 1.24 | 6.22, 1.10 | 7.35, 0.99 |
+| tt | −40 | 156.25 | 7 | 0.630 | 196.4 | 4.09, 1.45 | 4.83, 1.29 | 5.84, 1.14 | 6.91, 1.03 |
+| tt | 27 | 155.52 | 7 | 0.537 | 206.0 | 4.27, 1.41 | 5.08, 1.25 | 6.12, 1.11 | 7.27, 1.00 |
+| tt | 27 | 156.25 | 7 | 0.652 | 199.5 | 4.10, 1.45 | 4.88, 1.29 | 5.88, 1.14 | 6.99, 1.02 |
+| tt | 125 | 155.52 | 7 | 0.649 | 206.8 | 4.19, 1.41 | 5.03, 1.25 | 6.04, 1.12 | 7.22, 1.00 |
+| tt | 125 | 156.25 | 6 | 0.558 | 190.7 | 3.89, 1.49 | 4.66, 1.32 | 5.60, 1.17 | 6.69, 1.05 |
+| ss | −40 | 155.52 | 5 | 0.523 | 225.5 | 4.41, 1.19 | 5.21, 1.07 | 6.31, 0.95 | 7.41, 0.86 |
+| ss | −40 | 156.25 | 5 | 0.636 | 179.4 | 3.48, 1.40 | 4.09, 1.25 | 4.95, 1.11 | 5.83, 1.00 |
+| ss | 27 | 155.52 | 5 | 0.552 | 227.5 | 4.43, 1.19 | 5.28, 1.06 | 6.36, 0.94 | 7.50, 0.85 |
+| ss | 27 | 156.25 | 5 | 0.661 | 188.7 | 3.64, 1.35 | 4.32, 1.21 | 5.21, 1.07 | 6.17, 0.96 |
+| ss | 125 | 155.52 | 5 | 0.663 | 215.1 | 4.14, 1.24 | 4.96, 1.10 | 5.97, 0.98 | 7.08, 0.89 |
+| ss | 125 | 156.25 | 4 | 0.566 | 231.3 | 4.49, 1.17 | 5.39, 1.04 | 6.47, 0.93 | 7.65, 0.85 |
+| ff | −40 | 155.52 | 9 | 0.678 | 183.6 | 4.08, 1.72 | 4.81, 1.53 | 5.78, 1.35 | 6.85, 1.21 |
+| ff | −40 | 156.25 | 8 | 0.590 | 184.4 | 4.13, 1.70 | 4.87, 1.52 | 5.86, 1.34 | 6.94, 1.20 |
+| ff | 27 | 155.52 | 9 | 0.687 | 188.4 | 4.10, 1.70 | 4.86, 1.51 | 5.84, 1.34 | 6.96, 1.20 |
+| ff | 27 | 156.25 | 8 | 0.601 | 185.0 | 4.06, 1.71 | 4.81, 1.52 | 5.78, 1.35 | 6.88, 1.20 |
+| ff | 125 | 155.52 | 8 | 0.553 | 135.4 | 3.00, 2.11 | 3.53, 1.87 | 4.18, 1.66 | 4.97, 1.47 |
+| ff | 125 | 156.25 | 8 | 0.693 | 186.7 | 3.98, 1.72 | 4.74, 1.52 | 5.68, 1.35 | 6.81, 1.20 |
+
+One code per process holds 3.5 to 6.5 MHz at every temperature: trim 1 gives 4.66 to 5.15 MHz for tt and 4.09 to
+5.39 MHz for ss, and trim 2 gives 4.18 to 5.86 MHz for ff, with peaking at most 1.66 dB. These are the codes that the
+trim rule gives. Kvco now spans 1.29 times over the lock points and temperatures for ss and 1.39 times for ff,
+against the 2.2 and 3.1 times that the design review found with the first varactor (R22). The weakest point is ff
+at 125 °C with 155.52 MHz, where band 8 locks at 0.553 V on the lower knee of its curve (135 MHz/V).
+
+A band calibrated at one temperature end keeps lock at the other (lock tune on the same band at the other end):
+
+| Process | Calibrated at | Ref (MHz) | Band | Run at | Lock tune there (V) |
+|---|---|---|---|---|---|
+| tt | −40 °C | 155.52 | 7 | 125 °C | 0.649 |
+| tt | −40 °C | 156.25 | 7 | 125 °C | 0.763 |
+| tt | 125 °C | 155.52 | 7 | −40 °C | 0.514 |
+| tt | 125 °C | 156.25 | 6 | −40 °C | 0.424 |
+| ss | −40 °C | 155.52 | 5 | 125 °C | 0.663 |
+| ss | −40 °C | 156.25 | 5 | 125 °C | 0.795 |
+| ss | 125 °C | 155.52 | 5 | −40 °C | 0.523 |
+| ss | 125 °C | 156.25 | 4 | −40 °C | 0.431 |
+| ff | −40 °C | 155.52 | 9 | 125 °C | 0.773 |
+| ff | −40 °C | 156.25 | 8 | 125 °C | 0.693 |
+| ff | 125 °C | 155.52 | 8 | −40 °C | 0.460 |
+| ff | 125 °C | 156.25 | 8 | −40 °C | 0.590 |
+
+Every lock tune stays inside 0.42 to 0.80 V, so no band falls out of lock across temperature. The bandwidth of these
+carried-over lock points was not computed. The crossings of passives against transistors (slow_passives_fast and
+fast_passives_slow) were not run through the trim rule; their cap_cmim corner moves the band by several codes, so
+there a typical or slow part can take trim 2 and a fast part trim 1, which the tables above keep inside the window
+with the least margin (6.47 MHz for ss at 125 °C on trim 2, 3.53 MHz for ff at 125 °C on trim 1) before the filter's
+own change with the capacitor corner is counted.
+
+## Failures met
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The first pump fit read both currents as negative | the up current into the tune source is positive in ngspice, and the parser negated it | the up current is taken as read and the down current negated; the typical run now gives 413 µA for both at trim 1 |
+| The first divider run fed the CML divider from the pump's bias output | a substitution of `icml` by `icp` in the deck | the divider takes `icml` from the bias cell, as in the analog top |
+| The walk back from fb stopped at the CML divider's outputs | the differential output was looked up as a pair rather than by one of its nets | the driver of a pair is found through its first net |
+| The fabric pattern read 6.89 ps at typical | it was taken as the spread of the periods, which counts an alternating delay twice | it is now the peak-to-peak error of the edges against an ideal clock, 3.45 ps, which agrees with the 3.4 ps of R16 |
+| The PFD run with 41 offsets at a 2 ps step ran for over 4 minutes and was stopped | step count | 21 offsets at a 5 ps step, 78 s, with the threshold known to ±50 ps |
+| The tank with the whole divider chain took 100 s a band code | the chain's edges set the step | the tank deck keeps the CML divider and fabbuf as its load and drops the TSPC chain: 26 s a code, and band 7 at 0.6 V reads 4.9895 GHz against 4.9897 GHz with the chain |
+| The filter fit failed for ff at −40 °C with a residual of 5.1% | above 1 GHz the rppd resistor's substrate capacitance makes it a line, which three lumped elements cannot follow | the fit runs from 1 kHz to 1 GHz with a tolerance of 8%, and prints its worst residual (3.4% at typical, 4.5% for ff) |
+| With the runner missing, the whole bench exited with an error, so the bandwidth rows were not judged either | a missing runner was handled as a failed simulation | a missing `menflat.logic` leaves the four time-domain figures unprinted with a message, while a failed model run still fails the bench |
