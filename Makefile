@@ -32,9 +32,10 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 bench: deps netlist
 	MENFLAT_CORNER=$(CORNER) $(PYTHON) -m menflat.tuning --out build/run/tuning-$(CORNER) --plot doc/tuning_$(CORNER).png
 
-# closed loop on transistors, with its lock transient
+# 40 transistor cycles from near lock, and the settling on the fitted oscillator stand-in with its plot
 loop: deps netlist
-	MENFLAT_CORNER=$(CORNER) $(PYTHON) -m menflat.loop --out build/run/loop-$(CORNER) --plot doc/lock_transient.png
+	MENFLAT_CORNER=$(CORNER) $(PYTHON) -m menflat.loop --form two-run --transistor-cycles 40 \
+	  --out build/run/loop-$(CORNER) --plot doc/lock_transient.png
 
 # design review runs, outside CI: R1, R2 and R5 at typical and slow
 REVIEW_CORNERS = typical slow

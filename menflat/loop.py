@@ -1,9 +1,12 @@
 """Closed loop at one corner"""
 
 import argparse
+import json
 import os
+import re
 import sys
 import time as clock
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -11,43 +14,57 @@ import numpy as np
 from menflat import measure, spice, tank
 
 REFERENCE_HZ = 156.25e6
+PERIOD = 1 / REFERENCE_HZ
 DIVIDE = 32
 TARGET_HZ = REFERENCE_HZ * DIVIDE
 FIRST_REFERENCE = 10e-9
+RELEASE_AFTER = 0.3e-9
+EDGE = 50e-12
 STEP = 4e-12
+SETTLING_MAX_STEP = 50e-12
 RESET_CODE = 1
 PRESET_TUNES = (0.45, 0.6, 0.8)
-VECTORS = ["v(ref)", "v(fb)", "v(xpll.tune)", "v(xpll.vclk)", "i(vsupply)"]
+FIT_TUNES = (0.0, 0.15, 0.3, 0.45, 0.6, 0.75, 0.9, 1.05, 1.2)
+SETTLING_CYCLES = 120
+TRANSISTOR_CYCLES = 13
+COUNT_CYCLES = 10
+STEP_EDGE = 4
+PHASE_STEP = 150e-12
+TUNE_FLOOR = 1e-3
+KEPT_CELLS = ("bias", "ldo", "pfd", "cp", "lpf")
+STANDIN = spice.STANDIN_DIR / "oscdiv.spice"
+STANDIN_NETS = ("tune", "vreg", "vclk", "itail", "icml", "fb", "vss")
+TOP = spice.ROOT / "spice" / "menflat.spice"
+VECTORS = ["v(ref)", "v(fb)", "v(xpll.tune)", "v(xpll.vreg)", "v(xpll.vclk)", "i(vsupply)"]
 
-# Closed-loop bench: the whole analog top, the reference through 50 ohms with 50 ps edges.
+# Closed-loop bench: the reference through 50 ohms with 50 ps edges, the dividers held until release.
 BENCH = """
 .include "{top}"
-.param period={period} first={first}
 vsupply vdd 0 {{vdd}}
 ven en 0 {{vdd}}
+vpump pump 0 {pump}
 vclamp clamp 0 0
 {bands}
 vtrim1 trim1 0 {trim1}
 vtrim0 trim0 0 {trim0}
-vrefsource refsource 0 pulse(0 {{vdd}} {{first}} 50p 50p {{period/2-50p}} {{period}})
+vrefsource refsource 0 {reference}
 rref refsource ref 50
 vholdsource holdsource 0 pwl(0 {{vdd}} {release} {{vdd}} {release_end} 0)
 rhold holdsource hold 200
-xpll vdd 0 ref en en en clamp band3 band2 band1 band0 trim1 trim0 hold clk_fab fb tap wide ref2 fb2 menflat
+xpll vdd 0 ref en en pump clamp band3 band2 band1 band0 trim1 trim0 hold clk_fab fb tap wide ref2 fb2 {cell}
 xfabric clk_fab 0 cap_cmim w=11.4u l=11.4u
 xfbload fb 0 cparasitic C=5f
 xtapload tap 0 cparasitic C=5f
 xwideload wide 0 cparasitic C=5f
 xref2load ref2 0 cparasitic C=5f
 xfb2load fb2 0 cparasitic C=5f
-* Start the PFD idle: its flop nodes are dynamic and have no DC value.
-.ic v(xpll.tune)={tune} v(xpll.outp)=1.1 v(xpll.outn)=0.9 v(xpll.xpfd.qbu)={volts} v(xpll.xpfd.qbd)={volts}
+.ic {initial}
 .option method=trap
 .control
 set wr_singlescale
 set wr_vecnames
 save {vectors}
-tran {step} {stop} 0 {step}
+tran {step} {stop} 0 {max_step}
 wrdata {table} {vectors}
 quit
 .endc
@@ -66,55 +83,286 @@ def preset(standins=(), folder=None):
     return code, tune, kvco
 
 
-def loop_deck(code, tune, cycles, table, volts, standins=()):
-    period = 1 / REFERENCE_HZ
-    # Release the dividers 0.3 ns after the first reference edge, so that feedback starts late by 0.3 ns or more.
-    release = FIRST_REFERENCE + 0.3e-9
-    bands = tank.band_sources(code)
-    body = BENCH.format(top=spice.ROOT / "spice" / "menflat.spice", period=f"{period:.6g}", first=f"{FIRST_REFERENCE:g}", bands=bands,
+def reference_source(edges, quiet=False):
+    """A PWL reference with a rising edge at each time given, 50% duty."""
+    if quiet:
+        return "0"
+    points = ["0 0"]
+    for edge in edges:
+        points += [f"{edge:.6g} 0", f"{edge + EDGE:.6g} {{vdd}}", f"{edge + PERIOD / 2:.6g} {{vdd}}",
+                   f"{edge + PERIOD / 2 + EDGE:.6g} 0"]
+    lines = [" ".join(points[index:index + 8]) for index in range(0, len(points), 8)]
+    return "pwl(" + "\n+ ".join(lines) + ")"
+
+
+def loop_deck(title, cell, code, tune, edges, stop, table, initial="", pump=True, quiet=False, max_step=STEP,
+              includes=(), standins=()):
+    release = FIRST_REFERENCE + RELEASE_AFTER
+    body = BENCH.format(top=TOP, cell=cell, pump="{vdd}" if pump else 0, bands=tank.band_sources(code),
                         trim1="{vdd}" if RESET_CODE & 2 else 0, trim0="{vdd}" if RESET_CODE & 1 else 0,
-                        release=f"{release:.4g}", release_end=f"{release + 30e-12:.4g}", tune=f"{tune:.4f}", volts=f"{volts:g}",
-                        step=f"{STEP:g}", stop=f"{FIRST_REFERENCE + (cycles + 0.5) * period:.6g}",
-                        table=table, vectors=" ".join(VECTORS))
-    return spice.deck("menflat closed loop", body, standins=standins)
+                        reference=reference_source(edges, quiet), release=f"{release:.6g}",
+                        release_end=f"{release + 30e-12:.6g}", initial=f"v(xpll.tune)={tune:.4f} {initial}".strip(),
+                        step=f"{STEP:g}", stop=f"{stop:.6g}", max_step=f"{max_step:g}", table=table,
+                        vectors=" ".join(VECTORS))
+    body = "\n".join(f'.include "{path}"' for path in includes) + body
+    return spice.deck(title, body, standins=standins)
 
 
-def figures(data, kvco, volts):
-    """Lock, count, sign and power from the closed-loop waveforms."""
-    time = data["time"]
-    reference = measure.crossings(time, data["v(ref)"], volts / 2)
-    feedback = measure.crossings(time, data["v(fb)"], 0.5 * float(np.median(data["v(xpll.vclk)"])))
-    times, errors = measure.phase_errors(reference, feedback)
-    if len(errors) < 20:
-        raise measure.MeasureError(f"only {len(errors)} reference edges met a feedback edge")
-    initial = errors[0]
-    last = errors[-16:]
-    period = 1 / REFERENCE_HZ
-    window_end = reference[-1] + period / 2
-    window_start = window_end - 10 * period
-    count = measure.cycles_between(feedback, window_start, window_end) - measure.cycles_between(reference, window_start, window_end)
-    tune = data["v(xpll.tune)"]
-    early = np.interp([times[0], times[0] + 3 * period], time, tune)
-    needed = np.sign(initial)
-    moved = np.sign(early[1] - early[0]) * np.sign(kvco)
-    power = measure.average_power(time, data["i(vsupply)"], volts, reference[-17], reference[-1])
+def settling_top(folder, parameters):
+    """The analog top with the oscillator, tank and dividers replaced by the phase-domain stand-in.
+
+    Every instance of a cell outside KEPT_CELLS is dropped, so a cell added on the divider path goes with them.
+    A port left unconnected is tied to vss through 1 Mohm."""
+    text = re.sub(r"\n\+", " ", TOP.read_text())
+    lines = text.splitlines()
+    begin = next(index for index, line in enumerate(lines) if line.lower().startswith(".subckt menflat "))
+    end = next(index for index in range(begin, len(lines)) if lines[index].lower().startswith(".ends"))
+    ports = lines[begin].split()[2:]
+    kept, nets = [], set()
+    for line in lines[begin + 1:end]:
+        words = line.split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        pins = [word for word in words[1:] if "=" not in word]
+        if pins[-1] in KEPT_CELLS:
+            kept.append(line)
+            nets.update(pins[:-1])
+    missing = [net for net in STANDIN_NETS if net not in nets and net not in ports]
+    if missing:
+        raise spice.SimulationError(f"the analog top has no net {', '.join(missing)} for the oscillator stand-in")
+    settings = " ".join(f"{name}={value:.6g}" for name, value in parameters.items())
+    body = [f"* menflat analog top for the settling run, written by menflat/loop.py from {TOP.name}",
+            ".subckt menflat_settling " + " ".join(ports), *kept,
+            f"xoscdiv {' '.join(STANDIN_NETS)} oscdiv {settings}"]
+    body += [f"r{port}_tie {port} vss 1meg" for port in ports if port not in nets and port not in STANDIN_NETS]
+    body.append(".ends menflat_settling")
+    path = Path(folder) / "menflat_settling.spice"
+    path.write_text("\n".join(body) + "\n")
+    return path
+
+
+def fit(sweep, code):
+    """The stand-in's frequency table and loads from the sweep of one band."""
+    rows = sorted((sweep.supply[(code, tune)][0], tune) for tune in FIT_TUNES)
+    table = sorted((tune - vreg, sweep.frequency[(code, tune)]) for vreg, tune in rows)
+    offsets = [offset for offset, _ in table]
+    if np.any(np.diff(offsets) <= 0):
+        raise measure.MeasureError("tune - vreg does not rise with tune in the fit sweep")
+    parameters = {}
+    for index, (offset, frequency) in enumerate(table):
+        parameters[f"x{index}"] = offset
+        parameters[f"f{index}"] = frequency
+    parameters["ireg"] = float(np.mean([sweep.supply[(code, tune)][1] for tune in FIT_TUNES]))
+    parameters["iclk"] = float(np.mean([sweep.supply[(code, tune)][2] for tune in FIT_TUNES]))
+    return parameters
+
+
+def edges(data, volts):
+    reference = measure.crossings(data["time"], data["v(ref)"], volts / 2)
+    feedback = measure.crossings(data["time"], data["v(fb)"], 0.5 * float(np.median(data["v(xpll.vclk)"])))
+    return reference, feedback
+
+
+def tune_offset(data):
+    return data["v(xpll.tune)"] - data["v(xpll.vreg)"]
+
+
+def settling_figures(data, volts, cycles):
+    """Lock error of a run started from a known error, every reference edge paired with its feedback edge."""
+    reference, feedback = edges(data, volts)
+    if len(reference) != cycles + 1:
+        raise measure.MeasureError(f"{len(reference)} reference edges, not {cycles + 1}")
+    times, errors = measure.paired_errors(reference, feedback, FIRST_REFERENCE + RELEASE_AFTER)
+    settled = measure.window_mean(data["time"], tune_offset(data), reference[-2], reference[-1])
     return {
-        "initial_error_ps": initial * 1e12,
-        "final_error_ps": last[-1] * 1e12,
-        "lock_error_pct": 100 * float(np.max(np.abs(last))) / abs(initial),
-        "count_error": count,
-        "correction_sign": int(moved == needed and needed != 0),
-        "power_mw": power * 1e3,
-    }, (times, errors)
+        "initial_error_ps": errors[0] * 1e12,
+        "final_error_ps": errors[-1] * 1e12,
+        "lock_error_pct": measure.lock_error_pct(errors),
+    }, (times, errors), settled
 
 
-def plot(data, errors, path):
+def count_and_power(data, reference, feedback, volts):
+    window_end = reference[-1] + PERIOD / 2
+    window_start = window_end - COUNT_CYCLES * PERIOD
+    count = measure.cycles_between(feedback, window_start, window_end) - measure.cycles_between(reference, window_start, window_end)
+    power = measure.average_power(data["time"], data["i(vsupply)"], volts, window_start, window_end)
+    return count, power * 1e3
+
+
+def step_figures(data, volts, cycles, kvco, phase_step=PHASE_STEP):
+    """Count, correction and power of the transistor run with its reference phase step."""
+    reference, feedback = edges(data, volts)
+    if len(reference) != cycles + 1:
+        raise measure.MeasureError(f"{len(reference)} reference edges, not {cycles + 1}")
+    count, power = count_and_power(data, reference, feedback, volts)
+    offset = tune_offset(data)
+    before = measure.window_mean(data["time"], offset, reference[STEP_EDGE - 2], reference[STEP_EDGE - 1])
+    after = measure.window_mean(data["time"], offset, reference[-2], reference[-1])
+    # A late reference leaves feedback early, so the oscillator must slow down.
+    sign = measure.correction_sign(after - before, -np.sign(phase_step), kvco, TUNE_FLOOR)
+    return {"count_error": count, "correction_sign": sign, "tune_moved_mv": (after - before) * 1e3,
+            "power_mw": power}, (reference, feedback)
+
+
+def whole_figures(data, volts, cycles, kvco):
+    """Every figure from one transistor run started from a known error."""
+    values, errors, _ = settling_figures(data, volts, cycles)
+    reference, feedback = edges(data, volts)
+    values["count_error"], values["power_mw"] = count_and_power(data, reference, feedback, volts)
+    offset = tune_offset(data)
+    before = float(np.interp(reference[0], data["time"], offset))
+    after = measure.window_mean(data["time"], offset, reference[2], reference[3])
+    # Late feedback needs a faster oscillator.
+    values["correction_sign"] = measure.correction_sign(after - before, np.sign(values["initial_error_ps"]), kvco, TUNE_FLOOR)
+    values["tune_moved_mv"] = (after - before) * 1e3
+    return values, errors
+
+
+def order_errors(reference, feedback):
+    """Phase errors paired by order as far as both edge lists go, for the record only."""
+    feedback = feedback[feedback > FIRST_REFERENCE + RELEASE_AFTER]
+    count = min(len(reference), len(feedback))
+    return reference[:count], feedback[:count] - reference[:count]
+
+
+def write_errors(path, times, errors, note=""):
+    lines = [f"# {note}".rstrip(), "time_s error_s"] if note else ["time_s error_s"]
+    lines += [f"{time:.6e} {error:.6e}" for time, error in zip(times, errors)]
+    Path(path).write_text("\n".join(lines) + "\n")
+    print(f"wrote {path}", flush=True)
+
+
+def write_conditions(path, conditions):
+    Path(path).write_text(json.dumps(conditions, indent=2) + "\n")
+    print(f"wrote {path}", flush=True)
+
+
+def conditions(code, tune, initial_error, **extra):
+    return {"corner": spice.corner()["name"], "band": code, "preset_tune_v": round(tune, 4), "trim": RESET_CODE,
+            "initial_error_ps": round(initial_error * 1e12, 2), "reference_hz": REFERENCE_HZ, **extra}
+
+
+def timed(label, action):
+    started = clock.time()
+    result = action()
+    minutes = (clock.time() - started) / 60
+    print(f"{label} took {minutes:.2f} min", flush=True)
+    return result, minutes
+
+
+def run_whole(folder, code, tune, kvco, volts, cycles, standins):
+    """The whole transistor loop from 300 ps or more, as at typical."""
+    reference = [FIRST_REFERENCE + index * PERIOD for index in range(cycles + 1)]
+    stop = reference[-1] + PERIOD / 2
+    deck = loop_deck("menflat closed loop", "menflat", code, tune, reference, stop, "loop.txt",
+                     "v(xpll.outp)=1.1 v(xpll.outn)=0.9", standins=standins)
+    print(f"whole run: every leaf on transistors, {cycles} reference cycles", flush=True)
+    _, minutes = timed("whole run", lambda: spice.run(deck, folder, "loop", minutes=90))
+    data = measure.read_table(folder / "loop.txt", VECTORS, until=stop)
+    values, errors = whole_figures(data, volts, cycles, kvco)
+    write_errors(folder / "whole_errors.txt", *errors, "whole run, every leaf on transistors")
+    write_conditions(folder / "whole_conditions.json",
+                     conditions(code, tune, errors[1][0], run="whole", cycles=cycles, phase_step_ps=0))
+    print(f"whole run (every leaf on transistors, wall time {minutes:.1f} min): initial error "
+          f"{values['initial_error_ps']:.0f} ps, final {values['final_error_ps']:.1f} ps, tune moved "
+          f"{values['tune_moved_mv']:.2f} mV in the first cycles")
+    for name in ("lock_error_pct", "count_error", "correction_sign", "power_mw"):
+        print(f"{name} = {values[name]:.4g}")
+    print(f"whole_wall_minutes = {minutes:.2f}", flush=True)
+    return data, errors
+
+
+def start_run(folder, code, tune):
+    """Transistors with the pump off and no reference: when the first fb edge follows the release."""
+    release = FIRST_REFERENCE + RELEASE_AFTER
+    stop = release + 1.25 * PERIOD
+    deck = loop_deck("menflat divider start", "menflat", code, tune, [], stop, "start.txt",
+                     "v(xpll.outp)=1.1 v(xpll.outn)=0.9", pump=False, quiet=True)
+    spice.run(deck, folder, "start", minutes=30)
+    data = measure.read_table(folder / "start.txt", VECTORS, until=stop)
+    feedback = measure.crossings(data["time"], data["v(fb)"], 0.5 * float(np.median(data["v(xpll.vclk)"])))
+    feedback = feedback[feedback > release]
+    if not len(feedback):
+        raise measure.MeasureError(f"no fb edge within {stop - release:.3g} s of the divider release")
+    vreg = measure.window_mean(data["time"], data["v(xpll.vreg)"], release - 1e-9, release)
+    print(f"start run: first fb edge {(feedback[0] - release) * 1e12:.0f} ps after the release, vreg {vreg:.4f} V",
+          flush=True)
+    return feedback[0], vreg
+
+
+def run_two(folder, code, tune, kvco, volts, settling_cycles, transistor_cycles):
+    """The settling run on the stand-in, then the transistor run with its phase step."""
+    release = FIRST_REFERENCE + RELEASE_AFTER
+
+    # Fit the stand-in and time the dividers' start, side by side
+    print(f"fit sweep of band {code} at tune {', '.join(map(str, FIT_TUNES))} V, and the divider start run", flush=True)
+    with ThreadPoolExecutor(2) as pool:
+        swept = pool.submit(tank.sweep, [code], FIT_TUNES, (), folder, 1)
+        started = pool.submit(start_run, folder, code, tune)
+        sweep, (first_feedback, start_vreg) = swept.result(), started.result()
+    parameters = fit(sweep, code)
+    parameters.update(release=release, delay=first_feedback - release, target=TARGET_HZ)
+    print("stand-in fit: " + ", ".join(f"{tune_value:.2f} V {sweep.frequency[(code, tune_value)] / 1e9:.4f} GHz"
+                                       for tune_value in FIT_TUNES), flush=True)
+    print(f"stand-in loads: vreg {parameters['ireg'] * 1e3:.2f} mA, vclk {parameters['iclk'] * 1e3:.2f} mA; "
+          f"divider delay {parameters['delay'] * 1e12:.0f} ps", flush=True)
+
+    # Settling run
+    top = settling_top(folder, parameters)
+    reference = [FIRST_REFERENCE + index * PERIOD for index in range(settling_cycles + 1)]
+    stop = reference[-1] + PERIOD / 2
+    deck = loop_deck("menflat settling run", "menflat_settling", code, tune, reference, stop, "settling.txt",
+                     max_step=SETTLING_MAX_STEP, includes=[STANDIN, top])
+    print(f"settling run: behavioural oscillator and dividers, the rest on transistors, {settling_cycles} reference cycles",
+          flush=True)
+    _, settling_minutes = timed("settling run", lambda: spice.run(deck, folder, "settling", minutes=60))
+    settling = measure.read_table(folder / "settling.txt", VECTORS, until=stop)
+    values, errors, settled = settling_figures(settling, volts, settling_cycles)
+    write_errors(folder / "settling_errors.txt", *errors, "settling run, behavioural oscillator and dividers")
+    write_conditions(folder / "settling_conditions.json",
+                     conditions(code, tune, errors[1][0], run="settling", cycles=settling_cycles, phase_step_ps=0,
+                                divider_delay_ps=round(parameters["delay"] * 1e12, 1)))
+    print(f"settling run (behavioural oscillator and dividers, wall time {settling_minutes:.1f} min): initial error "
+          f"{values['initial_error_ps']:.0f} ps, final {values['final_error_ps']:.1f} ps, tune - vreg settles at "
+          f"{settled:.4f} V")
+    print(f"lock_error_pct = {values['lock_error_pct']:.4g}")
+    print(f"settling_wall_minutes = {settling_minutes:.2f}", flush=True)
+
+    # Transistor run from the settled tune, the first reference edge on the first fb edge of the start run
+    locked_tune = settled + start_vreg
+    first = first_feedback - EDGE / 2
+    reference = [first + index * PERIOD + (PHASE_STEP if index >= STEP_EDGE else 0.0)
+                 for index in range(transistor_cycles + 1)]
+    stop = reference[-1] + PERIOD / 2
+    deck = loop_deck("menflat transistor run", "menflat", code, locked_tune, reference, stop, "transistor.txt",
+                     "v(xpll.outp)=1.1 v(xpll.outn)=0.9")
+    print(f"transistor run: every leaf on transistors, {transistor_cycles} reference cycles from tune "
+          f"{locked_tune:.4f} V, reference {PHASE_STEP * 1e12:+.0f} ps from edge {STEP_EDGE}", flush=True)
+    _, transistor_minutes = timed("transistor run", lambda: spice.run(deck, folder, "transistor", minutes=60))
+    data = measure.read_table(folder / "transistor.txt", VECTORS, until=stop)
+    step_values, (reference_edges, feedback_edges) = step_figures(data, volts, transistor_cycles, kvco)
+    times, step_errors = order_errors(reference_edges, feedback_edges)
+    write_errors(folder / "transistor_errors.txt", times, step_errors, "transistor run, every leaf on transistors")
+    write_conditions(folder / "transistor_conditions.json",
+                     conditions(code, locked_tune, step_errors[0] if len(step_errors) else float("nan"),
+                                run="transistor", cycles=transistor_cycles, phase_step_ps=PHASE_STEP * 1e12,
+                                step_edge=STEP_EDGE))
+    print(f"transistor run (every leaf on transistors, wall time {transistor_minutes:.1f} min): tune - vreg moved "
+          f"{step_values['tune_moved_mv']:.2f} mV after the step")
+    for name in ("count_error", "correction_sign", "power_mw"):
+        print(f"{name} = {step_values[name]:.4g}")
+    print(f"transistor_wall_minutes = {transistor_minutes:.2f}", flush=True)
+    return settling, errors
+
+
+def plot(data, errors, path, title):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8))
     upper.plot(data["time"] * 1e9, data["v(xpll.tune)"], linewidth=0.8)
     upper.set_ylabel("tune (V)")
+    upper.set_title(title, fontsize=9)
     lower.plot(errors[0] * 1e9, errors[1] * 1e12, ".-", markersize=3, linewidth=0.8)
     lower.set_ylabel("phase error (ps)")
     lower.set_xlabel("time (ns)")
@@ -126,35 +374,47 @@ def plot(data, errors, path):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--standins", default="", help="cells replaced by their behavioural stand-ins, comma separated")
-    parser.add_argument("--cycles", type=int, default=120, help="reference cycles after the dividers start")
+    parser.add_argument("--form", choices=("whole", "two-run"),
+                        help="whole transistor run (default at typical) or settling and transistor runs (elsewhere)")
+    parser.add_argument("--standins", default="", help="whole form only: cells replaced by their stand-ins, comma separated")
+    parser.add_argument("--cycles", type=int, default=SETTLING_CYCLES, help="reference cycles of the whole or settling run")
+    parser.add_argument("--transistor-cycles", type=int, default=TRANSISTOR_CYCLES)
+    parser.add_argument("--preset", help="band,tune to skip the preset sweep when run by hand")
     parser.add_argument("--plot", help="PNG of tune and phase error")
     parser.add_argument("--out", help="run folder")
     arguments = parser.parse_args()
     standins = [cell for cell in arguments.standins.split(",") if cell]
+    corner = spice.corner()["name"]
+    form = arguments.form or ("whole" if corner == "typical" else "two-run")
+    if form == "two-run" and standins:
+        sys.exit("loop: stand-ins by cell are for the whole form")
+    if arguments.transistor_cycles < COUNT_CYCLES + STEP_EDGE - 1:
+        sys.exit(f"loop: the transistor run needs {COUNT_CYCLES + STEP_EDGE - 1} cycles or more")
     folder = Path(arguments.out or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "run" / "loop").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     volts = float(spice.corner()["vdd"])
+    print(f"loop at {corner}, {form} form, in {folder}", flush=True)
 
     try:
-        print("measuring the tank for the preset", flush=True)
-        code, tune, kvco = preset(standins, folder)
-
-        print(f"running {arguments.cycles} reference cycles of the closed loop", flush=True)
-        started = clock.time()
-        spice.run(loop_deck(code, tune, arguments.cycles, "loop.txt", volts, standins), folder, "loop", minutes=90)
-        minutes = (clock.time() - started) / 60
-        data = measure.read_table(folder / "loop.txt", VECTORS[:-1] + ["i(vsupply)"])
-        values, errors = figures(data, kvco, volts)
+        if arguments.preset:
+            print("measuring the tank for the sign of Kvco", flush=True)
+            code, tune = int(arguments.preset.split(",")[0]), float(arguments.preset.split(",")[1])
+            found = tank.sweep([code], PRESET_TUNES, folder=folder, standins=standins)
+            kvco = measure.slope(PRESET_TUNES, [found.frequency[(code, value)] for value in PRESET_TUNES], 0.6)
+        else:
+            print("measuring the tank for the preset", flush=True)
+            code, tune, kvco = preset(standins, folder)
+        if form == "whole":
+            data, errors = run_whole(folder, code, tune, kvco, volts, arguments.cycles, standins)
+            title = f"whole transistor loop, {corner}"
+        else:
+            data, errors = run_two(folder, code, tune, kvco, volts, arguments.cycles, arguments.transistor_cycles)
+            title = f"settling run, behavioural oscillator and dividers, {corner}"
     except (spice.SimulationError, measure.MeasureError) as error:
         sys.exit(f"loop: {error}")
 
-    print(f"initial phase error {values['initial_error_ps']:.0f} ps, final {values['final_error_ps']:.1f} ps", flush=True)
-    for name in ("lock_error_pct", "count_error", "correction_sign", "power_mw"):
-        print(f"{name} = {values[name]:.4g}")
-    print(f"wall_minutes = {minutes:.2f}")
     if arguments.plot:
-        plot(data, errors, arguments.plot)
+        plot(data, errors, arguments.plot, title)
 
 
 if __name__ == "__main__":

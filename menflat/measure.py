@@ -10,8 +10,10 @@ class MeasureError(ValueError):
     pass
 
 
-def read_table(path, names):
-    """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames) by name, with time first."""
+def read_table(path, names, until=None):
+    """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames) by name, with time first.
+
+    A table that ends before until, the run's stop time, is cut and fails."""
     path = Path(path)
     if not path.exists():
         raise MeasureError(f"{path} is missing")
@@ -33,6 +35,8 @@ def read_table(path, names):
         raise MeasureError(f"{path} holds a value that is not finite")
     if np.any(np.diff(data[:, 0]) < 0):
         raise MeasureError(f"{path}: time runs backwards")
+    if until is not None and data[-1, 0] < until * (1 - 1e-6):
+        raise MeasureError(f"{path} ends at {data[-1, 0]:.4g} s, before the run's stop at {until:.4g} s")
     return {name: data[:, header.index(name)] for name in wanted}
 
 
@@ -94,10 +98,13 @@ def slope(x, y, at):
 
 
 def spread_ratio(values):
-    """Largest over smallest magnitude."""
-    values = np.abs(np.asarray(values, float))
-    if not len(values) or np.any(values == 0):
-        raise MeasureError("a spread needs values that are all non-zero")
+    """Largest over smallest magnitude, of values that all have one sign."""
+    values = np.asarray(values, float)
+    if not len(values) or np.any(values == 0) or not np.all(np.isfinite(values)):
+        raise MeasureError("a spread needs values that are all finite and non-zero")
+    if np.any(values > 0) and np.any(values < 0):
+        raise MeasureError(f"values of both signs, from {values.min():.4g} to {values.max():.4g}, have no spread ratio")
+    values = np.abs(values)
     return float(values.max() / values.min())
 
 
@@ -109,21 +116,71 @@ def band_overlap(spans):
     return min(min(a[1], b[1]) - max(a[0], b[0]) for a, b in zip(spans[:-1], spans[1:]))
 
 
-def phase_errors(reference_edges, feedback_edges):
-    """Feedback edge time less reference edge time, for each reference edge with a feedback edge within half a period.
+def paired_errors(reference_edges, feedback_edges, release):
+    """Feedback edge time less reference edge time, each edge paired by its order.
 
-    Returns (times of the reference edges, errors). Positive error: feedback late."""
-    reference_edges, feedback_edges = np.asarray(reference_edges), np.asarray(feedback_edges)
-    if len(reference_edges) < 2 or not len(feedback_edges):
-        raise MeasureError("phase errors need two reference edges and a feedback edge")
-    half = np.median(np.diff(reference_edges)) / 2
-    times, errors = [], []
-    for edge in reference_edges:
-        nearest = feedback_edges[np.argmin(np.abs(feedback_edges - edge))]
-        if abs(nearest - edge) < half:
-            times.append(edge)
-            errors.append(nearest - edge)
-    return np.array(times), np.array(errors)
+    The dividers are released so that the first feedback edge after release answers the first reference edge, and
+    every later feedback edge the next one. Every reference edge must have its feedback edge and no feedback edge
+    may be left over. Returns (reference edge times, errors); a positive error is feedback late."""
+    reference_edges, feedback_edges = np.asarray(reference_edges, float), np.asarray(feedback_edges, float)
+    feedback_edges = feedback_edges[feedback_edges > release]
+    if len(reference_edges) < 2:
+        raise MeasureError("phase errors need two reference edges or more")
+    if len(feedback_edges) < len(reference_edges):
+        missing = len(reference_edges) - len(feedback_edges)
+        raise MeasureError(f"{missing} of {len(reference_edges)} reference edges have no feedback edge "
+                           f"(the last feedback edge is at {feedback_edges[-1] if len(feedback_edges) else release:.4g} s)")
+    if len(feedback_edges) > len(reference_edges):
+        extra = len(feedback_edges) - len(reference_edges)
+        raise MeasureError(f"{extra} feedback edges more than the {len(reference_edges)} reference edges")
+    return reference_edges, feedback_edges - reference_edges
+
+
+def lock_error_pct(errors, last=16, least_initial=300e-12):
+    """Largest error over the last cycles as a share of the first error, which must be large enough to judge."""
+    errors = np.asarray(errors, float)
+    if len(errors) < last + 1:
+        raise MeasureError(f"{len(errors)} phase errors, fewer than the {last + 1} needed")
+    if abs(errors[0]) < least_initial:
+        raise MeasureError(f"initial phase error {errors[0] * 1e12:.0f} ps is under {least_initial * 1e12:.0f} ps")
+    return 100 * float(np.max(np.abs(errors[-last:]))) / abs(errors[0])
+
+
+def window_mean(time, value, start, stop):
+    """Time average of a sampled value between start and stop."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s is outside the samples")
+    inside = (time > start) & (time < stop)
+    times = np.concatenate([[start], time[inside], [stop]])
+    values = np.concatenate([np.interp([start], time, value), value[inside], np.interp([stop], time, value)])
+    return float(np.trapezoid(values, times) / (stop - start))
+
+
+def correction_sign(moved, needed, kvco, floor):
+    """1 when tune moved by floor or more in the direction that moves frequency the needed way, else 0."""
+    if not all(math.isfinite(value) for value in (moved, needed, kvco)) or kvco == 0 or needed == 0:
+        raise MeasureError("a correction needs a finite tune movement, a needed direction and a non-zero Kvco")
+    if abs(moved) < floor:
+        return 0
+    return int(np.sign(moved) * np.sign(kvco) == np.sign(needed))
+
+
+def steady_swing(time, value, start, stop, floor, parts=4, least_share=0.8):
+    """Smallest peak-to-peak swing over equal parts of a window; a swing under floor or one that decays fails."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    bounds = np.linspace(start, stop, parts + 1)
+    swings = []
+    for low, high in zip(bounds[:-1], bounds[1:]):
+        inside = value[(time >= low) & (time <= high)]
+        if len(inside) < 4:
+            raise MeasureError(f"too few samples between {low:.4g} and {high:.4g} s for a swing")
+        swings.append(float(inside.max() - inside.min()))
+    if min(swings) < floor:
+        raise MeasureError(f"swing {min(swings):.3g} V between {start:.4g} and {stop:.4g} s is under {floor:g} V")
+    if swings[-1] < least_share * swings[0]:
+        raise MeasureError(f"swing decays from {swings[0]:.3g} to {swings[-1]:.3g} V between {start:.4g} and {stop:.4g} s")
+    return min(swings)
 
 
 def average_power(time, current, volts, start, stop):

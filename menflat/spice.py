@@ -16,7 +16,9 @@ INCLUDES = [ROOT / "spice" / "coil.spice"]
 
 ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                    r"unable to open input file|could not find a valid modelname|"
-                   r"too (few|many) parameters for subcircuit|^undefined parameter", re.I | re.M)
+                   r"too (few|many) parameters for subcircuit|^undefined parameter|"
+                   r"IC on non-existent node", re.I | re.M)
+TABLE = re.compile(r"^\s*wrdata\s+(\S+)", re.I | re.M)
 
 
 # Crossings of the specification's ranges, run by hand outside sign-off
@@ -102,6 +104,10 @@ def run(body, folder, name, minutes=30):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.spice"
+
+    # Delete the deck's old tables, so a run that stops early leaves none to be read.
+    for table in TABLE.findall(body):
+        (folder / table).unlink(missing_ok=True)
     deck.write_text(body if body.endswith("\n") else body + "\n")
     environment = dict(os.environ, PDK="ihp-sg13g2", OPENBLAS_NUM_THREADS="1",
                        SPICE_USERINIT_DIR=spiceinit(folder))

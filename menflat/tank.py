@@ -14,6 +14,8 @@ SETTLE = 0.6e-9
 POINT = 3.4e-9
 DIVIDE_POINT = 15e-9
 STEP = 4e-12
+SWING_FLOOR = 0.2
+VECTORS = ["v(outp)", "v(outn)", "v(fb)", "v(vclk)", "v(vreg)", "i(vsense_reg)", "i(vsense_clk)"]
 
 # Bench around the tank: both regulators, the divider chain and its real loads.
 BENCH = """
@@ -22,8 +24,10 @@ ven en 0 {{vdd}}
 {bands}
 vtune tune 0 pwl({tune_pwl})
 xbias vdd en icp itail icml ildo_osc ildo_clk vref vclamp 0 bias
-xldo_osc vdd en vref ildo_osc vreg 0 ldo
-xldo_clk vdd en vref ildo_clk vclk 0 ldo
+xldo_osc vdd en vref ildo_osc vreg_out 0 ldo
+vsense_reg vreg_out vreg 0
+xldo_clk vdd en vref ildo_clk vclk_out 0 ldo
+vsense_clk vclk_out vclk 0
 xcoil outp outn vreg coil
 xvco outp outn itail 0 vco
 xbank outp outn tune band3 band2 band1 band0 vreg vdd 0 bank
@@ -42,9 +46,9 @@ xicp_load icp icp 0 0 sg13_lv_nmos w=2u l=1u
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(fb) v(vclk)
+save {vectors}
 tran {step} {stop} 0 {step}
-wrdata {table} v(outp) v(outn) v(fb) v(vclk)
+wrdata {table} {vectors}
 quit
 .endc
 """
@@ -60,9 +64,11 @@ class Point:
 
 @dataclass
 class Sweep:
-    """Frequency in Hz for each (code, tune), and the divider's periods that were not 32 oscillator cycles."""
+    """Frequency in Hz for each (code, tune), the divider's periods that were not 32 oscillator cycles, and the
+    regulators' mean output voltage and load currents (vreg, vreg load, vclk load) for each (code, tune)."""
     frequency: dict = field(default_factory=dict)
     divide_errors: list = field(default_factory=list)
+    supply: dict = field(default_factory=dict)
 
 
 def schedule(tunes, divide_tunes):
@@ -96,24 +102,32 @@ def run_code(code, tunes, divide_tunes, folder, standins=()):
     points = schedule(tunes, divide_tunes)
     name = f"tank_code{code:02d}"
     table = Path(folder) / f"{name}.txt"
+    stop = float(f"{points[-1].stop:.4g}")
     body = BENCH.format(bands=band_sources(code), tune_pwl=pwl(points), step=f"{STEP:g}",
-                        stop=f"{points[-1].stop:.4g}", table=table.name)
+                        stop=f"{stop:.4g}", table=table.name, vectors=" ".join(VECTORS))
     spice.run(spice.deck(f"menflat tank sweep, band code {code}", body, standins=standins), folder, name)
-    data = measure.read_table(table, ["v(outp)", "v(outn)", "v(fb)", "v(vclk)"])
+    data = measure.read_table(table, VECTORS, until=stop)
     time, differential = data["time"], data["v(outp)"] - data["v(outn)"]
     oscillator_edges = measure.crossings(time, differential, 0.0)
     threshold = 0.5 * float(np.median(data["v(vclk)"]))
     divided_edges = measure.crossings(time, data["v(fb)"], threshold)
-    frequency, errors = {}, []
+    frequency, errors, supply = {}, [], {}
     for point in points:
+        # Check the swing first: a tank ringing down from its initial condition also crosses zero.
+        try:
+            measure.steady_swing(time, differential, point.start, point.stop, SWING_FLOOR)
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"band code {code}, tune {point.tune} V: no steady oscillation, {error}") from None
         frequency[point.tune] = measure.frequency(time, differential, 0.0, point.start, point.stop)
+        supply[point.tune] = tuple(measure.window_mean(time, data[name], point.start, point.stop)
+                                   for name in ("v(vreg)", "i(vsense_reg)", "i(vsense_clk)"))
         if point.divide:
             inside = divided_edges[(divided_edges > point.start) & (divided_edges <= point.stop)]
             ratios = measure.divide_ratios(oscillator_edges, inside) if len(inside) >= 2 else []
             if not ratios or any(ratio != 32 for ratio in ratios):
                 errors.append((code, point.tune, ratios))
     print(f"code {code:2d}: " + "  ".join(f"{tune:.2f} V {value / 1e9:.4f} GHz" for tune, value in frequency.items()), flush=True)
-    return code, frequency, errors
+    return code, frequency, errors, supply
 
 
 def sweep(codes, tunes, divide_tunes=(), folder=None, workers=None, standins=()):
@@ -123,8 +137,10 @@ def sweep(codes, tunes, divide_tunes=(), folder=None, workers=None, standins=())
     workers = workers or int(os.environ.get("MENFLAT_WORKERS", "2" if os.environ.get("SIGNOFF_DIR") else "3"))
     result = Sweep()
     with ThreadPoolExecutor(workers) as pool:
-        for code, frequency, errors in pool.map(lambda code: run_code(code, tunes, divide_tunes, folder, standins), codes):
+        for code, frequency, errors, supply in pool.map(lambda code: run_code(code, tunes, divide_tunes, folder, standins),
+                                                        codes):
             for tune, value in frequency.items():
                 result.frequency[(code, tune)] = value
+                result.supply[(code, tune)] = supply[tune]
             result.divide_errors += errors
     return result

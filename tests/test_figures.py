@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from menflat import loop, measure, tank, tuning
+from menflat import loop, measure, spice, tank, tuning
 
 
 def linear_sweep(kvco_by_code, top=5.35e9, step=45e6):
@@ -42,57 +42,171 @@ def test_tuning_counts_divider_errors():
     assert tuning.figures(sweep)[0]["divide_errors"] == 2
 
 
-def closed_loop(initial, extra_edge=False, tune_step=0.02, volts=1.2, current=8e-3):
-    """A settling loop: reference edges every period, feedback late by a decaying error."""
-    period = 1 / loop.REFERENCE_HZ
-    time = np.arange(0, 130 * period, 1e-12)
-    reference = np.where((time % period) < period / 2, volts, 0.0)
-    cycle = np.floor(time / period)
-    error = initial * np.exp(-cycle / 40)
-    fb_phase = (time - error) % period
-    feedback = np.where(fb_phase < period / 2, 1.0, 0.0)
+def square(time, edges, width):
+    """1 from each edge for width, else 0."""
+    edges = np.asarray(edges)
+    index = np.searchsorted(edges, time, side="right") - 1
+    since = time - edges[np.clip(index, 0, None)]
+    return np.where((index >= 0) & (since < width), 1.0, 0.0)
+
+
+def closed_loop(errors, tune, cycles=120, volts=1.2, current=8e-3, reference=None, feedback=None, width=0.5):
+    """Reference edges from FIRST_REFERENCE, each answered by a feedback edge late by errors[k]; tune(time) - vreg."""
+    period = loop.PERIOD
+    if reference is None:
+        reference = loop.FIRST_REFERENCE + np.arange(cycles + 1) * period
+    if feedback is None:
+        feedback = reference + np.asarray(errors)
+    time = np.arange(0, reference[-1] + period / 2, 2e-12)
+    vreg = np.full_like(time, 1.0)
+    return {"time": time, "v(ref)": volts * square(time, reference, period / 2),
+            "v(fb)": square(time, feedback, width * period),
+            "v(xpll.tune)": vreg + tune(time), "v(xpll.vreg)": vreg, "v(xpll.vclk)": np.full_like(time, 1.0),
+            "i(vsupply)": np.full_like(time, -current)}
+
+
+def flat(time):
+    return np.full_like(time, -0.4)
+
+
+def test_settling_figures_of_a_known_loop():
+    errors = 1.2e-9 * np.exp(-np.arange(121) / 40)
+    values, _, settled = loop.settling_figures(closed_loop(errors, flat), 1.2, 120)
+    assert values["initial_error_ps"] == pytest.approx(1200, abs=2.5)
+    assert values["lock_error_pct"] == pytest.approx(100 * np.exp(-105 / 40), abs=0.2)
+    assert settled == pytest.approx(-0.4)
+
+
+def test_settling_keeps_the_sign_of_a_large_error():
+    errors = 4e-9 * np.exp(-np.arange(121) / 10)
+    values, _, _ = loop.settling_figures(closed_loop(errors, flat), 1.2, 120)
+    assert values["initial_error_ps"] == pytest.approx(4000, abs=2.5)
+
+
+def test_settling_fails_on_a_stalled_divider():
+    errors = 1.2e-9 * np.exp(-np.arange(121) / 10)
+    reference = loop.FIRST_REFERENCE + np.arange(121) * loop.PERIOD
+    data = closed_loop(errors, flat, reference=reference, feedback=(reference + errors)[:100])
+    with pytest.raises(measure.MeasureError):
+        loop.settling_figures(data, 1.2, 120)
+
+
+def test_settling_fails_on_a_small_start():
+    errors = 40e-12 * np.exp(-np.arange(121) / 10)
+    with pytest.raises(measure.MeasureError):
+        loop.settling_figures(closed_loop(errors, flat), 1.2, 120)
+
+
+def test_settling_sees_ringing_at_the_end():
+    errors = np.concatenate([[1e-9], 10e-12 * np.arange(1, 121) / 120 * (-1) ** np.arange(1, 121)])
+    values, _, _ = loop.settling_figures(closed_loop(errors, flat), 1.2, 120)
+    assert values["lock_error_pct"] == pytest.approx(1.0, rel=0.01)
+
+
+def stepped(tune_after, kvco=200e6, cycles=13, extra_edge=False):
+    period = loop.PERIOD
+    reference = loop.FIRST_REFERENCE + np.arange(cycles + 1) * period
+    reference[loop.STEP_EDGE:] += loop.PHASE_STEP
+    feedback = loop.FIRST_REFERENCE + np.arange(cycles + 1) * period + 3e-12
     if extra_edge:
-        late = time > 125 * period
-        feedback[late] = np.where(((time[late] - error[late]) % (period / 2)) < period / 4, 1.0, 0.0)
-    tune = 0.6 + tune_step * (1 - np.exp(-time / (10 * period)))
-    return {"time": time, "v(ref)": reference, "v(fb)": feedback, "v(xpll.tune)": tune,
-            "v(xpll.vclk)": np.full_like(time, 1.0), "i(vsupply)": np.full_like(time, -current)}
+        feedback = np.sort(np.append(feedback, feedback[-3] + period / 2))
+    step_time = reference[loop.STEP_EDGE]
+
+    def tune(time):
+        return -0.4 + tune_after * np.clip((time - step_time) / (5 * period), 0, 1)
+
+    data = closed_loop(None, tune, reference=reference, feedback=feedback, width=0.25)
+    return loop.step_figures(data, 1.2, cycles, kvco)[0]
 
 
-def test_loop_figures_settling():
-    values, _ = loop.figures(closed_loop(400e-12), kvco=200e6, volts=1.2)
-    assert values["initial_error_ps"] == pytest.approx(400 * np.exp(-1 / 40), abs=1)
-    expected = 100 * np.exp(-(114 - 1) / 40)
-    assert values["lock_error_pct"] == pytest.approx(expected, abs=0.3)
+def test_step_correction_sign():
+    # The reference steps late, so feedback is early and the oscillator must slow down.
+    assert stepped(-5e-3)["correction_sign"] == 1
+    assert stepped(5e-3)["correction_sign"] == 0
+    assert stepped(5e-3, kvco=-200e6)["correction_sign"] == 1
+    assert stepped(-100e-9)["correction_sign"] == 0
+    assert stepped(-5e-3)["tune_moved_mv"] == pytest.approx(-5, rel=0.01)
+
+
+def test_step_count_and_power():
+    values = stepped(-5e-3)
     assert values["count_error"] == 0
     assert values["power_mw"] == pytest.approx(9.6, rel=1e-3)
+    assert stepped(-5e-3, extra_edge=True)["count_error"] == 1
 
 
-def test_loop_correction_sign():
-    late_rising = loop.figures(closed_loop(400e-12, tune_step=0.02), kvco=200e6, volts=1.2)[0]
-    late_falling = loop.figures(closed_loop(400e-12, tune_step=-0.02), kvco=200e6, volts=1.2)[0]
-    late_negative_gain = loop.figures(closed_loop(400e-12, tune_step=-0.02), kvco=-200e6, volts=1.2)[0]
-    early_rising = loop.figures(closed_loop(-400e-12, tune_step=0.02), kvco=200e6, volts=1.2)[0]
-    assert late_rising["correction_sign"] == 1
-    assert late_falling["correction_sign"] == 0
-    assert late_negative_gain["correction_sign"] == 1
-    assert early_rising["correction_sign"] == 0
+def test_whole_figures_correction_from_the_initial_error():
+    errors = 1.2e-9 * np.exp(-np.arange(121) / 40)
 
+    def rising(time):
+        return -0.4 + 0.01 * np.clip((time - loop.FIRST_REFERENCE) / (3 * loop.PERIOD), 0, 1)
 
-def test_loop_count_error_sees_extra_edges():
-    values, _ = loop.figures(closed_loop(400e-12, extra_edge=True), kvco=200e6, volts=1.2)
-    assert values["count_error"] > 0
+    def falling(time):
+        return -0.4 - 0.01 * np.clip((time - loop.FIRST_REFERENCE) / (3 * loop.PERIOD), 0, 1)
+
+    assert loop.whole_figures(closed_loop(errors, rising), 1.2, 120, 200e6)[0]["correction_sign"] == 1
+    assert loop.whole_figures(closed_loop(errors, falling), 1.2, 120, 200e6)[0]["correction_sign"] == 0
+    assert loop.whole_figures(closed_loop(errors, falling), 1.2, 120, -200e6)[0]["correction_sign"] == 1
+    assert loop.whole_figures(closed_loop(errors, flat), 1.2, 120, 200e6)[0]["correction_sign"] == 0
 
 
 def test_loop_figures_fail_without_feedback():
-    data = closed_loop(400e-12)
+    data = closed_loop(np.zeros(121), flat)
     data["v(fb)"] = np.zeros_like(data["time"])
     with pytest.raises(measure.MeasureError):
-        loop.figures(data, kvco=200e6, volts=1.2)
+        loop.settling_figures(data, 1.2, 120)
+    assert loop.step_figures(data, 1.2, 120, 200e6)[0]["count_error"] == -10
+
+
+def test_settling_top_replaces_the_oscillator_and_dividers(tmp_path):
+    path = loop.settling_top(tmp_path, {"release": 10.3e-9, "delay": 0.9e-9})
+    text = path.read_text()
+    cells = [line.split()[-1] for line in text.splitlines() if line.startswith("x") and "=" not in line.split()[-1]]
+    assert sorted(set(cells)) == sorted(loop.KEPT_CELLS)
+    assert "xoscdiv tune vreg vclk itail icml fb vss oscdiv" in text
+    assert ".subckt menflat_settling" in text
+
+
+def test_fit_table_rises_with_tune():
+    sweep = tank.Sweep()
+    for tune in loop.FIT_TUNES:
+        sweep.frequency[(8, tune)] = 4.9e9 + 0.2e9 * tune
+        sweep.supply[(8, tune)] = (1.0, 5e-3, 2e-3)
+    parameters = loop.fit(sweep, 8)
+    assert parameters["x0"] == pytest.approx(-1.0)
+    assert parameters["f8"] == pytest.approx(4.9e9 + 0.24e9)
+    assert parameters["ireg"] == pytest.approx(5e-3)
+
+
+def test_tuning_fails_on_a_band_of_negative_kvco():
+    kvco = {code: 200e6 for code in range(16)}
+    kvco[9] = -200e6
+    with pytest.raises(measure.MeasureError):
+        tuning.figures(linear_sweep(kvco))
+
+
+def tiny_deck(control):
+    return "\n".join(["* tiny deck", "v1 a 0 1", "r1 a b 1k", "c1 b 0 1p", control, ".end"])
+
+
+def test_missing_ic_node_is_an_error(tmp_path):
+    assert spice.ERROR.search("Warning : IC on non-existent node - nothere, ignored")
+    deck = tiny_deck(".ic v(nothere)=0.5\n.control\ntran 1n 10n\nquit\n.endc")
+    with pytest.raises(spice.SimulationError, match="IC on non-existent node"):
+        spice.run(deck, tmp_path, "missing")
+
+
+def test_old_tables_are_deleted_before_a_run(tmp_path):
+    stale = tmp_path / "table.txt"
+    stale.write_text("time v(b)\n0 0\n1e-9 1\n2e-9 1\n")
+    # The deck quits before it writes its table.
+    deck = tiny_deck(".control\nset wr_singlescale\nset wr_vecnames\ntran 1n 10n\nquit\nwrdata table.txt v(b)\n.endc")
+    spice.run(deck, tmp_path, "stale")
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.read_table(stale, ["v(b)"])
 
 
 def test_crossing_corners_are_found():
-    from menflat import spice
     assert spice.corner("slow_cold")["temp"] == -40
     assert spice.corner("fast_hot_low")["vdd"] == 1.14
     with pytest.raises(spice.SimulationError):

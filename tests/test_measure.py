@@ -72,8 +72,17 @@ def test_slope_needs_both_sides():
 def test_spread_ratio_either_order():
     assert measure.spread_ratio([200, 230, 210]) == pytest.approx(1.15)
     assert measure.spread_ratio([230, 200, 210]) == pytest.approx(1.15)
+    assert measure.spread_ratio([-230, -200]) == pytest.approx(1.15)
     with pytest.raises(measure.MeasureError):
         measure.spread_ratio([200, 0])
+
+
+def test_spread_ratio_fails_on_mixed_signs():
+    # A band whose Kvco is -200 would otherwise give a ratio of 1.0.
+    with pytest.raises(measure.MeasureError, match="both signs"):
+        measure.spread_ratio([200, -200])
+    with pytest.raises(measure.MeasureError, match="both signs"):
+        measure.spread_ratio([-200, 210, 205])
 
 
 def test_band_overlap_finds_the_gap():
@@ -85,19 +94,109 @@ def test_band_overlap_finds_the_gap():
 
 
 def test_phase_error_sign_and_size():
-    reference = np.arange(10) * 6.4e-9
+    reference = 10e-9 + np.arange(10) * 6.4e-9
     late = reference + 300e-12
     early = reference - 120e-12
-    times, errors = measure.phase_errors(reference, late)
+    times, errors = measure.paired_errors(reference, late, 10.2e-9)
     assert np.allclose(errors, 300e-12)
     assert len(times) == 10
-    _, errors = measure.phase_errors(reference, early)
+    _, errors = measure.paired_errors(reference, early, 9e-9)
     assert np.allclose(errors, -120e-12)
+
+
+def test_phase_error_keeps_its_sign_past_half_a_period():
+    # Nearest-edge pairing reads 4 ns late as 2.4 ns early.
+    reference = 10e-9 + np.arange(10) * 6.4e-9
+    feedback = reference + 4e-9
+    _, errors = measure.paired_errors(reference, feedback, 10.3e-9)
+    assert errors[0] == pytest.approx(4e-9)
+
+
+def test_phase_error_fails_on_a_stalled_divider():
+    # The divider stops at cycle 100 of 130: the last matched edges alone would look locked.
+    reference = 10e-9 + np.arange(131) * 6.4e-9
+    feedback = (reference + 5e-12)[:100]
+    with pytest.raises(measure.MeasureError, match="no feedback edge"):
+        measure.paired_errors(reference, feedback, 9.9e-9)
+
+
+def test_phase_error_fails_on_an_extra_edge():
+    reference = 10e-9 + np.arange(20) * 6.4e-9
+    feedback = np.sort(np.append(reference + 5e-12, reference[7] + 3.2e-9))
+    with pytest.raises(measure.MeasureError, match="more than"):
+        measure.paired_errors(reference, feedback, 9.9e-9)
+
+
+def test_phase_error_ignores_edges_before_release():
+    reference = 10e-9 + np.arange(10) * 6.4e-9
+    feedback = np.append([2e-9, 5e-9], reference + 50e-12)
+    _, errors = measure.paired_errors(reference, feedback, 9e-9)
+    assert np.allclose(errors, 50e-12)
 
 
 def test_phase_error_fails_without_edges():
     with pytest.raises(measure.MeasureError):
-        measure.phase_errors([0.0], [0.0])
+        measure.paired_errors([0.0], [0.0], 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.paired_errors([0.0, 6.4e-9], [], 0.0)
+
+
+def test_lock_error_takes_the_largest_of_the_last_sixteen():
+    settling = 1e-9 * np.exp(-np.arange(120) / 20)
+    assert measure.lock_error_pct(settling) == pytest.approx(100 * np.exp(-104 / 20))
+    # Ringing that grows: the last of the sixteen is the largest.
+    ringing = np.concatenate([[1e-9], 1e-12 * np.arange(1, 120) * (-1) ** np.arange(1, 120)])
+    assert measure.lock_error_pct(ringing) == pytest.approx(100 * 119e-12 / 1e-9)
+    assert measure.lock_error_pct(np.concatenate([ringing[:104], ringing[104:][::-1]])) == pytest.approx(11.9)
+
+
+def test_lock_error_needs_a_start_of_300_ps():
+    errors = np.concatenate([[-40e-12], np.full(30, 1e-12)])
+    with pytest.raises(measure.MeasureError, match="under 300 ps"):
+        measure.lock_error_pct(errors)
+    errors[0] = -300e-12
+    assert measure.lock_error_pct(errors) == pytest.approx(100 / 300)
+    with pytest.raises(measure.MeasureError):
+        measure.lock_error_pct(errors[:16])
+
+
+def test_correction_needs_a_movement_above_the_floor():
+    assert measure.correction_sign(100e-9, 1, 200e6, 1e-3) == 0
+    assert measure.correction_sign(5e-3, 1, 200e6, 1e-3) == 1
+    assert measure.correction_sign(-5e-3, 1, 200e6, 1e-3) == 0
+    assert measure.correction_sign(-5e-3, 1, -200e6, 1e-3) == 1
+    assert measure.correction_sign(-5e-3, -1, 200e6, 1e-3) == 1
+    with pytest.raises(measure.MeasureError):
+        measure.correction_sign(5e-3, 0, 200e6, 1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.correction_sign(float("nan"), 1, 200e6, 1e-3)
+
+
+def test_window_mean_of_a_step():
+    time = np.linspace(0, 10e-9, 1001)
+    value = np.where(time < 5e-9, 0.5, 0.7)
+    assert measure.window_mean(time, value, 0, 10e-9) == pytest.approx(0.6, abs=2e-3)
+    assert measure.window_mean(time, value, 6e-9, 8e-9) == pytest.approx(0.7)
+    with pytest.raises(measure.MeasureError):
+        measure.window_mean(time, value, 6e-9, 12e-9)
+
+
+def test_swing_of_a_steady_oscillator():
+    time, value = sine(5e9)
+    assert measure.steady_swing(time, 0.4 * value, 2e-9, 18e-9, 0.2) == pytest.approx(0.8, rel=0.01)
+
+
+def test_swing_fails_for_a_tank_ringing_down():
+    # A tank of Q 10 at 5 GHz rings down from its initial condition with a time constant of 0.64 ns.
+    time, value = sine(5e9)
+    ringing = 0.2 * value * np.exp(-time / 0.64e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.steady_swing(time, ringing, 0.2e-9, 3.6e-9, 0.01)
+    with pytest.raises(measure.MeasureError, match="under"):
+        measure.steady_swing(time, ringing, 10e-9, 13.4e-9, 0.2)
+    slow = 0.4 * value * np.exp(-time / 10e-9)
+    with pytest.raises(measure.MeasureError, match="decays"):
+        measure.steady_swing(time, slow, 1e-9, 5e-9, 0.2)
 
 
 def test_average_power_of_known_current():
@@ -128,6 +227,14 @@ def test_read_table_fails_on_garbled_input(tmp_path, text):
     path.write_text(text)
     with pytest.raises(measure.MeasureError):
         measure.read_table(path, ["v(a)"])
+
+
+def test_read_table_fails_when_cut_short(tmp_path):
+    path = tmp_path / "cut.txt"
+    path.write_text("time v(a)\n0 1\n1e-9 2\n2e-9 3\n")
+    assert len(measure.read_table(path, ["v(a)"], until=2e-9)["time"]) == 3
+    with pytest.raises(measure.MeasureError, match="before the run's stop"):
+        measure.read_table(path, ["v(a)"], until=800e-9)
 
 
 def test_read_table_fails_on_missing_file(tmp_path):
