@@ -35,7 +35,7 @@ KEPT_CELLS = ("bias", "ldo", "pfd", "cp", "lpf")
 STANDIN = spice.STANDIN_DIR / "oscdiv.spice"
 STANDIN_NETS = ("tune", "vreg", "vclk", "itail", "icml", "fb", "vss")
 TOP = spice.ROOT / "spice" / "menflat.spice"
-VECTORS = ["v(ref)", "v(fb)", "v(xpll.tune)", "v(xpll.vreg)", "v(xpll.vclk)", "i(vsupply)"]
+VECTORS = ["v(ref)", "v(fb)", "v(xpll.tune)", "v(xpll.vreg)", "v(xpll.vclk)", "v(xpll.up)", "v(xpll.dn)", "i(vsupply)"]
 
 # Closed-loop bench: the reference through 50 ohms with 50 ps edges, the dividers held until release.
 BENCH = """
@@ -189,15 +189,18 @@ def count_and_power(data, reference, feedback, volts):
     return count, power * 1e3
 
 
-def step_figures(data, volts, cycles, kvco, phase_step=PHASE_STEP):
-    """Count, correction and power of the transistor run with its reference phase step."""
+def step_figures(data, twin, volts, cycles, kvco, phase_step=PHASE_STEP):
+    """Count, correction and power of the transistor run with its reference phase step.
+
+    The correction is the tune movement against a twin run without the step, so the start's own transient
+    cancels."""
     reference, feedback = edges(data, volts)
     if len(reference) != cycles + 1:
         raise measure.MeasureError(f"{len(reference)} reference edges, not {cycles + 1}")
     count, power = count_and_power(data, reference, feedback, volts)
-    offset = tune_offset(data)
-    before = measure.window_mean(data["time"], offset, reference[STEP_EDGE - 2], reference[STEP_EDGE - 1])
-    after = measure.window_mean(data["time"], offset, reference[-2], reference[-1])
+    difference = tune_offset(data) - np.interp(data["time"], twin["time"], tune_offset(twin))
+    before = measure.window_mean(data["time"], difference, reference[STEP_EDGE - 2], reference[STEP_EDGE - 1])
+    after = measure.window_mean(data["time"], difference, reference[-2], reference[-1])
     # A late reference leaves feedback early, so the oscillator must slow down.
     sign = measure.correction_sign(after - before, -np.sign(phase_step), kvco, TUNE_FLOOR)
     return {"count_error": count, "correction_sign": sign, "tune_moved_mv": (after - before) * 1e3,
@@ -293,10 +296,11 @@ def start_run(folder, code, tune):
 def run_two(folder, code, tune, kvco, volts, settling_cycles, transistor_cycles):
     """The settling run on the stand-in, then the transistor run with its phase step."""
     release = FIRST_REFERENCE + RELEASE_AFTER
+    workers = min(2, int(os.environ.get("MENFLAT_WORKERS", "2")))
 
     # Fit the stand-in and time the dividers' start, side by side
     print(f"fit sweep of band {code} at tune {', '.join(map(str, FIT_TUNES))} V, and the divider start run", flush=True)
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(workers) as pool:
         swept = pool.submit(tank.sweep, [code], FIT_TUNES, (), folder, 1)
         started = pool.submit(start_run, folder, code, tune)
         sweep, (first_feedback, start_vreg) = swept.result(), started.result()
@@ -328,19 +332,29 @@ def run_two(folder, code, tune, kvco, volts, settling_cycles, transistor_cycles)
     print(f"lock_error_pct = {values['lock_error_pct']:.4g}")
     print(f"settling_wall_minutes = {settling_minutes:.2f}", flush=True)
 
-    # Transistor run from the settled tune, the first reference edge on the first fb edge of the start run
+    # Transistor run from the settled tune, the first reference edge on the first fb edge of the start run, with a
+    # twin run that has no step
     locked_tune = settled + start_vreg
     first = first_feedback - EDGE / 2
-    reference = [first + index * PERIOD + (PHASE_STEP if index >= STEP_EDGE else 0.0)
-                 for index in range(transistor_cycles + 1)]
-    stop = reference[-1] + PERIOD / 2
-    deck = loop_deck("menflat transistor run", "menflat", code, locked_tune, reference, stop, "transistor.txt",
-                     "v(xpll.outp)=1.1 v(xpll.outn)=0.9")
+    stepped = [first + index * PERIOD + (PHASE_STEP if index >= STEP_EDGE else 0.0) for index in range(transistor_cycles + 1)]
+    steady = [first + index * PERIOD for index in range(transistor_cycles + 1)]
+    stop = stepped[-1] + PERIOD / 2
+    decks = {name: loop_deck(f"menflat transistor run{' without the step' if name == 'twin' else ''}", "menflat", code,
+                             locked_tune, reference, stop, f"{name}.txt", "v(xpll.outp)=1.1 v(xpll.outn)=0.9")
+             for name, reference in (("transistor", stepped), ("twin", steady))}
     print(f"transistor run: every leaf on transistors, {transistor_cycles} reference cycles from tune "
-          f"{locked_tune:.4f} V, reference {PHASE_STEP * 1e12:+.0f} ps from edge {STEP_EDGE}", flush=True)
-    _, transistor_minutes = timed("transistor run", lambda: spice.run(deck, folder, "transistor", minutes=60))
+          f"{locked_tune:.4f} V, reference {PHASE_STEP * 1e12:+.0f} ps from edge {STEP_EDGE}, beside a twin run "
+          f"without the step", flush=True)
+
+    def both():
+        with ThreadPoolExecutor(workers) as pool:
+            for done in [pool.submit(spice.run, deck, folder, name, 60) for name, deck in decks.items()]:
+                done.result()
+
+    _, transistor_minutes = timed("transistor run", both)
     data = measure.read_table(folder / "transistor.txt", VECTORS, until=stop)
-    step_values, (reference_edges, feedback_edges) = step_figures(data, volts, transistor_cycles, kvco)
+    twin = measure.read_table(folder / "twin.txt", VECTORS, until=stop)
+    step_values, (reference_edges, feedback_edges) = step_figures(data, twin, volts, transistor_cycles, kvco)
     times, step_errors = order_errors(reference_edges, feedback_edges)
     write_errors(folder / "transistor_errors.txt", times, step_errors, "transistor run, every leaf on transistors")
     write_conditions(folder / "transistor_conditions.json",
@@ -348,7 +362,7 @@ def run_two(folder, code, tune, kvco, volts, settling_cycles, transistor_cycles)
                                 run="transistor", cycles=transistor_cycles, phase_step_ps=PHASE_STEP * 1e12,
                                 step_edge=STEP_EDGE))
     print(f"transistor run (every leaf on transistors, wall time {transistor_minutes:.1f} min): tune - vreg moved "
-          f"{step_values['tune_moved_mv']:.2f} mV after the step")
+          f"{step_values['tune_moved_mv']:.2f} mV against the twin run by the last cycle")
     for name in ("count_error", "correction_sign", "power_mw"):
         print(f"{name} = {step_values[name]:.4g}")
     print(f"transistor_wall_minutes = {transistor_minutes:.2f}", flush=True)

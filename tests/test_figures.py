@@ -112,11 +112,16 @@ def stepped(tune_after, kvco=200e6, cycles=13, extra_edge=False):
         feedback = np.sort(np.append(feedback, feedback[-3] + period / 2))
     step_time = reference[loop.STEP_EDGE]
 
+    # Both runs share a start transient; the stepped one moves by tune_after.
+    def start(time):
+        return -0.4 - 0.2 * np.exp(-time / (3 * period)) + 0.03 * np.clip(time / (13 * period), 0, 1)
+
     def tune(time):
-        return -0.4 + tune_after * np.clip((time - step_time) / (5 * period), 0, 1)
+        return start(time) + tune_after * np.clip((time - step_time) / (5 * period), 0, 1)
 
     data = closed_loop(None, tune, reference=reference, feedback=feedback, width=0.25)
-    return loop.step_figures(data, 1.2, cycles, kvco)[0]
+    twin = closed_loop(None, start, reference=reference, feedback=feedback, width=0.25)
+    return loop.step_figures(data, twin, 1.2, cycles, kvco)[0]
 
 
 def test_step_correction_sign():
@@ -155,7 +160,7 @@ def test_loop_figures_fail_without_feedback():
     data["v(fb)"] = np.zeros_like(data["time"])
     with pytest.raises(measure.MeasureError):
         loop.settling_figures(data, 1.2, 120)
-    assert loop.step_figures(data, 1.2, 120, 200e6)[0]["count_error"] == -10
+    assert loop.step_figures(data, data, 1.2, 120, 200e6)[0]["count_error"] == -10
 
 
 def test_settling_top_replaces_the_oscillator_and_dividers(tmp_path):
