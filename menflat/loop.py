@@ -208,17 +208,27 @@ def step_figures(data, twin, volts, cycles, kvco, phase_step=PHASE_STEP):
 
 
 def whole_figures(data, volts, cycles, kvco):
-    """Every figure from one transistor run started from a known error."""
-    values, errors, _ = settling_figures(data, volts, cycles)
+    """Every figure from one transistor run started from a known error.
+
+    Returns the figures, the paired errors, and the lock measurement's failure if it failed; the count, correction
+    and power stand without it."""
     reference, feedback = edges(data, volts)
+    values = {}
+    try:
+        values, errors, _ = settling_figures(data, volts, cycles)
+        failure = None
+    except measure.MeasureError as error:
+        errors, failure = order_errors(reference, feedback), str(error)
+    initial = errors[1][0] if len(errors[1]) else 0.0
     values["count_error"], values["power_mw"] = count_and_power(data, reference, feedback, volts)
     offset = tune_offset(data)
     before = float(np.interp(reference[0], data["time"], offset))
     after = measure.window_mean(data["time"], offset, reference[2], reference[3])
     # Late feedback needs a faster oscillator.
-    values["correction_sign"] = measure.correction_sign(after - before, np.sign(values["initial_error_ps"]), kvco, TUNE_FLOOR)
+    values["correction_sign"] = measure.correction_sign(after - before, np.sign(initial), kvco, TUNE_FLOOR)
     values["tune_moved_mv"] = (after - before) * 1e3
-    return values, errors
+    values.setdefault("initial_error_ps", initial * 1e12)
+    return values, errors, failure
 
 
 def order_errors(reference, feedback):
@@ -262,16 +272,20 @@ def run_whole(folder, code, tune, kvco, volts, cycles, standins):
     print(f"whole run: every leaf on transistors, {cycles} reference cycles", flush=True)
     _, minutes = timed("whole run", lambda: spice.run(deck, folder, "loop", minutes=90))
     data = measure.read_table(folder / "loop.txt", VECTORS, until=stop)
-    values, errors = whole_figures(data, volts, cycles, kvco)
+    values, errors, failure = whole_figures(data, volts, cycles, kvco)
     write_errors(folder / "whole_errors.txt", *errors, "whole run, every leaf on transistors")
     write_conditions(folder / "whole_conditions.json",
-                     conditions(code, tune, errors[1][0], run="whole", cycles=cycles, phase_step_ps=0))
+                     conditions(code, tune, values["initial_error_ps"] * 1e-12, run="whole", cycles=cycles, phase_step_ps=0))
     print(f"whole run (every leaf on transistors, wall time {minutes:.1f} min): initial error "
-          f"{values['initial_error_ps']:.0f} ps, final {values['final_error_ps']:.1f} ps, tune moved "
-          f"{values['tune_moved_mv']:.2f} mV in the first cycles")
+          f"{values['initial_error_ps']:.0f} ps, tune moved {values['tune_moved_mv']:.2f} mV in the first cycles")
+    if failure:
+        print(f"whole run: {failure}")
     for name in ("lock_error_pct", "count_error", "correction_sign", "power_mw"):
-        print(f"{name} = {values[name]:.4g}")
+        if name in values:
+            print(f"{name} = {values[name]:.4g}")
     print(f"whole_wall_minutes = {minutes:.2f}", flush=True)
+    if failure:
+        raise measure.MeasureError(f"whole run: {failure}")
     return data, errors
 
 
@@ -321,16 +335,27 @@ def run_two(folder, code, tune, kvco, volts, settling_cycles, transistor_cycles)
           flush=True)
     _, settling_minutes = timed("settling run", lambda: spice.run(deck, folder, "settling", minutes=60))
     settling = measure.read_table(folder / "settling.txt", VECTORS, until=stop)
-    values, errors, settled = settling_figures(settling, volts, settling_cycles)
+    print(f"settling_wall_minutes = {settling_minutes:.2f}", flush=True)
+
+    # Keep going after a settling failure: the transistor run's figures still stand, from the preset tune.
+    try:
+        values, errors, settled = settling_figures(settling, volts, settling_cycles)
+        failure = None
+    except measure.MeasureError as error:
+        failure = f"settling run: {error}"
+        print(f"{failure}; the transistor run starts from the preset tune", flush=True)
+        errors = order_errors(*edges(settling, volts))
+        settled = tune - start_vreg
+        values = None
     write_errors(folder / "settling_errors.txt", *errors, "settling run, behavioural oscillator and dividers")
     write_conditions(folder / "settling_conditions.json",
                      conditions(code, tune, errors[1][0], run="settling", cycles=settling_cycles, phase_step_ps=0,
                                 divider_delay_ps=round(parameters["delay"] * 1e12, 1)))
-    print(f"settling run (behavioural oscillator and dividers, wall time {settling_minutes:.1f} min): initial error "
-          f"{values['initial_error_ps']:.0f} ps, final {values['final_error_ps']:.1f} ps, tune - vreg settles at "
-          f"{settled:.4f} V")
-    print(f"lock_error_pct = {values['lock_error_pct']:.4g}")
-    print(f"settling_wall_minutes = {settling_minutes:.2f}", flush=True)
+    if values:
+        print(f"settling run (behavioural oscillator and dividers, wall time {settling_minutes:.1f} min): initial error "
+              f"{values['initial_error_ps']:.0f} ps, final {values['final_error_ps']:.1f} ps, tune - vreg settles at "
+              f"{settled:.4f} V")
+        print(f"lock_error_pct = {values['lock_error_pct']:.4g}", flush=True)
 
     # Transistor run from the settled tune, the first reference edge on the first fb edge of the start run, with a
     # twin run that has no step
@@ -366,6 +391,8 @@ def run_two(folder, code, tune, kvco, volts, settling_cycles, transistor_cycles)
     for name in ("count_error", "correction_sign", "power_mw"):
         print(f"{name} = {step_values[name]:.4g}")
     print(f"transistor_wall_minutes = {transistor_minutes:.2f}", flush=True)
+    if failure:
+        raise measure.MeasureError(failure)
     return settling, errors
 
 

@@ -149,10 +149,22 @@ def test_whole_figures_correction_from_the_initial_error():
     def falling(time):
         return -0.4 - 0.01 * np.clip((time - loop.FIRST_REFERENCE) / (3 * loop.PERIOD), 0, 1)
 
-    assert loop.whole_figures(closed_loop(errors, rising), 1.2, 120, 200e6)[0]["correction_sign"] == 1
+    values, _, failure = loop.whole_figures(closed_loop(errors, rising), 1.2, 120, 200e6)
+    assert values["correction_sign"] == 1 and failure is None
+    assert values["lock_error_pct"] == pytest.approx(100 * np.exp(-105 / 40), abs=0.2)
     assert loop.whole_figures(closed_loop(errors, falling), 1.2, 120, 200e6)[0]["correction_sign"] == 0
     assert loop.whole_figures(closed_loop(errors, falling), 1.2, 120, -200e6)[0]["correction_sign"] == 1
     assert loop.whole_figures(closed_loop(errors, flat), 1.2, 120, 200e6)[0]["correction_sign"] == 0
+
+
+def test_whole_figures_report_a_stalled_divider():
+    errors = 1.2e-9 * np.exp(-np.arange(121) / 10)
+    reference = loop.FIRST_REFERENCE + np.arange(121) * loop.PERIOD
+    data = closed_loop(errors, flat, reference=reference, feedback=(reference + errors)[:100])
+    values, _, failure = loop.whole_figures(data, 1.2, 120, 200e6)
+    assert "no feedback edge" in failure
+    assert "lock_error_pct" not in values
+    assert values["count_error"] == -10
 
 
 def test_loop_figures_fail_without_feedback():
