@@ -2,32 +2,138 @@
 
 The loop bench (`menflat/loop.py`, bench `loop`) first sweeps the tank with its regulators and divider chain at the
 corner, picks the band whose 0.6 V frequency is nearest 5.000 GHz and interpolates the tune that gives 5.000 GHz on
-it. It then runs the analog top (`spice/menflat.spice`) at 156.25 MHz for 120 reference cycles, trap, 4 ps steps
-(50 a cycle at 5 GHz). The reference comes through 50 Ω with 50 ps edges, the fabric output drives a 200 fF
-cap_cmim, and the logic inputs are held at their locked values (pump enabled, clamp off, trim code 1). The dividers
-tspc2 to tspc4 are held in reset and released 0.3 ns after the first reference edge, so feedback starts late by
-0.3 ns or more.
+it. It then closes the loop at 156.25 MHz in one of two forms:
 
-## Behavioural first
+| Corner | Form | Runs | Figures |
+|---|---|---|---|
+| typical | whole | 120 reference cycles, every leaf on transistors | `lock_error_pct`, `count_error`, `correction_sign`, `power_mw` |
+| slow, fast | two-run | settling run, 120 cycles on the oscillator stand-in | `lock_error_pct` |
+| | | transistor run, 13 cycles, every leaf on transistors | `count_error`, `correction_sign`, `power_mw` |
 
-The loop was closed first with every leaf replaced by its stand-in in `bench/standins/` (same name and ports as the
-leaf), then with the leaves swapped for their transistor cells one group at a time. Runs at typical, by hand, with
-`python3 -m menflat.loop --standins LIST`:
+The whole form stays at typical because `lock_typical` is a row on transistors. `--form` overrides the choice when
+you run the bench by hand. The bench prints a line before each group of figures that names its run and gives its
+wall time, and prints `settling_wall_minutes`, `transistor_wall_minutes` or `whole_wall_minutes`.
 
-| Stand-ins (`--standins`) | Transistor leaves | Initial error | lock_error_pct | Wall time | Run folder |
-|---|---|---|---|---|---|
-| every leaf | none | 607 ps | 1.75 | 0.35 min | `build/run/beh` |
-| vco, bank, cmldiv, fabbuf, tspc, fabdrv, pfd, cp | lpf, ldo, bias | 587 ps | 1.09 | 9.7 min | `build/run/swap1` |
-| vco, bank, cmldiv, fabbuf, tspc, fabdrv | + pfd, cp | 603 ps | 41.9 (failed, see below) | 25.9 min | `build/run/swap2` |
-| vco, bank | + cmldiv, fabbuf, tspc, fabdrv | 1302 ps | 0.32 | 44.7 min | `build/run/swap3` |
-| none | every leaf | 1266 ps | 1.51 | 60.6 min | `build/run/loop-typical`, with the regulator's earlier fold load |
+Every run drives the reference through 50 Ω with 50 ps edges, loads the fabric output with a 200 fF cap_cmim and
+holds the logic inputs at their locked values (pump enabled, clamp off, trim code 1). The dividers tspc2 to tspc4
+are held in reset and released 0.3 ns after the first reference edge at 10 ns. No deck sets `.ic` on the PFD.
+Only tune and, on transistors, the tank's two sides are given initial values.
 
-The wall times were taken with other simulations sharing the machine.
+## Phase errors
+
+The first fb edge after the release answers the first reference edge, and each later fb edge the next one, so the
+errors are paired by order, not by the nearest edge, and keep their sign at any size. Every reference edge must have
+its fb edge and no fb edge may be left over, or the lock figure fails. `lock_error_pct` is the largest error over
+the last 16 reference cycles as a share of the first error, which must be 300 ps or more.
+
+Each run writes its errors per reference cycle (`settling_errors.txt`, `transistor_errors.txt` or
+`whole_errors.txt`, time and error in seconds) and its conditions (`*_conditions.json`: corner, band, preset tune,
+trim code, initial error, reference frequency, phase step) to the run folder, so that the model's step response can
+be compared with the same case.
+
+## Settling run
+
+The oscillator, tank and dividers are replaced by one phase-domain stand-in, `oscdiv` in
+`bench/standins/oscdiv.spice`. It has no 5 GHz waveform. It integrates the oscillator's frequency, less 5 GHz, into
+a phase in feedback cycles, and raises fb (swinging to vclk, edges of about 40 ps through 500 Ω) each time the phase
+passes a whole cycle. The PFD, pump, filter, both regulators and the bias cell stay on transistors, so the time
+step is set by the PFD and pump edges (50 ps at most).
+
+The bench writes the settling top (`menflat_settling.spice` in the run folder) from `spice/menflat.spice`. It keeps
+the instances of bias, ldo, pfd, cp and lpf, drops every other instance, adds the stand-in on the nets tune, vreg,
+vclk, itail, icml and fb, and ties each port left open to vss through 1 MΩ. Any cell added on the divider path is
+dropped with the others. The stand-in is never part of the IP, and under sign-off the leaves still come from the
+sign-off netlist.
+
+The stand-in is fitted at the corner, for the chosen band:
+
+| Quantity | Source |
+|---|---|
+| Frequency against tune − vreg, 9 points | tank sweep of the band at tune 0 to 1.2 V in 0.15 V steps, with the sweep's own vreg at each point |
+| vreg and vclk load currents | the sweep's mean regulator output currents over the 9 points |
+| itail and icml loads | diode-connected NMOS of the oscillator's and CML divider's mirror sizes |
+| Divider delay | the start run: the time from the divider release to the first fb edge on transistors |
+
+The delay sets both the first fb edge after the release and the lag of fb behind the integrated phase. Taking the
+frequency against tune − vreg keeps the varactor's bias right when vreg moves. The tank's capacitance on tune is
+left out, because the filter's C2 is sized with the tune node's parasitics.
+
+## Transistor run
+
+Every leaf is on transistors. A start run first holds the pump off and the reference low, and finds when the first
+fb edge follows the release. The transistor run then places its first reference edge on that fb edge and starts
+tune from the settling run's final tune − vreg, so it starts near lock. After the third reference cycle the
+reference steps 150 ps late, so fb is early and the oscillator must slow down. The run lasts 13 reference cycles.
+
+| Figure | Measurement |
+|---|---|
+| `count_error` | fb edges less reference edges over the last 10 reference cycles, which leaves out the oscillator's start and the first fb edge after the release |
+| `correction_sign` | 1 when tune − vreg, averaged over the last cycle, has moved by 1 mV or more against a twin run without the step, in the direction that slows the oscillator for the sign of Kvco |
+| `power_mw` | mean 1.2 V supply power over the same 10 cycles |
+
+The twin run is the same deck without the step, run beside it. It is needed because the PFD's start state
+moves tune by up to 0.2 V before the first reference edge (see below), and that transient would otherwise hide the
+step's correction.
 
 ## Results
 
-With every leaf on transistors, from `signoff run signoff/menflat.toml` (bench `loop`, schematic, run folders
-`build/signoff/menflat/spec/loop/CORNER`):
+Hand runs of the bench code (`python3 -m menflat.loop --preset BAND,TUNE`, which skips the 16-band preset sweep and
+takes the band and tune that the sweep chose before). The lock figures of the settling run come from the
+behavioural oscillator and dividers with the rest of the schematic. The transistor figures are schematic.
+
+| Corner | Run | Band, preset tune | Initial error | Figures | Wall time | Run folder |
+|---|---|---|---|---|---|---|
+| fast | settling | 8, 0.597 V | 981 ps | lock_error_pct 1.515 (final error 14.9 ps) | 1.2 min | `build/run/fast-twin` |
+| fast | transistor | 8, 0.586 V from settling | 49 ps | count_error 0, correction_sign 1 (−49.1 mV against the twin), power_mw 12.5 | 6.6 min for both runs in turn | `build/run/fast-twin` |
+| slow | settling | 4, 0.568 V | 1298 ps | fails: tune falls to 0.06 V, one reference edge unmatched | 1.1 min | `build/run/slow-try` |
+
+At slow the committed deck does not lock, because of the PFD's start state (below). To test the rest, the run was
+repeated from a scratch copy of the bench with the old `.ic` on the PFD's flop nodes (`build/run/slow-pfdic`,
+never committed): the settling run then gives lock_error_pct 1.108 from 1319 ps (final 14.6 ps, 1.1 min), and the
+transistor run count_error −5, correction_sign 0 and power_mw 7.41 (6.0 min), because fb falls 4 to 5 ns further
+behind each cycle. That is the slow divider miss that the tuning bench reports (`divider_range`).
+
+The fit sweep and the start run take about 4 minutes side by side, so a two-run corner takes about 12 minutes after
+the preset sweep, against 47 to 52 minutes for the whole transistor run.
+
+## Failures met
+
+- The operating point leaves the PFD with dn set at fast and at slow. Tune falls from 0.59 to 0.38 V at fast
+  before the first reference edge at 10 ns, and the first reference edge clears it. At slow dn stays set after the
+  reference edges: tune falls to 0.06 V within 10 ns, fb drifts 65 ps a cycle later, and the settling run ends with
+  its last reference edge unmatched. The loop decks used to hide this with `.ic` on `xpfd.qbu` and `xpfd.qbd`. They
+  no longer do, and the fix belongs in the PFD, which must reach its steady pulses from any start state.
+- The stand-in oscillator's phase integrator (a current into a capacitor) made the operating point singular.
+  Its current is zero until the release and a 1 TΩ resistor holds the node. The phase integrates only the
+  frequency less 5 GHz, so the node stays within a few cycles and its tolerance does not grow with time.
+- Three sweep runs sharing one folder rewrote its `.spiceinit` at once, and one ngspice read it half written and
+  lost the kit's OSDI models. The file is now written under another name and renamed into place.
+- The loop deck named the analog top without including it. The deck now includes `spice/menflat.spice`, as the
+  levels above the leaves must be included rather than listed as cells.
+- The first point of the tank sweep counted 31 oscillator cycles in one feedback period on codes 3 to 5 at tune
+  0.3 V (bench `tuning`, typical). The dividers had started less than one feedback period before the window. The
+  first point now waits 10 ns before it is measured.
+
+## Measurement checks
+
+The measurement code fails rather than passing these cases, each with a unit test in `tests/`:
+
+| Case | Check |
+|---|---|
+| A divider that stops at cycle 100 of 130 | every reference edge needs its fb edge |
+| An initial error past half a period | errors paired by order keep their sign |
+| A start under 300 ps | the lock figure fails |
+| A tune drift of 100 nV | the correction needs 1 mV |
+| A tank ringing down from its initial condition | each sweep window needs 0.2 V of differential swing, and its last quarter 0.8 of its first |
+| Bands with Kvco of both signs | the spread ratio fails |
+| `.ic` on a node that does not exist (ngspice only warns) | the warning is an ngspice error |
+| A table that ends before the run's stop, or one left from an earlier run | the table is checked against the stop time, and the deck's tables are deleted before it runs |
+| Ringing whose last error is the largest | the lock figure takes the largest of all 16 |
+
+## Earlier whole runs
+
+Before the two-run form, `signoff run signoff/menflat.toml` ran the whole transistor loop at every corner (schematic,
+run folders `build/signoff/menflat/spec/loop/CORNER`, with `.ic` on the PFD):
 
 | Corner | Band, preset tune | Initial error | lock_error_pct | count_error | correction_sign | power_mw | Wall time |
 |---|---|---|---|---|---|---|---|
@@ -35,47 +141,5 @@ With every leaf on transistors, from `signoff run signoff/menflat.toml` (bench `
 | slow | 4, 0.568 V | 1309 ps | 210.7 | −4 | 1 | 7.33 | 46.8 min |
 | fast | 8, 0.594 V | 971 ps | 1.18 | 0 | 1 | 12.47 | 51.7 min |
 
-`make loop` gave the same typical figures (`build/run/loop-typical`, 51.6 min) and drew `doc/lock_transient.png`.
-At slow the loop does not lock: the CML divider miscounts above about 4.8 GHz there (bench `tuning` at slow, see the
-divider note), and band 4 sits at 5.0 GHz.
-
-## Failures met
-
-- The stand-in oscillator's phase integrator (a current into a capacitor) made the operating point singular.
-  Its current is now zero at time zero and a 1 GΩ resistor holds the node, so the operating point is defined and
-  the integrator leaks by less than 1e-9 of its phase a second.
-- Three sweep runs sharing one folder rewrote its `.spiceinit` at once, and one ngspice read it half written and
-  lost the kit's OSDI models. The file is now written under another name and renamed into place.
-- The loop deck named the analog top without including it. The deck now includes `spice/menflat.spice`, as the
-  levels above the leaves must be included rather than listed as cells.
-- With the transistor PFD in the loop, tune fell to the ground rail in the first nanosecond and the loop slipped
-  cycles for 400 ns. The operating point had left both of the PFD's dynamic flop nodes low, so up and dn were both
-  set at time zero, and dn stayed set through the following cycles while each reference edge gave only a short
-  reset. The deck now starts both flops idle with `.ic` on `xpfd.qbu` and `xpfd.qbd`, as the PFD bench does.
-  The PFD recovery bench (`bench/blocks/pfd_recovery.spice`) shows that a dn pulse set before a reference edge
-  clears at that edge at every corner once the flops start from a defined state.
-- The first point of the tank sweep counted 31 oscillator cycles in one feedback period on codes 3 to 5 at tune
-  0.3 V (bench `tuning`, typical). The dividers had started less than one feedback period before the window. The
-  first point now waits 10 ns before it is measured.
-
-## Run time
-
-With every leaf on transistors the deck has 338 MOS devices. A 14 ns stretch of the typical deck
-(`build/run/timing`) took 51.5 s of transient analysis for 3,521 time points, 14.6 ms a point at 4.4 iterations a
-point, with the machine busy. The 120-cycle run is about 195,000 points, so it takes about 48 minutes a corner,
-over the 30 minutes that the specification allows for a single settling run. The whole runs took 47 to 52 minutes a
-corner in `signoff run`, with the three corners side by side on eight cores.
-
-## Two-run form (planned)
-
-Where a corner's transistor run passes 30 minutes, two runs will take its place, as the specification's
-verification section describes, and each figure will name its run:
-
-1. A settling run of 120 reference cycles with the oscillator and the dividers as stand-ins fitted at that corner
-   (the bank stand-in takes the corner's swept frequency against code and tune, the divider stand-ins their
-   measured delays) and the PFD, pump, filter, regulators and bias on transistors. It gives `lock_error_pct`.
-2. Ten reference cycles with every leaf on transistors, started in lock from the settled tune of the first run,
-   which give `count_error` and `correction_sign` from a small phase step of known sign, and `power_mw`.
-
-This needs the stand-ins' fit from the tuning sweep and a preset of the dividers' phase, and it stands open in
-`signoff/pending` until it is built. Until then the bench runs the whole transistor deck at every corner.
+With every leaf on transistors the deck has 338 MOS devices and takes about 14.6 ms a time point at 4 ps steps, so
+120 cycles (about 195,000 points) take about 48 minutes.
