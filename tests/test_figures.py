@@ -228,3 +228,32 @@ def test_crossing_corners_are_found():
     assert spice.corner("fast_hot_low")["vdd"] == 1.14
     with pytest.raises(spice.SimulationError):
         spice.corner("nokit")
+
+
+def test_standin_gives_fb_from_its_table(tmp_path):
+    # tune - vreg = -0.5 V on a table of 5 GHz + 200 MHz/V gives 4.9 GHz, so fb every 32 / 4.9 GHz after 2.5 ns.
+    table = " ".join(f"x{index}={x:g} f{index}={5e9 + 200e6 * x:g}" for index, x in enumerate(np.linspace(-1, 0.6, 9)))
+    body = f"""
+.include "{loop.STANDIN}"
+vreg vreg 0 1.0
+vclk vclk 0 1.0
+vtune tune 0 0.5
+xstandin tune vreg vclk itail icml fb 0 oscdiv release=2n delay=0.5n target=5e9 ireg=1m iclk=1m {table}
+rtail vclk itail 20k
+rcml vclk icml 20k
+cfb fb 0 5f
+.control
+set wr_singlescale
+set wr_vecnames
+tran 2p 30n 0 20p
+wrdata fb.txt v(fb)
+quit
+.endc
+"""
+    deck = "\n".join(["* oscillator stand-in", *spice.header_lines("typical"), body, ".end"])
+    spice.run(deck, tmp_path, "standin")
+    data = measure.read_table(tmp_path / "fb.txt", ["v(fb)"], until=30e-9)
+    edges = measure.crossings(data["time"], data["v(fb)"], 0.5)
+    assert len(edges) == 5
+    assert edges[0] == pytest.approx(2.5e-9, abs=5e-12)
+    assert np.allclose(np.diff(edges), 32 / 4.9e9, atol=1e-12)
