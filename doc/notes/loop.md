@@ -77,24 +77,27 @@ step's correction.
 
 ## Results
 
-Hand runs of the bench code (`python3 -m menflat.loop --preset BAND,TUNE`, which skips the 16-band preset sweep and
-takes the band and tune that the sweep chose before). The lock figures of the settling run come from the
-behavioural oscillator and dividers with the rest of the schematic. The transistor figures are schematic.
+The fast figures come from `signoff sim signoff/menflat.toml loop --corner fast` (run folder
+`build/signoff/menflat.sim.loop/spec/loop/fast`, one ngspice process at a time). The slow figures come from hand runs
+of the same code (`python3 -m menflat.loop --preset 4,0.568`, which skips the 16-band preset sweep and takes the band
+and tune that the sweep chose before). The lock figures of a settling run come from the behavioural oscillator and
+dividers with the rest of the schematic. The transistor figures are schematic.
 
-| Corner | Run | Band, preset tune | Initial error | Figures | Wall time | Run folder |
+| Corner | Run | Band, start tune | Initial error | Figures | Wall time | Run folder |
 |---|---|---|---|---|---|---|
-| fast | settling | 8, 0.597 V | 981 ps | lock_error_pct 1.515 (final error 14.9 ps) | 1.2 min | `build/run/fast-twin` |
-| fast | transistor | 8, 0.586 V from settling | 49 ps | count_error 0, correction_sign 1 (−49.1 mV against the twin), power_mw 12.5 | 6.6 min for both runs in turn | `build/run/fast-twin` |
+| fast | settling | 8, 0.594 V | 982 ps | lock_error_pct 1.497 (final error 14.7 ps) | 2.0 min | `build/signoff/menflat.sim.loop/spec/loop/fast` |
+| fast | transistor | 8, 0.586 V | 48 ps | count_error 0, correction_sign 1 (−49.0 mV against the twin), power_mw 12.5 | 14.6 min for both runs in turn | the same |
 | slow | settling | 4, 0.568 V | 1298 ps | fails: tune falls to 0.06 V, one reference edge unmatched | 1.1 min | `build/run/slow-try` |
+
+A hand run at fast (`build/run/fast-twin`, preset 0.597 V) gave lock_error_pct 1.515 and the same transistor
+figures. Under `signoff run` each tank sweep takes two processes, so a two-run corner takes about 20 minutes with the
+preset sweep, against 47 to 52 minutes for the whole transistor run.
 
 At slow the committed deck does not lock, because of the PFD's start state (below). To test the rest, the run was
 repeated from a scratch copy of the bench with the old `.ic` on the PFD's flop nodes (`build/run/slow-pfdic`,
 never committed): the settling run then gives lock_error_pct 1.108 from 1319 ps (final 14.6 ps, 1.1 min), and the
 transistor run count_error −5, correction_sign 0 and power_mw 7.41 (6.0 min), because fb falls 4 to 5 ns further
 behind each cycle. That is the slow divider miss that the tuning bench reports (`divider_range`).
-
-The fit sweep and the start run take about 4 minutes side by side, so a two-run corner takes about 12 minutes after
-the preset sweep, against 47 to 52 minutes for the whole transistor run.
 
 ## Failures met
 
