@@ -8,8 +8,7 @@ CELLS = vco bank cmldiv fabbuf tspc fabdrv pfd cp lpf ldo bias
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 CONFIGS = $(wildcard signoff/*.toml)
 
-.PHONY: all deps netlist bench loop unit test clean review supply-delay ldo-psrr pump-currents crossings logic
-.PHONY: all deps netlist bench loop unit test clean review supply-delay ldo-psrr pump-currents crossings model trim
+.PHONY: all deps netlist bench loop unit test clean review supply-delay ldo-psrr ldo pump-currents crossings logic model trim
 
 all: netlist
 
@@ -41,6 +40,7 @@ loop: deps netlist
 # logic bench: the RTL around the real-number model in Icarus, and the reset test
 logic:
 	$(PYTHON) -m menflat.logic --out build/run/logic
+
 # block fits, loop bandwidth, supply jitter and the real-number model at one corner
 model: deps netlist
 	MENFLAT_CORNER=$(CORNER) $(PYTHON) -m menflat.model --out build/run/model-$(CORNER)
@@ -76,7 +76,7 @@ pump-currents: netlist
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 CROSSINGS = slow_cold fast_hot_low slow_passives_fast fast_passives_slow
-CROSSING_BENCHES = bias_op vco_startup divider_chain pfd_recovery cp_currents lpf_values ldo_psrr
+CROSSING_BENCHES = bias_op ldo_psrr vco_startup divider_chain pfd_recovery cp_currents lpf_values
 
 crossings: netlist
 	@mkdir -p build/run
