@@ -411,14 +411,16 @@ C {lab_pin.sym} 580 3600 0 0 {name=l245 lab=enb}
 C {lab_pin.sym} 620 3630 0 0 {name=l246 lab=vss}
 C {lab_pin.sym} 620 3600 0 0 {name=l247 lab=vss}
 T {pulls vclamp low when en is low} 640 3540 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 900 3600 0 0 {name=Rf w=0.5e-6 l=1250e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 900 3570 0 0 {name=l248 lab=vbg}
+C {sg13g2_pr/rppd.sym} 900 3600 0 0 {name=Rf w=1e-6 l=45e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 3570 0 0 {name=l248 lab=vrb}
 C {lab_pin.sym} 900 3630 0 0 {name=l249 lab=vref}
-T {650k with Cf, 20 kHz filter on vref} 940 3540 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 3600 0 0 {name=Cf model=cap_cmim w=25e-6 l=25e-6 m=13 spiceprefix=X}
-C {lab_pin.sym} 1200 3570 0 0 {name=l250 lab=vref}
-C {lab_pin.sym} 1200 3630 0 0 {name=l251 lab=vss}
-T {12 pF} 1240 3540 0 0 0.15 0.15 {}
+T {12k, low enough that 100 nA of load leakage moves vref under 2 mV} 940 3540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3600 0 0 {name=Cf l=8u w=400u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 3570 0 0 {name=l250 lab=vss}
+C {lab_pin.sym} 1180 3600 0 0 {name=l251 lab=vref}
+C {lab_pin.sym} 1220 3630 0 0 {name=l286 lab=vss}
+C {lab_pin.sym} 1220 3600 0 0 {name=l287 lab=vss}
+T {MOS capacitor, 35 pF at 0.6 V, with Rf a 250 kHz corner, thin oxide leaks under 30 nA at 125 C} 1240 3540 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1500 3600 0 0 {name=Rd w=0.5e-6 l=385e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 3570 0 0 {name=l252 lab=en}
 C {lab_pin.sym} 1500 3630 0 0 {name=l253 lab=ds}
@@ -452,13 +454,13 @@ C {lab_pin.sym} 1220 3870 0 0 {name=l270 lab=vdd}
 C {lab_pin.sym} 1220 3900 0 0 {name=l271 lab=vdd}
 T {second inverter, twice Md3} 1240 3840 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3900 0 0 {name=Mbn l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 3870 0 0 {name=l272 lab=vclamp}
+C {lab_pin.sym} 1520 3870 0 0 {name=l272 lab=vrb}
 C {lab_pin.sym} 1480 3900 0 0 {name=l273 lab=dsb}
 C {lab_pin.sym} 1520 3930 0 0 {name=l274 lab=vref}
 C {lab_pin.sym} 1520 3900 0 0 {name=l275 lab=vss}
-T {bypass, vref follows vclamp until released} 1540 3840 0 0 0.15 0.15 {}
+T {bypass across Rf, charges Cf from the buffer until released} 1540 3840 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 4200 0 0 {name=Mbp l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 4230 0 0 {name=l276 lab=vclamp}
+C {lab_pin.sym} 20 4230 0 0 {name=l276 lab=vrb}
 C {lab_pin.sym} -20 4200 0 0 {name=l277 lab=dsd}
 C {lab_pin.sym} 20 4170 0 0 {name=l278 lab=vref}
 C {lab_pin.sym} 20 4200 0 0 {name=l279 lab=vref}
@@ -475,3 +477,39 @@ C {sg13g2_pr/cap_cpara.sym} 900 4200 0 0 {name=Cw3 model=cparasitic C=10f spicep
 C {lab_pin.sym} 900 4170 0 0 {name=l284 lab=vbg}
 C {lab_pin.sym} 900 4230 0 0 {name=l285 lab=vss}
 T {vbg wire} 940 4140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4500 0 0 {name=Mf1 l=3u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 4470 0 0 {name=l288 lab=of}
+C {lab_pin.sym} -20 4500 0 0 {name=l289 lab=vt}
+C {lab_pin.sym} 20 4530 0 0 {name=l290 lab=sf}
+C {lab_pin.sym} 20 4500 0 0 {name=l291 lab=vss}
+T {vref buffer input, copy of Mc1 so both outputs share the tap's centring} 40 4440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 4500 0 0 {name=Mf2 l=3u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 4470 0 0 {name=l292 lab=vrb}
+C {lab_pin.sym} 280 4500 0 0 {name=l293 lab=vrb}
+C {lab_pin.sym} 320 4530 0 0 {name=l294 lab=sf}
+C {lab_pin.sym} 320 4500 0 0 {name=l295 lab=vss}
+T {matches Mf1, unity feedback} 340 4440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 4500 0 0 {name=Mf3 l=2u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 4530 0 0 {name=l296 lab=of}
+C {lab_pin.sym} 580 4500 0 0 {name=l297 lab=of}
+C {lab_pin.sym} 620 4470 0 0 {name=l298 lab=vdd}
+C {lab_pin.sym} 620 4500 0 0 {name=l299 lab=vdd}
+T {load, matches Mc3} 640 4440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 4500 0 0 {name=Mf4 l=2u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 4530 0 0 {name=l300 lab=vrb}
+C {lab_pin.sym} 880 4500 0 0 {name=l301 lab=of}
+C {lab_pin.sym} 920 4470 0 0 {name=l302 lab=vdd}
+C {lab_pin.sym} 920 4500 0 0 {name=l303 lab=vdd}
+T {matches Mf3} 940 4440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 4500 0 0 {name=Mf5 l=2u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 4470 0 0 {name=l304 lab=sf}
+C {lab_pin.sym} 1180 4500 0 0 {name=l305 lab=nb}
+C {lab_pin.sym} 1220 4530 0 0 {name=l306 lab=vss}
+C {lab_pin.sym} 1220 4500 0 0 {name=l307 lab=vss}
+T {60 uA tail, slews Cf within the bypass time} 1240 4440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 4500 0 0 {name=Mfoff l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 4470 0 0 {name=l308 lab=vrb}
+C {lab_pin.sym} 1480 4500 0 0 {name=l309 lab=enb}
+C {lab_pin.sym} 1520 4530 0 0 {name=l310 lab=vss}
+C {lab_pin.sym} 1520 4500 0 0 {name=l311 lab=vss}
+T {pulls vrb and vref low when en is low} 1540 4440 0 0 0.15 0.15 {}
