@@ -273,12 +273,12 @@ C {lab_pin.sym} 580 2400 0 0 {name=l155 lab=enb}
 C {lab_pin.sym} 620 2370 0 0 {name=l156 lab=vdd}
 C {lab_pin.sym} 620 2400 0 0 {name=l157 lab=vdd}
 T {start-up pull-up, under 1 uA} 640 2340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 2400 0 0 {name=Ms2 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2400 0 0 {name=Ms2 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 2370 0 0 {name=l158 lab=x}
 C {lab_pin.sym} 880 2400 0 0 {name=l159 lab=vbg}
 C {lab_pin.sym} 920 2430 0 0 {name=l160 lab=vss}
 C {lab_pin.sym} 920 2400 0 0 {name=l161 lab=vss}
-T {pulls x low once vbg, and so the core current, passes 0.33 to 0.48 V. Sensing a instead left a state with both pnp off at -40 C.} 940 2340 0 0 0.15 0.15 {}
+T {pulls x low once vbg, and so the core current, passes 0.20 to 0.38 V. Sensing a instead left a state with both pnp off at -40 C.} 940 2340 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2400 0 0 {name=Ms3 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 2370 0 0 {name=l162 lab=pg}
 C {lab_pin.sym} 1180 2400 0 0 {name=l163 lab=x}
