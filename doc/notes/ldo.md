@@ -46,7 +46,7 @@ The cell draws 0.38 mA besides a 0.5 mA load and 0.71 mA besides 6 mA at typical
 
 ## Testbenches
 
-Every bench drives `vref` from 0.6 V through 10 kΩ and `ibias` with 10 µA from `vdd`, and loads the output with a current sink (or a resistor where the output starts from 0 V). `make ldo` runs all six at the three corners and the four crossings. `ldo_loop` includes a copy of the netlist in which `Min`'s gate is a port of its own (`build/netlist/ldo_open.spice`, which `make ldo` builds), and breaks the loop there with 1 kH and 1 F.
+Every bench drives `vref` from 0.6 V through 10 kΩ and `ibias` with 10 µA from `vdd`, and loads the output with a current sink (or a resistor where the output starts from 0 V). `make ldo` runs the first six at the three corners and the four crossings. `ldo_loop` includes a copy of the netlist in which `Min`'s gate is a port of its own (`build/netlist/ldo_open.spice`, which `make ldo` builds), and breaks the loop there with 1 kH and 1 F.
 
 | Bench | What it measures |
 |---|---|
@@ -56,6 +56,7 @@ Every bench drives `vref` from 0.6 V through 10 kΩ and `ibias` with 10 µA from
 | `ldo_ripple` | the same with 10 mV pk-pk of sine on 1.14 V at 1, 5, 20 and 50 MHz, `ldo_osc` at 6 mA and `ldo_clk` at 3 mA, in a transient |
 | `ldo_start` | `en` rising in 1 ns with 1 kΩ, 167 Ω and no load, start time to within 10 mV of final, peak supply current of the three, then `en` falling |
 | `ldo_step` | the oscillator's start, 0 to 5 mA in 1 ns: droop, time to within 10 and 2 mV, then 5 to 0 mA |
+| `ldo_oscload` | `ldo_osc` started by `en` with the oscillator, bank, coil and CML divider (into fabbuf) as its load and their bias currents starting with `en`, then a 1 ns kick that starts the tank at 0.3 µs; about 5 minutes a corner |
 
 ## Results
 
@@ -101,7 +102,9 @@ Start and load step (`ldo_start`, `ldo_step`, each at the corner's own supply):
 | slow_passives_fast | 0.23 / 0.63 µs | 171 mA | 34 mV | 12.1 mV | 2.7 µs | 6.9 mV |
 | fast_passives_slow | 0.15 / 0.15 µs | 200 mA | 13 mV | 4.1 mV | 1.0 µs | 2.6 mV |
 
-The droop is taken from the unloaded level, which sits 9 to 22 mV above the 5 mA level. After the step `vreg` is within 10 mV of its loaded level in under 12 ns, or after 0.33 µs at slow_passives_fast. The last 10 mV settle with the lag doublet, in 1.2 to 2.7 µs to within 2 mV. No step rings.
+With the oscillator and divider as its load (`ldo_oscload-typical` and `ldo_oscload-slow`, 5.6 and 5.5 mA from the rail), `vreg` is 0.985 and 0.980 V 0.25 µs after `en` and rises to 0.987 and 0.984 V by 0.75 µs with the lag doublet. The oscillator's start, with 1.25 and 1.06 V pk-pk differential at the end, moves `vreg` up by 3 to 4 mV and never below its level before the kick, because the tail current flows from the moment `vreg` rises.
+
+In `ldo_step` the droop is taken from the unloaded level, which sits 9 to 22 mV above the 5 mA level. After the step `vreg` is within 10 mV of its loaded level in under 12 ns, or after 0.33 µs at slow_passives_fast. The last 10 mV settle with the lag doublet, in 1.2 to 2.7 µs to within 2 mV. No step rings.
 
 ## Failures met
 
@@ -128,5 +131,6 @@ The benches had faults of their own, all fixed: `alter` on a source was lost on 
 - `Co` takes 0.40 mm², two and a half times the plan's 0.16 mm², so the two regulators need 0.80 mm² of MOS capacitance.
 - The cell draws 0.71 mA besides 6 mA at typical, more than the plan's power line for the regulators and bias.
 - The start current peaks at 165 to 200 mA for three cells (about 55 to 67 mA each). A lower limit costs rejection through `M7`'s degeneration.
-- The benches load the regulator with current sinks and resistors, not with the oscillator and dividers.
+- Only `ldo_oscload` loads the regulator with the oscillator and divider, at typical and slow; the other benches use current sinks and resistors. `ldo_clk` has not been run with fabbuf and the TSPC stages as its load.
+- The last 1% of the start settles with the lag doublet: with the oscillator as load `vreg` is within 10 mV of its settled level about 0.2 µs after `en`, but 1.3 to 2% below 1.000 V until about 1 µs.
 - With the bias cell's present 1.0 V `vref` the regulator would aim at 1.67 V. It needs the 0.6 V bandgap.
