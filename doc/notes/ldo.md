@@ -102,7 +102,7 @@ Start and load step (`ldo_start`, `ldo_step`, each at the corner's own supply):
 | slow_passives_fast | 0.23 / 0.63 µs | 171 mA | 34 mV | 12.1 mV | 2.7 µs | 6.9 mV |
 | fast_passives_slow | 0.15 / 0.15 µs | 200 mA | 13 mV | 4.1 mV | 1.0 µs | 2.6 mV |
 
-With the oscillator and divider as its load (`ldo_oscload-typical` and `ldo_oscload-slow`, 5.6 and 5.5 mA from the rail), `vreg` is 0.985 and 0.980 V 0.25 µs after `en` and rises to 0.987 and 0.984 V by 0.75 µs with the lag doublet. The oscillator's start, with 1.25 and 1.06 V pk-pk differential at the end, moves `vreg` up by 3 to 4 mV and never below its level before the kick, because the tail current flows from the moment `vreg` rises.
+With the oscillator and divider as its load (`ldo_oscload-typical` and `ldo_oscload-slow`, 5.6 and 5.5 mA from the rail), `vreg` is 0.985 and 0.980 V 0.25 µs after `en` and rises to 0.987 and 0.984 V by 0.75 µs with the lag doublet, and at typical to 0.991 V by 1.95 µs (a 2 µs run of the same deck, `oscload2`, trial). The oscillator's start, with 1.25 and 1.06 V pk-pk differential at the end, moves `vreg` up by 3 to 4 mV and never below its level before the kick, because the tail current flows from the moment `vreg` rises.
 
 In `ldo_step` the droop is taken from the unloaded level, which sits 9 to 22 mV above the 5 mA level. After the step `vreg` is within 10 mV of its loaded level in under 12 ns, or after 0.33 µs at slow_passives_fast. The last 10 mV settle with the lag doublet, in 1.2 to 2.7 µs to within 2 mV. No step rings.
 
@@ -132,5 +132,5 @@ The benches had faults of their own, all fixed: `alter` on a source was lost on 
 - The cell draws 0.71 mA besides 6 mA at typical, more than the plan's power line for the regulators and bias.
 - The start current peaks at 165 to 200 mA for three cells (about 55 to 67 mA each). A lower limit costs rejection through `M7`'s degeneration.
 - Only `ldo_oscload` loads the regulator with the oscillator and divider, at typical and slow; the other benches use current sinks and resistors. `ldo_clk` has not been run with fabbuf and the TSPC stages as its load.
-- The last 1% of the start settles with the lag doublet: with the oscillator as load `vreg` is within 10 mV of its settled level about 0.2 µs after `en`, but 1.3 to 2% below 1.000 V until about 1 µs.
+- The last 1% of the start settles with the lag doublet: with the oscillator as load `vreg` is 1.5 to 2% below 1.000 V 0.25 µs after `en`, 1.3 to 1.6% below at 0.75 µs and 0.9% below at 1.95 µs (typical), where `ldo_dc` puts the settled level near 0.993 V. Start within 1 µs holds for 10 mV (`ldo_start`) but not for the 1% window.
 - With the bias cell's present 1.0 V `vref` the regulator would aim at 1.67 V. It needs the 0.6 V bandgap.
