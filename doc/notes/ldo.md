@@ -46,7 +46,7 @@ The cell draws 0.38 mA besides a 0.5 mA load and 0.71 mA besides 6 mA at typical
 
 ## Testbenches
 
-Every bench drives `vref` from 0.6 V through 10 kΩ and `ibias` with 10 µA from `vdd`, and loads the output with a current sink (or a resistor where the output starts from 0 V). `make ldo` runs the first six at the three corners and the four crossings. `ldo_loop` includes a copy of the netlist in which `Min`'s gate is a port of its own (`build/netlist/ldo_open.spice`, which `make ldo` builds), and breaks the loop there with 1 kH and 1 F.
+Every bench drives `vref` from 0.6 V through 10 kΩ and `ibias` with 10 µA from `vdd`. All but `ldo_oscload` load the output with a current sink, or a resistor where the output starts from 0 V. `make ldo` runs the first six at the three corners and the four crossings. `ldo_loop` includes a copy of the netlist in which `Min`'s gate is a port of its own (`build/netlist/ldo_open.spice`, which `make ldo` builds), and breaks the loop there with 1 kH and 1 F.
 
 | Bench | What it measures |
 |---|---|
