@@ -127,7 +127,7 @@ The benches had faults of their own, all fixed: `alter` on a source was lost on 
 ## Open items
 
 - The accuracy holds with little margin: `vreg` spans 0.9901 to 1.0073 V over every corner, load and supply, and reaches its low end at slow_cold, 8 mA and 1.14 V. Centring it more (a 19 µm `M9` and `M10`, trial deck) put fast_hot_low over 1% at 1.26 V. The bandgap's own ±2% comes on top.
-- The rejection of `ldo_osc` has 0.9 to 1.6 dB of margin at slow, fast_hot_low and slow_passives_fast, and the smallest phase margin is 48.3° (slow_cold, 8 mA, 1.26 V). With 10% less `ibias` (9 µA, the bias cell's figure at slow today) the rejection falls by about 0.15 dB and `vreg` by about 0.7 mV (trial deck at slow, slow_passives_fast and fast_hot_low).
+- The rejection of `ldo_osc` has 0.9 to 1.6 dB of margin at slow, fast_hot_low and slow_passives_fast, and the smallest phase margin is 48.3° (slow_cold, 8 mA, 1.26 V). With 10% less `ibias` (9 µA, the bias cell's figure at slow today) the rejection falls by about 0.15 dB and `vreg` by about 0.7 mV (trial deck of the 4.5 nF version at slow, slow_passives_fast and fast_hot_low).
 - `Co` takes 0.40 mm², two and a half times the plan's 0.16 mm², so the two regulators need 0.80 mm² of MOS capacitance.
 - The cell draws 0.71 mA besides 6 mA at typical, more than the plan's power line for the regulators and bias.
 - The start current peaks at 165 to 200 mA for three cells (about 55 to 67 mA each). A lower limit costs rejection through `M7`'s degeneration.
