@@ -13,13 +13,13 @@ The tank drives `cmldiv` directly, at its own common mode of vreg. `cmldiv` halv
 | `tspc5` | fbb | fb2 | fb2b | vclk |
 | `tspc_ref` | ref | ref2 | ref2b | 1.2 V |
 
-Each feedback stage is clocked by the previous `qb` and fb is taken from `qb` of `tspc4`, so the chain counts up and fb rises when the count wraps. While `hold` is high, `tspc2` to `tspc4` sit with `q` low and `qb` high, fb high, and the next rising fb edge comes eight `tspc1` periods after release, 32 to 38 oscillator periods in the `divider_chain` runs below. That is the state just after a rising fb edge. The reset holds because each held stage sees its clock high (`qb` of the stage before), and the reset discharges stage 2 on a high clock. `tspc2` sees div4b running during the loss and is held by its clock's high phases.
+Each feedback stage is clocked by the previous `qb` and fb is taken from `qb` of `tspc4`, so the chain counts up and fb rises when the count wraps. While `hold` is high, `tspc2` to `tspc4` sit with `q` low and `qb` high, fb high, and the next rising fb edge comes eight `tspc1` periods after release, 31.5 to 38.4 oscillator periods in the `divider_chain` runs below. That is the state just after a rising fb edge. The reset holds because each held stage sees its clock high (`qb` of the stage before), and the reset discharges stage 2 on a high clock. `tspc2` sees div4b running during the loss and is held by its clock's high phases.
 
 The first loop clocked each stage from the previous `q` and took fb from `q`. Its reset state was the one just before a rising fb edge: on release fb rose at the first div4 edge, within a nanosecond.
 
-`fabdrv` takes `q` of `tspc1` and `tspc2` takes `qb`, and the cell drives `qb` from its internal node through its own pair of inverters, so the load and switching of `tspc2` never reach the fabric path. In the first loop both shared div4, and the state of `tspc2` moved clk_fab by 3.4 ps on every other edge.
+`fabdrv` takes `q` of `tspc1` and `tspc2` takes `qb`, and the cell drives `qb` from its internal node through its own pair of inverters, so the load and switching of `tspc2` never reach the fabric path. In the first loop both shared div4, and with no supply ripple clk_fab showed 3.4 ps on every other edge.
 
-`tspc5` runs on vclk, because on 1.2 V at the fast process, 125 °C and 1.14 V it did not divide: with its clock high at vclk, its clock PMOS had 0.18 V of gate drive left and conducted, and fb2 came out at the rate of fb (`divider_chain` at fast_hot_low, before the change). fb2, fb and the tap reach the logic at vclk levels.
+`tspc5` runs on vclk, because on 1.2 V at the fast process, 125 °C and 1.14 V it did not divide: fb2 came out at the rate of fb. Its clock high at vclk leaves its clock PMOS only 0.18 V short of its source, which is the likely cause (`divider_chain` at fast_hot_low, before the change). fb2, fb and the tap reach the logic at vclk levels.
 
 ## Cells
 
@@ -41,10 +41,10 @@ The cell is unchanged from the first loop. It was checked again at 0.96 V with 0
 
 ### fabbuf
 
-At the slow process and −40 °C the kit's NMOS and PMOS thresholds add up to more than 0.96 V, so an inverter biased at its own trip point has both devices below threshold and almost no gain at 2.8 GHz. The first loop's `fabbuf` (a self-biased inverter fed through a coupling capacitor) stopped there. The new cell never biases a device near that point.
+At the slow process and −40 °C on 0.96 V, an inverter biased at its own trip point has both devices near or below threshold and too little gain at 2.8 GHz. The first loop's `fabbuf` (a self-biased inverter fed through a coupling capacitor) stopped there, and so did a version with a preamplifier in front of the same inverter (scratch runs). The new cell never biases a device at the trip point.
 
 1. An NMOS pair with a mirrored tail and rppd loads amplifies the CML output on vclk. Its tail takes 12 units from the `cmldiv` bias diode, so `fabbuf` has an `ibias` port on the same node as `cmldiv`.
-2. Each pair output drives an inverter whose NMOS and PMOS gates are coupled separately through 96 fF of `cap_cmim` and biased through 21 kΩ from two diode references, one NMOS and one PMOS, each at its own threshold. On the high half of the swing only the NMOS conducts and on the low half only the PMOS, each with the whole swing as overdrive. The inverter devices are three times their references, so the quiescent currents of the two halves match at every corner.
+2. Each pair output drives an inverter whose NMOS and PMOS gates are coupled separately through 96 fF of `cap_cmim` and biased through 21 kΩ from two diode references, one NMOS and one PMOS, each at its own threshold. On the high half of the swing the NMOS conducts and on the low half the PMOS, each driven by the swing above its own threshold. The inverter devices are three times their references, so the quiescent currents of the two halves match at every corner.
 3. One inverter of 18/6 µm drives the clock gates of `tspc1`.
 
 | Device | Size | Reason |
@@ -58,7 +58,7 @@ At the slow process and −40 °C the kit's NMOS and PMOS thresholds add up to m
 | split-gate inverters | 9/0.13 µm PMOS, 3/0.13 µm NMOS, two | three times the references; the second is a matched load |
 | output inverter | 18/6 µm | drives the 14 µm of `tspc1` clock gates |
 
-Two variants were rejected on the way. With the pair outputs DC-coupled into inverters, the pair's low level stayed at 0.45 V, above the NMOS threshold, and ck stuck high at every corner. With the split-gate inverter feeding a 24/8 µm output stage directly, slow at 125 °C lost its swing, and with an extra inverter between them, the slow process at −40 °C lost it, because each extra stage shortens the narrow half of the clock. The final cell has the smaller output stage and a narrower input pair.
+Other variants were rejected on the way, all in scratch runs at 5.6 GHz. With the pair outputs DC-coupled into inverters, the pair's low level stayed at 0.41 to 0.50 V and ck stuck high at slow, slow_cold and fast_hot_low. With the split-gate inverter driving a 24/8 µm output stage, slow_passives_fast lost the clock's swing, and with one more inverter between them slow_cold lost `tspc1`, probably because the extra stage narrowed the short half of the clock. The final cell has the 18/6 µm output stage and a narrower input pair.
 
 ### tspc
 
@@ -111,7 +111,9 @@ The peak and trough are the highest and lowest levels of ck, div4, div8 and fb o
 
 ### cmldiv sensitivity
 
-SENSITIVITY
+Run `cmldiv_range` drives `cmldiv`, loaded by `fabbuf`, at 4.4, 5.0 and 5.6 GHz with 0.23 V a side and lower, for 9 ns from the operating point. It counts the output's sign changes over the last 5 ns and counts the case as dividing when the ratio is 2 and the output swings at least 0.1 V a side, because a stalled output can still ripple at the output rate.
+
+SENSITIVITY_ROWS
 
 ### Input capacitance
 
@@ -131,7 +133,19 @@ This includes the 2 fF of wire on each input. The small negative conductance com
 
 ### Fabric clock pattern
 
-PATTERN
+Run `divider_pattern` drives the chain at 5.0 GHz with quiet supplies and times 24 rising clk_fab edges from 24 ns, three fb periods. Each edge is taken against the ideal 800 ps grid, the mean and slope are removed, and the residuals are averaged over the three fb periods at each of the eight clk_fab positions in an fb period. The pattern is the peak-to-peak of those eight averages, and the alternation is the mean of the even positions less the odd ones, the ÷8-rate part that the first loop showed. vclk is held by 200 pF of `cap_cmim` behind its 1 Ω, the smallest output capacitor that a regulator cell has had.
+
+| Corner | Pattern (ps pk-pk) | Alternation (ps) |
+|---|---|---|
+| typical | 0.24 | −0.15 |
+| slow | 0.15 | −0.09 |
+| fast | 0.23 | −0.14 |
+| slow_cold | 0.15 | −0.07 |
+| fast_hot_low | 0.16 | −0.09 |
+| slow_passives_fast | 0.16 | 0.11 |
+| fast_passives_slow | 0.23 | −0.13 |
+
+The first loop's wiring gave 3.4 ps on every other edge. What remains falls on every fourth clk_fab edge, where `tspc2`, `tspc3` and `tspc4` switch in one ripple, and it shrinks with the capacitance on vclk. On 1 Ω alone, with no capacitor, the earlier runs of the same bench gave 0.31, 0.28 and 0.21 ps at typical, slow and fast, so the typical figure then sat just over 0.3 ps.
 
 ### Fabric driver
 
@@ -199,4 +213,9 @@ At slow, 10 mV pk-pk on vdd moves clk_fab by 0.85 ps pk-pk, inside 1 ps. The fee
 
 ## Open items
 
-OPEN_HERE
+- The feedback path carries 2.4 to 2.8 ps/mV of vclk against 0.74 to 1.03 ps/mV for the fabric path (`divider_supply`). Inside the loop bandwidth the two no longer cancel as they did in the first loop, where the figures were 2.1 and 1.45 ps/mV, and the supply jitter budget must take |d_fabric − H·d_feedback| from the new figures at each corner. A shorter feedback path (the `q` inverter instead of the `qb` pair in `tspc2` to `tspc4`) would need a second cell or a chain that counts down with a set instead of a reset, and was not tried.
+- The `fabdrv` output stage falls in 67 ps at the slow process and −40 °C, a crossing, against 60 ps at slow.
+- The `fabdrv` output PMOS, whose gate goes only to vclk, leaks up to 38 µA from vdd at the fast process and 125 °C.
+- `cmldiv` was checked for sensitivity at the corners in its table only. Its weakest case is slow_passives_fast at 4.4 GHz, 0.18 V a side against the design's 0.23 V.
+- The fabric clock pattern rests on the capacitance of vclk. The bench holds it with 200 pF, and the pattern grows to 0.31 ps at typical without it.
+- The reset of `tspc2` to `tspc4` was checked from start-up with the clocks running (`divider_chain`), not by asserting it in the middle of a run.
