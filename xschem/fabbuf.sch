@@ -51,7 +51,7 @@ C {lab_pin.sym} 20 270 0 0 {name=l25 lab=vclk}
 C {lab_pin.sym} -20 300 0 0 {name=l26 lab=vbp}
 C {lab_pin.sym} 20 330 0 0 {name=l27 lab=vbp}
 C {lab_pin.sym} 20 300 0 0 {name=l28 lab=vclk}
-T {each gate coupled on its own by 96 fF and biased at its threshold through 5 kohm, 0.6 ns so it follows vreg as it settles} 260 190 0 0 0.2 0.2 {}
+T {each gate coupled on its own by 96 fF and biased at its threshold through 21 kohm} 260 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 300 0 0 {name=C1 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 270 0 0 {name=l29 lab=a}
 C {lab_pin.sym} 300 330 0 0 {name=l30 lab=gn}
@@ -64,16 +64,16 @@ C {lab_pin.sym} 900 330 0 0 {name=l34 lab=gnb}
 C {sg13g2_pr/cap_cmim.sym} 1200 300 0 0 {name=C4 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 270 0 0 {name=l35 lab=ab}
 C {lab_pin.sym} 1200 330 0 0 {name=l36 lab=gpb}
-C {sg13g2_pr/rppd.sym} 1500 300 0 0 {name=R5 w=0.5e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 300 0 0 {name=R5 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 270 0 0 {name=l37 lab=vbn}
 C {lab_pin.sym} 1500 330 0 0 {name=l38 lab=gn}
-C {sg13g2_pr/rppd.sym} 1800 300 0 0 {name=R6 w=0.5e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 300 0 0 {name=R6 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 270 0 0 {name=l39 lab=vbp}
 C {lab_pin.sym} 1800 330 0 0 {name=l40 lab=gp}
-C {sg13g2_pr/rppd.sym} 2100 300 0 0 {name=R7 w=0.5e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 300 0 0 {name=R7 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 270 0 0 {name=l41 lab=vbn}
 C {lab_pin.sym} 2100 330 0 0 {name=l42 lab=gnb}
-C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=R8 w=0.5e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=R8 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 570 0 0 {name=l43 lab=vbp}
 C {lab_pin.sym} 0 630 0 0 {name=l44 lab=gpb}
 T {split-gate inverters, 3x the references, both halves so the pair sees equal loads} 260 490 0 0 0.2 0.2 {}
