@@ -54,7 +54,7 @@ At the slow process and −40 °C on 0.96 V, an inverter biased at its own trip 
 | loads | rppd 0.5 × 3.6 µm, about 2 kΩ | about 0.5 V swing at ss |
 | references | NMOS 1/0.13 µm, PMOS 3/0.13 µm, each with rppd 0.5 × 20 µm (about 11 kΩ) | about 30 µA, just above threshold |
 | coupling | `cap_cmim` 8 × 8 µm (96 fF), four | about 8 times the gate they drive |
-| gate bias | rppd 0.5 × 40 µm (about 21 kΩ), four | 2 ns with the coupling, long against a 357 ps period |
+| gate bias | rppd 0.5 × 40 µm (about 21 kΩ), four | 2.3 ns with the coupling, long against a 357 ps period |
 | split-gate inverters | 9/0.13 µm PMOS, 3/0.13 µm NMOS, two | three times the references; the second is a matched load |
 | output inverter | 18/6 µm | drives the 14 µm of `tspc1` clock gates |
 
@@ -215,6 +215,7 @@ At slow, 10 mV pk-pk on vdd moves clk_fab by 0.85 ps pk-pk, inside 1 ps. The fee
 | fb released from reset rose within a nanosecond | chain clocked from `q` with fb on `q`, so reset was the state just before a rising fb edge | chain clocked from `qb`, fb on `qb` of `tspc4` |
 | `tspc5` on 1.2 V passed fb through undivided at the fast process, 125 °C and 1.14 V | clock high at vclk left its clock PMOS conducting | `tspc5` on vclk |
 | `fabdrv` output stage fell in 70 ps at slow | NMOS gate driven only to vclk | NMOS 120 µm, predriver 56/28 µm |
+| Sign-off `tuning` at slow counted 31 oscillator periods in one fb period on 2 of 48 points, both at tune 0.3 V (codes 2 and 3), the first point after start | As the first regulator's vreg settled (0.89 to 0.947 to 0.939 V over 6 to 24 ns), the `fabbuf` gate bias lagged the pair's output level through its 2.3 ns time constant, and the `fabbuf` delay drifted from 196 to 183 ps, moving fb by 21 and 12 ps in two periods (a scratch copy of the tank bench with the chain's nodes saved, code 2 at slow) | open. With a 5 kΩ gate bias the same scratch run moved fb by 6.5 and 0.8 ps, with the same settled delay of 183 ps, but in `divider_chain` at slow and 5.6 GHz the clock lost swing (clk_fab edge 108 ps against 65 ps, peaks 0.92 V), so 21 kΩ was kept |
 
 ## Open items
 
