@@ -13,13 +13,13 @@ The tank drives `cmldiv` directly, at its own common mode of vreg. `cmldiv` halv
 | `tspc5` | fbb | fb2 | fb2b | vclk |
 | `tspc_ref` | ref | ref2 | ref2b | 1.2 V |
 
-Each feedback stage is clocked by the previous `qb` and fb is taken from `qb` of `tspc4`, so the chain counts up and fb rises when the count wraps. While `hold` is high, `tspc2` to `tspc4` sit with `q` low and `qb` high, fb high, and the next rising fb edge comes eight `tspc1` periods after release, 32 to 38 oscillator periods in the `divider_chain` runs below. That is the state just after a rising fb edge. The reset holds because each held stage sees its clock high (`qb` of the stage before), and the reset discharges stage 2 on a high clock. `tspc2` sees div4b running during the loss and is held by its clock's high phases.
+Each feedback stage is clocked by the previous `qb` and fb is taken from `qb` of `tspc4`, so the chain counts up and fb rises when the count wraps. While `hold` is high, `tspc2` to `tspc4` sit with `q` low and `qb` high, fb high, and the next rising fb edge comes eight `tspc1` periods after release, 31.5 to 38.4 oscillator periods in the `divider_chain` runs below. That is the state just after a rising fb edge. The reset holds because each held stage sees its clock high (`qb` of the stage before), and the reset discharges stage 2 on a high clock. `tspc2` sees div4b running during the loss and is held by its clock's high phases.
 
 The first loop clocked each stage from the previous `q` and took fb from `q`. Its reset state was the one just before a rising fb edge: on release fb rose at the first div4 edge, within a nanosecond.
 
-`fabdrv` takes `q` of `tspc1` and `tspc2` takes `qb`, and the cell drives `qb` from its internal node through its own pair of inverters, so the load and switching of `tspc2` never reach the fabric path. In the first loop both shared div4, and the state of `tspc2` moved clk_fab by 3.4 ps on every other edge.
+`fabdrv` takes `q` of `tspc1` and `tspc2` takes `qb`, and the cell drives `qb` from its internal node through its own pair of inverters, so the load and switching of `tspc2` never reach the fabric path. In the first loop both shared div4, and with no supply ripple clk_fab showed 3.4 ps on every other edge.
 
-`tspc5` runs on vclk, because on 1.2 V at the fast process, 125 °C and 1.14 V it did not divide: with its clock high at vclk, its clock PMOS had 0.18 V of gate drive left and conducted, and fb2 came out at the rate of fb (`divider_chain` at fast_hot_low, before the change). fb2, fb and the tap reach the logic at vclk levels.
+`tspc5` runs on vclk, because on 1.2 V at the fast process, 125 °C and 1.14 V it did not divide: fb2 came out at the rate of fb. Its clock high at vclk leaves its clock PMOS only 0.18 V short of its source, which is the likely cause (`divider_chain` at fast_hot_low, before the change). fb2, fb and the tap reach the logic at vclk levels.
 
 ## Cells
 
@@ -41,10 +41,10 @@ The cell is unchanged from the first loop. It was checked again at 0.96 V with 0
 
 ### fabbuf
 
-At the slow process and −40 °C the kit's NMOS and PMOS thresholds add up to more than 0.96 V, so an inverter biased at its own trip point has both devices below threshold and almost no gain at 2.8 GHz. The first loop's `fabbuf` (a self-biased inverter fed through a coupling capacitor) stopped there. The new cell never biases a device near that point.
+At the slow process and −40 °C on 0.96 V, an inverter biased at its own trip point has both devices near or below threshold and too little gain at 2.8 GHz. The first loop's `fabbuf` (a self-biased inverter fed through a coupling capacitor) stopped there, and so did a version with a preamplifier in front of the same inverter (scratch runs). The new cell never biases a device at the trip point.
 
 1. An NMOS pair with a mirrored tail and rppd loads amplifies the CML output on vclk. Its tail takes 12 units from the `cmldiv` bias diode, so `fabbuf` has an `ibias` port on the same node as `cmldiv`.
-2. Each pair output drives an inverter whose NMOS and PMOS gates are coupled separately through 96 fF of `cap_cmim` and biased through 21 kΩ from two diode references, one NMOS and one PMOS, each at its own threshold. On the high half of the swing only the NMOS conducts and on the low half only the PMOS, each with the whole swing as overdrive. The inverter devices are three times their references, so the quiescent currents of the two halves match at every corner.
+2. Each pair output drives an inverter whose NMOS and PMOS gates are coupled separately through 96 fF of `cap_cmim` and biased through 21 kΩ from two diode references, one NMOS and one PMOS, each at its own threshold. On the high half of the swing the NMOS conducts and on the low half the PMOS, each driven by the swing above its own threshold. The inverter devices are three times their references, so the quiescent currents of the two halves match at every corner.
 3. One inverter of 18/6 µm drives the clock gates of `tspc1`.
 
 | Device | Size | Reason |
@@ -54,11 +54,11 @@ At the slow process and −40 °C the kit's NMOS and PMOS thresholds add up to m
 | loads | rppd 0.5 × 3.6 µm, about 2 kΩ | about 0.5 V swing at ss |
 | references | NMOS 1/0.13 µm, PMOS 3/0.13 µm, each with rppd 0.5 × 20 µm (about 11 kΩ) | about 30 µA, just above threshold |
 | coupling | `cap_cmim` 8 × 8 µm (96 fF), four | about 8 times the gate they drive |
-| gate bias | rppd 0.5 × 40 µm (about 21 kΩ), four | 2 ns with the coupling, long against a 357 ps period |
+| gate bias | rppd 0.5 × 40 µm (about 21 kΩ), four | 2.3 ns with the coupling, long against a 357 ps period |
 | split-gate inverters | 9/0.13 µm PMOS, 3/0.13 µm NMOS, two | three times the references; the second is a matched load |
 | output inverter | 18/6 µm | drives the 14 µm of `tspc1` clock gates |
 
-Two variants were rejected on the way. With the pair outputs DC-coupled into inverters, the pair's low level stayed at 0.45 V, above the NMOS threshold, and ck stuck high at every corner. With the split-gate inverter feeding a 24/8 µm output stage directly, slow at 125 °C lost its swing, and with an extra inverter between them, the slow process at −40 °C lost it, because each extra stage shortens the narrow half of the clock. The final cell has the smaller output stage and a narrower input pair.
+Other variants were rejected on the way, all in scratch runs at 5.6 GHz. With the pair outputs DC-coupled into inverters, the pair's low level stayed at 0.41 to 0.50 V and ck stuck high at slow, slow_cold and fast_hot_low. With the split-gate inverter driving a 24/8 µm output stage, slow_passives_fast lost the clock's swing, and with one more inverter between them slow_cold lost `tspc1`, probably because the extra stage narrowed the short half of the clock. The final cell has the 18/6 µm output stage and a narrower input pair.
 
 ### tspc
 
@@ -111,7 +111,15 @@ The peak and trough are the highest and lowest levels of ck, div4, div8 and fb o
 
 ### cmldiv sensitivity
 
-SENSITIVITY
+Run `cmldiv_range` drives `cmldiv`, loaded by `fabbuf`, at 4.4, 5.0 and 5.6 GHz with 0.23 V a side and lower, for 9 ns from the operating point. It counts the output's sign changes over the last 5 ns and counts the case as dividing when the ratio is 2 and the output swings at least 0.1 V a side, because a stalled output can still ripple at the output rate.
+
+| Corner | Smallest swing that divides at 4.4 GHz (V a side) | at 5.0 GHz | at 5.6 GHz | Output at 0.23 V and 5.6 GHz, differential peak (V) |
+|---|---|---|---|---|
+| typical | 0.11 | 0.08 | 0.06 | 0.28 |
+| slow_cold | 0.08 | 0.06 | 0.04 | 0.28 |
+| slow_passives_fast | 0.18 | 0.14 | 0.14 | 0.22 |
+
+The steps were 0.23, 0.18, 0.14, 0.11, 0.08, 0.06 and 0.04 V, and each figure is the smallest step at which that case and every larger one divided. The sensitivity is worst at the low end of the range and at the slow process and 125 °C, where 0.18 V a side is needed at 4.4 GHz: the design case of 0.23 V has 1.3 times that, and the oscillator's 0.35 V has 1.9 times. At typical the divider works down to 0.11 V a side over the whole range.
 
 ### Input capacitance
 
@@ -131,7 +139,19 @@ This includes the 2 fF of wire on each input. The small negative conductance com
 
 ### Fabric clock pattern
 
-PATTERN
+Run `divider_pattern` drives the chain at 5.0 GHz with quiet supplies and times 24 rising clk_fab edges from 24 ns, three fb periods. Each edge is taken against the ideal 800 ps grid, the mean and slope are removed, and the residuals are averaged over the three fb periods at each of the eight clk_fab positions in an fb period. The pattern is the peak-to-peak of those eight averages, and the alternation is the mean of the even positions less the odd ones, the ÷8-rate part that the first loop showed. vclk is held by 200 pF of `cap_cmim` behind its 1 Ω, the smallest output capacitor that a regulator cell has had.
+
+| Corner | Pattern (ps pk-pk) | Alternation (ps) |
+|---|---|---|
+| typical | 0.24 | −0.15 |
+| slow | 0.15 | −0.09 |
+| fast | 0.23 | −0.14 |
+| slow_cold | 0.15 | −0.07 |
+| fast_hot_low | 0.16 | −0.09 |
+| slow_passives_fast | 0.16 | 0.11 |
+| fast_passives_slow | 0.23 | −0.13 |
+
+The first loop's wiring gave 3.4 ps on every other edge. What remains falls on every fourth clk_fab edge, where `tspc2`, `tspc3` and `tspc4` switch in one ripple, and it shrinks with the capacitance on vclk. On 1 Ω alone, with no capacitor, the earlier runs of the same bench gave 0.31, 0.28 and 0.21 ps at typical, slow and fast, so the typical figure then sat just over 0.3 ps.
 
 ### Fabric driver
 
@@ -180,7 +200,9 @@ Run `divider_supply` holds vreg and vclk at 1.0 V, the regulators' target, with 
 | feedback path on vdd (ps/mV) | 0 | 0.005 | 0 |
 
 At slow, 10 mV pk-pk on vdd moves clk_fab by 0.85 ps pk-pk, inside 1 ps. The feedback path is now twice as long as the fabric path, because each feedback stage is clocked through the two inverters of `qb`, and it carries 2.6 to 2.7 times the fabric path's vclk sensitivity. Inside the loop bandwidth the vclk ripple therefore reaches clk_fab as |d_fabric − H·d_feedback|, which is 1.48 ps/mV at typical and 1.75 ps/mV at slow with H = 1, and more where H peaks. The typical run had `tspc5` on 1.2 V, the slow and fast runs on vclk; `tspc5` is on neither path.
+### Sign-off tuning at slow
 
+`MENFLAT_WORKERS=1 signoff sim signoff/menflat.toml tuning --corner slow` (schematic, run folder `build/signoff/menflat.sim.tuning/spec/tuning/slow`) swept all 16 band codes with the first loop's regulators and bias cell, whose vreg sat near 0.94 V and vclk near 0.97 V, with the tank swinging about 0.25 V a side. It gave `divide_errors` = 2 against 28 in the first loop: codes 2 and 3 at tune 0.3 V each had one feedback period of 31 oscillator periods. Both are the first divide point, which starts 10 ns after the run. fb was 21 ps early on that period, because the `fabbuf` delay was still settling with vreg (see Problems found and fixes). Every later point, including every point at 0.6 and 0.9 V, counted 32.
 
 ## Problems found and fixes
 
@@ -190,13 +212,20 @@ At slow, 10 mV pk-pk on vdd moves clk_fab by 0.85 ps pk-pk, inside 1 ps. The fee
 | Divider stayed balanced after the fix | symmetric circuit and drive, nothing to break the tie in simulation | 1 fF of extra wire load on one master output |
 | `tspc1` divided by 3 at slow and 5.5 GHz (first loop) | stage 2 precharged through a series reset PMOS while `ck` stopped 0.15 V short of ground | reset moved to an NMOS beside the stage-2 data device |
 | `fabdrv` took 185 ps at typical, all of it on vdd | whole taper on the raw rail | taper moved to vclk, one stage on vdd |
-| Slow miss of the first loop's `tuning`, `lock` and `lock_count` (28 of 48 points miscounted) | `tspc1` on the real vclk (0.98 V at slow) divided by 3; with vclk forced to 1.0 V the chain divided, and with vreg forced it still failed. `cmldiv` was not the cause | `fabbuf` redesigned so its clock reaches both rails at 0.96 V; the chain now divides at 0.96 V at every corner and crossing |
-| `fabbuf` stopped at the slow process and −40 °C (first loop, and the first two redesigns) | NMOS and PMOS thresholds add up to more than vclk, so a self-biased inverter has no gain | preamplifier and split-gate inverter biased at each device's threshold |
-| clk_fab delay alternated 580.2 and 583.6 ps on every other edge with no ripple | `fabdrv` and `tspc2` shared div4, and the input capacitance of `tspc2` depends on its state | `fabdrv` on `q`, `tspc2` on `qb`, `qb` driven from `x` through its own pair |
+| Slow miss of the first loop's `tuning`, `lock` and `lock_count` (28 of 48 points miscounted) | `tspc1` on the real vclk (0.98 V at slow) divided by 3; with vclk forced to 1.0 V the chain divided, and with vreg forced it still failed. `cmldiv` was not the cause | `fabbuf` redesigned for 0.96 V and the chain rewired; the chain now divides at 0.96 V at every corner and crossing (`divider_chain`) |
+| `fabbuf` stopped at the slow process and −40 °C (first loop, and the first two redesigns) | an inverter biased at its own trip point has too little gain at 2.8 GHz on 0.96 V | preamplifier and split-gate inverter biased at each device's threshold |
+| clk_fab delay alternated 580.2 and 583.6 ps on every other edge with no ripple | `fabdrv` and `tspc2` shared div4, whose load and current change with the state of `tspc2` | `fabdrv` on `q`, `tspc2` on `qb`, `qb` driven from `x` through its own pair |
 | fb released from reset rose within a nanosecond | chain clocked from `q` with fb on `q`, so reset was the state just before a rising fb edge | chain clocked from `qb`, fb on `qb` of `tspc4` |
 | `tspc5` on 1.2 V passed fb through undivided at the fast process, 125 °C and 1.14 V | clock high at vclk left its clock PMOS conducting | `tspc5` on vclk |
 | `fabdrv` output stage fell in 70 ps at slow | NMOS gate driven only to vclk | NMOS 120 µm, predriver 56/28 µm |
+| Sign-off `tuning` at slow counted 31 oscillator periods in one fb period on 2 of 48 points, both at tune 0.3 V (codes 2 and 3), the first point after start | As the first regulator's vreg settled (0.89 to 0.947 to 0.939 V over 6 to 24 ns), the `fabbuf` gate bias lagged the pair's output level through its 2.3 ns time constant, and the `fabbuf` delay drifted from 196 to 183 ps, moving fb by 21 and 12 ps in two periods (a scratch copy of the tank bench with the chain's nodes saved, code 2 at slow) | open. With a 5 kΩ gate bias the same scratch run moved fb by 6.5 and 0.8 ps, with the same settled delay of 183 ps, but in `divider_chain` at slow and 5.6 GHz the clock lost swing (clk_fab edge 108 ps against 65 ps, peaks 0.92 V), so 21 kΩ was kept |
 
 ## Open items
 
-OPEN_HERE
+- `divider_range` at slow: 2 of 48 points miscount by one in the sign-off `tuning` run, from the `fabbuf` delay drifting by up to 21 ps per fb period while the first loop's vreg settles after start. A gate bias with a shorter time constant that keeps the clock's swing at slow and 5.6 GHz (10 kΩ, or 5 kΩ with larger split-gate devices) is the next step. The redesigned regulators, which hold vreg within 1%, also shorten the settling.
+- The feedback path carries 2.4 to 2.8 ps/mV of vclk against 0.74 to 1.03 ps/mV for the fabric path (`divider_supply`). Inside the loop bandwidth the two no longer cancel as they did in the first loop, where the figures were 2.1 and 1.45 ps/mV, and the supply jitter budget must take |d_fabric − H·d_feedback| from the new figures at each corner. A shorter feedback path (the `q` inverter instead of the `qb` pair in `tspc2` to `tspc4`) would need a second cell or a chain that counts down with a set instead of a reset, and was not tried.
+- The `fabdrv` output stage falls in 67 ps at the slow process and −40 °C, a crossing, against 60 ps at slow.
+- The `fabdrv` output PMOS, whose gate goes only to vclk, leaks up to 38 µA from vdd at the fast process and 125 °C.
+- `cmldiv` was checked for sensitivity at the corners in its table only. Its weakest case is slow_passives_fast at 4.4 GHz, 0.18 V a side against the design's 0.23 V.
+- The fabric clock pattern rests on the capacitance of vclk. The bench holds it with 200 pF, and the pattern grows to 0.31 ps at typical without it.
+- The reset of `tspc2` to `tspc4` was checked from start-up with the clocks running (`divider_chain`), not by asserting it in the middle of a run.
