@@ -346,6 +346,10 @@ C {lab_pin.sym} 2120 2670 0 0 {name=l441 lab=stop}
 C {lab_pin.sym} 2080 2700 0 0 {name=l442 lab=run}
 C {lab_pin.sym} 2120 2730 0 0 {name=l443 lab=vss}
 C {lab_pin.sym} 2120 2700 0 0 {name=l444 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2400 2700 0 0 {name=CK model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2400 2670 0 0 {name=l450 lab=vbn}
+C {lab_pin.sym} 2400 2730 0 0 {name=l451 lab=run}
+T {CK about 0.4 pF, returns to vbn the charge that the sink channel takes when the footer turns on} 2440 2630 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -600 0 0 {name=p1 lab=up}
 C {ipin.sym} -400 -580 0 0 {name=p2 lab=upb}
 C {ipin.sym} -400 -560 0 0 {name=p3 lab=dn}

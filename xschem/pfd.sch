@@ -235,7 +235,7 @@ C {lab_pin.sym} 620 1530 0 0 {name=l169 lab=w1}
 C {lab_pin.sym} 580 1500 0 0 {name=l170 lab=first}
 C {lab_pin.sym} 620 1470 0 0 {name=l171 lab=vdd}
 C {lab_pin.sym} 620 1500 0 0 {name=l172 lab=vdd}
-T {sampling delay: w1 falls through RW onto CWD, about 0.33 ns of the 0.5 ns} 640 1430 0 0 0.2 0.2 {}
+T {sampling delay: w1 falls through RW onto CWD and recovers through XW3P} 640 1430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1500 0 0 {name=XW3N l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 1470 0 0 {name=l173 lab=wr}
 C {lab_pin.sym} 880 1500 0 0 {name=l174 lab=first}
@@ -372,7 +372,7 @@ C {lab_pin.sym} 2120 2700 0 0 {name=l430 lab=vss}
 C {sg13g2_pr/rppd.sym} 0 3000 0 0 {name=RW w=0.5e-6 l=31e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 2970 0 0 {name=l431 lab=w1}
 C {lab_pin.sym} 0 3030 0 0 {name=l432 lab=wr}
-T {RW about 10 kohm, with CWD the RC part of the sampling delay} 40 2930 0 0 0.2 0.2 {}
+T {RW about 16 kohm, with CWD most of the sampling delay, so wide flags pulses over about 0.5 ns} 40 2930 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 3000 0 0 {name=CWD l=1.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 2970 0 0 {name=l433 lab=vss}
 C {lab_pin.sym} 280 3000 0 0 {name=l434 lab=w1}

@@ -8,8 +8,8 @@ The charge pump is current-steering. The up source and the sink run all the time
 |---|---|---|---|
 | `up`, `upb` | input | 1.2 V | from pfd; `upb` low connects the source to `tune`, `up` low connects it to the dump node |
 | `dn`, `dnb` | input | 1.2 V | from pfd; `dn` high connects the sink to `tune`, `dnb` high to the dump node |
-| `en` | input | 1.2 V logic | low stops both currents, so `tune` floats (tristate) |
-| `clamp` | input | 1.2 V logic | high ties `tune` to `vclamp` and stops both currents |
+| `en` | input | 1.2 V logic | low stops the source and the sink, so `tune` floats (tristate); the replica and its servo keep running |
+| `clamp` | input | 1.2 V logic | high ties `tune` to `vclamp` and stops the source and the sink as `en` low does |
 | `trim1`, `trim0` | input | 1.2 V logic | pump current code, see below |
 | `ibias` | inout | 50 µA sourced by bias | diode NMOS inside |
 | `vclamp` | input | 0.6 V from bias | clamp level |
@@ -18,10 +18,10 @@ The charge pump is current-steering. The up source and the sink run all the time
 
 | trim1 trim0 | Target (µA) | typical, tune 0.6 V (µA) |
 |---|---|---|
-| 0 0 | 336 | 335.5 |
-| 0 1 (reset) | 400 | 398.8 |
-| 1 0 | 476 | 478.8 |
-| 1 1 | 566 | 566.6 |
+| 0 0 | 336 | 332.6 |
+| 0 1 (reset) | 400 | 395.1 |
+| 1 0 | 476 | 478.1 |
+| 1 1 | 566 | 565.9 |
 
 ## Design
 
@@ -29,13 +29,15 @@ The trim is applied in the reference path, so the source and sink keep one size 
 
 | Device | Size (W/L, µm) | Role |
 |---|---|---|
-| `MS` | 540 / 0.5, 54 fingers | up source, Vov of 101 mV at the top code at slow |
+| `MS` | 540 / 0.5, 54 fingers | up source, Vov of 104 mV at the top code at slow |
+| `MSH` | 540 / 0.13, 54 fingers | source header, 3.6 mV at the top code, off when the pump is stopped |
 | `MU1`, `MU2` | 40 / 0.13 | up switches to `tune` and dump |
 | `MD1`, `MD2` | 20 / 0.13 | dn switches from `tune` and dump |
 | `MK` | 300 / 2, 30 fingers | sink |
-| `MKF` | 100 / 0.13 | sink footer, opened by `en` low |
-| `MRS`, `MRU`, `MRD`, `MRK` | half of `MS`, `MU1`, `MD1`, `MK` | replica, switches held on |
+| `MKF` | 100 / 0.13 | sink footer, off when the pump is stopped |
+| `MRS`, `MRSH`, `MRU`, `MRD`, `MRK` | half of `MS`, `MSH`, `MU1`, `MD1`, `MK` | replica, header and switches held on |
 | `MB4` | 63.4 / 0.5, 6 fingers | source reference, `MS` is 8.5 times it |
+| `MB4H` | 63.4 / 0.13, 6 fingers | reference header, always on, so that `MB4`, `MRS` and `MS` see the same drop |
 | `CC` | 0.5 pF | Miller capacitor from the sink gates to the replica node |
 | `CD` | 1 pF | dump node reservoir |
 
@@ -43,85 +45,112 @@ The servo amplifier has an NMOS and a PMOS input pair whose outputs add on the s
 
 The dump buffer is a unity-gain follower with the same complementary input pairs, unfolded, and 150 µA tails.
 
-`en` low or `clamp` high pulls the source reference to `vdd` (`ME`, `MC1`), which stops the source and its replica. The servo then drives the sink gates to 0 V by itself, and `en` low also opens the footer `MKF` under the sink, because the 300 µm sink alone leaks 1.8 µA at slow with its gate at 0 V. The replica has a matching footer held on. `clamp` also turns on the 10 µm pass device `MC4` from `tune` to `vclamp`.
+### Enable and clamp
 
-The cell has 48 transistors, 2 `cap_cmim` and 3 wire loads. At the top code a schematic operating point at typical gives 1.21 mA from `vdd`, the 50 µA reference included, most of it in the source and its replica.
+A NAND of `en` and the inverted `clamp` gives `halt`, and two inverters give `run` and `stop`. `stop` turns off the header `MSH` over the source, and `run` turns off the footer `MKF` under the sink, so both output currents stop. The source gate stays on `vbp` and the replica, with its own headers and footer always on, keeps the servo and the sink gates at their operating point. When `en` rises, the source and sink start from a settled bias, and only the header, the footer and the drain nodes have to recover. `clamp` also turns on the 10 µm pass device `MC4` from `tune` to `vclamp`.
+
+The headers cost 3.6 mV of the source's headroom at the top code. `MB4H` gives the reference the same drop, so the trim ratios hold. The footer is needed because the 300 µm sink alone leaks 1.8 µA at slow with its gate at 0 V.
+
+The cell has 57 transistors, 2 `cap_cmim` and 3 wire loads. At the top code a schematic operating point at typical gives 1.21 mA from `vdd`, the 50 µA reference included, most of it in the source and its replica.
 
 ## Results
 
-All figures come from schematic simulation of `cp_currents` (runs `build/run/cp_currents-typical`, `-slow` and `-fast`). The bench holds `tune` with a source, sweeps it from 0.3 to 0.9 V in 50 mV steps, and measures the up current with `up` high and `dn` low, then the down current with `dn` high and `up` low, for every trim code. Mismatch is (Iup − Idn) / mean(Iup, Idn).
+All figures come from schematic simulation.
 
-| Figure | typical | slow | fast |
-|---|---|---|---|
-| Worst mismatch, all codes, tune 0.3 to 0.9 V (%) | 0.16 | 0.37 | 0.12 |
-| Source Vov at the top code, tune 0.9 V (mV) | 96 | 101 | 91 |
-| Source Vsd at the top code, tune 0.9 V (mV) | 255 | 187 | 322 |
+### Currents and mismatch
 
-The up and down currents for every code follow, at three of the thirteen tune points. The worst mismatch column covers all thirteen.
+The sign-off bench `pump` (`python3 -m menflat.pump`, a command bench) holds `tune` with a source, sweeps it from 0.3 to 0.9 V in 50 mV steps, and measures the up current with `up` high and `upb` low (source to `tune`, sink to the dump node), then the down current with `dn` high and `dnb` low, for every trim code. The switch controls sit at the levels that the pfd drives, and each point is an operating point, so the replica loop and the dump buffer are settled as they are between pulses in lock. Mismatch is |Iup − Idn| over their mean, in %, and `pump.mismatch_pct` is the largest over codes and tune points.
 
-| Corner | Code | Iup / Idn at 0.3 V (µA) | at 0.6 V (µA) | at 0.9 V (µA) | Worst mismatch (%) |
+DC currents with the switches held on are the figure that the specification's row names. They also set the charge of a pulse once its edges are over, and the edges are common to up and down pulses of the same width. The charge balance of real pulses at zero phase, edges included, is in the pfd note (net charge of −6 to +9 fC at the top code).
+
+Nominal runs (`python3 -m menflat.pump --corner CORNER`, folders `build/run/pump-CORNER`):
+
+| Corner | Code | Iup / Idn at 0.3 V (µA) | at 0.6 V (µA) | at 0.9 V (µA) | Worst mismatch, all 13 points (%) |
 |---|---|---|---|---|---|
-| typical | 0 | 337.8 / 337.8 | 335.3 / 335.7 | 320.1 / 320.6 | 0.16 |
-| typical | 1 | 401.6 / 401.5 | 398.6 / 398.9 | 380.5 / 381.1 | 0.14 |
-| typical | 2 | 482.1 / 481.9 | 478.6 / 478.9 | 456.8 / 457.4 | 0.12 |
-| typical | 3 | 570.7 / 570.3 | 566.5 / 566.7 | 540.6 / 541.1 | 0.10 |
-| slow | 0 | 323.9 / 323.9 | 321.7 / 321.9 | 306.7 / 307.8 | 0.37 |
-| slow | 1 | 386.2 / 386.1 | 383.6 / 383.8 | 364.8 / 366.1 | 0.35 |
-| slow | 2 | 461.0 / 460.8 | 457.8 / 458.0 | 434.0 / 435.4 | 0.32 |
-| slow | 3 | 547.1 / 546.6 | 543.1 / 543.2 | 512.7 / 514.2 | 0.29 |
-| fast | 0 | 360.7 / 360.8 | 357.6 / 358.1 | 340.2 / 340.6 | 0.12 |
-| fast | 1 | 427.8 / 427.9 | 424.3 / 424.7 | 403.8 / 404.2 | 0.10 |
-| fast | 2 | 516.7 / 516.6 | 512.4 / 512.8 | 488.2 / 488.6 | 0.08 |
-| fast | 3 | 610.5 / 610.3 | 605.6 / 605.8 | 577.5 / 577.8 | 0.07 |
+| typical | 0 | 335.0 / 335.0 | 332.6 / 332.9 | 317.8 / 318.3 | 0.155 |
+| typical | 1 | 397.9 / 397.8 | 395.1 / 395.4 | 377.5 / 378.0 | 0.138 |
+| typical | 2 | 481.5 / 481.4 | 478.1 / 478.4 | 456.9 / 457.4 | 0.117 |
+| typical | 3 | 570.0 / 569.6 | 565.9 / 566.1 | 540.7 / 541.2 | 0.097 |
+| slow | 0 | 321.0 / 321.1 | 318.9 / 319.2 | 304.3 / 305.4 | 0.365 |
+| slow | 1 | 382.5 / 382.4 | 379.9 / 380.2 | 361.7 / 363.0 | 0.344 |
+| slow | 2 | 460.6 / 460.3 | 457.4 / 457.6 | 434.1 / 435.5 | 0.320 |
+| slow | 3 | 546.5 / 546.0 | 542.6 / 542.7 | 512.6 / 514.2 | 0.294 |
+| fast | 0 | 358.0 / 358.1 | 355.0 / 355.4 | 338.0 / 338.4 | 0.122 |
+| fast | 1 | 424.3 / 424.3 | 420.8 / 421.2 | 400.9 / 401.3 | 0.101 |
+| fast | 2 | 515.9 / 515.8 | 511.8 / 512.1 | 488.1 / 488.5 | 0.082 |
+| fast | 3 | 609.6 / 609.3 | 604.7 / 605.0 | 577.3 / 577.7 | 0.065 |
 
-Vov is the source gate overdrive (Vsg − |Vth|) from the operating point. The current falls by about 5% towards tune 0.9 V (6% at slow) because the source approaches triode, and the sink follows it through the servo, so only the pump gain moves, not the matching.
+The current falls by about 5% towards tune 0.9 V (6% at slow) because the source approaches triode, and the sink follows it through the servo, so only the pump gain moves, not the matching.
 
-### Mismatch samples
-
-The same bench was run with the kit's mismatch sections (`mos_tt_mismatch`, `mos_ss_mismatch`, `mos_ff_mismatch`) for seeds 1 to 10 at each corner, with a scratch copy of the run script that swaps the MOS section and sets `.option seed`, because `menflat.run` has no mismatch option. The figure is the worst over all codes and tune points of each sample.
+Mismatch samples come from `signoff sim signoff/menflat.toml pump --corner typical,slow,fast` (ten samples at each corner with the kit's mismatch sections and seeds 1 to 10, folders `build/signoff/menflat.sim.pump/spec/pump/CORNER_sample_N`):
 
 | Corner | Worst sample (%) | Median of 10 (%) |
 |---|---|---|
-| typical | 1.23 | 0.65 |
-| slow | 1.24 | 0.83 |
-| fast | 1.45 | 0.74 |
+| typical | 1.22 (sample 9) | 0.58 |
+| slow | 1.31 (sample 8) | 0.62 |
+| fast | 1.26 (sample 9) | 0.69 |
 
-The limit is 5% (the specification's pump mismatch row), so the worst of 30 samples leaves a margin of 3.5 points.
+The specification's limit is 5%.
 
-The nominal bench was also run at the two crossings with typical resistors and capacitors, through the same scratch script. The worst mismatch was 0.23% with slow devices at −40 °C and 1.14 V, and 0.31% with fast devices at 125 °C and 1.14 V. The source Vov at the top code was 86 and 99 mV.
+The same figures from `cp_currents` (runs `build/run/cp_currents-CORNER`), with the source's overdrive from the operating point at the top code and tune 0.9 V. Vov is the source's Vsg − |Vth|, Vdsat is the model's `vdss`, and Vsd is measured from `vdd`, header included.
 
-The pump's own capacitance on `tune` is 0.20 pF at typical (schematic AC run at 10 MHz, both switches to the dump node), which the filter's C2 allows for.
+| Corner | Worst mismatch (%) | Vov (mV) | Vdsat (mV) | Vsd (mV) |
+|---|---|---|---|---|
+| typical | 0.15 | 98 | 148 | 255 |
+| slow | 0.37 | 104 | 183 | 187 |
+| fast | 0.12 | 92 | 125 | 322 |
+| slow_cold | 0.22 | 89 | 121 | 193 |
+| fast_hot_low | 0.30 | 101 | 184 | 203 |
+| slow_passives_fast | 0.37 | 104 | 183 | 187 |
+| fast_passives_slow | 0.12 | 92 | 125 | 322 |
+
+The crossings change only the supply and temperature for this bench, since the cell has no resistor in its current path.
+
+The pump's own capacitance on `tune` is 0.20 pF at typical (schematic AC run at 10 MHz, both switches to the dump node, before the headers were added), which the filter's C2 allows for.
 
 ### Enable and clamp
 
-The bench `cp_enable` (runs `build/run/cp_enable-typical`, `-slow` and `-fast`, schematic) puts the pump on the filter with both switches on the dump node, starts `tune` at 0.9 V with `clamp` high, releases `clamp` at 60 ns and raises `en` at 100 ns.
+The bench `cp_enable` (runs `build/run/cp_enable-CORNER`) puts the pump on the filter with both switches on the dump node, starts `tune` at 0.9 V with `clamp` high, releases `clamp` at 60 ns and raises `en` at 100 ns. The recovery is the time from `en` (101 ns) until the sink's and the source's drain currents last cross 95% of their final values.
 
-| Figure | typical | slow | fast |
+| Figure | typical | slow | fast | slow_cold | fast_hot_low | slow_passives_fast | fast_passives_slow |
+|---|---|---|---|---|---|---|---|
+| `tune` after 60 ns of clamp from 0.9 V (V) | 0.815 | 0.831 | 0.800 | 0.879 | 0.805 | 0.837 | 0.794 |
+| Sink within 5%, after `en` (ns) | 21 | 59 | 13 | 23 | 42 | 58 | 13 |
+| Source within 5%, after `en` (ns) | 15 | 35 | 12 | 16 | 27 | 35 | 12 |
+
+Before the headers, the same measure gave 118 ns for the sink and 93 ns for the source at slow. The remaining time at slow has two parts. When the footer turns on, the sink's channel forms and takes charge from `vbn`, which drops by about 0.1 V and comes back at the servo's slew rate. The source also returns faster than the sink, and the dump buffer cannot absorb the difference, so the dump node rises to 1.0 V for about 30 ns.
+
+The bench `cp_leakage` (runs `build/run/cp_leakage-CORNER`) takes operating points at tune 0.6 V and the top code. Positive current flows into `tune`.
+
+| Leakage into `tune` (nA) | typical | slow | fast |
 |---|---|---|---|
-| `tune` after 60 ns of clamp from 0.9 V (V) | 0.815 | 0.831 | 0.800 |
-| Source reference while off (V) | 1.181 | 1.116 | 1.246 |
-| Sink gates within 5% of final, after `en` rises (ns) | 51 | 106 | 38 |
+| Enabled, both switches on the dump node (in lock between pulses) | +0.03 | +2.1 | +0.06 |
+| `en` low, `up` held high | +8.0 | +151 | +2.1 |
+| `en` low, `dn` held high | −2.9 | −22 | −0.4 |
 
-With `en` low, schematic operating points with `tune` held at 0.6 V give the leakage into `tune` below.
+With `en` low the leakage comes through the header, which is off but not as far off as the source was with its gate on `vdd`. During calibration the detector keeps running, so `up` is high for a small share of each cycle and the mean leakage is far below the `up` held figure.
 
-| Leakage into `tune`, `en` low (nA) | typical | slow | fast |
-|---|---|---|---|
-| `up` held high | +3.1 | +134 | +0.3 |
-| `dn` held high | −1.7 | −13.5 | −0.3 |
+The clamp moves `tune` slowly because `vclamp` is a 10 kΩ source and the filter holds 29 pF, so the clamp time constant is about 0.3 µs.
 
-The clamp moves `tune` slowly because `vclamp` is a 10 kΩ source and the filter holds 29 pF, so the clamp time constant is about 0.3 µs. While `en` is low, `tune` moves only by charge sharing inside the filter. After `en` rises the source returns within 20 ns, but the servo needs 38 to 106 ns to bring the sink gates back from 0 V, and pulses in that time see a weak sink.
+### Settling after a long pulse
+
+In `pfd_start` (pfd note), a first pulse longer than 1 ns leaves the charge of the next two or three comparisons up to 90 fC away from its steady value, although the pulse widths are already steady. During a long `up` pulse the sink keeps drawing from the dump node while the source feeds `tune`, and the buffer's 150 µA cannot make up the 566 µA difference. The dump node and the sink's drain move, and the servo takes tens of ns to restore `vbn`. In lock the pulses are short and equal, and this does not occur.
 
 ## Failures met
 
 | Failure | Cause | Fix |
 |---|---|---|
 | Mismatch of 7% at tune 0.9 V, nominal | The NMOS half of the servo could not pull the sink gates below tune − Vgs, so the replica node stopped 160 mV short of `tune`. | The NMOS half was folded through mirrors (the symmetric form), so its output range no longer depends on the input level. |
-| Mismatch samples up to 6.7% at typical | A quarter-size replica, and a sink of 0.3 to 0.5 µm running in weak inversion, so a Vth difference of 1 mV between sink and replica sink moved the current by 2 to 3%. | Half-size replica, source length 0.5 µm, sink 300 / 2 µm. The worst of 30 samples fell to 2.0%, and to 1.5% in the final cell. |
+| Mismatch samples up to 6.7% at typical | A quarter-size replica, and a sink of 0.3 to 0.5 µm running in weak inversion, so a Vth difference of 1 mV between sink and replica sink moved the current by 2 to 3%. | Half-size replica, source length 0.5 µm, sink 300 / 2 µm. The worst of 30 samples fell to 2.0%, and to 1.3% in the present cell. |
 | Trim currents 7 to 13% high | `MB1` sees 0.75 V on its drain against 0.40 V on its diode, and `MB4` had wider fingers than `MS`. | `MB4` and `MB5` use fingers of about 10 µm like `MS`, `MB4` is widened 12%, and `MB2` and `MB5` are widened for their single finger and series switch. |
-| 1.8 µA out of `tune` at slow with `en` low and `dn` high, 0.6 µA in with `up` high | The sink's off leakage at 125 °C with its gate at 0 V, and `ME` (2 µm) holding the source reference only 0.1 V below `vdd` against `MB1`. | Footer `MKF` opened by `en`, with a replica footer held on, and `ME` and `MC1` widened to 8 µm. The leakage fell to 14 nA and 134 nA. |
+| 1.8 µA out of `tune` at slow with `en` low and `dn` high, 0.6 µA in with `up` high | The sink's off leakage at 125 °C with its gate at 0 V, and the gate pull-up holding the source reference only 0.1 V below `vdd`. | Footer `MKF`, with a replica footer held on, and a wider gate pull-up. The leakage fell to 14 nA and 134 nA. |
+| The sink took 106 ns at slow to recover after `en` (118 ns on its current) | `en` low pulled `vbp` to `vdd`, which stopped the replica too, so the servo drove the sink gates to 0 V. The servo then had to slew 7 pF of sink gates back to 0.34 V. | The source is stopped by its own header, and the replica keeps running, so `vbn` stays at its operating point. The recovery at slow is 59 ns. |
+| A first try left the source gate switched instead, and the source then took 52 ns at slow | Reconnecting 3 pF of source gate to `vbp` had to be slewed by the 60 µA of the reference branch. | The header in the source's path, with matching headers in the replica and the reference. |
 
 ## Open issues
 
-- The servo recovery of up to 106 ns after `en` rises will disturb the first reference cycles of a relock. Servo tails four times larger gave the same recovery, so the servo's slew rate is not what limits it, and the cause is not yet found.
-- The mismatch samples cover the DC currents only. The charge matching of pulses with mismatch has not been run.
+- The sink still needs up to 59 ns at slow after `en` rises, set by the kick of its channel charge on `vbn` and by the dump node. A faster servo output stage, or keeping the sink's channel formed while it is off, would shorten it.
+- The source's Vov is 104 mV at slow, but the model's Vdsat is 183 mV there, and at tune 0.9 V the source's Vsd is 183 mV. The source is therefore at the edge of saturation at slow, which is why its current falls 6% towards 0.9 V. The mismatch holds because the replica follows it.
+- The mismatch samples cover the DC currents. The charge matching of pulses with mismatch has not been run.
 - The pump takes 1.45 mW at the top code, against the plan's 0.9 mW for PFD, pump and logic together.
+- The code 0 current is 1% under its target at typical since the reference header was added.
