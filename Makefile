@@ -61,6 +61,20 @@ crossings: netlist
 	    || echo "$$bench at $$corner: FAILED, log build/run/crossing-$$bench-$$corner.log"; \
 	done; done
 
+# pfd start states at every corner and crossing, outside CI
+PFD_START_CORNERS = typical slow fast $(CROSSINGS)
+.PHONY: pfd-start
+
+pfd-start: netlist
+	@mkdir -p build/run
+	@for corner in $(PFD_START_CORNERS); do \
+	  $(PYTHON) -m menflat.run --corner $$corner bench/blocks/pfd_start.spice >build/run/pfd_start-$$corner.log 2>&1 \
+	    || { echo "pfd_start at $$corner: FAILED, log build/run/pfd_start-$$corner.log"; exit 1; }; \
+	  grep -q '^start_failures = 0$$' build/run/pfd_start-$$corner.log \
+	    || { echo "pfd_start at $$corner: a start state missed its steady pulses"; exit 1; }; \
+	  echo "pfd_start at $$corner: $$(grep -E '^(start_failures|charge_unsettled)' build/run/pfd_start-$$corner.log | tr '\n' ' ')"; \
+	done
+
 # measurement code
 unit: deps
 	$(PYTHON) -m pytest -q tests

@@ -40,6 +40,7 @@ The trim is applied in the reference path, so the source and sink keep one size 
 | `MB4H` | 63.4 / 0.13, 6 fingers | reference header, always on, so that `MB4`, `MRS` and `MS` see the same drop |
 | `CC` | 0.5 pF | Miller capacitor from the sink gates to the replica node |
 | `CD` | 1 pF | dump node reservoir |
+| `CK` | 0.4 pF, 16 × 16 µm | from `run` to the sink gates, returns the charge that the sink's channel takes when the footer turns on |
 
 The servo amplifier has an NMOS and a PMOS input pair whose outputs add on the sink gates (`vbn`), so it works with `tune` anywhere from 0.3 to 0.9 V. The NMOS half is folded through two PMOS mirrors and an NMOS mirror because the sink gates sit near 0.3 V, below the common-mode level that an unfolded NMOS pair can drive to at high `tune`. Its tails are 25 µA. The loop is compensated by `CC` across the replica sink, which splits the poles of the sink gates and the replica node.
 
@@ -47,11 +48,11 @@ The dump buffer is a unity-gain follower with the same complementary input pairs
 
 ### Enable and clamp
 
-A NAND of `en` and the inverted `clamp` gives `halt`, and two inverters give `run` and `stop`. `stop` turns off the header `MSH` over the source, and `run` turns off the footer `MKF` under the sink, so both output currents stop. The source gate stays on `vbp` and the replica, with its own headers and footer always on, keeps the servo and the sink gates at their operating point. When `en` rises, the source and sink start from a settled bias, and only the header, the footer and the drain nodes have to recover. `clamp` also turns on the 10 µm pass device `MC4` from `tune` to `vclamp`.
+A NAND of `en` and the inverted `clamp` gives `halt`, and two inverters give `run` and `stop`. `stop` turns off the header `MSH` over the source, and `run` turns off the footer `MKF` under the sink, so both output currents stop. The source gate stays on `vbp` and the replica, with its own headers and footer always on, keeps the servo and the sink gates at their operating point. When `en` rises, the source and sink start from a settled bias, and only the header, the footer and the drain nodes have to recover. As the footer turns on, the sink's channel forms and draws its charge from `vbn`, which pulled the sink gates from 0.342 to 0.247 V at slow before `CK` was added. `CK` couples the rising edge of `run` onto `vbn` and returns most of that charge. `clamp` also turns on the 10 µm pass device `MC4` from `tune` to `vclamp`.
 
 The headers cost 3.6 mV of the source's headroom at the top code. `MB4H` gives the reference the same drop, so the trim ratios hold. The footer is needed because the 300 µm sink alone leaks 1.8 µA at slow with its gate at 0 V.
 
-The cell has 57 transistors, 2 `cap_cmim` and 3 wire loads. At the top code a schematic operating point at typical gives 1.21 mA from `vdd`, the 50 µA reference included, most of it in the source and its replica.
+The cell has 57 transistors, 3 `cap_cmim` and 3 wire loads. At the top code a schematic operating point at typical gives 1.21 mA from `vdd`, the 50 µA reference included, most of it in the source and its replica.
 
 ## Results
 
@@ -115,10 +116,10 @@ The bench `cp_enable` (runs `build/run/cp_enable-CORNER`) puts the pump on the f
 | Figure | typical | slow | fast | slow_cold | fast_hot_low | slow_passives_fast | fast_passives_slow |
 |---|---|---|---|---|---|---|---|
 | `tune` after 60 ns of clamp from 0.9 V (V) | 0.815 | 0.831 | 0.800 | 0.879 | 0.805 | 0.837 | 0.794 |
-| Sink within 5%, after `en` (ns) | 21 | 59 | 13 | 23 | 42 | 58 | 13 |
-| Source within 5%, after `en` (ns) | 15 | 35 | 12 | 16 | 27 | 35 | 12 |
+| Sink within 5%, after `en` (ns) | 18 | 32 | 14 | 18 | 25 | 34 | 16 |
+| Source within 5%, after `en` (ns) | 16 | 20 | 14 | 16 | 18 | 21 | 16 |
 
-Before the headers, the same measure gave 118 ns for the sink and 93 ns for the source at slow. The remaining time at slow has two parts. When the footer turns on, the sink's channel forms and takes charge from `vbn`, which drops by about 0.1 V and comes back at the servo's slew rate. The source also returns faster than the sink, and the dump buffer cannot absorb the difference, so the dump node rises to 1.0 V for about 30 ns.
+Before these changes, the same measure gave 118 ns for the sink and 93 ns for the source at slow (the cell with `vbp` pulled to `vdd`). With the headers and without `CK` it gave 59 and 35 ns at slow, and 21 and 15 ns at typical. In scratch runs of the same bench, a `CK` of 20 × 20 µm gave 29 ns at slow but 21 ns at fast, where it over-corrects, so 16 × 16 µm was kept. The rest of the time at slow is the dump node: the source returns faster than the sink, the dump buffer cannot absorb the difference, and the dump node rises towards 1.0 V for about 30 ns.
 
 The bench `cp_leakage` (runs `build/run/cp_leakage-CORNER`) takes operating points at tune 0.6 V and the top code. Positive current flows into `tune`.
 
@@ -144,12 +145,13 @@ In `pfd_start` (pfd note), a first pulse longer than 1 ns leaves the charge of t
 | Mismatch samples up to 6.7% at typical | A quarter-size replica, and a sink of 0.3 to 0.5 µm running in weak inversion, so a Vth difference of 1 mV between sink and replica sink moved the current by 2 to 3%. | Half-size replica, source length 0.5 µm, sink 300 / 2 µm. The worst of 30 samples fell to 2.0%, and to 1.3% in the present cell. |
 | Trim currents 7 to 13% high | `MB1` sees 0.75 V on its drain against 0.40 V on its diode, and `MB4` had wider fingers than `MS`. | `MB4` and `MB5` use fingers of about 10 µm like `MS`, `MB4` is widened 12%, and `MB2` and `MB5` are widened for their single finger and series switch. |
 | 1.8 µA out of `tune` at slow with `en` low and `dn` high, 0.6 µA in with `up` high | The sink's off leakage at 125 °C with its gate at 0 V, and the gate pull-up holding the source reference only 0.1 V below `vdd`. | Footer `MKF`, with a replica footer held on, and a wider gate pull-up. The leakage fell to 14 nA and 134 nA. |
-| The sink took 106 ns at slow to recover after `en` (118 ns on its current) | `en` low pulled `vbp` to `vdd`, which stopped the replica too, so the servo drove the sink gates to 0 V. The servo then had to slew 7 pF of sink gates back to 0.34 V. | The source is stopped by its own header, and the replica keeps running, so `vbn` stays at its operating point. The recovery at slow is 59 ns. |
+| The sink took 106 ns at slow to recover after `en` (118 ns on its current) | `en` low pulled `vbp` to `vdd`, which stopped the replica too, so the servo drove the sink gates to 0 V. The servo then had to slew 7 pF of sink gates back to 0.34 V. | The source is stopped by its own header, and the replica keeps running, so `vbn` stays at its operating point. The recovery at slow fell to 59 ns. |
+| The sink still took 59 ns at slow | The sink's channel, forming as the footer turns on, drew its charge from `vbn`, which fell 0.1 V. | `CK` from `run` to `vbn`. The recovery at slow is 32 ns. |
 | A first try left the source gate switched instead, and the source then took 52 ns at slow | Reconnecting 3 pF of source gate to `vbp` had to be slewed by the 60 µA of the reference branch. | The header in the source's path, with matching headers in the replica and the reference. |
 
 ## Open issues
 
-- The sink still needs up to 59 ns at slow after `en` rises, set by the kick of its channel charge on `vbn` and by the dump node. A faster servo output stage, or keeping the sink's channel formed while it is off, would shorten it.
+- The sink still needs up to 34 ns at slow after `en` rises (5% of its current), about five reference periods, set mostly by the dump node. A stronger dump buffer at turn-on would shorten it.
 - The source's Vov is 104 mV at slow, but the model's Vdsat is 183 mV there, and at tune 0.9 V the source's Vsd is 183 mV. The source is therefore at the edge of saturation at slow, which is why its current falls 6% towards 0.9 V. The mismatch holds because the replica follows it.
 - The mismatch samples cover the DC currents. The charge matching of pulses with mismatch has not been run.
 - The pump takes 1.45 mW at the top code, against the plan's 0.9 mW for PFD, pump and logic together.
