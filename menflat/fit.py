@@ -611,8 +611,7 @@ def divider_fit(folder, vreg, vclk):
     lines, instances = chain_lines()
     volts = float(spice.corner()["vdd"])
     path_nets = sorted({net for _, _, ports in instances for net in ports.values()} - {"0", "vdd", "vclk", "vreg", "icml", "ibias"})
-    saved = " ".join(f"v({net})" for net in ["outp", "outn", *path_nets, "clk_fab", "fb", "tap"] if net not in ("outp", "outn") or True)
-    saved = " ".join(dict.fromkeys(saved.split()))
+    saved = " ".join(dict.fromkeys(f"v({net})" for net in ["outp", "outn", *path_nets, "clk_fab", "fb", "tap"]))
     stop = DIVIDER_START + len(CASES) * DIVIDER_INTERVAL
     body = DIVIDERS.format(vreg_pwl=supply_pwl(vreg, [case[1] for case in CASES]),
                            vclk_pwl=supply_pwl(vclk, [case[2] for case in CASES]),
@@ -685,8 +684,8 @@ def divider_figures(data, sources, volts):
             edges[key] = edge_times(data, key)
     fabric_level = volts / 2
     fabric = measure.crossings(data["time"], data["v(clk_fab)"], fabric_level, "rise")
-    feedback, _ = edge_times(data, "fb")
-    feedback = feedback[_]
+    feedback, rising = edge_times(data, "fb")
+    feedback = feedback[rising]
     tap, tap_rising = edge_times(data, "tap")
     period = 1 / DIVIDER_FREQUENCY
     results, delays = {}, {}

@@ -21,7 +21,6 @@ SEARCH_COUNTS = 16
 KEEP_COUNT = 510
 RIPPLE_PP = 10e-3
 RETURN_PHASES = 16
-WINDOW = (0.3, 0.9)
 
 # Trim rule: the band that calibration finds tells a fast part from the others (see the model note).
 FAST_BAND = 8

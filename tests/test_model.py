@@ -390,3 +390,23 @@ def test_cases_cover_every_band_and_both_lock_points():
     assert all(case["trim"] == model.trim_for_band(case["code"]) for case in locks)
     for case in locks:
         assert model.frequency_at(nominal_params(), case["code"], case["tune"]) == pytest.approx(32 * case["reference"])
+
+
+def test_chain_lines_take_the_divider_path_of_the_top(tmp_path):
+    print("the divider instances come from the analog top; the reference flop is left out, an unknown cell fails")
+    top = tmp_path / "top.spice"
+    top.write_text("* top\n.subckt menflat vdd vss ref hold\n"
+                   "xcmldiv outp outn div2p div2n icml vreg vss cmldiv\n"
+                   "xfabbuf div2p div2n div2 vclk vss fabbuf\n"
+                   "xtspc1 div2 vss div4 div4b vclk vss tspc\n"
+                   "xtspc2 div4 hold fb fbb vclk vss tspc\n"
+                   "xtspc_ref ref vss ref2 ref2b vdd vss tspc\n"
+                   "xpfd ref fb up upb dn dnb wide vdd vss pfd\n.ends\n")
+    lines, instances = fit.chain_lines(top)
+    assert lines[3] == "xtspc2 div4 0 fb fbb vclk 0 tspc"
+    assert len(lines) == 4
+    assert fit.drivers(instances)["fb"] == ("div4",)
+    assert fit.drivers(instances)["div2"] == ("div2p", "div2n")
+    top.write_text(top.read_text().replace("xtspc1 div2 vss div4 div4b vclk vss tspc", "xdivx div2 div4 vclk vss divbuf"))
+    with pytest.raises(fit.FitError, match="divbuf"):
+        fit.chain_lines(top)
