@@ -83,6 +83,64 @@ peak-to-peak edge error of the fabric clock with no ripple at all (R16). The ter
 `model.dj_ps` is the largest J over 41 frequencies from 1 to 50 MHz and the two lock points. The reference input
 and the PFD on the 1.2 V rail are not included, because their delays move ref and fb alike.
 
+## Results per corner
+
+The figures below are from `signoff sim signoff/menflat.toml model --corner CORNER`, one corner at a time, on the
+schematic netlists. The run folders were `build/signoff/menflat.sim.model/spec/model/CORNER` (kept as
+`build/run/signoff-model-typical-1`, `build/run/signoff-model-slow-2` and `build/run/signoff-model-fast-1`). The
+fits are from transistors, and the bandwidth, peaking and supply jitter are from the model. The typical run used
+the bench at commit 8a9f243, which printed fewer of the fits (the typical levels and rejections below are read from
+the files of that run), and the slow and fast runs used commit 9b53ca9.
+
+| Fit | Typical | Slow | Fast |
+|---|---|---|---|
+| vreg, vclk (V) | 0.975, 1.001 | 0.931, 0.965 | 1.021, 1.042 |
+| Rejection of vreg at 1, 5, 50 MHz (dB) | 16.5, 15.2, 12.2 | 20.3, 18.5, 15.2 | 14.4, 13.6, 11.0 |
+| Rejection of vclk at 1, 5, 50 MHz (dB) | 13.6, 12.8, 8.1 | 15.5, 14.4, 9.8 | 12.5, 11.9, 8.1 |
+| Bias and regulator start (ns) | 474, 471 | 601, 602 | 367, 355 |
+| R, C1, C2 | 8.48 kΩ, 28.0 pF, 1.41 pF | 9.49 kΩ, 30.8 pF, 1.50 pF | 7.59 kΩ, 25.2 pF, 1.35 pF |
+| Pump up and down at 0.6 V, trim 1 (µA) | 412.9, 413.2 | 347.3, 347.6 | 492.9, 493.3 |
+| Pump recovery after en (ns) | 56.4 | 67.7 | 47.0 |
+| Shortest PFD pulse; wide threshold up, dn (ps) | 226; 458, 690 | 323; 701, 939 | 165; 327, 497 |
+| fb and tap delay from the oscillator (ps) | 754, 636 | chain does not divide | 715, 635 |
+| Fabric, feedback path per mV of vclk (ps/mV) | −1.44, −2.19 | chain does not divide | −1.01, −1.49 |
+| Fabric path per mV of the 1.2 V rail; per mV of vreg (ps/mV) | −0.082; −0.26 | chain does not divide | −0.056; −0.16 |
+| Fabric edge pattern with no ripple (ps pk-pk) | 3.45 | chain does not divide | 2.88 |
+| Pushing from vreg, tune moving with vreg (MHz/V) | 3.2 (band 7) | 58.9 (band 4) | −31.2 (band 8) |
+
+| Figure | Specification | Typical | Slow | Fast |
+|---|---|---|---|---|
+| Calibrated band, lock tune at 155.52 / 156.25 MHz | | 7, 0.537 V / 7, 0.652 V | 5, 0.663 V / 4, 0.566 V | 9, 0.678 V / 8, 0.590 V |
+| Trim code from the rule | | 1 | 1 | 2 |
+| model.bw_min_mhz | ≥ 3.5 | 4.795 (band 14 at 0.6 V) | 4.961 (155.52 MHz lock point) | 5.677 (band 0 at 0.6 V) |
+| model.bw_max_mhz | ≤ 6.5 | 5.078 (155.52 MHz lock point) | 5.612 (band 15 at 0.6 V) | 5.973 (band 7 at 0.6 V) |
+| model.peaking_db | ≤ 2.0 | 1.301 (band 14 at 0.6 V) | 1.099 (155.52 MHz lock point) | 1.368 (band 0 at 0.6 V) |
+| model.dj_ps | ≤ 3.0 | 10.75 (50 MHz) | not printed | 8.083 (50 MHz) |
+| Bench wall time (min) | | 15.1 | 14.5 | 15.5 |
+
+At slow the divider chain does not divide the 5.0 GHz drive with the regulators' 0.931 V and 0.965 V (fabbuf's
+output swings 0.31 to 0.99 V and tspc1 toggles only now and then), which is the divider miss that the sign-off
+tuning bench shows at slow. The model then has no divider delays, so the bench leaves `dj_ps` and the time-domain
+figures unprinted and says why, and their rows read as not measured.
+
+The bandwidth rows are met at all three corners, with the trim code that the rule gives (1 at typical and slow, 2
+at fast), and the slow and fast figures agree with the trim run for ss at 125 °C and ff at −40 °C.
+
+The typical supply jitter is 10.75 ps at 50 MHz against 3.0 ps: 5.83 ps from the vclk paths behind 8.1 dB of
+rejection, 3.45 ps of fabric pattern, 0.82 ps from the fabdrv output stage on the 1.2 V rail, 0.65 ps from the
+CML divider on vreg and 0.005 ps of pushing. With the regulator targets of the plan (32 dB on vclk, 30 dB on vreg)
+and the fabric pattern at 0.3 ps, the same sensitivities would give about 1.6 ps. The figure therefore waits on the
+regulator's rejection and on the isolation of the fabric tap from the feedback divider. At fast the figure is
+8.08 ps at 50 MHz (4.11 ps from vclk, 2.88 ps of pattern, 0.56 ps from the 1.2 V rail, 0.47 ps from vreg and
+0.06 ps of pushing). Pushing is −31.2 MHz/V at fast and 58.9 MHz/V at slow against the 20 MHz/V of the plan, but
+behind ldo_osc and the loop it stays under 0.1 ps.
+
+The time-domain figures need `menflat.logic`, which is not on this branch, so the bench printed none of them. The
+same calls were run with the runner of the logic branch (commit 9de19fc) in a scratch copy outside the project, on
+the typical fit (`build/run/signoff-model-typical-1/model_params.txt`, trim 1): cold start 7.14 µs at 155.52 MHz,
+relock 0.965 µs at worst (return phase 15/16), no code changed, and loss detected 1.51 reference periods after the
+missing edge. The 17 model runs took 13.2 minutes, which the bench will add to its wall time.
+
 ## Trim and temperature runs (S2, S3)
 
 `make trim` (outside CI, `menflat/fit_trim.py`) runs each process at its own sign-off settings of supply, passives
@@ -158,3 +216,31 @@ own change with the capacitor corner is counted.
 | The tank with the whole divider chain took 100 s a band code | the chain's edges set the step | the tank deck keeps the CML divider and fabbuf as its load and drops the TSPC chain: 26 s a code, and band 7 at 0.6 V reads 4.9895 GHz against 4.9897 GHz with the chain |
 | The filter fit failed for ff at −40 °C with a residual of 5.1% | above 1 GHz the rppd resistor's substrate capacitance makes it a line, which three lumped elements cannot follow | the fit runs from 1 kHz to 1 GHz with a tolerance of 8%, and prints its worst residual (3.4% at typical, 4.5% for ff) |
 | With the runner missing, the whole bench exited with an error, so the bandwidth rows were not judged either | a missing runner was handled as a failed simulation | a missing `menflat.logic` leaves the four time-domain figures unprinted with a message, while a failed model run still fails the bench |
+
+## Model against transistors
+
+The loop bench compares the transistor loop with the model through two functions of `menflat/model.py`.
+`step_response(params, band, trim, tune, step_s, cycles, fref_hz, folder)` runs the `phase_step` scenario of the
+real-number model and returns the phase error at each reference edge. `model_error_pct(transistor_errors,
+model_errors, step)` returns the largest edge-by-edge difference of two such responses as a percentage of the step,
+and fails on responses of unequal length, an empty or non-finite response, or a zero step.
+
+As a check of the model itself, the `phase_step` scenario on the typical fit (band 7, trim 1, 100 ps step at
+156.25 MHz, 40 cycles) was compared with the step response of the linear loop above on the same parameters. The two
+agree within 4.6 ps over the 40 cycles (−99.8, −94.6, −86.0 ps against −100.0, −96.9, −89.5 ps over the first three
+edges, and 11.47 against 11.52 ps at the 40th). This run used the runner of the logic branch at commit 9de19fc in a
+scratch copy outside the project, because the runner is not on this branch.
+
+## Design review findings
+
+| Finding | Run that covers it | State |
+|---|---|---|
+| R1 | `dividers` run (delay per mV of the fabric and feedback paths) and `model.dj_ps` at each corner | typical and fast measured; slow has no figure, its chain does not divide |
+| R4 | `make trim`, every trim code at the calibrated lock points of both references | covered at tt, ss and ff from −40 to 125 °C |
+| R9 | `phase_step` through the model at the typical fit | one run at typical against the linear loop; the 80, 100 and 120 cycle errors at each corner are not run |
+| R10 | `tank_hz` and `icp_up`, `icp_dn` over 0 to 1.2 V; relock at 16 return phases | the tables at every corner; relock at typical only, in the scratch run with the logic branch |
+| R12 | `regulators` run (rejection 0.5 to 100 MHz) and `model.dj_ps` at each corner | measured; the rejection is 8 to 20 dB against 30 to 32 dB, and dj_ps misses |
+| R16 | fabric edge pattern in the `dividers` run, a term of `model.dj_ps` | 3.45 ps at typical and 2.88 ps at fast against 0.3 ps |
+| R22, S3 | `make trim` | one code per process holds 3.5 to 6.5 MHz at −40, 27 and 125 °C |
+| S2 | `make trim`, band hold table | every band keeps lock at the other temperature end |
+| R26 | `model.dj_ps` at slow | not printed at slow, as for R1 |
