@@ -139,7 +139,12 @@ The time-domain figures need `menflat.logic`, which is not on this branch, so th
 same calls were run with the runner of the logic branch (commit 9de19fc) in a scratch copy outside the project, on
 the typical fit (`build/run/signoff-model-typical-1/model_params.txt`, trim 1): cold start 7.14 µs at 155.52 MHz,
 relock 0.965 µs at worst (return phase 15/16), no code changed, and loss detected 1.51 reference periods after the
-missing edge. The 17 model runs took 13.2 minutes, which the bench will add to its wall time.
+missing edge. The 17 model runs took 13.2 minutes, which the bench will add to its wall time. On the fast fit
+(`build/run/signoff-model-fast-1/model_params.txt`, trim 2) the same runs gave a cold start of 7.02 µs, relock
+0.965 µs at worst (return phase 15/16), no code changed and detection after 1.52 reference periods, in 7.4 minutes.
+Both lock times fall on whole reference periods (1110 and 1092 periods for the cold starts, 150 for the relocks),
+because lock is qualified over 128 reference cycles once the error has settled. The slow corner has no fit file, so
+it was not run.
 
 ## Trim and temperature runs (S2, S3)
 
@@ -238,7 +243,7 @@ scratch copy outside the project, because the runner is not on this branch.
 | R1 | `dividers` run (delay per mV of the fabric and feedback paths) and `model.dj_ps` at each corner | typical and fast measured; slow has no figure, its chain does not divide |
 | R4 | `make trim`, every trim code at the calibrated lock points of both references | covered at tt, ss and ff from −40 to 125 °C |
 | R9 | `phase_step` through the model at the typical fit | one run at typical against the linear loop; the 80, 100 and 120 cycle errors at each corner are not run |
-| R10 | `tank_hz` and `icp_up`, `icp_dn` over 0 to 1.2 V; relock at 16 return phases | the tables at every corner; relock at typical only, in the scratch run with the logic branch |
+| R10 | `tank_hz` and `icp_up`, `icp_dn` over 0 to 1.2 V; relock at 16 return phases | the tables at every corner; relock at typical and fast with the trim that the rule gives, in the scratch runs with the logic branch |
 | R12 | `regulators` run (rejection 0.5 to 100 MHz) and `model.dj_ps` at each corner | measured; the rejection is 8 to 20 dB against 30 to 32 dB, and dj_ps misses |
 | R16 | fabric edge pattern in the `dividers` run, a term of `model.dj_ps` | 3.45 ps at typical and 2.88 ps at fast against 0.3 ps |
 | R22, S3 | `make trim` | one code per process holds 3.5 to 6.5 MHz at −40, 27 and 125 °C |
