@@ -78,34 +78,40 @@ step's correction.
 ## Results
 
 The fast figures come from `signoff sim signoff/menflat.toml loop --corner fast` (run folder
-`build/signoff/menflat.sim.loop/spec/loop/fast`, one ngspice process at a time). The slow figures come from hand runs
-of the same code (`python3 -m menflat.loop --preset 4,0.568`, which skips the 16-band preset sweep and takes the band
-and tune that the sweep chose before). The lock figures of a settling run come from the behavioural oscillator and
+`build/signoff/menflat.sim.loop/spec/loop/fast`, one ngspice process at a time). The typical figures come from a hand run
+of the same code (`python3 -m menflat.loop --form whole`), and the slow ones from `python3 -m menflat.loop --preset
+4,0.568`, which skips the 16-band preset sweep and takes the band and tune that the sweep chose before. The lock figures of a settling run come from the behavioural oscillator and
 dividers with the rest of the schematic. The transistor figures are schematic.
 
 | Corner | Run | Band, start tune | Initial error | Figures | Wall time | Run folder |
 |---|---|---|---|---|---|---|
 | fast | settling | 8, 0.594 V | 982 ps | lock_error_pct 1.497 (final error 14.7 ps) | 2.0 min | `build/signoff/menflat.sim.loop/spec/loop/fast` |
 | fast | transistor | 8, 0.586 V | 48 ps | count_error 0, correction_sign 1 (−49.0 mV against the twin), power_mw 12.5 | 14.6 min for both runs in turn | the same |
-| slow | settling | 4, 0.568 V | 1298 ps | fails: tune falls to 0.06 V, one reference edge unmatched | 1.1 min | `build/run/slow-try` |
+| slow | settling | 4, 0.568 V | 1298 ps | fails: tune falls to 0.02 V, one reference edge unmatched | 1.6 min | `build/run/slow-two` |
+| slow | transistor | 4, 0.568 V (preset, the settling run failed) | 0 ps | count_error −4, correction_sign 0 (+22.5 mV against the twin), power_mw 7.42 | 9.1 min for both runs in turn | `build/run/slow-two` |
+| typical | whole | 7, 0.656 V | 1214 ps | fails: one reference edge unmatched; count_error 0, correction_sign 0 (−513 mV), power_mw 10.23 | 39.0 min | `build/run/loop-whole-typical` |
 
 A hand run at fast (`build/run/fast-twin`, preset 0.597 V) gave lock_error_pct 1.515 and the same transistor
 figures. Under `signoff run` each tank sweep takes two processes, so a two-run corner takes about 20 minutes with the
 preset sweep, against 47 to 52 minutes for the whole transistor run.
 
-At slow the committed deck does not lock, because of the PFD's start state (below). To test the rest, the run was
-repeated from a scratch copy of the bench with the old `.ic` on the PFD's flop nodes (`build/run/slow-pfdic`,
-never committed): the settling run then gives lock_error_pct 1.108 from 1319 ps (final 14.6 ps, 1.1 min), and the
-transistor run count_error −5, correction_sign 0 and power_mw 7.41 (6.0 min), because fb falls 4 to 5 ns further
-behind each cycle. That is the slow divider miss that the tuning bench reports (`divider_range`).
+At slow and typical the committed decks do not lock, because of the PFD's start state (below): dn stays set after
+the first reference edges and tune falls to the ground rail while fb drifts 7 ns late. At slow the transistor run
+also shows the slow divider miss: fb falls 4 to 5 ns further behind each cycle, 8 fb edges in 13 cycles. That is
+the miss that the tuning bench reports (`divider_range`). To test the rest, the slow run was repeated from a
+scratch copy of the bench with the old `.ic` on the PFD's flop nodes (`build/run/slow-pfdic`, never committed):
+the settling run then gives lock_error_pct 1.108 from 1319 ps (final 14.6 ps, 1.1 min), and the
+transistor run count_error −5, correction_sign 0 and power_mw 7.41 (6.0 min), from the same divider miss.
 
 ## Failures met
 
-- The operating point leaves the PFD with dn set at fast and at slow. Tune falls from 0.59 to 0.38 V at fast
-  before the first reference edge at 10 ns, and the first reference edge clears it. At slow dn stays set after the
-  reference edges: tune falls to 0.06 V within 10 ns, fb drifts 65 ps a cycle later, and the settling run ends with
-  its last reference edge unmatched. The loop decks used to hide this with `.ic` on `xpfd.qbu` and `xpfd.qbd`. They
-  no longer do, and the fix belongs in the PFD, which must reach its steady pulses from any start state.
+- Without `.ic`, the operating point leaves the PFD's dynamic flops set. At fast dn alone is set: tune falls from
+  0.60 to 0.39 V before the first reference edge at 10 ns, which clears it. At slow both up and dn are set, so tune
+  holds until the first reference edge, which clears up alone. dn then stays on for 90 to 95% of each cycle over the
+  first 50 ns and 40% near 300 ns, tune sits near 0.02 V, fb falls 7 ns behind and slips a cycle, and the
+  settling run ends with its last reference edge unmatched (`build/run/slow-two`, with up and dn in the table). The
+  loop decks used to hide this with `.ic` on `xpfd.qbu` and `xpfd.qbd`. They no longer do, and the fix belongs in the
+  PFD, which must reach its steady pulses from any start state.
 - The stand-in oscillator's phase integrator (a current into a capacitor) made the operating point singular.
   Its current is zero until the release and a 1 TΩ resistor holds the node. The phase integrates only the
   frequency less 5 GHz, so the node stays within a few cycles and its tolerance does not grow with time.
