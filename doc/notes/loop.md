@@ -75,6 +75,12 @@ The twin run is the same deck without the step, run beside it. It is needed beca
 moves tune by up to 0.2 V before the first reference edge (see below), and that transient would otherwise hide the
 step's correction.
 
+## make loop
+
+`make loop` runs the two-run form at `CORNER` (typical unless you set it) with a transistor run of 40 reference
+cycles, step included, and draws tune and the phase error of the settling run into `doc/lock_transient.png`. A
+settling run that fails draws no plot.
+
 ## Results
 
 The fast figures come from `signoff sim signoff/menflat.toml loop --corner fast` (run folder
