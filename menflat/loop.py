@@ -29,6 +29,7 @@ SETTLING_CYCLES = 120
 TRANSISTOR_CYCLES = 13
 COUNT_CYCLES = 10
 STEP_EDGE = 4
+CORRECTION_CYCLES = 9
 PHASE_STEP = 150e-12
 TUNE_FLOOR = 1e-3
 KEPT_CELLS = ("bias", "ldo", "pfd", "cp", "lpf")
@@ -193,14 +194,17 @@ def step_figures(data, twin, volts, cycles, kvco, phase_step=PHASE_STEP):
     """Count, correction and power of the transistor run with its reference phase step.
 
     The correction is the tune movement against a twin run without the step, so the start's own transient
-    cancels."""
+    cancels. It is taken over the ninth cycle after the step, before the loop's integrator brings tune back."""
     reference, feedback = edges(data, volts)
     if len(reference) != cycles + 1:
         raise measure.MeasureError(f"{len(reference)} reference edges, not {cycles + 1}")
     count, power = count_and_power(data, reference, feedback, volts)
     difference = tune_offset(data) - np.interp(data["time"], twin["time"], tune_offset(twin))
     before = measure.window_mean(data["time"], difference, reference[STEP_EDGE - 2], reference[STEP_EDGE - 1])
-    after = measure.window_mean(data["time"], difference, reference[-2], reference[-1])
+    end = STEP_EDGE + CORRECTION_CYCLES
+    if end >= len(reference):
+        raise measure.MeasureError(f"the run ends before the {CORRECTION_CYCLES}th cycle after the step")
+    after = measure.window_mean(data["time"], difference, reference[end - 1], reference[end])
     # A late reference leaves feedback early, so the oscillator must slow down.
     sign = measure.correction_sign(after - before, -np.sign(phase_step), kvco, TUNE_FLOOR)
     return {"count_error": count, "correction_sign": sign, "tune_moved_mv": (after - before) * 1e3,
@@ -387,7 +391,7 @@ def run_two(folder, code, tune, kvco, volts, settling_cycles, transistor_cycles)
                                 run="transistor", cycles=transistor_cycles, phase_step_ps=PHASE_STEP * 1e12,
                                 step_edge=STEP_EDGE))
     print(f"transistor run (every leaf on transistors, wall time {transistor_minutes:.1f} min): tune - vreg moved "
-          f"{step_values['tune_moved_mv']:.2f} mV against the twin run by the last cycle")
+          f"{step_values['tune_moved_mv']:.2f} mV against the twin run, {CORRECTION_CYCLES} cycles after the step")
     for name in ("count_error", "correction_sign", "power_mw"):
         print(f"{name} = {step_values[name]:.4g}")
     print(f"transistor_wall_minutes = {transistor_minutes:.2f}", flush=True)

@@ -103,7 +103,7 @@ def test_settling_sees_ringing_at_the_end():
     assert values["lock_error_pct"] == pytest.approx(1.0, rel=0.01)
 
 
-def stepped(tune_after, kvco=200e6, cycles=13, extra_edge=False):
+def stepped(tune_after, kvco=200e6, cycles=13, extra_edge=False, overshoot=False):
     period = loop.PERIOD
     reference = loop.FIRST_REFERENCE + np.arange(cycles + 1) * period
     reference[loop.STEP_EDGE:] += loop.PHASE_STEP
@@ -117,7 +117,11 @@ def stepped(tune_after, kvco=200e6, cycles=13, extra_edge=False):
         return -0.4 - 0.2 * np.exp(-time / (3 * period)) + 0.03 * np.clip(time / (13 * period), 0, 1)
 
     def tune(time):
-        return start(time) + tune_after * np.clip((time - step_time) / (5 * period), 0, 1)
+        moved = tune_after * np.clip((time - step_time) / (5 * period), 0, 1)
+        if overshoot:
+            # The integrator brings tune back past its start by the 20th cycle after the step.
+            moved = moved - 2 * tune_after * np.clip((time - step_time - 12 * period) / (8 * period), 0, 1)
+        return start(time) + moved
 
     data = closed_loop(None, tune, reference=reference, feedback=feedback, width=0.25)
     twin = closed_loop(None, start, reference=reference, feedback=feedback, width=0.25)
@@ -131,6 +135,14 @@ def test_step_correction_sign():
     assert stepped(5e-3, kvco=-200e6)["correction_sign"] == 1
     assert stepped(-100e-9)["correction_sign"] == 0
     assert stepped(-5e-3)["tune_moved_mv"] == pytest.approx(-5, rel=0.01)
+
+
+def test_step_correction_before_the_loop_brings_tune_back():
+    values = stepped(-5e-3, cycles=40, overshoot=True)
+    assert values["correction_sign"] == 1
+    assert values["tune_moved_mv"] == pytest.approx(-5, rel=0.01)
+    with pytest.raises(measure.MeasureError):
+        stepped(-5e-3, cycles=11)
 
 
 def test_step_count_and_power():
