@@ -68,7 +68,7 @@ reference steps 150 ps late, so fb is early and the oscillator must slow down. T
 | Figure | Measurement |
 |---|---|
 | `count_error` | fb edges less reference edges over the last 10 reference cycles, which leaves out the oscillator's start and the first fb edge after the release |
-| `correction_sign` | 1 when tune − vreg, averaged over the last cycle, has moved by 1 mV or more against a twin run without the step, in the direction that slows the oscillator for the sign of Kvco |
+| `correction_sign` | 1 when tune − vreg, averaged over the ninth cycle after the step, has moved by 1 mV or more against a twin run without the step, in the direction that slows the oscillator for the sign of Kvco |
 | `power_mw` | mean 1.2 V supply power over the same 10 cycles |
 
 The twin run is the same deck without the step, run beside it. It is needed because the PFD's start state
@@ -79,7 +79,9 @@ step's correction.
 
 `make loop` runs the two-run form at `CORNER` (typical unless you set it) with a transistor run of 40 reference
 cycles, step included, and draws tune and the phase error of the settling run into `doc/lock_transient.png`. A
-settling run that fails draws no plot.
+settling run that fails draws no plot. The plot in the repository is from fast (`build/run/loop-fast`, run as
+`python3 -m menflat.loop --form two-run --transistor-cycles 40 --preset 8,0.594`, the same as `make loop CORNER=fast`
+without its preset sweep), because the settling run at typical fails on the PFD's start state (below).
 
 ## Results
 
@@ -98,7 +100,11 @@ dividers with the rest of the schematic. The transistor figures are schematic.
 | typical | whole | 7, 0.656 V | 1214 ps | fails: one reference edge unmatched; count_error 0, correction_sign 0 (−513 mV), power_mw 10.23 | 39.0 min | `build/run/loop-whole-typical` |
 
 A hand run at fast (`build/run/fast-twin`, preset 0.597 V) gave lock_error_pct 1.515 and the same transistor
-figures. Under `signoff run` each tank sweep takes two processes, so a two-run corner takes about 20 minutes with the
+figures. The 40-cycle run of `make loop` at fast (`build/run/loop-fast`, 2.2 min settling, 21.3 min for both
+transistor runs in turn) gave lock_error_pct 1.521, count_error 0 and power_mw 12.47. It printed correction_sign 0,
+because the correction was then taken over the run's last cycle, 36 cycles after the step, when the loop's
+integrator had brought tune back past the twin (+3.6 mV). The correction is now taken nine cycles after the step
+in every run, and the same tables give −49.1 mV and correction_sign 1. Under `signoff run` each tank sweep takes two processes, so a two-run corner takes about 20 minutes with the
 preset sweep, against 47 to 52 minutes for the whole transistor run.
 
 At slow and typical the committed decks do not lock, because of the PFD's start state (below): dn stays set after
