@@ -273,12 +273,12 @@ C {lab_pin.sym} 580 2400 0 0 {name=l155 lab=enb}
 C {lab_pin.sym} 620 2370 0 0 {name=l156 lab=vdd}
 C {lab_pin.sym} 620 2400 0 0 {name=l157 lab=vdd}
 T {start-up pull-up, under 1 uA} 640 2340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 2400 0 0 {name=Ms2 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2400 0 0 {name=Ms2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 2370 0 0 {name=l158 lab=x}
-C {lab_pin.sym} 880 2400 0 0 {name=l159 lab=vbg}
-C {lab_pin.sym} 920 2430 0 0 {name=l160 lab=vss}
+C {lab_pin.sym} 880 2400 0 0 {name=l159 lab=a}
+C {lab_pin.sym} 920 2430 0 0 {name=l160 lab=xs}
 C {lab_pin.sym} 920 2400 0 0 {name=l161 lab=vss}
-T {pulls x low once vbg, and so the core current, passes 0.20 to 0.38 V. Sensing a instead left a state with both pnp off at -40 C.} 940 2340 0 0 0.15 0.15 {}
+T {with Ms5, pulls x low once a passes one threshold} 940 2340 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2400 0 0 {name=Ms3 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 2370 0 0 {name=l162 lab=pg}
 C {lab_pin.sym} 1180 2400 0 0 {name=l163 lab=x}
@@ -415,12 +415,12 @@ C {sg13g2_pr/rppd.sym} 900 3600 0 0 {name=Rf w=1e-6 l=45e-6 model=rppd body=vss 
 C {lab_pin.sym} 900 3570 0 0 {name=l248 lab=vrb}
 C {lab_pin.sym} 900 3630 0 0 {name=l249 lab=vref}
 T {12k, low enough that 100 nA of load leakage moves vref under 2 mV} 940 3540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3600 0 0 {name=Cf l=8u w=400u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3600 0 0 {name=Cf l=8u w=800u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 3570 0 0 {name=l250 lab=vss}
 C {lab_pin.sym} 1180 3600 0 0 {name=l251 lab=vref}
 C {lab_pin.sym} 1220 3630 0 0 {name=l286 lab=vss}
 C {lab_pin.sym} 1220 3600 0 0 {name=l287 lab=vss}
-T {MOS capacitor, 35 pF at 0.6 V, with Rf a 250 kHz corner, thin oxide leaks under 30 nA at 125 C} 1240 3540 0 0 0.15 0.15 {}
+T {MOS capacitor, 70 pF at 0.6 V, with Rf a 130 kHz corner. Its thin oxide leaks about 30 nA at 125 C.} 1240 3540 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1500 3600 0 0 {name=Rd w=0.5e-6 l=385e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 3570 0 0 {name=l252 lab=en}
 C {lab_pin.sym} 1500 3630 0 0 {name=l253 lab=ds}
@@ -458,7 +458,7 @@ C {lab_pin.sym} 1520 3870 0 0 {name=l272 lab=vrb}
 C {lab_pin.sym} 1480 3900 0 0 {name=l273 lab=dsb}
 C {lab_pin.sym} 1520 3930 0 0 {name=l274 lab=vref}
 C {lab_pin.sym} 1520 3900 0 0 {name=l275 lab=vss}
-T {bypass across Rf, charges Cf from the buffer until released} 1540 3840 0 0 0.15 0.15 {}
+T {bypass across Rf, the buffer charges Cf until released} 1540 3840 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 4200 0 0 {name=Mbp l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 4230 0 0 {name=l276 lab=vrb}
 C {lab_pin.sym} -20 4200 0 0 {name=l277 lab=dsd}
@@ -513,3 +513,21 @@ C {lab_pin.sym} 1480 4500 0 0 {name=l309 lab=enb}
 C {lab_pin.sym} 1520 4530 0 0 {name=l310 lab=vss}
 C {lab_pin.sym} 1520 4500 0 0 {name=l311 lab=vss}
 T {pulls vrb and vref low when en is low} 1540 4440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4800 0 0 {name=Ms5 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 4770 0 0 {name=l400 lab=xs}
+C {lab_pin.sym} -20 4800 0 0 {name=l401 lab=vbg}
+C {lab_pin.sym} 20 4830 0 0 {name=l402 lab=vss}
+C {lab_pin.sym} 20 4800 0 0 {name=l403 lab=vss}
+T {holds the kick until vbg, and so the core current, passes 0.20 to 0.38 V. Without it a state with both pnp off holds at -40 C.} 40 4740 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 4800 0 0 {name=Mbn2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 4770 0 0 {name=l404 lab=vclamp}
+C {lab_pin.sym} 280 4800 0 0 {name=l405 lab=dsb}
+C {lab_pin.sym} 320 4830 0 0 {name=l406 lab=vref}
+C {lab_pin.sym} 320 4800 0 0 {name=l407 lab=vss}
+T {second bypass, the clamp buffer helps charge Cf} 340 4740 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 4800 0 0 {name=Mbp2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 4830 0 0 {name=l408 lab=vclamp}
+C {lab_pin.sym} 580 4800 0 0 {name=l409 lab=dsd}
+C {lab_pin.sym} 620 4770 0 0 {name=l410 lab=vref}
+C {lab_pin.sym} 620 4800 0 0 {name=l411 lab=vref}
+T {matches Mbp, own well on vref} 640 4740 0 0 0.15 0.15 {}
