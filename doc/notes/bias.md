@@ -13,7 +13,7 @@ The bias cell is a current-mode bandgap on the kit's `pnpMPA`. It makes the two 
 | `icml` | output, sourcing | 50 µA | the divider's diode and tail gates, as drawn |
 | `ildo_osc` | output, sourcing | 10 µA | a regulator's bias diode and mirror gates |
 | `ildo_clk` | output, sourcing | 10 µA | as `ildo_osc` |
-| `vref` | output | 0.600 V, RC filtered | two regulator inputs (20 µm NMOS, drain on `vdd`) with 2 pF each |
+| `vref` | output | 0.600 V, buffered and RC filtered | two regulator inputs (20 µm NMOS, drain on `vdd`) with 2 pF each |
 | `vclamp` | output | 0.600 V, buffered | the pump's clamp switch onto the loop filter (`cp` and `lpf`) |
 | `vss` | supply | 0 V | |
 
@@ -43,13 +43,17 @@ A second amplifier of the same kind forces `vbg` across `Rs` (61.0 kΩ `rppd`) t
 
 ### vref
 
-`vref` is `vbg` through 650 kΩ (`Rf`) and 12 pF (`Cf`), a corner near 20 kHz. During start a transmission gate (`Mbn`, `Mbp`) ties `vref` to `vclamp`, so the filter capacitor is charged by the buffer, not through 650 kΩ. The gate opens when `ds`, `en` delayed through 200 kΩ and 6.4 pF, passes the first inverter's threshold, 0.58 to 0.94 µs after `en` rises over the corners. `vref` then starts from `vclamp` and relaxes to `vbg` with the filter's time constant, a difference of a few millivolts. `Mbp` has its own well on `vref`, so no junction ties `vref` to `vdd`.
+`vref` has its own unity-gain follower (`Mf1` to `Mf5`), a copy of the clamp buffer on the same tap `vt`, so both outputs share the tap's centring. The follower's output `vrb` drives `vref` through 12 kΩ of `rppd` (`Rf`) onto a MOS capacitor (`Cf`, 6400 µm² of sg13_lv_nmos gate with source, drain and bulk on `vss`, about 70 pF at 0.6 V). The follower adds about 2.7 kΩ, so `vref` sees 12.4 to 17.6 kΩ of source resistance over the corners, and 100 nA drawn from it moves it by at most 1.8 mV. The filter's corner is 121 to 155 kHz. The capacitor's thin oxide leaks about 4.7 pA/µm² at 0.6 V, slow process and 125 °C, so it draws about 30 nA, which moves `vref` by about 0.5 mV.
+
+The filter's time constant is about 1 µs. It must stay well under 10 µs, because a deck whose gmin and source stepping fail gets its operating point from ngspice's transient operating point, which runs for 10 µs, and a slower filter is still charging when it stops (see the failures below). `vref` is not taken from `vbg` directly because `vbg` has 61 kΩ of source resistance (`R2`), which no filter resistor can lower.
+
+During start two transmission gates, one across `Rf` (`Mbn`, `Mbp`) and one from `vclamp` (`Mbn2`, `Mbp2`), let both followers charge `Cf` at their tail current. They open when `ds`, `en` delayed through 200 kΩ and 6.4 pF, passes the first inverter's threshold, 0.58 to 0.94 µs after `en` rises over the corners. `vref` then relaxes from the followers' level to its final value, a difference of a few millivolts. `Mbp` and `Mbp2` have their own wells on `vref`, so no junction ties `vref` to `vdd`.
 
 ### Start-up and enable
 
-While `en` is high and node `a` is below one NMOS threshold, the weak `Ms1` holds `x` high and `Ms3` pulls `pg` down. Once `a` rises, `Ms2` pulls `x` low and the amplifier takes over. When `en` is low, `Moff` and `Moff2` hold both mirror gates at `vdd`, `Mnoff` and `Mcoff` clear the tail bias and `vclamp`, `Ms4` clears `x`, and `ds` discharges through `Rd`, which re-arms the bypass.
+While `en` is high and either node `a` is below one NMOS threshold or `vbg` is below 0.20 to 0.38 V (over the corners), the weak `Ms1` holds `x` high and `Ms3` pulls `pg` down. `Ms2` (gate `a`) and `Ms5` (gate `vbg`) are in series, so `x` falls only when both are up, and the amplifier then takes over. Because `vbg` is the core current times `R2`, `Ms5` senses the current itself. The core has a second solution with both `pnpMPA` off and all the current in `R1a` and `R1b`, where `a` and `b` are equal and sit above one threshold at −40 °C, so `a` alone cannot tell it from the right one. When `en` is low, `Moff` and `Moff2` hold both mirror gates at `vdd`, `Mnoff`, `Mcoff` and `Mfoff` clear the tail bias, `vclamp` and `vrb`, `Ms4` clears `x`, and `ds` discharges through `Rd`, which re-arms the bypass.
 
-The cell has 42 transistors, 25 `pnpMPA`, 12 `rppd`, 6 `cap_cmim` and 3 wire loads. Each device's size and reason are written beside it in the schematic.
+The cell has 51 transistors, one MOS capacitor, 25 `pnpMPA`, 12 `rppd`, 5 `cap_cmim` and 3 wire loads. Each device's size and reason are written beside it in the schematic.
 
 ## Benches
 
@@ -60,49 +64,48 @@ The cell has 42 transistors, 25 `pnpMPA`, 12 `rppd`, 6 `cap_cmim` and 3 wire loa
 | `bias_psrr` | AC ripple on `vdd` (and on `en`, which comes from the same rail) from 100 kHz to 100 MHz, seen at `vref`, `vclamp`, `vbg` and `icp` |
 | `bias_step` | a 10 mV supply step with a 1 ns edge, to check the core loop's damping |
 | `bias_ramp` | `en` tied to `vdd` while `vdd` ramps from 0 V in 2 µs |
+| `bias_load` | `vref` with and without 100 nA drawn from it, and its output impedance from 1 kHz to 100 MHz |
 
 Run a bench by hand with `python3 -m menflat.run --corner CORNER bench/blocks/bias_op.spice`, and a mismatch sample with `--seed N`. `bias_op` is the cell's entry in `make crossings`.
 
 ## Results
 
-Every figure below is from schematic simulation. The run folder of each is `build/run/BENCH-CORNER` (for example `build/run/bias_op-slow_cold`), and the mismatch samples are `build/run/bias_op-typical-seed1` to `-seed10`. The crossing runs of `bias_op` were made as `make crossings` makes them, with logs in `build/run/crossing-bias_op-CORNER.log`.
+Every figure below is from schematic simulation of the cell at commit `eec6955`. The run folder of each is `build/run/BENCH-CORNER` (for example `build/run/bias_op-slow_cold`), and the mismatch samples are `build/run/bias_op-typical-seed1` to `-seed10`. Every bench was run by hand at each corner and crossing with `python3 -m menflat.run`.
 
 ### Levels and currents (`bias_op`)
 
 | Figure | typical | slow | fast | slow_cold | fast_hot_low | slow_passives_fast | fast_passives_slow |
 |---|---|---|---|---|---|---|---|
-| `vref` at the corner's supply | 0.6003 V | 0.5981 V | 0.6011 V | 0.5986 V | 0.6016 V | 0.6010 V | 0.5990 V |
-| `vref` over 1.14 to 1.26 V | 0.6002 to 0.6003 | 0.5981 to 0.5986 | 0.6011 to 0.6019 | 0.5979 to 0.5986 | 0.6016 to 0.6022 | 0.6010 to 0.6016 | 0.5990 to 0.5997 |
-| `vclamp` at the corner's supply | 0.5993 V | 0.5963 V | 0.6019 V | 0.5941 V | 0.6024 V | 0.5983 V | 0.6003 V |
-| `vclamp` over 1.14 to 1.26 V | 0.5975 to 0.6010 | 0.5963 to 0.6007 | 0.5995 to 0.6019 | 0.5941 to 0.5967 | 0.6024 to 0.6067 | 0.5983 to 0.6028 | 0.5978 to 0.6003 |
-| `icp` | 50.1 µA | 44.3 µA | 56.4 µA | 45.9 µA | 54.6 µA | 54.3 µA | 46.1 µA |
-| `itail`, `icml` | 49.7, 49.7 µA | 43.9, 43.9 µA | 56.1, 56.0 µA | 45.5, 45.3 µA | 54.2, 54.2 µA | 53.8, 53.8 µA | 45.8, 45.7 µA |
-| `ildo_osc`, `ildo_clk` | 10.0 µA | 8.85 µA | 11.3 µA | 9.16 µA | 10.9 µA | 10.8 µA | 9.21 µA |
-| Supply current, outputs included | 297 µA | 257 µA | 341 µA | 275 µA | 319 µA | 311 µA | 283 µA |
+| `vref` at the corner's supply | 0.5984 V | 0.5958 V | 0.6000 V | 0.5939 V | 0.5957 V | 0.5979 V | 0.5981 V |
+| `vref` over 1.14 to 1.26 V | 0.5966 to 0.6001 | 0.5958 to 0.6003 | 0.5976 to 0.6000 | 0.5939 to 0.5966 | 0.5957 to 0.6001 | 0.5979 to 0.6024 | 0.5957 to 0.5981 |
+| `vclamp` at the corner's supply | 0.5993 V | 0.5963 V | 0.6019 V | 0.5941 V | 0.6032 V | 0.5983 V | 0.6002 V |
+| `vclamp` over 1.14 to 1.26 V | 0.5975 to 0.6010 | 0.5963 to 0.6008 | 0.5994 to 0.6019 | 0.5941 to 0.5967 | 0.6032 to 0.6078 | 0.5983 to 0.6029 | 0.5978 to 0.6002 |
+| `icp` | 50.1 µA | 44.3 µA | 56.4 µA | 45.9 µA | 54.7 µA | 54.3 µA | 46.1 µA |
+| `itail`, `icml` | 49.7, 49.7 µA | 43.9, 43.9 µA | 56.1, 56.0 µA | 45.5, 45.3 µA | 54.3, 54.3 µA | 53.8, 53.8 µA | 45.8, 45.7 µA |
+| `ildo_osc`, `ildo_clk` | 10.0 µA | 8.85 µA | 11.3 µA | 9.16 µA | 10.9 µA | 10.9 µA | 9.21 µA |
+| Supply current, outputs included | 349 µA | 300 µA | 402 µA | 324 µA | 374 µA | 362 µA | 336 µA |
 
-Over every corner, crossing and supply, `vref` stays within 0.5979 to 0.6022 V (−0.35% to +0.37%) and `vclamp` within 0.5941 to 0.6067 V (−0.98% to +1.12%), against ±2%. `icp` changes by less than 0.5% over the supply range at every corner. The currents follow the resistor corner (wcs low, bcs high) and not temperature, as intended.
+Over every corner, crossing and supply, `vref` stays within 0.5939 to 0.6024 V (−1.02% to +0.40%) and `vclamp` within 0.5941 to 0.6078 V (−0.98% to +1.30%), against ±2%. Because `vref` now comes from a follower like `vclamp`, it moves with the supply by up to 4.5 mV over the range, as `vclamp` does. The vref follower adds 60 µA to the supply current.
+
+### Load and filter (`bias_load`)
+
+| Figure | typical | slow | fast | slow_cold | fast_hot_low | slow_passives_fast | fast_passives_slow |
+|---|---|---|---|---|---|---|---|
+| Shift of `vref` for 100 nA drawn | 1.46 mV | 1.76 mV | 1.24 mV | 1.53 mV | 1.38 mV | 1.48 mV | 1.48 mV |
+| Source resistance at 1 kHz | 14.6 kΩ | 17.6 kΩ | 12.4 kΩ | 15.3 kΩ | 13.8 kΩ | 14.8 kΩ | 14.8 kΩ |
+| Filter corner | 139 kHz | 121 kHz | 155 kHz | 135 kHz | 144 kHz | 145 kHz | 128 kHz |
 
 ### Mismatch (`bias_op`, typical, seeds 1 to 10)
 
 | Seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| `vref` (V) | 0.6041 | 0.6000 | 0.5974 | 0.6040 | 0.5974 | 0.6040 | 0.6009 | 0.5973 | 0.6056 | 0.5980 |
-| `vclamp` over 1.14 to 1.26 V, lowest | 0.6026 | 0.5976 | 0.5954 | 0.6005 | 0.5942 | 0.6004 | 0.5995 | 0.5937 | 0.6025 | 0.5965 |
-| `vclamp` over 1.14 to 1.26 V, highest | 0.6061 | 0.6010 | 0.5989 | 0.6040 | 0.5977 | 0.6039 | 0.6030 | 0.5972 | 0.6060 | 0.6000 |
-| `icp` (µA) | 50.8 | 50.8 | 48.8 | 49.3 | 49.5 | 50.8 | 49.7 | 49.8 | 50.0 | 49.6 |
+| `vref` over 1.14 to 1.26 V, lowest | 0.5991 | 0.5978 | 0.5947 | 0.6012 | 0.5936 | 0.6008 | 0.5975 | 0.5933 | 0.6026 | 0.5947 |
+| `vref` over 1.14 to 1.26 V, highest | 0.6026 | 0.6012 | 0.5982 | 0.6047 | 0.5971 | 0.6043 | 0.6010 | 0.5967 | 0.6061 | 0.5981 |
+| `vclamp` over 1.14 to 1.26 V, lowest | 0.6026 | 0.5976 | 0.5954 | 0.6005 | 0.5942 | 0.6004 | 0.5995 | 0.5937 | 0.6024 | 0.5965 |
+| `vclamp` over 1.14 to 1.26 V, highest | 0.6061 | 0.6010 | 0.5989 | 0.6040 | 0.5978 | 0.6039 | 0.6030 | 0.5972 | 0.6060 | 0.6000 |
+| `icp` (µA) | 50.8 | 50.8 | 48.8 | 49.3 | 49.5 | 50.8 | 49.6 | 49.8 | 50.0 | 49.6 |
 
-The worst sample puts `vref` at +0.93% and `vclamp` at −1.05% and +1.02%. The kit models mismatch of the MOS devices and `rppd`, and none for `pnpMPA`.
-
-The same ten seeds were also run at four other corners (`build/run/bias_op-CORNER-seedN`), each over the supply sweep:
-
-| Corner | `vref` | `vclamp` | `icp` |
-|---|---|---|---|
-| slow | 0.5944 to 0.6038 V | 0.5926 to 0.6059 V | 43.2 to 45.0 µA |
-| fast | 0.5980 to 0.6073 V | 0.5955 to 0.6070 V | 55.0 to 57.4 µA |
-| slow_cold | 0.5948 to 0.6042 V | 0.5901 to 0.6020 V | 44.6 to 46.7 µA |
-| fast_hot_low | 0.5979 to 0.6071 V | 0.5989 to 0.6118 V | 53.3 to 55.4 µA |
-
-The worst of these, `vclamp` at +1.97% at fast_hot_low and 1.26 V, is just inside ±2%.
+The worst sample puts `vref` at −1.12% and +1.02% and `vclamp` at −1.05% and +1.02%. The kit models mismatch of the MOS devices and `rppd`, and none for `pnpMPA`. The mismatch runs at slow, fast, slow_cold and fast_hot_low were not repeated with this version of the cell.
 
 ### Start, clamp and shutdown (`bias_start`)
 
@@ -110,19 +113,19 @@ Times are from `en` at 0.23 µs. A start time is the last entry into 0.600 V ± 
 
 | Figure | typical | slow | fast | slow_cold | fast_hot_low | slow_passives_fast | fast_passives_slow |
 |---|---|---|---|---|---|---|---|
-| `vref` start | 0.39 µs | 0.47 µs | 0.33 µs | 0.46 µs | 0.47 µs | 0.51 µs | 0.37 µs |
-| `vclamp` start | 0.37 µs | 0.45 µs | 0.32 µs | 0.40 µs | 0.46 µs | 0.49 µs | 0.36 µs |
-| `icp` start | 0.35 µs | 0.37 µs | 0.31 µs | 0.37 µs | 0.43 µs | 0.44 µs | 0.34 µs |
-| Bypass released | 0.73 µs | 0.93 µs | 0.58 µs | 0.94 µs | 0.59 µs | 0.62 µs | 0.87 µs |
-| `vref` peak during start | 0.71 V | 0.64 V | 0.85 V | 0.71 V | 0.74 V | 0.73 V | 0.68 V |
-| `vref` while the clamp acts | 0.5995 to 0.5998 | 0.5966 to 0.5968 | 0.6019 to 0.6022 | 0.5941 to 0.5949 | 0.6035 to 0.6041 | 0.6016 to 0.6018 | 0.6003 to 0.6005 |
-| `vclamp` lowest after the clamp closes | 0.449 V | 0.573 V | 0.480 V | 0.458 V | 0.430 V | 0.574 V | 0.488 V |
-| `vclamp` back within ±2% | 0.86 µs | 0.54 µs | 0.52 µs | 1.24 µs | 0.77 µs | 0.32 µs | 0.77 µs |
+| `vref` start | 0.34 µs | 0.39 µs | 0.43 µs | 0.61 µs | 0.45 µs | 0.45 µs | 0.22 µs |
+| `vclamp` start | 0.32 µs | 0.33 µs | 0.41 µs | 0.51 µs | 0.43 µs | 0.42 µs | 0.20 µs |
+| `icp` start | 0.31 µs | 0.43 µs | 0.28 µs | 0.36 µs | 0.35 µs | 0.40 µs | 0.37 µs |
+| Bypass released | 0.74 µs | 0.94 µs | 0.58 µs | 0.94 µs | 0.59 µs | 0.62 µs | 0.87 µs |
+| `vref` peak during start | 0.613 V | 0.596 V | 0.651 V | 0.683 V | 0.596 V | 0.615 V | 0.608 V |
+| `vref` while the clamp acts | 0.5986 to 0.5996 | 0.5956 to 0.5958 | 0.6002 to 0.6021 | 0.5943 to 0.5964 | 0.5945 to 0.5958 | 0.5981 to 0.6004 | 0.5983 to 0.5997 |
+| `vclamp` lowest after the clamp closes | 0.450 V | 0.574 V | 0.481 V | 0.459 V | 0.431 V | 0.574 V | 0.489 V |
+| `vclamp` back within ±2% | 0.86 µs | 0.53 µs | 0.52 µs | 1.21 µs | 0.76 µs | 0.32 µs | 0.78 µs |
 | Tune within 20 mV of `vclamp` | 0.73 µs | 0.22 µs | 0.46 µs | 1.18 µs | 0.71 µs | 0.19 µs | 0.64 µs |
-| Tune within 12 mV of `vclamp` | 0.90 µs | 0.47 µs | 0.59 µs | 1.49 µs | 0.87 µs | 0.37 µs | 0.83 µs |
-| Supply current 2 µs after `en` falls | 0.35 µA | 1.37 µA | 0.05 µA | 0.05 µA | 2.12 µA | 0.33 µA | 2.34 µA |
+| Tune within 12 mV of `vclamp` | 0.90 µs | 0.47 µs | 0.59 µs | 1.50 µs | 0.86 µs | 0.37 µs | 0.83 µs |
+| Supply current 2 µs after `en` falls | 0.15 µA | 1.51 µA | 0.06 µA | 0.05 µA | 2.90 µA | 0.47 µA | 2.35 µA |
 
-Every output starts within 0.51 µs, against 1 µs. With mismatch (seeds 1 to 5 at typical, slow_cold and slow_passives_fast, `build/run/bias_start-CORNER-seedN`) the latest start is 0.54 µs, for `vref` at slow_passives_fast. The clamp times start from a tune node at 0 V, the far end of its range. They are set mostly by the pump's clamp switch (10 µm NMOS with 0.54 V of gate drive at 1.14 V) and the filter's 8.4 kΩ and 28 pF, whose time constant alone is 0.24 µs. At the slow process and −40 °C the switch is close to its threshold and the clamp is slowest.
+Every output starts within 0.61 µs, against 1 µs. The start-up mismatch runs of `bias_start` were not repeated with this version of the cell. The clamp times start from a tune node at 0 V, the far end of its range. They are set mostly by the pump's clamp switch (10 µm NMOS with 0.54 V of gate drive at 1.14 V) and the filter's 8.4 kΩ and 28 pF, whose time constant alone is 0.24 µs. At the slow process and −40 °C the switch is close to its threshold and the clamp is slowest.
 
 ### Supply rejection (`bias_psrr`)
 
@@ -130,25 +133,37 @@ Ripple gain from `vdd` in dB. For `icp` it is the ripple current relative to 50 
 
 | Figure | typical | slow | fast | slow_cold | fast_hot_low | slow_passives_fast | fast_passives_slow |
 |---|---|---|---|---|---|---|---|
-| `vref` at 1 MHz | −54.5 | −54.8 | −53.8 | −55.9 | −52.5 | −52.7 | −55.8 |
-| `vref` at 50 MHz | −57.2 | −58.0 | −56.1 | −58.3 | −55.7 | −56.2 | −57.9 |
-| `vref`, worst from 1 to 50 MHz | −54.1 | −54.8 | −52.9 | −55.0 | −52.5 | −52.7 | −54.8 |
-| `vclamp`, worst from 1 to 50 MHz | −18.4 | −21.3 | −15.5 | −14.9 | −20.9 | −21.2 | −15.3 |
-| `vbg`, worst from 1 to 50 MHz | −15.9 | −18.2 | −13.3 | −12.9 | −18.4 | −18.6 | −12.7 |
-| `icp`, worst from 1 to 50 MHz | −6.9 | −9.6 | −5.9 | −5.5 | −8.1 | −8.1 | −6.0 |
+| `vref` at 100 kHz | −32.5 | −30.1 | −35.4 | −34.7 | −29.8 | −29.3 | −36.0 |
+| `vref` at 1 MHz | −43.1 | −41.0 | −45.0 | −44.5 | −40.8 | −39.9 | −45.9 |
+| `vref` at 50 MHz | −64.9 | −64.9 | −65.1 | −65.2 | −64.5 | −64.4 | −65.8 |
+| `vref`, worst from 1 to 50 MHz | −43.3 | −41.1 | −43.6 | −43.4 | −41.0 | −40.1 | −44.2 |
+| `vclamp`, worst from 1 to 50 MHz | −17.9 | −20.5 | −15.3 | −14.7 | −20.3 | −20.4 | −15.2 |
+| `vbg`, worst from 1 to 50 MHz | −15.5 | −17.8 | −13.2 | −13.0 | −17.9 | −18.2 | −12.8 |
+| `icp`, worst from 1 to 50 MHz | −7.0 | −9.6 | −6.0 | −5.6 | −8.2 | −8.2 | −6.1 |
 
-`vref` rejects ripple by at least 52.5 dB from 1 to 50 MHz, so behind a regulator's gain of 1/0.6 it adds at most −48 dB to the regulated rail. The level is flat from 100 kHz up, which points to capacitive coupling rather than the core: the regulator inputs' gate-drain capacitance, with their drains on `vdd` in the bench, against the 16 pF on `vref`. `vclamp` and `vbg` peak near 4 to 7 MHz, where the core loop runs out of gain. A 10 mV ripple moves `vclamp`, and tune during the band search, by at most 1.8 mV.
+`vref` rejects ripple by at least 40.1 dB from 1 to 50 MHz, which is 12 dB less than the 650 kΩ filter gave. The follower passes about 30 mV/V of supply from DC up (its systematic offset's slope, shared with `vclamp`), and the 130 kHz filter removes only part of it at 1 MHz. Behind a regulator's gain of 1/0.6, `vref` adds at most −35.5 dB to the regulated rail at 1 MHz. A 10 mV ripple moves `vclamp`, and tune during the band search, by at most 1.8 mV.
 
 ### Supply step (`bias_step`)
 
-After a 10 mV step, `vbg` swings back below its final value by 0.02 (slow) to 0.35 (fast_passives_slow) of its first peak, and settles within about 0.3 µs. The first peak includes the step's direct coupling, so the ratio is a check on the loop's damping, not a phase margin. No loop-gain analysis was run.
+Not rerun with this version of the cell. Before the change, a 10 mV step made `vbg` swing back below its final value by 0.02 (slow) to 0.35 (fast_passives_slow) of its first peak, settling within about 0.3 µs. The core loop is unchanged. No loop-gain analysis was run.
 
 ### Supply ramp with `en` high (`bias_ramp`)
 
-`en` must rise after `vdd` has reached its range. If `en` is tied to a supply that ramps from 0 V in 2 µs, the core and `vclamp` start normally, but the bypass timer runs during the ramp and releases `vref` before the core has settled. One microsecond after the ramp ends `vref` is 0.601 V at typical and 0.627 V at slow, but 0.495 V at fast, 0.586 V at slow_cold, 0.308 V at fast_hot_low, 0.329 V at slow_passives_fast and 0.417 V at fast_passives_slow. It then approaches 0.6 V with the filter's 8 µs time constant, and while it does, the 650 kΩ filter draws current from `vbg` and pulls it and `vclamp` down by up to 21 mV. In the architecture plan the sequencer raises `en`, so `en` follows the supply as long as the logic's reset holds it low during the ramp.
+`en` must rise after `vdd` has reached its range. If `en` is tied to a supply that ramps from 0 V in 2 µs, the core and `vclamp` start normally, but the bypass timer runs during the ramp and releases `vref` before the core has settled. One microsecond after the ramp ends `vref` is 0.583 V at typical, 0.594 V at slow, 0.563 V at fast, 0.576 V at slow_cold, 0.521 V at fast_hot_low, 0.527 V at slow_passives_fast and 0.444 V at fast_passives_slow. It then approaches its final value with the filter's time constant of about 1.3 µs, and is still 0.563 V at fast_passives_slow 2.8 µs after the ramp. In the architecture plan the sequencer raises `en`, so `en` follows the supply as long as the logic's reset holds it low during the ramp.
+
+### Whole chain at its operating point
+
+The tank sweep deck of band code 1 (bias, both regulators, oscillator, bank, CML divider, fabbuf, tspc1 to tspc4 and fabdrv, with the regulator and dividers as merged in the main tree) was run by hand as a plain operating point at each corner, with this cell's netlist in place of the old one and the corner headers that `menflat/spice.py` writes. Without this change the same deck gave `vref` 0.365 V at slow and 0.130 V (typical) and 0.138 V (fast), and both regulators regulated far below 1.0 V.
+
+| Corner | `vref` | `vbg` | `vreg` | `vclk` | How ngspice reached it |
+|---|---|---|---|---|---|
+| typical | 0.5984 V | 0.6003 V | 0.991 V | 0.997 V | source stepping |
+| slow | 0.5958 V | 0.5982 V | 0.986 V | 0.995 V | source stepping |
+| fast | 0.6000 V | 0.6011 V | 0.994 V | 0.999 V | transient operating point |
+| slow_cold | 0.5939 V | 0.5986 V | 0.982 V | 0.987 V | source stepping |
+| fast_hot_low | 0.5957 V | 0.6024 V | 0.988 V | 0.997 V | source stepping |
 
 ## Failures met
-
 | Failure | Cause | Fix |
 |---|---|---|
 | The first core settled with `pg` at 0.08 V and 660 µA of output current. | The amplifier's tail is mirrored from `pg`, and with `pg` low it asked for more current than the 4 µm loads could give, so both inputs went to triode and the amplifier could not pull `pg` up. | `Rn` in the tail bias limits it to about twice its current, and the loads were widened. |
@@ -162,11 +177,20 @@ After a 10 mV step, `vbg` swings back below its final value by 0.02 (slow) to 0.
 | The start bench failed at slow_cold, because tune never came within 12 mV of `vclamp` in 1.5 µs. | The pump's clamp switch is near its threshold there, and the filter's RC follows it. | The bench now runs 2.5 µs of clamp. The pump can shorten it with a CMOS clamp switch. |
 | In the mismatch run at fast_hot_low one sample put `vclamp` at 0.6128 V (+2.13%) at 1.26 V. | With a 3 mV tap, `vclamp` sat between −0.83% and +1.28% over the corners, off centre. | The tap was lengthened to about 4 mV, which centres the corners on −0.98% to +1.12%. The same sample is now +1.97%. |
 | `vref` ripple stayed at −53 dB down to 100 kHz, below the filter's corner. | The regulator inputs' gate-drain capacitance to `vdd`, not the filter. Moving `Mbp` into its own well changed it by less than 1 dB. | None needed. |
+| In the whole tank sweep deck at slow, `vref` came out at 0.365 V with `vbg` at 0.578 V, so both regulators gave 0.6 V. Any bench started from that point stayed in it, whatever the solver's tolerances. | Gmin and source stepping failed on that deck, and ngspice then took its operating point from a transient of 10 µs. The filter's time constant was about 13 µs at wcs (715 kΩ with 12 pF plus the regulators' 4.5 pF), so `vref` was still charging when the transient stopped. The 69 nA flowing into the regulators' `vref` pins in that state is their capacitance charging at 16 mV/µs, not leakage, which is 1.6 pA at the right point. | A follower for `vref`, 12 kΩ and 70 pF, a time constant near 1 µs, and at most 1.8 mV per 100 nA of load. |
+| In the same deck at typical and fast, source stepping ended with `vbg` at 0.13 V, `a` and `b` at 0.26 to 0.28 V and `x` low. | `Ms2` pulled `x` low once `a` passed about 0.24 V, so the start-up let go of a core that was barely on. | `Ms5`, on `vbg`, in series with `Ms2`. |
+| With `Ms2` alone moved to `vbg`, fast_passives_slow started in 1.3 µs, and with `Ms2` alone made 0.5 µm × 8 µm on `a`, the fast deck settled with `a` and `b` at 0.48 V and both `pnpMPA` off. | `vbg` overshoots to 1.2 V during the kick and released the start-up before `a` was up. At −40 °C the core has a second solution with all its current in `R1a` and `R1b`, above one threshold. | Both senses in series. |
+| A 0.5 µm × 8 µm `Ms2` on `vbg` put `vclamp` at +2.6% at fast_hot_low. | It left `x` at 67 mV, and `Ms3`'s leakage at 125 °C pulled `pg` by enough to offset the core amplifier by 1.5 mV. | 1 µm × 4 µm, which leaves `x` at 17 mV. |
+| Copying `vbg` to `vref` with a mirror eight times `Mr` and `R2` divided by 8 made `vbg`'s source resistance 7.6 kΩ, but `icp` started in 0.80 µs and `vref` had not settled 1.2 µs after `en`. | The wider mirror put about 20 pF on `pg`. | Not kept. A follower was used instead. |
+| With a 35 pF `Cf`, `vref` rejected supply ripple by only 34.6 dB at 1 MHz, and a 70 pF `Cf` charged by one follower left `vref` 9% low when the bypass opened. | The follower's own rejection is about 30 dB from DC, and one 60 µA tail cannot charge 70 pF before the bypass opens at the fast corners. | 70 pF, charged by both followers during start. |
+| 2 pF on `vbg`, meant to slow its overshoot, raised `vref`'s peak and slowed the start to 1.14 µs at slow_cold. | The capacitor stored the kick's excess charge and `R2` released it slowly. | Not kept. |
+| A longer follower (inputs 96 µm × 12 µm, loads 192 µm × 8 µm) gave 2 dB less supply rejection at 1 MHz and a 1.04 µs start at slow_cold. | Its rejection is not set by the output conductance. | Not kept. |
 
 ## Open items
 
-- During start, `vref` peaks at 0.64 to 0.85 V between 0.17 and 0.35 µs after `en`, while the bypass ties it to a `vclamp` that follows the core's overshoot. The regulators see this as a reference step above its final value.
+- During start, `vref` peaks at 0.596 to 0.683 V (0.683 V at slow_cold, 0.651 V at fast) about 0.1 to 0.3 µs after `en`, and `vclamp` at 0.60 to 0.71 V. Both followers follow the core's overshoot while the bypass is closed. The peak was 0.64 to 0.85 V before `Cf` grew and the start-up waited for `vbg`, so it is lower but not removed. The regulators see it as a reference step above its final value.
+- `vref` rejects supply ripple by 40.1 dB at worst from 1 to 50 MHz (slow_passives_fast, near 1 MHz), 12 dB less than the 650 kΩ filter gave. A follower with better rejection of its own, or a second filter pole, would recover it.
 - The clamp's settling at slow_cold (1.18 µs to 20 mV from a tune node at 0 V) is set by the pump's clamp switch, not by `vclamp`.
-- Supply current 2 µs after `en` falls is up to 2.3 µA at 125 °C. This is device leakage in the large mirrors.
+- Supply current 2 µs after `en` falls is up to 2.9 µA at 125 °C. This is device leakage in the large mirrors.
 - `en` must not rise before `vdd` is in range (see the supply ramp above). A supply detector on the bypass timer would remove this condition.
-- Not run: `bias_op` mismatch at slow_passives_fast and fast_passives_slow, `bias_start` mismatch at the other corners, a loop-gain analysis of the core, and any layout.
+- Not run with this version of the cell: `bias_step`, `bias_op` mismatch at any corner but typical, `bias_start` mismatch, a loop-gain analysis of the core and of the vref follower, and any layout.
