@@ -125,7 +125,7 @@ Times are from `en` at 0.23 µs. A start time is the last entry into 0.600 V ± 
 | Tune within 12 mV of `vclamp` | 0.90 µs | 0.47 µs | 0.59 µs | 1.50 µs | 0.86 µs | 0.37 µs | 0.83 µs |
 | Supply current 2 µs after `en` falls | 0.15 µA | 1.51 µA | 0.06 µA | 0.05 µA | 2.90 µA | 0.47 µA | 2.35 µA |
 
-Every output starts within 0.61 µs, against 1 µs. The start-up mismatch runs of `bias_start` were not repeated with this version of the cell. The clamp times start from a tune node at 0 V, the far end of its range. They are set mostly by the pump's clamp switch (10 µm NMOS with 0.54 V of gate drive at 1.14 V) and the filter's 8.4 kΩ and 28 pF, whose time constant alone is 0.24 µs. At the slow process and −40 °C the switch is close to its threshold and the clamp is slowest.
+Every output starts within 0.61 µs, against 1 µs. With mismatch (seeds 1 to 5 at typical, `build/run/bias_start-typical-seedN`) the latest start is 0.37 µs and `vref` peaks at up to 0.708 V (seed 5). The mismatch starts at slow_cold and slow_passives_fast were not repeated with this version of the cell. The clamp times start from a tune node at 0 V, the far end of its range. They are set mostly by the pump's clamp switch (10 µm NMOS with 0.54 V of gate drive at 1.14 V) and the filter's 8.4 kΩ and 28 pF, whose time constant alone is 0.24 µs. At the slow process and −40 °C the switch is close to its threshold and the clamp is slowest.
 
 ### Supply rejection (`bias_psrr`)
 
@@ -145,7 +145,7 @@ Ripple gain from `vdd` in dB. For `icp` it is the ripple current relative to 50 
 
 ### Supply step (`bias_step`)
 
-Not rerun with this version of the cell. Before the change, a 10 mV step made `vbg` swing back below its final value by 0.02 (slow) to 0.35 (fast_passives_slow) of its first peak, settling within about 0.3 µs. The core loop is unchanged. No loop-gain analysis was run.
+After a 10 mV step, `vbg` swings back below its final value by at most 0.25 (fast_passives_slow) of its first peak, and not at all at slow, and settles within about 0.3 µs. The first peak includes the step's direct coupling, so the ratio is a check on the loop's damping, not a phase margin. No loop-gain analysis was run.
 
 ### Supply ramp with `en` high (`bias_ramp`)
 
@@ -188,9 +188,9 @@ The tank sweep deck of band code 1 (bias, both regulators, oscillator, bank, CML
 
 ## Open items
 
-- During start, `vref` peaks at 0.596 to 0.683 V (0.683 V at slow_cold, 0.651 V at fast) about 0.1 to 0.3 µs after `en`, and `vclamp` at 0.60 to 0.71 V. Both followers follow the core's overshoot while the bypass is closed. The peak was 0.64 to 0.85 V before `Cf` grew and the start-up waited for `vbg`, so it is lower but not removed. The regulators see it as a reference step above its final value.
+- During start, `vref` peaks at 0.596 to 0.683 V over the corners (0.683 V at slow_cold, 0.708 V in one mismatch sample at typical) about 0.1 to 0.3 µs after `en`, and `vclamp` at 0.60 to 0.71 V. Both followers follow the core's overshoot while the bypass is closed. The peak was 0.64 to 0.85 V before `Cf` grew and the start-up waited for `vbg`, so it is lower but not removed. The regulators see it as a reference step above its final value.
 - `vref` rejects supply ripple by 40.1 dB at worst from 1 to 50 MHz (slow_passives_fast, near 1 MHz), 12 dB less than the 650 kΩ filter gave. A follower with better rejection of its own, or a second filter pole, would recover it.
 - The clamp's settling at slow_cold (1.18 µs to 20 mV from a tune node at 0 V) is set by the pump's clamp switch, not by `vclamp`.
 - Supply current 2 µs after `en` falls is up to 2.9 µA at 125 °C. This is device leakage in the large mirrors.
 - `en` must not rise before `vdd` is in range (see the supply ramp above). A supply detector on the bypass timer would remove this condition.
-- Not run with this version of the cell: `bias_step`, `bias_op` mismatch at any corner but typical, `bias_start` mismatch, a loop-gain analysis of the core and of the vref follower, and any layout.
+- Not run with this version of the cell: `bias_op` mismatch at any corner but typical, `bias_start` mismatch at any corner but typical, a loop-gain analysis of the core and of the vref follower, and any layout.
