@@ -145,7 +145,7 @@ Ripple gain from `vdd` in dB. For `icp` it is the ripple current relative to 50 
 
 ### Supply step (`bias_step`)
 
-After a 10 mV step, `vbg` swings back below its final value by at most 0.25 (fast_passives_slow) of its first peak, and not at all at slow, and settles within about 0.3 µs. The first peak includes the step's direct coupling, so the ratio is a check on the loop's damping, not a phase margin. No loop-gain analysis was run.
+After a 10 mV step, `vbg` swings back below its final value by at most 0.25 (fast_passives_slow) of its first peak, and not at all at slow. The first peak includes the step's direct coupling, so the ratio is a check on the loop's damping, not a phase margin. No loop-gain analysis was run.
 
 ### Supply ramp with `en` high (`bias_ramp`)
 
