@@ -164,6 +164,7 @@ The tank sweep deck of band code 1 (bias, both regulators, oscillator, bank, CML
 | fast_hot_low | 0.5957 V | 0.6024 V | 0.988 V | 0.997 V | source stepping |
 
 ## Failures met
+
 | Failure | Cause | Fix |
 |---|---|---|
 | The first core settled with `pg` at 0.08 V and 660 µA of output current. | The amplifier's tail is mirrored from `pg`, and with `pg` low it asked for more current than the 4 µm loads could give, so both inputs went to triode and the amplifier could not pull `pg` up. | `Rn` in the tail bias limits it to about twice its current, and the loads were widened. |
@@ -179,10 +180,10 @@ The tank sweep deck of band code 1 (bias, both regulators, oscillator, bank, CML
 | `vref` ripple stayed at −53 dB down to 100 kHz, below the filter's corner. | The regulator inputs' gate-drain capacitance to `vdd`, not the filter. Moving `Mbp` into its own well changed it by less than 1 dB. | None needed. |
 | In the whole tank sweep deck at slow, `vref` came out at 0.365 V with `vbg` at 0.578 V, so both regulators gave 0.6 V. Any bench started from that point stayed in it, whatever the solver's tolerances. | Gmin and source stepping failed on that deck, and ngspice then took its operating point from a transient of 10 µs. The filter's time constant was about 13 µs at wcs (715 kΩ with 12 pF plus the regulators' 4.5 pF), so `vref` was still charging when the transient stopped. The 69 nA flowing into the regulators' `vref` pins in that state is their capacitance charging at 16 mV/µs, not leakage, which is 1.6 pA at the right point. | A follower for `vref`, 12 kΩ and 70 pF, a time constant near 1 µs, and at most 1.8 mV per 100 nA of load. |
 | In the same deck at typical and fast, source stepping ended with `vbg` at 0.13 V, `a` and `b` at 0.26 to 0.28 V and `x` low. | `Ms2` pulled `x` low once `a` passed about 0.24 V, so the start-up let go of a core that was barely on. | `Ms5`, on `vbg`, in series with `Ms2`. |
-| With `Ms2` alone moved to `vbg`, fast_passives_slow started in 1.3 µs, and with `Ms2` alone made 0.5 µm × 8 µm on `a`, the fast deck settled with `a` and `b` at 0.48 V and both `pnpMPA` off. | `vbg` overshoots to 1.2 V during the kick and released the start-up before `a` was up. At −40 °C the core has a second solution with all its current in `R1a` and `R1b`, above one threshold. | Both senses in series. |
+| With `Ms2` alone moved to `vbg`, `vref` at fast_passives_slow was still 8% low 1.2 µs after `en`, and with `Ms2` alone made 0.5 µm × 8 µm on `a`, the fast deck settled with `a` and `b` at 0.48 V and both `pnpMPA` off. | `vbg` overshoots to 1.2 V during the kick and released the start-up before `a` was up. At −40 °C the core has a second solution with all its current in `R1a` and `R1b`, above one threshold. | Both senses in series. |
 | A 0.5 µm × 8 µm `Ms2` on `vbg` put `vclamp` at +2.6% at fast_hot_low. | It left `x` at 67 mV, and `Ms3`'s leakage at 125 °C pulled `pg` by enough to offset the core amplifier by 1.5 mV. | 1 µm × 4 µm, which leaves `x` at 17 mV. |
 | Copying `vbg` to `vref` with a mirror eight times `Mr` and `R2` divided by 8 made `vbg`'s source resistance 7.6 kΩ, but `icp` started in 0.80 µs and `vref` had not settled 1.2 µs after `en`. | The wider mirror put about 20 pF on `pg`. | Not kept. A follower was used instead. |
-| With a 35 pF `Cf`, `vref` rejected supply ripple by only 34.6 dB at 1 MHz, and a 70 pF `Cf` charged by one follower left `vref` 9% low when the bypass opened. | The follower's own rejection is about 30 dB from DC, and one 60 µA tail cannot charge 70 pF before the bypass opens at the fast corners. | 70 pF, charged by both followers during start. |
+| With a 35 pF `Cf`, `vref` rejected supply ripple by only 34.6 dB at 1 MHz, and a 70 pF `Cf` charged by one follower left `vref` 9% low when the bypass opened. | The follower's own rejection is about 30 dB from DC, and one 60 µA tail cannot charge 70 pF before the bypass opens 0.58 to 0.94 µs after `en`. | 70 pF, charged by both followers during start. |
 | 2 pF on `vbg`, meant to slow its overshoot, raised `vref`'s peak and slowed the start to 1.14 µs at slow_cold. | The capacitor stored the kick's excess charge and `R2` released it slowly. | Not kept. |
 | A longer follower (inputs 96 µm × 12 µm, loads 192 µm × 8 µm) gave 2 dB less supply rejection at 1 MHz and a 1.04 µs start at slow_cold. | Its rejection is not set by the output conductance. | Not kept. |
 
