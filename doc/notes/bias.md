@@ -43,7 +43,7 @@ A second amplifier of the same kind forces `vbg` across `Rs` (61.0 kΩ `rppd`) t
 
 ### vref
 
-`vref` has its own unity-gain follower (`Mf1` to `Mf5`), a copy of the clamp buffer on the same tap `vt`, so both outputs share the tap's centring. The follower's output `vrb` drives `vref` through 12 kΩ of `rppd` (`Rf`) onto a MOS capacitor (`Cf`, 6400 µm² of sg13_lv_nmos gate with source, drain and bulk on `vss`, about 70 pF at 0.6 V). The follower adds about 2.7 kΩ, so `vref` sees 12.4 to 17.6 kΩ of source resistance over the corners, and 100 nA drawn from it moves it by at most 1.8 mV. The filter's corner is 121 to 155 kHz. The capacitor's thin oxide leaks about 4.7 pA/µm² at 0.6 V, slow process and 125 °C, so it draws about 30 nA, which moves `vref` by about 0.5 mV.
+`vref` has its own unity-gain follower (`Mf1` to `Mf5`), a copy of the clamp buffer on the same tap `vt`, so both outputs share the tap's centring. The follower's output `vrb` drives `vref` through 12 kΩ of `rppd` (`Rf`) onto a MOS capacitor (`Cf`, 6400 µm² of sg13_lv_nmos gate with source, drain and bulk on `vss`, about 70 pF at 0.6 V). The follower adds about 2.7 kΩ, so `vref` sees 12.4 to 17.6 kΩ of source resistance over the corners, and 100 nA drawn from it moves it by at most 1.8 mV. The filter's corner is 121 to 155 kHz. Its thin oxide leaks. A 100 µm² sg13_lv_nmos capacitor at 0.6 V, slow process and 125 °C draws 0.47 nA in an operating point run by hand, so `Cf` draws about 30 nA there, which moves `vref` by about 0.5 mV.
 
 The filter's time constant is about 1 µs. It must stay well under 10 µs, because a deck whose gmin and source stepping fail gets its operating point from ngspice's transient operating point, which runs for 10 µs, and a slower filter is still charging when it stops (see the failures below). `vref` is not taken from `vbg` directly because `vbg` has 61 kΩ of source resistance (`R2`), which no filter resistor can lower.
 
