@@ -141,7 +141,7 @@ Ripple gain from `vdd` in dB. For `icp` it is the ripple current relative to 50 
 | `vbg`, worst from 1 to 50 MHz | −15.5 | −17.8 | −13.2 | −13.0 | −17.9 | −18.2 | −12.8 |
 | `icp`, worst from 1 to 50 MHz | −7.0 | −9.6 | −6.0 | −5.6 | −8.2 | −8.2 | −6.1 |
 
-`vref` rejects ripple by at least 40.1 dB from 1 to 50 MHz, which is 12 dB less than the 650 kΩ filter gave. The follower passes about 30 mV/V of supply from DC up (its systematic offset's slope, shared with `vclamp`), and the 130 kHz filter removes only part of it at 1 MHz. Behind a regulator's gain of 1/0.6, `vref` adds at most −35.5 dB to the regulated rail at 1 MHz. A 10 mV ripple moves `vclamp`, and tune during the band search, by at most 1.8 mV.
+`vref` rejects ripple by at least 40.1 dB from 1 to 50 MHz, which is 12 dB less than the 650 kΩ filter gave. The follower passes about 30 mV/V of supply from DC up (its systematic offset's slope, shared with `vclamp`), and the 130 kHz filter removes only part of it at 1 MHz. In an AC run by hand at typical and 10 kHz, `vt` carries −68 dB of the ripple and `vrb` −30.8 dB, so the ripple comes from the follower, and a follower with four times longer devices changed it by less than 2 dB. Behind a regulator's gain of 1/0.6, `vref` adds at most −35.5 dB to the regulated rail at 1 MHz. A 10 mV ripple moves `vclamp`, and tune during the band search, by at most 1.8 mV.
 
 ### Supply step (`bias_step`)
 
