@@ -70,9 +70,11 @@ pfd-start: netlist
 	@for corner in $(PFD_START_CORNERS); do \
 	  $(PYTHON) -m menflat.run --corner $$corner bench/blocks/pfd_start.spice >build/run/pfd_start-$$corner.log 2>&1 \
 	    || { echo "pfd_start at $$corner: FAILED, log build/run/pfd_start-$$corner.log"; exit 1; }; \
+	  grep -q '^start_checked = 40$$' build/run/pfd_start-$$corner.log \
+	    || { echo "pfd_start at $$corner: not every window was measured"; exit 1; }; \
 	  grep -q '^start_failures = 0$$' build/run/pfd_start-$$corner.log \
 	    || { echo "pfd_start at $$corner: a start state missed its steady pulses"; exit 1; }; \
-	  echo "pfd_start at $$corner: $$(grep -E '^(start_failures|charge_unsettled)' build/run/pfd_start-$$corner.log | tr '\n' ' ')"; \
+	  echo "pfd_start at $$corner: $$(grep -E '^(start_checked|start_failures|charge_unsettled)' build/run/pfd_start-$$corner.log | tr '\n' ' ')"; \
 	done
 
 # measurement code

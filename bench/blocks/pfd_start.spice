@@ -76,13 +76,15 @@ Xop_lead4 refs fblead4 vdd vss vclk stage
 .ic v(xdn_lead4.xpfd.qbu)={vdd} v(xdn_lead4.xpfd.qbd)=0
 .ic v(xboth_lead4.xpfd.qbu)=0 v(xboth_lead4.xpfd.qbd)=0
 
-.option method=trap
+* a shunt on every node gives the dynamic nodes a DC value at -40 C
+.option method=trap rshunt=1e12
 .control
 tran 2p 17.5n 0 5p
 
 * compare windows 2 and 3 (ref edges 2 and 3, each +-3.2 ns) with the idle start's window 3
 let failures = 0
 let drifts = 0
+let checked = 0
 foreach offset lag lead lag4 lead4
   meas tran qsteady integ i(v.xidle_{$offset}.vtune) from=10.6n to=17.0n
   meas tran usteady integ v(xidle_{$offset}.up) from=10.6n to=17.0n
@@ -107,14 +109,17 @@ foreach offset lag lead lag4 lead4
       * steady pulses are within 20 ps of the idle start's third window; the pump's charge is reported beside them
       let off = (abs(u - us) gt 20) or (abs(d - ds) gt 20)
       let drift = abs(q - qs) gt 10
+      * count a window only once its measures exist, so a failed run cannot report zero failures
       if $window > 1
         let failures = failures + off
         let drifts = drifts + drift
+        let checked = checked + 1 + 0 * off * drift
       end
       echo "start $state offset $offset window $window charge $&q fC up $&u ps dn $&d ps off $&off charge_off $&drift"
     end
   end
 end
+echo "start_checked = $&checked"
 echo "start_failures = $&failures"
 echo "charge_unsettled = $&drifts"
 .endc

@@ -135,7 +135,7 @@ The clamp moves `tune` slowly because `vclamp` is a 10 kΩ source and the filter
 
 ### Settling after a long pulse
 
-In `pfd_start` (pfd note), a first pulse longer than 1 ns leaves the charge of the next two or three comparisons up to 90 fC away from its steady value, although the pulse widths are already steady. During a long `up` pulse the sink keeps drawing from the dump node while the source feeds `tune`, and the buffer's 150 µA cannot make up the 566 µA difference. The dump node and the sink's drain move, and the servo takes tens of ns to restore `vbn`. In lock the pulses are short and equal, and this does not occur.
+In `pfd_start` (pfd note), a first pulse longer than 1 ns leaves the charge of the next comparison up to 90 fC away from its steady value, and of the one after up to 36 fC, although the pulse widths are already steady. During a long `up` pulse the sink keeps drawing from the dump node while the source feeds `tune`, and the buffer's 150 µA cannot make up the 566 µA difference. The dump node and the sink's drain move. The likely cause is the sink gates, which the servo takes tens of ns to restore, but the node voltages have not been probed in this case. In lock the pulses are short, and this does not occur.
 
 ## Failures met
 
