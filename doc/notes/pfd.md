@@ -23,9 +23,9 @@ Each flop has five transistors. While its clock is low, node `y` is precharged. 
 
 The NOR output `rst` drives the reset devices `MU2` and `MD2` directly, so the pulses stay short. A hold cell copies `rst` onto `rsth`, which drives a second pair of reset devices (`MU6`, `MD6`) in parallel. `rsth` rises about 60 to 120 ps after `rst` through a wide NMOS, well before `rst` falls, and falls only after node `hb` has charged through `RH` (about 7 kΩ of `rppd`) onto the 40 fF MOS capacitor `CH`. While `rsth` is high, `y` is held low, so a clock edge that arrives in that time cannot set its flop. After the hold, `y` stays low until the clock falls, so that edge is lost for good.
 
-The hold matters when the detector starts with a flop already set in the wrong branch. Started with `dn` set and `fb` 0.2 ns behind `ref`, the `ref` edge resets both flops, and without the hold the reset ended before the `fb` edge at the fast corner. The `fb` edge then set `dn` again, and `dn` stayed on for 6.4 ns of every cycle (−3.56 pC a cycle at the top code) with the detector locked into the wrong branch. With the hold, the late edge is absorbed and the next `ref` edge starts the normal pulses. The same applies to `up` set with `fb` ahead of `ref`.
+The hold matters when the detector starts with a flop already set in the wrong branch. Started with `dn` set and `fb` 0.2 ns behind `ref`, the `ref` edge resets both flops, and without the hold the reset ended before the `fb` edge at the fast corner. The `fb` edge then set `dn` again, and `dn` stayed on for 6.4 ns of every cycle (about −3.56 pC a cycle at the top code) with the detector locked into the wrong branch. With the hold, the late edge is absorbed and the next `ref` edge starts the normal pulses. The same applies to `up` set with `fb` ahead of `ref`.
 
-The reset ends 0.60 ns (fast) to 0.94 ns (slow) after the edge that completed it (timing runs of the detector and pump at zero offset at each corner and crossing, from a scratch deck that was not kept; the hold alone is 0.34 to 0.48 ns). An edge that arrives in that time after its partner is ignored, so the detector's range is 2π less that time, about 10 to 15% of a cycle. Its frequency detection keeps the same sign.
+The reset ends 0.60 ns (fast) to 0.94 ns (slow) after the edge that completed it (timing runs of the detector and pump at zero offset at each corner and crossing, from a scratch deck that was not kept; the hold alone is 0.34 to 0.48 ns). An edge that arrives in that time after its partner is ignored, so the detector's range is 2π less that time, about 10 to 15% of a cycle.
 
 ### Pump drives
 
@@ -35,7 +35,7 @@ The pump drives come from `qb` through one inverter for `up` and `dn`, and throu
 
 The `wide` detector takes `either` = NAND(`qbu`, `qbd`), which is high while any pulse runs. The first edge of `ref` or `fb` (NAND of the inverted inputs, `first`) clocks a true-single-phase flop that samples `either`, through a delay cell. In the cell, `first` pulls node `w1` low through the resistor `RW` (about 16 kΩ of `rppd`) onto the MOS capacitor `CWD`, and an inverter turns the slow fall into the sampling edge `late`. `w1` recovers through a PMOS directly, within the low half of the cycle. The RC sets most of the delay, so the threshold moves far less with the corner than the chain of long-channel inverters that it replaces. In scratch runs with an earlier resistor value, the sampling edge spread 214 ps over the three corners with the MOS capacitor against 323 ps with a `cap_cmim` of the same delay, so the MOS capacitor was kept. The flop's output is held until the next first edge, so `wide` stays valid for the whole comparison.
 
-The cell has 64 transistors, 2 `rppd` resistors and 5 wire loads of 5 to 8 fF.
+The cell has 63 transistors, 2 MOS capacitors, 2 `rppd` resistors and 5 wire loads of 5 to 8 fF.
 
 ## Results
 
@@ -55,7 +55,7 @@ The bench `pfd_start` runs twenty copies of detector and pump in one transient: 
 | slow_passives_fast | `build/run/pfd_start-slow_passives_fast` | 0 | 10 | 3.8 | 67 | 29 |
 | fast_passives_slow | `build/run/pfd_start-fast_passives_slow` | 0 | 8 | 1.8 | 89 | 23 |
 
-The runs at slow and fast were made with `RW` at 18 µm and without the pump's `CK`, before the wide threshold was moved, and neither part takes part in the start. Every start state reaches its steady pulses by the second `ref` edge at every corner and crossing, within 5 ps of the idle copy, with one exception. At slow_cold, the operating-point start with `fb` 0.4 ns late still has a 2.76 ns `dn` pulse in the second window and is steady only from the third `ref` edge. The operating point there leaves both flops part-way set (a 4.1 ns `dn` pulse in the first window), and the hold does not cover the late `fb` edge after the first reset. This case stays in the bench as a miss (`start_failures = 1` at slow_cold). The charge differs for a few cycles after a first pulse longer than 1 ns, because the pump needs more than one cycle to settle after such a pulse (see the pump note). In the cell without the hold (an earlier `pfd_start` run at fast with the 0.2 ns offsets only, whose folder has since been overwritten), the `dn` start with `fb` 0.2 ns late and the `up` start with `fb` 0.2 ns early stayed in the wrong branch, with `dn` 6.39 ns and `up` 6.31 ns wide in every later window.
+The runs at slow and fast were made with `RW` at 18 µm and without the pump's `CK`, before the wide threshold was moved, and neither part takes part in the start. Every start state reaches its steady pulses by the second `ref` edge at every corner and crossing, within 5 ps of the idle copy, with one exception. At slow_cold, the operating-point start with `fb` 0.4 ns late still has a 2.76 ns `dn` pulse in the second window and is steady only from the third `ref` edge. Its first window has a 4.1 ns `dn` pulse and a 1.6 ns `up` pulse, so the operating point there starts with `dn` set, and why the second window still holds a long `dn` pulse has not been traced. This case stays in the bench as a miss (`start_failures = 1` at slow_cold). The charge differs for a few cycles after a first pulse longer than 1 ns, because the pump needs more than one cycle to settle after such a pulse (see the pump note). In the cell without the hold (an earlier `pfd_start` run at fast with the 0.2 ns offsets only, whose folder has since been overwritten), the `dn` start with `fb` 0.2 ns late and the `up` start with `fb` 0.2 ns early stayed in the wrong branch, with `dn` 6.39 ns and `up` 6.31 ns wide in every later window.
 
 A loop deck therefore needs no `.ic` on the detector for starting errors up to 0.4 ns, except at slow_cold with `fb` late, where one extra cycle passes before the pulses are steady. For an offset larger than the hold, a start in the wrong branch is the ordinary ambiguity of a tristate detector, and in a closed loop it costs one slipped cycle.
 
