@@ -93,6 +93,8 @@ Mismatch samples come from `signoff sim signoff/menflat.toml pump --corner typic
 
 The specification's limit is 5%.
 
+The planted fault `replica_finger` (the replica sink drawn with 14 fingers in place of 15) was applied to a copy of the project and run the same way. Every one of the 30 samples missed the row, from 5.80 to 7.86%.
+
 The same figures from `cp_currents` (runs `build/run/cp_currents-CORNER`), with the source's overdrive from the operating point at the top code and tune 0.9 V. Vov is the source's Vsg − |Vth|, Vdsat is the model's `vdss`, and Vsd is measured from `vdd`, header included.
 
 | Corner | Worst mismatch (%) | Vov (mV) | Vdsat (mV) | Vsd (mV) |
