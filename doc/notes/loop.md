@@ -113,7 +113,9 @@ also shows the slow divider miss: fb falls 4 to 5 ns further behind each cycle, 
 the miss that the tuning bench reports (`divider_range`). To test the rest, the slow run was repeated from a
 scratch copy of the bench with the old `.ic` on the PFD's flop nodes (`build/run/slow-pfdic`, never committed):
 the settling run then gives lock_error_pct 1.108 from 1319 ps (final 14.6 ps, 1.1 min), and the
-transistor run count_error −5, correction_sign 0 and power_mw 7.41 (6.0 min), from the same divider miss.
+transistor run count_error −5, correction_sign 0 and power_mw 7.41 (6.0 min), from the same divider miss. The
+typical whole run from the same scratch copy (`build/run/typical-pfdic`, band 7, 0.656 V) gives lock_error_pct 1.091
+from 1215 ps, count_error 0, correction_sign 1 and power_mw 10.23 in 30.9 min, as the earlier whole run did.
 
 ## Failures met
 
