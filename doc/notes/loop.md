@@ -117,6 +117,12 @@ transistor run count_error −5, correction_sign 0 and power_mw 7.41 (6.0 min), 
 typical whole run from the same scratch copy (`build/run/typical-pfdic`, band 7, 0.656 V) gives lock_error_pct 1.091
 from 1215 ps, count_error 0, correction_sign 1 and power_mw 10.23 in 30.9 min, as the earlier whole run did.
 
+The stand-in was checked against that whole run. The settling run at typical from the same scratch copy
+(`build/run/typical-two-pfdic`, divider delay 941 ps) starts from 1219 ps against 1215 ps, and its error stays
+within 44 ps (3.6% of the initial error, at cycle 4) of the whole run's over all 120 cycles. It ends at +5.9 ps
+where the transistors end at −7.0 ps, so its lock_error_pct is 0.49 against 1.09. The difference at the end is the
+static offset of the fb edge, which the stand-in does not model.
+
 ## Failures met
 
 - Without `.ic`, the operating point leaves the PFD's dynamic flops set. At fast dn alone is set: tune falls from
