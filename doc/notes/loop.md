@@ -121,7 +121,8 @@ The stand-in was checked against that whole run. The settling run at typical fro
 (`build/run/typical-two-pfdic`, divider delay 941 ps) starts from 1219 ps against 1215 ps, and its error stays
 within 44 ps (3.6% of the initial error, at cycle 4) of the whole run's over all 120 cycles. It ends at +5.9 ps
 where the transistors end at −7.0 ps, so its lock_error_pct is 0.49 against 1.09. The difference at the end is the
-static offset of the fb edge, which the stand-in does not model.
+static offset of the fb edge, which the stand-in does not model. Its transistor run gives count_error 0,
+correction_sign 1 (−44.9 mV against the twin) and power_mw 10.24, in 5.0 min with the two runs side by side.
 
 ## Failures met
 
