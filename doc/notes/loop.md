@@ -113,7 +113,16 @@ also shows the slow divider miss: fb falls 4 to 5 ns further behind each cycle, 
 the miss that the tuning bench reports (`divider_range`). To test the rest, the slow run was repeated from a
 scratch copy of the bench with the old `.ic` on the PFD's flop nodes (`build/run/slow-pfdic`, never committed):
 the settling run then gives lock_error_pct 1.108 from 1319 ps (final 14.6 ps, 1.1 min), and the
-transistor run count_error −5, correction_sign 0 and power_mw 7.41 (6.0 min), from the same divider miss.
+transistor run count_error −5, correction_sign 0 and power_mw 7.41 (6.0 min), from the same divider miss. The
+typical whole run from the same scratch copy (`build/run/typical-pfdic`, band 7, 0.656 V) gives lock_error_pct 1.091
+from 1215 ps, count_error 0, correction_sign 1 and power_mw 10.23 in 30.9 min, as the earlier whole run did.
+
+The stand-in was checked against that whole run. The settling run at typical from the same scratch copy
+(`build/run/typical-two-pfdic`, divider delay 941 ps) starts from 1219 ps against 1215 ps, and its error stays
+within 44 ps (3.6% of the initial error, at cycle 4) of the whole run's over all 120 cycles. It ends at +5.9 ps
+where the transistors end at −7.0 ps, so its lock_error_pct is 0.49 against 1.09. The difference at the end is the
+static offset of the fb edge, which the stand-in does not model. Its transistor run gives count_error 0,
+correction_sign 1 (−44.9 mV against the twin) and power_mw 10.24, in 5.0 min with the two runs side by side.
 
 ## Failures met
 
