@@ -87,10 +87,10 @@ and the PFD on the 1.2 V rail are not included, because their delays move ref an
 
 The figures below are from `signoff sim signoff/menflat.toml model --corner CORNER`, one corner at a time, on the
 schematic netlists. The run folders were `build/signoff/menflat.sim.model/spec/model/CORNER` (kept as
-`build/run/signoff-model-typical-1`, `build/run/signoff-model-slow-2` and `build/run/signoff-model-fast-1`). The
-fits are from transistors, and the bandwidth, peaking and supply jitter are from the model. The typical run used
-the bench at commit 8a9f243, which printed fewer of the fits (the typical levels and rejections below are read from
-the files of that run), and the slow and fast runs used commit 9b53ca9.
+`build/run/signoff-model-typical-2`, `build/run/signoff-model-slow-2` and `build/run/signoff-model-fast-1`). The
+fits are from transistors, and the bandwidth, peaking and supply jitter are from the model. The slow and fast runs
+used the bench at commit 9b53ca9 and the typical run commit 6b3c022, which differ only in tidying. An earlier
+typical run at commit 8a9f243 (`build/run/signoff-model-typical-1`) gave the same figures.
 
 | Fit | Typical | Slow | Fast |
 |---|---|---|---|
@@ -116,7 +116,7 @@ the files of that run), and the slow and fast runs used commit 9b53ca9.
 | model.bw_max_mhz | ≤ 6.5 | 5.078 (155.52 MHz lock point) | 5.612 (band 15 at 0.6 V) | 5.973 (band 7 at 0.6 V) |
 | model.peaking_db | ≤ 2.0 | 1.301 (band 14 at 0.6 V) | 1.099 (155.52 MHz lock point) | 1.368 (band 0 at 0.6 V) |
 | model.dj_ps | ≤ 3.0 | 10.75 (50 MHz) | not printed | 8.083 (50 MHz) |
-| Bench wall time (min) | | 15.1 | 14.5 | 15.5 |
+| Bench wall time (min) | | 16.1 | 14.5 | 15.5 |
 
 At slow the divider chain does not divide the 5.0 GHz drive with the regulators' 0.931 V and 0.965 V (fabbuf's
 output swings 0.31 to 0.99 V and tspc1 toggles only now and then), which is the divider miss that the sign-off
