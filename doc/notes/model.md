@@ -154,7 +154,9 @@ through tune 0.6 V in one oscillator run as the band search does, calibrates for
 calibrated bands from 0 to 1.2 V. It then computes the bandwidth at each lock point with each trim code, and checks
 that each band calibrated at one temperature end still reaches its target at the other. The runs below are from
 the schematic, run folder `build/run/trim` (the tt and ss processes in one run, ff in a second after the filter fit
-was mended, see below). Every figure is from the model.
+was mended, see below). Every figure is from the model. The ff process was run once more with the final script
+(`build/run/trim-final`), which also applies the trim rule: the same tables, and 4.18 to 5.86 MHz with the rule's
+code.
 
 Bandwidth (MHz) and peaking (dB) at the calibrated lock points:
 
