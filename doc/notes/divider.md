@@ -105,9 +105,9 @@ Run `divider_chain` at 4.4, 5.0 and 5.6 GHz, holding `tspc2` to `tspc4` in reset
 | slow_cold | 1.012 | 0.028 | 35.0 to 35.6 | 58 to 70 |
 | fast_hot_low | 0.974 | −0.014 | 31.5 to 32.8 | 41 |
 | slow_passives_fast | 0.955 | 0.040 | 36.7 to 38.4 | 60 to 63 |
-| fast_passives_slow | 1.003 | −0.030 | 31.8 to 33.1 | 40 |
+| fast_passives_slow | 1.003 | −0.030 | 31.9 to 33.1 | 40 |
 
-The peak and trough are the highest and lowest levels of ck, div4, div8 and fb over the last 32 ns, the worst of the four signals and three frequencies, against a rail of 0.958 V after the 1 Ω. Overshoot takes some peaks above the rail. The 5.6 GHz case sets the worst levels. These runs had `tspc5` on 1.2 V, except fast_hot_low, which was run again with `tspc5` on vclk after it failed there.
+The peak and trough are the highest and lowest levels of ck, div4, div8 and fb over the last 32 ns, the worst of the four signals and three frequencies, against a rail of 0.958 V after the 1 Ω. Overshoot takes some peaks above the rail. The 5.6 GHz case sets the worst levels. An earlier run of this bench with `tspc5` on 1.2 V failed at fast_hot_low (fb2 at the rate of fb); the runs in the table have it on vclk.
 
 ### cmldiv sensitivity
 
@@ -171,19 +171,19 @@ The output stage meets 60 ps at typical, slow and fast. At slow and −40 °C it
 
 ### Supply currents
 
-Run `divider_chain`, averaged over two fb periods, in mA. vreg feeds `cmldiv` alone. vclk feeds `fabbuf`, `tspc1` to `tspc4` and the `fabdrv` predriver, and vdd the `fabdrv` output stage, `tspc5` (in these runs), the fb load and the 50 µA of `ibias`.
+Run `divider_chain`, averaged over two fb periods, in mA. vreg feeds `cmldiv` alone. vclk feeds `fabbuf`, `tspc1` to `tspc5` and the `fabdrv` predriver, and vdd the `fabdrv` output stage, the fb load and the 50 µA of `ibias`.
 
 | Supply | Frequency | typical | slow | fast |
 |---|---|---|---|---|
 | vreg | 4.4 GHz | 1.73 | 1.65 | 1.79 |
 | vreg | 5.0 GHz | 1.72 | 1.65 | 1.78 |
 | vreg | 5.6 GHz | 1.72 | 1.64 | 1.78 |
-| vclk | 4.4 GHz | 1.63 | 1.52 | 1.75 |
-| vclk | 5.0 GHz | 1.78 | 1.65 | 1.91 |
-| vclk | 5.6 GHz | 1.92 | 1.73 | 2.07 |
-| vdd | 4.4 GHz | 0.57 | 0.56 | 0.63 |
-| vdd | 5.0 GHz | 0.64 | 0.62 | 0.70 |
-| vdd | 5.6 GHz | 0.71 | 0.69 | 0.78 |
+| vclk | 4.4 GHz | 1.64 | 1.53 | 1.75 |
+| vclk | 5.0 GHz | 1.79 | 1.66 | 1.92 |
+| vclk | 5.6 GHz | 1.93 | 1.74 | 2.08 |
+| vdd | 4.4 GHz | 0.56 | 0.55 | 0.62 |
+| vdd | 5.0 GHz | 0.63 | 0.62 | 0.69 |
+| vdd | 5.6 GHz | 0.70 | 0.68 | 0.77 |
 
 ### Delay against supply
 
