@@ -111,7 +111,7 @@ The peak and trough are the highest and lowest levels of ck, div4, div8 and fb o
 
 ### cmldiv sensitivity
 
-Run `cmldiv_range` drives `cmldiv`, loaded by `fabbuf`, at 4.4, 5.0 and 5.6 GHz with 0.23 V a side and lower, for 9 ns from the operating point. It counts the output's sign changes over the last 5 ns and counts the case as dividing when the ratio is 2 and the output swings at least 0.1 V a side, because a stalled output can still ripple at the output rate.
+Run `cmldiv_range` drives `cmldiv`, loaded by `fabbuf`, at 4.4, 5.0 and 5.6 GHz with 0.23 V a side and lower, for 9 ns from the operating point. It counts the output's sign changes over the last 5 ns and counts the case as dividing when the ratio is 2 and the differential output peaks at 0.1 V or more, because a stalled output can still ripple at the output rate.
 
 | Corner | Smallest swing that divides at 4.4 GHz (V a side) | at 5.0 GHz | at 5.6 GHz | Output at 0.23 V and 5.6 GHz, differential peak (V) |
 |---|---|---|---|---|
@@ -119,7 +119,7 @@ Run `cmldiv_range` drives `cmldiv`, loaded by `fabbuf`, at 4.4, 5.0 and 5.6 GHz 
 | slow_cold | 0.08 | 0.06 | 0.04 | 0.28 |
 | slow_passives_fast | 0.18 | 0.14 | 0.14 | 0.22 |
 
-The steps were 0.23, 0.18, 0.14, 0.11, 0.08, 0.06 and 0.04 V, and each figure is the smallest step at which that case and every larger one divided. The sensitivity is worst at the low end of the range and at the slow process and 125 °C, where 0.18 V a side is needed at 4.4 GHz: the design case of 0.23 V has 1.3 times that, and the oscillator's 0.35 V has 1.9 times. At typical the divider works down to 0.11 V a side over the whole range.
+The steps were 0.23, 0.18, 0.14, 0.11, 0.08, 0.06 and 0.04 V, and each figure is the smallest step at which that case and every larger one divided. Of the corners run, the sensitivity is worst at the low end of the range at the slow process and 125 °C, where 0.18 V a side is needed at 4.4 GHz: the design case of 0.23 V has 1.3 times that, and the oscillator's 0.35 V has 1.9 times. At typical the divider works down to 0.11 V a side over the whole range.
 
 ### Input capacitance
 
