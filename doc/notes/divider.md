@@ -199,7 +199,7 @@ Run `divider_supply` holds vreg and vclk at 1.0 V, the regulators' target, with 
 | fabric path on vdd (ps/mV) | −0.065 | −0.085 | −0.050 |
 | feedback path on vdd (ps/mV) | 0 | 0.005 | 0 |
 
-At slow, 10 mV pk-pk on vdd moves clk_fab by 0.85 ps pk-pk, inside 1 ps. The feedback path is now twice as long as the fabric path, because each feedback stage is clocked through the two inverters of `qb`, and it carries 2.6 to 2.7 times the fabric path's vclk sensitivity. Inside the loop bandwidth the vclk ripple therefore reaches clk_fab as |d_fabric − H·d_feedback|, which is 1.48 ps/mV at typical and 1.75 ps/mV at slow with H = 1, and more where H peaks. The typical run had `tspc5` on 1.2 V, the slow and fast runs on vclk; `tspc5` is on neither path.
+At slow, 10 mV pk-pk on vdd moves clk_fab by 0.85 ps pk-pk, inside 1 ps. The feedback path is now twice as long as the fabric path, because each feedback stage is clocked through the two inverters of `qb`, and it carries 2.6 to 2.7 times the fabric path's vclk sensitivity. Inside the loop bandwidth the vclk ripple therefore reaches clk_fab as |d_fabric − H·d_feedback|, which is 1.48 ps/mV at typical and 1.75 ps/mV at slow with H = 1, and more where H peaks.
 ### Sign-off tuning at slow
 
 `MENFLAT_WORKERS=1 signoff sim signoff/menflat.toml tuning --corner slow` (schematic, run folder `build/signoff/menflat.sim.tuning/spec/tuning/slow`) swept all 16 band codes with the first loop's regulators and bias cell, whose vreg sat near 0.94 V and vclk near 0.97 V, with the tank swinging about 0.25 V a side. It gave `divide_errors` = 2 against 28 in the first loop: codes 2 and 3 at tune 0.3 V each had one feedback period of 31 oscillator periods. Both are the first divide point, which starts 10 ns after the run. fb was 21 ps early on that period, because the `fabbuf` delay was still settling with vreg (see Problems found and fixes). Every later point, including every point at 0.6 and 0.9 V, counted 32.
