@@ -202,7 +202,7 @@ Run `divider_supply` holds vreg and vclk at 1.0 V, the regulators' target, with 
 At slow, 10 mV pk-pk on vdd moves clk_fab by 0.85 ps pk-pk, inside 1 ps. The feedback path is now twice as long as the fabric path, because each feedback stage is clocked through the two inverters of `qb`, and it carries 2.6 to 2.7 times the fabric path's vclk sensitivity. Inside the loop bandwidth the vclk ripple therefore reaches clk_fab as |d_fabric − H·d_feedback|, which is 1.48 ps/mV at typical and 1.75 ps/mV at slow with H = 1, and more where H peaks.
 ### Sign-off tuning at slow
 
-`MENFLAT_WORKERS=1 signoff sim signoff/menflat.toml tuning --corner slow` (schematic, run folder `build/signoff/menflat.sim.tuning/spec/tuning/slow`) swept all 16 band codes with the first loop's regulators and bias cell, whose vreg sat near 0.94 V and vclk near 0.97 V, with the tank swinging about 0.25 V a side. It gave `divide_errors` = 2 against 28 in the first loop: codes 2 and 3 at tune 0.3 V each had one feedback period of 31 oscillator periods. Both are the first divide point, which starts 10 ns after the run. fb was 21 ps early on that period, because the `fabbuf` delay was still settling with vreg (see Problems found and fixes). Every later point, including every point at 0.6 and 0.9 V, counted 32.
+`MENFLAT_WORKERS=1 signoff sim signoff/menflat.toml tuning --corner slow` (schematic, run folder `build/signoff/menflat.sim.tuning/spec/tuning/slow`) swept all 16 band codes with the first loop's regulators and bias cell, whose vreg sat near 0.94 V and vclk near 0.97 V, with the tank swinging about 0.25 V a side. It gave `divide_errors` = 2 against 28 in the first loop: codes 2 and 3 at tune 0.3 V each had one feedback period of 31 oscillator periods. Both are the first divide point, which starts 10 ns after the run. On code 2, fb was 21 ps early on that period, because the `fabbuf` delay was still settling with vreg (see Problems found and fixes). Every later point, including every point at 0.6 and 0.9 V, counted 32.
 
 ## Problems found and fixes
 
@@ -222,7 +222,7 @@ At slow, 10 mV pk-pk on vdd moves clk_fab by 0.85 ps pk-pk, inside 1 ps. The fee
 
 ## Open items
 
-- `divider_range` at slow: 2 of 48 points miscount by one in the sign-off `tuning` run, from the `fabbuf` delay drifting by up to 21 ps per fb period while the first loop's vreg settles after start. A gate bias with a shorter time constant that keeps the clock's swing at slow and 5.6 GHz (10 kΩ, or 5 kΩ with larger split-gate devices) is the next step. The redesigned regulators, which hold vreg within 1%, also shorten the settling.
+- `divider_range` at slow: 2 of 48 points miscount by one in the sign-off `tuning` run, from the `fabbuf` delay drifting by up to 21 ps per fb period while the first loop's vreg settles after start. A gate bias with a shorter time constant that keeps the clock's swing at slow and 5.6 GHz (10 kΩ, or 5 kΩ with larger split-gate devices) is the next step. The redesigned regulators, which hold vreg within 1%, may also shorten the settling.
 - The feedback path carries 2.4 to 2.8 ps/mV of vclk against 0.74 to 1.03 ps/mV for the fabric path (`divider_supply`). Inside the loop bandwidth the two no longer cancel as they did in the first loop, where the figures were 2.1 and 1.45 ps/mV, and the supply jitter budget must take |d_fabric − H·d_feedback| from the new figures at each corner. A shorter feedback path (the `q` inverter instead of the `qb` pair in `tspc2` to `tspc4`) would need a second cell or a chain that counts down with a set instead of a reset, and was not tried.
 - The `fabdrv` output stage falls in 67 ps at the slow process and −40 °C, a crossing, against 60 ps at slow.
 - The `fabdrv` output PMOS, whose gate goes only to vclk, leaks up to 38 µA from vdd at the fast process and 125 °C.
