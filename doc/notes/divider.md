@@ -105,13 +105,13 @@ Run `divider_chain` at 4.4, 5.0 and 5.6 GHz, holding `tspc2` to `tspc4` in reset
 | slow_cold | 1.012 | 0.028 | 35.0 to 35.6 | 58 to 70 |
 | fast_hot_low | 0.974 | −0.014 | 31.5 to 32.8 | 41 |
 | slow_passives_fast | 0.955 | 0.040 | 36.7 to 38.4 | 60 to 63 |
-| fast_passives_slow | 1.003 | −0.030 | 31.8 to 33.1 | 40 |
+| fast_passives_slow | 1.003 | −0.030 | 31.9 to 33.1 | 40 |
 
-The peak and trough are the highest and lowest levels of ck, div4, div8 and fb over the last 32 ns, the worst of the four signals and three frequencies, against a rail of 0.958 V after the 1 Ω. Overshoot takes some peaks above the rail. The 5.6 GHz case sets the worst levels. These runs had `tspc5` on 1.2 V, except fast_hot_low, which was run again with `tspc5` on vclk after it failed there.
+The peak and trough are the highest and lowest levels of ck, div4, div8 and fb over the last 32 ns, the worst of the four signals and three frequencies, against a rail of 0.958 V after the 1 Ω. Overshoot takes some peaks above the rail. The 5.6 GHz case sets the worst levels. An earlier run of this bench with `tspc5` on 1.2 V failed at fast_hot_low (fb2 at the rate of fb); the runs in the table have it on vclk.
 
 ### cmldiv sensitivity
 
-Run `cmldiv_range` drives `cmldiv`, loaded by `fabbuf`, at 4.4, 5.0 and 5.6 GHz with 0.23 V a side and lower, for 9 ns from the operating point. It counts the output's sign changes over the last 5 ns and counts the case as dividing when the ratio is 2 and the output swings at least 0.1 V a side, because a stalled output can still ripple at the output rate.
+Run `cmldiv_range` drives `cmldiv`, loaded by `fabbuf`, at 4.4, 5.0 and 5.6 GHz with 0.23 V a side and lower, for 9 ns from the operating point. It counts the output's sign changes over the last 5 ns and counts the case as dividing when the ratio is 2 and the differential output peaks at 0.1 V or more, because a stalled output can still ripple at the output rate.
 
 | Corner | Smallest swing that divides at 4.4 GHz (V a side) | at 5.0 GHz | at 5.6 GHz | Output at 0.23 V and 5.6 GHz, differential peak (V) |
 |---|---|---|---|---|
@@ -119,7 +119,7 @@ Run `cmldiv_range` drives `cmldiv`, loaded by `fabbuf`, at 4.4, 5.0 and 5.6 GHz 
 | slow_cold | 0.08 | 0.06 | 0.04 | 0.28 |
 | slow_passives_fast | 0.18 | 0.14 | 0.14 | 0.22 |
 
-The steps were 0.23, 0.18, 0.14, 0.11, 0.08, 0.06 and 0.04 V, and each figure is the smallest step at which that case and every larger one divided. The sensitivity is worst at the low end of the range and at the slow process and 125 °C, where 0.18 V a side is needed at 4.4 GHz: the design case of 0.23 V has 1.3 times that, and the oscillator's 0.35 V has 1.9 times. At typical the divider works down to 0.11 V a side over the whole range.
+The steps were 0.23, 0.18, 0.14, 0.11, 0.08, 0.06 and 0.04 V, and each figure is the smallest step at which that case and every larger one divided. Of the corners run, the sensitivity is worst at the low end of the range at the slow process and 125 °C, where 0.18 V a side is needed at 4.4 GHz: the design case of 0.23 V has 1.3 times that, and the oscillator's 0.35 V has 1.9 times. At typical the divider works down to 0.11 V a side over the whole range.
 
 ### Input capacitance
 
@@ -171,19 +171,19 @@ The output stage meets 60 ps at typical, slow and fast. At slow and −40 °C it
 
 ### Supply currents
 
-Run `divider_chain`, averaged over two fb periods, in mA. vreg feeds `cmldiv` alone. vclk feeds `fabbuf`, `tspc1` to `tspc4` and the `fabdrv` predriver, and vdd the `fabdrv` output stage, `tspc5` (in these runs), the fb load and the 50 µA of `ibias`.
+Run `divider_chain`, averaged over two fb periods, in mA. vreg feeds `cmldiv` alone. vclk feeds `fabbuf`, `tspc1` to `tspc5` and the `fabdrv` predriver, and vdd the `fabdrv` output stage, the fb load and the 50 µA of `ibias`.
 
 | Supply | Frequency | typical | slow | fast |
 |---|---|---|---|---|
 | vreg | 4.4 GHz | 1.73 | 1.65 | 1.79 |
 | vreg | 5.0 GHz | 1.72 | 1.65 | 1.78 |
 | vreg | 5.6 GHz | 1.72 | 1.64 | 1.78 |
-| vclk | 4.4 GHz | 1.63 | 1.52 | 1.75 |
-| vclk | 5.0 GHz | 1.78 | 1.65 | 1.91 |
-| vclk | 5.6 GHz | 1.92 | 1.73 | 2.07 |
-| vdd | 4.4 GHz | 0.57 | 0.56 | 0.63 |
-| vdd | 5.0 GHz | 0.64 | 0.62 | 0.70 |
-| vdd | 5.6 GHz | 0.71 | 0.69 | 0.78 |
+| vclk | 4.4 GHz | 1.64 | 1.53 | 1.75 |
+| vclk | 5.0 GHz | 1.79 | 1.66 | 1.92 |
+| vclk | 5.6 GHz | 1.93 | 1.74 | 2.08 |
+| vdd | 4.4 GHz | 0.56 | 0.55 | 0.62 |
+| vdd | 5.0 GHz | 0.63 | 0.62 | 0.69 |
+| vdd | 5.6 GHz | 0.70 | 0.68 | 0.77 |
 
 ### Delay against supply
 
@@ -199,10 +199,10 @@ Run `divider_supply` holds vreg and vclk at 1.0 V, the regulators' target, with 
 | fabric path on vdd (ps/mV) | −0.065 | −0.085 | −0.050 |
 | feedback path on vdd (ps/mV) | 0 | 0.005 | 0 |
 
-At slow, 10 mV pk-pk on vdd moves clk_fab by 0.85 ps pk-pk, inside 1 ps. The feedback path is now twice as long as the fabric path, because each feedback stage is clocked through the two inverters of `qb`, and it carries 2.6 to 2.7 times the fabric path's vclk sensitivity. Inside the loop bandwidth the vclk ripple therefore reaches clk_fab as |d_fabric − H·d_feedback|, which is 1.48 ps/mV at typical and 1.75 ps/mV at slow with H = 1, and more where H peaks. The typical run had `tspc5` on 1.2 V, the slow and fast runs on vclk; `tspc5` is on neither path.
+At slow, 10 mV pk-pk on vdd moves clk_fab by 0.85 ps pk-pk, inside 1 ps. The feedback path is now twice as long as the fabric path, because each feedback stage is clocked through the two inverters of `qb`, and it carries 2.6 to 2.7 times the fabric path's vclk sensitivity. Inside the loop bandwidth the vclk ripple therefore reaches clk_fab as |d_fabric − H·d_feedback|, which is 1.48 ps/mV at typical and 1.75 ps/mV at slow with H = 1, and more where H peaks.
 ### Sign-off tuning at slow
 
-`MENFLAT_WORKERS=1 signoff sim signoff/menflat.toml tuning --corner slow` (schematic, run folder `build/signoff/menflat.sim.tuning/spec/tuning/slow`) swept all 16 band codes with the first loop's regulators and bias cell, whose vreg sat near 0.94 V and vclk near 0.97 V, with the tank swinging about 0.25 V a side. It gave `divide_errors` = 2 against 28 in the first loop: codes 2 and 3 at tune 0.3 V each had one feedback period of 31 oscillator periods. Both are the first divide point, which starts 10 ns after the run. fb was 21 ps early on that period, because the `fabbuf` delay was still settling with vreg (see Problems found and fixes). Every later point, including every point at 0.6 and 0.9 V, counted 32.
+`MENFLAT_WORKERS=1 signoff sim signoff/menflat.toml tuning --corner slow` (schematic, run folder `build/signoff/menflat.sim.tuning/spec/tuning/slow`) swept all 16 band codes with the first loop's regulators and bias cell, whose vreg sat near 0.94 V and vclk near 0.97 V, with the tank swinging about 0.25 V a side. It gave `divide_errors` = 2 against 28 in the first loop: codes 2 and 3 at tune 0.3 V each had one feedback period of 31 oscillator periods. Both are the first divide point, which starts 10 ns after the run. On code 2, fb was 21 ps early on that period, because the `fabbuf` delay was still settling with vreg (see Problems found and fixes). Every later point, including every point at 0.6 and 0.9 V, counted 32.
 
 ## Problems found and fixes
 
@@ -222,7 +222,7 @@ At slow, 10 mV pk-pk on vdd moves clk_fab by 0.85 ps pk-pk, inside 1 ps. The fee
 
 ## Open items
 
-- `divider_range` at slow: 2 of 48 points miscount by one in the sign-off `tuning` run, from the `fabbuf` delay drifting by up to 21 ps per fb period while the first loop's vreg settles after start. A gate bias with a shorter time constant that keeps the clock's swing at slow and 5.6 GHz (10 kΩ, or 5 kΩ with larger split-gate devices) is the next step. The redesigned regulators, which hold vreg within 1%, also shorten the settling.
+- `divider_range` at slow: 2 of 48 points miscount by one in the sign-off `tuning` run, from the `fabbuf` delay drifting by up to 21 ps per fb period while the first loop's vreg settles after start. A gate bias with a shorter time constant that keeps the clock's swing at slow and 5.6 GHz (10 kΩ, or 5 kΩ with larger split-gate devices) is the next step. The redesigned regulators, which hold vreg within 1%, may also shorten the settling.
 - The feedback path carries 2.4 to 2.8 ps/mV of vclk against 0.74 to 1.03 ps/mV for the fabric path (`divider_supply`). Inside the loop bandwidth the two no longer cancel as they did in the first loop, where the figures were 2.1 and 1.45 ps/mV, and the supply jitter budget must take |d_fabric − H·d_feedback| from the new figures at each corner. A shorter feedback path (the `q` inverter instead of the `qb` pair in `tspc2` to `tspc4`) would need a second cell or a chain that counts down with a set instead of a reset, and was not tried.
 - The `fabdrv` output stage falls in 67 ps at the slow process and −40 °C, a crossing, against 60 ps at slow.
 - The `fabdrv` output PMOS, whose gate goes only to vclk, leaks up to 38 µA from vdd at the fast process and 125 °C.
