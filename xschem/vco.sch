@@ -40,7 +40,7 @@ C {lab_pin.sym} 820 270 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 780 300 0 0 {name=l20 lab=nbias}
 C {lab_pin.sym} 820 330 0 0 {name=l25 lab=vss}
 C {lab_pin.sym} 820 300 0 0 {name=l26 lab=vss}
-T {filter: 1200 um2 of gate, about 14 pF, corner near 70 kHz} 850 240 0 0 0.2 0.2 {}
+T {filter: 1200 um2 of gate, about 16 pF, corner 54 to 70 kHz} 850 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 600 0 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=l21 lab=outp}
 C {lab_pin.sym} 600 30 0 0 {name=l22 lab=vss}

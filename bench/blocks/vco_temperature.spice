@@ -33,8 +33,6 @@ let nt = length(tunes)
 let itemp = 0
 while itemp < 3
   let tc = temps[itemp]
-  * circuit temperature for this pass
-  option temp = $&tc
   let ic = 0
   while ic < nc
     let code = codes[ic]
@@ -52,6 +50,8 @@ while itemp < 3
       let tv = tunes[it]
       alterparam tune = $&tv
       reset
+      * set the temperature after the reset, which reloads the header's own
+      option temp = $&tc
 
       * start-up, then 15 cycles
       tran 4p 7.6n 0 4p

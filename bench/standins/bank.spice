@@ -1,7 +1,7 @@
 * bank stand-in
 * A phase integrator with a linear tuning law: top frequency, step a code and Kvco.
 .subckt bank outp outn tune band3 band2 band1 band0 vreg vdd vss
-.param ftop=5.35e9 fstep=48e6 kvco=200e6 swing=0.5
+.param ftop=5.29e9 fstep=35e6 kvco=223e6 swing=0.45
 bcode code 0 v='8*(v(band3)>0.6) + 4*(v(band2)>0.6) + 2*(v(band1)>0.6) + (v(band0)>0.6)'
 gphase 0 phase cur='(time>0)*6.283185307*(ftop - fstep*v(code) + kvco*(v(tune)-0.6))'
 cphase phase 0 1

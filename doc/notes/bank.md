@@ -15,116 +15,104 @@ The bank is the tank capacitance of the oscillator. It holds an always-tuned bas
 
 | Part | Devices | Size | Reason |
 |---|---|---|---|
-| Base varactor | MV1, MV2, sg13_lv_pmos | 17 µm / 0.5 µm | sets Kvco of code 0 near 200 MHz/V |
-| Fixed capacitor | CF1, cap_cmim between outp and outn | 17.49 µm square, 460 fF | puts code 0 at 5.28 GHz with tune at 0.6 V |
-| Switched MIM | CSnA, CSnB | 5.19 µm square a unit (40 fF) | about 45 MHz a step |
-| Series switch | MSn, sg13_lv_nmos | 12 µm a unit | 55 Ω a unit, Q about 14 at 5 GHz |
+| Base varactor | MV1, MV2, sg13_lv_pmos | 33 µm / 0.5 µm, 12 fingers | sets Kvco near 210 MHz/V, and at this width it holds the slope near tune 0.6 V (see below) |
+| Fixed capacitor | CF1, cap_cmim between outp and outn | 8.1 µm square, about 98 fF | puts code 0 near 5.3 GHz at typical with tune at 0.6 V |
+| Switched MIM | CSnA, CSnB | 5.19 µm square a unit (40 fF) | about 35 MHz a step |
+| Series switch | MSn, sg13_lv_nmos | 24 µm a unit | 27 Ω a unit, Q about 29 at 5 GHz, so that the bank's loss stays small beside the coil's |
 | Pull-downs | MDnA, MDnB | 0.5 µm | hold the switch sources at vss while the bit is set |
-| Park resistors | RUnA, RUnB, rppd | 0.5 µm × 6.7 µm a unit, about 3.5 kΩ | park the open switch at vss and load the tank (see below) |
-| Bit varactors | MVnA, MVnB | 0.75 µm / 0.5 µm a unit | make dC/dV grow as C^1.5 |
+| Park resistors | RUnA, RUnB, rppd | 0.5 µm × 27 µm a unit, about 14 kΩ | hold the open switch at vss (see below) |
+| Bit varactors | MVnA, MVnB | 0.5 µm / 0.5 µm a unit | make dC/dV grow with C so that Kvco stays flat |
 | Tune gate | MTnN, MTnP | 1 µm | pass tune to the varactor gates while the bit is set |
 | Park switch | MPn, sg13_lv_pmos | 1 µm | hold the varactor gates at vreg while the bit is clear |
 | Inverter | MInP, MInN | 1 µm, 0.5 µm | complement for the tune gate |
 | Wire estimate | CW1, CW2, cparasitic | 20 fF a side | bank wiring and n-well, until the bank is drawn |
 
-Every varactor is a PMOS with its source, drain and n-well tied to a tank node and its gate on tune (base) or on its bit's gate node. The gate node sees tune when the bit is set and vreg when it is parked. This is the reverse of the orientation with the tied node on tune. The reason is the C-V curve of sg13_lv_pmos at 5 GHz, taken in a scratch AC sweep and averaged over a 0.35 V swing. It has an inversion edge at a gate-to-well voltage of about −0.35 V and an accumulation edge near +0.85 V, and it is flat in between. With the tied node on tune and the gate on the tank, the bias is 1.0 V − tune, so tune 0.3 to 0.9 V lands on the flat foot of the accumulation edge. There, the slope at tune 0.8 V is only about 0.45 of the slope at 0.6 V, and most of the tuning lies below 0.3 V. With the gate on tune, the bias is tune − vreg, and the inversion edge is centred near tune 0.6 to 0.65 V. Both biases are referred to vreg, so the loop filter (returned to vreg) holds the varactors still when vreg moves. A parked varactor sits at 0 V bias, in depletion.
+Every varactor is a PMOS with its source, drain and n-well tied to a tank node and its gate on tune (base) or on its bit's gate node. The gate node sees tune when the bit is set and vreg when it is parked. The small-signal C-V curve of sg13_lv_pmos at 5 GHz with the well at 1.0 V (scratch AC sweep, typical and slow) falls from its inversion value to its depletion value between gate voltages of about 0.45 and 0.8 V, with half of the step near 0.62 V. With the gate on tune, the bias is tune − vreg, so the edge sits in the middle of the tune range. Both biases are referred to vreg, so the loop filter (returned to vreg) holds the varactors still when vreg moves. A parked varactor sits at 0 V bias, in depletion.
 
-Under the oscillation swing a varactor's large-signal slope falls as the swing grows, roughly as swing^−0.75 in these runs. The swing of an NMOS-only pair falls with frequency, because the coil's parallel resistance falls as f². In the first cut, code 0 swung 0.53 V and code 15 0.35 V, and this alone made Kvco rise from code 0 to code 15 by more than C^1.5 asks for. The park resistors fix this. While a bit is open, its resistor loads the tank through the open MIM. The loss grows with the number of open bits, so it is largest at the high bands, where the coil is best. The swing is now 0.34 to 0.36 V over all 16 codes at typical, and the bit varactors can follow the C^1.5 rule as planned.
+The swing now comes from the tail current alone and is 0.38 to 0.52 V a side (see `doc/notes/vco.md`). It is larger on the low codes, where the coil's Q is higher, and a varactor's large-signal slope falls as the swing grows. The bit varactors are therefore smaller than a plain C^1.5 rule would make them. The tuned varactor grows by 1.23 times from code 0 to code 15, and the smaller swing of the high codes supplies the rest.
 
-The tune net sees only the varactor gates and the leakage of the off gates. At tune 0.6 V the gates add about 130 fF at code 0 and 215 fF at code 15, returned through the tank and the coil to vreg. This is an estimate from the C-V sweep of sg13_lv_pmos, and the filter's 1.4 pF shunt capacitor has to include it.
+A larger swing also widens the varactor's edge and moves it towards higher tune. With a 21 µm base varactor and 0.9 µm bit units, the first sizing for the larger swing, Kvco at 0.6 V was only 125 to 169 MHz/V at typical, rising by 1.3 times towards 0.8 V (scratch run, not kept). With a 33 µm base varactor and 0.5 µm units the slope is centred again and nearly flat from 0.5 to 0.8 V.
+
+While a bit is open, its switch nodes connect to the tank only through the MIM capacitors. Left floating, or held only by a weak device, they are pumped below ground by the swing through the switch's junctions and channel, and their level follows the swing. That turned every change of swing into a change of the switch's junction capacitance. The park resistors hold these nodes. At 14 kΩ a unit they cost about a quarter of the loss of the old 3.5 kΩ resistors, and only on the low codes, where the margin is largest, so they no longer set the swing.
+
+The tune net sees only the varactor gates and the leakage of the off gates. At tune 0.6 V the gates add about 290 fF at code 0 and 360 fF at code 15 (130 and 215 fF before the base varactor grew), returned through the tank and the coil to vreg. This is an estimate from the C-V sweep of sg13_lv_pmos, and the filter's 1.4 pF shunt capacitor has to include it.
 
 ## Results
 
-All figures come from schematic runs (`bench/blocks/vco_tuning.spice`, with `vco`, `bank`, the coil and 30 fF a side for the divider input), at 4 ps steps with trap integration. Each point counts 15 cycles after 4 ns of start-up. Kvco at a tune voltage is the slope over ±50 mV around it. The run folders are `build/run/vco_tuning-CORNER-a` (codes 0 to 7) and `build/run/vco_tuning-CORNER-b` (codes 8 to 15). The two halves ran in parallel with the corner header and the two netlists only, because the other leaves were not all present yet. Later the whole bench ran at each corner through `python3 -m menflat.run` (`build/run/vco_tuning-typical`, `-slow` and `-fast`) and gave identical figures.
+All figures are from the schematic. Two kinds of run give them.
 
-| Corner | Range, tune 0.3 to 0.9 V (GHz) | Band step at 0.6 V (MHz) | Smallest overlap (MHz) | Kvco at 0.6 V (MHz/V) | Kvco ratio | Smallest Kvco(0.45 or 0.8) / Kvco(0.6) |
+The sign-off sweep is `MENFLAT_WORKERS=2 signoff sim signoff/menflat.toml tuning --corner CORNER`, whose folder `build/signoff/menflat.sim.tuning/spec/tuning/CORNER` was copied to `build/run/signoff-tuning-CORNER` after each corner. Its deck holds this branch's regulators, bias cell and dividers, which are the old ones. vreg there is the old regulator's output and not the 1.00 V ±1% of the redesigned regulators, so its varactor bias tune − vreg differs from the block bench, most at slow.
+
+The block bench is `bench/blocks/vco_tuning.spice` with vreg held at 1.0 V, run in two halves of eight codes (folders `build/run/vco_tuning-CORNER-a` and `-b`). Kvco at a tune voltage is the slope over ±50 mV around it.
+
+| Run | Range, tune 0.3 to 0.9 V (GHz) | Smallest overlap (MHz) | Kvco at 0.6 V (MHz/V) | Kvco ratio | Kvco(0.45) / Kvco(0.6) | Kvco(0.8) / Kvco(0.6) | Divider errors |
+|---|---|---|---|---|---|---|---|
+| sign-off, typical | 4.716 to 5.359 | 88.9 | 220 to 227 | 1.030 | 0.76 to 0.87 | 1.00 to 1.09 | 0 |
+| sign-off, slow | 4.773 to 5.506 | 92.6 | 256 to 259 | 1.014 | 0.80 to 0.90 | 0.84 to 0.87 | 41 of 48 |
+| sign-off, fast | 4.638 to 5.193 | 78.0 | 179 to 197 | 1.100 | 0.70 to 0.80 | 1.11 to 1.32 | 0 |
+| block, typical | 4.708 to 5.345 | 150.0 | 216 to 225 | 1.043 | 0.81 to 0.90 | 0.99 to 1.09 | |
+| block, slow | 4.723 to 5.421 | 150.7 | 220 to 229 | 1.041 | 0.78 to 0.88 | 0.95 to 1.02 | |
+| block, fast | 4.672 to 5.242 | 144.7 | 206 to 219 | 1.062 | 0.80 to 0.87 | 1.05 to 1.20 | |
+
+The span from 4.85 to 5.10 GHz is reached at every corner, with at least 93 MHz to spare at the top (fast) and 135 MHz at the bottom (slow) in the sign-off runs. The drawn bank's wiring will lower the whole table, so the top end at fast is the one to watch. The divider errors at slow are the old divider chain's, which stops above about 4.85 GHz on the old regulator's vreg (its pending row), and the bank now spends more of its range above that frequency at slow than before. The swing over the block runs is 0.421 to 0.472 V at typical, 0.379 to 0.443 V at slow and 0.451 to 0.487 V at fast, and the highest drain voltage is 1.51 V (fast, code 0).
+
+Kvco at 0.45 V falls below 0.85 of its 0.6 V value on the high codes: 0.81 at typical, 0.78 at slow and 0.80 at fast in the block runs, against 0.72 to 0.78 before. Kvco at 0.8 V is at least 0.95 of it everywhere.
+
+### Kvco over temperature
+
+The block bench `bench/blocks/vco_temperature.spice` (typical process and passives, 1.2 V, vreg 1.0 V) gives Kvco in MHz/V at tune 0.45, 0.6 and 0.8 V for every code at −40, 27 and 125 °C (folders `build/run/vco_temperature-typical-a` and `-b`, codes 0 to 7 and 8 to 15).
+
+| Code | -40 °C, tune 0.45 / 0.6 / 0.8 V | 27 °C, tune 0.45 / 0.6 / 0.8 V | 125 °C, tune 0.45 / 0.6 / 0.8 V |
+|---|---|---|---|
+| 0 | 200 / 223 / 231 | 203 / 225 / 223 | 190 / 236 / 229 |
+| 1 | 199 / 223 / 232 | 201 / 225 / 225 | 187 / 234 / 230 |
+| 2 | 198 / 222 / 233 | 199 / 224 / 226 | 184 / 231 / 230 |
+| 3 | 197 / 222 / 234 | 197 / 224 / 228 | 181 / 229 / 231 |
+| 4 | 197 / 222 / 234 | 194 / 223 / 228 | 178 / 227 / 230 |
+| 5 | 196 / 222 / 235 | 193 / 222 / 230 | 175 / 225 / 231 |
+| 6 | 195 / 223 / 235 | 191 / 222 / 231 | 171 / 222 / 231 |
+| 7 | 194 / 223 / 236 | 189 / 221 / 232 | 168 / 220 / 231 |
+| 8 | 194 / 222 / 234 | 188 / 220 / 231 | 165 / 217 / 230 |
+| 9 | 193 / 223 / 235 | 186 / 220 / 232 | 162 / 215 / 230 |
+| 10 | 192 / 223 / 235 | 184 / 219 / 233 | 159 / 213 / 230 |
+| 11 | 191 / 223 / 235 | 182 / 219 / 233 | 156 / 211 / 231 |
+| 12 | 191 / 223 / 235 | 181 / 218 / 234 | 153 / 208 / 231 |
+| 13 | 190 / 223 / 235 | 179 / 217 / 234 | 150 / 206 / 231 |
+| 14 | 189 / 223 / 234 | 177 / 217 / 235 | 147 / 204 / 231 |
+| 15 | 188 / 223 / 234 | 176 / 216 / 235 | 144 / 202 / 232 |
+
+Over tune 0.45 to 0.8 V and the whole temperature range, Kvco spans 144 to 236 MHz/V, 1.63 times. Hot, the varactor's edge moves to higher tune, so Kvco at 0.45 V falls to 0.72 of its 0.6 V value on code 15. Cold, the codes stay within 188 to 236 MHz/V.
+
+### Tuning per code at typical
+
+From the sign-off run `build/run/signoff-tuning-typical` (old regulators, see above). The plot `doc/tuning_typical.png` was drawn by the plot routine of `menflat.tuning` from this run's tables.
+
+| Code | f at 0.3 V (GHz) | f at 0.6 V (GHz) | f at 0.9 V (GHz) | Kvco at 0.6 V (MHz/V) | Kvco(0.45) / Kvco(0.6) | Kvco(0.8) / Kvco(0.6) |
 |---|---|---|---|---|---|---|
-| typical | 4.606 to 5.338 | 35 to 48 | 55 | 198 to 205 | 1.03 | 0.78 |
-| slow | 4.487 to 5.222 | 35 to 49 | 43 | 188 to 210 | 1.12 | 0.73 |
-| fast | 4.697 to 5.424 | 35 to 46 | 59 | 200 to 208 | 1.04 | 0.72 |
+| 0 | 5.2300 | 5.2905 | 5.3585 | 227 | 0.87 | 1.00 |
+| 1 | 5.1920 | 5.2520 | 5.3205 | 226 | 0.86 | 1.01 |
+| 2 | 5.1533 | 5.2128 | 5.2816 | 224 | 0.86 | 1.03 |
+| 3 | 5.1168 | 5.1758 | 5.2451 | 224 | 0.85 | 1.04 |
+| 4 | 5.0782 | 5.1365 | 5.2057 | 225 | 0.84 | 1.03 |
+| 5 | 5.0431 | 5.1010 | 5.1706 | 224 | 0.83 | 1.04 |
+| 6 | 5.0074 | 5.0648 | 5.1346 | 225 | 0.82 | 1.04 |
+| 7 | 4.9736 | 5.0305 | 5.1008 | 224 | 0.82 | 1.05 |
+| 8 | 4.9366 | 4.9930 | 5.0628 | 223 | 0.81 | 1.05 |
+| 9 | 4.9041 | 4.9600 | 5.0302 | 223 | 0.80 | 1.06 |
+| 10 | 4.8710 | 4.9264 | 4.9969 | 222 | 0.80 | 1.07 |
+| 11 | 4.8397 | 4.8946 | 4.9653 | 221 | 0.80 | 1.08 |
+| 12 | 4.8066 | 4.8610 | 4.9317 | 220 | 0.79 | 1.08 |
+| 13 | 4.7763 | 4.8303 | 4.9013 | 220 | 0.78 | 1.09 |
+| 14 | 4.7455 | 4.7989 | 4.8701 | 220 | 0.77 | 1.09 |
+| 15 | 4.7162 | 4.7692 | 4.8405 | 220 | 0.76 | 1.09 |
 
-The span from 4.85 to 5.10 GHz is reached at every corner with margin at both ends. Each band tunes 93 to 109 MHz over tune 0.3 to 0.9 V, which is less than the 120 MHz of the plan because the slope is S-shaped around 0.6 V. Adjacent bands still overlap by at least 43 MHz.
-
-The two crossings were run on codes 0 and 15 only (`build/run/vco_tuning-slow-cold`, slow process at −40 °C, and `build/run/vco_tuning-fast-hot`, fast process at 125 °C and 1.14 V). They keep the range but move the varactor's inversion edge with the threshold voltage.
-
-| Crossing | Range (GHz) | Kvco at 0.6 V, code 0 and code 15 (MHz/V) | Ratio of the two | Kvco(0.45) / Kvco(0.6) | Kvco(0.8) / Kvco(0.6) |
-|---|---|---|---|---|---|
-| slow, −40 °C | 4.488 to 5.238 | 224, 189 | 1.19 | 0.84, 1.31 | 0.65, 0.59 |
-| fast, 125 °C, 1.14 V | 4.699 to 5.390 | 156, 190 | 1.22 | 0.45, 0.58 | 1.38, 1.01 |
+The tables for slow and fast are printed in `command.log` of `build/run/signoff-tuning-slow` and `-fast`.
 
 ## Problems met
 
-The figures for the first three items come from scratch schematic runs made while sizing, which were not kept.
+The figures for the items below come from scratch schematic runs made while sizing, which were not kept, unless a run folder is named.
 
-- In the first cut, Kvco climbed from 234 MHz/V at code 0 to 345 MHz/V at code 15, and code 0 reached 1.49 V at the drain. The cause was the swing, which fell from 0.53 to 0.35 V over the codes (see above). The open-bit loss now evens the swing, and the peak drain voltage is at most 1.41 V (fast).
-- The open-bit loss was first set by the on-resistance of a PMOS pull-up to vreg. That resistance spreads by ±27% over the corners, and the Kvco ratio came out at 1.16 at slow and 1.10 at fast. An rppd resistor (±10%) now sets the loss.
-- With the open switches parked at vreg, their drain junctions to the substrate followed vreg. That gave 52 MHz/V of pushing at code 0 at typical, falling to −5 MHz/V at code 15. The resistors now park the open switches at vss, and code 0 pushes 22.5 MHz/V (`build/run/vco_pushing-typical`). The rest of the pushing is in the oscillator core (see `doc/notes/vco.md`). The price is a slightly larger Kvco ratio at slow (1.12 against 1.09).
-- Kvco at 0.45 V falls to 0.72 to 0.78 of its 0.6 V value on the high bands, and at slow Kvco at 0.8 V falls to 0.75 on the low bands. This misses the 0.85 design target. The inversion edge is only about 0.2 V wide, and a 0.29 V swing (slow) or 0.35 V swing (typical) does not widen it enough. The edge also sits slightly above 0.6 V on the high bands, where the swing does not fall with frequency. A larger swing would help, and it needs more tail current than 3 mA.
-- Hot or cold, the edge moves by about 0.1 V in tune. At the fast-hot crossing, Kvco at 0.45 V drops to 0.45 of its 0.6 V value on code 0. The threshold of sg13_lv_pmos sets the edge, so any inversion-mode varactor will do this. The loop sees it as a Kvco change over the lock window and as a larger spread between bands (1.22 at fast-hot on codes 0 and 15). This is not fixed.
-
-## Tuning per code
-
-All from the schematic runs `build/run/vco_tuning-CORNER-a` and `-b` named above.
-
-### Typical
-
-| Code | f at 0.3 V (GHz) | f at 0.6 V (GHz) | f at 0.9 V (GHz) | Kvco at 0.6 V (MHz/V) | Kvco(0.45) / Kvco(0.6) | Kvco(0.8) / Kvco(0.6) |
-|---|---|---|---|---|---|---|
-| 0 | 5.235 | 5.279 | 5.338 | 198 | 0.78 | 1.00 |
-| 1 | 5.187 | 5.232 | 5.290 | 200 | 0.79 | 0.97 |
-| 2 | 5.138 | 5.184 | 5.242 | 201 | 0.81 | 0.95 |
-| 3 | 5.093 | 5.139 | 5.196 | 203 | 0.81 | 0.93 |
-| 4 | 5.044 | 5.092 | 5.149 | 203 | 0.85 | 0.92 |
-| 5 | 5.001 | 5.049 | 5.105 | 204 | 0.85 | 0.90 |
-| 6 | 4.957 | 5.006 | 5.061 | 204 | 0.87 | 0.89 |
-| 7 | 4.915 | 4.964 | 5.020 | 205 | 0.87 | 0.88 |
-| 8 | 4.870 | 4.921 | 4.975 | 202 | 0.92 | 0.88 |
-| 9 | 4.830 | 4.881 | 4.935 | 203 | 0.92 | 0.87 |
-| 10 | 4.791 | 4.842 | 4.895 | 202 | 0.93 | 0.86 |
-| 11 | 4.753 | 4.804 | 4.857 | 203 | 0.93 | 0.85 |
-| 12 | 4.714 | 4.765 | 4.818 | 200 | 0.95 | 0.85 |
-| 13 | 4.677 | 4.729 | 4.782 | 201 | 0.95 | 0.84 |
-| 14 | 4.641 | 4.693 | 4.745 | 200 | 0.96 | 0.84 |
-| 15 | 4.606 | 4.658 | 4.710 | 200 | 0.96 | 0.83 |
-
-### Slow
-
-| Code | f at 0.3 V (GHz) | f at 0.6 V (GHz) | f at 0.9 V (GHz) | Kvco at 0.6 V (MHz/V) | Kvco(0.45) / Kvco(0.6) | Kvco(0.8) / Kvco(0.6) |
-|---|---|---|---|---|---|---|
-| 0 | 5.130 | 5.169 | 5.222 | 188 | 0.73 | 0.94 |
-| 1 | 5.080 | 5.120 | 5.173 | 190 | 0.73 | 0.92 |
-| 2 | 5.030 | 5.070 | 5.123 | 193 | 0.73 | 0.89 |
-| 3 | 4.982 | 5.023 | 5.076 | 195 | 0.73 | 0.88 |
-| 4 | 4.933 | 4.975 | 5.028 | 197 | 0.75 | 0.85 |
-| 5 | 4.888 | 4.931 | 4.983 | 199 | 0.75 | 0.84 |
-| 6 | 4.843 | 4.886 | 4.939 | 201 | 0.75 | 0.83 |
-| 7 | 4.801 | 4.844 | 4.896 | 203 | 0.75 | 0.82 |
-| 8 | 4.756 | 4.799 | 4.851 | 203 | 0.76 | 0.80 |
-| 9 | 4.715 | 4.759 | 4.811 | 205 | 0.76 | 0.79 |
-| 10 | 4.674 | 4.719 | 4.771 | 206 | 0.76 | 0.78 |
-| 11 | 4.636 | 4.680 | 4.732 | 207 | 0.76 | 0.78 |
-| 12 | 4.596 | 4.641 | 4.693 | 208 | 0.76 | 0.77 |
-| 13 | 4.559 | 4.604 | 4.656 | 209 | 0.76 | 0.76 |
-| 14 | 4.522 | 4.567 | 4.619 | 209 | 0.76 | 0.76 |
-| 15 | 4.487 | 4.532 | 4.584 | 210 | 0.76 | 0.75 |
-
-### Fast
-
-| Code | f at 0.3 V (GHz) | f at 0.6 V (GHz) | f at 0.9 V (GHz) | Kvco at 0.6 V (MHz/V) | Kvco(0.45) / Kvco(0.6) | Kvco(0.8) / Kvco(0.6) |
-|---|---|---|---|---|---|---|
-| 0 | 5.318 | 5.360 | 5.424 | 200 | 0.72 | 1.10 |
-| 1 | 5.272 | 5.315 | 5.378 | 202 | 0.73 | 1.07 |
-| 2 | 5.224 | 5.268 | 5.331 | 204 | 0.75 | 1.04 |
-| 3 | 5.180 | 5.224 | 5.287 | 206 | 0.75 | 1.02 |
-| 4 | 5.132 | 5.178 | 5.240 | 206 | 0.79 | 1.00 |
-| 5 | 5.090 | 5.136 | 5.197 | 207 | 0.80 | 0.98 |
-| 6 | 5.046 | 5.094 | 5.154 | 208 | 0.81 | 0.97 |
-| 7 | 5.005 | 5.053 | 5.113 | 208 | 0.82 | 0.96 |
-| 8 | 4.960 | 5.009 | 5.068 | 206 | 0.87 | 0.96 |
-| 9 | 4.921 | 4.971 | 5.029 | 206 | 0.87 | 0.95 |
-| 10 | 4.881 | 4.932 | 4.990 | 206 | 0.88 | 0.93 |
-| 11 | 4.844 | 4.894 | 4.952 | 206 | 0.88 | 0.93 |
-| 12 | 4.804 | 4.856 | 4.912 | 203 | 0.91 | 0.92 |
-| 13 | 4.768 | 4.820 | 4.876 | 203 | 0.91 | 0.91 |
-| 14 | 4.732 | 4.783 | 4.839 | 202 | 0.92 | 0.91 |
-| 15 | 4.697 | 4.749 | 4.804 | 201 | 0.92 | 0.90 |
+- Without park resistors (the weak 0.15 µm pull-downs held the open switches instead), pushing from vreg was −205 MHz/V on code 0 and −20 MHz/V on code 15 at typical. The swing rose 4.9% for 0.1 V of vreg on code 0, and the rectified level on the open switch nodes followed it. Parking the idle varactors at vss instead of vreg changed nothing (−193 MHz/V), which pointed at the switches. With 14 kΩ a unit, code 0 pushes −15 MHz/V. With 7 kΩ the figure was the same, so 14 kΩ was kept for its lower loss.
+- Removing the old park resistors let the swing rise on the low codes, and the old bit varactors then made Kvco rise by 1.35 times from code 0 to code 15. The bit units were cut from 0.9 to 0.5 µm and the base varactor raised from 21 to 33 µm, which gives a ratio of 1.02 to 1.04 at the three corners.
+- Bit varactors of 0.25 µm length (twice as wide) were tried on codes 8 and 15 at slow to move their edge. Kvco at 0.45 V stayed at 0.78 of its 0.6 V value on code 15, so the length stayed at 0.5 µm.
+- Kvco linearity at the low end of tune stays open. The C-V edge of sg13_lv_pmos is narrow, and the swing at the high codes (0.38 V at slow) does not widen it enough, so the slope at 0.45 V falls to 0.78 of its 0.6 V value. The base varactor's width moved the edge back near 0.6 V. Varactor slices whose edges sit at other tune voltages would widen the curve, but every varactor here sees the same tune − vreg, and the length trial above showed no useful shift of the edge.

@@ -1,6 +1,8 @@
 # vco
 
-The oscillator core is an NMOS cross-coupled pair on an NMOS tail. The coil (`spice/coil.spice`, 1.0 nH differential) sits outside the cell with its centre tap on vreg, so both drains rest at 1.0 V. The tail mirrors the 50 µA that the bias cell sources into `ibias` up to about 3.05 mA (62 times). The tank capacitance and all tuning are in `bank` (see `doc/notes/bank.md`).
+The oscillator core is an NMOS cross-coupled pair on an NMOS tail. The coil (`spice/coil.spice`, 1.0 nH differential) sits outside the cell with its centre tap on vreg, so both drains rest at 1.0 V. The tail mirrors the 50 µA that the bias cell sources into `ibias` up to about 4.3 mA (86 times). The mirror's gate is filtered at 54 to 70 kHz over the corners, so the noise of the diode and of the filter resistor stays out of the tail. The tank capacitance and all tuning are in `bank` (see `doc/notes/bank.md`).
+
+The swing is set by the tail current and the pair's own limiting, and the bank adds no loss to shape it. At 4.3 mA the pair runs near the edge of voltage limiting, so the swing stays within 0.38 to 0.49 V over every corner, crossing and band while the start-up margin stays above 3.6.
 
 | Port | Direction | Use |
 |---|---|---|
@@ -10,29 +12,61 @@ The oscillator core is an NMOS cross-coupled pair on an NMOS tail. The coil (`sp
 
 | Device | Size | Reason |
 |---|---|---|
-| M1, M2 pair | 256 µm / 0.13 µm, 64 fingers | the widest pair before its gds and capacitance eat the start-up margin |
-| M3 tail | 4 µm / 1 µm, 2 fingers, m=62 | 62 times the diode |
+| M1, M2 pair | 448 µm / 0.13 µm, 112 fingers | a start-up margin of 3 at slow on the least tail current; a wider pair adds capacitance faster than gm |
+| M3 tail | 4 µm / 1 µm, 2 fingers, m=86 | 86 times the diode, 4.3 mA |
 | M4 diode | 4 µm / 1 µm, 2 fingers | takes ibias |
-| R1, C1 | rppd 0.5 µm × 19 µm (10 kΩ), cap_cmim 26 µm square (1 pF) | filter the mirror gate at 16 kHz |
+| R1 | rppd 0.5 µm × 300 µm, about 156 kΩ | with MC1, a corner near 60 kHz |
+| MC1 | sg13_lv_nmos 10 µm × 10 µm, m=12, gate on the mirror gate | about 16 pF, as the measured corner implies, so the gate is held in inversion by the mirror bias |
 | C2, C3 | cparasitic 10 fF a side | tank wiring in the cell |
+
+The bias cell sees the same 50 µA load as before. The supply current that ldo_osc delivers to the oscillator rises from about 3.2 mA to 4.3 to 4.4 mA.
 
 ## Results
 
-All figures come from schematic runs with `vco`, `bank`, the coil and 30 fF a side for the divider input. The benches are `bench/blocks/vco_tuning.spice` (16 codes and 11 tune points, folders `build/run/vco_tuning-CORNER-a` and `-b`), `bench/blocks/vco_startup.spice` (operating point and AC on every code, `build/run/vco_startup-CORNER`) and `bench/blocks/vco_pushing.spice` (every code at vreg 0.95 and 1.05 V with tune held 0.4 V below vreg, `build/run/vco_pushing-CORNER`).
+All figures come from schematic runs with `vco`, `bank`, the coil and 30 fF a side for the divider input, with vreg held at 1.0 V by a source. The benches are listed below, each run by `python3 -m menflat.run --corner CORNER bench/blocks/FILE.spice`, with its folder `build/run/FILE-CORNER`.
 
-| Figure | Typical | Slow | Fast |
-|---|---|---|---|
-| Tail current at the operating point (mA) | 3.05 | 3.02 | 3.10 |
-| Supply current from vreg while oscillating (mA) | 3.16 to 3.23 | 3.08 to 3.14 | 3.25 to 3.31 |
-| Swing at tune 0.6 V, single-ended peak (V) | 0.34 to 0.36 | 0.28 to 0.30 | 0.36 to 0.40 |
-| Highest drain voltage over all points (V) | 1.37 | 1.30 | 1.41 |
-| Start-up margin | 2.50 to 2.76 | 2.07 to 2.10 | 2.86 to 3.46 |
-| Pushing df/dvreg (MHz/V) | −6.6 to 22.5 | 28.4 to 49.2 | −39.2 to −13.9 |
+| Bench | What it runs |
+|---|---|
+| `vco_startup` | for every code at tune 0.6 V: the operating point and an AC run for the start-up margin, a transient for the swing and the highest voltages, then an AC run of the mirror-gate filter |
+| `vco_tuning` | frequency and swing for every code at 11 tune points |
+| `vco_pushing` | frequency and swing for every code at vreg 0.95 and 1.05 V, tune held 0.4 V below vreg as the filter holds it |
+| `vco_temperature` | Kvco at tune 0.45, 0.6 and 0.8 V for every code at −40, 27 and 125 °C, typical process |
 
-The start-up margin is the pair's negative conductance, (gm − gds)/2, over the loss conductance of the whole tank. The loss is read from an AC run of the oscillator at its balanced operating point, where the differential susceptance crosses zero. The ranges run over the 16 codes. All 528 tuning points oscillated and gave valid counts. Pushing is largest at code 0 at typical and slow, and at code 15 at fast.
+The start-up margin is the pair's negative conductance, (gm − gds)/2, over the loss conductance of the whole tank. The loss is read from an AC run of the oscillator at its balanced operating point, where the differential susceptance crosses zero. The swing is half the peak-to-peak voltage of outp over the last 3.6 ns of a 7.6 ns run. The ranges run over the 16 codes.
+
+### Start-up, swing and filter (`vco_startup`)
+
+| Corner | Tail at the operating point (mA) | Start-up margin | Swing, single-ended peak (V) | Highest drain voltage (V) | Highest drain to tail (V) | Supply current from vreg (mA) | Filter corner (kHz) |
+|---|---|---|---|---|---|---|---|
+| typical | 4.22 | 4.57 to 5.43 | 0.423 to 0.459 | 1.444 | 0.927 | 4.31 to 4.36 | 62 |
+| slow | 4.18 | 3.62 to 4.58 | 0.380 to 0.432 | 1.414 | 0.879 | 4.26 to 4.31 | 57 |
+| fast | 4.26 | 5.42 to 6.10 | 0.455 to 0.473 | 1.465 | 0.955 | 4.36 to 4.39 | 66 |
+| slow_cold | 4.08 | 4.56 to 5.62 | 0.408 to 0.468 | 1.431 | 0.946 | 4.24 to 4.32 | 57 |
+| fast_hot_low | 4.24 | 4.36 to 5.03 | 0.401 to 0.417 | 1.419 | 0.845 | 4.28 to 4.29 | 63 |
+| slow_passives_fast | 4.19 | 4.69 to 5.49 | 0.456 to 0.484 | 1.488 | 0.978 | 4.26 to 4.28 | 70 |
+| fast_passives_slow | 4.25 | 4.21 to 5.09 | 0.387 to 0.423 | 1.390 | 0.856 | 4.35 to 4.44 | 54 |
+
+The smallest margin is on code 15 at every corner, because the coil's loss rises as the frequency falls. The smallest swing is 0.380 V, also on code 15 at slow, against a floor of 0.35 V that leaves the CML divider 1.5 times its 0.23 V design input. The kit's models give 1.6 V as the limit on every terminal pair of an lv device (VGS_MAX to VSB_MAX). The highest voltage in the cell is a drain to the substrate, tabled above, and the gate to drain of the pair is twice the swing, under 1.0 V. The tuning bench, which covers tune 0.3 to 0.9 V, finds drain peaks up to 1.49 V at typical, 1.45 V at slow and 1.51 V at fast (code 0, see `doc/notes/bank.md`).
+
+### Pushing (`vco_pushing`)
+
+Pushing is df/dvreg from vreg 0.95 to 1.05 V, with tune held 0.4 V below vreg as the filter holds it (`vco_pushing`). The swing column gives how much the swing moves for each volt of vreg.
+
+| Corner | Code 0 (MHz/V) | Code 15 (MHz/V) | Range over 16 codes (MHz/V) | Swing change (mV/V) |
+|---|---|---|---|---|
+| typical | -15.1 | -29.9 | -29.9 to -15.1 | 96 to 108 |
+| slow | 13.0 | -0.3 | -0.3 to 13.0 | 81 to 87 |
+| fast | -30.8 | -49.1 | -49.1 to -30.8 | 108 to 134 |
+| fast_hot_low | 47.8 | 1.8 | 1.8 to 47.8 | 58 to 102 |
+
+Pushing misses 20 MHz/V at typical (codes 4 to 15), fast (every code) and at the fast, hot, low-supply crossing (codes 0 to 9). Its sign follows temperature. The swing rises by about 10% for each volt of vreg, and the varactors turn that change of swing into a change of capacitance. A tuned varactor at tune − vreg = −0.4 V sits on the depletion side of its edge when cold and on the inversion side when hot, so a larger swing lowers the frequency when cold and raises it when hot.
 
 ## Problems met
 
-- The start-up margin is 2.07 at slow against a target of 3. At 1.5 mA a side the pair is near weak inversion, with gm of 20.2 mS and gds of 1.8 mS at slow. The tank's loss is about 4.4 mS there (coil Q of 10 at 4.5 to 5.1 GHz, plus the bank). A wider pair adds gds and capacitance faster than gm (288 µm gave 21.0 mS with 1.9 mS in a scratch operating-point run). Scaling the margin with current, a margin of 3 needs about 4.5 mA of tail. That would raise the swing by half and take the drain past 1.5 V at fast, so it would also need an amplitude limit. This is not fixed, and the tail stays at the planned 3 mA.
-- Pushing misses the 20 MHz/V target at slow and fast, and on codes 0 and 1 at typical. The bank's own share was removed by parking its open switches at vss (see `doc/notes/bank.md`). The rest comes from the core's bias against the substrate, and its sign turns over between cold and hot. Two diagnostic decks at slow show this. With the cell's vss and ibias source moved together with vreg (`build/run/vco_pushing_ground-slow`), pushing falls to −3.3 MHz/V on code 0 and −4.5 MHz/V on code 15. With only the pair's bulk moved (`build/run/vco_pushing_body-slow`), it falls to 15.7 and 9.8 MHz/V. Most of it is therefore the pair's drain junctions and body effect. Tail current is not the path, because a 1.7% step of ibias moved code 0 by only −0.66 MHz in a scratch run. An isolated p-well for the pair, tied to its source, would remove the larger part, but whether the kit offers one for sg13_lv_nmos was not checked. If the supply-jitter row scales linearly, 49 MHz/V behind 30 dB of LDO rejection gives about 0.25 ps pk-pk instead of the budgeted 0.1 ps. This is not fixed.
-- The frequency count needs a steady swing. In a scratch run on code 0 the frequency had settled to within 0.5 MHz after 3 ns, so the count starts at 4 ns. Trap integration at 4 ps reads about 0.16% low against 2 ps steps. This is a systematic offset of the whole table.
+- The start-up margin was 2.07 at slow with 3.05 mA on a 256 µm pair. Without the bank's loss, slow code 15 still had only 2.46 at 4 mA and 2.85 at 5 mA, because a coil of Q 10 at 4.5 GHz alone loads the tank by about 3.9 mS, and a quarter more comes from the pair's gds and the bank. Doubling the bank's switches took the bank's share down by about 5%, and a 448 µm pair gives more gm for each milliampere than 256 µm. With both, 4.3 mA gives a margin of 3.62 at slow, and every other corner and crossing has more (scratch sizing runs at slow and fast, not kept, and the table above).
+- At 5 mA on the 256 µm pair the drain reached 1.58 V at slow process with fast passives, close to the 1.6 V limit of the kit's models. The tail was set at 4.3 mA, the least that keeps the margin above 3.5 at slow, for this reason.
+- The first cut of the mirror filter put its gate capacitor between the ground and the gate the wrong way round (drain on the gate node), so the gate was left floating at 2f through the tail's Cgd, and the tail ran about 5% below its mirror ratio. The capacitor's gate is now on the mirror gate.
+- At the larger swing the varactors' slope moved to higher tune, so that Kvco at 0.6 V fell to about 120 MHz/V with a 22 µm base varactor and rose by 1.3 to 1.7 times towards 0.8 V. The base varactor was made twice as wide and the bit varactors narrower (see `doc/notes/bank.md`), which put the slope back near 0.6 V.
+- Pushing from vreg is open (table above). Three diagnostic runs at typical, codes 0 and 15, not kept, narrowed the cause. A tail of 2 µm length (half the channel-length modulation) changed the pushing by under 4 MHz/V, and the tail node stayed above 0.47 V at its lowest, so the tail is not the path. With the pair's bulk tied to its source, pushing grew to −116 and −85 MHz/V, so the pair's junctions and body effect supply a positive share that partly cancels the rest. Parking the idle varactors at vss left code 0 at −193 MHz/V before the bank's park resistors came back (see `doc/notes/bank.md`). What remains is the swing's dependence on vreg acting on the varactors. An amplitude loop that holds the swing against the tank's own common mode would remove it, and no fixed sizing does, because the sign turns over with temperature.
+- The frequency count needs a steady swing. The count starts at 4 ns, and trap integration at 4 ps reads about 0.16% low against 2 ps steps, a systematic offset of the whole table.
+- An amplitude loop would set the swing independent of corner and band and would allow a larger tail at start-up. It was not built, because its settling has to fit inside the 10 ns start of the tuning sweep, and because an unfiltered control path would undo the mirror filter.
