@@ -85,7 +85,7 @@ Over tune 0.45 to 0.8 V and the whole temperature range, Kvco spans 144 to 236 M
 
 ### Tuning per code at typical
 
-From the sign-off run `build/run/signoff-tuning-typical` (old regulators, see above). The plot `doc/tuning_typical.png` was drawn by the plot routine of `menflat.tuning` from this run's tables.
+From the sign-off run `build/run/signoff-tuning-typical` (old regulators, see above). `make bench` (folder `build/run/tuning-typical`) gave the same figures to the last digit and drew `doc/tuning_typical.png`.
 
 | Code | f at 0.3 V (GHz) | f at 0.6 V (GHz) | f at 0.9 V (GHz) | Kvco at 0.6 V (MHz/V) | Kvco(0.45) / Kvco(0.6) | Kvco(0.8) / Kvco(0.6) |
 |---|---|---|---|---|---|---|
