@@ -65,7 +65,7 @@ Pushing misses 20 MHz/V at typical (codes 4 to 15), fast (every code) and at the
 
 - The start-up margin was 2.07 at slow with 3.05 mA on a 256 µm pair. Without the bank's loss, slow code 15 still had only 2.46 at 4 mA and 2.85 at 5 mA, because a coil of Q 10 at 4.5 GHz alone loads the tank by about 3.9 mS, and a quarter more comes from the pair's gds and the bank. Doubling the bank's switches took the bank's share down by about 5%, and a 448 µm pair gives more gm for each milliampere than 256 µm. With both, 4.3 mA gives a margin of 3.62 at slow, and every other corner and crossing has more (scratch sizing runs at slow and fast, not kept, and the table above).
 - At 5 mA on the 256 µm pair the drain reached 1.58 V at slow process with fast passives, close to the 1.6 V limit of the kit's models. The tail was set at 4.3 mA, the least that keeps the margin above 3.5 at slow, for this reason.
-- The first cut of the mirror filter connected its MOS capacitor the wrong way round (drain on the mirror gate, gate on ground), so the mirror gate was unfiltered and coupled to the tail's 2f ripple through Cgd. The capacitor's gate is now on the mirror gate, and the filter's corner is measured in `vco_startup` at every corner.
+- In a scratch sizing deck the mirror filter's MOS capacitor was first connected the wrong way round (drain on the mirror gate, gate on ground), so the mirror gate was unfiltered and coupled to the tail's 2f ripple through Cgd. The capacitor's gate is now on the mirror gate, and the filter's corner is measured in `vco_startup` at every corner.
 - At the larger swing the varactors' slope moved to higher tune, so that Kvco at 0.6 V fell to about 120 MHz/V with a 22 µm base varactor and rose by 1.3 to 1.7 times towards 0.8 V. The base varactor was made twice as wide and the bit varactors narrower (see `doc/notes/bank.md`), which put the slope back near 0.6 V.
 - Pushing from vreg is open (table above). Three diagnostic runs at typical, codes 0 and 15, not kept, narrowed the cause. A tail of 2 µm length (half the channel-length modulation) changed the pushing by under 4 MHz/V, and the tail node stayed above 0.47 V at its lowest, so the tail is not the path. With the pair's bulk tied to its source, pushing grew to −116 and −85 MHz/V, so the pair's junctions and body effect supply a positive share that partly cancels the rest. Parking the idle varactors at vss left code 0 at −193 MHz/V before the bank's park resistors came back (see `doc/notes/bank.md`). What remains is the swing's dependence on vreg acting on the varactors. An amplitude loop that holds the swing against the tank's own common mode would remove it, and no fixed sizing does, because the sign turns over with temperature.
 - The frequency count needs a steady swing. The count starts at 4 ns, and trap integration at 4 ps reads about 0.16% low against 2 ps steps, a systematic offset of the whole table.
