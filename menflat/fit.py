@@ -37,7 +37,7 @@ xcoil outp outn vreg coil
 xvco outp outn itail 0 vco
 xbank outp outn tune band3 band2 band1 band0 vreg vdd 0 bank
 xcmldiv outp outn div2p div2n icml vreg 0 cmldiv
-xfabbuf div2p div2n div2 vclk 0 fabbuf
+xfabbuf div2p div2n div2 icml vclk 0 fabbuf
 xdiv2load div2 0 cparasitic C=5f
 xicp_load icp icp 0 0 sg13_lv_nmos w=2u l=1u
 .ic v(outp)=1.1 v(outn)=0.9
@@ -555,7 +555,7 @@ CASES = (("nominal", 0, 0, 0), ("vclk_up", 0, 1, 0), ("vclk_down", 0, -1, 0), ("
          ("vdd_down", 0, 0, -1), ("vreg_up", 1, 0, 0), ("vreg_down", -1, 0, 0))
 PORTS = {"cmldiv": (("inp", "inn"), ("outp", "outn")), "fabbuf": (("inp", "inn"), ("ck",)), "tspc": (("ck",), ("q", "qb")),
          "fabdrv": (("in",), ("out",))}
-PORT_ORDER = {"cmldiv": ("inp", "inn", "outp", "outn", "ibias", "vreg", "vss"), "fabbuf": ("inp", "inn", "ck", "vclk", "vss"),
+PORT_ORDER = {"cmldiv": ("inp", "inn", "outp", "outn", "ibias", "vreg", "vss"), "fabbuf": ("inp", "inn", "ck", "ibias", "vclk", "vss"),
               "tspc": ("ck", "rst", "q", "qb", "vdd", "vss"), "fabdrv": ("in", "out", "vclk", "vdd", "vss")}
 
 

@@ -397,7 +397,7 @@ def test_chain_lines_take_the_divider_path_of_the_top(tmp_path):
     top = tmp_path / "top.spice"
     top.write_text("* top\n.subckt menflat vdd vss ref hold\n"
                    "xcmldiv outp outn div2p div2n icml vreg vss cmldiv\n"
-                   "xfabbuf div2p div2n div2 vclk vss fabbuf\n"
+                   "xfabbuf div2p div2n div2 icml vclk vss fabbuf\n"
                    "xtspc1 div2 vss div4 div4b vclk vss tspc\n"
                    "xtspc2 div4 hold fb fbb vclk vss tspc\n"
                    "xtspc_ref ref vss ref2 ref2b vdd vss tspc\n"
