@@ -18,7 +18,8 @@ PERIOD = 1 / REFERENCE_HZ
 DIVIDE = 32
 TARGET_HZ = REFERENCE_HZ * DIVIDE
 FIRST_REFERENCE = 10e-9
-RELEASE_AFTER = 0.3e-9
+RELEASE_AFTER = 1.0e-9
+ENABLE_AFTER = 0.1e-9
 EDGE = 50e-12
 STEP = 4e-12
 SETTLING_MAX_STEP = 50e-12
@@ -96,10 +97,19 @@ def reference_source(edges, quiet=False):
     return "pwl(" + "\n+ ".join(lines) + ")"
 
 
+def pump_source(pump, enable):
+    """The pump's enable: off, on throughout, or rising at the time given."""
+    if not pump:
+        return "0"
+    if enable is None:
+        return "{vdd}"
+    return f"pwl(0 0 {enable:.6g} 0 {enable + EDGE:.6g} {{vdd}})"
+
+
 def loop_deck(title, cell, code, tune, edges, stop, table, initial="", pump=True, quiet=False, max_step=STEP,
-              includes=(), standins=()):
+              includes=(), standins=(), enable=None):
     release = FIRST_REFERENCE + RELEASE_AFTER
-    body = BENCH.format(top=TOP, cell=cell, pump="{vdd}" if pump else 0, bands=tank.band_sources(code),
+    body = BENCH.format(top=TOP, cell=cell, pump=pump_source(pump, enable), bands=tank.band_sources(code),
                         trim1="{vdd}" if RESET_CODE & 2 else 0, trim0="{vdd}" if RESET_CODE & 1 else 0,
                         reference=reference_source(edges, quiet), release=f"{release:.6g}",
                         release_end=f"{release + 30e-12:.6g}", initial=f"v(xpll.tune)={tune:.4f} {initial}".strip(),
@@ -169,11 +179,14 @@ def tune_offset(data):
 
 
 def settling_figures(data, volts, cycles):
-    """Lock error of a run started from a known error, every reference edge paired with its feedback edge."""
+    """Lock error of a run started from a known error, every reference edge paired with its feedback edge.
+
+    The dividers are released just after the first reference edge in the state that follows a rising fb edge, so
+    the first fb edge answers the second reference edge, and the pump is enabled just after that edge."""
     reference, feedback = edges(data, volts)
     if len(reference) != cycles + 1:
         raise measure.MeasureError(f"{len(reference)} reference edges, not {cycles + 1}")
-    times, errors = measure.paired_errors(reference, feedback, FIRST_REFERENCE + RELEASE_AFTER)
+    times, errors = measure.paired_errors(reference[1:], feedback, FIRST_REFERENCE + RELEASE_AFTER)
     settled = measure.window_mean(data["time"], tune_offset(data), reference[-2], reference[-1])
     return {
         "initial_error_ps": errors[0] * 1e12,
@@ -222,7 +235,7 @@ def whole_figures(data, volts, cycles, kvco):
         values, errors, _ = settling_figures(data, volts, cycles)
         failure = None
     except measure.MeasureError as error:
-        errors, failure = order_errors(reference, feedback), str(error)
+        errors, failure = order_errors(reference[1:], feedback), str(error)
     initial = errors[1][0] if len(errors[1]) else 0.0
     values["count_error"], values["power_mw"] = count_and_power(data, reference, feedback, volts)
     offset = tune_offset(data)
@@ -272,7 +285,7 @@ def run_whole(folder, code, tune, kvco, volts, cycles, standins):
     reference = [FIRST_REFERENCE + index * PERIOD for index in range(cycles + 1)]
     stop = reference[-1] + PERIOD / 2
     deck = loop_deck("menflat closed loop", "menflat", code, tune, reference, stop, "loop.txt",
-                     "v(xpll.outp)=1.1 v(xpll.outn)=0.9", standins=standins)
+                     "v(xpll.outp)=1.1 v(xpll.outn)=0.9", standins=standins, enable=reference[1] + ENABLE_AFTER)
     print(f"whole run: every leaf on transistors, {cycles} reference cycles", flush=True)
     _, minutes = timed("whole run", lambda: spice.run(deck, folder, "loop", minutes=90))
     data = measure.read_table(folder / "loop.txt", VECTORS, until=stop)
@@ -334,7 +347,7 @@ def run_two(folder, code, tune, kvco, volts, settling_cycles, transistor_cycles)
     reference = [FIRST_REFERENCE + index * PERIOD for index in range(settling_cycles + 1)]
     stop = reference[-1] + PERIOD / 2
     deck = loop_deck("menflat settling run", "menflat_settling", code, tune, reference, stop, "settling.txt",
-                     max_step=SETTLING_MAX_STEP, includes=[STANDIN, top])
+                     max_step=SETTLING_MAX_STEP, includes=[STANDIN, top], enable=reference[1] + ENABLE_AFTER)
     print(f"settling run: behavioural oscillator and dividers, the rest on transistors, {settling_cycles} reference cycles",
           flush=True)
     _, settling_minutes = timed("settling run", lambda: spice.run(deck, folder, "settling", minutes=60))
@@ -348,7 +361,8 @@ def run_two(folder, code, tune, kvco, volts, settling_cycles, transistor_cycles)
     except measure.MeasureError as error:
         failure = f"settling run: {error}"
         print(f"{failure}; the transistor run starts from the preset tune", flush=True)
-        errors = order_errors(*edges(settling, volts))
+        reference_edges, feedback_edges = edges(settling, volts)
+        errors = order_errors(reference_edges[1:], feedback_edges)
         settled = tune - start_vreg
         values = None
     write_errors(folder / "settling_errors.txt", *errors, "settling run, behavioural oscillator and dividers")

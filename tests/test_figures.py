@@ -51,12 +51,14 @@ def square(time, edges, width):
 
 
 def closed_loop(errors, tune, cycles=120, volts=1.2, current=8e-3, reference=None, feedback=None, width=0.5):
-    """Reference edges from FIRST_REFERENCE, each answered by a feedback edge late by errors[k]; tune(time) - vreg."""
+    """Reference edges from FIRST_REFERENCE, each after the first answered by a feedback edge late by errors[k].
+
+    The first edge is the one that releases the dividers, as in the loop decks. tune(time) - vreg."""
     period = loop.PERIOD
     if reference is None:
         reference = loop.FIRST_REFERENCE + np.arange(cycles + 1) * period
     if feedback is None:
-        feedback = reference + np.asarray(errors)
+        feedback = reference[1:] + np.asarray(errors)
     time = np.arange(0, reference[-1] + period / 2, 2e-12)
     vreg = np.full_like(time, 1.0)
     return {"time": time, "v(ref)": volts * square(time, reference, period / 2),
@@ -70,35 +72,35 @@ def flat(time):
 
 
 def test_settling_figures_of_a_known_loop():
-    errors = 1.2e-9 * np.exp(-np.arange(121) / 40)
+    errors = 1.2e-9 * np.exp(-np.arange(120) / 40)
     values, _, settled = loop.settling_figures(closed_loop(errors, flat), 1.2, 120)
     assert values["initial_error_ps"] == pytest.approx(1200, abs=2.5)
-    assert values["lock_error_pct"] == pytest.approx(100 * np.exp(-105 / 40), abs=0.2)
+    assert values["lock_error_pct"] == pytest.approx(100 * np.exp(-104 / 40), abs=0.2)
     assert settled == pytest.approx(-0.4)
 
 
 def test_settling_keeps_the_sign_of_a_large_error():
-    errors = 4e-9 * np.exp(-np.arange(121) / 10)
+    errors = 4e-9 * np.exp(-np.arange(120) / 10)
     values, _, _ = loop.settling_figures(closed_loop(errors, flat), 1.2, 120)
     assert values["initial_error_ps"] == pytest.approx(4000, abs=2.5)
 
 
 def test_settling_fails_on_a_stalled_divider():
-    errors = 1.2e-9 * np.exp(-np.arange(121) / 10)
+    errors = 1.2e-9 * np.exp(-np.arange(120) / 10)
     reference = loop.FIRST_REFERENCE + np.arange(121) * loop.PERIOD
-    data = closed_loop(errors, flat, reference=reference, feedback=(reference + errors)[:100])
+    data = closed_loop(errors, flat, reference=reference, feedback=(reference[1:] + errors)[:100])
     with pytest.raises(measure.MeasureError):
         loop.settling_figures(data, 1.2, 120)
 
 
 def test_settling_fails_on_a_small_start():
-    errors = 40e-12 * np.exp(-np.arange(121) / 10)
+    errors = 40e-12 * np.exp(-np.arange(120) / 10)
     with pytest.raises(measure.MeasureError):
         loop.settling_figures(closed_loop(errors, flat), 1.2, 120)
 
 
 def test_settling_sees_ringing_at_the_end():
-    errors = np.concatenate([[1e-9], 10e-12 * np.arange(1, 121) / 120 * (-1) ** np.arange(1, 121)])
+    errors = np.concatenate([[1e-9], 10e-12 * np.arange(1, 120) / 119 * (-1) ** np.arange(1, 120)])
     values, _, _ = loop.settling_figures(closed_loop(errors, flat), 1.2, 120)
     assert values["lock_error_pct"] == pytest.approx(1.0, rel=0.01)
 
@@ -153,7 +155,7 @@ def test_step_count_and_power():
 
 
 def test_whole_figures_correction_from_the_initial_error():
-    errors = 1.2e-9 * np.exp(-np.arange(121) / 40)
+    errors = 1.2e-9 * np.exp(-np.arange(120) / 40)
 
     def rising(time):
         return -0.4 + 0.01 * np.clip((time - loop.FIRST_REFERENCE) / (3 * loop.PERIOD), 0, 1)
@@ -163,16 +165,16 @@ def test_whole_figures_correction_from_the_initial_error():
 
     values, _, failure = loop.whole_figures(closed_loop(errors, rising), 1.2, 120, 200e6)
     assert values["correction_sign"] == 1 and failure is None
-    assert values["lock_error_pct"] == pytest.approx(100 * np.exp(-105 / 40), abs=0.2)
+    assert values["lock_error_pct"] == pytest.approx(100 * np.exp(-104 / 40), abs=0.2)
     assert loop.whole_figures(closed_loop(errors, falling), 1.2, 120, 200e6)[0]["correction_sign"] == 0
     assert loop.whole_figures(closed_loop(errors, falling), 1.2, 120, -200e6)[0]["correction_sign"] == 1
     assert loop.whole_figures(closed_loop(errors, flat), 1.2, 120, 200e6)[0]["correction_sign"] == 0
 
 
 def test_whole_figures_report_a_stalled_divider():
-    errors = 1.2e-9 * np.exp(-np.arange(121) / 10)
+    errors = 1.2e-9 * np.exp(-np.arange(120) / 10)
     reference = loop.FIRST_REFERENCE + np.arange(121) * loop.PERIOD
-    data = closed_loop(errors, flat, reference=reference, feedback=(reference + errors)[:100])
+    data = closed_loop(errors, flat, reference=reference, feedback=(reference[1:] + errors)[:100])
     values, _, failure = loop.whole_figures(data, 1.2, 120, 200e6)
     assert "no feedback edge" in failure
     assert "lock_error_pct" not in values
@@ -180,7 +182,7 @@ def test_whole_figures_report_a_stalled_divider():
 
 
 def test_loop_figures_fail_without_feedback():
-    data = closed_loop(np.zeros(121), flat)
+    data = closed_loop(np.zeros(120), flat)
     data["v(fb)"] = np.zeros_like(data["time"])
     with pytest.raises(measure.MeasureError):
         loop.settling_figures(data, 1.2, 120)
