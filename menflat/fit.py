@@ -40,7 +40,9 @@ xcmldiv outp outn div2p div2n icml vreg 0 cmldiv
 xfabbuf div2p div2n div2 icml vclk 0 fabbuf
 xdiv2load div2 0 cparasitic C=5f
 xicp_load icp icp 0 0 sg13_lv_nmos w=2u l=1u
-.ic v(outp)=1.1 v(outn)=0.9
+* Kick the tank after the operating point rather than by .ic: where ngspice falls back on a transient
+* operating point, an .ic would run the oscillator through all of it.
+ikick 0 outp pulse(0 2m 10p 10p 10p 100p)
 .option method=trap
 .control
 set wr_singlescale

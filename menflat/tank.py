@@ -41,7 +41,9 @@ xtspc3 div8b 0 tap tapb vclk 0 tspc
 xtspc4 tapb 0 fbb fb vclk 0 tspc
 xfbload fb 0 cparasitic C=10f
 xicp_load icp icp 0 0 sg13_lv_nmos w=2u l=1u
-.ic v(outp)=1.1 v(outn)=0.9
+* Kick the tank after the operating point rather than by .ic: where ngspice falls back on a transient
+* operating point, an .ic would run the oscillator through all of it.
+ikick 0 outp pulse(0 2m 10p 10p 10p 100p)
 .option method=trap
 .control
 set wr_singlescale
