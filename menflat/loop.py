@@ -113,7 +113,7 @@ def loop_deck(title, cell, code, tune, edges, stop, table, initial="", pump=True
                         trim1="{vdd}" if RESET_CODE & 2 else 0, trim0="{vdd}" if RESET_CODE & 1 else 0,
                         reference=reference_source(edges, quiet), release=f"{release:.6g}",
                         release_end=f"{release + 30e-12:.6g}", initial=f"v(xpll.tune)={tune:.4f} {initial}".strip(),
-                        step=f"{STEP:g}", stop=f"{stop:.6g}", max_step=f"{max_step:g}", table=table,
+                        step=f"{STEP:g}", stop=f"{stop:.9g}", max_step=f"{max_step:g}", table=table,
                         vectors=" ".join(VECTORS))
     body = "\n".join(f'.include "{path}"' for path in includes) + body
     return spice.deck(title, body, standins=standins)
