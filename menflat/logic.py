@@ -256,13 +256,13 @@ def run_model(params, scenario, folder, **options):
     elif scenario == "phase_step":
         cycles = int(options.get("cycles", 120))
         stop_us = options.get("stop_us", 8.0 + (cycles + 20) / fref * 1e6)
-        plusargs.update(override=int(options["band"]), trim=int(options.get("trim", 1)),
-                        step_after_lock_us=options.get("after_lock_us", 1.0), step_s=repr(float(options["step_s"])))
+        plusargs.update(override=int(options["band"]), step_after_lock_us=options.get("after_lock_us", 1.0),
+                        step_s=repr(float(options["step_s"])))
         if "tune" in options:
             print("note: the loop sets its own tune in lock, so the tune option is not used", flush=True)
     else:
         raise LogicError(f"unknown scenario {scenario}")
-    if scenario != "phase_step" and "trim" in options:
+    if "trim" in options:
         plusargs["trim"] = int(options["trim"])
     plusargs["stop_us"] = stop_us
 
@@ -270,7 +270,7 @@ def run_model(params, scenario, folder, **options):
     figures, assertions, _ = simulate(program, folder, plusargs, stop_us)
     if assertions:
         raise LogicError("; ".join(assertions))
-    for name in ("band", "cal_fail", "lock"):
+    for name in ("band", "cal_fail", "lock", "trim", "trim_rule"):
         if name not in figures:
             raise LogicError(f"the run in {folder} printed no {name}")
     events = parse_events(folder / "events.txt")
@@ -278,14 +278,16 @@ def run_model(params, scenario, folder, **options):
 
     if scenario == "cold_start":
         return {"cold_start_us": settle_time(events["error"], events["changes"].get("lock", []), events["enable"], end) * 1e6,
-                "band": int(figures["band"]), "cal_fail": int(figures["cal_fail"])}
+                "band": int(figures["band"]), "cal_fail": int(figures["cal_fail"]),
+                "trim": int(figures["trim"]), "trim_rule": int(figures["trim_rule"])}
     if scenario == "relock":
         back = events["return"]
         if back is None:
             raise LogicError("the reference never returned")
         return {"relock_us": settle_time(events["error"], events["changes"].get("lock", []), back, end) * 1e6,
                 "codes_changed": codes_changed(events, events["missing"]),
-                "lor_detect_periods": detect_periods(events)}
+                "lor_detect_periods": detect_periods(events),
+                "trim": int(figures["trim"]), "trim_rule": int(figures["trim_rule"])}
     step = events["step"]
     if step is None:
         raise LogicError("the phase step never happened")
@@ -315,7 +317,7 @@ CASE_KEYS = {"fref", "stop_us", "override", "trim", "pump_off", "gap_at_us", "ga
              "expect_lock_rises", "expect_cal_fail", "expect_en_cp", "expect_band", "expect_band_changes",
              "max_lock_us", "max_fail_us", "max_relock_us", "max_detect_periods", "expect_codes_held",
              "max_release_offset_ns", "expect_release_edges", "max_count_error", "drift_hz", "drift_us",
-             "drift_after_lock_us", "expect_band_changes_after_lock"}
+             "drift_after_lock_us", "expect_band_changes_after_lock", "expect_trim", "expect_trim_changes"}
 
 
 def count_error(counts, entries, fref):
@@ -396,6 +398,11 @@ def run_case(path, folder):
     if "expect_band_changes_after_lock" in case:
         after = [when for when, _ in events["changes"].get("band", []) if rises and when > rises[0]]
         check(len(after) == int(case["expect_band_changes_after_lock"]), f"band changed {len(after)} times after lock")
+    if "expect_trim" in case:
+        check(figure("trim") == int(case["expect_trim"]), f"trim {figure('trim')}, expected {case['expect_trim']}")
+    if "expect_trim_changes" in case:
+        changes = [when for when, _ in events["changes"].get("trim", []) if when > 0]
+        check(len(changes) == int(case["expect_trim_changes"]), f"trim changed {len(changes)} times, expected {case['expect_trim_changes']}")
     if "max_lock_us" in case:
         try:
             lock_us = settle_time(events["error"], lock_changes, enable, stop_us * 1e-6) * 1e6
@@ -460,7 +467,7 @@ def main():
     model.add_argument("--option", action="append", default=[], help="NAME=VALUE")
     arguments = parser.parse_args()
 
-    out = Path(arguments.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "run" / "logic")
+    out = Path(arguments.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "run" / "logic").resolve()
 
     if arguments.command == "model":
         options = {}

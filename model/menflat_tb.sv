@@ -61,7 +61,7 @@ module menflat_tb;
     if (!$value$plusargs("step_after_lock_us=%f", step_after_lock_us)) step_after_lock_us = -1.0;
     if (!$value$plusargs("step_s=%f", step_s)) step_s = 0.0;
     if (!$value$plusargs("override=%d", override_band)) override_band = -1;
-    if (!$value$plusargs("trim=%d", trim_code)) trim_code = 1;
+    if (!$value$plusargs("trim=%d", trim_code)) trim_code = -1;
     if (!$value$plusargs("pump_off=%d", pump_off)) pump_off = 0;
     if (!$value$plusargs("register_test=%d", register_test)) register_test = 0;
     if (!$value$plusargs("drift_hz=%f", drift_hz)) drift_hz = 0.0;
@@ -181,12 +181,14 @@ module menflat_tb;
 
     if (register_test) begin
       expect_register(0, 8'hff, 8'h00);
-      expect_register(1, 8'hff, 8'h01);
+      expect_register(1, 8'hff, 8'h11);
       expect_register(2, 8'hff, 8'h00);
       write_register(1, 8'h03);
-      expect_register(1, 8'hff, 8'h03);
+      expect_register(1, 8'hff, 8'h13);
       write_register(1, 8'hfe);
-      expect_register(1, 8'hff, 8'h02);
+      expect_register(1, 8'hff, 8'h16);
+      write_register(1, 8'h01);
+      expect_register(1, 8'hff, 8'h11);
       write_register(0, 8'h2a);
       expect_register(0, 8'hff, 8'h2a);
       write_register(2, 8'hff);
@@ -195,7 +197,8 @@ module menflat_tb;
       expect_register(0, 8'hff, 8'h00);
     end
 
-    write_register(1, trim_code[7:0]);
+    // force the trim code only when the case gives one
+    if (trim_code >= 0) write_register(1, {5'd0, 1'b1, trim_code[1:0]});
     ctrl = 8'h01;
     if (override_band >= 0) ctrl = {2'b00, override_band[3:0], 2'b11};
     @(negedge ref2);
@@ -213,6 +216,7 @@ module menflat_tb;
       wait (lock === 1'b1);
       expect_register(2, 8'h0f, 8'h05);
       expect_register(2, 8'hf0, {band, 4'h0});
+      expect_register(1, 8'h30, {2'b00, trim, 4'h0});
       write_register(0, 8'h00);
       expect_register(2, 8'h0e, 8'h00);
       write_register(0, ctrl);
@@ -256,6 +260,7 @@ module menflat_tb;
     $fclose(log_file);
     $display("band = %0d", band);
     $display("trim = %0d", trim);
+    $display("trim_rule = %0d", logic_top.rule_trim);
     $display("lock = %0d", lock);
     $display("lor = %0d", lor);
     $display("cal_done = %0d", logic_top.cal_done);

@@ -36,6 +36,8 @@ module menflat_logic (
   localparam logic [9:0] LOW_FAIL_COUNT = 10'd506;
   localparam logic [9:0] HIGH_FAIL_COUNT = 10'd518;
   localparam logic [7:0] LOCK_COUNT = 8'd128;
+  localparam logic [3:0] FAST_BAND = 4'd8;
+  localparam logic [1:0] TRIM_FAST = 2'd2, TRIM_OTHER = 2'd1;
 
   typedef enum logic [3:0] {
     IDLE, START, STEP_WAIT, STEP_COUNT, STEP_DONE, STEP_SETTLE, CLOSE, LOCKING, RUN, FAIL
@@ -46,7 +48,13 @@ module menflat_logic (
   // registers
   logic enable, override_enable;
   logic [3:0] override_band;
+  logic trim_override_enable;
+  logic [1:0] trim_override;
   logic cal_done, lock_flag;
+
+  // trim rule
+  logic [1:0] rule_trim;
+  logic rule_trim_written;
 
   // sequencer
   sequence_state_t state;
@@ -115,11 +123,12 @@ module menflat_logic (
       enable <= 1'b0;
       override_enable <= 1'b0;
       override_band <= 4'd0;
-      trim <= 2'd1;
+      trim_override_enable <= 1'b0;
+      trim_override <= TRIM_OTHER;
     end else if (register_write) begin
       case (register_address)
         CTRL: {override_band, override_enable, enable} <= register_write_data[5:0];
-        TRIM: trim <= register_write_data[1:0];
+        TRIM: {trim_override_enable, trim_override} <= register_write_data[2:0];
         default: ;
       endcase
     end
@@ -128,7 +137,7 @@ module menflat_logic (
     if (!reset_n) register_read_data <= 8'd0;
     else case (register_address)
       CTRL: register_read_data <= {2'b00, override_band, override_enable, enable};
-      TRIM: register_read_data <= {6'd0, trim};
+      TRIM: register_read_data <= {2'b00, rule_trim, 1'b0, trim_override_enable, trim_override};
       STATUS: register_read_data <= {band, cal_fail, cal_done, loss_synced, lock_flag};
       default: register_read_data <= 8'd0;
     endcase
@@ -151,6 +160,8 @@ module menflat_logic (
       clamp <= 1'b0;
       cal_done <= 1'b0;
       cal_fail <= 1'b0;
+      rule_trim <= TRIM_OTHER;
+      rule_trim_written <= 1'b0;
     end else if (!enable) begin
       state <= IDLE;
       timer <= '0;
@@ -228,6 +239,13 @@ module menflat_logic (
                 state <= FAIL;
               end else begin
                 state <= CLOSE;
+
+                // Set the pump trim from the first band found, and keep it through retries and
+                // later enables, so that a relock never changes a code.
+                if (!rule_trim_written) begin
+                  rule_trim <= band >= FAST_BAND ? TRIM_FAST : TRIM_OTHER;
+                  rule_trim_written <= 1'b1;
+                end
               end
             end else begin
               if (step_count < KEEP_COUNT) band[bit_index] <= 1'b0;
@@ -326,6 +344,11 @@ module menflat_logic (
     else if (!closed_synced || wide_seen || loss_pending) lock_flag <= 1'b0;
     else if (qualify == QUALIFY_CLOSE && (!fb_done_synced || qualify_timer == DONE_TIMEOUT - 1))
       lock_flag <= !fb_done_synced && !window_bad && fb_count == LOCK_COUNT;
+
+  // pump trim, rule or register
+  always_ff @(posedge clock or negedge reset_n)
+    if (!reset_n) trim <= TRIM_OTHER;
+    else trim <= trim_override_enable ? trim_override : rule_trim;
 
   assign lock = lock_flag;
   assign lor = loss;
