@@ -127,7 +127,8 @@ def parse_figures(text):
 
 def simulate(program, folder, plusargs, stop_us=None):
     folder = Path(folder)
-    command = ["vvp", "-n", str(program)] + [f"+{name}={value}" for name, value in plusargs.items()]
+    command = ["vvp", "-n", str(Path(program).resolve())]
+    command += [f"+{name}={value}" for name, value in plusargs.items()]
     try:
         result = subprocess.run(command, capture_output=True, text=True, cwd=folder, timeout=WALL_SECONDS)
     except subprocess.TimeoutExpired:
@@ -467,7 +468,7 @@ def main():
     model.add_argument("--option", action="append", default=[], help="NAME=VALUE")
     arguments = parser.parse_args()
 
-    out = Path(arguments.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "run" / "logic").resolve()
+    out = Path(arguments.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "run" / "logic")
 
     if arguments.command == "model":
         options = {}
