@@ -29,16 +29,29 @@ The analog top calls the reference `ref`, which is a keyword in SystemVerilog, s
 | Address | Register | Bits | Reset | Meaning |
 |---|---|---|---|---|
 | 0 | `ctrl` | [0] enable, [1] band_override_en, [5:2] band_override | 0 | enable starts the sequence and its clearing stops it; the override is read when the search would start |
-| 1 | `trim` | [1:0] icp_trim | 1 | pump current 336, 400, 476, 566 µA |
+| 1 | `trim` | [1:0] icp_trim, [2] trim_override_en, [5:4] trim_rule | 0x11 | icp_trim drives the pump while trim_override_en is set (336, 400, 476, 566 µA); trim_rule is read only and holds the code that the trim rule set |
 | 2 | `status` | [0] lock, [1] lor, [2] cal_done, [3] cal_fail, [7:4] band | 0 | read only, writes are ignored |
 
 ## Sequence
 
 Writing `enable` raises `en_bias`, `en_ldo` and `clamp` with the pump off. After 96 logic cycles the search sets band 8 and then works from the MSB down. Each step waits 8 reference cycles and then counts both edges of `tap` over a window of 128 reference cycles, where 512 is on target and one count is 9.7 MHz at the oscillator. A step keeps its bit when the count is 510 or more. The final code is counted once more, and calibration fails when that count is 506 or less on code 0 or 518 or more on code 15. The loop then stays open with `clamp` high.
 
-Otherwise `clamp` falls and the logic asks the release flops to close the loop. They hold the dividers for one reference period, release them on the next reference edge and enable the pump on the edge after, exactly as after a loss. Lock is flagged at the end of a window of 128 reference cycles in which every `wide` sample was low and the feedback counter saw 128 `fb` edges. The feedback counter counts the falling edges of `fb`, which lie half a period from the reference edges in lock, so the window boundaries stay clear of them while the phase settles. Lock drops at the first `wide` sample, and at once when the loss flag rises. If lock has not come 512 reference cycles after the loop closed, the search runs once more from the 96-cycle wait, and a second miss sets `cal_fail`.
+Otherwise `clamp` falls and the logic asks the release flops to close the loop. They hold the dividers for one reference period, release them on the next reference edge and enable the pump on the edge after, exactly as after a loss. Lock is flagged at the end of a window of 128 reference cycles in which every `wide` sample was low and the feedback counter saw 128 `fb` edges. The feedback counter counts the falling edges of `fb`, which lie half a period from the reference edges in lock, so the window boundaries stay clear of them while the phase settles. Lock drops at the first `wide` sample, and at once when the loss flag rises. If lock has not come 512 reference cycles after the loop closed, the search runs once more from the 96-cycle wait, and a second miss sets `cal_fail`. The first search that ends without `cal_fail` also sets the pump trim code, as described under Pump trim.
 
 A window is opened and closed by a level that passes through two flops in the counter's domain, and the counter returns a done level through two flops in the logic domain. The falling-edge half of the tap counter has its own two flops on the falling edge, so the two halves of the window end on different edges and the sum resolves one edge. The logic waits for done to follow each change of the window before the next. Should a counter clock never run, a timeout of 16 cycles gives a count of zero, so a dead oscillator ends in `cal_fail`.
+
+## Pump trim
+
+The pump current is chosen by the process, and the band that the search finds tells a fast part from the others. Band 8 or above gives trim code 2 and a lower band gives trim code 1. The model note (section Trim rule) shows that these two codes hold the loop bandwidth within the specification for the typical, slow and fast processes at −40, 27 and 125 °C (design review S3).
+
+The code is set once, on the cycle that ends the first search without `cal_fail`, so it reaches the pump before the loop closes. It is then held until `reset_n`, through retries, relocks and a new `enable`, and a relock never changes a code. A forced band is not a search result and does not set the code, so with `band_override_en` the pump runs at the reset code 1 unless an earlier search has set it. `trim_rule` reads back the rule's code at any time.
+
+To run the pump at another code, you write it to `icp_trim` together with `trim_override_en`. The override acts on the next cycle, in lock as well, and a code change in lock disturbs the loop, so you should write it before `enable`. Clearing `trim_override_en` returns the pump to the rule's code.
+
+| `trim_override_en` | Code on `trim[1:0]` |
+|---|---|
+| 0 (reset) | `trim_rule`: 1 after reset, then 1 or 2 from the first search |
+| 1 | `icp_trim` (reset 1) |
 
 ## Loss of reference
 
@@ -65,7 +78,7 @@ The parameter file has a comment header and one `NAME I J VALUE` entry a line in
 
 ## Running
 
-`make logic` runs every case in `tests/cases/` and the reset test, with run folders under `build/run/logic`. `signoff sim signoff/menflat.toml logic` runs the sign-off bench `logic`, which prints `failures`, `cases` and `unknown_outputs`. Each case is a small file of `NAME = VALUE` settings that the bench passes to the testbench as plusargs, with the checks it expects, and an unknown setting stops the bench. A case that fails stays in and is listed as missed.
+`make logic` runs every case in `tests/cases/` and the reset test, with run folders under `build/run/logic`. `signoff sim signoff/menflat.toml logic` runs the sign-off bench `logic`, which prints `failures`, `cases` and `unknown_outputs`. Each case is a small file of `NAME = VALUE` settings that the bench passes to the testbench as plusargs, with the checks it expects, and an unknown setting stops the bench. A case's `trim` setting is written as an override, in the same way as the model's `trim` option below. A case that fails stays in and is listed as missed.
 
 The model bench calls `menflat.logic.run_model(params, scenario, folder, **options)`, or from the command line:
 
@@ -77,45 +90,56 @@ python3 -m menflat.logic --out build/run/step model phase_step --option band=8 -
 
 | Scenario | Options | Returns |
 |---|---|---|
-| `cold_start` | `fref_hz`, `trim`, `stop_us` (14) | `cold_start_us`, `band`, `cal_fail` |
-| `relock` | `fref_hz`, `return_phase`, `loss_us` (2), `after_lock_us` (1), `trim`, `stop_us` (16) | `relock_us`, `codes_changed`, `lor_detect_periods` |
+| `cold_start` | `fref_hz`, `trim`, `stop_us` (14) | `cold_start_us`, `band`, `cal_fail`, `trim`, `trim_rule` |
+| `relock` | `fref_hz`, `return_phase`, `loss_us` (2), `after_lock_us` (1), `trim`, `stop_us` (16) | `relock_us`, `codes_changed`, `lor_detect_periods`, `trim`, `trim_rule` |
 | `phase_step` | `fref_hz`, `band`, `trim`, `step_s`, `cycles` (120), `after_lock_us` (1) | `errors`, the phase error at each reference edge after the step (s, positive when `fb` is late) |
 
-Cold start and relock are timed to the point after which `lock` stays high and the phase error stays within 20 ps of its mean over the last 16 comparisons. The phase step starts from a cold start on the forced band, so the loop finds its own tune, and a `tune` option is not used. Any compile error, model error, failed assertion, missing figure or run that stops short raises `LogicError`.
+Cold start and relock are timed to the point after which `lock` stays high and the phase error stays within 20 ps of its mean over the last 16 comparisons. The phase step starts from a cold start on the forced band, so the loop finds its own tune, and a `tune` option is not used.
+
+Without a `trim` option the trim rule sets the pump code, as in the part. A `trim` option is written to `icp_trim` with `trim_override_en` before `enable`, so the run uses that code whatever band is found. The returned `trim` is the code on the pins at the end of the run and `trim_rule` is the rule's code, so you can compare a forced code with the one that the rule gives. The phase step forces its band, which sets no rule code, so without `trim` it runs at code 1.
+
+Any compile error, model error, failed assertion, missing figure or run that stops short raises `LogicError`.
 
 ## Results
 
-Runs of the sign-off bench `logic` on the model with the nominal design values (run folders `build/signoff/menflat.sim.logic/spec/logic/typical/CASE`).
+Runs of the sign-off bench `logic` on the model with the nominal design values, at commit 95ffe4e (run folders `build/signoff/menflat.sim.logic/spec/logic/typical/CASE`, kept as `build/run/signoff-logic-trim-2/CASE`). The same bench at commit a39a15a, which differs only in how `vvp` is given its program, printed the same log (`build/run/signoff-logic-trim-1`). Every case runs at the trim code that the rule gives unless the case forces one.
 
 | Case | What it shows | Result |
 |---|---|---|
-| `cold_start_155` | search at 155.52 MHz | band 8, counts within 0.68 of 16 f/fref, lock 7.02 µs after enable |
-| `cold_start_156` | search at 156.25 MHz | band 7, counts within 0.31, lock 6.99 µs |
-| `band_override` | band 9 forced, search skipped | band 9 only, locks |
+| `cold_start_155` | search at 155.52 MHz | band 8, trim 2, counts within 0.32 of 16 f/fref, lock 7.02 µs after enable |
+| `cold_start_156` | search at 156.25 MHz | band 7, trim 1, counts within 0.31, lock 6.99 µs |
+| `band_override` | band 9 forced, search skipped | band 9 only, trim 1, locks |
 | `tank_slow` | oscillator at 0.92 (R8) | code 0, `cal_fail` within 8 µs, pump off |
-| `band15_high` | band 15 at 32·fref + 40 MHz (R8) | band 15, lock 7.28 µs |
+| `band15_high` | band 15 at 32·fref + 40 MHz (R8) | band 15, trim 2, lock 7.18 µs |
 | `band0_high` | band 0 at 32·fref + 20 MHz (R8) | band 1 (20 MHz low, within one count of the threshold), lock 7.03 µs |
-| `band0_near` | band 0 at 32·fref + 10 MHz (R8) | band 0, lock 7.14 µs |
+| `band0_near` | band 0 at 32·fref + 10 MHz (R8) | band 0, lock 7.02 µs |
 | `gap_in_search` | 2 µs gap in the first step (R7) | the step runs again, loss-free band 8, locks |
 | `pump_off` | band 8 at 39 MHz off, pump held off (R6) | lock never rises |
-| `loss_in_lock` | 2 µs loss in lock (R10, S1, R26) | pump open 1.53 periods after the missing edge, codes held, first `fb` 0.56 ns after one period, release on the first and pump on the second returning edge, relock 0.97 µs |
+| `loss_in_lock` | 2 µs loss in lock (R10, S1, R26) | trim 2, pump open 1.53 periods after the missing edge, codes held, first `fb` 0.62 ns after one period, release on the first and pump on the second returning edge, relock 0.965 µs |
 | `override_unreachable` | band 0 forced far above target (R7) | no lock, `cal_fail` after the retry, pump off |
-| `registers` | reset values, writes, read-only status | no register errors |
-| `band15_high_trim0` | band 15 at 32·fref + 40 MHz with trim 0 (R8, R24) | band 15, lock 7.29 µs |
-| `loss_in_lock_trim0`, `loss_in_lock_trim3` | the loss case at both trim ends (R10, R24) | relock 0.965 µs at both |
+| `registers` | reset values, writes, read-only status, `trim_rule` in lock | no register errors |
+| `band15_high_trim0` | band 15 at 32·fref + 40 MHz with trim 0 forced (R8, R24) | band 15, lock 7.29 µs |
+| `loss_in_lock_trim0`, `loss_in_lock_trim3` | the loss case at both trim ends, forced (R10, R24) | relock 0.965 µs at both |
 | `drift_up`, `drift_down` | tank moved ±40 MHz after lock (S2, test value) | band held, lock stays, tune 0.43 and 0.83 V |
+| `trim_rule_high` | trim rule at 155.52 MHz, 2 µs loss in lock (S3) | band 8, trim changes once to 2, 32 ns before the pump is enabled, no code change through the loss, relock 0.965 µs |
+| `trim_rule_low` | trim rule at 156.25 MHz, 2 µs loss in lock (S3) | band 7, trim stays 1, no code change through the loss, relock 0.967 µs |
+| `trim_rule_retry` | trim rule through a retry, pump held off (S3) | trim changes once to 2 after the first search and stays through the second, `cal_fail` 18.9 µs after enable |
+| `trim_override` | trim 0 forced at 155.52 MHz | trim 0 on band 8, where `trim_rule` reads 2, locks |
 
-A relock at each of 16 return phases (0 to 15/16 of a period, `run_model` with the nominal parameters, run by hand outside the bench) took 0.965 µs every time, with no code change and the pump open 1.53 periods after the missing edge. The divider release makes the restart independent of the return phase, and relock ends with the first clean lock window after the return.
+A relock at each of 16 return phases (0 to 15/16 of a period, `run_model` with the nominal parameters and the pump at trim 1, run by hand outside the bench before the trim rule was added) took 0.965 µs every time, with no code change and the pump open 1.53 periods after the missing edge. The divider release makes the restart independent of the return phase, and relock ends with the first clean lock window after the return.
 
-The reset test (`model/reset_tb.sv`) asserts `reset_n` with every clock stopped, then releases it with the clocks running, and checks every output bit 22 times: none is X or Z.
+`run_model` at commit 95ffe4e with the nominal parameters at 155.52 MHz (run folder `build/run/model-trim-1`) gives a cold start of 7.02 µs on band 8 with trim 2 from the rule, and the same time with trim 1 forced, where `trim_rule` still reads 2. A relock with trim 2 forced and a return phase of 0.5 takes 0.965 µs with no code change and the pump open 1.53 periods after the missing edge. A phase step of 100 ps on band 8 with trim 1 at 156.25 MHz gives −100.0, −94.9 and −86.5 ps over the first three edges and 11.9 ps at the 40th.
 
-`yosys -p "read_slang rtl/*.sv --top menflat_logic; synth -flatten -top menflat_logic"` synthesises the RTL with no latch, to 635 generic cells, 142 of them flops (yosys 0.69).
+The reset test (`model/reset_tb.sv`) asserts `reset_n` with every clock stopped, then releases it with the clocks running, and checks every output bit 22 times: none is X or Z (`build/run/signoff-logic-trim-2/reset`).
 
-The fault `tests/faults/keep_threshold.patch` clears a search bit only on a count of 506 or less. On a copy of the project the bench then ends one band low in four cases (`band0_near`, `cold_start_155`, `cold_start_156`, `gap_in_search`) and prints 4 failures.
+`yosys -p "read_slang rtl/*.sv --top menflat_logic; synth -flatten -top menflat_logic"` synthesises the RTL at commit a39a15a with no latch, to 663 generic cells, 148 of them flops (yosys 0.69).
+
+The fault `tests/faults/keep_threshold.patch` clears a search bit only on a count of 506 or less. On a copy of the project at commit a39a15a the bench then ends one code above the expected band in eight cases (`band0_near`, `cold_start_155`, `cold_start_156`, `gap_in_search`, `trim_override`, `trim_rule_high`, `trim_rule_low`, `trim_rule_retry`) and prints 10 failures, because `trim_rule_low` also finds band 8 and sets trim 2 (run folder `build/run/fault-keep-threshold-1`).
 
 ## Known limits
 
 - Lock after 64 reference cycles, the rule that the design review replaced, passed the nine cases that were run with it on copies (both cold starts, `band15_high`, `band0_high`, `gap_in_search`, `pump_off`, `loss_in_lock`, `band15_high_trim0`, `loss_in_lock_trim0`), with at most 14 ps at the rise of lock in the first seven. The 128-cycle rule rests on the review's own cases, which the model with fitted parameters must show.
+- The logic cases show the trim rule on the nominal tank only, at bands 7 and 8. That band 8 marks a fast part comes from the schematic trim runs of the model note (section Trim and temperature runs), and at the crossings of passives against transistors the band moves by several codes, so a part there can take the other code.
 - The model has no supply rejection, no mismatch between the up and down currents beyond its tables and no leakage of the PFD's dynamic nodes during a loss.
 - The flow and its timing constraints are not part of this work. The clocks `ref2`, `ref`, `tap`, `fb` and `fb2` are asynchronous groups, `wide` and the loss flag are asynchronous inputs, and the flag also clears the lock flop asynchronously.
 
@@ -127,4 +151,5 @@ The fault `tests/faults/keep_threshold.patch` clears a search bit only on a coun
 | `hold` pulsed for zero time at the second returning edge in simulation | `hold` was decoded from the release state and the loss flag, which changed on the same edge: a real hazard on a divider reset | `hold` comes from flops that never change together with the flag: the release flop falls only on the third edge |
 | `band0_high` expected band 0 and got band 1 | With band 0 at +20 MHz, band 1 sits 20 MHz low and counts 509.9, within one count of the threshold | The case accepts band 0 or 1, and `band0_near` (+10 MHz) shows the final count on code 0 |
 | At the lowest pump current, relock took 1.85 µs against 1.5 µs: the first clean window counted 129 `fb` edges | The window toggle reaches the counter about 0.1 ns after a reference edge. `fb` crossed that instant while the phase settled, so the window ended one `fb` edge later than it began | The feedback counter counts the falling edges of `fb`, half a period from the toggle; relock is 0.965 µs at trims 0, 1 and 3, and the cold starts at 156.25 MHz and with band 0 at +20 MHz lock about 0.9 µs sooner |
+| Every case failed with `vvp` unable to open its program when `--out` was a relative path (as in `make logic`) | `vvp` runs in the case's folder and was given the program's path relative to the project | The runner gives `vvp` the program's absolute path |
 | Icarus rejected the table lookup | Icarus 13 does not pass unpacked arrays to functions | The lookup reads the package's tables by index |
