@@ -496,7 +496,8 @@ xbiasup vdd biasen icpu itailu icmlu ildo1u ildo2u vrefu vclampu 0 bias
 xbiasdn vdd biasen icpd itaild icmld ildo1d ildo2d vrefd vclampd 0 bias
 xcpup high low low high en clamp trim1 trim0 icpu vclampu tuneup vdd 0 cp
 xcpdn low high high low en clamp trim1 trim0 icpd vclampd tunedn vdd 0 cp
-.option method=trap
+* Use gear: with trap the two source currents ring from one time point to the next by 7%.
+.option method=gear
 .control
 set wr_singlescale
 set wr_vecnames
