@@ -60,7 +60,7 @@ xtapload tap 0 cparasitic C=5f
 xwideload wide 0 cparasitic C=5f
 xref2load ref2 0 cparasitic C=5f
 xfb2load fb2 0 cparasitic C=5f
-.ic {initial}
+{kick}.ic {initial}
 .option method=trap
 .control
 set wr_singlescale
@@ -106,13 +106,18 @@ def pump_source(pump, enable):
     return f"pwl(0 0 {enable:.6g} 0 {enable + EDGE:.6g} {{vdd}})"
 
 
-def loop_deck(title, cell, code, tune, edges, stop, table, initial="", pump=True, quiet=False, max_step=STEP,
+# Kick the tank after the operating point rather than by .ic on it: where ngspice falls back on a transient
+# operating point, an .ic would run the oscillator through all of it. The node name reaches inside the top.
+KICK = "ikick 0 xpll.outp pulse(0 2m 10p 10p 10p 100p)\n"
+
+
+def loop_deck(title, cell, code, tune, edges, stop, table, kick=False, pump=True, quiet=False, max_step=STEP,
               includes=(), standins=(), enable=None):
     release = FIRST_REFERENCE + RELEASE_AFTER
     body = BENCH.format(top=TOP, cell=cell, pump=pump_source(pump, enable), bands=tank.band_sources(code),
                         trim1="{vdd}" if RESET_CODE & 2 else 0, trim0="{vdd}" if RESET_CODE & 1 else 0,
                         reference=reference_source(edges, quiet), release=f"{release:.6g}",
-                        release_end=f"{release + 30e-12:.6g}", initial=f"v(xpll.tune)={tune:.4f} {initial}".strip(),
+                        release_end=f"{release + 30e-12:.6g}", kick=KICK if kick else "", initial=f"v(xpll.tune)={tune:.4f}",
                         step=f"{STEP:g}", stop=f"{stop:.9g}", max_step=f"{max_step:g}", table=table,
                         vectors=" ".join(VECTORS))
     body = "\n".join(f'.include "{path}"' for path in includes) + body
@@ -285,7 +290,7 @@ def run_whole(folder, code, tune, kvco, volts, cycles, standins):
     reference = [FIRST_REFERENCE + index * PERIOD for index in range(cycles + 1)]
     stop = reference[-1] + PERIOD / 2
     deck = loop_deck("menflat closed loop", "menflat", code, tune, reference, stop, "loop.txt",
-                     "v(xpll.outp)=1.1 v(xpll.outn)=0.9", standins=standins, enable=reference[1] + ENABLE_AFTER)
+                     kick=True, standins=standins, enable=reference[1] + ENABLE_AFTER)
     print(f"whole run: every leaf on transistors, {cycles} reference cycles", flush=True)
     _, minutes = timed("whole run", lambda: spice.run(deck, folder, "loop", minutes=90))
     data = measure.read_table(folder / "loop.txt", VECTORS, until=stop)
@@ -311,7 +316,7 @@ def start_run(folder, code, tune):
     release = FIRST_REFERENCE + RELEASE_AFTER
     stop = release + 1.25 * PERIOD
     deck = loop_deck("menflat divider start", "menflat", code, tune, [], stop, "start.txt",
-                     "v(xpll.outp)=1.1 v(xpll.outn)=0.9", pump=False, quiet=True)
+                     kick=True, pump=False, quiet=True)
     spice.run(deck, folder, "start", minutes=30)
     data = measure.read_table(folder / "start.txt", VECTORS, until=stop)
     feedback = measure.crossings(data["time"], data["v(fb)"], 0.5 * float(np.median(data["v(xpll.vclk)"])))
@@ -383,7 +388,7 @@ def run_two(folder, code, tune, kvco, volts, settling_cycles, transistor_cycles)
     steady = [first + index * PERIOD for index in range(transistor_cycles + 1)]
     stop = stepped[-1] + PERIOD / 2
     decks = {name: loop_deck(f"menflat transistor run{' without the step' if name == 'twin' else ''}", "menflat", code,
-                             locked_tune, reference, stop, f"{name}.txt", "v(xpll.outp)=1.1 v(xpll.outn)=0.9")
+                             locked_tune, reference, stop, f"{name}.txt", kick=True)
              for name, reference in (("transistor", stepped), ("twin", steady))}
     print(f"transistor run: every leaf on transistors, {transistor_cycles} reference cycles from tune "
           f"{locked_tune:.4f} V, reference {PHASE_STEP * 1e12:+.0f} ps from edge {STEP_EDGE}, beside a twin run "
