@@ -106,9 +106,11 @@ def pump_source(pump, enable):
     return f"pwl(0 0 {enable:.6g} 0 {enable + EDGE:.6g} {{vdd}})"
 
 
-# Kick the tank after the operating point rather than by .ic on it: where ngspice falls back on a transient
-# operating point, an .ic would run the oscillator through all of it. The node name reaches inside the top.
+# Hold both sides of the tank at its common mode through the operating point and kick it after: an unequal
+# .ic runs the oscillator through the whole of a transient operating point, and without an .ic the operating
+# point of the whole top does not converge. The node names reach inside the top.
 KICK = "ikick 0 xpll.outp pulse(0 2m 10p 10p 10p 100p)\n"
+TANK_HOLD = " v(xpll.outp)=1.0 v(xpll.outn)=1.0"
 
 
 def loop_deck(title, cell, code, tune, edges, stop, table, kick=False, pump=True, quiet=False, max_step=STEP,
@@ -117,7 +119,8 @@ def loop_deck(title, cell, code, tune, edges, stop, table, kick=False, pump=True
     body = BENCH.format(top=TOP, cell=cell, pump=pump_source(pump, enable), bands=tank.band_sources(code),
                         trim1="{vdd}" if RESET_CODE & 2 else 0, trim0="{vdd}" if RESET_CODE & 1 else 0,
                         reference=reference_source(edges, quiet), release=f"{release:.6g}",
-                        release_end=f"{release + 30e-12:.6g}", kick=KICK if kick else "", initial=f"v(xpll.tune)={tune:.4f}",
+                        release_end=f"{release + 30e-12:.6g}", kick=KICK if kick else "",
+                        initial=f"v(xpll.tune)={tune:.4f}" + (TANK_HOLD if kick else ""),
                         step=f"{STEP:g}", stop=f"{stop:.9g}", max_step=f"{max_step:g}", table=table,
                         vectors=" ".join(VECTORS))
     body = "\n".join(f'.include "{path}"' for path in includes) + body
