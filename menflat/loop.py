@@ -20,6 +20,7 @@ TARGET_HZ = REFERENCE_HZ * DIVIDE
 FIRST_REFERENCE = 10e-9
 RELEASE_AFTER = 1.0e-9
 ENABLE_AFTER = 0.1e-9
+ENABLE_BEFORE = 0.5e-9
 EDGE = 50e-12
 STEP = 4e-12
 SETTLING_MAX_STEP = 50e-12
@@ -384,14 +385,16 @@ def run_two(folder, code, tune, kvco, volts, settling_cycles, transistor_cycles)
         print(f"lock_error_pct = {values['lock_error_pct']:.4g}", flush=True)
 
     # Transistor run from the settled tune, the first reference edge on the first fb edge of the start run, with a
-    # twin run that has no step
+    # twin run that has no step. The pump is enabled just before that edge: enabled through the operating point,
+    # with tune held by its .ic, the operating point did not converge.
     locked_tune = settled + start_vreg
     first = first_feedback - EDGE / 2
     stepped = [first + index * PERIOD + (PHASE_STEP if index >= STEP_EDGE else 0.0) for index in range(transistor_cycles + 1)]
     steady = [first + index * PERIOD for index in range(transistor_cycles + 1)]
     stop = stepped[-1] + PERIOD / 2
     decks = {name: loop_deck(f"menflat transistor run{' without the step' if name == 'twin' else ''}", "menflat", code,
-                             locked_tune, reference, stop, f"{name}.txt", kick=True)
+                             locked_tune, reference, stop, f"{name}.txt", kick=True,
+                             enable=first - ENABLE_BEFORE)
              for name, reference in (("transistor", stepped), ("twin", steady))}
     print(f"transistor run: every leaf on transistors, {transistor_cycles} reference cycles from tune "
           f"{locked_tune:.4f} V, reference {PHASE_STEP * 1e12:+.0f} ps from edge {STEP_EDGE}, beside a twin run "

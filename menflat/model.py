@@ -23,9 +23,9 @@ RIPPLE_PP = 10e-3
 RETURN_PHASES = 16
 
 # Trim rule: the band that calibration finds tells a fast part from the others (see the model note).
-FAST_BAND = 8
-TRIM_FAST = 2
-TRIM_OTHER = 1
+HIGH_BAND = 8
+TRIM_HIGH_BAND = 1
+TRIM_LOW_BAND = 2
 
 TABLES = {"tank_hz": (16, 13), "icp_up": (4, 13), "icp_dn": (4, 13)}
 SCALARS = ("filter_r", "filter_c1", "filter_c2", "pfd_reset", "wide_threshold", "fb_delay", "tap_delay", "cp_enable",
@@ -207,11 +207,11 @@ def bandwidth_figures(found):
 
 
 def trim_for_band(band):
-    """Pump trim code from the calibrated band: the fast process calibrates to band 8 or above at both references
-    over temperature, the typical and slow processes to band 7 or below."""
+    """Pump trim code from the calibrated band: the slow and typical processes calibrate to band 8 or above, where
+    Kvco is highest, and keep code 1; the fast process calibrates below band 8 and takes code 2."""
     if not 0 <= band <= 15:
         raise ModelError(f"no band {band}")
-    return TRIM_FAST if band >= FAST_BAND else TRIM_OTHER
+    return TRIM_HIGH_BAND if band >= HIGH_BAND else TRIM_LOW_BAND
 
 
 def best_trim(case_sets):

@@ -36,8 +36,8 @@ module menflat_logic (
   localparam logic [9:0] LOW_FAIL_COUNT = 10'd506;
   localparam logic [9:0] HIGH_FAIL_COUNT = 10'd518;
   localparam logic [7:0] LOCK_COUNT = 8'd128;
-  localparam logic [3:0] FAST_BAND = 4'd8;
-  localparam logic [1:0] TRIM_FAST = 2'd2, TRIM_OTHER = 2'd1;
+  localparam logic [3:0] HIGH_BAND = 4'd8;
+  localparam logic [1:0] TRIM_LOW_BAND = 2'd2, TRIM_RESET = 2'd1;
 
   typedef enum logic [3:0] {
     IDLE, START, STEP_WAIT, STEP_COUNT, STEP_DONE, STEP_SETTLE, CLOSE, LOCKING, RUN, FAIL
@@ -124,7 +124,7 @@ module menflat_logic (
       override_enable <= 1'b0;
       override_band <= 4'd0;
       trim_override_enable <= 1'b0;
-      trim_override <= TRIM_OTHER;
+      trim_override <= TRIM_RESET;
     end else if (register_write) begin
       case (register_address)
         CTRL: {override_band, override_enable, enable} <= register_write_data[5:0];
@@ -160,7 +160,7 @@ module menflat_logic (
       clamp <= 1'b0;
       cal_done <= 1'b0;
       cal_fail <= 1'b0;
-      rule_trim <= TRIM_OTHER;
+      rule_trim <= TRIM_RESET;
       rule_trim_written <= 1'b0;
     end else if (!enable) begin
       state <= IDLE;
@@ -243,7 +243,7 @@ module menflat_logic (
                 // Set the pump trim from the first band found, and keep it through retries and
                 // later enables, so that a relock never changes a code.
                 if (!rule_trim_written) begin
-                  rule_trim <= band >= FAST_BAND ? TRIM_FAST : TRIM_OTHER;
+                  rule_trim <= band >= HIGH_BAND ? TRIM_RESET : TRIM_LOW_BAND;
                   rule_trim_written <= 1'b1;
                 end
               end
@@ -347,7 +347,7 @@ module menflat_logic (
 
   // pump trim, rule or register
   always_ff @(posedge clock or negedge reset_n)
-    if (!reset_n) trim <= TRIM_OTHER;
+    if (!reset_n) trim <= TRIM_RESET;
     else trim <= trim_override_enable ? trim_override : rule_trim;
 
   assign lock = lock_flag;

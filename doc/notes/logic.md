@@ -42,7 +42,7 @@ A window is opened and closed by a level that passes through two flops in the co
 
 ## Pump trim
 
-The pump current is chosen by the process, and the band that the search finds tells a fast part from the others. Band 8 or above gives trim code 2 and a lower band gives trim code 1. The model note (section Trim rule) shows that these two codes hold the loop bandwidth within the specification for the typical, slow and fast processes at −40, 27 and 125 °C (design review S3).
+The pump current is chosen by the process, and the band that the search finds tells a fast part from the others. Band 8 or above keeps trim code 1 and a lower band gives trim code 2. The model note (section Trim rule) gives the reason and the bandwidth that each code gives (design review S3).
 
 The code is set once, on the cycle that ends the first search without `cal_fail`, so it reaches the pump before the loop closes. It is then held until `reset_n`, through retries, relocks and a new `enable`, and a relock never changes a code. A forced band is not a search result and does not set the code, so with `band_override_en` the pump runs at the reset code 1 unless an earlier search has set it. `trim_rule` reads back the rule's code at any time.
 

@@ -54,18 +54,19 @@ each with the trim code that the trim rule gives for that reference's calibrated
 
 ## Trim rule
 
-The pump trim code is set from the band that calibration finds: band 8 or above takes trim code 2, band 7 or below
-takes trim code 1 (the reset value). The fast process calibrates to bands 8 and 9 at both references from −40 to
-125 °C, and the typical and slow processes to bands 4 to 7, so the rule gives one code per process at every
-temperature. The code must be written once after the first calibration and held afterwards, so that a relock
-changes no code.
+The pump trim code is set from the band that calibration finds: band 8 or above keeps trim code 1 (the reset value),
+and band 7 or below takes trim code 2. With the redesigned regulators and bank, the slow process calibrates to bands
+10 and 11 at 156.25 and 155.52 MHz and the fast process to bands 4 and 5, and Kvco at 0.6 V is 246 to 260 MHz/V at
+slow and about 200 MHz/V at fast (bench `model` at slow and bench `loop` presets at fast, schematic). At slow, trim
+code 2 gave 6.79 to 7.13 MHz, over the 6.5 MHz limit (bench `model` at slow, run folder
+`build/signoff/menflat.sim.model/spec/model/slow` of the integration tree), and trim code 1 gives 340 µA there
+against 410 µA, which scales the same cases to about 5.6 to 5.9 MHz. The fast process, with the lower Kvco, takes
+the higher code. The code is written once after the first calibration and held afterwards, so that a relock changes
+no code, and the RTL applies it (logic note, section Pump trim).
 
-The rule is forgiving at its edge. A typical or slow part that reaches band 8 gets trim 2, and a fast part that
-stays at band 7 gets trim 1. The trim tables below show that each process holds 3.5 to 6.5 MHz at its lock points
-with either code.
-
-The rule is not in the RTL yet. Until it is, the code must be written to the `trim` register after `cal_done` from
-`status.band`, before the loop is relied on.
+The trim tables below come from `make trim` on the cells before the regulators, bias cell, divider path and bank
+were redesigned, when the fast process calibrated to bands 8 and 9 and the rule ran the other way. They were not
+rerun on the present cells, so the temperature part of design review S3 stands on those runs alone.
 
 ## Supply jitter
 
