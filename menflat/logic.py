@@ -271,7 +271,7 @@ def run_model(params, scenario, folder, **options):
     figures, assertions, _ = simulate(program, folder, plusargs, stop_us)
     if assertions:
         raise LogicError("; ".join(assertions))
-    for name in ("band", "cal_fail", "lock", "trim", "trim_rule"):
+    for name in ("band", "cal_fail", "lock", "trim"):
         if name not in figures:
             raise LogicError(f"the run in {folder} printed no {name}")
     events = parse_events(folder / "events.txt")
@@ -280,7 +280,7 @@ def run_model(params, scenario, folder, **options):
     if scenario == "cold_start":
         return {"cold_start_us": settle_time(events["error"], events["changes"].get("lock", []), events["enable"], end) * 1e6,
                 "band": int(figures["band"]), "cal_fail": int(figures["cal_fail"]),
-                "trim": int(figures["trim"]), "trim_rule": int(figures["trim_rule"])}
+                "trim": int(figures["trim"])}
     if scenario == "relock":
         back = events["return"]
         if back is None:
@@ -288,7 +288,7 @@ def run_model(params, scenario, folder, **options):
         return {"relock_us": settle_time(events["error"], events["changes"].get("lock", []), back, end) * 1e6,
                 "codes_changed": codes_changed(events, events["missing"]),
                 "lor_detect_periods": detect_periods(events),
-                "trim": int(figures["trim"]), "trim_rule": int(figures["trim_rule"])}
+                "trim": int(figures["trim"])}
     step = events["step"]
     if step is None:
         raise LogicError("the phase step never happened")

@@ -74,6 +74,11 @@ quit
 """
 
 
+def tank_volts(sweep):
+    """The tank's common mode, vreg, averaged over a sweep."""
+    return float(np.mean([values[0] for values in sweep.supply.values()]))
+
+
 def preset(standins=(), folder=None):
     """Band whose 0.6 V frequency is nearest the target, and the tune that gives the target on it."""
     found = tank.sweep(range(16), PRESET_TUNES, folder=folder, standins=standins)
@@ -83,7 +88,7 @@ def preset(standins=(), folder=None):
     tune = float(np.clip(np.interp(TARGET_HZ, frequencies, tunes), 0.3, 0.9))
     kvco = measure.slope(PRESET_TUNES, [found.frequency[(code, tune)] for tune in PRESET_TUNES], 0.6)
     print(f"preset: band {code}, tune {tune:.3f} V, Kvco {kvco / 1e6:.0f} MHz/V at 0.6 V", flush=True)
-    return code, tune, kvco
+    return code, tune, kvco, tank_volts(found)
 
 
 def reference_source(edges, quiet=False):
@@ -107,21 +112,23 @@ def pump_source(pump, enable):
     return f"pwl(0 0 {enable:.6g} 0 {enable + EDGE:.6g} {{vdd}})"
 
 
-# Hold both sides of the tank at its common mode through the operating point and kick it after: an unequal
-# .ic runs the oscillator through the whole of a transient operating point, and without an .ic the operating
-# point of the whole top does not converge. The node names reach inside the top.
+# Hold both sides of the tank at vreg through the operating point and kick it after: an unequal .ic runs the
+# oscillator through the whole of a transient operating point, and without an .ic, or with one 14 mV off vreg,
+# the operating point of the whole top did not converge. The node names reach inside the top.
 KICK = "ikick 0 xpll.outp pulse(0 2m 10p 10p 10p 100p)\n"
-TANK_HOLD = " v(xpll.outp)=1.0 v(xpll.outn)=1.0"
+TANK_HOLD = " v(xpll.outp)={volts:.4f} v(xpll.outn)={volts:.4f}"
+TANK_UNEQUAL = " v(xpll.outp)=1.1 v(xpll.outn)=0.9"
 
 
-def loop_deck(title, cell, code, tune, edges, stop, table, kick=False, pump=True, quiet=False, max_step=STEP,
+def loop_deck(title, cell, code, tune, edges, stop, table, kick=None, unequal=False, pump=True, quiet=False, max_step=STEP,
               includes=(), standins=(), enable=None):
     release = FIRST_REFERENCE + RELEASE_AFTER
     body = BENCH.format(top=TOP, cell=cell, pump=pump_source(pump, enable), bands=tank.band_sources(code),
                         trim1="{vdd}" if RESET_CODE & 2 else 0, trim0="{vdd}" if RESET_CODE & 1 else 0,
                         reference=reference_source(edges, quiet), release=f"{release:.6g}",
-                        release_end=f"{release + 30e-12:.6g}", kick=KICK if kick else "",
-                        initial=f"v(xpll.tune)={tune:.4f}" + (TANK_HOLD if kick else ""),
+                        release_end=f"{release + 30e-12:.6g}", kick=KICK if kick is not None else "",
+                        initial=f"v(xpll.tune)={tune:.4f}" + (TANK_HOLD.format(volts=kick) if kick is not None else "")
+                        + (TANK_UNEQUAL if unequal else ""),
                         step=f"{STEP:g}", stop=f"{stop:.9g}", max_step=f"{max_step:g}", table=table,
                         vectors=" ".join(VECTORS))
     body = "\n".join(f'.include "{path}"' for path in includes) + body
@@ -289,14 +296,30 @@ def timed(label, action):
     return result, minutes
 
 
-def run_whole(folder, code, tune, kvco, volts, cycles, standins):
+def run_top(make, folder, name, minutes):
+    """Run a deck of the whole top with the tank held at vreg and kicked, and again with the tank started from
+    unequal sides where ngspice finds no operating point. The second start is slow where the operating point falls
+    back on a transient, because the oscillator then runs through all of it."""
+    try:
+        return spice.run(make(False), folder, name, minutes=minutes)
+    except spice.SimulationError:
+        if "operating point could not be simulated" not in (Path(folder) / f"{name}.log").read_text():
+            raise
+        print(f"{name}: no operating point with the tank held at vreg, so the tank starts from unequal sides", flush=True)
+        return spice.run(make(True), folder, name, minutes=minutes)
+
+
+def run_whole(folder, code, tune, kvco, volts, cycles, standins, vreg):
     """The whole transistor loop from 300 ps or more, as at typical."""
     reference = [FIRST_REFERENCE + index * PERIOD for index in range(cycles + 1)]
     stop = reference[-1] + PERIOD / 2
-    deck = loop_deck("menflat closed loop", "menflat", code, tune, reference, stop, "loop.txt",
-                     kick=True, standins=standins, enable=reference[1] + ENABLE_AFTER)
+    def make(unequal):
+        return loop_deck("menflat closed loop", "menflat", code, tune, reference, stop, "loop.txt",
+                         kick=None if unequal else vreg, unequal=unequal, standins=standins,
+                         enable=reference[1] + ENABLE_AFTER)
+
     print(f"whole run: every leaf on transistors, {cycles} reference cycles", flush=True)
-    _, minutes = timed("whole run", lambda: spice.run(deck, folder, "loop", minutes=90))
+    _, minutes = timed("whole run", lambda: run_top(make, folder, "loop", 90))
     data = measure.read_table(folder / "loop.txt", VECTORS, until=stop)
     values, errors, failure = whole_figures(data, volts, cycles, kvco)
     write_errors(folder / "whole_errors.txt", *errors, "whole run, every leaf on transistors")
@@ -315,13 +338,15 @@ def run_whole(folder, code, tune, kvco, volts, cycles, standins):
     return data, errors
 
 
-def start_run(folder, code, tune):
+def start_run(folder, code, tune, vreg):
     """Transistors with the pump off and no reference: when the first fb edge follows the release."""
     release = FIRST_REFERENCE + RELEASE_AFTER
     stop = release + 1.25 * PERIOD
-    deck = loop_deck("menflat divider start", "menflat", code, tune, [], stop, "start.txt",
-                     kick=True, pump=False, quiet=True)
-    spice.run(deck, folder, "start", minutes=30)
+    def make(unequal):
+        return loop_deck("menflat divider start", "menflat", code, tune, [], stop, "start.txt",
+                         kick=None if unequal else vreg, unequal=unequal, pump=False, quiet=True)
+
+    run_top(make, folder, "start", 40)
     data = measure.read_table(folder / "start.txt", VECTORS, until=stop)
     feedback = measure.crossings(data["time"], data["v(fb)"], 0.5 * float(np.median(data["v(xpll.vclk)"])))
     feedback = feedback[feedback > release]
@@ -333,7 +358,7 @@ def start_run(folder, code, tune):
     return feedback[0], vreg
 
 
-def run_two(folder, code, tune, kvco, volts, settling_cycles, transistor_cycles):
+def run_two(folder, code, tune, kvco, volts, settling_cycles, transistor_cycles, vreg):
     """The settling run on the stand-in, then the transistor run with its phase step."""
     release = FIRST_REFERENCE + RELEASE_AFTER
     workers = min(2, int(os.environ.get("MENFLAT_WORKERS", "2")))
@@ -342,7 +367,7 @@ def run_two(folder, code, tune, kvco, volts, settling_cycles, transistor_cycles)
     print(f"fit sweep of band {code} at tune {', '.join(map(str, FIT_TUNES))} V, and the divider start run", flush=True)
     with ThreadPoolExecutor(workers) as pool:
         swept = pool.submit(tank.sweep, [code], FIT_TUNES, (), folder, 1)
-        started = pool.submit(start_run, folder, code, tune)
+        started = pool.submit(start_run, folder, code, tune, vreg)
         sweep, (first_feedback, start_vreg) = swept.result(), started.result()
     parameters = fit(sweep, code)
     parameters.update(release=release, delay=first_feedback - release, target=TARGET_HZ)
@@ -392,17 +417,21 @@ def run_two(folder, code, tune, kvco, volts, settling_cycles, transistor_cycles)
     stepped = [first + index * PERIOD + (PHASE_STEP if index >= STEP_EDGE else 0.0) for index in range(transistor_cycles + 1)]
     steady = [first + index * PERIOD for index in range(transistor_cycles + 1)]
     stop = stepped[-1] + PERIOD / 2
-    decks = {name: loop_deck(f"menflat transistor run{' without the step' if name == 'twin' else ''}", "menflat", code,
-                             locked_tune, reference, stop, f"{name}.txt", kick=True,
-                             enable=first - ENABLE_BEFORE)
-             for name, reference in (("transistor", stepped), ("twin", steady))}
+    def maker(name, reference):
+        def make(unequal):
+            return loop_deck(f"menflat transistor run{' without the step' if name == 'twin' else ''}", "menflat",
+                             code, locked_tune, reference, stop, f"{name}.txt", kick=None if unequal else vreg,
+                             unequal=unequal, enable=first - ENABLE_BEFORE)
+        return make
+
+    decks = {name: maker(name, reference) for name, reference in (("transistor", stepped), ("twin", steady))}
     print(f"transistor run: every leaf on transistors, {transistor_cycles} reference cycles from tune "
           f"{locked_tune:.4f} V, reference {PHASE_STEP * 1e12:+.0f} ps from edge {STEP_EDGE}, beside a twin run "
           f"without the step", flush=True)
 
     def both():
         with ThreadPoolExecutor(workers) as pool:
-            for done in [pool.submit(spice.run, deck, folder, name, 60) for name, deck in decks.items()]:
+            for done in [pool.submit(run_top, make, folder, name, 60) for name, make in decks.items()]:
                 done.result()
 
     _, transistor_minutes = timed("transistor run", both)
@@ -471,14 +500,15 @@ def main():
             code, tune = int(arguments.preset.split(",")[0]), float(arguments.preset.split(",")[1])
             found = tank.sweep([code], PRESET_TUNES, folder=folder, standins=standins)
             kvco = measure.slope(PRESET_TUNES, [found.frequency[(code, value)] for value in PRESET_TUNES], 0.6)
+            vreg = tank_volts(found)
         else:
             print("measuring the tank for the preset", flush=True)
-            code, tune, kvco = preset(standins, folder)
+            code, tune, kvco, vreg = preset(standins, folder)
         if form == "whole":
-            data, errors = run_whole(folder, code, tune, kvco, volts, arguments.cycles, standins)
+            data, errors = run_whole(folder, code, tune, kvco, volts, arguments.cycles, standins, vreg)
             title = f"whole transistor loop, {corner}"
         else:
-            data, errors = run_two(folder, code, tune, kvco, volts, arguments.cycles, arguments.transistor_cycles)
+            data, errors = run_two(folder, code, tune, kvco, volts, arguments.cycles, arguments.transistor_cycles, vreg)
             title = f"settling run, behavioural oscillator and dividers, {corner}"
     except (spice.SimulationError, measure.MeasureError) as error:
         sys.exit(f"loop: {error}")

@@ -23,9 +23,7 @@ RIPPLE_PP = 10e-3
 RETURN_PHASES = 16
 
 # Trim rule: the band that calibration finds tells a fast part from the others (see the model note).
-HIGH_BAND = 8
-TRIM_HIGH_BAND = 1
-TRIM_LOW_BAND = 2
+TRIM_CODE = 1
 
 TABLES = {"tank_hz": (16, 13), "icp_up": (4, 13), "icp_dn": (4, 13)}
 SCALARS = ("filter_r", "filter_c1", "filter_c2", "pfd_reset", "wide_threshold", "fb_delay", "tap_delay", "cp_enable",
@@ -207,11 +205,11 @@ def bandwidth_figures(found):
 
 
 def trim_for_band(band):
-    """Pump trim code from the calibrated band: the slow and typical processes calibrate to band 8 or above, where
-    Kvco is highest, and keep code 1; the fast process calibrates below band 8 and takes code 2."""
+    """Pump trim code of a part that calibrated to band: the reset code 1 at every band, because with the
+    Kvco-flattened bank that one code holds the bandwidth rows at the typical, slow and fast processes."""
     if not 0 <= band <= 15:
         raise ModelError(f"no band {band}")
-    return TRIM_HIGH_BAND if band >= HIGH_BAND else TRIM_LOW_BAND
+    return TRIM_CODE
 
 
 def best_trim(case_sets):

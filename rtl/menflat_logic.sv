@@ -36,8 +36,7 @@ module menflat_logic (
   localparam logic [9:0] LOW_FAIL_COUNT = 10'd506;
   localparam logic [9:0] HIGH_FAIL_COUNT = 10'd518;
   localparam logic [7:0] LOCK_COUNT = 8'd128;
-  localparam logic [3:0] HIGH_BAND = 4'd8;
-  localparam logic [1:0] TRIM_LOW_BAND = 2'd2, TRIM_RESET = 2'd1;
+  localparam logic [1:0] TRIM_RESET = 2'd1;
 
   typedef enum logic [3:0] {
     IDLE, START, STEP_WAIT, STEP_COUNT, STEP_DONE, STEP_SETTLE, CLOSE, LOCKING, RUN, FAIL
@@ -52,9 +51,6 @@ module menflat_logic (
   logic [1:0] trim_override;
   logic cal_done, lock_flag;
 
-  // trim rule
-  logic [1:0] rule_trim;
-  logic rule_trim_written;
 
   // sequencer
   sequence_state_t state;
@@ -137,7 +133,7 @@ module menflat_logic (
     if (!reset_n) register_read_data <= 8'd0;
     else case (register_address)
       CTRL: register_read_data <= {2'b00, override_band, override_enable, enable};
-      TRIM: register_read_data <= {2'b00, rule_trim, 1'b0, trim_override_enable, trim_override};
+      TRIM: register_read_data <= {5'b00000, trim_override_enable, trim_override};
       STATUS: register_read_data <= {band, cal_fail, cal_done, loss_synced, lock_flag};
       default: register_read_data <= 8'd0;
     endcase
@@ -160,8 +156,6 @@ module menflat_logic (
       clamp <= 1'b0;
       cal_done <= 1'b0;
       cal_fail <= 1'b0;
-      rule_trim <= TRIM_RESET;
-      rule_trim_written <= 1'b0;
     end else if (!enable) begin
       state <= IDLE;
       timer <= '0;
@@ -239,13 +233,6 @@ module menflat_logic (
                 state <= FAIL;
               end else begin
                 state <= CLOSE;
-
-                // Set the pump trim from the first band found, and keep it through retries and
-                // later enables, so that a relock never changes a code.
-                if (!rule_trim_written) begin
-                  rule_trim <= band >= HIGH_BAND ? TRIM_RESET : TRIM_LOW_BAND;
-                  rule_trim_written <= 1'b1;
-                end
               end
             end else begin
               if (step_count < KEEP_COUNT) band[bit_index] <= 1'b0;
@@ -345,10 +332,10 @@ module menflat_logic (
     else if (qualify == QUALIFY_CLOSE && (!fb_done_synced || qualify_timer == DONE_TIMEOUT - 1))
       lock_flag <= !fb_done_synced && !window_bad && fb_count == LOCK_COUNT;
 
-  // pump trim, rule or register
+  // pump trim, reset code or register
   always_ff @(posedge clock or negedge reset_n)
     if (!reset_n) trim <= TRIM_RESET;
-    else trim <= trim_override_enable ? trim_override : rule_trim;
+    else trim <= trim_override_enable ? trim_override : TRIM_RESET;
 
   assign lock = lock_flag;
   assign lor = loss;

@@ -376,8 +376,8 @@ def test_time_interval_error_of_an_alternating_delay():
 
 
 def test_trim_rule_by_band():
-    print("bands 8 and above keep trim 1, lower bands take trim 2; a band outside 0 to 15 fails")
-    assert [model.trim_for_band(band) for band in (0, 7, 8, 15)] == [2, 2, 1, 1]
+    print("every band keeps trim 1; a band outside 0 to 15 fails")
+    assert [model.trim_for_band(band) for band in (0, 7, 8, 15)] == [1, 1, 1, 1]
     with pytest.raises(model.ModelError):
         model.trim_for_band(16)
 

@@ -29,7 +29,7 @@ The analog top calls the reference `ref`, which is a keyword in SystemVerilog, s
 | Address | Register | Bits | Reset | Meaning |
 |---|---|---|---|---|
 | 0 | `ctrl` | [0] enable, [1] band_override_en, [5:2] band_override | 0 | enable starts the sequence and its clearing stops it; the override is read when the search would start |
-| 1 | `trim` | [1:0] icp_trim, [2] trim_override_en, [5:4] trim_rule | 0x11 | icp_trim drives the pump while trim_override_en is set (336, 400, 476, 566 µA); trim_rule is read only and holds the code that the trim rule set |
+| 1 | `trim` | [1:0] icp_trim, [2] trim_override_en | 0x01 | icp_trim drives the pump while trim_override_en is set (336, 400, 476, 566 µA); otherwise the pump runs at code 1 |
 | 2 | `status` | [0] lock, [1] lor, [2] cal_done, [3] cal_fail, [7:4] band | 0 | read only, writes are ignored |
 
 ## Sequence
@@ -42,15 +42,20 @@ A window is opened and closed by a level that passes through two flops in the co
 
 ## Pump trim
 
-The pump current is chosen by the process, and the band that the search finds tells a fast part from the others. Band 8 or above keeps trim code 1 and a lower band gives trim code 2. The model note (section Trim rule) gives the reason and the bandwidth that each code gives (design review S3).
+The pump runs at trim code 1, the reset value, at every process. The model bench shows that this one code holds the
+loop bandwidth within the specification at the typical, slow and fast corners with the Kvco-flattened bank (model
+note, section Trim rule), so a part needs no rule to find its code (design review S3). A code that a search chose
+from the band was tried on the earlier cells and taken out, because on the present cells it put the slow or the fast
+corner over 6.5 MHz.
 
-The code is set once, on the cycle that ends the first search without `cal_fail`, so it reaches the pump before the loop closes. It is then held until `reset_n`, through retries, relocks and a new `enable`, and a relock never changes a code. A forced band is not a search result and does not set the code, so with `band_override_en` the pump runs at the reset code 1 unless an earlier search has set it. `trim_rule` reads back the rule's code at any time.
-
-To run the pump at another code, you write it to `icp_trim` together with `trim_override_en`. The override acts on the next cycle, in lock as well, and a code change in lock disturbs the loop, so you should write it before `enable`. Clearing `trim_override_en` returns the pump to the rule's code.
+To run the pump at another code, you write it to `icp_trim` together with `trim_override_en`. The override acts on
+the next cycle, in lock as well, and a code change in lock disturbs the loop, so you should write it before
+`enable`. Clearing `trim_override_en` returns the pump to code 1. The code never changes through a search, a relock
+or a retry.
 
 | `trim_override_en` | Code on `trim[1:0]` |
 |---|---|
-| 0 (reset) | `trim_rule`: 1 after reset, then 1 or 2 from the first search |
+| 0 (reset) | 1 |
 | 1 | `icp_trim` (reset 1) |
 
 ## Loss of reference
@@ -90,13 +95,13 @@ python3 -m menflat.logic --out build/run/step model phase_step --option band=8 -
 
 | Scenario | Options | Returns |
 |---|---|---|
-| `cold_start` | `fref_hz`, `trim`, `stop_us` (14) | `cold_start_us`, `band`, `cal_fail`, `trim`, `trim_rule` |
-| `relock` | `fref_hz`, `return_phase`, `loss_us` (2), `after_lock_us` (1), `trim`, `stop_us` (16) | `relock_us`, `codes_changed`, `lor_detect_periods`, `trim`, `trim_rule` |
+| `cold_start` | `fref_hz`, `trim`, `stop_us` (14) | `cold_start_us`, `band`, `cal_fail`, `trim` |
+| `relock` | `fref_hz`, `return_phase`, `loss_us` (2), `after_lock_us` (1), `trim`, `stop_us` (16) | `relock_us`, `codes_changed`, `lor_detect_periods`, `trim` |
 | `phase_step` | `fref_hz`, `band`, `trim`, `step_s`, `cycles` (120), `after_lock_us` (1) | `errors`, the phase error at each reference edge after the step (s, positive when `fb` is late) |
 
 Cold start and relock are timed to the point after which `lock` stays high and the phase error stays within 20 ps of its mean over the last 16 comparisons. The phase step starts from a cold start on the forced band, so the loop finds its own tune, and a `tune` option is not used.
 
-Without a `trim` option the trim rule sets the pump code, as in the part. A `trim` option is written to `icp_trim` with `trim_override_en` before `enable`, so the run uses that code whatever band is found. The returned `trim` is the code on the pins at the end of the run and `trim_rule` is the rule's code, so you can compare a forced code with the one that the rule gives. The phase step forces its band, which sets no rule code, so without `trim` it runs at code 1.
+Without a `trim` option the pump runs at code 1, as in the part. A `trim` option is written to `icp_trim` with `trim_override_en` before `enable`, so the run uses that code whatever band is found. The returned `trim` is the code on the pins at the end of the run.
 
 Any compile error, model error, failed assertion, missing figure or run that stops short raises `LogicError`.
 
@@ -117,18 +122,18 @@ Runs of the sign-off bench `logic` on the model with the nominal design values, 
 | `pump_off` | band 8 at 39 MHz off, pump held off (R6) | lock never rises |
 | `loss_in_lock` | 2 µs loss in lock (R10, S1, R26) | trim 2, pump open 1.53 periods after the missing edge, codes held, first `fb` 0.62 ns after one period, release on the first and pump on the second returning edge, relock 0.965 µs |
 | `override_unreachable` | band 0 forced far above target (R7) | no lock, `cal_fail` after the retry, pump off |
-| `registers` | reset values, writes, read-only status, `trim_rule` in lock | no register errors |
+| `registers` | reset values, writes, read-only status, the trim code in lock | no register errors |
 | `band15_high_trim0` | band 15 at 32·fref + 40 MHz with trim 0 forced (R8, R24) | band 15, lock 7.29 µs |
 | `loss_in_lock_trim0`, `loss_in_lock_trim3` | the loss case at both trim ends, forced (R10, R24) | relock 0.965 µs at both |
 | `drift_up`, `drift_down` | tank moved ±40 MHz after lock (S2, test value) | band held, lock stays, tune 0.43 and 0.83 V |
-| `trim_rule_high` | trim rule at 155.52 MHz, 2 µs loss in lock (S3) | band 8, trim changes once to 2, 32 ns before the pump is enabled, no code change through the loss, relock 0.965 µs |
-| `trim_rule_low` | trim rule at 156.25 MHz, 2 µs loss in lock (S3) | band 7, trim stays 1, no code change through the loss, relock 0.967 µs |
-| `trim_rule_retry` | trim rule through a retry, pump held off (S3) | trim changes once to 2 after the first search and stays through the second, `cal_fail` 18.9 µs after enable |
-| `trim_override` | trim 0 forced at 155.52 MHz | trim 0 on band 8, where `trim_rule` reads 2, locks |
+| `trim_rule_high` | pump trim at 155.52 MHz, 2 µs loss in lock (S3) | band 8, trim stays 1, no code change through the loss |
+| `trim_rule_low` | pump trim at 156.25 MHz, 2 µs loss in lock (S3) | band 7, trim stays 1, no code change through the loss |
+| `trim_rule_retry` | pump trim through a retry, pump held off (S3) | trim stays 1 through both searches and `cal_fail` |
+| `trim_override` | trim 0 forced at 155.52 MHz | trim 0 on band 8, locks |
 
 A relock at each of 16 return phases (0 to 15/16 of a period, `run_model` with the nominal parameters and the pump at trim 1, run by hand outside the bench before the trim rule was added) took 0.965 µs every time, with no code change and the pump open 1.53 periods after the missing edge. The divider release makes the restart independent of the return phase, and relock ends with the first clean lock window after the return.
 
-`run_model` at commit 95ffe4e with the nominal parameters at 155.52 MHz (run folder `build/run/model-trim-1`) gives a cold start of 7.02 µs on band 8 with trim 2 from the rule, and the same time with trim 1 forced, where `trim_rule` still reads 2. A relock with trim 2 forced and a return phase of 0.5 takes 0.965 µs with no code change and the pump open 1.53 periods after the missing edge. A phase step of 100 ps on band 8 with trim 1 at 156.25 MHz gives −100.0, −94.9 and −86.5 ps over the first three edges and 11.9 ps at the 40th.
+`run_model` at commit 95ffe4e, when a band rule still set the trim, with the nominal parameters at 155.52 MHz (run folder `build/run/model-trim-1`) gives a cold start of 7.02 µs on band 8 with trim 2, and the same time with trim 1 forced. A relock with trim 2 forced and a return phase of 0.5 takes 0.965 µs with no code change and the pump open 1.53 periods after the missing edge. A phase step of 100 ps on band 8 with trim 1 at 156.25 MHz gives −100.0, −94.9 and −86.5 ps over the first three edges and 11.9 ps at the 40th.
 
 The reset test (`model/reset_tb.sv`) asserts `reset_n` with every clock stopped, then releases it with the clocks running, and checks every output bit 22 times: none is X or Z (`build/run/signoff-logic-trim-2/reset`).
 

@@ -54,19 +54,24 @@ each with the trim code that the trim rule gives for that reference's calibrated
 
 ## Trim rule
 
-The pump trim code is set from the band that calibration finds: band 8 or above keeps trim code 1 (the reset value),
-and band 7 or below takes trim code 2. With the redesigned regulators and bank, the slow process calibrates to bands
-10 and 11 at 156.25 and 155.52 MHz and the fast process to bands 4 and 5, and Kvco at 0.6 V is 246 to 260 MHz/V at
-slow and about 200 MHz/V at fast (bench `model` at slow and bench `loop` presets at fast, schematic). At slow, trim
-code 2 gave 6.79 to 7.13 MHz, over the 6.5 MHz limit (bench `model` at slow, run folder
-`build/signoff/menflat.sim.model/spec/model/slow` of the integration tree), and trim code 1 gives 340 µA there
-against 410 µA, which scales the same cases to about 5.6 to 5.9 MHz. The fast process, with the lower Kvco, takes
-the higher code. The code is written once after the first calibration and held afterwards, so that a relock changes
-no code, and the RTL applies it (logic note, section Pump trim).
+Every part runs the pump at trim code 1, the reset value. With the redesigned regulators, bias cell, divider path and
+bank, the fitted model gives these bandwidths with code 1 at the calibrated lock points of both references and on
+every band at tune 0.6 V (bench `model`, fits of the integration runs at each corner, schematic):
+
+| Corner | Calibrated bands (155.52, 156.25 MHz) | Bandwidth (MHz) | Peaking (dB) |
+|---|---|---|---|
+| typical | 9, 8 | 5.21 to 5.58 | 1.27 |
+| slow | 11, 10 | 5.64 to 5.95 | 1.05 |
+| fast | 5, 5 | 4.78 to 5.38 | 1.58 |
+
+A rule that chose code 2 from the band gave 6.79 to 7.14 MHz at slow (bands 10 and 11 take code 2 under the earlier
+rule) and 5.79 to 6.54 MHz at fast (code 2 for bands below 8), over the 6.5 MHz limit in both, so the rule was
+taken out of the RTL. The code never changes after reset unless the `trim` register overrides it, so a relock
+changes no code.
 
 The trim tables below come from `make trim` on the cells before the regulators, bias cell, divider path and bank
-were redesigned, when the fast process calibrated to bands 8 and 9 and the rule ran the other way. They were not
-rerun on the present cells, so the temperature part of design review S3 stands on those runs alone.
+were redesigned, when a band rule was used. They were not rerun on the present cells, so the temperature part of
+design review S3 is open.
 
 ## Supply jitter
 
