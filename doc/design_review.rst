@@ -22,8 +22,8 @@ that comes with a part not yet built (those parts stand in ``signoff/pending``).
      - fatal
      - fabbuf and tspc1 to tspc4 run on a second regulator (vclk, 1.0 V). Only fabdrv, a level-up stage of at most
        60 ps at slow, stays on 1.2 V. Supply jitter is budgeted as S·ΔV·|d_fabric − H·d_feedback|.
-     - Now: delay against supply of the loaded fabric and feedback paths at typical and slow (divider note).
-       Later: ``model.dj_ps`` swept from 1 to 50 MHz at slow.
+     - Now: delay against supply of the loaded fabric and feedback paths at typical, slow and fast
+       (``divider_supply``, divider note), and ``model.dj_ps`` swept from 1 to 50 MHz at every corner.
    * - R2
      - A regulator with 140 mV of headroom and 140 mV of dropout drops out at each trough of a 10 mV ripple at
        1.14 V. With the filter returned to vss the varactor bias is vreg − tune, so pushing equals Kvco and gives 10
@@ -31,16 +31,16 @@ that comes with a part not yet built (those parts stand in ``signoff/pending``).
      - fatal
      - Both filter capacitors and the parked varactors return to vreg, so pushing stays under 20 MHz/V. Dropout at
        most 70 mV at 6 mA at ss and 125 °C, PSRR of 30 dB or more from 1 to 50 MHz at 1.135 V, vref RC filtered.
-     - Now: LDO dropout margin and PSRR at 1.135 V with 6 mA at typical and slow (regulator note); oscillator
-       pushing (oscillator note). Later: pushing on all 16 bands inside the model fit.
+     - Now: regulator dropout and rejection at 1.14 V with 6 mA at every corner and crossing (regulator note);
+       oscillator pushing on all 16 bands (``vco_pushing``, oscillator note), still over 20 MHz/V and listed.
    * - R3
      - Logic on ref/2 (77.76 MHz) can't count the ÷16 tap (311 MHz) or fb (155.5 MHz); a synchronised tap aliases, the
        search rejects every bit and lock never flags.
      - fatal
      - Tap and feedback counters in their own clock domains, windows opened and closed by toggles through two flops,
        a synchronised done toggle, asynchronous clock groups in the flow.
-     - Later: logic bench with the model oscillator on target at both references (count 510 to 514, lock within 66
-       reference cycles); flow slack naming the tap clock.
+     - Now: logic bench cases ``cold_start_155`` and ``cold_start_156`` with the counts checked against the tank
+       table. Later: flow slack naming the tap clock.
    * - R4
      - One count of the ÷32 or ÷16 clock is 19.4 MHz, so the chosen band can land 39 MHz low or 21 MHz high and lock
        sits at tune 0.49 to 0.79 V, where the varactor slope falls to 0.69 of its 0.6 V value. With a 1.25 band
@@ -50,56 +50,57 @@ that comes with a part not yet built (those parts stand in ``signoff/pending``).
        566 µA), Kvco ratio at most 1.10 and Kvco from 0.45 to 0.8 V at least 0.85 of its 0.6 V value as design
        targets.
      - Now: tuning bench with Kvco at 0.45, 0.6 and 0.8 V for every band (``make bench``, bench ``tuning`` at every
-       corner). Later: model bandwidth with the band at both quantisation extremes, both references, every trim.
+       corner), and model bandwidth at every band's calibrated lock point for both references (bench ``model``,
+       ``make trim`` for every process and temperature).
    * - R5
      - At the slow corner and tune 0.9 V the up source and its switch share 0.24 V, so no cascode fits and a single
        source must hold 2.5% over 0.6 V of swing.
      - serious
      - Replica-biased pump with an amplifier servoing the sink to a replica held at tune, sources with Vdsat of
        120 mV or less at the top trim at ss and 125 °C.
-     - Now: pump up and down currents against tune 0.3 to 0.9 V in 50 mV steps at every trim, typical and slow
-       (pump note). Later: bench ``pump`` with 10 mismatch samples (``pump.mismatch_pct``).
+     - Now: bench ``pump`` with 10 mismatch samples at every corner (``pump.mismatch_pct``, up and down currents
+       against tune 0.3 to 0.9 V in 50 mV steps at every trim, pump note).
    * - R6
      - Lock from equal counts over 32 cycles can't see a 39 MHz error, so lock asserts with the pump off, and a
        railed loop that slips every 872 cycles reads locked.
      - serious
      - Lock after 64 consecutive cycles without an up or dn pulse wider than 0.5 ns (``wide``, sampled through real
        delay cells in the PFD) and with equal counts. Lock drops at the first wide pulse.
-     - Now: PFD bench with ``wide`` just under and over 0.5 ns (PFD note). Later: logic bench case with the pump held
-       off 39 MHz from target; model phase error when lock rises.
+     - Now: ``pfd_wide`` at every corner and crossing (PFD note), logic bench case ``pump_off`` (lock stays low),
+       and the model's assertion that lock never rises over 20 ps.
    * - R7
      - A 2 µs reference loss during the MSB window stops the logic clock with the window open while the tap counter
        runs on, so bit 3 is kept, the search ends 140 MHz short and nothing recovers.
      - fatal
      - A loss during a search step repeats the step. Without lock 512 reference cycles after the loop closes, the
        search runs once more, then cal_fail is set.
-     - Later: logic bench cases, a 2 µs gap in the first step on the slow-corner model, and a band forced 6 MHz out
-       of reach.
+     - Now: logic bench cases ``gap_in_search`` and ``override_unreachable``.
    * - R8
      - The search never counts code 0, so a part whose top band is 110 MHz slow returns code 0, rails, and raises
        neither lock nor cal_fail.
      - serious
      - Count the final code once more; fail on code 0 with a count of 506 or less or on code 15 with 518 or more,
        leaving the loop open.
-     - Later: logic bench cases with the oscillator model scaled to 0.92, band 15 at target and at target + 40 MHz,
-       band 0 at target + 20 MHz.
+     - Now: logic bench cases ``tank_slow``, ``band15_high``, ``band15_high_trim0``, ``band0_high`` and
+       ``band0_near``.
    * - R9
      - The slow pole (zero at 0.68 MHz) leaves 9 to 10% of a step after 80 cycles at the lowest loop gain, and the
        pump's static offset adds 7.5 ps, 12 to 17% in all against the 10% lock row.
      - serious
      - The transistor loop runs 120 reference cycles from a phase error of 300 ps or more, and the two-run form is
        used where a corner would pass 30 minutes.
-     - Now: bench ``loop`` (``loop.lock_error_pct``, 1.09% at typical after 120 cycles) and its wall time, 50 minutes
-       a corner, so the two-run form is planned (loop note). Later: model phase step at each corner's trimmed gain at
-       80, 100 and 120 cycles.
+     - Now: bench ``loop`` (``loop.lock_error_pct`` after 120 cycles at every corner, the two-run form at slow and
+       fast) with its wall times (loop note). Later: model phase step at each corner's trimmed gain at 80, 100 and
+       120 cycles.
    * - R10
      - The reference returns at a random phase up to 6.4 ns, so settling takes 1.1 to 1.2 µs plus 0.41 µs of lock
        detection, over 1.5 µs; tune rails through R during the loss, outside a fit over 0.3 to 0.9 V.
      - serious
      - Hold tspc2 to tspc4 in reset during a loss and release them on the first returning reference edge, qualify
        lock while settling, fit pump current and Kvco over 0 to 1.2 V.
-     - Now: the ``hold`` input of the analog top resets tspc2 to tspc4, and the loop bench starts the loop by
-       releasing it. Later: model relock over 16 return phases at each corner (``model.relock_us``).
+     - Now: model relock over 16 return phases at every corner (``model.relock_us``), logic bench case
+       ``loss_in_lock`` at three trim codes, and ``divider_chain`` (fb high while held, first rising fb one
+       feedback period after release).
 
 Cases from a second reading
 ---------------------------
@@ -123,7 +124,9 @@ Three more cases were found by reading the plan and the specification, without s
      - The divider release must leave the next fb edge about one reference period after the releasing edge, for
        example by presetting tspc2 to tspc4 to the state just after a rising fb edge, and the model must keep the
        PFD's stored state.
-     - Later: model relock with the PFD state kept, and a transistor relock run. Open in ``signoff/pending``.
+     - Now: fb is taken from qb of tspc4, whose reset state is the one just after a rising fb edge
+       (``divider_chain``); the model keeps the PFD state across a loss (logic bench ``loss_in_lock``, first fb
+       0.48 to 0.67 ns after one period). Later: a transistor relock run, open in ``signoff/pending``.
    * - S2
      - A band chosen at −40 °C, accepted at a count 29 MHz low, locks near 0.75 V and leaves about 31 MHz of range to
        0.9 V. A tank drift of more than 38 ppm/°C over 165 °C then runs tune out of range, and no new search is
@@ -131,12 +134,151 @@ Three more cases were found by reading the plan and the specification, without s
      - serious
      - Calibrate at each temperature limit and hold that band to the other limit, with temperature-tracking vclamp
        or wider bands if tune leaves 0.3 to 0.9 V.
-     - Later: a run that calibrates at one temperature end and keeps the band to the other. Open in
-       ``signoff/pending``.
+     - Now: ``make trim`` calibrates at each temperature end and locks at the other on the model fitted at the
+       typical, slow and fast process (model note), and logic bench cases ``drift_up`` and ``drift_down``.
    * - S3
      - The bandwidth rows pick the best trim for each corner separately, but a part has one process and one trim
        value while its temperature moves, and nothing readable tells which code to write.
      - serious
      - Check bandwidth with one trim code per process corner at −40, 27 and 125 °C, and define how a part finds its
        code (for example a second clamp voltage and a readable count that give Kvco).
-     - Later: model bandwidth with one trim across temperature. Open in ``signoff/pending``.
+     - Now: ``make trim``, bandwidth with one trim code per process at −40, 27 and 125 °C, and the rule that a band
+       of 8 or above takes trim code 2 and a lower band code 1 (model note).
+
+Review of the first closed loop
+-------------------------------
+
+The first loop was read with its netlists, notes, lock transient and sign-off figures, its measurement code was fed
+synthetic waveforms, and three short runs were made on its cells: the clock paths under 10 mV of supply ripple, the
+PFD from each start state, and the references against supply. A review of the changed plan then worked its cases by
+hand and with a linear phase-domain loop, and a phase-noise estimate of the first oscillator added R27.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R11
+     - ``vref`` was a divider of the supply and the regulators followed the supply, so vreg spanned 0.909 to 1.031 V
+       and vclk sat at 0.93 to 0.95 V at 1.14 V. At slow, tspc1 on vclk divided by 3. The slow-corner misses of
+       ``divider_range``, ``lock`` and ``lock_count`` came from the vclk chain, not from the CML divider.
+     - fatal
+     - A bandgap on pnpMPA gives ``vref`` and ``vclamp``, and the regulators hold vreg and vclk from it. fabbuf and
+       tspc1 to tspc4 divide the top band at the lowest vclk.
+     - Bench ``bias_op`` at every corner and crossing from 1.14 to 1.26 V and ``ldo_dc`` at every corner and
+       crossing (bias and regulator notes). Sign-off bench ``tuning`` (``tuning.divide_errors``) at every
+       corner.
+   * - R12
+     - 10 mV on the 1.2 V rail put 2.0 to 5.0 mV on vclk from 1 to 50 MHz (the feed-forward injection over-cancelled)
+       and moved the fabric path by 1.8 to 7.0 ps pk-pk.
+     - fatal
+     - Rejection of 30 dB or more on vreg from 1 to 5 MHz and 32 dB on vclk from 1 to 50 MHz, with MOS capacitance
+       on the output and no cancellation that rests on gds/gm.
+     - Regulator benches ``ldo_psrr`` and ``ldo_ripple`` at every corner and crossing (regulator note).
+       ``model.dj_ps`` swept from 1 to 50 MHz at every corner (bench ``model``).
+   * - R13
+     - Started with dn set, the dynamic PFD at fast never recovered and sank 2.46 pC a cycle. The loop decks hid
+       this with ``.ic``.
+     - serious
+     - The PFD reaches its steady pulses by the second reference edge from every start state, and no loop deck sets
+       ``.ic`` on it.
+     - PFD start-state bench ``pfd_start`` (``make pfd-start``) at every corner and crossing (PFD note). No
+       loop deck sets ``.ic`` on the PFD (bench ``loop``).
+   * - R14
+     - The oscillator swung 0.28 to 0.30 V a side with a start-up margin of 2.07 at slow, because the bank's park
+       resistors lowered the tank's Q on purpose.
+     - serious
+     - Start-up margin of 3 or more at every corner and crossing, the swing set by the tail current.
+     - ``vco_startup`` at every corner and crossing (start-up margin, swing, drain peak) and ``cmldiv_range``
+       (sensitivity against swing), oscillator and divider notes.
+   * - R15
+     - fabbuf stopped at the slow process and −40 °C on a 1.0 V vclk.
+     - serious
+     - As R11, fabbuf and tspc1 divide at every crossing at the lowest vclk.
+     - ``divider_chain`` at every corner and crossing with vreg and vclk at 0.96 V (``make crossings``, divider note).
+   * - R16
+     - With no ripple, the clk_fab delay alternated 580.2 and 583.6 ps at the ÷8 rate, a 3.4 ps pattern.
+     - serious
+     - The fabric tap is isolated from the feedback divider, so the pattern stays under 0.3 ps.
+     - ``divider_pattern`` at every corner (clk_fab period pattern), and the pattern as a term of ``model.dj_ps``.
+   * - R17
+     - The 120-cycle transistor loop took 47 to 52 minutes a corner, too long for every corner in CI.
+     - serious
+     - At slow and fast a settling run on a fitted phase-domain oscillator and divider, and 13 transistor cycles
+       with a phase step.
+     - Bench ``loop`` at slow and fast in two runs, each figure naming its run and each run printing its wall
+       time (loop note). CI's wall time in the README.
+   * - R18
+     - The measurement code passed failures: a stalled divider, a flipped initial sign, a 40 ps start, a 100 nV
+       correction, a ringing tank, a negative Kvco, ``.ic`` on a missing node and a stale or short table.
+     - serious
+     - Each case is an error or a failing figure.
+     - A unit test for each case in ``tests/test_measure.py`` and ``tests/test_figures.py`` (loop note lists them).
+   * - R19
+     - A pending row covers every corner, so rows listed for slow hid any regression at typical and fast.
+     - serious
+     - Mend slow so that ``divider_range``, ``lock`` and ``lock_count`` leave the pending list.
+     - CI's ``signoff run``: ``divider_range``, ``lock`` and ``lock_count`` have left ``signoff/pending``.
+   * - R20
+     - Kvco sagged at the ends of tune, to 0.27 to 0.37 of its 0.6 V slope from 0.8 to 0.9 V at slow, so a band
+       locked near 0.8 V had a third of the expected loop gain.
+     - serious
+     - Kvco from 0.45 to 0.8 V at 0.85 or more of its 0.6 V value at every corner, helped by the fixed vreg.
+     - Sign-off bench ``tuning`` at every corner prints Kvco at 0.45, 0.6 and 0.8 V for every band;
+       ``vco_tuning`` with vreg at 1.0 V (bank note). Still short at 0.45 V, listed as ``kvco_linearity``.
+   * - R21
+     - ``lock_typical`` is a transistor row, and a 10-cycle transistor run counted over its whole length includes
+       the oscillator's start and the first fb edge after release.
+     - serious
+     - The whole transistor run of 120 cycles stays at typical. At slow and fast the transistor run lasts 13 cycles
+       with the step after the third, counted over the last ten.
+     - Bench ``loop``: the whole 120-cycle transistor run at typical, and at slow and fast a 13-cycle
+       transistor run with the step after the third cycle, counted over the last ten.
+   * - R22
+     - Kvco spans 2.2 times over the lock window at the slow process and −40 °C and 3.1 times at the fast process
+       across temperature, against 1.85 for the whole bandwidth window, so one trim code per process can't fit.
+     - serious
+     - Flatten Kvco over tune and temperature, centre calibration on the varactor's edge, or set the trim at each
+       calibration.
+     - ``vco_temperature`` at typical (Kvco over tune and temperature, bank note), and ``make trim``: bandwidth
+       with one trim code per process at −40, 27 and 125 °C (model note).
+   * - R23
+     - With 2 nF on the regulator's output and an amplifier with its own dominant pole, two poles fall below
+       1.4 MHz and 30 dB at 1 MHz leaves about 5° of phase margin.
+     - serious
+     - The output capacitor is the dominant pole, the amplifier stays wideband, and extra DC gain comes from a lag
+       doublet well below the output pole.
+     - ``ldo_loop`` from 0.5 to 8 mA, ``ldo_step`` (the oscillator's start-up step) and ``ldo_oscload``
+       (regulator note).
+   * - R24
+     - With lock after 64 quiet cycles, lock rose with 21 to 82 ps of error in the plan's own cold-start and relock
+       cases.
+     - serious
+     - Lock qualifies over 128 reference cycles, and cold start closes the loop through the divider release.
+     - Logic bench cases ``cold_start_155``, ``cold_start_156`` and ``loss_in_lock`` with the assertion that
+       lock never rises over 20 ps (bench ``logic``); ``model.cold_start_us`` and ``model.relock_us``.
+   * - R25
+     - ``vref`` at −3% and a 1% regulator error leave vreg at 0.960 V before offset, where tspc1 already failed at
+       0.98 V.
+     - serious
+     - ``vref`` within ±2% with a fixed-seed mismatch run, the regulators within ±1%, one floor of 0.96 V for the
+       divider rows.
+     - ``bias_op`` over a 10-seed mismatch run, ``ldo_dc`` within ±1%, and every divider bench at the 0.96 V floor.
+   * - R26
+     - The supply-jitter budget left out the feedback path, and |d_fabric − H·d_feedback| peaks near the loop
+       bandwidth. The divider release also rested on the PFD holding dn through a 2 µs loss at 125 °C.
+     - minor, serious
+     - 32 dB on ldo_clk, and the pump is enabled again on the second returning reference edge.
+     - ``ldo_psrr`` on the vclk instance at 3 and 1.1 mA, ``model.dj_ps``, and the logic bench's check of the
+       release and re-enable edges after a loss.
+   * - R27
+     - The tail mirror's gate filter had a 16 MHz corner, and the mirror's noise made 85 to 91% of the phase noise
+       at 1 MHz.
+     - serious
+     - Filter the tail mirror's gate below 100 kHz with MOS capacitance, aim at a figure of merit of 185 dB.
+     - ``vco_startup`` measures the filter corner (54 to 70 kHz) at every corner and crossing. The phase-noise
+       estimate by source comes with the jitter budget, listed as ``budget``.

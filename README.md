@@ -4,59 +4,73 @@ menflat is a 5.0 GHz integer-N charge-pump PLL with its own oscillator regulator
 of a network-switch chip on IHP SG13G2 at 1.2 V ±5% and −40 to 125 °C. It multiplies a 155.52 or 156.25 MHz
 reference by 32 and gives the fabric the oscillator divided by 4, 1.244 or 1.25 GHz, as a CMOS clock into 200 fF.
 Its LC oscillator tunes through a Kvco-flattened switched bank, so the loop bandwidth stays nearly constant across
-its 16 bands, and fast lock and relock are the point of the design.
+its 16 bands. A SystemVerilog sequencer starts the regulators, finds the band by counting, closes the loop and flags
+lock, and a loss-of-reference detector holds the loop through reference outages. Fast lock and relock are the point
+of the design.
 
 ```
  ref ─┬────────────────────────────────────────► pfd ──up/dn──► cp ──tune──┬── lpf (returns to vreg)
-      └─► tspc_ref ─► ref2 (logic clock)          ▲ fb   └─ wide          │
+      ├─► tspc_ref ─► ref2 (logic clock)          ▲ fb   └─ wide ─► logic   │      ▲ en_cp, clamp, trim
+      └─► logic (release flops, loss detector)    │                          │
  1.2 V ─► ldo_osc ─► vreg 1.0 V ─► vco + bank + coil ─► cmldiv ─► fabbuf ─► tspc1 ─┬─► fabdrv (1.2 V) ─► clk_fab, 200 fF
- 1.2 V ─► ldo_clk ─► vclk 1.0 V (fabbuf, tspc1 to tspc4)                           └─► tspc2 ─► tspc3 (tap) ─► tspc4 (fb)
- bias ─► icp, itail, icml, ildo_osc, ildo_clk, vref 1.0 V, vclamp 0.6 V                                ─► tspc5 (fb2)
+ 1.2 V ─► ldo_clk ─► vclk 1.0 V (fabbuf, tspc1 to tspc5)                          └─► tspc2 ─► tspc3 (tap) ─► tspc4 (fb)
+ bias (bandgap) ─► icp, itail, icml, ildo_osc, ildo_clk, vref 0.6 V, vclamp 0.6 V                       ─► tspc5 (fb2)
 ```
 
 ## Results
 
-Every figure below is from the schematics (no layout is drawn yet), simulated in ngspice with the kit's models. The
-tuning and loop figures come from one `signoff run signoff/menflat.toml` in a clean clone (benches `tuning` and
-`loop`, run folders `build/signoff/menflat/spec/BENCH/CORNER`). The model, logic and flow are not built, so their
-rows are pending, and `signoff/pending` lists every open item with its reason.
+The analog figures come from the schematics (no layout is drawn yet), simulated in ngspice with the kit's models.
+The model figures come from the real-number model, fitted at each corner from transistor block runs. Each figure
+below names its run. `signoff/pending` lists every open item with its reason, and CI prints it.
 
-| Figure | Specification | Typical | Slow | Fast |
-|---|---|---|---|---|
-| Lowest frequency reached, tune 0.3 to 0.9 V (GHz) | ≤ 4.85 | 4.623 | 4.502 | 4.689 |
-| Highest frequency reached (GHz) | ≥ 5.10 | 5.366 | 5.253 | 5.420 |
-| Smallest overlap of adjacent bands (MHz) | ≥ 0 | 55.7 | 46.7 | 52.6 |
-| Kvco ratio across the 16 bands at 0.6 V | ≤ 1.25 | 1.038 | 1.073 | 1.039 |
-| Divider errors over 16 bands at 0.3, 0.6 and 0.9 V | 0 | 0 | 28 (pending) | 0 |
-| Largest phase error over the last 16 of 120 cycles, % of the initial error | ≤ 10 | 1.09 | 210.7 (pending) | 1.18 |
-| Count error over the last 10 cycles | 0 | 0 | −4 (pending) | 0 |
-| Correction sign | 1 | 1 | 1 | 1 |
-| Power at 5.0 GHz in lock, fabric load included (mW) | ≤ 35 | 10.2 | | |
-| Loop run wall time | | 50 min | 47 min | 52 min |
-| Loop bandwidth, peaking, cold start, relock, loss detection, jitter | see the specification | pending | pending | pending |
-| Pump mismatch; reference spur (stretch) | ≤ 5%; ≤ −45 dBc | pending | pending | pending |
-| Logic bench, reset test, flow slack and routing | see the specification | pending | | |
+| Figure | Specification | Typical | Slow | Fast | Source |
+|---|---|---|---|---|---|
+| Lowest frequency reached, tune 0.3 to 0.9 V (GHz) | ≤ 4.85 | not run | 4.770 | 4.654 | schematic, bench `tuning` |
+| Highest frequency reached (GHz) | ≥ 5.10 | not run | 5.502 | 5.216 | schematic, bench `tuning` |
+| Smallest overlap of adjacent bands (MHz) | ≥ 0 | not run | 88.0 | 80.7 | schematic, bench `tuning` |
+| Kvco ratio across the 16 bands at 0.6 V | ≤ 1.25 | not run | 1.021 | 1.082 | schematic, bench `tuning` |
+| Divider errors over 16 bands at 0.3, 0.6 and 0.9 V | 0 | not run | 0 | 0 | schematic, bench `tuning` |
+| Largest phase error over the last 16 of 120 cycles, % of the initial error | ≤ 10 | not run | 1.47 | 0.56 | typical: whole transistor run; slow and fast: settling run |
+| Count error over the last 10 cycles | 0 | 0 (30 cycles) | 0 | not run | transistor run |
+| Correction sign | 1 | 1 (30 cycles) | 1 | not run | transistor run |
+| Power at 5.0 GHz in lock, fabric load included (mW) | ≤ 35 | 13.2 (30 cycles) | | | transistor run |
+| Pump mismatch, worst of 10 mismatch samples (%) | ≤ 5 | 1.22 | 1.31 | 1.26 | schematic, bench `pump` |
+| Loop bandwidth, smallest and largest (MHz) | 3.5 to 6.5 | 5.21 to 5.58 | 5.64 to 5.95 | 4.78 to 5.38 | model, bench `model` |
+| Peaking (dB) | ≤ 2.0 | 1.27 | 1.05 | 1.58 | model, bench `model` |
+| Cold start at 155.52 MHz (µs) | ≤ 10 | 7.14 | 7.14 | 7.14 | model, bench `model` |
+| Relock after a 2 µs loss, worst of 16 phases (µs) | ≤ 1.5 | 0.96 | 0.96 | 0.96 | model, bench `model` |
+| Loss detection (reference periods) | ≤ 2 | 1.52 | 1.52 | 1.52 | model, bench `model` |
+| Supply jitter, 10 mV pk-pk on 1.2 V, worst of 1 to 50 MHz (ps pk-pk) | ≤ 3.0 | 1.34 | 1.89 | 1.03 | model, bench `model` |
+| Logic bench failures, cases, unknown outputs after reset | 0, ≥ 6, 0 | 0, 17, 0 | | | Icarus, bench `logic` |
+| Random jitter, flow slack and routing, model agreement | see the specification | pending | | | |
 
-At the slow corner the CML divider stops above about 4.8 GHz with the regulator's 0.94 V and the tank's slow-corner
-swing, so the divider row and the slow loop are open. The loop started 1215 ps (typical), 1309 ps (slow) and 971 ps
-(fast) from lock.
+The figures above come from `signoff sim` runs of single benches at single corners in an integration tree of this
+commit's cells, made before its sign-off run (run folders `build/signoff/menflat.sim.BENCH/spec/BENCH/CORNER`):
+`tuning` at slow and fast; `model` at every corner; `pump` at every corner with 10 samples; `logic`. The loop
+figures at slow and fast come from the two-run form by hand with the sign-off bench's code (`build/run/two-CORNER`
+and `build/signoff/menflat.sim.loop/spec/loop/slow`), the slow transistor figures read from that run's tables. At
+typical only a 30-cycle whole transistor run was made (`build/run/typ-check`), which gives the count, sign and
+power but not the 120-cycle lock figure. The typical tuning sweep and the 120-cycle typical loop were not run
+before the sign-off run. The model's bandwidth and peaking are for pump trim code 1, computed from each corner's
+fitted parameter file after the trim rule was changed (model note, section Trim rule); its other figures come from
+the same runs with the earlier rule, which sets nothing that they depend on except the supply jitter's loop
+transfer. The whole run of CI, `make test`, prints every figure of this commit at every corner.
 
-The tuning curves at typical (`make bench`) and the lock transient at typical (`make loop`) are in
-`doc/tuning_typical.png` and `doc/lock_transient.png`. The loop is a single transistor run of about 195,000 time
-points, which takes more than the 30 minutes a corner that the specification allows for it, so its two-run form is
-planned (`doc/notes/loop.md`). Block results, with the run that made each, are in `doc/notes/`, and the design review
+The tuning curves at typical (`make bench`) are in `doc/tuning_typical.png`, from the bank note's run with the
+earlier regulators, and the lock transient of the loop note's fast settling run, made before the regulators and bias cell were
+redesigned, in `doc/lock_transient.png`. Block results, with the run that made each, are in `doc/notes/`, and the design review
 with the test for each finding is `doc/design_review.rst`.
 
 ## Getting started
 
-You need the IHP SG13G2 kit under `PDK_ROOT`, ngspice, xschem, Python 3.11, and the sign-off command `signoff`.
-`signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that everything that failed is on the pending list.
+You need the IHP SG13G2 kit under `PDK_ROOT`, ngspice, xschem, Icarus Verilog, Python 3.11, and the sign-off
+command `signoff`. `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Two commands do all the set-up on a fresh clone:
 
 ```
-make loop     # netlists, the tank sweep, then the closed loop at typical; writes doc/lock_transient.png
+make loop     # netlists, then 40 transistor cycles and the settling run at typical; writes doc/lock_transient.png
 make test     # unit tests of the measurement code, then signoff run on every configuration in signoff/
 ```
 
@@ -66,11 +80,38 @@ Other targets:
 |---|---|
 | `make netlist` | netlists every leaf cell from xschem into build/netlist |
 | `make bench` | frequency and Kvco per band code at typical (CORNER=slow or fast for the others) |
+| `make model` | the model bench at one corner: block fits, bandwidth, supply jitter, cold start and relock |
+| `make trim` | bandwidth with one trim code per process at −40, 27 and 125 °C, and band hold across temperature |
+| `make logic` | the logic bench and the reset test in Icarus |
 | `make unit` | the unit tests alone |
-| `make review` | the design-review runs outside CI at typical and slow: delay against supply of the divider paths, regulator dropout and rejection, pump currents against tune |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges |
+| `make ldo`, `make pfd-start` | the regulator benches and the PFD start-state bench at every corner and crossing |
+| `make review` | delay against supply of the divider paths, regulator rejection, pump currents, at typical and slow |
 
-A block bench runs by hand at one corner with `python3 -m menflat.run --corner slow bench/blocks/FILE.spice`. While
-you design, `signoff sim signoff/menflat.toml loop --corner typical` runs one sign-off bench at one corner.
+A block bench runs by hand at one corner or crossing with
+`python3 -m menflat.run --corner slow_cold bench/blocks/FILE.spice`. While you design,
+`signoff sim signoff/menflat.toml loop --corner typical` runs one sign-off bench at one corner.
+
+## Analog top
+
+`spice/menflat.spice` wires the leaf cells. The logic in `rtl/` drives its inputs and reads its outputs.
+
+| Port | Direction | Domain | Function |
+|---|---|---|---|
+| `vdd`, `vss` | supply | | 1.2 V ±5% and ground |
+| `ref` | input | 1.2 V | reference clock, 155.52 or 156.25 MHz |
+| `en_bias`, `en_ldo` | input | 1.2 V | start the bias cell and both regulators |
+| `en_cp` | input | 1.2 V | pump enable; low opens both pump switches |
+| `clamp` | input | 1.2 V | ties tune to vclamp (0.6 V) during the band search |
+| `band3` to `band0` | input | 1.2 V | band code; a set bit adds capacitance, so frequency falls as the code rises |
+| `trim1`, `trim0` | input | 1.2 V | pump current 336, 400, 476 or 566 µA |
+| `hold` | input | 1.2 V | holds tspc2 to tspc4 in the state just after a rising fb edge |
+| `clk_fab` | output | 1.2 V | fabric clock, oscillator ÷ 4, into 200 fF |
+| `fb` | output | vclk | feedback, oscillator ÷ 32 |
+| `tap` | output | vclk | oscillator ÷ 16, counted on both edges by the band search |
+| `wide` | output | 1.2 V | an up or dn pulse wider than about 0.5 ns |
+| `ref2` | output | 1.2 V | reference ÷ 2, the logic clock |
+| `fb2` | output | vclk | fb ÷ 2 on its falling edge, the loss detector's clock |
 
 ## Layout of the repository
 
@@ -78,32 +119,34 @@ you design, `signoff sim signoff/menflat.toml loop --corner typical` runs one si
 |---|---|
 | `xschem/` | one schematic a leaf cell, with the reason for each size beside its device |
 | `spice/` | the coil's pi model and the analog top `menflat.spice` |
-| `menflat/` | the sign-off benches `tuning` and `loop`, the tank sweep, and the measurement code |
+| `rtl/` | the sequencer, band search, lock and loss-of-reference detectors and register block |
+| `model/` | the real-number block models around the RTL, the closed-loop testbench and the nominal parameters |
+| `menflat/` | the sign-off benches (`tuning`, `loop`, `pump`, `model`, `logic`), the block fits and the measurement code |
 | `bench/blocks/` | block benches run by hand |
-| `bench/standins/` | behavioural stand-ins of the leaves, for loop debugging only |
+| `bench/standins/` | behavioural stand-ins: the settling run's oscillator and dividers, and leaves for loop debugging |
 | `signoff/` | the sign-off configuration, the specification's locked limits, and the pending list |
-| `tests/` | unit tests of the measurement code |
+| `tests/` | unit tests, the logic cases (`tests/cases/`) and the planted faults (`tests/faults/`) |
 | `doc/` | design review, design notes and plots |
 
 ## Leaf cells
 
 | Cell | Ports | Supply | Function |
 |---|---|---|---|
-| `vco` | outp outn ibias vss | coil centre tap at vreg | NMOS cross-coupled pair and tail |
+| `vco` | outp outn ibias vss | coil centre tap at vreg | NMOS cross-coupled pair, 4.3 mA tail, mirror gate filtered near 60 kHz |
 | `bank` | outp outn tune band3 band2 band1 band0 vreg vdd vss | vreg, gates at 1.2 V | base varactor and four binary bits of cap_cmim and tuned varactor |
 | `cmldiv` | inp inn outp outn ibias vreg vss | vreg | CML ÷2 |
-| `fabbuf` | inp inn ck vclk vss | vclk | CML to CMOS |
+| `fabbuf` | inp inn ck ibias vclk vss | vclk | CML to CMOS, biased from the CML divider's mirror |
 | `tspc` | ck rst q qb vdd vss | vclk or 1.2 V | TSPC ÷2 with reset, used six times |
-| `fabdrv` | in out vclk vdd vss | 1.2 V | level-up and fabric driver |
-| `pfd` | ref fb up upb dn dnb wide vdd vss | 1.2 V | tristate PFD with reset delay and wide-pulse flag |
+| `fabdrv` | in out vclk vdd vss | vclk predriver, 1.2 V output stage | fabric driver |
+| `pfd` | ref fb up upb dn dnb wide vdd vss | 1.2 V | tristate PFD with a held reset and the wide-pulse flag |
 | `cp` | up upb dn dnb en clamp trim1 trim0 ibias vclamp tune vdd vss | 1.2 V | replica-biased current-steering pump |
 | `lpf` | tune vreg | none | second-order passive filter returned to vreg |
-| `ldo` | vdd en vref ibias vreg vss | 1.2 V in, 1.0 V out | PMOS-pass regulator, used twice |
-| `bias` | vdd en icp itail icml ildo_osc ildo_clk vref vclamp vss | 1.2 V | bias currents and references |
+| `ldo` | vdd en vref ibias vreg vss | 1.2 V in, 1.0 V out | PMOS-pass regulator with 5 nF of MOS capacitance, used twice |
+| `bias` | vdd en icp itail icml ildo_osc ildo_clk vref vclamp vss | 1.2 V | bandgap on pnpMPA, bias currents and the 0.6 V references |
 
 The coil (1.0 nH differential, Q from the corner parameter `coil_q`) is a pi model in `spice/coil.spice`, outside
 every cell, because the kit has no inductor model. The bias cell has two regulator outputs, `ildo_osc` and
-`ildo_clk`, where the plan names one, because each regulator takes its own reference current.
+`ildo_clk`, because each regulator takes its own reference current.
 
 Junction areas: the kit's sg13_lv_nmos and sg13_lv_pmos subcircuits compute source and drain areas and perimeters
 from w and ng when the schematic leaves them at zero, so every schematic simulation includes junction capacitance.

@@ -15,14 +15,18 @@ you run the bench by hand. The bench prints a line before each group of figures 
 wall time, and prints `settling_wall_minutes`, `transistor_wall_minutes` or `whole_wall_minutes`.
 
 Every run drives the reference through 50 Ω with 50 ps edges, loads the fabric output with a 200 fF cap_cmim and
-holds the logic inputs at their locked values (pump enabled, clamp off, trim code 1). The dividers tspc2 to tspc4
-are held in reset and released 0.3 ns after the first reference edge at 10 ns. No deck sets `.ic` on the PFD.
-Only tune and, on transistors, the tank's two sides are given initial values.
+holds the logic inputs at their locked values (clamp off, trim code 1). The dividers tspc2 to tspc4 are held in
+reset and released 1.0 ns after the first reference edge at 10 ns, as the loss-of-reference logic releases them on a
+returning edge. They are held in the state just after a rising fb edge (design review S1), so the first fb edge
+comes one feedback period after the release and answers the second reference edge, about 1 ns late. The pump is
+enabled 0.1 ns after that second edge, as the logic enables it on the second returning edge, so the first edge's
+pending up pulse does not reach the filter. No deck sets `.ic` on the PFD. Only tune and, on transistors, the
+tank's two sides are given initial values.
 
 ## Phase errors
 
-The first fb edge after the release answers the first reference edge, and each later fb edge the next one, so the
-errors are paired by order, not by the nearest edge, and keep their sign at any size. Every reference edge must have
+The first fb edge after the release answers the second reference edge, and each later fb edge the next one, so
+the errors are paired by order, not by the nearest edge, and keep their sign at any size. Every reference edge must have
 its fb edge and no fb edge may be left over, or the lock figure fails. `lock_error_pct` is the largest error over
 the last 16 reference cycles as a share of the first error, which must be 300 ps or more.
 
@@ -126,6 +130,23 @@ correction_sign 1 (−44.9 mV against the twin) and power_mw 10.24, in 5.0 min w
 
 ## Failures met
 
+- With the divider chain held in the state after a rising fb edge (design review S1), the first fb edge came one
+  feedback period after the release, and the bench still paired it with the releasing reference edge. The settling
+  run at slow then read a steady 6.43 ns error in a loop that was locked one edge later
+  (`build/signoff/menflat.sim.loop/spec/loop/slow`, divider delay 6476 ps). The bench now pairs the first fb edge
+  with the second reference edge, enables the pump just after that edge as the logic does, and releases the
+  dividers 1.0 ns after the first edge, so the start stays near 1 ns from lock.
+- At fast the operating point of the tank sweep deck fails gmin and source stepping, and ngspice falls back on a
+  transient operating point. With `.ic` on the tank, the oscillator ran through that whole transient, and one band
+  code took over 10 minutes. The sweep decks now start the tank with a 2 mA, 100 ps current pulse after the operating
+  point instead (one band code of the fast tuning deck then takes under a minute for 15 ns). The loop decks, which
+  hold the whole top, found no operating point at all with the pulse alone (trouble at node `hold` at typical).
+  Holding both sides of the tank at 1.0 V through the operating point converged at typical once, and failed at slow,
+  where vreg is 0.986 V; held at the sweep's vreg it converged at slow once and failed in later runs at every corner
+  (hand runs under `build/run/two-CORNER` and `build/run/typ-check` of the integration tree). The decks therefore
+  try the tank held at the sweep's vreg with the pulse first, and where ngspice finds no operating point they run
+  again with the tank's sides at 1.1 and 0.9 V, which converges at every corner but runs the oscillator through the
+  transient operating point and adds minutes to each run.
 - Without `.ic`, the operating point leaves the PFD's dynamic flops set. At fast dn alone is set: tune falls from
   0.60 to 0.39 V before the first reference edge at 10 ns, which clears it. At slow both up and dn are set, so tune
   holds until the first reference edge, which clears up alone. dn then stays on for 90 to 95% of each cycle over the
