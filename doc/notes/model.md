@@ -91,6 +91,35 @@ and the PFD on the 1.2 V rail are not included, because their delays move ref an
 
 ## Results per corner
 
+### On the redesigned cells
+
+These come from `signoff sim signoff/menflat.toml model --corner CORNER` in an integration tree with the redesigned
+bias cell, regulators, divider path, oscillator, bank, PFD and pump (run folders
+`build/signoff/menflat.sim.model/spec/model/CORNER` of that tree, schematic fits, model figures). Those runs used the
+earlier band rule for the trim. The bandwidth and peaking for trim code 1 were computed afterwards with
+`model.cases` and `model.bandwidth_figures` from the same runs' `model_params.txt`.
+
+| Figure | Specification | Typical | Slow | Fast |
+|---|---|---|---|---|
+| Calibrated band at 155.52 / 156.25 MHz | | 9 / 8 | 11 / 10 | 5 / 5 |
+| model.bw_min_mhz, trim 1 | ≥ 3.5 | 5.213 | 5.643 | 4.781 |
+| model.bw_max_mhz, trim 1 | ≤ 6.5 | 5.580 | 5.946 | 5.379 |
+| model.peaking_db, trim 1 | ≤ 2.0 | 1.273 | 1.054 | 1.584 |
+| model.bw_max_mhz under the earlier rule (trim 2 at band 8 or above) | ≤ 6.5 | 6.765 | 7.135 | 5.379 |
+| model.dj_ps (earlier rule) | ≤ 3.0 | 1.337 | 1.892 | 1.027 |
+| model.cold_start_us | ≤ 10 | 7.137 | 7.137 | 7.137 |
+| model.relock_us | ≤ 1.5 | 0.965 | 0.965 | 0.965 |
+| model.codes_changed | 0 | 0 | 0 | 0 |
+| model.lor_detect_periods | ≤ 2 | 1.52 | 1.52 | 1.52 |
+| Bench wall time (min) | | 27.4 | 28.4 | 27.5 |
+
+The supply jitter at slow is worst at 1.00 MHz (vclk paths 0.61 ps, paths on the 1.2 V rail 1.18 ps), and
+the redesigned regulators' rejection of 34 to 40 dB brings it from 10.75 ps at typical on the earlier cells to
+1.34 ps. The time-domain figures are the same at every corner to the digits shown, because lock is qualified over
+whole windows of reference cycles and the loop settles well inside the first of them.
+
+### On the earlier cells
+
 The figures below are from `signoff sim signoff/menflat.toml model --corner CORNER`, one corner at a time, on the
 schematic netlists. The run folders were `build/signoff/menflat.sim.model/spec/model/CORNER` (kept as
 `build/run/signoff-model-typical-2`, `build/run/signoff-model-slow-2` and `build/run/signoff-model-fast-1`). The
@@ -228,6 +257,8 @@ own change with the capacitor corner is counted.
 | The PFD run with 41 offsets at a 2 ps step ran for over 4 minutes and was stopped | step count | 21 offsets at a 5 ps step, 78 s, with the threshold known to ±50 ps |
 | The tank with the whole divider chain took 100 s a band code | the chain's edges set the step | the tank deck keeps the CML divider and fabbuf as its load and drops the TSPC chain: 26 s a code, and band 7 at 0.6 V reads 4.9895 GHz against 4.9897 GHz with the chain |
 | The filter fit failed for ff at −40 °C with a residual of 5.1% | above 1 GHz the rppd resistor's substrate capacitance makes it a line, which three lumped elements cannot follow | the fit runs from 1 kHz to 1 GHz with a tolerance of 8%, and prints its worst residual (3.4% at typical, 4.5% for ff) |
+| The pump recovery after en read as not settled at typical and fast on the redesigned pump | with trap, the two pump currents in the enable run rang by 7% from one time point to the next | the enable run integrates with gear, which gives 395.6 µA steady and recovery of 13 and 22 ns at typical |
+| The tank and divider fits failed with too few parameters for fabbuf | the redesigned fabbuf takes its bias from the CML divider's mirror through a new port | the fit decks and the port table pass `icml` to fabbuf |
 | With the runner missing, the whole bench exited with an error, so the bandwidth rows were not judged either | a missing runner was handled as a failed simulation | a missing `menflat.logic` leaves the four time-domain figures unprinted with a message, while a failed model run still fails the bench |
 
 ## Model against transistors
