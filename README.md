@@ -25,36 +25,34 @@ below names its run. `signoff/pending` lists every open item with its reason, an
 
 | Figure | Specification | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
-| Lowest frequency reached, tune 0.3 to 0.9 V (GHz) | ≤ 4.85 | not run | 4.770 | 4.654 | schematic, bench `tuning` |
-| Highest frequency reached (GHz) | ≥ 5.10 | not run | 5.502 | 5.216 | schematic, bench `tuning` |
-| Smallest overlap of adjacent bands (MHz) | ≥ 0 | not run | 88.0 | 80.7 | schematic, bench `tuning` |
-| Kvco ratio across the 16 bands at 0.6 V | ≤ 1.25 | not run | 1.021 | 1.082 | schematic, bench `tuning` |
-| Divider errors over 16 bands at 0.3, 0.6 and 0.9 V | 0 | not run | 0 | 0 | schematic, bench `tuning` |
-| Largest phase error over the last 16 of 120 cycles, % of the initial error | ≤ 10 | not run | 1.47 | 0.56 | typical: whole transistor run; slow and fast: settling run |
-| Count error over the last 10 cycles | 0 | 0 (30 cycles) | 0 | not run | transistor run |
-| Correction sign | 1 | 1 (30 cycles) | 1 | not run | transistor run |
+| Lowest frequency reached, tune 0.3 to 0.9 V (GHz) | ≤ 4.85 | 4.723 | 4.769 | 4.654 | schematic, bench `tuning` |
+| Highest frequency reached (GHz) | ≥ 5.10 | 5.367 | 5.499 | 5.216 | schematic, bench `tuning` |
+| Smallest overlap of adjacent bands (MHz) | ≥ 0 | 83.4 | 89.8 | 80.7 | schematic, bench `tuning` |
+| Kvco ratio across the 16 bands at 0.6 V | ≤ 1.25 | 1.045 | 1.030 | 1.082 | schematic, bench `tuning` |
+| Divider errors over 16 bands at 0.3, 0.6 and 0.9 V | 0 | 0 | 0 | 0 | schematic, bench `tuning` |
+| Largest phase error over the last 16 of 120 cycles, % of the initial error | ≤ 10 | not recorded | 1.47 | 0.56 | typical: whole transistor run; slow and fast: settling run |
+| Count error over the last 10 cycles | 0 | 0 (30 cycles) | 0 | not recorded | transistor run |
+| Correction sign | 1 | 1 (30 cycles) | 1 | not recorded | transistor run |
 | Power at 5.0 GHz in lock, fabric load included (mW) | ≤ 35 | 13.2 (30 cycles) | | | transistor run |
 | Pump mismatch, worst of 10 mismatch samples (%) | ≤ 5 | 1.22 | 1.31 | 1.26 | schematic, bench `pump` |
 | Loop bandwidth, smallest and largest (MHz) | 3.5 to 6.5 | 5.21 to 5.58 | 5.64 to 5.95 | 4.78 to 5.38 | model, bench `model` |
 | Peaking (dB) | ≤ 2.0 | 1.27 | 1.05 | 1.58 | model, bench `model` |
 | Cold start at 155.52 MHz (µs) | ≤ 10 | 7.14 | 7.14 | 7.14 | model, bench `model` |
-| Relock after a 2 µs loss, worst of 16 phases (µs) | ≤ 1.5 | 0.96 | 0.96 | 0.96 | model, bench `model` |
+| Relock after a 2 µs loss, worst of 16 phases (µs) | ≤ 1.5 | 0.96 | 1.08 | 0.96 | model, bench `model` |
 | Loss detection (reference periods) | ≤ 2 | 1.52 | 1.52 | 1.52 | model, bench `model` |
-| Supply jitter, 10 mV pk-pk on 1.2 V, worst of 1 to 50 MHz (ps pk-pk) | ≤ 3.0 | 1.34 | 1.89 | 1.03 | model, bench `model` |
+| Supply jitter, 10 mV pk-pk on 1.2 V, worst of 1 to 50 MHz (ps pk-pk) | ≤ 3.0 | 1.37 | 1.91 | 1.03 | model, bench `model` |
 | Logic bench failures, cases, unknown outputs after reset | 0, ≥ 6, 0 | 0, 17, 0 | | | Icarus, bench `logic` |
 | Random jitter, flow slack and routing, model agreement | see the specification | pending | | | |
 
-The figures above come from `signoff sim` runs of single benches at single corners in an integration tree of this
-commit's cells, made before its sign-off run (run folders `build/signoff/menflat.sim.BENCH/spec/BENCH/CORNER`):
-`tuning` at slow and fast; `model` at every corner; `pump` at every corner with 10 samples; `logic`. The loop
-figures at slow and fast come from the two-run form by hand with the sign-off bench's code (`build/run/two-CORNER`
-and `build/signoff/menflat.sim.loop/spec/loop/slow`), the slow transistor figures read from that run's tables. At
-typical only a 30-cycle whole transistor run was made (`build/run/typ-check`), which gives the count, sign and
-power but not the 120-cycle lock figure. The typical tuning sweep and the 120-cycle typical loop were not run
-before the sign-off run. The model's bandwidth and peaking are for pump trim code 1, computed from each corner's
-fitted parameter file after the trim rule was changed (model note, section Trim rule); its other figures come from
-the same runs with the earlier rule, which sets nothing that they depend on except the supply jitter's loop
-transfer. The whole run of CI, `make test`, prints every figure of this commit at every corner.
+The figures above come from one run of `bash .ci/run` in a clean clone of commit 12e3a30 (the circuits and benches
+of this commit), run folders `build/signoff/menflat/spec/BENCH/CORNER`. The model's figures use pump trim code 1 at
+every process (model note, section Trim rule). Each bench at a corner took: `tuning` about 25 minutes, `model` 37
+to 39 minutes, `loop` 19 minutes at slow (with its transient operating point), `pump` about 1 minute a sample,
+`logic` 7 minutes. The typical whole loop and the fast loop of that run had not finished when these figures were
+copied, 49 minutes into the run. The typical figures marked 30 cycles come from a 30-cycle whole transistor run by
+hand in an integration tree (`build/run/typ-check`, 10 minutes), and the fast settling figure from a hand run of the
+two-run form there (`build/run/two-fast`). The CI run's whole wall time was not recorded here; the whole
+transistor loop at typical, about 40 minutes on one core when the machine is idle, sets it.
 
 The tuning curves at typical (`make bench`) are in `doc/tuning_typical.png`, from the bank note's run with the
 earlier regulators, and the lock transient of the loop note's fast settling run, made before the regulators and bias cell were
