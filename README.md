@@ -46,9 +46,8 @@ below names its run. `signoff/pending` lists every open item with its reason, an
 
 The figures above come from one run of `bash .ci/run` in a clean clone of commit 12e3a30 (the circuits and benches
 of this commit), run folders `build/signoff/menflat/spec/BENCH/CORNER`. The model's figures use pump trim code 1 at
-every process (model note, section Trim rule). Each bench at a corner took: `tuning` about 25 minutes, `model` 37
-to 39 minutes, `loop` 19 minutes at slow (with its transient operating point), `pump` about 1 minute a sample,
-`logic` 7 minutes. The typical whole loop and the fast loop of that run had not finished when these figures were
+every process (model note, section Trim rule). In that run `model` took 37 to 39 minutes a corner, and the
+slow loop's settling and transistor runs 2.3 and 7.6 minutes. The typical whole loop and the fast loop of that run had not finished when these figures were
 copied, 49 minutes into the run. The typical figures marked 30 cycles come from a 30-cycle whole transistor run by
 hand in an integration tree (`build/run/typ-check`, 10 minutes), and the fast settling figure from a hand run of the
 two-run form there (`build/run/two-fast`). The CI run's whole wall time was not recorded here; the whole
