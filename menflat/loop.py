@@ -346,7 +346,7 @@ def start_run(folder, code, tune, vreg):
         return loop_deck("menflat divider start", "menflat", code, tune, [], stop, "start.txt",
                          kick=None if unequal else vreg, unequal=unequal, pump=False, quiet=True)
 
-    run_top(make, folder, "start", 40)
+    run_top(make, folder, "start", 70)
     data = measure.read_table(folder / "start.txt", VECTORS, until=stop)
     feedback = measure.crossings(data["time"], data["v(fb)"], 0.5 * float(np.median(data["v(xpll.vclk)"])))
     feedback = feedback[feedback > release]

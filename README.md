@@ -30,10 +30,10 @@ below names its run. `signoff/pending` lists every open item with its reason, an
 | Smallest overlap of adjacent bands (MHz) | ≥ 0 | 83.4 | 89.8 | 80.7 | schematic, bench `tuning` |
 | Kvco ratio across the 16 bands at 0.6 V | ≤ 1.25 | 1.045 | 1.030 | 1.082 | schematic, bench `tuning` |
 | Divider errors over 16 bands at 0.3, 0.6 and 0.9 V | 0 | 0 | 0 | 0 | schematic, bench `tuning` |
-| Largest phase error over the last 16 of 120 cycles, % of the initial error | ≤ 10 | not recorded | 1.47 | 0.56 | typical: whole transistor run; slow and fast: settling run |
-| Count error over the last 10 cycles | 0 | 0 (30 cycles) | 0 | not recorded | transistor run |
-| Correction sign | 1 | 1 (30 cycles) | 1 | not recorded | transistor run |
-| Power at 5.0 GHz in lock, fabric load included (mW) | ≤ 35 | 13.2 (30 cycles) | | | transistor run |
+| Largest phase error over the last 16 of 120 cycles, % of the initial error | ≤ 10 | 1.00 | 1.47 | 0.56 | typical: whole transistor run; slow and fast: settling run |
+| Count error over the last 10 cycles | 0 | 0 | 0 | not recorded | transistor run |
+| Correction sign | 1 | 1 | 1 | not recorded | transistor run |
+| Power at 5.0 GHz in lock, fabric load included (mW) | ≤ 35 | 13.2 | | | transistor run |
 | Pump mismatch, worst of 10 mismatch samples (%) | ≤ 5 | 1.22 | 1.31 | 1.26 | schematic, bench `pump` |
 | Loop bandwidth, smallest and largest (MHz) | 3.5 to 6.5 | 5.21 to 5.58 | 5.64 to 5.95 | 4.78 to 5.38 | model, bench `model` |
 | Peaking (dB) | ≤ 2.0 | 1.27 | 1.05 | 1.58 | model, bench `model` |
@@ -47,11 +47,11 @@ below names its run. `signoff/pending` lists every open item with its reason, an
 The figures above come from one run of `bash .ci/run` in a clean clone of commit 12e3a30 (the circuits and benches
 of this commit), run folders `build/signoff/menflat/spec/BENCH/CORNER`. The model's figures use pump trim code 1 at
 every process (model note, section Trim rule). In that run `model` took 37 to 39 minutes a corner, and the
-slow loop's settling and transistor runs 2.3 and 7.6 minutes. The typical whole loop and the fast loop of that run had not finished when these figures were
-copied, 49 minutes into the run. The typical figures marked 30 cycles come from a 30-cycle whole transistor run by
-hand in an integration tree (`build/run/typ-check`, 10 minutes), and the fast settling figure from a hand run of the
-two-run form there (`build/run/two-fast`). The CI run's whole wall time was not recorded here; the whole
-transistor loop at typical, about 40 minutes on one core when the machine is idle, sets it.
+slow loop's settling and transistor runs 2.3 and 7.6 minutes. The typical whole transistor loop took 42.9 minutes. The fast loop of that run had
+not finished when these figures were copied, 56 minutes into the run, because its start run found no operating
+point with the tank held and fell back on the slow transient operating point (loop note, section Failures met). The
+fast settling figure comes from a hand run of the two-run form in an integration tree (`build/run/two-fast`). The
+CI run's whole wall time was not recorded here.
 
 The tuning curves at typical (`make bench`) are in `doc/tuning_typical.png`, from the bank note's run with the
 earlier regulators, and the lock transient of the loop note's fast settling run, made before the regulators and bias cell were
