@@ -142,8 +142,9 @@ Three more cases were found by reading the plan and the specification, without s
      - serious
      - Check bandwidth with one trim code per process corner at −40, 27 and 125 °C, and define how a part finds its
        code (for example a second clamp voltage and a readable count that give Kvco).
-     - Now: ``make trim``, bandwidth with one trim code per process at −40, 27 and 125 °C, and the rule that a band
-       of 8 or above takes trim code 2 and a lower band code 1 (model note).
+     - Now: ``make trim``, bandwidth with one trim code per process at −40, 27 and 125 °C on the present cells, and
+       the rule that every part keeps the reset code 1, which holds 4.85 to 5.95 MHz over the three processes and
+       temperatures (model note).
 
 Review of the first closed loop
 -------------------------------

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from menflat import measure, spice
+from menflat import measure, spice, tank
 
 TUNES = tuple(round(0.1 * step, 1) for step in range(13))
 TRIMS = range(4)
@@ -33,17 +33,9 @@ vtune tune 0 pwl({tune_pwl})
 xbias vdd en icp itail icml ildo_osc ildo_clk vref vclamp 0 bias
 xldo_osc vdd en vref ildo_osc vreg 0 ldo
 xldo_clk vdd en vref ildo_clk vclk 0 ldo
-xcoil outp outn vreg coil
-xvco outp outn itail 0 vco
-xbank outp outn tune band3 band2 band1 band0 vreg vdd 0 bank
-xcmldiv outp outn div2p div2n icml vreg 0 cmldiv
-xfabbuf div2p div2n div2 icml vclk 0 fabbuf
-xdiv2load div2 0 cparasitic C=5f
+""" + tank.TANK_CORE + """xdiv2load div2 0 cparasitic C=5f
 xicp_load icp icp 0 0 sg13_lv_nmos w=2u l=1u
-* Kick the tank after the operating point rather than by .ic: where ngspice falls back on a transient
-* operating point, an .ic would run the oscillator through all of it.
-ikick 0 outp pulse(0 2m 10p 10p 10p 100p)
-.option method=trap
+""" + tank.KICK + """.option method=trap
 .control
 set wr_singlescale
 set wr_vecnames

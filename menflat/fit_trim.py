@@ -117,7 +117,7 @@ def main():
             verdict = "holds" if low >= 3.5 and high <= 6.5 else "misses"
             ruled = [results[model.trim_for_band(code)][0] / 1e6 for _, _, code, _, _, results in rows]
             if ruled:
-                report.append(f"\nTrim rule (code from the calibrated band): bandwidth {min(ruled):.2f} to "
+                report.append(f"\nTrim rule (code {model.TRIM_CODE} at every band): bandwidth {min(ruled):.2f} to "
                               f"{max(ruled):.2f} MHz at the lock points.")
                 if min(ruled) < 3.5 or max(ruled) > 6.5:
                     failures.append(f"{process}: the trim rule gives {min(ruled):.2f} to {max(ruled):.2f} MHz")

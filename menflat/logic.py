@@ -295,7 +295,10 @@ def run_model(params, scenario, folder, **options):
     errors = [error for when, error in events["error"] if when >= step[0]][:cycles]
     if len(errors) < cycles:
         raise LogicError(f"only {len(errors)} comparisons after the step, {cycles} asked")
-    return {"errors": errors}
+    before = [error for when, error in events["error"] if when < step[0]]
+    if not before:
+        raise LogicError("no comparison before the step")
+    return {"errors": errors, "before": before[-1]}
 
 
 # sign-off bench

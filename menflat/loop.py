@@ -10,8 +10,9 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
-from menflat import measure, spice, tank
+from menflat import fit as blocks, logic, measure, model, spice, tank
 
 REFERENCE_HZ = 156.25e6
 PERIOD = 1 / REFERENCE_HZ
@@ -38,6 +39,8 @@ KEPT_CELLS = ("bias", "ldo", "pfd", "cp", "lpf")
 STANDIN = spice.STANDIN_DIR / "oscdiv.spice"
 STANDIN_NETS = ("tune", "vreg", "vclk", "itail", "icml", "fb", "vss")
 TOP = spice.ROOT / "spice" / "menflat.spice"
+NOMINAL = spice.ROOT / "model" / "params_nominal.txt"
+AGREEMENT_ERRORS = (measure.MeasureError, model.ModelError, logic.LogicError, blocks.FitError, spice.SimulationError)
 VECTORS = ["v(ref)", "v(fb)", "v(xpll.tune)", "v(xpll.vreg)", "v(xpll.vclk)", "v(xpll.up)", "v(xpll.dn)", "i(vsupply)"]
 
 # Closed-loop bench: the reference through 50 ohms with 50 ps edges, the dividers held until release.
@@ -62,7 +65,10 @@ xwideload wide 0 cparasitic C=5f
 xref2load ref2 0 cparasitic C=5f
 xfb2load fb2 0 cparasitic C=5f
 {kick}.ic {initial}
-.option method=trap
+* rshunt: 1 Gohm from every node to ground, 1 nA/V, which gives the nodes that the pump's and dividers' off switches
+* isolate a DC path; without it the operating point of the whole top failed at every corner and ngspice fell back
+* on a transient operating point that let tune drift from its .ic.
+.option method=trap rshunt=1e9
 .control
 set wr_singlescale
 set wr_vecnames
@@ -318,8 +324,16 @@ def run_whole(folder, code, tune, kvco, volts, cycles, standins, vreg):
                          kick=None if unequal else vreg, unequal=unequal, standins=standins,
                          enable=reference[1] + ENABLE_AFTER)
 
-    print(f"whole run: every leaf on transistors, {cycles} reference cycles", flush=True)
-    _, minutes = timed("whole run", lambda: run_top(make, folder, "loop", 90))
+    print(f"whole run: every leaf on transistors, {cycles} reference cycles; beside it the step runs for the "
+          f"model's agreement", flush=True)
+    with ThreadPoolExecutor(1) as pool:
+        agreed = pool.submit(step_part, folder, code, tune, volts, vreg)
+        _, minutes = timed("whole run", lambda: run_top(make, folder, "loop", 90))
+        try:
+            agreed.result()
+            disagreement = None
+        except AGREEMENT_ERRORS as error:
+            disagreement = f"model agreement: {error}"
     data = measure.read_table(folder / "loop.txt", VECTORS, until=stop)
     values, errors, failure = whole_figures(data, volts, cycles, kvco)
     write_errors(folder / "whole_errors.txt", *errors, "whole run, every leaf on transistors")
@@ -333,9 +347,23 @@ def run_whole(folder, code, tune, kvco, volts, cycles, standins, vreg):
         if name in values:
             print(f"{name} = {values[name]:.4g}")
     print(f"whole_wall_minutes = {minutes:.2f}", flush=True)
+    failure = "; ".join(filter(None, [failure and f"whole run: {failure}", disagreement]))
     if failure:
-        raise measure.MeasureError(f"whole run: {failure}")
+        raise measure.MeasureError(failure)
     return data, errors
+
+
+def step_part(folder, code, tune, volts, vreg, workers=2):
+    """Beside the whole run: the start run and the fit sweep, then the stepped and twin transistor runs from the
+    preset tune, for the model's agreement alone. Their count, correction and power are not printed: at this corner
+    those figures are the whole run's."""
+    with ThreadPoolExecutor(workers) as pool:
+        swept = pool.submit(tank.sweep, [code], FIT_TUNES, (), folder, 1)
+        started = pool.submit(start_run, folder, code, tune, vreg)
+        sweep, (first_feedback, start_vreg) = swept.result(), started.result()
+    data, twin, minutes = run_pair(folder, code, tune, vreg, first_feedback, TRANSISTOR_CYCLES, workers)
+    print(f"step runs for the model's agreement (every leaf on transistors, wall time {minutes:.1f} min)", flush=True)
+    return agreement(folder, sweep, code, start_vreg, data, twin, volts)
 
 
 def start_run(folder, code, tune, vreg):
@@ -409,39 +437,14 @@ def run_two(folder, code, tune, kvco, volts, settling_cycles, transistor_cycles,
               f"{settled:.4f} V")
         print(f"lock_error_pct = {values['lock_error_pct']:.4g}", flush=True)
 
-    # Transistor run from the settled tune, the first reference edge on the first fb edge of the start run, with a
-    # twin run that has no step. The pump is enabled just before that edge: enabled through the operating point,
-    # with tune held by its .ic, the operating point did not converge.
-    locked_tune = settled + start_vreg
-    first = first_feedback - EDGE / 2
-    stepped = [first + index * PERIOD + (PHASE_STEP if index >= STEP_EDGE else 0.0) for index in range(transistor_cycles + 1)]
-    steady = [first + index * PERIOD for index in range(transistor_cycles + 1)]
-    stop = stepped[-1] + PERIOD / 2
-    def maker(name, reference):
-        def make(unequal):
-            return loop_deck(f"menflat transistor run{' without the step' if name == 'twin' else ''}", "menflat",
-                             code, locked_tune, reference, stop, f"{name}.txt", kick=None if unequal else vreg,
-                             unequal=unequal, enable=first - ENABLE_BEFORE)
-        return make
-
-    decks = {name: maker(name, reference) for name, reference in (("transistor", stepped), ("twin", steady))}
-    print(f"transistor run: every leaf on transistors, {transistor_cycles} reference cycles from tune "
-          f"{locked_tune:.4f} V, reference {PHASE_STEP * 1e12:+.0f} ps from edge {STEP_EDGE}, beside a twin run "
-          f"without the step", flush=True)
-
-    def both():
-        with ThreadPoolExecutor(workers) as pool:
-            for done in [pool.submit(run_top, make, folder, name, 60) for name, make in decks.items()]:
-                done.result()
-
-    _, transistor_minutes = timed("transistor run", both)
-    data = measure.read_table(folder / "transistor.txt", VECTORS, until=stop)
-    twin = measure.read_table(folder / "twin.txt", VECTORS, until=stop)
+    # Transistor run from the settled tune, beside its twin without the step.
+    data, twin, transistor_minutes = run_pair(folder, code, settled + start_vreg, vreg, first_feedback,
+                                              transistor_cycles, workers)
     step_values, (reference_edges, feedback_edges) = step_figures(data, twin, volts, transistor_cycles, kvco)
     times, step_errors = order_errors(reference_edges, feedback_edges)
     write_errors(folder / "transistor_errors.txt", times, step_errors, "transistor run, every leaf on transistors")
     write_conditions(folder / "transistor_conditions.json",
-                     conditions(code, locked_tune, step_errors[0] if len(step_errors) else float("nan"),
+                     conditions(code, settled + start_vreg, step_errors[0] if len(step_errors) else float("nan"),
                                 run="transistor", cycles=transistor_cycles, phase_step_ps=PHASE_STEP * 1e12,
                                 step_edge=STEP_EDGE))
     print(f"transistor run (every leaf on transistors, wall time {transistor_minutes:.1f} min): tune - vreg moved "
@@ -449,9 +452,96 @@ def run_two(folder, code, tune, kvco, volts, settling_cycles, transistor_cycles,
     for name in ("count_error", "correction_sign", "power_mw"):
         print(f"{name} = {step_values[name]:.4g}")
     print(f"transistor_wall_minutes = {transistor_minutes:.2f}", flush=True)
+    try:
+        agreement(folder, sweep, code, start_vreg, data, twin, volts)
+    except AGREEMENT_ERRORS as error:
+        failure = "; ".join(filter(None, [failure, f"model agreement: {error}"]))
     if failure:
         raise measure.MeasureError(failure)
     return settling, errors
+
+
+def run_pair(folder, code, tune, vreg, first_feedback, cycles, workers):
+    """The transistor run with its reference phase step and a twin run without it, side by side.
+
+    The first reference edge falls on the first fb edge of the start run. The pump is enabled just before that edge:
+    enabled through the operating point, with tune held by its .ic, the operating point did not converge."""
+    first = first_feedback - EDGE / 2
+    stepped = [first + index * PERIOD + (PHASE_STEP if index >= STEP_EDGE else 0.0) for index in range(cycles + 1)]
+    steady = [first + index * PERIOD for index in range(cycles + 1)]
+    stop = stepped[-1] + PERIOD / 2
+
+    def maker(name, reference):
+        def make(unequal):
+            return loop_deck(f"menflat transistor run{' without the step' if name == 'twin' else ''}", "menflat",
+                             code, tune, reference, stop, f"{name}.txt", kick=None if unequal else vreg,
+                             unequal=unequal, enable=first - ENABLE_BEFORE)
+        return make
+
+    decks = {name: maker(name, reference) for name, reference in (("transistor", stepped), ("twin", steady))}
+    print(f"transistor run: every leaf on transistors, {cycles} reference cycles from tune {tune:.4f} V, reference "
+          f"{PHASE_STEP * 1e12:+.0f} ps from edge {STEP_EDGE}, beside a twin run without the step", flush=True)
+
+    def both():
+        with ThreadPoolExecutor(workers) as pool:
+            for done in [pool.submit(run_top, make, folder, name, 60) for name, make in decks.items()]:
+                done.result()
+
+    _, minutes = timed("transistor run", both)
+    return (measure.read_table(folder / "transistor.txt", VECTORS, until=stop),
+            measure.read_table(folder / "twin.txt", VECTORS, until=stop), minutes)
+
+
+def step_response(data, twin, volts, release=FIRST_REFERENCE + RELEASE_AFTER):
+    """The transistor loop's answer to the phase step: the stepped run's phase errors less the twin's, edge by edge,
+    from the stepped edge on, so the start's own transient cancels. Every reference edge of both runs must have its
+    feedback edge."""
+    runs = []
+    for run in (data, twin):
+        reference, feedback = edges(run, volts)
+        runs.append(measure.paired_errors(reference, feedback, release)[1])
+    if len(runs[0]) != len(runs[1]):
+        raise measure.MeasureError(f"the stepped run has {len(runs[0])} reference edges and its twin {len(runs[1])}")
+    if len(runs[0]) <= STEP_EDGE:
+        raise measure.MeasureError(f"{len(runs[0])} reference edges end before the step at edge {STEP_EDGE}")
+    return (runs[0] - runs[1])[STEP_EDGE:]
+
+
+def corner_params(folder, sweep, code, vreg):
+    """Model parameters fitted at the corner for the phase-step comparison: the band's tank row (a cubic spline of
+    the loop's fit sweep onto the model's 0.1 V steps), the pump's currents for every trim and the filter from
+    their block runs, and vreg from the start run. The PFD reset, divider delays and start times keep their
+    nominal design values."""
+    params = model.read_params(NOMINAL)
+    curve = CubicSpline(FIT_TUNES, [sweep.frequency[(code, tune)] for tune in FIT_TUNES])
+    for step, tune in enumerate(model.TUNES):
+        params["tank_hz"][(code, step)] = float(curve(tune))
+    params["icp_up"], params["icp_dn"] = blocks.pump_table(folder)
+    params.update(blocks.filter_fit(folder))
+    params["vreg"] = vreg
+    path = Path(folder) / "model_params.txt"
+    corner = spice.corner()
+    model.write_params(path, params, [
+        f"written by menflat.loop at corner {corner['name']} for the phase-step comparison, schematic netlists",
+        f"fitted here: tank row of band {code}, pump currents, filter, vreg; the rest from {NOMINAL.name}"])
+    return path
+
+
+def agreement(folder, sweep, code, vreg, data, twin, volts):
+    """The model's phase-step response against the transistor run's, on the same band and step."""
+    transistor = step_response(data, twin, volts)
+    params = corner_params(folder, sweep, code, vreg)
+    modelled = model.step_response(params, code, RESET_CODE, 0.6, PHASE_STEP, len(transistor), REFERENCE_HZ,
+                                   Path(folder) / "model_step")
+    value = model.model_error_pct(transistor, modelled, PHASE_STEP)
+    lines = ["# phase-step responses from the stepped edge on: transistor (stepped less twin) and model, in ps",
+             "edge transistor_ps model_ps"]
+    lines += [f"{STEP_EDGE + index} {a * 1e12:.2f} {b * 1e12:.2f}" for index, (a, b) in enumerate(zip(transistor, modelled))]
+    (Path(folder) / "step_responses.txt").write_text("\n".join(lines) + "\n")
+    print("phase-step response, transistor against model (ps): "
+          + ", ".join(f"{a * 1e12:.0f}/{b * 1e12:.0f}" for a, b in zip(transistor, modelled)))
+    print(f"model_error_pct = {value:.4g}", flush=True)
+    return value
 
 
 def plot(data, errors, path, title):

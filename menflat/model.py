@@ -297,7 +297,8 @@ def need(result, name, scenario):
 
 
 def step_response(params, band, trim, tune, step_s, cycles, fref_hz, folder, run=None):
-    """Phase error (s) at each reference edge after a reference phase step, from the real-number model."""
+    """Phase error (s) at each reference edge from the stepped one on, less the error at the edge before the step,
+    from the real-number model."""
     run = run or runner()
     result = run(str(params), "phase_step", str(folder), fref_hz=fref_hz, band=band, trim=trim, tune=tune,
                  step_s=step_s, cycles=cycles)
@@ -306,7 +307,8 @@ def step_response(params, band, trim, tune, step_s, cycles, fref_hz, folder, run
     errors = np.asarray(result["errors"], float)
     if errors.ndim != 1 or len(errors) == 0 or not np.all(np.isfinite(errors)):
         raise ModelError("the phase_step errors are empty or not finite")
-    return errors
+    before = need(result, "before", "phase_step")
+    return errors - before
 
 
 def model_error_pct(transistor_errors, model_errors, step):

@@ -17,6 +17,18 @@ STEP = 4e-12
 SWING_FLOOR = 0.2
 VECTORS = ["v(outp)", "v(outn)", "v(fb)", "v(vclk)", "v(vreg)", "i(vsense_reg)", "i(vsense_clk)"]
 
+# The tank and the first divider, shared with the model's tank fit.
+TANK_CORE = """xcoil outp outn vreg coil
+xvco outp outn itail 0 vco
+xbank outp outn tune band3 band2 band1 band0 vreg vdd 0 bank
+xcmldiv outp outn div2p div2n icml vreg 0 cmldiv
+xfabbuf div2p div2n div2 icml vclk 0 fabbuf
+"""
+KICK = """* Kick the tank after the operating point rather than by .ic: where ngspice falls back on a transient
+* operating point, an .ic would run the oscillator through all of it.
+ikick 0 outp pulse(0 2m 10p 10p 10p 100p)
+"""
+
 # Bench around the tank: both regulators, the divider chain and its real loads.
 BENCH = """
 vsupply vdd 0 {{vdd}}
@@ -28,12 +40,7 @@ xldo_osc vdd en vref ildo_osc vreg_out 0 ldo
 vsense_reg vreg_out vreg 0
 xldo_clk vdd en vref ildo_clk vclk_out 0 ldo
 vsense_clk vclk_out vclk 0
-xcoil outp outn vreg coil
-xvco outp outn itail 0 vco
-xbank outp outn tune band3 band2 band1 band0 vreg vdd 0 bank
-xcmldiv outp outn div2p div2n icml vreg 0 cmldiv
-xfabbuf div2p div2n div2 icml vclk 0 fabbuf
-xtspc1 div2 0 div4 div4b vclk 0 tspc
+""" + TANK_CORE + """xtspc1 div2 0 div4 div4b vclk 0 tspc
 xfabdrv div4 clk_fab vclk vdd 0 fabdrv
 xload clk_fab 0 cap_cmim w=11.4u l=11.4u
 xtspc2 div4b 0 div8 div8b vclk 0 tspc
@@ -41,10 +48,7 @@ xtspc3 div8b 0 tap tapb vclk 0 tspc
 xtspc4 tapb 0 fbb fb vclk 0 tspc
 xfbload fb 0 cparasitic C=10f
 xicp_load icp icp 0 0 sg13_lv_nmos w=2u l=1u
-* Kick the tank after the operating point rather than by .ic: where ngspice falls back on a transient
-* operating point, an .ic would run the oscillator through all of it.
-ikick 0 outp pulse(0 2m 10p 10p 10p 100p)
-.option method=trap
+""" + KICK + """.option method=trap
 .control
 set wr_singlescale
 set wr_vecnames

@@ -271,3 +271,54 @@ quit
     assert len(edges) == 5
     assert edges[0] == pytest.approx(2.5e-9, abs=5e-12)
     assert np.allclose(np.diff(edges), 32 / 4.9e9, atol=1e-12)
+
+
+def step_pair(response, twin_errors, missing=False):
+    """Stepped and twin runs whose first reference edge follows the release, as in the transistor runs."""
+    period = loop.PERIOD
+    first = loop.FIRST_REFERENCE + loop.RELEASE_AFTER + 0.5e-9
+    steady = first + np.arange(14) * period
+    stepped = steady + np.where(np.arange(14) >= loop.STEP_EDGE, loop.PHASE_STEP, 0.0)
+    twin_feedback = steady + twin_errors
+    # The stepped run's feedback moves by response less the step from the stepped edge on.
+    moved = np.concatenate([np.zeros(loop.STEP_EDGE), np.asarray(response) + loop.PHASE_STEP])
+    feedback = twin_feedback + moved
+    if missing:
+        feedback = feedback[:-2]
+    data = closed_loop(None, flat, reference=stepped, feedback=feedback, width=0.25)
+    twin = closed_loop(None, flat, reference=steady, feedback=twin_feedback, width=0.25)
+    return data, twin
+
+
+def test_step_response_of_a_known_loop():
+    response = -150e-12 * np.exp(-np.arange(10) / 4)
+    twin_errors = 40e-12 - 3e-12 * np.arange(14)
+    data, twin = step_pair(response, twin_errors)
+    found = loop.step_response(data, twin, 1.2)
+    assert len(found) == 10
+    assert found == pytest.approx(response, abs=3e-12)  # edges on a 2 ps grid
+    # the runs swapped give the response with its sign turned
+    assert loop.step_response(twin, data, 1.2) == pytest.approx(-response, abs=3e-12)
+
+
+def test_step_response_fails_on_a_missing_feedback_edge():
+    data, twin = step_pair(-150e-12 * np.ones(10), np.zeros(14), missing=True)
+    with pytest.raises(measure.MeasureError):
+        loop.step_response(data, twin, 1.2)
+    with pytest.raises(measure.MeasureError):
+        loop.step_response(twin, data, 1.2)
+
+
+def test_corner_params_take_the_band_row_from_the_sweep(tmp_path, monkeypatch):
+    from menflat import model
+    nominal = model.read_params(loop.NOMINAL)
+    monkeypatch.setattr(loop.blocks, "pump_table", lambda folder: (nominal["icp_up"], nominal["icp_dn"]))
+    monkeypatch.setattr(loop.blocks, "filter_fit", lambda folder: {"filter_r": 9e3})
+    sweep = tank.Sweep()
+    for tune in loop.FIT_TUNES:
+        sweep.frequency[(5, tune)] = 5.0e9 + 250e6 * (tune - 0.6) - 40e6 * (tune - 0.6) ** 2
+    params = model.read_params(loop.corner_params(tmp_path, sweep, 5, 0.987))
+    assert model.frequency_at(params, 5, 0.7) == pytest.approx(5.0e9 + 25e6 - 0.4e6, abs=1e3)
+    assert model.kvco_at(params, 5, 0.6) == pytest.approx(250e6, rel=1e-3)
+    assert params["tank_hz"][(4, 6)] == nominal["tank_hz"][(4, 6)]
+    assert params["filter_r"] == 9e3 and params["vreg"] == pytest.approx(0.987)

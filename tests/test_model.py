@@ -291,7 +291,7 @@ def stand_in_runner(relock_by_phase=None, missing=None):
             value = relock_by_phase(phase) if relock_by_phase else 1.0
             result = {"relock_us": value, "codes_changed": 0, "lor_detect_periods": 1.7}
         else:
-            result = {"errors": [100e-12, 60e-12, 30e-12]}
+            result = {"errors": [100e-12, 60e-12, 30e-12], "before": 0.0}
         if missing in result:
             del result[missing]
         return result
@@ -326,9 +326,18 @@ def test_step_response_passes_the_options(tmp_path):
 
 
 def test_step_response_without_errors_fails(tmp_path):
-    run, _ = stand_in_runner(missing="errors")
-    with pytest.raises(model.ModelError):
-        model.step_response(tmp_path / "p.txt", 7, 1, 0.6, 100e-12, 40, 156.25e6, tmp_path, run)
+    for name in ("errors", "before"):
+        run, _ = stand_in_runner(missing=name)
+        with pytest.raises(model.ModelError):
+            model.step_response(tmp_path / "p.txt", 7, 1, 0.6, 100e-12, 40, 156.25e6, tmp_path, run)
+
+
+def test_step_response_is_taken_from_the_error_before_the_step(tmp_path):
+    def run(params, scenario, folder, **options):
+        return {"errors": [-95e-12, -60e-12], "before": 5e-12}
+
+    errors = model.step_response(tmp_path / "p.txt", 7, 1, 0.6, -100e-12, 2, 156.25e6, tmp_path, run)
+    assert list(errors) == pytest.approx([-100e-12, -65e-12])
 
 
 def test_missing_runner_fails(monkeypatch):

@@ -30,10 +30,11 @@ below names its run. `signoff/pending` lists every open item with its reason, an
 | Smallest overlap of adjacent bands (MHz) | ≥ 0 | 83.4 | 89.8 | 80.7 | schematic, bench `tuning` |
 | Kvco ratio across the 16 bands at 0.6 V | ≤ 1.25 | 1.045 | 1.030 | 1.082 | schematic, bench `tuning` |
 | Divider errors over 16 bands at 0.3, 0.6 and 0.9 V | 0 | 0 | 0 | 0 | schematic, bench `tuning` |
-| Largest phase error over the last 16 of 120 cycles, % of the initial error | ≤ 10 | 1.00 | 1.47 | 0.56 | typical: whole transistor run; slow and fast: settling run |
-| Count error over the last 10 cycles | 0 | 0 | 0 | not recorded | transistor run |
-| Correction sign | 1 | 1 | 1 | not recorded | transistor run |
-| Power at 5.0 GHz in lock, fabric load included (mW) | ≤ 35 | 13.2 | | | transistor run |
+| Largest phase error over the last 16 of 120 cycles, % of the initial error | ≤ 10 | 0.48 | 1.80 | 0.35 | typical: whole transistor run; slow and fast: settling run |
+| Count error over the last 10 cycles | 0 | 0 | 0 | 0 | transistor run |
+| Correction sign | 1 | 1 | 1 | 1 | transistor run |
+| Power at 5.0 GHz in lock, fabric load included (mW) | ≤ 35 | 13.2 | 11.0 | 15.8 | transistor run |
+| Model against transistors after a 150 ps phase step, largest difference (% of the step) | ≤ 20 | 2.85 | 3.43 | 8.11 | transistor run and its twin, model fitted at the corner |
 | Pump mismatch, worst of 10 mismatch samples (%) | ≤ 5 | 1.22 | 1.31 | 1.26 | schematic, bench `pump` |
 | Loop bandwidth, smallest and largest (MHz) | 3.5 to 6.5 | 5.21 to 5.58 | 5.64 to 5.95 | 4.78 to 5.38 | model, bench `model` |
 | Peaking (dB) | ≤ 2.0 | 1.27 | 1.05 | 1.58 | model, bench `model` |
@@ -42,20 +43,20 @@ below names its run. `signoff/pending` lists every open item with its reason, an
 | Loss detection (reference periods) | ≤ 2 | 1.52 | 1.52 | 1.52 | model, bench `model` |
 | Supply jitter, 10 mV pk-pk on 1.2 V, worst of 1 to 50 MHz (ps pk-pk) | ≤ 3.0 | 1.37 | 1.91 | 1.03 | model, bench `model` |
 | Logic bench failures, cases, unknown outputs after reset | 0, ≥ 6, 0 | 0, 17, 0 | | | Icarus, bench `logic` |
-| Random jitter, flow slack and routing, model agreement | see the specification | pending | | | |
+| Random jitter, flow slack and routing | see the specification | pending | | | |
 
-The figures above come from one run of `bash .ci/run` in a clean clone of commit 12e3a30 (the circuits and benches
-of this commit), run folders `build/signoff/menflat/spec/BENCH/CORNER`. The model's figures use pump trim code 1 at
-every process (model note, section Trim rule). In that run `model` took 37 to 39 minutes a corner, and the
-slow loop's settling and transistor runs 2.3 and 7.6 minutes. The typical whole transistor loop took 42.9 minutes. The fast loop of that run had
-not finished when these figures were copied, 56 minutes into the run, because its start run found no operating
-point with the tank held and fell back on the slow transient operating point (loop note, section Failures met). The
-fast settling figure comes from a hand run of the two-run form in an integration tree (`build/run/two-fast`). The
-CI run's whole wall time was not recorded here.
+The tuning, pump, model and logic figures above come from one run of `bash .ci/run` in a clean clone of commit
+12e3a30, run folders `build/signoff/menflat/spec/BENCH/CORNER`, whose cells are those of this commit. The model's
+figures use pump trim code 1 at every process (model note, section Trim rule). In that run `model` took 37 to 39
+minutes a corner. The loop figures come from `signoff sim signoff/menflat.toml loop --corner CORNER` on this
+commit's code (run folders `build/signoff/menflat.sim.loop/spec/loop/CORNER`), after the loop decks were given a
+DC path on every node so that the whole top's operating point converges (loop note, section Failures met). There
+the typical whole transistor run took 31.3 minutes, and each of slow and fast about 14 minutes in all, with a
+settling run of 1.5 to 1.6 minutes and the transistor runs of 4.5 to 5.0 minutes.
 
 The tuning curves at typical (`make bench`) are in `doc/tuning_typical.png`, from the bank note's run with the
-earlier regulators, and the lock transient of the loop note's fast settling run, made before the regulators and bias cell were
-redesigned, in `doc/lock_transient.png`. Block results, with the run that made each, are in `doc/notes/`, and the design review
+earlier regulators, and the lock transient of `make loop CORNER=fast` on this commit's cells (loop note, section
+make loop) in `doc/lock_transient.png`. Block results, with the run that made each, are in `doc/notes/`, and the design review
 with the test for each finding is `doc/design_review.rst`.
 
 ## Getting started

@@ -7,8 +7,9 @@ it. It then closes the loop at 156.25 MHz in one of two forms:
 | Corner | Form | Runs | Figures |
 |---|---|---|---|
 | typical | whole | 120 reference cycles, every leaf on transistors | `lock_error_pct`, `count_error`, `correction_sign`, `power_mw` |
+| | | beside it, a transistor run of 13 cycles with its twin, from the preset tune | `model_error_pct` |
 | slow, fast | two-run | settling run, 120 cycles on the oscillator stand-in | `lock_error_pct` |
-| | | transistor run, 13 cycles, every leaf on transistors | `count_error`, `correction_sign`, `power_mw` |
+| | | transistor run, 13 cycles, every leaf on transistors, with its twin | `count_error`, `correction_sign`, `power_mw`, `model_error_pct` |
 
 The whole form stays at typical because `lock_typical` is a row on transistors. `--form` overrides the choice when
 you run the bench by hand. The bench prints a line before each group of figures that names its run and gives its
@@ -79,54 +80,51 @@ The twin run is the same deck without the step, run beside it. It is needed beca
 moves tune by up to 0.2 V before the first reference edge (see below), and that transient would otherwise hide the
 step's correction.
 
+## Model against transistors
+
+`model_error_pct` compares the real-number model's answer to the same 150 ps phase step with the transistor run's.
+The transistor response is the stepped run's phase error less its twin's, edge by edge from the stepped edge on, so
+the start's own transient cancels. Every reference edge of both runs must have its fb edge. The model is fitted at
+the corner for this comparison (`model_params.txt` in the run folder): the band's row of the tank table is a cubic
+spline of the loop's own fit sweep (9 tunes), and the pump currents for every trim and the filter come from the
+model's block runs (`pump_table`, `filter_fit`), with vreg from the start run. The PFD reset, the divider delays and
+the start times keep their nominal design values from `model/params_nominal.txt`, because a ten-cycle step response
+hardly depends on them. The model's `phase_step` scenario locks on the same band with trim code 1, steps the
+reference by the same amount and returns its errors less the error before the step. The figure is the largest
+difference over the ten edges from the step on, as a percentage of the step. Both responses are written to
+`step_responses.txt`.
+
+At typical the whole run has no step, so the start run, the fit sweep and the transistor run with its twin are run
+beside it from the preset tune. Only `model_error_pct` is printed from them, because the count, correction and
+power at typical are the whole run's.
+
 ## make loop
 
 `make loop` runs the two-run form at `CORNER` (typical unless you set it) with a transistor run of 40 reference
 cycles, step included, and draws tune and the phase error of the settling run into `doc/lock_transient.png`. A
-settling run that fails draws no plot. The plot in the repository is from fast (`build/run/loop-fast`, run as
-`python3 -m menflat.loop --form two-run --transistor-cycles 40 --preset 8,0.594`, the same as `make loop CORNER=fast`
-without its preset sweep), because the settling run at typical fails on the PFD's start state (below).
+settling run that fails draws no plot. The plot in the repository comes from `make loop CORNER=fast`
+(`build/run/loop-fast`, schematic with the behavioural oscillator and dividers in the settling run): band 5 at
+0.661 V, lock_error_pct 0.351 from 1330 ps, and over the 40 transistor cycles count_error 0, correction_sign 1,
+power_mw 15.79 and model_error_pct 8.114, in 2.0 minutes of settling and 10.0 minutes for both transistor runs.
 
 ## Results
 
-The fast figures come from `signoff sim signoff/menflat.toml loop --corner fast` (run folder
-`build/signoff/menflat.sim.loop/spec/loop/fast`, one ngspice process at a time). The typical figures come from a hand run
-of the same code (`python3 -m menflat.loop --form whole`), and the slow ones from `python3 -m menflat.loop --preset
-4,0.568`, which skips the 16-band preset sweep and takes the band and tune that the sweep chose before. The lock figures of a settling run come from the behavioural oscillator and
-dividers with the rest of the schematic. The transistor figures are schematic.
+From `signoff sim signoff/menflat.toml loop --corner CORNER` (run folders
+`build/signoff/menflat.sim.loop/spec/loop/CORNER`, two ngspice processes at a time). The settling figures come from
+the behavioural oscillator and dividers with the rest of the schematic; every other figure is schematic.
 
-| Corner | Run | Band, start tune | Initial error | Figures | Wall time | Run folder |
-|---|---|---|---|---|---|---|
-| fast | settling | 8, 0.594 V | 982 ps | lock_error_pct 1.497 (final error 14.7 ps) | 2.0 min | `build/signoff/menflat.sim.loop/spec/loop/fast` |
-| fast | transistor | 8, 0.586 V | 48 ps | count_error 0, correction_sign 1 (−49.0 mV against the twin), power_mw 12.5 | 14.6 min for both runs in turn | the same |
-| slow | settling | 4, 0.568 V | 1298 ps | fails: tune falls to 0.02 V, one reference edge unmatched | 1.6 min | `build/run/slow-two` |
-| slow | transistor | 4, 0.568 V (preset, the settling run failed) | 0 ps | count_error −4, correction_sign 0 (+22.5 mV against the twin), power_mw 7.42 | 9.1 min for both runs in turn | `build/run/slow-two` |
-| typical | whole | 7, 0.656 V | 1214 ps | fails: one reference edge unmatched; count_error 0, correction_sign 0 (−513 mV), power_mw 10.23 | 39.0 min | `build/run/loop-whole-typical` |
+| Corner | Run | Band, start tune | Initial error | Figures | Wall time |
+|---|---|---|---|---|---|
+| typical | whole | 8, 0.603 V | 1580 ps | lock_error_pct 0.477, count_error 0, correction_sign 1, power_mw 13.22 | 31.3 min |
+| typical | transistor and twin, beside the whole run | 8, 0.603 V | 150 ps step | model_error_pct 2.845 | 4.8 min |
+| slow | settling | 10, 0.569 V | 1077 ps | lock_error_pct 1.803 (final error 19.4 ps) | 1.6 min |
+| slow | transistor and twin | 10, 0.568 V | 150 ps step | count_error 0, correction_sign 1 (−41.4 mV against the twin), power_mw 11.04, model_error_pct 3.433 | 4.5 min |
+| fast | settling | 5, 0.661 V | 1330 ps | lock_error_pct 0.351 (final error 4.7 ps) | 1.5 min |
+| fast | transistor and twin | 5, 0.661 V | 150 ps step | count_error 0, correction_sign 1 (−46.4 mV against the twin), power_mw 15.78, model_error_pct 8.114 | 5.0 min |
 
-A hand run at fast (`build/run/fast-twin`, preset 0.597 V) gave lock_error_pct 1.515 and the same transistor
-figures. The 40-cycle run of `make loop` at fast (`build/run/loop-fast`, 2.2 min settling, 21.3 min for both
-transistor runs in turn) gave lock_error_pct 1.521, count_error 0 and power_mw 12.47. It printed correction_sign 0,
-because the correction was then taken over the run's last cycle, 36 cycles after the step, when the loop's
-integrator had brought tune back past the twin (+3.6 mV). The correction is now taken nine cycles after the step
-in every run, and the same tables give −49.1 mV and correction_sign 1. Under `signoff run` each tank sweep takes two processes, so a two-run corner takes about 20 minutes with the
-preset sweep, against 47 to 52 minutes for the whole transistor run.
-
-At slow and typical the committed decks do not lock, because of the PFD's start state (below): dn stays set after
-the first reference edges and tune falls to the ground rail while fb drifts 7 ns late. At slow the transistor run
-also shows the slow divider miss: fb falls 4 to 5 ns further behind each cycle, 8 fb edges in 13 cycles. That is
-the miss that the tuning bench reports (`divider_range`). To test the rest, the slow run was repeated from a
-scratch copy of the bench with the old `.ic` on the PFD's flop nodes (`build/run/slow-pfdic`, never committed):
-the settling run then gives lock_error_pct 1.108 from 1319 ps (final 14.6 ps, 1.1 min), and the
-transistor run count_error −5, correction_sign 0 and power_mw 7.41 (6.0 min), from the same divider miss. The
-typical whole run from the same scratch copy (`build/run/typical-pfdic`, band 7, 0.656 V) gives lock_error_pct 1.091
-from 1215 ps, count_error 0, correction_sign 1 and power_mw 10.23 in 30.9 min, as the earlier whole run did.
-
-The stand-in was checked against that whole run. The settling run at typical from the same scratch copy
-(`build/run/typical-two-pfdic`, divider delay 941 ps) starts from 1219 ps against 1215 ps, and its error stays
-within 44 ps (3.6% of the initial error, at cycle 4) of the whole run's over all 120 cycles. It ends at +5.9 ps
-where the transistors end at −7.0 ps, so its lock_error_pct is 0.49 against 1.09. The difference at the end is the
-static offset of the fb edge, which the stand-in does not model. Its transistor run gives count_error 0,
-correction_sign 1 (−44.9 mV against the twin) and power_mw 10.24, in 5.0 min with the two runs side by side.
+With the preset sweep of 16 bands, slow and fast took about 14 minutes each. The divider delay from the start run
+was 6498 ps at slow and 6772 ps at fast (one feedback period and 0.10 to 0.37 ns of delay through the chain, design review S1), and
+vreg 0.985 and 0.993 V with the oscillator running.
 
 ## Failures met
 
@@ -141,12 +139,22 @@ correction_sign 1 (−44.9 mV against the twin) and power_mw 10.24, in 5.0 min w
   code took over 10 minutes. The sweep decks now start the tank with a 2 mA, 100 ps current pulse after the operating
   point instead (one band code of the fast tuning deck then takes under a minute for 15 ns). The loop decks, which
   hold the whole top, found no operating point at all with the pulse alone (trouble at node `hold` at typical).
-  Holding both sides of the tank at 1.0 V through the operating point converged at typical once, and failed at slow,
-  where vreg is 0.986 V; held at the sweep's vreg it converged at slow once and failed in later runs at every corner
-  (hand runs under `build/run/two-CORNER` and `build/run/typ-check` of the integration tree). The decks therefore
-  try the tank held at the sweep's vreg with the pulse first, and where ngspice finds no operating point they run
-  again with the tank's sides at 1.1 and 0.9 V, which converges at every corner but runs the oscillator through the
-  transient operating point and adds minutes to each run.
+  Holding both sides of the tank at the sweep's vreg through the operating point converged at some corners and tunes
+  and not at others. Where it failed, the decks ran again with the tank's sides at 1.1 and 0.9 V, and ngspice found
+  that operating point only by its own fallback, a transient operating point that runs the oscillator: the fast
+  start run of the clean-clone CI run of commit 2159640 took over 35 minutes, and the loop bench ran out of time.
+  Runs of the start deck at tune 0.35, 0.6 and 0.85 V at each corner (pump off, tank held at 1.0 V, 20 ps
+  transients under `/tmp`, outside the project) showed how fragile it was: two of the nine operating points failed
+  outright (typical at 0.35 and 0.6 V), two converged with tune at its `.ic` (typical at 0.85 V, slow at 0.6 V), and
+  in five ngspice had fallen back on its transient operating point, so tune started at 0.55 to 0.95 V instead of its
+  `.ic` and vreg 6 to 14 mV low. With the pump off and the dividers held, several nodes behind off switches, and
+  tune apart from its `.ic`, have no DC path but device leakage; that is the likely cause, and it was not traced
+  further. The loop decks now set `rshunt=1e9`, 1 GΩ from every node to ground (1 nA/V, against a pump current of
+  about 400 µA): all nine operating points then converge by dynamic gmin stepping, with no transient fallback and with tune at its `.ic`, and vreg
+  is 0.99908 V at typical at 0.85 V against 0.99903 V without it. `rshunt=1e12` and `gmin=1e-10` alone failed at fast, `rshunt=1e10`
+  converged at fast and failed at slow, and `rshunt=1e10` with `gmin=1e-11`, 500 iterations, 50 gmin and source
+  steps or `noopiter` failed at slow. The second start with unequal sides stays in the decks for a corner
+  where the operating point still fails, and the bench's output says when it is taken.
 - Without `.ic`, the operating point leaves the PFD's dynamic flops set. At fast dn alone is set: tune falls from
   0.60 to 0.39 V before the first reference edge at 10 ns, which clears it. At slow both up and dn are set, so tune
   holds until the first reference edge, which clears up alone. dn then stays on for 90 to 95% of each cycle over the

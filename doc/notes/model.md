@@ -69,9 +69,8 @@ rule) and 5.79 to 6.54 MHz at fast (code 2 for bands below 8), over the 6.5 MHz 
 taken out of the RTL. The code never changes after reset unless the `trim` register overrides it, so a relock
 changes no code.
 
-The trim tables below come from `make trim` on the cells before the regulators, bias cell, divider path and bank
-were redesigned, when a band rule was used. They were not rerun on the present cells, so the temperature part of
-design review S3 is open.
+`make trim` on the present cells (section Trim and temperature runs) shows that code 1 holds the bandwidth rows at −40, 27 and 125 °C
+at every process.
 
 ## Supply jitter
 
@@ -187,64 +186,56 @@ it was not run.
 and coil Q, at −40, 27 and 125 °C. At each of the nine points it fits the pump and the filter, steps every band
 through tune 0.6 V in one oscillator run as the band search does, calibrates for both references, and sweeps the
 calibrated bands from 0 to 1.2 V. It then computes the bandwidth at each lock point with each trim code, and checks
-that each band calibrated at one temperature end still reaches its target at the other. The runs below are from
-the schematic, run folder `build/run/trim` (the tt and ss processes in one run, ff in a second after the filter fit
-was mended, see below). Every figure is from the model. The ff process was run once more with the final script
-(`build/run/trim-final`), which also applies the trim rule: the same tables, and 4.18 to 5.86 MHz with the rule's
-code.
+that each band calibrated at one temperature end still reaches its target at the other. The tables below are from
+one run on the present cells (schematic, commit 2159640 with the loop bench's later changes, which `make trim` does
+not use; run folder `build/run/trim`, report `trim_tt_ss_ff.md`). Every bandwidth is from the model.
 
 Bandwidth (MHz) and peaking (dB) at the calibrated lock points:
 
 | Process | Temp (°C) | Ref (MHz) | Band | Lock tune (V) | Kvco (MHz/V) | Trim 0 | Trim 1 | Trim 2 | Trim 3 |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | −40 | 155.52 | 7 | 0.514 | 207.5 | 4.35, 1.39 | 5.15, 1.24 | 6.22, 1.10 | 7.35, 0.99 |
-| tt | −40 | 156.25 | 7 | 0.630 | 196.4 | 4.09, 1.45 | 4.83, 1.29 | 5.84, 1.14 | 6.91, 1.03 |
-| tt | 27 | 155.52 | 7 | 0.537 | 206.0 | 4.27, 1.41 | 5.08, 1.25 | 6.12, 1.11 | 7.27, 1.00 |
-| tt | 27 | 156.25 | 7 | 0.652 | 199.5 | 4.10, 1.45 | 4.88, 1.29 | 5.88, 1.14 | 6.99, 1.02 |
-| tt | 125 | 155.52 | 7 | 0.649 | 206.8 | 4.19, 1.41 | 5.03, 1.25 | 6.04, 1.12 | 7.22, 1.00 |
-| tt | 125 | 156.25 | 6 | 0.558 | 190.7 | 3.89, 1.49 | 4.66, 1.32 | 5.60, 1.17 | 6.69, 1.05 |
-| ss | −40 | 155.52 | 5 | 0.523 | 225.5 | 4.41, 1.19 | 5.21, 1.07 | 6.31, 0.95 | 7.41, 0.86 |
-| ss | −40 | 156.25 | 5 | 0.636 | 179.4 | 3.48, 1.40 | 4.09, 1.25 | 4.95, 1.11 | 5.83, 1.00 |
-| ss | 27 | 155.52 | 5 | 0.552 | 227.5 | 4.43, 1.19 | 5.28, 1.06 | 6.36, 0.94 | 7.50, 0.85 |
-| ss | 27 | 156.25 | 5 | 0.661 | 188.7 | 3.64, 1.35 | 4.32, 1.21 | 5.21, 1.07 | 6.17, 0.96 |
-| ss | 125 | 155.52 | 5 | 0.663 | 215.1 | 4.14, 1.24 | 4.96, 1.10 | 5.97, 0.98 | 7.08, 0.89 |
-| ss | 125 | 156.25 | 4 | 0.566 | 231.3 | 4.49, 1.17 | 5.39, 1.04 | 6.47, 0.93 | 7.65, 0.85 |
-| ff | −40 | 155.52 | 9 | 0.678 | 183.6 | 4.08, 1.72 | 4.81, 1.53 | 5.78, 1.35 | 6.85, 1.21 |
-| ff | −40 | 156.25 | 8 | 0.590 | 184.4 | 4.13, 1.70 | 4.87, 1.52 | 5.86, 1.34 | 6.94, 1.20 |
-| ff | 27 | 155.52 | 9 | 0.687 | 188.4 | 4.10, 1.70 | 4.86, 1.51 | 5.84, 1.34 | 6.96, 1.20 |
-| ff | 27 | 156.25 | 8 | 0.601 | 185.0 | 4.06, 1.71 | 4.81, 1.52 | 5.78, 1.35 | 6.88, 1.20 |
-| ff | 125 | 155.52 | 8 | 0.553 | 135.4 | 3.00, 2.11 | 3.53, 1.87 | 4.18, 1.66 | 4.97, 1.47 |
-| ff | 125 | 156.25 | 8 | 0.693 | 186.7 | 3.98, 1.72 | 4.74, 1.52 | 5.68, 1.35 | 6.81, 1.20 |
+| tt | −40 | 155.52 | 9 | 0.670 | 233.2 | 4.59, 1.38 | 5.43, 1.23 | 6.62, 1.09 | 7.79, 0.99 |
+| tt | −40 | 156.25 | 8 | 0.631 | 230.0 | 4.55, 1.39 | 5.38, 1.24 | 6.55, 1.10 | 7.71, 1.00 |
+| tt | 27 | 155.52 | 9 | 0.647 | 235.8 | 4.69, 1.36 | 5.58, 1.22 | 6.77, 1.08 | 7.98, 0.99 |
+| tt | 27 | 156.25 | 8 | 0.603 | 224.8 | 4.49, 1.40 | 5.34, 1.25 | 6.47, 1.11 | 7.65, 1.01 |
+| tt | 125 | 155.52 | 9 | 0.645 | 230.8 | 4.65, 1.36 | 5.57, 1.22 | 6.72, 1.09 | 7.96, 0.99 |
+| tt | 125 | 156.25 | 8 | 0.598 | 227.1 | 4.59, 1.37 | 5.50, 1.23 | 6.64, 1.10 | 7.87, 1.00 |
+| ss | −40 | 155.52 | 11 | 0.579 | 254.6 | 4.65, 1.17 | 5.49, 1.06 | 6.70, 0.94 | 7.82, 0.86 |
+| ss | −40 | 156.25 | 11 | 0.667 | 272.3 | 4.95, 1.13 | 5.84, 1.02 | 7.12, 0.90 | 8.29, 0.84 |
+| ss | 27 | 155.52 | 11 | 0.576 | 252.0 | 4.70, 1.17 | 5.58, 1.06 | 6.76, 0.94 | 7.92, 0.87 |
+| ss | 27 | 156.25 | 11 | 0.665 | 269.9 | 5.01, 1.13 | 5.95, 1.02 | 7.19, 0.91 | 8.39, 0.85 |
+| ss | 125 | 155.52 | 11 | 0.626 | 260.4 | 4.99, 1.14 | 5.95, 1.02 | 7.13, 0.93 | 8.34, 0.89 |
+| ss | 125 | 156.25 | 10 | 0.571 | 246.2 | 4.73, 1.17 | 5.64, 1.05 | 6.79, 0.95 | 7.96, 0.90 |
+| ff | −40 | 155.52 | 6 | 0.714 | 225.3 | 4.75, 1.59 | 5.62, 1.42 | 6.83, 1.26 | 8.08, 1.14 |
+| ff | −40 | 156.25 | 5 | 0.679 | 214.7 | 4.55, 1.64 | 5.38, 1.47 | 6.53, 1.29 | 7.73, 1.17 |
+| ff | 27 | 155.52 | 6 | 0.633 | 212.2 | 4.50, 1.64 | 5.34, 1.47 | 6.47, 1.30 | 7.69, 1.17 |
+| ff | 27 | 156.25 | 5 | 0.589 | 204.3 | 4.35, 1.68 | 5.16, 1.50 | 6.25, 1.33 | 7.42, 1.20 |
+| ff | 125 | 155.52 | 6 | 0.549 | 189.7 | 4.07, 1.74 | 4.85, 1.55 | 5.84, 1.37 | 6.98, 1.23 |
+| ff | 125 | 156.25 | 6 | 0.660 | 224.2 | 4.75, 1.57 | 5.68, 1.40 | 6.86, 1.24 | 8.18, 1.12 |
 
-One code per process holds 3.5 to 6.5 MHz at every temperature: trim 1 gives 4.66 to 5.15 MHz for tt and 4.09 to
-5.39 MHz for ss, and trim 2 gives 4.18 to 5.86 MHz for ff, with peaking at most 1.66 dB. These are the codes that the
-trim rule gives. Kvco now spans 1.29 times over the lock points and temperatures for ss and 1.39 times for ff,
-against the 2.2 and 3.1 times that the design review found with the first varactor (R22). The weakest point is ff
-at 125 °C with 155.52 MHz, where band 8 locks at 0.553 V on the lower knee of its curve (135 MHz/V).
+Code 1, the reset value and the trim rule, holds 3.5 to 6.5 MHz at every temperature and both references: 5.34 to
+5.58 MHz for tt, 5.49 to 5.95 MHz for ss and 4.85 to 5.68 MHz for ff, with peaking at most 1.55 dB (ff at 125 °C).
+Code 0 also holds at every point, with less margin above 3.5 MHz at ff (4.07 MHz). Kvco at the lock points spans
+1.05 times for tt, 1.11 for ss and 1.19 for ff over the three temperatures (R22).
 
 A band calibrated at one temperature end keeps lock at the other (lock tune on the same band at the other end):
 
 | Process | Calibrated at | Ref (MHz) | Band | Run at | Lock tune there (V) |
 |---|---|---|---|---|---|
-| tt | −40 °C | 155.52 | 7 | 125 °C | 0.649 |
-| tt | −40 °C | 156.25 | 7 | 125 °C | 0.763 |
-| tt | 125 °C | 155.52 | 7 | −40 °C | 0.514 |
-| tt | 125 °C | 156.25 | 6 | −40 °C | 0.424 |
-| ss | −40 °C | 155.52 | 5 | 125 °C | 0.663 |
-| ss | −40 °C | 156.25 | 5 | 125 °C | 0.795 |
-| ss | 125 °C | 155.52 | 5 | −40 °C | 0.523 |
-| ss | 125 °C | 156.25 | 4 | −40 °C | 0.431 |
-| ff | −40 °C | 155.52 | 9 | 125 °C | 0.773 |
-| ff | −40 °C | 156.25 | 8 | 125 °C | 0.693 |
-| ff | 125 °C | 155.52 | 8 | −40 °C | 0.460 |
-| ff | 125 °C | 156.25 | 8 | −40 °C | 0.590 |
+| tt | −40 °C | 155.52 | 9 | 125 °C | 0.645 |
+| tt | −40 °C | 156.25 | 8 | 125 °C | 0.598 |
+| tt | 125 °C | 155.52 | 9 | −40 °C | 0.670 |
+| tt | 125 °C | 156.25 | 8 | −40 °C | 0.631 |
+| ss | −40 °C | 155.52 | 11 | 125 °C | 0.626 |
+| ss | −40 °C | 156.25 | 11 | 125 °C | 0.715 |
+| ss | 125 °C | 155.52 | 11 | −40 °C | 0.579 |
+| ss | 125 °C | 156.25 | 10 | −40 °C | 0.527 |
+| ff | −40 °C | 155.52 | 6 | 125 °C | 0.549 |
+| ff | −40 °C | 156.25 | 5 | 125 °C | 0.481 |
+| ff | 125 °C | 155.52 | 6 | −40 °C | 0.714 |
+| ff | 125 °C | 156.25 | 6 | −40 °C | 0.813 |
 
-Every lock tune stays inside 0.42 to 0.80 V, so no band falls out of lock across temperature. The bandwidth of these
-carried-over lock points was not computed. The crossings of passives against transistors (slow_passives_fast and
-fast_passives_slow) were not run through the trim rule; their cap_cmim corner moves the band by several codes, so
-there a typical or slow part can take trim 2 and a fast part trim 1, which the tables above keep inside the window
-with the least margin (6.47 MHz for ss at 125 °C on trim 2, 3.53 MHz for ff at 125 °C on trim 1) before the filter's
-own change with the capacitor corner is counted.
+Every one of the twelve cases reaches its target between 0.48 and 0.81 V, inside the 0.3 to 0.9 V tuning range.
 
 ## Failures met
 
@@ -265,15 +256,23 @@ own change with the capacitor corner is counted.
 
 The loop bench compares the transistor loop with the model through two functions of `menflat/model.py`.
 `step_response(params, band, trim, tune, step_s, cycles, fref_hz, folder)` runs the `phase_step` scenario of the
-real-number model and returns the phase error at each reference edge. `model_error_pct(transistor_errors,
-model_errors, step)` returns the largest edge-by-edge difference of two such responses as a percentage of the step,
-and fails on responses of unequal length, an empty or non-finite response, or a zero step.
+real-number model and returns the phase error at each reference edge from the stepped one on, less the error at the
+edge before the step. `model_error_pct(transistor_errors, model_errors, step)` returns the largest edge-by-edge
+difference of two such responses as a percentage of the step, and fails on responses of unequal length, an empty or
+non-finite response, or a zero step. The loop note describes the transistor side and the parameters fitted at the
+corner for the comparison.
 
-As a check of the model itself, the `phase_step` scenario on the typical fit (band 7, trim 1, 100 ps step at
-156.25 MHz, 40 cycles) was compared with the step response of the linear loop above on the same parameters. The two
-agree within 4.6 ps over the 40 cycles (−99.8, −94.6, −86.0 ps against −100.0, −96.9, −89.5 ps over the first three
-edges, and 11.47 against 11.52 ps at the 40th). This run used the runner of the logic branch at commit 9de19fc in a
-scratch copy outside the project, because the runner is not on this branch.
+With a 150 ps step on the loop's band and trim code 1 (`signoff sim signoff/menflat.toml loop --corner CORNER`, run
+folders `build/signoff/menflat.sim.loop/spec/loop/CORNER`, schematic against the model fitted there):
+
+| Corner | Band | Transistor response, edges 0, 3, 6, 9 (ps) | Model (ps) | `model_error_pct` |
+|---|---|---|---|---|
+| typical | 8 | −150, −118, −71, −30 | −150, −114, −66, −29 | 2.85 |
+| slow | 10 | −150, −118, −66, −22 | −150, −116, −66, −27 | 3.43 |
+| fast | 5 | −150, −117, −73, −34 | −150, −111, −61, −24 | 8.11 |
+
+At fast the model settles faster than the transistors, by up to 12 ps at the sixth and seventh edges after the
+step. The cause was not traced.
 
 ## Design review findings
 
