@@ -42,17 +42,17 @@ below names its run. `signoff/pending` lists every open item with its reason, an
 | Relock after a 2 µs loss, worst of 16 phases (µs) | ≤ 1.5 | 0.96 | 1.08 | 0.96 | model, bench `model` |
 | Loss detection (reference periods) | ≤ 2 | 1.52 | 1.52 | 1.52 | model, bench `model` |
 | Supply jitter, 10 mV pk-pk on 1.2 V, worst of 1 to 50 MHz (ps pk-pk) | ≤ 3.0 | 1.37 | 1.91 | 1.03 | model, bench `model` |
-| Logic bench failures, cases, unknown outputs after reset | 0, ≥ 6, 0 | 0, 17, 0 | | | Icarus, bench `logic` |
+| Logic bench failures, cases, unknown outputs after reset | 0, ≥ 6, 0 | 0, 21, 0 | | | Icarus, bench `logic` |
 | Random jitter, flow slack and routing | see the specification | pending | | | |
 
-The tuning, pump, model and logic figures above come from one run of `bash .ci/run` in a clean clone of commit
-12e3a30, run folders `build/signoff/menflat/spec/BENCH/CORNER`, whose cells are those of this commit. The model's
-figures use pump trim code 1 at every process (model note, section Trim rule). In that run `model` took 37 to 39
-minutes a corner. The loop figures come from `signoff sim signoff/menflat.toml loop --corner CORNER` on this
-commit's code (run folders `build/signoff/menflat.sim.loop/spec/loop/CORNER`), after the loop decks were given a
-DC path on every node so that the whole top's operating point converges (loop note, section Failures met). There
-the typical whole transistor run took 31.3 minutes, and each of slow and fast about 14 minutes in all, with a
-settling run of 1.5 to 1.6 minutes and the transistor runs of 4.5 to 5.0 minutes.
+The figures above come from one run of `bash .ci/run` in a clean clone of commit 59f7917
+(later commits change documents only), run folders `build/signoff/menflat/spec/BENCH/CORNER`. It ended in SIGNOFF OPEN, with
+only the rows of `signoff/pending` open, and took 77 minutes on this machine's 8 cores, with every bench and corner
+run side by side. In that run `model` took 54 to 55 minutes a corner and `logic` 11 minutes. The typical whole
+transistor loop took 51.3 minutes, and at slow and fast the settling runs took 3.6 and 2.2 minutes and the
+transistor runs 8.8 and 4.6 minutes. Run alone (`signoff sim signoff/menflat.toml loop --corner CORNER`), the same
+loop runs took 31.3 minutes at typical and about 14 minutes in all at slow and at fast. The model's figures use pump
+trim code 1 at every process (model note, section Trim rule).
 
 The tuning curves at typical (`make bench`) are in `doc/tuning_typical.png`, from the bank note's run with the
 earlier regulators, and the lock transient of `make loop CORNER=fast` on this commit's cells (loop note, section
