@@ -8,7 +8,7 @@ CELLS = vco bank cmldiv fabbuf tspc fabdrv pfd cp lpf ldo bias
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 CONFIGS = $(wildcard signoff/*.toml)
 
-.PHONY: all deps netlist bench loop unit test clean review supply-delay ldo-psrr ldo pump-currents crossings logic model trim
+.PHONY: all deps netlist bench loop unit test clean review supply-delay ldo-psrr ldo pump-currents crossings logic model trim layout layout-plot
 
 all: netlist
 
@@ -27,6 +27,22 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p build/netlist $(HOME)/.xschem
 	$(XSCHEM) -o build/netlist $< >build/netlist/$*.log 2>&1 || (cat build/netlist/$*.log; false)
 	@test -s $@ || (echo "xschem wrote no netlist for $*"; false)
+
+# the bank drawn in Magic, with EXTBlock added over its resistors
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+layout: build/layout/bank.gds
+
+build/layout/bank.gds: layout/bank.tcl layout/extblock.py
+	@mkdir -p build/layout
+	$(MAGIC) layout/bank.tcl >build/layout/bank.log 2>&1 || (tail -n 20 build/layout/bank.log; false)
+	@grep -q '^bank: bounding box' build/layout/bank.log || (tail -n 20 build/layout/bank.log; echo "Magic wrote no bank layout"; false)
+	$(KLAYOUT_PYTHON) layout/extblock.py $@
+
+# picture of the drawn bank for the note
+layout-plot: build/layout/bank.gds
+	$(KLAYOUT_PYTHON) layout/plot.py build/layout/bank.gds doc/bank_layout.png
 
 # frequency and Kvco per band code
 bench: deps netlist

@@ -29,13 +29,6 @@ C {sg13g2_pr/cap_cmim.sym} 600 -600 0 0 {name=CF1 model=cap_cmim w=8.1e-6 l=8.1e
 C {lab_pin.sym} 600 -630 0 0 {name=l9 lab=outp}
 C {lab_pin.sym} 600 -570 0 0 {name=l10 lab=outn}
 T {fixed cap: 98 fF puts code 0 near 5.3 GHz at typical} 650 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 -600 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 800 -630 0 0 {name=l11 lab=outp}
-C {lab_pin.sym} 800 -570 0 0 {name=l12 lab=vss}
-T {bank wires and n-well, estimate} 850 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 -600 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1000 -630 0 0 {name=l13 lab=outn}
-C {lab_pin.sym} 1000 -570 0 0 {name=l14 lab=vss}
 T {bit 0: 1 unit} -300 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MI0P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l15 lab=vdd}
@@ -60,7 +53,7 @@ C {lab_pin.sym} 420 -30 0 0 {name=l27 lab=sa0}
 C {lab_pin.sym} 380 0 0 0 {name=l28 lab=band0}
 C {lab_pin.sym} 420 30 0 0 {name=l29 lab=sb0}
 C {lab_pin.sym} 420 0 0 0 {name=l30 lab=vss}
-T {switch: 24 um a unit, 27 ohm, Q about 28} 450 -60 0 0 0.2 0.2 {}
+T {switch: 24 um a unit in 2.4 um fingers, 27 ohm, Q about 28} 450 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MD0A l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l31 lab=sa0}
 C {lab_pin.sym} 580 0 0 0 {name=l32 lab=band0}
@@ -187,7 +180,7 @@ C {lab_pin.sym} 200 830 0 0 {name=l120 lab=sa2}
 C {sg13g2_pr/cap_cmim.sym} 200 1000 0 0 {name=CS2B model=cap_cmim w=5.19e-6 l=5.19e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 200 970 0 0 {name=l121 lab=outn}
 C {lab_pin.sym} 200 1030 0 0 {name=l122 lab=sb2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=MS2 l=0.13u w=96u ng=38 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=MS2 l=0.13u w=96u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 770 0 0 {name=l123 lab=sa2}
 C {lab_pin.sym} 380 800 0 0 {name=l124 lab=band2}
 C {lab_pin.sym} 420 830 0 0 {name=l125 lab=sb2}
@@ -250,7 +243,7 @@ C {lab_pin.sym} 200 1230 0 0 {name=l168 lab=sa3}
 C {sg13g2_pr/cap_cmim.sym} 200 1400 0 0 {name=CS3B model=cap_cmim w=5.19e-6 l=5.19e-6 m=8 spiceprefix=X}
 C {lab_pin.sym} 200 1370 0 0 {name=l169 lab=outn}
 C {lab_pin.sym} 200 1430 0 0 {name=l170 lab=sb3}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=MS3 l=0.13u w=192u ng=76 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=MS3 l=0.13u w=192u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1170 0 0 {name=l171 lab=sa3}
 C {lab_pin.sym} 380 1200 0 0 {name=l172 lab=band3}
 C {lab_pin.sym} 420 1230 0 0 {name=l173 lab=sb3}
