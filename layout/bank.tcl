@@ -23,14 +23,7 @@ proc start {name kind values} {
         dict set parameters $key $value
     }
     sg13g2::${kind}_draw $parameters
-
-    # Only a device with a ring sets FIXED_BBOX, the ring's outer edge
-    set ring [property FIXED_BBOX]
-    if {$ring ne ""} {
-        return $ring
-    }
-    select top cell
-    return [box values]
+    return [property FIXED_BBOX]
 }
 
 proc labelxy {name} {
@@ -300,16 +293,16 @@ capacitor unit 5.19
 capacitor fixed 8.1
 
 # Floorplan: the tank's axis is x = 0, outp on the left and outn on the right
-set cap_x 11.0
+set cap_x 14.2
 set row_pitch 7.0
 set order {3 3 2 3 2 1 3 0 3 1 2 3 2 3 3}
 set strap_half 1.5
-set vss_bus -7.4
+set vss_bus -10.2
 proc bus_x {kind bit} {
     switch $kind {
         band {return [expr {-1.35 + 0.9 * $bit}]}
-        sa {return [expr {-3.8 - 0.9 * $bit}]}
-        sb {return [expr {3.8 + 0.9 * $bit}]}
+        sa {return [expr {-3.8 - 1.8 * $bit}]}
+        sb {return [expr {3.8 + 1.8 * $bit}]}
     }
 }
 
@@ -383,19 +376,21 @@ proc bus {net x half top channels} {
     lappend jogs [list $net [expr {$x - $half}] [expr {$low - 0.2}] [expr {$x + $half}] $top]
 }
 
+# Each bit's buses start at its first row, which keeps them short and apart from the others
 set bus_top [expr {$first_row + 2.5}]
 foreach bit {0 1 2 3} {
-    bus sa$bit [bus_x sa $bit] 0.25 $bus_top 2
-    bus sb$bit [bus_x sb $bit] 0.25 $bus_top 2
+    set top [expr {$first_row - [lsearch $order $bit] * $row_pitch}]
+    bus sa$bit [bus_x sa $bit] 0.25 [expr {$top + 1.0}] 2
+    bus sb$bit [bus_x sb $bit] 0.25 [expr {$top + 1.0}] 2
     set x [bus_x band $bit]
-    bus band$bit $x 0.2 $bus_top {1 2}
-    pin band$bit metal4 [expr {$x - 0.2}] [expr {$bus_top - 0.4}] [expr {$x + 0.2}] $bus_top
+    bus band$bit $x 0.2 [expr {$top + 2.5}] {1 2}
+    pin band$bit metal4 [expr {$x - 0.2}] [expr {$top + 2.1}] [expr {$x + 0.2}] [expr {$top + 2.5}]
 }
 bus vss $vss_bus 0.25 $bus_top 2
 
 # Row of pull-downs and park resistors, sa on the left and sb on the right
 foreach {sign node} {-1 sa 1 sb} {
-    set x [expr {$sign * 8.0}]
+    set x [expr {$sign * 11.5}]
     foreach bit {0 1 2 3} {
         foreach {cell ties} [list pulldown [list d $node$bit g band$bit s vss b vss] \
                 park_$bit [list r1 $node$bit r2 vss b vss]] {

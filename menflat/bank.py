@@ -40,11 +40,13 @@ def phasor(time, value, frequency, start, stop):
         raise measure.MeasureError("a phasor needs equal time and value arrays")
     if not (frequency > 0 and math.isfinite(frequency)):
         raise measure.MeasureError(f"no phasor at frequency {frequency}")
-    window = (time >= start - 1e-18) & (time <= stop + 1e-18)
-    if np.count_nonzero(window) < 16 or time[window][0] > start + 0.01 / frequency \
-            or time[window][-1] < stop - 0.01 / frequency:
+    inner = (time > start) & (time < stop)
+    if not len(time) or time[0] > start or time[-1] < stop or np.count_nonzero(inner) < 16:
         raise measure.MeasureError(f"too few samples between {start:.4g} and {stop:.4g} s for a phasor")
-    times, values = time[window], value[window]
+
+    # Interpolate the window's ends, since the time steps fall anywhere
+    times = np.concatenate([[start], time[inner], [stop]])
+    values = np.concatenate([[np.interp(start, time, value)], value[inner], [np.interp(stop, time, value)]])
     turn = np.exp(-2j * np.pi * frequency * times)
     return complex(2 * np.trapezoid(values * turn, times) / (times[-1] - times[0]))
 
