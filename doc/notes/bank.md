@@ -18,18 +18,17 @@ The bank is the tank capacitance of the oscillator. It holds an always-tuned bas
 | Base varactor | MV1, MV2, sg13_lv_pmos | 33 µm / 0.5 µm, 12 fingers | sets Kvco near 210 MHz/V, and at this width it holds the slope near tune 0.6 V (see below) |
 | Fixed capacitor | CF1, cap_cmim between outp and outn | 8.1 µm square, about 98 fF | puts code 0 near 5.3 GHz at typical with tune at 0.6 V |
 | Switched MIM | CSnA, CSnB | 5.19 µm square a unit (40 fF) | about 35 MHz a step |
-| Series switch | MSn, sg13_lv_nmos | 24 µm a unit | 27 Ω a unit, Q about 29 at 5 GHz, so that the bank's loss stays small beside the coil's |
+| Series switch | MSn, sg13_lv_nmos | 24 µm a unit, in fingers of 2.4 µm | 27 Ω a unit, Q about 29 at 5 GHz, so that the bank's loss stays small beside the coil's |
 | Pull-downs | MDnA, MDnB | 0.5 µm | hold the switch sources at vss while the bit is set |
 | Park resistors | RUnA, RUnB, rppd | 0.5 µm × 27 µm a unit, about 14 kΩ | hold the open switch at vss (see below) |
 | Bit varactors | MVnA, MVnB | 0.5 µm / 0.5 µm a unit | make dC/dV grow with C so that Kvco stays flat |
 | Tune gate | MTnN, MTnP | 1 µm | pass tune to the varactor gates while the bit is set |
 | Park switch | MPn, sg13_lv_pmos | 1 µm | hold the varactor gates at vreg while the bit is clear |
 | Inverter | MInP, MInN | 1 µm, 0.5 µm | complement for the tune gate |
-| Wire estimate | CW1, CW2, cparasitic | 20 fF a side | bank wiring and n-well, until the bank is drawn |
 
 Every varactor is a PMOS with its source, drain and n-well tied to a tank node and its gate on tune (base) or on its bit's gate node. The gate node sees tune when the bit is set and vreg when it is parked. The small-signal C-V curve of sg13_lv_pmos at 5 GHz with the well at 1.0 V (scratch AC sweep, typical and slow) falls from its inversion value to its depletion value between gate voltages of about 0.45 and 0.8 V, with half of the step near 0.62 V. With the gate on tune, the bias is tune − vreg, so the edge sits in the middle of the tune range. Both biases are referred to vreg, so the loop filter (returned to vreg) holds the varactors still when vreg moves. A parked varactor sits at 0 V bias, in depletion.
 
-The swing now comes from the tail current alone and is 0.38 to 0.52 V a side (see `doc/notes/vco.md`). It is larger on the low codes, where the coil's Q is higher, and a varactor's large-signal slope falls as the swing grows. The bit varactors are therefore smaller than a plain C^1.5 rule would make them. The tuned varactor grows by 1.23 times from code 0 to code 15, and the smaller swing of the high codes supplies the rest.
+The swing now comes from the tail current alone and is 0.38 to 0.52 V a side (vco note, section Results). It is larger on the low codes, where the coil's Q is higher, and a varactor's large-signal slope falls as the swing grows. The bit varactors are therefore smaller than a plain C^1.5 rule would make them. The tuned varactor grows by 1.23 times from code 0 to code 15, and the smaller swing of the high codes supplies the rest.
 
 A larger swing also widens the varactor's edge and moves it towards higher tune. With a 21 µm base varactor and 0.9 µm bit units, the first sizing for the larger swing, Kvco at 0.6 V was only 125 to 169 MHz/V at typical, rising by 1.3 times towards 0.8 V (scratch run, not kept). With a 33 µm base varactor and 0.5 µm units the slope is centred again and nearly flat from 0.5 to 0.8 V.
 
@@ -37,9 +36,56 @@ While a bit is open, its switch nodes connect to the tank only through the MIM c
 
 The tune net sees only the varactor gates and the leakage of the off gates. At tune 0.6 V the gates add about 290 fF at code 0 and 360 fF at code 15 (130 and 215 fF before the base varactor grew), returned through the tank and the coil to vreg. This is an estimate from the C-V sweep of sg13_lv_pmos, and the filter's 1.4 pF shunt capacitor has to include it.
 
+## Layout
+
+The bank is drawn by `layout/bank.tcl`, a Magic script that places the kit's generated devices and wires them. `make layout` runs it in batch and writes `build/layout/bank.gds`, then `layout/extblock.py` adds EXTBlock (111/0) over the rppd bodies, which Magic leaves out. `make layout-plot` draws `doc/bank_layout.png` from that GDS with `layout/plot.py`, so the picture is generated and must be remade after a change.
+
+The cell is mirror-symmetric about a vertical axis, with outp on the left and outn on the right. From the top:
+
+- The fixed MIM capacitor sits on the axis. Its top plate joins the outp strap and its bottom plate the outn strap.
+- Fifteen rows hold one unit MIM capacitor a side with one 24 µm switch (ten fingers of 2.4 µm) between them on the axis, so each switch is next to its two capacitors. Every unit is the same 5.19 µm square. From the top the rows belong to bits 3, 3, 2, 3, 2, 1, 3, 0, 3, 1, 2, 3, 2, 3, 3, which puts the centroid of every bit on the middle row, so a linear gradient along the column leaves the 1:2:4:8 ratios unchanged.
+- A row of pull-downs and park resistors follows, the sa devices on the left and the sb devices on the right.
+- A row of gate inverters, tune gates and park switches carries only logic levels and dc, so it is not mirrored.
+- The varactor row is mirrored. The base varactor of each side is nearest the axis and the bit varactors follow outward.
+
+| Net | Layer | Route |
+|---|---|---|
+| outp, outn | TopMetal1 | a 3 µm strap over each unit column, from the fixed capacitor down to the varactor row, where TopVia1 drops to a Metal5 track that carries the varactors' sources, drains and wells |
+| sa0 to sa3, sb0 to sb3 | Metal4 | one bus a node beside the switches, 1.8 µm apart, each starting at its bit's first row; each unit's bottom plate reaches its bus by a Metal5 tab, each switch by a Metal3 bar |
+| band0 to band3 | Metal4 | one bus a bit over the switches on the axis |
+| vss | Metal4 | a bus on the outp side of the sa buses for the switches' rings, then the tracks below |
+| every other net | Metal5 | tracks in the channels between the device rows, reached by Metal4 from each terminal |
+
+Every device has its own guard ring. The script refuses a layout in which two Metal4 runs of different nets come closer than the spacing rule.
+
+| Port | Label layer | Place |
+|---|---|---|
+| outp, outn | TopMetal1 | top of each strap |
+| band0 to band3 | Metal4 | top of each bus |
+| tune, vreg, vdd, vss | Metal5 | left end of each track in the channel above the varactor row |
+
+The cell is 105.1 µm × 184.9 µm, and signoff gives `bank.area_um2` = 19418.
+
+### Extracted capacitance
+
+Capacitance of each node in `build/extracted/bank.spice` (`signoff extract signoff/bank.toml bank`, capacitance only), summed over every coupling capacitor on the node. The column "to vss" is the part to ground.
+
+| Node | Total (fF) | To vss (fF) |
+|---|---|---|
+| outp | 46.7 | 20.2 |
+| outn | 46.7 | 20.8 |
+| tune | 59.9 | 15.2 |
+| sa0, sb0 | 34.3, 33.0 | 18.3, 16.9 |
+| sa1, sb1 | 47.8, 45.7 | 21.4, 18.7 |
+| sa2, sb2 | 71.1, 66.6 | 27.4, 22.3 |
+| sa3, sb3 | 118.6, 99.1 | 56.0, 36.5 |
+| vg0 to vg3 | 25.3 to 31.6 | 1.3 to 2.2 |
+
+The tank nodes carry about 47 fF each, against the 20 fF a side that the schematic used to hold as an estimate. The sa3 bus has 20 fF more to ground than sb3, because the vss bus of the switch rings runs beside it. The largest couplings between bits are 12 fF from sa2 to sa3 and 7.5 fF from sa1 to sa2, and the largest across a switch is 31 fF from sa3 to sb3.
+
 ## Results
 
-All figures are from the schematic. Two kinds of run give them.
+The figures of this section are from the schematic as it was before the layout (with 20 fF of estimated wiring a side and bit 2 and bit 3 switches of 38 and 76 fingers). They were not run again after the change. Two kinds of run give them.
 
 The sign-off sweep is `MENFLAT_WORKERS=2 signoff sim signoff/menflat.toml tuning --corner CORNER`, whose folder `build/signoff/menflat.sim.tuning/spec/tuning/CORNER` was copied to `build/run/signoff-tuning-CORNER` after each corner. Its deck holds this branch's regulators, bias cell and dividers, which are the old ones. vreg there is the old regulator's output and not the 1.00 V ±1% of the redesigned regulators, so its varactor bias tune − vreg differs from the block bench, most at slow.
 
@@ -57,6 +103,30 @@ The block bench is `bench/blocks/vco_tuning.spice` with vreg held at 1.0 V, run 
 The span from 4.85 to 5.10 GHz is reached at every corner, with at least 93 MHz to spare at the top (fast) and 135 MHz at the bottom (slow) in the sign-off runs. The drawn bank's wiring will lower the whole table, so the top end at fast is the one to watch. The divider errors at slow are the old divider chain's, which stops above about 4.85 GHz on the old regulator's vreg (its pending row), and the bank now spends more of its range above that frequency at slow than before. The swing over the block runs is 0.421 to 0.472 V at typical, 0.379 to 0.443 V at slow and 0.451 to 0.487 V at fast, and the highest drain voltage is 1.51 V (fast, code 0).
 
 Kvco at 0.45 V falls below 0.85 of its 0.6 V value on the high codes: 0.81 at typical, 0.78 at slow and 0.80 at fast in the block runs, against 0.72 to 0.78 before. Kvco at 0.8 V is at least 0.95 of it everywhere.
+
+### The drawn bank in the tank (bench `bank`)
+
+The bench `bank` of `signoff/bank.toml` (`python3 -m menflat.bank`) gives the row on the drawn bank alone. It places the extracted bank in the 1.0 nH tank of `spice/coil.spice`, with the oscillator core and the divider input as fixed capacitors a side, and drives the two tank nodes with antiphase sines around vreg (1.0 V) at the corner's swing, through 1 Ω a side. The band inputs sit at vdd or ground through 1 kΩ, and tune comes through 100 Ω with the filter's 1.4 pF to vreg. The fundamental of the differential current over the last 8 cycles of a 5 ns run gives the tank's susceptance a side. For each code at tune 0.55 and 0.65 V, a first run at a guessed frequency, a second at the resonance of an LC with the coil's 0.5 nH a side and a third at the secant's zero bracket the zero of the susceptance, and the secant through the last two runs is the oscillation frequency. Kvco at 0.6 V is the slope between the two tunes, and `bank.kvco_ratio` is its largest over its smallest value across the 16 codes. Every code must have a positive Kvco.
+
+The fixed elements come from the schematics at the corner's swing and 5.0 GHz, run by `python3 -m menflat.bank --fixture --corner CORNER` into `build/run/bank-fixture-CORNER`. The swing is the middle of the range of single-ended peaks over the 16 codes in the vco note (section Start-up, swing and filter). The core's negative conductance does not move the zero of the susceptance, so only its capacitance enters the tank.
+
+| Corner | Swing a side (V) | Core, C a side (fF) | Core, G a side (mS) | Divider with its buffer, C a side (fF) |
+|---|---|---|---|---|
+| typical | 0.44 | 1156 | −6.48 | 13.7 |
+| slow | 0.41 | 1075 | −7.03 | 13.7 |
+| fast | 0.46 | 1254 | −6.08 | 14.0 |
+
+The run below is `signoff run -j 1 signoff/bank.toml` at commit 7ae5d92, which ended in SIGNOFF PASS with drc, lvs and the fault passing. Its bench folders `build/signoff/bank/spec/bank/CORNER` were copied to `build/run/signoff-bank`. All figures are from the extracted layout. The frequency is the middle of the two tunes, and a step is the change between adjacent codes.
+
+| Corner | `bank.kvco_ratio` (limit 1.25) | Kvco at 0.6 V (MHz/V) | Frequency at 0.6 V, code 15 to code 0 (GHz) | Steps (MHz) |
+|---|---|---|---|---|
+| typical | 1.0657 | 247.0 to 263.3 | 4.781 to 5.228 | 21 to 43 |
+| slow | 1.1061 | 240.3 to 265.8 | 4.779 to 5.293 | 24 to 50 |
+| fast | 1.0222 | 250.1 to 255.6 | 4.754 to 5.130 | 18 to 36 |
+
+Kvco falls from code 0 to code 15 at every corner, which suggests that the tuned varactor of the high codes is a little small in this tank. The largest steps are where a higher bit takes over from the lower ones (codes 3 to 4 and 7 to 8), and the smallest are on bit 0 with the higher bits set. The extracted wiring lowers the bank's top frequency. At fast, code 0 is at 5.130 GHz at tune 0.6 V, and the range row (tune up to 0.9 V) has not been run on the extracted bank. The tuning bench must check it once the bank's layout key is in place.
+
+Note that a driven tank holds the swing and the core's capacitance fixed while tune moves. In the oscillator both can change with tune, which is the likely reason that this bench's Kvco is higher than the oscillator bench's. On the schematic bank at typical it gave 271 to 317 MHz/V and a ratio of 1.169, where the oscillator bench gave 220 to 227 MHz/V and 1.045 (hand run `python3 -m menflat.bank --corner typical --out build/run/bank-schematic-typical`, an earlier revision of the bench with a 6 ns run and 1 ps steps). The bench serves the row, which compares codes, and not the loop gain.
 
 ### Kvco over temperature
 
@@ -116,3 +186,21 @@ The figures for the items below come from scratch schematic runs made while sizi
 - Removing the old park resistors let the swing rise on the low codes, and the old bit varactors then made Kvco rise by 1.35 times from code 0 to code 15. The bit units were cut from 0.9 to 0.5 µm and the base varactor raised from 21 to 33 µm, which gives a ratio of 1.02 to 1.04 at the three corners.
 - Bit varactors of 0.25 µm length (twice as wide) were tried on codes 8 and 15 at slow to move their edge. Kvco at 0.45 V stayed at 0.78 of its 0.6 V value on code 15, so the length stayed at 0.5 µm.
 - Kvco linearity at the low end of tune stays open. The C-V edge of sg13_lv_pmos is narrow, and the swing at the high codes (0.38 V at slow) does not widen it enough, so the slope at 0.45 V falls to 0.78 of its 0.6 V value. The base varactor's width moved the edge back near 0.6 V. Varactor slices whose edges sit at other tune voltages would widen the curve, but every varactor here sees the same tune − vreg, and the length trial above showed no useful shift of the edge.
+
+### Layout
+
+Each of these was found by `signoff run signoff/bank.toml --only drawn` on the layout of the time.
+
+- With the gate contact at the top only, every MOS from the kit's Magic generator failed pSD.i (PMOS) or pSD.j (NMOS) in the kit's KLayout deck, because the implant ends 0.22 µm past the gate on the side without a contact. Every device now has contacts at both ends of its gates, and a lone bottom contact gets a small Metal1 pad for M1.d.
+- The generator's vias on the source and drain stripes came within 0.15 µm of the gate's Metal2 pads (M2.b), and its gate pads were under the Metal2 minimum area (M2.d). The stripes are now drawn without vias, the script puts one via a stripe where its bar runs, and the gate is taken up inside the ring (set_y_to_guard 0.9) to its own Metal2 and Metal3 pads.
+- In the first layout the sa and sb buses were 0.9 µm apart and ran the whole column. The coupling between neighbouring buses (18.5 fF from sa0 to sa1, against a unit of 40 fF) made a bit's step depend on the bits beside it: at typical, bit 0 moved the frequency by 37 MHz from code 0 to 1 but by 24 MHz from code 2 to 3, and the steps at tune 0.6 V ranged from 19 to 48 MHz (bench `bank`, first sign-off run, folder `build/run/signoff-bank-first`). The buses are now 1.8 µm apart and each starts at its bit's first row, which cut that coupling to 4.8 fF.
+- The switches were first drawn without rings, which broke LU.b (no substrate tie within 20 µm on the axis). They have rings now, tied to a vss bus.
+- The fixed capacitor's plates were open in LVS, because the TopMetal1 straps stopped 2.9 µm short of its bar. The straps now run up to it.
+- The unit capacitors' Metal5 tabs first ended short of their bus vias (M5.c1, M5.d), because the tab was drawn towards the wrong side of the bus.
+- The schematic's estimated wiring (CW1 and CW2, cparasitic) can't be drawn and failed LVS. It was removed, since the extracted netlist now carries the wiring. The switches of bits 2 and 3 had 38 and 76 fingers of 2.53 µm. They now have 40 and 80 fingers of 2.4 µm, the unit switch's finger, with the same total width.
+
+### Bank bench
+
+- The extracted bank has one device a finger (251 devices against 66 in the schematic) and 259 coupling capacitors, so a round of 32 tanks took about 4 minutes a half on a loaded machine, against about 1 minute for the schematic. The run was cut from 6 to 5 ns with 2 ps steps (about 100 a cycle), and the second round starts from an LC guess, which lands within 1 MHz of the answer.
+- At fast the first sign-off run stopped with "too few samples for a phasor": the window of 8 cycles began 1.6 ps before the first stored time point, one step of 2 ps. The phasor now interpolates both ends of its window.
+- signoff runs the corners of a command bench side by side. With two ngspice processes a corner, `signoff run` must be started with `-j 1` on this machine to stay within two processes.
