@@ -123,7 +123,7 @@ unit: deps
 	$(PYTHON) -m pytest -q tests
 
 # unit tests, then every sign-off configuration
-test: netlist unit
+test: netlist layout unit
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; \

@@ -19,7 +19,8 @@ of the design.
 
 ## Results
 
-The analog figures come from the schematics (no layout is drawn yet), simulated in ngspice with the kit's models.
+The analog figures come from the schematics, simulated in ngspice with the kit's models. The switched bank is drawn
+(see below), but the benches of the whole PLL do not simulate its layout yet.
 The model figures come from the real-number model, fitted at each corner from transistor block runs. Each figure
 below names its run. `signoff/pending` lists every open item with its reason, and CI prints it.
 
@@ -54,6 +55,23 @@ transistor runs 8.8 and 4.6 minutes. Run alone (`signoff sim signoff/menflat.tom
 loop runs took 31.3 minutes at typical and about 14 minutes in all at slow and at fast. The model's figures use pump
 trim code 1 at every process (model note, section Trim rule).
 
+### Drawn bank
+
+The switched bank is drawn in Magic by `layout/bank.tcl` (`make layout`), mirror-symmetric about the tank's
+differential axis, with the bits' unit capacitors in a common-centroid column. It is 105.1 × 184.9 µm
+(`bank.area_um2` = 19418) and is checked alone by `signoff/bank.toml`:
+
+| Figure | Specification | Typical | Slow | Fast | Source |
+|---|---|---|---|---|---|
+| DRC errors, LVS | 0, matched | 0, matched | | | extracted layout, `signoff run signoff/bank.toml` |
+| Kvco at tune 0.6 V, largest over smallest across the 16 codes | ≤ 1.25 | 1.066 | 1.106 | 1.022 | extracted layout, bench `bank` |
+
+These figures come from `signoff run -j 1 signoff/bank.toml` on the layout of this commit (run folders
+`build/signoff/bank/spec/bank/CORNER`). The bench drives the extracted bank in the 1.0 nH tank at the corner's swing
+(bank note, section The drawn bank in the tank). `doc/bank_layout.png` is drawn from the GDS by `layout/plot.py`.
+The rows of `signoff/menflat.toml` still run on the bank's schematic, which no longer carries the 20 fF wire
+estimates a side; `signoff/pending` lists the move to the layout and the re-centring that it needs.
+
 The tuning curves at typical (`make bench`) are in `doc/tuning_typical.png`, from the bank note's run with the
 earlier regulators, and the lock transient of `make loop CORNER=fast` on this commit's cells (loop note, section
 make loop) in `doc/lock_transient.png`. Block results, with the run that made each, are in `doc/notes/`, and the design review
@@ -77,6 +95,8 @@ Other targets:
 | Target | What it does |
 |---|---|
 | `make netlist` | netlists every leaf cell from xschem into build/netlist |
+| `make layout` | draws the switched bank in Magic into build/layout/bank.gds |
+| `make layout-plot` | redraws `doc/bank_layout.png` from that GDS |
 | `make bench` | frequency and Kvco per band code at typical (CORNER=slow or fast for the others) |
 | `make model` | the model bench at one corner: block fits, bandwidth, supply jitter, cold start and relock |
 | `make trim` | bandwidth with one trim code per process at −40, 27 and 125 °C, and band hold across temperature |
@@ -117,12 +137,13 @@ A block bench runs by hand at one corner or crossing with
 |---|---|
 | `xschem/` | one schematic a leaf cell, with the reason for each size beside its device |
 | `spice/` | the coil's pi model and the analog top `menflat.spice` |
+| `layout/` | the Magic script that draws the bank, its EXTBlock step and its plot script |
 | `rtl/` | the sequencer, band search, lock and loss-of-reference detectors and register block |
 | `model/` | the real-number block models around the RTL, the closed-loop testbench and the nominal parameters |
-| `menflat/` | the sign-off benches (`tuning`, `loop`, `pump`, `model`, `logic`), the block fits and the measurement code |
+| `menflat/` | the sign-off benches (`tuning`, `loop`, `pump`, `model`, `logic`, `bank`), the block fits and the measurement code |
 | `bench/blocks/` | block benches run by hand |
 | `bench/standins/` | behavioural stand-ins: the settling run's oscillator and dividers, and leaves for loop debugging |
-| `signoff/` | the sign-off configuration, the specification's locked limits, and the pending list |
+| `signoff/` | the sign-off configurations (`menflat.toml`, and `bank.toml` for the drawn bank alone), the specification's locked limits, and the pending list |
 | `tests/` | unit tests, the logic cases (`tests/cases/`) and the planted faults (`tests/faults/`) |
 | `doc/` | design review, design notes and plots |
 
