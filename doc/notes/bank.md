@@ -204,3 +204,19 @@ Each of these was found by `signoff run signoff/bank.toml --only drawn` on the l
 - The extracted bank has one device a finger (251 devices against 66 in the schematic) and 259 coupling capacitors, so a round of 32 tanks took about 4 minutes a half on a loaded machine, against about 1 minute for the schematic. The run was cut from 6 to 5 ns with 2 ps steps (about 100 a cycle), and the second round starts from an LC guess, which lands within 1 MHz of the answer.
 - At fast the first sign-off run stopped with "too few samples for a phasor": the window of 8 cycles began 1.6 ps before the first stored time point, one step of 2 ps. The phasor now interpolates both ends of its window.
 - signoff runs the corners of a command bench side by side. With two ngspice processes a corner, `signoff run` must be started with `-j 1` on this machine to stay within two processes.
+
+### The extracted bank in the whole tank
+
+A first trial put the extracted bank of the first layout (buses 0.9 µm apart) under the oscillator tuning bench by
+giving the bank its layout in a scratch copy of `signoff/menflat.toml` (`signoff sim signoff/menflat.toml tuning
+--corner typical`, stopped after eight codes). Two things came out of it.
+
+- With trap, the tank deck stopped on a time step too small at 52.6 ns, where tune steps from 0.65 to 0.8 V, on
+  three of the first four codes. The deck drives tune and the band inputs straight from voltage sources, and the
+  extracted bank couples them to each other and to the tank. Feeding tune and each band input through 100 Ω let
+  every code run with trap. Gear also ran, but it read the frequency 17 to 40 MHz lower than trap at the same
+  4 ps step, so trap stays.
+- The bands moved down. Code 0 sat at 5.170 GHz at tune 0.6 V against 5.298 GHz on the schematic with its 20 fF
+  estimates, code 7 at 4.971 GHz, and the steps between the first eight codes ranged from 19 to 42 MHz, from the bus coupling described
+  above. The bank must be re-centred, and tuning, model and loop rerun on the layout, before the tuning rows can be
+  judged on it; `signoff/pending` lists this.
