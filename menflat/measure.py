@@ -78,11 +78,17 @@ def cycles_between(edges, start, stop):
 
 
 def divide_ratios(fast_edges, slow_edges):
-    """Fast edges counted in each period of the slow clock."""
-    slow_edges = np.asarray(slow_edges)
+    """Fast cycles in each period of the slow clock, rounded from the fast clock's phase at the slow edges.
+
+    Counting the fast edges between two slow edges reads 33 and 31 for a true 32 when a fast edge sits within a few
+    ps of a slow one and the divider's delay drifts; the phase, interpolated between fast edges, does not."""
+    fast_edges, slow_edges = np.asarray(fast_edges, float), np.asarray(slow_edges, float)
     if len(slow_edges) < 2:
         raise MeasureError("fewer than two edges of the divided clock")
-    return [cycles_between(fast_edges, a, b) for a, b in zip(slow_edges[:-1], slow_edges[1:])]
+    if len(fast_edges) < 2 or slow_edges[0] < fast_edges[0] or slow_edges[-1] > fast_edges[-1]:
+        raise MeasureError("the divided clock's edges fall outside the fast clock's edges")
+    phase = np.interp(slow_edges, fast_edges, np.arange(len(fast_edges)))
+    return [int(round(cycles)) for cycles in np.diff(phase)]
 
 
 def slope(x, y, at):

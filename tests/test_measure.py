@@ -240,3 +240,21 @@ def test_read_table_fails_when_cut_short(tmp_path):
 def test_read_table_fails_on_missing_file(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.read_table(tmp_path / "none.txt", ["v(a)"])
+
+
+def test_divide_ratios_hold_when_a_slow_edge_drifts_across_a_fast_edge():
+    period = 200e-12
+    fast = np.arange(400) * period
+    # The divided clock's delay drifts by 3 ps a period through a fast edge.
+    slow = 1e-9 + np.arange(8) * 32 * period - 9e-12 + 3e-12 * np.arange(8)
+    assert measure.divide_ratios(fast, slow) == [32] * 7
+    slipped = np.append(slow[:4], slow[4:] + period)
+    assert measure.divide_ratios(fast, slipped) == [32, 32, 32, 33, 32, 32, 32]
+    short = np.append(slow[:4], slow[4:] - period)
+    assert measure.divide_ratios(fast, short)[3] == 31
+
+
+def test_divide_ratios_fail_outside_the_fast_edges():
+    fast = np.arange(100) * 200e-12
+    with pytest.raises(measure.MeasureError):
+        measure.divide_ratios(fast, [1e-9, 30e-9])

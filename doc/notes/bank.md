@@ -220,3 +220,16 @@ giving the bank its layout in a scratch copy of `signoff/menflat.toml` (`signoff
   estimates, code 7 at 4.971 GHz, and the steps between the first eight codes ranged from 19 to 42 MHz, from the bus coupling described
   above. The bank must be re-centred, and tuning, model and loop rerun on the layout, before the tuning rows can be
   judged on it; `signoff/pending` lists this.
+
+### Divider errors after the wire estimates were removed
+
+The clean-clone CI run of the commit that drew the bank (the bank's schematic without its 20 fF estimates, the
+whole PLL still on the schematic) passed the bank's own configuration, but the tuning bench counted divider errors
+at every corner: code 12 at 0.3 V at typical, codes 0 at 0.3 V and 4 at 0.9 V at slow, code 8 at 0.3 V at fast,
+each as one feedback period of 33 oscillator cycles next to periods of 32. In the typical table of code 12 the three
+feedback periods from 4.1 ns measure 6634, 6624 and 6623 ps against an oscillator period of 206.92 ps, so every
+period holds 32.01 oscillator cycles, and the 33 is the count of zero crossings between two fb edges when a crossing
+sits within a few ps of an fb edge while the divider's delay drifts by about 3 ps a period. The divider did not
+slip. `measure.divide_ratios` now rounds the oscillator's phase, interpolated between its edges, at the fb edges
+instead of counting the crossings between them, with a unit test on that drift. The tuning bench has not been
+rerun with it.
