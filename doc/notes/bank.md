@@ -231,5 +231,7 @@ feedback periods from 4.1 ns measure 6634, 6624 and 6623 ps against an oscillato
 period holds 32.01 oscillator cycles, and the 33 is the count of zero crossings between two fb edges when a crossing
 sits within a few ps of an fb edge while the divider's delay drifts by about 3 ps a period. The divider did not
 slip. `measure.divide_ratios` now rounds the oscillator's phase, interpolated between its edges, at the fb edges
-instead of counting the crossings between them, with a unit test on that drift. The tuning bench has not been
-rerun with it.
+instead of counting the crossings between them, with a unit test on that drift. With it, `signoff sim
+signoff/menflat.toml tuning --corner slow` on the same schematic gives divide_errors 0, fmin 4.790 GHz, fmax
+5.530 GHz, overlap 90.6 MHz and Kvco ratio 1.046 (folder `build/signoff/menflat.sim.tuning/spec/tuning/slow`);
+typical and fast were not rerun.
