@@ -128,7 +128,8 @@ def run_code(code, tunes, divide_tunes, folder, standins=()):
         supply[point.tune] = tuple(measure.window_mean(time, data[name], point.start, point.stop)
                                    for name in ("v(vreg)", "i(vsense_reg)", "i(vsense_clk)"))
         if point.divide:
-            inside = divided_edges[(divided_edges > point.start) & (divided_edges <= point.stop)]
+            # An fb edge after the last stored oscillator edge has no phase to read.
+            inside = divided_edges[(divided_edges > point.start) & (divided_edges <= min(point.stop, oscillator_edges[-1]))]
             ratios = measure.divide_ratios(oscillator_edges, inside) if len(inside) >= 2 else []
             if not ratios or any(ratio != 32 for ratio in ratios):
                 errors.append((code, point.tune, ratios))
