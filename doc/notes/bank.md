@@ -233,5 +233,8 @@ sits within a few ps of an fb edge while the divider's delay drifts by about 3 p
 slip. `measure.divide_ratios` now rounds the oscillator's phase, interpolated between its edges, at the fb edges
 instead of counting the crossings between them, with a unit test on that drift. With it, `signoff sim
 signoff/menflat.toml tuning --corner slow` on the same schematic gives divide_errors 0, fmin 4.790 GHz, fmax
-5.530 GHz, overlap 90.6 MHz and Kvco ratio 1.046 (folder `build/signoff/menflat.sim.tuning/spec/tuning/slow`);
-typical and fast were not rerun.
+5.530 GHz, overlap 90.6 MHz and Kvco ratio 1.046 (folder `build/signoff/menflat.sim.tuning/spec/tuning/slow`).
+At typical the first rerun stopped because an fb edge fell after the last stored oscillator edge, where no phase
+can be read; the count now takes only the fb edges inside the oscillator's edges. The reruns then gave
+divide_errors 0 at typical (fmin 4.741 GHz, fmax 5.394 GHz, overlap 84.5 MHz, Kvco ratio 1.047) and at fast
+(4.671 GHz, 5.240 GHz, 82.2 MHz, 1.087; this run predates the last change and met no such edge).
