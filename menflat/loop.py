@@ -65,9 +65,9 @@ xwideload wide 0 cparasitic C=5f
 xref2load ref2 0 cparasitic C=5f
 xfb2load fb2 0 cparasitic C=5f
 {kick}.ic {initial}
-* rshunt: 1 Gohm from every node to ground, 1 nA/V, which gives the nodes that the pump's and dividers' off switches
-* isolate a DC path; without it the operating point of the whole top failed at every corner and ngspice fell back
-* on a transient operating point that let tune drift from its .ic.
+* rshunt: 1 Gohm from every node to ground, 1 nA/V. Without it the whole top's operating point failed, or ngspice
+* fell back on a transient operating point that let tune drift from its .ic, at every corner, probably because the
+* nodes behind the pump's and dividers' off switches have no DC path but leakage.
 .option method=trap rshunt=1e9
 .control
 set wr_singlescale
