@@ -46,7 +46,7 @@ below names its run. `signoff/pending` lists every open item with its reason, an
 | Random jitter, flow slack and routing | see the specification | pending | | | |
 
 The figures above come from one run of `bash .ci/run` in a clean clone of commit 59f7917
-(later commits change documents only), run folders `build/signoff/menflat/spec/BENCH/CORNER`. It ended in SIGNOFF OPEN, with
+(later commits change only documents and a comment), run folders `build/signoff/menflat/spec/BENCH/CORNER`. It ended in SIGNOFF OPEN, with
 only the rows of `signoff/pending` open, and took 77 minutes on this machine's 8 cores, with every bench and corner
 run side by side. In that run `model` took 54 to 55 minutes a corner and `logic` 11 minutes. The typical whole
 transistor loop took 51.3 minutes, and at slow and fast the settling runs took 3.6 and 2.2 minutes and the
