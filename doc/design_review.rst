@@ -52,7 +52,7 @@ that comes with a part not yet built (those parts stand in ``signoff/pending``).
      - Now: tuning bench with Kvco at 0.45, 0.6 and 0.8 V for every band (``make bench``, bench ``tuning`` at every
        corner), Kvco ratio at tune 0.6 V on the drawn bank (bench ``bank`` of ``signoff/bank.toml`` at every
        corner), and model bandwidth at every band's calibrated lock point for both references (bench ``model``,
-       ``make trim`` for every process and temperature). Later: the tuning rows on the drawn bank.
+       ``make trim`` for every process and temperature). The tuning bench simulates the extracted bank.
    * - R5
      - At the slow corner and tune 0.9 V the up source and its switch share 0.24 V, so no cascode fits and a single
        source must hold 2.5% over 0.6 V of swing.

@@ -290,7 +290,7 @@ foreach bit {0 1 2 3} {
     resistor park_$bit [expr {0.5 * 2 ** $bit}] 27
 }
 capacitor unit 5.19
-capacitor fixed 8.1
+capacitor fixed 6.9
 
 # Floorplan: the tank's axis is x = 0, outp on the left and outn on the right
 set cap_x 14.2

@@ -20,22 +20,12 @@ class FitError(ValueError):
     pass
 
 
-def bits(code, count=4):
-    return ["{vdd}" if code >> bit & 1 else "0" for bit in range(count)]
-
-
 # Tank with its regulators
-TANK = """
-vsupply vdd 0 {{vdd}}
-ven en 0 {{vdd}}
-{bands}
-vtune tune 0 pwl({tune_pwl})
-xbias vdd en icp itail icml ildo_osc ildo_clk vref vclamp 0 bias
-xldo_osc vdd en vref ildo_osc vreg 0 ldo
+TANK = tank.TANK_HEAD + """xldo_osc vdd en vref ildo_osc vreg 0 ldo
 xldo_clk vdd en vref ildo_clk vclk 0 ldo
 """ + tank.TANK_CORE + """xdiv2load div2 0 cparasitic C=5f
 xicp_load icp icp 0 0 sg13_lv_nmos w=2u l=1u
-""" + tank.KICK + """.option method=trap
+""" + tank.KICK + """.option method=trap rshunt=1e9
 .control
 set wr_singlescale
 set wr_vecnames
@@ -76,8 +66,10 @@ def tank_run(points, folder, name):
     table = Path(folder) / f"{name}.txt"
     table.unlink(missing_ok=True)
     volts = float(spice.corner()["vdd"])
-    bands = "\n".join(f"vband{bit} band{bit} 0 pwl({steps_pwl(rows, lambda row: volts if row[0] >> bit & 1 else 0)})"
-                      for bit in range(4))
+    # Through 100 ohm, as from the logic's drivers: driven straight, the band sources stopped trap on a time step
+    # too small at a tune step with the extracted bank.
+    bands = "\n".join(f"vband{bit} band{bit}_drive 0 pwl({steps_pwl(rows, lambda row: volts if row[0] >> bit & 1 else 0)})\n"
+                      f"rband{bit} band{bit}_drive band{bit} 100" for bit in range(4))
     body = TANK.format(bands=bands, tune_pwl=steps_pwl(rows, lambda row: f"{row[1]:g}"), step=f"{TANK_STEP:g}",
                        stop=f"{rows[-1][3]:.5g}", table=table.name)
     spice.run(spice.deck(f"menflat model: tank, {name}", body), folder, name)
@@ -716,7 +708,8 @@ vsupply vdd 0 {{vdd}}
 ven en 0 {{vdd}}
 {bands}
 vreg vreg 0 pwl(0 {low} {step_at} {low} {step_end} {high})
-vtune tune vreg {offset}
+vtune tune_drive vreg {offset}
+rtune tune_drive tune 100
 xbias vdd en icp itail icml ildo_osc ildo_clk vref vclamp 0 bias
 xcoil outp outn vreg coil
 xvco outp outn itail 0 vco
@@ -726,7 +719,7 @@ xdivload1 div2p 0 cparasitic C=10f
 xdivload2 div2n 0 cparasitic C=10f
 xicp_load icp icp 0 0 sg13_lv_nmos w=2u l=1u
 .ic v(outp)={ic_high} v(outn)={ic_low}
-.option method=trap
+.option method=trap rshunt=1e9
 .control
 set wr_singlescale
 set wr_vecnames
@@ -743,7 +736,7 @@ def pushing_fit(folder, code, tune, vreg):
     folder = Path(folder)
     (folder / "pushing.txt").unlink(missing_ok=True)
     step_at = TANK_START + TANK_WINDOW
-    bands = "\n".join(f"vband{bit} band{bit} 0 {level}" for bit, level in enumerate(bits(code)))
+    bands = tank.band_sources(code)
     body = PUSHING.format(bands=bands, low=f"{vreg - SUPPLY_STEP:.5g}", high=f"{vreg + SUPPLY_STEP:.5g}",
                           step_at=f"{step_at:g}", step_end=f"{step_at + 100e-12:g}", offset=f"{tune - vreg:.5g}",
                           ic_high=f"{vreg + 0.1:.4g}", ic_low=f"{vreg - 0.1:.4g}",

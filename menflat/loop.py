@@ -522,7 +522,7 @@ def corner_params(folder, sweep, code, vreg):
     path = Path(folder) / "model_params.txt"
     corner = spice.corner()
     model.write_params(path, params, [
-        f"written by menflat.loop at corner {corner['name']} for the phase-step comparison, schematic netlists",
+        f"written by menflat.loop at corner {corner['name']} for the phase-step comparison, {spice.netlist_source()}",
         f"fitted here: tank row of band {code}, pump currents, filter, vreg; the rest from {NOMINAL.name}"])
     return path
 

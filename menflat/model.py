@@ -366,7 +366,7 @@ def measure_blocks(folder, workers=1):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", help="run folder")
-    parser.add_argument("--workers", type=int, default=int(os.environ.get("MENFLAT_WORKERS", "1")),
+    parser.add_argument("--workers", type=int, default=int(os.environ.get("MENFLAT_WORKERS", "2")),
                         help="ngspice processes for the tank table")
     arguments = parser.parse_args()
     folder = Path(arguments.out or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "run" / "model").resolve()
@@ -402,7 +402,7 @@ def main():
     params_path = folder / "model_params.txt"
     write_params(params_path, fits, [
         f"fitted by menflat.model at corner {corner['name']} ({corner['process']}, {corner['vdd']} V, {corner['temp']} C)",
-        "from the block runs in this folder, schematic netlists"])
+        f"from the block runs in this folder, {spice.netlist_source()}"])
     print(f"wrote {params_path}", flush=True)
 
     for case in lock_cases:

@@ -18,6 +18,7 @@ ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) abor
                    r"unable to open input file|could not find a valid modelname|"
                    r"too (few|many) parameters for subcircuit|^undefined parameter|"
                    r"IC on non-existent node", re.I | re.M)
+EXTRACTED = re.compile(r"^\*\s+(\w+), extracted by ", re.I)
 TABLE = re.compile(r"^\s*wrdata\s+(\S+)", re.I | re.M)
 
 
@@ -80,6 +81,21 @@ def netlist_lines(standins=()):
     if missing:
         raise SimulationError(f"no netlist {', '.join(map(str, missing))}; run make netlist")
     return [f'.include "{file}"' for file in files]
+
+
+def netlist_source():
+    """Where the leaf cells come from, for the files a bench writes: the cells that signoff's netlist marks as
+    extracted, else the schematics."""
+    path = os.environ.get("SIGNOFF_NETLIST")
+    extracted = []
+    if path:
+        for line in Path(path).read_text().splitlines():
+            found = EXTRACTED.match(line)
+            if found:
+                extracted.append(found.group(1))
+    if not extracted:
+        return "schematic netlists"
+    return f"schematic netlists, {', '.join(extracted)} extracted from the layout"
 
 
 def spiceinit(folder):

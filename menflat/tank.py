@@ -27,16 +27,22 @@ xfabbuf div2p div2n div2 icml vclk 0 fabbuf
 KICK = """* Kick the tank after the operating point rather than by .ic: where ngspice falls back on a transient
 * operating point, an .ic would run the oscillator through all of it.
 ikick 0 outp pulse(0 2m 10p 10p 10p 100p)
+* rshunt: 1 Gohm from every node to ground, 1 nA/V. With the extracted bank's coupling capacitors and no DC path on
+* some nodes, trap stopped on a time step too small on three band codes at typical.
 """
 
-# Bench around the tank: both regulators, the divider chain and its real loads.
-BENCH = """
+# Supply, band code, tune through 100 ohm and the bias cell, shared by every deck around the tank.
+TANK_HEAD = """
 vsupply vdd 0 {{vdd}}
 ven en 0 {{vdd}}
 {bands}
-vtune tune 0 pwl({tune_pwl})
+vtune tune_drive 0 pwl({tune_pwl})
+rtune tune_drive tune 100
 xbias vdd en icp itail icml ildo_osc ildo_clk vref vclamp 0 bias
-xldo_osc vdd en vref ildo_osc vreg_out 0 ldo
+"""
+
+# Bench around the tank: both regulators, the divider chain and its real loads.
+BENCH = TANK_HEAD + """xldo_osc vdd en vref ildo_osc vreg_out 0 ldo
 vsense_reg vreg_out vreg 0
 xldo_clk vdd en vref ildo_clk vclk_out 0 ldo
 vsense_clk vclk_out vclk 0
@@ -48,7 +54,7 @@ xtspc3 div8b 0 tap tapb vclk 0 tspc
 xtspc4 tapb 0 fbb fb vclk 0 tspc
 xfbload fb 0 cparasitic C=10f
 xicp_load icp icp 0 0 sg13_lv_nmos w=2u l=1u
-""" + KICK + """.option method=trap
+""" + KICK + """.option method=trap rshunt=1e9
 .control
 set wr_singlescale
 set wr_vecnames
@@ -101,7 +107,9 @@ def pwl(points):
 
 
 def band_sources(code):
-    return "\n".join(f"vband{bit} band{bit} 0 {'{vdd}' if code >> bit & 1 else 0}" for bit in range(4))
+    """Band code levels through 100 ohm, as from the logic's output drivers."""
+    return "\n".join(f"vband{bit} band{bit}_drive 0 {'{vdd}' if code >> bit & 1 else 0}\n"
+                     f"rband{bit} band{bit}_drive band{bit} 100" for bit in range(4))
 
 
 def run_code(code, tunes, divide_tunes, folder, standins=()):

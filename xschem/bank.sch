@@ -25,7 +25,7 @@ C {lab_pin.sym} 320 -630 0 0 {name=l5 lab=outn}
 C {lab_pin.sym} 320 -570 0 0 {name=l6 lab=outn}
 C {lab_pin.sym} 320 -600 0 0 {name=l7 lab=outn}
 C {lab_pin.sym} 280 -600 0 0 {name=l8 lab=tune}
-C {sg13g2_pr/cap_cmim.sym} 600 -600 0 0 {name=CF1 model=cap_cmim w=8.1e-6 l=8.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 -600 0 0 {name=CF1 model=cap_cmim w=6.9e-6 l=6.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -630 0 0 {name=l9 lab=outp}
 C {lab_pin.sym} 600 -570 0 0 {name=l10 lab=outn}
 T {fixed cap: 98 fF puts code 0 near 5.3 GHz at typical} 650 -660 0 0 0.2 0.2 {}

@@ -19,8 +19,8 @@ of the design.
 
 ## Results
 
-The analog figures come from the schematics, simulated in ngspice with the kit's models. The switched bank is drawn
-(see below), but the benches of the whole PLL do not simulate its layout yet.
+The analog figures come from ngspice with the kit's models, on the schematics of every cell but the switched bank,
+which is simulated as Magic extracts it from its layout (capacitance only, see Drawn bank below).
 The model figures come from the real-number model, fitted at each corner from transistor block runs. Each figure
 below names its run. `signoff/pending` lists every open item with its reason, and CI prints it.
 
@@ -69,8 +69,10 @@ differential axis, with the bits' unit capacitors in a common-centroid column. I
 These figures come from `signoff run -j 1 signoff/bank.toml` on the layout of this commit (run folders
 `build/signoff/bank/spec/bank/CORNER`). The bench drives the extracted bank in the 1.0 nH tank at the corner's swing
 (bank note, section The drawn bank in the tank). `doc/bank_layout.png` is drawn from the GDS by `layout/plot.py`.
-The rows of `signoff/menflat.toml` still run on the bank's schematic, which no longer carries the 20 fF wire
-estimates a side; `signoff/pending` lists the move to the layout and the re-centring that it needs.
+`signoff/menflat.toml` gives the bank the same layout, so the benches `tuning`, `model` and `loop` simulate the
+extracted bank. The layout lowered the bands by 32 MHz (code 15) to 206 MHz (code 0) at typical against the
+schematic, and the fixed capacitor was cut from 8.1 to 6.9 µm square to re-centre them (bank note, section The
+extracted bank in the oscillator).
 
 The tuning curves at typical (`make bench`) are in `doc/tuning_typical.png`, from the bank note's run with the
 earlier regulators, and the lock transient of `make loop CORNER=fast` on this commit's cells (loop note, section

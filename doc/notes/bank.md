@@ -16,7 +16,7 @@ The bank is the tank capacitance of the oscillator. It holds an always-tuned bas
 | Part | Devices | Size | Reason |
 |---|---|---|---|
 | Base varactor | MV1, MV2, sg13_lv_pmos | 33 µm / 0.5 µm, 12 fingers | sets Kvco near 210 MHz/V, and at this width it holds the slope near tune 0.6 V (see below) |
-| Fixed capacitor | CF1, cap_cmim between outp and outn | 8.1 µm square, about 98 fF | puts code 0 near 5.3 GHz at typical with tune at 0.6 V |
+| Fixed capacitor | CF1, cap_cmim between outp and outn | 6.9 µm square, about 72 fF | centres the bands on the extracted bank (section The extracted bank in the oscillator); 8.1 µm on the schematic alone |
 | Switched MIM | CSnA, CSnB | 5.19 µm square a unit (40 fF) | about 35 MHz a step |
 | Series switch | MSn, sg13_lv_nmos | 24 µm a unit, in fingers of 2.4 µm | 27 Ω a unit, Q about 29 at 5 GHz, so that the bank's loss stays small beside the coil's |
 | Pull-downs | MDnA, MDnB | 0.5 µm | hold the switch sources at vss while the bit is set |
@@ -64,7 +64,7 @@ Every device has its own guard ring. The script refuses a layout in which two Me
 | band0 to band3 | Metal4 | top of each bus |
 | tune, vreg, vdd, vss | Metal5 | left end of each track in the channel above the varactor row |
 
-The cell is 105.1 µm × 184.9 µm, and signoff gives `bank.area_um2` = 19418.
+The cell is 105.1 µm × 184.3 µm in Magic's bounding box, and signoff gives `bank.area_um2` = 19355.
 
 ### Extracted capacitance
 
@@ -72,8 +72,8 @@ Capacitance of each node in `build/extracted/bank.spice` (`signoff extract signo
 
 | Node | Total (fF) | To vss (fF) |
 |---|---|---|
-| outp | 46.7 | 20.2 |
-| outn | 46.7 | 20.8 |
+| outp | 46.4 | 20.1 |
+| outn | 46.3 | 20.6 |
 | tune | 59.9 | 15.2 |
 | sa0, sb0 | 34.3, 33.0 | 18.3, 16.9 |
 | sa1, sb1 | 47.8, 45.7 | 21.4, 18.7 |
@@ -81,9 +81,65 @@ Capacitance of each node in `build/extracted/bank.spice` (`signoff extract signo
 | sa3, sb3 | 118.6, 99.1 | 56.0, 36.5 |
 | vg0 to vg3 | 25.3 to 31.6 | 1.3 to 2.2 |
 
-The tank nodes carry about 47 fF each, against the 20 fF a side that the schematic used to hold as an estimate. The sa3 bus has 20 fF more to ground than sb3, because the vss bus of the switch rings runs beside it. The largest couplings between bits are 12 fF from sa2 to sa3 and 7.5 fF from sa1 to sa2, and the largest across a switch is 31 fF from sa3 to sb3.
+The tank nodes carry about 46 fF each, against the 20 fF a side that the schematic used to hold as an estimate. The sa3 bus has 20 fF more to ground than sb3, because the vss bus of the switch rings runs beside it. The largest couplings between bits are 12 fF from sa2 to sa3 and 7.5 fF from sa1 to sa2, and the largest across a switch is 31 fF from sa3 to sb3.
 
 ## Results
+
+### The extracted bank in the oscillator (bench `tuning`)
+
+`signoff/menflat.toml` gives the bank its layout, so the benches `tuning`, `model` and `loop` simulate the bank that
+Magic extracts from `build/layout/bank.gds` (capacitance only), with every other cell from its schematic. The runs
+below are `MENFLAT_WORKERS=2 signoff sim signoff/menflat.toml tuning --corner CORNER`, each in its own copy of the
+working tree, and the schematic column is the same bench with `--schematic`. Frequencies are at tune 0.6 V; Kvco is the
+slope from 0.55 to 0.65 V.
+
+Per code at typical, with the fixed capacitor of 6.9 µm:
+
+| Code | Schematic (GHz) | Extracted (GHz) | Shift (MHz) | Schematic Kvco (MHz/V) | Extracted Kvco (MHz/V) | Extracted, tune 0.3 and 0.9 V (GHz) |
+|---|---|---|---|---|---|---|
+| 0 | 5.4430 | 5.2369 | -206 | 270 | 211 | 5.1759, 5.2870 |
+| 1 | 5.3985 | 5.2093 | -189 | 268 | 214 | 5.1481, 5.2604 |
+| 2 | 5.3538 | 5.1758 | -178 | 267 | 216 | 5.1149, 5.2279 |
+| 3 | 5.3116 | 5.1516 | -160 | 265 | 217 | 5.0905, 5.2046 |
+| 4 | 5.2671 | 5.1123 | -155 | 264 | 217 | 5.0518, 5.1663 |
+| 5 | 5.2270 | 5.0865 | -141 | 262 | 218 | 5.0259, 5.1413 |
+| 6 | 5.1865 | 5.0595 | -127 | 261 | 220 | 4.9990, 5.1150 |
+| 7 | 5.1484 | 5.0368 | -112 | 259 | 222 | 4.9762, 5.0931 |
+| 8 | 5.1053 | 5.0004 | -105 | 257 | 221 | 4.9407, 5.0581 |
+| 9 | 5.0691 | 4.9766 | -92 | 254 | 223 | 4.9168, 5.0349 |
+| 10 | 5.0323 | 4.9471 | -85 | 253 | 223 | 4.8875, 5.0060 |
+| 11 | 4.9977 | 4.9264 | -71 | 251 | 224 | 4.8666, 4.9858 |
+| 12 | 4.9608 | 4.8966 | -64 | 249 | 224 | 4.8374, 4.9567 |
+| 13 | 4.9279 | 4.8745 | -53 | 248 | 225 | 4.8151, 4.9350 |
+| 14 | 4.8942 | 4.8506 | -44 | 247 | 226 | 4.7913, 4.9114 |
+| 15 | 4.8627 | 4.8312 | -32 | 245 | 227 | 4.7717, 4.8924 |
+
+The layout lowers code 0 by 206 MHz and code 15 by 32 MHz. The tank nodes gain about 46 fF each, but most of the
+shift on the low codes comes from the open bits: while a bit is open its capacitors reach the tank through the
+switch nodes sa and sb, whose buses and rings add 33 to 119 fF each (section Extracted capacitance), so an open bit
+keeps more of its capacitance than on the schematic. A closed bit shorts those nodes, so its capacitance is nearly
+the schematic's. The steps between codes therefore shrink, from 31 to 45 MHz on the schematic to 19 to 39 MHz on the
+layout, and the span of code 0 to code 15 from 580 to 406 MHz at tune 0.6 V. Kvco falls from 245 to 270 MHz/V to 211 to 227 MHz/V,
+more than the f³ scaling of the lower frequency gives (0.89 on code 0), and it now rises from code 0 to code 15
+instead of falling. The swing of the two runs was not compared, so the cause of the rest is not isolated. The Kvco ratio stays near 1.07.
+
+With the schematic's 8.1 µm fixed capacitor the extracted bank put code 0 at 5.0975 GHz at tune 0.9 V at fast
+(the bench's first eleven codes ran before it was stopped; commands above, tables kept in the working tree only),
+under the 5.10 GHz of range_high, and at 5.3215 GHz at slow, where code 11 already reached 4.856 GHz at 0.3 V. The
+fixed capacitor was cut to 6.9 µm square, 26 fF less, which moves the top of the range up by about 60 MHz and the
+bottom by about 45 MHz and leaves similar margins at both ends.
+
+The three corners on the extracted bank with the 6.9 µm fixed capacitor:
+
+| Corner | range_low: fmin (GHz, ≤ 4.85) | range_high: fmax (GHz, ≥ 5.10) | band_overlap (MHz, ≥ 0) | kvco_flatness (≤ 1.25) | Divider errors |
+|---|---|---|---|---|---|
+| typical | 4.7717 | 5.2870 | 75.8 | 1.073 | 0 |
+| slow | 4.8104 | 5.4008 | 78.7 | 1.087 | 0 |
+| fast | 4.7071 | 5.1539 | 72.7 | 1.061 | 0 |
+
+The tightest margins are 40 MHz at the bottom at slow and 54 MHz at the top at fast.
+
+### Schematic before the layout
 
 The figures of this section are from the schematic as it was before the layout (with 20 fF of estimated wiring a side and bit 2 and bit 3 switches of 38 and 76 fingers). They were not run again after the change. Two kinds of run give them.
 
@@ -153,7 +209,7 @@ The block bench `bench/blocks/vco_temperature.spice` (typical process and passiv
 
 Over tune 0.45 to 0.8 V and the whole temperature range, Kvco spans 144 to 236 MHz/V, 1.63 times. Hot, the varactor's edge moves to higher tune, so Kvco at 0.45 V falls to 0.72 of its 0.6 V value on code 15. Cold, the codes stay within 188 to 236 MHz/V.
 
-### Tuning per code at typical
+### Tuning per code at typical, schematic before the layout
 
 From the sign-off run `build/run/signoff-tuning-typical` (old regulators, see above). `make bench` (folder `build/run/tuning-typical`) gave the same figures to the last digit and drew `doc/tuning_typical.png`.
 
