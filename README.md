@@ -26,57 +26,60 @@ below names its run. `signoff/pending` lists every open item with its reason, an
 
 | Figure | Specification | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
-| Lowest frequency reached, tune 0.3 to 0.9 V (GHz) | ≤ 4.85 | 4.723 | 4.769 | 4.654 | schematic, bench `tuning` |
-| Highest frequency reached (GHz) | ≥ 5.10 | 5.367 | 5.499 | 5.216 | schematic, bench `tuning` |
-| Smallest overlap of adjacent bands (MHz) | ≥ 0 | 83.4 | 89.8 | 80.7 | schematic, bench `tuning` |
-| Kvco ratio across the 16 bands at 0.6 V | ≤ 1.25 | 1.045 | 1.030 | 1.082 | schematic, bench `tuning` |
-| Divider errors over 16 bands at 0.3, 0.6 and 0.9 V | 0 | 0 | 0 | 0 | schematic, bench `tuning` |
-| Largest phase error over the last 16 of 120 cycles, % of the initial error | ≤ 10 | 0.48 | 1.80 | 0.35 | typical: whole transistor run; slow and fast: settling run |
-| Count error over the last 10 cycles | 0 | 0 | 0 | 0 | transistor run |
-| Correction sign | 1 | 1 | 1 | 1 | transistor run |
-| Power at 5.0 GHz in lock, fabric load included (mW) | ≤ 35 | 13.2 | 11.0 | 15.8 | transistor run |
-| Model against transistors after a 150 ps phase step, largest difference (% of the step) | ≤ 20 | 2.85 | 3.43 | 8.11 | transistor run and its twin, model fitted at the corner |
+| Lowest frequency reached, tune 0.3 to 0.9 V (GHz) | ≤ 4.85 | 4.772 | 4.810 | 4.707 | extracted bank, bench `tuning` |
+| Highest frequency reached (GHz) | ≥ 5.10 | 5.287 | 5.401 | 5.154 | extracted bank, bench `tuning` |
+| Smallest overlap of adjacent bands (MHz) | ≥ 0 | 75.8 | 78.7 | 72.7 | extracted bank, bench `tuning` |
+| Kvco ratio across the 16 bands at 0.6 V | ≤ 1.25 | 1.073 | 1.087 | 1.061 | extracted bank, bench `tuning` |
+| Divider errors over 16 bands at 0.3, 0.6 and 0.9 V | 0 | 0 | 0 | 0 | extracted bank, bench `tuning` |
+| Largest phase error over the last 16 of 120 cycles, % of the initial error | ≤ 10 | 0.43 | 1.67 | 0.50 | typical: whole transistor run; slow and fast: settling run; extracted bank |
+| Count error over the last 10 cycles | 0 | 0 | 0 | 0 | transistor run, extracted bank |
+| Correction sign | 1 | 1 | 1 | 1 | transistor run, extracted bank |
+| Power at 5.0 GHz in lock, fabric load included (mW) | ≤ 35 | 13.2 | 11.0 | 15.8 | transistor run, extracted bank |
+| Model against transistors after a 150 ps phase step, largest difference (% of the step) | ≤ 20 | 10.01 | 4.30 | 10.19 | transistor run and its twin, extracted bank, model fitted at the corner |
 | Pump mismatch, worst of 10 mismatch samples (%) | ≤ 5 | 1.22 | 1.31 | 1.26 | schematic, bench `pump` |
-| Loop bandwidth, smallest and largest (MHz) | 3.5 to 6.5 | 5.21 to 5.58 | 5.64 to 5.95 | 4.78 to 5.38 | model, bench `model` |
-| Peaking (dB) | ≤ 2.0 | 1.27 | 1.05 | 1.58 | model, bench `model` |
-| Cold start at 155.52 MHz (µs) | ≤ 10 | 7.14 | 7.14 | 7.14 | model, bench `model` |
-| Relock after a 2 µs loss, worst of 16 phases (µs) | ≤ 1.5 | 0.96 | 1.08 | 0.96 | model, bench `model` |
+| Loop bandwidth, smallest and largest (MHz) | 3.5 to 6.5 | 5.08 to 5.39 | 5.46 to 5.92 | 4.85 to 5.09 | model, bench `model` |
+| Peaking (dB) | ≤ 2.0 | 1.31 | 1.09 | 1.58 | model, bench `model` |
+| Cold start at 155.52 MHz (µs) | ≤ 10 | 7.14 | 7.25 | 7.14 | model, bench `model` |
+| Relock after a 2 µs loss, worst of 16 phases (µs) | ≤ 1.5 | 0.96 | 0.96 | 0.96 | model, bench `model` |
 | Loss detection (reference periods) | ≤ 2 | 1.52 | 1.52 | 1.52 | model, bench `model` |
-| Supply jitter, 10 mV pk-pk on 1.2 V, worst of 1 to 50 MHz (ps pk-pk) | ≤ 3.0 | 1.37 | 1.91 | 1.03 | model, bench `model` |
+| Supply jitter, 10 mV pk-pk on 1.2 V, worst of 1 to 50 MHz (ps pk-pk) | ≤ 3.0 | 1.33 | 1.92 | 0.99 | model, bench `model` |
 | Logic bench failures, cases, unknown outputs after reset | 0, ≥ 6, 0 | 0, 21, 0 | | | Icarus, bench `logic` |
 | Random jitter, flow slack and routing | see the specification | pending | | | |
 
-The figures above come from one run of `bash .ci/run` in a clean clone of commit 59f7917
-(later commits change only documents and a comment), run folders `build/signoff/menflat/spec/BENCH/CORNER`. It ended in SIGNOFF OPEN, with
-only the rows of `signoff/pending` open, and took 77 minutes on this machine's 8 cores, with every bench and corner
-run side by side. In that run `model` took 54 to 55 minutes a corner and `logic` 11 minutes. The typical whole
-transistor loop took 51.3 minutes, and at slow and fast the settling runs took 3.6 and 2.2 minutes and the
-transistor runs 8.8 and 4.6 minutes. Run alone (`signoff sim signoff/menflat.toml loop --corner CORNER`), the same
-loop runs took 31.3 minutes at typical and about 14 minutes in all at slow and at fast. The model's figures use pump
-trim code 1 at every process (model note, section Trim rule).
+The figures above come from one run of `bash .ci/run` in a clean clone of commit bc2187b
+(later commits change only documents), run folders `build/signoff/menflat/spec/BENCH/CORNER`. It ended in SIGNOFF
+OPEN for `signoff/menflat.toml`, with only the rows of `signoff/pending` open, and in SIGNOFF PASS for
+`signoff/bank.toml`. It took 130 minutes on this machine's 8 cores: 18 minutes for the bank's configuration, then
+104 minutes for the benches of `signoff/menflat.toml`, every bench and corner side by side, and 8 minutes for its
+faults. In that run `tuning` took about 63 minutes a corner, `model` 64 minutes a corner and `logic` 8.5 minutes.
+The typical whole transistor loop took 83.2 minutes, and at slow and fast the settling runs took 4.8 and 2.1 minutes
+and the transistor runs 17.1 and 8.9 minutes. Run alone with other benches beside it (`signoff sim
+signoff/menflat.toml loop --corner typical`, bank note), the typical whole loop took 52.7 minutes. The model's figures
+use pump trim code 1 at every process (model note, section Trim rule).
 
 ### Drawn bank
 
 The switched bank is drawn in Magic by `layout/bank.tcl` (`make layout`), mirror-symmetric about the tank's
-differential axis, with the bits' unit capacitors in a common-centroid column. It is 105.1 × 184.9 µm
-(`bank.area_um2` = 19418) and is checked alone by `signoff/bank.toml`:
+differential axis, with the bits' unit capacitors in a common-centroid column. It is 105.1 × 184.3 µm
+(`bank.area_um2` = 19355) and is checked alone by `signoff/bank.toml`:
 
 | Figure | Specification | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
 | DRC errors, LVS | 0, matched | 0, matched | | | extracted layout, `signoff run signoff/bank.toml` |
-| Kvco at tune 0.6 V, largest over smallest across the 16 codes | ≤ 1.25 | 1.066 | 1.106 | 1.022 | extracted layout, bench `bank` |
+| Kvco at tune 0.6 V, largest over smallest across the 16 codes | ≤ 1.25 | 1.074 | 1.117 | 1.028 | extracted layout, bench `bank` |
 
-These figures come from `signoff run -j 1 signoff/bank.toml` on the layout of this commit (run folders
-`build/signoff/bank/spec/bank/CORNER`). The bench drives the extracted bank in the 1.0 nH tank at the corner's swing
+These figures come from `signoff run signoff/bank.toml` in the clean-clone CI run named above (run folders
+`build/signoff/bank/spec/bank/CORNER`), which ended in SIGNOFF PASS with the layout fault `bank_switch_half` caught. The bench drives the extracted bank in the 1.0 nH tank at the corner's swing
 (bank note, section The drawn bank in the tank). `doc/bank_layout.png` is drawn from the GDS by `layout/plot.py`.
 `signoff/menflat.toml` gives the bank the same layout, so the benches `tuning`, `model` and `loop` simulate the
 extracted bank. The layout lowered the bands by 32 MHz (code 15) to 206 MHz (code 0) at typical against the
 schematic, and the fixed capacitor was cut from 8.1 to 6.9 µm square to re-centre them (bank note, section The
-extracted bank in the oscillator).
+extracted bank in the oscillator). The benches run by hand (`make bench`, `make model`, `make loop`) read the schematic
+netlists in `build/netlist`, so their bands sit up to 206 MHz above the extracted bank's.
 
 The tuning curves at typical (`make bench`) are in `doc/tuning_typical.png`, from the bank note's run with the
-earlier regulators, and the lock transient of `make loop CORNER=fast` on this commit's cells (loop note, section
-make loop) in `doc/lock_transient.png`. Block results, with the run that made each, are in `doc/notes/`, and the design review
+earlier regulators, and the lock transient of `make loop CORNER=fast` on the schematics of commit 59f7917, before the
+bank's fixed capacitor was cut (loop note, section make loop), in `doc/lock_transient.png`. Block results, with the run that made each, are in `doc/notes/`, and the design review
 with the test for each finding is `doc/design_review.rst`.
 
 ## Getting started
