@@ -53,8 +53,8 @@ OPEN for `signoff/menflat.toml`, with only the rows of `signoff/pending` open, a
 104 minutes for the benches of `signoff/menflat.toml`, every bench and corner side by side, and 8 minutes for its
 faults. In that run `tuning` took about 63 minutes a corner, `model` 64 minutes a corner and `logic` 8.5 minutes.
 The typical whole transistor loop took 83.2 minutes, and at slow and fast the settling runs took 4.8 and 2.1 minutes
-and the transistor runs 17.1 and 8.9 minutes. Run alone with other benches beside it (`signoff sim
-signoff/menflat.toml loop --corner typical`, bank note), the typical whole loop took 52.7 minutes. The model's figures
+and the transistor runs 17.1 and 8.9 minutes. By `signoff sim signoff/menflat.toml loop --corner typical`, with
+other benches running beside it on the same machine, the typical whole loop took 52.7 minutes. The model's figures
 use pump trim code 1 at every process (model note, section Trim rule).
 
 ### Drawn bank

@@ -140,7 +140,8 @@ The three corners on the extracted bank with the 6.9 µm fixed capacitor:
 The tightest margins are 40 MHz at the bottom at slow and 54 MHz at the top at fast.
 
 In the loop, `signoff sim signoff/menflat.toml loop --corner CORNER` on the extracted bank (each corner in its own
-copy of the working tree) gave a lock error of 0.50% at fast and 1.67% at slow, and the model's agreement after the
+copy of the working tree) gave a lock error of 0.43% at typical (whole transistor loop, 52.7 minutes), 0.50% at fast
+and 1.67% at slow, and the model's agreement after the
 150 ps phase step of 10.0% at typical, 4.3% at slow and 10.2% at fast, against 2.9, 3.4 and 8.1% on the schematic
 bank (limit 20%). The transistor loop now follows the step more slowly than the model fitted at the corner, by up to
 15 ps of the 150 ps at typical; the cause was not isolated. The clean-clone figures are in the README.
