@@ -281,8 +281,22 @@ giving the bank its layout in a scratch copy of `signoff/menflat.toml` (`signoff
   4 ps step, so trap stays.
 - The bands moved down. Code 0 sat at 5.170 GHz at tune 0.6 V against 5.298 GHz on the schematic with its 20 fF
   estimates, code 7 at 4.971 GHz, and the steps between the first eight codes ranged from 19 to 42 MHz, from the bus coupling described
-  above. The bank must be re-centred, and tuning, model and loop rerun on the layout, before the tuning rows can be
-  judged on it; `signoff/pending` lists this.
+  above. The bank was re-centred with a smaller fixed capacitor (section The extracted bank in the oscillator).
+
+With the layout key in place, three more things came out of the benches of `signoff/menflat.toml`.
+
+- The model's tank fit (`signoff sim signoff/menflat.toml model --corner fast`) stopped on code 0 with "Timestep too
+  small, trouble with node vband3#branch" at 34 ns, where tune steps from 1.0 to 1.1 V. Its deck still drove the band
+  inputs straight from their PWL sources. They now go through 100 Ω as in the tuning deck, and so do tune and the band
+  inputs of the pushing deck, which also has rshunt now. The rerun passed at every corner.
+- The extracted bank's 251 devices and 252 coupling capacitors slow every tank deck. The hand runs took about
+  32 minutes a corner for the model and 25 to 35 for the tuning bench with other benches beside them, so the
+  benches' time-outs in `signoff/menflat.toml` were raised from 60 to 120 minutes (model), from 60 to 100 (tuning)
+  and from 100 to 150 (loop), and the model's tank fit now runs two ngspice processes, as the tuning bench does. In
+  the clean-clone CI run that followed, the model took 64 minutes a corner, the tuning bench about 63 and the typical
+  whole loop 83.
+- The loop's model agreement after the phase step grew from 2.9 to 10.0% at typical (section The extracted bank in
+  the oscillator), still inside the 20% of the row.
 
 ### Divider errors after the wire estimates were removed
 
