@@ -27,8 +27,8 @@ xfabbuf div2p div2n div2 icml vclk 0 fabbuf
 KICK = """* Kick the tank after the operating point rather than by .ic: where ngspice falls back on a transient
 * operating point, an .ic would run the oscillator through all of it.
 ikick 0 outp pulse(0 2m 10p 10p 10p 100p)
-* rshunt: 1 Gohm from every node to ground, 1 nA/V. With the extracted bank's coupling capacitors and no DC path on
-* some nodes, trap stopped on a time step too small on three band codes at typical.
+* rshunt: 1 Gohm from every node to ground, 1 nA/V, as in the loop decks: the extracted bank holds eight metal
+* pieces joined only through coupling capacitors, and the bank's open switch nodes see only leakage.
 """
 
 # Supply, band code, tune through 100 ohm and the bias cell, shared by every deck around the tank.

@@ -28,7 +28,7 @@ C {lab_pin.sym} 280 -600 0 0 {name=l8 lab=tune}
 C {sg13g2_pr/cap_cmim.sym} 600 -600 0 0 {name=CF1 model=cap_cmim w=6.9e-6 l=6.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -630 0 0 {name=l9 lab=outp}
 C {lab_pin.sym} 600 -570 0 0 {name=l10 lab=outn}
-T {fixed cap: 98 fF puts code 0 near 5.3 GHz at typical} 650 -660 0 0 0.2 0.2 {}
+T {fixed cap: about 72 fF centres the bands on the extracted layout, code 0 near 5.24 GHz at tune 0.6 V, typical} 650 -660 0 0 0.2 0.2 {}
 T {bit 0: 1 unit} -300 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MI0P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l15 lab=vdd}
