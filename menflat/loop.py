@@ -4,7 +4,9 @@ import argparse
 import json
 import os
 import re
+import subprocess
 import sys
+import threading
 import time as clock
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -14,6 +16,7 @@ from scipy.interpolate import CubicSpline
 
 from menflat import fit as blocks, logic, measure, model, spice, tank
 
+REFERENCES = (155.52e6, 156.25e6)
 REFERENCE_HZ = 156.25e6
 PERIOD = 1 / REFERENCE_HZ
 DIVIDE = 32
@@ -85,15 +88,26 @@ def tank_volts(sweep):
     return float(np.mean([values[0] for values in sweep.supply.values()]))
 
 
+def use_reference(hz):
+    """Set the reference that every run of this process is timed from."""
+    global REFERENCE_HZ, PERIOD, TARGET_HZ
+    REFERENCE_HZ, PERIOD, TARGET_HZ = hz, 1 / hz, hz * DIVIDE
+
+
 def preset(standins=(), folder=None):
     """Band whose 0.6 V frequency is nearest the target, and the tune that gives the target on it."""
     found = tank.sweep(range(16), PRESET_TUNES, folder=folder, standins=standins)
-    code = min(range(16), key=lambda code: abs(found.frequency[(code, 0.6)] - TARGET_HZ))
+    return preset_from(found, TARGET_HZ)
+
+
+def preset_from(found, target):
+    code = min(range(16), key=lambda code: abs(found.frequency[(code, 0.6)] - target))
     curve = sorted((found.frequency[(code, tune)], tune) for tune in PRESET_TUNES)
     frequencies, tunes = zip(*curve)
-    tune = float(np.clip(np.interp(TARGET_HZ, frequencies, tunes), 0.3, 0.9))
+    tune = float(np.clip(np.interp(target, frequencies, tunes), 0.3, 0.9))
     kvco = measure.slope(PRESET_TUNES, [found.frequency[(code, tune)] for tune in PRESET_TUNES], 0.6)
-    print(f"preset: band {code}, tune {tune:.3f} V, Kvco {kvco / 1e6:.0f} MHz/V at 0.6 V", flush=True)
+    print(f"preset for {target / 1e9:.4f} GHz: band {code}, tune {tune:.3f} V, Kvco {kvco / 1e6:.0f} MHz/V at 0.6 V",
+          flush=True)
     return code, tune, kvco, tank_volts(found)
 
 
@@ -561,14 +575,108 @@ def plot(data, errors, path, title):
     print(f"wrote {path}", flush=True)
 
 
+# Each figure's worst over the two references
+WORSE = {"lock_error_pct": max, "count_error": lambda values: max(values, key=abs), "correction_sign": min,
+         "power_mw": max, "model_error_pct": max}
+FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def worse_figures(figures):
+    """The worse of each figure over the references, as (value, reference), where every reference gave it; and for
+    the others, the references that gave none."""
+    worse, missing = {}, {}
+    for name, pick in WORSE.items():
+        values = {reference: found.get(name) for reference, found in figures.items()}
+        absent = [reference for reference, value in values.items() if value is None]
+        if absent or not values:
+            missing[name] = absent
+            continue
+        value = pick(values.values())
+        worse[name] = (value, next(reference for reference, other in values.items() if other == value))
+    return worse, missing
+
+
+def run_of(form, name):
+    if name == "model_error_pct":
+        return "model against the transistor step runs"
+    if form == "whole":
+        return "whole run, every leaf on transistors"
+    if name == "lock_error_pct":
+        return "settling run, behavioural oscillator and dividers"
+    return "transistor run, every leaf on transistors"
+
+
+def run_references(arguments, folder, corner, standins):
+    """One process for each reference, side by side, from one preset sweep; the worse of each figure."""
+    print("measuring the tank for the presets of both references", flush=True)
+    found = tank.sweep(range(16), PRESET_TUNES, folder=folder, standins=standins)
+    lock = threading.Lock()
+    runs = {}
+
+    # Start one run for each reference
+    for reference in REFERENCES:
+        code, tune, kvco, vreg = preset_from(found, reference * DIVIDE)
+        form = arguments.form or ("whole" if corner == "typical" and reference == REFERENCE_HZ else "two-run")
+        label = f"{reference / 1e6:.2f} MHz"
+        out = folder / f"ref{reference / 1e6:.2f}"
+        command = [sys.executable, "-m", "menflat.loop", "--reference", f"{reference:.8g}", "--form", form,
+                   "--cycles", str(arguments.cycles), "--transistor-cycles", str(arguments.transistor_cycles),
+                   "--preset", f"{code},{tune:.6f},{kvco:.6g},{vreg:.6f}",
+                   "--out", str(out)]
+        if arguments.standins and form == "whole":
+            command += ["--standins", arguments.standins]
+        if arguments.plot and reference == REFERENCE_HZ:
+            command += ["--plot", arguments.plot]
+        print(f"{label}: {form} form, band {code}, tune {tune:.3f} V, in {out}", flush=True)
+        process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        runs[reference] = {"label": label, "form": form, "process": process, "figures": {}}
+
+    # Relay each run's lines, holding back its figures
+    def relay(run):
+        for line in run["process"].stdout:
+            line = line.rstrip("\n")
+            matched = FIGURE_LINE.match(line)
+            try:
+                matched and float(matched.group(2))
+            except ValueError:
+                matched = None
+            with lock:
+                if matched:
+                    run["figures"][matched.group(1)] = float(matched.group(2))
+                    print(f"[{run['label']}] {matched.group(1)}: {matched.group(2)}", flush=True)
+                else:
+                    print(f"[{run['label']}] {line}", flush=True)
+        run["process"].wait()
+
+    threads = [threading.Thread(target=relay, args=(run,)) for run in runs.values()]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+
+    # Print the worse of each figure that both runs gave
+    failures = [f"the {run['label']} run exited with {run['process'].returncode}"
+                for run in runs.values() if run["process"].returncode]
+    worse, missing = worse_figures({reference: run["figures"] for reference, run in runs.items()})
+    for name, (value, reference) in worse.items():
+        print(f"{name} = {value:.4g}")
+        print(f"  from the {runs[reference]['label']} reference, {run_of(runs[reference]['form'], name)}", flush=True)
+    for name, references in missing.items():
+        print(f"{name} not printed: the {' and '.join(f'{hz / 1e6:.2f} MHz' for hz in references)} run gave none")
+    if failures:
+        sys.exit("loop: " + "; ".join(failures))
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--form", choices=("whole", "two-run"),
-                        help="whole transistor run (default at typical) or settling and transistor runs (elsewhere)")
+                        help="whole transistor run (default at typical and 156.25 MHz) or settling and transistor runs")
+    parser.add_argument("--reference", type=float,
+                        help="one reference in Hz; by default 155.52 and 156.25 MHz side by side, the worse figure printed")
     parser.add_argument("--standins", default="", help="whole form only: cells replaced by their stand-ins, comma separated")
     parser.add_argument("--cycles", type=int, default=SETTLING_CYCLES, help="reference cycles of the whole or settling run")
     parser.add_argument("--transistor-cycles", type=int, default=TRANSISTOR_CYCLES)
-    parser.add_argument("--preset", help="band,tune to skip the preset sweep when run by hand")
+    parser.add_argument("--preset", help="band,tune (or band,tune,Kvco,vreg) to skip the preset sweep")
     parser.add_argument("--plot", help="PNG of tune and phase error")
     parser.add_argument("--out", help="run folder")
     arguments = parser.parse_args()
@@ -582,24 +690,37 @@ def main():
     folder = Path(arguments.out or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "run" / "loop").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     volts = float(spice.corner()["vdd"])
-    print(f"loop at {corner}, {form} form, in {folder}", flush=True)
 
+    if arguments.reference is None:
+        print(f"loop at {corner} at {' and '.join(f'{hz / 1e6:.2f}' for hz in REFERENCES)} MHz, in {folder}", flush=True)
+        try:
+            run_references(arguments, folder, corner, standins)
+        except (spice.SimulationError, measure.MeasureError) as error:
+            sys.exit(f"loop: {error}")
+        return
+
+    use_reference(arguments.reference)
+    print(f"loop at {corner} and {REFERENCE_HZ / 1e6:.2f} MHz, {form} form, in {folder}", flush=True)
     try:
         if arguments.preset:
-            print("measuring the tank for the sign of Kvco", flush=True)
-            code, tune = int(arguments.preset.split(",")[0]), float(arguments.preset.split(",")[1])
-            found = tank.sweep([code], PRESET_TUNES, folder=folder, standins=standins)
-            kvco = measure.slope(PRESET_TUNES, [found.frequency[(code, value)] for value in PRESET_TUNES], 0.6)
-            vreg = tank_volts(found)
+            words = arguments.preset.split(",")
+            code, tune = int(words[0]), float(words[1])
+            if len(words) == 4:
+                kvco, vreg = float(words[2]), float(words[3])
+            else:
+                print("measuring the tank for the sign of Kvco", flush=True)
+                found = tank.sweep([code], PRESET_TUNES, folder=folder, standins=standins)
+                kvco = measure.slope(PRESET_TUNES, [found.frequency[(code, value)] for value in PRESET_TUNES], 0.6)
+                vreg = tank_volts(found)
         else:
             print("measuring the tank for the preset", flush=True)
             code, tune, kvco, vreg = preset(standins, folder)
         if form == "whole":
             data, errors = run_whole(folder, code, tune, kvco, volts, arguments.cycles, standins, vreg)
-            title = f"whole transistor loop, {corner}"
+            title = f"whole transistor loop, {corner}, {REFERENCE_HZ / 1e6:.2f} MHz"
         else:
             data, errors = run_two(folder, code, tune, kvco, volts, arguments.cycles, arguments.transistor_cycles, vreg)
-            title = f"settling run, behavioural oscillator and dividers, {corner}"
+            title = f"settling run, behavioural oscillator and dividers, {corner}, {REFERENCE_HZ / 1e6:.2f} MHz"
     except (spice.SimulationError, measure.MeasureError) as error:
         sys.exit(f"loop: {error}")
 

@@ -322,3 +322,20 @@ def test_corner_params_take_the_band_row_from_the_sweep(tmp_path, monkeypatch):
     assert model.kvco_at(params, 5, 0.6) == pytest.approx(250e6, rel=1e-3)
     assert params["tank_hz"][(4, 6)] == nominal["tank_hz"][(4, 6)]
     assert params["filter_r"] == 9e3 and params["vreg"] == pytest.approx(0.987)
+
+
+def test_worse_figures_over_references():
+    low, high = {"lock_error_pct": 0.4, "count_error": 0, "correction_sign": 1, "power_mw": 13.0, "model_error_pct": 4.0}, \
+        {"lock_error_pct": 1.7, "count_error": -1, "correction_sign": 0, "power_mw": 13.4, "model_error_pct": 10.0}
+    for first, second in ((low, high), (high, low)):
+        worse, missing = loop.worse_figures({155.52e6: first, 156.25e6: second})
+        assert not missing
+        assert {name: value for name, (value, _) in worse.items()} == high
+        assert worse["lock_error_pct"][1] == (155.52e6 if first is high else 156.25e6)
+
+
+def test_worse_figures_needs_every_reference():
+    worse, missing = loop.worse_figures({155.52e6: {"lock_error_pct": 0.4}, 156.25e6: {"lock_error_pct": 0.5, "power_mw": 13.0}})
+    assert worse == {"lock_error_pct": (0.5, 156.25e6)}
+    assert missing["power_mw"] == [155.52e6]
+    assert missing["count_error"] == [155.52e6, 156.25e6]
