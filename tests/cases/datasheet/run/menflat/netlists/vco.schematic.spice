@@ -1,0 +1,1 @@
+* stand-in: the oscillator schematic
