@@ -405,6 +405,43 @@ def note_registers(path):
     return registers
 
 
+def rtl_ports(path, module):
+    """Name and direction of each port of a module."""
+    text = need(path, "RTL").read_text()
+    header = re.search(rf"module\s+{re.escape(module)}\s*\((.*?)\);", text, re.S)
+    if not header:
+        raise DatasheetError(f"{path}: no module {module}")
+    ports = {}
+    for line in header.group(1).splitlines():
+        match = re.match(r"\s*(input|output|inout)\s+logic\s*(?:\[[^\]]*\])?\s*(\w+)\s*,?\s*$", line)
+        if match:
+            ports[match.group(2)] = match.group(1)
+        elif line.strip() and not line.strip().startswith("//"):
+            raise DatasheetError(f"{path}: port line does not parse: {line.strip()!r}")
+    return ports
+
+
+def note_pins(path):
+    """Direction, domain and function of each logic pin from the pin table of the logic note."""
+    text = need(path, "logic note").read_text()
+    section = re.search(r"(?ms)^## Pins\n(.*?)(?=^## |\Z)", text)
+    if not section:
+        raise DatasheetError(f"{path}: no section Pins")
+    pins = {}
+    for line in section.group(1).splitlines():
+        if not line.startswith("|") or line.startswith("|---") or line.startswith("| Pin "):
+            continue
+        cells = split_cells(line)
+        if len(cells) != 4:
+            raise DatasheetError(f"{path}: pin line does not parse: {line!r}")
+        names = re.findall(r"`(\w+)(?:\[[^\]]*\])?`", cells[0])
+        if not names:
+            raise DatasheetError(f"{path}: pin line names no pin: {line!r}")
+        for name in names:
+            pins[name] = (cells[0], cells[1], cells[2], cells[3])
+    return pins
+
+
 def both_ways(found, described, what, where):
     missing = [name for name in found if name not in described]
     extra = [name for name in described if name not in found]
@@ -533,7 +570,7 @@ def build(arguments):
     plots = Path(arguments.plots)
     out = Path(arguments.out)
 
-    # read the run
+    # read the run files
     folder = run / config["name"]
     bank_folder = run / bank_config["name"]
     corners = {corner["name"]: corner for corner in config["corner"]}
@@ -553,14 +590,14 @@ def build(arguments):
     if missing:
         raise DatasheetError(f"plot missing in {plots}: {', '.join(missing)}")
 
-    # ports of the IP top
+    # check the top's ports and cells
     top = root / "spice" / "menflat.spice"
     ports, body = subckt_ports(top, "menflat")
     both_ways(ports, PORTS, "ports", f"the top subcircuit in {top}")
     blocks = instances(body)
     both_ways(dict.fromkeys(cell for _, cell in blocks), CELLS, "cells", f"the top subcircuit in {top}")
 
-    # registers, RTL against the logic note
+    # check the registers against the logic note
     rtl = rtl_registers(root / "rtl" / "menflat_logic.sv")
     noted = note_registers(root / "doc" / "notes" / "logic.md")
     both_ways(rtl, noted, "registers", "the RTL read port")
@@ -572,19 +609,34 @@ def build(arguments):
             if noted[name]["fields"].get((msb, lsb)) != label:
                 raise DatasheetError(f"register {name}{bits(msb, lsb)} is {label} in the RTL and "
                                      f"{noted[name]['fields'].get((msb, lsb))} in the logic note")
-            register_rows.append([register["address"], f"`{name}`", bits(msb, lsb), f"`{label}`", noted[name]["reset"], meaning])
+            try:
+                reset = int(noted[name]["reset"], 0) >> lsb & (1 << msb - lsb + 1) - 1
+            except ValueError:
+                raise DatasheetError(f"register {name}: reset value {noted[name]['reset']!r} does not parse") from None
+            register_rows.append([register["address"], f"`{name}`", bits(msb, lsb), f"`{label}`", reset, meaning])
         if len(noted[name]["fields"]) != len(register["fields"]):
             raise DatasheetError(f"register {name} has other fields in the logic note than in the RTL")
-    print(f"datasheet: {len(ports)} ports, {len(register_rows)} register fields")
 
-    # rows of the specification
+    # check the logic pins against the RTL
+    logic_ports = rtl_ports(root / "rtl" / "menflat_logic.sv", "menflat_logic")
+    pins = note_pins(root / "doc" / "notes" / "logic.md")
+    both_ways(logic_ports, pins, "pins", "the RTL module menflat_logic")
+    pin_rows = []
+    for name, direction in logic_ports.items():
+        if pins[name][1] != direction:
+            raise DatasheetError(f"pin {name} is an {direction} in the RTL and an {pins[name][1]} in the logic note")
+        if list(pins[name]) not in pin_rows:
+            pin_rows.append(list(pins[name]))
+    print(f"datasheet: {len(ports)} ports, {len(logic_ports)} logic pins, {len(register_rows)} register fields")
+
+    # gather the specification's rows
     sources = bench_sources(config, config.get("spec", []), netlists)
     rows, statuses = spec_rows(config, table_rows, values, pending, sources, folder / "spec")
     bank_sources = {bench["name"]: {"tool": "transistors", "extracted": ["bank"], "cells": ["bank"]} for bench in bank_config.get("bench", [])}
     bank_rows, _ = spec_rows(bank_config, bank_table, bank_values, pending, bank_sources, bank_folder / "spec")
     print(f"datasheet: {len(rows)} rows of {config['name']}, {len(bank_rows)} of {bank_config['name']}")
 
-    # area
+    # estimate the area
     bank_area = bank_report.get("figures", {}).get("bank.area_um2")
     if not isinstance(bank_area, (int, float)):
         raise DatasheetError(f"{bank_folder / 'report.json'} has no figure bank.area_um2")
@@ -619,7 +671,7 @@ def build(arguments):
         area_rows.append(["logic core", 1, "not measured", ""])
         core_text = "not measured" + (f" ({reason})" if reason else "")
 
-    # assemble
+    # assemble the document
     corner_names = list(corners)
     vdds = [corner["vdd"] for corner in corners.values()]
     temps = [corner["temp"] for corner in corners.values()]
@@ -661,12 +713,36 @@ def build(arguments):
         "",
         *table(["Port", "Direction", "Domain", "Description"], [[f"`{port}`", *PORTS[port]] for port in ports]),
         "",
+        "## Logic pins",
+        "",
+        "These are the pins of `menflat_logic`, the sequencer, band search, lock and loss detectors and register block.",
+        "",
+        *table(["Pin", "Direction", "Domain", "Function"], pin_rows),
+        "",
         "## Registers",
         "",
         "The registers sit on a synchronous write and read port of `menflat_logic`, clocked by `ref2`. The status pins "
         "`lock`, `lor` and `cal_fail` of the logic stay valid while the logic clock is stopped.",
         "",
         *table(["Address", "Register", "Bits", "Field", "Reset", "Meaning"], register_rows),
+        "",
+        "## Operation",
+        "",
+        "After reset you write `enable` in `ctrl`. The logic raises `en_bias` and `en_ldo` and holds tune at 0.6 V "
+        "through `clamp` with the pump off. After 96 logic cycles it searches the band from the most significant bit, "
+        "counting both edges of `tap` over 128 reference cycles a step, counts the final code once more, releases the "
+        "clamp and closes the loop through the divider release. `lock` is asserted after 128 reference cycles with no "
+        "wide pulse and equal reference and feedback counts, and it drops at the first wide pulse.",
+        "",
+        "When the reference stops, the loss detector opens the pump and raises `hold` 1.5 to 2 reference periods after "
+        "the missing edge, and `lor` is asserted. The band and trim codes are held. The first returning reference edge "
+        "releases the dividers and the second enables the pump, so the loop relocks without a new search.",
+        "",
+        "To skip the search, you write `band_override` together with `band_override_en` before `enable`. The pump runs "
+        "at trim code 1 unless you write `icp_trim` together with `trim_override_en`. A code change in lock disturbs the "
+        "loop, so you should write it before `enable`. `cal_fail` is asserted and the loop stays open when the final "
+        "count puts the target outside the bank (a count of 506 or less on code 0, or 518 or more on code 15), or when "
+        "lock has not come 512 reference cycles after the second search.",
         "",
         "## Operating conditions",
         "",
@@ -767,8 +843,12 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         text = build(arguments)
-    except (DatasheetError, KeyError, OSError) as error:
+    except (DatasheetError, OSError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
+        print("datasheet: nothing written", file=sys.stderr)
+        return 1
+    except KeyError as error:
+        print(f"datasheet: an input lacks the key {error.args[0]!r}", file=sys.stderr)
         print("datasheet: nothing written", file=sys.stderr)
         return 1
 
