@@ -259,6 +259,21 @@ def run_note(folder, quantity):
     return ""
 
 
+def logic_core_area(folder, report):
+    """The goal flow.core_area_um2 from the report or the flow bench's own log, or None."""
+    if isinstance(report.get("figures", {}).get("flow.core_area_um2"), (int, float)):
+        return report["figures"]["flow.core_area_um2"]
+    log = folder / "spec" / "flow" / "typical" / "command.log"
+    if log.is_file():
+        found = re.findall(r"(?m)^core_area_um2 = (\S+)$", log.read_text(errors="replace"))
+        if found:
+            try:
+                return float(found[-1])
+            except ValueError:
+                raise DatasheetError(f"{log}: core_area_um2 {found[-1]!r} does not parse") from None
+    return None
+
+
 def utc(seconds):
     return datetime.datetime.fromtimestamp(seconds, datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
 
@@ -481,7 +496,7 @@ def bench_sources(config, rows, netlist_folder):
         cells = bench.get("cell", [])
         cells = [cells] if isinstance(cells, str) else cells
         if not cells:
-            tools = {tag for tag in tags.get(name, []) if "transistor" not in tag}
+            tools = set(tags.get(name, []))
             if len(tools) != 1:
                 raise DatasheetError(f"bench {name} simulates no cell, and its rows do not name one tool")
             sources[name] = {"tool": tools.pop()}
@@ -644,8 +659,7 @@ def build(arguments):
     box = re.search(r"([\d.]+) µm × ([\d.]+) µm in Magic's bounding box", bank_note)
     if not box:
         raise DatasheetError("the bank note gives no bounding box")
-    core = report.get("figures", {}).get("flow.core_area_um2")
-    core = next((value for name, _, value, _ in values if name == "flow.core_area_um2"), core)
+    core = logic_core_area(folder, report)
     netlist_folder = root / arguments.netlists
     area_rows, total = [], bank_area
     counts = {}

@@ -90,8 +90,27 @@ def test_header_ports_registers_and_area(project):
     assert "| `tspc` | 6 | 2 (device area) | 12 |" in text
     assert "| `bank` | 1 | 19355 (drawn, 105.1 × 184.3 µm) | 19355 |" in text
     assert "The logic core is not measured (no flow yet)." in text
+    assert "Estimated whole IP without the coil: 0.02 mm², the logic core not included." in text
     assert "Supply | 1.14 to 1.26 V" in text and "Temperature | -40 to 125 °C" in text
     assert "![phase_noise_typical.png](../plots/phase_noise_typical.png)" in text
+
+
+def test_core_area_from_flow_log(project):
+    log = project / "build/signoff/menflat/spec/flow/typical/command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("setup_slack_ns = 1.200\ncore_area_um2 = 1500.0\n")
+    code, out = run(project)
+    assert code == 0
+    text = out.read_text()
+    assert "| logic core | 1 | 1500 (OpenROAD core area) | 1500 |" in text
+    assert "The logic core is 1500 µm² (`flow.core_area_um2`, OpenROAD)." in text
+
+
+def test_garbled_core_area_fails(project, capsys):
+    log = project / "build/signoff/menflat/spec/flow/typical/command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("core_area_um2 = lots\n")
+    assert_fails(project, capsys, "does not parse")
 
 
 def test_worst_in_both_orders():
