@@ -647,7 +647,14 @@ def build(arguments):
     # gather the specification's rows
     sources = bench_sources(config, config.get("spec", []), netlists)
     rows, statuses = spec_rows(config, table_rows, values, pending, sources, folder / "spec")
-    bank_sources = {bench["name"]: {"tool": "transistors", "extracted": ["bank"], "cells": ["bank"]} for bench in bank_config.get("bench", [])}
+    if bank_config.get("kind") != "analog":
+        raise DatasheetError(f"the configuration {bank_config['name']} is of kind {bank_config.get('kind')}, not analog")
+
+    # mark every cell extracted, because signoff simulates a configuration of kind analog from its layout
+    bank_sources = {}
+    for bench in bank_config.get("bench", []):
+        cells = [bench["cell"]] if isinstance(bench.get("cell"), str) else bench.get("cell", [])
+        bank_sources[bench["name"]] = {"tool": "transistors", "extracted": cells, "cells": cells}
     bank_rows, _ = spec_rows(bank_config, bank_table, bank_values, pending, bank_sources, bank_folder / "spec")
     print(f"datasheet: {len(rows)} rows of {config['name']}, {len(bank_rows)} of {bank_config['name']}")
 
