@@ -474,6 +474,10 @@ def table(header, rows):
     return lines
 
 
+def signed(value):
+    return f"{value:g}".replace("-", "\u2212")
+
+
 def figure_text(value):
     return f"{value:.4g}"
 
@@ -769,7 +773,7 @@ def build(arguments):
         "",
         *table(["Condition", "Value"], [
             ["Supply", f"{min(vdds):g} to {max(vdds):g} V"],
-            ["Temperature", f"{min(temps):g} to {max(temps):g} °C"],
+            ["Temperature", f"{signed(min(temps))} to {signed(max(temps))} °C"],
             ["Reference", f"{REFERENCES_MHZ[0]} or {REFERENCES_MHZ[1]} MHz"],
             ["Divide ratio", f"{DIVIDE_RATIO}"],
             ["Oscillator in lock", " or ".join(f"{reference * DIVIDE_RATIO / 1000:.3f} GHz" for reference in REFERENCES_MHZ)],
@@ -780,7 +784,7 @@ def build(arguments):
         "Sign-off ran every row at these corners, unless the row names fewer.",
         "",
         *table(["Corner", "Process", "Supply (V)", "Temperature (°C)", "Resistors", "Capacitors", "HBT", "Parameters"],
-               [[corner["name"], corner["process"], f"{corner['vdd']:g}", f"{corner['temp']:g}", corner.get("res", ""),
+               [[corner["name"], corner["process"], f"{corner['vdd']:g}", signed(corner["temp"]), corner.get("res", ""),
                  corner.get("cap", ""), corner.get("hbt", ""),
                  ", ".join(f"{key} = {value}" for key, value in corner.get("params", {}).items())] for corner in corners.values()]),
         "",
