@@ -1,0 +1,40 @@
+# menflat logic on the stock ihp-sg13g2 flow
+
+export DESIGN_NAME = menflat_logic
+export DESIGN_NICKNAME = menflat_logic
+export PLATFORM = ihp-sg13g2
+
+export MENFLAT_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
+export VERILOG_FILES = $(sort $(wildcard $(MENFLAT_ROOT)/rtl/*.sv))
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE = $(MENFLAT_ROOT)/flow/menflat_logic.sdc
+
+# The SDC path again under a name of our own: SDC_FILE is unset by the time POST_CTS_TCL runs.
+export MENFLAT_SDC = $(SDC_FILE)
+
+# slow and fast corners, repaired together
+export CORNERS = slow fast
+
+# floorplan and placement
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY = 0.60
+
+# Liberty caps fanout at 8, clock nets included, so leaves take 8 sinks at most.
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# Repair after the tree with the port budgets re-read against the built tree.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(MENFLAT_ROOT)/flow/post_cts.tcl
+export SETUP_SLACK_MARGIN = 0.05
+export HOLD_SLACK_MARGIN = 0.1
+
+# Tracks on the cells' own grid route in a third of the time of the platform's.
+export MAKE_TRACKS = $(MENFLAT_ROOT)/flow/make_tracks.tcl
+export FASTROUTE_TCL = $(MENFLAT_ROOT)/flow/fastroute.tcl
+
+# Fill only: decap cells placed after routing are not clean.
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# Map for the fastest clock, the divide-by-16 tap.
+export ABC_CLOCK_PERIOD_IN_PS = 3200
