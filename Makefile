@@ -8,7 +8,7 @@ CELLS = vco bank cmldiv fabbuf tspc fabdrv pfd cp lpf ldo bias
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 CONFIGS = $(wildcard signoff/*.toml)
 
-.PHONY: all deps netlist bench loop unit test clean review supply-delay ldo-psrr ldo pump-currents crossings logic model trim layout layout-plot
+.PHONY: all deps netlist bench loop unit test clean review supply-delay ldo-psrr ldo pump-currents crossings logic model trim layout layout-plot flow
 
 all: netlist
 
@@ -117,6 +117,10 @@ pfd-start: netlist
 	    || { echo "pfd_start at $$corner: a start state missed its steady pulses"; exit 1; }; \
 	  echo "pfd_start at $$corner: $$(grep -E '^(start_checked|start_failures|charge_unsettled)' build/run/pfd_start-$$corner.log | tr '\n' ' ')"; \
 	done
+
+# the logic through the stock ORFS flow into build/flow
+flow:
+	flow/run.sh $(CURDIR)/build/flow
 
 # measurement code
 unit: deps

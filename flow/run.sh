@@ -6,9 +6,9 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 work=${1:-$root/build/flow}
 cores=${NUM_CORES:-2}
 
-# start from a clean work folder
-rm -rf "$work"
+# Clear only the flow's own folders, because the work folder may be a sign-off run folder.
 mkdir -p "$work"
+rm -rf "$work/objects" "$work/logs" "$work/reports" "$work/results" "$work/timing" "$work/flow.log"
 
 echo "flow: ORFS from $FLOW_HOME into $work on $cores threads"
 make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
