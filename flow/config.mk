@@ -19,9 +19,11 @@ export CORNERS = slow fast
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.60
 
-# Liberty caps fanout at 8, clock nets included, so leaves take 8 sinks at most.
+# Liberty caps fanout at 8, clock nets included, so leaves take 8 sinks at most. The
+# H-tree over this small core has 18 um segments, and at 100 um between buffers its root
+# drove all 16 leaf buffers.
 export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+export CTS_BUF_DISTANCE = 30
 
 # Repair after the tree with the port budgets re-read against the built tree.
 export SKIP_CTS_REPAIR_TIMING = 1

@@ -19,12 +19,14 @@ LIBERTY = {
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
 }
 DERATE = 0.05
+RC_SCALE = {"slow": 1.11, "fast": 0.89}
 FLOW_SECONDS = 3600
 STA_SECONDS = 600
 
 SLACK = re.compile(r"^\s*(-?\d+(?:\.\d+)?)\s+slack\s+\((MET|VIOLATED)\)\s*$")
 VIOLATION = re.compile(r"^\s*violation type:\s*\S")
 ROUTER_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.?\s*$")
+LIMIT_ROW = re.compile(r"^\s*\S+\s+(-?\d+(?:\.\d+)?\s+){3}\(VIOLATED\)\s*$")
 CORE_AREA = re.compile(r"\[INFO IFP-0102\]\s+Core area:\s+(\d+(?:\.\d+)?)\s+um\^2\s*$")
 
 
@@ -80,6 +82,18 @@ def route_violations(report, log):
     return entries
 
 
+def electrical_violations(text):
+    """Pins over Liberty's or the SDC's slew, capacitance or fanout limit in report_check_types -violators."""
+    count = 0
+    for line in text.splitlines():
+        if "VIOLATED" not in line:
+            continue
+        if not LIMIT_ROW.match(line):
+            raise FlowError(f"electrical report: unparsed line {line!r}")
+        count += 1
+    return count
+
+
 def core_area(log):
     """Core area in um^2 from the floorplan log."""
     areas = [float(match.group(1)) for match in map(CORE_AREA.search, log.splitlines()) if match]
@@ -105,11 +119,19 @@ def run_flow(work):
 
 
 def sta_script(corner, results, reports):
-    liberty = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "ihp-sg13g2" / "lib" / LIBERTY[corner]
+    platform = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "ihp-sg13g2"
+    scale = RC_SCALE[corner]
+    spef = reports / f"{corner}.spef"
     return f"""\
-read_liberty {liberty}
+read_liberty {platform / 'lib' / LIBERTY[corner]}
 read_db {results / '6_final.odb'}
-read_spef {results / '6_final.spef'}
+
+# extract afresh, with the corner's wiring spread
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file {platform / 'rcx_patterns.rules'}
+adjust_rc -res_factor {scale} -cc_factor {scale} -gndc_factor {scale}
+write_spef {spef}
+read_spef {spef}
 
 # constraints as built, then the derate on top
 set ::clock_tree_built 1
@@ -120,6 +142,7 @@ set_timing_derate -late {1 + DERATE}
 
 report_checks -path_delay max -group_path_count 3 -digits 3 > {reports / f'setup_{corner}.rpt'}
 report_checks -path_delay min -group_path_count 3 -digits 3 > {reports / f'hold_{corner}.rpt'}
+report_check_types -max_slew -max_capacitance -max_fanout -violators > {reports / f'electrical_{corner}.rpt'}
 puts "menflat sta done"
 """
 
@@ -142,28 +165,28 @@ def time_corner(corner, results, reports):
         raise FlowError(f"OpenSTA at {corner} stopped, log {log}")
     setup = worst_slack(read_text(reports / f"setup_{corner}.rpt", f"setup report at {corner}"), f"setup at {corner}")
     hold = worst_slack(read_text(reports / f"hold_{corner}.rpt", f"hold report at {corner}"), f"hold at {corner}")
-    print(f"  setup {setup:.3f} ns, hold {hold:.3f} ns", flush=True)
-    return setup, hold
+    electrical = electrical_violations(read_text(reports / f"electrical_{corner}.rpt", f"electrical report at {corner}"))
+    print(f"  setup {setup:.3f} ns, hold {hold:.3f} ns, {electrical} electrical violations", flush=True)
+    return setup, hold, electrical
 
 
 def measure(work):
     results = work / "results" / DESIGN
     reports = work / "reports" / DESIGN
     logs = work / "logs" / DESIGN
-    for name in ("6_final.odb", "6_final.spef"):
-        if not (results / name).is_file():
-            raise FlowError(f"the flow wrote no {name}")
+    if not (results / "6_final.odb").is_file():
+        raise FlowError("the flow wrote no 6_final.odb")
     timing = work / "timing"
     timing.mkdir(exist_ok=True)
 
-    setups, holds = {}, {}
+    setups, holds, electrical = {}, {}, {}
     for corner in CORNERS:
-        setups[corner], holds[corner] = time_corner(corner, results, timing)
+        setups[corner], holds[corner], electrical[corner] = time_corner(corner, results, timing)
 
     violations = route_violations(read_text(reports / "5_route_drc.rpt", "detailed router's report"),
                                   read_text(logs / "5_2_route.log", "detailed router's log"))
     area = core_area(read_text(logs / "2_1_floorplan.log", "floorplan log"))
-    return setups, holds, violations, area
+    return setups, holds, max(electrical.values()), violations, area
 
 
 def main(argv=None):
@@ -177,7 +200,7 @@ def main(argv=None):
     try:
         if not args.measure_only:
             run_flow(work)
-        setups, holds, violations, area = measure(work)
+        setups, holds, electrical, violations, area = measure(work)
         setup_corner, setup = worst_of(setups)
         hold_corner, hold = worst_of(holds)
     except FlowError as error:
@@ -191,6 +214,7 @@ def main(argv=None):
     print(f"setup_slack_ns = {setup:.3f}")
     print(f"hold_slack_ns = {hold:.3f}")
     print(f"route_violations = {violations}")
+    print(f"electrical_violations = {electrical}")
     print(f"core_area_um2 = {area:.1f}")
     print(f"wall_minutes = {(time.time() - started) / 60:.2f}")
     return 0

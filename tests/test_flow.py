@@ -125,3 +125,27 @@ def test_missing_report_fails(tmp_path):
 def test_measure_without_a_run_fails(tmp_path):
     with pytest.raises(flow.FlowError):
         flow.measure(tmp_path)
+
+
+ELECTRICAL = """\
+max fanout
+
+Pin                                   Limit Fanout  Slack
+---------------------------------------------------------
+clkbuf_0_clock/X                          8     16     -8 (VIOLATED)
+_0612_/Y                                  8      9     -1 (VIOLATED)
+
+"""
+
+
+def test_electrical_violations_counted():
+    assert flow.electrical_violations(ELECTRICAL) == 2
+
+
+def test_electrical_violations_clean():
+    assert flow.electrical_violations("") == 0
+
+
+def test_electrical_violations_garbled_fails():
+    with pytest.raises(flow.FlowError):
+        flow.electrical_violations(ELECTRICAL.replace("-8 (VIOLATED)", "(VIOLATED)"))
