@@ -149,3 +149,19 @@ def test_electrical_violations_clean():
 def test_electrical_violations_garbled_fails():
     with pytest.raises(flow.FlowError):
         flow.electrical_violations(ELECTRICAL.replace("-8 (VIOLATED)", "(VIOLATED)"))
+
+
+def stub_flow(tmp_path, body):
+    script = tmp_path / "run.sh"
+    script.write_text("#!/bin/sh\n" + body + "\n")
+    script.chmod(0o755)
+    return script
+
+
+@pytest.mark.parametrize("body", ["exit 3", "mkdir -p \"$1\"", "kill -9 $$"])
+def test_stopped_or_empty_flow_prints_no_figure(tmp_path, monkeypatch, capsys, body):
+    monkeypatch.setattr(flow, "RUN", stub_flow(tmp_path, body))
+    assert flow.main(["--out", str(tmp_path / "work")]) != 0
+    printed = capsys.readouterr().out
+    assert "FAIL" in printed
+    assert "slack_ns =" not in printed and "route_violations =" not in printed and "core_area_um2 =" not in printed

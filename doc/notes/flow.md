@@ -1,0 +1,86 @@
+# Logic flow
+
+The logic (`menflat_logic` in `rtl/`) goes through the stock OpenROAD flow of ORFS for ihp-sg13g2, from the SystemVerilog sources to a routed and filled layout (6_final). The configuration is `flow/config.mk`, the timing constraints are `flow/menflat_logic.sdc`, and `flow/run.sh` runs the flow into a work folder outside `$FLOW_HOME`. The flow's own `make lvs` fails as installed and is not run.
+
+You run the flow from a clean tree with `make flow`, which writes `build/flow`. The sign-off bench `flow` (`python3 -m menflat.flow`) runs the same script into its run folder and then times the routed design, one corner a session. By hand, `python3 -m menflat.flow --out DIR` runs both, and `--measure-only` times a run that is already there.
+
+## Clocks
+
+Every clock runs at its rate with the 156.25 MHz reference, which is faster than the 155.52 MHz one.
+
+| Clock | Port | Period | Registers |
+|---|---|---|---|
+| `clock` | `clock` (ref/2) | 12.8 ns | sequencer, lock qualifier, registers, synchronisers |
+| `reference` | `reference` | 6.4 ns | reference Gray count, divider release, `wide` samples on the falling edge |
+| `tap` | `tap` (divide-by-16 tap) | 3.2 ns | tap counter, both edges |
+| `fb` | `fb` | 6.4 ns | feedback counter, on the falling edge |
+| `fb2` | `fb2` (fb/2) | 12.8 ns | loss-of-reference samplers, both edges |
+
+The five clocks are asynchronous groups. Every crossing passes a two-flop synchroniser, the handshaked window of a counter or the Gray count of the reference. Uncertainty is 0.2 ns for setup and 0.05 ns for hold on every clock, and the SDC sets the 5% derate on cells and nets, early and late, so the flow repairs against it.
+
+## Ports
+
+The port delays count from the mean clock arrival at the registers (`at_mean_arrival` of the sign-off's SDC helpers), so they follow the built tree. Every input is driven by `sg13g2_buf_4` and every output carries 10 fF.
+
+| Ports | Clock | Max | Min | Reason |
+|---|---|---|---|---|
+| `register_write`, `register_address`, `register_write_data`, `reset_n` (inputs) | `clock` | 3.84 ns | 0.1 ns | the host's flops on the logic clock take under a third of the period |
+| `register_read_data`, `en_bias`, `en_ldo`, `clamp`, `band`, `trim`, `lock`, `cal_fail` (outputs) | `clock` | 2.56 ns | 0 | static controls of the analog blocks and the host's status read |
+| `wide` (input) | `reference` | 1.5 ns | 0.5 ns | the PFD's delay cells raise it up to 1.5 ns after a reference rise, and it is sampled on the falling edge |
+| `hold`, `en_cp`, `lor` (outputs) | `reference` | 1.92 ns | 0 | divider resets and pump enable, settled well before the next reference edge |
+
+## Flow settings
+
+| Variable | Value | Reason |
+|---|---|---|
+| `SYNTH_HDL_FRONTEND` | slang | SystemVerilog sources |
+| `ABC_CLOCK_PERIOD_IN_PS` | 3200 | map for the tap clock, the fastest |
+| `CORNERS` | slow fast | the flow repairs both Liberty corners (1.08 V 125 °C, 1.32 V −40 °C) |
+| `CORE_UTILIZATION`, `PLACE_DENSITY` | 35, 0.60 | |
+| `CTS_CLUSTER_SIZE` | 8 | Liberty's fanout limit of 8 holds on clock nets too |
+| `CTS_BUF_DISTANCE` | 30 | a buffer on every level of the H-tree (see Failures met) |
+| `SKIP_CTS_REPAIR_TIMING`, `POST_CTS_TCL` | 1, `flow/post_cts.tcl` | after the tree, set `::clock_tree_built`, source the SDC again (path in `MENFLAT_SDC`, because `SDC_FILE` is unset by then), `repair_timing_helper`, `detailed_placement` |
+| `SETUP_SLACK_MARGIN`, `HOLD_SLACK_MARGIN` | 0.05 ns, 0.1 ns | |
+| `MAKE_TRACKS` | `flow/make_tracks.tcl` | 0.48 µm in x and 0.42 µm in y on Metal1 to Metal5, the cells' grid |
+| `FASTROUTE_TCL` | `flow/fastroute.tcl` | layer adjustment 0.3 |
+| `FILL_CELLS` | `sg13g2_fill_1 sg13g2_fill_2` | no decap cells |
+
+## Timing in the bench
+
+The bench opens `6_final.odb` in `openroad` once for each corner with that corner's Liberty alone. It extracts the parasitics afresh with the platform's OpenRCX rules and scales them by 1.11 at slow and 0.89 at fast, for the spread of the wiring. It then sources the SDC with `::clock_tree_built` set, propagates the clocks, sets the 5% derate, and writes the three worst setup and hold paths of each path group and the pins over a slew, capacitance or fanout limit into `timing/` of the work folder.
+
+The bench prints these figures, and fails with no figure printed when the flow stops, a report or log is missing, a slack line doesn't parse or no path is found.
+
+| Figure | Source |
+|---|---|
+| `setup_slack_ns`, `hold_slack_ns` | the least of slow and fast (recovery and removal included), with the corner of each printed on the line before |
+| `route_violations` | the detailed router's report `5_route_drc.rpt`, which must agree with the last violation count in its log |
+| `electrical_violations` | pins over a limit at either corner (no row reads it) |
+| `core_area_um2` | the floorplan log's core area |
+
+## Results
+
+`signoff sim signoff/menflat.toml flow --corner typical` at commit 15959a5 took 2.8 minutes (run folder `build/signoff/menflat.sim.flow/spec/flow/typical`, kept as `build/run/signoff-flow-1`). The figures are from the extracted layout of the routed design. `make flow` in a fresh clone of the same commit took 2.1 minutes, and `--measure-only` on it gave the same figures.
+
+| Figure | Value | Corner |
+|---|---|---|
+| `setup_slack_ns` | 0.716 | slow |
+| `hold_slack_ns` | 0.101 | fast |
+| `route_violations` | 0 | |
+| `electrical_violations` | 0 | both |
+| `core_area_um2` | 34,851 | |
+
+The worst setup path is in the tap counter's falling-edge half (`fall_count[1]` to `fall_count[9]`, the increment), so the tap clock binds as design review finding R3 expects. The worst setup slack of each group at slow is 0.716 ns for `tap`, 1.232 ns for `reference` (the `wide` input), 4.28 ns for `fb2`, 4.46 ns for `fb` and 6.98 ns for `clock`. The worst hold slack is 0.101 ns at fast, on a `trim` output and on a `reference` path. Synthesis gives 708 cells, and the routed design has 14,974 µm² of cells on the core, 43% of it.
+
+## Known limits
+
+- The tap clock is timed at the divide-by-16 rate of a 5.0 GHz oscillator. The search also counts bands away from the target, and the tap counter's 0.716 ns of slow-corner slack holds it up to a tap period of about 2.48 ns (an oscillator near 6.4 GHz).
+- Two crossings rely on phase rather than on a synchroniser, and the asynchronous groups leave them untimed: the `wide` samples on the reference's falling edge feed the logic clock's registers, and `fb2` samples the reference's Gray count. Their timing depends on the phase that `tspc_ref` and the dividers give the clocks outside the logic.
+- The wiring spread is a ±11% scale on one set of OpenRCX rules, not separate extraction corners.
+- The bench doesn't run KLayout DRC on the GDS or LVS.
+
+## Failures met
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The root buffer of the logic clock drove 16 buffers against Liberty's fanout limit of 8 | With `CTS_BUF_DISTANCE` at 100 µm, the H-tree over this core (18 µm segments) put no buffer on its upper levels, so the root drove all 16 leaf buffers | `CTS_BUF_DISTANCE` of 30 puts a buffer on every level (31 buffers on the logic clock), with no electrical violation left |
