@@ -9,8 +9,9 @@ create_clock -name tap -period 3.2 [get_ports tap]
 create_clock -name fb -period 6.4 [get_ports fb]
 create_clock -name fb2 -period 12.8 [get_ports fb2]
 
-# Every crossing between these domains passes a two-flop synchroniser, a handshaked
-# window or a Gray count, so the five clocks are timed apart.
+# The five clocks are timed apart. Their crossings pass two-flop synchronisers or the
+# counters' handshaked windows, except the wide samples into the logic clock and the
+# reference Gray count into fb2, which rest on the phase that the dividers set.
 set_clock_groups -asynchronous -group clock -group reference -group tap -group fb -group fb2
 
 set_clock_uncertainty -setup 0.2 [all_clocks]
