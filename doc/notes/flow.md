@@ -36,7 +36,7 @@ The port delays count from the mean clock arrival at the registers (`at_mean_arr
 | `SYNTH_HDL_FRONTEND` | slang | SystemVerilog sources |
 | `ABC_CLOCK_PERIOD_IN_PS` | 3200 | map for the tap clock, the fastest |
 | `CORNERS` | slow fast | the flow repairs both Liberty corners (1.08 V 125 °C, 1.32 V −40 °C) |
-| `CORE_UTILIZATION`, `PLACE_DENSITY` | 35, 0.60 | |
+| `CORE_UTILIZATION`, `PLACE_DENSITY` | 45, 0.65 | see Core utilisation |
 | `CTS_CLUSTER_SIZE` | 8 | Liberty's fanout limit of 8 holds on clock nets too |
 | `CTS_BUF_DISTANCE` | 30 | a buffer on every level of the H-tree (see Failures met) |
 | `SKIP_CTS_REPAIR_TIMING`, `POST_CTS_TCL` | 1, `flow/post_cts.tcl` | after the tree, set `::clock_tree_built`, source the SDC again (path in `MENFLAT_SDC`, because `SDC_FILE` is unset by then), `repair_timing_helper`, `detailed_placement` |
@@ -60,21 +60,34 @@ The bench prints these figures, and fails with no figure printed when the flow s
 
 ## Results
 
-`signoff sim signoff/menflat.toml flow --corner typical` at commit 15959a5 took 2.8 minutes (run folder `build/signoff/menflat.sim.flow/spec/flow/typical`, kept as `build/run/signoff-flow-1`). The figures are from the extracted layout of the routed design. `make flow` in a fresh clone of the same commit took 2.1 minutes, and `--measure-only` on it gave the same figures.
+`signoff sim signoff/menflat.toml flow --corner typical` at commit 5f005d5 took 2.9 minutes (run folder `build/signoff/menflat.sim.flow/spec/flow/typical`, kept as `build/run/signoff-flow-2`). The figures are from the extracted layout of the routed design.
 
 | Figure | Value | Corner |
 |---|---|---|
-| `setup_slack_ns` | 0.716 | slow |
+| `setup_slack_ns` | 0.679 | slow |
 | `hold_slack_ns` | 0.101 | fast |
 | `route_violations` | 0 | |
 | `electrical_violations` | 0 | both |
-| `core_area_um2` | 34,851 | |
+| `core_area_um2` | 26,917 | |
 
-The worst setup path is in the tap counter's falling-edge half (`fall_count[1]` to `fall_count[9]`, the increment), so the tap clock binds as design review finding R3 expects. The worst setup slack of each group at slow is 0.716 ns for `tap`, 1.232 ns for `reference` (the `wide` input), 4.28 ns for `fb2`, 4.46 ns for `fb` and 6.98 ns for `clock`. The worst hold slack is 0.101 ns at fast, on a `trim` output and on a `reference` path. Synthesis gives 708 cells, and the routed design has 14,974 µm² of cells on the core, 43% of it.
+The worst setup path is the tap counter's increment (`rise_count[1]` to `rise_count[9]`), so the tap clock binds as design review finding R3 expects. The worst setup slack of each path group at slow is 0.679 ns for `tap`, 1.238 ns for `reference` (the `wide` input), 4.18 ns for `fb2`, 4.42 ns for `fb`, 7.00 ns for `clock` and 6.40 ns for recovery. The worst hold slack at fast is 0.101 ns, on the reference Gray count, and 0.102 ns in the `clock` group. Synthesis gives 708 cells, and the routed design has 14,967 µm² of cells, 56% of the core. The trees have 31 buffers on `clock`, 7 on `tap` and 3 on each of the other clocks.
+
+## Core utilisation
+
+The core was tried at three utilisations with the flow otherwise as committed. Each run routed clean, but at 55% and 70% the detailed router carried one violation through nine iterations before it cleared, and at 70% routing took 4.9 minutes. Wall times were taken with other work on the machine, so they vary by a minute. The flow is left at 45%.
+
+| `CORE_UTILIZATION` | Core area | Cells on the core | Setup slack | Hold slack | Router iterations | Bench wall time |
+|---|---|---|---|---|---|---|
+| 35% | 34,851 µm² | 43% | 0.716 ns | 0.101 ns | 3 | 2.8 min (`build/run/signoff-flow-1`, commit 15959a5) |
+| 45% | 26,917 µm² | 56% | 0.679 ns | 0.101 ns | 5 | 2.9 min (`build/run/signoff-flow-2`, commit 5f005d5) |
+| 55% | 22,078 µm² | 68% | 0.691 ns | 0.097 ns | 13 | 4.0 min (by hand, `build/flow-u55`, removed) |
+| 70% | 17,088 µm² | 82% | 0.649 ns | 0.101 ns | 14 | 6.0 min (by hand, `build/flow-u70`, removed) |
+
+`make flow` in a fresh clone of commit 15959a5 took 2.1 minutes, and timing that run gave the same figures as the bench at that commit.
 
 ## Known limits
 
-- The tap clock is timed at the divide-by-16 rate of a 5.0 GHz oscillator. The search also counts bands away from the target, and the tap counter's 0.716 ns of slow-corner slack holds it up to a tap period of about 2.48 ns (an oscillator near 6.4 GHz).
+- The tap clock is timed at the divide-by-16 rate of a 5.0 GHz oscillator. The search also counts bands away from the target, and the tap counter's 0.679 ns of slow-corner slack holds it up to a tap period of about 2.52 ns (an oscillator near 6.3 GHz).
 - Two crossings rely on phase rather than on a synchroniser, and the asynchronous groups leave them untimed: the `wide` samples on the reference's falling edge feed the logic clock's registers, and `fb2` samples the reference's Gray count. Their timing depends on the phase that `tspc_ref` and the dividers give the clocks outside the logic.
 - The wiring spread is a ±11% scale on one set of OpenRCX rules, not separate extraction corners.
 - The bench doesn't run KLayout DRC on the GDS or LVS.
