@@ -6,7 +6,7 @@ You run the flow from a clean tree with `make flow`, which writes `build/flow`. 
 
 ## Clocks
 
-Every clock runs at its rate with the 156.25 MHz reference, which is faster than the 155.52 MHz one.
+The clocks have their periods at the 156.25 MHz reference, the faster of the two.
 
 | Clock | Port | Period | Registers |
 |---|---|---|---|
@@ -16,7 +16,7 @@ Every clock runs at its rate with the 156.25 MHz reference, which is faster than
 | `fb` | `fb` | 6.4 ns | feedback counter, on the falling edge |
 | `fb2` | `fb2` (fb/2) | 12.8 ns | loss-of-reference samplers, both edges |
 
-The five clocks are asynchronous groups. Every crossing passes a two-flop synchroniser, the handshaked window of a counter or the Gray count of the reference. Uncertainty is 0.2 ns for setup and 0.05 ns for hold on every clock, and the SDC sets the 5% derate on cells and nets, early and late, so the flow repairs against it.
+The five clocks are asynchronous groups. Their crossings pass two-flop synchronisers or the handshaked windows of the counters, except two that rest on the phase of the clocks (see Known limits). Uncertainty is 0.2 ns for setup and 0.05 ns for hold on every clock, and the SDC sets the 5% derate on cells and nets, early and late, so the flow repairs against it.
 
 ## Ports
 
