@@ -70,7 +70,7 @@ The bench prints these figures, and fails with no figure printed when the flow s
 | `electrical_violations` | 0 | both |
 | `core_area_um2` | 26,917 | |
 
-The worst setup path is the tap counter's increment (`rise_count[1]` to `rise_count[9]`), so the tap clock binds as design review finding R3 expects. The worst setup slack of each path group at slow is 0.679 ns for `tap`, 1.238 ns for `reference` (the `wide` input), 4.18 ns for `fb2`, 4.42 ns for `fb`, 7.00 ns for `clock` and 6.40 ns for recovery. The worst hold slack at fast is 0.101 ns, on the reference Gray count, and 0.102 ns in the `clock` group. Synthesis gives 708 cells, and the routed design has 14,967 µm² of cells, 56% of the core. The trees have 31 buffers on `clock`, 7 on `tap` and 3 on each of the other clocks.
+The worst setup path is the tap counter's increment (`rise_count[1]` to `rise_count[9]`), so the tap clock binds as design review finding R3 expects. The worst setup slack of each path group at slow is 0.679 ns for `tap`, 1.238 ns for `reference` (the `wide` input), 4.18 ns for `fb2`, 4.42 ns for `fb`, 7.00 ns for `clock` and 6.40 ns for recovery. The worst hold slack at fast is 0.101 ns, on the reference Gray count, and 0.102 ns in the `clock` group. Synthesis gives 708 cells, and the routed design has 14,967 µm² of cells, 56% of the core. The trees have 31 buffers on `clock`, 7 on `tap` and 3 on each of the other clocks. `check_setup -verbose`, run by hand on the same layout with the slow corner loaded and the committed SDC, reported nothing.
 
 ## Core utilisation
 
@@ -83,7 +83,7 @@ The core was tried at three utilisations with the flow otherwise as committed. E
 | 55% | 22,078 µm² | 68% | 0.691 ns | 0.097 ns | 13 | 4.0 min (by hand, `build/flow-u55`, removed) |
 | 70% | 17,088 µm² | 82% | 0.649 ns | 0.101 ns | 14 | 6.0 min (by hand, `build/flow-u70`, removed) |
 
-`make flow` in a fresh clone of commit 15959a5 took 2.1 minutes, and timing that run gave the same figures as the bench at that commit.
+`make flow` in a fresh clone of commit e9ba7f2 took 2.5 minutes, and timing that run with `--measure-only` gave the same figures as the bench.
 
 ## Known limits
 
