@@ -32,11 +32,11 @@ export POST_CTS_TCL = $(MENFLAT_ROOT)/flow/post_cts.tcl
 export SETUP_SLACK_MARGIN = 0.05
 export HOLD_SLACK_MARGIN = 0.1
 
-# Tracks on the cells' own grid route in a third of the time of the platform's.
+# Tracks on the cells' grid, which the platform's tracks miss
 export MAKE_TRACKS = $(MENFLAT_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(MENFLAT_ROOT)/flow/fastroute.tcl
 
-# Fill only: decap cells placed after routing are not clean.
+# fill, no decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # Map for the fastest clock, the divide-by-16 tap.
