@@ -8,7 +8,7 @@ CELLS = vco bank cmldiv fabbuf tspc fabdrv pfd cp lpf ldo bias
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 CONFIGS = $(wildcard signoff/*.toml)
 
-.PHONY: all deps netlist bench loop unit test clean review supply-delay ldo-psrr ldo pump-currents crossings logic model trim layout layout-plot datasheet
+.PHONY: all deps netlist bench loop unit test clean review supply-delay ldo-psrr ldo pump-currents crossings logic model trim layout layout-plot datasheet flow
 
 all: netlist
 
@@ -121,6 +121,10 @@ pfd-start: netlist
 # datasheet from the run folders of the last whole signoff run
 datasheet: netlist
 	$(PYTHON) -m menflat.datasheet --run build/signoff --out doc/datasheet.md
+
+# the logic through the stock ORFS flow into build/flow
+flow:
+	flow/run.sh $(CURDIR)/build/flow
 
 # measurement code
 unit: deps
