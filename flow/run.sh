@@ -11,7 +11,7 @@ mkdir -p "$work"
 rm -rf "$work/objects" "$work/logs" "$work/reports" "$work/results" "$work/timing" "$work/flow.log"
 
 echo "flow: ORFS from $FLOW_HOME into $work on $cores threads"
-make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
+make -C "${FLOW_HOME:?FLOW_HOME must name the ORFS flow folder}" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
   NUM_CORES="$cores" finish >"$work/flow.log" 2>&1 || {
   tail -n 30 "$work/flow.log"
   echo "flow: the stock flow stopped, log $work/flow.log"
