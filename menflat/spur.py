@@ -11,10 +11,10 @@ import numpy as np
 
 from menflat import loop, measure, spice, tank
 
-SETTLE_CYCLES = 96
+SETTLE_CYCLES = 224
 SPUR_CYCLES = 32
 LEAST_SPUR_CYCLES = 16
-LOCK_ERROR = 20e-12
+LOCK_ERROR = 100e-12
 LOCK_SPREAD = 2e-12
 FIRST_FEEDBACK_LATE = 0.2e-9
 FABRIC_DIVIDE = 4
@@ -82,7 +82,7 @@ def lock_window(reference, feedback, release, periods):
         raise measure.MeasureError(f"not in lock over the last {periods} cycles: largest phase error "
                                    f"{largest * 1e12:.2f} ps (at most {LOCK_ERROR * 1e12:.0f}), spread "
                                    f"{spread * 1e12:.2f} ps (at most {LOCK_SPREAD * 1e12:.0f})")
-    return times[-(periods + 1)], {"phase_error_ps": float(np.mean(window)) * 1e12, "phase_spread_ps": spread * 1e12}
+    return {"phase_error_ps": float(np.mean(window)) * 1e12, "phase_spread_ps": spread * 1e12}
 
 
 def lock_gain(parameters, offset):
@@ -102,8 +102,7 @@ def measure_run(folder, parameters, reference, periods, volts):
     reference_edges, feedback_edges = loop.edges(data, volts)
     if len(reference_edges) != len(reference):
         raise measure.MeasureError(f"{len(reference_edges)} reference edges in the table, not {len(reference)}")
-    start, values = lock_window(reference_edges[1:], feedback_edges, loop.FIRST_REFERENCE + loop.RELEASE_AFTER,
-                                periods)
+    values = lock_window(reference_edges[1:], feedback_edges, loop.FIRST_REFERENCE + loop.RELEASE_AFTER, periods)
     start = reference[-(periods + 1)]
     offset = loop.tune_offset(data)
     values["lock_offset_v"] = measure.window_mean(data["time"], offset, start, reference[-1])

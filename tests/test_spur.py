@@ -186,3 +186,9 @@ def test_missing_feedback_edge_fails(tmp_path):
     reference = write_run(tmp_path, 3, 16, 0, 1e-3, [5e-12] * 18)
     with pytest.raises(measure.MeasureError, match="no feedback edge"):
         spur.measure_run(tmp_path, PARAMETERS, reference, 16, 1.2)
+
+
+def test_steady_but_far_from_lock_fails(tmp_path):
+    reference = write_run(tmp_path, 3, 16, 150e-12, 1e-3)
+    with pytest.raises(measure.MeasureError, match="not in lock"):
+        spur.measure_run(tmp_path, PARAMETERS, reference, 16, 1.2)
