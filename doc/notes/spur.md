@@ -56,3 +56,50 @@ is judged, as a stretch row.
 The stand-in carries no pushing from vreg and no tank capacitance on tune, so the ripple that vreg itself puts on the
 oscillator through the tank is not in the figure. vreg's own component at fref in the window was 0.01 µV at typical,
 against 62 µV on tune − vreg.
+
+## Results
+
+| Run | Leaves | Band, lock tune | Kvco (MHz/V) | A1, A2 (µV) | `ref_spur_dbc` | at the fabric | at 2·fref | Wall time |
+|---|---|---|---|---|---|---|---|---|
+| `signoff sim signoff/menflat.toml spur --corner typical` | schematic, bank extracted | 8, 0.5986 V | 216.4 | 49.89, 76.89 | −89.23 | −101.3 | −91.5 | 12.0 min |
+| `python3 -m menflat.spur --preset 11,0.610`, typical | schematic | 11, 0.6098 V | 246.2 | 62.42, 81.84 | −86.17 | −98.21 | −89.83 | 4.8 min |
+
+Every figure comes from the behavioural oscillator and dividers with the PFD, pump, filter, regulators and bias on
+transistors, at the corner named. The sign-off run's folder is `build/signoff/menflat.sim.spur/spec/spur/typical`,
+and the hand run's `build/run/spur-typical-256`. The hand run skipped the preset sweep and took the band and
+tune that an earlier run's preset sweep had given (`build/run/spur-typical`, 6.1 min with the sweep), so its
+4.8 minutes hold the fit sweep and the 256 cycles (3.7 min) alone. In the sign-off run the 16-band preset sweep took
+about 8.5 of the 12 minutes, with other benches on the machine.
+
+In the hand run the phase errors over the window spanned 0.008 ps around a static offset of 16.4 ps (fb late), and
+tune − vreg drifted 0.8 µV across it. The ripple is dominated by the pump's pulses on C2 at each reference edge
+(13.7 mV peak to peak on tune − vreg), but these pulses carry almost no net charge and most of their energy is at the
+higher harmonics. The component at fref over single pairs of periods held within 62.4 ± 0.5 µV over the last 32
+cycles.
+
+### Numerical check
+
+The hand run was repeated from a scratch script outside the project with `reltol=1e-4`, `vntol=0.1u` and a 20 ps
+largest step, on the same band and tune (6.8 min for the run). It gave A1 of 62.35 µV and −86.17 dBc against
+62.42 µV and −86.17 dBc with the bench's settings, so the figure does not depend on the time step.
+
+## Failures met
+
+- The first run settled for 96 cycles and measured 32. It failed its lock check with a spread of 2.71 ps over the
+  window (`build/run/spur-typical`). The static phase offset crept from −10 ps to +16 ps over about 100 cycles after
+  the start, and while it moved, the mean of tune − vreg wandered by about 1 mV from one group of cycles to the next.
+  The fref component over single pairs of periods read 50 to 400 µV in that time against 55 µV once steady. The
+  cause of the slow creep was not traced. The run now settles for 224 cycles, after which the spread is under
+  0.01 ps.
+- The drift line was first drawn through the means of the first and last period of the tone being read. For the
+  2·fref component those were half reference periods, which hold part of the fref tone, and 0.3% of A1 leaked
+  into A2 (unit test with both tones). The line is now always drawn through whole reference periods.
+
+## Tests
+
+`tests/test_spur.py` checks the measurement on tune waveforms with known tones on an uneven time grid: 1 mV at fref
+reads 1 mV (with its phase), twice the amplitude reads 6.02 dB more, a tone at 2·fref alone reads under 1 µV at fref,
+two tones of unequal size in both orders read each at its own harmonic, 1 mV of drift leaves a 10 µV tone within
+1%, and part periods fail. A whole synthetic table with reference and fb edges checks the figures end to end, and a
+missing, garbled or cut-short table, a reference edge without its fb edge, a window whose errors move by 4 ps, and
+a steady error of 150 ps each fail.
