@@ -73,7 +73,7 @@ def lock_window(reference, feedback, release, periods):
     """Phase errors of the last periods reference cycles, which must all be small and steady to count as lock.
 
     reference holds the run's reference edges from the second on, each of which must have its feedback edge."""
-    times, errors = measure.paired_errors(reference, feedback, release)
+    _, errors = measure.paired_errors(reference, feedback, release)
     if len(errors) < periods + 1:
         raise measure.MeasureError(f"{len(errors)} reference edges, fewer than the {periods + 1} of the window")
     window = errors[-(periods + 1):]
