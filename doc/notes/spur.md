@@ -59,22 +59,27 @@ against 62 µV on tune − vreg.
 
 ## Results
 
-| Run | Leaves | Band, lock tune | Kvco (MHz/V) | A1, A2 (µV) | `ref_spur_dbc` | at the fabric | at 2·fref | Wall time |
+| Run | Corner | Band, lock tune | Kvco (MHz/V) | A1, A2 (µV) | `ref_spur_dbc` | at the fabric | at 2·fref | Wall time |
 |---|---|---|---|---|---|---|---|---|
-| `signoff sim signoff/menflat.toml spur --corner typical` | schematic, bank extracted | 8, 0.5986 V | 216.4 | 49.89, 76.89 | −89.23 | −101.3 | −91.5 | 12.0 min |
-| `python3 -m menflat.spur --preset 11,0.610`, typical | schematic | 11, 0.6098 V | 246.2 | 62.42, 81.84 | −86.17 | −98.21 | −89.83 | 4.8 min |
+| sign-off, bank extracted | typical | 8, 0.5986 V | 216.4 | 49.89, 76.89 | −89.23 | −101.3 | −91.5 | 12.0 min |
+| sign-off, bank extracted | slow | 10, 0.5607 V | 242.7 | 114.2, 200.5 | −81.04 | −93.09 | −82.18 | 10.3 min |
+| sign-off, bank extracted | fast | 4, 0.6137 V | 190.9 | 31.12, 39.11 | −94.42 | −106.5 | −98.45 | 10.2 min |
+| by hand, schematic bank | typical | 11, 0.6098 V | 246.2 | 62.42, 81.84 | −86.17 | −98.21 | −89.83 | 4.8 min |
 
 Every figure comes from the behavioural oscillator and dividers with the PFD, pump, filter, regulators and bias on
-transistors, at the corner named. The sign-off run's folder is `build/signoff/menflat.sim.spur/spec/spur/typical`,
-and the hand run's `build/run/spur-typical-256`. The hand run skipped the preset sweep and took the band and
-tune that an earlier run's preset sweep had given (`build/run/spur-typical`, 6.1 min with the sweep), so its
-4.8 minutes hold the fit sweep and the 256 cycles (3.7 min) alone. In the sign-off run the 16-band preset sweep took
-about 8.5 of the 12 minutes, with other benches on the machine.
+transistors, at the corner named. The sign-off rows come from `signoff sim signoff/menflat.toml spur --corner CORNER`,
+run one corner after another, each in `build/signoff/menflat.sim.spur/spec/spur/CORNER` (a later `signoff sim`
+clears the earlier corner's folder). The hand run is `python3 -m menflat.spur --preset 11,0.610` in
+`build/run/spur-typical-256`. It skipped the preset sweep and took the band and tune that an earlier run's preset
+sweep had given (`build/run/spur-typical`, 6.1 min with the sweep), so its 4.8 minutes hold the fit sweep and the
+256 cycles (3.7 min) alone. The 16-band preset sweep takes most of a sign-off run (about 8.5 of the 12 minutes at typical,
+with other benches on the machine), and the 256 cycles took 3.0 minutes at fast. The static phase offset in lock was
+8.05 ps at fast (fb late) with a spread of 0.001 ps over the window.
 
 In the hand run the phase errors over the window spanned 0.008 ps around a static offset of 16.4 ps (fb late), and
-tune − vreg drifted 0.8 µV across it. The ripple is dominated by the pump's pulses on C2 at each reference edge
-(13.7 mV peak to peak on tune − vreg), but these pulses carry almost no net charge and most of their energy is at the
-higher harmonics. The component at fref over single pairs of periods held within 62.4 ± 0.5 µV over the last 32
+tune − vreg drifted 0.8 µV across it. Most of the ripple is a short pulse at each reference edge
+(13.8 mV peak to peak on tune − vreg). It carries almost no net charge, so its components grow with the harmonic
+(62, 82, 141 and 197 µV at the first four) and the one at fref is small. The component at fref over single pairs of periods held within 62.4 ± 0.5 µV over the last 32
 cycles.
 
 ### Numerical check
