@@ -79,8 +79,8 @@ with other benches on the machine), and the 256 cycles took 3.0 minutes at fast.
 In the hand run the phase errors over the window spanned 0.008 ps around a static offset of 16.4 ps (fb late), and
 tune − vreg drifted 0.8 µV across it. Most of the ripple is a short pulse at each reference edge
 (13.8 mV peak to peak on tune − vreg). It carries almost no net charge, so its components grow with the harmonic
-(62, 82, 141 and 197 µV at the first four) and the one at fref is small. The component at fref over single pairs of periods held within 62.4 ± 0.5 µV over the last 32
-cycles.
+(62, 82, 141 and 197 µV at the first four) and the one at fref is small. The component at fref over single pairs
+of periods held within 62.4 ± 0.5 µV over the last 32 cycles.
 
 ### Numerical check
 
