@@ -1,0 +1,550 @@
+"""Random-jitter budget"""
+
+import argparse
+import math
+import os
+import re
+import sys
+import time as clock
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from menflat import fit, model, spice
+
+FABRIC_DIVIDE = 4
+BAND = (10e3, 40e6)
+GRID = np.geomspace(BAND[0], BAND[1], 1201)
+NOISE_START, NOISE_STOP = 1e3, 10e9
+NOISE_POINTS = 20
+EDGE_STOP = 1e11
+SOURCES = ("oscillator", "pump", "filter", "vreg", "vclk", "reference", "feedback", "fabric")
+PLAN_FS = {"oscillator": 100, "pump": 200, "filter": 60, "dividers_pfd_reference": 150, "bias_ldo": 100,
+           "fabric": 50}
+
+
+class BudgetError(ValueError):
+    pass
+
+
+class MissingOscillator(BudgetError):
+    pass
+
+
+# Integrals
+def phase_variance(frequency, density, tones=()):
+    """Phase variance (rad^2) of a one-sided density over BAND, plus single-sideband tones of (offset, dBc)."""
+    frequency, density = np.asarray(frequency, float), np.asarray(density, float)
+    if frequency.ndim != 1 or frequency.shape != density.shape or len(frequency) < 2:
+        raise BudgetError("a density needs one value at each of two or more frequencies")
+    if not (np.all(np.isfinite(density)) and np.all(density >= 0)):
+        raise BudgetError("a density holds a negative or non-finite value")
+    if np.any(np.diff(frequency) <= 0):
+        raise BudgetError("the frequency grid must rise")
+    inside = (frequency >= BAND[0] * (1 - 1e-9)) & (frequency <= BAND[1] * (1 + 1e-9))
+    if frequency[inside][0] > BAND[0] * 1.001 or frequency[inside][-1] < BAND[1] * 0.999:
+        raise BudgetError("the density does not span 10 kHz to 40 MHz")
+    variance = float(np.trapezoid(density[inside], frequency[inside]))
+
+    # A tone of L dBc in one sideband is a phase modulation of 2·10^(L/10) rad^2 rms.
+    for offset, level in tones:
+        if BAND[0] <= offset <= BAND[1]:
+            variance += 2 * 10 ** (level / 10)
+    return variance
+
+
+def rms_jitter(frequency, density, carrier, tones=()):
+    """Integrated jitter (s rms) of a phase density at a carrier."""
+    if not carrier > 0:
+        raise BudgetError(f"no carrier {carrier!r}")
+    return math.sqrt(phase_variance(frequency, density, tones)) / (2 * math.pi * carrier)
+
+
+def ssb_dbc(density):
+    """L(f) in dBc/Hz of a one-sided phase density."""
+    return 10 * np.log10(np.maximum(np.asarray(density, float), 1e-300) / 2)
+
+
+def edge_density(sigma, rate, carrier):
+    """Flat phase density (rad^2/Hz) at a carrier of independent edge errors of sigma (s rms) at rate edges a second,
+    spread over 0 to rate/2."""
+    return (2 * math.pi * carrier) ** 2 * 2 * sigma ** 2 / rate
+
+
+def worst(results, key="rj_s"):
+    """The result with the largest key, whatever the order given."""
+    if not results:
+        raise BudgetError("no lock case to take the worst of")
+    return max(results, key=lambda result: result[key])
+
+
+# Linear loop
+def loop_shapes(frequency, case, fits):
+    """Open loop G, closed loop H and error 1/(1+G) at one lock case."""
+    gain = model.open_loop(frequency, case["kvco"], case["icp"], fits["filter_r"], fits["filter_c1"], fits["filter_c2"])
+    return {"G": gain, "H": gain / (1 + gain), "E": 1 / (1 + gain)}
+
+
+def fabric_densities(frequency, case, fits, noise, oscillator):
+    """Phase density (rad^2/Hz) at the fabric clock by source, for one lock case.
+
+    noise holds the loop-side sources: pump current (A^2/Hz), filter, vreg and vclk (V^2/Hz) on frequency, and
+    the per-edge jitter (s rms) of the reference, feedback and fabric paths."""
+    frequency = np.asarray(frequency, float)
+    shapes = loop_shapes(frequency, case, fits)
+    h, e = np.abs(shapes["H"]) ** 2, np.abs(shapes["E"]) ** 2
+    reference = case["reference"]
+    fabric = case["frequency"] / FABRIC_DIVIDE
+    at_fabric = 1 / FABRIC_DIVIDE ** 2
+
+    # Referred to the PFD input, through N·H
+    duty = fits["pfd_reset"] * reference
+    pump = noise["pump"] * duty * (2 * math.pi / case["icp"]) ** 2
+    edges = {name: edge_density(noise[name], reference, reference) for name in ("reference", "feedback")}
+    closed = model.DIVIDE ** 2 * h * at_fabric
+
+    # Tune and vreg move the oscillator, through the loop's high-pass
+    per_volt = 1 / frequency ** 2
+    free = sum(white / frequency ** 2 + flicker / frequency ** 3 for white, flicker in oscillator["sources"].values())
+    vclk_per_volt = np.abs(fits["fabric_per_mv_vclk"] - shapes["H"] * fits["fb_per_mv_vclk"]) * 1e3
+
+    return {
+        "oscillator": free * e * at_fabric,
+        "pump": pump * closed,
+        "filter": case["kvco"] ** 2 * per_volt * noise["filter"] * e * at_fabric,
+        "vreg": fits["pushing"] ** 2 * per_volt * noise["vreg"] * e * at_fabric,
+        "vclk": (2 * math.pi * fabric) ** 2 * vclk_per_volt ** 2 * noise["vclk"],
+        "reference": edges["reference"] * closed,
+        "feedback": edges["feedback"] * closed,
+        "fabric": np.full_like(frequency, edge_density(noise["fabric"], fabric, fabric)),
+    }
+
+
+def case_budget(case, fits, noise, oscillator, frequency=GRID):
+    densities = fabric_densities(frequency, case, fits, noise, oscillator)
+    fabric = case["frequency"] / FABRIC_DIVIDE
+    by_source = {name: rms_jitter(frequency, density, fabric) for name, density in densities.items()}
+    total = sum(densities.values())
+    return {"case": case["case"], "rj_s": rms_jitter(frequency, total, fabric), "by_source_s": by_source,
+            "densities": densities, "total": total, "fabric_hz": fabric}
+
+
+# Tables from ngspice
+def read_noise(path, column="onoise_spectrum"):
+    """Frequency and density (squared, per Hz) of a .noise spectrum written by wrdata."""
+    path = Path(path)
+    if not path.exists():
+        raise BudgetError(f"{path} is missing")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    header = [word.lower() for word in lines[0].split()] if lines else []
+    if header[:1] != ["frequency"] or column not in header:
+        raise BudgetError(f"{path} has no frequency and {column} columns")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        try:
+            rows.append([float(word) for word in line.split()])
+        except ValueError:
+            raise BudgetError(f"{path}:{number}: not numbers: {line!r}") from None
+        if len(rows[-1]) != len(header):
+            raise BudgetError(f"{path}:{number}: {len(rows[-1])} columns, not {len(header)}")
+    data = np.array(rows)
+    if len(data) < 20:
+        raise BudgetError(f"{path} holds {len(data)} points, too few for a spectrum")
+    frequency, value = data[:, 0], data[:, header.index(column)]
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise BudgetError(f"{path}: the frequencies do not rise from above zero")
+    if not (np.all(np.isfinite(value)) and np.all(value >= 0)):
+        raise BudgetError(f"{path} holds a negative or non-finite density")
+    return frequency, value ** 2
+
+
+def on_grid(table, frequency=GRID):
+    """A density table interpolated log-log onto frequency, which it must span."""
+    known, density = table
+    frequency = np.asarray(frequency, float)
+    if frequency[0] < known[0] * (1 - 1e-9) or frequency[-1] > known[-1] * (1 + 1e-9):
+        raise BudgetError(f"a noise table from {known[0]:g} to {known[-1]:g} Hz does not span the band")
+    floor = np.maximum(density, 1e-300)
+    return np.exp(np.interp(np.log(frequency), np.log(known), np.log(floor)))
+
+
+def read_value(log, name):
+    """The one 'NAME VALUE' line that a deck echoes."""
+    found = re.findall(rf"^{name}\s+(\S+)\s*$", log, re.M)
+    if len(found) != 1:
+        raise BudgetError(f"the deck printed {len(found)} '{name}' lines, not one")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise BudgetError(f"the '{name}' line is garbled: {found[0]!r}") from None
+    if not math.isfinite(value):
+        raise BudgetError(f"{name} is {value}")
+    return value
+
+
+def edge_sigma(table, slew):
+    """Edge jitter (s rms): the node's noise voltage at its switching point, integrated, over its slew rate."""
+    frequency, density = table
+    if not slew > 0:
+        raise BudgetError(f"no slew rate {slew!r}")
+    return math.sqrt(float(np.trapezoid(density, frequency))) / slew
+
+
+# Noise decks
+BIAS_LOADS = """xbias vdd en icp itail icml ildo_osc ildo_clk vref vclamp 0 bias
+xtail itail itail 0 0 sg13_lv_nmos w=2u l=1u
+xcml icml icml 0 0 sg13_lv_nmos w=2u l=1u
+xldo1 ildo_osc ildo_osc 0 0 sg13_lv_nmos w=2u l=1u
+xldo2 ildo_clk ildo_clk 0 0 sg13_lv_nmos w=2u l=1u
+"""
+
+# Both switches on, as through the PFD's reset pulse; the CCVS turns the tune source's current into a voltage.
+PUMP_NOISE = """
+vsupply vdd 0 dc {{vdd}} ac 1
+ven en 0 {{vdd}}
+vclampoff clamp 0 0
+vtrim1 trim1 0 {trim1}
+vtrim0 trim0 0 {trim0}
+vup up 0 {{vdd}}
+vupb upb 0 0
+vdn dn 0 {{vdd}}
+vdnb dnb 0 0
+vtune tune 0 {tune}
+hsense sense 0 vtune 1
+xcp up upb dn dnb en clamp trim1 trim0 icp vclamp tune vdd 0 cp
+""" + BIAS_LOADS
+
+# The filter on tune with the bank and coil; a noiseless 1 Gohm sets tune's DC level.
+FILTER_NOISE = """
+vsupply vdd 0 dc {{vdd}} ac 1
+voff off 0 0
+vreg vreg 0 {vreg}
+vhold hold 0 {tune}
+rhold hold tune 1e9 noisy=0
+xlpf tune vreg lpf
+xcoil outp outn vreg coil
+xbank outp outn tune off off off off vreg vdd 0 bank
+"""
+
+REGULATOR_NOISE = """
+vsupply vdd 0 dc {{vdd}} ac 1
+ven en 0 {{vdd}}
+xbias vdd en icp itail icml ildo_osc ildo_clk vref vclamp 0 bias
+xldo_osc vdd en vref ildo_osc vreg 0 ldo
+xldo_clk vdd en vref ildo_clk vclk 0 ldo
+iosc vreg 0 5m
+iclk vclk 0 2m
+xicp icp icp 0 0 sg13_lv_nmos w=10u l=1u ng=2
+xtail itail itail 0 0 sg13_lv_nmos w=10u l=1u ng=2
+xcml icml icml 0 0 sg13_lv_nmos w=10u l=1u ng=2
+"""
+
+# Edge decks: the source drives the cell through 50 ohm with 40 ps edges; its DC level is set to the node's
+# switching point for the noise.
+PFD_EDGE = """
+vsupply vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+vclampoff clamp 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 {{vdd}}
+vtune tune 0 0.6
+vin drive 0 dc 0 ac 1 pulse(0 {{vdd}} 1n 40p 40p 2n 4n)
+rin drive {input} 50
+vother otherdrive 0 0
+rother otherdrive {other} 50
+xrefload ref 0 cparasitic C=5f
+xfbload fb 0 cparasitic C=5f
+xpfd ref fb up upb dn dnb wide vdd 0 pfd
+xcp up upb dn dnb en clamp trim1 trim0 icp vclamp tune vdd 0 cp
+xwideload wide 0 cparasitic C=5f
+""" + BIAS_LOADS
+
+FABDRV_EDGE = """
+vsupply vdd 0 {{vdd}}
+vclk vclk 0 {vclk}
+vin drive 0 dc 0 ac 1 pulse(0 {vclk} 1n 40p 40p 2n 4n)
+rin drive div4 50
+xfabdrv div4 clk_fab vclk vdd 0 fabdrv
+xload clk_fab 0 cap_cmim w=11.4u l=11.4u
+"""
+
+# The CML divider from a 5 GHz sine drives fabbuf; its AC-coupled inverters sit at their own switching point at DC.
+FABBUF_EDGE = """
+vsupply vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+vreg vreg 0 {vreg}
+vclk vclk 0 {vclk}
+vin sp 0 dc {vreg} ac 1 sin({vreg} 0.3 5g)
+vinn sn 0 sin({vreg} -0.3 5g)
+rsp sp outp 100
+rsn sn outn 100
+xcmldiv outp outn div2p div2n icml vreg 0 cmldiv
+xfabbuf div2p div2n div2 icml vclk 0 fabbuf
+xtspc1 div2 0 div4 div4b vclk 0 tspc
+""" + BIAS_LOADS
+
+CONTROL = """.control
+set wr_singlescale
+set wr_vecnames
+{before}
+noise v({node}) {source} dec {points} {start:g} {stop:g}
+setplot noise1
+wrdata {table} onoise_spectrum
+{after}
+quit
+.endc
+"""
+
+THRESHOLD = """dc vin 0 {level2} 1m
+meas dc threshold when v({node})={level}
+echo "threshold $&threshold"
+alter vin dc = $&threshold"""
+
+SLEW = """tran 1p 3.5n
+let slope = abs(deriv(v({node})))
+meas tran slew max slope from={start} to={stop}
+echo "slew $&slew"
+"""
+
+
+def noise_run(folder, name, body, node, source, before="", after="", stop=NOISE_STOP):
+    """One .noise deck; returns its spectrum table and its log."""
+    table = f"{name}.txt"
+    control = CONTROL.format(before=before, node=node, source=source, points=NOISE_POINTS, start=NOISE_START,
+                             stop=stop, table=table, after=after)
+    log = spice.run(spice.deck(f"menflat budget: {name}", body + control), folder, name)
+    return read_noise(Path(folder) / table), log
+
+
+def pump_noise(folder, trim, tune):
+    body = PUMP_NOISE.format(trim1="{vdd}" if trim & 2 else 0, trim0="{vdd}" if trim & 1 else 0, tune=f"{tune:.4g}")
+    table, _ = noise_run(folder, "cp_noise", body, "sense", "vsupply")
+    return table
+
+
+def filter_noise(folder, vreg, tune):
+    table, _ = noise_run(folder, "lpf_noise", FILTER_NOISE.format(vreg=f"{vreg:.5g}", tune=f"{tune:.4g}"), "tune",
+                         "vsupply")
+    return table
+
+
+def regulator_noise(folder, node):
+    table, _ = noise_run(folder, f"ldo_noise_{node}", REGULATOR_NOISE, node, "vsupply")
+    return table
+
+
+def edge_run(folder, name, body, node, level, threshold=True, window=(0.9e-9, 2.0e-9)):
+    """Per-edge jitter (s rms) of one node: noise at its switching point over its slew."""
+    before = THRESHOLD.format(node=node, level=f"{level:.5g}", level2=f"{2 * level:.5g}") if threshold else ""
+    after = SLEW.format(node=node, start=f"{window[0]:g}", stop=f"{window[1]:g}")
+    table, log = noise_run(folder, name, body, node, "vin", before, after, stop=EDGE_STOP)
+    if threshold:
+        found = read_value(log, "threshold")
+        if not 0 < found < 2 * level:
+            raise BudgetError(f"{name}: switching point {found:g} V lies outside the supply")
+    sigma = edge_sigma(table, read_value(log, "slew"))
+    return sigma
+
+
+def edge_noise(folder, fits):
+    """Per-edge jitter of the PFD's reference and feedback inputs and of the fabric path."""
+    volts = float(spice.corner()["vdd"])
+    vclk, vreg = fits["vclk"], fits["vreg"]
+    runs = {
+        "reference": lambda: edge_run(folder, "pfd_noise_ref", PFD_EDGE.format(input="ref", other="fb"), "xpfd.refb",
+                                      volts / 2),
+        "feedback": lambda: edge_run(folder, "pfd_noise_fb", PFD_EDGE.format(input="fb", other="ref"), "xpfd.fbb",
+                                     volts / 2),
+        "fabdrv": lambda: edge_run(folder, "fabdrv_noise", FABDRV_EDGE.format(vclk=f"{vclk:.5g}"), "xfabdrv.a",
+                                   vclk / 2),
+        "fabbuf": lambda: edge_run(folder, "fabbuf_noise", FABBUF_EDGE.format(vreg=f"{vreg:.5g}", vclk=f"{vclk:.5g}"),
+                                   "xfabbuf.y", vclk / 2, threshold=False, window=(1.0e-9, 1.4e-9)),
+    }
+    return {name: run() for name, run in runs.items()}
+
+
+def loop_noise(folder, fits, trim, tune, workers=2):
+    """Every loop-side source at the corner: the .noise spectra on GRID and the edge jitters."""
+    jobs = {
+        "pump": lambda: pump_noise(folder, trim, tune),
+        "filter": lambda: filter_noise(folder, fits["vreg"], tune),
+        "vreg": lambda: regulator_noise(folder, "vreg"),
+        "vclk": lambda: regulator_noise(folder, "vclk"),
+        "edges": lambda: edge_noise(folder, fits),
+    }
+    with ThreadPoolExecutor(workers) as pool:
+        futures = {name: pool.submit(job) for name, job in jobs.items()}
+        done = {name: future.result() for name, future in futures.items()}
+    noise = {name: on_grid(done[name]) for name in ("pump", "filter", "vreg", "vclk")}
+    noise["tables"] = {name: done[name] for name in ("pump", "filter", "vreg", "vclk")}
+    edges = done["edges"]
+    noise["edges"] = edges
+    noise["reference"], noise["feedback"] = edges["reference"], edges["feedback"]
+    noise["fabric"] = math.sqrt(edges["fabdrv"] ** 2 + edges["fabbuf"] ** 2)
+    return noise
+
+
+# Oscillator
+def oscillator_runner():
+    try:
+        from menflat import isf
+    except ImportError:
+        raise MissingOscillator("menflat.isf is missing, so the oscillator's phase noise is not known") from None
+    if not hasattr(isf, "oscillator_noise"):
+        raise MissingOscillator("menflat.isf has no oscillator_noise")
+    return isf.oscillator_noise
+
+
+def checked_oscillator(result):
+    if not isinstance(result, dict) or not isinstance(result.get("sources"), dict) or not result["sources"]:
+        raise BudgetError("the oscillator noise gives no sources")
+    carrier = result.get("carrier_hz")
+    if isinstance(carrier, bool) or not isinstance(carrier, (int, float)) or not carrier > 0:
+        raise BudgetError(f"the oscillator noise gives carrier_hz = {carrier!r}")
+    for name, pair in result["sources"].items():
+        try:
+            white, flicker = (float(value) for value in pair)
+        except (TypeError, ValueError):
+            raise BudgetError(f"oscillator source {name} is not (white, flicker)") from None
+        if not (math.isfinite(white) and math.isfinite(flicker) and white >= 0 and flicker >= 0):
+            raise BudgetError(f"oscillator source {name} = {pair!r}")
+    return result
+
+
+# Budget over the lock cases
+def estimate(folder, fits, lock_cases, workers=2, oscillator=None, noise=None):
+    """Random jitter at the fabric clock, worst over the lock cases, estimated from .noise and impulse sensitivity."""
+    if not lock_cases:
+        raise BudgetError("no lock case")
+    folder = Path(folder)
+    oscillator = oscillator or oscillator_runner()
+    if noise is None:
+        noise = loop_noise(folder, fits, lock_cases[0]["trim"], 0.6, workers)
+    results, free = [], {}
+    for case in lock_cases:
+        key = (case["code"], round(case["tune"], 4))
+        if key not in free:
+            free[key] = checked_oscillator(oscillator(folder, case["code"], case["tune"], workers=workers))
+        case = dict(case)
+        case.setdefault("frequency", free[key]["carrier_hz"])
+        results.append(case_budget(case, fits, noise, free[key]))
+    top = worst(results)
+    return {"rj_ps": top["rj_s"] * 1e12, "case": top["case"],
+            "by_source_fs": {name: value * 1e15 for name, value in top["by_source_s"].items()},
+            "frequency": GRID, "densities": top["densities"], "total": top["total"], "fabric_hz": top["fabric_hz"],
+            "cases": [(result["case"], result["rj_s"] * 1e12) for result in results], "noise": noise}
+
+
+def plan_rows(by_source_fs):
+    """The estimate grouped as the plan's random-jitter table, root sum square within a row."""
+    groups = {"oscillator": ["oscillator"], "pump": ["pump"], "filter": ["filter"],
+              "dividers_pfd_reference": ["reference", "feedback"], "bias_ldo": ["vreg", "vclk"], "fabric": ["fabric"]}
+    return {row: math.sqrt(sum(by_source_fs[name] ** 2 for name in names)) for row, names in groups.items()}
+
+
+def report(result):
+    """Lines that the model bench and the budget print."""
+    lines = ["random jitter: an estimate from .noise runs and the oscillator's impulse sensitivity, through the "
+             "linear loop (ngspice has no periodic noise analysis)",
+             f"rj_ps = {result['rj_ps']:.4g}",
+             f"  worst case {result['case']}, fabric {result['fabric_hz'] / 1e9:.4f} GHz, 10 kHz to 40 MHz",
+             "  by source (fs rms): " + ", ".join(f"{name} {value:.1f}" for name, value in result["by_source_fs"].items())]
+    for case, value in result["cases"]:
+        lines.append(f"  {case}: {value * 1e3:.1f} fs rms")
+    return lines
+
+
+def plot(result, path, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(figsize=(7, 4.5))
+    for name, density in result["densities"].items():
+        axes.semilogx(result["frequency"], ssb_dbc(density), label=f"{name} ({result['by_source_fs'][name]:.0f} fs)")
+    axes.semilogx(result["frequency"], ssb_dbc(result["total"]), "k", linewidth=2,
+                  label=f"total ({result['rj_ps'] * 1e3:.0f} fs)")
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L(f) at the fabric clock (dBc/Hz)")
+    axes.set_title(title, fontsize=9)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=7, loc="lower left")
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    pyplot.close(figure)
+
+
+# Stand-alone fits
+def lock_fits(folder, workers=2):
+    """The fits that the budget needs, from block runs at the corner, and the lock cases of both references."""
+    fits = {}
+    print("regulators, filter, pump and pfd", flush=True)
+    with ThreadPoolExecutor(workers) as pool:
+        search = pool.submit(fit.tank_codes_at, model.SEARCH_TUNE, folder)
+        fits.update(fit.regulator_fit(folder))
+        fits.update(fit.filter_fit(folder))
+        fits["icp_up"], fits["icp_dn"] = fit.pump_table(folder)
+        fits.update(fit.pfd_fit(folder))
+        at_search = search.result()
+
+    print("band search on the 0.6 V sweep", flush=True)
+    codes = {reference: model.calibrate(None, reference, search=lambda code: at_search[code])
+             for reference in model.REFERENCES}
+    bands = sorted({code for code, _ in codes.values()})
+
+    print(f"tank sweeps of bands {bands}, and the divider chain", flush=True)
+    with ThreadPoolExecutor(workers) as pool:
+        dividers = pool.submit(fit.divider_fit, folder, fits["vreg"], fits["vclk"])
+        rows = dict(zip(bands, pool.map(lambda code: fit.tank_code(code, folder), bands)))
+        fits.update(dividers.result())
+    fits["tank_hz"] = {(code, step): value for code, values in rows.items() for step, value in enumerate(values)}
+
+    lock_cases = []
+    for reference in model.REFERENCES:
+        code, final = codes[reference]
+        trim = model.trim_for_band(code)
+        tune = model.lock_tune(fits, code, model.DIVIDE * reference)
+        label = f"{reference / 1e6:.2f} MHz, band {code} (count {final}), trim {trim} at its lock point"
+        if tune is None:
+            raise BudgetError(f"{label}: the band does not reach {model.DIVIDE * reference / 1e9:.4f} GHz")
+        lock_cases.append({"case": label, "code": code, "tune": tune, "reference": reference, "trim": trim,
+                           "kvco": model.kvco_at(fits, code, tune), "icp": model.icp_at(fits, trim, tune),
+                           "frequency": model.frequency_at(fits, code, tune)})
+    band, tune = lock_cases[-1]["code"], lock_cases[-1]["tune"]
+    print(f"pushing: band {band} at tune {tune:.3f} V", flush=True)
+    fits["pushing"] = fit.pushing_fit(folder, band, tune, fits["vreg"])
+    return fits, lock_cases
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", help="run folder")
+    parser.add_argument("--plot", help="PNG of phase noise by source at the fabric clock")
+    parser.add_argument("--workers", type=int, default=int(os.environ.get("MENFLAT_WORKERS", "2")))
+    arguments = parser.parse_args()
+    corner = spice.corner()
+    folder = Path(arguments.out or spice.ROOT / "build" / "run" / f"budget-{corner['name']}").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    started = clock.time()
+    try:
+        fits, lock_cases = lock_fits(folder, arguments.workers)
+        for case in lock_cases:
+            print(f"  {case['case']}: tune {case['tune']:.3f} V, Kvco {case['kvco'] / 1e6:.1f} MHz/V, "
+                  f"Icp {case['icp'] * 1e6:.1f} uA", flush=True)
+        print("noise runs", flush=True)
+        result = estimate(folder, fits, lock_cases, arguments.workers)
+    except (spice.SimulationError, fit.FitError, model.ModelError, BudgetError) as error:
+        sys.exit(f"budget: {error}")
+    for line in report(result):
+        print(line)
+    print("  plan's rows (fs rms): " + ", ".join(f"{name} {value:.1f}" for name, value in plan_rows(result["by_source_fs"]).items()))
+    if arguments.plot:
+        source = "extracted bank" if "bank" in spice.netlist_source() and "extracted" in spice.netlist_source() else "schematic bank"
+        plot(result, arguments.plot, f"Phase noise at the fabric clock, estimate, {corner['name']}, {source}")
+        print(f"wrote {arguments.plot}")
+    print(f"wall_minutes = {(clock.time() - started) / 60:.2f}")
+
+
+if __name__ == "__main__":
+    main()

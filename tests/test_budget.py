@@ -1,0 +1,210 @@
+"""Random-jitter budget: integrals, loop shaping, worst case and noise tables"""
+
+import math
+
+import numpy as np
+import pytest
+
+from menflat import budget
+
+FITS = {"filter_r": 8.4e3, "filter_c1": 28e-12, "filter_c2": 1.4e-12, "pfd_reset": 150e-12, "pushing": 20e6,
+        "fabric_per_mv_vclk": 1.4e-12, "fb_per_mv_vclk": 1.4e-12, "vreg": 1.0, "vclk": 1.0}
+CASE = {"case": "nominal", "kvco": 200e6, "icp": 400e-6, "reference": 156.25e6, "frequency": 5.0e9, "code": 8,
+        "tune": 0.6, "trim": 1}
+
+
+def quiet_noise(**values):
+    """Loop-side sources all silent but those given."""
+    noise = {name: np.zeros_like(budget.GRID) for name in ("pump", "filter", "vreg", "vclk")}
+    noise.update(reference=0.0, feedback=0.0, fabric=0.0)
+    noise.update(values)
+    return noise
+
+
+def silent_oscillator():
+    return {"carrier_hz": 5.0e9, "sources": {"tank": (0.0, 0.0)}}
+
+
+# Integrals
+def test_flat_floor_integrates_to_known_sigma():
+    print("flat floor of -150 dBc/Hz at 1.25 GHz, 10 kHz to 40 MHz")
+    density = np.full_like(budget.GRID, 2 * 10 ** (-150 / 10))
+    expected = math.sqrt(2e-15 * (40e6 - 10e3)) / (2 * math.pi * 1.25e9)
+    found = budget.rms_jitter(budget.GRID, density, 1.25e9)
+    print(f"  {found * 1e15:.2f} fs against {expected * 1e15:.2f} fs")
+    assert found == pytest.approx(expected, rel=1e-6)
+    assert found == pytest.approx(360.3e-15, rel=1e-3)
+
+
+def test_floor_outside_the_band_is_left_out():
+    print("a floor from 1 kHz to 100 MHz integrates over 10 kHz to 40 MHz only")
+    frequency = np.concatenate([[1e3], budget.GRID, [100e6]])
+    density = np.full_like(frequency, 1e-15)
+    assert budget.phase_variance(frequency, density) == pytest.approx(1e-15 * (40e6 - 10e3), rel=1e-6)
+
+
+def test_single_sideband_tone_gives_its_rms():
+    print("a -60 dBc tone at 1 MHz on a silent floor")
+    silent = np.zeros_like(budget.GRID)
+    found = budget.rms_jitter(budget.GRID, silent, 1.25e9, tones=[(1e6, -60)])
+    expected = math.sqrt(2e-6) / (2 * math.pi * 1.25e9)
+    print(f"  {found * 1e15:.1f} fs against {expected * 1e15:.1f} fs")
+    assert found == pytest.approx(expected, rel=1e-9)
+    assert budget.rms_jitter(budget.GRID, silent, 1.25e9, tones=[(100e6, -60)]) == 0
+
+
+def test_edge_density_integrates_to_its_share_of_sigma():
+    print("1 ps rms per edge at 1.25 GHz, seen through 10 kHz to 40 MHz")
+    sigma, rate = 1e-12, 1.25e9
+    density = np.full_like(budget.GRID, budget.edge_density(sigma, rate, rate))
+    found = budget.rms_jitter(budget.GRID, density, rate)
+    assert found == pytest.approx(sigma * math.sqrt((40e6 - 10e3) / (rate / 2)), rel=1e-6)
+
+
+def test_ssb_level_of_known_density():
+    assert budget.ssb_dbc([2e-12])[0] == pytest.approx(-120.0)
+
+
+# Loop shaping
+def test_oscillator_noise_is_high_passed():
+    print("free-running oscillator of -100 dBc/Hz at 1 MHz through the loop")
+    white = 2 * 1e-10 * 1e12
+    densities = budget.fabric_densities(budget.GRID, CASE, FITS, quiet_noise(),
+                                        {"carrier_hz": 5e9, "sources": {"tank": (white, 0.0)}})
+    free = white / budget.GRID ** 2 / 16
+    shaped = densities["oscillator"] / free
+    print(f"  kept at 10 kHz {shaped[0]:.2e}, at 40 MHz {shaped[-1]:.3f}")
+    assert shaped[0] < 1e-4
+    assert shaped[-1] == pytest.approx(1.0, abs=0.1)
+
+
+def test_reference_noise_gains_n_squared_in_band():
+    print("1 ps per reference edge through N·H")
+    noise = quiet_noise(reference=1e-12)
+    densities = budget.fabric_densities(budget.GRID, CASE, FITS, noise, silent_oscillator())
+    at_reference = budget.edge_density(1e-12, CASE["reference"], CASE["reference"])
+    ratio = densities["reference"] * 16 / at_reference
+    print(f"  gain at 10 kHz {ratio[0]:.1f}, at 40 MHz {ratio[-1]:.2f}")
+    assert ratio[0] == pytest.approx(32 ** 2, rel=1e-3)
+    assert ratio[-1] < 32 ** 2 / 20
+
+
+def test_pump_noise_is_referred_by_two_pi_over_icp_and_duty():
+    print("pump current noise against the same noise as reference phase")
+    current = 1e-22
+    pump = budget.fabric_densities(budget.GRID, CASE, FITS, quiet_noise(pump=np.full_like(budget.GRID, current)),
+                                   silent_oscillator())["pump"]
+    duty = FITS["pfd_reset"] * CASE["reference"]
+    referred = current * duty * (2 * math.pi / CASE["icp"]) ** 2
+    assert pump[0] * 16 == pytest.approx(32 ** 2 * referred, rel=1e-3)
+
+
+def test_in_band_pushing_is_removed():
+    print("vreg noise through the pushing, cancelled at low offset")
+    noise = quiet_noise(vreg=np.full_like(budget.GRID, 1e-16))
+    vreg = budget.fabric_densities(budget.GRID, CASE, FITS, noise, silent_oscillator())["vreg"]
+    open_ended = FITS["pushing"] ** 2 * 1e-16 / budget.GRID ** 2 / 16
+    assert vreg[0] / open_ended[0] < 1e-4
+    assert vreg[-1] / open_ended[-1] == pytest.approx(1.0, abs=0.1)
+
+
+def test_vclk_common_delay_cancels_in_band():
+    print("equal vclk delay on the fabric and feedback paths cancels inside the loop")
+    noise = quiet_noise(vclk=np.full_like(budget.GRID, 1e-16))
+    vclk = budget.fabric_densities(budget.GRID, CASE, FITS, noise, silent_oscillator())["vclk"]
+    alone = dict(FITS, fb_per_mv_vclk=0.0)
+    plain = budget.fabric_densities(budget.GRID, CASE, alone, noise, silent_oscillator())["vclk"]
+    assert vclk[0] / plain[0] < 1e-4
+    assert plain[0] == pytest.approx((2 * math.pi * 1.25e9 * 1.4e-9) ** 2 * 1e-16, rel=1e-6)
+
+
+# Worst case
+def test_worst_case_in_both_orders():
+    low, high = {"case": "low", "rj_s": 1e-13}, {"case": "high", "rj_s": 3e-13}
+    assert budget.worst([low, high])["case"] == "high"
+    assert budget.worst([high, low])["case"] == "high"
+    with pytest.raises(budget.BudgetError):
+        budget.worst([])
+
+
+def test_estimate_picks_the_worse_reference_in_both_orders(tmp_path):
+    print("two lock cases with unequal oscillator noise")
+    noise = quiet_noise(reference=0.1e-12)
+
+    def oscillator(folder, code, tune, workers=2):
+        return {"carrier_hz": 5e9, "sources": {"tank": (1e3 if code == 11 else 1e2, 0.0)}}
+
+    quiet = dict(CASE, code=12, case="quiet")
+    loud = dict(CASE, code=11, case="loud")
+    for order in ([quiet, loud], [loud, quiet]):
+        result = budget.estimate(tmp_path, FITS, order, oscillator=oscillator, noise=noise)
+        print(f"  {[case['case'] for case in order]}: worst {result['case']}, {result['rj_ps']:.3f} ps")
+        assert result["case"] == "loud"
+        assert result["rj_ps"] == pytest.approx(max(value for _, value in result["cases"]))
+
+
+def test_estimate_fails_without_oscillator_sources(tmp_path):
+    with pytest.raises(budget.BudgetError):
+        budget.estimate(tmp_path, FITS, [CASE], oscillator=lambda *args, **kwargs: {"carrier_hz": 5e9, "sources": {}},
+                        noise=quiet_noise())
+    with pytest.raises(budget.BudgetError):
+        budget.estimate(tmp_path, FITS, [CASE], oscillator=lambda *args, **kwargs: {"sources": {"tank": (1, 1)}},
+                        noise=quiet_noise())
+
+
+# Noise tables
+def write_table(path, rows, header="frequency onoise_spectrum"):
+    path.write_text(header + "\n" + "\n".join(rows) + "\n")
+    return path
+
+
+def test_noise_table_is_read_and_squared(tmp_path):
+    frequency = np.geomspace(1e3, 1e10, 30)
+    path = write_table(tmp_path / "noise.txt", [f"{value:.6e} {1e-9:.6e}" for value in frequency])
+    known, density = budget.read_noise(path)
+    assert density[0] == pytest.approx(1e-18)
+    on = budget.on_grid((known, density))
+    assert np.allclose(on, 1e-18)
+
+
+def test_missing_noise_table_fails(tmp_path):
+    with pytest.raises(budget.BudgetError):
+        budget.read_noise(tmp_path / "cp_noise.txt")
+
+
+def test_garbled_noise_line_fails(tmp_path):
+    rows = [f"{value:.6e} 1e-9" for value in np.geomspace(1e3, 1e10, 30)]
+    rows[7] = "1.0e5 nan-ish"
+    with pytest.raises(budget.BudgetError):
+        budget.read_noise(write_table(tmp_path / "noise.txt", rows))
+
+
+def test_short_or_headless_noise_table_fails(tmp_path):
+    rows = [f"{value:.6e} 1e-9" for value in np.geomspace(1e3, 1e10, 5)]
+    with pytest.raises(budget.BudgetError):
+        budget.read_noise(write_table(tmp_path / "short.txt", rows))
+    rows = [f"{value:.6e} 1e-9" for value in np.geomspace(1e3, 1e10, 30)]
+    with pytest.raises(budget.BudgetError):
+        budget.read_noise(write_table(tmp_path / "headless.txt", rows, header="frequency inoise_spectrum"))
+
+
+def test_table_that_misses_the_band_fails(tmp_path):
+    frequency = np.geomspace(1e5, 1e10, 30)
+    path = write_table(tmp_path / "noise.txt", [f"{value:.6e} 1e-9" for value in frequency])
+    with pytest.raises(budget.BudgetError):
+        budget.on_grid(budget.read_noise(path))
+
+
+def test_echoed_values():
+    assert budget.read_value("x\nslew 1.5e10\n", "slew") == 1.5e10
+    for log in ("x\n", "slew 1e10\nslew 2e10\n", "slew fast\n"):
+        with pytest.raises(budget.BudgetError):
+            budget.read_value(log, "slew")
+
+
+def test_edge_sigma_is_noise_over_slew():
+    frequency = np.linspace(0, 1e10, 11)
+    density = np.full_like(frequency, 1e-16)
+    assert budget.edge_sigma((frequency, density), 1e10) == pytest.approx(1e-13)
+    with pytest.raises(budget.BudgetError):
+        budget.edge_sigma((frequency, density), 0.0)
