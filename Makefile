@@ -8,7 +8,7 @@ CELLS = vco bank cmldiv fabbuf tspc fabdrv pfd cp lpf ldo bias
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 CONFIGS = $(wildcard signoff/*.toml)
 
-.PHONY: all deps netlist bench loop unit test clean review supply-delay ldo-psrr ldo pump-currents crossings logic model trim layout layout-plot
+.PHONY: all deps netlist bench loop unit test clean review supply-delay ldo-psrr ldo pump-currents crossings logic model trim layout layout-plot budget
 
 all: netlist
 
@@ -60,6 +60,10 @@ logic:
 # block fits, loop bandwidth, supply jitter and the real-number model at one corner
 model: deps netlist
 	MENFLAT_CORNER=$(CORNER) $(PYTHON) -m menflat.model --out build/run/model-$(CORNER)
+
+# random-jitter estimate and its phase-noise plot at one corner
+budget: deps netlist
+	MENFLAT_CORNER=$(CORNER) $(PYTHON) -m menflat.budget --out build/run/budget-$(CORNER) --plot doc/phase_noise_$(CORNER).png
 
 # one trim code per process across temperature, and band hold across temperature, outside CI
 trim: deps netlist

@@ -66,12 +66,6 @@ def ssb_dbc(density):
     return 10 * np.log10(np.maximum(np.asarray(density, float), 1e-300) / 2)
 
 
-def edge_density(sigma, rate, carrier):
-    """Flat phase density (rad^2/Hz) at a carrier of independent edge errors of sigma (s rms) at rate edges a second,
-    spread over 0 to rate/2."""
-    return (2 * math.pi * carrier) ** 2 * 2 * sigma ** 2 / rate
-
-
 def worst(results, key="rj_s"):
     """The result with the largest key, whatever the order given."""
     if not results:
@@ -90,7 +84,7 @@ def fabric_densities(frequency, case, fits, noise, oscillator):
     """Phase density (rad^2/Hz) at the fabric clock by source, for one lock case.
 
     noise holds the loop-side sources: pump current (A^2/Hz), filter, vreg and vclk (V^2/Hz) on frequency, and
-    the per-edge jitter (s rms) of the reference, feedback and fabric paths."""
+    the timing noise (s^2/Hz tables) of the reference, feedback and fabric edges."""
     frequency = np.asarray(frequency, float)
     shapes = loop_shapes(frequency, case, fits)
     h, e = np.abs(shapes["H"]) ** 2, np.abs(shapes["E"]) ** 2
@@ -101,7 +95,7 @@ def fabric_densities(frequency, case, fits, noise, oscillator):
     # Referred to the PFD input, through N·H
     duty = fits["pfd_reset"] * reference
     pump = noise["pump"] * duty * (2 * math.pi / case["icp"]) ** 2
-    edges = {name: edge_density(noise[name], reference, reference) for name in ("reference", "feedback")}
+    edges = {name: edge_phase(noise[name], reference, reference, frequency) for name in ("reference", "feedback")}
     closed = model.DIVIDE ** 2 * h * at_fabric
 
     # Tune and vreg move the oscillator, through the loop's high-pass
@@ -117,7 +111,7 @@ def fabric_densities(frequency, case, fits, noise, oscillator):
         "vclk": (2 * math.pi * fabric) ** 2 * vclk_per_volt ** 2 * noise["vclk"],
         "reference": edges["reference"] * closed,
         "feedback": edges["feedback"] * closed,
-        "fabric": np.full_like(frequency, edge_density(noise["fabric"], fabric, fabric)),
+        "fabric": edge_phase(noise["fabric"], fabric, fabric, frequency),
     }
 
 
@@ -183,12 +177,33 @@ def read_value(log, name):
     return value
 
 
-def edge_sigma(table, slew):
-    """Edge jitter (s rms): the node's noise voltage at its switching point, integrated, over its slew rate."""
+def edge_timing(table, slew):
+    """Timing noise (s^2/Hz) of an edge: the node's noise voltage at its switching point over its slew rate."""
     frequency, density = table
     if not slew > 0:
         raise BudgetError(f"no slew rate {slew!r}")
-    return math.sqrt(float(np.trapezoid(density, frequency))) / slew
+    return frequency, density / slew ** 2
+
+
+def edge_sigma(timing):
+    """Edge jitter (s rms) of a timing-noise table, integrated over all of it."""
+    frequency, density = timing
+    return math.sqrt(float(np.trapezoid(density, frequency)))
+
+
+def edge_phase(timing, rate, carrier, frequency=GRID):
+    """Phase density (rad^2/Hz) at a carrier of an edge sampled rate times a second.
+
+    Timing noise below rate/2 keeps its spectrum, and what lies above folds down flat over 0 to rate/2."""
+    known, density = timing
+    frequency = np.asarray(frequency, float)
+    if frequency[-1] > rate / 2:
+        raise BudgetError(f"an edge at {rate:g} per second cannot be seen up to {frequency[-1]:g} Hz")
+    above = known >= rate / 2
+    if np.count_nonzero(above) < 2:
+        raise BudgetError("the timing table ends below half the edge rate")
+    folded = float(np.trapezoid(density[above], known[above])) * 2 / rate
+    return (2 * math.pi * carrier) ** 2 * (on_grid(timing, frequency) + folded)
 
 
 # Noise decks
@@ -269,7 +284,9 @@ xfabdrv div4 clk_fab vclk vdd 0 fabdrv
 xload clk_fab 0 cap_cmim w=11.4u l=11.4u
 """
 
-# The CML divider from a 5 GHz sine drives fabbuf; its AC-coupled inverters sit at their own switching point at DC.
+# The CML divider from a 5 GHz sine drives fabbuf. Its AC-coupled inverters sit at their own switching point at
+# DC, so the noise is taken on the NMOS gate, where the CML edge arrives: the inverter output is no sharp edge at
+# 2.5 GHz, and its DC gain would count the gate noise many times over.
 FABBUF_EDGE = """
 vsupply vdd 0 {{vdd}}
 ven en 0 {{vdd}}
@@ -335,7 +352,7 @@ def regulator_noise(folder, node):
 
 
 def edge_run(folder, name, body, node, level, threshold=True, window=(0.9e-9, 2.0e-9)):
-    """Per-edge jitter (s rms) of one node: noise at its switching point over its slew."""
+    """Timing noise of one node's edge: noise at its switching point over its slew."""
     before = THRESHOLD.format(node=node, level=f"{level:.5g}", level2=f"{2 * level:.5g}") if threshold else ""
     after = SLEW.format(node=node, start=f"{window[0]:g}", stop=f"{window[1]:g}")
     table, log = noise_run(folder, name, body, node, "vin", before, after, stop=EDGE_STOP)
@@ -343,12 +360,11 @@ def edge_run(folder, name, body, node, level, threshold=True, window=(0.9e-9, 2.
         found = read_value(log, "threshold")
         if not 0 < found < 2 * level:
             raise BudgetError(f"{name}: switching point {found:g} V lies outside the supply")
-    sigma = edge_sigma(table, read_value(log, "slew"))
-    return sigma
+    return edge_timing(table, read_value(log, "slew"))
 
 
 def edge_noise(folder, fits):
-    """Per-edge jitter of the PFD's reference and feedback inputs and of the fabric path."""
+    """Timing noise of the PFD's reference and feedback inputs and of the fabric path."""
     volts = float(spice.corner()["vdd"])
     vclk, vreg = fits["vclk"], fits["vreg"]
     runs = {
@@ -359,7 +375,7 @@ def edge_noise(folder, fits):
         "fabdrv": lambda: edge_run(folder, "fabdrv_noise", FABDRV_EDGE.format(vclk=f"{vclk:.5g}"), "xfabdrv.a",
                                    vclk / 2),
         "fabbuf": lambda: edge_run(folder, "fabbuf_noise", FABBUF_EDGE.format(vreg=f"{vreg:.5g}", vclk=f"{vclk:.5g}"),
-                                   "xfabbuf.y", vclk / 2, threshold=False, window=(1.0e-9, 1.4e-9)),
+                                   "xfabbuf.gn", vclk / 2, threshold=False, window=(2.6e-9, 3.4e-9)),
     }
     return {name: run() for name, run in runs.items()}
 
@@ -381,7 +397,9 @@ def loop_noise(folder, fits, trim, tune, workers=2):
     edges = done["edges"]
     noise["edges"] = edges
     noise["reference"], noise["feedback"] = edges["reference"], edges["feedback"]
-    noise["fabric"] = math.sqrt(edges["fabdrv"] ** 2 + edges["fabbuf"] ** 2)
+    if not np.array_equal(edges["fabdrv"][0], edges["fabbuf"][0]):
+        raise BudgetError("the fabric path's noise tables do not share their frequencies")
+    noise["fabric"] = (edges["fabdrv"][0], edges["fabdrv"][1] + edges["fabbuf"][1])
     return noise
 
 
@@ -533,17 +551,43 @@ def main():
             print(f"  {case['case']}: tune {case['tune']:.3f} V, Kvco {case['kvco'] / 1e6:.1f} MHz/V, "
                   f"Icp {case['icp'] * 1e6:.1f} uA", flush=True)
         print("noise runs", flush=True)
-        result = estimate(folder, fits, lock_cases, arguments.workers)
+        missing = None
+        try:
+            result = estimate(folder, fits, lock_cases, arguments.workers)
+        except MissingOscillator as error:
+            # Show the loop-side sources alone, then fail: no rj_ps is printed without the oscillator.
+            missing = error
+            result = estimate(folder, fits, lock_cases, arguments.workers, oscillator=silent_oscillator)
+            del result["densities"]["oscillator"], result["by_source_fs"]["oscillator"]
     except (spice.SimulationError, fit.FitError, model.ModelError, BudgetError) as error:
         sys.exit(f"budget: {error}")
-    for line in report(result):
-        print(line)
-    print("  plan's rows (fs rms): " + ", ".join(f"{name} {value:.1f}" for name, value in plan_rows(result["by_source_fs"]).items()))
+
+    if missing:
+        print(f"rj_ps not printed: {missing}")
+        print("  loop-side sources alone, an estimate from .noise (fs rms): "
+              + ", ".join(f"{name} {value:.1f}" for name, value in result["by_source_fs"].items()))
+    else:
+        for line in report(result):
+            print(line)
+        print("  plan's rows (fs rms): "
+              + ", ".join(f"{name} {value:.1f}" for name, value in plan_rows(result["by_source_fs"]).items()))
+    for name, timing in result["noise"]["edges"].items():
+        print(f"  {name} edge: {edge_sigma(timing) * 1e15:.1f} fs rms per edge over 1 kHz to 100 GHz")
+
     if arguments.plot:
-        source = "extracted bank" if "bank" in spice.netlist_source() and "extracted" in spice.netlist_source() else "schematic bank"
-        plot(result, arguments.plot, f"Phase noise at the fabric clock, estimate, {corner['name']}, {source}")
+        source = spice.netlist_source()
+        bank = "extracted bank" if "bank" in source and "extracted" in source else "schematic bank"
+        scope = "loop-side sources only, oscillator missing" if missing else "estimate"
+        plot(result, arguments.plot, f"Phase noise at the fabric clock, {scope}, {corner['name']}, {bank}")
         print(f"wrote {arguments.plot}")
     print(f"wall_minutes = {(clock.time() - started) / 60:.2f}")
+    if missing:
+        sys.exit(f"budget: {missing}")
+
+
+def silent_oscillator(folder, code, tune, workers=2):
+    """Stands in for the oscillator when its noise is missing, so the loop-side sources can still be shown."""
+    return {"carrier_hz": 5.0e9, "sources": {"none": (0.0, 0.0)}}
 
 
 if __name__ == "__main__":

@@ -412,6 +412,16 @@ def main():
     print(f"  worst at {frequency / 1e6:.2f} MHz ripple, {case['case']}: "
           + ", ".join(f"{name} {value * 1e12:.3f} ps" for name, value in terms.items()))
 
+    # Random jitter, estimated from .noise and impulse sensitivity
+    from menflat import budget
+    try:
+        for line in budget.report(budget.estimate(folder, fits, lock_cases, arguments.workers)):
+            print(line, flush=True)
+    except budget.MissingOscillator as error:
+        print(f"rj_ps not printed: {error}")
+    except (spice.SimulationError, fit.FitError, budget.BudgetError) as error:
+        failures.append(f"random jitter not estimated: {error}")
+
     try:
         trim = lock_cases[0]["trim"]
         for name, value in time_figures(params_path, folder, trim).items():

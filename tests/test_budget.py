@@ -13,10 +13,17 @@ CASE = {"case": "nominal", "kvco": 200e6, "icp": 400e-6, "reference": 156.25e6, 
         "tune": 0.6, "trim": 1}
 
 
+TABLE = np.geomspace(1e3, 1e11, 161)
+
+
+def flat_timing(density):
+    return TABLE, np.full_like(TABLE, density)
+
+
 def quiet_noise(**values):
     """Loop-side sources all silent but those given."""
     noise = {name: np.zeros_like(budget.GRID) for name in ("pump", "filter", "vreg", "vclk")}
-    noise.update(reference=0.0, feedback=0.0, fabric=0.0)
+    noise.update(reference=flat_timing(0.0), feedback=flat_timing(0.0), fabric=flat_timing(0.0))
     noise.update(values)
     return noise
 
@@ -53,12 +60,19 @@ def test_single_sideband_tone_gives_its_rms():
     assert budget.rms_jitter(budget.GRID, silent, 1.25e9, tones=[(100e6, -60)]) == 0
 
 
-def test_edge_density_integrates_to_its_share_of_sigma():
-    print("1 ps rms per edge at 1.25 GHz, seen through 10 kHz to 40 MHz")
-    sigma, rate = 1e-12, 1.25e9
-    density = np.full_like(budget.GRID, budget.edge_density(sigma, rate, rate))
-    found = budget.rms_jitter(budget.GRID, density, rate)
-    assert found == pytest.approx(sigma * math.sqrt((40e6 - 10e3) / (rate / 2)), rel=1e-6)
+def test_edge_phase_keeps_low_noise_and_folds_the_rest():
+    print("flat timing noise to 100 GHz on a 1.25 GHz edge")
+    rate, density = 1.25e9, 1e-30
+    found = budget.edge_phase(flat_timing(density), rate, rate)
+    folded = density * (1e11 - rate / 2) * 2 / rate
+    expected = (2 * math.pi * rate) ** 2 * (density + folded)
+    print(f"  {found[0]:.4e} rad^2/Hz against {expected:.4e}")
+    assert np.allclose(found, expected, rtol=1e-3)
+
+
+def test_edge_phase_fails_past_half_the_rate():
+    with pytest.raises(budget.BudgetError):
+        budget.edge_phase(flat_timing(1e-30), 50e6, 50e6)
 
 
 def test_ssb_level_of_known_density():
@@ -79,10 +93,10 @@ def test_oscillator_noise_is_high_passed():
 
 
 def test_reference_noise_gains_n_squared_in_band():
-    print("1 ps per reference edge through N·H")
-    noise = quiet_noise(reference=1e-12)
+    print("flat reference timing noise through N·H")
+    noise = quiet_noise(reference=flat_timing(1e-30))
     densities = budget.fabric_densities(budget.GRID, CASE, FITS, noise, silent_oscillator())
-    at_reference = budget.edge_density(1e-12, CASE["reference"], CASE["reference"])
+    at_reference = budget.edge_phase(flat_timing(1e-30), CASE["reference"], CASE["reference"])
     ratio = densities["reference"] * 16 / at_reference
     print(f"  gain at 10 kHz {ratio[0]:.1f}, at 40 MHz {ratio[-1]:.2f}")
     assert ratio[0] == pytest.approx(32 ** 2, rel=1e-3)
@@ -129,7 +143,7 @@ def test_worst_case_in_both_orders():
 
 def test_estimate_picks_the_worse_reference_in_both_orders(tmp_path):
     print("two lock cases with unequal oscillator noise")
-    noise = quiet_noise(reference=0.1e-12)
+    noise = quiet_noise(reference=flat_timing(1e-30))
 
     def oscillator(folder, code, tune, workers=2):
         return {"carrier_hz": 5e9, "sources": {"tank": (1e3 if code == 11 else 1e2, 0.0)}}
@@ -202,9 +216,9 @@ def test_echoed_values():
             budget.read_value(log, "slew")
 
 
-def test_edge_sigma_is_noise_over_slew():
+def test_edge_timing_is_noise_over_slew():
     frequency = np.linspace(0, 1e10, 11)
-    density = np.full_like(frequency, 1e-16)
-    assert budget.edge_sigma((frequency, density), 1e10) == pytest.approx(1e-13)
+    timing = budget.edge_timing((frequency, np.full_like(frequency, 1e-16)), 1e10)
+    assert budget.edge_sigma(timing) == pytest.approx(1e-13)
     with pytest.raises(budget.BudgetError):
-        budget.edge_sigma((frequency, density), 0.0)
+        budget.edge_timing((frequency, np.full_like(frequency, 1e-16)), 0.0)
