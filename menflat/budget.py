@@ -431,8 +431,10 @@ def checked_oscillator(result):
 
 
 # Budget over the lock cases
-def estimate(folder, fits, lock_cases, workers=2, oscillator=None, noise=None):
-    """Random jitter at the fabric clock, worst over the lock cases, estimated from .noise and impulse sensitivity."""
+def estimate(folder, fits, lock_cases, workers=2, oscillator=None, noise=None, shared_oscillator=False):
+    """Random jitter at the fabric clock, worst over the lock cases, estimated from .noise and impulse sensitivity.
+
+    With shared_oscillator the oscillator's noise is run once, at the last lock case, and used for every case."""
     if not lock_cases:
         raise BudgetError("no lock case")
     folder = Path(folder)
@@ -441,9 +443,10 @@ def estimate(folder, fits, lock_cases, workers=2, oscillator=None, noise=None):
         noise = loop_noise(folder, fits, lock_cases[0]["trim"], 0.6, workers)
     results, free = [], {}
     for case in lock_cases:
-        key = (case["code"], round(case["tune"], 4))
+        source = lock_cases[-1] if shared_oscillator else case
+        key = (source["code"], round(source["tune"], 4))
         if key not in free:
-            free[key] = checked_oscillator(oscillator(folder, case["code"], case["tune"], workers=workers))
+            free[key] = checked_oscillator(oscillator(folder, source["code"], source["tune"], workers=workers))
         case = dict(case)
         case.setdefault("frequency", free[key]["carrier_hz"])
         results.append(case_budget(case, fits, noise, free[key]))
@@ -498,13 +501,21 @@ def lock_fits(folder, workers=2):
     """The fits that the budget needs, from block runs at the corner, and the lock cases of both references."""
     fits = {}
     print("regulators, filter, pump and pfd", flush=True)
-    with ThreadPoolExecutor(workers) as pool:
-        search = pool.submit(fit.tank_codes_at, model.SEARCH_TUNE, folder)
+    def blocks():
         fits.update(fit.regulator_fit(folder))
         fits.update(fit.filter_fit(folder))
         fits["icp_up"], fits["icp_dn"] = fit.pump_table(folder)
         fits.update(fit.pfd_fit(folder))
-        at_search = search.result()
+
+    # Run the 0.6 V sweep beside the block runs, so that one worker means one ngspice process.
+    if workers > 1:
+        with ThreadPoolExecutor(1) as pool:
+            search = pool.submit(fit.tank_codes_at, model.SEARCH_TUNE, folder)
+            blocks()
+            at_search = search.result()
+    else:
+        blocks()
+        at_search = fit.tank_codes_at(model.SEARCH_TUNE, folder)
 
     print("band search on the 0.6 V sweep", flush=True)
     codes = {reference: model.calibrate(None, reference, search=lambda code: at_search[code])
@@ -540,6 +551,8 @@ def main():
     parser.add_argument("--out", help="run folder")
     parser.add_argument("--plot", help="PNG of phase noise by source at the fabric clock")
     parser.add_argument("--workers", type=int, default=int(os.environ.get("MENFLAT_WORKERS", "2")))
+    parser.add_argument("--shared-oscillator", action="store_true",
+                        help="run the oscillator's noise at the 156.25 MHz lock point only, and use it for both cases")
     arguments = parser.parse_args()
     corner = spice.corner()
     folder = Path(arguments.out or spice.ROOT / "build" / "run" / f"budget-{corner['name']}").resolve()
@@ -553,7 +566,8 @@ def main():
         print("noise runs", flush=True)
         missing = None
         try:
-            result = estimate(folder, fits, lock_cases, arguments.workers)
+            result = estimate(folder, fits, lock_cases, arguments.workers,
+                              shared_oscillator=arguments.shared_oscillator)
         except MissingOscillator as error:
             # Show the loop-side sources alone, then fail: no rj_ps is printed without the oscillator.
             missing = error

@@ -413,9 +413,10 @@ def main():
           + ", ".join(f"{name} {value * 1e12:.3f} ps" for name, value in terms.items()))
 
     # Random jitter, estimated from .noise and impulse sensitivity
+    # Run the oscillator's noise once, at the 156.25 MHz lock point: each run takes about 9 minutes.
     from menflat import budget
     try:
-        for line in budget.report(budget.estimate(folder, fits, lock_cases, arguments.workers)):
+        for line in budget.report(budget.estimate(folder, fits, lock_cases, arguments.workers, shared_oscillator=True)):
             print(line, flush=True)
     except budget.MissingOscillator as error:
         print(f"rj_ps not printed: {error}")

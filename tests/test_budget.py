@@ -157,6 +157,18 @@ def test_estimate_picks_the_worse_reference_in_both_orders(tmp_path):
         assert result["rj_ps"] == pytest.approx(max(value for _, value in result["cases"]))
 
 
+def test_shared_oscillator_runs_once_at_the_last_case(tmp_path):
+    calls = []
+
+    def oscillator(folder, code, tune, workers=2):
+        calls.append(code)
+        return {"carrier_hz": 5e9, "sources": {"tank": (1e2, 0.0)}}
+
+    cases = [dict(CASE, code=12, case="first"), dict(CASE, code=11, case="last")]
+    budget.estimate(tmp_path, FITS, cases, oscillator=oscillator, noise=quiet_noise(), shared_oscillator=True)
+    assert calls == [11]
+
+
 def test_estimate_fails_without_oscillator_sources(tmp_path):
     with pytest.raises(budget.BudgetError):
         budget.estimate(tmp_path, FITS, [CASE], oscillator=lambda *args, **kwargs: {"carrier_hz": 5e9, "sources": {}},
