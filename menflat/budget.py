@@ -506,6 +506,7 @@ def lock_fits(folder, workers=2):
         fits.update(fit.filter_fit(folder))
         fits["icp_up"], fits["icp_dn"] = fit.pump_table(folder)
         fits.update(fit.pfd_fit(folder))
+        print(f"  pfd reset pulse {fits['pfd_reset'] * 1e12:.0f} ps", flush=True)
 
     # Run the 0.6 V sweep beside the block runs, so that one worker means one ngspice process.
     if workers > 1:

@@ -1,0 +1,101 @@
+# Random-jitter budget
+
+`menflat/budget.py` estimates the random jitter of the fabric clock, integrated from 10 kHz to 40 MHz, for the
+specification's random-jitter row (`model.rj_ps`). ngspice has no periodic noise analysis and its devices are silent
+in transient, so every figure here is an estimate: device noise comes from `.noise` runs at operating points of the
+blocks, the oscillator's own noise from its impulse sensitivity function (`menflat/isf.py`), and both go through the
+linear loop of the model note (section Loop equations) at the corner's fitted gain.
+
+You run it stand-alone with `make budget CORNER=typical`, which fits what it needs at the corner (regulators, filter,
+pump table, PFD reset pulse, the band search on a 0.6 V sweep of every code, tank sweeps of the two calibrated bands,
+the divider chain and the pushing), runs the noise decks, prints the estimate and draws
+`doc/phase_noise_CORNER.png`. The model bench calls the same `budget.estimate` after `dj_ps` on the fits it already
+has, and prints `rj_ps` with the breakdown by source.
+
+## Sources and their transfers
+
+Every source is turned into a one-sided phase density S(f) in rad²/Hz at the fabric clock (the ÷4 tap, so the
+oscillator's density over 16). G is the open loop and H = G/(1+G) the closed loop of the lock case, with its Kvco
+and Icp and the fitted R, C1 and C2. N is 32.
+
+| Source | Run | Transfer to the oscillator's phase |
+|---|---|---|
+| Oscillator (tank, pair, tail, bank) | `isf.oscillator_noise` at the lock band and tune: white/f² + flicker/f³ per group | × 1/\|1+G\|² |
+| Pump | `cp_noise`: `.noise` of the tune current with up and dn both on, tune held at 0.6 V, trim 1 | × d·(2π/Icp)²·N²·\|H\|², with d = pfd_reset·fref |
+| Filter resistor | `lpf_noise`: `.noise` on tune with the filter, bank and coil, tune held through a noiseless 1 GΩ | × (Kvco/f)²/\|1+G\|² |
+| ldo_osc and bias on vreg | `ldo_noise_vreg`: `.noise` on vreg with bias, both regulators and their loads | × (pushing/f)²/\|1+G\|² |
+| ldo_clk and bias on vclk | `ldo_noise_vclk`: the same deck on vclk | fabric timing × \|S_fab,vclk − H·S_fb,vclk\|² |
+| Reference input of the PFD | `pfd_noise_ref`: `.noise` on the first inverter (refb) with ref at its switching point, over the slew at refb | × N²·\|H\|² |
+| Feedback input of the PFD | `pfd_noise_fb`: the same on fbb | × N²·\|H\|² |
+| Fabric path | `fabbuf_noise` on fabbuf's NMOS gate and `fabdrv_noise` on fabdrv's first stage, each over its slew | added at the fabric clock |
+
+The pump's noise is cyclostationary. The switches pass the source and sink noise to tune only while both are on,
+for the PFD's reset pulse once a reference period, so the on-state density is scaled by that duty.
+
+An edge source is a node held at its switching point. Its noise voltage density over the node's slew rate (from a
+transient with 40 ps input edges through 50 Ω) is a timing-noise density. The edge samples it once a period, so
+the part below half the edge rate keeps its spectrum and the part above folds down flat over 0 to half the rate.
+The DC point holds the stage at its highest gain for the whole of the noise bandwidth, which makes these
+figures upper bounds, the flicker part most of all.
+
+The vreg and vclk densities include the bias cell's vref noise, which reaches both rails through the regulators.
+The two are added in power although they share vref, which understates their sum by at most a factor of √2 in
+amplitude.
+
+The jitter of a source is sqrt(∫S df)/(2π·f_fabric) over 10 kHz to 40 MHz, and the total is the root sum square
+over sources. `rj_ps` is the worse of the two lock cases (155.52 and 156.25 MHz, each band at its lock tune).
+
+## Results
+
+These come from `make budget CORNER=typical` (run folder `build/run/budget-typical`, 24.1 minutes with 2 ngspice
+processes, schematic netlists with the schematic bank, oscillator noise from `menflat/isf.py` at both lock points).
+Every figure is an estimate. The worst case is 155.52 MHz, band 12 at tune 0.664 V (Kvco 249.4 MHz/V, Icp
+393.5 µA), and the 156.25 MHz case (band 11 at 0.610 V) gives 456.0 fs.
+
+| Plan's row | Plan (fs rms) | Estimate, typical (fs rms) | Sources in the estimate |
+|---|---|---|---|
+| Oscillator, outside the loop bandwidth | 100 | 70.3 | oscillator |
+| Pump thermal and flicker | 200 | 271.3 | pump |
+| Filter resistor | 60 | 60.0 | filter |
+| Dividers, PFD and reference path | 150 | 65.3 | reference 57.3, feedback 31.3 |
+| Bias and LDOs | 100 | 332.0 | vclk 331.0, vreg 25.3 |
+| Fabric path | 50 | 107.5 | fabbuf and fabdrv |
+| Total, root sum square (limit 1500) | 310 | 456.3 | |
+
+The per-edge jitters behind the edge rows, over 1 kHz to 100 GHz, are 80.4 fs (refb), 43.6 fs (fbb), 52.5 fs
+(fabdrv's first stage) and 356.7 fs (fabbuf's NMOS gate). The estimate meets the specification's 1.5 ps with room
+to spare, but two rows exceed the plan's.
+
+- vclk dominates. At 10 kHz both rails carry about 600 nV/√Hz, which is the bias cell's vref flicker through the
+  regulators' gain, and the fabric path and the feedback path move by −0.94 and −2.49 ps/mV of vclk (dividers run
+  of the same folder). Inside the loop only their difference of 1.55 ps/mV is left, and the plan's 100 fs assumed
+  that the two would cancel. Filtering vref, or matching the two paths' sensitivity to vclk, would cut this row.
+- The pump's 271 fs comes mostly from its flicker (164 pA/√Hz at 10 kHz against 26 pA/√Hz at 1 MHz, both on)
+  at the PFD's reset duty of 4.2% (a reset pulse of 269 ps from the pfd run of the same folder, times fref).
+
+`doc/phase_noise_typical.png` shows L(f) at the fabric clock by source from the same run.
+
+The model bench (`menflat/model.py`) prints the same lines after `dj_ps`. To stay near 10 minutes it runs the
+oscillator's noise once, at the 156.25 MHz lock point, and uses it for both cases: in the run above the noise
+decks took 41 s and each oscillator run 8.5 to 9.7 minutes. The model bench with the budget has not been run
+under sign-off, so no `model.rj_ps` from the extracted bank exists yet.
+
+SLOWFAST
+
+## What is not covered
+
+The TSPC stages (tspc1 to tspc4) and the CML divider are dynamic or latched, so they have no DC switching point for
+`.noise`, and their edge noise is not in the estimate. fabdrv's second and third stages are left out too, because at
+the DC point the three stages in series would multiply one another's noise. The reference clock's own phase noise
+is outside the IP and is not counted.
+
+## Failures met
+
+- The first fabbuf deck measured its slew over 1.0 to 1.4 ns, before the CML divider had started from its DC state,
+  so the largest slope sat on the window's edge (3.3 V/ns at 1.399 ns). The window was moved to 2.6 to 3.4 ns.
+- Taken on fabbuf's inverter output, the estimate gave 1.17 ps an edge. At 2.5 GHz that node is nearly a sine
+  (5.3 V/ns), and its DC gain multiplies the gate noise far more than the edge does, so the figure was a gross
+  overstatement. The noise is now taken at the NMOS gate, where the CML edge arrives (352 fs an edge at typical).
+- Half of the noise power at the PFD and fabdrv switching points lies below about 1.5 MHz (flicker through the DC
+  gain). Spread as white edge jitter over half the edge rate, it would have moved mostly out of the band, so the
+  timing noise keeps its spectrum below half the edge rate and only what lies above is folded.
