@@ -19,7 +19,6 @@ GRID = np.geomspace(BAND[0], BAND[1], 1201)
 NOISE_START, NOISE_STOP = 1e3, 10e9
 NOISE_POINTS = 20
 EDGE_STOP = 1e11
-SOURCES = ("oscillator", "pump", "filter", "vreg", "vclk", "reference", "feedback", "fabric")
 PLAN_FS = {"oscillator": 100, "pump": 200, "filter": 60, "dividers_pfd_reference": 150, "bias_ldo": 100,
            "fabric": 50}
 
@@ -43,11 +42,11 @@ def phase_variance(frequency, density, tones=()):
     if np.any(np.diff(frequency) <= 0):
         raise BudgetError("the frequency grid must rise")
     inside = (frequency >= BAND[0] * (1 - 1e-9)) & (frequency <= BAND[1] * (1 + 1e-9))
-    if frequency[inside][0] > BAND[0] * 1.001 or frequency[inside][-1] < BAND[1] * 0.999:
+    if np.count_nonzero(inside) < 2 or frequency[inside][0] > BAND[0] * 1.001 or frequency[inside][-1] < BAND[1] * 0.999:
         raise BudgetError("the density does not span 10 kHz to 40 MHz")
     variance = float(np.trapezoid(density[inside], frequency[inside]))
 
-    # A tone of L dBc in one sideband is a phase modulation of 2·10^(L/10) rad^2 rms.
+    # A tone of L dBc in one sideband adds 2·10^(L/10) rad^2 of phase variance.
     for offset, level in tones:
         if BAND[0] <= offset <= BAND[1]:
             variance += 2 * 10 ** (level / 10)
@@ -584,8 +583,9 @@ def main():
     else:
         for line in report(result):
             print(line)
-        print("  plan's rows (fs rms): "
-              + ", ".join(f"{name} {value:.1f}" for name, value in plan_rows(result["by_source_fs"]).items()))
+        print("  plan's rows (fs rms, estimate against plan): "
+              + ", ".join(f"{name} {value:.1f} against {PLAN_FS[name]}"
+                          for name, value in plan_rows(result["by_source_fs"]).items()))
     for name, timing in result["noise"]["edges"].items():
         print(f"  {name} edge: {edge_sigma(timing) * 1e15:.1f} fs rms per edge over 1 kHz to 100 GHz")
 

@@ -234,3 +234,20 @@ def test_edge_timing_is_noise_over_slew():
     assert budget.edge_sigma(timing) == pytest.approx(1e-13)
     with pytest.raises(budget.BudgetError):
         budget.edge_timing((frequency, np.full_like(frequency, 1e-16)), 0.0)
+
+
+# Report
+def test_plan_rows_add_in_power():
+    by_source = {"oscillator": 1.0, "pump": 2.0, "filter": 0.0, "vreg": 3.0, "vclk": 4.0, "reference": 6.0,
+                 "feedback": 8.0, "fabric": 0.0}
+    rows = budget.plan_rows(by_source)
+    assert rows["bias_ldo"] == pytest.approx(5.0)
+    assert rows["dividers_pfd_reference"] == pytest.approx(10.0)
+
+
+def test_report_prints_the_figure_as_an_estimate():
+    result = {"rj_ps": 0.4563, "case": "worst", "fabric_hz": 1.25e9, "by_source_fs": {"pump": 271.3},
+              "cases": [("worst", 0.4563)]}
+    lines = budget.report(result)
+    assert "estimate" in lines[0]
+    assert lines[1] == "rj_ps = 0.4563"
