@@ -420,7 +420,8 @@ def main():
             print(line, flush=True)
     except budget.MissingOscillator as error:
         print(f"rj_ps not printed: {error}")
-    except (spice.SimulationError, fit.FitError, budget.BudgetError) as error:
+    except Exception as error:
+        # The oscillator's runs raise their own errors too; any of them fails the bench at its end.
         failures.append(f"random jitter not estimated: {error}")
 
     try:
