@@ -80,7 +80,27 @@ oscillator's noise once, at the 156.25 MHz lock point, and uses it for both case
 decks took 41 s and each oscillator run 8.5 to 9.7 minutes. The model bench with the budget has not been run
 under sign-off, so no `model.rj_ps` from the extracted bank exists yet.
 
-SLOWFAST
+### Slow and fast
+
+These come from `python3 -m menflat.budget --out build/run/budget-CORNER --workers 1 --shared-oscillator` at each
+corner (the stand-alone budget with one ngspice process and the oscillator's noise run once, at the 156.25 MHz lock
+point, schematic netlists with the schematic bank), 19.9 minutes at slow and 20.4 at fast, the two side by side.
+
+| Source (fs rms, estimate) | Typical | Slow | Fast |
+|---|---|---|---|
+| Oscillator | 70.3 | 78.1 | 60.8 |
+| Pump | 271.3 | 364.2 | 206.7 |
+| Filter resistor | 60.0 | 79.5 | 46.9 |
+| vreg (ldo_osc and bias) | 25.3 | 13.6 | 45.4 |
+| vclk (ldo_clk and bias) | 331.0 | 474.1 | 220.7 |
+| Reference input | 57.3 | 98.8 | 37.3 |
+| Feedback input | 31.3 | 48.4 | 24.7 |
+| Fabric path | 107.5 | 195.9 | 83.3 |
+| Total, worst lock case | 456.3 | 648.5 | 329.1 |
+| Worst lock case | 155.52 MHz, band 12 | 155.52 MHz, band 13 | 155.52 MHz, band 9 |
+
+The slow corner is the worst, at 0.65 ps against the specification's 1.5 ps. The vclk paths there move by −1.10
+(fabric) and −2.96 ps/mV (feedback), and fabbuf's gate gives 661 fs an edge.
 
 ## What is not covered
 
