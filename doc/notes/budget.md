@@ -109,6 +109,14 @@ The TSPC stages (tspc1 to tspc4) and the CML divider are dynamic or latched, so 
 the DC point the three stages in series would multiply one another's noise. The reference clock's own phase noise
 is outside the IP and is not counted.
 
+One hand run at typical gives the size of the TSPC term. ngspice joins a top-level node named `xt.x` to the
+internal node x of instance `xt`, so a source there held x at the switching point of the xn inverter (0.517 V with
+vclk at 1.0 V). The noise at xn over its slew in a dividing transient (13.9 V/ns) gave 152 fs an edge, or 127 fs
+in band sampled at the reference rate and 113 fs at the fabric rate. Counted once for each of tspc2 to tspc4 on the
+feedback edge and for tspc1 on the fabric edge, it would add about 220 and 113 fs, which would take the typical total
+from 0.46 to about 0.52 ps. This run is not part of `menflat/budget.py`, and the noise of the dynamic stage ahead of
+x is still left out.
+
 ## Failures met
 
 - The first fabbuf deck measured its slew over 1.0 to 1.4 ns, before the CML divider had started from its DC state,
