@@ -48,7 +48,7 @@ over sources. `rj_ps` is the worse of the two lock cases (155.52 and 156.25 MHz,
 ## Results
 
 These come from `make budget CORNER=typical` (run folder `build/run/budget-typical`, 24.1 minutes with 2 ngspice
-processes, schematic netlists with the schematic bank, oscillator noise from `menflat/isf.py` at both lock points).
+processes, schematic netlists with the schematic bank, oscillator noise from `menflat/isf.py` at both lock points), with the budget of commit 05c5042 and `menflat/isf.py` of commit 69a5b2d.
 Every figure is an estimate. The worst case is 155.52 MHz, band 12 at tune 0.664 V (Kvco 249.4 MHz/V, Icp
 393.5 µA), and the 156.25 MHz case (band 11 at 0.610 V) gives 456.0 fs.
 
@@ -84,7 +84,7 @@ under sign-off, so no `model.rj_ps` from the extracted bank exists yet.
 
 These come from `python3 -m menflat.budget --out build/run/budget-CORNER --workers 1 --shared-oscillator` at each
 corner (the stand-alone budget with one ngspice process and the oscillator's noise run once, at the 156.25 MHz lock
-point, schematic netlists with the schematic bank), 19.9 minutes at slow and 20.4 at fast, the two side by side.
+point, schematic netlists with the schematic bank, budget of commit c4e2898), 19.9 minutes at slow and 20.4 at fast, the two side by side.
 
 | Source (fs rms, estimate) | Typical | Slow | Fast |
 |---|---|---|---|
