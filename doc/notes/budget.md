@@ -123,7 +123,8 @@ x is still left out.
   so the largest slope sat on the window's edge (3.3 V/ns at 1.399 ns). The window was moved to 2.6 to 3.4 ns.
 - Taken on fabbuf's inverter output, the estimate gave 1.17 ps an edge. At 2.5 GHz that node is nearly a sine
   (5.3 V/ns), and its DC gain multiplies the gate noise far more than the edge does, so the figure was a gross
-  overstatement. The noise is now taken at the NMOS gate, where the CML edge arrives (352 fs an edge at typical).
+  overstatement. The noise is now taken at the NMOS gate, where the CML edge arrives (356.7 fs an edge at typical,
+  section Results).
 - Half of the noise power at the PFD and fabdrv switching points lies below about 1.5 MHz (flicker through the DC
   gain). Spread as white edge jitter over half the edge rate, it would have moved mostly out of the band, so the
   timing noise keeps its spectrum below half the edge rate and only what lies above is folded.
