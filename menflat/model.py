@@ -412,6 +412,18 @@ def main():
     print(f"  worst at {frequency / 1e6:.2f} MHz ripple, {case['case']}: "
           + ", ".join(f"{name} {value * 1e12:.3f} ps" for name, value in terms.items()))
 
+    # Random jitter, estimated from .noise and impulse sensitivity
+    # Run the oscillator's noise once, at the 156.25 MHz lock point: each run takes about 9 minutes.
+    from menflat import budget
+    try:
+        for line in budget.report(budget.estimate(folder, fits, lock_cases, arguments.workers, shared_oscillator=True)):
+            print(line, flush=True)
+    except budget.MissingOscillator as error:
+        print(f"rj_ps not printed: {error}")
+    except Exception as error:
+        # The oscillator's runs raise their own errors too; any of them fails the bench at its end.
+        failures.append(f"random jitter not estimated: {error}")
+
     try:
         trim = lock_cases[0]["trim"]
         for name, value in time_figures(params_path, folder, trim).items():
