@@ -1,8 +1,9 @@
 # Closed loop
 
 The loop bench (`menflat/loop.py`, bench `loop`) first sweeps the tank with its regulators and divider chain at the
-corner, picks the band whose 0.6 V frequency is nearest 5.000 GHz and interpolates the tune that gives 5.000 GHz on
-it. It then closes the loop at 156.25 MHz in one of two forms:
+corner, picks the band whose 0.6 V frequency is nearest the target and interpolates the tune that gives the target on
+it. It then closes the loop at both references side by side, 155.52 MHz (4.977 GHz) and 156.25 MHz (5.000 GHz), one
+Python process each with its own run folder (`ref155.52`, `ref156.25`), in one of two forms:
 
 | Corner | Form | Runs | Figures |
 |---|---|---|---|
@@ -11,8 +12,12 @@ it. It then closes the loop at 156.25 MHz in one of two forms:
 | slow, fast | two-run | settling run, 120 cycles on the oscillator stand-in | `lock_error_pct` |
 | | | transistor run, 13 cycles, every leaf on transistors, with its twin | `count_error`, `correction_sign`, `power_mw`, `model_error_pct` |
 
-The whole form stays at typical because `lock_typical` is a row on transistors. `--form` overrides the choice when
-you run the bench by hand. The bench prints a line before each group of figures that names its run and gives its
+The whole form stays at typical and 156.25 MHz because `lock_typical` is a row on transistors. At 155.52 MHz the
+bench takes the two-run form at every corner, so that a second whole run does not double CI's longest bench.
+Each figure printed is the worse of the two references, with a line under it that names the reference and the run;
+the figures of each reference are printed above as `[155.52 MHz] name: value`. A figure that one reference did not
+give is not printed. `--reference HZ` runs one reference alone and `--form` overrides the choice when you run the
+bench by hand. The bench prints a line before each group of figures that names its run and gives its
 wall time, and prints `settling_wall_minutes`, `transistor_wall_minutes` or `whole_wall_minutes`.
 
 Every run drives the reference through 50 Ω with 50 ps edges, loads the fabric output with a 200 fF cap_cmim and
@@ -106,6 +111,21 @@ settling run that fails draws no plot. The plot in the repository comes from `ma
 (`build/run/loop-fast`, schematic with the behavioural oscillator and dividers in the settling run): band 5 at
 0.661 V, lock_error_pct 0.351 from 1330 ps, and over the 40 transistor cycles count_error 0, correction_sign 1,
 power_mw 15.79 and model_error_pct 8.114, in 2.0 minutes of settling and 10.0 minutes for both transistor runs.
+
+## Both references
+
+From `signoff sim signoff/menflat.toml loop --corner typical` on the extracted bank (run folder
+`build/signoff/menflat.sim.loop/spec/loop/typical`), 55 minutes in all, with other benches running beside it:
+
+| Reference | Form | Band, preset tune | Figures | Wall time |
+|---|---|---|---|---|
+| 156.25 MHz | whole run | 8, 0.599 V | lock_error_pct 0.429 from 1670 ps, count_error 0, correction_sign 1, power_mw 13.21 | 49.3 min |
+| 156.25 MHz | step runs beside it | 8, 0.599 V | model_error_pct 10.01 | 10.6 min |
+| 155.52 MHz | settling run | 9, 0.599 V | lock_error_pct 1.022 from 909 ps (final error 9.3 ps) | 2.9 min |
+| 155.52 MHz | transistor run and twin | 9, 0.599 V | count_error 0, correction_sign 1, power_mw 13.19, model_error_pct 9.909 | 10.8 min |
+
+The bench printed lock_error_pct 1.022 (155.52 MHz, settling run), power_mw 13.21 and model_error_pct 10.01
+(156.25 MHz). At 155.52 MHz the stand-in's divider delay was 6363 ps.
 
 ## Results
 
