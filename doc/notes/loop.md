@@ -121,8 +121,8 @@ From `signoff sim signoff/menflat.toml loop --corner typical` on the extracted b
 |---|---|---|---|---|
 | 156.25 MHz | whole run | 8, 0.599 V | lock_error_pct 0.429 from 1670 ps, count_error 0, correction_sign 1, power_mw 13.21 | 49.3 min |
 | 156.25 MHz | step runs beside it | 8, 0.599 V | model_error_pct 10.01 | 10.6 min |
-| 155.52 MHz | settling run | 9, 0.599 V | lock_error_pct 1.022 from 909 ps (final error 9.3 ps) | 2.9 min |
-| 155.52 MHz | transistor run and twin | 9, 0.599 V | count_error 0, correction_sign 1, power_mw 13.19, model_error_pct 9.909 | 10.8 min |
+| 155.52 MHz | settling run | 9, 0.601 V | lock_error_pct 1.022 from 909 ps (final error 9.3 ps) | 2.9 min |
+| 155.52 MHz | transistor run and twin | 9, 0.601 V | count_error 0, correction_sign 1, power_mw 13.19, model_error_pct 9.909 | 10.8 min |
 
 The bench printed lock_error_pct 1.022 (155.52 MHz, settling run), power_mw 13.21 and model_error_pct 10.01
 (156.25 MHz). At 155.52 MHz the stand-in's divider delay was 6363 ps.
