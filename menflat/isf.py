@@ -1,0 +1,474 @@
+"""Oscillator phase noise from its impulse sensitivity function"""
+
+import argparse
+import math
+import os
+import re
+import sys
+import time as clock
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from menflat import measure, spice, tank
+
+BOLTZMANN = 1.380649e-23
+COIL_HENRY = 1.0e-9
+STEPS_PER_CYCLE = 200
+START = 6e-9
+SETTLE_CYCLES = 10
+KICKS = 32
+KICK_STRIDE = 13
+KICK_SHARE = 0.004
+KICK_RAMP = 1e-12
+AVERAGE_CROSSINGS = 6
+NOISE_PHASES = 16
+FLICKER_LOW, FLICKER_HIGH = 1e3, 1e4
+HARMONICS = 6
+OFFSETS = (1e5, 1e6, 1e7)
+GROUPS = [("tank", r"xcoil\."), ("pair", r"xvco\.xm[12]$"), ("tail", r"xvco\."), ("bank", r"xbank\."),
+          ("divider", r"x(cmldiv|fabbuf)\."), ("bias", r"xbias\.")]
+# Keep the regulators and the bench's drive resistors apart. A held tank node shorts the path by which supply
+# noise reaches the phase (pushing), and the tune and band drivers stand in for the filter and the logic.
+OUTSIDE = [("regulator", r"xldo_"), ("bench", r"(r(tune|band\d|noisein)|xicp_load)$")]
+
+# Oscillator with both regulators and the first divider, as in the model's tank fit
+TRANSIENT = tank.TANK_HEAD + """xldo_osc vdd en vref ildo_osc vreg 0 ldo
+xldo_clk vdd en vref ildo_clk vclk 0 ldo
+""" + tank.TANK_CORE + """xdiv2load div2 0 cparasitic C=5f
+xicp_load icp icp 0 0 sg13_lv_nmos w=2u l=1u
+""" + tank.KICK + """* ISF kicks into outp; the twin run keeps the same breakpoints with zero current.
+iisf 0 outp pwl({kick_pwl})
+.option method=trap rshunt=1e9
+.control
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn)
+tran {step} {stop} 0 {step}
+wrdata {table} v(outp) v(outn)
+quit
+.endc
+"""
+
+# Held tank nodes: the currents into the hold sources are the device noise into each tank node.
+HOLD = """vholdp holdp {reference} dc {volts_p}
+vsensep holdp outp 0
+vholdn holdn {reference} dc {volts_n}
+vsensen holdn outn 0
+hdiffp sd sdmid vsensep 0.5
+hdiffn sdmid 0 vsensen -0.5
+hcommp sc scmid vsensep 0.5
+hcommn scmid 0 vsensen 0.5
+vnoisein nin 0 dc 0 ac 1
+rnoisein nin 0 1e3 noisy=0
+"""
+# The coil is dropped at the cycle's points: it would short two held nodes at different levels. Its own
+# noise comes from the coil deck, held at vreg, since it is a linear and stationary source.
+POINTS = tank.TANK_HEAD + """xldo_osc vdd en vref ildo_osc vreg 0 ldo
+xldo_clk vdd en vref ildo_clk vclk 0 ldo
+""" + tank.TANK_CORE.replace("xcoil outp outn vreg coil\n", "") + """xdiv2load div2 0 cparasitic C=5f
+xicp_load icp icp 0 0 sg13_lv_nmos w=2u l=1u
+""" + HOLD + """.option rshunt=1e9
+.control
+set filetype=ascii
+{points}
+quit
+.endc
+"""
+COIL = tank.TANK_HEAD + """xldo_osc vdd en vref ildo_osc vreg 0 ldo
+xldo_clk vdd en vref ildo_clk vclk 0 ldo
+""" + tank.TANK_CORE + """xdiv2load div2 0 cparasitic C=5f
+xicp_load icp icp 0 0 sg13_lv_nmos w=2u l=1u
+""" + HOLD + """.option rshunt=1e9
+.control
+set filetype=ascii
+{points}
+quit
+.endc
+"""
+NOISE_POINT = """alter vholdp dc = {volts_p:.6f}
+alter vholdn dc = {volts_n:.6f}
+noise v({output}) vnoisein dec 1 {low:g} {high:g} 1
+setplot noise{low_plot}
+write {name}_low.raw
+noise v({output}) vnoisein lin 1 {carrier:.6g} {carrier:.6g} 1
+setplot noise{carrier_plot}
+write {name}_carrier.raw
+"""
+
+
+class IsfError(ValueError):
+    pass
+
+
+def kick_pwl(times, charge):
+    """Trapezoid current pulses of the given charge centred on each time, 1 ps ramps and 1 ps flat."""
+    peak = charge / (2 * KICK_RAMP)
+    pairs = [(0.0, 0.0)]
+    for centre in times:
+        begin = centre - 1.5 * KICK_RAMP
+        pairs += [(begin, 0.0), (begin + KICK_RAMP, peak), (begin + 2 * KICK_RAMP, peak), (begin + 3 * KICK_RAMP, 0.0)]
+    return " ".join(f"{time:.6e} {amps:.6e}" for time, amps in pairs)
+
+
+def kick_times(first_edge, period, kicks=KICKS, stride=KICK_STRIDE, settle=SETTLE_CYCLES):
+    """Kick centres that step the phase by stride/kicks of a cycle, settle cycles apart."""
+    return np.array([first_edge + period * (index * settle + (index * stride % kicks) / kicks + 0.5 / kicks)
+                     for index in range(kicks)])
+
+
+def edges(time, plus, minus):
+    """Rising and falling zero crossings of the differential voltage, in time order."""
+    differential = np.asarray(plus) - np.asarray(minus)
+    both = np.concatenate([measure.crossings(time, differential, 0.0, "rise"),
+                           measure.crossings(time, differential, 0.0, "fall")])
+    return np.sort(both)
+
+
+def phase_shifts(reference, kicked, times, period, count=AVERAGE_CROSSINGS):
+    """Phase shift in rad of each kick, positive for an advance, from the crossing times of the kicked run
+    against its unkicked twin, averaged over the last count crossings before the kick and before the next one."""
+    reference, kicked = np.asarray(reference, float), np.asarray(kicked, float)
+    if len(reference) < 2 * count or len(kicked) < 2 * count:
+        raise IsfError("too few crossings for a phase shift")
+    # Pair each kicked crossing with the nearest reference crossing, which must lie within a quarter cycle.
+    index = np.clip(np.searchsorted(reference, kicked), 1, len(reference) - 1)
+    nearer = np.where(np.abs(kicked - reference[index - 1]) < np.abs(kicked - reference[index]), index - 1, index)
+    delay = kicked - reference[nearer]
+    if np.any(np.abs(delay) > period / 4):
+        raise IsfError(f"a kicked crossing is {np.max(np.abs(delay)) * 1e12:.1f} ps from its twin, over a quarter cycle")
+    stops = list(times[1:]) + [kicked[-1] + 1e-15]
+    shifts = []
+    for kick, stop in zip(times, stops):
+        before = delay[kicked < kick][-count:]
+        after = delay[kicked < stop][-count:]
+        if len(before) < count or np.count_nonzero((kicked > kick) & (kicked < stop)) < 2 * count:
+            raise IsfError(f"kick at {kick * 1e9:.3f} ns has too few crossings around it")
+        shifts.append(-2 * math.pi * (after.mean() - before.mean()) / period)
+    return np.array(shifts)
+
+
+def kick_phases(reference_rises, times):
+    """Phase in rad of each kick, from 0 at the rising crossing of outp - outn before it."""
+    reference_rises = np.asarray(reference_rises, float)
+    phases = []
+    for kick in times:
+        index = np.searchsorted(reference_rises, kick) - 1
+        if index < 0 or index + 1 >= len(reference_rises):
+            raise IsfError(f"kick at {kick * 1e9:.3f} ns has no cycle around it")
+        low, high = reference_rises[index], reference_rises[index + 1]
+        phases.append(2 * math.pi * (kick - low) / (high - low))
+    return np.array(phases)
+
+
+def isf(shifts, charge, qmax):
+    """Gamma at each kick: 2 pi times the shift in cycles (the shift in rad), times qmax over the kick's charge."""
+    if charge <= 0 or qmax <= 0:
+        raise IsfError("a kick's charge and qmax must be positive")
+    return np.asarray(shifts, float) * qmax / charge
+
+
+def fourier(phases, values, harmonics=HARMONICS):
+    """Least-squares coefficients (a0, a1, b1, a2, b2, ...) of a periodic function sampled at phases."""
+    phases, values = np.asarray(phases, float), np.asarray(values, float)
+    if len(phases) != len(values) or len(phases) < 2 * harmonics + 2:
+        raise IsfError(f"{len(phases)} samples are too few for {harmonics} harmonics")
+    columns = [np.ones_like(phases)]
+    for order in range(1, harmonics + 1):
+        columns += [np.cos(order * phases), np.sin(order * phases)]
+    return np.linalg.lstsq(np.array(columns).T, values, rcond=None)[0]
+
+
+def series(coefficients, phases):
+    phases = np.asarray(phases, float)
+    total = np.full_like(phases, coefficients[0])
+    for order in range(1, (len(coefficients) - 1) // 2 + 1):
+        total += coefficients[2 * order - 1] * np.cos(order * phases) + coefficients[2 * order] * np.sin(order * phases)
+    return total
+
+
+def rms_and_dc(coefficients):
+    """Gamma_rms and Gamma_dc of a Fourier series, by Parseval."""
+    dc = coefficients[0]
+    return math.sqrt(dc ** 2 + 0.5 * float(np.sum(np.square(coefficients[1:])))), dc
+
+
+def phase_noise(sensitivity_d, sensitivity_c, white_d, white_c, flicker_d, flicker_c):
+    """White and flicker coefficients of one uncorrelated source, S_phi(f) = white / f**2 + flicker / f**3.
+
+    sensitivity_d and sensitivity_c are h_p - h_n and h_p + h_n at the cycle's sample phases, where h = Gamma / qmax
+    is the phase shift per coulomb injected into one tank node. white_* are the one-sided densities (A^2/Hz) of the
+    source's differential current (i_p - i_n) / 2 and common-mode current (i_p + i_n) / 2 into the tank nodes at
+    each phase, and flicker_* the coefficients K of their K / f parts. The excess phase is
+    phi(t) = integral of h_d i_d + h_c i_c, so with a cyclostationary white source its one-sided density is
+
+        S_phi(f) = (mean(h_d^2 S_d) + mean(h_c^2 S_c)) / (2 pi f)^2
+
+    For a stationary source this is Gamma_rms^2 (i_n^2 / df) / (qmax^2 (2 pi f)^2), twice the L(f) of Hajimiri and
+    Lee. A flicker current modulated by the cycle reaches the phase through the mean of h times its modulation,
+    mean(h_d sqrt(K_d)) and mean(h_c sqrt(K_c)), which is Gamma_dc for a stationary source. A modulation that keeps
+    one sign over the cycle is assumed, since a density carries no sign."""
+    arrays = [np.asarray(value, float) for value in (sensitivity_d, sensitivity_c, white_d, white_c, flicker_d, flicker_c)]
+    if len({len(value) for value in arrays}) != 1 or not len(arrays[0]):
+        raise IsfError("sensitivities and densities need one value each at every phase")
+    if any(np.any(value < 0) for value in arrays[2:]) or not all(np.all(np.isfinite(value)) for value in arrays):
+        raise IsfError("densities must be finite and not negative")
+    h_d, h_c, s_d, s_c, k_d, k_c = arrays
+    white = (np.mean(h_d ** 2 * s_d) + np.mean(h_c ** 2 * s_c)) / (2 * math.pi) ** 2
+    flicker = (np.mean(h_d * np.sqrt(k_d)) ** 2 + np.mean(h_c * np.sqrt(k_c)) ** 2) / (2 * math.pi) ** 2
+    return float(white), float(flicker)
+
+
+def flicker_fit(low, high, f_low=FLICKER_LOW, f_high=FLICKER_HIGH):
+    """K of S(f) = W + K / f from densities at two frequencies; a rise with frequency gives zero."""
+    return max(0.0, (low - high) / (1 / f_low - 1 / f_high))
+
+
+def leeson(offset, carrier, quality, power, factor=1.0, temperature=300.0):
+    """Leeson's L(f) in dBc/Hz for a tank of the given Q and signal power, without its flicker corner."""
+    return 10 * math.log10(2 * factor * BOLTZMANN * temperature / power * (carrier / (2 * quality * offset)) ** 2)
+
+
+def read_raw(path):
+    """Vectors of an ascii ngspice raw file, real values only."""
+    path = Path(path)
+    if not path.exists():
+        raise IsfError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [re.sub(r"^v\((.*)\)$", r"\1", lines[start + index].split()[1]) for index in range(count)]
+        begin = lines.index("Values:") + 1
+        words = " ".join(lines[begin:]).split()
+        numbers = [float(word) for index, word in enumerate(words) if index % (count + 1)]
+    except (StopIteration, ValueError, IndexError) as error:
+        raise IsfError(f"{path} is not an ascii raw file: {error}") from None
+    if len(numbers) != count * points:
+        raise IsfError(f"{path} holds {len(numbers)} values, not {count * points}")
+    values = np.array(numbers).reshape(points, count)
+    return {name: values[:, index] for index, name in enumerate(names)}
+
+
+def device_densities(vectors):
+    """One-sided current density (A^2/Hz) of each device, by its instance path, from a noise plot's vectors.
+
+    ngspice names each device's total onoise_NAME, in V/sqrt(Hz) of the sensing H sources and so in A/sqrt(Hz),
+    and its parts onoise_NAME_PART. A device inside a subcircuit may carry a model prefix (n.xvco.xm1) and its
+    model's instance (.nsg13_lv_nmos), both dropped here."""
+    names = [name[len("onoise_"):] for name in vectors if name.startswith("onoise_") and name != "onoise_spectrum"]
+    totals = {}
+    for name in names:
+        if any(other != name and name.startswith(other + "_") for other in names):
+            continue
+        path = re.sub(r"\.[a-z]sg13_\w+$", "", name)
+        path = re.sub(r"^[a-z]\.(?=x)", "", path)
+        totals[path] = totals.get(path, 0.0) + np.square(vectors["onoise_" + name])
+    if not totals:
+        raise IsfError("the noise plot holds no device contributions")
+    return totals
+
+
+def group(path):
+    for name, pattern in GROUPS + OUTSIDE:
+        if re.match(pattern, path):
+            return name
+    raise IsfError(f"device {path} is in no noise group")
+
+
+def run_transient(folder, name, code, tune, stop, step, times=(), charge=0.0):
+    """outp and outn of one transient, kicked at times with the given charge."""
+    table = Path(folder) / f"{name}.txt"
+    body = TRANSIENT.format(bands=tank.band_sources(code), tune_pwl=f"0 {tune:g}", kick_pwl=kick_pwl(times, charge),
+                            step=f"{step:.4g}", stop=f"{stop:.6g}", table=table.name)
+    started = clock.time()
+    spice.run(spice.deck(f"menflat isf: {name}, band code {code}, tune {tune:g} V", body), folder, name)
+    data = measure.read_table(table, ["v(outp)", "v(outn)"], until=stop)
+    print(f"{name}: {stop * 1e9:.1f} ns in {clock.time() - started:.0f} s", flush=True)
+    return data
+
+
+def hold_points(data, rises, count=NOISE_PHASES):
+    """outp and outn at count phases of the last whole cycle of a run."""
+    low, high = rises[-2], rises[-1]
+    phases = 2 * math.pi * np.arange(count) / count
+    instants = low + (high - low) * phases / (2 * math.pi)
+    return phases, np.interp(instants, data["time"], data["v(outp)"]), np.interp(instants, data["time"], data["v(outn)"])
+
+
+def noise_run(folder, name, template, code, tune, carrier, points, reference="0"):
+    """Per-device differential and common-mode densities at each held point: {output: [({path: (low, high, carrier)})]}."""
+    blocks = []
+    for index, (volts_p, volts_n) in enumerate(points):
+        for output in ("sd", "sc"):
+            # Plots are numbered on through the deck: a sweep makes a spectrum and its integral, one frequency
+            # a spectrum alone.
+            plot = 3 * len(blocks) + 1
+            blocks.append(NOISE_POINT.format(volts_p=volts_p, volts_n=volts_n, output=output, low=FLICKER_LOW,
+                                             low_plot=plot, carrier_plot=plot + 2,
+                                             high=FLICKER_HIGH, carrier=carrier, name=f"{name}_{index:02d}_{output}"))
+    first_p, first_n = points[0]
+    body = template.format(bands=tank.band_sources(code), tune_pwl=f"0 {tune:g}", points="".join(blocks),
+                           reference=reference, volts_p=f"{first_p:.6f}", volts_n=f"{first_n:.6f}")
+    started = clock.time()
+    for old in Path(folder).glob(f"{name}_*.raw"):
+        old.unlink()
+    spice.run(spice.deck(f"menflat isf: {name}, band code {code}, tune {tune:g} V", body), folder, name)
+    result = {"sd": [], "sc": []}
+    for index in range(len(points)):
+        for output in ("sd", "sc"):
+            low = read_raw(Path(folder) / f"{name}_{index:02d}_{output}_low.raw")
+            high = read_raw(Path(folder) / f"{name}_{index:02d}_{output}_carrier.raw")
+            if "frequency" not in low or "frequency" not in high:
+                raise IsfError(f"{name}: a written noise plot is not a spectrum")
+            frequencies = low["frequency"]
+            at_low = int(np.argmin(np.abs(frequencies - FLICKER_LOW)))
+            at_high = int(np.argmin(np.abs(frequencies - FLICKER_HIGH)))
+            if abs(frequencies[at_low] / FLICKER_LOW - 1) > 1e-6 or abs(frequencies[at_high] / FLICKER_HIGH - 1) > 1e-6:
+                raise IsfError(f"{name}: the noise sweep misses {FLICKER_LOW:g} or {FLICKER_HIGH:g} Hz")
+            slow, fast = device_densities(low), device_densities(high)
+            result[output].append({path: (slow[path][at_low], slow[path][at_high], fast[path][0]) for path in slow})
+    print(f"{name}: {len(points)} held points in {clock.time() - started:.0f} s", flush=True)
+    return result
+
+
+def oscillator_noise(folder, code, tune, workers=2):
+    """Free-running phase noise of the oscillator at the corner spice.corner() names, an estimate from simulated
+    sensitivities and device noise (ngspice has no periodic noise analysis).
+
+    Returns the carrier, the ISF of outp (Gamma_rms, Gamma_dc, qmax in C) and, for each noise source group,
+    (white, flicker) with S_phi(f) = white / f**2 + flicker / f**3 in rad^2/Hz, one-sided."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    started = clock.time()
+    settings = spice.corner()
+
+    # Find the period and the swing
+    warm = run_transient(folder, "isf_warm", code, tune, START + 2e-9, 2e-12)
+    rises = measure.crossings(warm["time"], warm["v(outp)"] - warm["v(outn)"], 0.0)
+    rises = rises[rises > START - 2e-9]
+    if len(rises) < 5:
+        raise IsfError("the oscillator did not start")
+    period = float(np.mean(np.diff(rises)))
+    carrier = 1 / period
+    window = warm["time"] > START - 2e-9
+    swing = 0.5 * float(np.ptp(warm["v(outp)"][window]))
+    capacitance = 2 / ((2 * math.pi * carrier) ** 2 * COIL_HENRY)
+    qmax = capacitance * swing
+    charge = KICK_SHARE * qmax
+
+    # Kick the tank, beside its unkicked twin, then at twice the charge for linearity
+    times = kick_times(START, period)
+    stop = float(times[-1] + SETTLE_CYCLES * period)
+    step = period / STEPS_PER_CYCLE
+    runs = [("isf_twin", 0.0), ("isf_kick", charge), ("isf_kick2", 2 * charge)]
+    with ThreadPoolExecutor(workers) as pool:
+        transients = list(pool.map(lambda run: run_transient(folder, run[0], code, tune, stop, step, times, run[1]), runs[:2]))
+        linear = pool.submit(run_transient, folder, *runs[2][:1], code, tune, stop, step, times, runs[2][1])
+        twin = transients[0]
+        twin_rises = measure.crossings(twin["time"], twin["v(outp)"] - twin["v(outn)"], 0.0)
+        phases_held, volts_p, volts_n = hold_points(twin, twin_rises)
+        mean_level = 0.5 * (float(np.mean(volts_p)) + float(np.mean(volts_n)))
+        # Run the held points and the coil one after the other, beside the linearity run.
+        held = pool.submit(lambda: (noise_run(folder, "isf_points", POINTS, code, tune, carrier, list(zip(volts_p, volts_n))),
+                                    noise_run(folder, "isf_coil", COIL, code, tune, carrier, [(0.0, 0.0)], reference="vreg")))
+        (points, coil_run), doubled = held.result(), linear.result()
+
+    reference = edges(twin["time"], twin["v(outp)"], twin["v(outn)"])
+    shifts = phase_shifts(reference, edges(transients[1]["time"], transients[1]["v(outp)"], transients[1]["v(outn)"]),
+                          times, period)
+    shifts2 = phase_shifts(reference, edges(doubled["time"], doubled["v(outp)"], doubled["v(outn)"]), times, period)
+    phases = kick_phases(twin_rises, times)
+    gamma = isf(shifts, charge, qmax)
+    gamma2 = isf(shifts2, 2 * charge, qmax)
+    coefficients = fourier(phases, gamma)
+    gamma_rms, gamma_dc = rms_and_dc(coefficients)
+    linearity = float(np.max(np.abs(gamma2 - gamma)) / np.max(np.abs(gamma)))
+    fit_residual = float(np.sqrt(np.mean((series(coefficients, phases) - gamma) ** 2)) / gamma_rms)
+
+    # Weight each device's noise with the ISF of both nodes over the cycle
+    h_p = series(coefficients, phases_held) / qmax
+    h_n = series(coefficients, phases_held + math.pi) / qmax
+    h_d, h_c = h_p - h_n, h_p + h_n
+    sources, outside = {}, {}
+    paths = set(points["sd"][0]) | set(coil_run["sd"][0])
+    for path in sorted(paths):
+        name = group(path)
+        if name == "tank":
+            table = {output: [coil_run[output][0][path]] * len(phases_held) for output in ("sd", "sc")}
+        elif path in points["sd"][0]:
+            table = {output: [entry[path] for entry in points[output]] for output in ("sd", "sc")}
+        else:
+            continue
+        white_d = [value[2] for value in table["sd"]]
+        white_c = [value[2] for value in table["sc"]]
+        flicker_d = [flicker_fit(value[0], value[1]) for value in table["sd"]]
+        flicker_c = [flicker_fit(value[0], value[1]) for value in table["sc"]]
+        white, flicker = phase_noise(h_d, h_c, white_d, white_c, flicker_d, flicker_c)
+        target = outside if name in dict(OUTSIDE) else sources
+        total = target.setdefault(name, [0.0, 0.0])
+        total[0] += white
+        total[1] += flicker
+    sources = {name: tuple(value) for name, value in sources.items()}
+    outside = {name: tuple(value) for name, value in outside.items()}
+
+    # Compare with Leeson for the coil's Q at the swing
+    quality = float(settings.get("params", {}).get("coil_q", 11))
+    resistance = quality * 2 * math.pi * carrier * COIL_HENRY
+    power = (2 * swing) ** 2 / (2 * resistance)
+    temperature = 273.15 + float(settings["temp"])
+    leeson_dbc = {offset: leeson(offset, carrier, quality, power, temperature=temperature) for offset in OFFSETS}
+    return {"carrier_hz": carrier, "sources": sources, "isf_rms": gamma_rms, "isf_dc": gamma_dc, "qmax_c": qmax,
+            "outside": outside, "corner": settings["name"], "netlists": spice.netlist_source(),
+            "swing_v": swing, "kick_c": charge, "kicks": len(times), "isf_phases": phases, "isf": gamma,
+            "isf_linearity": linearity, "isf_fit_residual": fit_residual, "tank_q": quality, "tank_power_w": power,
+            "leeson_dbc": leeson_dbc, "wall_s": clock.time() - started}
+
+
+def dbc(sources, offset):
+    """L(f) in dBc/Hz, half the one-sided phase density, summed over sources."""
+    total = sum(white / offset ** 2 + flicker / offset ** 3 for white, flicker in sources.values())
+    return 10 * math.log10(total / 2)
+
+
+def report(result):
+    lines = [f"oscillator phase noise, estimate from the ISF and .noise at the cycle's points "
+             f"({result['corner']}, {result['netlists']})",
+             f"carrier = {result['carrier_hz'] / 1e9:.4f} GHz, swing {result['swing_v']:.3f} V a side, "
+             f"qmax = {result['qmax_c'] * 1e12:.3f} pC, kick {result['kick_c'] * 1e15:.2f} fC, {result['kicks']} kicks",
+             f"isf_rms = {result['isf_rms']:.4f}", f"isf_dc = {result['isf_dc']:.4f}",
+             f"isf linearity (twice the kick, largest change over largest Gamma) = {result['isf_linearity']:.4f}",
+             f"isf fit residual (rms over Gamma_rms) = {result['isf_fit_residual']:.4f}",
+             "source      white (rad^2 Hz)  flicker (rad^2 Hz^2)  estimate"]
+    for name, (white, flicker) in result["sources"].items():
+        lines.append(f"{name:<11} {white:.4e}        {flicker:.4e}")
+    for name, (white, flicker) in result["outside"].items():
+        lines.append(f"{name:<11} {white:.4e}        {flicker:.4e}            kept apart, not in the total")
+    for offset in OFFSETS:
+        lines.append(f"L({offset:.0e} Hz) = {dbc(result['sources'], offset):.1f} dBc/Hz estimate, "
+                     f"Leeson for Q {result['tank_q']:g} and {result['tank_power_w'] * 1e3:.2f} mW with F = 1: "
+                     f"{result['leeson_dbc'][offset]:.1f} dBc/Hz")
+    lines.append(f"wall time {result['wall_s']:.0f} s")
+    return "\n".join(lines)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--code", type=int, required=True, help="band code, 0 to 15")
+    parser.add_argument("--tune", type=float, default=0.6, help="tune voltage")
+    parser.add_argument("--out", help="run folder")
+    parser.add_argument("--workers", type=int, default=2)
+    arguments = parser.parse_args()
+    folder = Path(arguments.out or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "run" / "isf")
+    print(f"isf: code {arguments.code}, tune {arguments.tune:g} V, corner {spice.corner()['name']}, in {folder}", flush=True)
+    try:
+        result = oscillator_noise(folder, arguments.code, arguments.tune, arguments.workers)
+    except (spice.SimulationError, measure.MeasureError, IsfError) as error:
+        sys.exit(f"isf: {error}")
+    print(report(result))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,226 @@
+"""ISF and phase-noise measurements against known answers"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from menflat import isf
+
+CASES = Path(__file__).parent / "cases"
+KT = isf.BOLTZMANN * 300.0
+
+
+def stepped_sine(frequency, kicks, shifts, stop, step=1e-12):
+    """A differential sine whose phase steps by each shift (rad) at each kick time."""
+    time = np.arange(0, stop, step)
+    phase = 2 * math.pi * frequency * time
+    for kick, shift in zip(kicks, shifts):
+        phase = phase + shift * (time >= kick)
+    return time, 1.0 + 0.4 * np.sin(phase), 1.0 - 0.4 * np.sin(phase)
+
+
+def kicked_edges(shifts, frequency=5e9):
+    period = 1 / frequency
+    kicks = isf.kick_times(1e-9, period, kicks=len(shifts))
+    stop = kicks[-1] + isf.SETTLE_CYCLES * period
+    reference = isf.edges(*stepped_sine(frequency, kicks, [0.0] * len(shifts), stop))
+    kicked = isf.edges(*stepped_sine(frequency, kicks, shifts, stop))
+    return reference, kicked, kicks, period
+
+
+def test_phase_shifts_of_known_steps():
+    shifts = [2e-3, -1e-3, 4e-3, 0.0, -3e-3, 1e-3]
+    print("reading six known phase steps")
+    reference, kicked, kicks, period = kicked_edges(shifts)
+    found = isf.phase_shifts(reference, kicked, kicks, period)
+    assert found == pytest.approx(shifts, abs=5e-5)
+
+
+def test_phase_shift_sign_is_an_advance():
+    reference, kicked, kicks, period = kicked_edges([0.01] * 4)
+    assert np.all(isf.phase_shifts(reference, kicked, kicks, period) > 0)
+    reference, kicked, kicks, period = kicked_edges([-0.01] * 4)
+    assert np.all(isf.phase_shifts(reference, kicked, kicks, period) < 0)
+
+
+def test_phase_shift_needs_crossings():
+    with pytest.raises(isf.IsfError):
+        isf.phase_shifts(np.arange(4) * 1e-10, np.arange(4) * 1e-10, [1e-10], 2e-10)
+
+
+def test_phase_shift_refuses_a_lost_twin():
+    reference, kicked, kicks, period = kicked_edges([0.0] * 3)
+    with pytest.raises(isf.IsfError):
+        isf.phase_shifts(reference, kicked + 0.3 * period, kicks, period)
+
+
+def test_kick_phases_from_rises():
+    rises = np.arange(10) * 200e-12
+    phases = isf.kick_phases(rises, [250e-12, 450e-12, 1150e-12])
+    assert phases == pytest.approx([0.5 * math.pi, 0.5 * math.pi, 1.5 * math.pi])
+
+
+def test_kick_times_cover_the_cycle():
+    period = 200e-12
+    times = isf.kick_times(0.0, period)
+    fractions = np.sort((times / period) % 1.0)
+    assert len(times) == isf.KICKS
+    assert np.diff(fractions) == pytest.approx(np.full(isf.KICKS - 1, 1 / isf.KICKS))
+    assert np.all(np.diff(times) > (isf.SETTLE_CYCLES - 1) * period)
+
+
+def test_kick_pulse_charge():
+    pairs = np.array(isf.kick_pwl([1e-9], 4e-15).split(), float).reshape(-1, 2)
+    assert np.trapezoid(pairs[:, 1], pairs[:, 0]) == pytest.approx(4e-15, rel=1e-9)
+    assert pairs[1:, 0].mean() == pytest.approx(1e-9, rel=1e-9)
+
+
+def test_gamma_from_known_kicks():
+    # A 1 pC swing shifted by 2 mrad by 2 fC has Gamma 1, and twice the charge for the same shift halves it.
+    assert isf.isf([2e-3, -1e-3], 2e-15, 1e-12) == pytest.approx([1.0, -0.5])
+    assert isf.isf([2e-3], 4e-15, 1e-12) == pytest.approx([0.5])
+    with pytest.raises(isf.IsfError):
+        isf.isf([1e-3], 0.0, 1e-12)
+
+
+def test_rms_and_dc_of_a_series():
+    phases = np.linspace(0, 2 * math.pi, 32, endpoint=False)
+    gamma = 0.1 + np.cos(phases) - 0.3 * np.sin(2 * phases)
+    coefficients = isf.fourier(phases, gamma)
+    rms, dc = isf.rms_and_dc(coefficients)
+    assert dc == pytest.approx(0.1, abs=1e-9)
+    assert rms == pytest.approx(math.sqrt(0.01 + 0.5 + 0.045), rel=1e-9)
+    assert rms == pytest.approx(math.sqrt(np.mean(gamma ** 2)), rel=1e-9)
+    assert isf.series(coefficients, [math.pi]) == pytest.approx([0.1 - 1.0])
+
+
+def test_fourier_needs_samples():
+    with pytest.raises(isf.IsfError):
+        isf.fourier(np.arange(5), np.arange(5))
+
+
+def sensitivity(capacitance, volts, phases):
+    """h of each node of a sinusoidal differential tank, in rad per coulomb. A charge into one node moves the
+    differential voltage, whose amplitude is twice the node's, by charge / capacitance."""
+    h_p = np.sin(phases) / (2 * capacitance * volts)
+    h_n = np.sin(phases + math.pi) / (2 * capacitance * volts)
+    return h_p - h_n, h_p + h_n
+
+
+def test_white_phase_noise_of_a_tank_resistor():
+    # A resistor across the tank gives Leeson's tank term with F = 1.
+    node, volts, carrier, quality = 2e-12, 0.44, 5e9, 11.0
+    inductance = 2 / ((2 * math.pi * carrier) ** 2 * node)
+    resistance = quality * 2 * math.pi * carrier * inductance
+    phases = np.linspace(0, 2 * math.pi, 16, endpoint=False)
+    h_d, h_c = sensitivity(node, volts, phases)
+    density = np.full(16, 4 * KT / resistance)
+    white, flicker = isf.phase_noise(h_d, h_c, density, np.zeros(16), np.zeros(16), np.zeros(16))
+    expected = 2 * KT / (resistance * (node / 2) ** 2 * (2 * volts) ** 2) / (2 * math.pi) ** 2
+    assert white == pytest.approx(expected, rel=1e-9)
+    assert flicker == 0.0
+    power = (2 * volts) ** 2 / (2 * resistance)
+    for offset in (1e5, 1e6, 1e7):
+        estimate = isf.dbc({"tank": (white, flicker)}, offset)
+        assert estimate == pytest.approx(isf.leeson(offset, carrier, quality, power), abs=0.01)
+
+
+def test_white_noise_on_one_node_counts_half():
+    phases = np.linspace(0, 2 * math.pi, 16, endpoint=False)
+    h_d, h_c = sensitivity(2e-12, 0.44, phases)
+    differential = isf.phase_noise(h_d, h_c, np.ones(16), np.zeros(16), np.zeros(16), np.zeros(16))[0]
+    # A source into outp alone has half its current in each of i_d and i_c, a quarter of its density each.
+    one_side = isf.phase_noise(h_d, h_c, np.full(16, 0.25), np.full(16, 0.25), np.zeros(16), np.zeros(16))[0]
+    assert one_side == pytest.approx(differential / 4, rel=1e-9)
+
+
+def test_flicker_up_conversion_from_gamma_dc():
+    phases = np.linspace(0, 2 * math.pi, 16, endpoint=False)
+    qmax, gamma_dc, coefficient = 1e-12, 0.05, 1e-18
+    h_p = (gamma_dc + np.cos(phases)) / qmax
+    h_n = (gamma_dc + np.cos(phases + math.pi)) / qmax
+    zeros = np.zeros(16)
+    white, flicker = isf.phase_noise(h_p - h_n, h_p + h_n, zeros, zeros, zeros, np.full(16, coefficient))
+    assert white == 0.0
+    assert flicker == pytest.approx((2 * gamma_dc / qmax) ** 2 * coefficient / (2 * math.pi) ** 2, rel=1e-9)
+
+
+def test_cyclostationary_noise_follows_the_isf():
+    # Noise only where the ISF is zero is not seen, and noise where it peaks is.
+    phases = np.array([0.0, math.pi / 2, math.pi, 3 * math.pi / 2])
+    h_d, h_c = sensitivity(1e-12, 0.5, phases)
+    at_peaks = isf.phase_noise(h_d, h_c, [0, 1, 0, 1], [0, 0, 0, 0], [0] * 4, [0] * 4)[0]
+    at_zeros = isf.phase_noise(h_d, h_c, [1, 0, 1, 0], [0, 0, 0, 0], [0] * 4, [0] * 4)[0]
+    assert at_peaks > 0
+    assert at_zeros == pytest.approx(0.0, abs=at_peaks * 1e-12)
+
+
+def test_phase_noise_refuses_bad_densities():
+    with pytest.raises(isf.IsfError):
+        isf.phase_noise([1, 1], [1, 1], [1, -1], [0, 0], [0, 0], [0, 0])
+    with pytest.raises(isf.IsfError):
+        isf.phase_noise([1, 1], [1], [1, 1], [0, 0], [0, 0], [0, 0])
+    with pytest.raises(isf.IsfError):
+        isf.phase_noise([1, 1], [1, 1], [1, float("nan")], [0, 0], [0, 0], [0, 0])
+
+
+def test_flicker_fit_of_known_density():
+    white, coefficient = 1e-22, 1e-18
+    density = lambda frequency: white + coefficient / frequency
+    assert isf.flicker_fit(density(1e3), density(1e4)) == pytest.approx(coefficient, rel=1e-9)
+    assert isf.flicker_fit(density(1e4), density(1e3)) == 0.0
+
+
+def test_dbc_is_half_the_density():
+    assert isf.dbc({"one": (2.0, 0.0)}, 1e6) == pytest.approx(-120.0)
+    assert isf.dbc({"one": (0.0, 2e6)}, 1e6) == pytest.approx(-120.0)
+    assert isf.dbc({"a": (1.0, 0.0), "b": (1.0, 0.0)}, 1e6) == pytest.approx(-120.0)
+
+
+def test_leeson_of_a_known_tank():
+    # 2 kT / 1 mW at 300 K is -170.8 dB, and f0 / (2 Q f) = 250 at 1 MHz is 48.0 dB.
+    assert isf.leeson(1e6, 5e9, 10.0, 1e-3) == pytest.approx(-170.82 + 47.96, abs=0.02)
+    assert isf.leeson(2e6, 5e9, 10.0, 1e-3) == pytest.approx(-170.82 + 47.96 - 6.02, abs=0.02)
+
+
+def test_read_raw_and_device_totals():
+    vectors = isf.read_raw(CASES / "isf_noise_plot.txt")
+    assert vectors["frequency"] == pytest.approx([1e3, 1e4])
+    densities = isf.device_densities(vectors)
+    assert set(densities) == {"xvco.xm1", "xcoil.r1"}
+    assert densities["xvco.xm1"] == pytest.approx([16e-22, 4e-22])
+    assert densities["xcoil.r1"] == pytest.approx([9e-22, 9e-22])
+
+
+def test_read_raw_refuses_a_short_table():
+    with pytest.raises(isf.IsfError):
+        isf.read_raw(CASES / "isf_noise_plot_short.txt")
+
+
+def test_read_raw_refuses_a_missing_file(tmp_path):
+    with pytest.raises(isf.IsfError):
+        isf.read_raw(tmp_path / "none.raw")
+
+
+def test_read_raw_refuses_words(tmp_path):
+    text = (CASES / "isf_noise_plot.txt").read_text().replace("4.000000000000000e-11", "garbled", 1)
+    (tmp_path / "garbled.raw").write_text(text)
+    with pytest.raises(isf.IsfError):
+        isf.read_raw(tmp_path / "garbled.raw")
+
+
+def test_device_densities_need_devices():
+    with pytest.raises(isf.IsfError):
+        isf.device_densities({"frequency": np.array([1e3]), "onoise_spectrum": np.array([1e-11])})
+
+
+def test_groups():
+    assert isf.group("xvco.xm1") == "pair"
+    assert isf.group("xvco.xm3") == "tail"
+    assert isf.group("xcoil.r2") == "tank"
+    assert isf.group("xbank.xms3") == "bank"
+    assert isf.group("rtune") == "bench"
+    with pytest.raises(isf.IsfError):
+        isf.group("xnokit.m1")
