@@ -21,6 +21,7 @@ SETTLE_CYCLES = 10
 KICKS = 32
 KICK_STRIDE = 13
 KICK_SHARE = 0.004
+LINEARITY_KICKS = 4
 KICK_RAMP = 1e-12
 AVERAGE_CROSSINGS = 6
 NOISE_PHASES = 16
@@ -128,7 +129,10 @@ def edges(time, plus, minus):
 
 def phase_shifts(reference, kicked, times, period, count=AVERAGE_CROSSINGS):
     """Phase shift in rad of each kick, positive for an advance, from the crossing times of the kicked run
-    against its unkicked twin, averaged over the last count crossings before the kick and before the next one."""
+    against its unkicked twin, averaged over the last count crossings before the kick and before the next one.
+
+    Also returns each kick's drift, the change of phase over those last crossings, which shows how far the
+    amplitude had settled."""
     reference, kicked = np.asarray(reference, float), np.asarray(kicked, float)
     if len(reference) < 2 * count or len(kicked) < 2 * count:
         raise IsfError("too few crossings for a phase shift")
@@ -139,14 +143,15 @@ def phase_shifts(reference, kicked, times, period, count=AVERAGE_CROSSINGS):
     if np.any(np.abs(delay) > period / 4):
         raise IsfError(f"a kicked crossing is {np.max(np.abs(delay)) * 1e12:.1f} ps from its twin, over a quarter cycle")
     stops = list(times[1:]) + [kicked[-1] + 1e-15]
-    shifts = []
+    shifts, drifts = [], []
     for kick, stop in zip(times, stops):
         before = delay[kicked < kick][-count:]
         after = delay[kicked < stop][-count:]
         if len(before) < count or np.count_nonzero((kicked > kick) & (kicked < stop)) < 2 * count:
             raise IsfError(f"kick at {kick * 1e9:.3f} ns has too few crossings around it")
         shifts.append(-2 * math.pi * (after.mean() - before.mean()) / period)
-    return np.array(shifts)
+        drifts.append(-2 * math.pi * (after[-1] - after[0]) / period)
+    return np.array(shifts), np.array(drifts)
 
 
 def kick_phases(reference_rises, times):
@@ -359,33 +364,37 @@ def oscillator_noise(folder, code, tune, workers=2):
     qmax = capacitance * swing
     charge = KICK_SHARE * qmax
 
-    # Kick the tank, beside its unkicked twin, then at twice the charge for linearity
+    # Kick the tank, beside its unkicked twin
     times = kick_times(START, period)
     stop = float(times[-1] + SETTLE_CYCLES * period)
     step = period / STEPS_PER_CYCLE
     runs = [("isf_twin", 0.0), ("isf_kick", charge), ("isf_kick2", 2 * charge)]
     with ThreadPoolExecutor(workers) as pool:
         transients = list(pool.map(lambda run: run_transient(folder, run[0], code, tune, stop, step, times, run[1]), runs[:2]))
-        linear = pool.submit(run_transient, folder, *runs[2][:1], code, tune, stop, step, times, runs[2][1])
+        # Repeat the first few kicks at twice the charge, to check that the response is linear.
+        linear_times = times[:LINEARITY_KICKS]
+        linear_stop = float(linear_times[-1] + SETTLE_CYCLES * period)
+        linear = pool.submit(run_transient, folder, runs[2][0], code, tune, linear_stop, step, linear_times, runs[2][1])
         twin = transients[0]
         twin_rises = measure.crossings(twin["time"], twin["v(outp)"] - twin["v(outn)"], 0.0)
         phases_held, volts_p, volts_n = hold_points(twin, twin_rises)
-        mean_level = 0.5 * (float(np.mean(volts_p)) + float(np.mean(volts_n)))
         # Run the held points and the coil one after the other, beside the linearity run.
         held = pool.submit(lambda: (noise_run(folder, "isf_points", POINTS, code, tune, carrier, list(zip(volts_p, volts_n))),
                                     noise_run(folder, "isf_coil", COIL, code, tune, carrier, [(0.0, 0.0)], reference="vreg")))
         (points, coil_run), doubled = held.result(), linear.result()
 
     reference = edges(twin["time"], twin["v(outp)"], twin["v(outn)"])
-    shifts = phase_shifts(reference, edges(transients[1]["time"], transients[1]["v(outp)"], transients[1]["v(outn)"]),
-                          times, period)
-    shifts2 = phase_shifts(reference, edges(doubled["time"], doubled["v(outp)"], doubled["v(outn)"]), times, period)
+    shifts, drifts = phase_shifts(reference, edges(transients[1]["time"], transients[1]["v(outp)"],
+                                                   transients[1]["v(outn)"]), times, period)
+    shifts2 = phase_shifts(reference, edges(doubled["time"], doubled["v(outp)"], doubled["v(outn)"]), linear_times,
+                           period)[0]
     phases = kick_phases(twin_rises, times)
     gamma = isf(shifts, charge, qmax)
     gamma2 = isf(shifts2, 2 * charge, qmax)
     coefficients = fourier(phases, gamma)
     gamma_rms, gamma_dc = rms_and_dc(coefficients)
-    linearity = float(np.max(np.abs(gamma2 - gamma)) / np.max(np.abs(gamma)))
+    linearity = float(np.max(np.abs(gamma2 - gamma[:LINEARITY_KICKS])) / np.max(np.abs(gamma)))
+    settling = float(np.max(np.abs(drifts)) / np.max(np.abs(shifts)))
     fit_residual = float(np.sqrt(np.mean((series(coefficients, phases) - gamma) ** 2)) / gamma_rms)
 
     # Weight each device's noise with the ISF of both nodes over the cycle
@@ -423,7 +432,7 @@ def oscillator_noise(folder, code, tune, workers=2):
     return {"carrier_hz": carrier, "sources": sources, "isf_rms": gamma_rms, "isf_dc": gamma_dc, "qmax_c": qmax,
             "outside": outside, "corner": settings["name"], "netlists": spice.netlist_source(),
             "swing_v": swing, "kick_c": charge, "kicks": len(times), "isf_phases": phases, "isf": gamma,
-            "isf_linearity": linearity, "isf_fit_residual": fit_residual, "tank_q": quality, "tank_power_w": power,
+            "isf_linearity": linearity, "isf_settling": settling, "isf_fit_residual": fit_residual, "tank_q": quality, "tank_power_w": power,
             "leeson_dbc": leeson_dbc, "wall_s": clock.time() - started}
 
 
@@ -434,23 +443,25 @@ def dbc(sources, offset):
 
 
 def report(result):
-    lines = [f"oscillator phase noise, estimate from the ISF and .noise at the cycle's points "
-             f"({result['corner']}, {result['netlists']})",
-             f"carrier = {result['carrier_hz'] / 1e9:.4f} GHz, swing {result['swing_v']:.3f} V a side, "
-             f"qmax = {result['qmax_c'] * 1e12:.3f} pC, kick {result['kick_c'] * 1e15:.2f} fC, {result['kicks']} kicks",
-             f"isf_rms = {result['isf_rms']:.4f}", f"isf_dc = {result['isf_dc']:.4f}",
-             f"isf linearity (twice the kick, largest change over largest Gamma) = {result['isf_linearity']:.4f}",
-             f"isf fit residual (rms over Gamma_rms) = {result['isf_fit_residual']:.4f}",
-             "source      white (rad^2 Hz)  flicker (rad^2 Hz^2)  estimate"]
-    for name, (white, flicker) in result["sources"].items():
-        lines.append(f"{name:<11} {white:.4e}        {flicker:.4e}")
-    for name, (white, flicker) in result["outside"].items():
-        lines.append(f"{name:<11} {white:.4e}        {flicker:.4e}            kept apart, not in the total")
+    """Figures as name = value lines, every one an estimate, and the per-source table."""
+    lines = [f"oscillator phase noise, estimated from the ISF and from .noise at the cycle's held points",
+             f"corner {result['corner']}, {result['netlists']}",
+             f"carrier_hz = {result['carrier_hz']:.6g}", f"swing_v = {result['swing_v']:.4g}",
+             f"qmax_pc = {result['qmax_c'] * 1e12:.4g}", f"kick_fc = {result['kick_c'] * 1e15:.4g}",
+             f"kicks = {result['kicks']}", f"isf_rms = {result['isf_rms']:.4g}", f"isf_dc = {result['isf_dc']:.4g}",
+             f"isf_linearity = {result['isf_linearity']:.4g}", f"isf_settling = {result['isf_settling']:.4g}",
+             f"isf_fit_residual = {result['isf_fit_residual']:.4g}",
+             "source      white (rad^2 Hz)  flicker (rad^2 Hz^2)  at 1 MHz (dBc/Hz)"]
+    for name, (white, flicker) in list(result["sources"].items()) + list(result["outside"].items()):
+        note = "" if name in result["sources"] else "  kept apart, not in the total"
+        lines.append(f"{name:<11} {white:<17.4e} {flicker:<21.4e} {dbc({name: (white, flicker)}, 1e6):.1f}{note}")
     for offset in OFFSETS:
-        lines.append(f"L({offset:.0e} Hz) = {dbc(result['sources'], offset):.1f} dBc/Hz estimate, "
-                     f"Leeson for Q {result['tank_q']:g} and {result['tank_power_w'] * 1e3:.2f} mW with F = 1: "
-                     f"{result['leeson_dbc'][offset]:.1f} dBc/Hz")
-    lines.append(f"wall time {result['wall_s']:.0f} s")
+        label = f"{offset / 1e6:g}mhz" if offset >= 1e6 else f"{offset / 1e3:g}khz"
+        lines.append(f"l_{label}_dbc = {dbc(result['sources'], offset):.2f}")
+        lines.append(f"leeson_{label}_dbc = {result['leeson_dbc'][offset]:.2f}")
+    lines.append(f"Leeson's figures are for the coil's Q of {result['tank_q']:g} and "
+                 f"{result['tank_power_w'] * 1e3:.3g} mW in the tank, with a noise factor of 1")
+    lines.append(f"wall_s = {result['wall_s']:.0f}")
     return "\n".join(lines)
 
 

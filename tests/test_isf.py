@@ -34,15 +34,16 @@ def test_phase_shifts_of_known_steps():
     shifts = [2e-3, -1e-3, 4e-3, 0.0, -3e-3, 1e-3]
     print("reading six known phase steps")
     reference, kicked, kicks, period = kicked_edges(shifts)
-    found = isf.phase_shifts(reference, kicked, kicks, period)
+    found = isf.phase_shifts(reference, kicked, kicks, period)[0]
     assert found == pytest.approx(shifts, abs=5e-5)
+    assert np.max(np.abs(isf.phase_shifts(reference, kicked, kicks, period)[1])) < 1e-6
 
 
 def test_phase_shift_sign_is_an_advance():
     reference, kicked, kicks, period = kicked_edges([0.01] * 4)
-    assert np.all(isf.phase_shifts(reference, kicked, kicks, period) > 0)
+    assert np.all(isf.phase_shifts(reference, kicked, kicks, period)[0] > 0)
     reference, kicked, kicks, period = kicked_edges([-0.01] * 4)
-    assert np.all(isf.phase_shifts(reference, kicked, kicks, period) < 0)
+    assert np.all(isf.phase_shifts(reference, kicked, kicks, period)[0] < 0)
 
 
 def test_phase_shift_needs_crossings():
