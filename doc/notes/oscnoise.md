@@ -1,0 +1,88 @@
+# Oscillator phase noise
+
+The free-running phase noise of the oscillator is estimated by `menflat/isf.py` from the impulse sensitivity function (ISF) of the running tank and from the device noise at points of its cycle. ngspice has no periodic noise analysis and its devices are silent in a transient, so every figure below is an estimate of this kind and not a simulated spectrum. The result feeds the random-jitter budget as one density for each noise source group,
+
+S_phi(f) = white / f² + flicker / f³ (rad²/Hz, one-sided), with L(f) = S_phi(f) / 2.
+
+You run it by hand with `MENFLAT_CORNER=typical python3 -m menflat.isf --code 11 --tune 0.6 --out build/run/isf-typical` on the schematic netlists, or on the extracted bank with `signoff sim signoff/menflat.toml isf --corner typical` (bench `isf`, band code 8). From Python, `oscillator_noise(folder, code, tune, workers=2)` returns a dict with `carrier_hz`, `sources` ({group: (white, flicker)}), `isf_rms`, `isf_dc` and `qmax_c`, and also `outside` (groups kept out of the total), `swing_v`, `isf_linearity`, `isf_settling`, `isf_fit_residual`, `leeson_dbc` and `wall_s`. It runs at the corner that `spice.corner()` names and on the netlists of `spice.netlist_lines()`.
+
+## Method
+
+### ISF
+
+The deck is the oscillator as in the model's tank fit: both regulators, the bias cell, the band code and tune through 100 Ω, the coil, the bank and the first divider with its buffer, with rshunt at 1 GΩ. A short run (8 ns) gives the period and the swing. Two transients then run side by side with trap at 200 steps a cycle. One receives 32 charge kicks into outp, and its twin has the same current source with zero charge, so both runs see the same breakpoints. Each kick is a trapezoid (1 ps ramps, 1 ps flat) of 0.4% of qmax. The kicks are about ten cycles apart and step the phase by 13/32 of a cycle each time, so 32 kicks cover the cycle at even spacing.
+
+qmax is the charge swing of one tank node, C·V, with C = 2/(ω0²·1 nH) (each node's share of the differential capacitance that resonates with the 1 nH coil) and V the single-ended peak swing. A charge into one node moves the differential voltage by only half of what qmax implies, so the ISF of one node of an ideal sinusoidal differential tank peaks at 0.5 with an rms of 0.35. The value of qmax cancels in the noise, which depends only on the shift per coulomb.
+
+Each kick's phase shift is read from the zero crossings (rising and falling) of outp − outn in the kicked run against the twin. The delay is averaged over the last six crossings before the kick and the last six before the next kick. Gamma is 2π times the shift in cycles, times qmax over the kick's charge. A Fourier series up to the sixth harmonic is fitted to the 32 values, which gives Gamma_rms and Gamma_dc. A third run repeats the first four kicks at twice the charge, and the largest change of Gamma, over the largest Gamma, is reported as the linearity. The drift of the phase over the last six crossings before each next kick, over the largest shift, is reported as the settling.
+
+By the symmetry of the circuit the ISF of outn is that of outp half a cycle later, h_n(x) = h_p(x + π), where h = Gamma/qmax.
+
+### Device noise
+
+The tank nodes are held by voltage sources at 16 points of one cycle of the twin run, and `.noise` (without KLU) gives every device's share of the current into the two hold sources. Two H sources form the differential current (i_p − i_n)/2 and the common-mode current (i_p + i_n)/2, and each is analysed at 1 kHz and 10 kHz, for the flicker coefficient K of S(f) = W + K/f, and at the carrier, for the white density. The coil is left out of these held points, because it would short two nodes held at different levels. Its resistance is linear and stationary, so its noise comes from one more deck in which both tank nodes are held at vreg.
+
+The two frequencies for flicker lie below the 54 to 70 kHz corner of the tail mirror's gate filter. The noise of the bias cell, the diode and the filter resistor reaches the tail only below that corner, so the flicker term overstates their share at larger offsets.
+
+### Combination
+
+The excess phase is φ(t) = ∫ (h_d i_d + h_c i_c) dτ, with h_d = h_p − h_n, h_c = h_p + h_n and i_d, i_c as above, which the symmetry of the circuit leaves uncorrelated. For a white source with a density that changes over the cycle (cyclostationary), the one-sided phase density is
+
+S_phi(f) = [mean(h_d²·S_d) + mean(h_c²·S_c)] / (2πf)²,
+
+with the means over the 16 held points. For a stationary source on one node this is Gamma_rms²·(i_n²/Δf) / (qmax²·(2πf)²), which is twice the L(f) of Hajimiri and Lee ("A General Theory of Phase Noise in Electrical Oscillators", IEEE JSSC, 1998, with L = Gamma_rms²·(i_n²/Δf) / (2·qmax²·Δω²)). A flicker current modulated by the cycle reaches the phase through the mean of h times its modulation, mean(h_d·√K_d)² + mean(h_c·√K_c)², over (2π)². For a stationary source that is Gamma_dc. A density carries no sign, so a modulation that keeps one sign over the cycle is assumed. The white density at the carrier stands for the noise at every harmonic of the carrier.
+
+As a sanity check, Leeson's formula with a noise factor of 1 is given for the coil's Q at the corner (coil_q, 10 to 12) and the power in its loss, P = V_d²/(2·Q·ω0·L) with V_d the differential peak. The tests check that a resistor across an ideal tank gives Leeson's figure exactly.
+
+### Source groups
+
+| Group | Devices | In the total |
+|---|---|---|
+| tank | coil series resistors | yes |
+| pair | vco M1, M2 | yes |
+| tail | vco M3, M4, R1, MC1 | yes |
+| bank | every device of the bank | yes |
+| divider | cmldiv and fabbuf | yes |
+| bias | the bias cell, through the tail mirror | yes |
+| regulator | ldo_osc, ldo_clk | no, reported apart |
+| bench | tune and band drive resistors, the pump's bias load | no, reported apart |
+
+The regulators are kept apart because a held tank node shorts the path by which supply noise reaches the phase (pushing), which the supply-jitter budget covers. The tune and band drive resistors stand in for the loop filter and the logic, whose noise belongs to their own budgets.
+
+## Results
+
+All figures are estimates, from the ISF and from `.noise` at held points, at tune 0.6 V. The schematic runs use code 11 and the extracted-bank runs code 8, each the band nearest 5.0 GHz (see the bank note).
+
+### Typical, schematic netlists
+
+Run: `MENFLAT_CORNER=typical python3 -m menflat.isf --code 11 --tune 0.6 --out build/run/isf-typical`, wall time 514 s with 2 processes on a shared machine, before the linearity run was cut to four kicks.
+
+| Figure | Value |
+|---|---|
+| Carrier | 5.0026 GHz |
+| Swing, single-ended peak | 0.438 V |
+| qmax | 0.887 pC |
+| Kick | 3.55 fC (0.4% of qmax) |
+| Gamma_rms | 0.596 |
+| Gamma_dc | −0.0026 |
+| Linearity (twice the kick, 32 kicks) | 0.29% |
+| Fit residual (rms, over Gamma_rms) | 1.3% |
+
+| Group | white (rad²·Hz) | flicker (rad²·Hz²) | L at 1 MHz alone (dBc/Hz) |
+|---|---|---|---|
+| tail | 4.34 | 1.09e4 | −116.6 |
+| tank | 2.17 | 2.7e-9 | −119.6 |
+| pair | 1.74 | 363 | −120.6 |
+| bank | 0.641 | 0 | −124.9 |
+| divider | 8.57e-3 | 1.4e-15 | −143.7 |
+| bias | 2.83e-4 | 4.48e4 | −123.5 |
+| regulator (apart) | 9.3e-9 | 0 | |
+| bench (apart) | 0.345 | 0 | |
+
+| Offset | L(f), estimate (dBc/Hz) | Leeson, Q 11, 1.11 mW, F = 1 (dBc/Hz) |
+|---|---|---|
+| 100 kHz | −93.3 | −104.1 |
+| 1 MHz | −113.5 | −124.1 |
+| 10 MHz | −133.5 | −144.1 |
+
+The total is 10.6 dB above Leeson's tank term with F = 1. The coil's own share is 4.5 dB above it, because the measured ISF is not the ideal sine. Its peaks (−1.12 near 0.37 of a cycle after the rising crossing of outp − outn, +0.74 near 0.73) sit well away from the zero crossings, and its second harmonic is a third of its fundamental. A kick near the peak of the swing changes the amplitude, and the amplitude moves the frequency through the varactors, the same mechanism that sets the oscillator's pushing (vco note, section Pushing). The single-sided kick also carries a common-mode part. The rest, a noise factor of about 4, comes mostly from the tail transistor M3 and the pair. The flicker corner of the total, where the f⁻³ and f⁻² terms meet, is about 6 kHz, below the jitter band.
