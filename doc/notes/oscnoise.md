@@ -51,11 +51,46 @@ The regulators are kept apart because a held tank node shorts the path by which 
 
 ## Results
 
-All figures are estimates, from the ISF and from `.noise` at held points, at tune 0.6 V. The schematic runs use code 11 and the extracted-bank runs code 8, each the band nearest 5.0 GHz (see the bank note).
+All figures are estimates, from the ISF and from `.noise` at held points, at tune 0.6 V. The schematic runs use code 11 and the extracted-bank runs code 8, each the band nearest 5.0 GHz (see the bank note). Wall times are on the shared machine with 2 processes, at a load average of 8 to 11.
+
+### Typical, extracted bank
+
+Run: `signoff sim signoff/menflat.toml isf --corner typical` (bench `isf`, code 8), run folder `build/signoff/menflat.sim.isf/spec/isf/typical`, wall time 1031 s. The bank is extracted from the layout (capacitance only) and every other cell is from its schematic. In this run the linearity check still repeated all 32 kicks at twice the charge.
+
+| Figure | Value |
+|---|---|
+| Carrier | 5.0054 GHz |
+| Swing, single-ended peak | 0.444 V |
+| qmax | 0.898 pC |
+| Kick | 3.59 fC (0.4% of qmax) |
+| Gamma_rms | 0.609 |
+| Gamma_dc | −0.0026 |
+| Linearity (twice the kick, 32 kicks) | 0.21% |
+| Settling (phase drift before the next kick, over the largest shift) | 1.6% |
+| Fit residual (rms, over Gamma_rms) | 0.93% |
+
+| Group | white (rad²·Hz) | flicker (rad²·Hz²) | L at 1 MHz alone (dBc/Hz) |
+|---|---|---|---|
+| tail | 4.45 | 1.18e4 | −116.5 |
+| tank | 2.22 | 2.7e-9 | −119.6 |
+| pair | 1.74 | 313 | −120.6 |
+| bank | 0.553 | 0 | −125.6 |
+| divider | 8.74e-3 | 2.1e-16 | −143.6 |
+| bias | 2.92e-4 | 4.86e4 | −136.1 |
+| regulator (apart) | 3.9e-8 | 0 | −197.1 |
+| bench (apart) | 0.297 | 0 | −128.3 |
+
+| Offset | L(f), estimate (dBc/Hz) | Leeson, Q 11, 1.14 mW, F = 1 (dBc/Hz) |
+|---|---|---|
+| 100 kHz | −93.2 | −104.2 |
+| 1 MHz | −113.5 | −124.2 |
+| 10 MHz | −133.5 | −144.2 |
+
+The extracted bank changes the estimate by under 0.1 dB. Its extra capacitance sits on the open bits' switch nodes and lowers the band, and code 8 on it lands at the same carrier as code 11 on the schematic.
 
 ### Typical, schematic netlists
 
-Run: `MENFLAT_CORNER=typical python3 -m menflat.isf --code 11 --tune 0.6 --out build/run/isf-typical`, wall time 514 s with 2 processes on a shared machine, before the linearity run was cut to four kicks.
+Run: `MENFLAT_CORNER=typical python3 -m menflat.isf --code 11 --tune 0.6 --out build/run/isf-typical`, wall time 514 s. This run came before the settling figure was added and before the linearity run was cut to four kicks. The other figures are computed as now.
 
 | Figure | Value |
 |---|---|
@@ -75,7 +110,7 @@ Run: `MENFLAT_CORNER=typical python3 -m menflat.isf --code 11 --tune 0.6 --out b
 | pair | 1.74 | 363 | −120.6 |
 | bank | 0.641 | 0 | −124.9 |
 | divider | 8.57e-3 | 1.4e-15 | −143.7 |
-| bias | 2.83e-4 | 4.48e4 | −123.5 |
+| bias | 2.83e-4 | 4.48e4 | −136.5 |
 | regulator (apart) | 9.3e-9 | 0 | |
 | bench (apart) | 0.345 | 0 | |
 
