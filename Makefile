@@ -8,7 +8,7 @@ CELLS = vco bank cmldiv fabbuf tspc fabdrv pfd cp lpf ldo bias
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 CONFIGS = $(wildcard signoff/*.toml)
 
-.PHONY: all deps netlist bench loop unit test clean review supply-delay ldo-psrr ldo pump-currents crossings logic model trim layout layout-plot
+.PHONY: all deps netlist bench loop unit test clean review supply-delay ldo-psrr ldo pump-currents crossings logic model trim layout layout-plot isf
 
 all: netlist
 
@@ -56,6 +56,10 @@ loop: deps netlist
 # logic bench: the RTL around the real-number model in Icarus, and the reset test
 logic:
 	$(PYTHON) -m menflat.logic --out build/run/logic
+
+# free-running oscillator phase noise from its ISF and device noise, schematic bank, code 11 at tune 0.6 V
+isf: deps netlist
+	MENFLAT_CORNER=$(CORNER) $(PYTHON) -m menflat.isf --code 11 --tune 0.6 --out build/run/isf-$(CORNER)
 
 # block fits, loop bandwidth, supply jitter and the real-number model at one corner
 model: deps netlist

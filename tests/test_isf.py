@@ -225,3 +225,13 @@ def test_groups():
     assert isf.group("rtune") == "bench"
     with pytest.raises(isf.IsfError):
         isf.group("xnokit.m1")
+
+
+def test_hold_points_follow_the_last_cycle():
+    time = np.arange(0, 2e-9, 1e-13)
+    plus, minus = 1.0 + 0.4 * np.sin(2 * math.pi * 5e9 * time), 1.0 - 0.4 * np.sin(2 * math.pi * 5e9 * time)
+    rises = isf.edges(time, plus, minus)[::2]
+    phases, volts_p, volts_n = isf.hold_points({"time": time, "v(outp)": plus, "v(outn)": minus}, rises, count=4)
+    assert phases == pytest.approx([0, math.pi / 2, math.pi, 3 * math.pi / 2])
+    assert volts_p == pytest.approx([1.0, 1.4, 1.0, 0.6], abs=1e-4)
+    assert volts_n == pytest.approx([1.0, 0.6, 1.0, 1.4], abs=1e-4)
