@@ -66,9 +66,12 @@ rnoisein nin 0 1e3 noisy=0
 """
 # The coil is dropped at the cycle's points: it would short two held nodes at different levels. Its own
 # noise comes from the coil deck, held at vreg, since it is a linear and stationary source.
+CORE_WITHOUT_COIL = tank.TANK_CORE.replace("xcoil outp outn vreg coil\n", "")
+if CORE_WITHOUT_COIL == tank.TANK_CORE:
+    raise RuntimeError("the tank core has no coil line to drop")
 POINTS = tank.TANK_HEAD + """xldo_osc vdd en vref ildo_osc vreg 0 ldo
 xldo_clk vdd en vref ildo_clk vclk 0 ldo
-""" + tank.TANK_CORE.replace("xcoil outp outn vreg coil\n", "") + """xdiv2load div2 0 cparasitic C=5f
+""" + CORE_WITHOUT_COIL + """xdiv2load div2 0 cparasitic C=5f
 xicp_load icp icp 0 0 sg13_lv_nmos w=2u l=1u
 """ + HOLD + """.option rshunt=1e9
 .control
