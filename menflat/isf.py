@@ -24,6 +24,7 @@ KICK_SHARE = 0.004
 LINEARITY_KICKS = 4
 KICK_RAMP = 1e-12
 AVERAGE_CROSSINGS = 6
+DRIFT_LIMIT = 0.05
 NOISE_PHASES = 16
 FLICKER_LOW, FLICKER_HIGH = 1e3, 1e4
 HARMONICS = 6
@@ -155,6 +156,20 @@ def phase_shifts(reference, kicked, times, period, count=AVERAGE_CROSSINGS):
         shifts.append(-2 * math.pi * (after.mean() - before.mean()) / period)
         drifts.append(-2 * math.pi * (after[-1] - after[0]) / period)
     return np.array(shifts), np.array(drifts)
+
+
+def settled(shifts, drifts, limit=DRIFT_LIMIT, least_share=0.75):
+    """Kicks whose phase still drifted by less than limit of the largest shift before the next kick.
+
+    Leave out the rest: a time step that the kicked run and its twin take differently shows as a drift at one
+    kick, and a quarter or more of the kicks left out fails."""
+    shifts, drifts = np.asarray(shifts, float), np.asarray(drifts, float)
+    if len(shifts) != len(drifts) or not len(shifts) or not np.all(np.isfinite(shifts)) or not np.all(np.isfinite(drifts)):
+        raise IsfError("shifts and drifts need one finite value each for every kick")
+    used = np.abs(drifts) < limit * np.max(np.abs(shifts))
+    if np.count_nonzero(used) < least_share * len(shifts):
+        raise IsfError(f"only {np.count_nonzero(used)} of {len(shifts)} kicks settled before the next kick")
+    return used
 
 
 def kick_phases(reference_rises, times):
@@ -394,11 +409,12 @@ def oscillator_noise(folder, code, tune, workers=2):
     phases = kick_phases(twin_rises, times)
     gamma = isf(shifts, charge, qmax)
     gamma2 = isf(shifts2, 2 * charge, qmax)
-    coefficients = fourier(phases, gamma)
+    used = settled(shifts, drifts)
+    coefficients = fourier(phases[used], gamma[used])
     gamma_rms, gamma_dc = rms_and_dc(coefficients)
     linearity = float(np.max(np.abs(gamma2 - gamma[:LINEARITY_KICKS])) / np.max(np.abs(gamma)))
-    settling = float(np.max(np.abs(drifts)) / np.max(np.abs(shifts)))
-    fit_residual = float(np.sqrt(np.mean((series(coefficients, phases) - gamma) ** 2)) / gamma_rms)
+    settling = float(np.max(np.abs(drifts[used])) / np.max(np.abs(shifts)))
+    fit_residual = float(np.sqrt(np.mean((series(coefficients, phases[used]) - gamma[used]) ** 2)) / gamma_rms)
 
     # Weight each device's noise with the ISF of both nodes over the cycle
     h_p = series(coefficients, phases_held) / qmax
@@ -434,7 +450,7 @@ def oscillator_noise(folder, code, tune, workers=2):
     leeson_dbc = {offset: leeson(offset, carrier, quality, power, temperature=temperature) for offset in OFFSETS}
     return {"carrier_hz": carrier, "sources": sources, "isf_rms": gamma_rms, "isf_dc": gamma_dc, "qmax_c": qmax,
             "outside": outside, "corner": settings["name"], "netlists": spice.netlist_source(),
-            "swing_v": swing, "kick_c": charge, "kicks": len(times), "isf_phases": phases, "isf": gamma,
+            "swing_v": swing, "kick_c": charge, "kicks": len(times), "kicks_used": int(np.count_nonzero(used)), "isf_phases": phases, "isf": gamma,
             "isf_linearity": linearity, "isf_settling": settling, "isf_fit_residual": fit_residual, "tank_q": quality, "tank_power_w": power,
             "leeson_dbc": leeson_dbc, "wall_s": clock.time() - started}
 
@@ -451,7 +467,7 @@ def report(result):
              f"corner {result['corner']}, {result['netlists']}",
              f"carrier_hz = {result['carrier_hz']:.6g}", f"swing_v = {result['swing_v']:.4g}",
              f"qmax_pc = {result['qmax_c'] * 1e12:.4g}", f"kick_fc = {result['kick_c'] * 1e15:.4g}",
-             f"kicks = {result['kicks']}", f"isf_rms = {result['isf_rms']:.4g}", f"isf_dc = {result['isf_dc']:.4g}",
+             f"kicks = {result['kicks']}", f"kicks_used = {result['kicks_used']}", f"isf_rms = {result['isf_rms']:.4g}", f"isf_dc = {result['isf_dc']:.4g}",
              f"isf_linearity = {result['isf_linearity']:.4g}", f"isf_settling = {result['isf_settling']:.4g}",
              f"isf_fit_residual = {result['isf_fit_residual']:.4g}",
              "source      white (rad^2 Hz)  flicker (rad^2 Hz^2)  at 1 MHz (dBc/Hz)"]

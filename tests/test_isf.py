@@ -235,3 +235,17 @@ def test_hold_points_follow_the_last_cycle():
     assert phases == pytest.approx([0, math.pi / 2, math.pi, 3 * math.pi / 2])
     assert volts_p == pytest.approx([1.0, 1.4, 1.0, 0.6], abs=1e-4)
     assert volts_n == pytest.approx([1.0, 0.6, 1.0, 1.4], abs=1e-4)
+
+
+def test_settled_leaves_out_a_drifting_kick():
+    shifts = np.array([1e-3, -2e-3, 1.5e-3, 0.5e-3])
+    assert list(isf.settled(shifts, [1e-6, -2e-6, 3e-6, 1e-6])) == [True] * 4
+    assert list(isf.settled(shifts, [1e-6, 6e-4, 3e-6, 1e-6])) == [True, False, True, True]
+    assert list(isf.settled(shifts[::-1], [1e-6, 3e-6, 6e-4, 1e-6])) == [True, True, False, True]
+
+
+def test_settled_fails_when_most_kicks_drift():
+    with pytest.raises(isf.IsfError):
+        isf.settled([1e-3, 1e-3, 1e-3, 1e-3], [5e-4, 5e-4, 0.0, 0.0])
+    with pytest.raises(isf.IsfError):
+        isf.settled([1e-3, float("nan")], [0.0, 0.0])
