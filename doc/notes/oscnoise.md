@@ -121,3 +121,11 @@ Run: `MENFLAT_CORNER=typical python3 -m menflat.isf --code 11 --tune 0.6 --out b
 | 10 MHz | −133.5 | −144.1 |
 
 The total is 10.6 dB above Leeson's tank term with F = 1. The coil's own share is 4.5 dB above it, because the measured ISF is not the ideal sine. Its peaks (−1.12 near 0.37 of a cycle after the rising crossing of outp − outn, +0.74 near 0.73) sit well away from the zero crossings, and its second harmonic is a third of its fundamental. A kick near the peak of the swing changes the amplitude, and the amplitude moves the frequency through the varactors, the same mechanism that sets the oscillator's pushing (vco note, section Pushing). The single-sided kick also carries a common-mode part. The rest, a noise factor of about 4, comes mostly from the tail transistor M3 and the pair. The flicker corner of the total, where the f⁻³ and f⁻² terms meet, is about 6 kHz, below the jitter band.
+
+## Problems met
+
+- The first held-point deck kept the coil and held outp and outn at 1.3 and 0.7 V. The coil is a short at dc, so about 140 mA flowed between the hold sources and `.noise` stopped with "Too many iterations without convergence". The coil is now left out of the held points, and its noise comes from a deck that holds both tank nodes at vreg.
+- ngspice numbers its plots on through a deck, and a noise run at one frequency makes a spectrum plot but no integrated plot. The first deck assumed two plots for every noise run and wrote an integrated plot where it wanted a spectrum, which failed on the missing vector `frequency`. The plot numbers now follow that rule, and a written plot without a frequency vector fails.
+- In the schematic run at typical, one of the 32 kicks kept drifting by 57% of its phase shift over the six crossings before the next kick, while the others drifted by under 5%. Its twin took other time steps there. A kick that drifts by 5% or more of the largest shift is now left out of the fit and counted (`kicks_used`), and the estimate fails if a quarter of the kicks or more are left out.
+- The first test of the white-noise equation assumed that a kick into one node of an ideal differential tank gives a Gamma that peaks at 1. It peaks at 0.5, because the kick moves the differential voltage by Δq/C against a differential amplitude of twice the node's swing. The test was corrected. The code had it right, since it measures the shift per coulomb directly.
+- The extracted-bank run takes about 17 minutes a corner with 2 processes at a load average near 10, over the 10 minutes planned. The linearity run now repeats only the first four kicks and runs beside the held points, which cuts it to about a fifth.
