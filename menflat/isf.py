@@ -304,6 +304,8 @@ def group(path):
 def run_transient(folder, name, code, tune, stop, step, times=(), charge=0.0):
     """outp and outn of one transient, kicked at times with the given charge."""
     table = Path(folder) / f"{name}.txt"
+    # Round the stop as the deck prints it, so that the table's end is checked against the same time.
+    stop = float(f"{stop:.6g}")
     body = TRANSIENT.format(bands=tank.band_sources(code), tune_pwl=f"0 {tune:g}", kick_pwl=kick_pwl(times, charge),
                             step=f"{step:.4g}", stop=f"{stop:.6g}", table=table.name)
     started = clock.time()
