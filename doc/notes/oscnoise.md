@@ -88,6 +88,42 @@ Run: `signoff sim signoff/menflat.toml isf --corner typical` (bench `isf`, code 
 
 The extracted bank changes the estimate by under 0.1 dB. Its extra capacitance sits on the open bits' switch nodes and lowers the band, and code 8 on it lands at the same carrier as code 11 on the schematic.
 
+### Slow, extracted bank
+
+Run: `signoff sim signoff/menflat.toml isf --corner slow` (bench `isf`, code 8), run folder `build/signoff/menflat.sim.isf/spec/isf/slow`, wall time 724 s, with the linearity check on four kicks and every kick used in the fit.
+
+| Figure | Value |
+|---|---|
+| Carrier | 5.0770 GHz |
+| Swing, single-ended peak | 0.382 V |
+| qmax | 0.751 pC |
+| Kick | 3.01 fC (0.4% of qmax) |
+| Kicks used | 32 of 32 |
+| Gamma_rms | 0.546 |
+| Gamma_dc | −0.0034 |
+| Linearity (twice the kick, 4 kicks) | 0.42% |
+| Settling | 2.6% |
+| Fit residual | 0.53% |
+
+| Group | white (rad²·Hz) | flicker (rad²·Hz²) | L at 1 MHz alone (dBc/Hz) |
+|---|---|---|---|
+| tail | 4.81 | 2.53e4 | −116.2 |
+| tank | 3.60 | 6.5e-9 | −117.5 |
+| pair | 3.41 | 936 | −117.7 |
+| bank | 1.25 | 0 | −122.0 |
+| divider | 1.35e-2 | 3.3e-16 | −141.7 |
+| bias | 2.91e-4 | 1.32e5 | −131.8 |
+| regulator (apart) | 2.8e-8 | 0 | −198.6 |
+| bench (apart) | 0.366 | 0 | −127.4 |
+
+| Offset | L(f), estimate (dBc/Hz) | Leeson, Q 10, 0.916 mW, F = 1 (dBc/Hz) |
+|---|---|---|
+| 100 kHz | −91.4 | −101.1 |
+| 1 MHz | −111.8 | −121.1 |
+| 10 MHz | −131.8 | −141.1 |
+
+At slow the swing is 14% smaller and the coil's Q is 10, so the tank and pair terms rise by about 2 and 3 dB, and the total is 1.7 dB above typical. Code 8 lands 71 MHz higher than at typical.
+
 ### Typical, schematic netlists
 
 Run: `MENFLAT_CORNER=typical python3 -m menflat.isf --code 11 --tune 0.6 --out build/run/isf-typical`, wall time 514 s. This run came before the settling figure was added and before the linearity run was cut to four kicks. The other figures are computed as now.
