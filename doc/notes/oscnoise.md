@@ -122,7 +122,7 @@ Run: `signoff sim signoff/menflat.toml isf --corner slow` (bench `isf`, code 8),
 | 1 MHz | −111.8 | −121.1 |
 | 10 MHz | −131.8 | −141.1 |
 
-At slow the swing is 14% smaller and the coil's Q is 10, so the tank and pair terms rise by about 2 and 3 dB, and the total is 1.7 dB above typical. Code 8 lands 71 MHz higher than at typical.
+At slow the swing is 14% smaller and the coil's Q is 10, so the tank and pair terms rise by about 2 and 3 dB, and the total is 1.7 dB above typical. Code 8 lands 72 MHz higher than at typical.
 
 ### Typical, schematic netlists
 
