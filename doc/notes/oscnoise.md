@@ -156,6 +156,8 @@ Run: `MENFLAT_CORNER=typical python3 -m menflat.isf --code 11 --tune 0.6 --out b
 | 1 MHz | −113.5 | −124.1 |
 | 10 MHz | −133.5 | −144.1 |
 
+The same run's tables, read again with the current code (one kick of 32 left out for its drift), give Gamma_rms 0.595 and Gamma_dc −0.0047. The white terms move by under 0.3%, but the flicker terms of the tail and bias rise to 3.63e4 and 1.50e5, and L at 100 kHz to −92.7 dBc/Hz. Gamma_dc is a few thousandths, so the flicker terms rest on a small difference and are uncertain by a factor of about 3. The white terms are not.
+
 The total is 10.6 dB above Leeson's tank term with F = 1. The coil's own share is 4.5 dB above it, because the measured ISF is not the ideal sine. Its peaks (−1.12 near 0.37 of a cycle after the rising crossing of outp − outn, +0.74 near 0.73) sit well away from the zero crossings, and its second harmonic is a third of its fundamental. A kick near the peak of the swing changes the amplitude, and the amplitude moves the frequency through the varactors, the same mechanism that sets the oscillator's pushing (vco note, section Pushing). The single-sided kick also carries a common-mode part. The rest, a noise factor of about 4, comes mostly from the tail transistor M3 and the pair. The flicker corner of the total, where the f⁻³ and f⁻² terms meet, is about 6 kHz, below the jitter band.
 
 ## Problems met
