@@ -124,6 +124,42 @@ Run: `signoff sim signoff/menflat.toml isf --corner slow` (bench `isf`, code 8),
 
 At slow the swing is 14% smaller and the coil's Q is 10, so the tank and pair terms rise by about 2 and 3 dB, and the total is 1.7 dB above typical. Code 8 lands 72 MHz higher than at typical.
 
+### Fast, extracted bank
+
+Run: `signoff sim signoff/menflat.toml isf --corner fast` (bench `isf`, code 8), run folder `build/signoff/menflat.sim.isf/spec/isf/fast`, wall time 802 s, with the linearity check on four kicks and every kick used in the fit.
+
+| Figure | Value |
+|---|---|
+| Carrier | 4.9079 GHz |
+| Swing, single-ended peak | 0.502 V |
+| qmax | 1.056 pC |
+| Kick | 4.23 fC (0.4% of qmax) |
+| Kicks used | 32 of 32 |
+| Gamma_rms | 0.644 |
+| Gamma_dc | −0.0027 |
+| Linearity (twice the kick, 4 kicks) | 0.16% |
+| Settling | 2.1% |
+| Fit residual | 0.86% |
+
+| Group | white (rad²·Hz) | flicker (rad²·Hz²) | L at 1 MHz alone (dBc/Hz) |
+|---|---|---|---|
+| tail | 3.55 | 4.77e3 | −117.5 |
+| tank | 1.32 | 2.1e-9 | −121.8 |
+| pair | 0.960 | 169 | −123.2 |
+| bank | 0.292 | 0 | −128.4 |
+| divider | 5.63e-3 | 8.5e-9 | −145.5 |
+| bias | 2.73e-4 | 1.73e4 | −140.6 |
+| regulator (apart) | 5.3e-8 | 3.4e-15 | −195.8 |
+| bench (apart) | 0.213 | 0 | −129.7 |
+
+| Offset | L(f), estimate (dBc/Hz) | Leeson, Q 12, 1.36 mW, F = 1 (dBc/Hz) |
+|---|---|---|
+| 100 kHz | −95.0 | −107.0 |
+| 1 MHz | −115.1 | −127.0 |
+| 10 MHz | −135.1 | −147.0 |
+
+At fast the total is 11.9 dB above Leeson's tank term, a little outside the 10 dB that a sanity check allows, because the tail's share hardly falls while the tank's falls by 2.2 dB with the larger swing and Q 12. The tail is then 60% of the white total.
+
 ### Typical, schematic netlists
 
 Run: `MENFLAT_CORNER=typical python3 -m menflat.isf --code 11 --tune 0.6 --out build/run/isf-typical`, wall time 514 s. This run came before the settling figure was added and before the linearity run was cut to four kicks. The other figures are computed as now.
