@@ -55,7 +55,7 @@ All figures are estimates, from the ISF and from `.noise` at held points, at tun
 
 ### Typical, extracted bank
 
-Run: `signoff sim signoff/menflat.toml isf --corner typical` (bench `isf`, code 8), run folder `build/signoff/menflat.sim.isf/spec/isf/typical`, wall time 1031 s. The bank is extracted from the layout (capacitance only) and every other cell is from its schematic. In this run the linearity check still repeated all 32 kicks at twice the charge.
+Run: `signoff sim signoff/menflat.toml isf --corner typical` (bench `isf`, code 8), run folder `build/signoff/menflat.sim.isf/spec/isf/typical`, wall time 1031 s. The bank is extracted from the layout (capacitance only) and every other cell is from its schematic. In this run the linearity check still repeated all 32 kicks at twice the charge. Its largest drift (1.6%) is under the limit at which the current code leaves a kick out, so all 32 kicks count.
 
 | Figure | Value |
 |---|---|
@@ -158,7 +158,7 @@ Run: `signoff sim signoff/menflat.toml isf --corner fast` (bench `isf`, code 8),
 | 1 MHz | −115.1 | −127.0 |
 | 10 MHz | −135.1 | −147.0 |
 
-At fast the total is 11.9 dB above Leeson's tank term, a little outside the 10 dB that a sanity check allows, because the tail's share hardly falls while the tank's falls by 2.2 dB with the larger swing and Q 12. The tail is then 60% of the white total.
+At fast the total is 11.9 dB above Leeson's tank term, a little outside the 10 dB that a sanity check allows, because the tail's share hardly falls while the tank's falls by 2.2 dB with the larger swing and Q 12. The tail is then 58% of the white total.
 
 ### Typical, schematic netlists
 
