@@ -55,7 +55,7 @@ All figures are estimates, from the ISF and from `.noise` at held points, at tun
 
 ### Typical, extracted bank
 
-Run: `signoff sim signoff/menflat.toml isf --corner typical` (bench `isf`, code 8), run folder `build/signoff/menflat.sim.isf/spec/isf/typical`, wall time 1031 s. The bank is extracted from the layout (capacitance only) and every other cell is from its schematic. In this run the linearity check still repeated all 32 kicks at twice the charge.
+Run: `signoff sim signoff/menflat.toml isf --corner typical` (bench `isf`, code 8), run folder `build/signoff/menflat.sim.isf/spec/isf/typical`, wall time 1031 s. The bank is extracted from the layout (capacitance only) and every other cell is from its schematic. In this run the linearity check still repeated all 32 kicks at twice the charge. Its largest drift (1.6%) is under the limit at which the current code leaves a kick out, so all 32 kicks count.
 
 | Figure | Value |
 |---|---|
@@ -124,6 +124,42 @@ Run: `signoff sim signoff/menflat.toml isf --corner slow` (bench `isf`, code 8),
 
 At slow the swing is 14% smaller and the coil's Q is 10, so the tank and pair terms rise by about 2 and 3 dB, and the total is 1.7 dB above typical. Code 8 lands 72 MHz higher than at typical.
 
+### Fast, extracted bank
+
+Run: `signoff sim signoff/menflat.toml isf --corner fast` (bench `isf`, code 8), run folder `build/signoff/menflat.sim.isf/spec/isf/fast`, wall time 802 s, with the linearity check on four kicks and every kick used in the fit.
+
+| Figure | Value |
+|---|---|
+| Carrier | 4.9079 GHz |
+| Swing, single-ended peak | 0.502 V |
+| qmax | 1.056 pC |
+| Kick | 4.23 fC (0.4% of qmax) |
+| Kicks used | 32 of 32 |
+| Gamma_rms | 0.644 |
+| Gamma_dc | −0.0027 |
+| Linearity (twice the kick, 4 kicks) | 0.16% |
+| Settling | 2.1% |
+| Fit residual | 0.86% |
+
+| Group | white (rad²·Hz) | flicker (rad²·Hz²) | L at 1 MHz alone (dBc/Hz) |
+|---|---|---|---|
+| tail | 3.55 | 4.77e3 | −117.5 |
+| tank | 1.32 | 2.1e-9 | −121.8 |
+| pair | 0.960 | 169 | −123.2 |
+| bank | 0.292 | 0 | −128.4 |
+| divider | 5.63e-3 | 8.5e-9 | −145.5 |
+| bias | 2.73e-4 | 1.73e4 | −140.6 |
+| regulator (apart) | 5.3e-8 | 3.4e-15 | −195.8 |
+| bench (apart) | 0.213 | 0 | −129.7 |
+
+| Offset | L(f), estimate (dBc/Hz) | Leeson, Q 12, 1.36 mW, F = 1 (dBc/Hz) |
+|---|---|---|
+| 100 kHz | −95.0 | −107.0 |
+| 1 MHz | −115.1 | −127.0 |
+| 10 MHz | −135.1 | −147.0 |
+
+At fast the total is 11.9 dB above Leeson's tank term, a little outside the 10 dB that a sanity check allows, because the tail's share hardly falls while the tank's falls by 2.2 dB with the larger swing and Q 12. The tail is then 58% of the white total.
+
 ### Typical, schematic netlists
 
 Run: `MENFLAT_CORNER=typical python3 -m menflat.isf --code 11 --tune 0.6 --out build/run/isf-typical`, wall time 514 s. This run came before the settling figure was added and before the linearity run was cut to four kicks. The other figures are computed as now.
@@ -155,6 +191,8 @@ Run: `MENFLAT_CORNER=typical python3 -m menflat.isf --code 11 --tune 0.6 --out b
 | 100 kHz | −93.3 | −104.1 |
 | 1 MHz | −113.5 | −124.1 |
 | 10 MHz | −133.5 | −144.1 |
+
+The same run's tables, read again with the current code (one kick of 32 left out for its drift), give Gamma_rms 0.595 and Gamma_dc −0.0047. The white terms move by under 0.3%, but the flicker terms of the tail and bias rise to 3.63e4 and 1.50e5, and L at 100 kHz to −92.7 dBc/Hz. Gamma_dc is a few thousandths, so the flicker terms rest on a small difference and are uncertain by a factor of about 3. The white terms are not.
 
 The total is 10.6 dB above Leeson's tank term with F = 1. The coil's own share is 4.5 dB above it, because the measured ISF is not the ideal sine. Its peaks (−1.12 near 0.37 of a cycle after the rising crossing of outp − outn, +0.74 near 0.73) sit well away from the zero crossings, and its second harmonic is a third of its fundamental. A kick near the peak of the swing changes the amplitude, and the amplitude moves the frequency through the varactors, the same mechanism that sets the oscillator's pushing (vco note, section Pushing). The single-sided kick also carries a common-mode part. The rest, a noise factor of about 4, comes mostly from the tail transistor M3 and the pair. The flicker corner of the total, where the f⁻³ and f⁻² terms meet, is about 6 kHz, below the jitter band.
 
