@@ -4,7 +4,7 @@ The free-running phase noise of the oscillator is estimated by `menflat/isf.py` 
 
 S_phi(f) = white / f² + flicker / f³ (rad²/Hz, one-sided), with L(f) = S_phi(f) / 2.
 
-You run it by hand with `MENFLAT_CORNER=typical python3 -m menflat.isf --code 11 --tune 0.6 --out build/run/isf-typical` on the schematic netlists, or on the extracted bank with `signoff sim signoff/menflat.toml isf --corner typical` (bench `isf`, band code 8). From Python, `oscillator_noise(folder, code, tune, workers=2)` returns a dict with `carrier_hz`, `sources` ({group: (white, flicker)}), `isf_rms`, `isf_dc` and `qmax_c`, and also `outside` (groups kept out of the total), `swing_v`, `isf_linearity`, `isf_settling`, `isf_fit_residual`, `leeson_dbc` and `wall_s`. It runs at the corner that `spice.corner()` names and on the netlists of `spice.netlist_lines()`.
+You run it by hand with `MENFLAT_CORNER=typical python3 -m menflat.isf --code 11 --tune 0.6 --out build/run/isf-typical` on the schematic netlists. On the extracted bank the model bench runs it once a corner, at the 156.25 MHz lock point, for the random-jitter estimate (budget note). The extracted figures below come from a bench `isf` that ran `python3 -m menflat.isf --code 8 --tune 0.6` under `signoff sim` while the estimate was built. That bench is not in `signoff/menflat.toml`, because the model bench runs the same estimate. From Python, `oscillator_noise(folder, code, tune, workers=2)` returns a dict with `carrier_hz`, `sources` ({group: (white, flicker)}), `isf_rms`, `isf_dc` and `qmax_c`, and also `outside` (groups kept out of the total), `swing_v`, `isf_linearity`, `isf_settling`, `isf_fit_residual`, `leeson_dbc` and `wall_s`. It runs at the corner that `spice.corner()` names and on the netlists of `spice.netlist_lines()`.
 
 ## Method
 
