@@ -40,7 +40,8 @@ that comes with a part not yet built (those parts stand in ``signoff/pending``).
      - Tap and feedback counters in their own clock domains, windows opened and closed by toggles through two flops,
        a synchronised done toggle, asynchronous clock groups in the flow.
      - Now: logic bench cases ``cold_start_155`` and ``cold_start_156`` with the counts checked against the tank
-       table. Later: flow slack naming the tap clock.
+       table; bench ``flow``, which routes the logic through the stock OpenROAD flow with the tap clock timed at
+       3.2 ns in its own asynchronous group and reports its slack at slow and fast (flow note).
    * - R4
      - One count of the ÷32 or ÷16 clock is 19.4 MHz, so the chosen band can land 39 MHz low or 21 MHz high and lock
        sits at tune 0.49 to 0.79 V, where the varactor slope falls to 0.69 of its 0.6 V value. With a 1.25 band
@@ -92,7 +93,7 @@ that comes with a part not yet built (those parts stand in ``signoff/pending``).
        used where a corner would pass 30 minutes.
      - Now: bench ``loop`` (``loop.lock_error_pct`` after 120 cycles at every corner, the two-run form at slow and
        fast) with its wall times (loop note). Later: model phase step at each corner's trimmed gain at 80, 100 and
-       120 cycles.
+       120 cycles, open in ``signoff/pending``.
    * - R10
      - The reference returns at a random phase up to 6.4 ns, so settling takes 1.1 to 1.2 µs plus 0.41 µs of lock
        detection, over 1.5 µs; tune rails through R during the loss, outside a fit over 0.3 to 0.9 V.
@@ -282,5 +283,7 @@ hand and with a linear phase-domain loop, and a phase-noise estimate of the firs
        at 1 MHz.
      - serious
      - Filter the tail mirror's gate below 100 kHz with MOS capacitance, aim at a figure of merit of 185 dB.
-     - ``vco_startup`` measures the filter corner (54 to 70 kHz) at every corner and crossing. The phase-noise
-       estimate by source comes with the jitter budget, listed as ``budget``.
+     - ``vco_startup`` measures the filter corner (54 to 70 kHz) at every corner and crossing. The oscillator's
+       phase noise by source, estimated from its impulse sensitivity and ``.noise`` at held points of the cycle,
+       puts the tail at 4.45 of the white total of 8.97 rad²·Hz at typical on the extracted bank (oscillator
+       noise note), and ``model.rj_ps`` carries it through the loop at every corner (budget note).
