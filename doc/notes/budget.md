@@ -102,6 +102,28 @@ point, schematic netlists with the schematic bank, budget of commit c4e2898), 19
 The slow corner is the worst, at 0.65 ps against the specification's 1.5 ps. The vclk paths there move by −1.10
 (fabric) and −2.96 ps/mV (feedback), and fabbuf's gate gives 661 fs an edge.
 
+## Results on the extracted bank
+
+The model bench runs the same estimate at every corner on the extracted bank, with the oscillator's noise taken once
+at the 156.25 MHz lock point and used for both references. In the clean-clone CI run of commit 46da861
+(`bash .ci/run`, run folders `build/signoff/menflat/spec/model/CORNER`) it printed, all figures estimates:
+
+| Source (fs rms, estimate) | Typical | Slow | Fast |
+|---|---|---|---|
+| Oscillator | 73.3 | 85.8 | 63.6 |
+| Pump | 259.8 | 352.0 | 195.9 |
+| Filter resistor | 56.2 | 75.5 | 42.7 |
+| vreg (ldo_osc and bias) | 23.6 | 5.2 | 39.1 |
+| vclk (ldo_clk and bias) | 330.3 | 473.1 | 220.0 |
+| Reference input | 56.8 | 97.8 | 36.9 |
+| Feedback input | 31.1 | 48.0 | 24.4 |
+| Fabric path | 107.5 | 195.6 | 83.3 |
+| `rj_ps`, worst lock case | 0.449 | 0.641 | 0.321 |
+| Worst lock case | 155.52 MHz, band 9 | 156.25 MHz, band 11 | 155.52 MHz, band 5 |
+
+The two references differ by under 1 fs at every corner. The model bench took 86 to 88 minutes a corner in that
+run, about 20 minutes more than without the estimate, most of it the oscillator's kick and held-point runs.
+
 ## What is not covered
 
 The TSPC stages (tspc1 to tspc4) and the CML divider are dynamic or latched, so they have no DC switching point for
