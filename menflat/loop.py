@@ -342,7 +342,7 @@ def run_whole(folder, code, tune, kvco, volts, cycles, standins, vreg):
           f"model's agreement", flush=True)
     with ThreadPoolExecutor(1) as pool:
         agreed = pool.submit(step_part, folder, code, tune, volts, vreg)
-        _, minutes = timed("whole run", lambda: run_top(make, folder, "loop", 90))
+        _, minutes = timed("whole run", lambda: run_top(make, folder, "loop", 150))
         try:
             agreed.result()
             disagreement = None

@@ -187,7 +187,7 @@ def test_leeson_of_a_known_tank():
 
 
 def test_read_raw_and_device_totals():
-    vectors = isf.read_raw(CASES / "isf_noise_plot.txt")
+    vectors = isf.read_raw(CASES / "isf" / "noise_plot.txt")
     assert vectors["frequency"] == pytest.approx([1e3, 1e4])
     densities = isf.device_densities(vectors)
     assert set(densities) == {"xvco.xm1", "xcoil.r1"}
@@ -197,7 +197,7 @@ def test_read_raw_and_device_totals():
 
 def test_read_raw_refuses_a_short_table():
     with pytest.raises(isf.IsfError):
-        isf.read_raw(CASES / "isf_noise_plot_short.txt")
+        isf.read_raw(CASES / "isf" / "noise_plot_short.txt")
 
 
 def test_read_raw_refuses_a_missing_file(tmp_path):
@@ -206,7 +206,7 @@ def test_read_raw_refuses_a_missing_file(tmp_path):
 
 
 def test_read_raw_refuses_words(tmp_path):
-    text = (CASES / "isf_noise_plot.txt").read_text().replace("4.000000000000000e-11", "garbled", 1)
+    text = (CASES / "isf" / "noise_plot.txt").read_text().replace("4.000000000000000e-11", "garbled", 1)
     (tmp_path / "garbled.raw").write_text(text)
     with pytest.raises(isf.IsfError):
         isf.read_raw(tmp_path / "garbled.raw")
