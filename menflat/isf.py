@@ -70,9 +70,13 @@ rnoisein nin 0 1e3 noisy=0
 CORE_WITHOUT_COIL = tank.TANK_CORE.replace("xcoil outp outn vreg coil\n", "")
 if CORE_WITHOUT_COIL == tank.TANK_CORE:
     raise RuntimeError("the tank core has no coil line to drop")
-POINTS = tank.TANK_HEAD + """xldo_osc vdd en vref ildo_osc vreg 0 ldo
+
+
+# Tank decks held at points of the cycle
+def held_deck(core):
+    return tank.TANK_HEAD + """xldo_osc vdd en vref ildo_osc vreg 0 ldo
 xldo_clk vdd en vref ildo_clk vclk 0 ldo
-""" + CORE_WITHOUT_COIL + """xdiv2load div2 0 cparasitic C=5f
+""" + core + """xdiv2load div2 0 cparasitic C=5f
 xicp_load icp icp 0 0 sg13_lv_nmos w=2u l=1u
 """ + HOLD + """.option rshunt=1e9
 .control
@@ -81,17 +85,10 @@ set filetype=ascii
 quit
 .endc
 """
-COIL = tank.TANK_HEAD + """xldo_osc vdd en vref ildo_osc vreg 0 ldo
-xldo_clk vdd en vref ildo_clk vclk 0 ldo
-""" + tank.TANK_CORE + """xdiv2load div2 0 cparasitic C=5f
-xicp_load icp icp 0 0 sg13_lv_nmos w=2u l=1u
-""" + HOLD + """.option rshunt=1e9
-.control
-set filetype=ascii
-{points}
-quit
-.endc
-"""
+
+
+POINTS = held_deck(CORE_WITHOUT_COIL)
+COIL = held_deck(tank.TANK_CORE)
 NOISE_POINT = """alter vholdp dc = {volts_p:.6f}
 alter vholdn dc = {volts_n:.6f}
 noise v({output}) vnoisein dec 1 {low:g} {high:g} 1
