@@ -31,31 +31,38 @@ below names its run. `signoff/pending` lists every open item with its reason, an
 | Smallest overlap of adjacent bands (MHz) | ≥ 0 | 75.8 | 78.7 | 72.7 | extracted bank, bench `tuning` |
 | Kvco ratio across the 16 bands at 0.6 V | ≤ 1.25 | 1.073 | 1.087 | 1.061 | extracted bank, bench `tuning` |
 | Divider errors over 16 bands at 0.3, 0.6 and 0.9 V | 0 | 0 | 0 | 0 | extracted bank, bench `tuning` |
-| Largest phase error over the last 16 of 120 cycles, % of the initial error | ≤ 10 | 0.43 | 1.67 | 0.50 | typical: whole transistor run; slow and fast: settling run; extracted bank |
-| Count error over the last 10 cycles | 0 | 0 | 0 | 0 | transistor run, extracted bank |
-| Correction sign | 1 | 1 | 1 | 1 | transistor run, extracted bank |
-| Power at 5.0 GHz in lock, fabric load included (mW) | ≤ 35 | 13.2 | 11.0 | 15.8 | transistor run, extracted bank |
-| Model against transistors after a 150 ps phase step, largest difference (% of the step) | ≤ 20 | 10.01 | 4.30 | 10.19 | transistor run and its twin, extracted bank, model fitted at the corner |
+| Largest phase error over the last 16 of 120 cycles, % of the initial error, worse of both references | ≤ 10 | 1.02 | 1.67 | 0.50 | settling run (typical: 155.52 MHz; the whole transistor run at 156.25 MHz gave 0.43), extracted bank |
+| Count error over the last 10 cycles | 0 | 0 | 0 | 0 | transistor run, both references, extracted bank |
+| Correction sign | 1 | 1 | 1 | 1 | transistor run, both references, extracted bank |
+| Power at 5.0 GHz in lock, fabric load included (mW) | ≤ 35 | 13.2 | 11.0 | 15.8 | typical: whole transistor run; slow and fast: transistor run; extracted bank |
+| Model against transistors after a 150 ps phase step, largest difference (% of the step) | ≤ 20 | 10.01 | 4.30 | 11.21 | transistor run and its twin, both references, extracted bank, model fitted at the corner |
 | Pump mismatch, worst of 10 mismatch samples (%) | ≤ 5 | 1.22 | 1.31 | 1.26 | schematic, bench `pump` |
 | Loop bandwidth, smallest and largest (MHz) | 3.5 to 6.5 | 5.08 to 5.39 | 5.46 to 5.92 | 4.85 to 5.09 | model, bench `model` |
 | Peaking (dB) | ≤ 2.0 | 1.31 | 1.09 | 1.58 | model, bench `model` |
 | Cold start at 155.52 MHz (µs) | ≤ 10 | 7.14 | 7.25 | 7.14 | model, bench `model` |
 | Relock after a 2 µs loss, worst of 16 phases (µs) | ≤ 1.5 | 0.96 | 0.96 | 0.96 | model, bench `model` |
 | Loss detection (reference periods) | ≤ 2 | 1.52 | 1.52 | 1.52 | model, bench `model` |
+| Random jitter, 10 kHz to 40 MHz at the fabric output (ps rms), estimate | ≤ 1.5 | 0.449 | 0.641 | 0.321 | estimate from `.noise` and the oscillator's impulse sensitivity through the model's loop, extracted bank, bench `model` |
 | Supply jitter, 10 mV pk-pk on 1.2 V, worst of 1 to 50 MHz (ps pk-pk) | ≤ 3.0 | 1.33 | 1.92 | 0.99 | model, bench `model` |
-| Logic bench failures, cases, unknown outputs after reset | 0, ≥ 6, 0 | 0, 21, 0 | | | Icarus, bench `logic` |
-| Random jitter, flow slack and routing | see the specification | pending | | | |
+| Reference spur at the oscillator (dBc), stretch | ≤ −45 | −89.2 | −81.0 | −94.4 | settling form (behavioural oscillator and dividers, the rest transistors), extracted bank, bench `spur` |
+| Logic bench failures, cases, unknown outputs after reset | 0, ≥ 6, 0 | 2, 23, 0 | | | Icarus, bench `logic` (see below) |
+| Setup and hold slack at slow and fast with a 5% derate (ns), routing violations | ≥ 0, ≥ 0, 0 | 0.679 (slow), 0.101 (fast), 0 | | | routed and extracted logic, OpenROAD, bench `flow` |
+| Logic core area (µm²), recorded | | 26917 | | | OpenROAD floorplan, bench `flow` |
 
-The figures above come from one run of `bash .ci/run` in a clean clone of commit bc2187b
-(later commits change only documents), run folders `build/signoff/menflat/spec/BENCH/CORNER`. It ended in SIGNOFF
-OPEN for `signoff/menflat.toml`, with only the rows of `signoff/pending` open, and in SIGNOFF PASS for
-`signoff/bank.toml`. It took 130 minutes on this machine's 8 cores: 18 minutes for the bank's configuration, then
-104 minutes for the benches of `signoff/menflat.toml`, every bench and corner side by side, and 8 minutes for its
-faults. In that run `tuning` took about 63 minutes a corner, `model` 64 minutes a corner and `logic` 8.5 minutes.
-The typical whole transistor loop took 83.2 minutes, and at slow and fast the settling runs took 4.8 and 2.1 minutes
-and the transistor runs 17.1 and 8.9 minutes. By `signoff sim signoff/menflat.toml loop --corner typical`, with
-other benches running beside it on the same machine, the typical whole loop took 52.7 minutes. The model's figures
-use pump trim code 1 at every process (model note, section Trim rule).
+The figures above come from one run of `bash .ci/run` in a clean clone of commit 46da861, run folders
+`build/signoff/menflat/spec/BENCH/CORNER`. It took 124 minutes on this machine's 8 cores: 13 minutes for the bank's
+configuration, which ended in SIGNOFF PASS, and 110 minutes for `signoff/menflat.toml`, which ended in SIGNOFF FAIL.
+Three items failed there. The logic bench read two tables of the oscillator-noise tests, then kept beside its cases
+in `tests/cases/`, as cases and failed on them (the 21 logic cases passed). The logic fault could catch nothing while
+that bench failed. The goals check did not find `flow.core_area_um2` (`signoff/pending`). The tables have since moved
+to `tests/cases/isf/`; `signoff sim signoff/menflat.toml logic --corner typical` after the move is given in the logic
+note's results, and the whole CI run has not been repeated since.
+
+In that run `tuning` took about 58 minutes a corner, `model` 86 to 88 minutes a corner (the jitter estimate's
+oscillator runs add about 20 minutes), `spur` 27 to 30 minutes, `flow` 5.4 minutes and `logic` 12.3 minutes. The
+typical loop bench ran its whole transistor run at 156.25 MHz in 86.6 minutes, against that run's own limit of 90
+minutes, which has since been raised to 150. Beside it the 155.52 MHz settling and transistor runs took about 13
+minutes. The model's figures use pump trim code 1 at every process (model note, section Trim rule).
 
 ### Drawn bank
 
@@ -84,7 +91,8 @@ with the test for each finding is `doc/design_review.rst`.
 
 ## Getting started
 
-You need the IHP SG13G2 kit under `PDK_ROOT`, ngspice, xschem, Icarus Verilog, Python 3.11, and the sign-off
+You need the IHP SG13G2 kit under `PDK_ROOT`, ngspice, xschem, Icarus Verilog, Magic, KLayout's Python module in
+`PYTHON_EXE`, OpenROAD with Yosys and OpenROAD-flow-scripts under `FLOW_HOME`, Python 3.11, and the sign-off
 command `signoff`. `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
@@ -110,6 +118,10 @@ Other targets:
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges |
 | `make ldo`, `make pfd-start` | the regulator benches and the PFD start-state bench at every corner and crossing |
 | `make review` | delay against supply of the divider paths, regulator rejection, pump currents, at typical and slow |
+| `make budget` | the random-jitter estimate at one corner, and `doc/phase_noise_CORNER.png` of phase noise by source |
+| `make isf` | the oscillator's phase-noise estimate alone, from its impulse sensitivity and device noise |
+| `make flow` | the logic through the stock OpenROAD flow for ihp-sg13g2 into build/flow (needs `FLOW_HOME`) |
+| `make datasheet` | `doc/datasheet.md` from the run files of the last `signoff run` in build/signoff |
 
 A block bench runs by hand at one corner or crossing with
 `python3 -m menflat.run --corner slow_cold bench/blocks/FILE.spice`. While you design,
@@ -145,12 +157,13 @@ A block bench runs by hand at one corner or crossing with
 | `layout/` | the Magic script that draws the bank, its EXTBlock step and its plot script |
 | `rtl/` | the sequencer, band search, lock and loss-of-reference detectors and register block |
 | `model/` | the real-number block models around the RTL, the closed-loop testbench and the nominal parameters |
-| `menflat/` | the sign-off benches (`tuning`, `loop`, `pump`, `model`, `logic`, `bank`), the block fits and the measurement code |
+| `menflat/` | the sign-off benches (`tuning`, `loop`, `pump`, `spur`, `model`, `logic`, `flow`, `bank`), the block fits, the jitter budget, the oscillator's noise estimate, the datasheet script and the measurement code |
+| `flow/` | the ORFS configuration, constraints and script that take `rtl/` through OpenROAD |
 | `bench/blocks/` | block benches run by hand |
 | `bench/standins/` | behavioural stand-ins: the settling run's oscillator and dividers, and leaves for loop debugging |
 | `signoff/` | the sign-off configurations (`menflat.toml`, and `bank.toml` for the drawn bank alone), the specification's locked limits, and the pending list |
 | `tests/` | unit tests, the logic cases (`tests/cases/`) and the planted faults (`tests/faults/`) |
-| `doc/` | design review, design notes and plots |
+| `doc/` | design review, design notes, the generated datasheet and plots |
 
 ## Leaf cells
 
