@@ -156,5 +156,6 @@ The fault `tests/faults/keep_threshold.patch` clears a search bit only on a coun
 | `hold` pulsed for zero time at the second returning edge in simulation | `hold` was decoded from the release state and the loss flag, which changed on the same edge: a real hazard on a divider reset | `hold` comes from flops that never change together with the flag: the release flop falls only on the third edge |
 | `band0_high` expected band 0 and got band 1 | With band 0 at +20 MHz, band 1 sits 20 MHz low and counts 509.9, within one count of the threshold | The case accepts band 0 or 1, and `band0_near` (+10 MHz) shows the final count on code 0 |
 | At the lowest pump current, relock took 1.85 µs against 1.5 µs: the first clean window counted 129 `fb` edges | The window toggle reaches the counter about 0.1 ns after a reference edge. `fb` crossed that instant while the phase settled, so the window ended one `fb` edge later than it began | The feedback counter counts the falling edges of `fb`, half a period from the toggle; relock is 0.965 µs at trims 0, 1 and 3, and the cold starts at 156.25 MHz and with band 0 at +20 MHz lock about 0.9 µs sooner |
+| In the clean-clone CI run of 46da861 the bench ran 23 cases and counted 2 failures, `isf_noise_plot` and `isf_noise_plot_short`, while the 21 logic cases passed | The oscillator-noise tests had put two ngspice tables directly in `tests/cases/`, and the bench takes every `tests/cases/*.txt` as a case | The tables moved to `tests/cases/isf/`, and other tests keep their inputs in subfolders. `signoff sim signoff/menflat.toml logic --corner typical` after the move gave failures 0, cases 21, unknown outputs 0 in 7.0 minutes |
 | Every case failed with `vvp` unable to open its program when `--out` was a relative path (as in `make logic`) | `vvp` runs in the case's folder and was given the program's path relative to the project | The runner gives `vvp` the program's absolute path |
 | Icarus rejected the table lookup | Icarus 13 does not pass unpacked arrays to functions | The lookup reads the package's tables by index |
