@@ -127,6 +127,19 @@ From `signoff sim signoff/menflat.toml loop --corner typical` on the extracted b
 The bench printed lock_error_pct 1.022 (155.52 MHz, settling run), power_mw 13.21 and model_error_pct 10.01
 (156.25 MHz). At 155.52 MHz the stand-in's divider delay was 6363 ps.
 
+In the clean-clone CI run of commit 46da861 (run folders `build/signoff/menflat/spec/loop/CORNER`) the bench gave,
+for 155.52 and 156.25 MHz, extracted bank:
+
+| Corner | lock_error_pct | count_error | correction_sign | power_mw | model_error_pct |
+|---|---|---|---|---|---|
+| typical | 1.022 (settling), 0.429 (whole run) | 0, 0 | 1, 1 | 13.19, 13.21 | 9.909, 10.01 |
+| slow | 1.574, 1.672 (settling) | 0, 0 | 1, 1 | 11.03, 11.04 | 4.216, 4.295 |
+| fast | 0.476, 0.499 (settling) | 0, 0 | 1, 1 | 15.74, 15.75 | 11.21, 10.19 |
+
+The slow and fast benches took about 34 minutes each. At typical the whole run took 86.6 minutes with every other
+bench of the configuration running beside it, against the whole run's own limit of 90 minutes at that commit (49.3
+minutes in the `signoff sim` run above). The limit has since been raised to 150 minutes.
+
 ## Results
 
 From `signoff sim signoff/menflat.toml loop --corner CORNER` (run folders
