@@ -399,19 +399,27 @@ def bits(msb, lsb):
     return f"[{msb}]" if msb == lsb else f"[{msb}:{lsb}]"
 
 
-def note_registers(path):
-    """Register, bit fields and reset value from the register table of the logic note."""
+def note_rows(path, heading, columns, is_header):
+    """The body rows of the table under a heading of the logic note, each as its line and cells."""
     text = need(path, "logic note").read_text()
-    section = re.search(r"(?ms)^## Registers\n(.*?)(?=^## |\Z)", text)
+    section = re.search(rf"(?ms)^## {heading}\n(.*?)(?=^## |\Z)", text)
     if not section:
-        raise DatasheetError(f"{path}: no section Registers")
-    registers = {}
+        raise DatasheetError(f"{path}: no section {heading}")
+    rows = []
     for line in section.group(1).splitlines():
-        if not line.startswith("|") or line.startswith("|---") or "Address" in line:
+        if not line.startswith("|") or line.startswith("|---") or is_header(line):
             continue
         cells = split_cells(line)
-        if len(cells) != 5:
-            raise DatasheetError(f"{path}: register line does not parse: {line!r}")
+        if len(cells) != columns:
+            raise DatasheetError(f"{path}: {heading.lower()} line does not parse: {line!r}")
+        rows.append((line, cells))
+    return rows
+
+
+def note_registers(path):
+    """Register, bit fields and reset value from the register table of the logic note."""
+    registers = {}
+    for line, cells in note_rows(path, "Registers", 5, lambda line: "Address" in line):
         name = cells[1].strip("`")
         fields = {(int(msb), int(lsb or msb)): field for msb, lsb, field in re.findall(r"\[(\d+)(?::(\d+))?\]\s*(\w+)", cells[2])}
         if not fields:
@@ -438,17 +446,8 @@ def rtl_ports(path, module):
 
 def note_pins(path):
     """Direction, domain and function of each logic pin from the pin table of the logic note."""
-    text = need(path, "logic note").read_text()
-    section = re.search(r"(?ms)^## Pins\n(.*?)(?=^## |\Z)", text)
-    if not section:
-        raise DatasheetError(f"{path}: no section Pins")
     pins = {}
-    for line in section.group(1).splitlines():
-        if not line.startswith("|") or line.startswith("|---") or line.startswith("| Pin "):
-            continue
-        cells = split_cells(line)
-        if len(cells) != 4:
-            raise DatasheetError(f"{path}: pin line does not parse: {line!r}")
+    for line, cells in note_rows(path, "Pins", 4, lambda line: line.startswith("| Pin ")):
         names = re.findall(r"`(\w+)(?:\[[^\]]*\])?`", cells[0])
         if not names:
             raise DatasheetError(f"{path}: pin line names no pin: {line!r}")
