@@ -21,6 +21,9 @@ SEARCH_COUNTS = 16
 KEEP_COUNT = 510
 RIPPLE_PP = 10e-3
 RETURN_PHASES = 16
+STEP_S = 320e-12
+STEP_CYCLES = 120
+STEP_READINGS = (80, 100, 120)
 
 # Trim rule: the band that calibration finds tells a fast part from the others (see the model note).
 TRIM_CODE = 1
@@ -311,6 +314,82 @@ def step_response(params, band, trim, tune, step_s, cycles, fref_hz, folder, run
     return errors - before
 
 
+def step_cases(params, rule=None):
+    """The lowest-gain bandwidth case and the calibrated lock point of each reference, each with the reference that
+    puts the loop at the case's tune."""
+    found = cases(params, rule)
+    lowest = min(found, key=lambda case: case["bw"])
+    picked = [dict(lowest, label=f"lowest-gain band {lowest['code']}")]
+    if "reference" not in lowest:
+        # A band at 0.6 V is not a lock point of either reference, so run it at 1/32 of its own frequency there.
+        picked[0]["reference"] = frequency_at(params, lowest["code"], lowest["tune"]) / DIVIDE
+    for case in found:
+        if "reference" in case and case is not lowest:
+            picked.append(dict(case, label=f"calibrated band {case['code']} of {case['reference'] / 1e6:.2f} MHz"))
+    return picked
+
+
+def settling_shares(errors, readings=STEP_READINGS):
+    """The lock row's figure read after each count of cycles: the largest error over the 16 cycles before it, as a
+    percentage of the first error."""
+    errors = np.asarray(errors, float)
+    if errors.ndim != 1 or not np.all(np.isfinite(errors)):
+        raise ModelError("phase errors must be a list of finite values")
+    shares = {}
+    for cycles in readings:
+        if len(errors) < cycles:
+            raise ModelError(f"{len(errors)} phase errors end before cycle {cycles}")
+        try:
+            shares[cycles] = measure.lock_error_pct(errors[:cycles])
+        except measure.MeasureError as error:
+            raise ModelError(f"no reading at {cycles} cycles: {error}") from None
+    return shares
+
+
+def phase_step_figures(params_path, folder, step_s=STEP_S, cycles=STEP_CYCLES, run=None):
+    """Phase step on the lowest-gain case and on each calibrated lock point, with the trim that the part carries."""
+    run = run or runner()
+    params = read_params(params_path)
+    folder = Path(folder)
+    results = []
+    for index, case in enumerate(step_cases(params)):
+        raw = {}
+
+        # Keep the static error before the step, which the lock row counts too
+        def recorded(*arguments, **options):
+            result = run(*arguments, **options)
+            raw.update(result if isinstance(result, dict) else {})
+            return result
+
+        response = step_response(params_path, case["code"], case["trim"], case["tune"], step_s, cycles,
+                                 case["reference"], folder / f"case_{index}", recorded)
+        if len(response) != cycles:
+            raise ModelError(f"{case['label']}: {len(response)} phase errors, not {cycles}")
+        errors = response + raw["before"]
+        results.append(dict(case, before=raw["before"], errors=errors, shares=settling_shares(errors)))
+    return results
+
+
+def worst_shares(results, readings=STEP_READINGS):
+    """Largest share at each reading over the cases, with the case that gave it."""
+    if not results:
+        raise ModelError("no phase-step case")
+    return {cycles: max(((result["shares"][cycles], result) for result in results), key=lambda pair: pair[0])
+            for cycles in readings}
+
+
+def step_lines(results, step_s=STEP_S):
+    lines = []
+    for result in results:
+        shares = ", ".join(f"{cycles} cycles {share:.2f} %" for cycles, share in result["shares"].items())
+        lines.append(f"  phase step from {step_s * 1e12:.0f} ps, {result['label']} at {result['reference'] / 1e6:.3f} MHz "
+                     f"(tune {result['tune']:.3f} V, trim {result['trim']}, bandwidth {result['bw'] / 1e6:.2f} MHz, "
+                     f"static error {result['before'] * 1e12:.2f} ps): {shares} (model)")
+    for cycles, (share, result) in worst_shares(results).items():
+        lines.append(f"  phase step worst at {cycles} cycles: {share:.2f} % on the {result['label']} (model)")
+    return lines
+
+
 def model_error_pct(transistor_errors, model_errors, step):
     """Largest difference of two phase-step responses, edge by edge, as a percentage of the step."""
     transistor, model = np.asarray(transistor_errors, float), np.asarray(model_errors, float)
@@ -438,6 +517,14 @@ def main():
         failures.append(f"time-domain figures not computed: {error}")
     except Exception as error:
         failures.append(f"the real-number model failed: {error}")
+
+    # Phase step at the part's trim, read as the lock row reads it (R9)
+    try:
+        print("phase step on the real-number model, lowest-gain case and calibrated bands:", flush=True)
+        for line in step_lines(phase_step_figures(params_path, folder / "phase_step")):
+            print(line, flush=True)
+    except Exception as error:
+        failures.append(f"phase step not read: {error}")
 
     print(f"wall_minutes = {(clock.time() - started) / 60:.2f}")
     if failures:

@@ -419,3 +419,142 @@ def test_chain_lines_take_the_divider_path_of_the_top(tmp_path):
     top.write_text(top.read_text().replace("xtspc1 div2 vss div4 div4b vclk vss tspc", "xdivx div2 div4 vclk vss divbuf"))
     with pytest.raises(fit.FitError, match="divbuf"):
         fit.chain_lines(top)
+
+
+# Phase step read as the lock row reads it
+def decay(step=-320e-12, tau=20.0, cycles=120, static=0.0):
+    return [static + step * math.exp(-index / tau) for index in range(cycles)]
+
+
+def test_settling_shares_of_a_known_decay():
+    print("a 20-cycle decay gives exp(-(N - 16)/20) at N = 80, 100 and 120, for either sign of step")
+    for step in (-320e-12, 320e-12):
+        shares = model.settling_shares(decay(step))
+        for cycles in (80, 100, 120):
+            assert shares[cycles] == pytest.approx(100 * math.exp(-(cycles - 16) / 20), rel=1e-9)
+
+
+def test_settling_shares_take_the_largest_error_of_the_window():
+    print("a ring that grows inside the window is read at its largest swing, not at the last edge")
+    errors = decay(tau=5.0)
+    errors[70] = 12e-12
+    errors[75] = -20e-12
+    shares = model.settling_shares(errors)
+    assert shares[80] == pytest.approx(100 * 20 / 320)
+    assert shares[100] == pytest.approx(100 * 320e-12 * math.exp(-84 / 5) / 320e-12)
+
+
+def test_settling_shares_bad_input_fails():
+    print("a short, non-finite or too small response fails")
+    with pytest.raises(model.ModelError, match="cycle 120"):
+        model.settling_shares(decay(cycles=110))
+    broken = decay()
+    broken[90] = float("nan")
+    with pytest.raises(model.ModelError):
+        model.settling_shares(broken)
+    with pytest.raises(model.ModelError, match="300 ps"):
+        model.settling_shares(decay(step=-150e-12))
+
+
+def sloped_params(slope_by_code):
+    params = nominal_params()
+    for code in range(16):
+        for step, tune in enumerate(model.TUNES):
+            params["tank_hz"][(code, step)] = 5.30e9 - 40e6 * code + slope_by_code(code) * (tune - 0.6)
+    return params
+
+
+def test_step_cases_run_the_lowest_gain_band_at_its_own_tune():
+    print("the band with the least Kvco is picked wherever it falls, and runs at 1/32 of its 0.6 V frequency")
+    for lowest in (0, 15):
+        params = sloped_params(lambda code: 150e6 if code == lowest else 220e6)
+        picked = model.step_cases(params)
+        assert picked[0]["code"] == lowest and picked[0]["tune"] == pytest.approx(0.6)
+        assert picked[0]["reference"] == pytest.approx((5.30e9 - 40e6 * lowest) / 32)
+        assert [case["reference"] for case in picked[1:]] == list(model.REFERENCES)
+        assert all(case["trim"] == model.trim_for_band(case["code"]) for case in picked)
+
+
+def test_step_cases_keep_a_lowest_gain_lock_point_once():
+    print("a lock point with the least gain runs at its own reference and is not run twice")
+    params = nominal_params()
+    code, _ = model.calibrate(params, model.REFERENCES[1])
+    for step, tune in enumerate(model.TUNES):
+        params["tank_hz"][(code, step)] += 500e6 * (tune - 0.6) ** 2 + 20e6 * (tune - 0.6)
+    assert model.calibrate(params, model.REFERENCES[1])[0] == code
+    picked = model.step_cases(params)
+    assert picked[0]["code"] == code and picked[0]["label"] == f"lowest-gain band {code}"
+    assert [case["reference"] for case in picked] == [model.REFERENCES[1], model.REFERENCES[0]]
+    assert picked[0]["kvco"] < 0.8 * picked[1]["kvco"]
+
+
+def stepping_runner(tau_by_band, static=2e-12, drop=None, cycles=None):
+    calls = []
+
+    def run(params, scenario, folder, **options):
+        calls.append(dict(options, scenario=scenario))
+        count = cycles or options["cycles"]
+        errors = decay(-options["step_s"], tau_by_band(options["band"]), count, static)
+        result = {"errors": errors, "before": static}
+        if drop:
+            del result[drop]
+        return result
+
+    return run, calls
+
+
+def test_phase_step_figures_known_answer(tmp_path):
+    print("each case runs 120 cycles from 320 ps at its trim; the static error stays in the read error")
+    params = sloped_params(lambda code: 150e6 if code == 15 else 220e6)
+    path = tmp_path / "params.txt"
+    model.write_params(path, params, ["test"])
+    run, calls = stepping_runner(lambda band: 25.0 if band == 15 else 10.0, static=0.0)
+    results = model.phase_step_figures(path, tmp_path, run=run)
+    assert [call["band"] for call in calls][0] == 15
+    assert all(call["scenario"] == "phase_step" and call["cycles"] == 120 and call["trim"] == 1
+               and call["step_s"] == pytest.approx(320e-12) for call in calls)
+    assert calls[0]["fref_hz"] == pytest.approx((5.30e9 - 15 * 40e6) / 32)
+    assert results[0]["shares"][80] == pytest.approx(100 * math.exp(-64 / 25), rel=1e-9)
+    assert results[1]["shares"][120] == pytest.approx(100 * math.exp(-104 / 10), rel=1e-9)
+
+    run, _ = stepping_runner(lambda band: 10.0, static=2e-12)
+    results = model.phase_step_figures(path, tmp_path, run=run)
+    assert results[0]["before"] == pytest.approx(2e-12)
+    assert results[0]["errors"][-1] == pytest.approx(2e-12 - 320e-12 * math.exp(-119 / 10))
+
+
+def test_phase_step_figures_bad_run_fails(tmp_path):
+    print("a run with no errors, no static error or too few cycles fails")
+    path = tmp_path / "params.txt"
+    model.write_params(path, nominal_params(), ["test"])
+    for drop in ("errors", "before"):
+        run, _ = stepping_runner(lambda band: 10.0, drop=drop)
+        with pytest.raises(model.ModelError):
+            model.phase_step_figures(path, tmp_path, run=run)
+    run, _ = stepping_runner(lambda band: 10.0, cycles=100)
+    with pytest.raises(model.ModelError, match="not 120"):
+        model.phase_step_figures(path, tmp_path, run=run)
+    with pytest.raises(model.ModelError, match="missing"):
+        model.phase_step_figures(tmp_path / "none.txt", tmp_path, run=run)
+
+
+def test_worst_shares_in_both_orders():
+    print("the largest share at each reading wins, whichever case comes first")
+    slow = {"label": "slow", "shares": {80: 9.0, 100: 3.0, 120: 1.0}}
+    quick = {"label": "quick", "shares": {80: 4.0, 100: 3.5, 120: 0.5}}
+    for results in ([slow, quick], [quick, slow]):
+        worst = model.worst_shares(results)
+        assert worst[80] == (9.0, slow) and worst[100] == (3.5, quick) and worst[120] == (1.0, slow)
+    with pytest.raises(model.ModelError):
+        model.worst_shares([])
+
+
+def test_step_lines_are_labelled_and_carry_no_figure(tmp_path):
+    params = sloped_params(lambda code: 150e6 if code == 3 else 220e6)
+    path = tmp_path / "params.txt"
+    model.write_params(path, params, ["test"])
+    run, _ = stepping_runner(lambda band: 20.0)
+    lines = model.step_lines(model.phase_step_figures(path, tmp_path, run=run))
+    assert lines[0].startswith("  phase step from 320 ps, lowest-gain band 3")
+    assert all(line.endswith("(model)") and "=" not in line for line in lines)
+    assert len(lines) == 3 + 3
