@@ -274,13 +274,67 @@ folders `build/signoff/menflat.sim.loop/spec/loop/CORNER`, schematic against the
 At fast the model settles faster than the transistors, by up to 12 ps at the sixth and seventh edges after the
 step. The cause was not traced.
 
+## Phase step at the trimmed gain (R9)
+
+The lock row reads the largest phase error over the last 16 of 120 reference cycles as a share of an initial error of
+300 ps or more. `phase_step_figures(params_path, folder)` asks the same of the real-number model at the gain that a
+part carries. It runs the `phase_step` scenario through `step_response` for 120 cycles from a 320 ps step, with the
+trim code that `trim_for_band` gives, on these cases:
+
+- the bandwidth case with the smallest bandwidth in `cases`, which is the lowest loop gain;
+- the calibrated band of each reference at its lock point.
+
+A lowest-gain case that is a band at tune 0.6 V, which neither reference can lock, is run at a reference of 1/32 of
+that band's frequency at 0.6 V, so the loop settles at the tune where its bandwidth was computed. The
+model's error is read with the static error before the step left in, because the lock row counts it too. At each of
+80, 100 and 120 cycles the figure is `measure.lock_error_pct` of the errors up to that cycle, so the reading at 120
+cycles is the lock row's figure. The step is 320 ps rather than 300 ps to keep the first error above the row's
+300 ps floor whatever the static error.
+
+Bench `model` prints one line for each case after the time-domain figures, and the worst case at each reading, all
+marked as model figures. No row reads them, so they are plain lines and not `name = value` figures. A run that gives
+no errors or too few cycles, a first error under 300 ps or a missing runner fails the bench at its end.
+
+The function was run by hand on the `model_params.txt` that bench `model` wrote at each corner in the clean-clone
+sign-off run of commit 46da861 (run folders `build/signoff/menflat/spec/model/CORNER` of that clone), with the
+function at commit 1d40e2a. Each corner took three Icarus runs. Every figure is from the model, with schematic fits
+and the bank extracted from its layout. The whole model bench was not run with the new lines.
+
+| Corner | Case | Reference (MHz) | Tune (V) | Bandwidth (MHz) | 80 cycles (%) | 100 cycles (%) | 120 cycles (%) |
+|---|---|---|---|---|---|---|---|
+| typical | lowest gain, band 0 | 163.651 | 0.600 | 5.08 | 5.08 | 2.57 | 1.32 |
+| typical | calibrated band 9 | 155.520 | 0.602 | 5.26 | 4.42 | 2.21 | 1.12 |
+| typical | calibrated band 8 | 156.250 | 0.600 | 5.26 | 4.49 | 2.25 | 1.14 |
+| slow | lowest gain, band 0 | 167.089 | 0.600 | 5.46 | 5.12 | 3.14 | 1.94 |
+| slow | calibrated band 11 | 155.520 | 0.567 | 5.73 | 4.51 | 2.71 | 1.64 |
+| slow | calibrated band 11 | 156.250 | 0.660 | 5.72 | 4.38 | 2.64 | 1.60 |
+| fast | lowest gain, band 0 | 159.484 | 0.600 | 4.85 | 4.36 | 1.59 | 0.58 |
+| fast | calibrated band 5 | 155.520 | 0.606 | 4.95 | 3.89 | 1.41 | 0.52 |
+| fast | calibrated band 4 | 156.250 | 0.613 | 4.92 | 3.98 | 1.44 | 0.53 |
+
+At every corner the lowest-gain case was band 0 at tune 0.6 V, and every case used trim code 1. The static error before the step was 0.16 to 0.25 ps, and the wall time was 47 s at
+typical, 51 s at slow (the two side by side) and 41 s at fast. The worst reading is 5.12% at 80 cycles and 1.94% at
+120 cycles, both on band 0 at slow, against the 10% of the lock row. A hand calculation with the loop equations of
+section Loop equations and the same fits, stepped with scipy and sampled at each reference edge, gives the same
+shares within 0.2 points. The 9 to 10% after 80 cycles that R9 worked out
+was for a loop gain of 0.74 of nominal, 3.5 MHz of bandwidth, while the trimmed gain leaves at least 4.85 MHz here.
+
+Note that the model's pump carries the fitted mean of the up and down currents and no mismatch sample. A mismatch
+leaves a static error of about the mismatch times the shortest PFD pulse, and that error can add to every reading.
+At slow, with its 383 ps pulse, the largest mismatch of bench `pump` in the same sign-off run (1.31%, ten fixed-seed
+samples, schematic) gives about 5 ps, 1.6 points, and the specification's 5% limit for the pump gives about 19 ps,
+6 points. The slow readings would then be 11.1% at 80 cycles and 7.9% at 120 cycles, so the lock row at 120 cycles
+holds even at the pump's limit. The model also settled faster than the transistors after a 150 ps step at fast
+(section Model against transistors, and 11.2% for `loop.model_error_pct` at fast in the same sign-off run), so the
+fast figures may be optimistic.
+
 ## Design review findings
 
 | Finding | Run that covers it | State |
 |---|---|---|
 | R1 | `dividers` run (delay per mV of the fabric and feedback paths) and `model.dj_ps` at each corner | typical and fast measured; slow has no figure, its chain does not divide |
 | R4 | `make trim`, every trim code at the calibrated lock points of both references | covered at tt, ss and ff from −40 to 125 °C |
-| R9 | `phase_step` through the model at the typical fit | one run at typical against the linear loop; the 80, 100 and 120 cycle errors at each corner are not run |
+| R9 | `phase_step_figures` on the lowest-gain case and both calibrated bands, lines of bench `model` | run by hand at typical, slow and fast on the fits of the 46da861 sign-off run: at most 5.12% after 80 cycles and 1.94% after 120; not yet through a whole model bench run |
 | R10 | `tank_hz` and `icp_up`, `icp_dn` over 0 to 1.2 V; relock at 16 return phases | the tables at every corner; relock at typical and fast with the trim that the rule gives, in the scratch runs with the logic branch |
 | R12 | `regulators` run (rejection 0.5 to 100 MHz) and `model.dj_ps` at each corner | measured; the rejection is 8 to 20 dB against 30 to 32 dB, and dj_ps misses |
 | R16 | fabric edge pattern in the `dividers` run, a term of `model.dj_ps` | 3.45 ps at typical and 2.88 ps at fast against 0.3 ps |
