@@ -390,6 +390,18 @@ def step_lines(results, step_s=STEP_S):
     return lines
 
 
+def report_phase_step(params_path, folder, failures, run=None):
+    """Print the phase-step lines, or add the reason to the bench's failures."""
+    print("phase step on the real-number model, lowest-gain case and calibrated bands:", flush=True)
+    try:
+        lines = step_lines(phase_step_figures(params_path, folder, run=run))
+    except Exception as error:
+        failures.append(f"phase step not read: {error}")
+        return
+    for line in lines:
+        print(line, flush=True)
+
+
 def model_error_pct(transistor_errors, model_errors, step):
     """Largest difference of two phase-step responses, edge by edge, as a percentage of the step."""
     transistor, model = np.asarray(transistor_errors, float), np.asarray(model_errors, float)
@@ -519,12 +531,7 @@ def main():
         failures.append(f"the real-number model failed: {error}")
 
     # Phase step at the part's trim, read as the lock row reads it (R9)
-    try:
-        print("phase step on the real-number model, lowest-gain case and calibrated bands:", flush=True)
-        for line in step_lines(phase_step_figures(params_path, folder / "phase_step")):
-            print(line, flush=True)
-    except Exception as error:
-        failures.append(f"phase step not read: {error}")
+    report_phase_step(params_path, folder / "phase_step", failures)
 
     print(f"wall_minutes = {(clock.time() - started) / 60:.2f}")
     if failures:

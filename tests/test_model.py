@@ -558,3 +558,24 @@ def test_step_lines_are_labelled_and_carry_no_figure(tmp_path):
     assert lines[0].startswith("  phase step from 320 ps, lowest-gain band 3")
     assert all(line.endswith("(model)") and "=" not in line for line in lines)
     assert len(lines) == 3 + 3
+
+
+def test_phase_step_report_fails_the_bench_on_a_bad_run(tmp_path, capsys):
+    print("a run that raises or returns too little adds a failure; a good run prints its lines")
+    path = tmp_path / "params.txt"
+    model.write_params(path, nominal_params(), ["test"])
+
+    def broken(params, scenario, folder, **options):
+        raise RuntimeError("vvp exited with 1")
+
+    failures = []
+    model.report_phase_step(path, tmp_path, failures, broken)
+    assert len(failures) == 1 and "vvp exited with 1" in failures[0]
+    short, _ = stepping_runner(lambda band: 10.0, cycles=60)
+    model.report_phase_step(path, tmp_path, failures, short)
+    assert len(failures) == 2
+    capsys.readouterr()
+    good, _ = stepping_runner(lambda band: 10.0)
+    model.report_phase_step(path, tmp_path, failures, good)
+    assert len(failures) == 2
+    assert capsys.readouterr().out.count("(model)") == 5
