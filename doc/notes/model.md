@@ -313,7 +313,8 @@ and the bank extracted from its layout. The whole model bench was not run with t
 | fast | calibrated band 4 | 156.250 | 0.613 | 4.92 | 3.98 | 1.44 | 0.53 |
 
 At every corner the lowest-gain case was band 0 at tune 0.6 V, and every case used trim code 1. The static error before the step was 0.16 to 0.25 ps, and the wall time was 47 s at
-typical, 51 s at slow (the two side by side) and 41 s at fast, which is what the lines add to the bench. The worst reading is 5.12% at 80 cycles and 1.94% at
+typical, 51 s at slow (the two side by side) and 41 s at fast, which is what the lines add to the bench. A second run at typical through `report_phase_step`, the call that
+the bench makes, gave the same figures at commit 0bfae26 in 38 s. The worst reading is 5.12% at 80 cycles and 1.94% at
 120 cycles, both on band 0 at slow, against the 10% of the lock row. A hand calculation with the loop equations of
 section Loop equations and the same fits, stepped with scipy and sampled at each reference edge, gives the same
 shares within 0.2 points. The 9 to 10% after 80 cycles that R9 worked out
