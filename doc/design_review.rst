@@ -92,8 +92,9 @@ that comes with a part not yet built (those parts stand in ``signoff/pending``).
      - The transistor loop runs 120 reference cycles from a phase error of 300 ps or more, and the two-run form is
        used where a corner would pass 30 minutes.
      - Now: bench ``loop`` (``loop.lock_error_pct`` after 120 cycles at every corner, the two-run form at slow and
-       fast) with its wall times (loop note). Later: model phase step at each corner's trimmed gain at 80, 100 and
-       120 cycles, open in ``signoff/pending``.
+       fast) with its wall times (loop note), and the model's phase step of 320 ps at each corner's trimmed gain,
+       read at 80, 100 and 120 cycles and printed by bench ``model`` (model note; by hand on the fits of one CI run,
+       at most 5.1% after 80 cycles and 1.9% after 120, with no pump mismatch in the model).
    * - R10
      - The reference returns at a random phase up to 6.4 ns, so settling takes 1.1 to 1.2 µs plus 0.41 µs of lock
        detection, over 1.5 µs; tune rails through R during the loss, outside a fit over 0.3 to 0.9 V.
