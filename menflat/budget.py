@@ -83,7 +83,8 @@ def fabric_densities(frequency, case, fits, noise, oscillator):
     """Phase density (rad^2/Hz) at the fabric clock by source, for one lock case.
 
     noise holds the loop-side sources: pump current (A^2/Hz), filter, vreg and vclk (V^2/Hz) on frequency, and
-    the timing noise (s^2/Hz tables) of the reference, feedback and fabric edges."""
+    the timing noise (s^2/Hz tables) of the reference, feedback and fabric edges, of tspc1 on the fabric edge and
+    of tspc2 to tspc4 together on the feedback edge."""
     frequency = np.asarray(frequency, float)
     shapes = loop_shapes(frequency, case, fits)
     h, e = np.abs(shapes["H"]) ** 2, np.abs(shapes["E"]) ** 2
@@ -111,6 +112,8 @@ def fabric_densities(frequency, case, fits, noise, oscillator):
         "reference": edges["reference"] * closed,
         "feedback": edges["feedback"] * closed,
         "fabric": edge_phase(noise["fabric"], fabric, fabric, frequency),
+        "tspc_fabric": edge_phase(noise["tspc_fabric"], fabric, fabric, frequency),
+        "tspc_feedback": edge_phase(noise["tspc_feedback"], reference, reference, frequency) * closed,
     }
 
 
@@ -300,6 +303,33 @@ xfabbuf div2p div2n div2 icml vclk 0 fabbuf
 xtspc1 div2 0 div4 div4b vclk 0 tspc
 """ + BIAS_LOADS
 
+# A TSPC stage clocked at its own rate and loaded as in the chain. Its dynamic nodes have no DC switching point, so
+# x is held through a noiseless 1 mohm at the switching point of the static inverter that follows it, by naming
+# the top-level node after the instance's own, and the resistor is opened for the dividing transient.
+TSPC_EDGE = """
+vsupply vdd 0 {{vdd}}
+vclk vclk 0 {vclk}
+vin drive 0 dc 0 ac 1 pulse(0 {vclk} 0.1n 40p 40p {high:g} {period:g})
+rin drive ck 50
+vhold hold 0 dc {half}
+rhold hold {stage}.x 1m noisy=0
+{stage} ck 0 q qb vclk 0 tspc
+{loads}"""
+
+TSPC_LOADS = {
+    "xtspc1": """xfabdrv q clk_fab vclk vdd 0 fabdrv
+xload clk_fab 0 cap_cmim w=11.4u l=11.4u
+xnext qb 0 nextq nextqb vclk 0 tspc
+""",
+    "xtspc2": "xnext qb 0 nextq nextqb vclk 0 tspc\n",
+    "xtspc3": "xnext qb 0 nextq nextqb vclk 0 tspc\n",
+    "xtspc4": """xtspc5 q 0 nextq nextqb vclk 0 tspc
+vref ref 0 0
+xpfd ref qb up upb dn dnb wide vdd 0 pfd
+xfbload qb 0 cparasitic C=5f
+""",
+}
+
 CONTROL = """.control
 set wr_singlescale
 set wr_vecnames
@@ -312,13 +342,17 @@ quit
 .endc
 """
 
-THRESHOLD = """dc vin 0 {level2} 1m
+THRESHOLD = """dc {source} 0 {level2} 1m
 meas dc threshold when v({node})={level}
 echo "threshold $&threshold"
-alter vin dc = $&threshold"""
+alter {source} dc = $&threshold"""
 
-SLEW = """tran 1p 3.5n
-let slope = abs(deriv(v({node})))
+PERIOD = """meas tran period trig v({node}) val={level} fall=2 targ v({node}) val={level} fall=3
+echo "period $&period"
+"""
+
+SLEW = """{release}tran 1p {length:g}
+let slope = {slope}
 meas tran slew max slope from={start} to={stop}
 echo "slew $&slew"
 """
@@ -350,20 +384,49 @@ def regulator_noise(folder, node):
     return table
 
 
-def edge_run(folder, name, body, node, level, threshold=True, window=(0.9e-9, 2.0e-9)):
-    """Timing noise of one node's edge: noise at its switching point over its slew."""
-    before = THRESHOLD.format(node=node, level=f"{level:.5g}", level2=f"{2 * level:.5g}") if threshold else ""
-    after = SLEW.format(node=node, start=f"{window[0]:g}", stop=f"{window[1]:g}")
+def edge_run(folder, name, body, node, level, threshold=True, window=(0.9e-9, 2.0e-9), source="vin",
+             release="", falling=False, period=None):
+    """Timing noise of one node's edge: noise at its switching point over its slew.
+
+    source is the one swept to find the switching point, release the lines that free the node for the transient,
+    falling takes the slew of falling edges alone, and period is the one that the node must show in the transient."""
+    before = (THRESHOLD.format(source=source, node=node, level=f"{level:.5g}", level2=f"{2 * level:.5g}")
+              if threshold else "")
+    length = 3.5e-9 if window[1] <= 3.5e-9 else window[1] + 0.1e-9
+    slope = f"-deriv(v({node}))" if falling else f"abs(deriv(v({node})))"
+    after = SLEW.format(release=release, length=length, slope=slope, start=f"{window[0]:g}", stop=f"{window[1]:g}")
+    if period:
+        after += PERIOD.format(node=node, level=f"{level:.5g}")
     table, log = noise_run(folder, name, body, node, "vin", before, after, stop=EDGE_STOP)
     if threshold:
         found = read_value(log, "threshold")
         if not 0 < found < 2 * level:
             raise BudgetError(f"{name}: switching point {found:g} V lies outside the supply")
+    if period:
+        found = read_value(log, "period")
+        if abs(found / period - 1) > 0.05:
+            raise BudgetError(f"{name}: the output period is {found * 1e9:.4g} ns, not {period * 1e9:.4g} ns")
     return edge_timing(table, read_value(log, "slew"))
 
 
+def tspc_edge(folder, stage, vclk):
+    """Timing noise of one TSPC stage's active output edge, clocked at its own rate in the chain.
+
+    tspc1 is taken at q, which drives fabdrv, and tspc2 to tspc4 at xn, whose falling edge makes the rising qb that
+    clocks the next stage. Either edge is a falling one after the held node x."""
+    instance = f"xtspc{stage}"
+    rate = model.DIVIDE * model.REFERENCES[-1] / 2 ** stage
+    period = 1 / rate
+    body = TSPC_EDGE.format(vclk=f"{vclk:.5g}", half=f"{vclk / 2:.5g}", high=period / 2 - 40e-12, period=period,
+                            stage=instance, loads=TSPC_LOADS[instance])
+    node = "q" if stage == 1 else f"{instance}.xn"
+    window = (0.1e-9 + 2 * period, 0.1e-9 + 6 * period)
+    return edge_run(folder, f"tspc{stage}_noise", body, node, vclk / 2, window=window, source="vhold",
+                    release="alter rhold = 1e12\n", falling=True, period=2 * period)
+
+
 def edge_noise(folder, fits):
-    """Timing noise of the PFD's reference and feedback inputs and of the fabric path."""
+    """Timing noise of the PFD's reference and feedback inputs, the fabric path and the TSPC stages."""
     volts = float(spice.corner()["vdd"])
     vclk, vreg = fits["vclk"], fits["vreg"]
     runs = {
@@ -376,6 +439,7 @@ def edge_noise(folder, fits):
         "fabbuf": lambda: edge_run(folder, "fabbuf_noise", FABBUF_EDGE.format(vreg=f"{vreg:.5g}", vclk=f"{vclk:.5g}"),
                                    "xfabbuf.gn", vclk / 2, threshold=False, window=(2.6e-9, 3.4e-9)),
     }
+    runs.update({f"tspc{stage}": lambda stage=stage: tspc_edge(folder, stage, vclk) for stage in range(1, 5)})
     return {name: run() for name, run in runs.items()}
 
 
@@ -399,7 +463,19 @@ def loop_noise(folder, fits, trim, tune, workers=2):
     if not np.array_equal(edges["fabdrv"][0], edges["fabbuf"][0]):
         raise BudgetError("the fabric path's noise tables do not share their frequencies")
     noise["fabric"] = (edges["fabdrv"][0], edges["fabdrv"][1] + edges["fabbuf"][1])
+    noise["tspc_fabric"] = edges["tspc1"]
+    noise["tspc_feedback"] = summed_timing([edges[f"tspc{stage}"] for stage in (2, 3, 4)])
     return noise
+
+
+def summed_timing(tables):
+    """Timing noise of edges in series, added in power on the frequencies that they share."""
+    if not tables:
+        raise BudgetError("no timing table to add")
+    frequency = tables[0][0]
+    if any(not np.array_equal(table[0], frequency) for table in tables[1:]):
+        raise BudgetError("timing tables in series do not share their frequencies")
+    return frequency, sum(table[1] for table in tables)
 
 
 # Oscillator
@@ -459,7 +535,7 @@ def estimate(folder, fits, lock_cases, workers=2, oscillator=None, noise=None, s
 def plan_rows(by_source_fs):
     """The estimate grouped as the plan's random-jitter table, root sum square within a row."""
     groups = {"oscillator": ["oscillator"], "pump": ["pump"], "filter": ["filter"],
-              "dividers_pfd_reference": ["reference", "feedback"], "bias_ldo": ["vreg", "vclk"], "fabric": ["fabric"]}
+              "dividers_pfd_reference": ["reference", "feedback", "tspc_fabric", "tspc_feedback"], "bias_ldo": ["vreg", "vclk"], "fabric": ["fabric"]}
     return {row: math.sqrt(sum(by_source_fs[name] ** 2 for name in names)) for row, names in groups.items()}
 
 

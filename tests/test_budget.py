@@ -23,7 +23,8 @@ def flat_timing(density):
 def quiet_noise(**values):
     """Loop-side sources all silent but those given."""
     noise = {name: np.zeros_like(budget.GRID) for name in ("pump", "filter", "vreg", "vclk")}
-    noise.update(reference=flat_timing(0.0), feedback=flat_timing(0.0), fabric=flat_timing(0.0))
+    noise.update(reference=flat_timing(0.0), feedback=flat_timing(0.0), fabric=flat_timing(0.0),
+                 tspc_fabric=flat_timing(0.0), tspc_feedback=flat_timing(0.0))
     noise.update(values)
     return noise
 
@@ -239,10 +240,13 @@ def test_edge_timing_is_noise_over_slew():
 # Report
 def test_plan_rows_add_in_power():
     by_source = {"oscillator": 1.0, "pump": 2.0, "filter": 0.0, "vreg": 3.0, "vclk": 4.0, "reference": 6.0,
-                 "feedback": 8.0, "fabric": 0.0}
+                 "feedback": 8.0, "fabric": 0.0, "tspc_fabric": 0.0, "tspc_feedback": 0.0}
     rows = budget.plan_rows(by_source)
     assert rows["bias_ldo"] == pytest.approx(5.0)
     assert rows["dividers_pfd_reference"] == pytest.approx(10.0)
+    with_tspc = budget.plan_rows(dict(by_source, tspc_fabric=5.0, tspc_feedback=12.0))
+    assert with_tspc["dividers_pfd_reference"] == pytest.approx(math.sqrt(100 + 25 + 144))
+    assert with_tspc["fabric"] == 0.0
 
 
 def test_report_prints_the_figure_as_an_estimate():
