@@ -255,3 +255,82 @@ def test_report_prints_the_figure_as_an_estimate():
     lines = budget.report(result)
     assert "estimate" in lines[0]
     assert lines[1] == "rj_ps = 0.4563"
+
+
+# TSPC stages
+def test_tspc_feedback_noise_gains_n_squared_in_band():
+    print("flat tspc2 to tspc4 timing noise on the feedback edge, through N·H")
+    noise = quiet_noise(tspc_feedback=flat_timing(1e-30))
+    densities = budget.fabric_densities(budget.GRID, CASE, FITS, noise, silent_oscillator())
+    at_reference = budget.edge_phase(flat_timing(1e-30), CASE["reference"], CASE["reference"])
+    ratio = densities["tspc_feedback"] * 16 / at_reference
+    print(f"  gain at 10 kHz {ratio[0]:.1f}, at 40 MHz {ratio[-1]:.2f}")
+    assert ratio[0] == pytest.approx(32 ** 2, rel=1e-3)
+    assert ratio[-1] < 32 ** 2 / 20
+    assert np.max(densities["tspc_fabric"]) < 1e-20 * np.max(densities["tspc_feedback"])
+
+
+def test_tspc_fabric_noise_is_added_at_the_fabric_clock():
+    print("flat tspc1 timing noise of 1e-30 s^2/Hz at the 1.25 GHz fabric clock")
+    noise = quiet_noise(tspc_fabric=flat_timing(1e-30))
+    densities = budget.fabric_densities(budget.GRID, CASE, FITS, noise, silent_oscillator())
+    expected = budget.edge_phase(flat_timing(1e-30), 1.25e9, 1.25e9)
+    assert np.allclose(densities["tspc_fabric"], expected, rtol=1e-9)
+    assert np.max(densities["tspc_feedback"]) < 1e-20 * np.max(expected)
+
+
+def test_timing_in_series_adds_in_power():
+    low, high = flat_timing(1e-30), flat_timing(3e-30)
+    for order in ([low, high], [high, low]):
+        frequency, density = budget.summed_timing(order)
+        assert np.allclose(density, 4e-30)
+    with pytest.raises(budget.BudgetError):
+        budget.summed_timing([low, (TABLE * 1.01, high[1])])
+    with pytest.raises(budget.BudgetError):
+        budget.summed_timing([])
+
+
+def fake_noise_run(log):
+    def run(folder, name, body, node, source, before="", after="", stop=budget.NOISE_STOP):
+        run.decks.append({"body": body, "node": node, "before": before, "after": after})
+        return (TABLE, np.full_like(TABLE, 1e-16)), log
+    run.decks = []
+    return run
+
+
+def test_tspc_deck_runs_at_the_stage_rate(monkeypatch):
+    print("tspc2 at 1.25 GHz: x held, falling slew of xn, output period 1.6 ns")
+    run = fake_noise_run("threshold 0.517\nslew 1e10\nperiod 1.6e-9\n")
+    monkeypatch.setattr(budget, "noise_run", run)
+    timing = budget.tspc_edge("unused", 2, 1.0)
+    deck = run.decks[0]
+    assert deck["node"] == "xtspc2.xn"
+    assert "pulse(0 1 0.1n 40p 40p 3.6e-10 8e-10)" in deck["body"]
+    assert "rhold hold xtspc2.x 1m noisy=0" in deck["body"]
+    assert "xnext qb 0" in deck["body"]
+    assert "dc vhold 0 1 1m" in deck["before"]
+    assert "alter rhold = 1e12" in deck["after"] and "-deriv(v(xtspc2.xn))" in deck["after"]
+    assert np.allclose(timing[1], 1e-36)
+
+
+def test_tspc1_is_taken_at_q_into_fabdrv(monkeypatch):
+    run = fake_noise_run("threshold 0.51\nslew 1e10\nperiod 8e-10\n")
+    monkeypatch.setattr(budget, "noise_run", run)
+    budget.tspc_edge("unused", 1, 1.0)
+    assert run.decks[0]["node"] == "q"
+    assert "xfabdrv q clk_fab" in run.decks[0]["body"]
+
+
+def test_tspc_deck_that_does_not_divide_fails(monkeypatch):
+    print("an output period of one input period, or none, is not a dividing transient")
+    for log in ("threshold 0.517\nslew 1e10\nperiod 8e-10\n", "threshold 0.517\nslew 1e10\n",
+                "threshold 0.517\nslew 1e10\nperiod garbled\n"):
+        monkeypatch.setattr(budget, "noise_run", fake_noise_run(log))
+        with pytest.raises(budget.BudgetError):
+            budget.tspc_edge("unused", 2, 1.0)
+
+
+def test_tspc_switching_point_outside_the_supply_fails(monkeypatch):
+    monkeypatch.setattr(budget, "noise_run", fake_noise_run("threshold 0\nslew 1e10\nperiod 1.6e-9\n"))
+    with pytest.raises(budget.BudgetError):
+        budget.tspc_edge("unused", 2, 1.0)
