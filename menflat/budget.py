@@ -83,8 +83,8 @@ def fabric_densities(frequency, case, fits, noise, oscillator):
     """Phase density (rad^2/Hz) at the fabric clock by source, for one lock case.
 
     noise holds the loop-side sources: pump current (A^2/Hz), filter, vreg and vclk (V^2/Hz) on frequency, and
-    the timing noise (s^2/Hz tables) of the reference, feedback and fabric edges, of tspc1 on the fabric edge and
-    of tspc2 to tspc4 together on the feedback edge."""
+    the timing noise (s^2/Hz tables) of the reference, feedback and fabric edges, of the CML divider and tspc1 on
+    the fabric edge and of tspc2 to tspc4 together on the feedback edge."""
     frequency = np.asarray(frequency, float)
     shapes = loop_shapes(frequency, case, fits)
     h, e = np.abs(shapes["H"]) ** 2, np.abs(shapes["E"]) ** 2
@@ -112,6 +112,7 @@ def fabric_densities(frequency, case, fits, noise, oscillator):
         "reference": edges["reference"] * closed,
         "feedback": edges["feedback"] * closed,
         "fabric": edge_phase(noise["fabric"], fabric, fabric, frequency),
+        "cmldiv": edge_phase(noise["cmldiv"], fabric, fabric, frequency),
         "tspc_fabric": edge_phase(noise["tspc_fabric"], fabric, fabric, frequency),
         "tspc_feedback": edge_phase(noise["tspc_feedback"], reference, reference, frequency) * closed,
     }
@@ -303,6 +304,44 @@ xfabbuf div2p div2n div2 icml vclk 0 fabbuf
 xtspc1 div2 0 div4 div4b vclk 0 tspc
 """ + BIAS_LOADS
 
+# The same chain for the CML divider. At DC the clock is held with inn high, so the slave latch tracks through its
+# data pair and the master holds. The master outputs are held at one level through noiseless 1 mohm resistors,
+# which leaves the slave's output pair at its crossing with static gain.
+CMLDIV_EDGE = """
+vsupply vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+vreg vreg 0 {vreg}
+vclk vclk 0 {vclk}
+vin sp 0 dc {low} ac 1 sin({vreg} 0.3 5g)
+vinn sn 0 dc {high} sin({vreg} -0.3 5g)
+rsp sp outp 100
+rsn sn outn 100
+vhold hold 0 dc {vreg}
+rholdp hold xcmldiv.mp 1e12 noisy=0
+rholdn hold xcmldiv.mn 1e12 noisy=0
+xcmldiv outp outn div2p div2n icml vreg 0 cmldiv
+xfabbuf div2p div2n div2 icml vclk 0 fabbuf
+xtspc1 div2 0 div4 div4b vclk 0 tspc
+""" + BIAS_LOADS
+
+# Run the transient first, with the holds open, for the slew of the rising output pair and the master's middle
+# level, then hold the master there for the noise.
+CMLDIV_BEFORE = """tran 1p 3.5n
+let master = v(xcmldiv.mp)
+meas tran highest max master from=2.6n to=3.4n
+meas tran lowest min master from=2.6n to=3.4n
+let slope = deriv(v(div2p) - v(div2n))
+meas tran slew max slope from=2.6n to=3.4n
+let pair = v(div2p) - v(div2n)
+meas tran period trig pair val=0 td=2.6n rise=1 targ pair val=0 td=2.6n rise=2
+let middle = (highest + lowest) / 2
+echo "middle $&middle"
+echo "slew $&slew"
+echo "period $&period"
+alter vhold dc = $&middle
+alter rholdp = 1e-3
+alter rholdn = 1e-3"""
+
 # A TSPC stage clocked at its own rate and loaded as in the chain. Its dynamic nodes have no DC switching point, so
 # x is held through a noiseless 1 mohm at the switching point of the static inverter that follows it, by naming
 # the top-level node after the instance's own, and the resistor is opened for the dividing transient.
@@ -425,8 +464,21 @@ def tspc_edge(folder, stage, vclk):
                     release="alter rhold = 1e12\n", falling=True, period=2 * period)
 
 
+def cmldiv_edge(folder, vreg, vclk):
+    """Timing noise of the CML divider's rising output pair, from the slave latch held transparent at its crossing."""
+    body = CMLDIV_EDGE.format(vreg=f"{vreg:.5g}", vclk=f"{vclk:.5g}", low=f"{vreg - 0.3:.5g}",
+                              high=f"{vreg + 0.3:.5g}")
+    table, log = noise_run(folder, "cmldiv_noise", body, "div2p,div2n", "vin", CMLDIV_BEFORE, stop=EDGE_STOP)
+    middle, period = read_value(log, "middle"), read_value(log, "period")
+    if not vreg - 0.6 < middle < vreg:
+        raise BudgetError(f"cmldiv_noise: the master's middle level {middle:g} V lies outside its swing")
+    if abs(period / 0.4e-9 - 1) > 0.05:
+        raise BudgetError(f"cmldiv_noise: the output period is {period * 1e9:.4g} ns, not 0.4 ns")
+    return edge_timing(table, read_value(log, "slew"))
+
+
 def edge_noise(folder, fits):
-    """Timing noise of the PFD's reference and feedback inputs, the fabric path and the TSPC stages."""
+    """Timing noise of the PFD's reference and feedback inputs, the fabric path and the dividers."""
     volts = float(spice.corner()["vdd"])
     vclk, vreg = fits["vclk"], fits["vreg"]
     runs = {
@@ -439,6 +491,7 @@ def edge_noise(folder, fits):
         "fabbuf": lambda: edge_run(folder, "fabbuf_noise", FABBUF_EDGE.format(vreg=f"{vreg:.5g}", vclk=f"{vclk:.5g}"),
                                    "xfabbuf.gn", vclk / 2, threshold=False, window=(2.6e-9, 3.4e-9)),
     }
+    runs["cmldiv"] = lambda: cmldiv_edge(folder, vreg, vclk)
     runs.update({f"tspc{stage}": lambda stage=stage: tspc_edge(folder, stage, vclk) for stage in range(1, 5)})
     return {name: run() for name, run in runs.items()}
 
@@ -463,7 +516,7 @@ def loop_noise(folder, fits, trim, tune, workers=2):
     if not np.array_equal(edges["fabdrv"][0], edges["fabbuf"][0]):
         raise BudgetError("the fabric path's noise tables do not share their frequencies")
     noise["fabric"] = (edges["fabdrv"][0], edges["fabdrv"][1] + edges["fabbuf"][1])
-    noise["tspc_fabric"] = edges["tspc1"]
+    noise["cmldiv"], noise["tspc_fabric"] = edges["cmldiv"], edges["tspc1"]
     noise["tspc_feedback"] = summed_timing([edges[f"tspc{stage}"] for stage in (2, 3, 4)])
     return noise
 
@@ -535,7 +588,7 @@ def estimate(folder, fits, lock_cases, workers=2, oscillator=None, noise=None, s
 def plan_rows(by_source_fs):
     """The estimate grouped as the plan's random-jitter table, root sum square within a row."""
     groups = {"oscillator": ["oscillator"], "pump": ["pump"], "filter": ["filter"],
-              "dividers_pfd_reference": ["reference", "feedback", "tspc_fabric", "tspc_feedback"], "bias_ldo": ["vreg", "vclk"], "fabric": ["fabric"]}
+              "dividers_pfd_reference": ["reference", "feedback", "cmldiv", "tspc_fabric", "tspc_feedback"], "bias_ldo": ["vreg", "vclk"], "fabric": ["fabric"]}
     return {row: math.sqrt(sum(by_source_fs[name] ** 2 for name in names)) for row, names in groups.items()}
 
 

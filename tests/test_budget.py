@@ -24,7 +24,7 @@ def quiet_noise(**values):
     """Loop-side sources all silent but those given."""
     noise = {name: np.zeros_like(budget.GRID) for name in ("pump", "filter", "vreg", "vclk")}
     noise.update(reference=flat_timing(0.0), feedback=flat_timing(0.0), fabric=flat_timing(0.0),
-                 tspc_fabric=flat_timing(0.0), tspc_feedback=flat_timing(0.0))
+                 cmldiv=flat_timing(0.0), tspc_fabric=flat_timing(0.0), tspc_feedback=flat_timing(0.0))
     noise.update(values)
     return noise
 
@@ -240,12 +240,12 @@ def test_edge_timing_is_noise_over_slew():
 # Report
 def test_plan_rows_add_in_power():
     by_source = {"oscillator": 1.0, "pump": 2.0, "filter": 0.0, "vreg": 3.0, "vclk": 4.0, "reference": 6.0,
-                 "feedback": 8.0, "fabric": 0.0, "tspc_fabric": 0.0, "tspc_feedback": 0.0}
+                 "feedback": 8.0, "fabric": 0.0, "cmldiv": 0.0, "tspc_fabric": 0.0, "tspc_feedback": 0.0}
     rows = budget.plan_rows(by_source)
     assert rows["bias_ldo"] == pytest.approx(5.0)
     assert rows["dividers_pfd_reference"] == pytest.approx(10.0)
-    with_tspc = budget.plan_rows(dict(by_source, tspc_fabric=5.0, tspc_feedback=12.0))
-    assert with_tspc["dividers_pfd_reference"] == pytest.approx(math.sqrt(100 + 25 + 144))
+    with_tspc = budget.plan_rows(dict(by_source, cmldiv=2.0, tspc_fabric=5.0, tspc_feedback=12.0))
+    assert with_tspc["dividers_pfd_reference"] == pytest.approx(math.sqrt(100 + 4 + 25 + 144))
     assert with_tspc["fabric"] == 0.0
 
 
@@ -277,6 +277,35 @@ def test_tspc_fabric_noise_is_added_at_the_fabric_clock():
     expected = budget.edge_phase(flat_timing(1e-30), 1.25e9, 1.25e9)
     assert np.allclose(densities["tspc_fabric"], expected, rtol=1e-9)
     assert np.max(densities["tspc_feedback"]) < 1e-20 * np.max(expected)
+
+
+def test_cmldiv_noise_is_added_at_the_fabric_clock():
+    noise = quiet_noise(cmldiv=flat_timing(1e-30))
+    densities = budget.fabric_densities(budget.GRID, CASE, FITS, noise, silent_oscillator())
+    expected = budget.edge_phase(flat_timing(1e-30), 1.25e9, 1.25e9)
+    assert np.allclose(densities["cmldiv"], expected, rtol=1e-9)
+
+
+def test_cmldiv_deck_holds_the_master_and_reads_its_slew(monkeypatch):
+    print("cmldiv: clock held with inn high, master held at its middle level, 5 V/ns on the rising pair")
+    run = fake_noise_run("middle 0.85\nslew 5e9\nperiod 4e-10\n")
+    monkeypatch.setattr(budget, "noise_run", run)
+    timing = budget.cmldiv_edge("unused", 1.0, 1.0)
+    deck = run.decks[0]
+    assert deck["node"] == "div2p,div2n"
+    assert "vin sp 0 dc 0.7 ac 1" in deck["body"] and "vinn sn 0 dc 1.3 " in deck["body"]
+    assert "deriv(v(div2p) - v(div2n))" in deck["before"]
+    assert "alter vhold dc = $&middle" in deck["before"]
+    assert np.allclose(timing[1], 1e-16 / 25e18)
+
+
+def test_cmldiv_deck_that_fails_its_checks_fails(monkeypatch):
+    print("a divider that passes the clock through, a master off its swing, or a missing line")
+    for log in ("middle 0.85\nslew 5e9\nperiod 2e-10\n", "middle 1.1\nslew 5e9\nperiod 4e-10\n",
+                "middle 0.85\nperiod 4e-10\n", "middle 0.85\nslew 5e9\nperiod 4e-10\nperiod 4e-10\n"):
+        monkeypatch.setattr(budget, "noise_run", fake_noise_run(log))
+        with pytest.raises(budget.BudgetError):
+            budget.cmldiv_edge("unused", 1.0, 1.0)
 
 
 def test_timing_in_series_adds_in_power():
