@@ -588,7 +588,8 @@ def estimate(folder, fits, lock_cases, workers=2, oscillator=None, noise=None, s
 def plan_rows(by_source_fs):
     """The estimate grouped as the plan's random-jitter table, root sum square within a row."""
     groups = {"oscillator": ["oscillator"], "pump": ["pump"], "filter": ["filter"],
-              "dividers_pfd_reference": ["reference", "feedback", "cmldiv", "tspc_fabric", "tspc_feedback"], "bias_ldo": ["vreg", "vclk"], "fabric": ["fabric"]}
+              "dividers_pfd_reference": ["reference", "feedback", "cmldiv", "tspc_fabric", "tspc_feedback"],
+              "bias_ldo": ["vreg", "vclk"], "fabric": ["fabric"]}
     return {row: math.sqrt(sum(by_source_fs[name] ** 2 for name in names)) for row, names in groups.items()}
 
 
