@@ -28,6 +28,9 @@ and Icp and the fitted R, C1 and C2. N is 32.
 | Reference input of the PFD | `pfd_noise_ref`: `.noise` on the first inverter (refb) with ref at its switching point, over the slew at refb | × N²·\|H\|² |
 | Feedback input of the PFD | `pfd_noise_fb`: the same on fbb | × N²·\|H\|² |
 | Fabric path | `fabbuf_noise` on fabbuf's NMOS gate and `fabdrv_noise` on fabdrv's first stage, each over its slew | added at the fabric clock |
+| CML divider (`cmldiv`) | `cmldiv_noise`: `.noise` across div2p and div2n with the slave latch held transparent at its crossing, over the slew of the rising pair | added at the fabric clock |
+| tspc1 (`tspc_fabric`) | `tspc1_noise`: `.noise` on q with x held at the q inverter's switching point, over the falling slew of q | added at the fabric clock |
+| tspc2 to tspc4 (`tspc_feedback`) | `tspc2_noise` to `tspc4_noise`: `.noise` on xn with x held at the xn inverter's switching point, over the falling slew of xn, added in power | × N²·\|H\|² |
 
 The pump's noise is cyclostationary. The switches pass the source and sink noise to tune only while both are on,
 for the PFD's reset pulse once a reference period, so the on-state density is scaled by that duty.
@@ -38,6 +41,45 @@ the part below half the edge rate keeps its spectrum and the part above folds do
 The DC point holds the stage at its highest gain for the whole of the noise bandwidth, which makes these
 figures upper bounds, the flicker part most of all.
 
+## Divider stages
+
+The TSPC stages and the CML divider are dynamic or latched, so each deck holds a node inside the cell, which puts
+the static stage after it at its switching point. ngspice joins a top-level node named `xt.x` to the internal node x
+of instance `xt`, and the deck ties such a node to a DC source through a noiseless 1 mΩ resistor.
+
+A TSPC deck clocks its stage through 50 Ω with 40 ps edges at the stage's own rate in the chain, from 2.5 GHz for
+tspc1 down to 312.5 MHz for tspc4, and loads it as in the chain:
+
+| Stage | Rate of its clock | Node taken | Load |
+|---|---|---|---|
+| tspc1 | 2.5 GHz | q | fabdrv with its 200 fF on q, the next stage on qb |
+| tspc2 | 1.25 GHz | xn | the next stage on qb |
+| tspc3 | 625 MHz | xn | the next stage on qb |
+| tspc4 | 312.5 MHz | xn | tspc5 on q, the PFD and 5 fF on qb |
+
+With the clock low the dynamic stage ahead of x is off, and a DC sweep of the hold source finds the level of x at
+which the taken node sits at half of vclk. The falling edge of xn gives the rising qb that clocks the next stage, and
+the falling edge of q gives the rising edge of clk_fab through the three inverting stages of fabdrv. After the
+noise run the resistor is altered to 1 TΩ, and a transient of the same deck gives the slew of the falling edges.
+The deck fails unless the taken node then shows twice the period of its clock. One deck would serve for tspc2 and
+tspc3, which see the same load on xn, but every stage is run because each takes only seconds.
+
+The CML deck is the fabbuf deck, with the oscillator's sine through 100 Ω on each side and fabbuf and tspc1 as the
+load. A transient with the holds open comes first and gives the slew of the rising pair (div2p − div2n, the edge that
+becomes the rising div2) and the middle of the master's swing. For the noise the clock is held with inn 0.3 V above
+vreg and inp 0.3 V below it. That lifts the slave's latch tail and cuts its cross-coupled pair off, so the slave
+tracks through its data pair, and the master's two outputs are held together at the middle of their swing. The
+slave is then a differential pair at its crossing, and the noise is taken across div2p and div2n. At a balanced
+clock instead, both latches' cross-coupled pairs would be on at their balanced point, where a regenerative pair can
+have a loop gain above one and its small-signal noise means nothing. The deck fails unless the output period is
+0.4 ns.
+
+tspc1 and the CML divider are ahead of fabdrv, so their timing noise is added at the fabric clock and sampled at its
+rate. They are also ahead of the feedback divider, and the loop takes out part of a delay that is common to both
+paths, so adding them in full errs high inside the loop bandwidth. Exactly one edge of each of tspc2 to tspc4 a
+reference period reaches fb, so their timing noise is added in power and goes through N²·|H|² as the PFD's
+feedback input does.
+
 The vreg and vclk densities include the bias cell's vref noise, which reaches both rails through the regulators.
 The two are added in power although they share vref, which understates their sum by at most a factor of √2 in
 amplitude.
@@ -47,24 +89,37 @@ over sources. `rj_ps` is the worse of the two lock cases (155.52 and 156.25 MHz,
 
 ## Results
 
-These come from `make budget CORNER=typical` (run folder `build/run/budget-typical`, 24.1 minutes with 2 ngspice
-processes, schematic netlists with the schematic bank, oscillator noise from `menflat/isf.py` at both lock points), with the budget of commit 05c5042 and `menflat/isf.py` of commit 69a5b2d.
-Every figure is an estimate. The worst case is 155.52 MHz, band 12 at tune 0.664 V (Kvco 249.4 MHz/V, Icp
-393.5 µA), and the 156.25 MHz case (band 11 at 0.610 V) gives 456.0 fs.
+These come from `make budget CORNER=typical` (run folder `build/run/budget-typical`, 25.1 minutes with 2 ngspice
+processes, schematic netlists with the schematic bank, oscillator noise from `menflat/isf.py` at both lock points),
+with the budget of commit 23aa289. Every figure is an estimate. The worst case is 155.52 MHz, band 12 at tune
+0.664 V (Kvco 249.4 MHz/V, Icp 393.5 µA), and the 156.25 MHz case (band 11 at 0.610 V) gives 497.2 fs.
 
 | Plan's row | Plan (fs rms) | Estimate, typical (fs rms) | Sources in the estimate |
 |---|---|---|---|
 | Oscillator, outside the loop bandwidth | 100 | 70.3 | oscillator |
 | Pump thermal and flicker | 200 | 271.3 | pump |
 | Filter resistor | 60 | 60.0 | filter |
-| Dividers, PFD and reference path | 150 | 65.3 | reference 57.3, feedback 31.3 |
+| Dividers, PFD and reference path | 150 | 208.5 | reference 57.3, feedback 31.3, cmldiv 34.1, tspc_fabric 90.7, tspc_feedback 172.7 |
 | Bias and LDOs | 100 | 332.0 | vclk 331.0, vreg 25.3 |
 | Fabric path | 50 | 107.5 | fabbuf and fabdrv |
-| Total, root sum square (limit 1500) | 310 | 456.3 | |
+| Total, root sum square (limit 1500) | 310 | 497.4 | |
 
-The per-edge jitters behind the edge rows, over 1 kHz to 100 GHz, are 80.4 fs (refb), 43.6 fs (fbb), 52.5 fs
-(fabdrv's first stage) and 356.7 fs (fabbuf's NMOS gate). The estimate meets the specification's 1.5 ps with room
-to spare, but two rows exceed the plan's.
+The per-edge jitters behind the edge rows, over 1 kHz to 100 GHz, are:
+
+| Edge | Node taken | Switching point (V) | Slew (V/ns) | Jitter per edge (fs rms) |
+|---|---|---|---|---|
+| Reference input | refb | 0.618 | 24.7 | 80.4 |
+| Feedback input | fbb | 0.539 | 46.8 | 43.6 |
+| fabdrv | first stage | 0.508 | 14.0 | 52.5 |
+| fabbuf | NMOS gate | not held | 3.2 | 356.7 |
+| cmldiv | div2p − div2n | master at 0.841 | 4.9 | 124.4 |
+| tspc1 | q | 0.508 | 11.6 | 121.1 |
+| tspc2 | xn | 0.514 | 13.7 | 154.1 |
+| tspc3 | xn | 0.514 | 13.7 | 154.1 |
+| tspc4 | xn | 0.514 | 13.6 | 153.2 |
+
+The divider terms take the typical total from 456.3 fs, in the earlier run with the budget of commit 05c5042,
+whose other rows match these, to 497.4 fs. The estimate meets the specification's 1.5 ps with room to spare, but four rows exceed the plan's.
 
 - vclk dominates. At 10 kHz both rails carry about 600 nV/√Hz, which is the bias cell's vref flicker through the
   regulators' gain, and the fabric path and the feedback path move by −0.94 and −2.49 ps/mV of vclk (dividers run
@@ -72,15 +127,20 @@ to spare, but two rows exceed the plan's.
   that the two would cancel. Filtering vref, or matching the two paths' sensitivity to vclk, would cut this row.
 - The pump's 271 fs comes mostly from its flicker (164 pA/√Hz at 10 kHz against 26 pA/√Hz at 1 MHz, both on)
   at the PFD's reset duty of 4.2% (a reset pulse of 269 ps from the pfd run of the same folder, times fref).
+- Of the dividers' row, tspc2 to tspc4 give 172.7 fs through N²·|H|², from three edges of about 154 fs each.
+  Their xn inverter (2/1 µm) is the cell's smallest, and a wider one could cut the term.
 
 `doc/phase_noise_typical.png` shows L(f) at the fabric clock by source from the same run.
 
 The model bench (`menflat/model.py`) prints the same lines after `dj_ps`. To stay near 10 minutes it runs the
-oscillator's noise once, at the 156.25 MHz lock point, and uses it for both cases: in the run above the noise
-decks took 41 s and each oscillator run 8.5 to 9.7 minutes. The model bench with the budget has not been run
-under sign-off, so no `model.rj_ps` from the extracted bank exists yet.
+oscillator's noise once, at the 156.25 MHz lock point, and uses it for both cases. In the run above the noise
+decks took 98 s, of which the divider decks took 49 s (tspc4 29 s, with the PFD as its load), and each
+oscillator run took 8.5 to 9.7 minutes. The edge decks run one after another on one of the two processes.
 
 ### Slow and fast
+
+The slow, fast and extracted-bank figures below predate the divider terms and do not contain them. They have not
+been run again.
 
 These come from `python3 -m menflat.budget --out build/run/budget-CORNER --workers 1 --shared-oscillator` at each
 corner (the stand-alone budget with one ngspice process and the oscillator's noise run once, at the 156.25 MHz lock
@@ -126,18 +186,13 @@ run, about 20 minutes more than without the estimate, most of it the oscillator'
 
 ## What is not covered
 
-The TSPC stages (tspc1 to tspc4) and the CML divider are dynamic or latched, so they have no DC switching point for
-`.noise`, and their edge noise is not in the estimate. fabdrv's second and third stages are left out too, because at
-the DC point the three stages in series would multiply one another's noise. The reference clock's own phase noise
-is outside the IP and is not counted.
-
-One hand run at typical gives the size of the TSPC term. ngspice joins a top-level node named `xt.x` to the
-internal node x of instance `xt`, so a source there held x at the switching point of the xn inverter (0.517 V with
-vclk at 1.0 V). The noise at xn over its slew in a dividing transient (13.9 V/ns) gave 152 fs an edge, or 127 fs
-in band sampled at the reference rate and 113 fs at the fabric rate. Counted once for each of tspc2 to tspc4 on the
-feedback edge and for tspc1 on the fabric edge, it would add about 220 and 113 fs, which would take the typical total
-from 0.46 to about 0.52 ps. This run is not part of `menflat/budget.py`, and the noise of the dynamic stage ahead of
-x is still left out.
+The divider terms hold only the static stage after the held node (section Divider stages). The dynamic stage ahead
+of x, the qb inverter of tspc2 to tspc4, and the xn and qb inverters of tspc1 on the feedback side are left out. So
+are the CML master latch and the regenerative part of the slave's transition, which begins while the clock is still
+switching. The fabbuf deck holds the clock balanced, so part of the CML divider's noise also reaches fabbuf's gate
+there, and the two may count some of it twice. fabdrv's second and third stages are left out too, because at the DC
+point the three stages in series would multiply one another's noise. The reference clock's own phase noise is
+outside the IP and is not counted.
 
 ## Failures met
 
@@ -150,3 +205,6 @@ x is still left out.
 - Half of the noise power at the PFD and fabdrv switching points lies below about 1.5 MHz (flicker through the DC
   gain). Spread as white edge jitter over half the edge rate, it would have moved mostly out of the band, so the
   timing noise keeps its spectrum below half the edge rate and only what lies above is folded.
+- In the first TSPC deck for tspc1 the noise was taken at `xtspc1.q`. q is a port of the cell, so that internal
+  name does not exist, and the DC sweep's `meas` returned a switching point of 0 V before the run stopped on the
+  missing vector. The node is now the top-level net on q, and a switching point outside the supply fails the run.
