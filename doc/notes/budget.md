@@ -41,6 +41,13 @@ the part below half the edge rate keeps its spectrum and the part above folds do
 The DC point holds the stage at its highest gain for the whole of the noise bandwidth, which makes these
 figures upper bounds, the flicker part most of all.
 
+The vreg and vclk densities include the bias cell's vref noise, which reaches both rails through the regulators.
+The two are added in power although they share vref, which understates their sum by at most a factor of √2 in
+amplitude.
+
+The jitter of a source is sqrt(∫S df)/(2π·f_fabric) over 10 kHz to 40 MHz, and the total is the root sum square
+over sources. `rj_ps` is the worse of the two lock cases (155.52 and 156.25 MHz, each band at its lock tune).
+
 ## Divider stages
 
 The TSPC stages and the CML divider are dynamic or latched, so each deck holds a node inside the cell, which puts
@@ -65,27 +72,20 @@ The deck fails unless the taken node then shows twice the period of its clock. O
 tspc3, which see the same load on xn, but every stage is run because each takes only seconds.
 
 The CML deck is the fabbuf deck, with the oscillator's sine through 100 Ω on each side and fabbuf and tspc1 as the
-load. A transient with the holds open comes first and gives the slew of the rising pair (div2p − div2n, the edge that
-becomes the rising div2) and the middle of the master's swing. For the noise the clock is held with inn 0.3 V above
-vreg and inp 0.3 V below it. That lifts the slave's latch tail and cuts its cross-coupled pair off, so the slave
-tracks through its data pair, and the master's two outputs are held together at the middle of their swing. The
-slave is then a differential pair at its crossing, and the noise is taken across div2p and div2n. At a balanced
-clock instead, both latches' cross-coupled pairs would be on at their balanced point, where a regenerative pair can
-have a loop gain above one and its small-signal noise means nothing. The deck fails unless the output period is
-0.4 ns.
+load. A transient with the holds open comes first and gives the slew of the rising pair (div2p − div2n, the edge
+that becomes the rising div2) and the middle of the master's swing. For the noise the clock is held with inn 0.3 V
+above vreg and inp 0.3 V below it. That lifts the slave's latch tail and cuts its cross-coupled pair off (its gates
+sat 0.31 V above its sources in a hand run of the deck at vreg 1.0 V), so the slave tracks through its data pair,
+and the master's two outputs are held together at the middle of their swing. The slave is then a differential pair
+at its crossing, and the noise is taken across div2p and div2n. At a balanced clock instead, both latches' cross-
+coupled pairs would be on at their balanced point, where a regenerative pair can have a loop gain above one and its
+small-signal noise means nothing. The deck fails unless the output period is 0.4 ns.
 
 tspc1 and the CML divider are ahead of fabdrv, so their timing noise is added at the fabric clock and sampled at its
 rate. They are also ahead of the feedback divider, and the loop takes out part of a delay that is common to both
 paths, so adding them in full errs high inside the loop bandwidth. Exactly one edge of each of tspc2 to tspc4 a
 reference period reaches fb, so their timing noise is added in power and goes through N²·|H|² as the PFD's
 feedback input does.
-
-The vreg and vclk densities include the bias cell's vref noise, which reaches both rails through the regulators.
-The two are added in power although they share vref, which understates their sum by at most a factor of √2 in
-amplitude.
-
-The jitter of a source is sqrt(∫S df)/(2π·f_fabric) over 10 kHz to 40 MHz, and the total is the root sum square
-over sources. `rj_ps` is the worse of the two lock cases (155.52 and 156.25 MHz, each band at its lock tune).
 
 ## Results
 
