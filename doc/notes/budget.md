@@ -139,8 +139,20 @@ oscillator run took 8.5 to 9.7 minutes. The edge decks run one after another on 
 
 ### Slow and fast
 
-The slow, fast and extracted-bank figures below predate the divider terms and do not contain them. They have not
-been run again.
+At slow the estimate with the divider terms is 710.7 fs, from `MENFLAT_CORNER=slow python3 -m menflat.budget --out
+build/run/budget-slow-dividers --workers 2 --shared-oscillator` (16.3 minutes with 2 ngspice processes, schematic
+netlists with the schematic bank, budget of commit 23aa289). Its worst case is 155.52 MHz, band 13, and every
+figure is an estimate:
+
+| Source (fs rms, estimate) | Slow | Jitter per edge (fs rms) |
+|---|---|---|
+| cmldiv | 65.5 | 239.7 |
+| tspc_fabric (tspc1) | 128.5 | 173.4 |
+| tspc_feedback (tspc2 to tspc4) | 252.6 | 226.1, 226.1, 224.6 |
+| Dividers, PFD and reference row | 311.0 (plan 150) | |
+
+Its other sources match the slow column below to the figure shown. The fast corner and the extracted bank have not
+been run with the divider terms, and the rest of this section and the next predate them.
 
 These come from `python3 -m menflat.budget --out build/run/budget-CORNER --workers 1 --shared-oscillator` at each
 corner (the stand-alone budget with one ngspice process and the oscillator's noise run once, at the 156.25 MHz lock
