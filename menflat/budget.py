@@ -610,9 +610,12 @@ def plot(result, path, title):
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
+    # Give every source its own colour: the default cycle has ten
     figure, axes = pyplot.subplots(figsize=(7, 4.5))
-    for name, density in result["densities"].items():
-        axes.semilogx(result["frequency"], ssb_dbc(density), label=f"{name} ({result['by_source_fs'][name]:.0f} fs)")
+    colours = pyplot.get_cmap("tab20").colors
+    for index, (name, density) in enumerate(result["densities"].items()):
+        axes.semilogx(result["frequency"], ssb_dbc(density), color=colours[index % len(colours)],
+                      label=f"{name} ({result['by_source_fs'][name]:.0f} fs)")
     axes.semilogx(result["frequency"], ssb_dbc(result["total"]), "k", linewidth=2,
                   label=f"total ({result['rj_ps'] * 1e3:.0f} fs)")
     axes.set_xlabel("offset (Hz)")
