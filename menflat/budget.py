@@ -260,14 +260,7 @@ xcml icml icml 0 0 sg13_lv_nmos w=10u l=1u ng=2
 
 # Edge decks: the source drives the cell through 50 ohm with 40 ps edges; its DC level is set to the node's
 # switching point for the noise.
-PFD_EDGE = """
-vsupply vdd 0 {{vdd}}
-ven en 0 {{vdd}}
-vclampoff clamp 0 0
-vtrim1 trim1 0 0
-vtrim0 trim0 0 {{vdd}}
-vtune tune 0 0.6
-vin drive 0 dc 0 ac 1 pulse(0 {{vdd}} 1n 40p 40p 2n 4n)
+PFD_EDGE = fit.PFD_SUPPLIES + """vin drive 0 dc 0 ac 1 pulse(0 {{vdd}} 1n 40p 40p 2n 4n)
 rin drive {input} 50
 vother otherdrive 0 0
 rother otherdrive {other} 50
@@ -287,15 +280,18 @@ xfabdrv div4 clk_fab vclk vdd 0 fabdrv
 xload clk_fab 0 cap_cmim w=11.4u l=11.4u
 """
 
-# The CML divider from a 5 GHz sine drives fabbuf. Its AC-coupled inverters sit at their own switching point at
-# DC, so the noise is taken on the NMOS gate, where the CML edge arrives: the inverter output is no sharp edge at
-# 2.5 GHz, and its DC gain would count the gate noise many times over.
-FABBUF_EDGE = """
+# Supplies of the divider chain, with vreg and vclk at their fitted levels
+CHAIN_SUPPLIES = """
 vsupply vdd 0 {{vdd}}
 ven en 0 {{vdd}}
 vreg vreg 0 {vreg}
 vclk vclk 0 {vclk}
-vin sp 0 dc {vreg} ac 1 sin({vreg} 0.3 5g)
+"""
+
+# The CML divider from a 5 GHz sine drives fabbuf. Its AC-coupled inverters sit at their own switching point at
+# DC, so the noise is taken on the NMOS gate, where the CML edge arrives: the inverter output is no sharp edge at
+# 2.5 GHz, and its DC gain would count the gate noise many times over.
+FABBUF_EDGE = CHAIN_SUPPLIES + """vin sp 0 dc {vreg} ac 1 sin({vreg} 0.3 5g)
 vinn sn 0 sin({vreg} -0.3 5g)
 rsp sp outp 100
 rsn sn outn 100
@@ -307,12 +303,7 @@ xtspc1 div2 0 div4 div4b vclk 0 tspc
 # The same chain for the CML divider. At DC the clock is held with inn high, so the slave latch tracks through its
 # data pair and the master holds. The master outputs are held at one level through noiseless 1 mohm resistors,
 # which leaves the slave's output pair at its crossing with static gain.
-CMLDIV_EDGE = """
-vsupply vdd 0 {{vdd}}
-ven en 0 {{vdd}}
-vreg vreg 0 {vreg}
-vclk vclk 0 {vclk}
-vin sp 0 dc {low} ac 1 sin({vreg} 0.3 5g)
+CMLDIV_EDGE = CHAIN_SUPPLIES + """vin sp 0 dc {low} ac 1 sin({vreg} 0.3 5g)
 vinn sn 0 dc {high} sin({vreg} -0.3 5g)
 rsp sp outp 100
 rsn sn outn 100

@@ -182,15 +182,18 @@ def read_sweep(path, name):
     return np.array([row[header.index(name)] for row in rows])
 
 
-# PFD pulse widths and the wide flag, one cycle for each fb offset
-PFD = """
+# Supplies, trim code 1 and tune for a PFD driving the pump
+PFD_SUPPLIES = """
 vsupply vdd 0 {{vdd}}
 ven en 0 {{vdd}}
 vclampoff clamp 0 0
 vtrim1 trim1 0 0
 vtrim0 trim0 0 {{vdd}}
 vtune tune 0 0.6
-vrefsource refsource 0 pwl({ref_pwl})
+"""
+
+# PFD pulse widths and the wide flag, one cycle for each fb offset
+PFD = PFD_SUPPLIES + """vrefsource refsource 0 pwl({ref_pwl})
 rref refsource ref 50
 vfbsource fbsource 0 pwl({fb_pwl})
 rfb fbsource fb 50
