@@ -130,7 +130,7 @@ whose other rows match these, to 497.4 fs. The estimate meets the specification'
 - Of the dividers' row, tspc2 to tspc4 give 172.7 fs through N²·|H|², from three edges of about 154 fs each.
   Their xn inverter (2/1 µm) is the cell's smallest, and a wider one could cut the term.
 
-`doc/phase_noise_typical.png` shows L(f) at the fabric clock by source from the same run.
+`doc/phase_noise_typical.png` shows L(f) at the fabric clock by source from the same figures, redrawn with a colour for every source by `MENFLAT_CORNER=typical python3 -m menflat.budget --out build/run/budget-typical --plot doc/phase_noise_typical.png` at commit 81beadf (rj_ps 0.4974, 26.6 minutes, schematic netlists).
 
 The model bench (`menflat/model.py`) prints the same lines after `dj_ps`. To stay near 10 minutes it runs the
 oscillator's noise once, at the 156.25 MHz lock point, and uses it for both cases. In the run above the noise
