@@ -2,7 +2,7 @@
 
 The logic (`menflat_logic` in `rtl/`) goes through the stock OpenROAD flow of ORFS for ihp-sg13g2, from the SystemVerilog sources to a routed and filled layout (6_final). The configuration is `flow/config.mk`, the timing constraints are `flow/menflat_logic.sdc`, and `flow/run.sh` runs the flow into a work folder outside `$FLOW_HOME`. The flow's own `make lvs` fails as installed and is not run.
 
-You run the flow from a clean tree with `make flow`, which writes `build/flow`. The sign-off bench `flow` (`python3 -m menflat.flow`) runs the same script into its run folder and then times the routed design, one corner a session. By hand, `python3 -m menflat.flow --out DIR` runs both, and `--measure-only` times a run that is already there.
+You run the flow from a clean tree with `make flow`, which writes `build/flow`. The sign-off bench `flow` (`python3 -m menflat.flow`) runs the same script into its run folder and then times the routed design, each corner in its own OpenROAD run. By hand, `python3 -m menflat.flow --out DIR` runs both, and `--measure-only` times a run that is already there.
 
 ## Clocks
 
