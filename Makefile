@@ -138,14 +138,26 @@ flow:
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
-# unit tests, then every sign-off configuration
+# unit tests, then every sign-off configuration side by side, menflat first. The benches share one pool of core
+# slots (menflat/slots.py), so the simulators never outnumber the cores whatever -j each run is given.
+JOBS ?= $(shell nproc)
+SIGNOFF_FIRST = signoff/menflat.toml
+SIGNOFF_RUNS = $(SIGNOFF_FIRST) $(filter-out $(SIGNOFF_FIRST) %.limits.toml,$(CONFIGS))
+
 test: netlist layout unit
-	@for config in $(CONFIGS); do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "signoff run $$config"; \
-	  $(SIGNOFF) run $$config | tee build/signoff-$$(basename $$config .toml).log; \
-	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
-	done
+	@rm -rf build/slots
+	@for config in $(SIGNOFF_RUNS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config -j $(JOBS)"; \
+	  $(SIGNOFF) run $$config -j $(JOBS) 2>&1 \
+	    | tee build/signoff-$$name.log | sed -u "s/^/[$$name] /" & \
+	  sleep 5; \
+	done; wait
+	@status=0; for config in $(SIGNOFF_RUNS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "$$name: $$(tail -n 1 build/signoff-$$name.log)"; \
+	  tail -n 1 build/signoff-$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

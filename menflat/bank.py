@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from menflat import measure, spice
+from menflat import measure, spice, timing
 
 TUNES = (0.55, 0.65)
 CODES = tuple(range(16))
@@ -214,6 +214,7 @@ def fixture(corner, folder, frequency=5.0e9):
 
 
 def main():
+    timing.report("bank")
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--fixture", action="store_true",
                         help="measure the core's and the divider's load at the corner's swing instead")

@@ -9,6 +9,8 @@ import sys
 import time
 from pathlib import Path
 
+from menflat import slots, timing
+
 ROOT = Path(__file__).resolve().parent.parent
 SDC = ROOT / "flow" / "menflat_logic.sdc"
 RUN = ROOT / "flow" / "run.sh"
@@ -110,7 +112,10 @@ def run_flow(work):
     print(f"flow: stock ORFS flow into {work}", flush=True)
     started = time.time()
     try:
-        result = subprocess.run([str(RUN), str(work)], cwd=ROOT, timeout=FLOW_SECONDS)
+        # One core slot: the flow's steps run one after another on a single thread.
+        with slots.slot():
+            result = subprocess.run([str(RUN), str(work)], cwd=ROOT, timeout=FLOW_SECONDS,
+                                    env=dict(os.environ, NUM_CORES="1"))
     except subprocess.TimeoutExpired:
         raise FlowError(f"the flow ran past {FLOW_SECONDS} s") from None
     if result.returncode != 0:
@@ -190,6 +195,7 @@ def measure(work):
 
 
 def main(argv=None):
+    timing.report("flow")
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=Path, help="work folder (default $SIGNOFF_DIR, else build/flow)")
     parser.add_argument("--measure-only", action="store_true", help="time an existing run")

@@ -9,6 +9,8 @@ import sys
 import time
 from pathlib import Path
 
+from menflat import slots, timing
+
 ROOT = Path(__file__).resolve().parent.parent
 NOMINAL = ROOT / "model" / "params_nominal.txt"
 CASES = ROOT / "tests" / "cases"
@@ -130,7 +132,8 @@ def simulate(program, folder, plusargs, stop_us=None):
     command = ["vvp", "-n", str(Path(program).resolve())]
     command += [f"+{name}={value}" for name, value in plusargs.items()]
     try:
-        result = subprocess.run(command, capture_output=True, text=True, cwd=folder, timeout=WALL_SECONDS)
+        with slots.slot():
+            result = subprocess.run(command, capture_output=True, text=True, cwd=folder, timeout=WALL_SECONDS)
     except subprocess.TimeoutExpired:
         raise LogicError(f"vvp ran past {WALL_SECONDS} s in {folder}") from None
     text = result.stdout + result.stderr
@@ -461,6 +464,7 @@ def reset_test(folder):
 
 
 def main():
+    timing.report("logic")
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=None, help="run folder (default SIGNOFF_DIR or build/run/logic)")
     parser.add_argument("--case", action="append", help="run only these cases (file stems)")

@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-from menflat import fit as blocks, logic, measure, model, spice, tank
+from menflat import fit as blocks, logic, measure, model, spice, tank, timing
 
 REFERENCES = (155.52e6, 156.25e6)
 REFERENCE_HZ = 156.25e6
@@ -668,6 +668,7 @@ def run_references(arguments, folder, corner, standins):
 
 
 def main():
+    timing.report("loop")
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--form", choices=("whole", "two-run"),
                         help="whole transistor run (default at typical and 156.25 MHz) or settling and transistor runs")

@@ -11,7 +11,7 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq
 
-from menflat import fit, measure, spice
+from menflat import fit, measure, spice, timing
 
 DIVIDE = 32
 REFERENCES = (155.52e6, 156.25e6)
@@ -455,6 +455,7 @@ def measure_blocks(folder, workers=1):
 
 
 def main():
+    timing.report("model")
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", help="run folder")
     parser.add_argument("--workers", type=int, default=int(os.environ.get("MENFLAT_WORKERS", "2")),

@@ -7,6 +7,8 @@ import threading
 import tomllib
 from pathlib import Path
 
+from menflat import slots
+
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "menflat.limits.toml"
 NETLIST_DIR = ROOT / "build" / "netlist"
@@ -115,8 +117,10 @@ def spiceinit(folder):
     return str(folder)
 
 
-def run(body, folder, name, minutes=30):
-    """Run one deck in folder and return its log. Any ngspice error raises."""
+def run(body, folder, name, minutes=30, priority=False):
+    """Run one deck in folder and return its log. Any ngspice error raises.
+
+    The run waits for a core slot first, so the project never runs more simulators than cores."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.spice"
@@ -128,8 +132,9 @@ def run(body, folder, name, minutes=30):
     environment = dict(os.environ, PDK="ihp-sg13g2", OPENBLAS_NUM_THREADS="1",
                        SPICE_USERINIT_DIR=spiceinit(folder))
     try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
-                              capture_output=True, text=True, timeout=minutes * 60)
+        with slots.slot(priority):
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
+                                  capture_output=True, text=True, timeout=minutes * 60)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{name}: ngspice ran over {minutes} minutes") from None
     log = done.stdout + done.stderr

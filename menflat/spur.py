@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from menflat import loop, measure, spice, tank
+from menflat import loop, measure, spice, tank, timing
 
 SETTLE_CYCLES = 224
 SPUR_CYCLES = 32
@@ -116,6 +116,7 @@ def measure_run(folder, parameters, reference, periods, volts):
 
 
 def main():
+    timing.report("spur")
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--settle", type=int, default=SETTLE_CYCLES, help="reference cycles before the window")
     parser.add_argument("--cycles", type=int, default=SPUR_CYCLES, help="reference cycles of the window in lock")

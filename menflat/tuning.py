@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from menflat import measure, spice, tank
+from menflat import measure, spice, tank, timing
 
 TUNES = (0.3, 0.45, 0.55, 0.6, 0.65, 0.8, 0.9)
 DIVIDE_TUNES = (0.3, 0.6, 0.9)
@@ -57,6 +57,7 @@ def plot(sweep, path):
 
 
 def main():
+    timing.report("tuning")
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--standins", default="", help="cells replaced by their behavioural stand-ins, comma separated")
     parser.add_argument("--out", help="run folder")

@@ -1,0 +1,100 @@
+import os
+import subprocess
+import sys
+import threading
+import time
+
+import pytest
+
+from menflat import slots, timing
+
+
+@pytest.fixture
+def one_core(tmp_path, monkeypatch):
+    monkeypatch.setenv("MENFLAT_SLOTS", str(tmp_path))
+    monkeypatch.setenv("MENFLAT_CORES", "1")
+    return tmp_path
+
+
+def test_second_run_waits_for_the_slot(one_core):
+    order = []
+    held = threading.Event()
+
+    def first():
+        with slots.slot():
+            held.set()
+            time.sleep(0.5)
+            order.append("first done")
+
+    def second():
+        held.wait()
+        with slots.slot():
+            order.append("second in")
+
+    threads = [threading.Thread(target=first), threading.Thread(target=second)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join(5)
+    assert order == ["first done", "second in"]
+
+
+def test_two_cores_run_side_by_side(one_core, monkeypatch):
+    monkeypatch.setenv("MENFLAT_CORES", "2")
+    inside = []
+    with slots.slot():
+        with slots.slot():
+            inside.append(True)
+    assert inside == [True]
+
+
+def test_ordinary_run_leaves_a_free_slot_to_a_waiting_priority_run(one_core):
+    marker = one_core / f"waiting.{os.getpid()}.1"
+    marker.write_text("")
+    got = threading.Event()
+    thread = threading.Thread(target=lambda: slots.slot().__enter__() and None or got.set(), daemon=True)
+    thread.start()
+    time.sleep(0.6)
+    assert not got.is_set()
+    marker.unlink()
+    thread.join(2)
+    assert got.is_set()
+
+
+def test_marker_of_a_dead_process_is_cleared(one_core):
+    child = subprocess.run([sys.executable, "-c", "import os; print(os.getpid())"], capture_output=True, text=True)
+    marker = one_core / f"waiting.{int(child.stdout)}.1"
+    marker.write_text("")
+    with slots.slot():
+        pass
+    assert not marker.exists()
+
+
+def test_priority_run_takes_a_slot_past_other_waiters(one_core):
+    (one_core / f"waiting.{os.getpid()}.1").write_text("")
+    with slots.slot(priority=True):
+        pass
+
+
+def test_garbled_core_count_fails(monkeypatch):
+    monkeypatch.setenv("MENFLAT_CORES", "two")
+    with pytest.raises(ValueError):
+        slots.count()
+    monkeypatch.setenv("MENFLAT_CORES", "0")
+    with pytest.raises(ValueError):
+        slots.count()
+
+
+def test_child_cpu_time_is_counted():
+    before = timing.cpu_seconds()
+    busy = "import time\nwhile time.process_time() < 0.4: pass\n"
+    subprocess.run([sys.executable, "-c", busy], check=True)
+    used = timing.cpu_seconds() - before
+    assert 0.35 < used < 0.7
+
+
+def test_timing_lines_in_minutes():
+    text = timing.lines("loop", 120.0, 30.0)
+    assert text[1] == "bench_wall_minutes = 2"
+    assert text[2] == "bench_cpu_minutes = 0.5"
+    assert "wall 2.00 min" in text[0] and "CPU of its simulator runs 0.50 min" in text[0]
