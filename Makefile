@@ -139,13 +139,15 @@ unit: deps
 	$(PYTHON) -m pytest -q tests
 
 # unit tests, then every sign-off configuration side by side, menflat first. The benches share one pool of core
-# slots (menflat/slots.py), so the simulators never outnumber the cores whatever -j each run is given.
+# slots (menflat/slots.py), so the simulators never outnumber the cores whatever -j each run is given. The
+# planted faults run in copies of the project and reach the same pool through MENFLAT_SLOTS.
 JOBS ?= $(shell nproc)
+export MENFLAT_SLOTS ?= $(CURDIR)/build/slots
 SIGNOFF_FIRST = signoff/menflat.toml
 SIGNOFF_RUNS = $(SIGNOFF_FIRST) $(filter-out $(SIGNOFF_FIRST) %.limits.toml,$(CONFIGS))
 
 test: netlist layout unit
-	@rm -rf build/slots
+	@rm -rf $(MENFLAT_SLOTS)
 	@for config in $(SIGNOFF_RUNS); do \
 	  name=$$(basename $$config .toml); \
 	  echo "signoff run $$config -j $(JOBS)"; \
