@@ -288,3 +288,123 @@ hand and with a linear phase-domain loop, and a phase-noise estimate of the firs
        phase noise by source, estimated from its impulse sensitivity and ``.noise`` at held points of the cycle,
        puts the tail at 4.45 of the white total of 8.97 rad²·Hz at typical on the extracted bank (oscillator
        noise note), and ``model.rj_ps`` carries it through the loop at every corner (budget note).
+
+Review of the sign-off state
+----------------------------
+
+The project as it stood after the bank was drawn was run in a clean clone with every bench's CPU time sampled, its
+leaf schematics were read cell by cell, and held-out runs were made of the supply and reference system, of the
+oscillator's and pump's noise, and of 93 logic cases on the RTL and its model. R38 to R42 come from a review of the
+plan as changed after it. "Later" marks a finding whose fix is work after the sign-off time budget, listed in
+``signoff/pending`` where it is a row or cell of the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R28
+     - CI needed about 510 CPU-minutes and 124 to 130 minutes on 8 cores against a cut at 120 minutes. Each bench
+       started two ngspice workers beside signoff's eight bench-corners, so the whole typical loop got a third of a
+       core, and the loop and spur benches swept all 16 codes only to preset the band.
+     - fatal
+     - A sign-off time budget: at most 45 minutes on 8 cores, 35 minutes for the longest chain, never more
+       simulators than cores. Every ngspice and Icarus run takes one of a fixed pool of core slots shared by both
+       configurations and the planted faults' copies, and the longest run goes first.
+     - Every bench prints its wall time and its simulators' CPU time, CI prints its own wall time, and the README
+       keeps the table of the last clean-clone run.
+   * - R29
+     - The varactors' n-wells sit on the tank nodes, and neither the kit's MOS model nor the extraction gives them a
+       junction. The kit's well diode at the drawn size lowers f0 by 1.3 to 1.4%, which puts the top of the range at
+       fast near 5.09 GHz.
+     - serious
+     - Simulate the well junctions in every deck that holds the tank, and keep 1% of range margin at both ends.
+     - Later: tuning rows with the junctions, the bank note's table with and without them.
+   * - R30
+     - With wire loads on the TSPC and fabbuf internal nodes the divider chain stops at 5.6 GHz at slow, against a top
+       of range of 5.40 GHz.
+     - serious
+     - Wire-load estimates on every divider node, and division 15% above the top of the range at 0.96 V.
+     - Later: the divider chain bench swept to 6.2 GHz at slow, slow_cold and slow_passives_fast.
+   * - R31
+     - A missing reference edge stretches a search window by a logic cycle with no loss flag: one window counted 511
+       for 507 and the part locked a band off.
+     - serious
+     - A gap detector on both edges of the ÷16 tap (R42) re-runs the step.
+     - Logic bench cases with one missing reference edge in the first step, the last step and the recount at both
+       references (logic note).
+   * - R32
+     - The oscillator estimate takes each device's flicker through mean(h·√K), which cancels the tail's term,
+       while the tail current moves the carrier by about −77 GHz/A. L(100 kHz) is about −62.5 dBc/Hz, not −93.3.
+     - serious
+     - Add the path through df/dI of the tail and bias currents and through pushing.
+     - Later: phase noise by source at typical and slow with a measured df/dI.
+   * - R33
+     - The pump's sampled noise was scaled by the PFD's duty d rather than d², so the pump line is about 1.8 times
+       high.
+     - minor
+     - Scale by d² with sinc-weighted folding above fref.
+     - Later: a budget unit test with a pulse-sampled white source.
+   * - R34
+     - The committed datasheet came from a run that ended in SIGNOFF FAIL and named a temporary folder.
+     - serious
+     - Generate the datasheet from a clean-clone run that ends in SIGNOFF OPEN or PASS, named by its commit.
+     - ``make datasheet`` after the clean-clone CI run named in the README.
+   * - R35
+     - The regulators' rejection used an ideal vref; with the bandgap's ripple it is 28.9 dB on vreg at slow and
+       1 MHz. At slow_cold the rails reach 1.119 V for 0.1 µs during start-up.
+     - minor
+     - Measure rejection with the bias cell, and limit the bias start-up so that no rail passes 1.05 V.
+     - Later: rejection with the bias cell at every corner, start-up at slow_cold.
+   * - R36
+     - The regulators' 5 nF of MOS gate each is 93% of the device area and draws 0.22 to 0.30 A at enable.
+     - serious
+     - An area target of 0.25 mm² without the coil, with the supply-jitter row held.
+     - Later, after the specification stands: the datasheet's area table and ``model.dj_ps`` with smaller
+       regulators.
+   * - R37
+     - The 13-cycle transistor runs started about 0.6% off frequency: the twin run fell 38 ps behind in its first
+       cycle and 225 to 231 ps over 13 cycles at typical.
+     - serious
+     - Trace the offset and start the counted cycles in lock with the twin's drift under 5 ps a cycle.
+     - The loop bench prints the twin's drift per cycle at every corner (loop note).
+   * - R38
+     - A time budget of 250 CPU-minutes could not hold, and a fault on a model row would rerun a 43 CPU-minute
+       bench at three corners.
+     - fatal
+     - At most 300 CPU-minutes with the faults. The model bench fits its tank table from one stepped run, steps its
+       oscillator model by edges and takes 20 impulse kicks. menflat's configuration runs first, the bank's beside
+       it.
+     - Bench wall and CPU times printed by CI, and the README's table.
+   * - R39
+     - The PFD and pump hold about 16 ps of static error in lock, so a whole run from 300 ps has no margin at 80
+       cycles.
+     - serious
+     - The typical whole run starts from the divider release (about 1.6 ns) and runs as many cycles as leave the
+       last 16 under 5% of the start.
+     - The whole run's error table and wall time (loop note).
+   * - R40
+     - Regulators of 0.5 nF cost about 20 dB of rejection with the present topology.
+     - serious
+     - A clock path or regulator whose rejection does not scale with its capacitor, after the specification stands.
+     - Later: ``model.dj_ps`` at slow with smaller regulators.
+   * - R41
+     - Re-centring the bank gives about 1.0% of margin at each end of the range, not 2%.
+     - serious
+     - At least 1% at both ends with the well junctions; fabbuf toggles at 3.15 GHz at slow_cold.
+     - Later: tuning rows, the divider chain swept to 15% above the top of the range.
+   * - R42
+     - A window counted in reference edges still spans 129 periods with one edge missing, and the loss detector on
+       fb/2 fires falsely when fb runs 1.5 to 2% fast with the loop open.
+     - serious
+     - The gap detector counts both edges of the ÷16 tap, is cleared by each reference edge and flags a missing
+       edge at a count of 7.
+     - Logic bench cases with one missing edge and a case with fb 2% fast and no edge missing (logic note).
+
+The held-out logic cases also found that a bank made non-monotonic by two swapped codes locks one band off with no
+flag, and that a trim write in lock takes effect at once. Neither matters for a monotonic bank with 72 MHz of
+overlap, and both are left as they are.
