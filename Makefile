@@ -127,8 +127,11 @@ pfd-start: netlist
 	done
 
 # datasheet from the run folders of the last whole signoff run
+# RUN_COMMIT names the commit of that run (default HEAD) and CI_MINUTES its CI's wall time
+RUN_COMMIT ?= $(shell git rev-parse --short HEAD)
 datasheet: netlist
-	$(PYTHON) -m menflat.datasheet --run build/signoff --out doc/datasheet.md
+	$(PYTHON) -m menflat.datasheet --run build/signoff --out doc/datasheet.md --commit $(RUN_COMMIT) \
+	  $(if $(CI_MINUTES),--ci-minutes $(CI_MINUTES))
 
 # the logic through the stock ORFS flow into build/flow
 flow:

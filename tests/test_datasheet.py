@@ -45,6 +45,7 @@ def project(tmp_path):
 def run(root, *extra):
     out = root / "doc" / "datasheet.md"
     code = datasheet.main(["--root", str(root), "--run", str(root / "build" / "signoff"), "--out", str(out),
+                           "--commit", "abc1234", "--ci-minutes", "38.4",
                            "--netlists", str(root / "build" / "netlist"), "--plots", str(root / "plots"), *extra])
     return code, out
 
@@ -98,7 +99,7 @@ def test_header_ports_registers_and_area(project):
 def test_core_area_from_flow_log(project):
     log = project / "build/signoff/menflat/spec/flow/typical/command.log"
     log.parent.mkdir(parents=True)
-    log.write_text("setup_slack_ns = 1.200\ncore_area_um2 = 1500.0\n")
+    log.write_text("setup_slack_ns = 1.200\ncore_area_um2 = 1500.0\nbench_wall_minutes = 5\nbench_cpu_minutes = 5\n")
     code, out = run(project)
     assert code == 0
     text = out.read_text()
@@ -231,3 +232,44 @@ def test_garbled_pending_fails(project, capsys):
     pending = project / "signoff/pending"
     pending.write_text(pending.read_text() + "menflat:spec:lonely\n")
     assert_fails(project, capsys, "needs a key and a reason")
+
+
+def test_run_named_by_commit_and_bench_times(project):
+    print("datasheet names its run by commit and gives each bench's times")
+    code, out = run(project)
+    assert code == 0
+    text = out.read_text()
+    assert "sign-off run of commit abc1234, a clean-clone `bash .ci/run` that took 38 minutes" in text
+    assert str(project) not in text
+    assert "| 3.5 | 6.2 |" in text or "| 3.5 | 6.3 |" in text
+    # three spec runs of 6.25 CPU-minutes each
+    assert "The spec runs above used 19 CPU-minutes" in text
+
+
+def test_bench_times_known(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("fmin_ghz = 4.8\nbench_wall_minutes = 12.5\nbench_cpu_minutes = 30\n")
+    assert datasheet.bench_times(log) == (12.5, 30.0)
+
+
+def test_missing_bench_time_fails(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("fmin_ghz = 4.8\nbench_wall_minutes = 12.5\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.bench_times(log)
+
+
+def test_garbled_bench_time_fails(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("bench_wall_minutes = 12.5\nbench_cpu_minutes = nan\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.bench_times(log)
+
+
+def test_commit_that_is_no_hash_fails(project, capsys):
+    out = project / "doc" / "datasheet.md"
+    code = datasheet.main(["--root", str(project), "--run", str(project / "build" / "signoff"), "--out", str(out),
+                           "--netlists", str(project / "build" / "netlist"), "--plots", str(project / "plots"),
+                           "--commit", "/tmp/ci.b9"])
+    assert code == 1
+    assert not out.exists()
