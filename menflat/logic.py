@@ -7,6 +7,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from menflat import slots, timing
@@ -17,7 +18,7 @@ CASES = ROOT / "tests" / "cases"
 
 MODEL_FILES = ["menflat_params.sv", "supplies.sv", "oscillator.sv", "dividers.sv", "pfd.sv", "pump.sv",
                "loop_filter.sv", "menflat_model.sv"]
-RTL_FILES = ["synchronizer.sv", "window_counter.sv", "loss_detector.sv", "menflat_logic.sv"]
+RTL_FILES = ["synchronizer.sv", "window_counter.sv", "loss_detector.sv", "gap_detector.sv", "menflat_logic.sv"]
 
 LOCK_ERROR = 20e-12
 KEEP_COUNT = 510
@@ -158,7 +159,7 @@ def simulate(program, folder, plusargs, stop_us=None):
 def parse_events(path):
     """The bench's event log: reference and fb edges, phase errors and pin changes."""
     events = {"ref": [], "fb": [], "error": [], "changes": {}, "period": None, "enable": None,
-              "missing": None, "return": None, "step": None}
+              "missing": None, "return": None, "step": None, "dropped": [], "windows": []}
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         fields = line.split()
         try:
@@ -171,8 +172,10 @@ def parse_events(path):
                 events[kind] = float(fields[1])
             elif kind == "step":
                 events["step"] = (float(fields[1]), float(fields[2]))
-            elif kind in ("ref", "fb"):
+            elif kind in ("ref", "fb", "dropped"):
                 events[kind].append(float(fields[1]))
+            elif kind == "window":
+                events["windows"].append((float(fields[1]), int(fields[2]), int(fields[3]), int(fields[4])))
             elif kind == "error":
                 events["error"].append((float(fields[1]), float(fields[2])))
             elif kind == "count":
@@ -223,6 +226,15 @@ def detect_periods(events):
     if not falls:
         raise LogicError("en_cp never fell after the missing edge")
     return (falls[0] - missing) / events["period"]
+
+
+def step_reruns(windows):
+    """Search windows that repeat the step before them: the same bit, both in the search or both the final count."""
+    reruns = 0
+    for before, after in zip(windows, windows[1:]):
+        if before[2:] == after[2:]:
+            reruns += 1
+    return reruns
 
 
 def codes_changed(events, since):
@@ -324,7 +336,8 @@ CASE_KEYS = {"fref", "stop_us", "override", "trim", "pump_off", "gap_at_us", "ga
              "expect_lock_rises", "expect_cal_fail", "expect_en_cp", "expect_band", "expect_band_changes",
              "max_lock_us", "max_fail_us", "max_relock_us", "max_detect_periods", "expect_codes_held",
              "max_release_offset_ns", "expect_release_edges", "max_count_error", "drift_hz", "drift_us",
-             "drift_after_lock_us", "expect_band_changes_after_lock", "expect_trim", "expect_trim_changes"}
+             "drift_after_lock_us", "expect_band_changes_after_lock", "expect_trim", "expect_trim_changes",
+             "drop_at_us", "drop_window", "expect_step_reruns"}
 
 
 def count_error(counts, entries, fref):
@@ -346,8 +359,8 @@ def release_edges(events):
     return (holds[0] - back) / events["period"], (enables[0] - back) / events["period"]
 
 
-def run_case(path, folder):
-    """Run one case file; return the list of its failed checks."""
+def run_case(path, folder, say=print):
+    """Run one case file; return the list of its failed checks. say takes its progress lines."""
     case = read_case(path)
     unknown = set(case) - CASE_KEYS
     if unknown:
@@ -367,7 +380,7 @@ def run_case(path, folder):
 
     plusargs = {"params": params.resolve(), "log": "events.txt", "fref": repr(fref), "stop_us": stop_us}
     for name in ("override", "trim", "pump_off", "gap_at_us", "gap_after_lock_us", "gap_us", "return_phase",
-                 "register_test", "drift_hz", "drift_us", "drift_after_lock_us"):
+                 "register_test", "drift_hz", "drift_us", "drift_after_lock_us", "drop_at_us", "drop_window"):
         if name in case:
             plusargs[name] = case[name]
 
@@ -413,7 +426,7 @@ def run_case(path, folder):
     if "max_lock_us" in case:
         try:
             lock_us = settle_time(events["error"], lock_changes, enable, stop_us * 1e-6) * 1e6
-            print(f"  lock {lock_us:.3f} us after enable", flush=True)
+            say(f"  lock {lock_us:.3f} us after enable")
             check(lock_us <= float(case["max_lock_us"]), f"lock took {lock_us:.3f} us, limit {case['max_lock_us']} us")
         except LogicError as error:
             failures.append(f"no lock: {error}")
@@ -424,35 +437,63 @@ def run_case(path, folder):
     if "max_relock_us" in case:
         try:
             relock_us = settle_time(events["error"], lock_changes, events["return"], stop_us * 1e-6) * 1e6
-            print(f"  relock {relock_us:.3f} us after the reference returned", flush=True)
+            say(f"  relock {relock_us:.3f} us after the reference returned")
             check(relock_us <= float(case["max_relock_us"]), f"relock took {relock_us:.3f} us, limit {case['max_relock_us']} us")
         except LogicError as error:
             failures.append(f"no relock: {error}")
     if "max_detect_periods" in case:
         periods = detect_periods(events)
-        print(f"  pump open {periods:.2f} reference periods after the missing edge", flush=True)
+        say(f"  pump open {periods:.2f} reference periods after the missing edge")
         check(periods <= float(case["max_detect_periods"]), f"pump opened {periods:.2f} periods after the missing edge")
     if "expect_codes_held" in case:
         changed = codes_changed(events, events["missing"])
         check(changed == 0, f"{changed} code changes during or after the loss")
     if "max_release_offset_ns" in case:
         offset = release_offset(events) * 1e9
-        print(f"  first fb edge {offset:+.3f} ns from one period after the returning edge", flush=True)
+        say(f"  first fb edge {offset:+.3f} ns from one period after the returning edge")
         check(abs(offset) <= float(case["max_release_offset_ns"]), f"first fb edge {offset:+.3f} ns off one period after release")
     if "max_count_error" in case:
         counts = events["changes"].get("count", [])
         check(bool(counts), "no search counts in the event log")
         worst = count_error(counts, entries, fref)
-        print(f"  search counts within {worst:.2f} of 16 f / fref", flush=True)
+        say(f"  search counts within {worst:.2f} of 16 f / fref")
         check(worst <= float(case["max_count_error"]), f"a search count is {worst:.2f} off 16 f / fref")
     if "expect_release_edges" in case:
         released, enabled = release_edges(events)
-        print(f"  dividers released {released:.2f} and pump enabled {enabled:.2f} periods after the returning edge", flush=True)
+        say(f"  dividers released {released:.2f} and pump enabled {enabled:.2f} periods after the returning edge")
         check(released < 0.1, f"dividers released {released:.2f} periods after the returning edge, not on it")
         check(abs(enabled - 1) < 0.1, f"pump enabled {enabled:.2f} periods after the returning edge, not on the second")
+    if "drop_at_us" in case:
+        check(len(events["dropped"]) == 1, f"{len(events['dropped'])} reference edges dropped, expected 1")
+    if "expect_step_reruns" in case:
+        windows = events["windows"]
+        check(bool(windows), "no search windows in the event log")
+        reruns = step_reruns(windows)
+        say(f"  {len(windows)} search windows, {reruns} of them re-run a step")
+        check(reruns == int(case["expect_step_reruns"]), f"{reruns} steps re-run, expected {case['expect_step_reruns']}")
     if "register_test" in case:
         check(figure("register_errors") == 0, f"{figure('register_errors')} register errors")
     return failures
+
+
+def case_report(path, folder):
+    """One case's progress lines and failed checks, for a worker thread."""
+    lines = []
+    try:
+        problems = run_case(path, folder, lines.append)
+    except LogicError as error:
+        problems = [f"could not run: {error}"]
+    return lines, problems
+
+
+def workers_wanted():
+    """Threads for the cases: MENFLAT_WORKERS if set, else one a core slot."""
+    value = os.environ.get("MENFLAT_WORKERS")
+    if value is None:
+        return slots.count()
+    if not value.isdigit() or int(value) < 1:
+        raise LogicError(f"MENFLAT_WORKERS must be a whole number of 1 or more, not {value!r}")
+    return int(value)
 
 
 def reset_test(folder):
@@ -500,21 +541,25 @@ def main():
     if not paths:
         sys.exit(f"logic: no cases in {CASES}")
 
+    # Run the cases side by side, each vvp in a core slot, and report them in case order.
+    workers = workers_wanted()
+    print(f"{len(paths)} cases on {workers} threads", flush=True)
     failures = 0
     missed = []
-    for path in paths:
-        print(f"case {path.stem}", flush=True)
-        try:
-            problems = run_case(path, out / path.stem)
-        except LogicError as error:
-            problems = [f"could not run: {error}"]
-        for problem in problems:
-            print(f"  FAIL {problem}", flush=True)
-        if problems:
-            failures += len(problems)
-            missed.append(path.stem)
-        else:
-            print("  pass", flush=True)
+    with ThreadPoolExecutor(workers) as pool:
+        runs = [pool.submit(case_report, path, out / path.stem) for path in paths]
+        for path, run in zip(paths, runs):
+            lines, problems = run.result()
+            print(f"case {path.stem}", flush=True)
+            for line in lines:
+                print(line, flush=True)
+            for problem in problems:
+                print(f"  FAIL {problem}", flush=True)
+            if problems:
+                failures += len(problems)
+                missed.append(path.stem)
+            else:
+                print("  pass", flush=True)
 
     print("reset test", flush=True)
     try:

@@ -10,7 +10,10 @@ module loop_filter (
 );
   import menflat_params::*;
 
-  localparam real STEP = 10.0;
+  // Update tune every 100 ps. The oscillator reschedules its next edge at every update, so this
+  // step sets the model's event rate. Tune held over a step lags by half of it, 0.06 degrees at
+  // the 3.2 MHz crossover.
+  localparam real STEP = 100.0;
   localparam real VDD = 1.2;
 
   real v1, v2, applied, last_time;

@@ -10,12 +10,14 @@ module menflat_tb;
   string params_path, log_path;
   real drift_hz, drift_us, drift_after_lock_us;
   real fref, stop_us, gap_at_us, gap_after_lock_us, gap_us, return_phase, step_at_us, step_after_lock_us, step_s;
-  int override_band, trim_code, pump_off, register_test;
+  int override_band, trim_code, pump_off, register_test, drop_window;
+  real drop_at_us;
 
   // reference
   logic ref_clock = 0;
-  real period, gap_start, gap_end, step_time, missing_time, return_time;
-  bit in_gap, gap_done, step_done;
+  real period, gap_start, gap_end, step_time, missing_time, return_time, drop_time;
+  bit in_gap, gap_done, step_done, drop_done;
+  int windows;
 
   // logic and model
   logic reset_n, register_write;
@@ -67,9 +69,12 @@ module menflat_tb;
     if (!$value$plusargs("drift_hz=%f", drift_hz)) drift_hz = 0.0;
     if (!$value$plusargs("drift_us=%f", drift_us)) drift_us = 5.0;
     if (!$value$plusargs("drift_after_lock_us=%f", drift_after_lock_us)) drift_after_lock_us = -1.0;
+    if (!$value$plusargs("drop_at_us=%f", drop_at_us)) drop_at_us = -1.0;
+    if (!$value$plusargs("drop_window=%d", drop_window)) drop_window = 0;
     period = 1.0 / fref;
     gap_start = gap_at_us >= 0.0 ? gap_at_us * 1e-6 : 1.0;
     step_time = step_at_us >= 0.0 ? step_at_us * 1e-6 : 1.0;
+    drop_time = drop_at_us >= 0.0 && drop_window == 0 ? drop_at_us * 1e-6 : 1.0;
 
     if (load(params_path) != 0) begin
       $display("model error: parameter file %s rejected", params_path);
@@ -113,7 +118,11 @@ module menflat_tb;
         if (step_s > 0.0) #(step_s * 1e12);
         $fdisplay(log_file, "step %.6e %.6e", next_edge, step_s);
       end
-      if (!in_gap) begin
+      // drop one single edge, with no shift of the grid
+      if (!drop_done && !in_gap && next_edge >= drop_time) begin
+        drop_done = 1;
+        $fdisplay(log_file, "dropped %.6e", next_edge);
+      end else if (!in_gap) begin
         ref_clock = 1;
         $fdisplay(log_file, "ref %.6e", now_s());
         #(period * 0.5e12);
@@ -128,6 +137,14 @@ module menflat_tb;
     @(posedge lock);
     if (gap_after_lock_us >= 0.0) gap_start = now_s() + gap_after_lock_us * 1e-6;
     if (step_after_lock_us >= 0.0) step_time = now_s() + step_after_lock_us * 1e-6;
+  end
+
+  // Count drop_at_us from the opening of search window drop_window (the fifth is the final
+  // count of the first search) when one is given.
+  always @(posedge logic_top.tap_window) begin
+    windows++;
+    $fdisplay(log_file, "window %.6e %0d %0d %0d", now_s(), logic_top.band, logic_top.bit_index, logic_top.final_count);
+    if (drop_window > 0 && windows == drop_window && drop_at_us >= 0.0) drop_time = now_s() + drop_at_us * 1e-6;
   end
 
   // ramp the tank by drift_hz over drift_us after lock

@@ -9,45 +9,62 @@ module oscillator (
 );
   import menflat_params::*;
 
-  localparam real STEP = 10.0;
-
-  real phase, frequency, previous, threshold, delay;
+  real phase, frequency, updated_at, threshold, delay;
+  int scheduled, due;
 
   // frequency offset that a bench may ramp to stand for a change of temperature
   real offset = 0.0;
-  logic level;
 
   initial begin
     clock4 = 0;
-    level = 0;
     phase = 0.0;
     frequency = 0.0;
+    updated_at = 0.0;
     threshold = 2.0;
+    scheduled = 0;
+    due = 0;
   end
 
-  // Integrate phase in oscillator cycles. The divide-by-4 output toggles every two cycles, at
-  // a time predicted within the step from the present frequency.
-  always #(STEP) begin
+  // integrate phase in oscillator cycles up to now
+  task automatic advance();
+    real now;
+    now = $realtime * 1e-12;
+    phase = phase + frequency * (now - updated_at);
+    updated_at = now;
+  endtask
+
+  // Schedule the next toggle of the divide-by-4, every two cycles, from the present frequency.
+  // A newer schedule makes every older one stale.
+  task automatic schedule();
+    scheduled = scheduled + 1;
+    delay = (threshold - phase) / frequency * 1e12;
+    if (delay < 0.0) delay = 0.0;
+    due <= #(delay) scheduled;
+  endtask
+
+  // Integrate to each change with the old frequency, then take the new one.
+  always @(running or band or tune or offset) begin
+    advance();
     if (!running) begin
       phase = 0.0;
       frequency = 0.0;
       threshold = 2.0;
+      scheduled = scheduled + 1;
     end else begin
-      previous = frequency;
       frequency = tank_frequency(band, tune) + offset;
       if (frequency <= 0.0) begin
         $display("model error: tank frequency %g Hz on band %0d at tune %.3f V", frequency, band, tune);
         $finish;
       end
-      if (previous == 0.0) previous = frequency;
-      phase = phase + 0.5 * (previous + frequency) * STEP * 1e-12;
-      if (phase + frequency * STEP * 1e-12 >= threshold) begin
-        delay = (threshold - phase) / frequency * 1e12;
-        if (delay < 0.0) delay = 0.0;
-        level = ~level;
-        clock4 <= #(delay) level;
-        threshold = threshold + 2.0;
-      end
+      schedule();
     end
   end
+
+  always @(due)
+    if (due == scheduled && running) begin
+      advance();
+      clock4 = ~clock4;
+      threshold = threshold + 2.0;
+      schedule();
+    end
 endmodule

@@ -12,7 +12,8 @@ module pump (
 );
   import menflat_params::*;
 
-  localparam real STEP = 10.0;
+  // same step as the filter's tune update
+  localparam real STEP = 100.0;
 
   real enabled_at, recovery;
 

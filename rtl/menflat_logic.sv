@@ -73,6 +73,7 @@ module menflat_logic (
   logic tap_done, fb_done, tap_done_synced, fb_done_synced;
   logic loss, loss_count, pump_enable, closed, closed_synced, loss_synced;
   logic loss_count_1, loss_count_2, loss_count_seen, loss_seen, loss_pending;
+  logic gap_count, gap_count_1, gap_count_2, gap_count_seen, gap_seen, gap_pending;
   logic wide_1, wide_2, wide_3, wide_seen;
 
   // counters in their own clock domains
@@ -104,6 +105,16 @@ module menflat_logic (
 
   assign loss_seen = loss_count_2 != loss_count_seen;
   assign loss_pending = loss_count_1 != loss_count_2 || loss_seen;
+
+  // single missing reference edge, seen once in the same way
+  gap_detector gap_detect (.reference, .tap, .reset_n, .gap_count);
+
+  always_ff @(posedge clock or negedge reset_n)
+    if (!reset_n) {gap_count_1, gap_count_2, gap_count_seen} <= '0;
+    else {gap_count_seen, gap_count_2, gap_count_1} <= {gap_count_2, gap_count_1, gap_count};
+
+  assign gap_seen = gap_count_2 != gap_count_seen;
+  assign gap_pending = gap_count_1 != gap_count_2 || gap_seen;
 
   // Sample wide on both reference falling edges of each logic cycle, half a period clear of
   // the PFD's update and of the logic clock edge.
@@ -169,7 +180,7 @@ module menflat_logic (
       cal_fail <= 1'b0;
     end else begin
       timer <= timer + 1'b1;
-      if (loss_seen) step_lost <= 1'b1;
+      if (loss_seen || gap_seen) step_lost <= 1'b1;
 
       case (state)
         // start bias and regulators, and clamp tune
@@ -219,9 +230,9 @@ module menflat_logic (
             state <= STEP_SETTLE;
           end
 
-        // A loss seen by the end of the settle re-runs the step with the same code.
+        // A loss or a missing edge seen by the end of the settle re-runs the step with the same code.
         STEP_SETTLE:
-          if (timer >= SETTLE_CYCLES - 1 && !loss_pending) begin
+          if (timer >= SETTLE_CYCLES - 1 && !loss_pending && !gap_pending) begin
             timer <= '0;
             step_lost <= 1'b0;
             if (step_lost) begin

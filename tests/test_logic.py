@@ -186,3 +186,43 @@ def test_simulate_reports_assertions(tmp_path):
     program = tiny_program(tmp_path, ["assertion failed: lock rose with 30 ps", "end_s = 1.000000e-06"])
     _, assertions, _ = logic.simulate(program, tmp_path, {}, stop_us=1.0)
     assert len(assertions) == 1
+
+
+def test_events_dropped_and_windows(tmp_path):
+    text = (f"period {PERIOD:.6e}\nwindow 1.3e-06 8 3 0\ndropped 1.7e-06\nwindow 2.2e-06 8 3 0\n"
+            f"window 3.1e-06 12 2 0\n")
+    events = logic.parse_events(write(tmp_path, "events.txt", text))
+    assert events["dropped"] == [1.7e-06]
+    assert events["windows"][1] == (2.2e-06, 8, 3, 0)
+    assert logic.step_reruns(events["windows"]) == 1
+
+
+@pytest.mark.parametrize("line", ["window 1.3e-06 8 3\n", "window 1.3e-06 8 x 0\n", "dropped\n"])
+def test_events_garbled_window_fails(tmp_path, line):
+    with pytest.raises(logic.LogicError):
+        logic.parse_events(write(tmp_path, "events.txt", f"period {PERIOD}\n{line}"))
+
+
+def test_step_reruns_known_answer():
+    search = [(0, 8, 3, 0), (1, 12, 2, 0), (2, 10, 1, 0), (3, 9, 0, 0), (4, 8, 0, 1)]
+    assert logic.step_reruns(search) == 0
+    assert logic.step_reruns(search[:4] + [(3.5, 9, 0, 0)] + search[4:]) == 1
+    assert logic.step_reruns(search + [(5, 8, 0, 1)]) == 1
+    assert logic.step_reruns(search + search) == 0
+    assert logic.step_reruns([]) == 0
+
+
+def test_workers_from_environment(monkeypatch):
+    monkeypatch.setenv("MENFLAT_WORKERS", "3")
+    assert logic.workers_wanted() == 3
+    monkeypatch.delenv("MENFLAT_WORKERS")
+    monkeypatch.setenv("MENFLAT_CORES", "5")
+    assert logic.workers_wanted() == 5
+    monkeypatch.setenv("MENFLAT_WORKERS", "two")
+    with pytest.raises(logic.LogicError):
+        logic.workers_wanted()
+
+
+def test_case_report_collects_failure(tmp_path):
+    lines, problems = logic.case_report(write(tmp_path, "case.txt", "fref = 155.52e6\nexpect_lok = 1\n"), tmp_path / "run")
+    assert lines == [] and len(problems) == 1 and problems[0].startswith("could not run")

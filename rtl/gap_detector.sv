@@ -1,0 +1,64 @@
+// Missing reference edge detector on the tap
+`timescale 1ns / 1ps
+
+module gap_detector (
+  input  logic reference,
+  input  logic tap,
+  input  logic reset_n,
+  output logic gap_count
+);
+  localparam logic [3:0] GAP_EDGES = 4'd7;
+
+  logic [1:0] reference_gray, gray_1, gray_2, rise_seen, fall_seen;
+  logic [2:0] rise_count, fall_count;
+  logic rise_toggle, fall_toggle;
+  logic [3:0] rise_sum, fall_sum;
+
+  // count reference edges in Gray code
+  always_ff @(posedge reference or negedge reset_n)
+    if (!reset_n) reference_gray <= 2'b00;
+    else reference_gray <= {reference_gray[0], ~reference_gray[1]};
+
+  // bring the Gray count into the tap domain
+  always_ff @(posedge tap or negedge reset_n)
+    if (!reset_n) {gray_1, gray_2} <= '0;
+    else {gray_2, gray_1} <= {gray_1, reference_gray};
+
+  // The sum after this edge, on either edge, counts both halves since the last reference edge.
+  assign rise_sum = {1'b0, rise_count} + fall_count + 1'b1;
+  assign fall_sum = {1'b0, fall_count} + rise_count + 1'b1;
+
+  // Each half restarts at one on the first edge that sees a new reference count, and saturates.
+  // Only an edge that counts on can flag, so a restart after a long loss never does.
+  always_ff @(posedge tap or negedge reset_n)
+    if (!reset_n) begin
+      rise_seen <= 2'b00;
+      rise_count <= '0;
+      rise_toggle <= 1'b0;
+    end else begin
+      rise_seen <= gray_2;
+      if (gray_2 != rise_seen) rise_count <= 3'd1;
+      else if (rise_count != 3'd7) begin
+        rise_count <= rise_count + 1'b1;
+        if (rise_sum == GAP_EDGES) rise_toggle <= ~rise_toggle;
+      end
+    end
+
+  // The falling half takes the rising half's synchronised count, half a tap period later.
+  always_ff @(negedge tap or negedge reset_n)
+    if (!reset_n) begin
+      fall_seen <= 2'b00;
+      fall_count <= '0;
+      fall_toggle <= 1'b0;
+    end else begin
+      fall_seen <= gray_2;
+      if (gray_2 != fall_seen) fall_count <= 3'd1;
+      else if (fall_count != 3'd7) begin
+        fall_count <= fall_count + 1'b1;
+        if (fall_sum == GAP_EDGES) fall_toggle <= ~fall_toggle;
+      end
+    end
+
+  // Only one toggle moves on an edge, so the output has no glitch.
+  assign gap_count = rise_toggle ^ fall_toggle;
+endmodule
