@@ -9,7 +9,7 @@ module gap_detector (
 );
   localparam logic [3:0] GAP_EDGES = 4'd7;
 
-  logic [1:0] reference_gray, gray_1, gray_2, rise_seen, fall_seen;
+  logic [1:0] reference_gray, rise_1, rise_2, rise_seen, fall_1, fall_2, fall_seen;
   logic [2:0] rise_count, fall_count;
   logic rise_toggle, fall_toggle;
   logic [3:0] rise_sum, fall_sum;
@@ -19,10 +19,16 @@ module gap_detector (
     if (!reset_n) reference_gray <= 2'b00;
     else reference_gray <= {reference_gray[0], ~reference_gray[1]};
 
-  // bring the Gray count into the tap domain
+  // Bring the Gray count into each half through two flops of its own. A shared synchroniser
+  // would let both halves restart a whole tap period late together, and a normal period could
+  // then count 6.
   always_ff @(posedge tap or negedge reset_n)
-    if (!reset_n) {gray_1, gray_2} <= '0;
-    else {gray_2, gray_1} <= {gray_1, reference_gray};
+    if (!reset_n) {rise_1, rise_2} <= '0;
+    else {rise_2, rise_1} <= {rise_1, reference_gray};
+
+  always_ff @(negedge tap or negedge reset_n)
+    if (!reset_n) {fall_1, fall_2} <= '0;
+    else {fall_2, fall_1} <= {fall_1, reference_gray};
 
   // The sum after this edge, on either edge, counts both halves since the last reference edge.
   assign rise_sum = {1'b0, rise_count} + fall_count + 1'b1;
@@ -36,23 +42,22 @@ module gap_detector (
       rise_count <= '0;
       rise_toggle <= 1'b0;
     end else begin
-      rise_seen <= gray_2;
-      if (gray_2 != rise_seen) rise_count <= 3'd1;
+      rise_seen <= rise_2;
+      if (rise_2 != rise_seen) rise_count <= 3'd1;
       else if (rise_count != 3'd7) begin
         rise_count <= rise_count + 1'b1;
         if (rise_sum == GAP_EDGES) rise_toggle <= ~rise_toggle;
       end
     end
 
-  // The falling half takes the rising half's synchronised count, half a tap period later.
   always_ff @(negedge tap or negedge reset_n)
     if (!reset_n) begin
       fall_seen <= 2'b00;
       fall_count <= '0;
       fall_toggle <= 1'b0;
     end else begin
-      fall_seen <= gray_2;
-      if (gray_2 != fall_seen) fall_count <= 3'd1;
+      fall_seen <= fall_2;
+      if (fall_2 != fall_seen) fall_count <= 3'd1;
       else if (fall_count != 3'd7) begin
         fall_count <= fall_count + 1'b1;
         if (fall_sum == GAP_EDGES) fall_toggle <= ~fall_toggle;
