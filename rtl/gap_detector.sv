@@ -2,17 +2,19 @@
 `timescale 1ns / 1ps
 
 module gap_detector (
-  input  logic reference,
-  input  logic tap,
-  input  logic reset_n,
-  output logic gap_count
+  input  logic       reference,
+  input  logic       tap,
+  input  logic       reset_n,
+  output logic [1:0] gap_count
 );
-  localparam logic [3:0] GAP_EDGES = 4'd7;
+  // Both halves restart on neighbouring tap edges, so the count of both edges reaches 7 on the
+  // edge that brings its own half to 4. Each half then needs only its own count, and no path
+  // runs from one tap edge to the other.
+  localparam logic [2:0] HALF_GAP_EDGES = 3'd4;
 
   logic [1:0] reference_gray, rise_1, rise_2, rise_seen, fall_1, fall_2, fall_seen;
   logic [2:0] rise_count, fall_count;
   logic rise_toggle, fall_toggle;
-  logic [3:0] rise_sum, fall_sum;
 
   // count reference edges in Gray code
   always_ff @(posedge reference or negedge reset_n)
@@ -30,12 +32,8 @@ module gap_detector (
     if (!reset_n) {fall_1, fall_2} <= '0;
     else {fall_2, fall_1} <= {fall_1, reference_gray};
 
-  // The sum after this edge, on either edge, counts both halves since the last reference edge.
-  assign rise_sum = {1'b0, rise_count} + fall_count + 1'b1;
-  assign fall_sum = {1'b0, fall_count} + rise_count + 1'b1;
-
-  // Each half restarts at one on the first edge that sees a new reference count, and saturates.
-  // Only an edge that counts on can flag, so a restart after a long loss never does.
+  // Restart at one on the first edge that sees a new reference count, and saturate. Only an
+  // edge that counts on can flag, so a restart after a long loss never does.
   always_ff @(posedge tap or negedge reset_n)
     if (!reset_n) begin
       rise_seen <= 2'b00;
@@ -44,9 +42,9 @@ module gap_detector (
     end else begin
       rise_seen <= rise_2;
       if (rise_2 != rise_seen) rise_count <= 3'd1;
-      else if (rise_count != 3'd7) begin
+      else if (rise_count != HALF_GAP_EDGES) begin
         rise_count <= rise_count + 1'b1;
-        if (rise_sum == GAP_EDGES) rise_toggle <= ~rise_toggle;
+        if (rise_count == HALF_GAP_EDGES - 1'b1) rise_toggle <= ~rise_toggle;
       end
     end
 
@@ -58,12 +56,12 @@ module gap_detector (
     end else begin
       fall_seen <= fall_2;
       if (fall_2 != fall_seen) fall_count <= 3'd1;
-      else if (fall_count != 3'd7) begin
+      else if (fall_count != HALF_GAP_EDGES) begin
         fall_count <= fall_count + 1'b1;
-        if (fall_sum == GAP_EDGES) fall_toggle <= ~fall_toggle;
+        if (fall_count == HALF_GAP_EDGES - 1'b1) fall_toggle <= ~fall_toggle;
       end
     end
 
-  // Only one toggle moves on an edge, so the output has no glitch.
-  assign gap_count = rise_toggle ^ fall_toggle;
+  // Both halves often flag the same gap, so each toggle crosses on its own bit.
+  assign gap_count = {fall_toggle, rise_toggle};
 endmodule

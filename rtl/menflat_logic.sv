@@ -73,7 +73,8 @@ module menflat_logic (
   logic tap_done, fb_done, tap_done_synced, fb_done_synced;
   logic loss, loss_count, pump_enable, closed, closed_synced, loss_synced;
   logic loss_count_1, loss_count_2, loss_count_seen, loss_seen, loss_pending;
-  logic gap_count, gap_count_1, gap_count_2, gap_count_seen, gap_seen, gap_pending;
+  logic [1:0] gap_count, gap_count_1, gap_count_2, gap_count_seen;
+  logic gap_seen, gap_pending;
   logic wide_1, wide_2, wide_3, wide_seen;
 
   // counters in their own clock domains
