@@ -11,8 +11,8 @@ The clocks have their periods at the 156.25 MHz reference, the faster of the two
 | Clock | Port | Period | Registers |
 |---|---|---|---|
 | `clock` | `clock` (ref/2) | 12.8 ns | sequencer, lock qualifier, registers, synchronisers |
-| `reference` | `reference` | 6.4 ns | reference Gray count, divider release, `wide` samples on the falling edge |
-| `tap` | `tap` (divide-by-16 tap) | 3.2 ns | tap counter, both edges |
+| `reference` | `reference` | 6.4 ns | reference Gray counts of the loss and gap detectors, divider release, `wide` samples on the falling edge |
+| `tap` | `tap` (divide-by-16 tap) | 3.2 ns | tap counter and gap detector, both edges |
 | `fb` | `fb` | 6.4 ns | feedback counter, on the falling edge |
 | `fb2` | `fb2` (fb/2) | 12.8 ns | loss-of-reference samplers, both edges |
 
@@ -60,17 +60,19 @@ The bench prints these figures, and fails with no figure printed when the flow s
 
 ## Results
 
-`signoff sim signoff/menflat.toml flow --corner typical` at commit 5f005d5 took 2.9 minutes (run folder `build/signoff/menflat.sim.flow/spec/flow/typical`, kept as `build/run/signoff-flow-2`). The figures are from the extracted layout of the routed design.
+`signoff sim signoff/menflat.toml flow --corner typical` at commit bbe6930 took 6.0 minutes of wall time and 5.9 minutes of CPU time, with the other work on the machine sharing the core slots (run folder `build/signoff/menflat.sim.flow/spec/flow/typical`, timing reports kept in `build/run/signoff-flow-gap-timing`). The figures are from the extracted layout of the routed design.
 
 | Figure | Value | Corner |
 |---|---|---|
-| `setup_slack_ns` | 0.679 | slow |
-| `hold_slack_ns` | 0.101 | fast |
+| `setup_slack_ns` | 0.712 | slow |
+| `hold_slack_ns` | 0.096 | fast |
 | `route_violations` | 0 | |
 | `electrical_violations` | 0 | both |
-| `core_area_um2` | 26,917 | |
+| `core_area_um2` | 30,714 | |
 
-The worst setup path is the tap counter's increment (`rise_count[1]` to `rise_count[9]`), so the tap clock binds as design review finding R3 expects. The worst setup slack of each path group at slow is 0.679 ns for `tap`, 1.238 ns for `reference` (the `wide` input), 4.18 ns for `fb2`, 4.42 ns for `fb`, 7.00 ns for `clock` and 6.40 ns for recovery. The worst hold slack at fast is 0.101 ns, on the reference Gray count, and 0.102 ns in the `clock` group. Synthesis gives 708 cells, and the routed design has 14,967 µm² of cells, 56% of the core. The trees have 31 buffers on `clock`, 7 on `tap` and 3 on each of the other clocks. `check_setup -verbose`, run by hand on the same layout with the slow corner loaded and the committed SDC, reported nothing.
+The worst setup path is still the tap counter's increment (`fall_count[1]` to `fall_count[9]`), so the tap clock binds as design review finding R3 expects. The worst setup slack of each path group at slow is 0.712 ns for `tap`, 1.224 ns for `reference` (the `wide` input), 4.18 ns for `fb2`, 4.36 ns for `fb`, 6.92 ns for `clock` and 6.08 ns for recovery. The worst hold slack at fast is 0.096 ns, on the reference Gray count of the loss detector, and 0.097 ns in the `clock` group, on the gap flag's synchroniser. Synthesis gives 777 cells, and the routed design has 17,344 µm² of cells, 56% of the core. The gap detector added the core area over the 26,917 µm² of commit 5f005d5, because the core is sized from the cells at 45%. The detailed router carried one or two violations from its 4th to its 19th iteration and cleared them in the 20th, which is most of the longer run time.
+
+The same bench at commit 92ce01f, whose gap detector compared the sum of both halves of the tap, missed setup by 0.197 ns at slow (see Failures met).
 
 ## Core utilisation
 
@@ -87,8 +89,8 @@ The core was tried at three utilisations with the flow otherwise as committed. E
 
 ## Known limits
 
-- The tap clock is timed at the divide-by-16 rate of a 5.0 GHz oscillator. The search also counts bands away from the target, and the tap counter's 0.679 ns of slow-corner slack holds it up to a tap period of about 2.52 ns (an oscillator near 6.3 GHz).
-- Two crossings rely on phase rather than on a synchroniser, and the asynchronous groups leave them untimed: the `wide` samples on the reference's falling edge feed the logic clock's registers, and `fb2` samples the reference's Gray count. Their timing depends on the phase that `tspc_ref` and the dividers give the clocks outside the logic.
+- The tap clock is timed at the divide-by-16 rate of a 5.0 GHz oscillator. The search also counts bands away from the target, and the tap counter's 0.712 ns of slow-corner slack holds it up to a tap period of about 2.49 ns (an oscillator near 6.4 GHz).
+- The gap detector's Gray count enters each half of the tap domain through two flops, and its flags enter the logic clock through two more, so it adds no crossing that rests on phase. Two crossings rely on phase rather than on a synchroniser, and the asynchronous groups leave them untimed: the `wide` samples on the reference's falling edge feed the logic clock's registers, and `fb2` samples the reference's Gray count. Their timing depends on the phase that `tspc_ref` and the dividers give the clocks outside the logic.
 - The wiring spread is a ±11% scale on one set of OpenRCX rules, not separate extraction corners.
 - The bench doesn't run KLayout DRC on the GDS or LVS.
 
@@ -96,4 +98,5 @@ The core was tried at three utilisations with the flow otherwise as committed. E
 
 | Failure | Cause | Fix |
 |---|---|---|
+| Setup failed by 0.197 ns at slow from the gap detector's falling-edge count to its rising-edge flag | The flag compared the sum of both halves, which left half a tap period (1.6 ns), less the skew between the edges' trees, for an adder and a compare | Each half flags at 4 of its own edges, and no path runs between the two edges of `tap` |
 | The root buffer of the logic clock drove 16 buffers against Liberty's fanout limit of 8 | With `CTS_BUF_DISTANCE` at 100 µm, the H-tree over this core (18 µm segments) put no buffer on its upper levels, so the root drove all 16 leaf buffers | `CTS_BUF_DISTANCE` of 30 puts a buffer on every level (31 buffers on the logic clock), with no electrical violation left |

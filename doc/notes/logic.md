@@ -1,6 +1,6 @@
 # Logic and model
 
-The control logic of menflat is synthesisable SystemVerilog in `rtl/`, clocked by `ref2`, the reference divided by two (77.76 or 78.125 MHz). It starts the bias cell and the regulators, finds the band by counting the divide-by-16 tap against the reference, closes the loop through the same divider release that it uses after a reference loss, and flags lock. Four more clock domains sit beside the logic clock: the tap counter (both edges of `tap`, 311 MHz), the feedback counter (`fb`), the loss-of-reference counter (both edges of `fb2`) and the release flops on `ref`. Every flop has an asynchronous reset, and there are no latches and no initial blocks.
+The control logic of menflat is synthesisable SystemVerilog in `rtl/`, clocked by `ref2`, the reference divided by two (77.76 or 78.125 MHz). It starts the bias cell and the regulators, finds the band by counting the divide-by-16 tap against the reference, closes the loop through the same divider release that it uses after a reference loss, and flags lock. Four more clock domains sit beside the logic clock: the tap counter and the gap detector (both edges of `tap`, 311 MHz), the feedback counter (`fb`), the loss-of-reference counter (both edges of `fb2`) and the release flops on `ref`. Every flop has an asynchronous reset, and there are no latches and no initial blocks.
 
 The real-number model in `model/` stands in for the analog top, so you can run the RTL in closed loop in Icarus. Its parameters come from a parameter file, and `model/params_nominal.txt` holds the design values of the architecture.
 
@@ -9,7 +9,7 @@ The real-number model in `model/` stands in for the analog top, so you can run t
 | Pin | Direction | Domain | Function |
 |---|---|---|---|
 | `clock` | input | | `ref2` from tspc_ref, the logic clock |
-| `reference` | input | | the reference itself (`ref` of the analog top), for the release flops and the loss detector |
+| `reference` | input | | the reference itself (`ref` of the analog top), for the release flops, the loss detector and the gap detector |
 | `reset_n` | input | asynchronous | resets every flop |
 | `tap`, `fb`, `fb2` | input | own clocks | divide-by-16 tap, feedback and feedback divided by two from the analog top |
 | `wide` | input | asynchronous | PFD flag, sampled on both reference falling edges of each logic cycle |
@@ -34,7 +34,7 @@ The analog top calls the reference `ref`, which is a keyword in SystemVerilog, s
 
 ## Sequence
 
-Writing `enable` raises `en_bias`, `en_ldo` and `clamp` with the pump off. After 96 logic cycles the search sets band 8 and then works from the MSB down. Each step waits 8 reference cycles and then counts both edges of `tap` over a window of 128 reference cycles, where 512 is on target and one count is 9.7 MHz at the oscillator. A step keeps its bit when the count is 510 or more. The final code is counted once more, and calibration fails when that count is 506 or less on code 0 or 518 or more on code 15. The loop then stays open with `clamp` high.
+Writing `enable` raises `en_bias`, `en_ldo` and `clamp` with the pump off. After 96 logic cycles the search sets band 8 and then works from the MSB down. Each step waits 8 reference cycles and then counts both edges of `tap` over a window of 128 reference cycles, where 512 is on target and one count is 9.7 MHz at the oscillator. A step keeps its bit when the count is 510 or more. A step whose window saw a reference loss or a single missing reference edge runs again with the same code. The final code is counted once more, and calibration fails when that count is 506 or less on code 0 or 518 or more on code 15. The loop then stays open with `clamp` high.
 
 Otherwise `clamp` falls and the logic asks the release flops to close the loop. They hold the dividers for one reference period, release them on the next reference edge and enable the pump on the edge after, exactly as after a loss. Lock is flagged at the end of a window of 128 reference cycles in which every `wide` sample was low and the feedback counter saw 128 `fb` edges. The feedback counter counts the falling edges of `fb`, which lie half a period from the reference edges in lock, so the window boundaries stay clear of them while the phase settles. Lock drops at the first `wide` sample, and at once when the loss flag rises. If lock has not come 512 reference cycles after the loop closed, the search runs once more from the 96-cycle wait, and a second miss sets `cal_fail`. The first search that ends without `cal_fail` also sets the pump trim code, as described under Pump trim.
 
@@ -64,6 +64,16 @@ The reference edges are counted in a two-bit Gray code on `ref`. Each edge of `f
 
 The flag opens the pump at once through `en_cp` and raises `hold`, which keeps tspc2 to tspc4 in the state just after a rising `fb` edge. The first returning reference edge releases the dividers, so the first `fb` edge comes one reference period later. The second returning edge clears the flag and enables the pump. The codes cannot change during the loss because the logic clock stops with the reference, and a loss seen during a search step makes that step run again with the same code. A code decision also waits while a loss is still passing through the logic's synchroniser.
 
+## Missing reference edge
+
+The logic clock is `ref2`, so a single missing reference edge stretches one logic cycle to three reference periods, and a search window then counts four tap edges too many. The loss detector does not see it, because a gap of two periods holds three `fb2` edges only when `fb` runs fast, and a flag at two edges would fire falsely whenever `fb` runs 1.5 to 2% fast with the loop open. Without another detector the last step at 155.52 MHz counted 511 on band 9 instead of 507, and the part locked on band 9 at tune 0.833 V instead of band 8 at 0.633 V (case `missing_edge_last_155` on the RTL before the gap detector).
+
+The gap detector (`rtl/gap_detector.sv`) counts both edges of `tap` since the last reference edge and flags a missing edge when the count reaches 7. Each reference edge advances a two-bit Gray count, which each half of the detector (rising and falling edges of `tap`) brings in through two flops of its own and restarts on. The two halves therefore restart on neighbouring tap edges, and the count of both edges is quantised to one edge. It reaches 7 on the edge that brings that edge's own half to 4, so each half flags at 4 of its own edges and neither reads the other. One reference period holds four tap edges on target, so a normal period counts at most 5 up to 25% fast and at most 6 up to 50% fast. Two periods hold eight, so a missing edge is flagged as long as the oscillator is less than 12.5% slow. The search cases stay within 8% of target (`tank_slow` at 0.92, and 551 of 512 in the first window of `fast_fb_155`).
+
+Each half's flag toggles a bit of its own, because both halves often flag the same gap and a shared toggle could then return before the logic clock saw it. The logic reads the two bits through three flops, as it reads the loss toggle, and a flag seen during a search step sets the step's lost bit, so the step runs again with the same code. A code decision waits while a flag is still in the synchroniser. One re-run adds a step wait and a window, about 0.9 µs, and in the cases lock came 0.97 to 1.09 µs later than without the missing edge.
+
+The detector is not used outside the search. In lock the loss detector catches a missing edge, and the lock qualifier does not read the gap flag.
+
 ## Model
 
 Each block of the analog top is a module in `model/`, with its parameters read by the package `menflat_params`.
@@ -71,11 +81,13 @@ Each block of the analog top is a module in `model/`, with its parameters read b
 | Module | Behaviour |
 |---|---|
 | `supplies` | the bias is ready `bias_start` after `en_bias`; the regulators give `vreg` `ldo_start` after the later of `en_ldo` and the bias |
-| `oscillator` | integrates phase in 10 ps steps from the `tank_hz` table (16 codes, tune 0 to 1.2 V, linear between points) and gives the divide-by-4 clock at the predicted crossing of each pair of cycles; a bench may ramp its `offset` to stand for a change of temperature |
+| `oscillator` | steps by events: at every change of `running`, band, tune or `offset` it integrates phase to that moment with the old frequency from the `tank_hz` table (16 codes, tune 0 to 1.2 V, linear between points) and schedules the next toggle of the divide-by-4 clock, two cycles on, with the new one; a bench may ramp its `offset` to stand for a change of temperature |
 | `dividers` | count the divide-by-4 clock to `fb` and `tap` after `fb_delay` and `tap_delay`, `fb2` on the falling edge of `fb`; `hold` sets the state just after a rising `fb` edge |
 | `pfd` | tristate detector whose flops keep their state for as long as an edge is missing; both pulses end `pfd_reset` after the second edge; `wide` samples the pulses `wide_threshold` after the first edge |
-| `pump` | up and down currents from the `icp_up` and `icp_dn` tables at the present tune and trim, zero with `en` low or `clamp` high; the sink recovers as 1 − exp(−3t/`cp_enable`) after `en` rises |
-| `loop_filter` | exact solution for a constant current between events: the charge on C1 and C2 ramps, and the voltage across R settles with τ = R·C1·C2/(C1 + C2); both capacitors return to `vreg`; `clamp` ties tune to `vclamp` |
+| `pump` | up and down currents from the `icp_up` and `icp_dn` tables at the present tune and trim, zero with `en` low or `clamp` high, updated every 100 ps while a pulse runs; the sink recovers as 1 − exp(−3t/`cp_enable`) after `en` rises |
+| `loop_filter` | exact solution for a constant current between events: the charge on C1 and C2 ramps, and the voltage across R settles with τ = R·C1·C2/(C1 + C2); both capacitors return to `vreg`; `clamp` ties tune to `vclamp`; tune is updated at every change of current and every 100 ps |
+
+The oscillator is exact for a tune that is constant between updates, so how often tune is updated sets both its accuracy and the model's event rate. The filter updates tune at every change of pump current and otherwise every 100 ps, and the pump steps its current every 100 ps while a pulse runs. With the loop closed that gives up to 10 reschedules a nanosecond beside the 2.5 edges of the divide-by-4 clock. A tune held for 100 ps lags the exact one by half a step on average, which costs 0.06° of phase at the 3.2 MHz crossover. During the search `clamp` holds tune still, and only the edges are left. Before, the oscillator, the filter and the pump all stepped every 10 ps.
 
 The bench `model/menflat_tb.sv` asserts that the band and trim codes never change while `lock` or `lor` is high or while the bench holds the reference off, and that `lock` never rises with a phase error over 20 ps. The regulators' supply rejection is not modelled.
 
@@ -84,6 +96,16 @@ The parameter file has a comment header and one `NAME I J VALUE` entry a line in
 ## Running
 
 `make logic` runs every case in `tests/cases/` and the reset test, with run folders under `build/run/logic`. `signoff sim signoff/menflat.toml logic` runs the sign-off bench `logic`, which prints `failures`, `cases` and `unknown_outputs`. Each case is a small file of `NAME = VALUE` settings that the bench passes to the testbench as plusargs, with the checks it expects, and an unknown setting stops the bench. A case's `trim` setting is written as an override, in the same way as the model's `trim` option below. A case that fails stays in and is listed as missed.
+
+The cases run side by side on a pool of threads, one for each core slot (`MENFLAT_CORES`), or `MENFLAT_WORKERS` threads when that is set. Each `vvp` waits for a slot of its own, and the bench prints every case in file order once it has finished. These settings drop a single reference edge and count the search steps that run again:
+
+| Setting | Meaning |
+|---|---|
+| `drop_at_us` | drop the first reference edge at or after this time, with no shift of the edges after it |
+| `drop_window` | count `drop_at_us` from the opening of this search window instead of from time zero (1 to 4 for the steps, 5 for the final count) |
+| `expect_step_reruns` | the number of search windows that repeat the step before them |
+
+The testbench logs each opening of the tap window with the band, the bit under test and the final-count flag. A window re-runs a step when its bit and flag equal those of the window before it. A retried search starts again at bit 3, so it does not count. To run `fb` fast with no edge missing, a case shifts the tank (`tank_shift_code`, `tank_shift_hz`). With band 15 at 32·fref + 2%, every window with the loop open sees `fb` at least 2% fast.
 
 The model bench calls `menflat.logic.run_model(params, scenario, folder, **options)`, or from the command line:
 
@@ -107,46 +129,78 @@ Any compile error, model error, failed assertion, missing figure or run that sto
 
 ## Results
 
-Runs of the sign-off bench `logic` on the model with the nominal design values, at commit 95ffe4e (run folders `build/signoff/menflat.sim.logic/spec/logic/typical/CASE`, kept as `build/run/signoff-logic-trim-2/CASE`). The same bench at commit a39a15a, which differs only in how `vvp` is given its program, printed the same log (`build/run/signoff-logic-trim-1`). Every case runs at the trim code that the rule gives unless the case forces one.
+These are runs of the sign-off bench `logic` on the model with the nominal design values, `signoff sim signoff/menflat.toml logic --corner typical` at commit 92ce01f with `MENFLAT_WORKERS=2` (run folders `build/signoff/menflat.sim.logic/spec/logic/typical/CASE`, kept as `build/run/signoff-logic-gap-1/CASE`). The bench printed failures 0, cases 29 and unknown outputs 0, in 1.10 minutes of wall time and 0.63 minutes of Icarus CPU time. Every case runs at the pump's reset trim code 1 unless the case forces one.
 
 | Case | What it shows | Result |
 |---|---|---|
-| `cold_start_155` | search at 155.52 MHz | band 8, trim 2, counts within 0.32 of 16 f/fref, lock 7.02 µs after enable |
-| `cold_start_156` | search at 156.25 MHz | band 7, trim 1, counts within 0.31, lock 6.99 µs |
-| `band_override` | band 9 forced, search skipped | band 9 only, trim 1, locks |
+| `cold_start_155` | search at 155.52 MHz | band 8, counts within 0.32 of 16 f/fref, no step re-run, lock 7.02 µs after enable |
+| `cold_start_156` | search at 156.25 MHz | band 7, counts within 0.31, no step re-run, lock 6.99 µs |
+| `band_override` | band 9 forced, search skipped | band 9 only, locks |
 | `tank_slow` | oscillator at 0.92 (R8) | code 0, `cal_fail` within 8 µs, pump off |
-| `band15_high` | band 15 at 32·fref + 40 MHz (R8) | band 15, trim 2, lock 7.18 µs |
+| `band15_high` | band 15 at 32·fref + 40 MHz (R8) | band 15, lock 7.18 µs |
 | `band0_high` | band 0 at 32·fref + 20 MHz (R8) | band 1 (20 MHz low, within one count of the threshold), lock 7.03 µs |
 | `band0_near` | band 0 at 32·fref + 10 MHz (R8) | band 0, lock 7.02 µs |
 | `gap_in_search` | 2 µs gap in the first step (R7) | the step runs again, loss-free band 8, locks |
+| `missing_edge_first_155`, `missing_edge_first_156` | one reference edge dropped 0.4 µs into the first window (R31, R42) | one step re-run, band 8 and 7, lock 8.11 and 7.96 µs |
+| `missing_edge_last_155`, `missing_edge_last_156` | the same in the last search window (R31, R42) | one step re-run, band 8 and 7, lock 8.01 and 7.96 µs |
+| `missing_edge_recount_155`, `missing_edge_recount_156` | the same in the final count (R31, R42) | one re-run of the count, band 8 and 7, lock 8.11 and 7.96 µs |
+| `fast_fb_155`, `fast_fb_156` | band 15 at 32·fref + 2%, no edge missing (R42) | no step re-run, first window counts 551, band 15 counts 522 and `cal_fail` rises (R8), no lock |
 | `pump_off` | band 8 at 39 MHz off, pump held off (R6) | lock never rises |
-| `loss_in_lock` | 2 µs loss in lock (R10, S1, R26) | trim 2, pump open 1.53 periods after the missing edge, codes held, first `fb` 0.62 ns after one period, release on the first and pump on the second returning edge, relock 0.965 µs |
+| `loss_in_lock` | 2 µs loss in lock (R10, S1, R26) | pump open 1.53 periods after the missing edge, codes held, first `fb` 0.56 ns after one period, release on the first and pump on the second returning edge, relock 0.965 µs |
 | `override_unreachable` | band 0 forced far above target (R7) | no lock, `cal_fail` after the retry, pump off |
 | `registers` | reset values, writes, read-only status, the trim code in lock | no register errors |
 | `band15_high_trim0` | band 15 at 32·fref + 40 MHz with trim 0 forced (R8, R24) | band 15, lock 7.29 µs |
 | `loss_in_lock_trim0`, `loss_in_lock_trim3` | the loss case at both trim ends, forced (R10, R24) | relock 0.965 µs at both |
 | `drift_up`, `drift_down` | tank moved ±40 MHz after lock (S2, test value) | band held, lock stays, tune 0.43 and 0.83 V |
-| `trim_rule_high` | pump trim at 155.52 MHz, 2 µs loss in lock (S3) | band 8, trim stays 1, no code change through the loss |
-| `trim_rule_low` | pump trim at 156.25 MHz, 2 µs loss in lock (S3) | band 7, trim stays 1, no code change through the loss |
+| `trim_rule_high` | pump trim at 155.52 MHz, 2 µs loss in lock (S3) | band 8, trim stays 1, no code change through the loss, relock 0.965 µs |
+| `trim_rule_low` | pump trim at 156.25 MHz, 2 µs loss in lock (S3) | band 7, trim stays 1, no code change through the loss, relock 0.967 µs |
 | `trim_rule_retry` | pump trim through a retry, pump held off (S3) | trim stays 1 through both searches and `cal_fail` |
 | `trim_override` | trim 0 forced at 155.52 MHz | trim 0 on band 8, locks |
 
-A relock at each of 16 return phases (0 to 15/16 of a period, `run_model` with the nominal parameters and the pump at trim 1, run by hand outside the bench before the trim rule was added) took 0.965 µs every time, with no code change and the pump open 1.53 periods after the missing edge. The divider release makes the restart independent of the return phase, and relock ends with the first clean lock window after the return.
+The six missing-edge cases run on the RTL before the gap detector (commit b7ad7b4, with this bench) all locked with no step re-run. `missing_edge_last_155` ended on band 9 and `missing_edge_first_156` on band 8, one band off, and the other four ended on the right band because the extra four counts did not cross the threshold (run folders `build/oldrtl_run/CASE`).
 
-`run_model` at commit 95ffe4e, when a band rule still set the trim, with the nominal parameters at 155.52 MHz (run folder `build/run/model-trim-1`) gives a cold start of 7.02 µs on band 8 with trim 2, and the same time with trim 1 forced. A relock with trim 2 forced and a return phase of 0.5 takes 0.965 µs with no code change and the pump open 1.53 periods after the missing edge. A phase step of 100 ps on band 8 with trim 1 at 156.25 MHz gives −100.0, −94.9 and −86.5 ps over the first three edges and 11.9 ps at the 40th.
+A relock at each of 16 return phases (0 to 15/16 of a period) takes 0.965 µs every time, with no code change and the pump open 1.53 periods after the missing edge. The divider release makes the restart independent of the return phase, and relock ends with the first clean lock window after the return.
 
-The reset test (`model/reset_tb.sv`) asserts `reset_n` with every clock stopped, then releases it with the clocks running, and checks every output bit 22 times: none is X or Z (`build/run/signoff-logic-trim-2/reset`).
+The reset test (`model/reset_tb.sv`) asserts `reset_n` with every clock stopped, then releases it with the clocks running, and checks every output bit 22 times: none is X or Z.
 
-`yosys -p "read_slang rtl/*.sv --top menflat_logic; synth -flatten -top menflat_logic"` synthesises the RTL at commit a39a15a with no latch, to 663 generic cells, 148 of them flops (yosys 0.69).
+`yosys -p "read_slang rtl/*.sv --top menflat_logic; synth -flatten -top menflat_logic"` synthesises the RTL at commit bbe6930 with no latch, to 710 generic cells, 173 of them flops (yosys 0.69).
 
-The fault `tests/faults/keep_threshold.patch` clears a search bit only on a count of 506 or less. On a copy of the project at commit a39a15a the bench then ends one code above the expected band in eight cases (`band0_near`, `cold_start_155`, `cold_start_156`, `gap_in_search`, `trim_override`, `trim_rule_high`, `trim_rule_low`, `trim_rule_retry`) and prints 10 failures, because `trim_rule_low` also finds band 8 and sets trim 2 (run folder `build/run/fault-keep-threshold-1`).
+The fault `tests/faults/keep_threshold.patch` clears a search bit only on a count of 506 or less. With it applied to a copy of commit 92ce01f, the bench ends one band low in frequency in 14 cases (both cold starts, `band0_near`, `gap_in_search`, the six missing-edge cases, `trim_override` and the three `trim_rule` cases) and prints 14 failures (`python3 -m menflat.logic` with two threads, run folder `build/run/fault-keep-threshold-2`).
+
+### Event-stepped oscillator against the 10 ps model
+
+The same figures were taken from the model at commit b7ad7b4 (oscillator, filter and pump on a 10 ps step) and at commit 92ce01f, with `model/params_nominal.txt` and trim 1. The time-domain figures come from `menflat.model.time_figures` and the lock row's readings from `menflat.model.phase_step_figures`, each called from Python in a copy of the tree. Both runs were made with the other benches of the machine sharing the core slots.
+
+| Figure | 10 ps steps | Event steps |
+|---|---|---|
+| cold start at 155.52 MHz | 7.0216 µs | 7.0216 µs |
+| relock, worst of 16 return phases | 0.9646 µs at phase 0.9375 | 0.9646 µs at phase 0.9375 |
+| codes changed through a loss | 0 | 0 |
+| loss detection | 1.530 periods | 1.530 periods |
+| phase step of 320 ps, band 7 at 156.25 MHz, reading at 80, 100, 120 cycles | 5.067, 2.416, 1.147% | 5.060, 2.422, 1.156% |
+| the same on band 8 at 155.52 MHz | 5.012, 2.382, 1.126% | 5.006, 2.388, 1.136% |
+| largest difference of a phase error after the step | | 0.16 ps |
+
+The tolerance taken is 0.5 ps on a phase error and 0.05 percentage points on a reading, and every figure is within it. The logic cases gave the same pass, band, tune, relock and release times with both models, with two exceptions. `band15_high` locked 0.10 µs sooner (7.18 against 7.28 µs), and the first `fb` edge of `loss_in_lock_trim3` came 0.68 against 0.67 ns after one period (21 cases of `python3 -m menflat.logic` at commit b7ad7b4, run folder `build/base_logic`). The 10 ps model integrates a whole step at the instant its oscillator starts, which puts its phase up to 10 ps ahead, and the loops closed from phase errors about 10 ps apart. In `band15_high` that moved the last `wide` sample into another lock window. In lock the phase errors of the two models agree within 0.07 ps. After the return from a 2 µs loss the first errors differ by up to 3.8 ps, and the difference is gone by the end of the relock, whose time is the same.
+
+| Icarus time | 10 ps steps | Event steps |
+|---|---|---|
+| cold start of 14 µs, CPU | 14.9 s | 1.46 s |
+| relock run of 16 µs, CPU | 16.0 s | 1.64 s |
+| logic bench, CPU of every run | 5.14 min (21 cases) | 0.63 min (29 cases) |
+| logic bench, wall | 6.12 min (one thread) | 1.10 min (two threads) |
+| time and phase-step figures (19 runs in turn), wall | 7.8 min | 2.3 min |
+
+Icarus runs one thread, so its CPU time is its wall time on a free core. The wall times include waits for core slots, which the other work on the machine held.
 
 ## Known limits
 
 - Lock after 64 reference cycles, the rule that the design review replaced, passed the nine cases that were run with it on copies (both cold starts, `band15_high`, `band0_high`, `gap_in_search`, `pump_off`, `loss_in_lock`, `band15_high_trim0`, `loss_in_lock_trim0`), with at most 14 ps at the rise of lock in the first seven. The 128-cycle rule rests on the review's own cases, which the model with fitted parameters must show.
 - The logic cases show the trim rule on the nominal tank only, at bands 7 and 8. That band 8 marks a fast part comes from the schematic trim runs of the model note (section Trim and temperature runs), and at the crossings of passives against transistors the band moves by several codes, so a part there can take the other code.
 - The model has no supply rejection, no mismatch between the up and down currents beyond its tables and no leakage of the PFD's dynamic nodes during a loss.
-- The flow and its timing constraints are not part of this work. The clocks `ref2`, `ref`, `tap`, `fb` and `fb2` are asynchronous groups, `wide` and the loss flag are asynchronous inputs, and the flag also clears the lock flop asynchronously.
+- The gap detector misses an edge when the oscillator runs more than 12.5% slow, and it would flag falsely above 50% fast. The cases drop one edge at a time, in the middle of a window, on the nominal tank only.
+- A missing edge outside the search is left to the loss detector. Two edges missing in the same window, or a missing edge while `hold` stops the tap, are not covered by a case.
+- The clocks `ref2`, `ref`, `tap`, `fb` and `fb2` are asynchronous groups in the flow (see the flow note), `wide` and the loss flag are asynchronous inputs, and the flag also clears the lock flop asynchronously.
 
 ## Failures met
 
@@ -159,3 +213,6 @@ The fault `tests/faults/keep_threshold.patch` clears a search bit only on a coun
 | In the clean-clone CI run of 46da861 the bench ran 23 cases and counted 2 failures, `isf_noise_plot` and `isf_noise_plot_short`, while the 21 logic cases passed | The oscillator-noise tests had put two ngspice tables directly in `tests/cases/`, and the bench takes every `tests/cases/*.txt` as a case | The tables moved to `tests/cases/isf/`, and other tests keep their inputs in subfolders. `signoff sim signoff/menflat.toml logic --corner typical` after the move gave failures 0, cases 21, unknown outputs 0 in 7.0 minutes |
 | Every case failed with `vvp` unable to open its program when `--out` was a relative path (as in `make logic`) | `vvp` runs in the case's folder and was given the program's path relative to the project | The runner gives `vvp` the program's absolute path |
 | Icarus rejected the table lookup | Icarus 13 does not pass unpacked arrays to functions | The lookup reads the package's tables by index |
+| One missing reference edge in the last step at 155.52 MHz turned a count of 507 on band 9 into 511, and the part locked on band 9 at tune 0.833 V with no flag (R31) | A window counts logic cycles of `ref2`, and a missing edge stretches one cycle by a reference period, which the loss detector on `fb2` cannot see | The gap detector on the tap flags the edge and the step runs again, see Missing reference edge |
+| In the first gap detector a normal reference period counted 6 tap edges (`cold_start_156`, `band0_near`, `fast_fb_155`), one short of the flag | Both halves restarted from one synchroniser on the rising edge, so a reference edge just after a rising tap edge moved both restarts a whole tap period later | Each half has its own two flops, so the restarts differ by at most one edge. A monitor of the count on a copy of the testbench then read at most 5 in every case without a missing edge, and 8 at every missing edge |
+| The flow missed setup by 0.197 ns at the slow corner on the gap detector | The flag compared the sum of both halves, so the falling half's count reached the rising half's toggle within half a tap period (1.6 ns), less the skew between the two clock edges | Each half flags at 4 of its own edges, which is the same edge as a sum of 7, and the paths between the two edges of `tap` are gone |
