@@ -129,7 +129,7 @@ Any compile error, model error, failed assertion, missing figure or run that sto
 
 ## Results
 
-These are runs of the sign-off bench `logic` on the model with the nominal design values, `signoff sim signoff/menflat.toml logic --corner typical` at commit 92ce01f with `MENFLAT_WORKERS=2` (run folders `build/signoff/menflat.sim.logic/spec/logic/typical/CASE`, kept as `build/run/signoff-logic-gap-1/CASE`). The bench printed failures 0, cases 29 and unknown outputs 0, in 1.10 minutes of wall time and 0.63 minutes of Icarus CPU time. Every case runs at the pump's reset trim code 1 unless the case forces one.
+These are runs of the sign-off bench `logic` on the model with the nominal design values, `signoff sim signoff/menflat.toml logic --corner typical` at commit f6eb129 with `MENFLAT_WORKERS=2` (run folders `build/signoff/menflat.sim.logic/spec/logic/typical/CASE`, kept as `build/run/signoff-logic-gap-2/CASE`). The bench printed failures 0, cases 29 and unknown outputs 0, in 0.38 minutes of wall time and 0.59 minutes of Icarus CPU time. Every case runs at the pump's reset trim code 1 unless the case forces one.
 
 | Case | What it shows | Result |
 |---|---|---|
@@ -159,17 +159,17 @@ These are runs of the sign-off bench `logic` on the model with the nominal desig
 
 The six missing-edge cases run on the RTL before the gap detector (commit b7ad7b4, with this bench) all locked with no step re-run. `missing_edge_last_155` ended on band 9 and `missing_edge_first_156` on band 8, one band off, and the other four ended on the right band because the extra four counts did not cross the threshold (run folders `build/oldrtl_run/CASE`).
 
-A relock at each of 16 return phases (0 to 15/16 of a period) takes 0.965 µs every time, with no code change and the pump open 1.53 periods after the missing edge. The divider release makes the restart independent of the return phase, and relock ends with the first clean lock window after the return.
+A relock at each of 16 return phases (0 to 15/16 of a period, `menflat.model.time_figures` at commit bbe6930 with trim 1) takes 0.965 µs every time, with no code change and the pump open 1.53 periods after the missing edge. The divider release makes the restart independent of the return phase, and relock ends with the first clean lock window after the return.
 
 The reset test (`model/reset_tb.sv`) asserts `reset_n` with every clock stopped, then releases it with the clocks running, and checks every output bit 22 times: none is X or Z.
 
 `yosys -p "read_slang rtl/*.sv --top menflat_logic; synth -flatten -top menflat_logic"` synthesises the RTL at commit bbe6930 with no latch, to 710 generic cells, 173 of them flops (yosys 0.69).
 
-The fault `tests/faults/keep_threshold.patch` clears a search bit only on a count of 506 or less. With it applied to a copy of commit 92ce01f, the bench ends one band low in frequency in 14 cases (both cold starts, `band0_near`, `gap_in_search`, the six missing-edge cases, `trim_override` and the three `trim_rule` cases) and prints 14 failures (`python3 -m menflat.logic` with two threads, run folder `build/run/fault-keep-threshold-2`).
+The fault `tests/faults/keep_threshold.patch` clears a search bit only on a count of 506 or less. With it applied to a copy of commit f6eb129, the bench ends one band low in frequency in 14 cases (both cold starts, `band0_near`, `gap_in_search`, the six missing-edge cases, `trim_override` and the three `trim_rule` cases) and prints 14 failures (`python3 -m menflat.logic` with one thread, 1.46 minutes, run folder `build/run/fault-keep-threshold-2`).
 
 ### Event-stepped oscillator against the 10 ps model
 
-The same figures were taken from the model at commit b7ad7b4 (oscillator, filter and pump on a 10 ps step) and at commit 92ce01f, with `model/params_nominal.txt` and trim 1. The time-domain figures come from `menflat.model.time_figures` and the lock row's readings from `menflat.model.phase_step_figures`, each called from Python in a copy of the tree. Both runs were made with the other benches of the machine sharing the core slots.
+The same figures were taken from the model at commit b7ad7b4 (oscillator, filter and pump on a 10 ps step) and at commit bbe6930, with `model/params_nominal.txt` and trim 1. The time-domain figures come from `menflat.model.time_figures` and the lock row's readings from `menflat.model.phase_step_figures`, each called from Python in a copy of the tree. Both runs were made with the other benches of the machine sharing the core slots.
 
 | Figure | 10 ps steps | Event steps |
 |---|---|---|
@@ -181,17 +181,18 @@ The same figures were taken from the model at commit b7ad7b4 (oscillator, filter
 | the same on band 8 at 155.52 MHz | 5.012, 2.382, 1.126% | 5.006, 2.388, 1.136% |
 | largest difference of a phase error after the step | | 0.16 ps |
 
-The tolerance taken is 0.5 ps on a phase error and 0.05 percentage points on a reading, and every figure is within it. The logic cases gave the same pass, band, tune, relock and release times with both models, with two exceptions. `band15_high` locked 0.10 µs sooner (7.18 against 7.28 µs), and the first `fb` edge of `loss_in_lock_trim3` came 0.68 against 0.67 ns after one period (21 cases of `python3 -m menflat.logic` at commit b7ad7b4, run folder `build/base_logic`). The 10 ps model integrates a whole step at the instant its oscillator starts, which puts its phase up to 10 ps ahead, and the loops closed from phase errors about 10 ps apart. In `band15_high` that moved the last `wide` sample into another lock window. In lock the phase errors of the two models agree within 0.07 ps. After the return from a 2 µs loss the first errors differ by up to 3.8 ps, and the difference is gone by the end of the relock, whose time is the same.
+The tolerance taken is 0.5 ps on a phase error and 0.05 percentage points on a reading, and every figure is within it. The logic cases gave the same pass, band, tune, relock and release times with both models, with two exceptions. `band15_high` locked 0.10 µs sooner (7.18 against 7.28 µs), and the first `fb` edge of `loss_in_lock_trim3` came 0.68 against 0.67 ns after one period. The 10 ps model ran the 21 cases of commit b7ad7b4 (`python3 -m menflat.logic`, one thread, run folder `build/base_logic`), and the event-stepped one the same cases in the sign-off run above. The 10 ps model integrated a whole step at the instant its oscillator started, which put its phase up to 10 ps ahead, so the loops closed from phase errors about 10 ps apart, and `band15_high` locked sooner from that start. In lock the phase errors of the two models agree within 0.07 ps. After the return from a 2 µs loss the first errors differ by up to 3.8 ps, and the difference is gone by the end of the relock, whose time is the same.
 
 | Icarus time | 10 ps steps | Event steps |
 |---|---|---|
 | cold start of 14 µs, CPU | 14.9 s | 1.46 s |
 | relock run of 16 µs, CPU | 16.0 s | 1.64 s |
-| logic bench, CPU of every run | 5.14 min (21 cases) | 0.63 min (29 cases) |
-| logic bench, wall | 6.12 min (one thread) | 1.10 min (two threads) |
-| time and phase-step figures (19 runs in turn), wall | 7.8 min | 2.3 min |
+| logic bench, CPU of every run | 5.14 min (21 cases) | 0.59 min (29 cases) |
+| logic bench, wall | 6.12 min (one thread) | 0.38 min (two threads) |
+| time and phase-step figures (19 runs in turn), CPU | 294 s | 32 s |
+| the same, wall | 409 s | 414 s |
 
-Icarus runs one thread, so its CPU time is its wall time on a free core. The wall times include waits for core slots, which the other work on the machine held.
+Icarus runs one thread, so its CPU time is its wall time on a free core. The wall times include waits for core slots, which the other work on the machine held, and the event-stepped figures spent most of their wall time waiting.
 
 ## Known limits
 
