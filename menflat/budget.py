@@ -19,6 +19,8 @@ GRID = np.geomspace(BAND[0], BAND[1], 1201)
 NOISE_START, NOISE_STOP = 1e3, 10e9
 NOISE_POINTS = 20
 EDGE_STOP = 1e11
+DIVIDER_SOURCES = ["cmldiv", "cmldiv_master", "tspc_fabric", "tspc_fabric_dynamic", "tspc_feedback",
+                   "tspc_feedback_dynamic", "tspc_feedback_qb"]
 PLAN_FS = {"oscillator": 100, "pump": 200, "filter": 60, "dividers_pfd_reference": 150, "bias_ldo": 100,
            "fabric": 50}
 
@@ -83,8 +85,9 @@ def fabric_densities(frequency, case, fits, noise, oscillator):
     """Phase density (rad^2/Hz) at the fabric clock by source, for one lock case.
 
     noise holds the loop-side sources: pump current (A^2/Hz), filter, vreg and vclk (V^2/Hz) on frequency, and
-    the timing noise (s^2/Hz tables) of the reference, feedback and fabric edges, of the CML divider and tspc1 on
-    the fabric edge and of tspc2 to tspc4 together on the feedback edge."""
+    the timing noise (s^2/Hz tables) of the reference, feedback and fabric edges. The dividers' timing noise is
+    grouped by where it lands: the CML divider's two latches and tspc1's path to q on the fabric edge, and the
+    feedback-only stages of tspc1 to tspc4, added in power, on the feedback edge."""
     frequency = np.asarray(frequency, float)
     shapes = loop_shapes(frequency, case, fits)
     h, e = np.abs(shapes["H"]) ** 2, np.abs(shapes["E"]) ** 2
@@ -113,8 +116,12 @@ def fabric_densities(frequency, case, fits, noise, oscillator):
         "feedback": edges["feedback"] * closed,
         "fabric": edge_phase(noise["fabric"], fabric, fabric, frequency),
         "cmldiv": edge_phase(noise["cmldiv"], fabric, fabric, frequency),
+        "cmldiv_master": edge_phase(noise["cmldiv_master"], fabric, fabric, frequency),
         "tspc_fabric": edge_phase(noise["tspc_fabric"], fabric, fabric, frequency),
+        "tspc_fabric_dynamic": edge_phase(noise["tspc_fabric_dynamic"], fabric, fabric, frequency),
         "tspc_feedback": edge_phase(noise["tspc_feedback"], reference, reference, frequency) * closed,
+        "tspc_feedback_dynamic": edge_phase(noise["tspc_feedback_dynamic"], reference, reference, frequency) * closed,
+        "tspc_feedback_qb": edge_phase(noise["tspc_feedback_qb"], reference, reference, frequency) * closed,
     }
 
 
@@ -290,61 +297,85 @@ vclk vclk 0 {vclk}
 
 # The CML divider from a 5 GHz sine drives fabbuf. Its AC-coupled inverters sit at their own switching point at
 # DC, so the noise is taken on the NMOS gate, where the CML edge arrives: the inverter output is no sharp edge at
-# 2.5 GHz, and its DC gain would count the gate noise many times over.
+# 2.5 GHz, and its DC gain would count the gate noise many times over. The divider's outputs are held at their DC
+# level through noiseless 1 mohm resistors, because its own noise is counted in the cmldiv deck.
 FABBUF_EDGE = CHAIN_SUPPLIES + """vin sp 0 dc {vreg} ac 1 sin({vreg} 0.3 5g)
 vinn sn 0 sin({vreg} -0.3 5g)
 rsp sp outp 100
 rsn sn outn 100
-xcmldiv outp outn div2p div2n icml vreg 0 cmldiv
-xfabbuf div2p div2n div2 icml vclk 0 fabbuf
-xtspc1 div2 0 div4 div4b vclk 0 tspc
-""" + BIAS_LOADS
-
-# The same chain for the CML divider. At DC the clock is held with inn high, so the slave latch tracks through its
-# data pair and the master holds. The master outputs are held at one level through noiseless 1 mohm resistors,
-# which leaves the slave's output pair at its crossing with static gain.
-CMLDIV_EDGE = CHAIN_SUPPLIES + """vin sp 0 dc {low} ac 1 sin({vreg} 0.3 5g)
-vinn sn 0 dc {high} sin({vreg} -0.3 5g)
-rsp sp outp 100
-rsn sn outn 100
 vhold hold 0 dc {vreg}
-rholdp hold xcmldiv.mp 1e12 noisy=0
-rholdn hold xcmldiv.mn 1e12 noisy=0
+rholdp hold div2p 1e12 noisy=0
+rholdn hold div2n 1e12 noisy=0
 xcmldiv outp outn div2p div2n icml vreg 0 cmldiv
 xfabbuf div2p div2n div2 icml vclk 0 fabbuf
 xtspc1 div2 0 div4 div4b vclk 0 tspc
 """ + BIAS_LOADS
 
-# Run the transient first, with the holds open, for the slew of the rising output pair and the master's middle
-# level, then hold the master there for the noise.
-CMLDIV_BEFORE = """tran 1p 3.5n
-let master = v(xcmldiv.mp)
-meas tran highest max master from=2.6n to=3.4n
-meas tran lowest min master from=2.6n to=3.4n
-let slope = deriv(v(div2p) - v(div2n))
-meas tran slew max slope from=2.6n to=3.4n
-let pair = v(div2p) - v(div2n)
-meas tran period trig pair val=0 td=2.6n rise=1 targ pair val=0 td=2.6n rise=2
-let middle = (highest + lowest) / 2
+FABBUF_HOLD = """op
+let middle = (v(div2p) + v(div2n)) / 2
 echo "middle $&middle"
-echo "slew $&slew"
-echo "period $&period"
 alter vhold dc = $&middle
 alter rholdp = 1e-3
 alter rholdn = 1e-3"""
 
-# A TSPC stage clocked at its own rate and loaded as in the chain. Its dynamic nodes have no DC switching point, so
-# x is held through a noiseless 1 mohm at the switching point of the static inverter that follows it, by naming
-# the top-level node after the instance's own, and the resistor is opened for the dividing transient.
+FABBUF_RELEASE = "alter rholdp = 1e12\nalter rholdn = 1e12\n"
+
+# The same chain for the CML divider, whose latches are taken in turn. With the clock held with inn high the slave
+# tracks through its data pair while the master is held at the middle of its swing, and with inp high the master
+# tracks while the slave's outputs are held. Either latch is then a differential pair at its crossing with static
+# gain. All holds are open for the transient.
+CMLDIV_EDGE = CHAIN_SUPPLIES + """vin sp 0 dc {vreg} ac 1 sin({vreg} 0.3 5g)
+vinn sn 0 dc {vreg} sin({vreg} -0.3 5g)
+rsp sp outp 100
+rsn sn outn 100
+vhold_master hold_master 0 dc {vreg}
+rhold_mp hold_master xcmldiv.mp 1e12 noisy=0
+rhold_mn hold_master xcmldiv.mn 1e12 noisy=0
+vhold_slave hold_slave 0 dc {vreg}
+rhold_sp hold_slave div2p 1e12 noisy=0
+rhold_sn hold_slave div2n 1e12 noisy=0
+xcmldiv outp outn div2p div2n icml vreg 0 cmldiv
+xfabbuf div2p div2n div2 icml vclk 0 fabbuf
+xtspc1 div2 0 div4 div4b vclk 0 tspc
+""" + BIAS_LOADS
+
+# Run the transient first for the slews of the rising pairs and the middle of each latch's swing. Set both hold
+# levels before the first noise run, while the transient's plot still holds them.
+CMLDIV_TRANSIENT = """tran 1p 3.5n
+let master = v(xcmldiv.mp)
+meas tran master_highest max master from=2.6n to=3.4n
+meas tran master_lowest min master from=2.6n to=3.4n
+let slave = v(div2p)
+meas tran slave_highest max slave from=2.6n to=3.4n
+meas tran slave_lowest min slave from=2.6n to=3.4n
+let master_slope = deriv(v(xcmldiv.mp) - v(xcmldiv.mn))
+meas tran master_slew max master_slope from=2.6n to=3.4n
+let slave_slope = deriv(v(div2p) - v(div2n))
+meas tran slave_slew max slave_slope from=2.6n to=3.4n
+let pair = v(div2p) - v(div2n)
+meas tran period trig pair val=0 td=2.6n rise=1 targ pair val=0 td=2.6n rise=2
+let master_middle = (master_highest + master_lowest) / 2
+let slave_middle = (slave_highest + slave_lowest) / 2
+echo "master_middle $&master_middle"
+echo "slave_middle $&slave_middle"
+echo "master_slew $&master_slew"
+echo "slave_slew $&slave_slew"
+echo "period $&period"
+alter vhold_master dc = $&master_middle
+alter vhold_slave dc = $&slave_middle"""
+
+# A TSPC stage clocked at its own rate and loaded as in the chain. Its internal nodes have no DC switching point of
+# their own, so each stage on the active edge is taken with the node ahead of it held through a noiseless 1 mohm,
+# by naming the top-level node after the instance's own. Every hold is open for the dividing transient.
 TSPC_EDGE = """
 vsupply vdd 0 {{vdd}}
 vclk vclk 0 {vclk}
 vin drive 0 dc 0 ac 1 pulse(0 {vclk} 0.1n 40p 40p {high:g} {period:g})
 rin drive ck 50
-vhold hold 0 dc {half}
-rhold hold {stage}.x 1m noisy=0
-{stage} ck 0 q qb vclk 0 tspc
+{holds}{stage} ck 0 q qb vclk 0 tspc
 {loads}"""
+
+TSPC_HOLD = "vhold_{node} hold_{node} 0 dc 0\nrhold_{node} hold_{node} {stage}.{node} 1e12 noisy=0\n"
 
 TSPC_LOADS = {
     "xtspc1": """xfabdrv q clk_fab vclk vdd 0 fabdrv
@@ -360,6 +391,21 @@ xfbload qb 0 cparasitic C=5f
 """,
 }
 
+# Stages on the edge that a rising clock launches when x rises: node held, clock level during the noise (None
+# where the clock itself is swept) and whether the taken node falls. For n2, x is held low, so n1 is high and
+# stage 2 is an inverter from the clock. Stage 3 runs with the clock high and n2 held.
+TSPC_STAGES = {
+    "n2": ("x", None, True),
+    "x": ("n2", "high", False),
+    "q": ("x", "low", True),
+    "xn": ("x", "low", True),
+    "qb": ("xn", "low", False),
+}
+
+# Nodes taken in each stage of the chain: tspc1's q goes to fabdrv and its qb to tspc2
+TSPC_NODES = {1: ("n2", "x", "q", "xn", "qb"), 2: ("n2", "x", "xn", "qb"), 3: ("n2", "x", "xn", "qb"),
+              4: ("n2", "x", "xn", "qb")}
+
 CONTROL = """.control
 set wr_singlescale
 set wr_vecnames
@@ -373,9 +419,9 @@ quit
 """
 
 THRESHOLD = """dc {source} 0 {level2} 1m
-meas dc threshold when v({node})={level}
-echo "threshold $&threshold"
-alter {source} dc = $&threshold"""
+meas dc {name} when v({node})={level}
+echo "{name} $&{name}"
+alter {source} dc = $&{name}"""
 
 PERIOD = """meas tran period trig v({node}) val={level} fall=2 targ v({node}) val={level} fall=3
 echo "period $&period"
@@ -414,14 +460,29 @@ def regulator_noise(folder, node):
     return table
 
 
+def phase_run(folder, name, body, phases, before="", after="", stop=EDGE_STOP):
+    """One deck of several .noise runs, each between its own lines; returns the spectra by phase and the log.
+
+    phases maps a phase to (lines before its noise run, node taken, lines after it)."""
+    control = [".control", "set wr_singlescale", "set wr_vecnames", before]
+    for phase, (ahead, node, behind) in phases.items():
+        control += [*ahead, f"noise v({node}) vin dec {NOISE_POINTS} {NOISE_START:g} {stop:g}",
+                    "setplot previous", f"wrdata {name}_{phase}.txt onoise_spectrum", *behind]
+    control += [after, "quit", ".endc", ""]
+    log = spice.run(spice.deck(f"menflat budget: {name}", body + "\n".join(control)), folder, name)
+    return {phase: read_noise(Path(folder) / f"{name}_{phase}.txt") for phase in phases}, log
+
+
 def edge_run(folder, name, body, node, level, threshold=True, window=(0.9e-9, 2.0e-9), source="vin",
-             release="", falling=False, period=None):
+             before="", release="", falling=False, period=None, keep_log=False):
     """Timing noise of one node's edge: noise at its switching point over its slew.
 
-    source is the one swept to find the switching point, release the lines that free the node for the transient,
-    falling takes the slew of falling edges alone, and period is the one that the node must show in the transient."""
-    before = (THRESHOLD.format(source=source, node=node, level=f"{level:.5g}", level2=f"{2 * level:.5g}")
-              if threshold else "")
+    source is the one swept to find the switching point, before the lines that set the point where no sweep is
+    made, release the lines that free the node for the transient, falling takes the slew of falling edges alone, and
+    period is the one that the node must show in the transient. keep_log returns the log as well."""
+    if threshold:
+        before = THRESHOLD.format(name="threshold", source=source, node=node, level=f"{level:.5g}",
+                                  level2=f"{2 * level:.5g}")
     length = 3.5e-9 if window[1] <= 3.5e-9 else window[1] + 0.1e-9
     slope = f"-deriv(v({node}))" if falling else f"abs(deriv(v({node})))"
     after = SLEW.format(release=release, length=length, slope=slope, start=f"{window[0]:g}", stop=f"{window[1]:g}")
@@ -436,36 +497,100 @@ def edge_run(folder, name, body, node, level, threshold=True, window=(0.9e-9, 2.
         found = read_value(log, "period")
         if abs(found / period - 1) > 0.05:
             raise BudgetError(f"{name}: the output period is {found * 1e9:.4g} ns, not {period * 1e9:.4g} ns")
-    return edge_timing(table, read_value(log, "slew"))
+    timing = edge_timing(table, read_value(log, "slew"))
+    return (timing, log) if keep_log else timing
+
+
+def fabbuf_edge(folder, vreg, vclk):
+    """Timing noise of fabbuf's NMOS gate, with the CML divider's outputs held at their DC level."""
+    body = FABBUF_EDGE.format(vreg=f"{vreg:.5g}", vclk=f"{vclk:.5g}")
+    timing, log = edge_run(folder, "fabbuf_noise", body, "xfabbuf.gn", vclk / 2, threshold=False,
+                           window=(2.6e-9, 3.4e-9), before=FABBUF_HOLD, release=FABBUF_RELEASE, keep_log=True)
+    middle = read_value(log, "middle")
+    if not vreg - 0.6 < middle < vreg:
+        raise BudgetError(f"fabbuf_noise: the divider's outputs sit at {middle:g} V, outside their swing")
+    return timing
+
+
+def tspc_node(instance, node):
+    return node if node in ("q", "qb") else f"{instance}.{node}"
 
 
 def tspc_edge(folder, stage, vclk):
-    """Timing noise of one TSPC stage's active output edge, clocked at its own rate in the chain.
+    """Timing noise of every stage on one TSPC cell's active edge, by node, clocked at its own rate in the chain.
 
-    tspc1 is taken at q, which drives fabdrv, and tspc2 to tspc4 at xn, whose falling edge makes the rising qb that
-    clocks the next stage. Either edge is a falling one after the held node x."""
+    The edge is the one on which x rises: n2 falls, then x rises, q and xn fall and qb rises. tspc1's q drives
+    fabdrv, and the qb of every stage clocks the next one."""
     instance = f"xtspc{stage}"
     rate = model.DIVIDE * model.REFERENCES[-1] / 2 ** stage
     period = 1 / rate
-    body = TSPC_EDGE.format(vclk=f"{vclk:.5g}", half=f"{vclk / 2:.5g}", high=period / 2 - 40e-12, period=period,
-                            stage=instance, loads=TSPC_LOADS[instance])
-    node = "q" if stage == 1 else f"{instance}.xn"
-    window = (0.1e-9 + 2 * period, 0.1e-9 + 6 * period)
-    return edge_run(folder, f"tspc{stage}_noise", body, node, vclk / 2, window=window, source="vhold",
-                    release="alter rhold = 1e12\n", falling=True, period=2 * period)
+    half = vclk / 2
+    nodes = TSPC_NODES[stage]
+    held = dict.fromkeys(TSPC_STAGES[node][0] for node in nodes)
+    holds = "".join(TSPC_HOLD.format(node=node, stage=instance) for node in held)
+    body = TSPC_EDGE.format(vclk=f"{vclk:.5g}", high=period / 2 - 40e-12, period=period, stage=instance,
+                            holds=holds, loads=TSPC_LOADS[instance])
+
+    # Hold the node ahead, then sweep it, or the clock, to the taken node's switching point
+    phases = {}
+    for node in nodes:
+        hold, clock, _ = TSPC_STAGES[node]
+        taken = tspc_node(instance, node)
+        if clock is None:
+            ahead = [f"alter vhold_{hold} dc = 0", f"alter rhold_{hold} = 1e-3"]
+            source = "vin"
+        else:
+            ahead = [f"alter vin dc = {vclk if clock == 'high' else 0:.5g}", f"alter rhold_{hold} = 1e-3"]
+            source = f"vhold_{hold}"
+        ahead.append(THRESHOLD.format(name=f"threshold_{node}", source=source, node=taken, level=f"{half:.5g}",
+                                      level2=f"{vclk:.5g}"))
+        phases[node] = (ahead, taken, [f"alter rhold_{hold} = 1e12"])
+
+    # Take every slew from one dividing transient with the holds open
+    start, stop = 0.1e-9 + 2 * period, 0.1e-9 + 6 * period
+    output = "q" if stage == 1 else f"{instance}.xn"
+    after = [f"tran 1p {stop + 0.1e-9:g}"]
+    for node in nodes:
+        sign = "-" if TSPC_STAGES[node][2] else ""
+        after += [f"let slope_{node} = {sign}deriv(v({tspc_node(instance, node)}))",
+                  f"meas tran slew_{node} max slope_{node} from={start:g} to={stop:g}",
+                  f'echo "slew_{node} $&slew_{node}"']
+    after.append(PERIOD.format(node=output, level=f"{half:.5g}"))
+    tables, log = phase_run(folder, f"tspc{stage}_noise", body, phases, after="\n".join(after))
+
+    timing = {}
+    for node in nodes:
+        found = read_value(log, f"threshold_{node}")
+        if not 0 < found < vclk:
+            raise BudgetError(f"tspc{stage}_noise: switching point {found:g} V for {node} lies outside the supply")
+        timing[node] = edge_timing(tables[node], read_value(log, f"slew_{node}"))
+    found = read_value(log, "period")
+    if abs(found / (2 * period) - 1) > 0.05:
+        raise BudgetError(f"tspc{stage}_noise: the output period is {found * 1e9:.4g} ns, not "
+                          f"{2 * period * 1e9:.4g} ns")
+    return timing
 
 
 def cmldiv_edge(folder, vreg, vclk):
-    """Timing noise of the CML divider's rising output pair, from the slave latch held transparent at its crossing."""
-    body = CMLDIV_EDGE.format(vreg=f"{vreg:.5g}", vclk=f"{vclk:.5g}", low=f"{vreg - 0.3:.5g}",
-                              high=f"{vreg + 0.3:.5g}")
-    table, log = noise_run(folder, "cmldiv_noise", body, "div2p,div2n", "vin", CMLDIV_BEFORE, stop=EDGE_STOP)
-    middle, period = read_value(log, "middle"), read_value(log, "period")
-    if not vreg - 0.6 < middle < vreg:
-        raise BudgetError(f"cmldiv_noise: the master's middle level {middle:g} V lies outside its swing")
+    """Timing noise of the CML divider's rising output pair, by latch, each taken transparent at its crossing."""
+    body = CMLDIV_EDGE.format(vreg=f"{vreg:.5g}", vclk=f"{vclk:.5g}")
+    low, high = f"{vreg - 0.3:.5g}", f"{vreg + 0.3:.5g}"
+    phases = {
+        "slave": ([f"alter vin dc = {low}", f"alter vinn dc = {high}", "alter rhold_mp = 1e-3",
+                   "alter rhold_mn = 1e-3"], "div2p,div2n", ["alter rhold_mp = 1e12", "alter rhold_mn = 1e12"]),
+        "master": ([f"alter vin dc = {high}", f"alter vinn dc = {low}", "alter rhold_sp = 1e-3",
+                    "alter rhold_sn = 1e-3"], "xcmldiv.mp,xcmldiv.mn", ["alter rhold_sp = 1e12",
+                                                                         "alter rhold_sn = 1e12"]),
+    }
+    tables, log = phase_run(folder, "cmldiv_noise", body, phases, before=CMLDIV_TRANSIENT)
+    for latch in phases:
+        middle = read_value(log, f"{latch}_middle")
+        if not vreg - 0.6 < middle < vreg:
+            raise BudgetError(f"cmldiv_noise: the {latch}'s middle level {middle:g} V lies outside its swing")
+    period = read_value(log, "period")
     if abs(period / 0.4e-9 - 1) > 0.05:
         raise BudgetError(f"cmldiv_noise: the output period is {period * 1e9:.4g} ns, not 0.4 ns")
-    return edge_timing(table, read_value(log, "slew"))
+    return {latch: edge_timing(tables[latch], read_value(log, f"{latch}_slew")) for latch in phases}
 
 
 def edge_noise(folder, fits):
@@ -479,12 +604,15 @@ def edge_noise(folder, fits):
                                      volts / 2),
         "fabdrv": lambda: edge_run(folder, "fabdrv_noise", FABDRV_EDGE.format(vclk=f"{vclk:.5g}"), "xfabdrv.a",
                                    vclk / 2),
-        "fabbuf": lambda: edge_run(folder, "fabbuf_noise", FABBUF_EDGE.format(vreg=f"{vreg:.5g}", vclk=f"{vclk:.5g}"),
-                                   "xfabbuf.gn", vclk / 2, threshold=False, window=(2.6e-9, 3.4e-9)),
+        "fabbuf": lambda: fabbuf_edge(folder, vreg, vclk),
     }
-    runs["cmldiv"] = lambda: cmldiv_edge(folder, vreg, vclk)
-    runs.update({f"tspc{stage}": lambda stage=stage: tspc_edge(folder, stage, vclk) for stage in range(1, 5)})
-    return {name: run() for name, run in runs.items()}
+    edges = {name: run() for name, run in runs.items()}
+    for latch, timing in cmldiv_edge(folder, vreg, vclk).items():
+        edges[f"cmldiv_{latch}"] = timing
+    for stage in range(1, 5):
+        for node, timing in tspc_edge(folder, stage, vclk).items():
+            edges[f"tspc{stage}_{node}"] = timing
+    return edges
 
 
 def loop_noise(folder, fits, trim, tune, workers=2):
@@ -507,9 +635,25 @@ def loop_noise(folder, fits, trim, tune, workers=2):
     if not np.array_equal(edges["fabdrv"][0], edges["fabbuf"][0]):
         raise BudgetError("the fabric path's noise tables do not share their frequencies")
     noise["fabric"] = (edges["fabdrv"][0], edges["fabdrv"][1] + edges["fabbuf"][1])
-    noise["cmldiv"], noise["tspc_fabric"] = edges["cmldiv"], edges["tspc1"]
-    noise["tspc_feedback"] = summed_timing([edges[f"tspc{stage}"] for stage in (2, 3, 4)])
+    noise.update(divider_timing(edges))
     return noise
+
+
+def divider_timing(edges):
+    """The dividers' edge tables grouped as the budget's sources, added in power within a source."""
+    groups = {
+        "cmldiv": ["cmldiv_slave"],
+        "cmldiv_master": ["cmldiv_master"],
+        "tspc_fabric": ["tspc1_q"],
+        "tspc_fabric_dynamic": ["tspc1_n2", "tspc1_x"],
+        "tspc_feedback": [f"tspc{stage}_xn" for stage in (2, 3, 4)],
+        "tspc_feedback_dynamic": [f"tspc{stage}_{node}" for stage in (2, 3, 4) for node in ("n2", "x")],
+        "tspc_feedback_qb": ["tspc1_xn", "tspc1_qb"] + [f"tspc{stage}_qb" for stage in (2, 3, 4)],
+    }
+    missing = sorted({name for names in groups.values() for name in names} - set(edges))
+    if missing:
+        raise BudgetError(f"no edge table for {', '.join(missing)}")
+    return {source: summed_timing([edges[name] for name in names]) for source, names in groups.items()}
 
 
 def summed_timing(tables):
@@ -579,7 +723,7 @@ def estimate(folder, fits, lock_cases, workers=2, oscillator=None, noise=None, s
 def plan_rows(by_source_fs):
     """The estimate grouped as the plan's random-jitter table, root sum square within a row."""
     groups = {"oscillator": ["oscillator"], "pump": ["pump"], "filter": ["filter"],
-              "dividers_pfd_reference": ["reference", "feedback", "cmldiv", "tspc_fabric", "tspc_feedback"],
+              "dividers_pfd_reference": ["reference", "feedback", *DIVIDER_SOURCES],
               "bias_ldo": ["vreg", "vclk"], "fabric": ["fabric"]}
     return {row: math.sqrt(sum(by_source_fs[name] ** 2 for name in names)) for row, names in groups.items()}
 

@@ -23,8 +23,8 @@ def flat_timing(density):
 def quiet_noise(**values):
     """Loop-side sources all silent but those given."""
     noise = {name: np.zeros_like(budget.GRID) for name in ("pump", "filter", "vreg", "vclk")}
-    noise.update(reference=flat_timing(0.0), feedback=flat_timing(0.0), fabric=flat_timing(0.0),
-                 cmldiv=flat_timing(0.0), tspc_fabric=flat_timing(0.0), tspc_feedback=flat_timing(0.0))
+    noise.update(reference=flat_timing(0.0), feedback=flat_timing(0.0), fabric=flat_timing(0.0))
+    noise.update({name: flat_timing(0.0) for name in budget.DIVIDER_SOURCES})
     noise.update(values)
     return noise
 
@@ -240,13 +240,17 @@ def test_edge_timing_is_noise_over_slew():
 # Report
 def test_plan_rows_add_in_power():
     by_source = {"oscillator": 1.0, "pump": 2.0, "filter": 0.0, "vreg": 3.0, "vclk": 4.0, "reference": 6.0,
-                 "feedback": 8.0, "fabric": 0.0, "cmldiv": 0.0, "tspc_fabric": 0.0, "tspc_feedback": 0.0}
+                 "feedback": 8.0, "fabric": 0.0}
+    by_source.update({name: 0.0 for name in budget.DIVIDER_SOURCES})
     rows = budget.plan_rows(by_source)
     assert rows["bias_ldo"] == pytest.approx(5.0)
     assert rows["dividers_pfd_reference"] == pytest.approx(10.0)
     with_tspc = budget.plan_rows(dict(by_source, cmldiv=2.0, tspc_fabric=5.0, tspc_feedback=12.0))
     assert with_tspc["dividers_pfd_reference"] == pytest.approx(math.sqrt(100 + 4 + 25 + 144))
     assert with_tspc["fabric"] == 0.0
+    with_new = budget.plan_rows(dict(by_source, cmldiv_master=2.0, tspc_fabric_dynamic=4.0, tspc_feedback_dynamic=5.0,
+                                     tspc_feedback_qb=11.0))
+    assert with_new["dividers_pfd_reference"] == pytest.approx(math.sqrt(100 + 4 + 16 + 25 + 121))
 
 
 def test_report_prints_the_figure_as_an_estimate():
@@ -257,28 +261,7 @@ def test_report_prints_the_figure_as_an_estimate():
     assert lines[1] == "rj_ps = 0.4563"
 
 
-# TSPC stages
-def test_tspc_feedback_noise_gains_n_squared_in_band():
-    print("flat tspc2 to tspc4 timing noise on the feedback edge, through N·H")
-    noise = quiet_noise(tspc_feedback=flat_timing(1e-30))
-    densities = budget.fabric_densities(budget.GRID, CASE, FITS, noise, silent_oscillator())
-    at_reference = budget.edge_phase(flat_timing(1e-30), CASE["reference"], CASE["reference"])
-    ratio = densities["tspc_feedback"] * 16 / at_reference
-    print(f"  gain at 10 kHz {ratio[0]:.1f}, at 40 MHz {ratio[-1]:.2f}")
-    assert ratio[0] == pytest.approx(32 ** 2, rel=1e-3)
-    assert ratio[-1] < 32 ** 2 / 20
-    assert np.max(densities["tspc_fabric"]) < 1e-20 * np.max(densities["tspc_feedback"])
-
-
-def test_tspc_fabric_noise_is_added_at_the_fabric_clock():
-    print("flat tspc1 timing noise of 1e-30 s^2/Hz at the 1.25 GHz fabric clock")
-    noise = quiet_noise(tspc_fabric=flat_timing(1e-30))
-    densities = budget.fabric_densities(budget.GRID, CASE, FITS, noise, silent_oscillator())
-    expected = budget.edge_phase(flat_timing(1e-30), 1.25e9, 1.25e9)
-    assert np.allclose(densities["tspc_fabric"], expected, rtol=1e-9)
-    assert np.max(densities["tspc_feedback"]) < 1e-20 * np.max(expected)
-
-
+# Divider sources
 def test_cmldiv_noise_is_added_at_the_fabric_clock():
     noise = quiet_noise(cmldiv=flat_timing(1e-30))
     densities = budget.fabric_densities(budget.GRID, CASE, FITS, noise, silent_oscillator())
@@ -286,26 +269,12 @@ def test_cmldiv_noise_is_added_at_the_fabric_clock():
     assert np.allclose(densities["cmldiv"], expected, rtol=1e-9)
 
 
-def test_cmldiv_deck_holds_the_master_and_reads_its_slew(monkeypatch):
-    print("cmldiv: clock held with inn high, master held at its middle level, 5 V/ns on the rising pair")
-    run = fake_noise_run("middle 0.85\nslew 5e9\nperiod 4e-10\n")
-    monkeypatch.setattr(budget, "noise_run", run)
-    timing = budget.cmldiv_edge("unused", 1.0, 1.0)
-    deck = run.decks[0]
-    assert deck["node"] == "div2p,div2n"
-    assert "vin sp 0 dc 0.7 ac 1" in deck["body"] and "vinn sn 0 dc 1.3 " in deck["body"]
-    assert "deriv(v(div2p) - v(div2n))" in deck["before"]
-    assert "alter vhold dc = $&middle" in deck["before"]
-    assert np.allclose(timing[1], 1e-16 / 25e18)
-
-
-def test_cmldiv_deck_that_fails_its_checks_fails(monkeypatch):
-    print("a divider that passes the clock through, a master off its swing, or a missing line")
-    for log in ("middle 0.85\nslew 5e9\nperiod 2e-10\n", "middle 1.1\nslew 5e9\nperiod 4e-10\n",
-                "middle 0.85\nperiod 4e-10\n", "middle 0.85\nslew 5e9\nperiod 4e-10\nperiod 4e-10\n"):
-        monkeypatch.setattr(budget, "noise_run", fake_noise_run(log))
-        with pytest.raises(budget.BudgetError):
-            budget.cmldiv_edge("unused", 1.0, 1.0)
+def test_cmldiv_master_noise_is_added_at_the_fabric_clock():
+    noise = quiet_noise(cmldiv_master=flat_timing(1e-30))
+    densities = budget.fabric_densities(budget.GRID, CASE, FITS, noise, silent_oscillator())
+    expected = budget.edge_phase(flat_timing(1e-30), 1.25e9, 1.25e9)
+    assert np.allclose(densities["cmldiv_master"], expected, rtol=1e-9)
+    assert np.max(densities["cmldiv"]) < 1e-20 * np.max(expected)
 
 
 def test_timing_in_series_adds_in_power():
@@ -319,6 +288,7 @@ def test_timing_in_series_adds_in_power():
         budget.summed_timing([])
 
 
+# Noise decks, with ngspice faked
 def fake_noise_run(log):
     def run(folder, name, body, node, source, before="", after="", stop=budget.NOISE_STOP):
         run.decks.append({"body": body, "node": node, "before": before, "after": after})
@@ -327,39 +297,215 @@ def fake_noise_run(log):
     return run
 
 
-def test_tspc_deck_runs_at_the_stage_rate(monkeypatch):
-    print("tspc2 at 1.25 GHz: x held, falling slew of xn, output period 1.6 ns")
-    run = fake_noise_run("threshold 0.517\nslew 1e10\nperiod 1.6e-9\n")
+def fake_phase_run(log, density=None):
+    """Stands in for a deck of several noise runs; density maps a phase to its flat noise (V^2/Hz)."""
+    def run(folder, name, body, phases, before="", after="", stop=budget.EDGE_STOP):
+        run.decks.append({"name": name, "body": body, "phases": phases, "before": before, "after": after})
+        levels = density or {}
+        return {phase: (TABLE, np.full_like(TABLE, levels.get(phase, 1e-16))) for phase in phases}, log
+    run.decks = []
+    return run
+
+
+def test_phase_deck_writes_every_noise_run_and_reads_its_table(tmp_path, monkeypatch):
+    print("two noise runs in one deck, each written from its own spectrum plot")
+    frequency = np.geomspace(1e3, 1e11, 30)
+    decks = []
+
+    def run(body, folder, name):
+        decks.append(body)
+        for phase, value in (("first", 1e-9), ("second", 3e-9)):
+            write_table(tmp_path / f"{name}_{phase}.txt", [f"{point:.6e} {value:.6e}" for point in frequency])
+        return "log"
+
+    monkeypatch.setattr(budget.spice, "run", run)
+    monkeypatch.setattr(budget.spice, "deck", lambda title, body: body)
+    phases = {"first": (["alter rhold_a = 1e-3"], "a", ["alter rhold_a = 1e12"]), "second": ([], "b", [])}
+    tables, log = budget.phase_run(tmp_path, "pair", "body\n", phases, before="tran 1p 1n", after="echo done")
+    lines = decks[0].splitlines()
+    assert lines.index("tran 1p 1n") < lines.index("alter rhold_a = 1e-3") < lines.index(
+        "noise v(a) vin dec 20 1000 1e+11")
+    assert lines.count("setplot previous") == 2
+    assert lines.index("wrdata pair_first.txt onoise_spectrum") < lines.index("alter rhold_a = 1e12")
+    assert lines.index("noise v(b) vin dec 20 1000 1e+11") < lines.index("echo done") < lines.index("quit")
+    assert tables["first"][1][0] == pytest.approx(1e-18)
+    assert tables["second"][1][0] == pytest.approx(9e-18)
+
+
+def test_phase_deck_with_a_missing_table_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(budget.spice, "run", lambda body, folder, name: "log")
+    monkeypatch.setattr(budget.spice, "deck", lambda title, body: body)
+    with pytest.raises(budget.BudgetError):
+        budget.phase_run(tmp_path, "lost", "body\n", {"only": ([], "a", [])})
+
+
+CMLDIV_LOG = "master_middle 0.85\nslave_middle 0.86\nmaster_slew 8e9\nslave_slew 5e9\nperiod 4e-10\n"
+
+
+def test_cmldiv_deck_takes_each_latch_with_the_other_held(monkeypatch):
+    print("cmldiv: slave with inn high and the master held, master with inp high and the slave held")
+    run = fake_phase_run(CMLDIV_LOG)
+    monkeypatch.setattr(budget, "phase_run", run)
+    timing = budget.cmldiv_edge("unused", 1.0, 1.0)
+    deck = run.decks[0]
+    slave, master = deck["phases"]["slave"], deck["phases"]["master"]
+    assert slave[1] == "div2p,div2n" and master[1] == "xcmldiv.mp,xcmldiv.mn"
+    assert {"alter vin dc = 0.7", "alter vinn dc = 1.3", "alter rhold_mp = 1e-3"} <= set(slave[0])
+    assert {"alter vin dc = 1.3", "alter vinn dc = 0.7", "alter rhold_sn = 1e-3"} <= set(master[0])
+    assert "alter rhold_sp = 1e12" in master[2] and "alter rhold_mn = 1e12" in slave[2]
+    assert "rhold_mp hold_master xcmldiv.mp 1e12 noisy=0" in deck["body"]
+    assert "rhold_sp hold_slave div2p 1e12 noisy=0" in deck["body"]
+    assert "deriv(v(xcmldiv.mp) - v(xcmldiv.mn))" in deck["before"]
+    assert "alter vhold_master dc = $&master_middle" in deck["before"]
+
+    # 1e-16 V^2/Hz over 5 and 8 V/ns
+    assert np.allclose(timing["slave"][1], 1e-16 / 25e18)
+    assert np.allclose(timing["master"][1], 1e-16 / 64e18)
+
+
+def test_cmldiv_deck_that_fails_its_checks_fails(monkeypatch):
+    print("a divider that passes the clock through, a latch off its swing, or a missing or doubled line")
+    for log in (CMLDIV_LOG.replace("period 4e-10", "period 2e-10"),
+                CMLDIV_LOG.replace("master_middle 0.85", "master_middle 1.1"),
+                CMLDIV_LOG.replace("slave_middle 0.86", "slave_middle 0.3"),
+                CMLDIV_LOG.replace("master_slew 8e9\n", ""),
+                CMLDIV_LOG.replace("slave_slew 5e9", "slave_slew fast"),
+                CMLDIV_LOG + "period 4e-10\n"):
+        monkeypatch.setattr(budget, "phase_run", fake_phase_run(log))
+        with pytest.raises(budget.BudgetError):
+            budget.cmldiv_edge("unused", 1.0, 1.0)
+
+
+def test_fabbuf_deck_holds_the_divider_outputs(monkeypatch):
+    print("fabbuf: div2p and div2n held at their DC level for the noise, released for the transient")
+    run = fake_noise_run("middle 0.87\nslew 4e9\n")
     monkeypatch.setattr(budget, "noise_run", run)
+    timing = budget.fabbuf_edge("unused", 1.0, 1.0)
+    deck = run.decks[0]
+    assert deck["node"] == "xfabbuf.gn"
+    assert "rholdp hold div2p 1e12 noisy=0" in deck["body"] and "rholdn hold div2n 1e12 noisy=0" in deck["body"]
+    assert deck["before"].splitlines()[0] == "op"
+    assert "alter vhold dc = $&middle" in deck["before"] and "alter rholdn = 1e-3" in deck["before"]
+    assert deck["after"].index("alter rholdp = 1e12") < deck["after"].index("tran ")
+    assert np.allclose(timing[1], 1e-16 / 16e18)
+
+
+def test_fabbuf_deck_that_fails_its_checks_fails(monkeypatch):
+    for log in ("middle 0.87\n", "slew 4e9\n", "middle 1.2\nslew 4e9\n", "middle garbled\nslew 4e9\n"):
+        monkeypatch.setattr(budget, "noise_run", fake_noise_run(log))
+        with pytest.raises(budget.BudgetError):
+            budget.fabbuf_edge("unused", 1.0, 1.0)
+
+
+# TSPC stages
+TSPC_LOG = ("threshold_n2 0.50\nthreshold_x 0.50\nthreshold_xn 0.517\nthreshold_qb 0.511\n"
+            "slew_n2 3e10\nslew_x 1.3e10\nslew_xn 1e10\nslew_qb 1.6e10\nperiod 1.6e-9\n")
+
+
+def test_tspc_deck_takes_every_stage_of_the_active_edge(monkeypatch):
+    print("tspc2 at 1.25 GHz: n2 from the clock with x low, x with the clock high, xn with x held, qb with xn held")
+    run = fake_phase_run(TSPC_LOG)
+    monkeypatch.setattr(budget, "phase_run", run)
     timing = budget.tspc_edge("unused", 2, 1.0)
     deck = run.decks[0]
-    assert deck["node"] == "xtspc2.xn"
+    phases = deck["phases"]
+    assert list(phases) == ["n2", "x", "xn", "qb"]
     assert "pulse(0 1 0.1n 40p 40p 3.6e-10 8e-10)" in deck["body"]
-    assert "rhold hold xtspc2.x 1m noisy=0" in deck["body"]
+    for node in ("x", "n2", "xn"):
+        assert f"rhold_{node} hold_{node} xtspc2.{node} 1e12 noisy=0" in deck["body"]
     assert "xnext qb 0" in deck["body"]
-    assert "dc vhold 0 1 1m" in deck["before"]
-    assert "alter rhold = 1e12" in deck["after"] and "-deriv(v(xtspc2.xn))" in deck["after"]
-    assert np.allclose(timing[1], 1e-36)
+
+    n2, x, xn, qb = (phases[node] for node in ("n2", "x", "xn", "qb"))
+    assert n2[1] == "xtspc2.n2" and "alter vhold_x dc = 0" in n2[0] and "dc vin 0 1 1m" in n2[0][-1]
+    assert x[1] == "xtspc2.x" and "alter vin dc = 1" in x[0] and "dc vhold_n2 0 1 1m" in x[0][-1]
+    assert xn[1] == "xtspc2.xn" and "alter vin dc = 0" in xn[0] and "dc vhold_x 0 1 1m" in xn[0][-1]
+    assert qb[1] == "qb" and "dc vhold_xn 0 1 1m" in qb[0][-1] and "when v(qb)=0.5" in qb[0][-1]
+    assert n2[2] == ["alter rhold_x = 1e12"] and qb[2] == ["alter rhold_xn = 1e12"]
+
+    # Falling n2 and xn, rising x and qb, all from one transient
+    assert "let slope_n2 = -deriv(v(xtspc2.n2))" in deck["after"]
+    assert "let slope_x = deriv(v(xtspc2.x))" in deck["after"]
+    assert "let slope_xn = -deriv(v(xtspc2.xn))" in deck["after"]
+    assert "let slope_qb = deriv(v(qb))" in deck["after"]
+    assert deck["after"].count("tran 1p") == 1
+    for node, slew in (("n2", 3e10), ("x", 1.3e10), ("xn", 1e10), ("qb", 1.6e10)):
+        assert np.allclose(timing[node][1], 1e-16 / slew ** 2)
 
 
-def test_tspc1_is_taken_at_q_into_fabdrv(monkeypatch):
-    run = fake_noise_run("threshold 0.51\nslew 1e10\nperiod 8e-10\n")
-    monkeypatch.setattr(budget, "noise_run", run)
-    budget.tspc_edge("unused", 1, 1.0)
-    assert run.decks[0]["node"] == "q"
-    assert "xfabdrv q clk_fab" in run.decks[0]["body"]
+def test_tspc1_takes_q_into_fabdrv_and_its_feedback_inverters(monkeypatch):
+    run = fake_phase_run(TSPC_LOG.replace("period 1.6e-9", "threshold_q 0.51\nslew_q 1.2e10\nperiod 8e-10"))
+    monkeypatch.setattr(budget, "phase_run", run)
+    timing = budget.tspc_edge("unused", 1, 1.0)
+    deck = run.decks[0]
+    assert list(deck["phases"]) == ["n2", "x", "q", "xn", "qb"]
+    assert deck["phases"]["q"][1] == "q"
+    assert "xfabdrv q clk_fab" in deck["body"]
+    assert "trig v(q) val=0.5 fall=2" in deck["after"]
+    assert np.allclose(timing["q"][1], 1e-16 / 1.44e20)
 
 
 def test_tspc_deck_that_does_not_divide_fails(monkeypatch):
     print("an output period of one input period, or none, is not a dividing transient")
-    for log in ("threshold 0.517\nslew 1e10\nperiod 8e-10\n", "threshold 0.517\nslew 1e10\n",
-                "threshold 0.517\nslew 1e10\nperiod garbled\n"):
-        monkeypatch.setattr(budget, "noise_run", fake_noise_run(log))
+    for log in (TSPC_LOG.replace("period 1.6e-9", "period 8e-10"), TSPC_LOG.replace("period 1.6e-9", ""),
+                TSPC_LOG.replace("period 1.6e-9", "period garbled")):
+        monkeypatch.setattr(budget, "phase_run", fake_phase_run(log))
         with pytest.raises(budget.BudgetError):
             budget.tspc_edge("unused", 2, 1.0)
 
 
-def test_tspc_switching_point_outside_the_supply_fails(monkeypatch):
-    monkeypatch.setattr(budget, "noise_run", fake_noise_run("threshold 0\nslew 1e10\nperiod 1.6e-9\n"))
+def test_tspc_deck_with_a_bad_stage_fails(monkeypatch):
+    print("a switching point outside the supply, or a missing slew, fails the stage")
+    for log in (TSPC_LOG.replace("threshold_x 0.50", "threshold_x 0"),
+                TSPC_LOG.replace("threshold_n2 0.50", "threshold_n2 1.0"),
+                TSPC_LOG.replace("slew_qb 1.6e10\n", ""),
+                TSPC_LOG.replace("slew_n2 3e10", "slew_n2 -3e10")):
+        monkeypatch.setattr(budget, "phase_run", fake_phase_run(log))
+        with pytest.raises(budget.BudgetError):
+            budget.tspc_edge("unused", 2, 1.0)
+
+
+def test_tspc_feedback_noise_gains_n_squared_in_band():
+    print("flat tspc2 to tspc4 timing noise on the feedback edge, through N·H")
+    for source in ("tspc_feedback", "tspc_feedback_dynamic", "tspc_feedback_qb"):
+        noise = quiet_noise(**{source: flat_timing(1e-30)})
+        densities = budget.fabric_densities(budget.GRID, CASE, FITS, noise, silent_oscillator())
+        at_reference = budget.edge_phase(flat_timing(1e-30), CASE["reference"], CASE["reference"])
+        ratio = densities[source] * 16 / at_reference
+        print(f"  {source}: gain at 10 kHz {ratio[0]:.1f}, at 40 MHz {ratio[-1]:.2f}")
+        assert ratio[0] == pytest.approx(32 ** 2, rel=1e-3)
+        assert ratio[-1] < 32 ** 2 / 20
+        assert np.max(densities["tspc_fabric"]) < 1e-20 * np.max(densities[source])
+
+
+def test_tspc_fabric_noise_is_added_at_the_fabric_clock():
+    print("flat tspc1 timing noise of 1e-30 s^2/Hz at the 1.25 GHz fabric clock")
+    for source in ("tspc_fabric", "tspc_fabric_dynamic"):
+        noise = quiet_noise(**{source: flat_timing(1e-30)})
+        densities = budget.fabric_densities(budget.GRID, CASE, FITS, noise, silent_oscillator())
+        expected = budget.edge_phase(flat_timing(1e-30), 1.25e9, 1.25e9)
+        assert np.allclose(densities[source], expected, rtol=1e-9)
+        assert np.max(densities["tspc_feedback"]) < 1e-20 * np.max(expected)
+
+
+def every_divider_edge():
+    edges = {"cmldiv_slave": flat_timing(1e-30), "cmldiv_master": flat_timing(2e-30)}
+    for stage, nodes in budget.TSPC_NODES.items():
+        edges.update({f"tspc{stage}_{node}": flat_timing(stage * 1e-30) for node in nodes})
+    return edges
+
+
+def test_divider_edges_are_grouped_by_where_they_land():
+    print("unequal edges per stage: tspc1's q, n2 and x on the fabric edge, the rest on the feedback edge")
+    sources = budget.divider_timing(every_divider_edge())
+    assert set(sources) == set(budget.DIVIDER_SOURCES)
+    expected = {"cmldiv": 1, "cmldiv_master": 2, "tspc_fabric": 1, "tspc_fabric_dynamic": 2,
+                "tspc_feedback": 2 + 3 + 4, "tspc_feedback_dynamic": 2 * (2 + 3 + 4), "tspc_feedback_qb": 2 + 2 + 3 + 4}
+    for source, units in expected.items():
+        assert np.allclose(sources[source][1], units * 1e-30), source
+
+
+def test_divider_edges_with_one_missing_fail():
+    edges = every_divider_edge()
+    del edges["tspc3_qb"]
     with pytest.raises(budget.BudgetError):
-        budget.tspc_edge("unused", 2, 1.0)
+        budget.divider_timing(edges)
