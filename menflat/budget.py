@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from menflat import fit, model, spice
+from menflat import timing as bench_time
 
 FABRIC_DIVIDE = 4
 BAND = (10e3, 40e6)
@@ -825,6 +826,7 @@ def main():
     corner = spice.corner()
     folder = Path(arguments.out or spice.ROOT / "build" / "run" / f"budget-{corner['name']}").resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    bench_time.report("budget")
     started = clock.time()
     try:
         fits, lock_cases = lock_fits(folder, arguments.workers)

@@ -27,10 +27,10 @@ and Icp and the fitted R, C1 and C2. N is 32.
 | ldo_clk and bias on vclk | `ldo_noise_vclk`: the same deck on vclk | fabric timing × \|S_fab,vclk − H·S_fb,vclk\|² |
 | Reference input of the PFD | `pfd_noise_ref`: `.noise` on the first inverter (refb) with ref at its switching point, over the slew at refb | × N²·\|H\|² |
 | Feedback input of the PFD | `pfd_noise_fb`: the same on fbb | × N²·\|H\|² |
-| Fabric path | `fabbuf_noise` on fabbuf's NMOS gate and `fabdrv_noise` on fabdrv's first stage, each over its slew | added at the fabric clock |
-| CML divider (`cmldiv`) | `cmldiv_noise`: `.noise` across div2p and div2n with the slave latch held transparent at its crossing, over the slew of the rising pair | added at the fabric clock |
-| tspc1 (`tspc_fabric`) | `tspc1_noise`: `.noise` on q with x held at the q inverter's switching point, over the falling slew of q | added at the fabric clock |
-| tspc2 to tspc4 (`tspc_feedback`) | `tspc2_noise` to `tspc4_noise`: `.noise` on xn with x held at the xn inverter's switching point, over the falling slew of xn, added in power | × N²·\|H\|² |
+| Fabric path | `fabbuf_noise` on fabbuf's NMOS gate with the divider's outputs held, and `fabdrv_noise` on fabdrv's first stage, each over its slew | added at the fabric clock |
+| CML divider, slave (`cmldiv`) and master (`cmldiv_master`) | `cmldiv_noise`: `.noise` across each latch's outputs with that latch transparent at its crossing and the other held, over the slew of its rising pair | added at the fabric clock |
+| tspc1 to fabdrv (`tspc_fabric`, `tspc_fabric_dynamic`) | `tspc1_noise`: `.noise` on q, and on n2 and x, each with the node ahead held (section Divider stages) | added at the fabric clock |
+| Feedback divider (`tspc_feedback`, `tspc_feedback_dynamic`, `tspc_feedback_qb`) | `tspc1_noise` to `tspc4_noise`: xn of tspc2 to tspc4, their n2 and x, and the qb inverters of all four with tspc1's xn, added in power within each source | × N²·\|H\|² |
 
 The pump's noise is cyclostationary. The switches pass the source and sink noise to tune only while both are on,
 for the PFD's reset pulse once a reference period, so the on-state density is scaled by that duty.
@@ -50,42 +50,76 @@ over sources. `rj_ps` is the worse of the two lock cases (155.52 and 156.25 MHz,
 
 ## Divider stages
 
-The TSPC stages and the CML divider are dynamic or latched, so each deck holds a node inside the cell, which puts
-the static stage after it at its switching point. ngspice joins a top-level node named `xt.x` to the internal node x
-of instance `xt`, and the deck ties such a node to a DC source through a noiseless 1 mΩ resistor.
+The TSPC stages and the CML divider are dynamic or latched, so each stage is taken with the node ahead of it held,
+which leaves the stage at a static switching point. ngspice joins a top-level node named `xt.x` to the internal node
+x of instance `xt`, and the deck ties such a node to a DC source through a noiseless resistor of 1 mΩ while its
+stage is taken and 1 TΩ otherwise. One deck a cell runs every stage's `.noise` in turn and then one transient with
+every hold open, which gives all the slews.
 
-A TSPC deck clocks its stage through 50 Ω with 40 ps edges at the stage's own rate in the chain, from 2.5 GHz for
-tspc1 down to 312.5 MHz for tspc4, and loads it as in the chain:
+A TSPC deck clocks its cell through 50 Ω with 40 ps edges at the cell's own rate in the chain and loads it as in
+the chain:
 
-| Stage | Rate of its clock | Node taken | Load |
-|---|---|---|---|
-| tspc1 | 2.5 GHz | q | fabdrv with its 200 fF on q, the next stage on qb |
-| tspc2 | 1.25 GHz | xn | the next stage on qb |
-| tspc3 | 625 MHz | xn | the next stage on qb |
-| tspc4 | 312.5 MHz | xn | tspc5 on q, the PFD and 5 fF on qb |
+| Cell | Rate of its clock | Load |
+|---|---|---|
+| tspc1 | 2.5 GHz | fabdrv with its 200 fF on q, the next stage on qb |
+| tspc2 | 1.25 GHz | the next stage on qb |
+| tspc3 | 625 MHz | the next stage on qb |
+| tspc4 | 312.5 MHz | tspc5 on q, the PFD and 5 fF on qb |
 
-With the clock low the dynamic stage ahead of x is off, and a DC sweep of the hold source finds the level of x at
-which the taken node sits at half of vclk. The falling edge of xn gives the rising qb that clocks the next stage, and
-the falling edge of q gives the rising edge of clk_fab through the three inverting stages of fabdrv. After the
-noise run the resistor is altered to 1 TΩ, and a transient of the same deck gives the slew of the falling edges.
-The deck fails unless the taken node then shows twice the period of its clock. One deck would serve for tspc2 and
-tspc3, which see the same load on xn, but every stage is run because each takes only seconds.
+The edge that counts is the one on which x rises. The rising clock discharges n2 through the clocked stack, n2
+turns on the PMOS that lifts x, and the inverters behind x give the falling q, the falling xn and then the rising
+qb that clocks the next stage. The falling q of tspc1 becomes the rising clk_fab through fabdrv's three inverting
+stages. Each stage on that edge is taken as follows:
 
-The CML deck is the fabbuf deck, with the oscillator's sine through 100 Ω on each side and fabbuf and tspc1 as the
-load. A transient with the holds open comes first and gives the slew of the rising pair (div2p − div2n, the edge
-that becomes the rising div2) and the middle of the master's swing. For the noise the clock is held with inn 0.3 V
-above vreg and inp 0.3 V below it. That lifts the slave's latch tail and cuts its cross-coupled pair off (its gates
-sat 0.31 V above its sources in a hand run of the deck at vreg 1.0 V), so the slave tracks through its data pair,
-and the master's two outputs are held together at the middle of their swing. The slave is then a differential pair
-at its crossing, and the noise is taken across div2p and div2n. At a balanced clock instead, both latches' cross-
-coupled pairs would be on at their balanced point, where a regenerative pair can have a loop gain above one and its
-small-signal noise means nothing. The deck fails unless the output period is 0.4 ns.
+| Node taken | Node held | Clock during the noise | Swept to the switching point | Edge | Cells |
+|---|---|---|---|---|---|
+| n2 | x, at 0 V | at the switching point | clock | falling | all |
+| x | n2 | high | n2 | rising | all |
+| q | x | low | x | falling | tspc1 |
+| xn | x | low | x | falling | all |
+| qb | xn | low | xn | rising | all |
 
-tspc1 and the CML divider are ahead of fabdrv, so their timing noise is added at the fabric clock and sampled at its
-rate. They are also ahead of the feedback divider, and the loop takes out part of a delay that is common to both
-paths, so adding them in full errs high inside the loop bandwidth. Exactly one edge of each of tspc2 to tspc4 a
-reference period reaches fb, so their timing noise is added in power and goes through N²·|H|² as the PFD's
-feedback input does.
+With x held low, n1 is high and the clocked stage that drives n2 is an inverter from the clock. With the clock high,
+the stage that drives x is an inverter from n2. In every row the swept level is the one that puts the taken node at
+half of vclk. The deck fails unless every switching point lies inside the supply and q (tspc1) or xn (the others)
+shows twice the period of its clock in the transient.
+
+The CML deck runs the divider from the oscillator's sine through 100 Ω on each side, with fabbuf and tspc1 as its
+load. A transient with the holds open comes first and gives the slews of the master's rising pair (mp − mn) and of
+the slave's (div2p − div2n, the edge that becomes the rising div2), and the middle of each latch's swing. For the
+slave the clock is held with inn 0.3 V above vreg and inp 0.3 V below it. That lifts the slave's latch tail and
+cuts its cross-coupled pair off (its gates sat 0.31 V above its sources in a hand run of the deck at vreg 1.0 V), so
+the slave tracks through its data pair, and the master's two outputs are held together at the middle of their
+swing. The master is taken with the clock reversed and the slave's outputs held. Either latch is then a
+differential pair at its crossing, and the noise is taken across its outputs. At a balanced clock instead, both
+latches' cross-coupled pairs would be on at their balanced point, where a regenerative pair can have a loop gain
+above one and its small-signal noise means nothing. The deck fails unless the output period is 0.4 ns and both
+middle levels lie within 0.6 V below vreg.
+
+The master's pair moves half a clock period before the slave opens, so counting its timing noise in full errs
+high: the slave passes on only what is left of the master's error when it opens.
+
+The fabbuf deck runs the divider from a balanced clock and holds div2p and div2n at their DC level through
+noiseless 1 mΩ resistors for the noise, so fabbuf's NMOS gate carries fabbuf's own noise alone. The holds are open
+for its transient.
+
+The budget groups the edges by where they land:
+
+| Source | Edges | Where it lands |
+|---|---|---|
+| `cmldiv` | slave latch | fabric clock |
+| `cmldiv_master` | master latch | fabric clock |
+| `tspc_fabric` | q of tspc1 | fabric clock |
+| `tspc_fabric_dynamic` | n2 and x of tspc1 | fabric clock |
+| `tspc_feedback` | xn of tspc2 to tspc4 | fb, through N²·\|H\|² |
+| `tspc_feedback_dynamic` | n2 and x of tspc2 to tspc4 | fb, through N²·\|H\|² |
+| `tspc_feedback_qb` | xn and qb of tspc1, qb of tspc2 to tspc4 | fb, through N²·\|H\|² |
+
+The CML divider and tspc1 up to x are ahead of fabdrv, so their timing noise is added at the fabric clock and
+sampled at its rate. They are also ahead of the feedback divider, and the loop takes out part of a delay that is
+common to both paths, so adding them in full errs high inside the loop bandwidth. Exactly one edge of each
+feedback-only stage reaches fb in a reference period, so their timing noise is added in power and goes through
+N²·|H|² as the PFD's feedback input does.
 
 ## Results
 
