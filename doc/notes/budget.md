@@ -123,53 +123,86 @@ N²·|H|² as the PFD's feedback input does.
 
 ## Results
 
-These come from `make budget CORNER=typical` (run folder `build/run/budget-typical`, 25.1 minutes with 2 ngspice
-processes, schematic netlists with the schematic bank, oscillator noise from `menflat/isf.py` at both lock points),
-with the budget of commit 23aa289. Every figure is an estimate. The worst case is 155.52 MHz, band 12 at tune
-0.664 V (Kvco 249.4 MHz/V, Icp 393.5 µA), and the 156.25 MHz case (band 11 at 0.610 V) gives 497.2 fs.
+These come from `make budget CORNER=typical` with MENFLAT_WORKERS=1 (run folder `build/run/budget-typical`, 27.3
+minutes with one ngspice process, schematic netlists with the schematic bank, oscillator noise from
+`menflat/isf.py` at both lock points), with the budget of commit 5f6130c. Every figure is an estimate. The two lock
+cases are 0.1 fs apart: 570.9 fs at 156.25 MHz (band 11 at tune 0.610 V, Kvco 252.6 MHz/V, Icp 395.4 µA) and
+570.8 fs at 155.52 MHz (band 12 at 0.664 V). The table gives the 156.25 MHz case.
 
 | Plan's row | Plan (fs rms) | Estimate, typical (fs rms) | Sources in the estimate |
 |---|---|---|---|
-| Oscillator, outside the loop bandwidth | 100 | 70.3 | oscillator |
-| Pump thermal and flicker | 200 | 271.3 | pump |
+| Oscillator, outside the loop bandwidth | 100 | 69.0 | oscillator |
+| Pump thermal and flicker | 200 | 271.0 | pump |
 | Filter resistor | 60 | 60.0 | filter |
-| Dividers, PFD and reference path | 150 | 208.5 | reference 57.3, feedback 31.3, cmldiv 34.1, tspc_fabric 90.7, tspc_feedback 172.7 |
-| Bias and LDOs | 100 | 332.0 | vclk 331.0, vreg 25.3 |
-| Fabric path | 50 | 107.5 | fabbuf and fabdrv |
-| Total, root sum square (limit 1500) | 310 | 497.4 | |
+| Dividers, PFD and reference path | 150 | 356.6 | reference 57.4, feedback 31.4, cmldiv 34.1, cmldiv_master 30.3, tspc_fabric 90.7, tspc_fabric_dynamic 132.1, tspc_feedback 173.0, tspc_feedback_dynamic 200.2, tspc_feedback_qb 158.6 |
+| Bias and LDOs | 100 | 332.1 | vclk 331.2, vreg 24.9 |
+| Fabric path | 50 | 81.5 | fabbuf and fabdrv |
+| Total, root sum square (limit 1500) | 310 | 570.9 | |
+
+The new divider terms and the mended fabbuf deck change the estimate as follows. The column without the new terms
+takes `cmldiv_master`, `tspc_fabric_dynamic`, `tspc_feedback_dynamic` and `tspc_feedback_qb` out of the same run's
+sum of variances, so it differs from the earlier budget through the fabbuf deck alone. The earlier budget's figures
+come from `MENFLAT_CORNER=typical python3 -m menflat.budget --out build/run/budget-typical-base --workers 1` at
+commit b7ad7b4 (27.2 minutes, schematic netlists, worst case 155.52 MHz), which gave the same 497.4 fs as the
+previous runs of that budget.
+
+| Estimate, typical (fs rms) | Earlier budget | Without the new terms | With them |
+|---|---|---|---|
+| Fabric path (fabbuf and fabdrv) | 107.5 | 81.5 | 81.5 |
+| Dividers, PFD and reference path | 208.5 | 208.8 | 356.6 |
+| Total, worst lock case | 497.4 | 492.3 | 570.9 |
 
 The per-edge jitters behind the edge rows, over 1 kHz to 100 GHz, are:
 
-| Edge | Node taken | Switching point (V) | Slew (V/ns) | Jitter per edge (fs rms) |
+| Edge | Node taken | Held level or switching point (V) | Slew (V/ns) | Jitter per edge (fs rms) |
 |---|---|---|---|---|
-| Reference input | refb | 0.618 | 24.7 | 80.4 |
-| Feedback input | fbb | 0.539 | 46.8 | 43.6 |
-| fabdrv | first stage | 0.508 | 14.0 | 52.5 |
-| fabbuf | NMOS gate | not held | 3.2 | 356.7 |
-| cmldiv | div2p − div2n | master at 0.841 | 4.9 | 124.4 |
-| tspc1 | q | 0.508 | 11.6 | 121.1 |
-| tspc2 | xn | 0.514 | 13.7 | 154.1 |
-| tspc3 | xn | 0.514 | 13.7 | 154.1 |
-| tspc4 | xn | 0.514 | 13.6 | 153.2 |
+| Reference input | refb | ref at 0.618 | 24.7 | 80.4 |
+| Feedback input | fbb | fb at 0.539 | 46.8 | 43.6 |
+| fabdrv | first stage | input at 0.508 | 14.0 | 52.5 |
+| fabbuf | NMOS gate | divider outputs at 0.864 | 3.2 | 212.5 |
+| cmldiv slave | div2p − div2n | master at 0.841 | 4.9 | 124.4 |
+| cmldiv master | mp − mn | slave at 0.841 | 6.4 | 113.4 |
+| tspc1 | n2, x, q | clock 0.500, n2 0.500, x 0.508 | 31.7, 13.1, 11.6 | 81.2, 160.1, 121.1 |
+| tspc1, feedback side | xn, qb | x 0.514, xn 0.508 | 13.8, 15.0 | 153.4, 105.3 |
+| tspc2 | n2, x, xn, qb | clock 0.500, n2 0.500, x 0.514, xn 0.508 | 31.6, 13.3, 13.7, 15.5 | 81.4, 154.0, 154.1, 102.1 |
+| tspc3 | n2, x, xn, qb | as tspc2 | 31.6, 13.3, 13.7, 15.5 | 81.4, 154.0, 154.1, 102.2 |
+| tspc4 | n2, x, xn, qb | as tspc2 | 31.6, 13.2, 13.6, 18.4 | 81.4, 158.7, 153.2, 118.4 |
 
-The divider terms take the typical total from 456.3 fs, in the earlier run with the budget of commit 05c5042,
-whose other rows match these, to 497.4 fs. The estimate meets the specification's 1.5 ps with room to spare, but four rows exceed the plan's.
+The estimate meets the specification's 1.5 ps with room to spare, but four rows exceed the plan's.
 
 - vclk dominates. At 10 kHz both rails carry about 600 nV/√Hz, which is the bias cell's vref flicker through the
   regulators' gain, and the fabric path and the feedback path move by −0.94 and −2.49 ps/mV of vclk (dividers run
   of the same folder). Inside the loop only their difference of 1.55 ps/mV is left, and the plan's 100 fs assumed
   that the two would cancel. Filtering vref, or matching the two paths' sensitivity to vclk, would cut this row.
+- The dividers' row is now the second largest. The feedback-only stages give 308 fs together through N²·|H|²
+  (`tspc_feedback`, `tspc_feedback_dynamic` and `tspc_feedback_qb`). In every cell x and xn are the noisiest nodes,
+  at about 155 fs an edge each. Stage 3, which drives x, has 4/0.13 µm PMOS and 3/0.13 µm NMOS, and the xn
+  inverter (2/1 µm) is the cell's smallest, so wider devices at either node could cut the term. tspc1's n2 and x
+  add 132 fs at the fabric clock.
 - The pump's 271 fs comes mostly from its flicker (164 pA/√Hz at 10 kHz against 26 pA/√Hz at 1 MHz, both on)
   at the PFD's reset duty of 4.2% (a reset pulse of 269 ps from the pfd run of the same folder, times fref).
-- Of the dividers' row, tspc2 to tspc4 give 172.7 fs through N²·|H|², from three edges of about 154 fs each.
-  Their xn inverter (2/1 µm) is the cell's smallest, and a wider one could cut the term.
+- The fabric path falls from 107.5 to 81.5 fs because fabbuf's gate no longer carries the divider's noise. The
+  fabbuf edge is 212.5 fs against 356.7 fs before.
 
-`doc/phase_noise_typical.png` shows L(f) at the fabric clock by source from the same figures, redrawn with a colour for every source by `MENFLAT_CORNER=typical python3 -m menflat.budget --out build/run/budget-typical --plot doc/phase_noise_typical.png` at commit 81beadf (rj_ps 0.4974, 26.6 minutes, schematic netlists).
+`doc/phase_noise_typical.png` shows L(f) at the fabric clock by source. It was drawn by the run above.
 
 The model bench (`menflat/model.py`) prints the same lines after `dj_ps`. To stay near 10 minutes it runs the
-oscillator's noise once, at the 156.25 MHz lock point, and uses it for both cases. In the run above the noise
-decks took 98 s, of which the divider decks took 49 s (tspc4 29 s, with the PFD as its load), and each
-oscillator run took 8.5 to 9.7 minutes. The edge decks run one after another on one of the two processes.
+oscillator's noise once, at the 156.25 MHz lock point, and uses it for both cases. Each oscillator run takes 8.5 to
+9.7 minutes, and the edge decks run one after another on one process. The divider decks added about 9 s of CPU
+time. Each deck of the two typical run folders was rerun alone with ngspice, one at a time, for these figures:
+
+| Deck | CPU time, earlier budget (s) | CPU time, this budget (s) | Noise runs in the deck |
+|---|---|---|---|
+| `fabbuf_noise` | 6.0 | 5.2 | 1 |
+| `cmldiv_noise` | 5.8 | 5.3 | 2 |
+| `tspc1_noise` | 2.6 | 4.0 | 5 |
+| `tspc2_noise` | 2.4 | 3.3 | 4 |
+| `tspc3_noise` | 3.7 | 4.8 | 4 |
+| `tspc4_noise` | 20.4 | 27.4 | 4 |
+| Total | 40.9 | 50.0 | |
+
+Every TSPC deck runs one transient for all its nodes, so a new node costs one DC sweep and one `.noise` run. That
+is 0.3 to 0.4 s in tspc1 to tspc3 and about 2.3 s in tspc4, whose deck holds the PFD.
 
 ### Slow and fast
 
@@ -232,13 +265,11 @@ run, about 20 minutes more than without the estimate, most of it the oscillator'
 
 ## What is not covered
 
-The divider terms hold only the static stage after the held node (section Divider stages). The dynamic stage ahead
-of x, the qb inverter of tspc2 to tspc4, and the xn and qb inverters of tspc1 on the feedback side are left out. So
-are the CML master latch and the regenerative part of the slave's transition, which begins while the clock is still
-switching. The fabbuf deck holds the clock balanced, so part of the CML divider's noise also reaches fabbuf's gate
-there, and the two may count some of it twice. fabdrv's second and third stages are left out too, because at the DC
-point the three stages in series would multiply one another's noise. The reference clock's own phase noise is
-outside the IP and is not counted.
+Every stage on the TSPC cells' active edge and both CML latches are counted (section Divider stages). Stage 1 of
+each TSPC cell (n1) is left out, because it settles half a clock period before the edge that it enables. The
+regenerative part of each CML latch's transition, which begins while the clock is still switching, is left out too.
+fabbuf is taken at its NMOS gate only, and fabdrv at its first stage only, because at the DC point stages in series
+would multiply one another's noise. The reference clock's own phase noise is outside the IP and is not counted.
 
 ## Failures met
 
@@ -246,11 +277,14 @@ outside the IP and is not counted.
   so the largest slope sat on the window's edge (3.3 V/ns at 1.399 ns). The window was moved to 2.6 to 3.4 ns.
 - Taken on fabbuf's inverter output, the estimate gave 1.17 ps an edge. At 2.5 GHz that node is nearly a sine
   (5.3 V/ns), and its DC gain multiplies the gate noise far more than the edge does, so the figure was a gross
-  overstatement. The noise is now taken at the NMOS gate, where the CML edge arrives (356.7 fs an edge at typical,
-  section Results).
+  overstatement. The noise is now taken at the NMOS gate, where the CML edge arrives.
 - Half of the noise power at the PFD and fabdrv switching points lies below about 1.5 MHz (flicker through the DC
   gain). Spread as white edge jitter over half the edge rate, it would have moved mostly out of the band, so the
   timing noise keeps its spectrum below half the edge rate and only what lies above is folded.
 - In the first TSPC deck for tspc1 the noise was taken at `xtspc1.q`. q is a port of the cell, so that internal
   name does not exist, and the DC sweep's `meas` returned a switching point of 0 V before the run stopped on the
   missing vector. The node is now the top-level net on q, and a switching point outside the supply fails the run.
+- With the clock balanced and the divider's outputs free, the fabbuf deck's NMOS gate carried the CML divider's
+  noise through fabbuf's input pair, from both latches at their regenerative balanced point, and that noise was
+  counted again in the cmldiv term. The gate gave 356.7 fs an edge at typical. The deck now holds div2p and div2n
+  at their DC level for the noise, and the gate gives 212.5 fs.
