@@ -64,9 +64,10 @@ typical loop bench ran its whole transistor run at 156.25 MHz in 86.6 minutes, a
 minutes, which has since been raised to 150. Beside it the 155.52 MHz settling and transistor runs took about 13
 minutes. The model's figures use pump trim code 1 at every process (model note, section Trim rule).
 
-Since that run the jitter estimate also counts the divider stages (cmldiv and tspc1 to tspc4), which raise it to
-0.497 ps at typical and 0.711 ps at slow by `make budget` on the schematic netlists (budget note, section Divider
-stages), and bench `model` also prints the model's phase step at 80, 100 and 120 cycles (model note). Neither has
+Since that run the jitter estimate also counts every stage on the dividers' active edge (both cmldiv latches and
+tspc1 to tspc4 from the clock to qb), and its fabbuf term no longer counts the divider's noise a second time. The
+stand-alone budget on the schematic netlists then estimates 0.571 ps at typical and 0.816 ps at slow (budget note,
+section Results), and bench `model` also prints the model's phase step at 80, 100 and 120 cycles (model note). Neither has
 been through a whole `signoff run` yet.
 
 ### Drawn bank

@@ -53,7 +53,7 @@ over sources. `rj_ps` is the worse of the two lock cases (155.52 and 156.25 MHz,
 The TSPC stages and the CML divider are dynamic or latched, so each stage is taken with the node ahead of it held,
 which leaves the stage at a static switching point. ngspice joins a top-level node named `xt.x` to the internal node
 x of instance `xt`, and the deck ties such a node to a DC source through a noiseless resistor of 1 mΩ while its
-stage is taken and 1 TΩ otherwise. One deck a cell runs every stage's `.noise` in turn and then one transient with
+stage is taken and 1 TΩ otherwise. One deck a cell runs every stage's `.noise` in turn and one transient with
 every hold open, which gives all the slews.
 
 A TSPC deck clocks its cell through 50 Ω with 40 ps edges at the cell's own rate in the chain and loads it as in
@@ -206,20 +206,30 @@ is 0.3 to 0.4 s in tspc1 to tspc3 and about 2.3 s in tspc4, whose deck holds the
 
 ### Slow and fast
 
-At slow the estimate with the divider terms is 710.7 fs, from `MENFLAT_CORNER=slow python3 -m menflat.budget --out
-build/run/budget-slow-dividers --workers 2 --shared-oscillator` (16.3 minutes with 2 ngspice processes, schematic
-netlists with the schematic bank, budget of commit 23aa289). Its worst case is 155.52 MHz, band 13, and every
-figure is an estimate:
+At slow the estimate with every divider stage is 816.4 fs, from `MENFLAT_CORNER=slow python3 -m menflat.budget
+--out build/run/budget-slow --workers 1 --shared-oscillator` (17.3 minutes and 15.3 CPU-minutes with one ngspice
+process, schematic netlists with the schematic bank, budget of commit 2377fac). The oscillator's noise was run
+once, at the 156.25 MHz lock point. The worst case is 155.52 MHz, band 13 at tune 0.596 V, and the 156.25 MHz case
+(band 12) gives 812.6 fs. The earlier budget's column is the run of commit 23aa289 with
+`--out build/run/budget-slow-dividers --workers 2` and otherwise the same command. Every figure is an estimate:
 
-| Source (fs rms, estimate) | Slow | Jitter per edge (fs rms) |
-|---|---|---|
-| cmldiv | 65.5 | 239.7 |
-| tspc_fabric (tspc1) | 128.5 | 173.4 |
-| tspc_feedback (tspc2 to tspc4) | 252.6 | 226.1, 226.1, 224.6 |
-| Dividers, PFD and reference row | 311.0 (plan 150) | |
+| Source (fs rms, estimate) | Earlier budget | This budget | Jitter per edge, this budget (fs rms) |
+|---|---|---|---|
+| Fabric path (fabbuf and fabdrv) | 195.9 | 151.6 | fabbuf 417.4, fabdrv 76.4 |
+| cmldiv (slave) | 65.5 | 65.5 | 239.7 |
+| cmldiv_master | | 62.8 | 234.6 |
+| tspc_fabric (tspc1 q) | 128.5 | 128.5 | 173.4 |
+| tspc_fabric_dynamic (tspc1 n2 and x) | | 192.0 | 114.0, 233.2 |
+| tspc_feedback (xn of tspc2 to tspc4) | 252.6 | 252.6 | 226.1, 226.1, 224.6 |
+| tspc_feedback_dynamic (n2 and x of tspc2 to tspc4) | | 292.1 | 114.6 and 224.8, 114.6 and 224.8, 114.7 and 230.6 |
+| tspc_feedback_qb (tspc1 xn and qb, qb of tspc2 to tspc4) | | 225.3 | 218.3, 149.1, 149.3, 149.4, 158.4 |
+| Dividers, PFD and reference row | 311.0 | 523.1 (plan 150) | |
+| Total, worst lock case | 710.7 | 816.4 | |
 
-Its other sources match the slow column below to the figure shown. The fast corner and the extracted bank have not
-been run with the divider terms, and the rest of this section and the next predate them.
+Without the four new sources the same run gives 699.7 fs, which differs from the earlier 710.7 fs through the
+fabbuf deck alone. Its other sources match the slow column below to the figure shown. The fast corner and the
+extracted bank have not been run with the new divider terms, and the rest of this section and the next predate
+them.
 
 These come from `python3 -m menflat.budget --out build/run/budget-CORNER --workers 1 --shared-oscillator` at each
 corner (the stand-alone budget with one ngspice process and the oscillator's noise run once, at the 156.25 MHz lock
