@@ -96,8 +96,8 @@ latches' cross-coupled pairs would be on at their balanced point, where a regene
 above one and its small-signal noise means nothing. The deck fails unless the output period is 0.4 ns and both
 middle levels lie within 0.6 V below vreg.
 
-The master's pair moves half a clock period before the slave opens, so counting its timing noise in full errs
-high: the slave passes on only what is left of the master's error when it opens.
+The master's pair switches while the slave holds, and the slave passes on only what is left of the master's timing
+error when it opens, so counting that error in full errs high.
 
 The fabbuf deck runs the divider from a balanced clock and holds div2p and div2n at their DC level through
 noiseless 1 mΩ resistors for the noise, so fabbuf's NMOS gate carries fabbuf's own noise alone. The holds are open
