@@ -5,6 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 from scipy.optimize import least_squares
 
 from menflat import measure, spice, tank
@@ -35,10 +36,12 @@ wrdata {table} v(outp) v(outn) v(vreg)
 quit
 .endc
 """
-TANK_START = 8e-9
-TANK_SETTLE = 0.4e-9
-TANK_WINDOW = 2.0e-9
+TANK_START = 4e-9
+TANK_SETTLE = 0.5e-9
+TANK_WINDOW = 0.7e-9
 TANK_STEP = 4e-12
+# Tune points of the model's table run; the 0.1 V table in between comes from a spline through them.
+TABLE_TUNES = (0.0, 0.2, 0.4, 0.5, 0.6, 0.7, 0.9, 1.2)
 
 
 def tank_schedule(points):
@@ -91,14 +94,39 @@ def tank_codes_at(tune, folder, codes=CODES):
     return dict(zip(codes, values))
 
 
-def tank_table(folder, codes=CODES, workers=1):
-    """Oscillator frequency (Hz) against band code and tune step."""
+def table_points(codes=CODES, tunes=TABLE_TUNES):
+    """(code, tune) points of the table run: tune up on one code, down on the next, so each band step comes at a
+    fixed tune."""
+    points = []
+    for index, code in enumerate(codes):
+        points += [(code, tune) for tune in (tunes if index % 2 == 0 else tunes[::-1])]
+    return points
+
+
+def spread_table(measured, codes=CODES, tunes=TABLE_TUNES):
+    """The 0.1 V table of every code, {(code, step): Hz}, from a cubic spline through its measured tunes."""
     table = {}
-    with ThreadPoolExecutor(workers) as pool:
-        for code, values in zip(codes, pool.map(lambda code: tank_code(code, folder), codes)):
-            for step, value in enumerate(values):
-                table[(code, step)] = value
+    for code in codes:
+        try:
+            values = [measured[(code, tune)] for tune in tunes]
+        except KeyError as error:
+            raise FitError(f"the tank table has no point {error.args[0]}") from None
+        if not np.all(np.isfinite(values)) or min(values) <= 0:
+            raise FitError(f"band code {code} has a frequency that is not a positive number")
+        spline = CubicSpline(tunes, values)
+        for step, tune in enumerate(TUNES):
+            table[(code, step)] = float(spline(tune))
     return table
+
+
+def tank_table(folder, codes=CODES, tunes=TABLE_TUNES):
+    """Oscillator frequency (Hz) against band code and tune step, from one run that steps both."""
+    points = table_points(codes, tunes)
+    measured = dict(zip(points, tank_run(points, folder, "tank_table")))
+    for code in codes:
+        print(f"tank code {code:2d}: " + " ".join(f"{measured[(code, tune)] / 1e9:.4f}" for tune in tunes) + " GHz",
+              flush=True)
+    return spread_table(measured, codes, tunes)
 
 
 # Pump currents against tune, each trim
@@ -734,21 +762,27 @@ quit
 """
 
 
+PUSHING_START = 8e-9
+PUSHING_SETTLE = 0.4e-9
+PUSHING_WINDOW = 2.0e-9
+
+
 def pushing_fit(folder, code, tune, vreg):
     """Frequency change per volt of vreg (Hz/V) on one band, with tune held at its offset from vreg."""
     folder = Path(folder)
     (folder / "pushing.txt").unlink(missing_ok=True)
-    step_at = TANK_START + TANK_WINDOW
+    step_at = PUSHING_START + PUSHING_WINDOW
     bands = tank.band_sources(code)
     body = PUSHING.format(bands=bands, low=f"{vreg - SUPPLY_STEP:.5g}", high=f"{vreg + SUPPLY_STEP:.5g}",
                           step_at=f"{step_at:g}", step_end=f"{step_at + 100e-12:g}", offset=f"{tune - vreg:.5g}",
                           ic_high=f"{vreg + 0.1:.4g}", ic_low=f"{vreg - 0.1:.4g}",
-                          stop=f"{step_at + 2 * TANK_SETTLE + TANK_WINDOW:g}")
+                          stop=f"{step_at + 2 * PUSHING_SETTLE + PUSHING_WINDOW:g}")
     spice.run(spice.deck(f"menflat model: pushing on band {code}", body), folder, "pushing")
     data = measure.read_table(folder / "pushing.txt", ["v(outp)", "v(outn)"])
     differential = data["v(outp)"] - data["v(outn)"]
-    low = measure.frequency(data["time"], differential, 0.0, TANK_START, step_at)
-    high = measure.frequency(data["time"], differential, 0.0, step_at + 2 * TANK_SETTLE, step_at + 2 * TANK_SETTLE + TANK_WINDOW)
+    low = measure.frequency(data["time"], differential, 0.0, PUSHING_START, step_at)
+    after = step_at + 2 * PUSHING_SETTLE
+    high = measure.frequency(data["time"], differential, 0.0, after, after + PUSHING_WINDOW)
     pushing = (high - low) / (2 * SUPPLY_STEP)
     print(f"pushing on band {code}: {pushing / 1e6:.1f} MHz/V", flush=True)
     return pushing

@@ -15,10 +15,10 @@ from menflat import measure, spice, tank
 
 BOLTZMANN = 1.380649e-23
 COIL_HENRY = 1.0e-9
-STEPS_PER_CYCLE = 200
+STEPS_PER_CYCLE = 100
 START = 6e-9
 SETTLE_CYCLES = 10
-KICKS = 32
+KICKS = 20
 KICK_STRIDE = 13
 KICK_SHARE = 0.004
 LINEARITY_KICKS = 4
@@ -385,24 +385,25 @@ def oscillator_noise(folder, code, tune, workers=2):
     times = kick_times(START, period)
     stop = float(times[-1] + SETTLE_CYCLES * period)
     step = period / STEPS_PER_CYCLE
-    runs = [("isf_twin", 0.0), ("isf_kick", charge), ("isf_kick2", 2 * charge)]
-    with ThreadPoolExecutor(workers) as pool:
-        transients = list(pool.map(lambda run: run_transient(folder, run[0], code, tune, stop, step, times, run[1]), runs[:2]))
+    linear_times = times[:LINEARITY_KICKS]
+    linear_stop = float(linear_times[-1] + SETTLE_CYCLES * period)
+
+    # Start every run that needs nothing from another, then the held points from the twin's last cycle
+    with ThreadPoolExecutor(max(workers, 1)) as pool:
+        twin_run = pool.submit(run_transient, folder, "isf_twin", code, tune, stop, step, times, 0.0)
+        kicked_run = pool.submit(run_transient, folder, "isf_kick", code, tune, stop, step, times, charge)
         # Repeat the first few kicks at twice the charge, to check that the response is linear.
-        linear_times = times[:LINEARITY_KICKS]
-        linear_stop = float(linear_times[-1] + SETTLE_CYCLES * period)
-        linear = pool.submit(run_transient, folder, runs[2][0], code, tune, linear_stop, step, linear_times, runs[2][1])
-        twin = transients[0]
+        linear = pool.submit(run_transient, folder, "isf_kick2", code, tune, linear_stop, step, linear_times, 2 * charge)
+        coil = pool.submit(noise_run, folder, "isf_coil", COIL, code, tune, carrier, [(0.0, 0.0)], reference="vreg")
+        twin = twin_run.result()
         twin_rises = measure.crossings(twin["time"], twin["v(outp)"] - twin["v(outn)"], 0.0)
         phases_held, volts_p, volts_n = hold_points(twin, twin_rises)
-        # Run the held points and the coil one after the other, beside the linearity run.
-        held = pool.submit(lambda: (noise_run(folder, "isf_points", POINTS, code, tune, carrier, list(zip(volts_p, volts_n))),
-                                    noise_run(folder, "isf_coil", COIL, code, tune, carrier, [(0.0, 0.0)], reference="vreg")))
-        (points, coil_run), doubled = held.result(), linear.result()
+        points = noise_run(folder, "isf_points", POINTS, code, tune, carrier, list(zip(volts_p, volts_n)))
+        kicked, doubled, coil_run = kicked_run.result(), linear.result(), coil.result()
 
     reference = edges(twin["time"], twin["v(outp)"], twin["v(outn)"])
-    shifts, drifts = phase_shifts(reference, edges(transients[1]["time"], transients[1]["v(outp)"],
-                                                   transients[1]["v(outn)"]), times, period)
+    shifts, drifts = phase_shifts(reference, edges(kicked["time"], kicked["v(outp)"], kicked["v(outn)"]), times,
+                                  period)
     shifts2 = phase_shifts(reference, edges(doubled["time"], doubled["v(outp)"], doubled["v(outn)"]), linear_times,
                            period)[0]
     phases = kick_phases(twin_rises, times)

@@ -5,13 +5,14 @@ import math
 import os
 import sys
 import time as clock
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq
 
-from menflat import fit, measure, spice, timing
+from menflat import fit, measure, slots, spice, timing
 
 DIVIDE = 32
 REFERENCES = (155.52e6, 156.25e6)
@@ -268,26 +269,39 @@ def runner():
     return logic.run_model
 
 
-def time_figures(params_path, folder, trim, run=None):
-    """Cold start at 155.52 MHz, and relock over 16 return phases after a 2 us loss, with the part's trim code."""
+def time_figures(params_path, folder, trim, run=None, pool=None):
+    """Cold start at 155.52 MHz, and relock over 16 return phases after a 2 us loss, with the part's trim code.
+
+    With a pool the 17 runs go side by side."""
     run = run or runner()
     folder = Path(folder)
     reference = REFERENCES[0]
-    cold = run(str(params_path), "cold_start", folder / "cold_start", fref_hz=reference, trim=trim)
+    jobs = [("cold_start", folder / "cold_start", {"fref_hz": reference, "trim": trim})]
+    phases = [index / RETURN_PHASES for index in range(RETURN_PHASES)]
+    jobs += [("relock", folder / f"relock_{index:02d}", {"fref_hz": reference, "return_phase": phase, "loss_us": 2,
+                                                         "trim": trim})
+             for index, phase in enumerate(phases)]
+    results = each(pool, lambda job: run(str(params_path), job[0], job[1], **job[2]), jobs)
+
+    cold = results[0]
     figures = {"cold_start_us": need(cold, "cold_start_us", "cold_start")}
     if need(cold, "cal_fail", "cold_start"):
         raise ModelError("calibration failed in the cold start")
     relocks, changes, detects = [], [], []
-    for index in range(RETURN_PHASES):
-        phase = index / RETURN_PHASES
-        result = run(str(params_path), "relock", folder / f"relock_{index:02d}", fref_hz=reference, return_phase=phase,
-                     loss_us=2, trim=trim)
+    for result, phase in zip(results[1:], phases):
         relocks.append((need(result, "relock_us", "relock"), phase))
         changes.append(need(result, "codes_changed", "relock"))
         detects.append(need(result, "lor_detect_periods", "relock"))
     worst = max(relocks)
     figures.update(relock_us=worst[0], relock_phase=worst[1], codes_changed=max(changes), lor_detect_periods=max(detects))
     return figures
+
+
+def each(pool, function, items):
+    """function of every item in order, through the pool if one is given."""
+    if pool is None:
+        return [function(item) for item in items]
+    return [future.result() for future in [pool.submit(function, item) for item in items]]
 
 
 def need(result, name, scenario):
@@ -346,13 +360,14 @@ def settling_shares(errors, readings=STEP_READINGS):
     return shares
 
 
-def phase_step_figures(params_path, folder, step_s=STEP_S, cycles=STEP_CYCLES, run=None):
+def phase_step_figures(params_path, folder, step_s=STEP_S, cycles=STEP_CYCLES, run=None, pool=None):
     """Phase step on the lowest-gain case and on each calibrated lock point, with the trim that the part carries."""
     run = run or runner()
     params = read_params(params_path)
     folder = Path(folder)
-    results = []
-    for index, case in enumerate(step_cases(params)):
+
+    def one(indexed):
+        index, case = indexed
         raw = {}
 
         # Keep the static error before the step, which the lock row counts too
@@ -366,8 +381,9 @@ def phase_step_figures(params_path, folder, step_s=STEP_S, cycles=STEP_CYCLES, r
         if len(response) != cycles:
             raise ModelError(f"{case['label']}: {len(response)} phase errors, not {cycles}")
         errors = response + raw["before"]
-        results.append(dict(case, before=raw["before"], errors=errors, shares=settling_shares(errors)))
-    return results
+        return dict(case, before=raw["before"], errors=errors, shares=settling_shares(errors))
+
+    return each(pool, one, list(enumerate(step_cases(params))))
 
 
 def worst_shares(results, readings=STEP_READINGS):
@@ -390,11 +406,13 @@ def step_lines(results, step_s=STEP_S):
     return lines
 
 
-def report_phase_step(params_path, folder, failures, run=None):
-    """Print the phase-step lines, or add the reason to the bench's failures."""
+def report_phase_step(params_path, folder, failures, run=None, pending=None):
+    """Print the phase-step lines, or add the reason to the bench's failures. pending is a future of the
+    phase_step_figures results when they were started beside other runs."""
     print("phase step on the real-number model, lowest-gain case and calibrated bands:", flush=True)
     try:
-        lines = step_lines(phase_step_figures(params_path, folder, run=run))
+        results = pending.result() if pending is not None else phase_step_figures(params_path, folder, run=run)
+        lines = step_lines(results)
     except Exception as error:
         failures.append(f"phase step not read: {error}")
         return
@@ -421,94 +439,83 @@ def decibels(gain):
     return 20 * math.log10(gain)
 
 
-def measure_blocks(folder, workers=1):
-    """Every block run at the corner, in turn."""
+def thread_count():
+    """Threads for the bench's runs: MENFLAT_WORKERS if set, else one for each core slot."""
+    value = os.environ.get("MENFLAT_WORKERS")
+    if value is None:
+        return slots.count()
+    if not value.isdigit() or int(value) < 1:
+        raise ModelError(f"MENFLAT_WORKERS must be a whole number of 1 or more, not {value!r}")
+    return int(value)
+
+
+def divider_or_error(folder, vreg, vclk):
+    """The divider fit, or the reason why the chain gives none."""
+    try:
+        return fit.divider_fit(folder, vreg, vclk)
+    except (fit.FitError, measure.MeasureError) as error:
+        # The chain ran but did not divide: keep the figures that need no divider fit.
+        return {"divider_error": str(error)}
+
+
+def measure_blocks(folder, pool):
+    """Every block run at the corner, side by side through pool. The divider chain starts once the regulators give
+    its supplies, so it comes back as a future of its own with the fits of the other blocks."""
+    runs = {name: pool.submit(function, folder) for name, function in (
+        ("tank", fit.tank_table), ("regulators", fit.regulator_fit), ("filter", fit.filter_fit),
+        ("pump", fit.pump_table), ("enable", fit.enable_fit), ("pfd", fit.pfd_fit))}
     fits = {}
+
     print("regulators and bias: levels, start and rejection", flush=True)
-    fits.update(fit.regulator_fit(folder))
+    fits.update(runs["regulators"].result())
+    dividers = pool.submit(divider_or_error, folder, fits["vreg"], fits["vclk"])
     print(f"  vreg {fits['vreg']:.4f} V, vclk {fits['vclk']:.4f} V, vclamp {fits['vclamp']:.4f} V, "
           f"bias start {fits['bias_start'] * 1e9:.0f} ns, regulator start {fits['ldo_start'] * 1e9:.0f} ns", flush=True)
     for hz in (1e6, 5e6, 20e6, 50e6):
         print(f"  rejection at {hz / 1e6:g} MHz: vreg {decibels(fit.rejection_at(hz, fits['rejection_hz'], fits['rejection_osc'])):.1f} dB, "
               f"vclk {decibels(fit.rejection_at(hz, fits['rejection_hz'], fits['rejection_clk'])):.1f} dB", flush=True)
+
     print("filter: R, C1 and C2 by AC on the tune node", flush=True)
-    fits.update(fit.filter_fit(folder))
+    fits.update(runs["filter"].result())
     print("pump: up and down currents against tune, every trim", flush=True)
-    fits["icp_up"], fits["icp_dn"] = fit.pump_table(folder)
+    fits["icp_up"], fits["icp_dn"] = runs["pump"].result()
     print("pump: recovery after en", flush=True)
-    fits.update(fit.enable_fit(folder))
+    fits.update(runs["enable"].result())
     print(f"  {fits['cp_enable'] * 1e9:.1f} ns", flush=True)
     print("pfd: pulse widths and wide flag", flush=True)
-    fits.update(fit.pfd_fit(folder))
+    fits.update(runs["pfd"].result())
     print(f"  shortest pulse {fits['pfd_reset'] * 1e12:.0f} ps, wide above {fits['wide_up'] * 1e12:.0f} ps (up) "
           f"and {fits['wide_dn'] * 1e12:.0f} ps (dn)", flush=True)
-    print("tank: 16 band codes, tune 0 to 1.2 V", flush=True)
-    fits["tank_hz"] = fit.tank_table(folder, workers=workers)
-    print("dividers: delays, supply sensitivity and fabric pattern", flush=True)
-    try:
-        fits.update(fit.divider_fit(folder, fits["vreg"], fits["vclk"]))
-    except (fit.FitError, measure.MeasureError) as error:
-        # The chain ran but did not divide: keep the figures that need no divider fit.
-        fits["divider_error"] = str(error)
-        print(f"  the divider chain gives no delays at this corner: {error}", flush=True)
-    return fits
+    print(f"tank: 16 band codes, tune 0 to 1.2 V from {len(fit.TABLE_TUNES)} points a code in one run", flush=True)
+    fits["tank_hz"] = runs["tank"].result()
+    return fits, dividers
 
 
-def main():
-    timing.report("model")
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", help="run folder")
-    parser.add_argument("--workers", type=int, default=int(os.environ.get("MENFLAT_WORKERS", "2")),
-                        help="ngspice processes for the tank table")
-    arguments = parser.parse_args()
-    folder = Path(arguments.out or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "run" / "model").resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    corner = spice.corner()
-    started = clock.time()
-    failures = []
-
-    try:
-        fits = measure_blocks(folder, arguments.workers)
-        found = cases(fits)
-        lock_cases = [case for case in found if "reference" in case]
-        band, tune = lock_cases[-1]["code"], lock_cases[-1]["tune"]
-        print(f"pushing: band {band} at tune {tune:.3f} V", flush=True)
-        fits["pushing"] = fit.pushing_fit(folder, band, tune, fits["vreg"])
-    except (spice.SimulationError, measure.MeasureError, fit.FitError, ModelError) as error:
-        sys.exit(f"model: {error}")
-
-    print("bandwidth cases, trim code from the calibrated band:")
-    for case in found:
-        print(f"  {case['case']}: tune {case['tune']:.3f} V, Kvco {case['kvco'] / 1e6:.1f} MHz/V, "
-              f"Icp {case['icp'] * 1e6:.1f} uA, bandwidth {case['bw'] / 1e6:.2f} MHz, peaking {case['peaking']:.2f} dB")
-    for name, (value, case) in bandwidth_figures(found).items():
-        print(f"{name} = {value:.4g}")
-        print(f"  from {case['case']}")
-
-    if "divider_error" in fits:
-        print(f"dj_ps and the time-domain figures not printed: the divider chain does not divide at this corner "
-              f"({fits['divider_error']}), so the model has no divider delays or supply sensitivities")
-        print(f"wall_minutes = {(clock.time() - started) / 60:.2f}")
-        return
-
-    params_path = folder / "model_params.txt"
-    write_params(params_path, fits, [
-        f"fitted by menflat.model at corner {corner['name']} ({corner['process']}, {corner['vdd']} V, {corner['temp']} C)",
-        f"from the block runs in this folder, {spice.netlist_source()}"])
-    print(f"wrote {params_path}", flush=True)
-
-    for case in lock_cases:
-        case["frequency"] = frequency_at(fits, case["code"], case["tune"])
-    total, frequency, case, terms = jitter_sweep(fits, lock_cases)
-    print("dj_ps = " + f"{total * 1e12:.4g}")
-    print(f"  worst at {frequency / 1e6:.2f} MHz ripple, {case['case']}: "
-          + ", ".join(f"{name} {value * 1e12:.3f} ps" for name, value in terms.items()))
-
-    # Random jitter, estimated from .noise and impulse sensitivity
-    # Run the oscillator's noise once, at the 156.25 MHz lock point: each run takes about 9 minutes.
+def start_random_jitter(pool, folder, fits, lock_cases, workers):
+    """Start the oscillator's noise at the 156.25 MHz lock point and the loop-side noise runs. Returns a function
+    that finishes the estimate once every fit is in."""
     from menflat import budget
     try:
-        for line in budget.report(budget.estimate(folder, fits, lock_cases, arguments.workers, shared_oscillator=True)):
+        oscillator_noise = budget.oscillator_runner()
+    except budget.MissingOscillator as error:
+        def missing():
+            raise error
+        return missing
+    case = lock_cases[-1]
+    oscillator = pool.submit(oscillator_noise, folder, case["code"], case["tune"], workers=workers)
+    # The loop-side runs need the regulated levels and the trim alone, so they start before the divider fit.
+    noise = pool.submit(budget.loop_noise, folder, dict(fits), lock_cases[0]["trim"], 0.6, workers)
+
+    def finish():
+        return budget.estimate(folder, fits, lock_cases, workers, oscillator=lambda *arguments, **options: oscillator.result(),
+                               noise=noise.result(), shared_oscillator=True)
+    return finish
+
+
+def print_random_jitter(finish, failures):
+    from menflat import budget
+    try:
+        for line in budget.report(finish()):
             print(line, flush=True)
     except budget.MissingOscillator as error:
         print(f"rj_ps not printed: {error}")
@@ -516,9 +523,10 @@ def main():
         # The oscillator's runs raise their own errors too; any of them fails the bench at its end.
         failures.append(f"random jitter not estimated: {error}")
 
+
+def print_time_figures(pending, failures):
     try:
-        trim = lock_cases[0]["trim"]
-        for name, value in time_figures(params_path, folder, trim).items():
+        for name, value in pending.result().items():
             if name == "relock_phase":
                 print(f"  worst relock at return phase {value:.4f} of a reference period")
             else:
@@ -531,8 +539,79 @@ def main():
     except Exception as error:
         failures.append(f"the real-number model failed: {error}")
 
-    # Phase step at the part's trim, read as the lock row reads it (R9)
-    report_phase_step(params_path, folder / "phase_step", failures)
+
+def main():
+    timing.report("model")
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", help="run folder")
+    parser.add_argument("--workers", type=int, default=thread_count(),
+                        help="threads for the block, noise and model runs; every simulator also waits for a core slot")
+    arguments = parser.parse_args()
+    folder = Path(arguments.out or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "run" / "model").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    corner = spice.corner()
+    started = clock.time()
+    failures = []
+    workers = max(arguments.workers, 1)
+
+    with ThreadPoolExecutor(workers) as pool:
+        try:
+            fits, dividers = measure_blocks(folder, pool)
+            found = cases(fits)
+            lock_cases = [case for case in found if "reference" in case]
+            band, tune = lock_cases[-1]["code"], lock_cases[-1]["tune"]
+            pushing = pool.submit(fit.pushing_fit, folder, band, tune, fits["vreg"])
+            random_jitter = start_random_jitter(pool, folder, fits, lock_cases, workers)
+            print("dividers: delays, supply sensitivity and fabric pattern", flush=True)
+            fits.update(dividers.result())
+            if "divider_error" in fits:
+                print(f"  the divider chain gives no delays at this corner: {fits['divider_error']}", flush=True)
+            print(f"pushing: band {band} at tune {tune:.3f} V", flush=True)
+            fits["pushing"] = pushing.result()
+        except (spice.SimulationError, measure.MeasureError, fit.FitError, ModelError) as error:
+            pool.shutdown(wait=False, cancel_futures=True)
+            sys.exit(f"model: {error}")
+
+        print("bandwidth cases, trim code from the calibrated band:")
+        for case in found:
+            print(f"  {case['case']}: tune {case['tune']:.3f} V, Kvco {case['kvco'] / 1e6:.1f} MHz/V, "
+                  f"Icp {case['icp'] * 1e6:.1f} uA, bandwidth {case['bw'] / 1e6:.2f} MHz, peaking {case['peaking']:.2f} dB")
+        for name, (value, case) in bandwidth_figures(found).items():
+            print(f"{name} = {value:.4g}")
+            print(f"  from {case['case']}")
+
+        if "divider_error" in fits:
+            print(f"dj_ps and the time-domain figures not printed: the divider chain does not divide at this corner "
+                  f"({fits['divider_error']}), so the model has no divider delays or supply sensitivities")
+            pool.shutdown(wait=False, cancel_futures=True)
+            print(f"wall_minutes = {(clock.time() - started) / 60:.2f}")
+            return
+
+        params_path = folder / "model_params.txt"
+        write_params(params_path, fits, [
+            f"fitted by menflat.model at corner {corner['name']} ({corner['process']}, {corner['vdd']} V, {corner['temp']} C)",
+            f"from the block runs in this folder, {spice.netlist_source()}"])
+        print(f"wrote {params_path}", flush=True)
+
+        # Start the 20 Icarus runs beside the noise runs
+        with ThreadPoolExecutor(workers) as icarus, ThreadPoolExecutor(2) as callers:
+            trim = lock_cases[0]["trim"]
+            times = callers.submit(time_figures, params_path, folder, trim, None, icarus)
+            steps = callers.submit(phase_step_figures, params_path, folder / "phase_step", pool=icarus)
+
+            for case in lock_cases:
+                case["frequency"] = frequency_at(fits, case["code"], case["tune"])
+            total, frequency, case, terms = jitter_sweep(fits, lock_cases)
+            print("dj_ps = " + f"{total * 1e12:.4g}")
+            print(f"  worst at {frequency / 1e6:.2f} MHz ripple, {case['case']}: "
+                  + ", ".join(f"{name} {value * 1e12:.3f} ps" for name, value in terms.items()))
+
+            # Random jitter, estimated from .noise and impulse sensitivity
+            print_random_jitter(random_jitter, failures)
+            print_time_figures(times, failures)
+
+            # Phase step at the part's trim, read as the lock row reads it (R9)
+            report_phase_step(params_path, folder / "phase_step", failures, pending=steps)
 
     print(f"wall_minutes = {(clock.time() - started) / 60:.2f}")
     if failures:

@@ -249,3 +249,13 @@ def test_settled_fails_when_most_kicks_drift():
         isf.settled([1e-3, 1e-3, 1e-3, 1e-3], [5e-4, 5e-4, 0.0, 0.0])
     with pytest.raises(isf.IsfError):
         isf.settled([1e-3, float("nan")], [0.0, 0.0])
+
+
+def test_the_fewest_settled_kicks_still_cover_every_harmonic():
+    print(f"{isf.KICKS} kicks at stride {isf.KICK_STRIDE}: a quarter left out still leaves a Fourier fit")
+    assert math.gcd(isf.KICKS, isf.KICK_STRIDE) == 1
+    fewest = math.ceil(0.75 * isf.KICKS)
+    phases = 2 * math.pi * (np.arange(isf.KICKS) + 0.5) / isf.KICKS
+    values = 0.3 * np.cos(phases) - 0.2 * np.sin(2 * phases) + 0.05 * np.cos(isf.HARMONICS * phases)
+    coefficients = isf.fourier(phases[:fewest], values[:fewest])
+    assert isf.series(coefficients, phases) == pytest.approx(values, abs=1e-9)

@@ -579,3 +579,89 @@ def test_phase_step_report_fails_the_bench_on_a_bad_run(tmp_path, capsys):
     model.report_phase_step(path, tmp_path, failures, good)
     assert len(failures) == 2
     assert capsys.readouterr().out.count("(model)") == 5
+
+
+# Tank table from one stepped run
+def test_table_points_step_the_band_at_a_fixed_tune():
+    print("the table run visits every code and tune once, tune up on one code and down on the next")
+    points = fit.table_points()
+    assert len(points) == len(set(points)) == 16 * len(fit.TABLE_TUNES)
+    assert points[0] == (0, fit.TABLE_TUNES[0])
+    for before, after in zip(points, points[1:]):
+        assert before[0] == after[0] or before[1] == after[1]
+    assert points[len(fit.TABLE_TUNES)] == (1, fit.TABLE_TUNES[-1])
+
+
+def test_spread_table_keeps_measured_points_and_follows_a_cubic():
+    print("a spline through the measured tunes gives a cubic curve exactly, and every measured point as read")
+    def curve(code, tune):
+        return 5.3e9 - 40e6 * code + 250e6 * tune - 80e6 * tune ** 2 + 20e6 * tune ** 3
+
+    measured = {(code, tune): curve(code, tune) for code in range(16) for tune in fit.TABLE_TUNES}
+    table = fit.spread_table(measured)
+    assert len(table) == 16 * len(model.TUNES)
+    for code in (0, 15):
+        for step, tune in enumerate(model.TUNES):
+            assert table[(code, step)] == pytest.approx(curve(code, tune), abs=1.0)
+    assert table[(3, model.TUNES.index(0.6))] == measured[(3, 0.6)]
+
+
+def test_spread_table_follows_the_varactor_curve_within_two_percent_of_kvco():
+    print("an S-shaped band sampled at the table's tunes gives Kvco within 2% over 0.4 to 0.8 V")
+    def curve(tune):
+        return 5.1e9 + 90e6 * math.tanh((tune - 0.6) / 0.3)
+
+    measured = {(code, tune): curve(tune) for code in range(16) for tune in fit.TABLE_TUNES}
+    params = {"tank_hz": fit.spread_table(measured)}
+    for tune in (0.4, 0.5, 0.6, 0.7, 0.8):
+        exact = 90e6 / 0.3 / math.cosh((tune - 0.6) / 0.3) ** 2
+        assert model.kvco_at(params, 5, tune) == pytest.approx(exact, rel=0.02)
+
+
+def test_spread_table_refuses_a_missing_or_bad_point():
+    measured = {(code, tune): 5e9 for code in range(16) for tune in fit.TABLE_TUNES}
+    del measured[(7, 0.5)]
+    with pytest.raises(fit.FitError, match="no point"):
+        fit.spread_table(measured)
+    measured[(7, 0.5)] = float("nan")
+    with pytest.raises(fit.FitError):
+        fit.spread_table(measured)
+
+
+# Runs side by side
+def test_time_figures_through_a_pool_match_the_serial_ones(tmp_path):
+    print("17 model runs through a pool give the figures of the serial runs, the worst phase wherever it falls")
+    from concurrent.futures import ThreadPoolExecutor
+    for worst_phase in (0.0, 0.9375):
+        run, calls = stand_in_runner(lambda phase: 1.4 if abs(phase - worst_phase) < 1e-9 else 0.8)
+        with ThreadPoolExecutor(4) as pool:
+            figures = model.time_figures(tmp_path / "p.txt", tmp_path, 1, run, pool)
+        assert figures["relock_us"] == pytest.approx(1.4)
+        assert figures["relock_phase"] == pytest.approx(worst_phase)
+        assert sorted(options["return_phase"] for scenario, options in calls if scenario == "relock") == \
+            pytest.approx([index / 16 for index in range(16)])
+
+
+def test_phase_step_figures_through_a_pool_keep_the_case_order(tmp_path):
+    from concurrent.futures import ThreadPoolExecutor
+    params = sloped_params(lambda code: 150e6 if code == 15 else 220e6)
+    path = tmp_path / "params.txt"
+    model.write_params(path, params, ["test"])
+    run, _ = stepping_runner(lambda band: 25.0 if band == 15 else 10.0, static=0.0)
+    serial = model.phase_step_figures(path, tmp_path, run=run)
+    with ThreadPoolExecutor(3) as pool:
+        parallel = model.phase_step_figures(path, tmp_path, run=run, pool=pool)
+    assert [result["label"] for result in parallel] == [result["label"] for result in serial]
+    assert [result["shares"] for result in parallel] == [result["shares"] for result in serial]
+
+
+def test_thread_count_from_the_environment(monkeypatch):
+    monkeypatch.setenv("MENFLAT_CORES", "5")
+    monkeypatch.delenv("MENFLAT_WORKERS", raising=False)
+    assert model.thread_count() == 5
+    monkeypatch.setenv("MENFLAT_WORKERS", "3")
+    assert model.thread_count() == 3
+    for bad in ("0", "three"):
+        monkeypatch.setenv("MENFLAT_WORKERS", bad)
+        with pytest.raises(model.ModelError):
+            model.thread_count()
