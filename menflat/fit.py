@@ -37,20 +37,36 @@ quit
 .endc
 """
 TANK_START = 4e-9
-TANK_SETTLE = 0.5e-9
 TANK_WINDOW = 0.7e-9
 TANK_STEP = 4e-12
-# Tune points of the model's table run; the 0.1 V table in between comes from a spline through them.
-TABLE_TUNES = (0.0, 0.2, 0.4, 0.5, 0.6, 0.7, 0.9, 1.2)
+# Settling before a window. The swing, and with it the frequency, takes about 1 ns to settle after a band change or
+# a large tune step, so those points wait longer than a 0.1 V step.
+TANK_SETTLE = 0.5e-9
+TANK_STEP_SETTLE = 1.0e-9
+TANK_BAND_SETTLE = 1.5e-9
+LARGE_STEP = 0.15
+# Tune points of the model's table run: 0.1 V apart where the lock points lie, and a spline in between.
+TABLE_TUNES = (0.0, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 1.2)
+
+
+def settle_before(previous, point):
+    if previous is None:
+        return TANK_START
+    if previous[0] != point[0]:
+        return TANK_BAND_SETTLE
+    if abs(previous[1] - point[1]) > LARGE_STEP:
+        return TANK_STEP_SETTLE
+    return TANK_SETTLE
 
 
 def tank_schedule(points):
     """Start, then for each (code, tune) point a settling gap and a counting window: (code, tune, start, stop) rows."""
-    rows, time = [], 0.0
-    for index, (code, tune) in enumerate(points):
-        time += TANK_START if index == 0 else TANK_SETTLE
-        rows.append((code, tune, time, time + TANK_WINDOW))
+    rows, time, previous = [], 0.0, None
+    for point in points:
+        time += settle_before(previous, point)
+        rows.append((point[0], point[1], time, time + TANK_WINDOW))
         time += TANK_WINDOW
+        previous = point
     return rows
 
 

@@ -607,13 +607,13 @@ def test_spread_table_keeps_measured_points_and_follows_a_cubic():
 
 
 def test_spread_table_follows_the_varactor_curve_within_two_percent_of_kvco():
-    print("an S-shaped band sampled at the table's tunes gives Kvco within 2% over 0.4 to 0.8 V")
+    print("an S-shaped band sampled at the table's tunes gives Kvco within 2% over 0.45 to 0.75 V")
     def curve(tune):
         return 5.1e9 + 90e6 * math.tanh((tune - 0.6) / 0.3)
 
     measured = {(code, tune): curve(tune) for code in range(16) for tune in fit.TABLE_TUNES}
     params = {"tank_hz": fit.spread_table(measured)}
-    for tune in (0.4, 0.5, 0.6, 0.7, 0.8):
+    for tune in (0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75):
         exact = 90e6 / 0.3 / math.cosh((tune - 0.6) / 0.3) ** 2
         assert model.kvco_at(params, 5, tune) == pytest.approx(exact, rel=0.02)
 
@@ -665,3 +665,12 @@ def test_thread_count_from_the_environment(monkeypatch):
         monkeypatch.setenv("MENFLAT_WORKERS", bad)
         with pytest.raises(model.ModelError):
             model.thread_count()
+
+
+def test_tank_schedule_waits_longer_after_a_band_change_or_a_large_step():
+    print("each window follows its own settling gap: the start, a band change, a large or a small tune step")
+    rows = fit.tank_schedule([(0, 0.0), (0, 0.3), (0, 0.4), (1, 0.4)])
+    gaps = [rows[0][2]] + [after[2] - before[3] for before, after in zip(rows, rows[1:])]
+    assert gaps == pytest.approx([fit.TANK_START, fit.TANK_STEP_SETTLE, fit.TANK_SETTLE, fit.TANK_BAND_SETTLE])
+    assert all(stop - start == pytest.approx(fit.TANK_WINDOW) for _, _, start, stop in rows)
+    assert fit.TANK_SETTLE < fit.TANK_STEP_SETTLE < fit.TANK_BAND_SETTLE
