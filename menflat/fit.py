@@ -44,7 +44,8 @@ TANK_STEP = 4e-12
 TANK_SETTLE = 0.5e-9
 TANK_STEP_SETTLE = 1.0e-9
 TANK_BAND_SETTLE = 1.5e-9
-LARGE_STEP = 0.15
+SMALL_STEP = 0.15
+LARGE_STEP = 0.35
 # Tune points of the model's table run: 0.1 V apart where the lock points lie, and a spline in between.
 TABLE_TUNES = (0.0, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 1.2)
 
@@ -52,9 +53,10 @@ TABLE_TUNES = (0.0, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 1.2)
 def settle_before(previous, point):
     if previous is None:
         return TANK_START
-    if previous[0] != point[0]:
+    step = abs(previous[1] - point[1])
+    if previous[0] != point[0] or step > LARGE_STEP:
         return TANK_BAND_SETTLE
-    if abs(previous[1] - point[1]) > LARGE_STEP:
+    if step > SMALL_STEP:
         return TANK_STEP_SETTLE
     return TANK_SETTLE
 

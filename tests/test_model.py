@@ -669,8 +669,9 @@ def test_thread_count_from_the_environment(monkeypatch):
 
 def test_tank_schedule_waits_longer_after_a_band_change_or_a_large_step():
     print("each window follows its own settling gap: the start, a band change, a large or a small tune step")
-    rows = fit.tank_schedule([(0, 0.0), (0, 0.3), (0, 0.4), (1, 0.4)])
+    rows = fit.tank_schedule([(0, 0.0), (0, 0.3), (0, 0.4), (1, 0.4), (1, 0.8)])
     gaps = [rows[0][2]] + [after[2] - before[3] for before, after in zip(rows, rows[1:])]
-    assert gaps == pytest.approx([fit.TANK_START, fit.TANK_STEP_SETTLE, fit.TANK_SETTLE, fit.TANK_BAND_SETTLE])
+    assert gaps == pytest.approx([fit.TANK_START, fit.TANK_STEP_SETTLE, fit.TANK_SETTLE, fit.TANK_BAND_SETTLE,
+                                  fit.TANK_BAND_SETTLE])
     assert all(stop - start == pytest.approx(fit.TANK_WINDOW) for _, _, start, stop in rows)
     assert fit.TANK_SETTLE < fit.TANK_STEP_SETTLE < fit.TANK_BAND_SETTLE
