@@ -39,13 +39,12 @@ quit
 TANK_START = 4e-9
 TANK_WINDOW = 0.7e-9
 TANK_STEP = 4e-12
-# Settling before a window. The swing, and with it the frequency, takes about 1 ns to settle after a band change or
+# Settling before a window. The swing, and with it the frequency, takes 1 to 2 ns to settle after a band change or
 # a large tune step, so those points wait longer than a 0.1 V step.
 TANK_SETTLE = 0.5e-9
 TANK_STEP_SETTLE = 1.0e-9
-TANK_BAND_SETTLE = 1.5e-9
+TANK_BAND_SETTLE = 2.0e-9
 SMALL_STEP = 0.15
-LARGE_STEP = 0.35
 # Tune points of the model's table run: 0.1 V apart where the lock points lie, and a spline in between.
 TABLE_TUNES = (0.0, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 1.2)
 
@@ -53,10 +52,9 @@ TABLE_TUNES = (0.0, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 1.2)
 def settle_before(previous, point):
     if previous is None:
         return TANK_START
-    step = abs(previous[1] - point[1])
-    if previous[0] != point[0] or step > LARGE_STEP:
+    if previous[0] != point[0]:
         return TANK_BAND_SETTLE
-    if step > SMALL_STEP:
+    if abs(previous[1] - point[1]) > SMALL_STEP:
         return TANK_STEP_SETTLE
     return TANK_SETTLE
 
@@ -113,12 +111,11 @@ def tank_codes_at(tune, folder, codes=CODES):
 
 
 def table_points(codes=CODES, tunes=TABLE_TUNES):
-    """(code, tune) points of the table run: tune up on one code, down on the next, so each band step comes at a
-    fixed tune."""
-    points = []
-    for index, code in enumerate(codes):
-        points += [(code, tune) for tune in (tunes if index % 2 == 0 else tunes[::-1])]
-    return points
+    """(code, tune) points of the table run, every code from the lowest tune up.
+
+    A large step leaves the frequency settling for about 2 ns, from above after a rise and from below after a fall.
+    Approached from below in 0.1 V steps, every band reads the lock region with the same small lag."""
+    return [(code, tune) for code in codes for tune in sorted(tunes)]
 
 
 def spread_table(measured, codes=CODES, tunes=TABLE_TUNES):

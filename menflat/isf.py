@@ -26,6 +26,7 @@ KICK_RAMP = 1e-12
 AVERAGE_CROSSINGS = 6
 DRIFT_LIMIT = 0.05
 NOISE_PHASES = 16
+POINT_DECKS = 4
 FLICKER_LOW, FLICKER_HIGH = 1e3, 1e4
 HARMONICS = 6
 OFFSETS = (1e5, 1e6, 1e7)
@@ -398,7 +399,14 @@ def oscillator_noise(folder, code, tune, workers=2):
         twin = twin_run.result()
         twin_rises = measure.crossings(twin["time"], twin["v(outp)"] - twin["v(outn)"], 0.0)
         phases_held, volts_p, volts_n = hold_points(twin, twin_rises)
-        points = noise_run(folder, "isf_points", POINTS, code, tune, carrier, list(zip(volts_p, volts_n)))
+        held = list(zip(volts_p, volts_n))
+        size = math.ceil(len(held) / POINT_DECKS)
+        decks = [pool.submit(noise_run, folder, f"isf_points{index}", POINTS, code, tune, carrier, held[first:first + size])
+                 for index, first in enumerate(range(0, len(held), size))]
+        points = {"sd": [], "sc": []}
+        for deck in decks:
+            for output, entries in deck.result().items():
+                points[output] += entries
         kicked, doubled, coil_run = kicked_run.result(), linear.result(), coil.result()
 
     reference = edges(twin["time"], twin["v(outp)"], twin["v(outn)"])

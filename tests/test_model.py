@@ -582,14 +582,15 @@ def test_phase_step_report_fails_the_bench_on_a_bad_run(tmp_path, capsys):
 
 
 # Tank table from one stepped run
-def test_table_points_step_the_band_at_a_fixed_tune():
-    print("the table run visits every code and tune once, tune up on one code and down on the next")
+def test_table_points_take_every_band_from_the_lowest_tune_up():
+    print("the table run visits every code and tune once, each code from its lowest tune up")
     points = fit.table_points()
     assert len(points) == len(set(points)) == 16 * len(fit.TABLE_TUNES)
-    assert points[0] == (0, fit.TABLE_TUNES[0])
+    assert points[0] == (0, min(fit.TABLE_TUNES)) and points[-1] == (15, max(fit.TABLE_TUNES))
     for before, after in zip(points, points[1:]):
-        assert before[0] == after[0] or before[1] == after[1]
-    assert points[len(fit.TABLE_TUNES)] == (1, fit.TABLE_TUNES[-1])
+        assert after[1] > before[1] if after[0] == before[0] else after[0] == before[0] + 1
+    middle = [tune for tune in fit.TABLE_TUNES if 0.4 <= tune <= 0.8]
+    assert np.diff(middle) == pytest.approx(np.full(len(middle) - 1, 0.1))
 
 
 def test_spread_table_keeps_measured_points_and_follows_a_cubic():
@@ -672,6 +673,6 @@ def test_tank_schedule_waits_longer_after_a_band_change_or_a_large_step():
     rows = fit.tank_schedule([(0, 0.0), (0, 0.3), (0, 0.4), (1, 0.4), (1, 0.8)])
     gaps = [rows[0][2]] + [after[2] - before[3] for before, after in zip(rows, rows[1:])]
     assert gaps == pytest.approx([fit.TANK_START, fit.TANK_STEP_SETTLE, fit.TANK_SETTLE, fit.TANK_BAND_SETTLE,
-                                  fit.TANK_BAND_SETTLE])
+                                  fit.TANK_STEP_SETTLE])
     assert all(stop - start == pytest.approx(fit.TANK_WINDOW) for _, _, start, stop in rows)
     assert fit.TANK_SETTLE < fit.TANK_STEP_SETTLE < fit.TANK_BAND_SETTLE

@@ -5,7 +5,8 @@ block at its corner on transistors, fits the parameters of the real-number model
 loop bandwidth, the peaking and the supply jitter from the fit in the linear phase domain. The time-domain figures
 (cold start, relock, codes held, loss detection) come from the real-number SystemVerilog model of the logic, run in
 Icarus through `menflat.logic.run_model` with the fitted parameter file. The bench reads no result of another bench
-and keeps nothing between runs.
+and keeps nothing between runs. Its runs go side by side wherever one needs nothing from another (section Run order
+and time).
 
 You run it at one corner with `make model CORNER=slow` (run folder `build/run/model-CORNER`) or under sign-off with
 `signoff sim signoff/menflat.toml model --corner slow`. It writes `model_params.txt` in its run folder, in the
@@ -24,7 +25,7 @@ the bias cell and, where the block sits behind one, from a regulator. Stimuli co
 | `enable` | two bias cells and pumps, one sourcing and one sinking | `cp_enable`, en rising to both currents within 5% |
 | `pfd` | bias, PFD and pump, ref and fb through 50 Ω with 40 ps edges, fb offset by −1.0 to 1.0 ns in 0.1 ns steps | `pfd_reset` (width of the up and dn pulses with aligned edges), `wide_threshold` (the smaller of the up and dn thresholds, to ±50 ps) |
 | `dividers` | the divider-path instances of the analog top, driven by a 5.0 GHz sine of 0.3 V a side through 100 Ω; vclk, the 1.2 V rail and vreg each stepped by ±10 mV in turn | `fb_delay`, `tap_delay`, delay per mV of each supply on the fabric and feedback paths, the fabric clock's edge pattern |
-| `tank_codeNN` | bias, both regulators, coil, oscillator, bank, CML divider and fabbuf | `tank_hz`: 16 codes at tune 0 to 1.2 V in 0.1 V steps, 2 ns a point |
+| `tank_table` | bias, both regulators, coil, oscillator, bank, CML divider and fabbuf, band code and tune stepped in one run | `tank_hz`: 16 codes at 8 tunes from 0 to 1.2 V, spread to the 0.1 V table by a spline (section Tank table) |
 | `pushing` | bias, coil, oscillator, bank and CML divider, vreg stepped by ±10 mV with tune moving with it | frequency per volt of vreg on the band calibrated at 156.25 MHz, at its lock tune |
 
 The divider deck takes its instances from the analog top (`spice/menflat.spice`), so it follows any change of the

@@ -20,7 +20,7 @@ By the symmetry of the circuit the ISF of outn is that of outp half a cycle late
 
 ### Device noise
 
-The tank nodes are held by voltage sources at 16 points of one cycle of the twin run, and `.noise` (without KLU) gives every device's share of the current into the two hold sources. Two H sources form the differential current (i_p − i_n)/2 and the common-mode current (i_p + i_n)/2, and each is analysed at 1 kHz and 10 kHz, for the flicker coefficient K of S(f) = W + K/f, and at the carrier, for the white density. The coil is left out of these held points, because it would short two nodes held at different levels. Its resistance is linear and stationary, so its noise comes from one more deck in which both tank nodes are held at vreg.
+The tank nodes are held by voltage sources at 16 points of one cycle of the twin run, in four decks of four points that run side by side, and `.noise` (without KLU) gives every device's share of the current into the two hold sources. Two H sources form the differential current (i_p − i_n)/2 and the common-mode current (i_p + i_n)/2, and each is analysed at 1 kHz and 10 kHz, for the flicker coefficient K of S(f) = W + K/f, and at the carrier, for the white density. The coil is left out of these held points, because it would short two nodes held at different levels. Its resistance is linear and stationary, so its noise comes from one more deck in which both tank nodes are held at vreg.
 
 The two frequencies for flicker lie below the 54 to 70 kHz corner of the tail mirror's gate filter. The noise of the bias cell, the diode and the filter resistor reaches the tail only below that corner, so the flicker term overstates their share at larger offsets.
 
