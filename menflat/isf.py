@@ -280,9 +280,13 @@ def device_densities(vectors):
     and its parts onoise_NAME_PART. A device inside a subcircuit may carry a model prefix (n.xvco.xm1) and its
     model's instance (.nsg13_lv_nmos), both dropped here."""
     names = [name[len("onoise_"):] for name in vectors if name.startswith("onoise_") and name != "onoise_spectrum"]
+    known = set(names)
     totals = {}
     for name in names:
-        if any(other != name and name.startswith(other + "_") for other in names):
+        # Skip a part: some shorter name ends where this one has an underscore. A pairwise search took seconds a
+        # file on the extracted bank.
+        cuts = [index for index, letter in enumerate(name) if letter == "_"]
+        if any(name[:index] in known for index in cuts):
             continue
         path = re.sub(r"\.[a-z]sg13_\w+$", "", name)
         path = re.sub(r"^[a-z]\.(?=x)", "", path)
