@@ -2,12 +2,15 @@
 
 import fcntl
 import os
+import threading
 import time
 from contextlib import contextmanager
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 POLL_SECONDS = 0.2
+_limits = {}
+_limits_lock = threading.Lock()
 
 
 def count():
@@ -42,12 +45,36 @@ def _waiters(path):
     return alive
 
 
+def bench_limit():
+    """This process's own cap on simulators at once: a semaphore of MENFLAT_WORKERS if set, else None."""
+    value = os.environ.get("MENFLAT_WORKERS")
+    if not value:
+        return None
+    if not value.isdigit() or int(value) < 1:
+        raise ValueError(f"MENFLAT_WORKERS must be a whole number of 1 or more, not {value!r}")
+    with _limits_lock:
+        return _limits.setdefault(int(value), threading.BoundedSemaphore(int(value)))
+
+
 @contextmanager
 def slot(priority=False):
     """Hold one core while a simulator runs.
 
     Each slot is a file locked with flock, so a slot comes free when its holder exits or dies. A priority run
-    (the longest chain of sign-off) marks itself as waiting, and ordinary runs leave free slots to it."""
+    (the longest chain of sign-off) marks itself as waiting, and ordinary runs leave free slots to it. With
+    MENFLAT_WORKERS set, a bench also runs no more simulators at once than that, however many threads wait."""
+    limit = bench_limit()
+    if limit is None:
+        with machine_slot(priority):
+            yield
+        return
+    with limit:
+        with machine_slot(priority):
+            yield
+
+
+@contextmanager
+def machine_slot(priority=False):
     path = folder()
     total = count()
     marker = path / f"waiting.{os.getpid()}.{time.monotonic_ns()}"

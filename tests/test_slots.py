@@ -13,6 +13,7 @@ from menflat import slots, timing
 def one_core(tmp_path, monkeypatch):
     monkeypatch.setenv("MENFLAT_SLOTS", str(tmp_path))
     monkeypatch.setenv("MENFLAT_CORES", "1")
+    monkeypatch.delenv("MENFLAT_WORKERS", raising=False)
     return tmp_path
 
 
@@ -98,3 +99,33 @@ def test_timing_lines_in_minutes():
     assert text[1] == "bench_wall_minutes = 2"
     assert text[2] == "bench_cpu_minutes = 0.5"
     assert "wall 2.00 min" in text[0] and "CPU of its simulator runs 0.50 min" in text[0]
+
+
+def test_workers_cap_the_bench_below_the_machine_slots(one_core, monkeypatch):
+    print("with four machine slots and MENFLAT_WORKERS=2, a third run waits for one of the first two")
+    monkeypatch.setenv("MENFLAT_CORES", "4")
+    monkeypatch.setenv("MENFLAT_WORKERS", "2")
+    inside, most, lock = [0], [0], threading.Lock()
+
+    def run():
+        with slots.slot():
+            with lock:
+                inside[0] += 1
+                most[0] = max(most[0], inside[0])
+            time.sleep(0.3)
+            with lock:
+                inside[0] -= 1
+
+    threads = [threading.Thread(target=run) for _ in range(5)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join(10)
+    assert most[0] == 2
+
+
+def test_garbled_workers_fail(one_core, monkeypatch):
+    monkeypatch.setenv("MENFLAT_WORKERS", "two")
+    with pytest.raises(ValueError):
+        with slots.slot():
+            pass
