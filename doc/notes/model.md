@@ -32,6 +32,94 @@ The divider deck takes its instances from the analog top (`spice/menflat.spice`)
 divider wiring. A delay is found by walking an output edge back through the chain, stage by stage, to the rising
 oscillator crossing that launched it.
 
+## Run order and time
+
+The bench runs its blocks on a pool of threads, as many as `MENFLAT_WORKERS` or, where that is not set, as many as
+the machine's core slots (`menflat/slots.py`). Every ngspice and Icarus process first waits for a slot of its own, so
+the project never runs more simulators than cores, and with `MENFLAT_WORKERS` set a bench also runs no more
+simulators at once than that number. A run starts as soon as what it needs is in:
+
+| Stage | Runs, side by side | Needs |
+|---|---|---|
+| 1 | `tank_table`, `regulators`, `filter`, `pump`, `enable`, `pfd` | nothing |
+| 2 | `dividers` | vreg and vclk from `regulators` |
+| 3 | `pushing`, the oscillator's ISF and held points, the loop-side noise decks of the jitter estimate | the lock cases, from the tank table, the pump and the filter |
+| 4 | cold start, 16 relocks and 3 phase steps on the real-number model in Icarus | the parameter file, so every fit |
+
+The random-jitter estimate is added up once the divider fit and pushing are in. The longest chain is the tank table
+(about 5 minutes), then the oscillator's period run, its kicked runs and its held points (about 3 minutes on free
+slots). The figure lines are printed in the same order as before.
+
+A fault reruns this bench at every corner, so it must fit 10 minutes a corner. The table below compares the bench
+before the changes of this section with the bench after them, both at typical on the extracted bank with
+`MENFLAT_WORKERS=3`, on this machine while five other benches shared its 8 slots (load average 6 to 9):
+
+| Run | Wall time (min) | CPU of the simulators (min) |
+|---|---|---|
+| Before (commit b7ad7b4): 16 tank decks of 13 tunes, ISF of 32 kicks at 200 steps a cycle, runs one after another | 38.43 | 40.52 |
+| After (commit 6ab7160), threads per stage not yet capped, up to about 9 simulators at once | 11.48 | 21.65 |
+| After (commit COMMIT), at most 3 simulators at once | WALL | CPU |
+
+The command was `signoff sim signoff/menflat.toml model --corner typical` from the root of each tree, with run
+folders `build/signoff/NAME/spec/model/typical` (`--out build/signoff/NAME`). The before run was made in a copy of the
+tree at commit b7ad7b4 while the after runs and the checks below were being made, so it waited longer for slots than
+it would on its own. The clean-clone CI run of commit 46da861 took 86 to 88 minutes a corner on the same bench.
+
+## Tank table
+
+The table comes from one run (`tank_table`) that steps the band code and tune through 100 Ω, as the logic and the
+filter drive them. Every code is taken from 0 V up through 0.3, 0.4, 0.5, 0.6, 0.7, 0.8 and 1.2 V, and each point is
+read over a window of 0.7 ns (3 to 4 cycles). The oscillator starts 4 ns before the first window. Before a window the
+run waits 0.5 ns after a 0.1 V step, 1 ns after a larger tune step and 2 ns after a band change, because the swing,
+and the frequency with it through the varactors, takes 1 to 2 ns to settle after a large change. The 0.1 V table of
+the model comes from a cubic spline through the eight points of each code. The run is 196 ns long at a 4 ps step,
+against 16 decks of 39 ns before.
+
+The lock points lie between 0.48 and 0.81 V over temperature and process (section Trim and temperature runs), and at
+0.60 V at the sign-off corners, so the points are 0.1 V apart from 0.3 to 0.8 V. Taking the 13-tune table of the
+before run at these eight tunes and spreading it again moves Kvco by at most 0.44% from 0.45 to 0.75 V, and the table
+by at most 3.1 MHz, at its ends.
+
+The runs before and after, at typical, give the same fits except the tank table, so the differences below come from
+the table alone. Model figures, bank extracted, other cells from their schematics:
+
+| Figure | Limit | Before | After | Margin left after |
+|---|---|---|---|---|
+| Largest table difference, 0.4 to 0.8 V; anywhere (MHz) | | | 0.55; 2.54 | |
+| Kvco change over the 16 bands at 0.6 V; from 0.45 to 0.7 V; at 0.75 V | | | −1.6 to +1.3%; −2.6 to +2.6%; −0.1 to +4.0% | |
+| Calibrated band, lock tune at 155.52 MHz | | 9 (count 511), 0.602 V | 9 (count 511), 0.604 V | |
+| Calibrated band, lock tune at 156.25 MHz | | 8 (count 512), 0.600 V | 8 (count 511), 0.600 V | |
+| `model.bw_min_mhz` | ≥ 3.5 | 5.078 (band 0) | 5.109 (band 0) | 46% |
+| `model.bw_max_mhz` | ≤ 6.5 | 5.387 (band 15) | 5.381 (band 11) | 21% |
+| `model.peaking_db` | ≤ 2.0 | 1.305 | 1.300 | 0.70 dB |
+| `model.cold_start_us` | ≤ 10 | 7.137 | 7.137 | 2.86 µs |
+| `model.relock_us` | ≤ 1.5 | 0.9646 (phase 15/16) | 0.9646 (phase 15/16) | 0.54 µs |
+| Phase step at 80, 100, 120 cycles, worst (%) | | 5.08, 2.57, 1.32 | 5.09, 2.59, 1.34 | |
+
+The largest change of any figure is 0.6% of bandwidth, against a margin of 21% or more, and the time-domain figures do
+not move to the digits printed. The count of band 8 at 156.25 MHz is 512 before and 511 after, because its frequency
+at 0.6 V sits within 0.1 MHz of a count boundary (4.99999 GHz against 5.00000 GHz). Both are above the 510 at which
+the search keeps a bit, so the band and the lock point do not change.
+
+## Oscillator noise at 20 kicks
+
+The ISF runs at 100 steps a cycle with 20 kicks (13/20 of a cycle apart in phase), and its 16 held points run as
+four decks side by side (oscillator noise note). The files of the before run were read again with the before code,
+and its estimate was then taken once more with the oscillator result of the after run of commit 6ab7160, read from
+that run's files in the same way. Both are at band 8, the 156.25 MHz lock point, at tune 0.5999 V before and 0.6003 V
+after, with carriers 0.09 MHz apart. Estimates, bank extracted:
+
+| Figure | 200 steps, 32 kicks | 100 steps, 20 kicks | Change |
+|---|---|---|---|
+| Gamma_rms of outp | 0.6094 | 0.6057 | −0.6% |
+| L(100 kHz), L(1 MHz), L(10 MHz) (dBc/Hz) | −93.18, −113.45, −133.48 | −93.28, −113.53, −133.55 | −0.10, −0.08, −0.07 dB |
+| Oscillator line of the jitter estimate (fs rms) | 73.3 | 72.7 | −0.9%, so −1.7% in phase noise power over 10 kHz to 40 MHz |
+| `model.rj_ps` | 0.48985 | 0.48975 | −0.02% |
+
+Every kick was used in both. The oscillator's phase noise over the jitter band moves by 1.7% in power and the jitter
+estimate by 0.02%, both under the 2% that was set for the cut. Note that the density at 100 kHz alone moves by 0.10 dB,
+which is 2.3% in power.
+
 ## Loop equations
 
 The loop is type II and third order. With Kvco in Hz/V, the filter impedance and the loop gain are
@@ -90,6 +178,114 @@ peak-to-peak edge error of the fabric clock with no ripple at all (R16). The ter
 and the PFD on the 1.2 V rail are not included, because their delays move ref and fb alike.
 
 ## Results per corner
+
+### On the extracted bank, before and after the time cut
+
+These come from `signoff sim signoff/menflat.toml model --corner typical` before the time cut (commit b7ad7b4, run
+folder `build/signoff/base/spec/model/typical` of a copy of that tree) and after it (commit 6ab7160, run folder
+`build/signoff/after/spec/model/typical`), section Run order and time. The bank is extracted from its layout and
+every other cell is simulated from its schematic. The fits are from transistors, and the bandwidth, peaking, supply
+jitter and time-domain figures from the model. The random jitter is an estimate.
+
+Every block fit except the tank table came out the same in both runs:
+
+| Fit | Typical |
+|---|---|
+| vreg, vclk, vclamp (V) | 0.9915, 0.9948, 0.5993 |
+| Bias and regulator start (ns) | 386, 267 |
+| Rejection of vreg, vclk at 1, 5, 20, 50 MHz (dB) | 32.8, 34.2; 36.3, 38.6; 40.8, 39.2; 34.5, 39.8 |
+| R, C1, C2 (worst residual) | 8474 Ω, 27.99 pF, 1.603 pF (3.2%) |
+| Pump up, down at 0.6 V, trim 0 to 3 (µA) | 333.1, 333.4; 395.6, 395.9; 478.8, 479.0; 566.7, 566.9 |
+| Pump recovery after en (ns) | 21.6 |
+| Shortest PFD pulse; wide threshold up, dn (ps) | 269; 490, 724 |
+| fb, tap and fabric delay from the oscillator (ps) | 1028.870, 705.909, 661.169 |
+| Fabric, feedback path per mV of vclk; of the 1.2 V rail; of vreg (ps/mV) | −0.936, −2.487; −0.092, −0.006; −0.115, −0.119 |
+| Fabric edge pattern with no ripple (ps pk-pk) | 0.028 |
+
+| Figure | Specification | Before | After |
+|---|---|---|---|
+| Pushing on band 8 at its lock tune (MHz/V) | | −24.7 | −25.3 |
+| 155.52 MHz lock point: band (count), tune, Kvco, Icp, bandwidth, peaking | | 9 (511), 0.602 V, 221.5 MHz/V, 395.7 µA, 5.26 MHz, 1.28 dB | 9 (511), 0.604 V, 221.6 MHz/V, 395.6 µA, 5.27 MHz, 1.28 dB |
+| 156.25 MHz lock point: band (count), tune, Kvco, Icp, bandwidth, peaking | | 8 (512), 0.600 V, 221.3 MHz/V, 395.8 µA, 5.26 MHz, 1.28 dB | 8 (511), 0.600 V, 221.3 MHz/V, 395.8 µA, 5.26 MHz, 1.28 dB |
+| `model.bw_min_mhz` | ≥ 3.5 | 5.078 (band 0) | 5.109 (band 0) |
+| `model.bw_max_mhz` | ≤ 6.5 | 5.387 (band 15) | 5.381 (band 11) |
+| `model.peaking_db` | ≤ 2.0 | 1.305 (band 0) | 1.300 (band 0) |
+| `model.dj_ps` | ≤ 3.0 | 1.334 | 1.336 |
+| Its terms at 2.19 MHz, 155.52 MHz lock point: vclk, vreg, 1.2 V rail, pushing, pattern (ps) | | 0.369, 0.017, 0.869, 0.052, 0.028 | 0.369, 0.017, 0.869, 0.053, 0.028 |
+| `model.rj_ps`, estimate, worst at the 155.52 MHz lock point | ≤ 1.5 | 0.4898 | 0.4898 |
+| Its 156.25 MHz lock point (fs rms) | | 489.3 | 489.3 |
+| By source: oscillator, pump, filter, vreg, vclk (fs rms) | | 73.3, 259.8, 56.2, 23.6, 330.3 | 72.7, 259.9, 56.2, 24.1, 330.3 |
+| By source: reference, feedback, fabric, cmldiv, tspc_fabric, tspc_feedback (fs rms) | | 56.8, 31.1, 107.5, 34.1, 90.7, 170.5 | 56.8, 31.1, 107.5, 34.1, 90.7, 170.6 |
+| `model.cold_start_us` | ≤ 10 | 7.137 | 7.137 |
+| `model.relock_us` (worst return phase) | ≤ 1.5 | 0.9646 (15/16) | 0.9646 (15/16) |
+| `model.codes_changed` | 0 | 0 | 0 |
+| `model.lor_detect_periods` | ≤ 2 | 1.519 | 1.519 |
+| Phase step, lowest-gain band 0, at 80, 100, 120 cycles (%) | | 5.08, 2.57, 1.32 (163.651 MHz, 5.08 MHz) | 5.09, 2.59, 1.34 (163.639 MHz, 5.11 MHz) |
+| Phase step, band 9 at 155.52 MHz (%) | | 4.42, 2.21, 1.12 | 4.46, 2.24, 1.14 |
+| Phase step, band 8 at 156.25 MHz (%) | | 4.49, 2.25, 1.14 | 4.48, 2.25, 1.14 |
+| Static error before the step (ps) | | 0.20 | 0.20 |
+| Bench wall time; CPU of its simulators (min) | | 38.43; 40.52 | 11.48; 21.65 |
+
+| Band at 0.6 V, trim 1 | Kvco before, after (MHz/V) | Bandwidth before, after (MHz) | Peaking before, after (dB) |
+|---|---|---|---|
+| 0 | 213.7, 215.0 | 5.08, 5.11 | 1.30, 1.30 |
+| 1 | 215.5, 217.2 | 5.12, 5.16 | 1.30, 1.29 |
+| 2 | 217.6, 219.1 | 5.17, 5.21 | 1.29, 1.28 |
+| 3 | 220.0, 218.0 | 5.23, 5.18 | 1.28, 1.29 |
+| 4 | 218.6, 220.3 | 5.20, 5.24 | 1.29, 1.28 |
+| 5 | 219.6, 222.3 | 5.22, 5.29 | 1.28, 1.27 |
+| 6 | 220.6, 221.0 | 5.24, 5.25 | 1.28, 1.28 |
+| 7 | 222.4, 223.8 | 5.29, 5.32 | 1.27, 1.27 |
+| 8 | 221.3, 221.3 | 5.26, 5.26 | 1.28, 1.28 |
+| 9 | 221.5, 221.3 | 5.27, 5.26 | 1.28, 1.28 |
+| 10 | 224.5, 224.1 | 5.34, 5.33 | 1.26, 1.27 |
+| 11 | 224.8, 226.3 | 5.35, 5.38 | 1.26, 1.26 |
+| 12 | 224.0, 220.4 | 5.33, 5.24 | 1.27, 1.28 |
+| 13 | 224.2, 223.1 | 5.33, 5.31 | 1.27, 1.27 |
+| 14 | 225.4, 222.9 | 5.36, 5.30 | 1.26, 1.27 |
+| 15 | 226.5, 225.1 | 5.39, 5.35 | 1.26, 1.26 |
+
+Tank frequency (GHz) before, 0 to 1.2 V in 0.1 V steps, one deck a code:
+
+| Code | 0.0 | 0.1 | 0.2 | 0.3 | 0.4 | 0.5 | 0.6 | 0.7 | 0.8 | 0.9 | 1.0 | 1.1 | 1.2 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | 5.1534 | 5.1558 | 5.1621 | 5.1757 | 5.1942 | 5.2153 | 5.2368 | 5.2573 | 5.2742 | 5.2875 | 5.2981 | 5.3049 | 5.3067 |
+| 1 | 5.1260 | 5.1284 | 5.1345 | 5.1477 | 5.1664 | 5.1875 | 5.2091 | 5.2298 | 5.2473 | 5.2611 | 5.2718 | 5.2789 | 5.2807 |
+| 2 | 5.0934 | 5.0957 | 5.1016 | 5.1145 | 5.1329 | 5.1539 | 5.1757 | 5.1966 | 5.2144 | 5.2285 | 5.2398 | 5.2470 | 5.2487 |
+| 3 | 5.0694 | 5.0717 | 5.0773 | 5.0902 | 5.1086 | 5.1295 | 5.1515 | 5.1727 | 5.1907 | 5.2050 | 5.2166 | 5.2242 | 5.2258 |
+| 4 | 5.0314 | 5.0336 | 5.0391 | 5.0514 | 5.0694 | 5.0903 | 5.1121 | 5.1334 | 5.1517 | 5.1666 | 5.1789 | 5.1867 | 5.1881 |
+| 5 | 5.0059 | 5.0080 | 5.0134 | 5.0256 | 5.0436 | 5.0645 | 5.0863 | 5.1077 | 5.1265 | 5.1418 | 5.1541 | 5.1621 | 5.1635 |
+| 6 | 4.9794 | 4.9815 | 4.9867 | 4.9987 | 5.0165 | 5.0373 | 5.0593 | 5.0808 | 5.0998 | 5.1154 | 5.1282 | 5.1361 | 5.1375 |
+| 7 | 4.9569 | 4.9588 | 4.9640 | 4.9759 | 4.9937 | 5.0146 | 5.0367 | 5.0584 | 5.0775 | 5.0937 | 5.1063 | 5.1145 | 5.1157 |
+| 8 | 4.9222 | 4.9241 | 4.9290 | 4.9405 | 4.9578 | 4.9782 | 5.0000 | 5.0218 | 5.0417 | 5.0586 | 5.0722 | 5.0804 | 5.0816 |
+| 9 | 4.8986 | 4.9004 | 4.9053 | 4.9165 | 4.9339 | 4.9544 | 4.9763 | 4.9981 | 5.0182 | 5.0352 | 5.0490 | 5.0575 | 5.0586 |
+| 10 | 4.8697 | 4.8716 | 4.8763 | 4.8873 | 4.9044 | 4.9247 | 4.9468 | 4.9689 | 4.9891 | 5.0063 | 5.0204 | 5.0288 | 5.0297 |
+| 11 | 4.8490 | 4.8508 | 4.8554 | 4.8665 | 4.8835 | 4.9040 | 4.9259 | 4.9483 | 4.9686 | 4.9861 | 5.0003 | 5.0086 | 5.0094 |
+| 12 | 4.8200 | 4.8219 | 4.8264 | 4.8372 | 4.8539 | 4.8743 | 4.8964 | 4.9186 | 4.9393 | 4.9571 | 4.9715 | 4.9798 | 4.9805 |
+| 13 | 4.7980 | 4.7997 | 4.8042 | 4.8148 | 4.8317 | 4.8521 | 4.8742 | 4.8965 | 4.9174 | 4.9352 | 4.9500 | 4.9582 | 4.9587 |
+| 14 | 4.7744 | 4.7762 | 4.7805 | 4.7911 | 4.8078 | 4.8282 | 4.8503 | 4.8727 | 4.8935 | 4.9118 | 4.9264 | 4.9346 | 4.9351 |
+| 15 | 4.7549 | 4.7566 | 4.7610 | 4.7716 | 4.7883 | 4.8087 | 4.8309 | 4.8534 | 4.8744 | 4.8928 | 4.9074 | 4.9156 | 4.9158 |
+
+Tank frequency (GHz) after, at the eight tunes of the table run:
+
+| Code | 0.0 | 0.3 | 0.4 | 0.5 | 0.6 | 0.7 | 0.8 | 1.2 |
+|---|---|---|---|---|---|---|---|---|
+| 0 | 5.1534 | 5.1757 | 5.1938 | 5.2150 | 5.2364 | 5.2573 | 5.2746 | 5.3076 |
+| 1 | 5.1261 | 5.1479 | 5.1659 | 5.1872 | 5.2088 | 5.2300 | 5.2475 | 5.2818 |
+| 2 | 5.0934 | 5.1144 | 5.1327 | 5.1536 | 5.1754 | 5.1967 | 5.2145 | 5.2498 |
+| 3 | 5.0693 | 5.0902 | 5.1081 | 5.1293 | 5.1513 | 5.1724 | 5.1911 | 5.2265 |
+| 4 | 5.0317 | 5.0515 | 5.0691 | 5.0899 | 5.1120 | 5.1333 | 5.1518 | 5.1890 |
+| 5 | 5.0060 | 5.0255 | 5.0432 | 5.0641 | 5.0862 | 5.1078 | 5.1267 | 5.1640 |
+| 6 | 4.9794 | 4.9988 | 5.0163 | 5.0371 | 5.0591 | 5.0807 | 5.0999 | 5.1382 |
+| 7 | 4.9569 | 4.9761 | 4.9935 | 5.0144 | 5.0366 | 5.0585 | 5.0780 | 5.1163 |
+| 8 | 4.9230 | 4.9404 | 4.9575 | 4.9781 | 4.9999 | 5.0218 | 5.0420 | 5.0824 |
+| 9 | 4.8987 | 4.9167 | 4.9336 | 4.9540 | 4.9757 | 4.9978 | 5.0183 | 5.0590 |
+| 10 | 4.8699 | 4.8875 | 4.9041 | 4.9244 | 4.9465 | 4.9687 | 4.9893 | 5.0304 |
+| 11 | 4.8490 | 4.8666 | 4.8833 | 4.9035 | 4.9258 | 4.9482 | 4.9689 | 5.0100 |
+| 12 | 4.8202 | 4.8373 | 4.8537 | 4.8742 | 4.8960 | 4.9181 | 4.9393 | 4.9813 |
+| 13 | 4.7980 | 4.8151 | 4.8315 | 4.8520 | 4.8737 | 4.8963 | 4.9176 | 4.9591 |
+| 14 | 4.7745 | 4.7910 | 4.8076 | 4.8279 | 4.8501 | 4.8722 | 4.8938 | 4.9356 |
+| 15 | 4.7550 | 4.7715 | 4.7881 | 4.8086 | 4.8304 | 4.8532 | 4.8747 | 4.9161 |
 
 ### On the redesigned cells
 
@@ -253,6 +449,22 @@ Every one of the twelve cases reaches its target between 0.48 and 0.81 V, inside
 | The tank and divider fits failed with too few parameters for fabbuf | the redesigned fabbuf takes its bias from the CML divider's mirror through a new port | the fit decks and the port table pass `icml` to fabbuf |
 | With the runner missing, the whole bench exited with an error, so the bandwidth rows were not judged either | a missing runner was handled as a failed simulation | a missing `menflat.logic` leaves the four time-domain figures unprinted with a message, while a failed model run still fails the bench |
 
+The first table run read code 8 at 0 V 11.7 MHz above the 13-tune decks, and the points after a 0.3 V step were up
+to 2.6 MHz off. Every point waited 0.5 ns before its window, while the swing and the frequency take 1 to 2 ns to
+settle after a band change or a large tune step. The run now waits 2 ns after a band change and 1 ns after a tune
+step over 0.15 V.
+
+The second table run stepped even codes up and odd codes down, so each band change came at a fixed tune. The odd
+codes then read Kvco at 0.6 V about 2.5% under the 13-tune decks (band 1 gave 209.1 against 214.9 MHz/V), which set
+`model.bw_min_mhz` at 4.97 MHz on band 1. After the 0.4 V fall from 1.2 to 0.8 V the frequency comes back from below
+for about 2 ns, so the 0.8 and 0.7 V points still read low. Every code is now taken from 0 V up, as in the decks, and
+the bands agree with the decks within 1.1 MHz at every measured point.
+
+The held points of the oscillator's noise took about 3.5 minutes to read, longer than the 16 noise analyses took to
+run. `isf.device_densities` looked for the parts of each contribution by comparing every name with every other,
+about 6000 names a file on the extracted bank, 3.3 s a file for 64 files. It now looks each cut of a name up in a
+set, 0.016 s a file with the same result.
+
 ## Model against transistors
 
 The loop bench compares the transistor loop with the model through two functions of `menflat/model.py`.
@@ -330,6 +542,16 @@ holds even at the pump's limit. The model also settled faster than the transisto
 (section Model against transistors, and 11.2% for `loop.model_error_pct` at fast in the same sign-off run), so the
 fast figures may be optimistic.
 
+## Fault on a model row
+
+`tests/faults/filter_c1_unit.patch` leaves C1 of the loop filter at one `cap_cmim` unit (m=1 in `xschem/lpf.sch`)
+where the cell needs four. It is a slip that the symbol's default multiplier invites, and it leaves C1 at about 7 pF
+instead of 28 pF. The loop's zero moves up four times and the phase margin falls, so `model.peaking_db` must exceed
+the specification's 2.0 dB. The fault `filter_c1_unit` in `signoff/menflat.toml` applies the patch to a copy, runs
+`make netlist` and reruns the `peaking` row at every corner.
+
+FAULTRUN
+
 ## Design review findings
 
 | Finding | Run that covers it | State |
@@ -343,3 +565,4 @@ fast figures may be optimistic.
 | R22, S3 | `make trim` | one code per process holds 3.5 to 6.5 MHz at −40, 27 and 125 °C |
 | S2 | `make trim`, band hold table | every band keeps lock at the other temperature end |
 | R26 | `model.dj_ps` at slow | not printed at slow, as for R1 |
+| R28, R38 | bench wall and CPU times printed by `menflat/timing.py` | the model bench at typical took 11.48 minutes with 21.65 CPU-minutes of simulators, against 38.43 and 40.52 before (section Run order and time); slow and fast not rerun |

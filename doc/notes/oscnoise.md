@@ -203,3 +203,5 @@ The total is 10.6 dB above Leeson's tank term with F = 1. The coil's own share i
 - In the schematic run at typical, one of the 32 kicks kept drifting by 57% of its phase shift over the six crossings before the next kick, while the others drifted by under 5%. Its twin took other time steps there. A kick that drifts by 5% or more of the largest shift is now left out of the fit and counted (`kicks_used`), and the estimate fails if a quarter of the kicks or more are left out.
 - The first test of the white-noise equation assumed that a kick into one node of an ideal differential tank gives a Gamma that peaks at 1. It peaks at 0.5, because the kick moves the differential voltage by Δq/C against a differential amplitude of twice the node's swing. The test was corrected. The code had it right, since it measures the shift per coulomb directly.
 - The extracted-bank run takes about 17 minutes a corner with 2 processes at a load average near 10, over the 10 minutes planned. The linearity run now repeats only the first four kicks and runs beside the held points, which cuts it to about a fifth.
+- The model bench must fit 10 minutes a corner, so the kicked runs now take 20 kicks at 100 steps a cycle (46 ns at a 2 ps step, against 70 ns at 1 ps), every run that needs nothing from another starts at once, and the held points run as four decks of four. On the extracted bank at typical this moved Gamma_rms from 0.6094 to 0.6057, L(1 MHz) from −113.45 to −113.53 dBc/Hz and the model's random-jitter estimate from 0.48985 to 0.48975 ps (model note, section Oscillator noise at 20 kicks).
+- Reading the held points took longer than running them: about 3.5 minutes for 64 noise plots on the extracted bank. `device_densities` compared every contribution name with every other, about 6000 names a plot. It now looks up each cut of a name in a set, which gives the same densities in 0.016 s a plot instead of 3.3 s.
