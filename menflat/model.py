@@ -442,7 +442,7 @@ def decibels(gain):
 def thread_count():
     """Threads for the bench's runs: MENFLAT_WORKERS if set, else one for each core slot."""
     value = os.environ.get("MENFLAT_WORKERS")
-    if value is None:
+    if not value:
         return slots.count()
     if not value.isdigit() or int(value) < 1:
         raise ModelError(f"MENFLAT_WORKERS must be a whole number of 1 or more, not {value!r}")
