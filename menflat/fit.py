@@ -1,7 +1,6 @@
 """Block runs and fits for the model"""
 
 import re
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
