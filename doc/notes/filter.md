@@ -34,6 +34,12 @@ The values below come from schematic simulation of `lpf_values` (runs `build/run
 
 R1 moves with the `rppd` sheet corners (234, 260 and 286 Ω/sq) and its temperature coefficient, and the capacitors by ±10% with the `cap_cmim` corners. The bias cell sets the pump current through an `rppd` resistor of its own, so the product of pump current and R1 tracks over the resistor corners.
 
+## Planted fault
+
+The fault `filter_c1_unit` (`tests/faults/filter_c1_unit.patch`) leaves C1 at one `cap_cmim` unit (m=1) instead of
+four. On a copy of the project the model bench at typical then fitted C1 at 6.97 pF and gave 4.58 dB of peaking
+against the specification's 2.0 dB (model note, section Fault on a model row).
+
 ## Failures met
 
 The first netlist tied the resistor body to `vss`, which the cell does not have as a port, so the body was a floating local net. It is now tied to `vreg`. C2 was first drawn at 1.2 pF on an estimate of 0.2 pF for the other loads, which the measured pump and bank loads exceeded.

@@ -550,7 +550,22 @@ instead of 28 pF. The loop's zero moves up four times and the phase margin falls
 the specification's 2.0 dB. The fault `filter_c1_unit` in `signoff/menflat.toml` applies the patch to a copy, runs
 `make netlist` and reruns the `peaking` row at every corner.
 
-FAULTRUN
+The patch was applied to a copy of the tree at commit 151935d, and `make netlist` and
+`MENFLAT_WORKERS=3 signoff sim signoff/menflat.toml model --corner typical` were run there (run folder
+`build/signoff/fault/spec/model/typical` of the copy, bank extracted, other cells from their schematics, model
+figures). The filter fit read R 8608 Ω, C1 6.971 pF and C2 1.606 pF, and the row failed:
+
+| Figure | Specification | With the fault | Without it (section Tank table) |
+|---|---|---|---|
+| `model.peaking_db` | ≤ 2.0 | 4.579 (band 0), row missed | 1.300 |
+| `model.bw_min_mhz`, `model.bw_max_mhz` | 3.5 to 6.5 | 5.895, 6.128 | 5.109, 5.381 |
+| `model.dj_ps` | ≤ 3.0 | 1.598 | 1.336 |
+| `model.rj_ps`, estimate | ≤ 1.5 | 0.555 | 0.4898 |
+| `model.cold_start_us`, `model.relock_us` | ≤ 10, ≤ 1.5 | 7.022, 1.093 | 7.137, 0.9646 |
+| `model.codes_changed`, `model.lor_detect_periods` | 0, ≤ 2 | 0, 1.519 | 0, 1.519 |
+
+Every other row of the model is still met with the fault, so only the peaking row catches it. The bench took
+8.79 minutes of wall time and 21.78 CPU-minutes of simulators. Slow and fast were not run with the fault.
 
 ## Design review findings
 
