@@ -676,3 +676,35 @@ def test_tank_schedule_waits_longer_after_a_band_change_or_a_large_step():
                                   fit.TANK_STEP_SETTLE])
     assert all(stop - start == pytest.approx(fit.TANK_WINDOW) for _, _, start, stop in rows)
     assert fit.TANK_SETTLE < fit.TANK_STEP_SETTLE < fit.TANK_BAND_SETTLE
+
+
+def test_a_failed_or_missing_run_side_by_side_fails_or_is_named(capsys):
+    print("a failed noise or model run fails the bench at its end; a missing oscillator or runner is named")
+    from concurrent.futures import Future
+    from menflat import budget
+
+    def raising(error):
+        def finish():
+            raise error
+        return finish
+
+    failures = []
+    model.print_random_jitter(raising(RuntimeError("isf_twin: ngspice failed")), failures)
+    model.print_random_jitter(raising(budget.MissingOscillator("no isf")), failures)
+    assert failures == ["random jitter not estimated: isf_twin: ngspice failed"]
+    assert "rj_ps not printed: no isf" in capsys.readouterr().out
+
+    for error, counted in ((model.ModelError("no relock_us"), 1), (RuntimeError("vvp exited with 1"), 1),
+                           (model.MissingRunner("no logic"), 0)):
+        pending, failures = Future(), []
+        pending.set_exception(error)
+        model.print_time_figures(pending, failures)
+        assert len(failures) == counted
+    assert "time-domain figures not printed: no logic" in capsys.readouterr().out
+
+    pending = Future()
+    pending.set_result({"cold_start_us": 7.1, "relock_us": 1.2, "relock_phase": 0.5, "codes_changed": 0,
+                        "lor_detect_periods": 1.5})
+    model.print_time_figures(pending, failures)
+    out = capsys.readouterr().out
+    assert "cold_start_us = 7.1" in out and "relock_us = 1.2" in out and "relock_phase =" not in out

@@ -48,7 +48,8 @@ simulators at once than that number. A run starts as soon as what it needs is in
 
 The random-jitter estimate is added up once the divider fit and pushing are in. The longest chain is the tank table
 (about 5 minutes), then the oscillator's period run, its kicked runs and its held points (about 3 minutes on free
-slots). The figure lines are printed in the same order as before.
+slots). The bench prints the same lines as before, and the progress lines of runs that go side by side may come in
+another order.
 
 A fault reruns this bench at every corner, so it must fit 10 minutes a corner. The table below compares the bench
 before the changes of this section with the bench after them, both at typical on the extracted bank with
@@ -75,30 +76,31 @@ and the frequency with it through the varactors, takes 1 to 2 ns to settle after
 the model comes from a cubic spline through the eight points of each code. The run is 196 ns long at a 4 ps step,
 against 16 decks of 39 ns before.
 
-The lock points lie between 0.48 and 0.81 V over temperature and process (section Trim and temperature runs), and at
-0.60 V at the sign-off corners, so the points are 0.1 V apart from 0.3 to 0.8 V. Taking the 13-tune table of the
+The lock points lie between 0.48 and 0.81 V over temperature and process (section Trim and temperature runs), and
+between 0.57 and 0.66 V at the sign-off corners (section Phase step at the trimmed gain), so the points are 0.1 V
+apart from 0.3 to 0.8 V. Taking the 13-tune table of the
 before run at these eight tunes and spreading it again moves Kvco by at most 0.44% from 0.45 to 0.75 V, and the table
 by at most 3.1 MHz, at its ends.
 
 The runs before and after, at typical, give the same fits except the tank table, so the differences below come from
 the table alone. Model figures, bank extracted, other cells from their schematics:
 
-| Figure | Limit | Before | After | Margin left after |
-|---|---|---|---|---|
-| Largest table difference, 0.4 to 0.8 V; anywhere (MHz) | | | 0.55; 2.54 | |
-| Kvco change over the 16 bands at 0.6 V; from 0.45 to 0.7 V; at 0.75 V | | | −1.6 to +1.3%; −2.6 to +2.6%; −0.1 to +4.0% | |
-| Calibrated band, lock tune at 155.52 MHz | | 9 (count 511), 0.602 V | 9 (count 511), 0.604 V | |
-| Calibrated band, lock tune at 156.25 MHz | | 8 (count 512), 0.600 V | 8 (count 511), 0.600 V | |
-| `model.bw_min_mhz` | ≥ 3.5 | 5.078 (band 0) | 5.109 (band 0) | 46% |
-| `model.bw_max_mhz` | ≤ 6.5 | 5.387 (band 15) | 5.381 (band 11) | 21% |
-| `model.peaking_db` | ≤ 2.0 | 1.305 | 1.300 | 0.70 dB |
-| `model.cold_start_us` | ≤ 10 | 7.137 | 7.137 | 2.86 µs |
-| `model.relock_us` | ≤ 1.5 | 0.9646 (phase 15/16) | 0.9646 (phase 15/16) | 0.54 µs |
-| Phase step at 80, 100, 120 cycles, worst (%) | | 5.08, 2.57, 1.32 | 5.09, 2.59, 1.34 | |
+| Figure | Limit | Before | After | Change | Margin after |
+|---|---|---|---|---|---|
+| Largest table difference, 0.4 to 0.8 V; anywhere (MHz) | | | | 0.55; 2.54 | |
+| Kvco over the 16 bands at 0.6 V; from 0.45 to 0.7 V; at 0.75 V | | | | −1.6 to +1.3%; −2.6 to +2.6%; −0.1 to +4.0% | |
+| Calibrated band, lock tune at 155.52 MHz | | 9 (count 511), 0.602 V | 9 (count 511), 0.604 V | +0.002 V | |
+| Calibrated band, lock tune at 156.25 MHz | | 8 (count 512), 0.600 V | 8 (count 511), 0.600 V | | |
+| `model.bw_min_mhz` | ≥ 3.5 | 5.078 (band 0) | 5.109 (band 0) | +0.031 | 1.609 |
+| `model.bw_max_mhz` | ≤ 6.5 | 5.387 (band 15) | 5.381 (band 11) | −0.006 | 1.119 |
+| `model.peaking_db` | ≤ 2.0 | 1.305 | 1.300 | −0.005 | 0.700 |
+| `model.cold_start_us` | ≤ 10 | 7.137 | 7.137 | 0 | 2.863 |
+| `model.relock_us` | ≤ 1.5 | 0.9646 (phase 15/16) | 0.9646 (phase 15/16) | 0 | 0.535 |
+| Phase step at 80, 100, 120 cycles, worst (%) | | 5.08, 2.57, 1.32 | 5.09, 2.59, 1.34 | +0.01, +0.02, +0.02 | |
 
-The largest change of any figure is 0.6% of bandwidth, against a margin of 21% or more, and the time-domain figures do
-not move to the digits printed. The count of band 8 at 156.25 MHz is 512 before and 511 after, because its frequency
-at 0.6 V sits within 0.1 MHz of a count boundary (4.99999 GHz against 5.00000 GHz). Both are above the 510 at which
+The largest change, 0.031 MHz of bandwidth, is 2% of the smallest bandwidth margin, and the time-domain figures do not
+move to the digits printed. The count of band 8 at 156.25 MHz is 512 before and 511 after, because its frequency at
+0.6 V sits at the count boundary of 5.0 GHz (5.00003 GHz before, 4.99994 GHz after). Both are above the 510 at which
 the search keeps a bit, so the band and the lock point do not change.
 
 ## Oscillator noise at 20 kicks
