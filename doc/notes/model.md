@@ -59,12 +59,19 @@ before the changes of this section with the bench after them, both at typical on
 |---|---|---|
 | Before (commit b7ad7b4): 16 tank decks of 13 tunes, ISF of 32 kicks at 200 steps a cycle, runs one after another | 38.43 | 40.52 |
 | After (commit 6ab7160), threads per stage not yet capped, up to about 9 simulators at once | 11.48 | 21.65 |
-| After (commit COMMIT), at most 3 simulators at once | WALL | CPU |
+| After (commit 9233665), at most 3 simulators at once | 10.31 | 23.49 |
 
 The command was `signoff sim signoff/menflat.toml model --corner typical` from the root of each tree, with run
-folders `build/signoff/NAME/spec/model/typical` (`--out build/signoff/NAME`). The before run was made in a copy of the
-tree at commit b7ad7b4 while the after runs and the checks below were being made, so it waited longer for slots than
-it would on its own. The clean-clone CI run of commit 46da861 took 86 to 88 minutes a corner on the same bench.
+folders `build/signoff/NAME/spec/model/typical` (`--out build/signoff/NAME`, NAME being `base`, `after` and `final`).
+The before run was made in a copy of the tree at commit b7ad7b4 while the after runs and the checks below were being
+made, so it waited longer for slots than it would on its own. The two after runs printed the same figures. The
+clean-clone CI run of commit 46da861 took 86 to 88 minutes a corner on the same bench.
+
+In the last run the tank table ended 4.7 minutes after the start, the oscillator's period run waited about a minute
+for one of the bench's three simulators, and its kicked runs and held points ended 9.7 minutes after the start. The
+20 Icarus runs took 4.3 minutes beside them. Under CI the bench takes up to 8 simulators at once, as the slots allow,
+so the oscillator's runs need not wait behind the loop-side noise decks and the Icarus runs. The Icarus runs take
+about 20 s each with the present oscillator model, which steps every 10 ps.
 
 ## Tank table
 
@@ -582,4 +589,4 @@ Every other row of the model is still met with the fault, so only the peaking ro
 | R22, S3 | `make trim` | one code per process holds 3.5 to 6.5 MHz at −40, 27 and 125 °C |
 | S2 | `make trim`, band hold table | every band keeps lock at the other temperature end |
 | R26 | `model.dj_ps` at slow | not printed at slow, as for R1 |
-| R28, R38 | bench wall and CPU times printed by `menflat/timing.py` | the model bench at typical took 11.48 minutes with 21.65 CPU-minutes of simulators, against 38.43 and 40.52 before (section Run order and time); slow and fast not rerun |
+| R28, R38 | bench wall and CPU times printed by `menflat/timing.py` | the model bench at typical took 10.31 minutes with 23.49 CPU-minutes of simulators and at most 3 simulators at once, against 38.43 and 40.52 before (section Run order and time) |
