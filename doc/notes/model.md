@@ -70,8 +70,8 @@ clean-clone CI run of commit 46da861 took 86 to 88 minutes a corner on the same 
 In the last run the tank table ended 4.7 minutes after the start, the oscillator's period run waited about a minute
 for one of the bench's three simulators, and its kicked runs and held points ended 9.7 minutes after the start. The
 20 Icarus runs took 4.3 minutes beside them. Under CI the bench takes up to 8 simulators at once, as the slots allow,
-so the oscillator's runs need not wait behind the loop-side noise decks and the Icarus runs. The Icarus runs take
-about 20 s each with the present oscillator model, which steps every 10 ps.
+so the oscillator's runs need not wait behind the loop-side noise decks and the Icarus runs. Most Icarus runs took
+12 to 36 s from compile to end, waits included, with the present oscillator model, which steps every 10 ps.
 
 ## Tank table
 
