@@ -464,7 +464,7 @@ settle after a band change or a large tune step. The run now waits 2 ns after a 
 step over 0.15 V.
 
 The second table run stepped even codes up and odd codes down, so each band change came at a fixed tune. The odd
-codes then read Kvco at 0.6 V about 2.5% under the 13-tune decks (band 1 gave 209.1 against 214.9 MHz/V), which set
+codes then read Kvco at 0.6 V about 2.5% under the 13-tune decks (band 1 gave 209.1 against 215.5 MHz/V), which set
 `model.bw_min_mhz` at 4.97 MHz on band 1. After the 0.4 V fall from 1.2 to 0.8 V the frequency comes back from below
 for about 2 ns, so the 0.8 and 0.7 V points still read low. Every code is now taken from 0 V up, as in the decks, and
 the bands agree with the decks within 1.1 MHz at every measured point.
