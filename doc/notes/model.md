@@ -81,7 +81,8 @@ read over a window of 0.7 ns (3 to 4 cycles). The oscillator starts 4 ns before 
 run waits 0.5 ns after a 0.1 V step, 1 ns after a larger tune step and 2 ns after a band change, because the swing,
 and the frequency with it through the varactors, takes 1 to 2 ns to settle after a large change. The 0.1 V table of
 the model comes from a cubic spline through the eight points of each code. The run is 196 ns long at a 4 ps step,
-against 16 decks of 39 ns before.
+against 16 decks of 39 ns before. The band search run (`tank_codes_at`) and the one-band sweep (`tank_code`) that
+`make trim` and `make budget` use take the same start, settling and window, and neither target was rerun with them.
 
 The lock points lie between 0.48 and 0.81 V over temperature and process (section Trim and temperature runs), and
 between 0.57 and 0.66 V at the sign-off corners (section Phase step at the trimmed gain), so the points are 0.1 V
