@@ -60,6 +60,8 @@ before the changes of this section with the bench after them, both at typical on
 | Before (commit b7ad7b4): 16 tank decks of 13 tunes, ISF of 32 kicks at 200 steps a cycle, runs one after another | 38.43 | 40.52 |
 | After (commit 6ab7160), threads per stage not yet capped, up to about 9 simulators at once | 11.48 | 21.65 |
 | After (commit 9233665), at most 3 simulators at once | 10.31 | 23.49 |
+| After (commit f5ff958, the same bench), slow, at most 3 simulators at once | 9.48 | 23.17 |
+| After (commit f5ff958, the same bench), fast, at most 3 simulators at once | 9.09 | 22.57 |
 
 The command was `signoff sim signoff/menflat.toml model --corner typical` from the root of each tree, with run
 folders `build/signoff/NAME/spec/model/typical` (`--out build/signoff/NAME`, NAME being `base`, `after` and `final`).
@@ -110,6 +112,30 @@ The largest change, 0.031 MHz of bandwidth, is 2% of the smallest bandwidth marg
 move to the digits printed. The count of band 8 at 156.25 MHz is 512 before and 511 after, because its frequency at
 0.6 V sits at the count boundary of 5.0 GHz (5.00003 GHz before, 4.99994 GHz after). Both are above the 510 at which
 the search keeps a bit, so the band and the lock point do not change.
+
+At slow the same check was made on the after run's fit (run folder `build/signoff/final-slow/spec/model/slow`),
+with its tank table replaced by one from the 16 decks of 13 tunes of commit b7ad7b4, run by hand on the same netlists
+and models. The decks' table differs from the one-run table by at most 1.0 MHz at the eight measured tunes and by up
+to 5.6 MHz at 1.1 V, where the slow bands turn over and the spline from 0.8 to 1.2 V does not follow them. Model
+figures, bank extracted:
+
+| Figure | Limit | 13-tune decks | One run | Margin left |
+|---|---|---|---|---|
+| Calibrated band, lock tune at 155.52; 156.25 MHz | | 11 (512), 0.567 V; 11 (510), 0.660 V | 11 (512), 0.569 V; 11 (510), 0.662 V | |
+| `model.bw_min_mhz` | ≥ 3.5 | 5.455 | 5.527 | 2.03 |
+| `model.bw_max_mhz` | ≤ 6.5 | 5.918 | 5.838 | 0.66 |
+| `model.peaking_db` | ≤ 2.0 | 1.085 | 1.077 | 0.92 |
+| `model.cold_start_us` | ≤ 10 | 7.253 | 7.137 | 2.86 |
+| `model.relock_us` (worst return phase) | ≤ 1.5 | 0.9646 (15/16) | 1.080 (10/16) | 0.42 |
+| `model.codes_changed`, `model.lor_detect_periods` | 0, ≤ 2 | 0, 1.517 | 0, 1.524 | |
+| Phase step at 80, 100, 120 cycles, worst (%) | | 5.12, 3.14, 1.94 | 4.93, 3.02, 1.86 | |
+
+The cold start and the relock each move by 0.116 µs, one step of the way lock is qualified, in opposite directions.
+The spline alone does not move them: the decks' table taken at the eight tunes and spread again gives 7.253 and
+0.9646 µs, as the decks do. The step comes from the measured values, which differ by up to 1 MHz from the decks'.
+Every move is under a quarter of the margin that is left. Note that the 156.25 MHz count at slow is 510 with both
+tables, the lowest count at which the search keeps a bit, so a change of about 0.1 MHz there can move the calibrated
+band by one.
 
 ## Oscillator noise at 20 kicks
 
@@ -590,4 +616,4 @@ Every other row of the model is still met with the fault, so only the peaking ro
 | R22, S3 | `make trim` | one code per process holds 3.5 to 6.5 MHz at −40, 27 and 125 °C |
 | S2 | `make trim`, band hold table | every band keeps lock at the other temperature end |
 | R26 | `model.dj_ps` at slow | not printed at slow, as for R1 |
-| R28, R38 | bench wall and CPU times printed by `menflat/timing.py` | the model bench at typical took 10.31 minutes with 23.49 CPU-minutes of simulators and at most 3 simulators at once, against 38.43 and 40.52 before (section Run order and time) |
+| R28, R38 | bench wall and CPU times printed by `menflat/timing.py` | with at most 3 simulators at once the model bench took 10.31, 9.48 and 9.09 minutes at typical, slow and fast, with 22.6 to 23.5 CPU-minutes of simulators, against 38.43 and 40.52 at typical before (section Run order and time) |
