@@ -134,8 +134,8 @@ The cold start and the relock each move by 0.116 µs, one step of the way lock i
 The spline alone does not move them: the decks' table taken at the eight tunes and spread again gives 7.253 and
 0.9646 µs, as the decks do. The step comes from the measured values, which differ by up to 1 MHz from the decks'.
 Every move is under a quarter of the margin that is left. Note that the 156.25 MHz count at slow is 510 with both
-tables, the lowest count at which the search keeps a bit, so a change of about 0.1 MHz there can move the calibrated
-band by one.
+tables, the lowest count at which the search keeps a bit. Band 11 sits 3.8 MHz above that point at 0.6 V, so a table
+error of that size would move the calibrated band by one.
 
 ## Oscillator noise at 20 kicks
 
