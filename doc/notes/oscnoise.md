@@ -10,17 +10,17 @@ You run it by hand with `MENFLAT_CORNER=typical python3 -m menflat.isf --code 11
 
 ### ISF
 
-The deck is the oscillator as in the model's tank fit: both regulators, the bias cell, the band code and tune through 100 Ω, the coil, the bank and the first divider with its buffer, with rshunt at 1 GΩ. A short run (8 ns) gives the period and the swing. Two transients then run side by side with trap at 200 steps a cycle. One receives 32 charge kicks into outp, and its twin has the same current source with zero charge, so both runs see the same breakpoints. Each kick is a trapezoid (1 ps ramps, 1 ps flat) of 0.4% of qmax. The kicks are about ten cycles apart and step the phase by 13/32 of a cycle each time, so 32 kicks cover the cycle at even spacing.
+The deck is the oscillator as in the model's tank fit: both regulators, the bias cell, the band code and tune through 100 Ω, the coil, the bank and the first divider with its buffer, with rshunt at 1 GΩ. A short run (8 ns) gives the period and the swing. Two transients then run side by side with trap at 100 steps a cycle. One receives 20 charge kicks into outp, and its twin has the same current source with zero charge, so both runs see the same breakpoints. Each kick is a trapezoid (1 ps ramps, 1 ps flat) of 0.4% of qmax. The kicks are about ten cycles apart and step the phase by 13/20 of a cycle each time, so 20 kicks cover the cycle at even spacing.
 
 qmax is the charge swing of one tank node, C·V, with C = 2/(ω0²·1 nH) (each node's share of the differential capacitance that resonates with the 1 nH coil) and V the single-ended peak swing. A charge into one node moves the differential voltage by only half of what qmax implies, so the ISF of one node of an ideal sinusoidal differential tank peaks at 0.5 with an rms of 0.35. The value of qmax cancels in the noise, which depends only on the shift per coulomb.
 
-Each kick's phase shift is read from the zero crossings (rising and falling) of outp − outn in the kicked run against the twin. The delay is averaged over the last six crossings before the kick and the last six before the next kick. Gamma is 2π times the shift in cycles, times qmax over the kick's charge. A Fourier series up to the sixth harmonic is fitted to the 32 values, which gives Gamma_rms and Gamma_dc. A third run repeats the first four kicks at twice the charge, and the largest change of Gamma, over the largest Gamma, is reported as the linearity. The drift of the phase over the last six crossings before each next kick, over the largest shift, is reported as the settling.
+Each kick's phase shift is read from the zero crossings (rising and falling) of outp − outn in the kicked run against the twin. The delay is averaged over the last six crossings before the kick and the last six before the next kick. Gamma is 2π times the shift in cycles, times qmax over the kick's charge. A Fourier series up to the sixth harmonic is fitted to the 20 values, which gives Gamma_rms and Gamma_dc. A third run repeats the first four kicks at twice the charge, and the largest change of Gamma, over the largest Gamma, is reported as the linearity. The drift of the phase over the last six crossings before each next kick, over the largest shift, is reported as the settling.
 
 By the symmetry of the circuit the ISF of outn is that of outp half a cycle later, h_n(x) = h_p(x + π), where h = Gamma/qmax.
 
 ### Device noise
 
-The tank nodes are held by voltage sources at 16 points of one cycle of the twin run, and `.noise` (without KLU) gives every device's share of the current into the two hold sources. Two H sources form the differential current (i_p − i_n)/2 and the common-mode current (i_p + i_n)/2, and each is analysed at 1 kHz and 10 kHz, for the flicker coefficient K of S(f) = W + K/f, and at the carrier, for the white density. The coil is left out of these held points, because it would short two nodes held at different levels. Its resistance is linear and stationary, so its noise comes from one more deck in which both tank nodes are held at vreg.
+The tank nodes are held by voltage sources at 16 points of one cycle of the twin run, in four decks of four points that run side by side, and `.noise` (without KLU) gives every device's share of the current into the two hold sources. Two H sources form the differential current (i_p − i_n)/2 and the common-mode current (i_p + i_n)/2, and each is analysed at 1 kHz and 10 kHz, for the flicker coefficient K of S(f) = W + K/f, and at the carrier, for the white density. The coil is left out of these held points, because it would short two nodes held at different levels. Its resistance is linear and stationary, so its noise comes from one more deck in which both tank nodes are held at vreg.
 
 The two frequencies for flicker lie below the 54 to 70 kHz corner of the tail mirror's gate filter. The noise of the bias cell, the diode and the filter resistor reaches the tail only below that corner, so the flicker term overstates their share at larger offsets.
 
@@ -203,3 +203,5 @@ The total is 10.6 dB above Leeson's tank term with F = 1. The coil's own share i
 - In the schematic run at typical, one of the 32 kicks kept drifting by 57% of its phase shift over the six crossings before the next kick, while the others drifted by under 5%. Its twin took other time steps there. A kick that drifts by 5% or more of the largest shift is now left out of the fit and counted (`kicks_used`), and the estimate fails if a quarter of the kicks or more are left out.
 - The first test of the white-noise equation assumed that a kick into one node of an ideal differential tank gives a Gamma that peaks at 1. It peaks at 0.5, because the kick moves the differential voltage by Δq/C against a differential amplitude of twice the node's swing. The test was corrected. The code had it right, since it measures the shift per coulomb directly.
 - The extracted-bank run takes about 17 minutes a corner with 2 processes at a load average near 10, over the 10 minutes planned. The linearity run now repeats only the first four kicks and runs beside the held points, which cuts it to about a fifth.
+- The model bench must fit 10 minutes a corner, so the kicked runs now take 20 kicks at 100 steps a cycle (46 ns at a 2 ps step, against 70 ns at 1 ps), every run that needs nothing from another starts at once, and the held points run as four decks of four. On the extracted bank at typical this moved Gamma_rms from 0.6094 to 0.6057, L(1 MHz) from −113.45 to −113.53 dBc/Hz and the model's random-jitter estimate from 0.48985 to 0.48975 ps (model note, section Oscillator noise at 20 kicks).
+- Reading the held points took longer than running them: about 3.5 minutes for 64 noise plots on the extracted bank. `device_densities` compared every contribution name with every other, about 6000 names a plot. It now looks up each cut of a name in a set, which gives the same densities in 0.016 s a plot instead of 3.3 s.
