@@ -8,7 +8,7 @@ CELLS = vco bank cmldiv fabbuf tspc fabdrv pfd cp lpf ldo bias
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 CONFIGS = $(wildcard signoff/*.toml)
 
-.PHONY: all deps netlist bench loop unit test clean review supply-delay ldo-psrr ldo pump-currents crossings logic model trim layout layout-plot datasheet flow budget isf
+.PHONY: all deps netlist bench loop unit test clean review supply-delay ldo-psrr ldo pump-currents crossings logic model trim layout layout-plot datasheet flow budget isf relock
 
 all: netlist
 
@@ -52,6 +52,12 @@ bench: deps netlist
 loop: deps netlist
 	MENFLAT_CORNER=$(CORNER) $(PYTHON) -m menflat.loop --form two-run --transistor-cycles 40 \
 	  --out build/run/loop-$(CORNER) --plot doc/lock_transient.png
+
+# transistor relock after a reference loss, by hand and outside CI
+RELOCK_REFERENCES ?= 156.25e6
+relock: deps netlist
+	MENFLAT_CORNER=$(CORNER) MENFLAT_WORKERS=1 $(PYTHON) -m menflat.relock $(RELOCK_REFERENCES:%=--reference %) \
+	  --out build/run/relock-$(CORNER)
 
 # logic bench: the RTL around the real-number model in Icarus, and the reset test
 logic:

@@ -1,0 +1,218 @@
+"""Divider release after a reference loss"""
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from menflat import loop, measure, spice, tank, timing
+
+LOCKED_CYCLES = 8
+HELD_PERIODS = 3
+RETURNED_CYCLES = 12
+FLAG_PERIODS = 2.5
+HOLD_EDGE = 30e-12
+DIVIDE_TAP = 4
+
+# Logic outputs follow their clock edge by 0.3 ns, about the kit's reset flop at typical (0.25 to 0.36 ns into
+# 1 to 65 fF) with one gate after it.
+LOGIC_DELAY = 0.3e-9
+
+
+class Schedule:
+    """Times of one relock run, from its first reference edge."""
+
+    def __init__(self, first, period, locked=LOCKED_CYCLES, held=HELD_PERIODS, returned=RETURNED_CYCLES):
+        self.period = period
+        self.locked = [first + index * period for index in range(locked)]
+
+        # The detector counts fb2 edges, which fall midway between reference edges, and flags loss at the third
+        # with no reference edge between them, so 2.5 periods after the last edge.
+        self.flag = self.locked[-1] + FLAG_PERIODS * period + LOGIC_DELAY
+        self.returning = [self.flag + (held + index) * period for index in range(returned)]
+        self.release = self.returning[0] + LOGIC_DELAY
+        self.enable = self.returning[1] + LOGIC_DELAY
+        self.stop = self.returning[-1] + period / 2
+
+    @property
+    def edges(self):
+        return self.locked + self.returning
+
+
+def pump_source(on, schedule):
+    """The pump's enable: on before the first edge, off at the loss flag, on again after the second returning edge."""
+    points = [(0, "0"), (on, "0"), (on + loop.EDGE, "{vdd}"), (schedule.flag, "{vdd}"),
+              (schedule.flag + loop.EDGE, "0"), (schedule.enable, "0"), (schedule.enable + loop.EDGE, "{vdd}")]
+    return "pwl(" + " ".join(f"{time:.6g} {level}" for time, level in points) + ")"
+
+
+def hold_source(schedule):
+    """The divider hold: the bench's own start release, then high from the loss flag until the returning edge."""
+    start = loop.FIRST_REFERENCE + loop.RELEASE_AFTER
+    points = [(0, "{vdd}"), (start, "{vdd}"), (start + HOLD_EDGE, "0"), (schedule.flag, "0"),
+              (schedule.flag + HOLD_EDGE, "{vdd}"), (schedule.release, "{vdd}"), (schedule.release + HOLD_EDGE, "0")]
+    return "pwl(" + " ".join(f"{time:.6g} {level}" for time, level in points) + ")"
+
+
+def replace_source(deck, name, value):
+    """Give the one source named its own value, keeping its nodes."""
+    pattern = re.compile(rf"^({re.escape(name)}\s+\S+\s+\S+)\s+.*$", re.M | re.I)
+    deck, count = pattern.subn(lambda found: f"{found.group(1)} {value}", deck)
+    if count != 1:
+        raise spice.SimulationError(f"the loop deck has {count} sources named {name}, not one")
+    return deck
+
+
+def relock_deck(code, tune, schedule, on, kick, unequal):
+    # Take the loop bench's deck and replace its pump and hold sources, whose waveforms it fixes at one release.
+    deck = loop.loop_deck("menflat relock after a reference loss", "menflat", code, tune, schedule.edges,
+                          schedule.stop, "relock.txt", kick=kick, unequal=unequal, enable=on)
+    deck = replace_source(deck, "vpump", pump_source(on, schedule))
+    return replace_source(deck, "vholdsource", hold_source(schedule))
+
+
+def split_at_loss(reference, period):
+    """Reference edges before and after the one gap of the run."""
+    reference = np.asarray(reference, float)
+    if len(reference) < 3:
+        raise measure.MeasureError(f"{len(reference)} reference edges, too few for a loss and a return")
+    gaps = np.nonzero(np.diff(reference) > 1.5 * period)[0]
+    if len(gaps) != 1:
+        raise measure.MeasureError(f"{len(gaps)} gaps in the reference, not one")
+    cut = gaps[0] + 1
+    if cut < 1 or len(reference) - cut < 2:
+        raise measure.MeasureError("the reference needs an edge before the loss and two after it")
+    return reference[:cut], reference[cut:]
+
+
+def release_figures(returning, feedback, period):
+    """Delay from the releasing edge to the first fb edge, and the phase errors after the release.
+
+    The first fb edge after the release answers the second returning edge, so each later fb edge is paired by order
+    with the next returning edge. A positive error is fb late."""
+    returning, feedback = np.asarray(returning, float), np.asarray(feedback, float)
+    after = feedback[feedback > returning[0]]
+    if not len(after):
+        raise measure.MeasureError(f"no fb edge after the releasing reference edge at {returning[0]:.4g} s")
+    times, errors = measure.paired_errors(returning[1:], after, returning[0])
+    following = errors[1:]
+    if not len(following):
+        raise measure.MeasureError("no paired edge after the first one")
+    worst = following[np.argmax(np.abs(following))]
+    return {
+        "release_delay_ns": (after[0] - returning[0]) * 1e9,
+        "initial_error_ps": errors[0] * 1e12,
+        "worst_following_ps": worst * 1e12,
+        "final_error_ps": errors[-1] * 1e12,
+        "limit_ps": period / (loop.DIVIDE / DIVIDE_TAP) * 1e12,
+    }, (times, errors)
+
+
+def locked_error(locked, feedback, start, period):
+    """Phase error at the last edge before the loss, every locked edge paired with its fb edge."""
+    feedback = np.asarray(feedback, float)
+    feedback = feedback[feedback < locked[-1] + period / 2]
+    times, errors = measure.paired_errors(locked, feedback, start)
+    return errors[-1], (times, errors)
+
+
+def figures(data, volts, schedule):
+    reference, feedback = loop.edges(data, volts)
+    if len(reference) != len(schedule.edges):
+        raise measure.MeasureError(f"{len(reference)} reference edges, not {len(schedule.edges)}")
+    locked, returning = split_at_loss(reference, schedule.period)
+    before, locked_errors = locked_error(locked, feedback, loop.FIRST_REFERENCE + loop.RELEASE_AFTER, schedule.period)
+    values, errors = release_figures(returning, feedback, schedule.period)
+    values["locked_error_ps"] = before * 1e12
+    return values, locked_errors, errors
+
+
+def run_reference(folder, found, volts, minutes):
+    """Start run, then the relock run, at the reference set in loop."""
+    code, tune, _, vreg = loop.preset_from(found, loop.TARGET_HZ)
+
+    # Find the first fb edge after the start release
+    print(f"start run: pump off, no reference, band {code}, tune {tune:.4f} V", flush=True)
+    (first_feedback, start_vreg), start_minutes = loop.timed("start run",
+                                                             lambda: loop.start_run(folder, code, tune, vreg))
+
+    # Place the first reference edge on it and enable the pump just before
+    first = first_feedback - loop.EDGE / 2
+    schedule = Schedule(first, loop.PERIOD)
+    on = first - loop.ENABLE_BEFORE
+    print(f"relock run: every leaf on transistors, {LOCKED_CYCLES} locked cycles, loss flag at "
+          f"{schedule.flag * 1e9:.2f} ns, held {HELD_PERIODS} periods, release at {schedule.release * 1e9:.2f} ns, "
+          f"pump on at {schedule.enable * 1e9:.2f} ns, {RETURNED_CYCLES} returning edges", flush=True)
+
+    def make(unequal):
+        return relock_deck(code, tune, schedule, on, None if unequal else vreg, unequal)
+
+    _, relock_minutes = loop.timed("relock run", lambda: loop.run_top(make, folder, "relock", minutes))
+
+    # Measure
+    data = measure.read_table(folder / "relock.txt", loop.VECTORS, until=schedule.stop)
+    values, locked_errors, errors = figures(data, volts, schedule)
+    loop.write_errors(folder / "locked_errors.txt", *locked_errors, "locked cycles before the loss")
+    loop.write_errors(folder / "relock_errors.txt", *errors, "paired errors after the divider release")
+    loop.write_conditions(folder / "relock_conditions.json",
+                          loop.conditions(code, tune, errors[1][0], run="relock", locked_cycles=LOCKED_CYCLES,
+                                          held_periods=HELD_PERIODS, returned_cycles=RETURNED_CYCLES,
+                                          logic_delay_ps=LOGIC_DELAY * 1e12, start_vreg_v=round(start_vreg, 5),
+                                          netlists=spice.netlist_source()))
+    print("errors after the release (ps): " + ", ".join(f"{error * 1e12:.0f}" for error in errors[1]))
+    for name, value in values.items():
+        print(f"{name} = {value:.4g}")
+    print(f"start_wall_minutes = {start_minutes:.2f}")
+    print(f"relock_wall_minutes = {relock_minutes:.2f}", flush=True)
+    return values
+
+
+def main():
+    timing.report("relock")
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--reference", type=float, action="append",
+                        help="reference in Hz, repeat for more; 156.25 MHz by default")
+    parser.add_argument("--minutes", type=float, default=90, help="time limit of the relock run")
+    parser.add_argument("--out", help="run folder")
+    arguments = parser.parse_args()
+    references = arguments.reference or [loop.REFERENCE_HZ]
+    corner = spice.corner()["name"]
+    folder = Path(arguments.out or spice.ROOT / "build" / "run" / f"relock-{corner}").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    volts = float(spice.corner()["vdd"])
+    workers = int(os.environ.get("MENFLAT_WORKERS", "1"))
+    print(f"relock at {corner}, {' and '.join(f'{hz / 1e6:.2f}' for hz in references)} MHz, "
+          f"{spice.netlist_source()}, in {folder}", flush=True)
+
+    failures = []
+    try:
+        # Sweep the tank once for the presets of every reference
+        print("measuring the tank for the presets", flush=True)
+        found = tank.sweep(range(16), loop.PRESET_TUNES, folder=folder, workers=workers)
+
+        for hz in references:
+            loop.use_reference(hz)
+            label = f"{hz / 1e6:.2f} MHz"
+            print(f"{label}: reference period {loop.PERIOD * 1e9:.3f} ns", flush=True)
+            try:
+                values = run_reference(folder / f"ref{hz / 1e6:.2f}", found, volts, arguments.minutes)
+            except measure.MeasureError as error:
+                failures.append(f"{label}: {error}")
+                print(f"{label}: {error}", flush=True)
+                continue
+            if abs(values["initial_error_ps"]) >= values["limit_ps"]:
+                failures.append(f"{label}: first error {values['initial_error_ps']:.0f} ps is not under one "
+                                f"divide-by-4 period ({values['limit_ps']:.0f} ps)")
+            print(f"{label}: first fb edge {values['release_delay_ns']:.3f} ns after the releasing edge, "
+                  f"first error {values['initial_error_ps']:.0f} ps against {values['limit_ps']:.0f} ps", flush=True)
+    except (spice.SimulationError, measure.MeasureError) as error:
+        sys.exit(f"relock: {error}")
+    if failures:
+        sys.exit("relock: " + "; ".join(failures))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,124 @@
+"""Relock measurement against synthetic edges"""
+
+import numpy as np
+import pytest
+
+from menflat import measure, relock, spice
+
+PERIOD = 1 / 156.25e6
+
+
+def returning_edges(first=100e-9, count=12):
+    return first + PERIOD * np.arange(count)
+
+
+def feedback_after(returning, errors):
+    """fb edges answering the returning edges from the second on, with one fb edge raised by the hold before."""
+    held = returning[0] - 19e-9
+    return np.concatenate([[held], returning[1:len(errors) + 1] + np.asarray(errors)])
+
+
+def test_schedule_holds_three_periods_from_the_flag():
+    schedule = relock.Schedule(17e-9, PERIOD)
+    assert len(schedule.edges) == relock.LOCKED_CYCLES + relock.RETURNED_CYCLES
+    assert schedule.flag - schedule.locked[-1] == pytest.approx(2.5 * PERIOD + relock.LOGIC_DELAY)
+    assert schedule.returning[0] - schedule.flag == pytest.approx(3 * PERIOD)
+    assert schedule.release > schedule.returning[0]
+    assert schedule.returning[1] < schedule.enable < schedule.returning[2]
+
+
+def test_loss_gap_is_found():
+    edges = np.concatenate([10e-9 + PERIOD * np.arange(5), 80e-9 + PERIOD * np.arange(4)])
+    before, after = relock.split_at_loss(edges, PERIOD)
+    assert len(before) == 5 and len(after) == 4
+    assert after[0] == pytest.approx(80e-9)
+
+
+def test_reference_without_a_gap_fails():
+    with pytest.raises(measure.MeasureError, match="0 gaps"):
+        relock.split_at_loss(10e-9 + PERIOD * np.arange(12), PERIOD)
+
+
+def test_reference_with_two_gaps_fails():
+    edges = np.array([0, 1, 5, 6, 10, 11]) * PERIOD
+    with pytest.raises(measure.MeasureError, match="2 gaps"):
+        relock.split_at_loss(edges, PERIOD)
+
+
+def test_late_release_gives_one_period_and_its_error():
+    returning = returning_edges()
+    errors = [450e-12, 300e-12, -120e-12, 80e-12, 40e-12, 20e-12, 10e-12, 5e-12, 0, -3e-12, 2e-12]
+    values, (times, found) = relock.release_figures(returning, feedback_after(returning, errors), PERIOD)
+    print(f"delay {values['release_delay_ns']:.3f} ns, first error {values['initial_error_ps']:.1f} ps")
+    assert values["release_delay_ns"] == pytest.approx((PERIOD + 450e-12) * 1e9, abs=1e-6)
+    assert values["initial_error_ps"] == pytest.approx(450, abs=1e-3)
+    assert values["final_error_ps"] == pytest.approx(2, abs=1e-3)
+    assert values["limit_ps"] == pytest.approx(800, abs=1e-6)
+    assert times[0] == pytest.approx(returning[1])
+    assert len(found) == len(returning) - 1
+
+
+def test_early_feedback_keeps_its_sign():
+    returning = returning_edges()
+    errors = [-250e-12] + [-100e-12] * 10
+    values, _ = relock.release_figures(returning, feedback_after(returning, errors), PERIOD)
+    assert values["release_delay_ns"] == pytest.approx((PERIOD - 250e-12) * 1e9, abs=1e-6)
+    assert values["initial_error_ps"] == pytest.approx(-250, abs=1e-3)
+
+
+@pytest.mark.parametrize("errors, worst", [
+    ([200e-12, 300e-12, -500e-12] + [0.0] * 8, -500),
+    ([200e-12, -500e-12, 300e-12] + [0.0] * 8, -500),
+    ([200e-12, 40e-12, -30e-12] + [0.0] * 8, 40),
+    ([200e-12, -30e-12, 40e-12] + [0.0] * 8, 40),
+])
+def test_worst_following_error_in_either_order(errors, worst):
+    returning = returning_edges()
+    values, _ = relock.release_figures(returning, feedback_after(returning, errors), PERIOD)
+    assert values["worst_following_ps"] == pytest.approx(worst, abs=1e-3)
+
+
+def test_no_feedback_after_release_fails():
+    returning = returning_edges()
+    with pytest.raises(measure.MeasureError, match="no fb edge"):
+        relock.release_figures(returning, [returning[0] - 19e-9], PERIOD)
+
+
+def test_missing_feedback_edge_after_release_fails():
+    returning = returning_edges()
+    with pytest.raises(measure.MeasureError, match="no feedback edge"):
+        relock.release_figures(returning, feedback_after(returning, [100e-12] * 10), PERIOD)
+
+
+def test_feedback_released_from_the_plain_reset_state_fails():
+    # fb rises within a divide-by-4 period of the release and then once every period
+    returning = returning_edges()
+    feedback = np.concatenate([[returning[0] - 19e-9], returning[0] + 0.8e-9 + PERIOD * np.arange(12)])
+    with pytest.raises(measure.MeasureError, match="more than"):
+        relock.release_figures(returning, feedback, PERIOD)
+
+
+def test_locked_error_is_the_last_pair_before_the_loss():
+    locked = 20e-9 + PERIOD * np.arange(8)
+    errors = np.array([0, 5, 9, 12, 14, 15, 17, -18]) * 1e-12
+    extra = [locked[-1] + PERIOD, locked[-1] + 2 * PERIOD]
+    before, (times, found) = relock.locked_error(locked, np.concatenate([locked + errors, extra]), 11e-9, PERIOD)
+    assert before == pytest.approx(-18e-12, abs=1e-18)
+    assert len(found) == 8
+
+
+def test_locked_cycle_without_feedback_fails():
+    locked = 20e-9 + PERIOD * np.arange(8)
+    with pytest.raises(measure.MeasureError):
+        relock.locked_error(locked, np.delete(locked, 4), 11e-9, PERIOD)
+
+
+def test_source_is_replaced_once():
+    deck = "vpump pump 0 pwl(0 0 1n {vdd})\nvpumpx a 0 1\nvholdsource holdsource 0 0\n"
+    changed = relock.replace_source(deck, "vpump", "0")
+    assert "vpump pump 0 0\n" in changed and "vpumpx a 0 1" in changed
+
+
+def test_missing_source_fails():
+    with pytest.raises(spice.SimulationError, match="0 sources"):
+        relock.replace_source("vref ref 0 1\n", "vpump", "0")
