@@ -17,6 +17,10 @@ FLAG_PERIODS = 2.5
 HOLD_EDGE = 30e-12
 DIVIDE_TAP = 4
 
+SWEEP_RELEASES = 8
+SWEEP_SPACING = 14.1e-9
+SWEEP_REASSERT = 9e-9
+
 # Logic outputs follow their clock edge by 0.3 ns, about the kit's reset flop at typical (0.25 to 0.36 ns into
 # 1 to 65 fF) with one gate after it.
 LOGIC_DELAY = 0.3e-9
@@ -64,6 +68,34 @@ def replace_source(deck, name, value):
     if count != 1:
         raise spice.SimulationError(f"the loop deck has {count} sources named {name}, not one")
     return deck
+
+
+def sweep_releases(count=SWEEP_RELEASES, spacing=SWEEP_SPACING):
+    """Release times of the phase sweep, the first at the bench's own start release."""
+    start = loop.FIRST_REFERENCE + loop.RELEASE_AFTER
+    return [start + index * spacing for index in range(count)]
+
+
+def sweep_hold(releases):
+    """Hold released at each time given and asserted again while fb is high, after its first rising edge."""
+    points = [(0, "{vdd}")]
+    for index, release in enumerate(releases):
+        points += [(release, "{vdd}"), (release + HOLD_EDGE, "0")]
+        if index + 1 < len(releases):
+            points += [(release + SWEEP_REASSERT, "0"), (release + SWEEP_REASSERT + HOLD_EDGE, "{vdd}")]
+    return "pwl(" + " ".join(f"{time:.6g} {level}" for time, level in points) + ")"
+
+
+def release_delays(releases, feedback, window):
+    """Time from each release to the first fb edge after it, which must come within the window."""
+    feedback = np.asarray(feedback, float)
+    delays = []
+    for release in releases:
+        after = feedback[(feedback > release) & (feedback < release + window)]
+        if not len(after):
+            raise measure.MeasureError(f"no fb edge within {window * 1e9:.1f} ns of the release at {release:.4g} s")
+        delays.append(after[0] - release)
+    return np.array(delays)
 
 
 def relock_deck(code, tune, schedule, on, kick, unequal):
@@ -119,6 +151,22 @@ def locked_error(locked, feedback, start, period):
     return errors[-1], (times, errors)
 
 
+def run_sweep(folder, code, tune, vreg, minutes):
+    """Pump off and no reference: the hold released at eight phases of the divide-by-4 clock."""
+    releases = sweep_releases()
+    stop = releases[-1] + SWEEP_REASSERT
+
+    def make(unequal):
+        deck = loop.loop_deck("menflat divider release at eight phases", "menflat", code, tune, [], stop, "sweep.txt",
+                              kick=None if unequal else vreg, unequal=unequal, pump=False, quiet=True)
+        return replace_source(deck, "vholdsource", sweep_hold(releases))
+
+    loop.run_top(make, folder, "sweep", minutes)
+    data = measure.read_table(folder / "sweep.txt", loop.VECTORS, until=stop)
+    _, feedback = loop.edges(data, float(spice.corner()["vdd"]))
+    return release_delays(releases, feedback, SWEEP_REASSERT)
+
+
 def figures(data, volts, schedule):
     reference, feedback = loop.edges(data, volts)
     if len(reference) != len(schedule.edges):
@@ -138,6 +186,15 @@ def run_reference(folder, found, volts, minutes):
     print(f"start run: pump off, no reference, band {code}, tune {tune:.4f} V", flush=True)
     (first_feedback, start_vreg), start_minutes = loop.timed("start run",
                                                              lambda: loop.start_run(folder, code, tune, vreg))
+
+    # Release the dividers at eight phases of the divide-by-4 clock
+    print(f"phase sweep: pump off, no reference, hold released {SWEEP_RELEASES} times "
+          f"{SWEEP_SPACING * 1e9:.1f} ns apart", flush=True)
+    delays, sweep_minutes = loop.timed("phase sweep", lambda: run_sweep(folder, code, tune, vreg, minutes))
+    predicted = LOGIC_DELAY + delays - loop.PERIOD
+    print("release to first fb edge (ns): " + ", ".join(f"{delay * 1e9:.3f}" for delay in delays))
+    print(f"first error expected from these, with the release {LOGIC_DELAY * 1e9:.1f} ns after its edge: "
+          f"{predicted.min() * 1e12:.0f} to {predicted.max() * 1e12:.0f} ps", flush=True)
 
     # Place the first reference edge on it and enable the pump just before
     first = first_feedback - loop.EDGE / 2
@@ -163,9 +220,11 @@ def run_reference(folder, found, volts, minutes):
                                           logic_delay_ps=LOGIC_DELAY * 1e12, start_vreg_v=round(start_vreg, 5),
                                           netlists=spice.netlist_source()))
     print("errors after the release (ps): " + ", ".join(f"{error * 1e12:.0f}" for error in errors[1]))
+    values["sweep_delay_min_ns"], values["sweep_delay_max_ns"] = delays.min() * 1e9, delays.max() * 1e9
     for name, value in values.items():
         print(f"{name} = {value:.4g}")
     print(f"start_wall_minutes = {start_minutes:.2f}")
+    print(f"sweep_wall_minutes = {sweep_minutes:.2f}")
     print(f"relock_wall_minutes = {relock_minutes:.2f}", flush=True)
     return values
 

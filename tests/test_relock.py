@@ -122,3 +122,21 @@ def test_source_is_replaced_once():
 def test_missing_source_fails():
     with pytest.raises(spice.SimulationError, match="0 sources"):
         relock.replace_source("vref ref 0 1\n", "vpump", "0")
+
+
+def test_sweep_covers_every_eighth_of_a_divide_by_4_period():
+    releases = np.array(relock.sweep_releases())
+    phases = np.sort(np.round((releases - releases[0]) % 0.8e-9 / 0.1e-9)) % 8
+    assert list(phases) == list(range(8))
+
+
+def test_release_delays_take_the_first_edge_after_each_release():
+    releases = [10e-9, 30e-9]
+    feedback = [5e-9, 17.2e-9, 23.6e-9, 36.9e-9, 43.3e-9]
+    delays = relock.release_delays(releases, feedback, 9e-9)
+    assert delays == pytest.approx([7.2e-9, 6.9e-9], abs=1e-15)
+
+
+def test_release_without_feedback_in_its_window_fails():
+    with pytest.raises(measure.MeasureError, match="no fb edge within 9.0 ns"):
+        relock.release_delays([10e-9, 30e-9], [17.2e-9, 40e-9], 9e-9)
