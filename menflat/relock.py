@@ -18,8 +18,9 @@ HOLD_EDGE = 30e-12
 DIVIDE_TAP = 4
 
 SWEEP_RELEASES = 8
-SWEEP_SPACING = 14.1e-9
-SWEEP_REASSERT = 9e-9
+SWEEP_SPACING = 20.1e-9
+SWEEP_REASSERT = 15e-9
+EXTRA_VECTORS = ["v(xpll.xlpf.mid)", "v(pump)", "v(hold)"]
 
 # Logic outputs follow their clock edge by 0.3 ns, about the kit's reset flop at typical (0.25 to 0.36 ns into
 # 1 to 65 fF) with one gate after it.
@@ -77,7 +78,7 @@ def sweep_releases(count=SWEEP_RELEASES, spacing=SWEEP_SPACING):
 
 
 def sweep_hold(releases):
-    """Hold released at each time given and asserted again while fb is high, after its first rising edge."""
+    """Hold released at each time given and asserted again while fb is high, after its second rising edge."""
     points = [(0, "{vdd}")]
     for index, release in enumerate(releases):
         points += [(release, "{vdd}"), (release + HOLD_EDGE, "0")]
@@ -86,16 +87,36 @@ def sweep_hold(releases):
     return "pwl(" + " ".join(f"{time:.6g} {level}" for time, level in points) + ")"
 
 
-def release_delays(releases, feedback, window):
-    """Time from each release to the first fb edge after it, which must come within the window."""
+def release_edges(releases, feedback, window):
+    """Time from each release to its first fb edge, and the fb period that follows. Both edges must come within
+    the window."""
     feedback = np.asarray(feedback, float)
-    delays = []
+    delays, periods = [], []
     for release in releases:
         after = feedback[(feedback > release) & (feedback < release + window)]
-        if not len(after):
-            raise measure.MeasureError(f"no fb edge within {window * 1e9:.1f} ns of the release at {release:.4g} s")
+        if len(after) < 2:
+            raise measure.MeasureError(f"{len(after)} fb edges within {window * 1e9:.1f} ns of the release at "
+                                       f"{release:.4g} s, not two")
         delays.append(after[0] - release)
-    return np.array(delays)
+        periods.append(after[1] - after[0])
+    return np.array(delays), np.array(periods)
+
+
+def locked_tune(tune, kvco, feedback_period, period):
+    """The tune that brings fb from the period measured to the reference period, at the slope given."""
+    if not kvco:
+        raise measure.MeasureError("no Kvco to correct the start tune with")
+    return tune + (loop.DIVIDE / period - loop.DIVIDE / feedback_period) / kvco
+
+
+def add_vectors(deck, table, names):
+    """Save and write more vectors than the loop bench's deck does."""
+    for command in ("save", f"wrdata {table}"):
+        pattern = re.compile(rf"^({re.escape(command)}\s.*)$", re.M)
+        deck, count = pattern.subn(lambda found: f"{found.group(1)} {' '.join(names)}", deck)
+        if count != 1:
+            raise spice.SimulationError(f"the loop deck has {count} lines '{command}', not one")
+    return deck
 
 
 def relock_deck(code, tune, schedule, on, kick, unequal):
@@ -103,7 +124,8 @@ def relock_deck(code, tune, schedule, on, kick, unequal):
     deck = loop.loop_deck("menflat relock after a reference loss", "menflat", code, tune, schedule.edges,
                           schedule.stop, "relock.txt", kick=kick, unequal=unequal, enable=on)
     deck = replace_source(deck, "vpump", pump_source(on, schedule))
-    return replace_source(deck, "vholdsource", hold_source(schedule))
+    deck = replace_source(deck, "vholdsource", hold_source(schedule))
+    return add_vectors(deck, "relock.txt", EXTRA_VECTORS)
 
 
 def split_at_loss(reference, period):
@@ -164,7 +186,18 @@ def run_sweep(folder, code, tune, vreg, minutes):
     loop.run_top(make, folder, "sweep", minutes)
     data = measure.read_table(folder / "sweep.txt", loop.VECTORS, until=stop)
     _, feedback = loop.edges(data, float(spice.corner()["vdd"]))
-    return release_delays(releases, feedback, SWEEP_REASSERT)
+    return release_edges(releases, feedback, SWEEP_REASSERT)
+
+
+def print_filter(data, schedule):
+    """tune and the filter's inner node around the loss, for the record."""
+    times = {"last locked edge": schedule.locked[-1], "loss flag": schedule.flag, "release": schedule.release,
+             "pump enabled": schedule.enable, "end": schedule.stop}
+    for label, time in times.items():
+        tune = float(np.interp(time, data["time"], data["v(xpll.tune)"]))
+        inner = float(np.interp(time, data["time"], data["v(xpll.xlpf.mid)"]))
+        vreg = float(np.interp(time, data["time"], data["v(xpll.vreg)"]))
+        print(f"{label} at {time * 1e9:.2f} ns: tune {tune:.4f} V, C1 {inner:.4f} V, vreg {vreg:.4f} V", flush=True)
 
 
 def figures(data, volts, schedule):
@@ -179,22 +212,28 @@ def figures(data, volts, schedule):
 
 
 def run_reference(folder, found, volts, minutes):
-    """Start run, then the relock run, at the reference set in loop."""
-    code, tune, _, vreg = loop.preset_from(found, loop.TARGET_HZ)
+    """Phase sweep, start run and relock run, at the reference set in loop."""
+    code, preset_tune, kvco, vreg = loop.preset_from(found, loop.TARGET_HZ)
+
+    # Release the dividers at eight phases of the divide-by-4 clock
+    print(f"phase sweep: pump off, no reference, band {code}, tune {preset_tune:.4f} V, hold released "
+          f"{SWEEP_RELEASES} times {SWEEP_SPACING * 1e9:.1f} ns apart", flush=True)
+    (delays, periods), sweep_minutes = loop.timed("phase sweep",
+                                                  lambda: run_sweep(folder, code, preset_tune, vreg, minutes))
+    predicted = LOGIC_DELAY + delays - loop.PERIOD
+    print("release to first fb edge (ns): " + ", ".join(f"{delay * 1e9:.3f}" for delay in delays))
+    print(f"first error expected from these, with the release {LOGIC_DELAY * 1e9:.1f} ns after its edge: "
+          f"{predicted.min() * 1e12:.0f} to {predicted.max() * 1e12:.0f} ps", flush=True)
+
+    # Correct the preset tune by the free-running fb period of the whole top
+    tune = locked_tune(preset_tune, kvco, float(np.median(periods)), loop.PERIOD)
+    print(f"free-running fb period {np.median(periods) * 1e9:.4f} ns at tune {preset_tune:.4f} V, so the runs start "
+          f"from tune {tune:.4f} V", flush=True)
 
     # Find the first fb edge after the start release
     print(f"start run: pump off, no reference, band {code}, tune {tune:.4f} V", flush=True)
     (first_feedback, start_vreg), start_minutes = loop.timed("start run",
                                                              lambda: loop.start_run(folder, code, tune, vreg))
-
-    # Release the dividers at eight phases of the divide-by-4 clock
-    print(f"phase sweep: pump off, no reference, hold released {SWEEP_RELEASES} times "
-          f"{SWEEP_SPACING * 1e9:.1f} ns apart", flush=True)
-    delays, sweep_minutes = loop.timed("phase sweep", lambda: run_sweep(folder, code, tune, vreg, minutes))
-    predicted = LOGIC_DELAY + delays - loop.PERIOD
-    print("release to first fb edge (ns): " + ", ".join(f"{delay * 1e9:.3f}" for delay in delays))
-    print(f"first error expected from these, with the release {LOGIC_DELAY * 1e9:.1f} ns after its edge: "
-          f"{predicted.min() * 1e12:.0f} to {predicted.max() * 1e12:.0f} ps", flush=True)
 
     # Place the first reference edge on it and enable the pump just before
     first = first_feedback - loop.EDGE / 2
@@ -212,12 +251,14 @@ def run_reference(folder, found, volts, minutes):
     # Measure
     data = measure.read_table(folder / "relock.txt", loop.VECTORS, until=schedule.stop)
     values, locked_errors, errors = figures(data, volts, schedule)
+    print_filter(measure.read_table(folder / "relock.txt", loop.VECTORS + EXTRA_VECTORS), schedule)
     loop.write_errors(folder / "locked_errors.txt", *locked_errors, "locked cycles before the loss")
     loop.write_errors(folder / "relock_errors.txt", *errors, "paired errors after the divider release")
     loop.write_conditions(folder / "relock_conditions.json",
                           loop.conditions(code, tune, errors[1][0], run="relock", locked_cycles=LOCKED_CYCLES,
                                           held_periods=HELD_PERIODS, returned_cycles=RETURNED_CYCLES,
                                           logic_delay_ps=LOGIC_DELAY * 1e12, start_vreg_v=round(start_vreg, 5),
+                                          preset_tune_v=round(preset_tune, 4), start_tune_v=round(tune, 4),
                                           netlists=spice.netlist_source()))
     print("errors after the release (ps): " + ", ".join(f"{error * 1e12:.0f}" for error in errors[1]))
     values["sweep_delay_min_ns"], values["sweep_delay_max_ns"] = delays.min() * 1e9, delays.max() * 1e9

@@ -130,13 +130,38 @@ def test_sweep_covers_every_eighth_of_a_divide_by_4_period():
     assert list(phases) == list(range(8))
 
 
-def test_release_delays_take_the_first_edge_after_each_release():
-    releases = [10e-9, 30e-9]
-    feedback = [5e-9, 17.2e-9, 23.6e-9, 36.9e-9, 43.3e-9]
-    delays = relock.release_delays(releases, feedback, 9e-9)
+def test_release_edges_give_the_first_delay_and_period():
+    releases = [10e-9, 40e-9]
+    feedback = [5e-9, 17.2e-9, 23.6e-9, 30e-9, 46.9e-9, 53.35e-9]
+    delays, periods = relock.release_edges(releases, feedback, 15e-9)
     assert delays == pytest.approx([7.2e-9, 6.9e-9], abs=1e-15)
+    assert periods == pytest.approx([6.4e-9, 6.45e-9], abs=1e-15)
 
 
-def test_release_without_feedback_in_its_window_fails():
-    with pytest.raises(measure.MeasureError, match="no fb edge within 9.0 ns"):
-        relock.release_delays([10e-9, 30e-9], [17.2e-9, 40e-9], 9e-9)
+def test_release_with_one_feedback_edge_in_its_window_fails():
+    with pytest.raises(measure.MeasureError, match="1 fb edges within 15.0 ns"):
+        relock.release_edges([10e-9, 40e-9], [17.2e-9, 23.6e-9, 47e-9, 56e-9], 15e-9)
+
+
+def test_slow_feedback_raises_the_tune_for_positive_kvco():
+    # fb 1% slow at 241 MHz/V needs 5 GHz x 1% / 241 MHz/V more tune
+    tune = relock.locked_tune(0.6, 241e6, PERIOD * 1.01, PERIOD)
+    assert tune == pytest.approx(0.6 + 5e9 * (1 - 1 / 1.01) / 241e6, rel=1e-9)
+    assert relock.locked_tune(0.6, -241e6, PERIOD * 1.01, PERIOD) < 0.6
+
+
+def test_missing_kvco_fails():
+    with pytest.raises(measure.MeasureError):
+        relock.locked_tune(0.6, 0.0, PERIOD, PERIOD)
+
+
+def test_vectors_are_added_to_save_and_table():
+    deck = "save v(a)\nwrdata run.txt v(a)\nwrdata other.txt v(a)\n"
+    changed = relock.add_vectors(deck, "run.txt", ["v(b)", "v(c)"])
+    assert "save v(a) v(b) v(c)\n" in changed
+    assert "wrdata run.txt v(a) v(b) v(c)\n" in changed and "wrdata other.txt v(a)\n" in changed
+
+
+def test_deck_without_its_table_fails():
+    with pytest.raises(spice.SimulationError, match="0 lines"):
+        relock.add_vectors("save v(a)\nwrdata other.txt v(a)\n", "run.txt", ["v(b)"])
