@@ -55,9 +55,10 @@ loop: deps netlist
 
 # transistor relock after a reference loss, by hand and outside CI
 RELOCK_REFERENCES ?= 156.25e6
+RELOCK_SHIFTS ?= 0 0.25 0.5 0.75
 relock: deps netlist
 	MENFLAT_CORNER=$(CORNER) MENFLAT_WORKERS=1 $(PYTHON) -m menflat.relock $(RELOCK_REFERENCES:%=--reference %) \
-	  --out build/run/relock-$(CORNER)
+	  $(RELOCK_SHIFTS:%=--shift %) --out build/run/relock-$(CORNER)
 
 # logic bench: the RTL around the real-number model in Icarus, and the reset test
 logic:

@@ -18,7 +18,6 @@ HOLD_EDGE = 30e-12
 DIVIDE_TAP = 4
 
 SWEEP_RELEASES = 8
-SWEEP_SPACING = 20.1e-9
 SWEEP_REASSERT = 15e-9
 EXTRA_VECTORS = ["v(xpll.xlpf.mid)", "v(pump)", "v(hold)"]
 
@@ -30,14 +29,14 @@ LOGIC_DELAY = 0.3e-9
 class Schedule:
     """Times of one relock run, from its first reference edge."""
 
-    def __init__(self, first, period, locked=LOCKED_CYCLES, held=HELD_PERIODS, returned=RETURNED_CYCLES):
+    def __init__(self, first, period, shift=0.0, locked=LOCKED_CYCLES, held=HELD_PERIODS, returned=RETURNED_CYCLES):
         self.period = period
         self.locked = [first + index * period for index in range(locked)]
 
         # The detector counts fb2 edges, which fall midway between reference edges, and flags loss at the third
         # with no reference edge between them, so 2.5 periods after the last edge.
         self.flag = self.locked[-1] + FLAG_PERIODS * period + LOGIC_DELAY
-        self.returning = [self.flag + (held + index) * period for index in range(returned)]
+        self.returning = [self.flag + shift + (held + index) * period for index in range(returned)]
         self.release = self.returning[0] + LOGIC_DELAY
         self.enable = self.returning[1] + LOGIC_DELAY
         self.stop = self.returning[-1] + period / 2
@@ -71,9 +70,13 @@ def replace_source(deck, name, value):
     return deck
 
 
-def sweep_releases(count=SWEEP_RELEASES, spacing=SWEEP_SPACING):
-    """Release times of the phase sweep, the first at the bench's own start release."""
+def sweep_releases(period, count=SWEEP_RELEASES):
+    """Release times of the phase sweep, the first at the bench's own start release.
+
+    Each release comes 25 and one eighth divide-by-4 periods after the last, so the releases step through the
+    divide-by-4 clock in eighths when the oscillator runs at the reference times 32."""
     start = loop.FIRST_REFERENCE + loop.RELEASE_AFTER
+    spacing = (25 + 1 / 8) * period * DIVIDE_TAP / loop.DIVIDE
     return [start + index * spacing for index in range(count)]
 
 
@@ -173,18 +176,17 @@ def locked_error(locked, feedback, start, period):
     return errors[-1], (times, errors)
 
 
-def run_sweep(folder, code, tune, vreg, minutes):
-    """Pump off and no reference: the hold released at eight phases of the divide-by-4 clock."""
-    releases = sweep_releases()
+def run_releases(folder, name, code, tune, vreg, releases, minutes):
+    """Pump off and no reference: the hold released at each time given."""
     stop = releases[-1] + SWEEP_REASSERT
 
     def make(unequal):
-        deck = loop.loop_deck("menflat divider release at eight phases", "menflat", code, tune, [], stop, "sweep.txt",
-                              kick=None if unequal else vreg, unequal=unequal, pump=False, quiet=True)
+        deck = loop.loop_deck(f"menflat divider release, {len(releases)} times", "menflat", code, tune, [], stop,
+                              f"{name}.txt", kick=None if unequal else vreg, unequal=unequal, pump=False, quiet=True)
         return replace_source(deck, "vholdsource", sweep_hold(releases))
 
-    loop.run_top(make, folder, "sweep", minutes)
-    data = measure.read_table(folder / "sweep.txt", loop.VECTORS, until=stop)
+    loop.run_top(make, folder, name, minutes)
+    data = measure.read_table(folder / f"{name}.txt", loop.VECTORS, until=stop)
     _, feedback = loop.edges(data, float(spice.corner()["vdd"]))
     return release_edges(releases, feedback, SWEEP_REASSERT)
 
@@ -211,37 +213,55 @@ def figures(data, volts, schedule):
     return values, locked_errors, errors
 
 
-def run_reference(folder, found, volts, minutes):
-    """Phase sweep, start run and relock run, at the reference set in loop."""
+def run_reference(folder, found, volts, shifts, minutes):
+    """Period run, phase sweep and relock runs, at the reference set in loop."""
     code, preset_tune, kvco, vreg = loop.preset_from(found, loop.TARGET_HZ)
+    start = loop.FIRST_REFERENCE + loop.RELEASE_AFTER
+    divide4 = loop.PERIOD * DIVIDE_TAP / loop.DIVIDE
+
+    # Time the free-running fb period at the preset tune and correct the tune by it
+    print(f"period run: pump off, no reference, band {code}, tune {preset_tune:.4f} V", flush=True)
+    (_, periods), period_minutes = loop.timed(
+        "period run", lambda: run_releases(folder, "period", code, preset_tune, vreg, [start], minutes))
+    tune = locked_tune(preset_tune, kvco, float(periods[0]), loop.PERIOD)
+    print(f"free-running fb period {periods[0] * 1e9:.4f} ns at tune {preset_tune:.4f} V, so the runs start from "
+          f"tune {tune:.4f} V", flush=True)
 
     # Release the dividers at eight phases of the divide-by-4 clock
-    print(f"phase sweep: pump off, no reference, band {code}, tune {preset_tune:.4f} V, hold released "
-          f"{SWEEP_RELEASES} times {SWEEP_SPACING * 1e9:.1f} ns apart", flush=True)
-    (delays, periods), sweep_minutes = loop.timed("phase sweep",
-                                                  lambda: run_sweep(folder, code, preset_tune, vreg, minutes))
+    releases = sweep_releases(loop.PERIOD)
+    print(f"phase sweep: pump off, no reference, tune {tune:.4f} V, hold released {SWEEP_RELEASES} times "
+          f"{(releases[1] - releases[0]) * 1e9:.3f} ns apart", flush=True)
+    (delays, periods), sweep_minutes = loop.timed(
+        "phase sweep", lambda: run_releases(folder, "sweep", code, tune, vreg, releases, minutes))
     predicted = LOGIC_DELAY + delays - loop.PERIOD
+    print(f"free-running fb period {np.median(periods) * 1e9:.4f} ns at tune {tune:.4f} V")
     print("release to first fb edge (ns): " + ", ".join(f"{delay * 1e9:.3f}" for delay in delays))
     print(f"first error expected from these, with the release {LOGIC_DELAY * 1e9:.1f} ns after its edge: "
           f"{predicted.min() * 1e12:.0f} to {predicted.max() * 1e12:.0f} ps", flush=True)
+    sweep = {"sweep_delay_min_ns": delays.min() * 1e9, "sweep_delay_max_ns": delays.max() * 1e9,
+             "sweep_minutes": sweep_minutes + period_minutes}
 
-    # Correct the preset tune by the free-running fb period of the whole top
-    tune = locked_tune(preset_tune, kvco, float(np.median(periods)), loop.PERIOD)
-    print(f"free-running fb period {np.median(periods) * 1e9:.4f} ns at tune {preset_tune:.4f} V, so the runs start "
-          f"from tune {tune:.4f} V", flush=True)
+    # The sweep's first release is the start release of every run, so its first fb edge starts the reference.
+    first = releases[0] + delays[0] - loop.EDGE / 2
+    results = {}
+    for shift in shifts:
+        try:
+            results[shift] = relock_run(folder / f"shift{shift:g}", code, tune, vreg, first, shift * divide4, volts,
+                                        minutes)
+        except measure.MeasureError as error:
+            print(f"relock run with the return {shift:g} of a divide-by-4 period later: {error}", flush=True)
+            results[shift] = {"error": str(error)}
+    return sweep, predicted, results
 
-    # Find the first fb edge after the start release
-    print(f"start run: pump off, no reference, band {code}, tune {tune:.4f} V", flush=True)
-    (first_feedback, start_vreg), start_minutes = loop.timed("start run",
-                                                             lambda: loop.start_run(folder, code, tune, vreg))
 
-    # Place the first reference edge on it and enable the pump just before
-    first = first_feedback - loop.EDGE / 2
-    schedule = Schedule(first, loop.PERIOD)
+def relock_run(folder, code, tune, vreg, first, shift, volts, minutes):
+    """One relock run, its returning edges moved by the shift given."""
+    schedule = Schedule(first, loop.PERIOD, shift)
     on = first - loop.ENABLE_BEFORE
     print(f"relock run: every leaf on transistors, {LOCKED_CYCLES} locked cycles, loss flag at "
-          f"{schedule.flag * 1e9:.2f} ns, held {HELD_PERIODS} periods, release at {schedule.release * 1e9:.2f} ns, "
-          f"pump on at {schedule.enable * 1e9:.2f} ns, {RETURNED_CYCLES} returning edges", flush=True)
+          f"{schedule.flag * 1e9:.2f} ns, held {HELD_PERIODS} periods and {shift * 1e12:.0f} ps, release at "
+          f"{schedule.release * 1e9:.2f} ns, pump on at {schedule.enable * 1e9:.2f} ns, {RETURNED_CYCLES} returning "
+          f"edges", flush=True)
 
     def make(unequal):
         return relock_deck(code, tune, schedule, on, None if unequal else vreg, unequal)
@@ -257,16 +277,13 @@ def run_reference(folder, found, volts, minutes):
     loop.write_conditions(folder / "relock_conditions.json",
                           loop.conditions(code, tune, errors[1][0], run="relock", locked_cycles=LOCKED_CYCLES,
                                           held_periods=HELD_PERIODS, returned_cycles=RETURNED_CYCLES,
-                                          logic_delay_ps=LOGIC_DELAY * 1e12, start_vreg_v=round(start_vreg, 5),
-                                          preset_tune_v=round(preset_tune, 4), start_tune_v=round(tune, 4),
+                                          logic_delay_ps=LOGIC_DELAY * 1e12, shift_ps=round(shift * 1e12, 1),
                                           netlists=spice.netlist_source()))
     print("errors after the release (ps): " + ", ".join(f"{error * 1e12:.0f}" for error in errors[1]))
-    values["sweep_delay_min_ns"], values["sweep_delay_max_ns"] = delays.min() * 1e9, delays.max() * 1e9
     for name, value in values.items():
         print(f"{name} = {value:.4g}")
-    print(f"start_wall_minutes = {start_minutes:.2f}")
-    print(f"sweep_wall_minutes = {sweep_minutes:.2f}")
     print(f"relock_wall_minutes = {relock_minutes:.2f}", flush=True)
+    values["relock_minutes"] = relock_minutes
     return values
 
 
@@ -275,10 +292,14 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--reference", type=float, action="append",
                         help="reference in Hz, repeat for more; 156.25 MHz by default")
-    parser.add_argument("--minutes", type=float, default=90, help="time limit of the relock run")
+    parser.add_argument("--shift", type=float, action="append",
+                        help="return the reference this share of a divide-by-4 period later, repeat for more; 0 by "
+                             "default")
+    parser.add_argument("--minutes", type=float, default=90, help="time limit of each run")
     parser.add_argument("--out", help="run folder")
     arguments = parser.parse_args()
     references = arguments.reference or [loop.REFERENCE_HZ]
+    arguments.shift = arguments.shift or [0.0]
     corner = spice.corner()["name"]
     folder = Path(arguments.out or spice.ROOT / "build" / "run" / f"relock-{corner}").resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -287,7 +308,7 @@ def main():
     print(f"relock at {corner}, {' and '.join(f'{hz / 1e6:.2f}' for hz in references)} MHz, "
           f"{spice.netlist_source()}, in {folder}", flush=True)
 
-    failures = []
+    failures, rows = [], []
     try:
         # Sweep the tank once for the presets of every reference
         print("measuring the tank for the presets", flush=True)
@@ -296,20 +317,37 @@ def main():
         for hz in references:
             loop.use_reference(hz)
             label = f"{hz / 1e6:.2f} MHz"
+            limit = loop.PERIOD * DIVIDE_TAP / loop.DIVIDE
             print(f"{label}: reference period {loop.PERIOD * 1e9:.3f} ns", flush=True)
             try:
-                values = run_reference(folder / f"ref{hz / 1e6:.2f}", found, volts, arguments.minutes)
+                sweep, predicted, results = run_reference(folder / f"ref{hz / 1e6:.2f}", found, volts,
+                                                          arguments.shift, arguments.minutes)
             except measure.MeasureError as error:
                 failures.append(f"{label}: {error}")
                 print(f"{label}: {error}", flush=True)
                 continue
-            if abs(values["initial_error_ps"]) >= values["limit_ps"]:
-                failures.append(f"{label}: first error {values['initial_error_ps']:.0f} ps is not under one "
-                                f"divide-by-4 period ({values['limit_ps']:.0f} ps)")
-            print(f"{label}: first fb edge {values['release_delay_ns']:.3f} ns after the releasing edge, "
-                  f"first error {values['initial_error_ps']:.0f} ps against {values['limit_ps']:.0f} ps", flush=True)
+
+            # Judge the phase sweep and every relock run against one divide-by-4 period
+            if np.max(np.abs(predicted)) >= limit:
+                failures.append(f"{label}: the phase sweep expects a first error of up to "
+                                f"{np.max(np.abs(predicted)) * 1e12:.0f} ps, not under {limit * 1e12:.0f} ps")
+            for shift, values in results.items():
+                if "error" in values:
+                    failures.append(f"{label}, return {shift:g}: {values['error']}")
+                    continue
+                rows.append((label, shift, values))
+                if abs(values["initial_error_ps"]) >= values["limit_ps"]:
+                    failures.append(f"{label}, return {shift:g}: first error {values['initial_error_ps']:.0f} ps is "
+                                    f"not under one divide-by-4 period ({values['limit_ps']:.0f} ps)")
     except (spice.SimulationError, measure.MeasureError) as error:
         sys.exit(f"relock: {error}")
+
+    # Summarise every relock run
+    print("reference, return shift (divide-by-4 periods), release to first fb (ns), first error, worst after it, "
+          "last error, error before the loss (ps)")
+    for label, shift, values in rows:
+        print(f"{label}, {shift:g}, {values['release_delay_ns']:.3f}, {values['initial_error_ps']:.0f}, "
+              f"{values['worst_following_ps']:.0f}, {values['final_error_ps']:.0f}, {values['locked_error_ps']:.0f}")
     if failures:
         sys.exit("relock: " + "; ".join(failures))
 

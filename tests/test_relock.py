@@ -124,10 +124,20 @@ def test_missing_source_fails():
         relock.replace_source("vref ref 0 1\n", "vpump", "0")
 
 
-def test_sweep_covers_every_eighth_of_a_divide_by_4_period():
-    releases = np.array(relock.sweep_releases())
-    phases = np.sort(np.round((releases - releases[0]) % 0.8e-9 / 0.1e-9)) % 8
-    assert list(phases) == list(range(8))
+@pytest.mark.parametrize("reference", [156.25e6, 155.52e6])
+def test_sweep_covers_every_eighth_of_a_divide_by_4_period(reference):
+    divide4 = 4 / (32 * reference)
+    releases = np.array(relock.sweep_releases(1 / reference))
+    phases = np.round((releases - releases[0]) % divide4 / (divide4 / 8)) % 8
+    assert sorted(phases) == list(range(8))
+    assert np.all(np.diff(releases) > relock.SWEEP_REASSERT + 4e-9)
+
+
+def test_return_shift_moves_only_the_returning_edges():
+    plain, shifted = relock.Schedule(17e-9, PERIOD), relock.Schedule(17e-9, PERIOD, 0.2e-9)
+    assert shifted.locked == plain.locked and shifted.flag == plain.flag
+    assert np.array(shifted.returning) - np.array(plain.returning) == pytest.approx([0.2e-9] * 12)
+    assert shifted.release - plain.release == pytest.approx(0.2e-9)
 
 
 def test_release_edges_give_the_first_delay_and_period():
