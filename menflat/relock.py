@@ -247,14 +247,14 @@ def run_reference(folder, found, volts, shifts, minutes):
     for shift in shifts:
         try:
             results[shift] = relock_run(folder / f"shift{shift:g}", code, tune, vreg, first, shift * divide4, volts,
-                                        minutes)
+                                        minutes, preset_tune)
         except measure.MeasureError as error:
             print(f"relock run with the return {shift:g} of a divide-by-4 period later: {error}", flush=True)
             results[shift] = {"error": str(error)}
     return sweep, predicted, results
 
 
-def relock_run(folder, code, tune, vreg, first, shift, volts, minutes):
+def relock_run(folder, code, tune, vreg, first, shift, volts, minutes, preset_tune):
     """One relock run, its returning edges moved by the shift given."""
     schedule = Schedule(first, loop.PERIOD, shift)
     on = first - loop.ENABLE_BEFORE
@@ -278,6 +278,7 @@ def relock_run(folder, code, tune, vreg, first, shift, volts, minutes):
                           loop.conditions(code, tune, errors[1][0], run="relock", locked_cycles=LOCKED_CYCLES,
                                           held_periods=HELD_PERIODS, returned_cycles=RETURNED_CYCLES,
                                           logic_delay_ps=LOGIC_DELAY * 1e12, shift_ps=round(shift * 1e12, 1),
+                                          preset_tune_v=round(preset_tune, 4), start_tune_v=round(tune, 4),
                                           netlists=spice.netlist_source()))
     print("errors after the release (ps): " + ", ".join(f"{error * 1e12:.0f}" for error in errors[1]))
     for name, value in values.items():
