@@ -21,7 +21,7 @@ SWEEP_RELEASES = 8
 SWEEP_REASSERT = 15e-9
 EXTRA_VECTORS = ["v(xpll.xlpf.mid)", "v(pump)", "v(hold)"]
 
-# Logic outputs follow their clock edge by 0.3 ns, about the kit's reset flop at typical (0.25 to 0.36 ns into
+# Logic outputs follow their clock edge by 0.3 ns, about the kit's reset flop at typical (0.19 to 0.36 ns into
 # 1 to 65 fF) with one gate after it.
 LOGIC_DELAY = 0.3e-9
 

@@ -228,4 +228,5 @@ At slow, 10 mV pk-pk on vdd moves clk_fab by 0.85 ps pk-pk, inside 1 ps. The fee
 - The `fabdrv` output PMOS, whose gate goes only to vclk, leaks up to 38 µA from vdd at the fast process and 125 °C.
 - `cmldiv` was checked for sensitivity at the corners in its table only. Its weakest case is slow_passives_fast at 4.4 GHz, 0.18 V a side against the design's 0.23 V.
 - The fabric clock pattern rests on the capacitance of vclk. The bench holds it with 200 pF, and the pattern grows to 0.31 ps at typical without it.
-- The reset of `tspc2` to `tspc4` was checked from start-up with the clocks running (`divider_chain`), not by asserting it in the middle of a run.
+- The reset of `tspc2` to `tspc4` was checked in the middle of a run only at typical, in the whole top on the schematics (`make relock`, loop note, section Divider release on transistors). Each time it was asserted, fb went high and stayed high, and the first fb edge after the release came 6.3 to 7.3 ns later. It was not asserted mid-run at the other corners or crossings.
+- After a release, fb rises seven ÷4 periods after the first div4b edge plus about 0.7 ns of chain delay at typical. With the logic's release delay on top, the first error after a reference loss spans about 0.2 to 1.0 ns over the return phase, against one ÷4 period. Holding `tspc2` with `q` high (one count later) would centre it, and needs a set input on that stage.

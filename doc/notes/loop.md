@@ -235,3 +235,126 @@ run folders `build/signoff/menflat/spec/loop/CORNER`, with `.ic` on the PFD):
 
 With every leaf on transistors the deck has 338 MOS devices and takes about 14.6 ms a time point at 4 ps steps, so
 120 cycles (about 195,000 points) take about 48 minutes.
+
+## Divider release on transistors
+
+`make relock` runs the whole analog top, every leaf on transistors, through a reference loss and the divider release
+that ends it. You run it by hand at `CORNER` (typical unless you set it). It is not part of CI and is not a sign-off
+bench. `RELOCK_REFERENCES` sets the references (156.25 MHz by default) and `RELOCK_SHIFTS` the return phases. The
+results go to `build/run/relock-CORNER`, with a folder for each reference (`ref156.25`) and each return phase
+(`shift0.25`).
+
+The bench (`menflat/relock.py`) takes the loop bench's deck from `loop_deck` and replaces its pump enable and hold
+sources by the waveforms of the loss detector in `rtl/`. The detector itself is not simulated. Each of its outputs
+follows its clock edge by 0.3 ns, about the kit's reset flip-flop at typical with one gate after it.
+
+| Event | Time |
+|---|---|
+| First reference edge, with the pump enabled 0.5 ns before it | on the first fb edge after the start release |
+| Locked cycles | 8 reference cycles |
+| Loss flag: pump off, tspc2 to tspc4 held | 2.5 reference periods after the last edge, plus 0.3 ns |
+| First returning edge | 3 reference periods after the flag, plus the return shift |
+| Divider release (hold falls) | 0.3 ns after the first returning edge |
+| Pump enabled | 0.3 ns after the second returning edge |
+| End of the run | half a period after the 12th returning edge |
+
+The return shift delays the reference's return by a share of a ÷4 period (0, 0.25, 0.5 and 0.75 by default), so
+that the runs release the dividers at different phases of the ÷4 clock. The reference returns at a random phase
+in use, and the first fb edge depends on that phase.
+
+### Start tune and phase sweep
+
+The bench takes the band and preset tune from the loop bench's preset sweep. At typical, the whole top ran about
+0.5% slower than the tank sweep at the same tune (free-running fb period 6.431 ns at 0.610 V on band 11), and the
+first relock runs from the preset tune drifted 40 ps in their first cycle and ended their locked cycles 182 ps
+from lock. A period run now releases the dividers once with the pump off and no reference, times the free-running fb
+period, and corrects the tune by the preset sweep's Kvco. The relock runs start from the corrected tune.
+
+The phase sweep then releases the dividers eight times in one run, with the pump off and no reference. The releases
+are 25⅛ ÷4 periods apart, so they step through the ÷4 clock in eighths, and the hold is asserted again 15 ns
+after each release while fb is high. Each release is timed to its first rising fb edge. The first error that a
+relock would see at that phase is the release delay plus the 0.3 ns logic delay, less one reference period. The
+sweep runs at a steady tune, so it leaves out the slow oscillator after the loss pulse (see below).
+
+| Figure | Measurement |
+|---|---|
+| Release to first fb edge | first rising fb edge after the releasing reference edge, less that edge |
+| First error | that fb edge less the second returning edge (positive is fb late) |
+| Following errors | each later fb edge less the next returning edge, paired by order, every returning edge with its fb edge |
+| Error before the loss | the last locked reference edge's error, every locked edge with its fb edge |
+
+The limit for the first error is one ÷4 period, 800 ps at 156.25 MHz and 804 ps at 155.52 MHz. The bench exits
+with an error when a relock run misses it, when the phase sweep expects a miss at any phase, or when an fb edge
+is missing.
+
+### Results
+
+`make relock CORNER=typical RELOCK_REFERENCES="156.25e6 155.52e6"`, typical corner, schematic netlists from
+`make netlist` (the extracted bank was not used), run folder `build/run/relock-typical`.
+
+| Reference | Band, start tune | Free-running fb period | Release to first fb edge, eight phases | First error expected |
+|---|---|---|---|---|
+| 156.25 MHz | 11, 0.709 V (preset 0.610 V) | 6.4008 ns | 6.316 to 7.011 ns | 216 to 911 ps |
+| 155.52 MHz | 12, 0.764 V (preset 0.667 V) | 6.4288 ns | 6.341 to 7.085 ns | 211 to 955 ps |
+
+| Reference | Return shift (÷4 periods) | Release to first fb edge | First error | Largest error after it | Last error | Error before the loss |
+|---|---|---|---|---|---|---|
+| 156.25 MHz | 0 | 6.656 ns | 256 ps | 386 ps | 258 ps | 13 ps |
+| 156.25 MHz | 0.25 | 7.265 ns | 865 ps | 970 ps | 447 ps | 13 ps |
+| 156.25 MHz | 0.5 | 7.065 ns | 665 ps | 770 ps | 373 ps | 13 ps |
+| 156.25 MHz | 0.75 | 6.866 ns | 465 ps | 561 ps | 299 ps | 13 ps |
+| 155.52 MHz | 0 | 6.747 ns | 318 ps | 442 ps | 266 ps | 1 ps |
+| 155.52 MHz | 0.25 | 7.360 ns | 931 ps | 1038 ps | 488 ps | 1 ps |
+| 155.52 MHz | 0.5 | 7.160 ns | 730 ps | 841 ps | 404 ps | 1 ps |
+| 155.52 MHz | 0.75 | 6.959 ns | 529 ps | 634 ps | 325 ps | 1 ps |
+
+The last error is the 11th after the release. Every returning edge had its fb edge, and no run slipped a cycle.
+The free-running fb period at the preset tune was 6.4306 ns at 156.25 MHz and 6.4602 ns at 155.52 MHz. The bench
+took 54.6 minutes of wall time and 53.5 CPU-minutes of ngspice, one ngspice process at a time: about 6 minutes for
+the preset sweep, 0.7 to 0.8 minutes for each period run, 4.3 to 4.4 minutes for each phase sweep and 4.5 to 5.4
+minutes for each relock run.
+
+The first fb edge comes one reference period and 0.26 to 0.93 ns after the releasing edge, so fb answers the
+second returning edge as planned. The first error misses one ÷4 period at some return phases, and the bench fails
+at both references. Over the following cycles the error first grows by 100 to 130 ps and then falls by 25 to 80 ps
+a cycle. In the worst run (155.52 MHz, shift 0.25) it peaks at 1.04 ns in the third cycle after the release and is
+down to 0.49 ns at the 11th.
+
+### Failures met
+
+- The first error reaches 0.87 and 0.93 ns in the 0.25 runs, and the phase sweeps expect up to 0.91 and 0.96 ns,
+  against one ÷4 period (0.80 ns). After the release, tspc2 counts the next rising edge of div4b, so fb rises
+  seven ÷4 periods after that edge plus the chain's own delay from div4b to fb. The first error is therefore the
+  logic delay plus the chain delay plus the wait for the first div4b edge (0 to 0.8 ns), less one ÷4 period. The
+  phase sweep puts the chain delay at about 0.7 ns at typical, because each feedback stage is clocked through the
+  two inverters of `qb` (divider note, section Chain), and the logic's 0.3 ns comes on top. The errors therefore
+  span about 0.2 to 1.0 ns instead of lying within one ÷4 period of zero. The model's dividers have the same
+  shape (their fb comes 754 ps after the ÷4 edge), but its logic adds no delay to the release, so the model's
+  relock starts up to 0.3 ns closer to lock than the transistors do. The fix is to hold the chain one count later,
+  with `q` of tspc2 high and tspc3 and tspc4 reset, so that fb rises seven ÷4 edges after the release. This moves
+  the range to about −0.6 to +0.2 ns. It needs a set input on tspc2, which the `tspc` cell does not have, and the
+  model's held count must follow. This is open.
+- The loss pulse pulls tune to the rail (156.25 MHz, shift 0). The last fb edge before the loss sets dn, and the
+  pump sinks current for 1.5 reference periods until the flag opens it. tune falls from 0.70 V to about 0.02 V,
+  where the sink runs out of headroom, while C1 loses only 22 mV. tune then recovers through R far more slowly
+  than R·C2 suggests. At the release, 19.5 ns after the flag, tune is still at 0.33 V and C1 at 0.64 V. C1 gave up
+  1.1 pC (41 mV of 28 pF) while tune rose by 0.31 V, which puts about 3.7 pF on tune against 1.4 pF at lock and
+  points at the varactors near 0 V. The pump's current with `en` low was not probed. The oscillator therefore runs
+  about 70 MHz slow during the first feedback period after the release, which adds about 0.1 ns to the first
+  error, and the error grows by another 100 to 130 ps over the next four cycles before the loop turns it around.
+  This is the loss pulse of design review R10. The model's relock is meant to include it, but the slow recovery
+  of tune was not compared with the model.
+- Asserting the hold raises fb once when fb is low at the flag, 0.23 ns after the flag. The pump is off by then and
+  the PFD already holds dn, so the edge does nothing. The measurement takes the first fb edge after the releasing
+  reference edge, so it never counts this edge.
+
+### Measurement checks
+
+| Case | Check |
+|---|---|
+| No fb edge after the release, or one missing later | the release figures fail |
+| fb released from the plain reset state, rising within a ÷4 period of the release | one fb edge too many, so the release figures fail |
+| fb early after the release | the first error keeps its negative sign |
+| The largest following error in either order and of either sign | the figure keeps its sign |
+| No gap or two gaps in the reference | the loss is not found, and the run fails |
+| A release with fewer than two fb edges in its window | the phase sweep fails |
