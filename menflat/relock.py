@@ -269,9 +269,9 @@ def relock_run(folder, code, tune, vreg, first, shift, volts, minutes, preset_tu
     _, relock_minutes = loop.timed("relock run", lambda: loop.run_top(make, folder, "relock", minutes))
 
     # Measure
-    data = measure.read_table(folder / "relock.txt", loop.VECTORS, until=schedule.stop)
+    data = measure.read_table(folder / "relock.txt", loop.VECTORS + EXTRA_VECTORS, until=schedule.stop)
     values, locked_errors, errors = figures(data, volts, schedule)
-    print_filter(measure.read_table(folder / "relock.txt", loop.VECTORS + EXTRA_VECTORS), schedule)
+    print_filter(data, schedule)
     loop.write_errors(folder / "locked_errors.txt", *locked_errors, "locked cycles before the loss")
     loop.write_errors(folder / "relock_errors.txt", *errors, "paired errors after the divider release")
     loop.write_conditions(folder / "relock_conditions.json",

@@ -121,7 +121,7 @@ Other targets:
 | `make logic` | the logic bench and the reset test in Icarus |
 | `make unit` | the unit tests alone |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges |
-| `make relock` | the whole transistor loop through a reference loss of three periods and the divider release, at typical and 156.25 MHz (`RELOCK_REFERENCES="156.25e6 155.52e6"` for both), into build/run/relock-CORNER |
+| `make relock` | the whole analog top on transistors through a reference loss and the divider release, at four return phases, after a phase sweep of the release, at typical and 156.25 MHz (`RELOCK_REFERENCES="156.25e6 155.52e6"` for both), into build/run/relock-CORNER; outside CI |
 | `make ldo`, `make pfd-start` | the regulator benches and the PFD start-state bench at every corner and crossing |
 | `make review` | delay against supply of the divider paths, regulator rejection, pump currents, at typical and slow |
 | `make budget` | the random-jitter estimate at one corner, and `doc/phase_noise_CORNER.png` of phase noise by source |
