@@ -151,7 +151,8 @@ unit: deps
 # unit tests, then every sign-off configuration side by side, menflat first. The benches share one pool of core
 # slots (menflat/slots.py), so the simulators never outnumber the cores whatever -j each run is given. The
 # planted faults run in copies of the project and reach the same pool through MENFLAT_SLOTS.
-JOBS ?= $(shell nproc)
+# -j counts bench-corners, most of which wait on the slots at any moment, so twice the cores keeps every slot busy.
+JOBS ?= $(shell echo $$(( 2 * $$(nproc) )))
 export MENFLAT_SLOTS ?= $(CURDIR)/build/slots
 SIGNOFF_FIRST = signoff/menflat.toml
 SIGNOFF_RUNS = $(SIGNOFF_FIRST) $(filter-out $(SIGNOFF_FIRST) %.limits.toml,$(CONFIGS))
