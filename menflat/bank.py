@@ -18,6 +18,12 @@ CYCLES = 8
 STOP = 5e-9
 WORKERS = 2
 
+# Rounds stop once every code's Kvco moves by under KVCO_SETTLED and every frequency by under FREQUENCY_SETTLED
+# from the round before. Near 0.5% of Kvco moves the ratio by 0.01 at most, a fourteenth of its smallest margin.
+KVCO_SETTLED = 0.005
+FREQUENCY_SETTLED = 1e6
+ROUNDS = 4
+
 # Fixed elements of the tank a side, from the schematics at the corner's swing and 5.0 GHz:
 # `python3 -m menflat.bank --fixture --corner CORNER`, folders build/run/bank-fixture-CORNER.
 # The swing is the middle of the oscillator's range over the 16 codes in the vco note (vco_startup).
@@ -157,22 +163,33 @@ def run_tanks(cases, fixture, folder, name):
     return result
 
 
-def sweep(fixture, folder, rounds=3):
-    """Resonance of the tank for every code at both tunes.
+def estimate(points):
+    """Resonance from the rounds so far: an LC's from the first point alone, else the secant through the last two."""
+    return lc_guess(*points[0]) if len(points) == 1 else secant_root(points)
 
-    The first round runs at a guess, the second at the resonance of an LC with the coil's 0.5 nH a side
-    and the measured susceptance, the third at the secant's zero, and the answer is the secant through
-    the last two rounds."""
+
+def movement(previous, current):
+    """Largest change of a frequency (Hz) and of a code's Kvco (share) between two sets of estimates."""
+    frequency = max(abs(current[key] - previous[key]) for key in current)
+    low, high = TUNES
+    kvco = max(abs((current[(code, high)] - current[(code, low)]) / (previous[(code, high)] - previous[(code, low)]) - 1)
+               for code in {code for code, _ in current})
+    return frequency, kvco
+
+
+def sweep(fixture, folder, rounds=ROUNDS):
+    """Resonance of the tank for every code at both tunes, and the round count.
+
+    The first round runs at a guess and the second at the resonance of an LC with the coil's 0.5 nH a side and
+    the measured susceptance. Each later round runs at the secant's zero through the last two, until the
+    estimates settle."""
     keys = [(code, tune) for code in CODES for tune in TUNES]
     points = {key: [] for key in keys}
     guesses = {key: FIRST_GUESS[0] + FIRST_GUESS[1] * key[0] for key in keys}
     halves = [keys[:len(keys) // 2], keys[len(keys) // 2:]]
+    previous = None
     for step in range(rounds):
-        if step == 1:
-            guesses = {key: lc_guess(*points[key][0]) for key in keys}
-        elif step > 1:
-            guesses = {key: secant_root(points[key]) for key in keys}
-        print(f"round {step + 1} of {rounds}: {len(keys)} tanks from "
+        print(f"round {step + 1}: {len(keys)} tanks from "
               f"{min(guesses.values()) / 1e9:.4f} to {max(guesses.values()) / 1e9:.4f} GHz", flush=True)
 
         def one(part):
@@ -184,7 +201,18 @@ def sweep(fixture, folder, rounds=3):
             for group, values in pool.map(one, enumerate(halves)):
                 for key, value in zip(group, values):
                     points[key].append((guesses[key], value))
-    return {key: secant_root(points[key]) for key in keys}
+
+        # Compare the estimates with the round before
+        current = {key: estimate(points[key]) for key in keys}
+        if previous is not None:
+            frequency, kvco = movement(previous, current)
+            print(f"round {step + 1}: frequencies moved by {frequency / 1e6:.4f} MHz at most, Kvco by "
+                  f"{100 * kvco:.3f}% at most", flush=True)
+            if frequency < FREQUENCY_SETTLED and kvco < KVCO_SETTLED:
+                return current, step + 1
+        previous = guesses = current
+    raise measure.MeasureError(f"the resonances did not settle within {rounds} rounds "
+                               f"({FREQUENCY_SETTLED / 1e6:g} MHz, {100 * KVCO_SETTLED:g}% of Kvco)")
 
 
 def fixture_deck(frequency, swing):
@@ -237,7 +265,7 @@ def main():
             fixture(corner, folder)
             return
         print(f"bank at {corner}: {FIXTURE[corner]}, tune {TUNES} V, in {folder}", flush=True)
-        frequencies = sweep(FIXTURE[corner], folder)
+        frequencies, rounds = sweep(FIXTURE[corner], folder)
         kvco, ratio = kvco_ratio(frequencies)
     except (spice.SimulationError, measure.MeasureError) as error:
         sys.exit(f"bank: {error}")
@@ -246,6 +274,7 @@ def main():
     for code in CODES:
         print(f"{code:4d}  {frequencies[(code, TUNES[0])] / 1e9:17.4f}  {frequencies[(code, TUNES[1])] / 1e9:17.4f}"
               f"  {kvco[code] / 1e6:21.1f}")
+    print(f"rounds = {rounds}")
     print(f"kvco_ratio = {ratio:.5g}")
 
 

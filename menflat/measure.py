@@ -172,8 +172,11 @@ def correction_sign(moved, needed, kvco, floor):
     return int(np.sign(moved) * np.sign(kvco) == np.sign(needed))
 
 
-def steady_swing(time, value, start, stop, floor, parts=4, least_share=0.8):
-    """Smallest peak-to-peak swing over equal parts of a window; a swing under floor or one that decays fails."""
+def steady_swing(time, value, start, stop, floor, parts=4, least_share=0.8, most_growth=0.01):
+    """Smallest peak-to-peak swing over equal parts of a window.
+
+    A swing under floor fails, and so does one that decays or one whose last part is still more than most_growth
+    above its first."""
     time, value = np.asarray(time, float), np.asarray(value, float)
     bounds = np.linspace(start, stop, parts + 1)
     swings = []
@@ -186,7 +189,39 @@ def steady_swing(time, value, start, stop, floor, parts=4, least_share=0.8):
         raise MeasureError(f"swing {min(swings):.3g} V between {start:.4g} and {stop:.4g} s is under {floor:g} V")
     if swings[-1] < least_share * swings[0]:
         raise MeasureError(f"swing decays from {swings[0]:.3g} to {swings[-1]:.3g} V between {start:.4g} and {stop:.4g} s")
+    if swings[-1] > (1 + most_growth) * swings[0]:
+        raise MeasureError(f"swing still grows from {swings[0]:.4g} to {swings[-1]:.4g} V between {start:.4g} and "
+                           f"{stop:.4g} s, more than {100 * most_growth:g}%")
     return min(swings)
+
+
+def cycle_swings(time, value):
+    """Peak-to-peak of each whole cycle between rising zero crossings, with the time at which the cycle ends."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    edges = crossings(time, value, 0.0)
+    if len(edges) < 3:
+        raise MeasureError("fewer than three rising zero crossings for cycle swings")
+    index = np.searchsorted(time, edges)
+    swings = [float(value[low:high].max() - value[low:high].min()) for low, high in zip(index[:-1], index[1:])]
+    return edges[1:], np.array(swings)
+
+
+def swing_settling(time, value, final_start, final_stop, share=0.01):
+    """Time from which every cycle's swing stays within share of the mean swing over the final window, and that
+    mean. A final window whose own cycles stray by more than share fails, since it holds no final value."""
+    ends, swings = cycle_swings(time, value)
+    final = (ends > final_start) & (ends <= final_stop)
+    if np.count_nonzero(final) < 4:
+        raise MeasureError(f"fewer than four cycles between {final_start:.4g} and {final_stop:.4g} s")
+    level = float(np.mean(swings[final]))
+    away = np.abs(swings / level - 1) > share
+    if np.any(away[final]):
+        raise MeasureError(f"the swing moves by more than {100 * share:g}% between {final_start:.4g} and "
+                           f"{final_stop:.4g} s, so it has no final value")
+    late = np.nonzero(away & (ends <= final_stop))[0]
+    if not len(late):
+        raise MeasureError("the swing is within its final value from the first cycle, so the run shows no start")
+    return float(ends[late[-1]]), level
 
 
 def average_power(time, current, volts, start, stop):

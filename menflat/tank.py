@@ -9,7 +9,9 @@ import numpy as np
 
 from menflat import measure, spice
 
-START = 10e-9
+START = 5e-9
+REFERENCE_START = 10e-9
+SETTLED_SHARE = 0.01
 SETTLE = 0.6e-9
 POINT = 3.4e-9
 DIVIDE_POINT = 15e-9
@@ -112,22 +114,34 @@ def band_sources(code):
                      f"rband{bit} band{bit}_drive band{bit} 100" for bit in range(4))
 
 
-def run_code(code, tunes, divide_tunes, folder, standins=()):
-    points = schedule(tunes, divide_tunes)
-    name = f"tank_code{code:02d}"
+def simulate(code, points, folder, name, standins=()):
+    """Run one deck of the tank bench through the points and read its table."""
     table = Path(folder) / f"{name}.txt"
     stop = float(f"{points[-1].stop:.4g}")
     body = BENCH.format(bands=band_sources(code), tune_pwl=pwl(points), step=f"{STEP:g}",
                         stop=f"{stop:.4g}", table=table.name, vectors=" ".join(VECTORS))
     spice.run(spice.deck(f"menflat tank sweep, band code {code}", body, standins=standins), folder, name)
-    data = measure.read_table(table, VECTORS, until=stop)
+    return measure.read_table(table, VECTORS, until=stop)
+
+
+def divided_edges(data, oscillator_edges, start, stop):
+    """Rising fb edges in the window that fall inside the oscillator's stored edges."""
+    threshold = 0.5 * float(np.median(data["v(vclk)"]))
+    edges = measure.crossings(data["time"], data["v(fb)"], threshold)
+
+    # Drop an fb edge after the last stored oscillator edge, which has no phase to read
+    return edges[(edges > start) & (edges <= min(stop, oscillator_edges[-1]))]
+
+
+def run_code(code, tunes, divide_tunes, folder, standins=()):
+    points = schedule(tunes, divide_tunes)
+    data = simulate(code, points, folder, f"tank_code{code:02d}", standins)
     time, differential = data["time"], data["v(outp)"] - data["v(outn)"]
     oscillator_edges = measure.crossings(time, differential, 0.0)
-    threshold = 0.5 * float(np.median(data["v(vclk)"]))
-    divided_edges = measure.crossings(time, data["v(fb)"], threshold)
     frequency, errors, supply = {}, [], {}
     for point in points:
-        # Check the swing first: a tank ringing down from its initial condition also crosses zero.
+        # Check the swing first: a tank ringing down from its kick also crosses zero, and one still starting
+        # reads a frequency that has not settled.
         try:
             measure.steady_swing(time, differential, point.start, point.stop, SWING_FLOOR)
         except measure.MeasureError as error:
@@ -136,8 +150,7 @@ def run_code(code, tunes, divide_tunes, folder, standins=()):
         supply[point.tune] = tuple(measure.window_mean(time, data[name], point.start, point.stop)
                                    for name in ("v(vreg)", "i(vsense_reg)", "i(vsense_clk)"))
         if point.divide:
-            # An fb edge after the last stored oscillator edge has no phase to read.
-            inside = divided_edges[(divided_edges > point.start) & (divided_edges <= min(point.stop, oscillator_edges[-1]))]
+            inside = divided_edges(data, oscillator_edges, point.start, point.stop)
             ratios = measure.divide_ratios(oscillator_edges, inside) if len(inside) >= 2 else []
             if not ratios or any(ratio != 32 for ratio in ratios):
                 errors.append((code, point.tune, ratios))
@@ -148,8 +161,9 @@ def run_code(code, tunes, divide_tunes, folder, standins=()):
 def sweep(codes, tunes, divide_tunes=(), folder=None, workers=None, standins=()):
     """Run every code, one ngspice process a worker."""
     folder = Path(folder or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "run" / "tank")
-    # Under signoff the corners already run side by side, so each sweep takes fewer cores.
-    workers = workers or int(os.environ.get("MENFLAT_WORKERS", "2" if os.environ.get("SIGNOFF_DIR") else "3"))
+
+    # Every ngspice run waits for a machine-wide core slot, so more workers than the corners' share cost nothing.
+    workers = workers or int(os.environ.get("MENFLAT_WORKERS", "4" if os.environ.get("SIGNOFF_DIR") else "3"))
     result = Sweep()
     with ThreadPoolExecutor(workers) as pool:
         for code, frequency, errors, supply in pool.map(lambda code: run_code(code, tunes, divide_tunes, folder, standins),
@@ -158,4 +172,42 @@ def sweep(codes, tunes, divide_tunes=(), folder=None, workers=None, standins=())
                 result.frequency[(code, tune)] = value
                 result.supply[(code, tune)] = supply[tune]
             result.divide_errors += errors
+    return result
+
+
+@dataclass
+class Start:
+    """Swing settling and first-point frequency of one code after START and after REFERENCE_START."""
+    code: int
+    tune: float
+    settled: float
+    swing: float
+    frequency: float
+    reference: float
+    ratios: list
+    reference_ratios: list
+
+    @property
+    def shift(self):
+        return self.frequency - self.reference
+
+
+def start_check(code, tune, folder, standins=()):
+    """Hold tune for the first divider point after the longer start, so that one run gives the first point of
+    both schedules: START to START + DIVIDE_POINT and REFERENCE_START to its end."""
+    stop = REFERENCE_START + DIVIDE_POINT
+    data = simulate(code, [Point(tune, REFERENCE_START, stop, True)], folder, f"tank_start_code{code:02d}", standins)
+    time, differential = data["time"], data["v(outp)"] - data["v(outn)"]
+    settled, swing = measure.swing_settling(time, differential, REFERENCE_START, stop, SETTLED_SHARE)
+    measure.steady_swing(time, differential, START, START + DIVIDE_POINT, SWING_FLOOR)
+    oscillator_edges = measure.crossings(time, differential, 0.0)
+    windows = [(START, START + DIVIDE_POINT), (REFERENCE_START, stop)]
+    frequencies = [measure.frequency(time, differential, 0.0, *window) for window in windows]
+    ratios = [measure.divide_ratios(oscillator_edges, divided_edges(data, oscillator_edges, *window))
+              for window in windows]
+    result = Start(code, tune, settled, swing, *frequencies, *ratios)
+    print(f"code {code:2d} at {tune:.2f} V: swing {swing:.4f} V within {100 * SETTLED_SHARE:g}% from "
+          f"{settled * 1e9:.3f} ns, {result.frequency / 1e9:.6f} GHz after {START * 1e9:g} ns against "
+          f"{result.reference / 1e9:.6f} GHz after {REFERENCE_START * 1e9:g} ns ({result.shift / 1e3:+.1f} kHz), "
+          f"fb periods {result.ratios} and {result.reference_ratios}", flush=True)
     return result

@@ -1,7 +1,9 @@
 """Frequency and Kvco per band code"""
 
 import argparse
+import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 from menflat import measure, spice, tank, timing
 
@@ -56,14 +58,39 @@ def plot(sweep, path):
     print(f"wrote {path}", flush=True)
 
 
+def start_check(codes, folder, standins):
+    """Swing settling and the first point's frequency after tank.START against tank.REFERENCE_START."""
+    folder = folder or spice.ROOT / "build" / "run" / f"tank-start-{spice.corner()['name']}"
+    print(f"start check of codes {', '.join(map(str, codes))} at {TUNES[0]} V in {folder}", flush=True)
+    with ThreadPoolExecutor(int(os.environ.get("MENFLAT_WORKERS", "2"))) as pool:
+        results = list(pool.map(lambda code: tank.start_check(code, TUNES[0], folder, standins), codes))
+    wrong = [result for result in results if any(ratio != 32 for ratio in result.ratios + result.reference_ratios)]
+    for result in wrong:
+        print(f"divider error: code {result.code}, fb periods {result.ratios} and {result.reference_ratios}")
+    print(f"start_settled_ns = {max(result.settled for result in results) * 1e9:.4g}")
+    print(f"start_shift_khz = {max(abs(result.shift) for result in results) / 1e3:.4g}")
+    print(f"start_divide_errors = {len(wrong)}")
+    if max(result.settled for result in results) > tank.START:
+        sys.exit(f"tuning: the swing settles after the {tank.START * 1e9:g} ns start")
+
+
 def main():
     timing.report("tuning")
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--standins", default="", help="cells replaced by their behavioural stand-ins, comma separated")
     parser.add_argument("--out", help="run folder")
     parser.add_argument("--plot", help="PNG of the tuning curves")
+    parser.add_argument("--start-check", metavar="CODES",
+                        help="instead of the sweep, compare the start against the longer one for these codes, comma separated")
     arguments = parser.parse_args()
     standins = [cell for cell in arguments.standins.split(",") if cell]
+
+    if arguments.start_check:
+        try:
+            start_check([int(code) for code in arguments.start_check.split(",")], arguments.out, standins)
+        except (spice.SimulationError, measure.MeasureError, ValueError) as error:
+            sys.exit(f"tuning: {error}")
+        return
 
     print(f"sweeping 16 band codes at tune {', '.join(map(str, TUNES))} V", flush=True)
     try:

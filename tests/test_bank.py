@@ -93,6 +93,58 @@ def test_rounds_find_the_resonance_from_either_side():
         bank.lc_guess(5e9, -1.0)
 
 
+def test_estimate_takes_an_lc_guess_then_the_secant():
+    inductance = 0.52e-9
+    first = 5.0e9
+    points = [(first, tank(first, inductance))]
+    assert bank.estimate(points) == pytest.approx(bank.lc_guess(*points[0]))
+    second = bank.estimate(points)
+    points.append((second, tank(second, inductance)))
+    assert bank.estimate(points) == pytest.approx(bank.secant_root(points))
+
+
+def test_movement_of_frequencies_and_kvco_in_both_orders():
+    before = sweep([250] * 16)
+    after = dict(before)
+    after[(3, 0.65)] += 0.25e6
+    after[(9, 0.55)] -= 0.1e6
+    for first, second in ((before, after), (after, before)):
+        frequency, kvco = bank.movement(first, second)
+        print(f"moved {frequency / 1e6:.3f} MHz, Kvco {100 * kvco:.3f}%")
+        assert frequency == pytest.approx(0.25e6)
+        assert kvco == pytest.approx(0.25 / 25, rel=0.03)
+
+
+def lc_tanks(inductance, noise=0.0):
+    """Stand-in for the tank runs: an LC tank a side whose capacitance falls with tune and code."""
+    rng = np.random.default_rng(3)
+
+    def run(cases, fixture, folder, name):
+        values = []
+        for code, tune, frequency in cases:
+            capacitance = 1.9e-12 + 0.025e-12 * code - 0.06e-12 * tune
+            values.append(tank(frequency, inductance, capacitance) + noise * rng.normal())
+        return values
+    return run
+
+
+def test_sweep_stops_once_the_estimates_settle(monkeypatch, tmp_path):
+    monkeypatch.setattr(bank, "run_tanks", lc_tanks(0.52e-9))
+    frequencies, rounds = bank.sweep(bank.FIXTURE["typical"], tmp_path)
+    true = {(code, tune): 1 / (2 * np.pi * math.sqrt(0.52e-9 * (1.9e-12 + 0.025e-12 * code - 0.06e-12 * tune)))
+            for code in bank.CODES for tune in bank.TUNES}
+    worst = max(abs(frequencies[key] - true[key]) for key in true)
+    print(f"{rounds} rounds, worst error {worst / 1e3:.3f} kHz")
+    assert 2 <= rounds <= 3
+    assert worst < 10e3
+
+
+def test_sweep_fails_when_the_estimates_never_settle(monkeypatch, tmp_path):
+    monkeypatch.setattr(bank, "run_tanks", lc_tanks(0.5e-9, noise=1e-3))
+    with pytest.raises(measure.MeasureError, match="did not settle within 4 rounds"):
+        bank.sweep(bank.FIXTURE["typical"], tmp_path)
+
+
 def test_secant_refuses_flat_or_garbled_points():
     with pytest.raises(measure.MeasureError):
         bank.secant_root([(5e9, 0.01), (5.1e9, 0.01)])

@@ -199,6 +199,42 @@ def test_swing_fails_for_a_tank_ringing_down():
         measure.steady_swing(time, slow, 1e-9, 5e-9, 0.2)
 
 
+def test_swing_fails_for_a_tank_still_starting():
+    # An envelope that rises to 0.8 V with a time constant of 1 ns grows by 6% over 2 to 5.4 ns, by 2% over 3 to
+    # 6.4 ns, and by 0.02% over 5 to 20 ns, since the last peak of each part sets its swing.
+    time, value = sine(5e9, stop=30e-9)
+    starting = 0.4 * value * (1 - np.exp(-time / 1e-9))
+    for start in (2e-9, 3e-9):
+        with pytest.raises(measure.MeasureError, match="grows"):
+            measure.steady_swing(time, starting, start, start + 3.4e-9, 0.2)
+    assert measure.steady_swing(time, starting, 5e-9, 20e-9, 0.2) == pytest.approx(0.8, rel=1e-3)
+    assert measure.steady_swing(time, starting, 3e-9, 6.4e-9, 0.2, most_growth=0.03) == pytest.approx(0.782, rel=2e-3)
+
+
+def test_swing_settling_of_a_known_envelope():
+    # Within 1% from 1 ns x ln(100) = 4.6 ns, to a cycle of 0.2 ns.
+    time, value = sine(5e9, stop=30e-9)
+    for constant in (1e-9, 0.5e-9):
+        starting = 0.4 * value * (1 - np.exp(-time / constant))
+        settled, level = measure.swing_settling(time, starting, 10e-9, 25e-9)
+        print(f"time constant {constant * 1e9:g} ns: settled at {settled * 1e9:.3f} ns, swing {level:.4f} V")
+        assert settled == pytest.approx(constant * np.log(100), abs=0.25e-9)
+        assert level == pytest.approx(0.8, rel=1e-3)
+
+
+def test_swing_settling_fails_without_a_final_value_or_a_start():
+    time, value = sine(5e9, stop=30e-9)
+    growing = 0.4 * value * (1 - np.exp(-time / 8e-9))
+    with pytest.raises(measure.MeasureError, match="final"):
+        measure.swing_settling(time, growing, 10e-9, 25e-9)
+    with pytest.raises(measure.MeasureError, match="start"):
+        measure.swing_settling(time, 0.4 * value, 10e-9, 25e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.swing_settling(time, 0.4 * value, 29e-9, 29.5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.swing_settling(time, np.full_like(time, 0.3), 10e-9, 25e-9)
+
+
 def test_average_power_of_known_current():
     time = np.linspace(0, 10e-9, 1001)
     current = -np.where(time < 5e-9, 1e-3, 3e-3)
