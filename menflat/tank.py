@@ -9,7 +9,7 @@ import numpy as np
 
 from menflat import measure, spice
 
-START = 5e-9
+START = 6e-9
 REFERENCE_START = 10e-9
 SETTLED_SHARE = 0.01
 SETTLE = 0.6e-9
@@ -88,8 +88,9 @@ class Sweep:
 def schedule(tunes, divide_tunes):
     """Tune steps of one run: each point settles, then is measured.
 
-    The first point waits for the oscillator and the dividers to start. A divider point is long enough for two
-    feedback periods at the bottom of the range."""
+    The first point waits for the oscillator and the dividers to start. A divider point lasts more than two
+    feedback periods at the bottom of the range, so it holds one whole period, and two when an fb edge falls
+    early enough in it."""
     points, time = [], 0.0
     for index, tune in enumerate(tunes):
         settle = START if index == 0 else SETTLE
