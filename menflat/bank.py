@@ -18,10 +18,10 @@ CYCLES = 8
 STOP = 5e-9
 WORKERS = 2
 
-# Rounds stop once every code's Kvco moves by under KVCO_SETTLED and every frequency by under FREQUENCY_SETTLED
-# from the round before. Near 0.5% of Kvco moves the ratio by 0.01 at most, a fourteenth of its smallest margin.
-KVCO_SETTLED = 0.005
-FREQUENCY_SETTLED = 1e6
+# Rounds stop once the ratio moves by under RATIO_SETTLED and every frequency by under FREQUENCY_SETTLED from
+# the round before, then fail after ROUNDS. The ratio's smallest margin is 0.14 (1.106 at slow against 1.25).
+RATIO_SETTLED = 0.005
+FREQUENCY_SETTLED = 2e6
 ROUNDS = 4
 
 # Fixed elements of the tank a side, from the schematics at the corner's swing and 5.0 GHz:
@@ -169,12 +169,15 @@ def estimate(points):
 
 
 def movement(previous, current):
-    """Largest change of a frequency (Hz) and of a code's Kvco (share) between two sets of estimates."""
+    """Largest change of a frequency (Hz) and the change of the Kvco ratio between two sets of estimates.
+
+    Estimates with a code whose Kvco is not positive have no ratio yet, and their ratio's change is infinite."""
     frequency = max(abs(current[key] - previous[key]) for key in current)
-    low, high = TUNES
-    kvco = max(abs((current[(code, high)] - current[(code, low)]) / (previous[(code, high)] - previous[(code, low)]) - 1)
-               for code in {code for code, _ in current})
-    return frequency, kvco
+    try:
+        ratio = abs(kvco_ratio(current)[1] - kvco_ratio(previous)[1])
+    except measure.MeasureError:
+        ratio = math.inf
+    return frequency, ratio
 
 
 def sweep(fixture, folder, rounds=ROUNDS):
@@ -205,14 +208,14 @@ def sweep(fixture, folder, rounds=ROUNDS):
         # Compare the estimates with the round before
         current = {key: estimate(points[key]) for key in keys}
         if previous is not None:
-            frequency, kvco = movement(previous, current)
-            print(f"round {step + 1}: frequencies moved by {frequency / 1e6:.4f} MHz at most, Kvco by "
-                  f"{100 * kvco:.3f}% at most", flush=True)
-            if frequency < FREQUENCY_SETTLED and kvco < KVCO_SETTLED:
+            frequency, ratio = movement(previous, current)
+            print(f"round {step + 1}: frequencies moved by {frequency / 1e6:.4f} MHz at most, the Kvco ratio by "
+                  f"{ratio:.5f}", flush=True)
+            if frequency < FREQUENCY_SETTLED and ratio < RATIO_SETTLED:
                 return current, step + 1
         previous = guesses = current
     raise measure.MeasureError(f"the resonances did not settle within {rounds} rounds "
-                               f"({FREQUENCY_SETTLED / 1e6:g} MHz, {100 * KVCO_SETTLED:g}% of Kvco)")
+                               f"({FREQUENCY_SETTLED / 1e6:g} MHz, {RATIO_SETTLED:g} of the Kvco ratio)")
 
 
 def fixture_deck(frequency, swing):

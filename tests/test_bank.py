@@ -103,16 +103,19 @@ def test_estimate_takes_an_lc_guess_then_the_secant():
     assert bank.estimate(points) == pytest.approx(bank.secant_root(points))
 
 
-def test_movement_of_frequencies_and_kvco_in_both_orders():
+def test_movement_of_frequencies_and_ratio_in_both_orders():
     before = sweep([250] * 16)
     after = dict(before)
     after[(3, 0.65)] += 0.25e6
     after[(9, 0.55)] -= 0.1e6
     for first, second in ((before, after), (after, before)):
-        frequency, kvco = bank.movement(first, second)
-        print(f"moved {frequency / 1e6:.3f} MHz, Kvco {100 * kvco:.3f}%")
+        frequency, ratio = bank.movement(first, second)
+        print(f"moved {frequency / 1e6:.3f} MHz, ratio {ratio:.4f}")
         assert frequency == pytest.approx(0.25e6)
-        assert kvco == pytest.approx(0.25 / 25, rel=0.03)
+        assert ratio == pytest.approx(25.25 / 25 - 1, rel=1e-6)
+    flat = sweep([250] * 16)
+    flat[(4, 0.65)] = flat[(4, 0.55)]
+    assert bank.movement(flat, before)[1] == math.inf
 
 
 def lc_tanks(inductance, noise=0.0):
@@ -129,14 +132,17 @@ def lc_tanks(inductance, noise=0.0):
 
 
 def test_sweep_stops_once_the_estimates_settle(monkeypatch, tmp_path):
-    monkeypatch.setattr(bank, "run_tanks", lc_tanks(0.52e-9))
-    frequencies, rounds = bank.sweep(bank.FIXTURE["typical"], tmp_path)
-    true = {(code, tune): 1 / (2 * np.pi * math.sqrt(0.52e-9 * (1.9e-12 + 0.025e-12 * code - 0.06e-12 * tune)))
-            for code in bank.CODES for tune in bank.TUNES}
-    worst = max(abs(frequencies[key] - true[key]) for key in true)
-    print(f"{rounds} rounds, worst error {worst / 1e3:.3f} kHz")
-    assert 2 <= rounds <= 3
-    assert worst < 10e3
+    # With the coil's 0.5 nH the LC guess of the first round is exact, so the second round settles. With 0.52 nH
+    # it is 7 MHz off and the third round settles.
+    for inductance, expected in ((0.5e-9, 2), (0.52e-9, 3)):
+        monkeypatch.setattr(bank, "run_tanks", lc_tanks(inductance))
+        frequencies, rounds = bank.sweep(bank.FIXTURE["typical"], tmp_path)
+        true = {(code, tune): 1 / (2 * np.pi * math.sqrt(inductance * (1.9e-12 + 0.025e-12 * code - 0.06e-12 * tune)))
+                for code in bank.CODES for tune in bank.TUNES}
+        worst = max(abs(frequencies[key] - true[key]) for key in true)
+        print(f"{inductance * 1e9:g} nH: {rounds} rounds, worst error {worst / 1e3:.3f} kHz")
+        assert rounds == expected
+        assert worst < 10e3
 
 
 def test_sweep_fails_when_the_estimates_never_settle(monkeypatch, tmp_path):
