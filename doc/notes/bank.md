@@ -129,7 +129,7 @@ under the 5.10 GHz of range_high, and at 5.3215 GHz at slow, where code 11 alrea
 fixed capacitor was cut to 6.9 µm square, 26 fF less, which moves the top of the range up by about 60 MHz and the
 bottom by about 45 MHz and leaves similar margins at both ends.
 
-The three corners on the extracted bank with the 6.9 µm fixed capacitor:
+The three corners on the extracted bank with the 6.9 µm fixed capacitor, all with the 10 ns start of the tank decks:
 
 | Corner | range_low: fmin (GHz, ≤ 4.85) | range_high: fmax (GHz, ≥ 5.10) | band_overlap (MHz, ≥ 0) | kvco_flatness (≤ 1.25) | Divider errors |
 |---|---|---|---|---|---|
@@ -145,6 +145,19 @@ and 1.67% at slow, and the model's agreement after the
 150 ps phase step of 10.0% at typical, 4.3% at slow and 10.2% at fast, against 2.9, 3.4 and 8.1% on the schematic
 bank (limit 20%). The transistor loop now follows the step more slowly than the model fitted at the corner, by up to
 15 ps of the 150 ps at typical; the cause was not isolated. The clean-clone figures are in the README.
+
+### Time of the tuning bench
+
+The tank decks of the tuning bench now start their first point at 6 ns instead of 10 ns (vco note, section Start in the tuning sweep), which shortens each of the 16 decks from 72.2 to 68.2 ns at the same 4 ps step. Under signoff a sweep now starts four ngspice workers instead of two, because every run waits for one of the machine-wide core slots of `menflat/slots.py` and the slots hold the total. Both runs below are `signoff sim signoff/menflat.toml tuning --corner typical` on the extracted bank, with `MENFLAT_CORES=8` and `MENFLAT_WORKERS=2`, beside other simulations that shared the eight slots. Their folders were copied to `build/run/tuning-before-typical` and `build/run/tuning-after-typical`.
+
+| Start | fmin (GHz) | fmax (GHz) | Overlap (MHz) | Kvco ratio | Divider errors | Wall (min) | CPU (min) |
+|---|---|---|---|---|---|---|---|
+| 10 ns | 4.7717 | 5.2870 | 75.776 | 1.0733 | 0 | 18.48 | 32.16 |
+| 6 ns | 4.7717 | 5.2870 | 75.769 | 1.0683 | 0 | 18.37 | 29.09 |
+
+The supply vreg of every point agrees within 3 µV between the two runs. The first point (0.3 V, 15 ns) moved by −3.9 to −1.3 kHz, and the 15 ns points at 0.6 and 0.9 V by −12 to +22 kHz. The 3.4 ns points moved by up to 117 kHz either way, with means near zero. Such a point counts about 17 cycles, and its frequency moves by this much when the time steps fall differently against the waveform. Kvco comes from the 0.55 and 0.65 V points, so the Kvco ratio moved by 0.005 for the same reason. This is the repeatability of the bench and not a change of the tank. In the run after the change, the last quarter of every point swung between 0.28% less and 0.08% more than the first.
+
+The divider points were not shortened. `tank.DIVIDE_POINT` (15 ns) is longer than two feedback periods at the bottom of the range (6.80 ns at 4.707 GHz, fast), but a window holds two whole periods only when an fb edge falls within its first 15 ns less two periods. In the typical run with the 6 ns start, the 0.3 V window held two whole periods on codes 0 to 3 and one on codes 4 to 15, and the 0.6 V window one on every code. With the 10 ns start the 0.3 V window held one on every code. A shorter window would lose the second period on more codes and could hold none, which counts as a divider error. A window that holds two whole periods at any phase lasts three periods, 20.4 ns at fast.
 
 ### Schematic before the layout
 

@@ -61,6 +61,23 @@ Pushing is df/dvreg from vreg 0.95 to 1.05 V, with tune held 0.4 V below vreg as
 
 Pushing misses 20 MHz/V at typical (codes 4 to 15), fast (every code) and at the fast, hot, low-supply crossing (codes 0 to 9). Its sign follows temperature. The swing rises by about 10% for each volt of vreg, and the varactors turn that change of swing into a change of capacitance. A tuned varactor at tune − vreg = −0.4 V sits on the depletion side of its edge when cold and on the inversion side when hot, so a larger swing lowers the frequency when cold and raises it when hot.
 
+### Start in the tuning sweep
+
+Each tank deck of the tuning bench starts its band code from a current kick after the operating point, and its first point is measured from `tank.START`, 6 ns. Every point's swing is split into four equal parts, and the point fails if the swing is under 0.2 V, if the last part falls below 0.8 of the first, or if it is still more than 1% above the first. At typical with the 10 ns start, the last part ranged from 0.35% below to 0.09% above the first over every point of the 16 codes.
+
+The start check holds tune at 0.3 V for 25 ns, so that one run gives the first point of both schedules (6 to 21 ns and 10 to 25 ns), and it finds the time from which every cycle's swing stays within 1% of its mean from 10 to 25 ns. You run it with `python3 -m menflat.tuning --start-check 0,15`. The runs below were made by hand at each corner with `SIGNOFF_NETLIST` set to a copy of the netlist that signoff wrote for the tuning bench, so the bank is the extracted one and every other cell is its schematic (folders `build/run/tank-start-CORNER`). The shift is the first point's frequency after the shorter start less that after 10 ns, both read from the same run.
+
+| Corner | Code | Differential swing, peak to peak (V) | Within 1% from (ns) | Frequency after 10 ns (GHz) | Shift after 5 ns (kHz) | Shift after 6 ns (kHz) | Feedback periods |
+|---|---|---|---|---|---|---|---|
+| typical | 0 | 1.866 | 2.12 | 5.175945 | −2.0 | −1.9 | 32 |
+| typical | 15 | 1.703 | 2.52 | 4.771674 | −2.9 | −2.1 | 32 |
+| slow | 0 | 1.647 | 2.28 | 5.280692 | −4.4 | −4.2 | 32 |
+| slow | 15 | 1.434 | 2.52 | 4.810377 | −5.3 | −4.5 | 32 |
+| fast | 0 | 2.047 | 2.16 | 5.051151 | +0.4 | +0.9 | 32 |
+| fast | 15 | 1.922 | 2.33 | 4.707054 | −2.0 | −0.7 | 32 |
+
+Code 15 settles last, because its start-up margin is the smallest. The shift hardly changes between a 5 ns and a 6 ns start, so it does not come from the swing. vreg still falls by about 0.2 mV between 1 and 6 ns (code 15 at typical), which is a likely cause that was not isolated. A start of 5 ns would leave less than twice the slowest settling time (2.52 ns), so the start is 6 ns, 2.4 times that time. The check fails when the swing settles after `tank.START`.
+
 ## Problems met
 
 - The start-up margin was 2.07 at slow with 3.05 mA on a 256 µm pair. Without the bank's loss, slow code 15 still had only 2.46 at 4 mA and 2.85 at 5 mA, because a coil of Q 10 at 4.5 GHz alone loads the tank by about 3.9 mS, and a quarter more comes from the pair's gds and the bank. Doubling the bank's switches took the bank's share down by about 5%, and a 448 µm pair gives more gm for each milliampere than 256 µm. With both, 4.3 mA gives a margin of 3.62 at slow, and every other corner and crossing has more (scratch sizing runs at slow and fast, not kept, and the table above).
@@ -69,4 +86,4 @@ Pushing misses 20 MHz/V at typical (codes 4 to 15), fast (every code) and at the
 - At the larger swing the varactors' slope moved to higher tune, so that Kvco at 0.6 V fell to about 120 MHz/V with a 22 µm base varactor and rose by 1.3 to 1.7 times towards 0.8 V. The base varactor was made twice as wide and the bit varactors narrower (see `doc/notes/bank.md`), which put the slope back near 0.6 V.
 - Pushing from vreg is open (table above). Three diagnostic runs at typical, codes 0 and 15, not kept, narrowed the cause. A tail of 2 µm length (half the channel-length modulation) changed the pushing by under 4 MHz/V, and the tail node stayed above 0.47 V at its lowest, so the tail is not the path. With the pair's bulk tied to its source, pushing grew to −116 and −85 MHz/V, so the pair's junctions and body effect supply a positive share that partly cancels the rest. Parking the idle varactors at vss left code 0 at −193 MHz/V before the bank's park resistors came back (see `doc/notes/bank.md`). What remains is the swing's dependence on vreg acting on the varactors. An amplitude loop that holds the swing against the tank's own common mode would remove it, and no fixed sizing does, because the sign turns over with temperature.
 - The frequency count needs a steady swing. The count starts at 4 ns, and trap integration at 4 ps reads about 0.16% low against 2 ps steps, a systematic offset of the whole table.
-- An amplitude loop would set the swing independent of corner and band and would allow a larger tail at start-up. It was not built, because its settling has to fit inside the 10 ns start of the tuning sweep, and because an unfiltered control path would undo the mirror filter.
+- An amplitude loop would set the swing independent of corner and band and would allow a larger tail at start-up. It was not built, because its settling has to fit inside the 6 ns start of the tuning sweep, and because an unfiltered control path would undo the mirror filter.
