@@ -155,7 +155,16 @@ The tank decks of the tuning bench now start their first point at 6 ns instead o
 | 10 ns | 4.7717 | 5.2870 | 75.776 | 1.0733 | 0 | 18.48 | 32.16 |
 | 6 ns | 4.7717 | 5.2870 | 75.769 | 1.0683 | 0 | 18.37 | 29.09 |
 
+The decks are 5.5% shorter, and the CPU time fell by 9.5%. The wall time was set mostly by the slots that the other simulations held.
+
 The supply vreg of every point agrees within 3 µV between the two runs. The first point (0.3 V, 15 ns) moved by −3.9 to −1.3 kHz, and the 15 ns points at 0.6 and 0.9 V by −12 to +22 kHz. The 3.4 ns points moved by up to 117 kHz either way, with means near zero. Such a point counts about 17 cycles, and its frequency moves by this much when the time steps fall differently against the waveform. Kvco comes from the 0.55 and 0.65 V points, so the Kvco ratio moved by 0.005 for the same reason. This is the repeatability of the bench and not a change of the tank. In the run after the change, the last quarter of every point swung between 0.28% less and 0.08% more than the first.
+
+The same bench at slow and fast after the change (folders `build/run/tuning-after-CORNER`) gave the figures below. Against the runs with the 10 ns start in the three-corner table above, the range and overlap agree and the Kvco ratio is 0.004 lower at both corners, within the same repeatability.
+
+| Corner | fmin (GHz) | fmax (GHz) | Overlap (MHz) | Kvco ratio | Divider errors | Wall (min) | CPU (min) |
+|---|---|---|---|---|---|---|---|
+| slow | 4.8104 | 5.4008 | 78.660 | 1.0831 | 0 | 14.93 | 28.88 |
+| fast | 4.7071 | 5.1539 | 72.734 | 1.0570 | 0 | 14.88 | 29.47 |
 
 The divider points were not shortened. `tank.DIVIDE_POINT` (15 ns) is longer than two feedback periods at the bottom of the range (6.80 ns at 4.707 GHz, fast), but a window holds two whole periods only when an fb edge falls within its first 15 ns less two periods. In the typical run with the 6 ns start, the 0.3 V window held two whole periods on codes 0 to 3 and one on codes 4 to 15, and the 0.6 V window one on every code. With the 10 ns start the 0.3 V window held one on every code. A shorter window would lose the second period on more codes and could hold none, which counts as a divider error. A window that holds two whole periods at any phase lasts three periods, 20.4 ns at fast.
 

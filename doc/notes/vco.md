@@ -65,18 +65,18 @@ Pushing misses 20 MHz/V at typical (codes 4 to 15), fast (every code) and at the
 
 Each tank deck of the tuning bench starts its band code from a current kick after the operating point, and its first point is measured from `tank.START`, 6 ns. Every point's swing is split into four equal parts, and the point fails if the swing is under 0.2 V, if the last part falls below 0.8 of the first, or if it is still more than 1% above the first. At typical with the 10 ns start, the last part ranged from 0.35% below to 0.09% above the first over every point of the 16 codes.
 
-The start check holds tune at 0.3 V for 25 ns, so that one run gives the first point of both schedules (6 to 21 ns and 10 to 25 ns), and it finds the time from which every cycle's swing stays within 1% of its mean from 10 to 25 ns. You run it with `python3 -m menflat.tuning --start-check 0,15`. The runs below were made by hand at each corner with `SIGNOFF_NETLIST` set to a copy of the netlist that signoff wrote for the tuning bench, so the bank is the extracted one and every other cell is its schematic (folders `build/run/tank-start-CORNER`). The shift is the first point's frequency after the shorter start less that after 10 ns, both read from the same run.
+The start check holds tune at 0.3 V for 25 ns, so that one run gives the first point of both schedules (6 to 21 ns and 10 to 25 ns), and it finds the time from which every cycle's swing stays within 1% of its mean from 10 to 25 ns. You run it with `python3 -m menflat.tuning --start-check 0,15`. The runs below were made by hand at each corner with `SIGNOFF_NETLIST` set to a copy of the netlist that signoff wrote for the tuning bench, so the bank is the extracted one and every other cell is its schematic (folders `build/run/tank-start-CORNER`). The shift is the first point's frequency after the shorter start less that after 10 ns, both read from the same run. The check ran once with `tank.START` at 5 ns and once at 6 ns, and both gave the same swings and settling times.
 
-| Corner | Code | Differential swing, peak to peak (V) | Within 1% from (ns) | Frequency after 10 ns (GHz) | Shift after 5 ns (kHz) | Shift after 6 ns (kHz) | Feedback periods |
-|---|---|---|---|---|---|---|---|
-| typical | 0 | 1.866 | 2.12 | 5.175945 | −2.0 | −1.9 | 32 |
-| typical | 15 | 1.703 | 2.52 | 4.771674 | −2.9 | −2.1 | 32 |
-| slow | 0 | 1.647 | 2.28 | 5.280692 | −4.4 | −4.2 | 32 |
-| slow | 15 | 1.434 | 2.52 | 4.810377 | −5.3 | −4.5 | 32 |
-| fast | 0 | 2.047 | 2.16 | 5.051151 | +0.4 | +0.9 | 32 |
-| fast | 15 | 1.922 | 2.33 | 4.707054 | −2.0 | −0.7 | 32 |
+| Corner | Code | Differential swing, peak to peak (V) | Within 1% from (ns) | Frequency after 10 ns (GHz) | Shift after 5 ns (kHz) | Shift after 6 ns (kHz) | Cycles a feedback period after 6 ns | Cycles a feedback period after 10 ns |
+|---|---|---|---|---|---|---|---|---|
+| typical | 0 | 1.866 | 2.12 | 5.175945 | −2.0 | −1.9 | 32, 32 | 32 |
+| typical | 15 | 1.703 | 2.52 | 4.771674 | −2.9 | −2.1 | 32 | 32 |
+| slow | 0 | 1.647 | 2.28 | 5.280692 | −4.4 | −4.2 | 32 | 32 |
+| slow | 15 | 1.434 | 2.52 | 4.810377 | −5.3 | −4.5 | 32 | 32 |
+| fast | 0 | 2.047 | 2.16 | 5.051151 | +0.4 | +0.9 | 32, 32 | 32 |
+| fast | 15 | 1.922 | 2.33 | 4.707054 | −2.0 | −0.7 | 32 | 32 |
 
-Code 15 settles last, because its start-up margin is the smallest. The shift hardly changes between a 5 ns and a 6 ns start, so it does not come from the swing. vreg still falls by about 0.2 mV between 1 and 6 ns (code 15 at typical), which is a likely cause that was not isolated. A start of 5 ns would leave less than twice the slowest settling time (2.52 ns), so the start is 6 ns, 2.4 times that time. The check fails when the swing settles after `tank.START`. It took 1.4 CPU-minutes a corner for the two codes (0.8 to 2.6 minutes of wall time).
+Code 15 settles last, because its start-up margin is the smallest. The shift hardly changes between a 5 ns and a 6 ns start, so it does not come from the swing. vreg still falls by about 0.2 mV between 1 and 6 ns (code 15 at typical), which is a likely cause that was not isolated. A start of 5 ns would leave less than twice the slowest settling time (2.52 ns), so the start is 6 ns, 2.4 times that time. The check fails when the swing settles after `tank.START`. It took 1.3 to 1.5 CPU-minutes a corner for the two codes (0.7 to 2.6 minutes of wall time).
 
 ## Problems met
 
