@@ -72,6 +72,8 @@ def start_check(codes, folder, standins):
     print(f"start_divide_errors = {len(wrong)}")
     if max(result.settled for result in results) > tank.START:
         sys.exit(f"tuning: the swing settles after the {tank.START * 1e9:g} ns start")
+    if wrong:
+        sys.exit(f"tuning: the divider miscounts after the {tank.START * 1e9:g} ns start")
 
 
 def main():
