@@ -76,7 +76,7 @@ The start check holds tune at 0.3 V for 25 ns, so that one run gives the first p
 | fast | 0 | 2.047 | 2.16 | 5.051151 | +0.4 | +0.9 | 32, 32 | 32 |
 | fast | 15 | 1.922 | 2.33 | 4.707054 | −2.0 | −0.7 | 32 | 32 |
 
-Code 15 settles last, because its start-up margin is the smallest. The shift hardly changes between a 5 ns and a 6 ns start, so it does not come from the swing. vreg still falls by about 0.2 mV between 1 and 6 ns (code 15 at typical), which is a likely cause that was not isolated. A start of 5 ns would leave less than twice the slowest settling time (2.52 ns), so the start is 6 ns, 2.4 times that time. The check fails when the swing settles after `tank.START`. It took 1.3 to 1.5 CPU-minutes a corner for the two codes (0.7 to 2.6 minutes of wall time).
+Code 15 settles last, because its start-up margin is the smallest. The shift hardly changes between a 5 ns and a 6 ns start, so it does not come from the swing. vreg still falls by about 0.2 mV between 1 and 6 ns (code 15 at typical), which is a likely cause that was not isolated. A start of 5 ns would leave less than twice the slowest settling time (2.52 ns), so the start is 6 ns, 2.4 times that time. The check fails when the swing settles after `tank.START` or when the divider miscounts in either window. It took 1.3 to 1.5 CPU-minutes a corner for the two codes (0.7 to 2.6 minutes of wall time).
 
 ## Problems met
 
