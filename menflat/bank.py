@@ -19,7 +19,7 @@ STOP = 5e-9
 WORKERS = 2
 
 # Rounds stop once the ratio moves by under RATIO_SETTLED and every frequency by under FREQUENCY_SETTLED from
-# the round before, and fail after ROUNDS. The smallest margin of the ratio so far is 0.14 (1.106 at slow).
+# the round before, and fail after ROUNDS. The smallest margin of the ratio so far is 0.13 (1.117 at slow).
 RATIO_SETTLED = 0.005
 FREQUENCY_SETTLED = 2e6
 ROUNDS = 4

@@ -191,7 +191,7 @@ Kvco at 0.45 V falls below 0.85 of its 0.6 V value on the high codes: 0.81 at ty
 
 ### The drawn bank in the tank (bench `bank`)
 
-The bench `bank` of `signoff/bank.toml` (`python3 -m menflat.bank`) gives the row on the drawn bank alone. It places the extracted bank in the 1.0 nH tank of `spice/coil.spice`, with the oscillator core and the divider input as fixed capacitors a side, and drives the two tank nodes with antiphase sines around vreg (1.0 V) at the corner's swing, through 1 Ω a side. The band inputs sit at vdd or ground through 1 kΩ, and tune comes through 100 Ω with the filter's 1.4 pF to vreg. The fundamental of the differential current over the last 8 cycles of a 5 ns run gives the tank's susceptance a side. The oscillation frequency of each code at tune 0.55 and 0.65 V is the zero of that susceptance, found in rounds of 32 tanks. The first round runs at a guessed frequency, and its estimate is the resonance of an LC with the coil's 0.5 nH a side and the measured susceptance. Every later round runs at the estimate of the round before, and its estimate is the secant's zero through the last two runs. The rounds stop as soon as no frequency moves by 2 MHz or more from one round's estimate to the next and the Kvco ratio moves by less than 0.005, under a twentieth of the smallest margin measured so far (1.106 at slow against 1.25). The secant converges faster than linearly, so the last estimate is nearer the zero than the last move. If the estimates have not settled after four rounds, the bench fails. Kvco at 0.6 V is the slope between the two tunes, and `bank.kvco_ratio` is its largest over its smallest value across the 16 codes. Every code must have a positive Kvco.
+The bench `bank` of `signoff/bank.toml` (`python3 -m menflat.bank`) gives the row on the drawn bank alone. It places the extracted bank in the 1.0 nH tank of `spice/coil.spice`, with the oscillator core and the divider input as fixed capacitors a side, and drives the two tank nodes with antiphase sines around vreg (1.0 V) at the corner's swing, through 1 Ω a side. The band inputs sit at vdd or ground through 1 kΩ, and tune comes through 100 Ω with the filter's 1.4 pF to vreg. The fundamental of the differential current over the last 8 cycles of a 5 ns run gives the tank's susceptance a side. The oscillation frequency of each code at tune 0.55 and 0.65 V is the zero of that susceptance, found in rounds of 32 tanks. The first round runs at a guessed frequency, and its estimate is the resonance of an LC with the coil's 0.5 nH a side and the measured susceptance. Every later round runs at the estimate of the round before, and its estimate is the secant's zero through the last two runs. The rounds stop as soon as no frequency moves by 2 MHz or more from one round's estimate to the next and the Kvco ratio moves by less than 0.005, under a twentieth of the smallest margin measured so far (1.117 at slow against 1.25). The secant converges faster than linearly, so the last estimate is nearer the zero than the last move. If the estimates have not settled after four rounds, the bench fails. Kvco at 0.6 V is the slope between the two tunes, and `bank.kvco_ratio` is its largest over its smallest value across the 16 codes. Every code must have a positive Kvco.
 
 The fixed elements come from the schematics at the corner's swing and 5.0 GHz, run by `python3 -m menflat.bank --fixture --corner CORNER` into `build/run/bank-fixture-CORNER`. The swing is the middle of the range of single-ended peaks over the 16 codes in the vco note (section Start-up, swing and filter). The core's negative conductance does not move the zero of the susceptance, so only its capacitance enters the tank.
 
@@ -213,14 +213,16 @@ Kvco falls from code 0 to code 15 at every corner, which suggests that the tuned
 
 Note that a driven tank holds the swing and the core's capacitance fixed while tune moves. In the oscillator both can change with tune, which is the likely reason that this bench's Kvco is higher than the oscillator bench's. On the schematic bank at typical it gave 271 to 317 MHz/V and a ratio of 1.169, where the oscillator bench gave 220 to 227 MHz/V and 1.045 (hand run `python3 -m menflat.bank --corner typical --out build/run/bank-schematic-typical`, an earlier revision of the bench with a 6 ns run and 1 ps steps). The bench serves the row, which compares codes, and not the loop gain.
 
-The bank has been re-centred since that run (section The extracted bank in the oscillator). The two runs below are `signoff sim signoff/bank.toml bank --corner typical` on the extracted bank, the first with three fixed rounds as before and the second with the rounds stopping once they settle. Their folders were copied to `build/run/bank-before-typical` and `build/run/bank-after-typical`. Both ran with `MENFLAT_CORES=8` beside other simulations that shared the eight slots.
+The bank has been re-centred since that run (section The extracted bank in the oscillator). The runs below are `signoff sim signoff/bank.toml bank --corner CORNER` on the extracted bank. At typical the bench ran once with three fixed rounds as before and once with the rounds stopping once they settle, and at slow and fast only with the stop rule. The folders were copied to `build/run/bank-before-typical` and `build/run/bank-after-CORNER`. Every run had `MENFLAT_CORES=8` and shared the eight slots with other simulations.
 
-| Rounds | `bank.kvco_ratio` | Kvco at 0.6 V (MHz/V) | Frequency, code 15 at 0.55 V to code 0 at 0.65 V (GHz) | Wall (min) | CPU (min) |
-|---|---|---|---|---|---|
-| 3, fixed | 1.0740 | 256.5 to 275.5 | 4.8293 to 5.3221 | 10.58 | 20.00 |
-| 2, settled | 1.0743 | 256.4 to 275.4 | 4.8293 to 5.3221 | 8.85 | 13.15 |
+| Corner | Rounds | `bank.kvco_ratio` | Kvco at 0.6 V (MHz/V) | Frequency, code 15 at 0.55 V to code 0 at 0.65 V (GHz) | Last move of a frequency (MHz) | Last move of the ratio | Wall (min) | CPU (min) |
+|---|---|---|---|---|---|---|---|---|
+| typical | 3, fixed | 1.0740 | 256.5 to 275.5 | 4.8293 to 5.3221 | 0.0145 | 0.00025 | 10.58 | 20.00 |
+| typical | 2 | 1.0743 | 256.4 to 275.4 | 4.8293 to 5.3221 | 1.598 | 0.0033 | 8.85 | 13.15 |
+| slow | 3 | 1.1167 | 250.5 to 279.7 | 4.8344 to 5.3993 | 0.0195 | 0.00007 | 9.63 | 19.14 |
+| fast | 2 | 1.0279 | 258.7 to 265.9 | 4.7952 to 5.2114 | 1.274 | 0.0031 | 6.59 | 13.10 |
 
-The first two rounds of both runs are the same decks. From the first round's LC estimates to the second round's secant, the frequencies moved by up to 1.598 MHz and the Kvco ratio by 0.0033, so the second run stopped there. The third round of the first run moved the frequencies by up to 14.5 kHz more and the ratio by 0.00025, far inside the 2 MHz and 0.005 of the stop rule. Every frequency of the per-code table agrees to 0.1 MHz between the two runs.
+The first two rounds of the two typical runs are the same decks. The third round of the fixed run moved the frequencies by up to 14.5 kHz and the ratio by 0.00025 beyond the second round's estimate, far inside the 2 MHz and 0.005 of the stop rule, and every frequency of the per-code table agrees to 0.1 MHz between the two runs. At slow the second round moved a frequency by 2.056 MHz, so the bench ran a third round, which moved them by 19.5 kHz at most. Kvco falls from code 0 to code 15 at every corner, as before the re-centring.
 
 ### Kvco over temperature
 
