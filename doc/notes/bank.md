@@ -297,7 +297,7 @@ Each of these was found by `signoff run signoff/bank.toml --only drawn` on the l
 
 ### Bank bench
 
-- The extracted bank has one device a finger (251 devices against 66 in the schematic) and 259 coupling capacitors, so a round of 32 tanks took about 4 minutes a half on a loaded machine, against about 1 minute for the schematic. The run was cut from 6 to 5 ns with 2 ps steps (about 100 a cycle), and the second round starts from an LC guess, which lands within 1 MHz of the answer.
+- The extracted bank has one device a finger (251 devices against 66 in the schematic) and 259 coupling capacitors, so a round of 32 tanks took about 4 minutes a half on a loaded machine, against about 1 minute for the schematic. The run was cut from 6 to 5 ns with 2 ps steps (about 100 a cycle), and the second round starts from an LC guess, which lands within 1.3 to 2.1 MHz of the second round's estimate on the re-centred bank.
 - At fast the first sign-off run stopped with "too few samples for a phasor": the window of 8 cycles began 1.6 ps before the first stored time point, one step of 2 ps. The phasor now interpolates both ends of its window.
 - signoff runs the corners of a command bench side by side. With two ngspice processes a corner, `signoff run` must be started with `-j 1` on this machine to stay within two processes.
 
