@@ -129,7 +129,7 @@ under the 5.10 GHz of range_high, and at 5.3215 GHz at slow, where code 11 alrea
 fixed capacitor was cut to 6.9 µm square, 26 fF less, which moves the top of the range up by about 60 MHz and the
 bottom by about 45 MHz and leaves similar margins at both ends.
 
-The three corners on the extracted bank with the 6.9 µm fixed capacitor:
+The three corners on the extracted bank with the 6.9 µm fixed capacitor, all with the 10 ns start of the tank decks:
 
 | Corner | range_low: fmin (GHz, ≤ 4.85) | range_high: fmax (GHz, ≥ 5.10) | band_overlap (MHz, ≥ 0) | kvco_flatness (≤ 1.25) | Divider errors |
 |---|---|---|---|---|---|
@@ -145,6 +145,28 @@ and 1.67% at slow, and the model's agreement after the
 150 ps phase step of 10.0% at typical, 4.3% at slow and 10.2% at fast, against 2.9, 3.4 and 8.1% on the schematic
 bank (limit 20%). The transistor loop now follows the step more slowly than the model fitted at the corner, by up to
 15 ps of the 150 ps at typical; the cause was not isolated. The clean-clone figures are in the README.
+
+### Time of the tuning bench
+
+The tank decks of the tuning bench now start their first point at 6 ns instead of 10 ns (vco note, section Start in the tuning sweep), which shortens each of the 16 decks from 72.2 to 68.2 ns at the same 4 ps step. Under signoff a sweep now starts four ngspice workers instead of two, because every run waits for one of the machine-wide core slots of `menflat/slots.py` and the slots hold the total. Both runs below are `signoff sim signoff/menflat.toml tuning --corner typical` on the extracted bank, with `MENFLAT_CORES=8` and `MENFLAT_WORKERS=2`, beside other simulations that shared the eight slots. Their folders were copied to `build/run/tuning-before-typical` and `build/run/tuning-after-typical`.
+
+| Start | fmin (GHz) | fmax (GHz) | Overlap (MHz) | Kvco ratio | Divider errors | Wall (min) | CPU (min) |
+|---|---|---|---|---|---|---|---|
+| 10 ns | 4.7717 | 5.2870 | 75.776 | 1.0733 | 0 | 18.48 | 32.16 |
+| 6 ns | 4.7717 | 5.2870 | 75.769 | 1.0683 | 0 | 18.37 | 29.09 |
+
+The decks are 5.5% shorter, and the CPU time fell by 9.5%. The wall time was set mostly by the slots that the other simulations held.
+
+The supply vreg of every point agrees within 3 µV between the two runs. The first point (0.3 V, 15 ns) moved by −3.9 to −1.3 kHz, and the 15 ns points at 0.6 and 0.9 V by −12 to +22 kHz. The 3.4 ns points moved by up to 117 kHz either way, with means near zero. Such a point counts about 17 cycles, and its frequency moves by this much when the time steps fall differently against the waveform. Kvco comes from the 0.55 and 0.65 V points, so the Kvco ratio moved by 0.005 for the same reason. This is the repeatability of the bench and not a change of the tank. In the run after the change, the last quarter of every point swung between 0.28% less and 0.08% more than the first.
+
+The same bench at slow and fast after the change (folders `build/run/tuning-after-CORNER`) gave the figures below. Against the runs with the 10 ns start in the three-corner table above, the range and overlap agree and the Kvco ratio is 0.004 lower at both corners, within the same repeatability.
+
+| Corner | fmin (GHz) | fmax (GHz) | Overlap (MHz) | Kvco ratio | Divider errors | Wall (min) | CPU (min) |
+|---|---|---|---|---|---|---|---|
+| slow | 4.8104 | 5.4008 | 78.660 | 1.0831 | 0 | 14.93 | 28.88 |
+| fast | 4.7071 | 5.1539 | 72.734 | 1.0570 | 0 | 14.88 | 29.47 |
+
+The divider points were not shortened. `tank.DIVIDE_POINT` (15 ns) is longer than two feedback periods at the bottom of the range (6.80 ns at 4.707 GHz, fast), but a window holds two whole periods only when an fb edge falls within its first 15 ns less two periods. In the typical run with the 6 ns start, the 0.3 V window held two whole periods on codes 0 to 3 and one on codes 4 to 15, and the 0.6 V window one on every code. With the 10 ns start the 0.3 V window held one on every code. A shorter window would lose the second period on more codes and could hold none, which counts as a divider error. A window that holds two whole periods at any phase lasts three periods, 20.4 ns at fast.
 
 ### Schematic before the layout
 
@@ -169,7 +191,7 @@ Kvco at 0.45 V falls below 0.85 of its 0.6 V value on the high codes: 0.81 at ty
 
 ### The drawn bank in the tank (bench `bank`)
 
-The bench `bank` of `signoff/bank.toml` (`python3 -m menflat.bank`) gives the row on the drawn bank alone. It places the extracted bank in the 1.0 nH tank of `spice/coil.spice`, with the oscillator core and the divider input as fixed capacitors a side, and drives the two tank nodes with antiphase sines around vreg (1.0 V) at the corner's swing, through 1 Ω a side. The band inputs sit at vdd or ground through 1 kΩ, and tune comes through 100 Ω with the filter's 1.4 pF to vreg. The fundamental of the differential current over the last 8 cycles of a 5 ns run gives the tank's susceptance a side. For each code at tune 0.55 and 0.65 V, a first run at a guessed frequency, a second at the resonance of an LC with the coil's 0.5 nH a side and a third at the secant's zero bracket the zero of the susceptance, and the secant through the last two runs is the oscillation frequency. Kvco at 0.6 V is the slope between the two tunes, and `bank.kvco_ratio` is its largest over its smallest value across the 16 codes. Every code must have a positive Kvco.
+The bench `bank` of `signoff/bank.toml` (`python3 -m menflat.bank`) gives the row on the drawn bank alone. It places the extracted bank in the 1.0 nH tank of `spice/coil.spice`, with the oscillator core and the divider input as fixed capacitors a side, and drives the two tank nodes with antiphase sines around vreg (1.0 V) at the corner's swing, through 1 Ω a side. The band inputs sit at vdd or ground through 1 kΩ, and tune comes through 100 Ω with the filter's 1.4 pF to vreg. The fundamental of the differential current over the last 8 cycles of a 5 ns run gives the tank's susceptance a side. The oscillation frequency of each code at tune 0.55 and 0.65 V is the zero of that susceptance, found in rounds of 32 tanks. The first round runs at a guessed frequency, and its estimate is the resonance of an LC with the coil's 0.5 nH a side and the measured susceptance. Every later round runs at the estimate of the round before, and its estimate is the secant's zero through the last two runs. The rounds stop as soon as no frequency moves by 2 MHz or more from one round's estimate to the next and the Kvco ratio moves by less than 0.005, under a twentieth of the smallest margin measured so far (1.117 at slow against 1.25). The secant converges faster than linearly, so the last estimate is nearer the zero than the last move. If the estimates have not settled after four rounds, the bench fails. Kvco at 0.6 V is the slope between the two tunes, and `bank.kvco_ratio` is its largest over its smallest value across the 16 codes. Every code must have a positive Kvco.
 
 The fixed elements come from the schematics at the corner's swing and 5.0 GHz, run by `python3 -m menflat.bank --fixture --corner CORNER` into `build/run/bank-fixture-CORNER`. The swing is the middle of the range of single-ended peaks over the 16 codes in the vco note (section Start-up, swing and filter). The core's negative conductance does not move the zero of the susceptance, so only its capacitance enters the tank.
 
@@ -190,6 +212,17 @@ The run below is `signoff run -j 1 signoff/bank.toml` at commit 7ae5d92, which e
 Kvco falls from code 0 to code 15 at every corner, which suggests that the tuned varactor of the high codes is a little small in this tank. The largest steps are where a higher bit takes over from the lower ones (codes 3 to 4 and 7 to 8), and the smallest are on bit 0 with the higher bits set. The extracted wiring lowers the bank's top frequency. At fast, code 0 is at 5.130 GHz at tune 0.6 V, and the range row (tune up to 0.9 V) has not been run on the extracted bank. The tuning bench must check it once the bank's layout key is in place.
 
 Note that a driven tank holds the swing and the core's capacitance fixed while tune moves. In the oscillator both can change with tune, which is the likely reason that this bench's Kvco is higher than the oscillator bench's. On the schematic bank at typical it gave 271 to 317 MHz/V and a ratio of 1.169, where the oscillator bench gave 220 to 227 MHz/V and 1.045 (hand run `python3 -m menflat.bank --corner typical --out build/run/bank-schematic-typical`, an earlier revision of the bench with a 6 ns run and 1 ps steps). The bench serves the row, which compares codes, and not the loop gain.
+
+The bank has been re-centred since that run (section The extracted bank in the oscillator). The runs below are `signoff sim signoff/bank.toml bank --corner CORNER` on the extracted bank. At typical the bench ran once with three fixed rounds as before and once with the rounds stopping once they settle, and at slow and fast only with the stop rule. The folders were copied to `build/run/bank-before-typical` and `build/run/bank-after-CORNER`. Every run had `MENFLAT_CORES=8` and shared the eight slots with other simulations.
+
+| Corner | Rounds | `bank.kvco_ratio` | Kvco at 0.6 V (MHz/V) | Frequency, code 15 at 0.55 V to code 0 at 0.65 V (GHz) | Last move of a frequency (MHz) | Last move of the ratio | Wall (min) | CPU (min) |
+|---|---|---|---|---|---|---|---|---|
+| typical | 3, fixed | 1.0740 | 256.5 to 275.5 | 4.8293 to 5.3221 | 0.0145 | 0.00025 | 10.58 | 20.00 |
+| typical | 2 | 1.0743 | 256.4 to 275.4 | 4.8293 to 5.3221 | 1.598 | 0.0033 | 8.85 | 13.15 |
+| slow | 3 | 1.1167 | 250.5 to 279.7 | 4.8344 to 5.3993 | 0.0195 | 0.00007 | 9.63 | 19.14 |
+| fast | 2 | 1.0279 | 258.7 to 265.9 | 4.7952 to 5.2114 | 1.274 | 0.0031 | 6.59 | 13.10 |
+
+The first two rounds of the two typical runs are the same decks. The third round of the fixed run moved the frequencies by up to 14.5 kHz and the ratio by 0.00025 beyond the second round's estimate, far inside the 2 MHz and 0.005 of the stop rule, and every frequency of the per-code table agrees to 0.1 MHz between the two runs. At slow the second round moved a frequency by 2.056 MHz, so the bench ran a third round, which moved them by 19.5 kHz at most. Kvco falls from code 0 to code 15 at every corner, as before the re-centring.
 
 ### Kvco over temperature
 
@@ -264,7 +297,7 @@ Each of these was found by `signoff run signoff/bank.toml --only drawn` on the l
 
 ### Bank bench
 
-- The extracted bank has one device a finger (251 devices against 66 in the schematic) and 259 coupling capacitors, so a round of 32 tanks took about 4 minutes a half on a loaded machine, against about 1 minute for the schematic. The run was cut from 6 to 5 ns with 2 ps steps (about 100 a cycle), and the second round starts from an LC guess, which lands within 1 MHz of the answer.
+- The extracted bank has one device a finger (251 devices against 66 in the schematic) and 259 coupling capacitors, so a round of 32 tanks took about 4 minutes a half on a loaded machine, against about 1 minute for the schematic. The run was cut from 6 to 5 ns with 2 ps steps (about 100 a cycle), and the second round starts from an LC guess, which lands within 1.3 to 2.1 MHz of the second round's estimate on the re-centred bank.
 - At fast the first sign-off run stopped with "too few samples for a phasor": the window of 8 cycles began 1.6 ps before the first stored time point, one step of 2 ps. The phasor now interpolates both ends of its window.
 - signoff runs the corners of a command bench side by side. With two ngspice processes a corner, `signoff run` must be started with `-j 1` on this machine to stay within two processes.
 
