@@ -32,6 +32,10 @@ RESET_CODE = 1
 PRESET_TUNES = (0.45, 0.6, 0.8)
 FIT_TUNES = (0.0, 0.15, 0.3, 0.45, 0.6, 0.75, 0.9, 1.05, 1.2)
 SETTLING_CYCLES = 120
+WHOLE_CYCLES = 80
+BENCH_PROCESSES = 3
+LOCK_TUNE_STEP = 0.1
+LOCK_REACH = 3
 TRANSISTOR_CYCLES = 13
 COUNT_CYCLES = 10
 STEP_EDGE = 4
@@ -45,6 +49,8 @@ TOP = spice.ROOT / "spice" / "menflat.spice"
 NOMINAL = spice.ROOT / "model" / "params_nominal.txt"
 AGREEMENT_ERRORS = (measure.MeasureError, model.ModelError, logic.LogicError, blocks.FitError, spice.SimulationError)
 VECTORS = ["v(ref)", "v(fb)", "v(xpll.tune)", "v(xpll.vreg)", "v(xpll.vclk)", "v(xpll.up)", "v(xpll.dn)", "i(vsupply)"]
+START_VECTORS = VECTORS + ["v(xpll.outp)", "v(xpll.outn)"]
+START_NAMES = ("start", "start_high")
 
 # Closed-loop bench: the reference through 50 ohms with 50 ps edges, the dividers held until release.
 BENCH = """
@@ -83,11 +89,6 @@ quit
 """
 
 
-def tank_volts(sweep):
-    """The tank's common mode, vreg, averaged over a sweep."""
-    return float(np.mean([values[0] for values in sweep.supply.values()]))
-
-
 def use_reference(hz):
     """Set the reference that every run of this process is timed from."""
     global REFERENCE_HZ, PERIOD, TARGET_HZ
@@ -96,19 +97,43 @@ def use_reference(hz):
 
 def preset(standins=(), folder=None):
     """Band whose 0.6 V frequency is nearest the target, and the tune that gives the target on it."""
-    found = tank.sweep(range(16), PRESET_TUNES, folder=folder, standins=standins)
-    return preset_from(found, TARGET_HZ)
+    if standins:
+        print("the preset runs the tank on transistors; stand-ins apply to the loop decks only", flush=True)
+    return presets([TARGET_HZ], folder)[TARGET_HZ]
 
 
-def preset_from(found, target):
-    code = min(range(16), key=lambda code: abs(found.frequency[(code, 0.6)] - target))
-    curve = sorted((found.frequency[(code, tune)], tune) for tune in PRESET_TUNES)
+def presets(targets, folder=None):
+    """The preset of each target from two stepped tank runs: every band at 0.6 V, then the chosen bands at
+    PRESET_TUNES."""
+    folder = Path(folder or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "run" / "tank")
+    folder.mkdir(parents=True, exist_ok=True)
+    every = blocks.tank_codes_at(0.6, folder)
+    codes = {target: min(every, key=lambda code: abs(every[code] - target)) for target in targets}
+    found = preset_tunes(sorted(set(codes.values())), folder)
+    return {target: preset_from(found, codes[target], target) for target in targets}
+
+
+def preset_tunes(codes, folder, name="preset_tunes"):
+    """Frequency of each band at PRESET_TUNES in one stepped run, and the run's mean vreg."""
+    points = [(code, tune) for code in codes for tune in PRESET_TUNES]
+    values = blocks.tank_run(points, folder, name)
+    data = measure.read_table(Path(folder) / f"{name}.txt", ["v(vreg)"])
+    vreg = float(np.mean([measure.window_mean(data["time"], data["v(vreg)"], start, stop)
+                          for _, _, start, stop in blocks.tank_schedule(points)]))
+    print("preset tunes: " + ", ".join(f"band {code} {tune:.2f} V {value / 1e9:.4f} GHz"
+                                       for (code, tune), value in zip(points, values)) + f"; vreg {vreg:.4f} V",
+          flush=True)
+    return {"frequency": dict(zip(points, values)), "vreg": vreg}
+
+
+def preset_from(found, code, target):
+    curve = sorted((found["frequency"][(code, tune)], tune) for tune in PRESET_TUNES)
     frequencies, tunes = zip(*curve)
     tune = float(np.clip(np.interp(target, frequencies, tunes), 0.3, 0.9))
-    kvco = measure.slope(PRESET_TUNES, [found.frequency[(code, tune)] for tune in PRESET_TUNES], 0.6)
+    kvco = measure.slope(PRESET_TUNES, [found["frequency"][(code, tune)] for tune in PRESET_TUNES], 0.6)
     print(f"preset for {target / 1e9:.4f} GHz: band {code}, tune {tune:.3f} V, Kvco {kvco / 1e6:.0f} MHz/V at 0.6 V",
           flush=True)
-    return code, tune, kvco, tank_volts(found)
+    return code, tune, kvco, found["vreg"]
 
 
 def reference_source(edges, quiet=False):
@@ -141,7 +166,7 @@ TANK_UNEQUAL = " v(xpll.outp)=1.1 v(xpll.outn)=0.9"
 
 
 def loop_deck(title, cell, code, tune, edges, stop, table, kick=None, unequal=False, pump=True, quiet=False, max_step=STEP,
-              includes=(), standins=(), enable=None):
+              includes=(), standins=(), enable=None, vectors=VECTORS):
     release = FIRST_REFERENCE + RELEASE_AFTER
     body = BENCH.format(top=TOP, cell=cell, pump=pump_source(pump, enable), bands=tank.band_sources(code),
                         trim1="{vdd}" if RESET_CODE & 2 else 0, trim0="{vdd}" if RESET_CODE & 1 else 0,
@@ -150,7 +175,7 @@ def loop_deck(title, cell, code, tune, edges, stop, table, kick=None, unequal=Fa
                         initial=f"v(xpll.tune)={tune:.4f}" + (TANK_HOLD.format(volts=kick) if kick is not None else "")
                         + (TANK_UNEQUAL if unequal else ""),
                         step=f"{STEP:g}", stop=f"{stop:.9g}", max_step=f"{max_step:g}", table=table,
-                        vectors=" ".join(VECTORS))
+                        vectors=" ".join(vectors))
     body = "\n".join(f'.include "{path}"' for path in includes) + body
     return spice.deck(title, body, standins=standins)
 
@@ -260,6 +285,22 @@ def step_figures(data, twin, volts, cycles, kvco, phase_step=PHASE_STEP):
             "power_mw": power}, (reference, feedback)
 
 
+def drift_per_cycle(reference, feedback, release, cycles=COUNT_CYCLES):
+    """Change of the phase error over each of the last cycles, edge to edge; positive is feedback falling behind."""
+    _, errors = measure.paired_errors(reference, feedback, release)
+    if len(errors) < cycles + 1:
+        raise measure.MeasureError(f"{len(errors)} reference edges, fewer than the {cycles + 1} that bound "
+                                   f"{cycles} cycles")
+    return np.diff(errors)[-cycles:]
+
+
+def twin_drift(twin, volts):
+    """The twin run's drift per cycle over the counted cycles, and its largest by size."""
+    reference, feedback = edges(twin, volts)
+    drifts = drift_per_cycle(reference, feedback, FIRST_REFERENCE + RELEASE_AFTER)
+    return drifts, measure.worst(drifts)
+
+
 def whole_figures(data, volts, cycles, kvco):
     """Every figure from one transistor run started from a known error.
 
@@ -316,21 +357,21 @@ def timed(label, action):
     return result, minutes
 
 
-def run_top(make, folder, name, minutes):
+def run_top(make, folder, name, minutes, priority=False):
     """Run a deck of the whole top with the tank held at vreg and kicked, and again with the tank started from
     unequal sides where ngspice finds no operating point. The second start is slow where the operating point falls
     back on a transient, because the oscillator then runs through all of it."""
     try:
-        return spice.run(make(False), folder, name, minutes=minutes)
+        return spice.run(make(False), folder, name, minutes=minutes, priority=priority)
     except spice.SimulationError:
         if "operating point could not be simulated" not in (Path(folder) / f"{name}.log").read_text():
             raise
         print(f"{name}: no operating point with the tank held at vreg, so the tank starts from unequal sides", flush=True)
-        return spice.run(make(True), folder, name, minutes=minutes)
+        return spice.run(make(True), folder, name, minutes=minutes, priority=priority)
 
 
-def run_whole(folder, code, tune, kvco, volts, cycles, standins, vreg):
-    """The whole transistor loop from 300 ps or more, as at typical."""
+def run_whole(folder, code, tune, kvco, volts, cycles, standins, vreg, workers=2):
+    """The whole transistor loop from the divider release, as at typical."""
     reference = [FIRST_REFERENCE + index * PERIOD for index in range(cycles + 1)]
     stop = reference[-1] + PERIOD / 2
     def make(unequal):
@@ -340,9 +381,11 @@ def run_whole(folder, code, tune, kvco, volts, cycles, standins, vreg):
 
     print(f"whole run: every leaf on transistors, {cycles} reference cycles; beside it the step runs for the "
           f"model's agreement", flush=True)
-    with ThreadPoolExecutor(1) as pool:
-        agreed = pool.submit(step_part, folder, code, tune, volts, vreg)
-        _, minutes = timed("whole run", lambda: run_top(make, folder, "loop", 150))
+    # Start the whole run first: it is the longest chain of sign-off, so its slot comes before any other run's.
+    with ThreadPoolExecutor(2) as pool:
+        whole = pool.submit(timed, "whole run", lambda: run_top(make, folder, "loop", 150, priority=True))
+        agreed = pool.submit(step_part, folder, code, tune, volts, vreg, workers)
+        _, minutes = whole.result()
         try:
             agreed.result()
             disagreement = None
@@ -367,52 +410,107 @@ def run_whole(folder, code, tune, kvco, volts, cycles, standins, vreg):
     return data, errors
 
 
-def step_part(folder, code, tune, volts, vreg, workers=2):
-    """Beside the whole run: the start run and the fit sweep, then the stepped and twin transistor runs from the
-    preset tune, for the model's agreement alone. Their count, correction and power are not printed: at this corner
-    those figures are the whole run's."""
+def step_part(folder, code, tune, volts, vreg, workers=1):
+    """Beside the whole run: the start runs and the fit sweep, then the stepped and twin transistor runs from the
+    whole top's lock tune, for the model's agreement alone. Their count, correction and power are not printed: at
+    this corner those figures are the whole run's."""
     with ThreadPoolExecutor(workers) as pool:
+        started = start_runs(pool, folder, code, tune, vreg)
         swept = pool.submit(tank.sweep, [code], FIT_TUNES, (), folder, 1)
-        started = pool.submit(start_run, folder, code, tune, vreg)
-        sweep, (first_feedback, start_vreg) = swept.result(), started.result()
-    data, twin, minutes = run_pair(folder, code, tune, vreg, first_feedback, TRANSISTOR_CYCLES, workers)
+        sweep, runs = swept.result(), [job.result() for job in started]
+    start = lock_start(folder, tune, runs)
+    data, twin, minutes = run_pair(folder, code, start["tune"], vreg, start["feedback"], TRANSISTOR_CYCLES, workers)
     print(f"step runs for the model's agreement (every leaf on transistors, wall time {minutes:.1f} min)", flush=True)
-    return agreement(folder, sweep, code, start_vreg, data, twin, volts)
+    try:
+        report_drift(twin, volts)
+        failure = None
+    except measure.MeasureError as error:
+        failure = f"twin drift: {error}"
+    value = agreement(folder, sweep, code, start["vreg"], data, twin, volts)
+    if failure:
+        raise measure.MeasureError(failure)
+    return value
 
 
-def start_run(folder, code, tune, vreg):
+def start_run(folder, code, tune, vreg, name="start"):
     """Transistors with the pump off and no reference: when the first fb edge follows the release."""
     release = FIRST_REFERENCE + RELEASE_AFTER
     stop = release + 1.25 * PERIOD
     def make(unequal):
-        return loop_deck("menflat divider start", "menflat", code, tune, [], stop, "start.txt",
-                         kick=None if unequal else vreg, unequal=unequal, pump=False, quiet=True)
+        return loop_deck("menflat divider start", "menflat", code, tune, [], stop, f"{name}.txt",
+                         kick=None if unequal else vreg, unequal=unequal, pump=False, quiet=True,
+                         vectors=START_VECTORS)
 
-    run_top(make, folder, "start", 70)
-    data = measure.read_table(folder / "start.txt", VECTORS, until=stop)
+    run_top(make, folder, name, 70)
+    data = measure.read_table(folder / f"{name}.txt", START_VECTORS, until=stop)
     feedback = measure.crossings(data["time"], data["v(fb)"], 0.5 * float(np.median(data["v(xpll.vclk)"])))
     feedback = feedback[feedback > release]
     if not len(feedback):
         raise measure.MeasureError(f"no fb edge within {stop - release:.3g} s of the divider release")
     vreg = measure.window_mean(data["time"], data["v(xpll.vreg)"], release - 1e-9, release)
-    print(f"start run: first fb edge {(feedback[0] - release) * 1e12:.0f} ps after the release, vreg {vreg:.4f} V",
-          flush=True)
+    print(f"start run at tune {tune:.4f} V: first fb edge {(feedback[0] - release) * 1e12:.0f} ps after the release, "
+          f"vreg {vreg:.4f} V", flush=True)
     return feedback[0], vreg
 
 
-def run_two(folder, code, tune, kvco, volts, settling_cycles, transistor_cycles, vreg):
+def start_frequency(folder, name="start"):
+    """The whole top's oscillator frequency from the divider release to the end of a start run."""
+    data = measure.read_table(folder / f"{name}.txt", START_VECTORS)
+    return measure.differential_frequency(data["time"], data["v(xpll.outp)"], data["v(xpll.outn)"],
+                                          FIRST_REFERENCE + RELEASE_AFTER, data["time"][-1])
+
+
+def start_runs(pool, folder, code, tune, vreg):
+    """Submit the start runs at the given tune and one LOCK_TUNE_STEP above it."""
+    return [pool.submit(start_run, folder, code, tune + index * LOCK_TUNE_STEP, vreg, name)
+            for index, name in enumerate(START_NAMES)]
+
+
+def lock_start(folder, tune, runs):
+    """The tune at which the whole top runs at the target, and the first fb edge there, from the two start runs.
+
+    The run at the given tune also times the dividers' start for the stand-in."""
+    tunes = (tune, tune + LOCK_TUNE_STEP)
+    frequencies = [start_frequency(folder, name) for name in START_NAMES]
+    if frequencies[1] == frequencies[0]:
+        raise measure.MeasureError("the start runs at two tunes gave one frequency")
+
+    # Interpolate the tune and the first fb edge to the target
+    share = (TARGET_HZ - frequencies[0]) / (frequencies[1] - frequencies[0])
+    lock = tunes[0] + share * LOCK_TUNE_STEP
+    feedback = runs[0][0] + share * (runs[1][0] - runs[0][0])
+    print("start runs, whole top, pump off: " + ", ".join(f"tune {value:.4f} V {frequency / 1e9:.5f} GHz"
+                                                          for value, frequency in zip(tunes, frequencies))
+          + f"; {(frequencies[0] / TARGET_HZ - 1) * 100:+.3f}% off the target at the preset tune, lock tune "
+          f"{lock:.4f} V", flush=True)
+    if abs(share) > LOCK_REACH:
+        raise measure.MeasureError(f"lock tune {lock:.4f} V lies {abs(share):.1f} steps from the start runs")
+    return {"tune": lock, "feedback": feedback, "vreg": float(np.mean([run[1] for run in runs])),
+            "delay_feedback": runs[0][0]}
+
+
+def report_drift(twin, volts):
+    """Print the twin run's drift per counted cycle and its largest."""
+    drifts, largest = twin_drift(twin, volts)
+    print("twin drift per cycle over the counted cycles (ps): " + " ".join(f"{value * 1e12:.2f}" for value in drifts))
+    print(f"twin_drift_ps = {largest * 1e12:.4g}", flush=True)
+    return largest
+
+
+def run_two(folder, code, tune, kvco, volts, settling_cycles, transistor_cycles, vreg, workers=2):
     """The settling run on the stand-in, then the transistor run with its phase step."""
     release = FIRST_REFERENCE + RELEASE_AFTER
-    workers = min(2, int(os.environ.get("MENFLAT_WORKERS", "2")))
 
-    # Fit the stand-in and time the dividers' start, side by side
-    print(f"fit sweep of band {code} at tune {', '.join(map(str, FIT_TUNES))} V, and the divider start run", flush=True)
+    # Fit the stand-in and find the whole top's lock tune, side by side
+    print(f"fit sweep of band {code} at tune {', '.join(map(str, FIT_TUNES))} V, and the divider start runs", flush=True)
     with ThreadPoolExecutor(workers) as pool:
+        started = start_runs(pool, folder, code, tune, vreg)
         swept = pool.submit(tank.sweep, [code], FIT_TUNES, (), folder, 1)
-        started = pool.submit(start_run, folder, code, tune, vreg)
-        sweep, (first_feedback, start_vreg) = swept.result(), started.result()
+        sweep, runs = swept.result(), [job.result() for job in started]
+    start = lock_start(folder, tune, runs)
+    start_vreg = start["vreg"]
     parameters = fit(sweep, code)
-    parameters.update(release=release, delay=first_feedback - release, target=TARGET_HZ)
+    parameters.update(release=release, delay=start["delay_feedback"] - release, target=TARGET_HZ)
     print("stand-in fit: " + ", ".join(f"{tune_value:.2f} V {sweep.frequency[(code, tune_value)] / 1e9:.4f} GHz"
                                        for tune_value in FIT_TUNES), flush=True)
     print(f"stand-in loads: vreg {parameters['ireg'] * 1e3:.2f} mA, vclk {parameters['iclk'] * 1e3:.2f} mA; "
@@ -430,13 +528,13 @@ def run_two(folder, code, tune, kvco, volts, settling_cycles, transistor_cycles,
     settling = measure.read_table(folder / "settling.txt", VECTORS, until=stop)
     print(f"settling_wall_minutes = {settling_minutes:.2f}", flush=True)
 
-    # Keep going after a settling failure: the transistor run's figures still stand, from the preset tune.
+    # Keep going after a settling failure: the transistor run's figures still stand.
     try:
         values, errors, settled = settling_figures(settling, volts, settling_cycles)
         failure = None
     except measure.MeasureError as error:
         failure = f"settling run: {error}"
-        print(f"{failure}; the transistor run starts from the preset tune", flush=True)
+        print(f"{failure}; the transistor run still follows", flush=True)
         reference_edges, feedback_edges = edges(settling, volts)
         errors = order_errors(reference_edges[1:], feedback_edges)
         settled = tune - start_vreg
@@ -451,14 +549,16 @@ def run_two(folder, code, tune, kvco, volts, settling_cycles, transistor_cycles,
               f"{settled:.4f} V")
         print(f"lock_error_pct = {values['lock_error_pct']:.4g}", flush=True)
 
-    # Transistor run from the settled tune, beside its twin without the step.
-    data, twin, transistor_minutes = run_pair(folder, code, settled + start_vreg, vreg, first_feedback,
+    # Start the transistor run at the whole top's lock tune, beside its twin without the step
+    print(f"transistor run starts at the whole top's lock tune {start['tune']:.4f} V, "
+          f"{(start['tune'] - settled - start_vreg) * 1e3:+.1f} mV from the settling run's", flush=True)
+    data, twin, transistor_minutes = run_pair(folder, code, start["tune"], vreg, start["feedback"],
                                               transistor_cycles, workers)
     step_values, (reference_edges, feedback_edges) = step_figures(data, twin, volts, transistor_cycles, kvco)
     times, step_errors = order_errors(reference_edges, feedback_edges)
     write_errors(folder / "transistor_errors.txt", times, step_errors, "transistor run, every leaf on transistors")
     write_conditions(folder / "transistor_conditions.json",
-                     conditions(code, settled + start_vreg, step_errors[0] if len(step_errors) else float("nan"),
+                     conditions(code, start["tune"], step_errors[0] if len(step_errors) else float("nan"),
                                 run="transistor", cycles=transistor_cycles, phase_step_ps=PHASE_STEP * 1e12,
                                 step_edge=STEP_EDGE))
     print(f"transistor run (every leaf on transistors, wall time {transistor_minutes:.1f} min): tune - vreg moved "
@@ -466,6 +566,10 @@ def run_two(folder, code, tune, kvco, volts, settling_cycles, transistor_cycles,
     for name in ("count_error", "correction_sign", "power_mw"):
         print(f"{name} = {step_values[name]:.4g}")
     print(f"transistor_wall_minutes = {transistor_minutes:.2f}", flush=True)
+    try:
+        report_drift(twin, volts)
+    except measure.MeasureError as error:
+        failure = "; ".join(filter(None, [failure, f"twin drift: {error}"]))
     try:
         agreement(folder, sweep, code, start_vreg, data, twin, volts)
     except AGREEMENT_ERRORS as error:
@@ -577,7 +681,7 @@ def plot(data, errors, path, title):
 
 # Each figure's worst over the two references
 WORSE = {"lock_error_pct": max, "count_error": lambda values: max(values, key=abs), "correction_sign": min,
-         "power_mw": max, "model_error_pct": max}
+         "power_mw": max, "model_error_pct": max, "twin_drift_ps": lambda values: max(values, key=abs)}
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 
 
@@ -599,6 +703,8 @@ def worse_figures(figures):
 def run_of(form, name):
     if name == "model_error_pct":
         return "model against the transistor step runs"
+    if name == "twin_drift_ps":
+        return "twin run without the step, every leaf on transistors"
     if form == "whole":
         return "whole run, every leaf on transistors"
     if name == "lock_error_pct":
@@ -608,26 +714,38 @@ def run_of(form, name):
 
 def run_references(arguments, folder, corner, standins):
     """One process for each reference, side by side, from one preset sweep; the worse of each figure."""
-    print("measuring the tank for the presets of both references", flush=True)
-    found = tank.sweep(range(16), PRESET_TUNES, folder=folder, standins=standins)
+    print("stepping the tank through every band for the presets of both references", flush=True)
+    found = presets([reference * DIVIDE for reference in REFERENCES], folder)
     lock = threading.Lock()
     runs = {}
 
-    # Start one run for each reference
-    for reference in REFERENCES:
-        code, tune, kvco, vreg = preset_from(found, reference * DIVIDE)
-        form = arguments.form or ("whole" if corner == "typical" and reference == REFERENCE_HZ else "two-run")
+    # Share the bench's processes: a whole run holds one of its own, and the rest go round the references.
+    forms = {reference: arguments.form or ("whole" if corner == "typical" and reference == REFERENCE_HZ else "two-run")
+             for reference in REFERENCES}
+    order = sorted(REFERENCES, key=lambda reference: (forms[reference] != "whole", reference != REFERENCE_HZ))
+    spare = BENCH_PROCESSES - list(forms.values()).count("whole")
+    if spare < len(order):
+        raise spice.SimulationError(f"{BENCH_PROCESSES} processes cannot hold the runs of {len(order)} references")
+    workers = {reference: spare // len(order) + (index < spare % len(order)) for index, reference in enumerate(order)}
+
+    # Start one run for each reference, the whole run first
+    for reference in order:
+        code, tune, kvco, vreg = found[reference * DIVIDE]
+        form = forms[reference]
         label = f"{reference / 1e6:.2f} MHz"
         out = folder / f"ref{reference / 1e6:.2f}"
         command = [sys.executable, "-m", "menflat.loop", "--reference", f"{reference:.8g}", "--form", form,
-                   "--cycles", str(arguments.cycles), "--transistor-cycles", str(arguments.transistor_cycles),
+                   "--transistor-cycles", str(arguments.transistor_cycles), "--workers", str(workers[reference]),
                    "--preset", f"{code},{tune:.6f},{kvco:.6g},{vreg:.6f}",
                    "--out", str(out)]
+        if arguments.cycles:
+            command += ["--cycles", str(arguments.cycles)]
         if arguments.standins and form == "whole":
             command += ["--standins", arguments.standins]
         if arguments.plot and reference == REFERENCE_HZ:
             command += ["--plot", arguments.plot]
-        print(f"{label}: {form} form, band {code}, tune {tune:.3f} V, in {out}", flush=True)
+        print(f"{label}: {form} form, band {code}, tune {tune:.3f} V, {workers[reference]} ngspice process"
+              f"{'es' if workers[reference] > 1 else ''} beside any whole run, in {out}", flush=True)
         process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         runs[reference] = {"label": label, "form": form, "process": process, "figures": {}}
 
@@ -675,7 +793,10 @@ def main():
     parser.add_argument("--reference", type=float,
                         help="one reference in Hz; by default 155.52 and 156.25 MHz side by side, the worse figure printed")
     parser.add_argument("--standins", default="", help="whole form only: cells replaced by their stand-ins, comma separated")
-    parser.add_argument("--cycles", type=int, default=SETTLING_CYCLES, help="reference cycles of the whole or settling run")
+    parser.add_argument("--cycles", type=int,
+                        help=f"reference cycles of the whole run ({WHOLE_CYCLES}) or of the settling run ({SETTLING_CYCLES})")
+    parser.add_argument("--workers", type=int, default=2,
+                        help="ngspice processes at once besides the whole run, for one reference")
     parser.add_argument("--transistor-cycles", type=int, default=TRANSISTOR_CYCLES)
     parser.add_argument("--preset", help="band,tune (or band,tune,Kvco,vreg) to skip the preset sweep")
     parser.add_argument("--plot", help="PNG of tune and phase error")
@@ -709,18 +830,20 @@ def main():
             if len(words) == 4:
                 kvco, vreg = float(words[2]), float(words[3])
             else:
-                print("measuring the tank for the sign of Kvco", flush=True)
-                found = tank.sweep([code], PRESET_TUNES, folder=folder, standins=standins)
-                kvco = measure.slope(PRESET_TUNES, [found.frequency[(code, value)] for value in PRESET_TUNES], 0.6)
-                vreg = tank_volts(found)
+                print("measuring the band at the preset tunes for the sign of Kvco", flush=True)
+                found = preset_tunes([code], folder)
+                kvco = measure.slope(PRESET_TUNES, [found["frequency"][(code, value)] for value in PRESET_TUNES], 0.6)
+                vreg = found["vreg"]
         else:
-            print("measuring the tank for the preset", flush=True)
+            print("stepping the tank through every band for the preset", flush=True)
             code, tune, kvco, vreg = preset(standins, folder)
         if form == "whole":
-            data, errors = run_whole(folder, code, tune, kvco, volts, arguments.cycles, standins, vreg)
+            data, errors = run_whole(folder, code, tune, kvco, volts, arguments.cycles or WHOLE_CYCLES, standins, vreg,
+                                     arguments.workers)
             title = f"whole transistor loop, {corner}, {REFERENCE_HZ / 1e6:.2f} MHz"
         else:
-            data, errors = run_two(folder, code, tune, kvco, volts, arguments.cycles, arguments.transistor_cycles, vreg)
+            data, errors = run_two(folder, code, tune, kvco, volts, arguments.cycles or SETTLING_CYCLES,
+                                   arguments.transistor_cycles, vreg, arguments.workers)
             title = f"settling run, behavioural oscillator and dividers, {corner}, {REFERENCE_HZ / 1e6:.2f} MHz"
     except (spice.SimulationError, measure.MeasureError) as error:
         sys.exit(f"loop: {error}")

@@ -325,8 +325,10 @@ def test_corner_params_take_the_band_row_from_the_sweep(tmp_path, monkeypatch):
 
 
 def test_worse_figures_over_references():
-    low, high = {"lock_error_pct": 0.4, "count_error": 0, "correction_sign": 1, "power_mw": 13.0, "model_error_pct": 4.0}, \
-        {"lock_error_pct": 1.7, "count_error": -1, "correction_sign": 0, "power_mw": 13.4, "model_error_pct": 10.0}
+    low = {"lock_error_pct": 0.4, "count_error": 0, "correction_sign": 1, "power_mw": 13.0, "model_error_pct": 4.0,
+           "twin_drift_ps": 1.2}
+    high = {"lock_error_pct": 1.7, "count_error": -1, "correction_sign": 0, "power_mw": 13.4, "model_error_pct": 10.0,
+            "twin_drift_ps": -3.4}
     for first, second in ((low, high), (high, low)):
         worse, missing = loop.worse_figures({155.52e6: first, 156.25e6: second})
         assert not missing
