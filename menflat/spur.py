@@ -120,7 +120,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--settle", type=int, default=SETTLE_CYCLES, help="reference cycles before the window")
     parser.add_argument("--cycles", type=int, default=SPUR_CYCLES, help="reference cycles of the window in lock")
-    parser.add_argument("--preset", help="band,tune to skip the preset sweep when run by hand")
+    parser.add_argument("--preset", help="band,tune to skip the preset runs when run by hand")
     parser.add_argument("--out", help="run folder")
     arguments = parser.parse_args()
     if arguments.cycles < LEAST_SPUR_CYCLES:

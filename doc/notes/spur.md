@@ -6,8 +6,9 @@ the behavioural stand-in `oscdiv`, fitted at the corner to the bench's own tank 
 both regulators and the bias cell are transistors. The tune ripple that the pump leaves on the filter in lock is
 read at the reference frequency and turned into a sideband with the oscillator's gain at the lock point.
 
-The bench shares no results with the loop bench. It runs its own preset sweep (16 bands at tune 0.45, 0.6 and
-0.8 V, the loop bench's `preset`) and its own fit sweep of the chosen band at 9 tunes from 0 to 1.2 V.
+The bench shares no results with the loop bench. It runs its own preset, the loop bench's `preset`: one stepped run
+of the tank with its regulators through all 16 bands at tune 0.6 V, then one of the chosen band at 0.45, 0.6 and
+0.8 V. It then runs its own fit sweep of the chosen band at 9 tunes from 0 to 1.2 V.
 
 ## Run
 
