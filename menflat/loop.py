@@ -117,9 +117,13 @@ def preset_tunes(codes, folder, name="preset_tunes"):
     """Frequency of each band at PRESET_TUNES in one stepped run, and the run's mean vreg."""
     points = [(code, tune) for code in codes for tune in PRESET_TUNES]
     values = blocks.tank_run(points, folder, name)
-    data = measure.read_table(Path(folder) / f"{name}.txt", ["v(vreg)"])
-    vreg = float(np.mean([measure.window_mean(data["time"], data["v(vreg)"], start, stop)
-                          for _, _, start, stop in blocks.tank_schedule(points)]))
+    rows = blocks.tank_schedule(points)
+    data = measure.read_table(Path(folder) / f"{name}.txt", ["v(vreg)"], until=rows[-1][3])
+
+    # Clip the last window to the table, whose last sample can fall a rounding short of the stop time
+    end = data["time"][-1]
+    vreg = float(np.mean([measure.window_mean(data["time"], data["v(vreg)"], start, min(stop, end))
+                          for _, _, start, stop in rows]))
     print("preset tunes: " + ", ".join(f"band {code} {tune:.2f} V {value / 1e9:.4f} GHz"
                                        for (code, tune), value in zip(points, values)) + f"; vreg {vreg:.4f} V",
           flush=True)
