@@ -1,16 +1,19 @@
 # Closed loop
 
-The loop bench (`menflat/loop.py`, bench `loop`) first sweeps the tank with its regulators and divider chain at the
-corner, picks the band whose 0.6 V frequency is nearest the target and interpolates the tune that gives the target on
-it. It then closes the loop at both references side by side, 155.52 MHz (4.977 GHz) and 156.25 MHz (5.000 GHz), one
-Python process each with its own run folder (`ref155.52`, `ref156.25`), in one of two forms:
+The loop bench (`menflat/loop.py`, bench `loop`) first presets the band at the corner from two stepped runs of the
+tank with its regulators (the model's tank deck). The first steps the band code through all 16 bands at tune 0.6 V,
+and for each reference the band whose frequency is nearest the target is chosen. The second steps the chosen bands
+through tune 0.45, 0.6 and 0.8 V, and the tune that gives the target is interpolated on each band. The same two runs
+serve both references. The bench then closes the loop at both references side by side, 155.52 MHz (4.977 GHz) and
+156.25 MHz (5.000 GHz), one Python process each with its own run folder (`ref155.52`, `ref156.25`), in one of two
+forms:
 
 | Corner | Form | Runs | Figures |
 |---|---|---|---|
-| typical | whole | 120 reference cycles, every leaf on transistors | `lock_error_pct`, `count_error`, `correction_sign`, `power_mw` |
-| | | beside it, a transistor run of 13 cycles with its twin, from the preset tune | `model_error_pct` |
+| typical | whole | 80 reference cycles, every leaf on transistors | `lock_error_pct`, `count_error`, `correction_sign`, `power_mw` |
+| | | beside it, a transistor run of 13 cycles with its twin, started in lock | `model_error_pct`, `twin_drift_ps` |
 | slow, fast | two-run | settling run, 120 cycles on the oscillator stand-in | `lock_error_pct` |
-| | | transistor run, 13 cycles, every leaf on transistors, with its twin | `count_error`, `correction_sign`, `power_mw`, `model_error_pct` |
+| | | transistor run, 13 cycles, every leaf on transistors, with its twin, started in lock | `count_error`, `correction_sign`, `power_mw`, `model_error_pct`, `twin_drift_ps` |
 
 The whole form stays at typical and 156.25 MHz because `lock_typical` is a row on transistors. At 155.52 MHz the
 bench takes the two-run form at every corner, so that a second whole run does not double CI's longest bench.
@@ -19,6 +22,12 @@ the figures of each reference are printed above as `[155.52 MHz] name: value`. A
 give is not printed. `--reference HZ` runs one reference alone and `--form` overrides the choice when you run the
 bench by hand. The bench prints a line before each group of figures that names its run and gives its
 wall time, and prints `settling_wall_minutes`, `transistor_wall_minutes` or `whole_wall_minutes`.
+
+The bench never runs more than three ngspice processes at once, and each of them still waits for one of the core
+slots that every bench shares. The whole run holds one process. The others are shared between the references: at
+typical one each, at slow and fast two for 156.25 MHz and one for 155.52 MHz (`--workers` sets the count of a
+reference run by hand). The whole run is started before any other run and asks for its slot as a priority run, so
+it never waits behind an ordinary run.
 
 Every run drives the reference through 50 Ω with 50 ps edges, loads the fabric output with a 200 fF cap_cmim and
 holds the logic inputs at their locked values (clamp off, trim code 1). The dividers tspc2 to tspc4 are held in
@@ -70,20 +79,27 @@ left out, because the filter's C2 is sized with the tune node's parasitics.
 
 ## Transistor run
 
-Every leaf is on transistors. A start run first holds the pump off and the reference low, and finds when the first
-fb edge follows the release. The transistor run then places its first reference edge on that fb edge and starts
-tune from the settling run's final tune − vreg, so it starts near lock. After the third reference cycle the
-reference steps 150 ps late, so fb is early and the oscillator must slow down. The run lasts 13 reference cycles.
+Every leaf is on transistors. Two start runs first hold the pump off and the reference low, one at the preset tune
+and one 0.1 V above it. Each gives the oscillator frequency of the whole top from the divider release to its end
+(about 8 ns) and the time at which the first fb edge follows the release. The bench interpolates the tune at which
+the whole top runs at the target (the lock tune) and the first fb edge at that tune. The transistor run starts tune
+there and places its first reference edge on that fb edge, so it starts in lock. The start run at the preset tune
+also gives the stand-in's divider delay. A lock tune more than three steps of 0.1 V from the start runs fails the
+bench. After the third reference cycle the reference steps 150 ps late, so fb is early and the oscillator must slow
+down. The run lasts 13 reference cycles.
 
 | Figure | Measurement |
 |---|---|
 | `count_error` | fb edges less reference edges over the last 10 reference cycles, which leaves out the oscillator's start and the first fb edge after the release |
 | `correction_sign` | 1 when tune − vreg, averaged over the ninth cycle after the step, has moved by 1 mV or more against a twin run without the step, in the direction that slows the oscillator for the sign of Kvco |
 | `power_mw` | mean 1.2 V supply power over the same 10 cycles |
+| `twin_drift_ps` | the largest change of the twin run's phase error over one of the same 10 cycles, with its sign (positive is fb falling behind) |
 
 The twin run is the same deck without the step, run beside it. It is needed because the PFD's start state
 moves tune by up to 0.2 V before the first reference edge (see below), and that transient would otherwise hide the
-step's correction.
+step's correction. The bench prints the twin's drift for each of the 10 counted cycles on a line of its own, then
+`twin_drift_ps`. A run started in lock drifts less than 5 ps a cycle. The figure is printed at every corner and is
+no row of the specification.
 
 ## Model against transistors
 
@@ -92,16 +108,16 @@ The transistor response is the stepped run's phase error less its twin's, edge b
 the start's own transient cancels. Every reference edge of both runs must have its fb edge. The model is fitted at
 the corner for this comparison (`model_params.txt` in the run folder): the band's row of the tank table is a cubic
 spline of the loop's own fit sweep (9 tunes), and the pump currents for every trim and the filter come from the
-model's block runs (`pump_table`, `filter_fit`), with vreg from the start run. The PFD reset, the divider delays and
+model's block runs (`pump_table`, `filter_fit`), with vreg from the start runs. The PFD reset, the divider delays and
 the start times keep their nominal design values from `model/params_nominal.txt`, because a ten-cycle step response
 hardly depends on them. The model's `phase_step` scenario locks on the same band with trim code 1, steps the
 reference by the same amount and returns its errors less the error before the step. The figure is the largest
 difference over the ten edges from the step on, as a percentage of the step. Both responses are written to
 `step_responses.txt`.
 
-At typical the whole run has no step, so the start run, the fit sweep and the transistor run with its twin are run
-beside it from the preset tune. Only `model_error_pct` is printed from them, because the count, correction and
-power at typical are the whole run's.
+At typical the whole run has no step, so the start runs, the fit sweep and the transistor run with its twin are run
+beside it, started in lock as at the other corners. Only `model_error_pct` and `twin_drift_ps` are printed from
+them, because the count, correction and power at typical are the whole run's.
 
 ## make loop
 

@@ -62,6 +62,7 @@ against 62 µV on tune − vreg.
 
 | Run | Corner | Band, lock tune | Kvco (MHz/V) | A1, A2 (µV) | `ref_spur_dbc` | at the fabric | at 2·fref | Wall time |
 |---|---|---|---|---|---|---|---|---|
+| sign-off, bank extracted, stepped preset | typical | 8, 0.5986 V | 216.4 | 49.81, 76.84 | −89.25 | −101.3 | −91.50 | 7.2 min |
 | sign-off, bank extracted | typical | 8, 0.5986 V | 216.4 | 49.89, 76.89 | −89.23 | −101.3 | −91.5 | 12.0 min |
 | sign-off, bank extracted | slow | 10, 0.5607 V | 242.7 | 114.2, 200.5 | −81.04 | −93.09 | −82.18 | 10.3 min |
 | sign-off, bank extracted | fast | 4, 0.6137 V | 190.9 | 31.12, 39.11 | −94.42 | −106.5 | −98.45 | 10.2 min |
@@ -73,8 +74,12 @@ run one corner after another, each in `build/signoff/menflat.sim.spur/spec/spur/
 clears the earlier corner's folder). The hand run is `python3 -m menflat.spur --preset 11,0.610` in
 `build/run/spur-typical-256`. It skipped the preset sweep and took the band and tune that an earlier run's preset
 sweep had given (`build/run/spur-typical`, 6.1 min with the sweep), so its 4.8 minutes hold the fit sweep and the
-256 cycles (3.7 min) alone. The 16-band preset sweep takes most of a sign-off run (about 8.5 of the 12 minutes at typical,
-with other benches on the machine), and the 256 cycles took 3.0 minutes at fast. The static phase offset in lock was
+256 cycles (3.7 min) alone. The 16-band preset sweep of the earlier sign-off rows took most of each run (about 8.5
+of the 12 minutes at typical, with other benches on the machine), and the 256 cycles took 3.0 minutes at fast.
+
+The first row comes from the stepped preset (two stepped runs of the tank deck in place of the 16-band sweep). It chose
+the same band with a preset tune of 0.6003 V and took 7.2 minutes of wall time and 4.7 CPU-minutes of ngspice, with
+the 256 cycles taking 2.3 minutes and every core slot of the machine taken by other benches for most of the run. The static phase offset in lock was
 8.05 ps at fast (fb late) with a spread of 0.001 ps over the window.
 
 In the hand run the phase errors over the window spanned 0.008 ps around a static offset of 16.4 ps (fb late), and
