@@ -79,7 +79,7 @@ of the 12 minutes at typical, with other benches on the machine), and the 256 cy
 
 The first row comes from the stepped preset (two stepped runs of the tank deck in place of the 16-band sweep). It chose
 the same band with a preset tune of 0.6003 V and took 7.2 minutes of wall time and 4.7 CPU-minutes of ngspice, with
-the 256 cycles taking 2.3 minutes and every core slot of the machine taken by other benches for most of the run. The static phase offset in lock was
+the 256 cycles taking 2.3 minutes and other benches running beside it. The static phase offset in lock was
 8.05 ps at fast (fb late) with a spread of 0.001 ps over the window.
 
 In the hand run the phase errors over the window spanned 0.008 ps around a static offset of 16.4 ps (fb late), and
