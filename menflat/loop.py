@@ -51,6 +51,7 @@ AGREEMENT_ERRORS = (measure.MeasureError, model.ModelError, logic.LogicError, bl
 VECTORS = ["v(ref)", "v(fb)", "v(xpll.tune)", "v(xpll.vreg)", "v(xpll.vclk)", "v(xpll.up)", "v(xpll.dn)", "i(vsupply)"]
 START_VECTORS = VECTORS + ["v(xpll.outp)", "v(xpll.outn)"]
 START_NAMES = ("start", "start_high")
+LOCK_NAME = "start_lock"
 
 # Closed-loop bench: the reference through 50 ohms with 50 ps edges, the dividers held until release.
 BENCH = """
@@ -422,7 +423,7 @@ def step_part(folder, code, tune, volts, vreg, workers=1):
         started = start_runs(pool, folder, code, tune, vreg)
         swept = pool.submit(tank.sweep, [code], FIT_TUNES, (), folder, 1)
         sweep, runs = swept.result(), [job.result() for job in started]
-    start = lock_start(folder, tune, runs)
+    start = lock_start(folder, code, tune, vreg, runs)
     data, twin, minutes = run_pair(folder, code, start["tune"], vreg, start["feedback"], TRANSISTOR_CYCLES, workers)
     print(f"step runs for the model's agreement (every leaf on transistors, wall time {minutes:.1f} min)", flush=True)
     try:
@@ -470,27 +471,34 @@ def start_runs(pool, folder, code, tune, vreg):
             for index, name in enumerate(START_NAMES)]
 
 
-def lock_start(folder, tune, runs):
-    """The tune at which the whole top runs at the target, and the first fb edge there, from the two start runs.
+def lock_start(folder, code, tune, vreg, runs):
+    """The tune at which the whole top runs at the target, from the two start runs, and a third start run there for
+    the first fb edge.
 
-    The run at the given tune also times the dividers' start for the stand-in."""
+    The first fb edge can come one div4 period earlier or later from one tune to another, as the release falls on
+    either side of a div4 edge, so it is measured at the lock tune rather than interpolated. The run at the given
+    tune also times the dividers' start for the stand-in."""
     tunes = (tune, tune + LOCK_TUNE_STEP)
     frequencies = [start_frequency(folder, name) for name in START_NAMES]
     if frequencies[1] == frequencies[0]:
         raise measure.MeasureError("the start runs at two tunes gave one frequency")
 
-    # Interpolate the tune and the first fb edge to the target
+    # Interpolate the lock tune
     share = (TARGET_HZ - frequencies[0]) / (frequencies[1] - frequencies[0])
     lock = tunes[0] + share * LOCK_TUNE_STEP
-    feedback = runs[0][0] + share * (runs[1][0] - runs[0][0])
     print("start runs, whole top, pump off: " + ", ".join(f"tune {value:.4f} V {frequency / 1e9:.5f} GHz"
                                                           for value, frequency in zip(tunes, frequencies))
           + f"; {(frequencies[0] / TARGET_HZ - 1) * 100:+.3f}% off the target at the preset tune, lock tune "
           f"{lock:.4f} V", flush=True)
     if abs(share) > LOCK_REACH:
         raise measure.MeasureError(f"lock tune {lock:.4f} V lies {abs(share):.1f} steps from the start runs")
-    return {"tune": lock, "feedback": feedback, "vreg": float(np.mean([run[1] for run in runs])),
-            "delay_feedback": runs[0][0]}
+
+    # Time the first fb edge at the lock tune
+    feedback, lock_vreg = start_run(folder, code, lock, vreg, LOCK_NAME)
+    frequency = start_frequency(folder, LOCK_NAME)
+    print(f"start run at the lock tune: {frequency / 1e9:.5f} GHz, {(frequency / TARGET_HZ - 1) * 100:+.4f}% off the "
+          f"target", flush=True)
+    return {"tune": lock, "feedback": feedback, "vreg": lock_vreg, "delay_feedback": runs[0][0]}
 
 
 def report_drift(twin, volts):
@@ -511,7 +519,7 @@ def run_two(folder, code, tune, kvco, volts, settling_cycles, transistor_cycles,
         started = start_runs(pool, folder, code, tune, vreg)
         swept = pool.submit(tank.sweep, [code], FIT_TUNES, (), folder, 1)
         sweep, runs = swept.result(), [job.result() for job in started]
-    start = lock_start(folder, tune, runs)
+    start = lock_start(folder, code, tune, vreg, runs)
     start_vreg = start["vreg"]
     parameters = fit(sweep, code)
     parameters.update(release=release, delay=start["delay_feedback"] - release, target=TARGET_HZ)
