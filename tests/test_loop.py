@@ -58,3 +58,62 @@ def test_missing_feedback_edge_fails():
 def test_too_few_edges_fail():
     with pytest.raises(measure.MeasureError):
         loop.drift_per_cycle(*pair(np.zeros(loop.COUNT_CYCLES)), RELEASE)
+
+
+def fake_starts(monkeypatch, low, high, lock_feedback=18.05e-9):
+    """Start runs that read the frequencies given, and a lock run whose first fb edge is lock_feedback."""
+    frequencies = {loop.START_NAMES[0]: low, loop.START_NAMES[1]: high, loop.LOCK_NAME: loop.TARGET_HZ}
+    monkeypatch.setattr(loop, "start_frequency", lambda folder, name: frequencies[name])
+    monkeypatch.setattr(loop, "start_run", lambda folder, code, tune, vreg, name: (lock_feedback, 0.987))
+
+
+def test_lock_tune_between_start_runs(monkeypatch):
+    fake_starts(monkeypatch, loop.TARGET_HZ - 10e6, loop.TARGET_HZ + 10e6)
+    start = loop.lock_start(None, 8, 0.6, 0.99, [(18.10e-9, 0.99), (18.02e-9, 0.99)])
+    assert start["tune"] == pytest.approx(0.6 + loop.LOCK_TUNE_STEP / 2, abs=1e-9)
+    assert start["feedback"] == 18.05e-9 and start["delay_feedback"] == 18.10e-9
+
+
+def test_lock_tune_beyond_the_start_runs(monkeypatch):
+    # The whole top runs 0.45% slow at the preset tune, as at typical
+    fake_starts(monkeypatch, loop.TARGET_HZ * (1 - 0.0045), loop.TARGET_HZ * (1 - 0.0045) + 21e6)
+    start = loop.lock_start(None, 8, 0.6, 0.99, [(18.10e-9, 0.99), (18.02e-9, 0.99)])
+    assert start["tune"] == pytest.approx(0.6 + loop.LOCK_TUNE_STEP * loop.TARGET_HZ * 0.0045 / 21e6, abs=1e-9)
+
+
+def test_lock_tune_with_falling_gain(monkeypatch):
+    fake_starts(monkeypatch, loop.TARGET_HZ + 5e6, loop.TARGET_HZ - 15e6)
+    start = loop.lock_start(None, 8, 0.6, 0.99, [(18.10e-9, 0.99), (18.02e-9, 0.99)])
+    assert start["tune"] == pytest.approx(0.6 + loop.LOCK_TUNE_STEP / 4, abs=1e-9)
+
+
+@pytest.mark.parametrize("low, high", [(4.8e9, 4.801e9), (5.0e9 + 1e6, 5.0e9 + 1e6)])
+def test_lock_tune_out_of_reach_fails(monkeypatch, low, high):
+    fake_starts(monkeypatch, low, high)
+    with pytest.raises(measure.MeasureError):
+        loop.lock_start(None, 8, 0.6, 0.99, [(18.10e-9, 0.99), (18.02e-9, 0.99)])
+
+
+def write_start_table(path, frequency, slow_until=0.0):
+    """A start run's table with the tank at the frequency given from slow_until on, and 10% slower before."""
+    time = np.arange(0, 19e-9, 2e-12)
+    phase = 2 * np.pi * np.cumsum(np.where(time < slow_until, 0.9 * frequency, frequency)) * 2e-12
+    columns = {name: np.zeros_like(time) for name in loop.START_VECTORS}
+    columns["v(xpll.outp)"], columns["v(xpll.outn)"] = 1 + 0.3 * np.sin(phase), 1 - 0.3 * np.sin(phase)
+    lines = [" ".join(["time", *loop.START_VECTORS])]
+    lines += [" ".join(f"{value:.9e}" for value in [moment, *(columns[name][index] for name in loop.START_VECTORS)])
+              for index, moment in enumerate(time)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_start_frequency_from_the_release_on(tmp_path):
+    write_start_table(tmp_path / "start.txt", 4.98e9, slow_until=loop.FIRST_REFERENCE + loop.RELEASE_AFTER - 1e-9)
+    assert loop.start_frequency(tmp_path) == pytest.approx(4.98e9, rel=2e-4)
+
+
+def test_start_frequency_fails_without_the_tank(tmp_path):
+    write_start_table(tmp_path / "start.txt", 4.98e9)
+    text = (tmp_path / "start.txt").read_text().replace("v(xpll.outn)", "v(xpll.other)")
+    (tmp_path / "start.txt").write_text(text)
+    with pytest.raises(measure.MeasureError):
+        loop.start_frequency(tmp_path)
