@@ -50,6 +50,16 @@ Each run writes its errors per reference cycle (`settling_errors.txt`, `transist
 trim code, initial error, reference frequency, phase step) to the run folder, so that the model's step response can
 be compared with the same case.
 
+## Whole run
+
+The whole run starts from the divider release, about 1670 ps from lock at typical, and lasts 80 reference cycles, so
+`lock_error_pct` is read over cycles 64 to 80. The earlier whole run of 120 cycles in the clean-clone CI (extracted
+bank) read at most 2.7% of its start over cycles 64 to 80 and 1.5% over cycles 84 to 100. 80 cycles leave the last
+16 under 5% with a margin of about 1.8, and they keep the whole run with the preset before it inside the 35 minutes
+that the longest chain of sign-off may take. That CI run took 0.3 to 0.4 CPU-minutes a cycle, so 80 cycles cost 23
+to 32 CPU-minutes and 100 cycles would cost 29 to 40. A shorter start would not buy cycles back, because the PFD and
+pump hold about 16 ps of static error in lock, 5.5% of a 300 ps start.
+
 ## Settling run
 
 The oscillator, tank and dividers are replaced by one phase-domain stand-in, `oscdiv` in
@@ -177,6 +187,24 @@ vreg 0.985 and 0.993 V with the oscillator running.
 
 ## Failures met
 
+- The transistor runs started about 0.45% off frequency. At typical the twin run fell behind the reference by 38 ps
+  in its first cycle and by 225 to 231 ps over 13 cycles at both references, while tune − vreg climbed 72 mV. The
+  start tune came from the tank deck, which drives tune through 100 Ω from an ideal source. With the loop filter
+  on tune the same tank runs about 23 MHz slower at the same tune. On band 8 at 0.6 V the tank deck gave 5.0000 GHz,
+  the same deck with `lpf` on tune 4.9767 GHz, with the disabled pump added as well 4.9758 GHz, and the whole top
+  4.9774 GHz at 0.5997 V (typical, extracted bank, runs by hand outside the bench). The mechanism inside the tank
+  was not traced further. The settling run's stand-in is fitted to the same deck, so the 155.52 MHz transistor run
+  started off by the same amount. vreg's recovery after the oscillator starts is small beside this: vreg dips to
+  0.9865 V at 15 ns and settles near 0.987 V by 25 ns, and tune follows it through the filter. With the pump off,
+  tune − vreg also sags by about 15 mV over 50 ns (about 3 MHz). The transistor runs now start at the lock tune that
+  start runs of the whole top find (see Transistor run). In a hand run at typical and 156.25 MHz the lock tune was
+  0.7071 V against the preset's 0.5997 V, and the twin drifted 8.3 ps in its first cycle and at most 2.1 ps a cycle
+  over the counted cycles. What drift is left comes from the static phase error settling from 0 to about 19.5 ps.
+- The first fb edge after the release can come one div4 period (about 0.8 ns) earlier at one tune than at a nearby
+  one, because the release falls on either side of a div4 edge. At typical and 155.52 MHz the start runs on band 9
+  gave 6362 ps at 0.6027 V and 7092 ps at 0.7027 V. Interpolating the first fb edge between two start runs would then
+  misplace the transistor run's first reference edge, so a third start run at the lock tune times it.
+
 - With the divider chain held in the state after a rising fb edge (design review S1), the first fb edge came one
   feedback period after the release, and the bench still paired it with the releasing reference edge. The settling
   run at slow then read a steady 6.43 ns error in a loop that was locked one edge later
@@ -237,6 +265,9 @@ The measurement code fails rather than passing these cases, each with a unit tes
 | `.ic` on a node that does not exist (ngspice only warns) | the warning is an ngspice error |
 | A table that ends before the run's stop, or one left from an earlier run | the table is checked against the stop time, and the deck's tables are deleted before it runs |
 | Ringing whose last error is the largest | the lock figure takes the largest of all 16 |
+| A twin run whose drift changes sign from cycle to cycle | each cycle keeps its sign, and `twin_drift_ps` is the largest by size |
+| A twin run with an fb edge missing | the drift fails |
+| Start runs whose lock tune lies more than three steps of 0.1 V away, or that give one frequency | the bench fails |
 
 ## Earlier whole runs
 
