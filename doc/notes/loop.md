@@ -54,11 +54,14 @@ be compared with the same case.
 
 The whole run starts from the divider release, about 1670 ps from lock at typical, and lasts 80 reference cycles, so
 `lock_error_pct` is read over cycles 64 to 80. The earlier whole run of 120 cycles in the clean-clone CI (extracted
-bank) read at most 2.7% of its start over cycles 64 to 80 and 1.5% over cycles 84 to 100. 80 cycles leave the last
-16 under 5% with a margin of about 1.8, and they keep the whole run with the preset before it inside the 35 minutes
-that the longest chain of sign-off may take. That CI run took 0.3 to 0.4 CPU-minutes a cycle, so 80 cycles cost 23
-to 32 CPU-minutes and 100 cycles would cost 29 to 40. A shorter start would not buy cycles back, because the PFD and
-pump hold about 16 ps of static error in lock, 5.5% of a 300 ps start.
+bank) read at most 2.7% of its start over cycles 64 to 80 and 1.5% over cycles 84 to 100. The 80-cycle run below
+read 2.89% over cycles 64 to 80, after an undershoot to −102 ps near cycle 42 that decays slowly.
+The same run read 5.5% over cycles 48 to 64 and 4.1% over cycles 56 to 72, so 80 cycles is about the shortest run
+that leaves the last 16 under 5% with a useful margin (1.7). It took 21.2 minutes on a slot of its own, 0.26
+CPU-minutes a cycle. The clean-clone CI ran at 0.3 to 0.4 CPU-minutes a cycle, so 100 cycles could take 40 minutes
+with the preset before it, over the 35 minutes that the longest chain of sign-off may take, while 80 cycles stay
+under 35 at either rate. A shorter start would not buy cycles back, because the PFD and pump hold about 16 ps of
+static error in lock, 5.5% of a 300 ps start.
 
 ## Settling run
 
@@ -138,7 +141,49 @@ settling run that fails draws no plot. The plot in the repository comes from `ma
 0.661 V, lock_error_pct 0.351 from 1330 ps, and over the 40 transistor cycles count_error 0, correction_sign 1,
 power_mw 15.79 and model_error_pct 8.114, in 2.0 minutes of settling and 10.0 minutes for both transistor runs.
 
-## Both references
+## Results
+
+From `signoff sim signoff/menflat.toml loop --corner typical` at commit a256a20, extracted bank, run folder
+`build/signoff/menflat.sim.loop/spec/loop/typical`, with other benches running beside it:
+
+| Reference | Run | Band, start tune | Figures | Wall time |
+|---|---|---|---|---|
+| 156.25 MHz | whole, 80 cycles | 8, 0.6003 V | lock_error_pct 2.889 from 1669 ps, count_error 0, correction_sign 1, power_mw 13.21 | 21.2 min |
+| 156.25 MHz | transistor and twin, beside the whole run | 8, 0.7072 V | model_error_pct 5.537, twin_drift_ps 2.056 | 8.8 min |
+| 155.52 MHz | settling | 9, 0.6027 V | lock_error_pct 0.997 from 907 ps (final error 9.0 ps) | 1.1 min |
+| 155.52 MHz | transistor and twin | 9, 0.7026 V | count_error 0, correction_sign 1 (−41.9 mV against the twin), power_mw 13.2, model_error_pct 5.598, twin_drift_ps 2.288 | 8.6 min |
+
+The bench printed lock_error_pct 2.889, count_error 0, correction_sign 1 and power_mw 13.21 (whole run),
+model_error_pct 5.598 and twin_drift_ps 2.288 (155.52 MHz). It took 24.1 minutes of wall time and 46.3 CPU-minutes of
+ngspice: 1.5 CPU-minutes for the preset, 31.9 for the 156.25 MHz process (whole run and the runs beside it) and 12.9
+for the 155.52 MHz process. The longest chain, the preset and the whole run, took 24.1 minutes. The whole run held
+its slot for 21.2 minutes.
+
+The stepped preset chose the bands of the last clean-clone CI, with tunes 1 and 2 mV higher:
+
+| Reference | Band | Preset tune | Tank deck at 0.6 V | Last CI (16-band sweep) |
+|---|---|---|---|---|
+| 156.25 MHz | 8 | 0.6003 V | 4.9999 GHz | 8, 0.599 V |
+| 155.52 MHz | 9 | 0.6027 V | 4.9761 GHz | 9, 0.601 V |
+
+The stepped runs use the model's tank deck, whose fabric buffer drives a 5 fF load in place of the TSPC chain of the
+sweep deck, and they count each point over 2 ns rather than 3.4 ns. On band 8 the two decks agreed within 0.3 MHz at
+0.45, 0.6 and 0.8 V in runs by hand (typical, extracted bank).
+
+The start runs of the whole top gave these lock tunes, and the twin runs that started there drifted as follows:
+
+| Reference | Whole top at the preset tune | Lock tune | Its start run | Twin drift per counted cycle (ps) |
+|---|---|---|---|---|
+| 156.25 MHz | 4.97786 GHz, −0.443% | 0.7072 V | 5.00005 GHz, first fb edge 7012 ps after the release | 0.84, 2.06, 0.84, 1.28, 0.10, 0.81, −0.26, 0.50, −0.52, −0.10 |
+| 155.52 MHz | 4.95585 GHz, −0.418% | 0.7026 V | 4.97664 GHz, first fb edge 7092 ps after the release | 0.97, 2.29, 0.88, 1.40, 0.21, 0.82, −0.18, 0.47, −0.46, −0.05 |
+
+The twin's first cycle drifted 8.3 ps at 156.25 MHz and 8.5 ps at 155.52 MHz, against 38 ps before, and the twin
+fell behind by 20.8 and 22.3 ps over 13 cycles, against 225 to 231 ps. Its phase settles from 0 to the static error
+of about 20 ps. `model_error_pct` fell from 10.01 and 9.909 to 5.537 and 5.598. Tune − vreg still climbs about 28 mV
+over the twin's 13 cycles (−305 to −277 mV at 156.25 MHz, window means over the first and last cycle), against 72 mV
+before, while the phase drifts under 1 ps a cycle at the end. Its cause is open.
+
+## Earlier runs with the 16-band preset
 
 From `signoff sim signoff/menflat.toml loop --corner typical` on the extracted bank (run folder
 `build/signoff/menflat.sim.loop/spec/loop/typical`), 55 minutes in all, with other benches running beside it:
@@ -166,7 +211,7 @@ The slow and fast benches took about 34 minutes each. At typical the whole run t
 bench of the configuration running beside it, against the whole run's own limit of 90 minutes at that commit (49.3
 minutes in the `signoff sim` run above). The limit has since been raised to 150 minutes.
 
-## Results
+## Earlier schematic runs
 
 From `signoff sim signoff/menflat.toml loop --corner CORNER` (run folders
 `build/signoff/menflat.sim.loop/spec/loop/CORNER`, two ngspice processes at a time). The settling figures come from
