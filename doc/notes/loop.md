@@ -242,9 +242,8 @@ vreg 0.985 and 0.993 V with the oscillator running.
   started off by the same amount. vreg's recovery after the oscillator starts is small beside this: vreg dips to
   0.9865 V at 15 ns and settles near 0.987 V by 25 ns, and tune follows it through the filter. With the pump off,
   tune − vreg also sags by about 15 mV over 50 ns (about 3 MHz). The transistor runs now start at the lock tune that
-  start runs of the whole top find (see Transistor run). In a hand run at typical and 156.25 MHz the lock tune was
-  0.7071 V against the preset's 0.5997 V, and the twin drifted 8.3 ps in its first cycle and at most 2.1 ps a cycle
-  over the counted cycles. What drift is left comes from the static phase error settling from 0 to about 19.5 ps.
+  start runs of the whole top find (see Transistor run), about 0.1 V above the preset tune at typical, and the twin
+  drifts at most 2.3 ps a cycle over the counted cycles (see Results).
 - The first fb edge after the release can come one div4 period (about 0.8 ns) earlier at one tune than at a nearby
   one, because the release falls on either side of a div4 edge. At typical and 155.52 MHz the start runs on band 9
   gave 6362 ps at 0.6027 V and 7092 ps at 0.7027 V. Interpolating the first fb edge between two start runs would then
