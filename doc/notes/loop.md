@@ -84,7 +84,7 @@ The stand-in is fitted at the corner, for the chosen band:
 | Frequency against tune − vreg, 9 points | tank sweep of the band at tune 0 to 1.2 V in 0.15 V steps, with the sweep's own vreg at each point |
 | vreg and vclk load currents | the sweep's mean regulator output currents over the 9 points |
 | itail and icml loads | diode-connected NMOS of the oscillator's and CML divider's mirror sizes |
-| Divider delay | the start run: the time from the divider release to the first fb edge on transistors |
+| Divider delay | the start run at the preset tune: the time from the divider release to the first fb edge on transistors |
 
 The delay sets both the first fb edge after the release and the lag of fb behind the integrated phase. Taking the
 frequency against tune − vreg keeps the varactor's bias right when vreg moves. The tank's capacitance on tune is
@@ -94,11 +94,11 @@ left out, because the filter's C2 is sized with the tune node's parasitics.
 
 Every leaf is on transistors. Two start runs first hold the pump off and the reference low, one at the preset tune
 and one 0.1 V above it. Each gives the oscillator frequency of the whole top from the divider release to its end
-(about 8 ns) and the time at which the first fb edge follows the release. The bench interpolates the tune at which
-the whole top runs at the target (the lock tune) and the first fb edge at that tune. The transistor run starts tune
-there and places its first reference edge on that fb edge, so it starts in lock. The start run at the preset tune
-also gives the stand-in's divider delay. A lock tune more than three steps of 0.1 V from the start runs fails the
-bench. After the third reference cycle the reference steps 150 ps late, so fb is early and the oscillator must slow
+(about 8 ns), and the bench interpolates the tune at which the whole top runs at the target (the lock tune). A
+third start run at the lock tune gives the time at which the first fb edge follows the release there. The
+transistor run starts tune at the lock tune and places its first reference edge on that fb edge, so it starts in
+lock. The start run at the preset tune also gives the stand-in's divider delay. A lock tune more than three steps
+of 0.1 V from the start runs fails the bench. After the third reference cycle the reference steps 150 ps late, so fb is early and the oscillator must slow
 down. The run lasts 13 reference cycles.
 
 | Figure | Measurement |
@@ -121,7 +121,7 @@ The transistor response is the stepped run's phase error less its twin's, edge b
 the start's own transient cancels. Every reference edge of both runs must have its fb edge. The model is fitted at
 the corner for this comparison (`model_params.txt` in the run folder): the band's row of the tank table is a cubic
 spline of the loop's own fit sweep (9 tunes), and the pump currents for every trim and the filter come from the
-model's block runs (`pump_table`, `filter_fit`), with vreg from the start runs. The PFD reset, the divider delays and
+model's block runs (`pump_table`, `filter_fit`), with vreg from the start run at the lock tune. The PFD reset, the divider delays and
 the start times keep their nominal design values from `model/params_nominal.txt`, because a ten-cycle step response
 hardly depends on them. The model's `phase_step` scenario locks on the same band with trim code 1, steps the
 reference by the same amount and returns its errors less the error before the step. The figure is the largest
