@@ -36,6 +36,7 @@ WHOLE_CYCLES = 80
 BENCH_PROCESSES = 3
 LOCK_TUNE_STEP = 0.1
 LOCK_REACH = 3
+LOCK_TOLERANCE = 2e-4
 TRANSISTOR_CYCLES = 13
 COUNT_CYCLES = 10
 STEP_EDGE = 4
@@ -51,7 +52,7 @@ AGREEMENT_ERRORS = (measure.MeasureError, model.ModelError, logic.LogicError, bl
 VECTORS = ["v(ref)", "v(fb)", "v(xpll.tune)", "v(xpll.vreg)", "v(xpll.vclk)", "v(xpll.up)", "v(xpll.dn)", "i(vsupply)"]
 START_VECTORS = VECTORS + ["v(xpll.outp)", "v(xpll.outn)"]
 START_NAMES = ("start", "start_high")
-LOCK_NAME = "start_lock"
+LOCK_NAMES = ("start_lock", "start_lock2")
 
 # Closed-loop bench: the reference through 50 ohms with 50 ps edges, the dividers held until release.
 BENCH = """
@@ -471,33 +472,39 @@ def start_runs(pool, folder, code, tune, vreg):
             for index, name in enumerate(START_NAMES)]
 
 
+def secant(points, target):
+    """Tune at which the line through two (tune, frequency) points reaches the target."""
+    (tune0, frequency0), (tune1, frequency1) = points
+    if frequency1 == frequency0:
+        raise measure.MeasureError(f"start runs at {tune0:.4f} and {tune1:.4f} V gave one frequency")
+    return tune0 + (target - frequency0) * (tune1 - tune0) / (frequency1 - frequency0)
+
+
 def lock_start(folder, code, tune, vreg, runs):
-    """The tune at which the whole top runs at the target, from the two start runs, and a third start run there for
-    the first fb edge.
+    """The tune at which the whole top runs at the target, found from the two start runs and refined by secant steps
+    in start runs at the tune found, and the first fb edge there.
 
     The first fb edge can come one div4 period earlier or later from one tune to another, as the release falls on
     either side of a div4 edge, so it is measured at the lock tune rather than interpolated. The run at the given
     tune also times the dividers' start for the stand-in."""
-    tunes = (tune, tune + LOCK_TUNE_STEP)
-    frequencies = [start_frequency(folder, name) for name in START_NAMES]
-    if frequencies[1] == frequencies[0]:
-        raise measure.MeasureError("the start runs at two tunes gave one frequency")
-
-    # Interpolate the lock tune
-    share = (TARGET_HZ - frequencies[0]) / (frequencies[1] - frequencies[0])
-    lock = tunes[0] + share * LOCK_TUNE_STEP
+    points = [(tune + index * LOCK_TUNE_STEP, start_frequency(folder, name)) for index, name in enumerate(START_NAMES)]
     print("start runs, whole top, pump off: " + ", ".join(f"tune {value:.4f} V {frequency / 1e9:.5f} GHz"
-                                                          for value, frequency in zip(tunes, frequencies))
-          + f"; {(frequencies[0] / TARGET_HZ - 1) * 100:+.3f}% off the target at the preset tune, lock tune "
-          f"{lock:.4f} V", flush=True)
-    if abs(share) > LOCK_REACH:
-        raise measure.MeasureError(f"lock tune {lock:.4f} V lies {abs(share):.1f} steps from the start runs")
+                                                          for value, frequency in points)
+          + f"; {(points[0][1] / TARGET_HZ - 1) * 100:+.3f}% off the target at the preset tune", flush=True)
 
-    # Time the first fb edge at the lock tune
-    feedback, lock_vreg = start_run(folder, code, lock, vreg, LOCK_NAME)
-    frequency = start_frequency(folder, LOCK_NAME)
-    print(f"start run at the lock tune: {frequency / 1e9:.5f} GHz, {(frequency / TARGET_HZ - 1) * 100:+.4f}% off the "
-          f"target", flush=True)
+    # Step to the lock tune until a start run there is close enough to the target
+    for index, name in enumerate(LOCK_NAMES):
+        lock = secant(points[-2:], TARGET_HZ)
+        if abs(lock - tune) > LOCK_REACH * LOCK_TUNE_STEP:
+            raise measure.MeasureError(f"lock tune {lock:.4f} V lies over {LOCK_REACH} steps of {LOCK_TUNE_STEP} V "
+                                       f"from the preset tune {tune:.4f} V")
+        feedback, lock_vreg = start_run(folder, code, lock, vreg, name)
+        points.append((lock, start_frequency(folder, name)))
+        offset = points[-1][1] / TARGET_HZ - 1
+        print(f"start run at lock tune {lock:.4f} V: {points[-1][1] / 1e9:.5f} GHz, {offset * 100:+.4f}% off the "
+              f"target", flush=True)
+        if abs(offset) <= LOCK_TOLERANCE:
+            break
     return {"tune": lock, "feedback": feedback, "vreg": lock_vreg, "delay_feedback": runs[0][0]}
 
 

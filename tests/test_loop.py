@@ -60,38 +60,65 @@ def test_too_few_edges_fail():
         loop.drift_per_cycle(*pair(np.zeros(loop.COUNT_CYCLES)), RELEASE)
 
 
-def fake_starts(monkeypatch, low, high, lock_feedback=18.05e-9):
-    """Start runs that read the frequencies given, and a lock run whose first fb edge is lock_feedback."""
-    frequencies = {loop.START_NAMES[0]: low, loop.START_NAMES[1]: high, loop.LOCK_NAME: loop.TARGET_HZ}
-    monkeypatch.setattr(loop, "start_frequency", lambda folder, name: frequencies[name])
-    monkeypatch.setattr(loop, "start_run", lambda folder, code, tune, vreg, name: (lock_feedback, 0.987))
+def fake_starts(monkeypatch, curve, lock_feedback=18.05e-9):
+    """Start runs whose whole top runs at curve(tune), with lock runs whose first fb edge is lock_feedback."""
+    tunes, runs = {}, []
+
+    def start_run(folder, code, tune, vreg, name):
+        tunes[name] = tune
+        runs.append(name)
+        return lock_feedback, 0.987
+
+    monkeypatch.setattr(loop, "start_run", start_run)
+    monkeypatch.setattr(loop, "start_frequency", lambda folder, name: curve(tunes[name]))
+    for index, name in enumerate(loop.START_NAMES):
+        tunes[name] = 0.6 + index * loop.LOCK_TUNE_STEP
+    return runs
+
+
+EARLY_RUNS = [(18.10e-9, 0.99), (18.02e-9, 0.99)]
 
 
 def test_lock_tune_between_start_runs(monkeypatch):
-    fake_starts(monkeypatch, loop.TARGET_HZ - 10e6, loop.TARGET_HZ + 10e6)
-    start = loop.lock_start(None, 8, 0.6, 0.99, [(18.10e-9, 0.99), (18.02e-9, 0.99)])
-    assert start["tune"] == pytest.approx(0.6 + loop.LOCK_TUNE_STEP / 2, abs=1e-9)
+    runs = fake_starts(monkeypatch, lambda tune: loop.TARGET_HZ + 200e6 * (tune - 0.65))
+    start = loop.lock_start(None, 8, 0.6, 0.99, EARLY_RUNS)
+    assert start["tune"] == pytest.approx(0.65, abs=1e-9)
     assert start["feedback"] == 18.05e-9 and start["delay_feedback"] == 18.10e-9
+    assert runs == [loop.LOCK_NAMES[0]]
 
 
 def test_lock_tune_beyond_the_start_runs(monkeypatch):
     # The whole top runs 0.45% slow at the preset tune, as at typical
-    fake_starts(monkeypatch, loop.TARGET_HZ * (1 - 0.0045), loop.TARGET_HZ * (1 - 0.0045) + 21e6)
-    start = loop.lock_start(None, 8, 0.6, 0.99, [(18.10e-9, 0.99), (18.02e-9, 0.99)])
-    assert start["tune"] == pytest.approx(0.6 + loop.LOCK_TUNE_STEP * loop.TARGET_HZ * 0.0045 / 21e6, abs=1e-9)
+    slope = 207e6
+    fake_starts(monkeypatch, lambda tune: loop.TARGET_HZ * (1 - 0.0045) + slope * (tune - 0.6))
+    start = loop.lock_start(None, 8, 0.6, 0.99, EARLY_RUNS)
+    assert start["tune"] == pytest.approx(0.6 + loop.TARGET_HZ * 0.0045 / slope, abs=1e-9)
 
 
 def test_lock_tune_with_falling_gain(monkeypatch):
-    fake_starts(monkeypatch, loop.TARGET_HZ + 5e6, loop.TARGET_HZ - 15e6)
-    start = loop.lock_start(None, 8, 0.6, 0.99, [(18.10e-9, 0.99), (18.02e-9, 0.99)])
-    assert start["tune"] == pytest.approx(0.6 + loop.LOCK_TUNE_STEP / 4, abs=1e-9)
+    fake_starts(monkeypatch, lambda tune: loop.TARGET_HZ - 200e6 * (tune - 0.625))
+    start = loop.lock_start(None, 8, 0.6, 0.99, EARLY_RUNS)
+    assert start["tune"] == pytest.approx(0.625, abs=1e-9)
 
 
-@pytest.mark.parametrize("low, high", [(4.8e9, 4.801e9), (5.0e9 + 1e6, 5.0e9 + 1e6)])
-def test_lock_tune_out_of_reach_fails(monkeypatch, low, high):
-    fake_starts(monkeypatch, low, high)
+def test_lock_tune_refined_on_a_curved_gain(monkeypatch):
+    # Gain that falls with tune, so the first step from the start runs lands short of the target
+    def curve(tune):
+        return loop.TARGET_HZ * (1 - 0.008) + 190e6 * (tune - 0.6) - 150e6 * (tune - 0.6) ** 2
+
+    runs = fake_starts(monkeypatch, curve)
+    start = loop.lock_start(None, 8, 0.6, 0.99, EARLY_RUNS)
+    first = loop.secant([(0.6, curve(0.6)), (0.7, curve(0.7))], loop.TARGET_HZ)
+    assert abs(curve(first) / loop.TARGET_HZ - 1) > loop.LOCK_TOLERANCE
+    assert runs == list(loop.LOCK_NAMES)
+    assert abs(curve(start["tune"]) / loop.TARGET_HZ - 1) < loop.LOCK_TOLERANCE
+
+
+@pytest.mark.parametrize("curve", [lambda tune: 4.8e9 + 10e6 * tune, lambda tune: 5.0e9 + 1e6])
+def test_lock_tune_out_of_reach_fails(monkeypatch, curve):
+    fake_starts(monkeypatch, curve)
     with pytest.raises(measure.MeasureError):
-        loop.lock_start(None, 8, 0.6, 0.99, [(18.10e-9, 0.99), (18.02e-9, 0.99)])
+        loop.lock_start(None, 8, 0.6, 0.99, EARLY_RUNS)
 
 
 def write_start_table(path, frequency, slow_until=0.0):
