@@ -95,8 +95,9 @@ left out, because the filter's C2 is sized with the tune node's parasitics.
 Every leaf is on transistors. Two start runs first hold the pump off and the reference low, one at the preset tune
 and one 0.1 V above it. Each gives the oscillator frequency of the whole top from the divider release to its end
 (about 8 ns), and the bench interpolates the tune at which the whole top runs at the target (the lock tune). A
-third start run at the lock tune gives the time at which the first fb edge follows the release there. The
-transistor run starts tune at the lock tune and places its first reference edge on that fb edge, so it starts in
+third start run at the lock tune gives the time at which the first fb edge follows the release there. Where that
+run is more than 0.02% off the target (1.3 ps a reference cycle), a secant step through it and the run 0.1 V above
+the preset tune gives a new lock tune and one more start run there. The transistor run starts tune at the lock tune and places its first reference edge on that fb edge, so it starts in
 lock. The start run at the preset tune also gives the stand-in's divider delay. A lock tune more than three steps
 of 0.1 V from the start runs fails the bench. After the third reference cycle the reference steps 150 ps late, so fb is early and the oscillator must slow
 down. The run lasts 13 reference cycles.
