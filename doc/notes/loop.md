@@ -184,6 +184,29 @@ of about 20 ps. `model_error_pct` fell from 10.01 and 9.909 to 5.537 and 5.598. 
 over the twin's 13 cycles (−305 to −277 mV at 156.25 MHz, window means over the first and last cycle), against 72 mV
 before, while the phase drifts under 1 ps a cycle at the end. Its cause is open.
 
+From `signoff sim signoff/menflat.toml loop --corner fast` at the same commit, before the lock tune's secant step,
+extracted bank, in `build/signoff/menflat.sim.loop/spec/loop/fast`:
+
+| Reference | Run | Band, start tune | Figures | Wall time |
+|---|---|---|---|---|
+| 156.25 MHz | settling | 4, 0.6140 V | lock_error_pct 0.461 from 1486 ps (final error 6.8 ps) | 1.3 min |
+| 156.25 MHz | transistor and twin | 4, 0.8290 V | count_error 0, correction_sign 1 (−42.8 mV against the twin), power_mw 15.75, model_error_pct 5.275, twin_drift_ps −1.709 | 4.5 min |
+| 155.52 MHz | settling | 5, 0.6068 V | lock_error_pct 0.4731 from 1531 ps (final error 7.2 ps) | 1.3 min |
+| 155.52 MHz | transistor and twin | 5, 0.8120 V | count_error 0, correction_sign 1 (−40.4 mV against the twin), power_mw 15.74, model_error_pct 6.24, twin_drift_ps −1.235 | 8.9 min |
+
+The bench printed lock_error_pct 0.4731, count_error 0, correction_sign 1, power_mw 15.75, model_error_pct 6.24 and
+twin_drift_ps −1.709, in 16.0 minutes of wall time and 29.6 CPU-minutes of ngspice. The last CI gave model_error_pct
+11.21 and 10.19 at fast. At fast the whole top ran 0.787% (156.25 MHz) and 0.754% (155.52 MHz) below the target at
+the preset tune, and the lock tune lay 0.215 and 0.205 V above it, beyond the second start run. The start runs at
+the lock tune were then 0.0582% and 0.0516% fast, because the gain falls with tune, and the twins drifted as follows:
+
+| Reference | Twin drift per counted cycle (ps) |
+|---|---|
+| 156.25 MHz | −1.45, −0.62, −1.71, −0.62, −1.48, −0.39, −1.22, −0.11, −0.98, 0.39 |
+| 155.52 MHz | −0.80, 0.02, −1.24, −0.13, −1.06, −0.14, −0.93, 0.02, −0.76, −0.13 |
+
+The secant step now refines such a lock tune with one more start run.
+
 ## Earlier runs with the 16-band preset
 
 From `signoff sim signoff/menflat.toml loop --corner typical` on the extracted bank (run folder
