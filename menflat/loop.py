@@ -732,7 +732,7 @@ def run_of(form, name):
 
 
 def run_references(arguments, folder, corner, standins):
-    """One process for each reference, side by side, from one preset sweep; the worse of each figure."""
+    """One process for each reference, side by side, from one preset; the worse of each figure."""
     print("stepping the tank through every band for the presets of both references", flush=True)
     found = presets([reference * DIVIDE for reference in REFERENCES], folder)
     lock = threading.Lock()
@@ -817,7 +817,7 @@ def main():
     parser.add_argument("--workers", type=int, default=2,
                         help="ngspice processes at once besides the whole run, for one reference")
     parser.add_argument("--transistor-cycles", type=int, default=TRANSISTOR_CYCLES)
-    parser.add_argument("--preset", help="band,tune (or band,tune,Kvco,vreg) to skip the preset sweep")
+    parser.add_argument("--preset", help="band,tune (or band,tune,Kvco,vreg) to skip the preset runs")
     parser.add_argument("--plot", help="PNG of tune and phase error")
     parser.add_argument("--out", help="run folder")
     arguments = parser.parse_args()
