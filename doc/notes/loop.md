@@ -92,15 +92,16 @@ left out, because the filter's C2 is sized with the tune node's parasitics.
 
 ## Transistor run
 
-Every leaf is on transistors. Two start runs first hold the pump off and the reference low, one at the preset tune
-and one 0.1 V above it. Each gives the oscillator frequency of the whole top from the divider release to its end
-(about 8 ns), and the bench interpolates the tune at which the whole top runs at the target (the lock tune). A
-third start run at the lock tune gives the time at which the first fb edge follows the release there. Where that
-run is more than 0.02% off the target (1.3 ps a reference cycle), a secant step through it and the run 0.1 V above
-the preset tune gives a new lock tune and one more start run there. The transistor run starts tune at the lock tune and places its first reference edge on that fb edge, so it starts in
-lock. The start run at the preset tune also gives the stand-in's divider delay. A lock tune more than three steps
-of 0.1 V from the start runs fails the bench. After the third reference cycle the reference steps 150 ps late, so fb is early and the oscillator must slow
-down. The run lasts 13 reference cycles.
+Every leaf is on transistors. Two start runs first hold the pump off and the reference low, one at the preset tune and
+one 0.1 V above it. Each gives the oscillator frequency of the whole top from the divider release to its end (about 8
+ns), and the bench interpolates the tune at which the whole top runs at the target (the lock tune). A third start run
+at the lock tune gives the time at which the first fb edge follows the release there. Where that run is more than
+0.02% off the target (1.3 ps a reference cycle), a secant step through it and the run 0.1 V above the preset tune
+gives a new lock tune and one more start run there. The transistor run starts tune at the lock tune and places its
+first reference edge on that fb edge, so it starts in lock. The start run at the preset tune also gives the stand-in's
+divider delay. A lock tune more than three steps of 0.1 V from the start runs fails the bench. After the third
+reference cycle the reference steps 150 ps late, so fb is early and the oscillator must slow down. The run lasts 13
+reference cycles.
 
 | Figure | Measurement |
 |---|---|
@@ -207,6 +208,32 @@ the lock tune were then 0.0582% and 0.0516% fast, because the gain falls with tu
 | 155.52 MHz | −0.80, 0.02, −1.24, −0.13, −1.06, −0.14, −0.93, 0.02, −0.76, −0.13 |
 
 The secant step now refines such a lock tune with one more start run.
+
+From `signoff sim signoff/menflat.toml loop --corner slow` at commit 2f9139b, with the secant step, extracted bank,
+in `build/signoff/menflat.sim.loop/spec/loop/slow`:
+
+| Reference | Run | Band, start tune | Figures | Wall time |
+|---|---|---|---|---|
+| 156.25 MHz | settling | 10, 0.5626 V | lock_error_pct 1.741 from 1086 ps (final error 18.9 ps) | 1.1 min |
+| 156.25 MHz | transistor and twin | 10, 0.5774 V | count_error 0, correction_sign 1 (−45.2 mV against the twin), power_mw 11.04, model_error_pct 5.136, twin_drift_ps 3.098 | 4.2 min |
+| 155.52 MHz | settling | 11, 0.5660 V | lock_error_pct 1.501 from 1136 ps (final error 17.0 ps) | 1.1 min |
+| 155.52 MHz | transistor and twin | 11, 0.5791 V | count_error 0, correction_sign 1 (−44.4 mV against the twin), power_mw 11.03, model_error_pct 5.059, twin_drift_ps 3.178 | 8.1 min |
+
+The bench printed lock_error_pct 1.741, count_error 0, correction_sign 1, power_mw 11.04, model_error_pct 5.136 and
+twin_drift_ps 3.178, in 15.7 minutes of wall time and 28.7 CPU-minutes of ngspice. At slow the whole top ran only
+0.069% (156.25 MHz) and 0.062% (155.52 MHz) below the target at the preset tune, the start runs at the lock tune were
+within 0.0015% of the target, and no secant step was taken. The first fb edge jumped by a div4 period here too
+(6512 ps at 0.5626 V, 7230 ps at 0.6626 V, on band 10). `model_error_pct` rose from 4.216 and 4.295 in the last CI to
+5.059 and 5.136. The twins drifted as follows:
+
+| Reference | Twin drift per counted cycle (ps) |
+|---|---|
+| 156.25 MHz | 0.94, 2.31, 2.19, 3.10, 1.86, 2.28, 1.11, 1.66, 0.56, 0.86 |
+| 155.52 MHz | 0.94, 2.27, 2.26, 3.18, 1.82, 2.33, 1.05, 1.70, 0.60, 1.19 |
+
+At every corner the drift that is left comes from the static phase error settling, because the first reference edge
+is placed on the first fb edge: the twin ends near +20 ps at typical, +31 ps at slow and −5 ps at fast after 13
+cycles, with the phase still moving by 1 ps a cycle or less at the end.
 
 ## Earlier runs with the 16-band preset
 
