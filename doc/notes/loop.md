@@ -233,7 +233,7 @@ within 0.0015% of the target, and no secant step was taken. The first fb edge ju
 
 At every corner the drift that is left comes from the static phase error settling, because the first reference edge
 is placed on the first fb edge: the twin ends near +20 ps at typical, +31 ps at slow and −5 ps at fast after 13
-cycles, with the phase still moving by 1 ps a cycle or less at the end.
+cycles, with the phase still moving by about 1 ps a cycle at the end.
 
 ## Earlier runs with the 16-band preset
 
