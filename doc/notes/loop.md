@@ -58,7 +58,7 @@ bank) read at most 2.7% of its start over cycles 64 to 80 and 1.5% over cycles 8
 2.89% over cycles 64 to 80, after an undershoot to −102 ps near cycle 42 that decays slowly. The same run read 5.5%
 over cycles 48 to 64 and 4.1% over cycles 56 to 72, so 80 cycles is about the shortest run that leaves the last 16
 under 5% with a useful margin (1.7). It took 21.2 minutes on a slot of its own, about 0.26 CPU-minutes a cycle. The
-clean-clone CI ran at 0.3 to 0.4 CPU-minutes a cycle, so 100 cycles could take 40 minutes with the preset before it,
+clean-clone CI ran at 0.3 to 0.4 CPU-minutes a cycle, so 100 cycles could take 43 minutes with the preset before it,
 over the 35 minutes that the longest chain of sign-off may take, while 80 cycles stay just under 35 at the slower rate
 (32 minutes, with about 3 minutes of preset). A shorter start would not buy cycles back, because the PFD and pump hold
 about 16 ps of static error in lock, 5.5% of a 300 ps start.
