@@ -294,8 +294,10 @@ vreg 0.985 and 0.993 V with the oscillator running.
   started off by the same amount. vreg's recovery after the oscillator starts is small beside this: vreg dips to
   0.9865 V at 15 ns and settles near 0.987 V by 25 ns, and tune follows it through the filter. With the pump off,
   tune − vreg also sags by about 15 mV over 50 ns (about 3 MHz). The transistor runs now start at the lock tune that
-  start runs of the whole top find (see Transistor run), about 0.1 V above the preset tune at typical, and the twin
-  drifts at most 2.3 ps a cycle over the counted cycles (see Results).
+  start runs of the whole top find (see Transistor run), about 0.1 V above the preset tune at typical. The offset
+  depends on the corner: the whole top ran 0.06 to 0.07% below the target at the preset tune at slow, 0.42 to 0.44%
+  at typical and 0.75 to 0.79% at fast. The twins now drift at most 3.2 ps a cycle over the counted cycles at any
+  corner (see Results).
 - The first fb edge after the release can come one div4 period (about 0.8 ns) earlier at one tune than at a nearby
   one, because the release falls on either side of a div4 edge. At typical and 155.52 MHz the start runs on band 9
   gave 6362 ps at 0.6027 V and 7092 ps at 0.7027 V. Interpolating the first fb edge between two start runs would then
