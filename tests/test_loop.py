@@ -144,3 +144,51 @@ def test_start_frequency_fails_without_the_tank(tmp_path):
     (tmp_path / "start.txt").write_text(text)
     with pytest.raises(measure.MeasureError):
         loop.start_frequency(tmp_path)
+
+
+def band_frequency(code, tune):
+    return 5.2e9 - 25e6 * code + 200e6 * (tune - 0.6)
+
+
+def test_presets_pick_each_reference_band_from_one_run(monkeypatch):
+    calls = []
+    monkeypatch.setattr(loop.blocks, "tank_codes_at", lambda tune, folder: {code: band_frequency(code, tune) for code in range(16)})
+
+    def preset_tunes(codes, folder):
+        calls.append(codes)
+        return {"frequency": {(code, tune): band_frequency(code, tune) for code in codes for tune in loop.PRESET_TUNES},
+                "vreg": 0.99}
+
+    monkeypatch.setattr(loop, "preset_tunes", preset_tunes)
+    found = loop.presets([5.0e9, 4.9766e9], "unused")
+    assert calls == [[8, 9]]
+    assert found[5.0e9][:2] == (8, pytest.approx(0.6, abs=1e-9))
+    assert found[4.9766e9][0] == 9
+    assert found[4.9766e9][1] == pytest.approx(0.6 + 1.6e6 / 200e6, abs=1e-9)
+    assert found[4.9766e9][2] == pytest.approx(200e6, rel=1e-9) and found[4.9766e9][3] == 0.99
+
+
+def fake_tank_run(monkeypatch, cut=0.0):
+    """A stepped tank run whose table holds vreg 0.98 V in the first window and 0.99 V after, cut short by cut."""
+    def tank_run(points, folder, name):
+        rows = loop.blocks.tank_schedule(points)
+        time = np.linspace(0, rows[-1][3] * (1 - 1e-12) - cut, 4001)
+        vreg = np.where(time < rows[0][3], 0.98, 0.99)
+        lines = ["time v(vreg)"] + [f"{moment:.9e} {value:.6f}" for moment, value in zip(time, vreg)]
+        (folder / f"{name}.txt").write_text("\n".join(lines) + "\n")
+        return [band_frequency(code, tune) for code, tune in points]
+
+    monkeypatch.setattr(loop.blocks, "tank_run", tank_run)
+
+
+def test_preset_tunes_reads_frequency_and_vreg(tmp_path, monkeypatch):
+    fake_tank_run(monkeypatch)
+    found = loop.preset_tunes([8], tmp_path)
+    assert found["frequency"][(8, 0.8)] == band_frequency(8, 0.8)
+    assert found["vreg"] == pytest.approx((0.98 + 2 * 0.99) / 3, abs=2e-4)
+
+
+def test_preset_tunes_fails_on_a_short_table(tmp_path, monkeypatch):
+    fake_tank_run(monkeypatch, cut=1e-9)
+    with pytest.raises(measure.MeasureError):
+        loop.preset_tunes([8], tmp_path)
