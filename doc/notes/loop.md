@@ -366,6 +366,8 @@ The measurement code fails rather than passing these cases, each with a unit tes
 | A twin run whose drift changes sign from cycle to cycle | each cycle keeps its sign, and `twin_drift_ps` is the largest by size |
 | A twin run with an fb edge missing | the drift fails |
 | Start runs whose lock tune lies more than three steps of 0.1 V away, or that give one frequency | the bench fails |
+| A gain that bends between the start runs | the secant step brings the lock tune within 0.02% |
+| A preset run whose table ends early | the preset fails |
 
 ## Earlier whole runs
 
