@@ -186,28 +186,33 @@ ps before, and the twin fell behind by 20.8 and 22.3 ps over 13 cycles, against 
 still climbs about 28 mV over the twin's 13 cycles (−305 to −277 mV at 156.25 MHz, window means over the first and
 last cycle), against 72 mV before, while the phase drifts under 1 ps a cycle at the end. Its cause is open.
 
-From `signoff sim signoff/menflat.toml loop --corner fast` at the same commit, before the lock tune's secant step,
-extracted bank, in `build/signoff/menflat.sim.loop/spec/loop/fast`:
+From `signoff sim signoff/menflat.toml loop --corner fast` with the secant step (commit 9400139, whose loop code
+differs from commit 2f9139b only in help text), extracted bank, in `build/signoff/menflat.sim.loop/spec/loop/fast`:
 
 | Reference | Run | Band, start tune | Figures | Wall time |
 |---|---|---|---|---|
-| 156.25 MHz | settling | 4, 0.6140 V | lock_error_pct 0.461 from 1486 ps (final error 6.8 ps) | 1.3 min |
-| 156.25 MHz | transistor and twin | 4, 0.8290 V | count_error 0, correction_sign 1 (−42.8 mV against the twin), power_mw 15.75, model_error_pct 5.275, twin_drift_ps −1.709 | 4.5 min |
-| 155.52 MHz | settling | 5, 0.6068 V | lock_error_pct 0.4731 from 1531 ps (final error 7.2 ps) | 1.3 min |
-| 155.52 MHz | transistor and twin | 5, 0.8120 V | count_error 0, correction_sign 1 (−40.4 mV against the twin), power_mw 15.74, model_error_pct 6.24, twin_drift_ps −1.235 | 8.9 min |
+| 156.25 MHz | settling | 4, 0.6140 V | lock_error_pct 0.461 from 1486 ps (final error 6.8 ps) | 1.1 min |
+| 156.25 MHz | transistor and twin | 4, 0.8150 V | count_error 0, correction_sign 1 (−39.7 mV against the twin), power_mw 15.75, model_error_pct 3.439, twin_drift_ps 1.917 | 4.2 min |
+| 155.52 MHz | settling | 5, 0.6068 V | lock_error_pct 0.4731 from 1531 ps (final error 7.2 ps) | 1.2 min |
+| 155.52 MHz | transistor and twin | 5, 0.7996 V | count_error 0, correction_sign 1 (−38.8 mV against the twin), power_mw 15.74, model_error_pct 4.084, twin_drift_ps 2.208 | 8.4 min |
 
-The bench printed lock_error_pct 0.4731, count_error 0, correction_sign 1, power_mw 15.75, model_error_pct 6.24 and
-twin_drift_ps −1.709, in 16.0 minutes of wall time and 29.6 CPU-minutes of ngspice. The last CI gave model_error_pct
+The bench printed lock_error_pct 0.4731, count_error 0, correction_sign 1, power_mw 15.75, model_error_pct 4.084 and
+twin_drift_ps 2.208, in 15.7 minutes of wall time and 29.9 CPU-minutes of ngspice. The last CI gave model_error_pct
 11.21 and 10.19 at fast. At fast the whole top ran 0.787% (156.25 MHz) and 0.754% (155.52 MHz) below the target at
-the preset tune, and the lock tune lay 0.215 and 0.205 V above it, beyond the second start run. The start runs at
-the lock tune were then 0.0582% and 0.0516% fast, because the gain falls with tune, and the twins drifted as follows:
+the preset tune, so the lock tune lay about 0.2 V above it, beyond the second start run. Because the gain falls with
+tune, the first start runs at the lock tune were 0.0582% and 0.0516% fast. The secant step moved the lock tune from
+0.8290 to 0.8150 V and from 0.8120 to 0.7996 V, and the start runs there were 0.0027% slow. The twins drifted as
+follows:
 
 | Reference | Twin drift per counted cycle (ps) |
 |---|---|
-| 156.25 MHz | −1.45, −0.62, −1.71, −0.62, −1.48, −0.39, −1.22, −0.11, −0.98, 0.39 |
-| 155.52 MHz | −0.80, 0.02, −1.24, −0.13, −1.06, −0.14, −0.93, 0.02, −0.76, −0.13 |
+| 156.25 MHz | 1.61, 1.92, 0.42, 1.08, −0.14, 0.63, −0.48, 0.37, −0.68, 0.58 |
+| 155.52 MHz | 1.98, 2.21, 0.75, 1.38, 0.04, 0.86, −0.39, 0.53, −0.55, 0.01 |
 
-The secant step now refines such a lock tune with one more start run.
+An earlier fast run at commit a256a20, without the secant step and so started at 0.8290 and 0.8120 V, gave the same
+settling, count, correction and power figures, twin_drift_ps −1.709 and −1.235, and model_error_pct 5.275 and 6.24
+(16.0 minutes of wall time, 29.6 CPU-minutes). Its twins, started 0.05% fast, ended 5.2 ps early (156.25 MHz) and
+near 0 ps (155.52 MHz) after 13 cycles. With the secant step they end near +18 and +21 ps.
 
 From `signoff sim signoff/menflat.toml loop --corner slow` at commit 2f9139b, with the secant step, extracted bank,
 in `build/signoff/menflat.sim.loop/spec/loop/slow`:
@@ -232,8 +237,8 @@ within 0.0015% of the target, and no secant step was taken. The first fb edge ju
 | 155.52 MHz | 0.94, 2.27, 2.26, 3.18, 1.82, 2.33, 1.05, 1.70, 0.60, 1.19 |
 
 At every corner the drift that is left comes from the static phase error settling, because the first reference edge
-is placed on the first fb edge: the twin ends near +20 ps at typical, +31 ps at slow and −5 ps at fast after 13
-cycles, with the phase still moving by about 1 ps a cycle at the end.
+is placed on the first fb edge: the twin ends near +20 ps at typical, +31 ps at slow and +18 to +21 ps at fast after
+13 cycles, with the phase still moving by about 1 ps a cycle at the end.
 
 ## Earlier runs with the 16-band preset
 
