@@ -99,9 +99,8 @@ at the lock tune gives the time at which the first fb edge follows the release t
 0.02% off the target (1.3 ps a reference cycle), a secant step through it and the run 0.1 V above the preset tune
 gives a new lock tune and one more start run there. The transistor run starts tune at the lock tune and places its
 first reference edge on that fb edge, so it starts in lock. The start run at the preset tune also gives the stand-in's
-divider delay. A lock tune more than three steps of 0.1 V from the start runs fails the bench. After the third
-reference cycle the reference steps 150 ps late, so fb is early and the oscillator must slow down. The run lasts 13
-reference cycles.
+divider delay. A lock tune more than 0.3 V from the preset tune fails the bench. After the third reference cycle the
+reference steps 150 ps late, so fb is early and the oscillator must slow down. The run lasts 13 reference cycles.
 
 | Figure | Measurement |
 |---|---|
@@ -370,7 +369,7 @@ The measurement code fails rather than passing these cases, each with a unit tes
 | Ringing whose last error is the largest | the lock figure takes the largest of all 16 |
 | A twin run whose drift changes sign from cycle to cycle | each cycle keeps its sign, and `twin_drift_ps` is the largest by size |
 | A twin run with an fb edge missing | the drift fails |
-| Start runs whose lock tune lies more than three steps of 0.1 V away, or that give one frequency | the bench fails |
+| Start runs whose lock tune lies more than 0.3 V from the preset tune, or that give one frequency | the bench fails |
 | A gain that bends between the start runs | the secant step brings the lock tune within 0.02% |
 | A preset run whose table ends early | the preset fails |
 
