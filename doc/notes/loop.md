@@ -1,16 +1,19 @@
 # Closed loop
 
-The loop bench (`menflat/loop.py`, bench `loop`) first sweeps the tank with its regulators and divider chain at the
-corner, picks the band whose 0.6 V frequency is nearest the target and interpolates the tune that gives the target on
-it. It then closes the loop at both references side by side, 155.52 MHz (4.977 GHz) and 156.25 MHz (5.000 GHz), one
-Python process each with its own run folder (`ref155.52`, `ref156.25`), in one of two forms:
+The loop bench (`menflat/loop.py`, bench `loop`) first presets the band at the corner from two stepped runs of the
+tank with its regulators (the model's tank deck). The first steps the band code through all 16 bands at tune 0.6 V,
+and for each reference the band whose frequency is nearest the target is chosen. The second steps the chosen bands
+through tune 0.45, 0.6 and 0.8 V, and the tune that gives the target is interpolated on each band. The same two runs
+serve both references. The bench then closes the loop at both references side by side, 155.52 MHz (4.977 GHz) and
+156.25 MHz (5.000 GHz), one Python process each with its own run folder (`ref155.52`, `ref156.25`), in one of two
+forms:
 
 | Corner | Form | Runs | Figures |
 |---|---|---|---|
-| typical | whole | 120 reference cycles, every leaf on transistors | `lock_error_pct`, `count_error`, `correction_sign`, `power_mw` |
-| | | beside it, a transistor run of 13 cycles with its twin, from the preset tune | `model_error_pct` |
+| typical | whole | 80 reference cycles, every leaf on transistors | `lock_error_pct`, `count_error`, `correction_sign`, `power_mw` |
+| | | beside it, a transistor run of 13 cycles with its twin, started in lock | `model_error_pct`, `twin_drift_ps` |
 | slow, fast | two-run | settling run, 120 cycles on the oscillator stand-in | `lock_error_pct` |
-| | | transistor run, 13 cycles, every leaf on transistors, with its twin | `count_error`, `correction_sign`, `power_mw`, `model_error_pct` |
+| | | transistor run, 13 cycles, every leaf on transistors, with its twin, started in lock | `count_error`, `correction_sign`, `power_mw`, `model_error_pct`, `twin_drift_ps` |
 
 The whole form stays at typical and 156.25 MHz because `lock_typical` is a row on transistors. At 155.52 MHz the
 bench takes the two-run form at every corner, so that a second whole run does not double CI's longest bench.
@@ -19,6 +22,12 @@ the figures of each reference are printed above as `[155.52 MHz] name: value`. A
 give is not printed. `--reference HZ` runs one reference alone and `--form` overrides the choice when you run the
 bench by hand. The bench prints a line before each group of figures that names its run and gives its
 wall time, and prints `settling_wall_minutes`, `transistor_wall_minutes` or `whole_wall_minutes`.
+
+The bench never runs more than three ngspice processes at once, and each of them still waits for one of the core
+slots that every bench shares. The whole run holds one process. The others are shared between the references: at
+typical one each, at slow and fast two for 156.25 MHz and one for 155.52 MHz (`--workers` sets the count of a
+reference run by hand). The whole run is started before any other run and asks for its slot as a priority run, so
+it never waits behind an ordinary run.
 
 Every run drives the reference through 50 Ω with 50 ps edges, loads the fabric output with a 200 fF cap_cmim and
 holds the logic inputs at their locked values (clamp off, trim code 1). The dividers tspc2 to tspc4 are held in
@@ -41,6 +50,19 @@ Each run writes its errors per reference cycle (`settling_errors.txt`, `transist
 trim code, initial error, reference frequency, phase step) to the run folder, so that the model's step response can
 be compared with the same case.
 
+## Whole run
+
+The whole run starts from the divider release, about 1670 ps from lock at typical, and lasts 80 reference cycles, so
+`lock_error_pct` is read over cycles 64 to 80. The earlier whole run of 120 cycles in the clean-clone CI (extracted
+bank) read at most 2.7% of its start over cycles 64 to 80 and 1.5% over cycles 84 to 100. The 80-cycle run below read
+2.89% over cycles 64 to 80, after an undershoot to −102 ps near cycle 42 that decays slowly. The same run read 5.5%
+over cycles 48 to 64 and 4.1% over cycles 56 to 72, so 80 cycles is about the shortest run that leaves the last 16
+under 5% with a useful margin (1.7). It took 21.2 minutes on a slot of its own, about 0.26 CPU-minutes a cycle. The
+clean-clone CI ran at 0.3 to 0.4 CPU-minutes a cycle, so 100 cycles could take 43 minutes with the preset before it,
+over the 35 minutes that the longest chain of sign-off may take, while 80 cycles stay just under 35 at the slower rate
+(32 minutes, with about 3 minutes of preset). A shorter start would not buy cycles back, because the PFD and pump hold
+about 16 ps of static error in lock, 5.5% of a 300 ps start.
+
 ## Settling run
 
 The oscillator, tank and dividers are replaced by one phase-domain stand-in, `oscdiv` in
@@ -62,7 +84,7 @@ The stand-in is fitted at the corner, for the chosen band:
 | Frequency against tune − vreg, 9 points | tank sweep of the band at tune 0 to 1.2 V in 0.15 V steps, with the sweep's own vreg at each point |
 | vreg and vclk load currents | the sweep's mean regulator output currents over the 9 points |
 | itail and icml loads | diode-connected NMOS of the oscillator's and CML divider's mirror sizes |
-| Divider delay | the start run: the time from the divider release to the first fb edge on transistors |
+| Divider delay | the start run at the preset tune: the time from the divider release to the first fb edge on transistors |
 
 The delay sets both the first fb edge after the release and the lag of fb behind the integrated phase. Taking the
 frequency against tune − vreg keeps the varactor's bias right when vreg moves. The tank's capacitance on tune is
@@ -70,9 +92,14 @@ left out, because the filter's C2 is sized with the tune node's parasitics.
 
 ## Transistor run
 
-Every leaf is on transistors. A start run first holds the pump off and the reference low, and finds when the first
-fb edge follows the release. The transistor run then places its first reference edge on that fb edge and starts
-tune from the settling run's final tune − vreg, so it starts near lock. After the third reference cycle the
+Every leaf is on transistors. Two start runs first hold the pump off and the reference low, one at the preset tune and
+one 0.1 V above it. Each gives the oscillator frequency of the whole top from the divider release to its end (about 8
+ns), and the bench interpolates the tune at which the whole top runs at the target (the lock tune). A third start run
+at the lock tune gives the time at which the first fb edge follows the release there. Where that run is more than
+0.02% off the target (1.3 ps a reference cycle), a secant step through it and the run 0.1 V above the preset tune
+gives a new lock tune and one more start run there. The transistor run starts tune at the lock tune and places its
+first reference edge on that fb edge, so it starts in lock. The start run at the preset tune also gives the stand-in's
+divider delay. A lock tune more than 0.3 V from the preset tune fails the bench. After the third reference cycle the
 reference steps 150 ps late, so fb is early and the oscillator must slow down. The run lasts 13 reference cycles.
 
 | Figure | Measurement |
@@ -80,10 +107,13 @@ reference steps 150 ps late, so fb is early and the oscillator must slow down. T
 | `count_error` | fb edges less reference edges over the last 10 reference cycles, which leaves out the oscillator's start and the first fb edge after the release |
 | `correction_sign` | 1 when tune − vreg, averaged over the ninth cycle after the step, has moved by 1 mV or more against a twin run without the step, in the direction that slows the oscillator for the sign of Kvco |
 | `power_mw` | mean 1.2 V supply power over the same 10 cycles |
+| `twin_drift_ps` | the largest change of the twin run's phase error over one of the same 10 cycles, with its sign (positive is fb falling behind) |
 
 The twin run is the same deck without the step, run beside it. It is needed because the PFD's start state
 moves tune by up to 0.2 V before the first reference edge (see below), and that transient would otherwise hide the
-step's correction.
+step's correction. The bench prints the twin's drift for each of the 10 counted cycles on a line of its own, then
+`twin_drift_ps`. A run started in lock drifts less than 5 ps a cycle. The figure is printed at every corner and is
+no row of the specification.
 
 ## Model against transistors
 
@@ -92,16 +122,16 @@ The transistor response is the stepped run's phase error less its twin's, edge b
 the start's own transient cancels. Every reference edge of both runs must have its fb edge. The model is fitted at
 the corner for this comparison (`model_params.txt` in the run folder): the band's row of the tank table is a cubic
 spline of the loop's own fit sweep (9 tunes), and the pump currents for every trim and the filter come from the
-model's block runs (`pump_table`, `filter_fit`), with vreg from the start run. The PFD reset, the divider delays and
+model's block runs (`pump_table`, `filter_fit`), with vreg from the start run at the lock tune. The PFD reset, the divider delays and
 the start times keep their nominal design values from `model/params_nominal.txt`, because a ten-cycle step response
 hardly depends on them. The model's `phase_step` scenario locks on the same band with trim code 1, steps the
 reference by the same amount and returns its errors less the error before the step. The figure is the largest
 difference over the ten edges from the step on, as a percentage of the step. Both responses are written to
 `step_responses.txt`.
 
-At typical the whole run has no step, so the start run, the fit sweep and the transistor run with its twin are run
-beside it from the preset tune. Only `model_error_pct` is printed from them, because the count, correction and
-power at typical are the whole run's.
+At typical the whole run has no step, so the start runs, the fit sweep and the transistor run with its twin are run
+beside it, started in lock as at the other corners. Only `model_error_pct` and `twin_drift_ps` are printed from
+them, because the count, correction and power at typical are the whole run's.
 
 ## make loop
 
@@ -112,7 +142,106 @@ settling run that fails draws no plot. The plot in the repository comes from `ma
 0.661 V, lock_error_pct 0.351 from 1330 ps, and over the 40 transistor cycles count_error 0, correction_sign 1,
 power_mw 15.79 and model_error_pct 8.114, in 2.0 minutes of settling and 10.0 minutes for both transistor runs.
 
-## Both references
+## Results
+
+From `signoff sim signoff/menflat.toml loop --corner typical` at commit a256a20, extracted bank, run folder
+`build/signoff/menflat.sim.loop/spec/loop/typical`, with other benches running beside it:
+
+| Reference | Run | Band, start tune | Figures | Wall time |
+|---|---|---|---|---|
+| 156.25 MHz | whole, 80 cycles | 8, 0.6003 V | lock_error_pct 2.889 from 1669 ps, count_error 0, correction_sign 1, power_mw 13.21 | 21.2 min |
+| 156.25 MHz | transistor and twin, beside the whole run | 8, 0.7072 V | model_error_pct 5.537, twin_drift_ps 2.056 | 8.8 min |
+| 155.52 MHz | settling | 9, 0.6027 V | lock_error_pct 0.997 from 907 ps (final error 9.0 ps) | 1.1 min |
+| 155.52 MHz | transistor and twin | 9, 0.7026 V | count_error 0, correction_sign 1 (−41.9 mV against the twin), power_mw 13.2, model_error_pct 5.598, twin_drift_ps 2.288 | 8.6 min |
+
+The bench printed lock_error_pct 2.889, count_error 0, correction_sign 1 and power_mw 13.21 (whole run),
+model_error_pct 5.598 and twin_drift_ps 2.288 (155.52 MHz). It took 24.1 minutes of wall time and 46.3 CPU-minutes of
+ngspice: 1.5 CPU-minutes for the preset, 31.9 for the 156.25 MHz process (whole run and the runs beside it) and 12.9
+for the 155.52 MHz process. The longest chain, the preset and the whole run, took 24.1 minutes. The whole run held
+its slot for 21.2 minutes.
+
+The stepped preset chose the bands of the last clean-clone CI, with tunes 1 and 2 mV higher:
+
+| Reference | Band | Preset tune | Tank deck at 0.6 V | Last CI (16-band sweep) |
+|---|---|---|---|---|
+| 156.25 MHz | 8 | 0.6003 V | 4.9999 GHz | 8, 0.599 V |
+| 155.52 MHz | 9 | 0.6027 V | 4.9761 GHz | 9, 0.601 V |
+
+The stepped runs use the model's tank deck, whose fabric buffer drives a 5 fF load in place of the TSPC chain of the
+sweep deck, and they count each point over 2 ns rather than 3.4 ns. On band 8 the two decks agreed within 0.3 MHz at
+0.45, 0.6 and 0.8 V in runs by hand (typical, extracted bank).
+
+The start runs of the whole top gave these lock tunes, and the twin runs that started there drifted as follows:
+
+| Reference | Whole top at the preset tune | Lock tune | Its start run | Twin drift per counted cycle (ps) |
+|---|---|---|---|---|
+| 156.25 MHz | 4.97786 GHz, −0.443% | 0.7072 V | 5.00005 GHz, first fb edge 7012 ps after the release | 0.84, 2.06, 0.84, 1.28, 0.10, 0.81, −0.26, 0.50, −0.52, −0.10 |
+| 155.52 MHz | 4.95585 GHz, −0.418% | 0.7026 V | 4.97664 GHz, first fb edge 7092 ps after the release | 0.97, 2.29, 0.88, 1.40, 0.21, 0.82, −0.18, 0.47, −0.46, −0.05 |
+
+Both start runs at the lock tune were within 0.02% of the target, so the secant step added after this run was not
+taken at typical. The same command repeated at commit b741fe5, with the secant step, gave the same bands, tunes and
+figures to the printed digit in 22.3 minutes of wall time and 48.1 CPU-minutes (whole run 20.8 minutes). The twin's
+first cycle drifted 8.3 ps at 156.25 MHz and 8.5 ps at 155.52 MHz, against 38 ps before, and the twin fell behind by
+20.8 and 22.3 ps over 13 cycles, against 225 to 231 ps. Its phase settles from 0 to the static error of about 20 ps.
+`model_error_pct` fell from 10.01 and 9.909 to 5.537 and 5.598. Tune − vreg still climbs about 28 mV over the twin's
+13 cycles (−305 to −277 mV at 156.25 MHz, window means over the first and last cycle), against 72 mV before, while the
+phase drifts under 1 ps a cycle at the end. Its cause is open.
+
+From `signoff sim signoff/menflat.toml loop --corner fast` with the secant step (commit 9400139, whose loop code
+differs from commit 2f9139b only in help text), extracted bank, in `build/signoff/menflat.sim.loop/spec/loop/fast`:
+
+| Reference | Run | Band, start tune | Figures | Wall time |
+|---|---|---|---|---|
+| 156.25 MHz | settling | 4, 0.6140 V | lock_error_pct 0.461 from 1486 ps (final error 6.8 ps) | 1.1 min |
+| 156.25 MHz | transistor and twin | 4, 0.8150 V | count_error 0, correction_sign 1 (−39.7 mV against the twin), power_mw 15.75, model_error_pct 3.439, twin_drift_ps 1.917 | 4.2 min |
+| 155.52 MHz | settling | 5, 0.6068 V | lock_error_pct 0.4731 from 1531 ps (final error 7.2 ps) | 1.2 min |
+| 155.52 MHz | transistor and twin | 5, 0.7996 V | count_error 0, correction_sign 1 (−38.8 mV against the twin), power_mw 15.74, model_error_pct 4.084, twin_drift_ps 2.208 | 8.4 min |
+
+The bench printed lock_error_pct 0.4731, count_error 0, correction_sign 1, power_mw 15.75, model_error_pct 4.084 and
+twin_drift_ps 2.208, in 15.7 minutes of wall time and 29.9 CPU-minutes of ngspice. The last CI gave model_error_pct
+11.21 and 10.19 at fast. At fast the whole top ran 0.787% (156.25 MHz) and 0.754% (155.52 MHz) below the target at
+the preset tune, so the lock tune lay about 0.2 V above it, beyond the second start run. Because the gain falls with
+tune, the first start runs at the lock tune were 0.0582% and 0.0516% fast. The secant step moved the lock tune from
+0.8290 to 0.8150 V and from 0.8120 to 0.7996 V, and the start runs there were 0.0027% slow. The twins drifted as
+follows:
+
+| Reference | Twin drift per counted cycle (ps) |
+|---|---|
+| 156.25 MHz | 1.61, 1.92, 0.42, 1.08, −0.14, 0.63, −0.48, 0.37, −0.68, 0.58 |
+| 155.52 MHz | 1.98, 2.21, 0.75, 1.38, 0.04, 0.86, −0.39, 0.53, −0.55, 0.01 |
+
+An earlier fast run at commit a256a20, without the secant step and so started at 0.8290 and 0.8120 V, gave the same
+settling, count, correction and power figures, twin_drift_ps −1.709 and −1.235, and model_error_pct 5.275 and 6.24
+(16.0 minutes of wall time, 29.6 CPU-minutes). Its twins, started 0.05% fast, ended 5.2 ps early (156.25 MHz) and
+near 0 ps (155.52 MHz) after 13 cycles. With the secant step they end near +18 and +21 ps.
+
+From `signoff sim signoff/menflat.toml loop --corner slow` at commit 2f9139b, with the secant step, extracted bank,
+in `build/signoff/menflat.sim.loop/spec/loop/slow`:
+
+| Reference | Run | Band, start tune | Figures | Wall time |
+|---|---|---|---|---|
+| 156.25 MHz | settling | 10, 0.5626 V | lock_error_pct 1.741 from 1086 ps (final error 18.9 ps) | 1.1 min |
+| 156.25 MHz | transistor and twin | 10, 0.5774 V | count_error 0, correction_sign 1 (−45.2 mV against the twin), power_mw 11.04, model_error_pct 5.136, twin_drift_ps 3.098 | 4.2 min |
+| 155.52 MHz | settling | 11, 0.5660 V | lock_error_pct 1.501 from 1136 ps (final error 17.0 ps) | 1.1 min |
+| 155.52 MHz | transistor and twin | 11, 0.5791 V | count_error 0, correction_sign 1 (−44.4 mV against the twin), power_mw 11.03, model_error_pct 5.059, twin_drift_ps 3.178 | 8.1 min |
+
+The bench printed lock_error_pct 1.741, count_error 0, correction_sign 1, power_mw 11.04, model_error_pct 5.136 and
+twin_drift_ps 3.178, in 15.7 minutes of wall time and 28.7 CPU-minutes of ngspice. At slow the whole top ran only
+0.069% (156.25 MHz) and 0.062% (155.52 MHz) below the target at the preset tune, the start runs at the lock tune were
+within 0.0015% of the target, and no secant step was taken. The first fb edge jumped by a div4 period here too
+(6512 ps at 0.5626 V, 7230 ps at 0.6626 V, on band 10). `model_error_pct` rose from 4.216 and 4.295 in the last CI to
+5.059 and 5.136. The twins drifted as follows:
+
+| Reference | Twin drift per counted cycle (ps) |
+|---|---|
+| 156.25 MHz | 0.94, 2.31, 2.19, 3.10, 1.86, 2.28, 1.11, 1.66, 0.56, 0.86 |
+| 155.52 MHz | 0.94, 2.27, 2.26, 3.18, 1.82, 2.33, 1.05, 1.70, 0.60, 1.19 |
+
+At every corner the drift that is left comes from the static phase error settling, because the first reference edge
+is placed on the first fb edge: the twin ends near +20 ps at typical, +31 ps at slow and +18 to +21 ps at fast after
+13 cycles, with the phase still moving by about 1 ps a cycle at the end.
+
+## Earlier runs with the 16-band preset
 
 From `signoff sim signoff/menflat.toml loop --corner typical` on the extracted bank (run folder
 `build/signoff/menflat.sim.loop/spec/loop/typical`), 55 minutes in all, with other benches running beside it:
@@ -140,7 +269,7 @@ The slow and fast benches took about 34 minutes each. At typical the whole run t
 bench of the configuration running beside it, against the whole run's own limit of 90 minutes at that commit (49.3
 minutes in the `signoff sim` run above). The limit has since been raised to 150 minutes.
 
-## Results
+## Earlier schematic runs
 
 From `signoff sim signoff/menflat.toml loop --corner CORNER` (run folders
 `build/signoff/menflat.sim.loop/spec/loop/CORNER`, two ngspice processes at a time). The settling figures come from
@@ -160,6 +289,25 @@ was 6498 ps at slow and 6772 ps at fast (one feedback period and 0.10 to 0.37 ns
 vreg 0.985 and 0.993 V with the oscillator running.
 
 ## Failures met
+
+- The transistor runs started about 0.45% off frequency. At typical the twin run fell behind the reference by 38 ps
+  in its first cycle and by 225 to 231 ps over 13 cycles at both references, while tune − vreg climbed 72 mV. The
+  start tune came from the tank deck, which drives tune through 100 Ω from an ideal source. With the loop filter
+  on tune the same tank runs about 23 MHz slower at the same tune. On band 8 at 0.6 V the tank deck gave 5.0000 GHz,
+  the same deck with `lpf` on tune 4.9767 GHz, with the disabled pump added as well 4.9758 GHz, and the whole top
+  4.9774 GHz at 0.5997 V (typical, extracted bank, runs by hand outside the bench). The mechanism inside the tank
+  was not traced further. The settling run's stand-in is fitted to the same deck, so the 155.52 MHz transistor run
+  started off by the same amount. vreg's recovery after the oscillator starts is small beside this: vreg dips to
+  0.9865 V at 15 ns and settles near 0.987 V by 25 ns, and tune follows it through the filter. With the pump off,
+  tune − vreg also sags by about 15 mV over 50 ns (about 3 MHz). The transistor runs now start at the lock tune that
+  start runs of the whole top find (see Transistor run), about 0.1 V above the preset tune at typical. The offset
+  depends on the corner: the whole top ran 0.06 to 0.07% below the target at the preset tune at slow, 0.42 to 0.44%
+  at typical and 0.75 to 0.79% at fast. The twins now drift at most 3.2 ps a cycle over the counted cycles at any
+  corner (see Results).
+- The first fb edge after the release can come one div4 period (about 0.8 ns) earlier at one tune than at a nearby
+  one, because the release falls on either side of a div4 edge. At typical and 155.52 MHz the start runs on band 9
+  gave 6362 ps at 0.6027 V and 7092 ps at 0.7027 V. Interpolating the first fb edge between two start runs would then
+  misplace the transistor run's first reference edge, so a third start run at the lock tune times it.
 
 - With the divider chain held in the state after a rising fb edge (design review S1), the first fb edge came one
   feedback period after the release, and the bench still paired it with the releasing reference edge. The settling
@@ -221,6 +369,11 @@ The measurement code fails rather than passing these cases, each with a unit tes
 | `.ic` on a node that does not exist (ngspice only warns) | the warning is an ngspice error |
 | A table that ends before the run's stop, or one left from an earlier run | the table is checked against the stop time, and the deck's tables are deleted before it runs |
 | Ringing whose last error is the largest | the lock figure takes the largest of all 16 |
+| A twin run whose drift changes sign from cycle to cycle | each cycle keeps its sign, and `twin_drift_ps` is the largest by size |
+| A twin run with an fb edge missing | the drift fails |
+| Start runs whose lock tune lies more than 0.3 V from the preset tune, or that give one frequency | the bench fails |
+| A gain that bends between the start runs | the secant step brings the lock tune within 0.02% |
+| A preset run whose table ends early | the preset fails |
 
 ## Earlier whole runs
 
