@@ -498,7 +498,8 @@ def start_random_jitter(pool, folder, fits, lock_cases, workers):
     try:
         oscillator_noise = budget.oscillator_runner()
     except budget.MissingOscillator as error:
-        def missing():
+        # Keep the error: the name is cleared when the except block ends.
+        def missing(error=error):
             raise error
         return missing
     case = lock_cases[-1]

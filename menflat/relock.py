@@ -1,14 +1,13 @@
 """Divider release after a reference loss"""
 
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from menflat import loop, measure, spice, tank, timing
+from menflat import loop, measure, spice, timing
 
 LOCKED_CYCLES = 8
 HELD_PERIODS = 3
@@ -213,9 +212,9 @@ def figures(data, volts, schedule):
     return values, locked_errors, errors
 
 
-def run_reference(folder, found, volts, shifts, minutes):
-    """Period run, phase sweep and relock runs, at the reference set in loop."""
-    code, preset_tune, kvco, vreg = loop.preset_from(found, loop.TARGET_HZ)
+def run_reference(folder, preset, volts, shifts, minutes):
+    """Period run, phase sweep and relock runs, at the reference set in loop, from its preset."""
+    code, preset_tune, kvco, vreg = preset
     start = loop.FIRST_REFERENCE + loop.RELEASE_AFTER
     divide4 = loop.PERIOD * DIVIDE_TAP / loop.DIVIDE
 
@@ -305,15 +304,14 @@ def main():
     folder = Path(arguments.out or spice.ROOT / "build" / "run" / f"relock-{corner}").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     volts = float(spice.corner()["vdd"])
-    workers = int(os.environ.get("MENFLAT_WORKERS", "1"))
     print(f"relock at {corner}, {' and '.join(f'{hz / 1e6:.2f}' for hz in references)} MHz, "
           f"{spice.netlist_source()}, in {folder}", flush=True)
 
     failures, rows = [], []
     try:
-        # Sweep the tank once for the presets of every reference
-        print("measuring the tank for the presets", flush=True)
-        found = tank.sweep(range(16), loop.PRESET_TUNES, folder=folder, workers=workers)
+        # Step the tank once for the presets of every reference
+        print("stepping the tank through every band for the presets", flush=True)
+        found = loop.presets([hz * loop.DIVIDE for hz in references], folder)
 
         for hz in references:
             loop.use_reference(hz)
@@ -321,7 +319,7 @@ def main():
             limit = loop.PERIOD * DIVIDE_TAP / loop.DIVIDE
             print(f"{label}: reference period {loop.PERIOD * 1e9:.3f} ns", flush=True)
             try:
-                sweep, predicted, results = run_reference(folder / f"ref{hz / 1e6:.2f}", found, volts,
+                sweep, predicted, results = run_reference(folder / f"ref{hz / 1e6:.2f}", found[hz * loop.DIVIDE], volts,
                                                           arguments.shift, arguments.minutes)
             except measure.MeasureError as error:
                 failures.append(f"{label}: {error}")
