@@ -275,7 +275,8 @@ set terminals [dict create]
 set extent [dict create]
 load bank -silent
 
-mos switch sg13_lv_nmos 2.4 0.13 10
+# Draw the switch in few wide fingers. Its gate is static, and every finger extracts as a device of its own.
+mos switch sg13_lv_nmos 4 0.13 6
 mos pulldown sg13_lv_nmos 0.5 0.13 1
 mos inverter_p sg13_lv_pmos 1 0.13 1
 mos inverter_n sg13_lv_nmos 0.5 0.13 1
@@ -294,7 +295,8 @@ capacitor fixed 6.9
 
 # Floorplan: the tank's axis is x = 0, outp on the left and outn on the right
 set cap_x 14.2
-set row_pitch 7.0
+# Rows are 7.1 um apart because the switch rings of neighbouring rows need 0.21 um of Activ spacing (Act.b)
+set row_pitch 7.1
 set order {3 3 2 3 2 1 3 0 3 1 2 3 2 3 3}
 set strap_half 1.5
 set vss_bus -10.2
@@ -383,8 +385,10 @@ foreach bit {0 1 2 3} {
     bus sa$bit [bus_x sa $bit] 0.25 [expr {$top + 1.0}] 2
     bus sb$bit [bus_x sb $bit] 0.25 [expr {$top + 1.0}] 2
     set x [bus_x band $bit]
-    bus band$bit $x 0.2 [expr {$top + 2.5}] {1 2}
-    pin band$bit metal4 [expr {$x - 0.2}] [expr {$top + 2.1}] [expr {$x + 0.2}] [expr {$top + 2.5}]
+    # End each band bus above the gate pad of its first switch
+    set band_top [expr {$top + [lindex [dict get $switch_terms g] 1] + 0.7}]
+    bus band$bit $x 0.2 $band_top {1 2}
+    pin band$bit metal4 [expr {$x - 0.2}] [expr {$band_top - 0.4}] [expr {$x + 0.2}] $band_top
 }
 bus vss $vss_bus 0.25 $bus_top 2
 

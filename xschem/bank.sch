@@ -48,12 +48,12 @@ T {MIM: 40 fF a unit, about 45 MHz a step} 250 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 200 0 0 {name=CS0B model=cap_cmim w=5.19e-6 l=5.19e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 170 0 0 {name=l25 lab=outn}
 C {lab_pin.sym} 200 230 0 0 {name=l26 lab=sb0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MS0 l=0.13u w=24u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MS0 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l27 lab=sa0}
 C {lab_pin.sym} 380 0 0 0 {name=l28 lab=band0}
 C {lab_pin.sym} 420 30 0 0 {name=l29 lab=sb0}
 C {lab_pin.sym} 420 0 0 0 {name=l30 lab=vss}
-T {switch: 24 um a unit in 2.4 um fingers, 27 ohm, Q about 28} 450 -60 0 0 0.2 0.2 {}
+T {switch: 24 um a unit in 4 um fingers, 27 ohm, Q about 28} 450 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MD0A l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l31 lab=sa0}
 C {lab_pin.sym} 580 0 0 0 {name=l32 lab=band0}
@@ -117,7 +117,7 @@ C {lab_pin.sym} 200 430 0 0 {name=l72 lab=sa1}
 C {sg13g2_pr/cap_cmim.sym} 200 600 0 0 {name=CS1B model=cap_cmim w=5.19e-6 l=5.19e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 200 570 0 0 {name=l73 lab=outn}
 C {lab_pin.sym} 200 630 0 0 {name=l74 lab=sb1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MS1 l=0.13u w=48u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MS1 l=0.13u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 370 0 0 {name=l75 lab=sa1}
 C {lab_pin.sym} 380 400 0 0 {name=l76 lab=band1}
 C {lab_pin.sym} 420 430 0 0 {name=l77 lab=sb1}
@@ -180,7 +180,7 @@ C {lab_pin.sym} 200 830 0 0 {name=l120 lab=sa2}
 C {sg13g2_pr/cap_cmim.sym} 200 1000 0 0 {name=CS2B model=cap_cmim w=5.19e-6 l=5.19e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 200 970 0 0 {name=l121 lab=outn}
 C {lab_pin.sym} 200 1030 0 0 {name=l122 lab=sb2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=MS2 l=0.13u w=96u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=MS2 l=0.13u w=96u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 770 0 0 {name=l123 lab=sa2}
 C {lab_pin.sym} 380 800 0 0 {name=l124 lab=band2}
 C {lab_pin.sym} 420 830 0 0 {name=l125 lab=sb2}
@@ -243,7 +243,7 @@ C {lab_pin.sym} 200 1230 0 0 {name=l168 lab=sa3}
 C {sg13g2_pr/cap_cmim.sym} 200 1400 0 0 {name=CS3B model=cap_cmim w=5.19e-6 l=5.19e-6 m=8 spiceprefix=X}
 C {lab_pin.sym} 200 1370 0 0 {name=l169 lab=outn}
 C {lab_pin.sym} 200 1430 0 0 {name=l170 lab=sb3}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=MS3 l=0.13u w=192u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=MS3 l=0.13u w=192u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1170 0 0 {name=l171 lab=sa3}
 C {lab_pin.sym} 380 1200 0 0 {name=l172 lab=band3}
 C {lab_pin.sym} 420 1230 0 0 {name=l173 lab=sb3}
