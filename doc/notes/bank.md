@@ -18,7 +18,7 @@ The bank is the tank capacitance of the oscillator. It holds an always-tuned bas
 | Base varactor | MV1, MV2, sg13_lv_pmos | 33 µm / 0.5 µm, 12 fingers | sets Kvco near 210 MHz/V, and at this width it holds the slope near tune 0.6 V (see below) |
 | Fixed capacitor | CF1, cap_cmim between outp and outn | 6.9 µm square, about 72 fF | centres the bands on the extracted bank (section The extracted bank in the oscillator); 8.1 µm on the schematic alone |
 | Switched MIM | CSnA, CSnB | 5.19 µm square a unit (40 fF) | about 35 MHz a step |
-| Series switch | MSn, sg13_lv_nmos | 24 µm a unit, in fingers of 2.4 µm | 27 Ω a unit, Q about 29 at 5 GHz, so that the bank's loss stays small beside the coil's |
+| Series switch | MSn, sg13_lv_nmos | 24 µm a unit, in six fingers of 4 µm | 27 Ω a unit, Q about 29 at 5 GHz, so that the bank's loss stays small beside the coil's |
 | Pull-downs | MDnA, MDnB | 0.5 µm | hold the switch sources at vss while the bit is set |
 | Park resistors | RUnA, RUnB, rppd | 0.5 µm × 27 µm a unit, about 14 kΩ | hold the open switch at vss (see below) |
 | Bit varactors | MVnA, MVnB | 0.5 µm / 0.5 µm a unit | make dC/dV grow with C so that Kvco stays flat |
@@ -43,7 +43,7 @@ The bank is drawn by `layout/bank.tcl`, a Magic script that places the kit's gen
 The cell is mirror-symmetric about a vertical axis, with outp on the left and outn on the right. From the top:
 
 - The fixed MIM capacitor sits on the axis. Its top plate joins the outp strap and its bottom plate the outn strap.
-- Fifteen rows hold one unit MIM capacitor a side with one 24 µm switch (ten fingers of 2.4 µm) between them on the axis, so each switch is next to its two capacitors. Every unit is the same 5.19 µm square. From the top the rows belong to bits 3, 3, 2, 3, 2, 1, 3, 0, 3, 1, 2, 3, 2, 3, 3, which puts the centroid of every bit on the middle row, so a linear gradient along the column leaves the 1:2:4:8 ratios unchanged.
+- Fifteen rows, 7.1 µm apart, hold one unit MIM capacitor a side with one 24 µm switch (six fingers of 4 µm) between them on the axis, so each switch is next to its two capacitors. Every unit is the same 5.19 µm square. From the top the rows belong to bits 3, 3, 2, 3, 2, 1, 3, 0, 3, 1, 2, 3, 2, 3, 3, which puts the centroid of every bit on the middle row, so a linear gradient along the column leaves the 1:2:4:8 ratios unchanged.
 - A row of pull-downs and park resistors follows, the sa devices on the left and the sb devices on the right.
 - A row of gate inverters, tune gates and park switches carries only logic levels and dc, so it is not mirrored.
 - The varactor row is mirrored. The base varactor of each side is nearest the axis and the bit varactors follow outward.
@@ -64,7 +64,7 @@ Every device has its own guard ring. The script refuses a layout in which two Me
 | band0 to band3 | Metal4 | top of each bus |
 | tune, vreg, vdd, vss | Metal5 | left end of each track in the channel above the varactor row |
 
-The cell is 105.1 µm × 184.3 µm in Magic's bounding box, and signoff gives `bank.area_um2` = 19355.
+The cell is 105.1 µm × 185.7 µm in Magic's bounding box, and signoff gives `bank.area_um2` = 19502.
 
 ### Extracted capacitance
 
@@ -72,16 +72,16 @@ Capacitance of each node in `build/extracted/bank.spice` (`signoff extract signo
 
 | Node | Total (fF) | To vss (fF) |
 |---|---|---|
-| outp | 46.4 | 20.1 |
-| outn | 46.3 | 20.6 |
+| outp | 46.7 | 20.3 |
+| outn | 46.6 | 20.7 |
 | tune | 59.9 | 15.2 |
-| sa0, sb0 | 34.3, 33.0 | 18.3, 16.9 |
-| sa1, sb1 | 47.8, 45.7 | 21.4, 18.7 |
-| sa2, sb2 | 71.1, 66.6 | 27.4, 22.3 |
-| sa3, sb3 | 118.6, 99.1 | 56.0, 36.5 |
+| sa0, sb0 | 34.2, 32.4 | 18.8, 17.0 |
+| sa1, sb1 | 47.6, 44.7 | 22.2, 18.7 |
+| sa2, sb2 | 70.4, 64.5 | 29.1, 22.2 |
+| sa3, sb3 | 117.7, 95.3 | 59.5, 36.3 |
 | vg0 to vg3 | 25.3 to 31.6 | 1.3 to 2.2 |
 
-The tank nodes carry about 46 fF each, against the 20 fF a side that the schematic used to hold as an estimate. The sa3 bus has 20 fF more to ground than sb3, because the vss bus of the switch rings runs beside it. The largest couplings between bits are 12 fF from sa2 to sa3 and 7.5 fF from sa1 to sa2, and the largest across a switch is 31 fF from sa3 to sb3.
+The tank nodes carry about 47 fF each, against the 20 fF a side that the schematic used to hold as an estimate. The sa3 bus has 23 fF more to ground than sb3, because the vss bus of the switch rings runs beside it. The largest couplings between bits are 11.7 fF from sa2 to sa3 and 7.4 fF from sa1 to sa2, and the largest across a switch is 29.9 fF from sa3 to sb3.
 
 ## Results
 
@@ -260,7 +260,9 @@ Each of these was found by `signoff run signoff/bank.toml --only drawn` on the l
 - The switches were first drawn without rings, which broke LU.b (no substrate tie within 20 µm on the axis). They have rings now, tied to a vss bus.
 - The fixed capacitor's plates were open in LVS, because the TopMetal1 straps stopped 2.9 µm short of its bar. The straps now run up to it.
 - The unit capacitors' Metal5 tabs first ended short of their bus vias (M5.c1, M5.d), because the tab was drawn towards the wrong side of the bus.
-- The schematic's estimated wiring (CW1 and CW2, cparasitic) can't be drawn and failed LVS. It was removed, since the extracted netlist now carries the wiring. The switches of bits 2 and 3 had 38 and 76 fingers of 2.53 µm. They now have 40 and 80 fingers of 2.4 µm, the unit switch's finger, with the same total width.
+- The schematic's estimated wiring (CW1 and CW2, cparasitic) can't be drawn and failed LVS. It was removed, since the extracted netlist now carries the wiring. The switches of bits 2 and 3 had 38 and 76 fingers of 2.53 µm. They were given 40 and 80 fingers of 2.4 µm, the unit switch's finger at the time, with the same total width.
+- When the unit switch was first redrawn in 4 µm fingers, the gate pad rose to 3.0 µm above the row's centre, above the end of the band buses (2.5 µm above their first row). The first switch of each bit lost its gate, and `signoff extract` stopped on the LVS mismatch. Each band bus now ends 0.7 µm above the gate pad of its first switch.
+- At the old row pitch of 7.0 µm the Activ of neighbouring switch rings was 0.16 µm apart and failed Act.b (0.21 µm), because the ring's Activ reaches 0.15 µm past the generator's bounding box. The rows are now 7.1 µm apart.
 
 ### Bank bench
 
