@@ -73,8 +73,8 @@ been through a whole `signoff run` yet.
 ### Drawn bank
 
 The switched bank is drawn in Magic by `layout/bank.tcl` (`make layout`), mirror-symmetric about the tank's
-differential axis, with the bits' unit capacitors in a common-centroid column. It is 105.1 × 184.3 µm
-(`bank.area_um2` = 19355) and is checked alone by `signoff/bank.toml`:
+differential axis, with the bits' unit capacitors in a common-centroid column. It is 105.1 × 185.7 µm
+(`bank.area_um2` = 19502) and is checked alone by `signoff/bank.toml`:
 
 | Figure | Specification | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
