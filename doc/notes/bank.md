@@ -93,6 +93,9 @@ below are `MENFLAT_WORKERS=2 signoff sim signoff/menflat.toml tuning --corner CO
 working tree, and the schematic column is the same bench with `--schematic`. Frequencies are at tune 0.6 V; Kvco is the
 slope from 0.55 to 0.65 V.
 
+The tables of this section and the loop runs were made while the switches were drawn in 2.4 µm fingers. The section
+Switch fingers gives the tuning runs of the present layout.
+
 Per code at typical, with the fixed capacitor of 6.9 µm:
 
 | Code | Schematic (GHz) | Extracted (GHz) | Shift (MHz) | Schematic Kvco (MHz/V) | Extracted Kvco (MHz/V) | Extracted, tune 0.3 and 0.9 V (GHz) |
@@ -145,6 +148,40 @@ and 1.67% at slow, and the model's agreement after the
 150 ps phase step of 10.0% at typical, 4.3% at slow and 10.2% at fast, against 2.9, 3.4 and 8.1% on the schematic
 bank (limit 20%). The transistor loop now follows the step more slowly than the model fitted at the corner, by up to
 15 ps of the 150 ps at typical; the cause was not isolated. The clean-clone figures are in the README.
+
+### Switch fingers
+
+Magic extracts every finger of a drawn MOS as a device of its own. With the band switches in fingers of 2.4 µm, ten a
+unit, they made 150 of the 251 devices of the extracted bank. A switch whose gate is static gains nothing from narrow
+fingers, so the unit switch is now drawn in six fingers of 4 µm, with the same 24 µm, and the switches of bits 1 to 3
+in 12, 24 and 48 fingers. The extracted bank (`signoff extract signoff/menflat.toml bank`) now holds 191 devices. The
+rows moved from 7.0 to 7.1 µm apart (section Problems met, Layout), and Magic's `bank: bounding box` grew from
+105.1 µm × 184.3 µm to 105.1 µm × 185.7 µm (`bank.area_um2` from 19355 to 19502). No node of section Extracted
+capacitance moved by more than 4 fF.
+
+Five fingers of 4.8 µm and four of 6 µm were drawn and extracted too. They need rows 8.0 and 9.0 µm apart, and the
+longer straps add 2.3 and 4.2 fF to each tank node. With about 1.9 pF a side in the tank, that is an estimated 3 and
+6 MHz off the top of the range, where the fast corner had 3.9 MHz above 5.15 GHz, so neither was simulated.
+
+Tuning bench runs on the extracted bank, `signoff sim signoff/menflat.toml tuning --corner CORNER`, each in its own
+copy of the working tree. Wall and CPU times are those the bench prints, with the other work on the machine sharing
+the core slots.
+
+| Corner | Switch fingers | fmin (GHz) | fmax (GHz) | band_overlap (MHz) | kvco_flatness | Divider errors | Wall (min) | CPU (min) |
+|---|---|---|---|---|---|---|---|---|
+| typical | 2.4 µm | 4.7717 | 5.2870 | 75.8 | 1.073 | 0 | 17.97 | 35.89 |
+| typical | 4 µm | 4.7710 | 5.2876 | 75.5 | 1.070 | 0 | 27.42 | 27.39 |
+| fast | 2.4 µm | 4.7071 | 5.1539 | 72.7 | 1.061 | 0 | | |
+| fast | 4 µm | 4.7066 | 5.1545 | 72.5 | 1.060 | 0 | 27.41 | 27.38 |
+
+The 2.4 µm typical row ran with `MENFLAT_WORKERS=2` in a copy of commit 2ab14e2, the layout before the change. The
+fast row with 2.4 µm fingers is the run of the three-corner table above, whose time was not kept. The 4 µm rows ran with `MENFLAT_WORKERS=1` at commit 793bf3b, folders
+`build/signoff/menflat.sim.tuning/spec/tuning/CORNER` of each copy.
+
+At typical every frequency of the per-code table above moved by less than 1 MHz, and at fast both ends of the range
+did, so every row still holds. The CPU time at
+typical fell from 35.9 to 27.4 minutes (24%), in line with the 24% fewer devices. The wall times can't be compared,
+because the runs used different numbers of ngspice processes.
 
 ### Schematic before the layout
 
