@@ -175,13 +175,13 @@ the core slots.
 | fast | 4 µm | 4.7066 | 5.1545 | 72.5 | 1.060 | 0 | 27.41 | 27.38 |
 
 The 2.4 µm typical row ran with `MENFLAT_WORKERS=2` in a copy of commit 2ab14e2, the layout before the change. The
-fast row with 2.4 µm fingers is the run of the three-corner table above, whose time was not kept. The 4 µm rows ran with `MENFLAT_WORKERS=1` at commit 793bf3b, folders
-`build/signoff/menflat.sim.tuning/spec/tuning/CORNER` of each copy.
+fast row with 2.4 µm fingers is the run of the three-corner table above, whose time was not kept. The 4 µm rows ran
+with `MENFLAT_WORKERS=1` at commit 793bf3b, folders `build/signoff/menflat.sim.tuning/spec/tuning/CORNER` of each
+copy.
 
 At typical every frequency of the per-code table above moved by less than 1 MHz, and at fast both ends of the range
-did, so every row still holds. The CPU time at
-typical fell from 35.9 to 27.4 minutes (24%), in line with the 24% fewer devices. The wall times can't be compared,
-because the runs used different numbers of ngspice processes.
+did, so every row still holds. The CPU time at typical fell from 35.9 to 27.4 minutes (24%), in line with the 24%
+fewer devices. The wall times can't be compared, because the runs used different numbers of ngspice processes.
 
 ### Schematic before the layout
 
@@ -303,7 +303,7 @@ Each of these was found by `signoff run signoff/bank.toml --only drawn` on the l
 
 ### Bank bench
 
-- The extracted bank has one device a finger (251 devices against 66 in the schematic) and 259 coupling capacitors, so a round of 32 tanks took about 4 minutes a half on a loaded machine, against about 1 minute for the schematic. The run was cut from 6 to 5 ns with 2 ps steps (about 100 a cycle), and the second round starts from an LC guess, which lands within 1 MHz of the answer.
+- The extracted bank had one device a finger (251 devices against 66 in the schematic, with the switches in 2.4 µm fingers) and 259 coupling capacitors, so a round of 32 tanks took about 4 minutes a half on a loaded machine, against about 1 minute for the schematic. The run was cut from 6 to 5 ns with 2 ps steps (about 100 a cycle), and the second round starts from an LC guess, which lands within 1 MHz of the answer.
 - At fast the first sign-off run stopped with "too few samples for a phasor": the window of 8 cycles began 1.6 ps before the first stored time point, one step of 2 ps. The phasor now interpolates both ends of its window.
 - signoff runs the corners of a command bench side by side. With two ngspice processes a corner, `signoff run` must be started with `-j 1` on this machine to stay within two processes.
 
@@ -328,7 +328,8 @@ With the layout key in place, three more things came out of the benches of `sign
   small, trouble with node vband3#branch" at 34 ns, where tune steps from 1.0 to 1.1 V. Its deck still drove the band
   inputs straight from their PWL sources. They now go through 100 Ω as in the tuning deck, and so do tune and the band
   inputs of the pushing deck, which also has rshunt now. The rerun passed at every corner.
-- The extracted bank's 251 devices and 252 coupling capacitors slow every tank deck. The hand runs took about
+- The extracted bank's 251 devices and 252 coupling capacitors slowed every tank deck (191 devices since the switches
+  were redrawn, section Switch fingers). The hand runs took about
   32 minutes a corner for the model and 25 to 35 for the tuning bench with other benches beside them, so the
   benches' time-outs in `signoff/menflat.toml` were raised from 60 to 120 minutes (model), from 60 to 100 (tuning)
   and from 100 to 150 (loop), and the model's tank fit now runs two ngspice processes, as the tuning bench does. In
