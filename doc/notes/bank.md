@@ -18,7 +18,7 @@ The bank is the tank capacitance of the oscillator. It holds an always-tuned bas
 | Base varactor | MV1, MV2, sg13_lv_pmos | 33 µm / 0.5 µm, 12 fingers | sets Kvco near 210 MHz/V, and at this width it holds the slope near tune 0.6 V (see below) |
 | Fixed capacitor | CF1, cap_cmim between outp and outn | 6.9 µm square, about 72 fF | centres the bands on the extracted bank (section The extracted bank in the oscillator); 8.1 µm on the schematic alone |
 | Switched MIM | CSnA, CSnB | 5.19 µm square a unit (40 fF) | about 35 MHz a step |
-| Series switch | MSn, sg13_lv_nmos | 24 µm a unit, in fingers of 2.4 µm | 27 Ω a unit, Q about 29 at 5 GHz, so that the bank's loss stays small beside the coil's |
+| Series switch | MSn, sg13_lv_nmos | 24 µm a unit, in six fingers of 4 µm | 27 Ω a unit, Q about 29 at 5 GHz, so that the bank's loss stays small beside the coil's |
 | Pull-downs | MDnA, MDnB | 0.5 µm | hold the switch sources at vss while the bit is set |
 | Park resistors | RUnA, RUnB, rppd | 0.5 µm × 27 µm a unit, about 14 kΩ | hold the open switch at vss (see below) |
 | Bit varactors | MVnA, MVnB | 0.5 µm / 0.5 µm a unit | make dC/dV grow with C so that Kvco stays flat |
@@ -43,7 +43,7 @@ The bank is drawn by `layout/bank.tcl`, a Magic script that places the kit's gen
 The cell is mirror-symmetric about a vertical axis, with outp on the left and outn on the right. From the top:
 
 - The fixed MIM capacitor sits on the axis. Its top plate joins the outp strap and its bottom plate the outn strap.
-- Fifteen rows hold one unit MIM capacitor a side with one 24 µm switch (ten fingers of 2.4 µm) between them on the axis, so each switch is next to its two capacitors. Every unit is the same 5.19 µm square. From the top the rows belong to bits 3, 3, 2, 3, 2, 1, 3, 0, 3, 1, 2, 3, 2, 3, 3, which puts the centroid of every bit on the middle row, so a linear gradient along the column leaves the 1:2:4:8 ratios unchanged.
+- Fifteen rows, 7.1 µm apart, hold one unit MIM capacitor a side with one 24 µm switch (six fingers of 4 µm) between them on the axis, so each switch is next to its two capacitors. Every unit is the same 5.19 µm square. From the top the rows belong to bits 3, 3, 2, 3, 2, 1, 3, 0, 3, 1, 2, 3, 2, 3, 3, which puts the centroid of every bit on the middle row, so a linear gradient along the column leaves the 1:2:4:8 ratios unchanged.
 - A row of pull-downs and park resistors follows, the sa devices on the left and the sb devices on the right.
 - A row of gate inverters, tune gates and park switches carries only logic levels and dc, so it is not mirrored.
 - The varactor row is mirrored. The base varactor of each side is nearest the axis and the bit varactors follow outward.
@@ -64,7 +64,7 @@ Every device has its own guard ring. The script refuses a layout in which two Me
 | band0 to band3 | Metal4 | top of each bus |
 | tune, vreg, vdd, vss | Metal5 | left end of each track in the channel above the varactor row |
 
-The cell is 105.1 µm × 184.3 µm in Magic's bounding box, and signoff gives `bank.area_um2` = 19355.
+The cell is 105.1 µm × 185.7 µm in Magic's bounding box, and signoff gives `bank.area_um2` = 19502.
 
 ### Extracted capacitance
 
@@ -72,16 +72,16 @@ Capacitance of each node in `build/extracted/bank.spice` (`signoff extract signo
 
 | Node | Total (fF) | To vss (fF) |
 |---|---|---|
-| outp | 46.4 | 20.1 |
-| outn | 46.3 | 20.6 |
+| outp | 46.7 | 20.3 |
+| outn | 46.6 | 20.7 |
 | tune | 59.9 | 15.2 |
-| sa0, sb0 | 34.3, 33.0 | 18.3, 16.9 |
-| sa1, sb1 | 47.8, 45.7 | 21.4, 18.7 |
-| sa2, sb2 | 71.1, 66.6 | 27.4, 22.3 |
-| sa3, sb3 | 118.6, 99.1 | 56.0, 36.5 |
+| sa0, sb0 | 34.2, 32.4 | 18.8, 17.0 |
+| sa1, sb1 | 47.6, 44.7 | 22.2, 18.7 |
+| sa2, sb2 | 70.4, 64.5 | 29.1, 22.2 |
+| sa3, sb3 | 117.7, 95.3 | 59.5, 36.3 |
 | vg0 to vg3 | 25.3 to 31.6 | 1.3 to 2.2 |
 
-The tank nodes carry about 46 fF each, against the 20 fF a side that the schematic used to hold as an estimate. The sa3 bus has 20 fF more to ground than sb3, because the vss bus of the switch rings runs beside it. The largest couplings between bits are 12 fF from sa2 to sa3 and 7.5 fF from sa1 to sa2, and the largest across a switch is 31 fF from sa3 to sb3.
+The tank nodes carry about 47 fF each, against the 20 fF a side that the schematic used to hold as an estimate. The sa3 bus has 23 fF more to ground than sb3, because the vss bus of the switch rings runs beside it. The largest couplings between bits are 11.7 fF from sa2 to sa3 and 7.4 fF from sa1 to sa2, and the largest across a switch is 29.9 fF from sa3 to sb3.
 
 ## Results
 
@@ -92,6 +92,9 @@ Magic extracts from `build/layout/bank.gds` (capacitance only), with every other
 below are `MENFLAT_WORKERS=2 signoff sim signoff/menflat.toml tuning --corner CORNER`, each in its own copy of the
 working tree, and the schematic column is the same bench with `--schematic`. Frequencies are at tune 0.6 V; Kvco is the
 slope from 0.55 to 0.65 V.
+
+The tables of this section and the loop runs were made while the switches were drawn in 2.4 µm fingers. The section
+Switch fingers gives the tuning runs of the present layout.
 
 Per code at typical, with the fixed capacitor of 6.9 µm:
 
@@ -167,6 +170,40 @@ The same bench at slow and fast after the change (folders `build/run/tuning-afte
 | fast | 4.7071 | 5.1539 | 72.734 | 1.0570 | 0 | 14.88 | 29.47 |
 
 The divider points were not shortened. `tank.DIVIDE_POINT` (15 ns) is longer than two feedback periods at the bottom of the range (6.80 ns at 4.707 GHz, fast), but a window holds two whole periods only when an fb edge falls within its first 15 ns less two periods. In the typical run with the 6 ns start, the 0.3 V window held two whole periods on codes 0 to 3 and one on codes 4 to 15, and the 0.6 V window one on every code. With the 10 ns start the 0.3 V window held one on every code. A shorter window would lose the second period on more codes and could hold none, which counts as a divider error. A window that holds two whole periods at any phase lasts three periods, 20.4 ns at fast.
+
+### Switch fingers
+
+Magic extracts every finger of a drawn MOS as a device of its own. With the band switches in fingers of 2.4 µm, ten a
+unit, they made 150 of the 251 devices of the extracted bank. A switch whose gate is static gains nothing from narrow
+fingers, so the unit switch is now drawn in six fingers of 4 µm, with the same 24 µm, and the switches of bits 1 to 3
+in 12, 24 and 48 fingers. The extracted bank (`signoff extract signoff/menflat.toml bank`) now holds 191 devices. The
+rows moved from 7.0 to 7.1 µm apart (section Problems met, Layout), and Magic's `bank: bounding box` grew from
+105.1 µm × 184.3 µm to 105.1 µm × 185.7 µm (`bank.area_um2` from 19355 to 19502). No node of section Extracted
+capacitance moved by more than 4 fF.
+
+Five fingers of 4.8 µm and four of 6 µm were drawn and extracted too. They need rows 8.0 and 9.0 µm apart, and the
+longer straps add 2.3 and 4.2 fF to each tank node. With about 1.9 pF a side in the tank, that is an estimated 3 and
+6 MHz off the top of the range, where the fast corner had 3.9 MHz above 5.15 GHz, so neither was simulated.
+
+Tuning bench runs on the extracted bank, `signoff sim signoff/menflat.toml tuning --corner CORNER`, each in its own
+copy of the working tree. Wall and CPU times are those the bench prints, with the other work on the machine sharing
+the core slots.
+
+| Corner | Switch fingers | fmin (GHz) | fmax (GHz) | band_overlap (MHz) | kvco_flatness | Divider errors | Wall (min) | CPU (min) |
+|---|---|---|---|---|---|---|---|---|
+| typical | 2.4 µm | 4.7717 | 5.2870 | 75.8 | 1.073 | 0 | 17.97 | 35.89 |
+| typical | 4 µm | 4.7710 | 5.2876 | 75.5 | 1.070 | 0 | 27.42 | 27.39 |
+| fast | 2.4 µm | 4.7071 | 5.1539 | 72.7 | 1.061 | 0 | | |
+| fast | 4 µm | 4.7066 | 5.1545 | 72.5 | 1.060 | 0 | 27.41 | 27.38 |
+
+The 2.4 µm typical row ran with `MENFLAT_WORKERS=2` in a copy of commit 2ab14e2, the layout before the change. The
+fast row with 2.4 µm fingers is the run of the three-corner table above, whose time was not kept. The 4 µm rows ran
+with `MENFLAT_WORKERS=1` at commit 793bf3b, folders `build/signoff/menflat.sim.tuning/spec/tuning/CORNER` of each
+copy.
+
+At typical every frequency of the per-code table above moved by less than 1 MHz, and at fast both ends of the range
+did, so every row still holds. The CPU time at typical fell from 35.9 to 27.4 minutes (24%), in line with the 24%
+fewer devices. The wall times can't be compared, because the runs used different numbers of ngspice processes.
 
 ### Schematic before the layout
 
@@ -293,11 +330,13 @@ Each of these was found by `signoff run signoff/bank.toml --only drawn` on the l
 - The switches were first drawn without rings, which broke LU.b (no substrate tie within 20 µm on the axis). They have rings now, tied to a vss bus.
 - The fixed capacitor's plates were open in LVS, because the TopMetal1 straps stopped 2.9 µm short of its bar. The straps now run up to it.
 - The unit capacitors' Metal5 tabs first ended short of their bus vias (M5.c1, M5.d), because the tab was drawn towards the wrong side of the bus.
-- The schematic's estimated wiring (CW1 and CW2, cparasitic) can't be drawn and failed LVS. It was removed, since the extracted netlist now carries the wiring. The switches of bits 2 and 3 had 38 and 76 fingers of 2.53 µm. They now have 40 and 80 fingers of 2.4 µm, the unit switch's finger, with the same total width.
+- The schematic's estimated wiring (CW1 and CW2, cparasitic) can't be drawn and failed LVS. It was removed, since the extracted netlist now carries the wiring. The switches of bits 2 and 3 had 38 and 76 fingers of 2.53 µm. They were given 40 and 80 fingers of 2.4 µm, the unit switch's finger at the time, with the same total width.
+- When the unit switch was first redrawn in 4 µm fingers, the gate pad rose to 3.0 µm above the row's centre, above the end of the band buses (2.5 µm above their first row). The first switch of each bit lost its gate, and `signoff extract` stopped on the LVS mismatch. Each band bus now ends 0.7 µm above the gate pad of its first switch.
+- At the old row pitch of 7.0 µm the Activ of neighbouring switch rings was 0.16 µm apart and failed Act.b (0.21 µm), because the ring's Activ reaches 0.15 µm past the generator's bounding box. The rows are now 7.1 µm apart.
 
 ### Bank bench
 
-- The extracted bank has one device a finger (251 devices against 66 in the schematic) and 259 coupling capacitors, so a round of 32 tanks took about 4 minutes a half on a loaded machine, against about 1 minute for the schematic. The run was cut from 6 to 5 ns with 2 ps steps (about 100 a cycle), and the second round starts from an LC guess, which lands within 1.3 to 2.1 MHz of the second round's estimate on the re-centred bank.
+- The extracted bank had one device a finger (251 devices against 66 in the schematic, with the switches in 2.4 µm fingers) and 259 coupling capacitors, so a round of 32 tanks took about 4 minutes a half on a loaded machine, against about 1 minute for the schematic. The run was cut from 6 to 5 ns with 2 ps steps (about 100 a cycle), and the second round starts from an LC guess, which lands within 1 MHz of the answer.
 - At fast the first sign-off run stopped with "too few samples for a phasor": the window of 8 cycles began 1.6 ps before the first stored time point, one step of 2 ps. The phasor now interpolates both ends of its window.
 - signoff runs the corners of a command bench side by side. With two ngspice processes a corner, `signoff run` must be started with `-j 1` on this machine to stay within two processes.
 
@@ -322,7 +361,8 @@ With the layout key in place, three more things came out of the benches of `sign
   small, trouble with node vband3#branch" at 34 ns, where tune steps from 1.0 to 1.1 V. Its deck still drove the band
   inputs straight from their PWL sources. They now go through 100 Ω as in the tuning deck, and so do tune and the band
   inputs of the pushing deck, which also has rshunt now. The rerun passed at every corner.
-- The extracted bank's 251 devices and 252 coupling capacitors slow every tank deck. The hand runs took about
+- The extracted bank's 251 devices and 252 coupling capacitors slowed every tank deck (191 devices since the switches
+  were redrawn, section Switch fingers). The hand runs took about
   32 minutes a corner for the model and 25 to 35 for the tuning bench with other benches beside them, so the
   benches' time-outs in `signoff/menflat.toml` were raised from 60 to 120 minutes (model), from 60 to 100 (tuning)
   and from 100 to 150 (loop), and the model's tank fit now runs two ngspice processes, as the tuning bench does. In
