@@ -183,6 +183,11 @@ At typical every frequency of the per-code table above moved by less than 1 MHz,
 did, so every row still holds. The CPU time at typical fell from 35.9 to 27.4 minutes (24%), in line with the 24%
 fewer devices. The wall times can't be compared, because the runs used different numbers of ngspice processes.
 
+The bench `bank` on the new layout, `signoff sim signoff/bank.toml bank --corner typical` at commit 793bf3b, gave
+`bank.kvco_ratio` = 1.0746 (Kvco 256.4 to 275.5 MHz/V) in 7.65 minutes of wall time and 15.22 CPU-minutes, against
+1.074 in the clean-clone CI run quoted in the README (section Drawn bank). Slow and fast were not run on the new
+layout, and neither were the benches `model`, `loop` and `spur`.
+
 ### Schematic before the layout
 
 The figures of this section are from the schematic as it was before the layout (with 20 fF of estimated wiring a side and bit 2 and bit 3 switches of 38 and 76 fingers). They were not run again after the change. Two kinds of run give them.
