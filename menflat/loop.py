@@ -363,7 +363,7 @@ def timed(label, action):
     return result, minutes
 
 
-def run_top(make, folder, name, minutes, priority=False):
+def run_top(make, folder, name, minutes, priority=None):
     """Run a deck of the whole top with the tank held at vreg and kicked, and again with the tank started from
     unequal sides where ngspice finds no operating point. The second start is slow where the operating point falls
     back on a transient, because the oscillator then runs through all of it."""
@@ -824,6 +824,11 @@ def main():
     standins = [cell for cell in arguments.standins.split(",") if cell]
     corner = spice.corner()["name"]
     form = arguments.form or ("whole" if corner == "typical" else "two-run")
+
+    # Put every run of the typical bench ahead in the core slots: its presets and start runs lead to the whole
+    # transistor run, the longest chain of sign-off.
+    if corner == "typical":
+        os.environ.setdefault("MENFLAT_PRIORITY", "1")
     if form == "two-run" and standins:
         sys.exit("loop: stand-ins by cell are for the whole form")
     if arguments.transistor_cycles < COUNT_CYCLES + STEP_EDGE - 1:

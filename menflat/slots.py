@@ -56,13 +56,23 @@ def bench_limit():
         return _limits.setdefault(int(value), threading.BoundedSemaphore(int(value)))
 
 
+def priority_default():
+    """A bench on the longest chain sets MENFLAT_PRIORITY=1 for itself and its child processes."""
+    value = os.environ.get("MENFLAT_PRIORITY", "0")
+    if value not in ("0", "1"):
+        raise ValueError(f"MENFLAT_PRIORITY must be 0 or 1, not {value!r}")
+    return value == "1"
+
+
 @contextmanager
-def slot(priority=False):
+def slot(priority=None):
     """Hold one core while a simulator runs.
 
     Each slot is a file locked with flock, so a slot comes free when its holder exits or dies. A priority run
     (the longest chain of sign-off) marks itself as waiting, and ordinary runs leave free slots to it. With
     MENFLAT_WORKERS set, a bench also runs no more simulators at once than that, however many threads wait."""
+    if priority is None:
+        priority = priority_default()
     limit = bench_limit()
     if limit is None:
         with machine_slot(priority):

@@ -117,7 +117,7 @@ def spiceinit(folder):
     return str(folder)
 
 
-def run(body, folder, name, minutes=30, priority=False):
+def run(body, folder, name, minutes=30, priority=None):
     """Run one deck in folder and return its log. Any ngspice error raises.
 
     The run waits for a core slot first, so the project never runs more simulators than cores."""

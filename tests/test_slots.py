@@ -129,3 +129,18 @@ def test_garbled_workers_fail(one_core, monkeypatch):
     with pytest.raises(ValueError):
         with slots.slot():
             pass
+
+
+def test_priority_from_the_environment(one_core, monkeypatch):
+    monkeypatch.setenv("MENFLAT_PRIORITY", "1")
+    (one_core / f"waiting.{os.getpid()}.1").write_text("")
+    with slots.slot():
+        pass
+    monkeypatch.setenv("MENFLAT_PRIORITY", "0")
+    assert slots.priority_default() is False
+
+
+def test_garbled_priority_fails(monkeypatch):
+    monkeypatch.setenv("MENFLAT_PRIORITY", "yes")
+    with pytest.raises(ValueError):
+        slots.priority_default()
