@@ -270,6 +270,6 @@ def test_commit_that_is_no_hash_fails(project, capsys):
     out = project / "doc" / "datasheet.md"
     code = datasheet.main(["--root", str(project), "--run", str(project / "build" / "signoff"), "--out", str(out),
                            "--netlists", str(project / "build" / "netlist"), "--plots", str(project / "plots"),
-                           "--commit", "/tmp/ci.b9"])
+                           "--commit", "build/signoff"])
     assert code == 1
     assert not out.exists()
