@@ -335,8 +335,9 @@ plan as changed after it. "Later" marks a finding whose fix is work after the si
        for 507 and the part locked a band off.
      - serious
      - A gap detector on both edges of the ÷16 tap (R42) re-runs the step.
-     - Logic bench cases with one missing reference edge in the first step, the last step and the recount at both
-       references (logic note).
+     - Logic bench cases ``missing_edge_first``, ``missing_edge_last`` and ``missing_edge_recount`` at 155.52 and
+       156.25 MHz: each re-runs one step and locks on the right band with no cal_fail (logic note). Without the
+       detector ``missing_edge_last_155`` ends on band 9, as in the failing case.
    * - R32
      - The oscillator estimate takes each device's flicker through mean(h·√K), which cancels the tail's term,
        while the tail current moves the carrier by about −77 GHz/A. L(100 kHz) is about −62.5 dBc/Hz, not −93.3.
@@ -371,7 +372,9 @@ plan as changed after it. "Later" marks a finding whose fix is work after the si
        cycle and 225 to 231 ps over 13 cycles at typical.
      - serious
      - Trace the offset and start the counted cycles in lock with the twin's drift under 5 ps a cycle.
-     - The loop bench prints the twin's drift per cycle at every corner (loop note).
+     - The loop bench prints the twin's drift per cycle at every corner (``twin_drift_ps``, 2.29 ps at typical in
+       the clean-clone run named in the README). The cause was the preset's tank deck, whose tune is driven through
+       100 Ω, against the loop filter in the whole top (loop note).
    * - R38
      - A time budget of 250 CPU-minutes could not hold, and a fault on a model row would rerun a 43 CPU-minute
        bench at three corners.
@@ -386,7 +389,8 @@ plan as changed after it. "Later" marks a finding whose fix is work after the si
      - serious
      - The typical whole run starts from the divider release (about 1.6 ns) and runs as many cycles as leave the
        last 16 under 5% of the start.
-     - The whole run's error table and wall time (loop note).
+     - The whole run of 80 cycles from 1669 ps: 2.99% over its last 16 cycles in the clean-clone run named in the
+       README, its error table and wall time in the loop note.
    * - R40
      - Regulators of 0.5 nF cost about 20 dB of rejection with the present topology.
      - serious
@@ -403,7 +407,8 @@ plan as changed after it. "Later" marks a finding whose fix is work after the si
      - serious
      - The gap detector counts both edges of the ÷16 tap, is cleared by each reference edge and flags a missing
        edge at a count of 7.
-     - Logic bench cases with one missing edge and a case with fb 2% fast and no edge missing (logic note).
+     - The missing-edge cases above, and two cases with fb 2% fast on band 15 and no edge missing, which re-run no
+       step (logic note).
 
 The held-out logic cases also found that a bank made non-monotonic by two swapped codes locks one band off with no
 flag, and that a trim write in lock takes effect at once. Neither matters for a monotonic bank with 72 MHz of
