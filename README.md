@@ -26,63 +26,90 @@ below names its run. `signoff/pending` lists every open item with its reason, an
 
 | Figure | Specification | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
-| Lowest frequency reached, tune 0.3 to 0.9 V (GHz) | ≤ 4.85 | 4.772 | 4.810 | 4.707 | extracted bank, bench `tuning` |
-| Highest frequency reached (GHz) | ≥ 5.10 | 5.287 | 5.401 | 5.154 | extracted bank, bench `tuning` |
-| Smallest overlap of adjacent bands (MHz) | ≥ 0 | 75.8 | 78.7 | 72.7 | extracted bank, bench `tuning` |
-| Kvco ratio across the 16 bands at 0.6 V | ≤ 1.25 | 1.073 | 1.087 | 1.061 | extracted bank, bench `tuning` |
+| Lowest frequency reached, tune 0.3 to 0.9 V (GHz) | ≤ 4.85 | 4.771 | 4.810 | 4.707 | extracted bank, bench `tuning` |
+| Highest frequency reached (GHz) | ≥ 5.10 | 5.288 | 5.402 | 5.155 | extracted bank, bench `tuning` |
+| Smallest overlap of adjacent bands (MHz) | ≥ 0 | 75.5 | 78.4 | 72.5 | extracted bank, bench `tuning` |
+| Kvco ratio across the 16 bands at 0.6 V | ≤ 1.25 | 1.066 | 1.081 | 1.055 | extracted bank, bench `tuning` |
 | Divider errors over 16 bands at 0.3, 0.6 and 0.9 V | 0 | 0 | 0 | 0 | extracted bank, bench `tuning` |
-| Largest phase error over the last 16 of 120 cycles, % of the initial error, worse of both references | ≤ 10 | 1.02 | 1.67 | 0.50 | settling run (typical: 155.52 MHz; the whole transistor run at 156.25 MHz gave 0.43), extracted bank |
-| Count error over the last 10 cycles | 0 | 0 | 0 | 0 | transistor run, both references, extracted bank |
-| Correction sign | 1 | 1 | 1 | 1 | transistor run, both references, extracted bank |
-| Power at 5.0 GHz in lock, fabric load included (mW) | ≤ 35 | 13.2 | 11.0 | 15.8 | typical: whole transistor run; slow and fast: transistor run; extracted bank |
-| Model against transistors after a 150 ps phase step, largest difference (% of the step) | ≤ 20 | 10.01 | 4.30 | 11.21 | transistor run and its twin, both references, extracted bank, model fitted at the corner |
-| Pump mismatch, worst of 10 mismatch samples (%) | ≤ 5 | 1.22 | 1.31 | 1.26 | schematic, bench `pump` |
-| Loop bandwidth, smallest and largest (MHz) | 3.5 to 6.5 | 5.08 to 5.39 | 5.46 to 5.92 | 4.85 to 5.09 | model, bench `model` |
-| Peaking (dB) | ≤ 2.0 | 1.31 | 1.09 | 1.58 | model, bench `model` |
-| Cold start at 155.52 MHz (µs) | ≤ 10 | 7.14 | 7.25 | 7.14 | model, bench `model` |
+| Largest phase error over the last 16 cycles, % of the initial error, worse of both references | ≤ 10 | 2.99 | 1.74 | 0.47 | typical: whole transistor run of 80 cycles at 156.25 MHz; slow and fast: settling run of 120 cycles (behavioural oscillator and dividers); extracted bank |
+| Count error over the last 10 cycles | 0 | 0 | 0 | 0 | typical: whole transistor run; slow and fast: transistor run, both references; extracted bank |
+| Correction sign | 1 | 1 | 1 | 1 | as the count error |
+| Power at 5.0 GHz in lock, fabric load included (mW) | ≤ 35 | 13.21 | 11.04 | 15.75 | typical: whole transistor run; slow and fast: transistor run; extracted bank |
+| Model against transistors after a 150 ps phase step, largest difference (% of the step) | ≤ 20 | 5.56 | 5.14 | 4.08 | transistor run and its twin, both references, started in lock, extracted bank, model fitted at the corner |
+| Twin run's drift per cycle over the counted cycles, largest (ps) | < 5 (plan) | 2.29 | 3.18 | 2.21 | twin transistor run without the step, both references, extracted bank |
+| Pump mismatch, worst of 10 mismatch samples (%) | ≤ 5 | 1.31 | | | schematic, bench `pump`, worst over the corners |
+| Loop bandwidth, smallest and largest (MHz) | 3.5 to 6.5 | 5.11 to 5.38 | 5.54 to 5.82 | 4.86 to 5.06 | model, bench `model` |
+| Peaking (dB) | ≤ 2.0 | 1.30 | 1.08 | 1.58 | model, bench `model` |
+| Cold start at 155.52 MHz (µs) | ≤ 10 | 7.02 | 7.25 | 7.14 | model, bench `model` |
 | Relock after a 2 µs loss, worst of 16 phases (µs) | ≤ 1.5 | 0.96 | 0.96 | 0.96 | model, bench `model` |
 | Loss detection (reference periods) | ≤ 2 | 1.52 | 1.52 | 1.52 | model, bench `model` |
-| Random jitter, 10 kHz to 40 MHz at the fabric output (ps rms), estimate | ≤ 1.5 | 0.449 | 0.641 | 0.321 | estimate from `.noise` and the oscillator's impulse sensitivity through the model's loop, extracted bank, bench `model` |
-| Supply jitter, 10 mV pk-pk on 1.2 V, worst of 1 to 50 MHz (ps pk-pk) | ≤ 3.0 | 1.33 | 1.92 | 0.99 | model, bench `model` |
-| Reference spur at the oscillator (dBc), stretch | ≤ −45 | −89.2 | −81.0 | −94.4 | settling form (behavioural oscillator and dividers, the rest transistors), extracted bank, bench `spur` |
-| Logic bench failures, cases, unknown outputs after reset | 0, ≥ 6, 0 | 2, 23, 0 | | | Icarus, bench `logic` (see below) |
-| Setup and hold slack at slow and fast with a 5% derate (ns), routing violations | ≥ 0, ≥ 0, 0 | 0.679 (slow), 0.101 (fast), 0 | | | routed and extracted logic, OpenROAD, bench `flow` |
-| Logic core area (µm²), recorded | | 26917 | | | OpenROAD floorplan, bench `flow` |
+| Random jitter, 10 kHz to 40 MHz at the fabric output (ps rms), estimate | ≤ 1.5 | 0.563 | 0.808 | 0.399 | estimate from `.noise` and the oscillator's impulse sensitivity through the model's loop, every divider stage included, extracted bank, bench `model` |
+| Supply jitter, 10 mV pk-pk on 1.2 V, worst of 1 to 50 MHz (ps pk-pk) | ≤ 3.0 | 1.34 | 1.92 | 0.99 | model, bench `model` |
+| Reference spur at the oscillator (dBc), stretch | ≤ −45 | −89.3 | −81.3 | −94.6 | settling form (behavioural oscillator and dividers, the rest transistors), extracted bank, bench `spur` |
+| Logic bench failures, cases, unknown outputs after reset | 0, ≥ 6, 0 | 0, 29, 0 | | | Icarus, bench `logic` |
+| Setup and hold slack at slow and fast with a 5% derate (ns), routing violations | ≥ 0, ≥ 0, 0 | 0.712 (slow), 0.096 (fast), 0 | | | routed and extracted logic, OpenROAD, bench `flow` |
+| Logic core area (µm²), recorded | | 30714 | | | OpenROAD floorplan, bench `flow` |
 
-The figures above come from one run of `bash .ci/run` in a clean clone of commit 46da861, run folders
-`build/signoff/menflat/spec/BENCH/CORNER`. It took 124 minutes on this machine's 8 cores: 13 minutes for the bank's
-configuration, which ended in SIGNOFF PASS, and 110 minutes for `signoff/menflat.toml`, which ended in SIGNOFF FAIL.
-Three items failed there. The logic bench read two tables of the oscillator-noise tests, then kept beside its cases
-in `tests/cases/`, as cases and failed on them (the 21 logic cases passed). The logic fault could catch nothing while
-that bench failed. The goals check did not find `flow.core_area_um2` (`signoff/pending`). The tables have since moved
-to `tests/cases/isf/`; `signoff sim signoff/menflat.toml logic --corner typical` after the move is given in the logic
-note's results, and the whole CI run has not been repeated since.
+The typical loop and the tuning, model, pump, spur, logic and flow figures come from a run of `bash .ci/run` in a
+clean clone of commit 0d96101 with an empty HOME (run folders `build/signoff/menflat/spec/BENCH/CORNER`), which was
+stopped 36 minutes into `signoff run signoff/menflat.toml`, before the slow and fast loop benches, the faults and the
+verdict, because its bank bench had timed out at 20 minutes while it waited for core slots. Commit 6c18720 then gave
+the bank, pump, logic and flow benches longer time-outs and changed nothing that these benches simulate. The slow and
+fast loop figures come from `signoff sim signoff/menflat.toml loop --corner CORNER` at commits 2f9139b (slow) and
+9400139 (fast), and the bank's Kvco ratio at typical from `signoff sim signoff/bank.toml bank --corner typical` on the
+4 µm switch fingers (bank note, section Switch fingers). A whole clean-clone run of 6c18720 was still running when
+this was written, so no verdict of it is given here.
 
-In that run `tuning` took about 58 minutes a corner, `model` 86 to 88 minutes a corner (the jitter estimate's
-oscillator runs add about 20 minutes), `spur` 27 to 30 minutes, `flow` 5.4 minutes and `logic` 12.3 minutes. The
-typical loop bench ran its whole transistor run at 156.25 MHz in 86.6 minutes, against that run's own limit of 90
-minutes, which has since been raised to 150. Beside it the 155.52 MHz settling and transistor runs took about 13
-minutes. The model's figures use pump trim code 1 at every process (model note, section Trim rule).
+The transistor loop at typical is the whole analog top on transistors from the divider release (1669 ps of initial
+error) for 80 reference cycles, long enough to leave the last 16 under 5% of the start (loop note, section Whole
+run). At slow and fast the settling run and the 13-cycle transistor run take its place, each at both references, and
+the transistor runs start at the whole top's lock tune with the twin's drift printed. The model's figures use pump
+trim code 1 at every process (model note, section Trim rule). Four planted faults are caught: `pump_replica_finger`
+(pump mismatch), `filter_c1_unit` (one C1 unit of the loop filter left in, peaking of the model), `logic_keep_threshold`
+(logic bench) and `bank_switch_half` (LVS of the drawn bank).
 
-Since that run the jitter estimate also counts every stage on the dividers' active edge (both cmldiv latches and
-tspc1 to tspc4 from the clock to qb), and its fabbuf term no longer counts the divider's noise a second time. The
-stand-alone budget on the schematic netlists then estimates 0.571 ps at typical and 0.816 ps at slow (budget note,
-section Results), and bench `model` also prints the model's phase step at 80, 100 and 120 cycles (model note). Neither has
-been through a whole `signoff run` yet.
+### Sign-off time
+
+Every ngspice and Icarus run of every bench waits for one of a fixed pool of core slots (`menflat/slots.py`, one slot a
+core, shared by both configurations and by the planted faults' copies through `MENFLAT_SLOTS`), so the simulators never
+outnumber the cores, whatever `-j` signoff is given. The typical loop bench, whose whole transistor run is the longest
+chain, takes its slots ahead of the others. `make test` starts `signoff/menflat.toml` first and `signoff/bank.toml`
+beside it. Every bench prints its wall time and the CPU time of its simulators on its last lines
+(`bench_wall_minutes`, `bench_cpu_minutes`), and `.ci/run` prints its own wall time.
+
+The benches of the stopped clean-clone run of 0d96101 printed these times. Benches ran side by side on 8 cores, with
+every slot busy, so a bench's wall time includes its waits for slots.
+
+| Bench | Wall time a corner (min) | CPU time, all corners (min) |
+|---|---|---|
+| `loop`, typical | 23.7 | 48.9 |
+| `model` | 30.9, 30.4, 34.6 (typical, slow, fast) | 55.7 |
+| `tuning` | 30.8, 28.4, 24.6 | 89.0 |
+| `spur` | 19.9, 17.9, 19.4 | 14.1 |
+| `pump`, 10 samples a corner | up to 9.6 | 0.7 |
+| `logic` | 15.8 | 0.7 |
+| `flow` | 7.7 | 6.4 |
+
+The loop bench at slow and fast took 15.7 minutes each and 29 to 30 CPU-minutes in `signoff sim` (loop note), and the
+bank bench 7 to 10 minutes and 13 to 19 CPU-minutes a corner (bank note). With the model fault's rerun at three
+corners (about 55 CPU-minutes), sign-off needs about 380 CPU-minutes, so CI on 8 cores takes about 50 to 60 minutes
+against the sign-off time budget's 45 minutes and 300 CPU-minutes. The budget is not met and stands in
+`signoff/pending` (`signoff_time`). The longest chain, the typical loop bench, took 23.7 minutes against 35.
 
 ### Drawn bank
 
 The switched bank is drawn in Magic by `layout/bank.tcl` (`make layout`), mirror-symmetric about the tank's
-differential axis, with the bits' unit capacitors in a common-centroid column. It is 105.1 × 185.7 µm
+differential axis, with the bits' unit capacitors in a common-centroid column and the band switches in 4 µm fingers,
+which extract to 191 devices where 2.4 µm fingers gave 251 (bank note, section Switch fingers). It is 105.1 × 185.7 µm
 (`bank.area_um2` = 19502) and is checked alone by `signoff/bank.toml`:
 
 | Figure | Specification | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
 | DRC errors, LVS | 0, matched | 0, matched | | | extracted layout, `signoff run signoff/bank.toml` |
-| Kvco at tune 0.6 V, largest over smallest across the 16 codes | ≤ 1.25 | 1.074 | 1.117 | 1.028 | extracted layout, bench `bank` |
+| Kvco at tune 0.6 V, largest over smallest across the 16 codes | ≤ 1.25 | 1.075 | not run | not run | extracted layout, bench `bank` |
 
 These figures come from `signoff run signoff/bank.toml` in the clean-clone CI run named above (run folders
-`build/signoff/bank/spec/bank/CORNER`), which ended in SIGNOFF PASS with the layout fault `bank_switch_half` caught. The bench drives the extracted bank in the 1.0 nH tank at the corner's swing
+`build/signoff/bank/spec/bank/CORNER`), with the layout fault `bank_switch_half` caught. The bench drives the extracted bank in the 1.0 nH tank at the corner's swing
 (bank note, section The drawn bank in the tank). `doc/bank_layout.png` is drawn from the GDS by `layout/plot.py`.
 `signoff/menflat.toml` gives the bank the same layout, so the benches `tuning`, `model` and `loop` simulate the
 extracted bank. The layout lowered the bands by 32 MHz (code 15) to 206 MHz (code 0) at typical against the
