@@ -56,9 +56,8 @@ stopped 36 minutes into `signoff run signoff/menflat.toml`, before the slow and 
 verdict, because its bank bench had timed out at 20 minutes while it waited for core slots. Commit 6c18720 then gave
 the bank, pump, logic and flow benches longer time-outs and changed nothing that these benches simulate. The slow and
 fast loop figures come from `signoff sim signoff/menflat.toml loop --corner CORNER` at commits 2f9139b (slow) and
-9400139 (fast), and the bank's Kvco ratio at typical from `signoff sim signoff/bank.toml bank --corner typical` on the
-4 µm switch fingers (bank note, section Switch fingers). A whole clean-clone run of 6c18720 was still running when
-this was written, so no verdict of it is given here.
+9400139 (fast), and the drawn bank's figures below from the clean-clone run of 6c18720. That run's `signoff/bank.toml` ended in
+SIGNOFF PASS; its `signoff/menflat.toml` was still running when this was written, so no verdict of it is given here.
 
 The transistor loop at typical is the whole analog top on transistors from the divider release (1669 ps of initial
 error) for 80 reference cycles, long enough to leave the last 16 under 5% of the start (loop note, section Whole
@@ -91,7 +90,7 @@ every slot busy, so a bench's wall time includes its waits for slots.
 | `flow` | 7.7 | 6.4 |
 
 The loop bench at slow and fast took 15.7 minutes each and 29 to 30 CPU-minutes in `signoff sim` (loop note), and the
-bank bench 7 to 10 minutes and 13 to 19 CPU-minutes a corner (bank note). With the model fault's rerun at three
+bank bench 38.6 CPU-minutes over the corners in the run of 6c18720. With the model fault's rerun at three
 corners (about 55 CPU-minutes), sign-off needs about 380 CPU-minutes, so CI on 8 cores takes about 50 to 60 minutes
 against the sign-off time budget's 45 minutes and 300 CPU-minutes. The budget is not met and stands in
 `signoff/pending` (`signoff_time`). The longest chain, the typical loop bench, took 23.7 minutes against 35.
@@ -106,10 +105,12 @@ which extract to 191 devices where 2.4 µm fingers gave 251 (bank note, section 
 | Figure | Specification | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
 | DRC errors, LVS | 0, matched | 0, matched | | | extracted layout, `signoff run signoff/bank.toml` |
-| Kvco at tune 0.6 V, largest over smallest across the 16 codes | ≤ 1.25 | 1.075 | not run | not run | extracted layout, bench `bank` |
+| Kvco at tune 0.6 V, largest over smallest across the 16 codes | ≤ 1.25 | 1.075 | 1.117 | 1.028 | extracted layout, bench `bank` |
 
-These figures come from `signoff run signoff/bank.toml` in the clean-clone CI run named above (run folders
-`build/signoff/bank/spec/bank/CORNER`), with the layout fault `bank_switch_half` caught. The bench drives the extracted bank in the 1.0 nH tank at the corner's swing
+These figures come from `signoff run signoff/bank.toml` in the clean-clone run of commit 6c18720 (run folders
+`build/signoff/bank/spec/bank/CORNER`), which ended in SIGNOFF PASS with the layout fault `bank_switch_half` caught.
+Its bank bench took 18.1, 32.6 and 28.9 minutes (typical, slow, fast) beside the menflat benches, and 10.8, 16.6 and
+11.2 CPU-minutes. The bench drives the extracted bank in the 1.0 nH tank at the corner's swing
 (bank note, section The drawn bank in the tank). `doc/bank_layout.png` is drawn from the GDS by `layout/plot.py`.
 `signoff/menflat.toml` gives the bank the same layout, so the benches `tuning`, `model` and `loop` simulate the
 extracted bank. The layout lowered the bands by 32 MHz (code 15) to 206 MHz (code 0) at typical against the
