@@ -31,12 +31,12 @@ below names its run. `signoff/pending` lists every open item with its reason, an
 | Smallest overlap of adjacent bands (MHz) | ≥ 0 | 75.5 | 78.4 | 72.5 | extracted bank, bench `tuning` |
 | Kvco ratio across the 16 bands at 0.6 V | ≤ 1.25 | 1.066 | 1.081 | 1.055 | extracted bank, bench `tuning` |
 | Divider errors over 16 bands at 0.3, 0.6 and 0.9 V | 0 | 0 | 0 | 0 | extracted bank, bench `tuning` |
-| Largest phase error over the last 16 cycles, % of the initial error, worse of both references | ≤ 10 | 2.99 | 1.74 | 0.47 | typical: whole transistor run of 80 cycles at 156.25 MHz; slow and fast: settling run of 120 cycles (behavioural oscillator and dividers); extracted bank |
+| Largest phase error over the last 16 cycles, % of the initial error, worse of both references | ≤ 10 | 2.99 | 1.78 | 0.49 | typical: whole transistor run of 80 cycles at 156.25 MHz; slow and fast: settling run of 120 cycles (behavioural oscillator and dividers); extracted bank |
 | Count error over the last 10 cycles | 0 | 0 | 0 | 0 | typical: whole transistor run; slow and fast: transistor run, both references; extracted bank |
 | Correction sign | 1 | 1 | 1 | 1 | as the count error |
 | Power at 5.0 GHz in lock, fabric load included (mW) | ≤ 35 | 13.21 | 11.04 | 15.75 | typical: whole transistor run; slow and fast: transistor run; extracted bank |
-| Model against transistors after a 150 ps phase step, largest difference (% of the step) | ≤ 20 | 5.56 | 5.14 | 4.08 | transistor run and its twin, both references, started in lock, extracted bank, model fitted at the corner |
-| Twin run's drift per cycle over the counted cycles, largest (ps) | < 5 (plan) | 2.29 | 3.18 | 2.21 | twin transistor run without the step, both references, extracted bank |
+| Model against transistors after a 150 ps phase step, largest difference (% of the step) | ≤ 20 | 5.56 | 4.95 | 4.42 | transistor run and its twin, both references, started in lock, extracted bank, model fitted at the corner |
+| Twin run's drift per cycle over the counted cycles, largest (ps) | < 5 (plan) | 2.29 | 3.10 | 2.31 | twin transistor run without the step, both references, extracted bank |
 | Pump mismatch, worst of 10 mismatch samples (%) | ≤ 5 | 1.31 | | | schematic, bench `pump`, worst over the corners |
 | Loop bandwidth, smallest and largest (MHz) | 3.5 to 6.5 | 5.11 to 5.38 | 5.54 to 5.82 | 4.86 to 5.06 | model, bench `model` |
 | Peaking (dB) | ≤ 2.0 | 1.30 | 1.08 | 1.58 | model, bench `model` |
@@ -55,9 +55,9 @@ clean clone of commit 0d96101 with an empty HOME (run folders `build/signoff/men
 stopped 36 minutes into `signoff run signoff/menflat.toml`, before the slow and fast loop benches, the faults and the
 verdict, because its bank bench had timed out at 20 minutes while it waited for core slots. Commit 6c18720 then gave
 the bank, pump, logic and flow benches longer time-outs and changed nothing that these benches simulate. The slow and
-fast loop figures come from `signoff sim signoff/menflat.toml loop --corner CORNER` at commits 2f9139b (slow) and
-9400139 (fast), and the drawn bank's figures below from the clean-clone run of 6c18720. That run's `signoff/bank.toml` ended in
-SIGNOFF PASS; its `signoff/menflat.toml` was still running when this was written, so no verdict of it is given here.
+fast loop figures and the drawn bank's figures below come from the clean-clone run of 6c18720. That run's
+`signoff/bank.toml` ended in SIGNOFF PASS. Its `signoff/menflat.toml` had finished every spec bench 47 minutes after
+CI started and was rerunning the planted faults when this was written, so no verdict of it is given here.
 
 The transistor loop at typical is the whole analog top on transistors from the divider release (1669 ps of initial
 error) for 80 reference cycles, long enough to leave the last 16 under 5% of the start (loop note, section Whole
@@ -89,8 +89,8 @@ every slot busy, so a bench's wall time includes its waits for slots.
 | `logic` | 15.8 | 0.7 |
 | `flow` | 7.7 | 6.4 |
 
-The loop bench at slow and fast took 15.7 minutes each and 29 to 30 CPU-minutes in `signoff sim` (loop note), and the
-bank bench 38.6 CPU-minutes over the corners in the run of 6c18720. With the model fault's rerun at three
+In the run of 6c18720 the loop bench at slow and fast took 36.2 and 37.1 minutes and 28.8 and 32.3 CPU-minutes, and
+the bank bench 38.6 CPU-minutes over the corners. With the model fault's rerun at three
 corners (about 55 CPU-minutes), sign-off needs about 380 CPU-minutes, so CI on 8 cores takes about 50 to 60 minutes
 against the sign-off time budget's 45 minutes and 300 CPU-minutes. The budget is not met and stands in
 `signoff/pending` (`signoff_time`). The longest chain, the typical loop bench, took 23.7 minutes against 35.
