@@ -50,22 +50,22 @@ below names its run. `signoff/pending` lists every open item with its reason, an
 | Setup and hold slack at slow and fast with a 5% derate (ns), routing violations | ≥ 0, ≥ 0, 0 | 0.712 (slow), 0.096 (fast), 0 | | | routed and extracted logic, OpenROAD, bench `flow` |
 | Logic core area (µm²), recorded | | 30714 | | | OpenROAD floorplan, bench `flow` |
 
-The typical loop and the tuning, model, pump, spur, logic and flow figures come from a run of `bash .ci/run` in a
-clean clone of commit 0d96101 with an empty HOME (run folders `build/signoff/menflat/spec/BENCH/CORNER`), which was
-stopped 36 minutes into `signoff run signoff/menflat.toml`, before the slow and fast loop benches, the faults and the
-verdict, because its bank bench had timed out at 20 minutes while it waited for core slots. Commit 6c18720 then gave
-the bank, pump, logic and flow benches longer time-outs and changed nothing that these benches simulate. The slow and
-fast loop figures and the drawn bank's figures below come from the clean-clone run of 6c18720. That run's
-`signoff/bank.toml` ended in SIGNOFF PASS. Its `signoff/menflat.toml` had finished every spec bench 47 minutes after
-CI started and was rerunning the planted faults when this was written, so no verdict of it is given here.
+The figures above come from one run of `bash .ci/run` in a clean clone of commit 6c18720 with an empty HOME, run
+folders `build/signoff/menflat/spec/BENCH/CORNER`. Its `signoff/bank.toml` ended in SIGNOFF PASS. Its
+`signoff/menflat.toml` had finished every spec bench 47 minutes after CI started and was rerunning the planted faults
+when this was written, so no verdict of it is given here. An earlier clean-clone run of 0d96101, stopped 36 minutes
+into `signoff/menflat.toml` because its bank bench had timed out at 20 minutes while it waited for core slots, gave the
+same figures for every bench that it finished.
 
 The transistor loop at typical is the whole analog top on transistors from the divider release (1669 ps of initial
 error) for 80 reference cycles, long enough to leave the last 16 under 5% of the start (loop note, section Whole
 run). At slow and fast the settling run and the 13-cycle transistor run take its place, each at both references, and
 the transistor runs start at the whole top's lock tune with the twin's drift printed. The model's figures use pump
-trim code 1 at every process (model note, section Trim rule). Four planted faults are caught: `pump_replica_finger`
-(pump mismatch), `filter_c1_unit` (one C1 unit of the loop filter left in, peaking of the model), `logic_keep_threshold`
-(logic bench) and `bank_switch_half` (LVS of the drawn bank).
+trim code 1 at every process (model note, section Trim rule). Four faults are planted: `pump_replica_finger` (pump
+mismatch), `filter_c1_unit` (C1 of the loop filter drawn with one of its four units, peaking of the model),
+`logic_keep_threshold` (logic bench) and `bank_switch_half` (LVS of the drawn bank). The run of 6c18720 caught
+`bank_switch_half`, and its reruns of the other three had not finished when this was written. A hand run of the model
+bench on a patched copy gave peaking of 4.58 dB at typical against 2.0 (model note).
 
 ### Sign-off time
 
@@ -76,24 +76,24 @@ chain, takes its slots ahead of the others. `make test` starts `signoff/menflat.
 beside it. Every bench prints its wall time and the CPU time of its simulators on its last lines
 (`bench_wall_minutes`, `bench_cpu_minutes`), and `.ci/run` prints its own wall time.
 
-The benches of the stopped clean-clone run of 0d96101 printed these times. Benches ran side by side on 8 cores, with
-every slot busy, so a bench's wall time includes its waits for slots.
+The benches of the clean-clone run of 6c18720 printed these times. Benches ran side by side on 8 cores with every
+slot busy, so a bench's wall time includes its waits for slots.
 
-| Bench | Wall time a corner (min) | CPU time, all corners (min) |
+| Bench | Wall time a corner (min), typical, slow, fast | CPU time, all corners (min) |
 |---|---|---|
-| `loop`, typical | 23.7 | 48.9 |
-| `model` | 30.9, 30.4, 34.6 (typical, slow, fast) | 55.7 |
-| `tuning` | 30.8, 28.4, 24.6 | 89.0 |
-| `spur` | 19.9, 17.9, 19.4 | 14.1 |
-| `pump`, 10 samples a corner | up to 9.6 | 0.7 |
-| `logic` | 15.8 | 0.7 |
-| `flow` | 7.7 | 6.4 |
+| `loop` | 23.4, 36.2, 37.1 | 109.6 |
+| `tuning` | 29.3, 32.1, 28.2 | 88.1 |
+| `model` | 34.2, 34.7, 34.3 | 54.4 |
+| `bank` (`signoff/bank.toml`) | 18.1, 32.6, 28.9 | 38.6 |
+| `spur` | 8.2, 25.7, 24.0 | 13.6 |
+| `flow` | 10.9 | 7.1 |
+| `logic` | 22.1 | 0.7 |
+| `pump`, 10 samples a corner | up to 14.5 | 0.7 |
 
-In the run of 6c18720 the loop bench at slow and fast took 36.2 and 37.1 minutes and 28.8 and 32.3 CPU-minutes, and
-the bank bench 38.6 CPU-minutes over the corners. With the model fault's rerun at three
-corners (about 55 CPU-minutes), sign-off needs about 380 CPU-minutes, so CI on 8 cores takes about 50 to 60 minutes
-against the sign-off time budget's 45 minutes and 300 CPU-minutes. The budget is not met and stands in
-`signoff/pending` (`signoff_time`). The longest chain, the typical loop bench, took 23.7 minutes against 35.
+The spec benches used 313 CPU-minutes. With the model fault's rerun at three corners (about 55 CPU-minutes) and the
+other faults, sign-off needs about 370 CPU-minutes, so CI on 8 cores takes about 55 to 60 minutes against the
+sign-off time budget's 45 minutes and 300 CPU-minutes. The budget is not met and stands in
+`signoff/pending` (`signoff_time`). The longest chain, the typical loop bench, took 23.4 minutes against 35.
 
 ### Drawn bank
 
