@@ -316,7 +316,7 @@ plan as changed after it. "Later" marks a finding whose fix is work after the si
        simulators than cores. Every ngspice and Icarus run takes one of a fixed pool of core slots shared by both
        configurations and the planted faults' copies, and the longest run goes first.
      - Every bench prints its wall time and its simulators' CPU time, CI prints its own wall time, and the README
-       keeps the table of the last clean-clone run. The budget is not met yet: about 380 CPU-minutes and 50 to 60
+       keeps the table of the last clean-clone run. The budget is not met yet: about 370 CPU-minutes and 55 to 60
        minutes on 8 cores (``signoff_time`` in ``signoff/pending``).
    * - R29
      - The varactors' n-wells sit on the tank nodes, and neither the kit's MOS model nor the extraction gives them a
