@@ -316,8 +316,8 @@ plan as changed after it. "Later" marks a finding whose fix is work after the si
        simulators than cores. Every ngspice and Icarus run takes one of a fixed pool of core slots shared by both
        configurations and the planted faults' copies, and the longest run goes first.
      - Every bench prints its wall time and its simulators' CPU time, CI prints its own wall time, and the README
-       keeps the table of the last clean-clone run. The budget is not met yet: about 370 CPU-minutes and 55 to 60
-       minutes on 8 cores (``signoff_time`` in ``signoff/pending``).
+       keeps the table of the last clean-clone run. The budget is not met yet: about 370 CPU-minutes, and the clean-clone
+       CI took 56 minutes on 8 cores (``signoff_time`` in ``signoff/pending``).
    * - R29
      - The varactors' n-wells sit on the tank nodes, and neither the kit's MOS model nor the extraction gives them a
        junction. The kit's well diode at the drawn size lowers f0 by 1.3 to 1.4%, which puts the top of the range at
@@ -355,9 +355,8 @@ plan as changed after it. "Later" marks a finding whose fix is work after the si
      - The committed datasheet came from a run that ended in SIGNOFF FAIL and named a temporary folder.
      - serious
      - Generate the datasheet from a clean-clone run that ends in SIGNOFF OPEN or PASS, named by its commit.
-     - ``make datasheet`` names the run by its commit and gives each bench's wall and CPU time. The
-       committed datasheet still comes from the earlier run and stands in ``signoff/pending`` until a whole
-       clean-clone run of the present commit has finished.
+     - ``make datasheet`` names the run by its commit and gives each bench's wall and CPU time. The committed
+       datasheet comes from the clean-clone run of 6c18720, which ended in SIGNOFF PASS.
    * - R35
      - The regulators' rejection used an ideal vref; with the bandgap's ripple it is 28.9 dB on vreg at slow and
        1 MHz. At slow_cold the rails reach 1.119 V for 0.1 µs during start-up.

@@ -51,9 +51,8 @@ below names its run. `signoff/pending` lists every open item with its reason, an
 | Logic core area (µm²), recorded | | 30714 | | | OpenROAD floorplan, bench `flow` |
 
 The figures above come from one run of `bash .ci/run` in a clean clone of commit 6c18720 with an empty HOME, run
-folders `build/signoff/menflat/spec/BENCH/CORNER`. Its `signoff/bank.toml` ended in SIGNOFF PASS. Its
-`signoff/menflat.toml` passed its spec check, 27 of 27 rows, 47 minutes after CI started, and was rerunning the planted
-faults when this was written, so no verdict of it is given here. An earlier clean-clone run of 0d96101, stopped 36 minutes
+folders `build/signoff/menflat/spec/BENCH/CORNER`. It took 56 minutes on this machine's 8 cores, and both
+`signoff/menflat.toml` and `signoff/bank.toml` ended in SIGNOFF PASS. `doc/datasheet.md` is generated from that run. An earlier clean-clone run of 0d96101, stopped 36 minutes
 into `signoff/menflat.toml` because its bank bench had timed out at 20 minutes while it waited for core slots, gave the
 same figures for every bench that it finished.
 
@@ -63,9 +62,9 @@ run). At slow and fast the settling run and the 13-cycle transistor run take its
 the transistor runs start at the whole top's lock tune with the twin's drift printed. The model's figures use pump
 trim code 1 at every process (model note, section Trim rule). Four faults are planted: `pump_replica_finger` (pump
 mismatch), `filter_c1_unit` (C1 of the loop filter drawn with one of its four units, peaking of the model),
-`logic_keep_threshold` (logic bench) and `bank_switch_half` (LVS of the drawn bank). The run of 6c18720 caught
-`bank_switch_half`, and its reruns of the other three had not finished when this was written. A hand run of the model
-bench on a patched copy gave peaking of 4.58 dB at typical against 2.0 (model note).
+`logic_keep_threshold` (logic bench) and `bank_switch_half` (LVS of the drawn bank). The run of 6c18720 caught all
+four: 14 logic failures, pump mismatch up to 7.86% at slow, peaking from 3.98 to 5.29 dB against 2.0, and an LVS
+mismatch.
 
 ### Sign-off time
 
@@ -91,8 +90,8 @@ slot busy, so a bench's wall time includes its waits for slots.
 | `pump`, 10 samples a corner | up to 14.5 | 0.7 |
 
 The spec benches used 313 CPU-minutes. With the model fault's rerun at three corners (about 55 CPU-minutes) and the
-other faults, sign-off needs about 370 CPU-minutes, so CI on 8 cores takes about 55 to 60 minutes against the
-sign-off time budget's 45 minutes and 300 CPU-minutes. The budget is not met and stands in
+other faults, sign-off needs about 370 CPU-minutes, so CI on 8 cores took 56 minutes against the sign-off time
+budget's 45 minutes and 300 CPU-minutes. The budget is not met and stands in
 `signoff/pending` (`signoff_time`). The longest chain, the typical loop bench, took 23.4 minutes against 35.
 
 ### Drawn bank
