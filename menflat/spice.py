@@ -3,7 +3,9 @@
 import os
 import re
 import subprocess
+import tempfile
 import threading
+import time
 import tomllib
 from pathlib import Path
 
@@ -131,19 +133,41 @@ def run(body, folder, name, minutes=30, priority=None):
     deck.write_text(body if body.endswith("\n") else body + "\n")
     environment = dict(os.environ, PDK="ihp-sg13g2", OPENBLAS_NUM_THREADS="1",
                        SPICE_USERINIT_DIR=spiceinit(folder))
-    try:
-        with slots.slot(priority):
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
-                                  capture_output=True, text=True, timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{name}: ngspice ran over {minutes} minutes") from None
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
+    with slots.slot(priority):
+        returncode, log, cpu = timed_run(["ngspice", "-b", deck.name], folder, environment, minutes * 60)
+    if returncode is None:
+        raise SimulationError(f"{name}: ngspice ran over {minutes} minutes")
+    (folder / f"{name}.log").write_text(log + f"{CPU_NOTE} {cpu:.2f}\n")
     bad = ERROR.search(log)
-    if done.returncode != 0 or bad:
-        where = bad.group(0) if bad else f"exit code {done.returncode}"
+    if returncode != 0 or bad:
+        where = bad.group(0) if bad else f"exit code {returncode}"
         raise SimulationError(f"{name}: ngspice failed ({where}); see {folder / name}.log")
     return log
+
+
+CPU_NOTE = "menflat: CPU seconds of this ngspice run ="
+
+
+def timed_run(command, folder, environment, seconds):
+    """Run a command with its output in a file; return its exit code (None after the time-out, when it is killed),
+    its output and its own CPU seconds, read from its rusage when it is reaped."""
+    with tempfile.TemporaryFile("w+") as output:
+        process = subprocess.Popen(command, cwd=folder, env=environment, stdout=output, stderr=subprocess.STDOUT,
+                                   text=True)
+        deadline = time.monotonic() + seconds
+        while True:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.monotonic() > deadline:
+                process.kill()
+                os.wait4(process.pid, 0)
+                process.returncode = -9
+                return None, "", 0.0
+            time.sleep(0.05)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        output.seek(0)
+        return process.returncode, output.read(), usage.ru_utime + usage.ru_stime
 
 
 def deck(title, body, corner_name=None, standins=(), seed=None):
