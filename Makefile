@@ -151,8 +151,9 @@ unit: deps
 # unit tests, then every sign-off configuration side by side, menflat first. The benches share one pool of core
 # slots (menflat/slots.py), so the simulators never outnumber the cores whatever -j each run is given. The
 # planted faults run in copies of the project and reach the same pool through MENFLAT_SLOTS.
-# -j counts bench-corners, most of which wait on the slots at any moment, so twice the cores keeps every slot busy.
-JOBS ?= $(shell echo $$(( 2 * $$(nproc) )))
+# -j counts bench-corners. Every bench-corner starts at once (menflat has 44, with 30 pump samples), and the slots'
+# levels decide which simulator runs next: the loop bench first, then the model bench and the flow, then the rest.
+JOBS ?= 64
 export MENFLAT_SLOTS ?= $(CURDIR)/build/slots
 SIGNOFF_FIRST = signoff/menflat.toml
 SIGNOFF_RUNS = $(SIGNOFF_FIRST) $(filter-out $(SIGNOFF_FIRST) %.limits.toml,$(CONFIGS))

@@ -196,6 +196,7 @@ def measure(work):
 
 def main(argv=None):
     timing.report("flow")
+    slots.bench_level("flow")
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=Path, help="work folder (default $SIGNOFF_DIR, else build/flow)")
     parser.add_argument("--measure-only", action="store_true", help="time an existing run")

@@ -506,6 +506,7 @@ def reset_test(folder):
 
 def main():
     timing.report("logic")
+    slots.bench_level("logic")
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=None, help="run folder (default SIGNOFF_DIR or build/run/logic)")
     parser.add_argument("--case", action="append", help="run only these cases (file stems)")

@@ -543,6 +543,7 @@ def print_time_figures(pending, failures):
 
 def main():
     timing.report("model")
+    slots.bench_level("model")
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", help="run folder")
     parser.add_argument("--workers", type=int, default=thread_count(),

@@ -6,7 +6,7 @@ import os
 import sys
 from pathlib import Path
 
-from menflat import spice, timing
+from menflat import slots, spice, timing
 
 CODES = (0, 1, 2, 3)
 TUNES = tuple(round(0.3 + 0.05 * step, 2) for step in range(13))
@@ -150,6 +150,7 @@ def report(table):
 
 def main():
     timing.report("pump")
+    slots.bench_level("pump")
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="corner or crossing when run by hand (default typical)")
     parser.add_argument("--seed", type=int, help="draw one mismatch sample with this seed when run by hand")

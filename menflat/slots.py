@@ -31,17 +31,17 @@ def folder():
 
 
 def _waiters(path):
-    """Priority runs waiting for a slot whose process is still alive."""
+    """Levels of the priority runs waiting for a slot whose process is still alive."""
     alive = []
     for marker in path.glob("waiting.*"):
-        pid = int(marker.name.split(".")[1])
+        _, level, pid, _ = marker.name.split(".")
         try:
-            os.kill(pid, 0)
-            alive.append(marker)
+            os.kill(int(pid), 0)
+            alive.append(int(level))
         except ProcessLookupError:
             marker.unlink(missing_ok=True)
         except PermissionError:
-            alive.append(marker)
+            alive.append(int(level))
     return alive
 
 
@@ -56,23 +56,40 @@ def bench_limit():
         return _limits.setdefault(int(value), threading.BoundedSemaphore(int(value)))
 
 
-def priority_default():
-    """A bench on the longest chain sets MENFLAT_PRIORITY=1 for itself and its child processes."""
-    value = os.environ.get("MENFLAT_PRIORITY", "0")
-    if value not in ("0", "1"):
-        raise ValueError(f"MENFLAT_PRIORITY must be 0 or 1, not {value!r}")
-    return value == "1"
+# Each bench's level in the slots, for its runs and its child processes; any other bench is 0. The loop bench holds
+# the longest chains of sign-off (its whole run at typical goes higher still, menflat.loop.WHOLE_PRIORITY). The
+# model bench's tank table and ISF runs form a serial chain of about 8 minutes a corner, and the flow is one process
+# of about 7 minutes. The pump samples and the logic cases are short runs that would otherwise wait behind everything
+# and run into their time-outs.
+BENCH_LEVELS = {"loop": 2, "model": 1, "flow": 1, "pump": 1, "logic": 1}
+
+
+def bench_level(bench):
+    """Set MENFLAT_PRIORITY for a bench and its child processes, unless it is set already."""
+    os.environ.setdefault("MENFLAT_PRIORITY", str(BENCH_LEVELS.get(bench, 0)))
+    return priority_level()
+
+
+def priority_level(priority=None):
+    """A run's level: an explicit level (True is 1, False 0), else MENFLAT_PRIORITY, else 0.
+
+    The benches on the longest chains of sign-off set MENFLAT_PRIORITY for themselves and their child processes."""
+    if priority is None:
+        value = os.environ.get("MENFLAT_PRIORITY", "0")
+        if not value.isdigit() or len(value) != 1:
+            raise ValueError(f"MENFLAT_PRIORITY must be a level from 0 to 9, not {value!r}")
+        return int(value)
+    return int(priority)
 
 
 @contextmanager
 def slot(priority=None):
     """Hold one core while a simulator runs.
 
-    Each slot is a file locked with flock, so a slot comes free when its holder exits or dies. A priority run
-    (the longest chain of sign-off) marks itself as waiting, and ordinary runs leave free slots to it. With
-    MENFLAT_WORKERS set, a bench also runs no more simulators at once than that, however many threads wait."""
-    if priority is None:
-        priority = priority_default()
+    Each slot is a file locked with flock, so a slot comes free when its holder exits or dies. A run of level 1 or
+    more marks itself as waiting, and runs of a lower level leave free slots to it. With MENFLAT_WORKERS set, a
+    bench also runs no more simulators at once than that, however many threads wait."""
+    priority = priority_level(priority)
     limit = bench_limit()
     if limit is None:
         with machine_slot(priority):
@@ -84,16 +101,17 @@ def slot(priority=None):
 
 
 @contextmanager
-def machine_slot(priority=False):
+def machine_slot(priority=0):
     path = folder()
     total = count()
-    marker = path / f"waiting.{os.getpid()}.{time.monotonic_ns()}"
-    if priority:
+    level = priority_level(priority)
+    marker = path / f"waiting.{level}.{os.getpid()}.{time.monotonic_ns()}"
+    if level:
         marker.write_text("")
     handle = None
     try:
         while handle is None:
-            if priority or not _waiters(path):
+            if all(other <= level for other in _waiters(path)):
                 for index in range(total):
                     candidate = open(path / f"slot{index}.lock", "a")
                     try:

@@ -14,6 +14,7 @@ def one_core(tmp_path, monkeypatch):
     monkeypatch.setenv("MENFLAT_SLOTS", str(tmp_path))
     monkeypatch.setenv("MENFLAT_CORES", "1")
     monkeypatch.delenv("MENFLAT_WORKERS", raising=False)
+    monkeypatch.delenv("MENFLAT_PRIORITY", raising=False)
     return tmp_path
 
 
@@ -50,7 +51,7 @@ def test_two_cores_run_side_by_side(one_core, monkeypatch):
 
 
 def test_ordinary_run_leaves_a_free_slot_to_a_waiting_priority_run(one_core):
-    marker = one_core / f"waiting.{os.getpid()}.1"
+    marker = one_core / f"waiting.1.{os.getpid()}.1"
     marker.write_text("")
     got = threading.Event()
     thread = threading.Thread(target=lambda: slots.slot().__enter__() and None or got.set(), daemon=True)
@@ -64,7 +65,7 @@ def test_ordinary_run_leaves_a_free_slot_to_a_waiting_priority_run(one_core):
 
 def test_marker_of_a_dead_process_is_cleared(one_core):
     child = subprocess.run([sys.executable, "-c", "import os; print(os.getpid())"], capture_output=True, text=True)
-    marker = one_core / f"waiting.{int(child.stdout)}.1"
+    marker = one_core / f"waiting.1.{int(child.stdout)}.1"
     marker.write_text("")
     with slots.slot():
         pass
@@ -72,9 +73,41 @@ def test_marker_of_a_dead_process_is_cleared(one_core):
 
 
 def test_priority_run_takes_a_slot_past_other_waiters(one_core):
-    (one_core / f"waiting.{os.getpid()}.1").write_text("")
+    (one_core / f"waiting.1.{os.getpid()}.1").write_text("")
     with slots.slot(priority=True):
         pass
+
+
+def test_a_higher_level_goes_first(one_core):
+    print("a level-1 run waits while a level-2 run waits, and goes once it has gone")
+    marker = one_core / f"waiting.2.{os.getpid()}.1"
+    marker.write_text("")
+    got = threading.Event()
+
+    def take():
+        with slots.slot(priority=1):
+            got.set()
+
+    thread = threading.Thread(target=take, daemon=True)
+    thread.start()
+    time.sleep(0.6)
+    assert not got.is_set()
+    marker.unlink()
+    thread.join(2)
+    assert got.is_set()
+    # A level-1 waiter does not hold back a level-2 run
+    (one_core / f"waiting.1.{os.getpid()}.2").write_text("")
+    with slots.slot(priority=2):
+        pass
+
+
+def test_priority_level_from_the_environment(monkeypatch):
+    monkeypatch.setenv("MENFLAT_PRIORITY", "2")
+    assert slots.priority_level() == 2 and slots.priority_level(True) == 1 and slots.priority_level(0) == 0
+    for garbled in ("high", "-1", "10", ""):
+        monkeypatch.setenv("MENFLAT_PRIORITY", garbled)
+        with pytest.raises(ValueError):
+            slots.priority_level()
 
 
 def test_garbled_core_count_fails(monkeypatch):
@@ -133,14 +166,8 @@ def test_garbled_workers_fail(one_core, monkeypatch):
 
 def test_priority_from_the_environment(one_core, monkeypatch):
     monkeypatch.setenv("MENFLAT_PRIORITY", "1")
-    (one_core / f"waiting.{os.getpid()}.1").write_text("")
+    (one_core / f"waiting.1.{os.getpid()}.1").write_text("")
     with slots.slot():
         pass
     monkeypatch.setenv("MENFLAT_PRIORITY", "0")
-    assert slots.priority_default() is False
-
-
-def test_garbled_priority_fails(monkeypatch):
-    monkeypatch.setenv("MENFLAT_PRIORITY", "yes")
-    with pytest.raises(ValueError):
-        slots.priority_default()
+    assert slots.priority_level() == 0
