@@ -91,6 +91,25 @@ def divide_ratios(fast_edges, slow_edges):
     return [int(round(cycles)) for cycles in np.diff(phase)]
 
 
+def half_periods(fast_edges, rising, falling):
+    """Fast cycles from each edge of a divided clock to its next edge of either sense, whether the edges alternate
+    rise and fall, and the largest distance of a half period from its whole number of cycles. For a chain of
+    divide-by-2 stages each half period is one period of the stage ahead, so three edges, one and a half periods
+    of the divided clock, already show a whole period; a last stage whose rise and fall delays differ moves each
+    half by their difference, and a half reads right while that stays under half a fast cycle."""
+    rising, falling = np.asarray(rising, float), np.asarray(falling, float)
+    edges = np.concatenate([rising, falling])
+    senses = np.concatenate([np.ones(len(rising), bool), np.zeros(len(falling), bool)])
+    order = np.argsort(edges, kind="stable")
+    edges, senses = edges[order], senses[order]
+    alternate = bool(np.all(senses[1:] != senses[:-1]))
+    fast_edges = np.asarray(fast_edges, float)
+    halves = divide_ratios(fast_edges, edges)
+    cycles = np.diff(np.interp(edges, fast_edges, np.arange(len(fast_edges))))
+    offset = float(np.max(np.abs(cycles - np.round(cycles)))) if len(cycles) else 0.0
+    return halves, alternate, offset
+
+
 def slope(x, y, at):
     """dy/dx at x = at from the two samples that bracket it most closely (central difference)."""
     x, y = np.asarray(x, float), np.asarray(y, float)

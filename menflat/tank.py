@@ -13,8 +13,11 @@ START = 6e-9
 REFERENCE_START = 10e-9
 SETTLED_SHARE = 0.01
 SETTLE = 0.6e-9
-POINT = 3.4e-9
-DIVIDE_POINT = 15e-9
+POINT = 1.7e-9
+# A divider point holds one and a half fb periods at the bottom of the range (6.80 ns at 4.707 GHz): three fb edges
+# of either sense, two half periods of 16 oscillator cycles.
+DIVIDE_POINT = 10.5e-9
+HALF = 16
 STEP = 4e-12
 SWING_FLOOR = 0.2
 VECTORS = ["v(outp)", "v(outn)", "v(fb)", "v(vclk)", "v(vreg)", "i(vsense_reg)", "i(vsense_clk)"]
@@ -79,18 +82,19 @@ class Point:
 @dataclass
 class Sweep:
     """Frequency in Hz for each (code, tune), the divider's periods that were not 32 oscillator cycles, and the
-    regulators' mean output voltage and load currents (vreg, vreg load, vclk load) for each (code, tune)."""
+    regulators' mean output voltage and load currents (vreg, vreg load, vclk load) for each (code, tune), and the
+    largest distance of an fb half period from a whole number of oscillator cycles."""
     frequency: dict = field(default_factory=dict)
     divide_errors: list = field(default_factory=list)
     supply: dict = field(default_factory=dict)
+    half_offset: float = 0.0
 
 
 def schedule(tunes, divide_tunes):
     """Tune steps of one run: each point settles, then is measured.
 
-    The first point waits for the oscillator and the dividers to start. A divider point lasts more than two
-    feedback periods at the bottom of the range, so it holds one whole period, and two when an fb edge falls
-    early enough in it."""
+    The first point waits for the oscillator and the dividers to start. A divider point lasts more than one and a
+    half feedback periods at the bottom of the range, so it holds three fb edges, two half periods, at least."""
     points, time = [], 0.0
     for index, tune in enumerate(tunes):
         settle = START if index == 0 else SETTLE
@@ -115,23 +119,41 @@ def band_sources(code):
                      f"rband{bit} band{bit}_drive band{bit} 100" for bit in range(4))
 
 
+def run_stop(points):
+    """The run's end: one step past the last window, which the sum of the schedule can leave a hair above the
+    window's end rounded for the deck."""
+    return float(f"{points[-1].stop + STEP:.6g}")
+
+
 def simulate(code, points, folder, name, standins=()):
     """Run one deck of the tank bench through the points and read its table."""
     table = Path(folder) / f"{name}.txt"
-    stop = float(f"{points[-1].stop:.4g}")
+    stop = run_stop(points)
     body = BENCH.format(bands=band_sources(code), tune_pwl=pwl(points), step=f"{STEP:g}",
-                        stop=f"{stop:.4g}", table=table.name, vectors=" ".join(VECTORS))
+                        stop=f"{stop:.6g}", table=table.name, vectors=" ".join(VECTORS))
     spice.run(spice.deck(f"menflat tank sweep, band code {code}", body, standins=standins), folder, name)
     return measure.read_table(table, VECTORS, until=stop)
 
 
-def divided_edges(data, oscillator_edges, start, stop):
-    """Rising fb edges in the window that fall inside the oscillator's stored edges."""
+def divided_edges(data, oscillator_edges, start, stop, edge="rise"):
+    """fb edges of one sense in the window that fall inside the oscillator's stored edges."""
     threshold = 0.5 * float(np.median(data["v(vclk)"]))
-    edges = measure.crossings(data["time"], data["v(fb)"], threshold)
+    edges = measure.crossings(data["time"], data["v(fb)"], threshold, edge)
 
     # Drop an fb edge after the last stored oscillator edge, which has no phase to read
     return edges[(edges > start) & (edges <= min(stop, oscillator_edges[-1]))]
+
+
+def divider_halves(data, oscillator_edges, start, stop):
+    """Oscillator cycles in each fb half period inside the window, whether they show a divide by 32 (at least two
+    half periods, fb edges alternating rise and fall, and 16 cycles in each), and the largest distance of a half
+    period from a whole number of cycles."""
+    rising = divided_edges(data, oscillator_edges, start, stop, "rise")
+    falling = divided_edges(data, oscillator_edges, start, stop, "fall")
+    if len(rising) + len(falling) < 3:
+        return [], False, 0.0
+    halves, alternate, offset = measure.half_periods(oscillator_edges, rising, falling)
+    return halves, alternate and all(half == HALF for half in halves), offset
 
 
 def run_code(code, tunes, divide_tunes, folder, standins=()):
@@ -139,7 +161,7 @@ def run_code(code, tunes, divide_tunes, folder, standins=()):
     data = simulate(code, points, folder, f"tank_code{code:02d}", standins)
     time, differential = data["time"], data["v(outp)"] - data["v(outn)"]
     oscillator_edges = measure.crossings(time, differential, 0.0)
-    frequency, errors, supply = {}, [], {}
+    frequency, errors, supply, offsets = {}, [], {}, []
     for point in points:
         # Check the swing first: a tank ringing down from its kick also crosses zero, and one still starting
         # reads a frequency that has not settled.
@@ -151,12 +173,12 @@ def run_code(code, tunes, divide_tunes, folder, standins=()):
         supply[point.tune] = tuple(measure.window_mean(time, data[name], point.start, point.stop)
                                    for name in ("v(vreg)", "i(vsense_reg)", "i(vsense_clk)"))
         if point.divide:
-            inside = divided_edges(data, oscillator_edges, point.start, point.stop)
-            ratios = measure.divide_ratios(oscillator_edges, inside) if len(inside) >= 2 else []
-            if not ratios or any(ratio != 32 for ratio in ratios):
-                errors.append((code, point.tune, ratios))
+            halves, right, offset = divider_halves(data, oscillator_edges, point.start, point.stop)
+            offsets.append(offset)
+            if not right:
+                errors.append((code, point.tune, halves))
     print(f"code {code:2d}: " + "  ".join(f"{tune:.2f} V {value / 1e9:.4f} GHz" for tune, value in frequency.items()), flush=True)
-    return code, frequency, errors, supply
+    return code, frequency, errors, supply, max(offsets, default=0.0)
 
 
 def sweep(codes, tunes, divide_tunes=(), folder=None, workers=None, standins=()):
@@ -167,12 +189,13 @@ def sweep(codes, tunes, divide_tunes=(), folder=None, workers=None, standins=())
     workers = workers or int(os.environ.get("MENFLAT_WORKERS", "4" if os.environ.get("SIGNOFF_DIR") else "3"))
     result = Sweep()
     with ThreadPoolExecutor(workers) as pool:
-        for code, frequency, errors, supply in pool.map(lambda code: run_code(code, tunes, divide_tunes, folder, standins),
+        for code, frequency, errors, supply, offset in pool.map(lambda code: run_code(code, tunes, divide_tunes, folder, standins),
                                                         codes):
             for tune, value in frequency.items():
                 result.frequency[(code, tune)] = value
                 result.supply[(code, tune)] = supply[tune]
             result.divide_errors += errors
+            result.half_offset = max(result.half_offset, offset)
     return result
 
 
@@ -187,6 +210,7 @@ class Start:
     reference: float
     ratios: list
     reference_ratios: list
+    divides: bool
 
     @property
     def shift(self):
@@ -204,11 +228,11 @@ def start_check(code, tune, folder, standins=()):
     oscillator_edges = measure.crossings(time, differential, 0.0)
     windows = [(START, START + DIVIDE_POINT), (REFERENCE_START, stop)]
     frequencies = [measure.frequency(time, differential, 0.0, *window) for window in windows]
-    ratios = [measure.divide_ratios(oscillator_edges, divided_edges(data, oscillator_edges, *window))
-              for window in windows]
-    result = Start(code, tune, settled, swing, *frequencies, *ratios)
+    halves = [divider_halves(data, oscillator_edges, *window) for window in windows]
+    result = Start(code, tune, settled, swing, *frequencies, *[found for found, _, _ in halves],
+                   all(right for _, right, _ in halves))
     print(f"code {code:2d} at {tune:.2f} V: swing {swing:.4f} V within {100 * SETTLED_SHARE:g}% from "
           f"{settled * 1e9:.3f} ns, {result.frequency / 1e9:.6f} GHz after {START * 1e9:g} ns against "
           f"{result.reference / 1e9:.6f} GHz after {REFERENCE_START * 1e9:g} ns ({result.shift / 1e3:+.1f} kHz), "
-          f"fb periods {result.ratios} and {result.reference_ratios}", flush=True)
+          f"fb half periods {result.ratios} and {result.reference_ratios}", flush=True)
     return result

@@ -64,9 +64,9 @@ def start_check(codes, folder, standins):
     print(f"start check of codes {', '.join(map(str, codes))} at {TUNES[0]} V in {folder}", flush=True)
     with ThreadPoolExecutor(int(os.environ.get("MENFLAT_WORKERS", "2"))) as pool:
         results = list(pool.map(lambda code: tank.start_check(code, TUNES[0], folder, standins), codes))
-    wrong = [result for result in results if any(ratio != 32 for ratio in result.ratios + result.reference_ratios)]
+    wrong = [result for result in results if not result.divides]
     for result in wrong:
-        print(f"divider error: code {result.code}, fb periods {result.ratios} and {result.reference_ratios}")
+        print(f"divider error: code {result.code}, fb half periods {result.ratios} and {result.reference_ratios}")
     print(f"start_settled_ns = {max(result.settled for result in results) * 1e9:.4g}")
     print(f"start_shift_khz = {max(abs(result.shift) for result in results) / 1e3:.4g}")
     print(f"start_divide_errors = {len(wrong)}")
@@ -102,8 +102,10 @@ def main():
         sys.exit(f"tuning: {error}")
 
     print(table(sweep, kvco))
+    print(f"fb half periods: at most {sweep.half_offset:.3f} of an oscillator cycle from a whole number, against 0.5 "
+          f"at which a half would be misread")
     for code, tune, ratios in sweep.divide_errors:
-        print(f"divider error: code {code}, tune {tune} V, oscillator cycles per feedback period {ratios}")
+        print(f"divider error: code {code}, tune {tune} V, oscillator cycles per fb half period {ratios}")
     for name, value in values.items():
         print(f"{name} = {value:.5g}")
     if arguments.plot:

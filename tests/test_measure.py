@@ -294,3 +294,38 @@ def test_divide_ratios_fail_outside_the_fast_edges():
     fast = np.arange(100) * 200e-12
     with pytest.raises(measure.MeasureError):
         measure.divide_ratios(fast, [1e-9, 30e-9])
+
+
+def test_half_periods_of_a_divide_by_32():
+    fast = np.arange(200) * 200e-12 + 7e-12
+    rising = fast[5::32] + 30e-12
+    falling = fast[21::32] + 70e-12
+    halves, alternate, offset = measure.half_periods(fast, rising, falling)
+    assert alternate and halves == [16] * len(halves) and len(halves) >= 10
+    # The fall lags the rise by 40 ps, a fifth of a fast cycle, on every half
+    assert offset == pytest.approx(0.2, abs=1e-6)
+    # Swapped senses give the same halves; a missed fall leaves two rises in a row and a 32
+    assert measure.half_periods(fast, falling, rising)[0] == halves
+    short, alternate, _ = measure.half_periods(fast, rising, falling[1:])
+    assert not alternate and short[0] == 32
+
+
+def test_half_periods_show_a_divide_by_30():
+    fast = np.arange(200) * 200e-12
+    rising = fast[3:180:30] + 20e-12
+    falling = fast[18:180:30] + 20e-12
+    halves, alternate, offset = measure.half_periods(fast, rising, falling)
+    assert alternate and set(halves) == {15} and offset < 1e-6
+
+
+def test_half_periods_need_edges_inside_the_fast_edges():
+    fast = np.arange(10) * 200e-12
+    with pytest.raises(measure.MeasureError):
+        measure.half_periods(fast, [5e-9], [0.1e-9])
+
+
+def test_tank_runs_end_after_their_last_window():
+    from menflat import loop, tank, tuning
+    for tunes, divide in ((loop.FIT_TUNES, ()), (tuning.TUNES, tuning.DIVIDE_TUNES)):
+        points = tank.schedule(tunes, divide)
+        assert points[-1].stop < tank.run_stop(points) < points[-1].stop + 2 * tank.STEP

@@ -169,7 +169,21 @@ The same bench at slow and fast after the change (folders `build/run/tuning-afte
 | slow | 4.8104 | 5.4008 | 78.660 | 1.0831 | 0 | 14.93 | 28.88 |
 | fast | 4.7071 | 5.1539 | 72.734 | 1.0570 | 0 | 14.88 | 29.47 |
 
-The divider points were not shortened. `tank.DIVIDE_POINT` (15 ns) is longer than two feedback periods at the bottom of the range (6.80 ns at 4.707 GHz, fast), but a window holds two whole periods only when an fb edge falls within its first 15 ns less two periods. In the typical run with the 6 ns start, the 0.3 V window held two whole periods on codes 0 to 3 and one on codes 4 to 15, and the 0.6 V window one on every code. With the 10 ns start the 0.3 V window held one on every code. A shorter window would lose the second period on more codes and could hold none, which counts as a divider error. A window that holds two whole periods at any phase lasts three periods, 20.4 ns at fast.
+The divider points were not shortened then. `tank.DIVIDE_POINT` (15 ns) is longer than two feedback periods at the bottom of the range (6.80 ns at 4.707 GHz, fast), but a window holds two whole periods only when an fb edge falls within its first 15 ns less two periods. In the typical run with the 6 ns start, the 0.3 V window held two whole periods on codes 0 to 3 and one on codes 4 to 15, and the 0.6 V window one on every code. With the 10 ns start the 0.3 V window held one on every code. A shorter window would lose the second period on more codes and could hold none, which counts as a divider error. A window that holds two whole periods at any phase lasts three periods, 20.4 ns at fast.
+
+### Divider points in half periods, and shorter frequency points
+
+A later cut reads the divider in half periods of fb. Each stage of the chain after cmldiv is a divide-by-2 TSPC cell that toggles on its input's rising edge, so each half period of fb is one whole period of the stage ahead, 16 oscillator cycles. A window now holds every fb edge of either sense, and a point divides right when it holds at least two half periods, its edges alternate rise and fall, and each half counts 16 cycles (`measure.half_periods`, `tank.divider_halves`). Three edges, one and a half fb periods, are enough: 10.2 ns at the bottom of the range (4.707 GHz, fast), so `tank.DIVIDE_POINT` is 10.5 ns. A divider that slips a cycle still shows: a half of 15 or 17, or two edges of one sense in a row. The rise and fall delays of tspc4 differ, so a half sits a little off a whole number of cycles; the bench prints the largest offset, and a half would be misread only at 0.5 of a cycle. The frequency points (`tank.POINT`) went from 3.4 to 1.7 ns, about 8 cycles; they give only Kvco at 0.6 V and the table between the divider points. Each deck falls from 68.2 to 47.9 ns.
+
+`signoff sim signoff/menflat.toml tuning --corner typical` on the extracted bank, beside other simulations in the eight slots (folder `build/signoff/menflat.sim.tuning/spec/tuning/typical`), against the clean-clone run of 6c18720:
+
+| Run | Divider points | Frequency points | fmin (GHz) | fmax (GHz) | Overlap (MHz) | Kvco ratio | Divider errors |
+|---|---|---|---|---|---|---|---|
+| clean clone, 6c18720 | 15 ns, whole periods | 3.4 ns | 4.7710 | 5.2877 | 75.541 | 1.0662 | 0 |
+| first cut | 10.5 ns, half periods | 3.4 ns | 4.7717 | 5.2870 | 75.765 | 1.0735 | 0 |
+| both cuts | 10.5 ns, half periods | 1.7 ns | 4.7717 | 5.2871 | 75.764 | 1.0709 | 0 |
+
+fmin and fmax moved by 0.7 MHz against margins of 79 MHz (at most 4.85 GHz) and 187 MHz (at least 5.10 GHz), and the overlap by 0.2 MHz against 75.5 MHz. The Kvco ratio moved by up to 0.007 against a margin of 0.18; the 3.4 ns points alone moved it by 0.005 between two runs of one deck (above), and 8-cycle points move it about twice as much. Every divider window held two or three half periods, and the largest offset of a half from 16 cycles was 0.21 of a cycle. The CPU time of the bench moved little in these runs (27.1 and 27.9 minutes against 29.3), because the machine's speed varied by a third from run to run. Run side by side on an otherwise idle machine, the code-0 deck took 122.7 CPU-seconds at 68.2 ns and 79.2 at 47.9 ns.
 
 ### Switch fingers
 
