@@ -15,7 +15,7 @@ TUNES = (0.55, 0.65)
 CODES = tuple(range(16))
 VREG = 1.0
 CYCLES = 8
-STOP = 5e-9
+STOP = 4e-9
 WORKERS = 2
 
 # Rounds stop once the ratio moves by under RATIO_SETTLED and every frequency by under FREQUENCY_SETTLED from

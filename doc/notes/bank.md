@@ -280,6 +280,15 @@ The bank has been re-centred since that run (section The extracted bank in the o
 
 The first two rounds of the two typical runs are the same decks. The third round of the fixed run moved the frequencies by up to 14.5 kHz and the ratio by 0.00025 beyond the second round's estimate, far inside the 2 MHz and 0.005 of the stop rule, and every frequency of the per-code table agrees to 0.1 MHz between the two runs. At slow the second round moved a frequency by 2.056 MHz, so the bench ran a third round, which moved them by 19.5 kHz at most. Kvco falls from code 0 to code 15 at every corner, as before the re-centring.
 
+The run was then cut from 5 to 4 ns, with the same window of the last 8 cycles, so each tank settles 2.4 ns from the start instead of 3.4 ns. The drive holds both tank nodes through 1 Ω, the coil's current offset decays with L/R of about 0.2 ns, and the tune node's filter has 0.14 ns. `signoff sim signoff/bank.toml bank --corner typical` on the extracted bank (folder `build/signoff/bank.sim.bank/spec/bank/typical`), beside other simulations in the eight slots, against the clean-clone run of 6c18720:
+
+| Run | Rounds | `bank.kvco_ratio` | Kvco at 0.6 V (MHz/V) | Frequency, code 15 at 0.55 V to code 0 at 0.65 V (GHz) | Last move of a frequency (MHz) |
+|---|---|---|---|---|---|
+| clean clone, 5 ns | 2 | 1.0748 | 256.4 to 275.5 | 4.8290 to 5.3227 | 1.592 |
+| 4 ns | 2 | 1.0737 | 256.5 to 275.4 | 4.8293 to 5.3221 | 1.603 |
+
+Every frequency of the per-code table moved by 0.7 MHz or less (code 0 down, code 15 up) and every Kvco by 0.4 MHz/V or less, so the ratio moved by 0.001 against its margin of 0.18. Each deck took 174 to 180 CPU-seconds on a machine that ran seven other simulators; a 0.2 ns run of the same deck took 20 s, so the settling cut removes about a fifth of each deck.
+
 ### Kvco over temperature
 
 The block bench `bench/blocks/vco_temperature.spice` (typical process and passives, 1.2 V, vreg 1.0 V) gives Kvco in MHz/V at tune 0.45, 0.6 and 0.8 V for every code at −40, 27 and 125 °C (folders `build/run/vco_temperature-typical-a` and `-b`, codes 0 to 7 and 8 to 15).
@@ -355,7 +364,7 @@ Each of these was found by `signoff run signoff/bank.toml --only drawn` on the l
 
 ### Bank bench
 
-- The extracted bank had one device a finger (251 devices against 66 in the schematic, with the switches in 2.4 µm fingers) and 259 coupling capacitors, so a round of 32 tanks took about 4 minutes a half on a loaded machine, against about 1 minute for the schematic. The run was cut from 6 to 5 ns with 2 ps steps (about 100 a cycle), and the second round starts from an LC guess, which lands within 1 MHz of the answer.
+- The extracted bank had one device a finger (251 devices against 66 in the schematic, with the switches in 2.4 µm fingers) and 259 coupling capacitors, so a round of 32 tanks took about 4 minutes a half on a loaded machine, against about 1 minute for the schematic. The run was cut from 6 to 5 ns with 2 ps steps (about 100 a cycle), and later to 4 ns (section The drawn bank in the tank), and the second round starts from an LC guess, which lands within 1 MHz of the answer.
 - At fast the first sign-off run stopped with "too few samples for a phasor": the window of 8 cycles began 1.6 ps before the first stored time point, one step of 2 ps. The phasor now interpolates both ends of its window.
 - signoff runs the corners of a command bench side by side. With two ngspice processes a corner, `signoff run` must be started with `-j 1` on this machine to stay within two processes.
 - In the first clean-clone run with the shared core slots (commit 0d96101), the bank bench gave no value at any corner: each corner waited for slots beside the menflat benches and passed the bench's 20-minute time-out. The time-out is now 60 minutes, and the clean-clone run of 6c18720 took 18.1, 32.6 and 28.9 minutes (typical, slow, fast) and passed.
