@@ -1,6 +1,7 @@
 """Block runs and fits for the model"""
 
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -133,10 +134,26 @@ def spread_table(measured, codes=CODES, tunes=TABLE_TUNES):
     return table
 
 
-def tank_table(folder, codes=CODES, tunes=TABLE_TUNES):
-    """Oscillator frequency (Hz) against band code and tune step, from one run that steps both."""
+# The table's codes in this many runs side by side, each stepping its share of the codes: one run of all 16 was the
+# bench's longest chain (about 5 minutes), and each more run adds one oscillator start of 4 ns to some 100 ns.
+TABLE_RUNS = 2
+
+
+def table_share(folder, codes, tunes, name):
+    """{(code, tune): Hz} for some codes from one run."""
     points = table_points(codes, tunes)
-    measured = dict(zip(points, tank_run(points, folder, "tank_table")))
+    return dict(zip(points, tank_run(points, folder, name)))
+
+
+def tank_table(folder, codes=CODES, tunes=TABLE_TUNES, runs=TABLE_RUNS):
+    """Oscillator frequency (Hz) against band code and tune step, from runs that step both, side by side."""
+    codes = list(codes)
+    # Runs of neighbouring codes, so that every band change is the one step of the single run
+    size = -(-len(codes) // runs)
+    shares = [codes[first:first + size] for first in range(0, len(codes), size)]
+    with ThreadPoolExecutor(runs) as pool:
+        done = [pool.submit(table_share, folder, share, tunes, f"tank_table{index}") for index, share in enumerate(shares)]
+        measured = {key: value for job in done for key, value in job.result().items()}
     for code in codes:
         print(f"tank code {code:2d}: " + " ".join(f"{measured[(code, tune)] / 1e9:.4f}" for tune in tunes) + " GHz",
               flush=True)
@@ -251,11 +268,13 @@ xwideload wide 0 cparasitic C=5f
 set wr_singlescale
 set wr_vecnames
 save v(ref) v(fb) v(up) v(dn) v(wide)
-tran 5p {stop} 0 5p
+tran 5p {stop} 0 20p
 wrdata pfd.txt v(ref) v(fb) v(up) v(dn) v(wide)
 quit
 .endc
 """
+# Time steps of at most 20 ps: the edges take smaller ones of their own accord. Against 5 ps, the reset delay read
+# 0.43 ps and the wide threshold 1.4 ps longer at typical, a third of the CPU time (model note, Time of the bench).
 PFD_PERIOD = 6.4e-9
 PFD_FIRST = 5e-9
 PFD_EDGE = 40e-12
@@ -579,7 +598,7 @@ quit
 """
 DIVIDER_FREQUENCY = 5.0e9
 DIVIDER_SWING = 0.3
-DIVIDER_STEP = 1e-12
+DIVIDER_STEP = 2e-12
 DIVIDER_START = 14e-9
 DIVIDER_INTERVAL = 12.8e-9
 SUPPLY_STEP = 0.01

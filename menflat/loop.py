@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-from menflat import fit as blocks, logic, measure, model, spice, tank, timing
+from menflat import fit as blocks, logic, measure, model, slots, spice, tank, timing
 
 REFERENCES = (155.52e6, 156.25e6)
 REFERENCE_HZ = 156.25e6
@@ -34,8 +34,9 @@ FIT_TUNES = (0.0, 0.15, 0.3, 0.45, 0.6, 0.75, 0.9, 1.05, 1.2)
 SETTLING_CYCLES = 120
 WHOLE_CYCLES = 80
 BENCH_PROCESSES = 3
-LOCK_TUNE_STEP = 0.1
-LOCK_REACH = 3
+# The typical whole run's level in the core slots, above the loop bench's own (menflat.slots.BENCH_LEVELS)
+WHOLE_PRIORITY = 3
+LOCK_REACH_V = 0.3
 LOCK_TOLERANCE = 2e-4
 TRANSISTOR_CYCLES = 13
 COUNT_CYCLES = 10
@@ -51,7 +52,7 @@ NOMINAL = spice.ROOT / "model" / "params_nominal.txt"
 AGREEMENT_ERRORS = (measure.MeasureError, model.ModelError, logic.LogicError, blocks.FitError, spice.SimulationError)
 VECTORS = ["v(ref)", "v(fb)", "v(xpll.tune)", "v(xpll.vreg)", "v(xpll.vclk)", "v(xpll.up)", "v(xpll.dn)", "i(vsupply)"]
 START_VECTORS = VECTORS + ["v(xpll.outp)", "v(xpll.outn)"]
-START_NAMES = ("start", "start_high")
+START_NAME = "start"
 LOCK_NAMES = ("start_lock", "start_lock2")
 
 # Closed-loop bench: the reference through 50 ohms with 50 ps edges, the dividers held until release.
@@ -389,7 +390,7 @@ def run_whole(folder, code, tune, kvco, volts, cycles, standins, vreg, workers=2
           f"model's agreement", flush=True)
     # Start the whole run first: it is the longest chain of sign-off, so its slot comes before any other run's.
     with ThreadPoolExecutor(2) as pool:
-        whole = pool.submit(timed, "whole run", lambda: run_top(make, folder, "loop", 150, priority=True))
+        whole = pool.submit(timed, "whole run", lambda: run_top(make, folder, "loop", 150, priority=WHOLE_PRIORITY))
         agreed = pool.submit(step_part, folder, code, tune, volts, vreg, workers)
         _, minutes = whole.result()
         try:
@@ -424,7 +425,7 @@ def step_part(folder, code, tune, volts, vreg, workers=1):
         started = start_runs(pool, folder, code, tune, vreg)
         swept = pool.submit(tank.sweep, [code], FIT_TUNES, (), folder, 1)
         sweep, runs = swept.result(), [job.result() for job in started]
-    start = lock_start(folder, code, tune, vreg, runs)
+    start = lock_start(folder, code, tune, vreg, runs, tank_curve(sweep, code))
     data, twin, minutes = run_pair(folder, code, start["tune"], vreg, start["feedback"], TRANSISTOR_CYCLES, workers)
     print(f"step runs for the model's agreement (every leaf on transistors, wall time {minutes:.1f} min)", flush=True)
     try:
@@ -467,37 +468,62 @@ def start_frequency(folder, name="start"):
 
 
 def start_runs(pool, folder, code, tune, vreg):
-    """Submit the start runs at the given tune and one LOCK_TUNE_STEP above it."""
-    return [pool.submit(start_run, folder, code, tune + index * LOCK_TUNE_STEP, vreg, name)
-            for index, name in enumerate(START_NAMES)]
+    """Submit the start run at the preset tune."""
+    return [pool.submit(start_run, folder, code, tune, vreg, START_NAME)]
 
 
-def secant(points, target):
-    """Tune at which the line through two (tune, frequency) points reaches the target."""
-    (tune0, frequency0), (tune1, frequency1) = points
-    if frequency1 == frequency0:
-        raise measure.MeasureError(f"start runs at {tune0:.4f} and {tune1:.4f} V gave one frequency")
-    return tune0 + (target - frequency0) * (tune1 - tune0) / (frequency1 - frequency0)
+def tank_curve(sweep, code):
+    """The tank deck's frequency against tune for one band, a cubic spline through the fit sweep."""
+    return CubicSpline(FIT_TUNES, [sweep.frequency[(code, tune)] for tune in FIT_TUNES])
 
 
-def lock_start(folder, code, tune, vreg, runs):
-    """The tune at which the whole top runs at the target, found from the two start runs and refined by secant steps
-    in start runs at the tune found, and the first fb edge there.
+def scaled_lock_tune(curve, points, target=TARGET_HZ):
+    """Tune at which the tank deck's curve, scaled through the whole top's start runs, reaches the target.
+
+    The whole top runs a nearly fixed share off the tank deck (0.05 to 0.8% in the start runs of the loop note),
+    while its gain and the gain's curvature follow the tank's. One start run scales the curve by a fixed ratio; with
+    two or more, the ratio runs as a line through the last two."""
+    (tune0, frequency0), *rest = points[-2:]
+    ratio0 = frequency0 / float(curve(tune0))
+    if rest:
+        tune1, frequency1 = rest[0]
+        if tune1 == tune0:
+            raise measure.MeasureError(f"two start runs at one tune {tune0:.4f} V")
+        slope = (frequency1 / float(curve(tune1)) - ratio0) / (tune1 - tune0)
+    else:
+        slope = 0.0
+    grid = np.linspace(FIT_TUNES[0], FIT_TUNES[-1], 1201)
+    values = np.asarray(curve(grid), float) * (ratio0 + slope * (grid - tune0))
+    steps = np.diff(values)
+    if not (np.all(steps > 0) or np.all(steps < 0)):
+        raise measure.MeasureError("the scaled tank curve does not move one way with tune")
+    if steps[0] < 0:
+        grid, values = grid[::-1], values[::-1]
+    if not values[0] <= target <= values[-1]:
+        raise measure.MeasureError(f"the band's scaled curve spans {values[0] / 1e9:.4f} to {values[-1] / 1e9:.4f} GHz, "
+                                   f"short of the target {target / 1e9:.4f} GHz")
+    return float(np.interp(target, values, grid))
+
+
+def lock_start(folder, code, tune, vreg, runs, curve):
+    """The tune at which the whole top runs at the target, and the first fb edge there: the first step from the
+    start run at the preset tune along the tank deck's curve scaled through it, then along the curve scaled through
+    the last two start runs.
 
     The first fb edge can come one div4 period earlier or later from one tune to another, as the release falls on
     either side of a div4 edge, so it is measured at the lock tune rather than interpolated. The run at the given
     tune also times the dividers' start for the stand-in."""
-    points = [(tune + index * LOCK_TUNE_STEP, start_frequency(folder, name)) for index, name in enumerate(START_NAMES)]
-    print("start runs, whole top, pump off: " + ", ".join(f"tune {value:.4f} V {frequency / 1e9:.5f} GHz"
-                                                          for value, frequency in points)
-          + f"; {(points[0][1] / TARGET_HZ - 1) * 100:+.3f}% off the target at the preset tune", flush=True)
+    points = [(tune, start_frequency(folder, START_NAME))]
+    print(f"start run, whole top, pump off: tune {tune:.4f} V {points[0][1] / 1e9:.5f} GHz, "
+          f"{(points[0][1] / TARGET_HZ - 1) * 100:+.3f}% off the target at the preset tune; the tank deck "
+          f"{float(curve(tune)) / 1e9:.5f} GHz there", flush=True)
 
     # Step to the lock tune until a start run there is close enough to the target
     for index, name in enumerate(LOCK_NAMES):
-        lock = secant(points[-2:], TARGET_HZ)
-        if abs(lock - tune) > LOCK_REACH * LOCK_TUNE_STEP:
-            raise measure.MeasureError(f"lock tune {lock:.4f} V lies over {LOCK_REACH} steps of {LOCK_TUNE_STEP} V "
-                                       f"from the preset tune {tune:.4f} V")
+        lock = scaled_lock_tune(curve, points)
+        if abs(lock - tune) > LOCK_REACH_V:
+            raise measure.MeasureError(f"lock tune {lock:.4f} V lies over {LOCK_REACH_V} V from the preset tune "
+                                       f"{tune:.4f} V")
         feedback, lock_vreg = start_run(folder, code, lock, vreg, name)
         points.append((lock, start_frequency(folder, name)))
         offset = points[-1][1] / TARGET_HZ - 1
@@ -521,12 +547,12 @@ def run_two(folder, code, tune, kvco, volts, settling_cycles, transistor_cycles,
     release = FIRST_REFERENCE + RELEASE_AFTER
 
     # Fit the stand-in and find the whole top's lock tune, side by side
-    print(f"fit sweep of band {code} at tune {', '.join(map(str, FIT_TUNES))} V, and the divider start runs", flush=True)
+    print(f"fit sweep of band {code} at tune {', '.join(map(str, FIT_TUNES))} V, and the divider start run", flush=True)
     with ThreadPoolExecutor(workers) as pool:
         started = start_runs(pool, folder, code, tune, vreg)
         swept = pool.submit(tank.sweep, [code], FIT_TUNES, (), folder, 1)
         sweep, runs = swept.result(), [job.result() for job in started]
-    start = lock_start(folder, code, tune, vreg, runs)
+    start = lock_start(folder, code, tune, vreg, runs, tank_curve(sweep, code))
     start_vreg = start["vreg"]
     parameters = fit(sweep, code)
     parameters.update(release=release, delay=start["delay_feedback"] - release, target=TARGET_HZ)
@@ -825,10 +851,10 @@ def main():
     corner = spice.corner()["name"]
     form = arguments.form or ("whole" if corner == "typical" else "two-run")
 
-    # Put every run of the typical bench ahead in the core slots: its presets and start runs lead to the whole
-    # transistor run, the longest chain of sign-off.
-    if corner == "typical":
-        os.environ.setdefault("MENFLAT_PRIORITY", "1")
+    # Put the loop bench ahead of every other in the core slots (menflat/slots.py): at typical its presets and start
+    # runs lead to the whole transistor run, the longest chain of sign-off, and at the other corners its chain of
+    # start, settling and transistor runs is the next longest. The whole run itself goes first of all.
+    slots.bench_level("loop")
     if form == "two-run" and standins:
         sys.exit("loop: stand-ins by cell are for the whole form")
     if arguments.transistor_cycles < COUNT_CYCLES + STEP_EDGE - 1:

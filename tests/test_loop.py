@@ -2,6 +2,7 @@
 
 import numpy as np
 import pytest
+from scipy.interpolate import CubicSpline
 
 from menflat import loop, measure
 
@@ -62,7 +63,7 @@ def test_too_few_edges_fail():
 
 def fake_starts(monkeypatch, curve, lock_feedback=18.05e-9):
     """Start runs whose whole top runs at curve(tune), with lock runs whose first fb edge is lock_feedback."""
-    tunes, runs = {}, []
+    tunes, runs = {loop.START_NAME: 0.6}, []
 
     def start_run(folder, code, tune, vreg, name):
         tunes[name] = tune
@@ -71,54 +72,91 @@ def fake_starts(monkeypatch, curve, lock_feedback=18.05e-9):
 
     monkeypatch.setattr(loop, "start_run", start_run)
     monkeypatch.setattr(loop, "start_frequency", lambda folder, name: curve(tunes[name]))
-    for index, name in enumerate(loop.START_NAMES):
-        tunes[name] = 0.6 + index * loop.LOCK_TUNE_STEP
     return runs
 
 
-EARLY_RUNS = [(18.10e-9, 0.99), (18.02e-9, 0.99)]
+EARLY_RUNS = [(18.10e-9, 0.99)]
 
 
-def test_lock_tune_between_start_runs(monkeypatch):
-    runs = fake_starts(monkeypatch, lambda tune: loop.TARGET_HZ + 200e6 * (tune - 0.65))
-    start = loop.lock_start(None, 8, 0.6, 0.99, EARLY_RUNS)
-    assert start["tune"] == pytest.approx(0.65, abs=1e-9)
+def tank_of(curve, share=0.0045):
+    """The tank deck's curve: the whole top's, a fixed share faster, as a spline through the fit sweep's tunes."""
+    return CubicSpline(loop.FIT_TUNES, [curve(tune) * (1 + share) for tune in loop.FIT_TUNES])
+
+
+def test_lock_tune_from_the_scaled_tank_curve(monkeypatch):
+    curve = lambda tune: loop.TARGET_HZ + 200e6 * (tune - 0.65)
+    runs = fake_starts(monkeypatch, curve)
+    start = loop.lock_start(None, 8, 0.6, 0.99, EARLY_RUNS, tank_of(curve))
+    assert start["tune"] == pytest.approx(0.65, abs=1e-6)
     assert start["feedback"] == 18.05e-9 and start["delay_feedback"] == 18.10e-9
     assert runs == [loop.LOCK_NAMES[0]]
 
 
-def test_lock_tune_beyond_the_start_runs(monkeypatch):
+def test_lock_tune_beyond_the_preset(monkeypatch):
     # The whole top runs 0.45% slow at the preset tune, as at typical
     slope = 207e6
-    fake_starts(monkeypatch, lambda tune: loop.TARGET_HZ * (1 - 0.0045) + slope * (tune - 0.6))
-    start = loop.lock_start(None, 8, 0.6, 0.99, EARLY_RUNS)
-    assert start["tune"] == pytest.approx(0.6 + loop.TARGET_HZ * 0.0045 / slope, abs=1e-9)
+    curve = lambda tune: loop.TARGET_HZ * (1 - 0.0045) + slope * (tune - 0.6)
+    fake_starts(monkeypatch, curve)
+    start = loop.lock_start(None, 8, 0.6, 0.99, EARLY_RUNS, tank_of(curve, 0.008))
+    assert start["tune"] == pytest.approx(0.6 + loop.TARGET_HZ * 0.0045 / slope, abs=1e-4)
 
 
 def test_lock_tune_with_falling_gain(monkeypatch):
-    fake_starts(monkeypatch, lambda tune: loop.TARGET_HZ - 200e6 * (tune - 0.625))
-    start = loop.lock_start(None, 8, 0.6, 0.99, EARLY_RUNS)
-    assert start["tune"] == pytest.approx(0.625, abs=1e-9)
+    curve = lambda tune: loop.TARGET_HZ - 200e6 * (tune - 0.625)
+    fake_starts(monkeypatch, curve)
+    start = loop.lock_start(None, 8, 0.6, 0.99, EARLY_RUNS, tank_of(curve))
+    assert start["tune"] == pytest.approx(0.625, abs=1e-6)
 
 
-def test_lock_tune_refined_on_a_curved_gain(monkeypatch):
-    # Gain that falls with tune, so the first step from the start runs lands short of the target
+def test_lock_tune_refined_when_the_tank_curve_misleads(monkeypatch):
+    # The whole top's gain falls with tune; the tank deck's does not, so the first step lands short of the target
     def curve(tune):
-        return loop.TARGET_HZ * (1 - 0.008) + 190e6 * (tune - 0.6) - 150e6 * (tune - 0.6) ** 2
+        return loop.TARGET_HZ * (1 - 0.008) + 190e6 * (tune - 0.6) - 40e6 * (tune - 0.6) ** 2
 
     runs = fake_starts(monkeypatch, curve)
-    start = loop.lock_start(None, 8, 0.6, 0.99, EARLY_RUNS)
-    first = loop.secant([(0.6, curve(0.6)), (0.7, curve(0.7))], loop.TARGET_HZ)
+    tank = tank_of(lambda tune: loop.TARGET_HZ + 190e6 * (tune - 0.6))
+    first = loop.scaled_lock_tune(tank, [(0.6, curve(0.6))])
     assert abs(curve(first) / loop.TARGET_HZ - 1) > loop.LOCK_TOLERANCE
+    start = loop.lock_start(None, 8, 0.6, 0.99, EARLY_RUNS, tank)
     assert runs == list(loop.LOCK_NAMES)
     assert abs(curve(start["tune"]) / loop.TARGET_HZ - 1) < loop.LOCK_TOLERANCE
+
+
+def test_scaled_lock_tune_follows_the_curvature():
+    # A curved tank gain, the whole top 0.8% slower at every tune: one step lands on the target
+    tank = CubicSpline(loop.FIT_TUNES, [4.9e9 + 250e6 * tune - 80e6 * tune ** 2 for tune in loop.FIT_TUNES])
+    whole = lambda tune: float(tank(tune)) * (1 - 0.008)
+    lock = loop.scaled_lock_tune(tank, [(0.6, whole(0.6))], target=5.0e9)
+    assert whole(lock) == pytest.approx(5.0e9, rel=1e-6)
 
 
 @pytest.mark.parametrize("curve", [lambda tune: 4.8e9 + 10e6 * tune, lambda tune: 5.0e9 + 1e6])
 def test_lock_tune_out_of_reach_fails(monkeypatch, curve):
     fake_starts(monkeypatch, curve)
     with pytest.raises(measure.MeasureError):
-        loop.lock_start(None, 8, 0.6, 0.99, EARLY_RUNS)
+        loop.lock_start(None, 8, 0.6, 0.99, EARLY_RUNS, tank_of(curve))
+
+
+def test_scaled_lock_tune_with_a_ratio_that_drifts():
+    # The whole top's share off the tank moves linearly with tune: two runs give the line and the target exactly
+    tank = CubicSpline(loop.FIT_TUNES, [4.9e9 + 250e6 * tune for tune in loop.FIT_TUNES])
+    whole = lambda tune: float(tank(tune)) * (0.99 + 0.004 * tune)
+    lock = loop.scaled_lock_tune(tank, [(0.6, whole(0.6)), (0.8, whole(0.8))], target=5.0e9)
+    assert whole(lock) == pytest.approx(5.0e9, rel=1e-6)
+    # One run alone misses it by the drift
+    assert abs(whole(loop.scaled_lock_tune(tank, [(0.6, whole(0.6))], target=5.0e9)) / 5.0e9 - 1) > 1e-4
+
+
+def test_two_runs_at_one_tune_fail():
+    tank = CubicSpline(loop.FIT_TUNES, [4.9e9 + 250e6 * tune for tune in loop.FIT_TUNES])
+    with pytest.raises(measure.MeasureError):
+        loop.scaled_lock_tune(tank, [(0.6, 4.99e9), (0.6, 4.98e9)])
+
+
+def test_a_tank_curve_that_turns_back_fails():
+    tank = CubicSpline(loop.FIT_TUNES, [5.0e9 - 100e6 * (tune - 0.6) ** 2 for tune in loop.FIT_TUNES])
+    with pytest.raises(measure.MeasureError):
+        loop.scaled_lock_tune(tank, [(0.6, 4.99e9)])
 
 
 def write_start_table(path, frequency, slow_until=0.0):

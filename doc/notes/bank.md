@@ -247,7 +247,7 @@ Kvco at 0.45 V falls below 0.85 of its 0.6 V value on the high codes: 0.81 at ty
 
 ### The drawn bank in the tank (bench `bank`)
 
-The bench `bank` of `signoff/bank.toml` (`python3 -m menflat.bank`) gives the row on the drawn bank alone. It places the extracted bank in the 1.0 nH tank of `spice/coil.spice`, with the oscillator core and the divider input as fixed capacitors a side, and drives the two tank nodes with antiphase sines around vreg (1.0 V) at the corner's swing, through 1 Ω a side. The band inputs sit at vdd or ground through 1 kΩ, and tune comes through 100 Ω with the filter's 1.4 pF to vreg. The fundamental of the differential current over the last 8 cycles of a 5 ns run gives the tank's susceptance a side. The oscillation frequency of each code at tune 0.55 and 0.65 V is the zero of that susceptance, found in rounds of 32 tanks. The first round runs at a guessed frequency, and its estimate is the resonance of an LC with the coil's 0.5 nH a side and the measured susceptance. Every later round runs at the estimate of the round before, and its estimate is the secant's zero through the last two runs. The rounds stop as soon as no frequency moves by 2 MHz or more from one round's estimate to the next and the Kvco ratio moves by less than 0.005, under a twentieth of the smallest margin measured so far (1.117 at slow against 1.25). The secant converges faster than linearly, so the last estimate is nearer the zero than the last move. If the estimates have not settled after four rounds, the bench fails. Kvco at 0.6 V is the slope between the two tunes, and `bank.kvco_ratio` is its largest over its smallest value across the 16 codes. Every code must have a positive Kvco.
+The bench `bank` of `signoff/bank.toml` (`python3 -m menflat.bank`) gives the row on the drawn bank alone. It places the extracted bank in the 1.0 nH tank of `spice/coil.spice`, with the oscillator core and the divider input as fixed capacitors a side, and drives the two tank nodes with antiphase sines around vreg (1.0 V) at the corner's swing, through 1 Ω a side. The band inputs sit at vdd or ground through 1 kΩ, and tune comes through 100 Ω with the filter's 1.4 pF to vreg. The fundamental of the differential current over the last 8 cycles of a 4 ns run gives the tank's susceptance a side. The oscillation frequency of each code at tune 0.55 and 0.65 V is the zero of that susceptance, found in rounds of 32 tanks. The first round runs at a guessed frequency, and its estimate is the resonance of an LC with the coil's 0.5 nH a side and the measured susceptance. Every later round runs at the estimate of the round before, and its estimate is the secant's zero through the last two runs. The rounds stop as soon as no frequency moves by 2 MHz or more from one round's estimate to the next and the Kvco ratio moves by less than 0.005, under a twentieth of the smallest margin measured so far (1.117 at slow against 1.25). The secant converges faster than linearly, so the last estimate is nearer the zero than the last move. If the estimates have not settled after four rounds, the bench fails. Kvco at 0.6 V is the slope between the two tunes, and `bank.kvco_ratio` is its largest over its smallest value across the 16 codes. Every code must have a positive Kvco.
 
 The fixed elements come from the schematics at the corner's swing and 5.0 GHz, run by `python3 -m menflat.bank --fixture --corner CORNER` into `build/run/bank-fixture-CORNER`. The swing is the middle of the range of single-ended peaks over the 16 codes in the vco note (section Start-up, swing and filter). The core's negative conductance does not move the zero of the susceptance, so only its capacitance enters the tank.
 

@@ -92,12 +92,14 @@ left out, because the filter's C2 is sized with the tune node's parasitics.
 
 ## Transistor run
 
-Every leaf is on transistors. Two start runs first hold the pump off and the reference low, one at the preset tune and
-one 0.1 V above it. Each gives the oscillator frequency of the whole top from the divider release to its end (about 8
-ns), and the bench interpolates the tune at which the whole top runs at the target (the lock tune). A third start run
-at the lock tune gives the time at which the first fb edge follows the release there. Where that run is more than
-0.02% off the target (1.3 ps a reference cycle), a secant step through it and the run 0.1 V above the preset tune
-gives a new lock tune and one more start run there. The transistor run starts tune at the lock tune and places its
+Every leaf is on transistors. A start run first holds the pump off and the reference low at the preset tune. It gives
+the oscillator frequency of the whole top from the divider release to its end (about 8 ns). The whole top runs a
+nearly fixed share off the tank deck of the fit sweep (0.05 to 0.8% in the runs below), while its gain and the gain's
+curvature follow the tank's, so the bench scales the fit sweep's curve of the band through the start run and takes
+the tune at which the scaled curve reaches the target (the lock tune, `loop.scaled_lock_tune`). A second start run at
+the lock tune gives the time at which the first fb edge follows the release there. Where that run is more than
+0.02% off the target (1.3 ps a reference cycle), the curve is scaled again by a ratio that runs as a line through the
+two start runs, and one more start run goes to the new lock tune. The transistor run starts tune at the lock tune and places its
 first reference edge on that fb edge, so it starts in lock. The start run at the preset tune also gives the stand-in's
 divider delay. A lock tune more than 0.3 V from the preset tune fails the bench. After the third reference cycle the
 reference steps 150 ps late, so fb is early and the oscillator must slow down. The run lasts 13 reference cycles.
