@@ -75,6 +75,29 @@ for one of the bench's three simulators, and its kicked runs and held points end
 so the oscillator's runs need not wait behind the loop-side noise decks and the Icarus runs. Most Icarus runs took
 12 to 36 s from compile to end, waits included, with the present oscillator model, which steps every 10 ps.
 
+### Second cut: divider steps, PFD steps and the tank table in two runs
+
+Each ngspice run now writes its own CPU time at the end of its log. Three changes followed from a run at typical that read them
+(`signoff sim signoff/menflat.toml model --corner typical` on the extracted bank, beside other benches in the eight
+slots):
+
+- The divider deck runs at 2 ps steps instead of 1 ps. Every delay moved by 0.07 ps or less, every supply sensitivity by 0.001 ps/mV,
+  and `dj_ps` from 1.336 to 1.335 ps. The deck took 139 CPU-seconds against 273.
+- The PFD deck takes steps of at most 20 ps instead of 5 ps; the edges take smaller ones of their own accord. The reset delay read 269.32 ps
+  against 268.89 and the wide threshold 491.1 ps against 489.7, and the deck took 21 CPU-seconds against 62 when the two ran side by side.
+- The tank table runs as two decks side by side, codes 0 to 7 and 8 to 15, each with its own 4 ns start. Code 8 now starts
+  from the kick instead of a band change, and its first point moved by 0.8 MHz; every other point of the table moved by 0.3 MHz
+  or less. `bw_max_mhz` moved from 5.381 to 5.399 against 6.5, and no other figure moved. The bench's longest chain
+  fell by about 2.5 minutes.
+
+| Run | Wall (min) | CPU of the simulators (min) | tank table (CPU-s) | dividers | pfd | ISF kicked and twin runs |
+|---|---|---|---|---|---|---|
+| before, 1 ps and 5 ps steps, one table run | 8.01 | 21.02 | 305 | 273 | 78 | 130 and 126 |
+| after | 5.68 | 18.23 | 155 and 145 | 139 | 19 | 150 and 136 |
+
+The ISF runs are the same decks in both runs. They took 15% more CPU time in the second because the other benches loaded the machine
+differently, so CPU times from one run to another are good to about a sixth.
+
 ## Tank table
 
 The table comes from one run (`tank_table`) that steps the band code and tune through 100 Ω, as the logic and the
