@@ -25,7 +25,7 @@ the bias cell and, where the block sits behind one, from a regulator. Stimuli co
 | `enable` | two bias cells and pumps, one sourcing and one sinking | `cp_enable`, en rising to both currents within 5% |
 | `pfd` | bias, PFD and pump, ref and fb through 50 Ω with 40 ps edges, fb offset by −1.0 to 1.0 ns in 0.1 ns steps | `pfd_reset` (width of the up and dn pulses with aligned edges), `wide_threshold` (the smaller of the up and dn thresholds, to ±50 ps) |
 | `dividers` | the divider-path instances of the analog top, driven by a 5.0 GHz sine of 0.3 V a side through 100 Ω; vclk, the 1.2 V rail and vreg each stepped by ±10 mV in turn | `fb_delay`, `tap_delay`, delay per mV of each supply on the fabric and feedback paths, the fabric clock's edge pattern |
-| `tank_table` | bias, both regulators, coil, oscillator, bank, CML divider and fabbuf, band code and tune stepped in one run | `tank_hz`: 16 codes at 8 tunes from 0 to 1.2 V, spread to the 0.1 V table by a spline (section Tank table) |
+| `tank_table0`, `tank_table1` | bias, both regulators, coil, oscillator, bank, CML divider and fabbuf, band code and tune stepped in each run, codes 0 to 7 and 8 to 15 | `tank_hz`: 16 codes at 8 tunes from 0 to 1.2 V, spread to the 0.1 V table by a spline (section Tank table) |
 | `pushing` | bias, coil, oscillator, bank and CML divider, vreg stepped by ±10 mV with tune moving with it | frequency per volt of vreg on the band calibrated at 156.25 MHz, at its lock tune |
 
 The divider deck takes its instances from the analog top (`spice/menflat.spice`), so it follows any change of the
@@ -41,13 +41,13 @@ simulators at once than that number. A run starts as soon as what it needs is in
 
 | Stage | Runs, side by side | Needs |
 |---|---|---|
-| 1 | `tank_table`, `regulators`, `filter`, `pump`, `enable`, `pfd` | nothing |
+| 1 | `tank_table0`, `tank_table1`, `regulators`, `filter`, `pump`, `enable`, `pfd` | nothing |
 | 2 | `dividers` | vreg and vclk from `regulators` |
 | 3 | `pushing`, the oscillator's ISF and held points, the loop-side noise decks of the jitter estimate | the lock cases, from the tank table, the pump and the filter |
 | 4 | cold start, 16 relocks and 3 phase steps on the real-number model in Icarus | the parameter file, so every fit |
 
 The random-jitter estimate is added up once the divider fit and pushing are in. The longest chain is the tank table
-(about 5 minutes), then the oscillator's period run, its kicked runs and its held points (about 3 minutes on free
+(about 2.5 minutes in two runs side by side), then the oscillator's period run, its kicked runs and its held points (about 3 minutes on free
 slots). The bench prints the same lines as before, and the progress lines of runs that go side by side may come in
 another order.
 
