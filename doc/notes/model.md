@@ -100,9 +100,9 @@ differently, so CPU times from one run to another are good to about a sixth.
 
 ## Tank table
 
-The table comes from one run (`tank_table`) that steps the band code and tune through 100 Ω, as the logic and the
+The table comes from two runs side by side (`tank_table0` for codes 0 to 7, `tank_table1` for 8 to 15) that step the band code and tune through 100 Ω, as the logic and the
 filter drive them. Every code is taken from 0 V up through 0.3, 0.4, 0.5, 0.6, 0.7, 0.8 and 1.2 V, and each point is
-read over a window of 0.7 ns (3 to 4 cycles). The oscillator starts 4 ns before the first window. Before a window the
+read over a window of 0.7 ns (3 to 4 cycles). The oscillator starts 4 ns before the first window of each run. Before a window the
 run waits 0.5 ns after a 0.1 V step, 1 ns after a larger tune step and 2 ns after a band change, because the swing,
 and the frequency with it through the varactors, takes 1 to 2 ns to settle after a large change. The 0.1 V table of
 the model comes from a cubic spline through the eight points of each code. The run is 196 ns long at a 4 ps step,
