@@ -15,7 +15,7 @@ from menflat import measure, spice, tank
 
 BOLTZMANN = 1.380649e-23
 COIL_HENRY = 1.0e-9
-STEPS_PER_CYCLE = 100
+STEPS_PER_CYCLE = 50
 START = 6e-9
 SETTLE_CYCLES = 10
 KICKS = 20

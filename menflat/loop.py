@@ -477,12 +477,14 @@ def tank_curve(sweep, code):
     return CubicSpline(FIT_TUNES, [sweep.frequency[(code, tune)] for tune in FIT_TUNES])
 
 
-def scaled_lock_tune(curve, points, target=TARGET_HZ):
+def scaled_lock_tune(curve, points, target=TARGET_HZ, around=None):
     """Tune at which the tank deck's curve, scaled through the whole top's start runs, reaches the target.
 
     The whole top runs a nearly fixed share off the tank deck (0.05 to 0.8% in the start runs of the loop note),
     while its gain and the gain's curvature follow the tank's. One start run scales the curve by a fixed ratio; with
-    two or more, the ratio runs as a line through the last two."""
+    two or more, the ratio runs as a line through the last two. With around given, the search keeps within
+    LOCK_REACH_V of it, where the spline of the fit sweep moves one way (it can turn back where the band's curve
+    flattens near 0 V)."""
     (tune0, frequency0), *rest = points[-2:]
     ratio0 = frequency0 / float(curve(tune0))
     if rest:
@@ -492,7 +494,10 @@ def scaled_lock_tune(curve, points, target=TARGET_HZ):
         slope = (frequency1 / float(curve(tune1)) - ratio0) / (tune1 - tune0)
     else:
         slope = 0.0
-    grid = np.linspace(FIT_TUNES[0], FIT_TUNES[-1], 1201)
+    low, high = FIT_TUNES[0], FIT_TUNES[-1]
+    if around is not None:
+        low, high = max(low, around - LOCK_REACH_V), min(high, around + LOCK_REACH_V)
+    grid = np.linspace(low, high, 1201)
     values = np.asarray(curve(grid), float) * (ratio0 + slope * (grid - tune0))
     steps = np.diff(values)
     if not (np.all(steps > 0) or np.all(steps < 0)):
@@ -500,8 +505,8 @@ def scaled_lock_tune(curve, points, target=TARGET_HZ):
     if steps[0] < 0:
         grid, values = grid[::-1], values[::-1]
     if not values[0] <= target <= values[-1]:
-        raise measure.MeasureError(f"the band's scaled curve spans {values[0] / 1e9:.4f} to {values[-1] / 1e9:.4f} GHz, "
-                                   f"short of the target {target / 1e9:.4f} GHz")
+        raise measure.MeasureError(f"the band's scaled curve spans {values[0] / 1e9:.4f} to {values[-1] / 1e9:.4f} GHz "
+                                   f"from {min(grid):.3f} to {max(grid):.3f} V, short of the target {target / 1e9:.4f} GHz")
     return float(np.interp(target, values, grid))
 
 
@@ -520,7 +525,7 @@ def lock_start(folder, code, tune, vreg, runs, curve):
 
     # Step to the lock tune until a start run there is close enough to the target
     for index, name in enumerate(LOCK_NAMES):
-        lock = scaled_lock_tune(curve, points)
+        lock = scaled_lock_tune(curve, points, around=tune)
         if abs(lock - tune) > LOCK_REACH_V:
             raise measure.MeasureError(f"lock tune {lock:.4f} V lies over {LOCK_REACH_V} V from the preset tune "
                                        f"{tune:.4f} V")

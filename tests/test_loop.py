@@ -153,6 +153,23 @@ def test_two_runs_at_one_tune_fail():
         loop.scaled_lock_tune(tank, [(0.6, 4.99e9), (0.6, 4.98e9)])
 
 
+def test_a_curve_that_turns_back_far_from_the_preset_is_searched_near_it():
+    # Flat near 0 V, where the spline through the fit sweep dips, as on band 5 at fast
+    values = [4.9068e9, 4.9095e9, 4.9231e9, 4.9469e9, 4.9754e9, 5.0045e9, 5.0302e9, 5.0529e9, 5.0670e9]
+    tank = CubicSpline(loop.FIT_TUNES, values)
+    assert np.any(np.diff(tank(np.linspace(0, 1.2, 1201))) <= 0)
+    whole = lambda tune: float(tank(tune)) * (1 - 0.00753)
+    lock = loop.scaled_lock_tune(tank, [(0.607, whole(0.607))], target=4.97664e9, around=0.607)
+    assert whole(lock) == pytest.approx(4.97664e9, rel=1e-6)
+    assert abs(lock - 0.607) < loop.LOCK_REACH_V
+
+
+def test_a_target_beyond_the_reach_fails():
+    tank = CubicSpline(loop.FIT_TUNES, [4.9e9 + 250e6 * tune for tune in loop.FIT_TUNES])
+    with pytest.raises(measure.MeasureError):
+        loop.scaled_lock_tune(tank, [(0.3, 4.9e9 + 75e6)], target=5.1e9, around=0.3)
+
+
 def test_a_tank_curve_that_turns_back_fails():
     tank = CubicSpline(loop.FIT_TUNES, [5.0e9 - 100e6 * (tune - 0.6) ** 2 for tune in loop.FIT_TUNES])
     with pytest.raises(measure.MeasureError):

@@ -162,7 +162,7 @@ error of that size would move the calibrated band by one.
 
 ## Oscillator noise at 20 kicks
 
-The ISF runs at 100 steps a cycle with 20 kicks (13/20 of a cycle apart in phase), and its 16 held points run as
+The ISF ran at 100 steps a cycle with 20 kicks (13/20 of a cycle apart in phase), and its 16 held points run as
 four decks side by side (oscillator noise note). The files of the before run were read again with the before code,
 and its estimate was then taken once more with the oscillator result of the after run of commit 6ab7160, read from
 that run's files in the same way. Both are at band 8, the 156.25 MHz lock point, at tune 0.5999 V before and 0.6003 V
@@ -178,6 +178,20 @@ after, with carriers 0.09 MHz apart. Estimates, bank extracted:
 Every kick was used in both. The oscillator's phase noise over the jitter band moves by 1.7% in power and the jitter
 estimate by 0.02%, both under the 2% that was set for the cut. Note that the density at 100 kHz alone moves by 0.10 dB,
 which is 2.3% in power.
+
+The kicked runs were later cut to 50 steps a cycle (4 ps), the tank deck's own step. `python3 -m menflat.isf --code 9 --tune
+0.603` ran twice side by side at typical on the signoff netlist of the model bench (extracted bank), once at each step count
+(run folders outside the project, not kept):
+
+| Figure | 100 steps | 50 steps | Change |
+|---|---|---|---|
+| Gamma_rms of outp | 0.6010 | 0.5994 | −0.27% |
+| L(100 kHz), L(1 MHz), L(10 MHz) (dBc/Hz) | −93.43, −113.61, −133.63 | −93.45, −113.64, −133.65 | −0.02, −0.03, −0.02 dB |
+| ISF linearity, settling, fit residual | 0.0030, 0.0216, 0.0082 | 0.0046, 0.0246, 0.0147 | all under their 0.05 |
+| CPU of the ISF's runs (s) | 451 | 295 | −35% |
+
+The oscillator line is 73 fs of the 563 fs estimate at typical, so a change of 0.27% in Gamma_rms moves the estimate by
+well under 0.1%, inside the 2% set for the cut.
 
 ## Loop equations
 

@@ -10,7 +10,7 @@ You run it by hand with `MENFLAT_CORNER=typical python3 -m menflat.isf --code 11
 
 ### ISF
 
-The deck is the oscillator as in the model's tank fit: both regulators, the bias cell, the band code and tune through 100 Ω, the coil, the bank and the first divider with its buffer, with rshunt at 1 GΩ. A short run (8 ns) gives the period and the swing. Two transients then run side by side with trap at 100 steps a cycle. One receives 20 charge kicks into outp, and its twin has the same current source with zero charge, so both runs see the same breakpoints. Each kick is a trapezoid (1 ps ramps, 1 ps flat) of 0.4% of qmax. The kicks are about ten cycles apart and step the phase by 13/20 of a cycle each time, so 20 kicks cover the cycle at even spacing.
+The deck is the oscillator as in the model's tank fit: both regulators, the bias cell, the band code and tune through 100 Ω, the coil, the bank and the first divider with its buffer, with rshunt at 1 GΩ. A short run (8 ns) gives the period and the swing. Two transients then run side by side with trap at 50 steps a cycle (4 ps, the tank deck's step; 100 steps moved Gamma_rms by 0.27%, model note, section Oscillator noise at 20 kicks). One receives 20 charge kicks into outp, and its twin has the same current source with zero charge, so both runs see the same breakpoints. Each kick is a trapezoid (1 ps ramps, 1 ps flat) of 0.4% of qmax. The kicks are about ten cycles apart and step the phase by 13/20 of a cycle each time, so 20 kicks cover the cycle at even spacing.
 
 qmax is the charge swing of one tank node, C·V, with C = 2/(ω0²·1 nH) (each node's share of the differential capacitance that resonates with the 1 nH coil) and V the single-ended peak swing. A charge into one node moves the differential voltage by only half of what qmax implies, so the ISF of one node of an ideal sinusoidal differential tank peaks at 0.5 with an rms of 0.35. The value of qmax cancels in the noise, which depends only on the shift per coulomb.
 
