@@ -885,7 +885,21 @@ def build(arguments):
                              f"{group['wall']:.1f}", f"{group['cpu']:.1f}"])
             total += group["cpu"]
     lines += table(["Bench", "Corner", "Folder", "Finished", "Wall time (min)", "CPU time (min)"], run_rows)
-    lines += ["", f"The spec runs above used {total:.0f} CPU-minutes; the planted faults' reruns are not in the table."]
+    fault_rows, fault_total = [], 0.0
+    for base in (folder, bank_folder):
+        for fault in sorted(path for path in (base / "faults").glob("*/run/spec") if path.is_dir()):
+            for (bench, corner), group in sorted(run_folders(fault).items()):
+                samples = f", {group['count']} samples" if group["count"] > 1 else ""
+                fault_rows.append([fault.parent.parent.name, bench, corner + samples, f"{group['wall']:.1f}",
+                                   f"{group['cpu']:.1f}"])
+                fault_total += group["cpu"]
+    if fault_rows:
+        lines += ["", "The planted faults' reruns, each in a patched copy of the project, ran after the spec runs:", ""]
+        lines += table(["Fault", "Bench", "Corner", "Wall time (min)", "CPU time (min)"], fault_rows)
+        lines += ["", f"The spec runs used {total:.0f} CPU-minutes and the faults' reruns {fault_total:.0f}, "
+                      f"{total + fault_total:.0f} in all."]
+    else:
+        lines += ["", f"The spec runs above used {total:.0f} CPU-minutes; the run folders hold no fault reruns."]
     return "\n".join(lines) + "\n"
 
 

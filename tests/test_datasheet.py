@@ -242,8 +242,22 @@ def test_run_named_by_commit_and_bench_times(project):
     assert "sign-off run of commit abc1234, a clean-clone `bash .ci/run` that took 38 minutes" in text
     assert str(project) not in text
     assert "| 3.5 | 6.2 |" in text or "| 3.5 | 6.3 |" in text
-    # three spec runs of 6.25 CPU-minutes each
-    assert "The spec runs above used 19 CPU-minutes" in text
+    # three spec runs of 6.25 CPU-minutes each, and no fault folders
+    assert "The spec runs above used 19 CPU-minutes; the run folders hold no fault reruns" in text
+
+
+def test_fault_reruns_are_counted(project):
+    print("a fault's rerun of a bench at two corners adds its CPU time to the total")
+    run_folder = next(path for path in project.glob("build/signoff/*") if (path / "spec").is_dir())
+    for corner, cpu in (("typical", 2.5), ("slow", 4.0)):
+        folder = run_folder / "faults" / "some_fault" / "run" / "spec" / "model" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(f"bench_wall_minutes = 3\nbench_cpu_minutes = {cpu}\n")
+    code, out = run(project)
+    assert code == 0
+    text = out.read_text()
+    assert "| some_fault | model | slow | 3.0 | 4.0 |" in text
+    assert "The spec runs used 19 CPU-minutes and the faults' reruns 6, 25 in all." in text
 
 
 def test_bench_times_known(tmp_path):
