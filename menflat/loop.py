@@ -477,7 +477,7 @@ def tank_curve(sweep, code):
     return CubicSpline(FIT_TUNES, [sweep.frequency[(code, tune)] for tune in FIT_TUNES])
 
 
-def scaled_lock_tune(curve, points, target=TARGET_HZ, around=None):
+def scaled_lock_tune(curve, points, target=None, around=None):
     """Tune at which the tank deck's curve, scaled through the whole top's start runs, reaches the target.
 
     The whole top runs a nearly fixed share off the tank deck (0.05 to 0.8% in the start runs of the loop note),
@@ -485,6 +485,8 @@ def scaled_lock_tune(curve, points, target=TARGET_HZ, around=None):
     two or more, the ratio runs as a line through the last two. With around given, the search keeps within
     LOCK_REACH_V of it, where the spline of the fit sweep moves one way (it can turn back where the band's curve
     flattens near 0 V)."""
+    # The target follows use_reference, so it is read at each call
+    target = TARGET_HZ if target is None else target
     (tune0, frequency0), *rest = points[-2:]
     ratio0 = frequency0 / float(curve(tune0))
     if rest:

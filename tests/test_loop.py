@@ -164,6 +164,16 @@ def test_a_curve_that_turns_back_far_from_the_preset_is_searched_near_it():
     assert abs(lock - 0.607) < loop.LOCK_REACH_V
 
 
+def test_the_lock_tune_follows_the_reference(monkeypatch):
+    tank = CubicSpline(loop.FIT_TUNES, [4.9e9 + 250e6 * tune for tune in loop.FIT_TUNES])
+    monkeypatch.setattr(loop, "TARGET_HZ", loop.TARGET_HZ)
+    loop.use_reference(155.52e6)
+    lock = loop.scaled_lock_tune(tank, [(0.3, float(tank(0.3)))])
+    assert float(tank(lock)) == pytest.approx(155.52e6 * 32, rel=1e-6)
+    loop.use_reference(156.25e6)
+    assert float(tank(loop.scaled_lock_tune(tank, [(0.3, float(tank(0.3)))]))) == pytest.approx(5.0e9, rel=1e-6)
+
+
 def test_a_target_beyond_the_reach_fails():
     tank = CubicSpline(loop.FIT_TUNES, [4.9e9 + 250e6 * tune for tune in loop.FIT_TUNES])
     with pytest.raises(measure.MeasureError):
