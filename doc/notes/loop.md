@@ -388,8 +388,28 @@ run folders `build/signoff/menflat/spec/loop/CORNER`, with `.ic` on the PFD):
 | slow | 4, 0.568 V | 1309 ps | 210.7 | −4 | 1 | 7.33 | 46.8 min |
 | fast | 8, 0.594 V | 971 ps | 1.18 | 0 | 1 | 12.47 | 51.7 min |
 
-With every leaf on transistors the deck has 338 MOS devices and takes about 14.6 ms a time point at 4 ps steps, so
-120 cycles (about 195,000 points) take about 48 minutes.
+With every leaf on transistors the deck has 338 MOS devices and took about 14.6 ms a time point at 4 ps steps, so
+120 cycles (about 195,000 points) took about 48 minutes.
+
+## Time step of the transistor runs
+
+Every transistor run of the bench (start, stepped, twin and whole runs) takes steps of at most 5 ps, where it took
+4 ps; the TSPC edges take smaller steps of their own accord. Trap integration reads an LC oscillator's frequency low
+by about (ωh)²/12: 0.13% at 4 ps and 0.21% at 5 ps at 5 GHz. The start runs measure the whole top at the same step,
+so the lock tune moves with it (at slow the whole top read 0.132% below the target at the preset tune, against
+0.060% at 4 ps), and the loop's dynamics do not change. `signoff sim signoff/menflat.toml loop --corner slow` on the
+extracted bank, beside other simulations in the eight slots, in a copy of the tree that differed only in the step
+(both runs with one start run at the preset tune, section Transistor run), against the run at 4 ps before that
+change (two start runs and 3.4 ns fit points):
+
+| Step | lock_error_pct | count_error | correction_sign | power_mw | model_error_pct | twin_drift_ps | CPU (min) |
+|---|---|---|---|---|---|---|---|
+| 4 ps | 1.727 | 0 | 1 | 11.04 | 5.022 | 3.17 | 32.6 |
+| 5 ps | 1.703 | 0 | 1 | 11.04 | 4.317 | 3.44 | 24.0 |
+
+The stepped and twin runs took 229 to 235 CPU-seconds each against 288 to 318, and the start runs 42 to 45 against
+48 to 72. The same bench at fast with 4 ps steps and the new start gave lock_error_pct 0.519, model_error_pct 4.166
+and twin_drift_ps 2.32 (clean-clone run of 6c18720: 0.49, 4.42 and 2.31).
 
 ## Divider release on transistors
 
