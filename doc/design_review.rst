@@ -315,9 +315,10 @@ plan as changed after it. "Later" marks a finding whose fix is work after the si
      - A sign-off time budget: at most 45 minutes on 8 cores, 35 minutes for the longest chain, never more
        simulators than cores. Every ngspice and Icarus run takes one of a fixed pool of core slots shared by both
        configurations and the planted faults' copies, and the longest run goes first.
-     - Every bench prints its wall time and its simulators' CPU time, CI prints its own wall time, and the README
-       keeps the table of the last clean-clone run. The budget is not met yet: about 370 CPU-minutes, and the clean-clone
-       CI took 56 minutes on 8 cores (``signoff_time`` in ``signoff/pending``).
+     - Every bench prints its wall time and its simulators' CPU time, every ngspice run writes its own in its log,
+       CI prints its own wall time, and the README keeps the table of the last clean-clone run. The clean-clone CI of
+       51f616a took 41 minutes on 8 cores and 299 CPU-minutes with the faults' reruns, after the cuts listed in the
+       README (section Sign-off time); the clean-clone CI of 6c18720 before them took 56 minutes and about 370.
    * - R29
      - The varactors' n-wells sit on the tank nodes, and neither the kit's MOS model nor the extraction gives them a
        junction. The kit's well diode at the drawn size lowers f0 by 1.3 to 1.4%, which puts the top of the range at
@@ -355,8 +356,8 @@ plan as changed after it. "Later" marks a finding whose fix is work after the si
      - The committed datasheet came from a run that ended in SIGNOFF FAIL and named a temporary folder.
      - serious
      - Generate the datasheet from a clean-clone run that ends in SIGNOFF OPEN or PASS, named by its commit.
-     - ``make datasheet`` names the run by its commit and gives each bench's wall and CPU time. The committed
-       datasheet comes from the clean-clone run of 6c18720, which ended in SIGNOFF PASS.
+     - ``make datasheet`` names the run by its commit and gives each bench's wall and CPU time and the faults'
+       reruns. The committed datasheet comes from the clean-clone run of 51f616a, which ended in SIGNOFF PASS.
    * - R35
      - The regulators' rejection used an ideal vref; with the bandgap's ripple it is 28.9 dB on vreg at slow and
        1 MHz. At slow_cold the rails reach 1.119 V for 0.1 µs during start-up.
@@ -384,7 +385,9 @@ plan as changed after it. "Later" marks a finding whose fix is work after the si
      - At most 300 CPU-minutes with the faults. The model bench fits its tank table from one stepped run, steps its
        oscillator model by edges and takes 20 impulse kicks. menflat's configuration runs first, the bank's beside
        it.
-     - Bench wall and CPU times printed by CI, and the README's table.
+     - Bench wall and CPU times printed by CI, and the README's table. In the clean-clone CI of 51f616a the model
+       bench took 13.5 to 15.6 CPU-minutes a corner, and 5.4 to 6.6 minutes a corner under the fault
+       ``filter_c1_unit``, which peaking caught at every corner.
    * - R39
      - The PFD and pump hold about 16 ps of static error in lock, so a whole run from 300 ps has no margin at 80
        cycles.

@@ -27,34 +27,32 @@ below names its run. `signoff/pending` lists every open item with its reason, an
 | Figure | Specification | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
 | Lowest frequency reached, tune 0.3 to 0.9 V (GHz) | ≤ 4.85 | 4.771 | 4.810 | 4.707 | extracted bank, bench `tuning` |
-| Highest frequency reached (GHz) | ≥ 5.10 | 5.288 | 5.402 | 5.155 | extracted bank, bench `tuning` |
+| Highest frequency reached (GHz) | ≥ 5.10 | 5.288 | 5.402 | 5.154 | extracted bank, bench `tuning` |
 | Smallest overlap of adjacent bands (MHz) | ≥ 0 | 75.5 | 78.4 | 72.5 | extracted bank, bench `tuning` |
-| Kvco ratio across the 16 bands at 0.6 V | ≤ 1.25 | 1.066 | 1.081 | 1.055 | extracted bank, bench `tuning` |
+| Kvco ratio across the 16 bands at 0.6 V | ≤ 1.25 | 1.068 | 1.082 | 1.060 | extracted bank, bench `tuning` |
 | Divider errors over 16 bands at 0.3, 0.6 and 0.9 V | 0 | 0 | 0 | 0 | extracted bank, bench `tuning` |
-| Largest phase error over the last 16 cycles, % of the initial error, worse of both references | ≤ 10 | 2.99 | 1.78 | 0.49 | typical: whole transistor run of 80 cycles at 156.25 MHz; slow and fast: settling run of 120 cycles (behavioural oscillator and dividers); extracted bank |
+| Largest phase error over the last 16 cycles, % of the initial error, worse of both references | ≤ 10 | 2.76 | 1.66 | 0.49 | typical: whole transistor run of 80 cycles at 156.25 MHz; slow and fast: settling run of 120 cycles (behavioural oscillator and dividers); extracted bank |
 | Count error over the last 10 cycles | 0 | 0 | 0 | 0 | typical: whole transistor run; slow and fast: transistor run, both references; extracted bank |
 | Correction sign | 1 | 1 | 1 | 1 | as the count error |
 | Power at 5.0 GHz in lock, fabric load included (mW) | ≤ 35 | 13.21 | 11.04 | 15.75 | typical: whole transistor run; slow and fast: transistor run; extracted bank |
-| Model against transistors after a 150 ps phase step, largest difference (% of the step) | ≤ 20 | 5.56 | 4.95 | 4.42 | transistor run and its twin, both references, started in lock, extracted bank, model fitted at the corner |
-| Twin run's drift per cycle over the counted cycles, largest (ps) | < 5 (plan) | 2.29 | 3.10 | 2.31 | twin transistor run without the step, both references, extracted bank |
+| Model against transistors after a 150 ps phase step, largest difference (% of the step) | ≤ 20 | 5.81 | 4.28 | 4.06 | transistor run and its twin, both references, started in lock, extracted bank, model fitted at the corner |
+| Twin run's drift per cycle over the counted cycles, largest (ps) | < 5 (plan) | 2.80 | 3.46 | 2.51 | twin transistor run without the step, both references, extracted bank |
 | Pump mismatch, worst of 10 mismatch samples (%) | ≤ 5 | 1.31 | | | schematic, bench `pump`, worst over the corners |
-| Loop bandwidth, smallest and largest (MHz) | 3.5 to 6.5 | 5.11 to 5.38 | 5.54 to 5.82 | 4.86 to 5.06 | model, bench `model` |
+| Loop bandwidth, smallest and largest (MHz) | 3.5 to 6.5 | 5.11 to 5.39 | 5.54 to 5.87 | 4.86 to 5.05 | model, bench `model` |
 | Peaking (dB) | ≤ 2.0 | 1.30 | 1.08 | 1.58 | model, bench `model` |
-| Cold start at 155.52 MHz (µs) | ≤ 10 | 7.02 | 7.25 | 7.14 | model, bench `model` |
-| Relock after a 2 µs loss, worst of 16 phases (µs) | ≤ 1.5 | 0.96 | 0.96 | 0.96 | model, bench `model` |
+| Cold start at 155.52 MHz (µs) | ≤ 10 | 7.14 | 7.14 | 7.14 | model, bench `model` |
+| Relock after a 2 µs loss, worst of 16 phases (µs) | ≤ 1.5 | 0.96 | 1.08 | 0.96 | model, bench `model` |
 | Loss detection (reference periods) | ≤ 2 | 1.52 | 1.52 | 1.52 | model, bench `model` |
-| Random jitter, 10 kHz to 40 MHz at the fabric output (ps rms), estimate | ≤ 1.5 | 0.563 | 0.808 | 0.399 | estimate from `.noise` and the oscillator's impulse sensitivity through the model's loop, every divider stage included, extracted bank, bench `model` |
-| Supply jitter, 10 mV pk-pk on 1.2 V, worst of 1 to 50 MHz (ps pk-pk) | ≤ 3.0 | 1.34 | 1.92 | 0.99 | model, bench `model` |
-| Reference spur at the oscillator (dBc), stretch | ≤ −45 | −89.3 | −81.3 | −94.6 | settling form (behavioural oscillator and dividers, the rest transistors), extracted bank, bench `spur` |
+| Random jitter, 10 kHz to 40 MHz at the fabric output (ps rms), estimate | ≤ 1.5 | 0.563 | 0.807 | 0.399 | estimate from `.noise` and the oscillator's impulse sensitivity through the model's loop, every divider stage included, extracted bank, bench `model` |
+| Supply jitter, 10 mV pk-pk on 1.2 V, worst of 1 to 50 MHz (ps pk-pk) | ≤ 3.0 | 1.34 | 1.91 | 0.98 | model, bench `model` |
+| Reference spur at the oscillator (dBc), stretch | ≤ −45 | −89.1 | −81.4 | −94.9 | settling form (behavioural oscillator and dividers, the rest transistors), extracted bank, bench `spur` |
 | Logic bench failures, cases, unknown outputs after reset | 0, ≥ 6, 0 | 0, 29, 0 | | | Icarus, bench `logic` |
 | Setup and hold slack at slow and fast with a 5% derate (ns), routing violations | ≥ 0, ≥ 0, 0 | 0.712 (slow), 0.096 (fast), 0 | | | routed and extracted logic, OpenROAD, bench `flow` |
 | Logic core area (µm²), recorded | | 30714 | | | OpenROAD floorplan, bench `flow` |
 
-The figures above come from one run of `bash .ci/run` in a clean clone of commit 6c18720 with an empty HOME, run
-folders `build/signoff/menflat/spec/BENCH/CORNER`. It took 56 minutes on this machine's 8 cores, and both
-`signoff/menflat.toml` and `signoff/bank.toml` ended in SIGNOFF PASS. `doc/datasheet.md` is generated from that run. An earlier clean-clone run of 0d96101, stopped 36 minutes
-into `signoff/menflat.toml` because its bank bench had timed out at 20 minutes while it waited for core slots, gave the
-same figures for every bench that it finished.
+The figures above come from one run of `bash .ci/run` in a clean clone of commit 51f616a with an empty HOME, run
+folders `build/signoff/menflat/spec/BENCH/CORNER`. It took 41 minutes on this machine's 8 cores, and both
+`signoff/menflat.toml` and `signoff/bank.toml` ended in SIGNOFF PASS. `doc/datasheet.md` is generated from that run.
 
 The transistor loop at typical is the whole analog top on transistors from the divider release (1669 ps of initial
 error) for 80 reference cycles, long enough to leave the last 16 under 5% of the start (loop note, section Whole
@@ -62,7 +60,7 @@ run). At slow and fast the settling run and the 13-cycle transistor run take its
 the transistor runs start at the whole top's lock tune with the twin's drift printed. The model's figures use pump
 trim code 1 at every process (model note, section Trim rule). Four faults are planted: `pump_replica_finger` (pump
 mismatch), `filter_c1_unit` (C1 of the loop filter drawn with one of its four units, peaking of the model),
-`logic_keep_threshold` (logic bench) and `bank_switch_half` (LVS of the drawn bank). The run of 6c18720 caught all
+`logic_keep_threshold` (logic bench) and `bank_switch_half` (LVS of the drawn bank). The run of 51f616a caught all
 four: 14 logic failures, pump mismatch up to 7.86% at slow, peaking from 3.98 to 5.29 dB against 2.0, and an LVS
 mismatch.
 
@@ -70,29 +68,51 @@ mismatch.
 
 Every ngspice and Icarus run of every bench waits for one of a fixed pool of core slots (`menflat/slots.py`, one slot a
 core, shared by both configurations and by the planted faults' copies through `MENFLAT_SLOTS`), so the simulators never
-outnumber the cores, whatever `-j` signoff is given. The typical loop bench, whose whole transistor run is the longest
-chain, takes its slots ahead of the others. `make test` starts `signoff/menflat.toml` first and `signoff/bank.toml`
-beside it. Every bench prints its wall time and the CPU time of its simulators on its last lines
-(`bench_wall_minutes`, `bench_cpu_minutes`), and `.ci/run` prints its own wall time.
+outnumber the cores, whatever `-j` signoff is given. `make test` starts `signoff/menflat.toml` first and
+`signoff/bank.toml` beside it, each with `-j 64`, so that every bench-corner starts at once and the slots decide which
+simulator runs next. The slots have levels: the typical whole transistor run, the longest chain, goes first, then every
+other run of the loop bench, then the model bench (whose tank table and ISF runs form a chain of several minutes), the
+flow, the pump samples and the logic cases, and last the tuning, spur and bank benches, whose many short runs fill the
+cores to the end. Every bench prints its wall time and the CPU time of its simulators on its last lines
+(`bench_wall_minutes`, `bench_cpu_minutes`), every ngspice run writes its own CPU time at the end of its log, and
+`.ci/run` prints its own wall time.
 
-The benches of the clean-clone run of 6c18720 printed these times. Benches ran side by side on 8 cores with every
-slot busy, so a bench's wall time includes its waits for slots.
+The benches of the clean-clone run of 51f616a printed these times. Benches ran side by side on 8 cores with every
+slot busy until the faults' reruns, so a bench's wall time includes its waits for slots. The times of the clean-clone
+run of 6c18720, before the cuts below, stand beside them.
 
-| Bench | Wall time a corner (min), typical, slow, fast | CPU time, all corners (min) |
-|---|---|---|
-| `loop` | 23.4, 36.2, 37.1 | 109.6 |
-| `tuning` | 29.3, 32.1, 28.2 | 88.1 |
-| `model` | 34.2, 34.7, 34.3 | 54.4 |
-| `bank` (`signoff/bank.toml`) | 18.1, 32.6, 28.9 | 38.6 |
-| `spur` | 8.2, 25.7, 24.0 | 13.6 |
-| `flow` | 10.9 | 7.1 |
-| `logic` | 22.1 | 0.7 |
-| `pump`, 10 samples a corner | up to 14.5 | 0.7 |
+| Bench | Wall time a corner (min), typical, slow, fast | CPU time, all corners (min) | 6c18720: CPU time (min) |
+|---|---|---|---|
+| `loop` | 20.6, 12.6, 18.1 | 88.8 | 109.6 |
+| `tuning` | 32.0, 27.4, 31.2 | 66.4 | 88.1 |
+| `model` | 17.6, 16.2, 19.2 | 43.5 | 54.4 |
+| `bank` (`signoff/bank.toml`) | 29.5, 29.6, 32.6 | 31.0 | 38.6 |
+| `spur` | 29.2, 27.6, 34.3 | 13.1 | 13.6 |
+| `flow` | 7.2 | 6.9 | 7.1 |
+| `logic` | 15.0 | 0.8 | 0.7 |
+| `pump`, 10 samples a corner | up to 12.7 | 0.7 | 0.7 |
+| fault `filter_c1_unit`: `model` | 5.4, 5.7, 6.6 | 45.4 | about 55 |
+| faults `pump_replica_finger` and `logic_keep_threshold` | up to 0.9 | 1.9 | |
 
-The spec benches used 313 CPU-minutes. With the model fault's rerun at three corners (about 55 CPU-minutes) and the
-other faults, sign-off needs about 370 CPU-minutes, so CI on 8 cores took 56 minutes against the sign-off time
-budget's 45 minutes and 300 CPU-minutes. The budget is not met and stands in
-`signoff/pending` (`signoff_time`). The longest chain, the typical loop bench, took 23.4 minutes against 35.
+The spec benches used 251 CPU-minutes and the faults' reruns 47, 299 in all against the sign-off time budget's 300.
+CI took 41 minutes on 8 cores against 45: the menflat spec check 34 minutes, its faults 7 minutes (the model bench
+took at most 6.6 minutes a corner under its fault, against 10), and the build, unit tests and bank checks the rest.
+The longest chain, the typical loop bench with its whole transistor run, took 20.6 minutes against 35. The changes
+since 6c18720 are below; each one that changes what a bench measures was first run at one corner against the figures
+before it, in its bench's note:
+
+- every simulator run writes its own CPU time in its log, and the slots give every bench-corner a level, so that the
+  loop bench's chains start first and the short runs of the tuning, spur and bank benches fill the cores to the end;
+- tuning reads the divider in fb half periods over 10.5 ns windows and its frequency points over 1.7 ns, 47.9 ns a
+  deck against 68.2 (bank note, section Divider points in half periods);
+- the loop finds its lock tune from one start run and the fit sweep scaled through it, and steps its transistor runs
+  at up to 5 ps (loop note, sections Transistor run and Time step of the transistor runs);
+- the model's divider deck runs at 2 ps steps, its PFD deck at up to 20 ps, its tank table as two runs side by side
+  and its ISF at 50 steps a cycle (model note, sections Run order and time and Oscillator noise at 20 kicks);
+- the bank bench's runs last 4 ns instead of 5 (bank note, section The drawn bank in the tank).
+
+The CPU time of one deck varied by up to a third from run to run on this machine, with the load of the other
+simulators, so the margin under 300 CPU-minutes is smaller than that spread.
 
 ### Drawn bank
 
@@ -104,12 +124,12 @@ which extract to 191 devices where 2.4 µm fingers gave 251 (bank note, section 
 | Figure | Specification | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
 | DRC errors, LVS | 0, matched | 0, matched | | | extracted layout, `signoff run signoff/bank.toml` |
-| Kvco at tune 0.6 V, largest over smallest across the 16 codes | ≤ 1.25 | 1.075 | 1.117 | 1.028 | extracted layout, bench `bank` |
+| Kvco at tune 0.6 V, largest over smallest across the 16 codes | ≤ 1.25 | 1.074 | 1.117 | 1.029 | extracted layout, bench `bank` |
 
-These figures come from `signoff run signoff/bank.toml` in the clean-clone run of commit 6c18720 (run folders
+These figures come from `signoff run signoff/bank.toml` in the clean-clone run of commit 51f616a (run folders
 `build/signoff/bank/spec/bank/CORNER`), which ended in SIGNOFF PASS with the layout fault `bank_switch_half` caught.
-Its bank bench took 18.1, 32.6 and 28.9 minutes (typical, slow, fast) beside the menflat benches, and 10.8, 16.6 and
-11.2 CPU-minutes. The bench drives the extracted bank in the 1.0 nH tank at the corner's swing
+Its bank bench took 29.5, 29.6 and 32.6 minutes (typical, slow, fast) beside the menflat benches, waits for slots
+included, and 9.0, 13.1 and 8.9 CPU-minutes. The bench drives the extracted bank in the 1.0 nH tank at the corner's swing
 (bank note, section The drawn bank in the tank). `doc/bank_layout.png` is drawn from the GDS by `layout/plot.py`.
 `signoff/menflat.toml` gives the bank the same layout, so the benches `tuning`, `model` and `loop` simulate the
 extracted bank. The layout lowered the bands by 32 MHz (code 15) to 206 MHz (code 0) at typical against the

@@ -367,7 +367,7 @@ Each of these was found by `signoff run signoff/bank.toml --only drawn` on the l
 - The extracted bank had one device a finger (251 devices against 66 in the schematic, with the switches in 2.4 µm fingers) and 259 coupling capacitors, so a round of 32 tanks took about 4 minutes a half on a loaded machine, against about 1 minute for the schematic. The run was cut from 6 to 5 ns with 2 ps steps (about 100 a cycle), and later to 4 ns (section The drawn bank in the tank), and the second round starts from an LC guess, which lands within 1 MHz of the answer.
 - At fast the first sign-off run stopped with "too few samples for a phasor": the window of 8 cycles began 1.6 ps before the first stored time point, one step of 2 ps. The phasor now interpolates both ends of its window.
 - signoff runs the corners of a command bench side by side. With two ngspice processes a corner, `signoff run` must be started with `-j 1` on this machine to stay within two processes.
-- In the first clean-clone run with the shared core slots (commit 0d96101), the bank bench gave no value at any corner: each corner waited for slots beside the menflat benches and passed the bench's 20-minute time-out. The time-out is now 60 minutes, and the clean-clone run of 6c18720 took 18.1, 32.6 and 28.9 minutes (typical, slow, fast) and passed.
+- In the first clean-clone run with the shared core slots (commit 0d96101), the bank bench gave no value at any corner: each corner waited for slots beside the menflat benches and passed the bench's 20-minute time-out. The time-out was raised to 60 minutes, and the clean-clone run of 6c18720 took 18.1, 32.6 and 28.9 minutes (typical, slow, fast) and passed. Since the bank bench has the lowest level in the slots its time-out is 100 minutes; the clean-clone run of 51f616a took 29.5, 29.6 and 32.6 minutes.
 
 ### The extracted bank in the whole tank
 

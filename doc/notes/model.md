@@ -98,6 +98,12 @@ slots):
 The ISF runs are the same decks in both runs. They took 15% more CPU time in the second because the other benches loaded the machine
 differently, so CPU times from one run to another are good to about a sixth.
 
+In the clean-clone CI of 51f616a, with all of these cuts, the slow corner gave `model.cold_start_us` 7.137 and
+`model.relock_us` 1.080 (worst return phase 10/16), against 7.253 and 0.9646 in the clean-clone CI of 6c18720. It is
+the same step of 0.116 µs, one step of the way lock is qualified, that a table change under 1 MHz gave at slow in
+section Tank table, with the same values; the two-run table moved the slow table by up to that much. The relock
+keeps 0.42 µs of its margin.
+
 ## Tank table
 
 The table comes from two runs side by side (`tank_table0` for codes 0 to 7, `tank_table1` for 8 to 15) that step the band code and tune through 100 Ω, as the logic and the
