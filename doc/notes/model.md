@@ -101,8 +101,9 @@ differently, so CPU times from one run to another are good to about a sixth.
 In the clean-clone CI of 51f616a, with all of these cuts, the slow corner gave `model.cold_start_us` 7.137 and
 `model.relock_us` 1.080 (worst return phase 10/16), against 7.253 and 0.9646 in the clean-clone CI of 6c18720. It is
 the same step of 0.116 µs, one step of the way lock is qualified, that a table change under 1 MHz gave at slow in
-section Tank table, with the same values. The two runs changed the table (at typical by up to 0.8 MHz, on code 8's
-first point); the slow table of the two CI runs was not compared point by point. The relock keeps 0.42 µs of its margin.
+section Tank table, with the same values. The two runs changed the slow table: codes 0 to 7 not at all, codes 8 to 15
+(the second run, which now starts from the kick) by up to 1.6 MHz at the 0.1 V steps of the spread table, and band 11,
+the calibrated band at slow, by at most 0.5 MHz. The relock keeps 0.42 µs of its margin.
 
 ## Tank table
 
