@@ -355,6 +355,16 @@ vreg 0.985 and 0.993 V with the oscillator running.
 - The first point of the tank sweep counted 31 oscillator cycles in one feedback period on codes 3 to 5 at tune
   0.3 V (bench `tuning`, typical). The dividers had started less than one feedback period before the window. The
   first point now waits 10 ns before it is measured.
+- With the frequency points cut to 1.7 ns, the first run of the bench at fast stopped on "window 2.44e-08 to
+  2.61e-08 s is outside the samples". The fit sweep's schedule ends on a frequency point, its end summed to
+  2.6100000000000004e-08 s, and the deck's stop was that time rounded to 2.61e-08 s, one hair before the window's end.
+  Every tank run now ends one step past its last window (`tank.run_stop`, with a unit test on both schedules).
+- The first start-run search from one run stopped at fast with "the scaled tank curve does not move one way with
+  tune": the fit sweep of band 5 is flat near 0 V (4.9068 GHz at 0 V, 4.9095 at 0.15 V), and its spline dips there.
+  The search now keeps within 0.3 V of the preset tune, the bench's reach, where the curve moves one way.
+- The next run put the 155.52 MHz lock tune 0.12 V too high at slow, 0.43% fast: the target of the scaled curve was a
+  default argument, bound to 156.25 MHz × 32 when the module was read, while `use_reference` sets the target for each
+  reference at run time. The target is now read at each call, with a unit test at both references.
 
 ## Measurement checks
 
