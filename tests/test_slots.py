@@ -50,17 +50,26 @@ def test_two_cores_run_side_by_side(one_core, monkeypatch):
     assert inside == [True]
 
 
-def test_ordinary_run_leaves_a_free_slot_to_a_waiting_priority_run(one_core):
-    marker = one_core / f"waiting.1.{os.getpid()}.1"
+def waits_behind(marker, priority):
+    """True when a run of this level waits while the marked run waits, and goes once the marker is gone."""
     marker.write_text("")
     got = threading.Event()
-    thread = threading.Thread(target=lambda: slots.slot().__enter__() and None or got.set(), daemon=True)
+
+    def take():
+        with slots.slot(priority=priority):
+            got.set()
+
+    thread = threading.Thread(target=take, daemon=True)
     thread.start()
     time.sleep(0.6)
-    assert not got.is_set()
+    held = not got.is_set()
     marker.unlink()
     thread.join(2)
-    assert got.is_set()
+    return held and got.is_set()
+
+
+def test_ordinary_run_leaves_a_free_slot_to_a_waiting_priority_run(one_core):
+    assert waits_behind(one_core / f"waiting.1.{os.getpid()}.1", 0)
 
 
 def test_marker_of_a_dead_process_is_cleared(one_core):
@@ -80,21 +89,7 @@ def test_priority_run_takes_a_slot_past_other_waiters(one_core):
 
 def test_a_higher_level_goes_first(one_core):
     print("a level-1 run waits while a level-2 run waits, and goes once it has gone")
-    marker = one_core / f"waiting.2.{os.getpid()}.1"
-    marker.write_text("")
-    got = threading.Event()
-
-    def take():
-        with slots.slot(priority=1):
-            got.set()
-
-    thread = threading.Thread(target=take, daemon=True)
-    thread.start()
-    time.sleep(0.6)
-    assert not got.is_set()
-    marker.unlink()
-    thread.join(2)
-    assert got.is_set()
+    assert waits_behind(one_core / f"waiting.2.{os.getpid()}.1", 1)
     # A level-1 waiter does not hold back a level-2 run
     (one_core / f"waiting.1.{os.getpid()}.2").write_text("")
     with slots.slot(priority=2):
