@@ -111,6 +111,8 @@ before it, in its bench's note:
   and its ISF at 50 steps a cycle (model note, sections Run order and time and Oscillator noise at 20 kicks);
 - the bank bench's runs last 4 ns instead of 5 (bank note, section The drawn bank in the tank).
 
+A second clean-clone run, of d13a85b (the commits after 51f616a change docs, tests and the datasheet generator), ended in SIGNOFF PASS for both configurations in 39 minutes, with 260 CPU-minutes of spec runs and 39 of fault reruns, 299 in all.
+
 The CPU time of one deck varied by up to a third from run to run on this machine, with the load of the other
 simulators, so the margin under 300 CPU-minutes is smaller than that spread.
 
