@@ -274,7 +274,7 @@ quit
 .endc
 """
 # Time steps of at most 20 ps: the edges take smaller ones of their own accord. Against 5 ps, the reset delay read
-# 0.43 ps and the wide threshold 1.4 ps longer at typical, a third of the CPU time (model note, Time of the bench).
+# 0.43 ps and the wide threshold 1.4 ps longer at typical, a third of the CPU time (model note, section Second cut).
 PFD_PERIOD = 6.4e-9
 PFD_FIRST = 5e-9
 PFD_EDGE = 40e-12
