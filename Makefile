@@ -8,7 +8,7 @@ CELLS = vco bank cmldiv fabbuf tspc fabdrv pfd cp lpf ldo bias
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 CONFIGS = $(wildcard signoff/*.toml)
 
-.PHONY: all deps netlist bench loop unit test clean review supply-delay ldo-psrr ldo pump-currents crossings logic model trim layout layout-plot datasheet flow budget isf relock
+.PHONY: all deps netlist extracted plots bench loop unit test clean review supply-delay ldo-psrr ldo pump-currents crossings logic model trim layout layout-plot datasheet flow budget isf relock
 
 all: netlist
 
@@ -44,19 +44,32 @@ build/layout/bank.gds: layout/bank.tcl layout/extblock.py
 layout-plot: build/layout/bank.gds
 	$(KLAYOUT_PYTHON) layout/plot.py build/layout/bank.gds doc/bank_layout.png
 
+# the drawn bank as sign-off simulates it; BANK=schematic runs the hand-run benches on the schematic bank instead
+BANK ?= extracted
+EXTRACTED = build/extracted/bank.spice
+BANK_NETLIST = $(if $(filter extracted,$(BANK)),$(EXTRACTED))
+bench loop model isf budget relock trim: export MENFLAT_BANK = $(BANK_NETLIST)
+
+extracted: $(EXTRACTED)
+
+$(EXTRACTED): build/layout/bank.gds build/netlist/bank.spice
+	$(SIGNOFF) extract signoff/bank.toml bank
+	@test -s $@ || (echo "signoff extract wrote no $@"; false)
+
 # frequency and Kvco per band code
-bench: deps netlist
-	MENFLAT_CORNER=$(CORNER) $(PYTHON) -m menflat.tuning --out build/run/tuning-$(CORNER) --plot doc/tuning_$(CORNER).png
+bench: deps netlist $(BANK_NETLIST)
+	MENFLAT_CORNER=$(CORNER) $(PYTHON) -m menflat.tuning --out build/run/tuning-$(CORNER) \
+	  --plot build/run/tuning-$(CORNER)/tuning_$(CORNER).png
 
 # 40 transistor cycles from near lock, and the settling on the fitted oscillator stand-in with its plot
-loop: deps netlist
+loop: deps netlist $(BANK_NETLIST)
 	MENFLAT_CORNER=$(CORNER) $(PYTHON) -m menflat.loop --form two-run --transistor-cycles 40 \
-	  --out build/run/loop-$(CORNER) --plot doc/lock_transient.png
+	  --out build/run/loop-$(CORNER) --plot build/run/loop-$(CORNER)/lock_transient.png
 
 # transistor relock after a reference loss, by hand and outside CI
 RELOCK_REFERENCES ?= 156.25e6
 RELOCK_SHIFTS ?= 0 0.25 0.5 0.75
-relock: deps netlist
+relock: deps netlist $(BANK_NETLIST)
 	MENFLAT_CORNER=$(CORNER) MENFLAT_WORKERS=1 $(PYTHON) -m menflat.relock $(RELOCK_REFERENCES:%=--reference %) \
 	  $(RELOCK_SHIFTS:%=--shift %) --out build/run/relock-$(CORNER)
 
@@ -65,19 +78,25 @@ logic:
 	$(PYTHON) -m menflat.logic --out build/run/logic
 
 # free-running oscillator phase noise from its ISF and device noise, schematic bank, code 11 at tune 0.6 V
-isf: deps netlist
+isf: deps netlist $(BANK_NETLIST)
 	MENFLAT_CORNER=$(CORNER) $(PYTHON) -m menflat.isf --code 11 --tune 0.6 --out build/run/isf-$(CORNER)
 
 # block fits, loop bandwidth, supply jitter and the real-number model at one corner
-model: deps netlist
+model: deps netlist $(BANK_NETLIST)
 	MENFLAT_CORNER=$(CORNER) $(PYTHON) -m menflat.model --out build/run/model-$(CORNER)
 
 # random-jitter estimate and its phase-noise plot at one corner
-budget: deps netlist
-	MENFLAT_CORNER=$(CORNER) $(PYTHON) -m menflat.budget --out build/run/budget-$(CORNER) --plot doc/phase_noise_$(CORNER).png
+budget: deps netlist $(BANK_NETLIST)
+	MENFLAT_CORNER=$(CORNER) $(PYTHON) -m menflat.budget --out build/run/budget-$(CORNER) \
+	  --plot build/run/budget-$(CORNER)/phase_noise_$(CORNER).png
+
+# the committed plots of tuning, lock and phase noise at typical, from the runs above
+plots: bench loop budget
+	cp build/run/tuning-$(CORNER)/tuning_$(CORNER).png build/run/loop-$(CORNER)/lock_transient.png \
+	  build/run/budget-$(CORNER)/phase_noise_$(CORNER).png doc/
 
 # one trim code per process across temperature, and band hold across temperature, outside CI
-trim: deps netlist
+trim: deps netlist $(BANK_NETLIST)
 	$(PYTHON) -m menflat.fit_trim --out build/run/trim
 
 # design review runs, outside CI: R1, R2 and R5 at typical and slow

@@ -81,6 +81,10 @@ def netlist_lines(standins=()):
     if unknown:
         raise SimulationError(f"no such cell: {', '.join(sorted(unknown))}")
     files = [STANDIN_DIR / f"{cell}.spice" if cell in standins else NETLIST_DIR / f"{cell}.spice" for cell in CELLS]
+
+    # Take the drawn bank as extracted when the Makefile names it, as sign-off simulates it
+    if os.environ.get("MENFLAT_BANK") and "bank" not in standins:
+        files[CELLS.index("bank")] = Path(os.environ["MENFLAT_BANK"]).resolve()
     missing = [file for file in files if not file.exists()]
     if missing:
         raise SimulationError(f"no netlist {', '.join(map(str, missing))}; run make netlist")
@@ -90,9 +94,10 @@ def netlist_lines(standins=()):
 def netlist_source():
     """Where the leaf cells come from, for the files a bench writes: the cells that signoff's netlist marks as
     extracted, else the schematics."""
-    path = os.environ.get("SIGNOFF_NETLIST")
+    path = os.environ.get("SIGNOFF_NETLIST") or os.environ.get("MENFLAT_BANK")
+    paths = [path] if path else []
     extracted = []
-    if path:
+    for path in paths:
         for line in Path(path).read_text().splitlines():
             found = EXTRACTED.match(line)
             if found:

@@ -136,8 +136,11 @@ included, and 9.0, 13.1 and 8.9 CPU-minutes. The bench drives the extracted bank
 `signoff/menflat.toml` gives the bank the same layout, so the benches `tuning`, `model` and `loop` simulate the
 extracted bank. The layout lowered the bands by 32 MHz (code 15) to 206 MHz (code 0) at typical against the
 schematic, and the fixed capacitor was cut from 8.1 to 6.9 µm square to re-centre them (bank note, section The
-extracted bank in the oscillator). The benches run by hand (`make bench`, `make model`, `make loop`) read the schematic
-netlists in `build/netlist`, so their bands sit up to 206 MHz above the extracted bank's.
+extracted bank in the oscillator). The benches run by hand (`make bench`, `make model`, `make loop`, `make budget`,
+`make isf`, `make relock`, `make trim`) simulate the same extracted bank, which `signoff extract` writes into
+`build/extracted/bank.spice` in seconds, so their bands are the ones that sign-off judges. `BANK=schematic` runs them on
+the schematic bank instead. They write their plots into their run folders under `build/run`; `make plots` copies the
+typical ones into `doc/`.
 
 The tuning curves at typical (`make bench`) are in `doc/tuning_typical.png`, from the bank note's run with the
 earlier regulators, and the lock transient of `make loop CORNER=fast` on the schematics of commit 59f7917, before the
@@ -154,7 +157,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 Two commands do all the set-up on a fresh clone:
 
 ```
-make loop     # netlists, then 40 transistor cycles and the settling run at typical; writes doc/lock_transient.png
+make loop     # netlists and the extracted bank, then 40 transistor cycles and the settling run at typical
 make test     # unit tests of the measurement code, then signoff run on every configuration in signoff/
 ```
 
@@ -165,6 +168,7 @@ Other targets:
 | `make netlist` | netlists every leaf cell from xschem into build/netlist |
 | `make layout` | draws the switched bank in Magic into build/layout/bank.gds |
 | `make layout-plot` | redraws `doc/bank_layout.png` from that GDS |
+| `make extracted` | extracts the drawn bank with `signoff extract` into build/extracted/bank.spice |
 | `make bench` | frequency and Kvco per band code at typical (CORNER=slow or fast for the others) |
 | `make model` | the model bench at one corner: block fits, bandwidth, supply jitter, cold start and relock |
 | `make trim` | bandwidth with one trim code per process at −40, 27 and 125 °C, and band hold across temperature |
@@ -174,7 +178,8 @@ Other targets:
 | `make relock` | the whole analog top on transistors through a reference loss and the divider release, at four return phases, after a phase sweep of the release, at typical and 156.25 MHz (`RELOCK_REFERENCES="156.25e6 155.52e6"` for both), into build/run/relock-CORNER; outside CI |
 | `make ldo`, `make pfd-start` | the regulator benches and the PFD start-state bench at every corner and crossing |
 | `make review` | delay against supply of the divider paths, regulator rejection, pump currents, at typical and slow |
-| `make budget` | the random-jitter estimate at one corner, and `doc/phase_noise_CORNER.png` of phase noise by source |
+| `make budget` | the random-jitter estimate at one corner, and a plot of phase noise by source in its run folder |
+| `make plots` | `make bench`, `make loop` and `make budget`, then their typical plots copied into `doc/` |
 | `make isf` | the oscillator's phase-noise estimate alone, from its impulse sensitivity and device noise |
 | `make flow` | the logic through the stock OpenROAD flow for ihp-sg13g2 into build/flow (needs `FLOW_HOME`) |
 | `make datasheet` | `doc/datasheet.md` from the run files of the last `signoff run` in build/signoff |

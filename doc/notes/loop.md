@@ -138,7 +138,7 @@ them, because the count, correction and power at typical are the whole run's.
 ## make loop
 
 `make loop` runs the two-run form at `CORNER` (typical unless you set it) with a transistor run of 40 reference
-cycles, step included, and draws tune and the phase error of the settling run into `doc/lock_transient.png`. A
+cycles, step included, and draws tune and the phase error of the settling run into `lock_transient.png` in its run folder, on the extracted bank (`BANK=schematic` for the schematic bank). `make plots` copies the typical plot into `doc/`. A
 settling run that fails draws no plot. The plot in the repository comes from `make loop CORNER=fast`
 (`build/run/loop-fast`, schematic with the behavioural oscillator and dividers in the settling run): band 5 at
 0.661 V, lock_error_pct 0.351 from 1330 ps, and over the 40 transistor cycles count_error 0, correction_sign 1,
