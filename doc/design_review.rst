@@ -418,3 +418,131 @@ plan as changed after it. "Later" marks a finding whose fix is work after the si
 The held-out logic cases also found that a bank made non-monotonic by two swapped codes locks one band off with no
 flag, and that a trim write in lock takes effect at once. Neither matters for a monotonic bank with 72 MHz of
 overlap, and both are left as they are.
+
+Review of relock, calibration and area
+--------------------------------------
+
+Held-out runs on the project after the sign-off time budget: 194 logic cases on the RTL and its model, the transistor
+relock at typical and slow against the model's relock edge by edge, a clean-clone CI on a second machine of the same
+kind, and an area and supply-jitter analysis from the netlists and the model's equations. R53 to R61 come from two
+later readings of the plan as changed after it. "Later" marks a finding whose fix is not built yet; each such part
+stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R43
+     - Two missing reference edges one present edge apart inside a search step toggle each half of the gap detector
+       twice between two samples of the logic clock, so the step is not re-run and the part locks a band off.
+     - serious
+     - A gap event latches until the step reads it.
+     - Later: logic cases with two missing edges in the first step, the last step and the recount, at both
+       references.
+   * - R44
+     - One extra reference pulse in a search step ends the window one logic cycle early (−4 counts), and the band
+       comes out one code off with no flag.
+     - serious
+     - Re-run the step on a short reference period, or filter short pulses at the input of ``tspc_ref`` alone.
+     - Later: logic cases with one extra pulse of 0.3 and 1.0 ns at three positions, in the first and last steps.
+   * - R45
+     - The gap detector flags 13 ns after the regulators start in every 155.52 MHz cold start, masked only by the
+       0.19 µs before START clears it.
+     - minor
+     - The detector starts saturated.
+     - Later: a cold-start case that asserts no gap flag before the first window.
+   * - R46
+     - With 30 to 100 ps of reference edge jitter lock rose with 27 to 71 ps of error.
+     - minor
+     - The logic note states the reference jitter for which the 20 ps lock assertion holds.
+     - Later: logic cases with 3 and 30 ps of reference jitter.
+   * - R47
+     - The first up pulse after the pump is enabled is lost on transistors, so the relock error grows for two to
+       three cycles and crosses zero 12 cycles after the model's.
+     - serious
+     - Enable the pump before the first pulse after a release, and model both sources' recovery after ``en``.
+     - Later: ``make relock`` against the model's relock at typical.
+   * - R48
+     - The model holds the tune node at 1.6 pF where the transistors show 2.0 to 4.4 pF, and its ``wide`` fires at
+       222 ps where the loop's transistors fire near 360 ps.
+     - serious
+     - Take the tune node's capacitance against voltage and the ``wide`` threshold from transistor runs in the
+       loop's conditions.
+     - Later: the same comparison.
+   * - R49
+     - During a loss the pump sinks for 9.7 ns until the flag, tune falls to about 0.02 V and C1 ends 84 mV low.
+     - serious
+     - Cut dn in the pump when it lasts beyond about 1.2 ns.
+     - Later: tune's minimum and C1's change across the loss in ``make relock``.
+   * - R50
+     - Matched fabric and feedback paths cancel vclk only below about 1 MHz, so 0.5 nF regulators give 3.3 to 3.4 ps
+       of supply jitter at slow.
+     - serious
+     - Pass devices sized for their load, a faster fabric driver, fb retimed through a copy of its predriver, and
+       regulators of 0.6 to 1.0 nF.
+     - Later, with the area redesign: ``model.dj_ps`` at slow with the smaller regulators.
+   * - R51
+     - The model's sensitivity to the 1.2 V rail is −0.092 ps/mV at typical where the divider supply bench gives
+       −0.065.
+     - minor
+     - Take the term from the bench that the model names, or explain the difference.
+     - Later: the model's fit printed beside the bench's figure.
+   * - R52
+     - A clean-clone CI on a second machine of the same kind took 85 minutes and 557 CPU-minutes against 41 and 299.
+     - serious
+     - New benches and sweeps of more than a few CPU-minutes are make targets outside CI, and every change gives
+       back the CI time that it adds.
+     - CI's printed wall and CPU times.
+   * - R53
+     - A 1.2 ns cut on both up and dn stops legitimate acquisition and relock pulses, and a cut made by resetting the
+       PFD stalls with fb late.
+     - serious
+     - Cut dn only, in the pump, and the same in the model.
+     - Later: the lock rows at every corner and ``make relock``.
+   * - R54
+     - The pump's sources need 16 to 34 ns after ``en``, but the release leaves 6.4 ns before the first comparison.
+     - serious
+     - Keep ``en`` high through a loss, and clear the PFD with ``hold``.
+     - Later: the first pulse after the release in ``make relock``.
+   * - R55
+     - A reference filter ahead of the release flops would delay the release by its own width.
+     - moderate
+     - Filter the input of ``tspc_ref`` alone, or re-run the step on a short period.
+     - Later: the first error of ``make relock``.
+   * - R56
+     - On the second machine the time budget is already exceeded, and the longest chain takes 31 to 39 minutes.
+     - serious
+     - CI prints the CPU time of a fixed calibration deck, and budget rows are read in its units.
+     - Later: CI's printed calibration, wall and CPU times.
+   * - R57
+     - The area target's rows add to 0.22 to 0.24 mm², and widening fabdrv's output stage alone cannot reach 30 ps.
+     - minor
+     - A corrected area table, a faster predriver, and the pass-conductance limit at full load.
+     - Later, with the area redesign: device area from the netlists, fabdrv's fall at slow.
+   * - R58
+     - The tank decks drive tune from an ideal source through 100 Ω, so tune rides 204 mV pk-pk at twice the carrier
+       and the top of the range at fast reads 0.73% high; the model's tank table carries the same offset and locks
+       at 0.60 V where the transistors lock at 0.73 V.
+     - serious
+     - Every deck that holds the tank carries the loop filter and the disabled pump on tune.
+     - R58_RUN
+   * - R59
+     - The relock sweep's steps of a sixteenth of a reference period land on only two positions of the ÷4 period.
+     - serious
+     - Step the return phase by 9/128 of a reference period.
+     - Later: the model bench's relock figure and the first error at each phase.
+   * - R60
+     - The 128-cycle qualification is 0.82 of the 0.96 µs relock.
+     - improvement
+     - Qualify a relock over 80 cycles where every corner's model keeps lock rising under 10 ps.
+     - Later: model relock at every corner over the 16 positions of R59.
+   * - R61
+     - At slow the first relock error reaches 1134 ps and the first two up pulses after ``en`` barely move tune.
+     - serious
+     - The later release and the pump held enabled through a loss, shown at slow as well as typical.
+     - Later: ``make relock`` at typical and slow.
