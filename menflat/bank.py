@@ -35,6 +35,10 @@ FIXTURE = {
     "fast": {"swing": 0.46, "core_f": 1254e-15, "divider_f": 13.96e-15},
 }
 
+# The disabled pump's capacitance on tune, from the schematic AC run of the filter note (typical, tune 0.6 V)
+PUMP_F = 0.20e-12
+FILTER = spice.NETLIST_DIR / "lpf.spice"
+
 # First guess of the tank frequency: code 0 and the step a code at typical, from the tuning note
 FIRST_GUESS = (5.29e9, -0.035e9)
 
@@ -123,9 +127,10 @@ def drive(name, frequency, swing):
 
 
 def tank_deck(cases, fixture):
-    """Tanks of the bank, the coil and the fixed core and divider loads, each driven at its own frequency."""
+    """Tanks of the bank, its wells, the coil and the fixed core and divider loads, each driven at its own
+    frequency, with the loop filter and the pump's capacitance on tune."""
     core, divider = fixture["core_f"], fixture["divider_f"]
-    lines = ["* supplies, and the band levels through 1 kohm",
+    lines = [f'.include "{FILTER}"', "* supplies, and the band levels through 1 kohm",
              f"vvreg vreg_source 0 {VREG}", "rvreg vreg_source vreg 0.1",
              "vvdd vdd 0 {vdd}", "rhigh vdd high 1k", "rlow low 0 1k"]
     columns = []
@@ -134,8 +139,9 @@ def tank_deck(cases, fixture):
         levels = ["high" if bit else "low" for bit in bits(code)]
         lines += [f"* code {code}, tune {tune} V", *drive(name, frequency, fixture["swing"]),
                   f"v{name}tune {name}_ts 0 {tune}", f"r{name}tune {name}_ts {name}_tune 100",
-                  f"c{name}tune {name}_tune vreg 1.4p",
+                  f"x{name}lpf {name}_tune vreg lpf", f"c{name}pump {name}_tune 0 {PUMP_F:.6g}",
                   f"x{name}bank {name}_p {name}_n {name}_tune {' '.join(levels)} vreg vdd 0 bank",
+                  f"x{name}wells {name}_p {name}_n 0 wells",
                   f"x{name}coil {name}_p {name}_n vreg coil",
                   f"c{name}corep {name}_p 0 {core:.6g}", f"c{name}coren {name}_n 0 {core:.6g}",
                   f"c{name}divp {name}_p 0 {divider:.6g}", f"c{name}divn {name}_n 0 {divider:.6g}"]
@@ -151,6 +157,8 @@ def control(columns, table):
 
 def run_tanks(cases, fixture, folder, name):
     """Differential susceptance a side of each (code, tune, frequency) case."""
+    if not FILTER.exists():
+        raise spice.SimulationError(f"no netlist {FILTER}; run make netlist")
     lines, columns = tank_deck(cases, fixture)
     table = f"{name}.txt"
     spice.run(spice.deck(name, "\n".join(lines + control(columns, table))), folder, name)

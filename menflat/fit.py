@@ -25,7 +25,6 @@ class FitError(ValueError):
 TANK = tank.TANK_HEAD + """xldo_osc vdd en vref ildo_osc vreg 0 ldo
 xldo_clk vdd en vref ildo_clk vclk 0 ldo
 """ + tank.TANK_CORE + """xdiv2load div2 0 cparasitic C=5f
-xicp_load icp icp 0 0 sg13_lv_nmos w=2u l=1u
 """ + tank.KICK + """.option method=trap rshunt=1e9
 .control
 set wr_singlescale
@@ -773,15 +772,14 @@ ven en 0 {{vdd}}
 {bands}
 vreg vreg 0 pwl(0 {low} {step_at} {low} {step_end} {high})
 vtune tune_drive vreg {offset}
-rtune tune_drive tune 100
-xbias vdd en icp itail icml ildo_osc ildo_clk vref vclamp 0 bias
+""" + tank.TUNE_LOAD + """xbias vdd en icp itail icml ildo_osc ildo_clk vref vclamp 0 bias
 xcoil outp outn vreg coil
 xvco outp outn itail 0 vco
 xbank outp outn tune band3 band2 band1 band0 vreg vdd 0 bank
+xwells outp outn 0 wells
 xcmldiv outp outn div2p div2n icml vreg 0 cmldiv
 xdivload1 div2p 0 cparasitic C=10f
 xdivload2 div2n 0 cparasitic C=10f
-xicp_load icp icp 0 0 sg13_lv_nmos w=2u l=1u
 .ic v(outp)={ic_high} v(outn)={ic_low}
 .option method=trap rshunt=1e9
 .control

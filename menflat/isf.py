@@ -30,17 +30,16 @@ POINT_DECKS = 4
 FLICKER_LOW, FLICKER_HIGH = 1e3, 1e4
 HARMONICS = 6
 OFFSETS = (1e5, 1e6, 1e7)
-GROUPS = [("tank", r"xcoil\."), ("pair", r"xvco\.xm[12]$"), ("tail", r"xvco\."), ("bank", r"xbank\."),
+GROUPS = [("tank", r"xcoil\."), ("pair", r"xvco\.xm[12]$"), ("tail", r"xvco\."), ("bank", r"x(bank|wells)\."),
           ("divider", r"x(cmldiv|fabbuf)\."), ("bias", r"xbias\.")]
-# Keep the regulators and the bench's drive resistors apart. A held tank node shorts the path by which supply
-# noise reaches the phase (pushing), and the tune and band drivers stand in for the filter and the logic.
-OUTSIDE = [("regulator", r"xldo_"), ("bench", r"(r(tune|band\d|noisein)|xicp_load)$")]
+# Keep the regulators, the filter and pump on tune, and the bench's drive resistors apart. A held tank node shorts
+# the path by which supply noise reaches the phase (pushing), and the loop's own analysis carries the filter and pump.
+OUTSIDE = [("regulator", r"xldo_"), ("filter", r"x(lpf|cp)\."), ("bench", r"r(tune|hold|band\d|noisein)$")]
 
 # Oscillator with both regulators and the first divider, as in the model's tank fit
 TRANSIENT = tank.TANK_HEAD + """xldo_osc vdd en vref ildo_osc vreg 0 ldo
 xldo_clk vdd en vref ildo_clk vclk 0 ldo
 """ + tank.TANK_CORE + """xdiv2load div2 0 cparasitic C=5f
-xicp_load icp icp 0 0 sg13_lv_nmos w=2u l=1u
 """ + tank.KICK + """* ISF kicks into outp; the twin run keeps the same breakpoints with zero current.
 iisf 0 outp pwl({kick_pwl})
 .option method=trap rshunt=1e9
@@ -78,7 +77,6 @@ def held_deck(core):
     return tank.TANK_HEAD + """xldo_osc vdd en vref ildo_osc vreg 0 ldo
 xldo_clk vdd en vref ildo_clk vclk 0 ldo
 """ + core + """xdiv2load div2 0 cparasitic C=5f
-xicp_load icp icp 0 0 sg13_lv_nmos w=2u l=1u
 """ + HOLD + """.option rshunt=1e9
 .control
 set filetype=ascii

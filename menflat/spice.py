@@ -16,7 +16,7 @@ LIMITS = ROOT / "signoff" / "menflat.limits.toml"
 NETLIST_DIR = ROOT / "build" / "netlist"
 STANDIN_DIR = ROOT / "bench" / "standins"
 CELLS = ["vco", "bank", "cmldiv", "fabbuf", "tspc", "fabdrv", "pfd", "cp", "lpf", "ldo", "bias"]
-INCLUDES = [ROOT / "spice" / "coil.spice"]
+INCLUDES = [ROOT / "spice" / "coil.spice", ROOT / "spice" / "wells.spice"]
 
 ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                    r"unable to open input file|could not find a valid modelname|"

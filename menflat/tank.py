@@ -20,12 +20,15 @@ DIVIDE_POINT = 10.5e-9
 HALF = 16
 STEP = 4e-12
 SWING_FLOOR = 0.2
-VECTORS = ["v(outp)", "v(outn)", "v(fb)", "v(vclk)", "v(vreg)", "i(vsense_reg)", "i(vsense_clk)"]
+# Largest distance of tune's mean in a window from its set value
+TUNE_ERROR = 2e-3
+VECTORS = ["v(outp)", "v(outn)", "v(fb)", "v(vclk)", "v(vreg)", "v(tune)", "i(vsense_reg)", "i(vsense_clk)"]
 
 # The tank and the first divider, shared with the model's tank fit.
 TANK_CORE = """xcoil outp outn vreg coil
 xvco outp outn itail 0 vco
 xbank outp outn tune band3 band2 band1 band0 vreg vdd 0 bank
+xwells outp outn 0 wells
 xcmldiv outp outn div2p div2n icml vreg 0 cmldiv
 xfabbuf div2p div2n div2 icml vclk 0 fabbuf
 """
@@ -36,14 +39,24 @@ ikick 0 outp pulse(0 2m 10p 10p 10p 100p)
 * pieces joined only through coupling capacitors, and the bank's open switch nodes see only leakage.
 """
 
-# Supply, band code, tune through 100 ohm and the bias cell, shared by every deck around the tank.
+# Tune as the loop holds it: the loop filter and the pump with en low, set through 100 ohm. The varactors
+# rectify the swing into tune at twice the carrier, so a bare source through 100 ohm lets tune ride and the tank
+# run fast. C1 follows the source through 1 ohm of its own, because its charging current through R1 and the 100 ohm
+# would offset tune and drift it after every step. The node name reaches inside the filter, and the sweep checks
+# v(tune) in every window to catch a hold that misses C1.
+TUNE_LOAD = """rtune tune_drive tune 100
+rhold tune_drive xlpf.mid 1
+xlpf tune vreg lpf
+xcp 0 vdd 0 vdd 0 0 0 vdd icp vclamp tune vdd 0 cp
+"""
+
+# Supply, band code, tune and the bias cell, shared by every deck around the tank.
 TANK_HEAD = """
 vsupply vdd 0 {{vdd}}
 ven en 0 {{vdd}}
 {bands}
 vtune tune_drive 0 pwl({tune_pwl})
-rtune tune_drive tune 100
-xbias vdd en icp itail icml ildo_osc ildo_clk vref vclamp 0 bias
+""" + TUNE_LOAD + """xbias vdd en icp itail icml ildo_osc ildo_clk vref vclamp 0 bias
 """
 
 # Bench around the tank: both regulators, the divider chain and its real loads.
@@ -58,7 +71,6 @@ xtspc2 div4b 0 div8 div8b vclk 0 tspc
 xtspc3 div8b 0 tap tapb vclk 0 tspc
 xtspc4 tapb 0 fbb fb vclk 0 tspc
 xfbload fb 0 cparasitic C=10f
-xicp_load icp icp 0 0 sg13_lv_nmos w=2u l=1u
 """ + KICK + """.option method=trap rshunt=1e9
 .control
 set wr_singlescale
@@ -83,11 +95,13 @@ class Point:
 class Sweep:
     """Frequency in Hz for each (code, tune), the divider's periods that were not 32 oscillator cycles, and the
     regulators' mean output voltage and load currents (vreg, vreg load, vclk load) for each (code, tune), and the
-    largest distance of an fb half period from a whole number of oscillator cycles."""
+    largest distance of an fb half period from a whole number of oscillator cycles, and of tune's mean in a window
+    from its set value."""
     frequency: dict = field(default_factory=dict)
     divide_errors: list = field(default_factory=list)
     supply: dict = field(default_factory=dict)
     half_offset: float = 0.0
+    tune_error: float = 0.0
 
 
 def schedule(tunes, divide_tunes):
@@ -161,7 +175,7 @@ def run_code(code, tunes, divide_tunes, folder, standins=()):
     data = simulate(code, points, folder, f"tank_code{code:02d}", standins)
     time, differential = data["time"], data["v(outp)"] - data["v(outn)"]
     oscillator_edges = measure.crossings(time, differential, 0.0)
-    frequency, errors, supply, offsets = {}, [], {}, []
+    frequency, errors, supply, offsets, tune_errors = {}, [], {}, [], []
     for point in points:
         # Check the swing first: a tank ringing down from its kick also crosses zero, and one still starting
         # reads a frequency that has not settled.
@@ -170,6 +184,7 @@ def run_code(code, tunes, divide_tunes, folder, standins=()):
         except measure.MeasureError as error:
             raise measure.MeasureError(f"band code {code}, tune {point.tune} V: no steady oscillation, {error}") from None
         frequency[point.tune] = measure.frequency(time, differential, 0.0, point.start, point.stop)
+        tune_errors.append(tune_error(time, data["v(tune)"], point))
         supply[point.tune] = tuple(measure.window_mean(time, data[name], point.start, point.stop)
                                    for name in ("v(vreg)", "i(vsense_reg)", "i(vsense_clk)"))
         if point.divide:
@@ -177,8 +192,18 @@ def run_code(code, tunes, divide_tunes, folder, standins=()):
             offsets.append(offset)
             if not right:
                 errors.append((code, point.tune, halves))
-    print(f"code {code:2d}: " + "  ".join(f"{tune:.2f} V {value / 1e9:.4f} GHz" for tune, value in frequency.items()), flush=True)
-    return code, frequency, errors, supply, max(offsets, default=0.0)
+    print(f"code {code:2d}: " + "  ".join(f"{tune:.2f} V {value / 1e9:.4f} GHz" for tune, value in frequency.items())
+          + f"; tune within {max(tune_errors) * 1e3:.3f} mV", flush=True)
+    return code, frequency, errors, supply, max(offsets, default=0.0), max(tune_errors)
+
+
+def tune_error(time, tune, point, limit=TUNE_ERROR):
+    """Distance of tune's mean over a point's window from its set value, which must stay within limit."""
+    error = abs(measure.window_mean(time, tune, point.start, point.stop) - point.tune)
+    if not error <= limit:
+        raise measure.MeasureError(f"tune {point.tune} V: its mean in the window is {error * 1e3:.2f} mV off, over "
+                                   f"{limit * 1e3:g} mV")
+    return error
 
 
 def sweep(codes, tunes, divide_tunes=(), folder=None, workers=None, standins=()):
@@ -189,13 +214,14 @@ def sweep(codes, tunes, divide_tunes=(), folder=None, workers=None, standins=())
     workers = workers or int(os.environ.get("MENFLAT_WORKERS", "4" if os.environ.get("SIGNOFF_DIR") else "3"))
     result = Sweep()
     with ThreadPoolExecutor(workers) as pool:
-        for code, frequency, errors, supply, offset in pool.map(lambda code: run_code(code, tunes, divide_tunes, folder, standins),
-                                                        codes):
+        for code, frequency, errors, supply, offset, error in pool.map(
+                lambda code: run_code(code, tunes, divide_tunes, folder, standins), codes):
             for tune, value in frequency.items():
                 result.frequency[(code, tune)] = value
                 result.supply[(code, tune)] = supply[tune]
             result.divide_errors += errors
             result.half_offset = max(result.half_offset, offset)
+            result.tune_error = max(result.tune_error, error)
     return result
 
 

@@ -104,6 +104,7 @@ def main():
     print(table(sweep, kvco))
     print(f"fb half periods: at most {sweep.half_offset:.3f} of an oscillator cycle from a whole number, against 0.5 "
           f"at which a half would be misread")
+    print(f"tune_error_mv = {sweep.tune_error * 1e3:.4g}")
     for code, tune, ratios in sweep.divide_errors:
         print(f"divider error: code {code}, tune {tune} V, oscillator cycles per fb half period {ratios}")
     for name, value in values.items():

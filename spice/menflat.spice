@@ -12,6 +12,7 @@ xldo_clk vdd en_ldo vref ildo_clk vclk vss ldo
 xcoil outp outn vreg coil
 xvco outp outn itail vss vco
 xbank outp outn tune band3 band2 band1 band0 vreg vdd vss bank
+xwells outp outn vss wells
 
 * dividers and fabric path
 xcmldiv outp outn div2p div2n icml vreg vss cmldiv

@@ -200,6 +200,8 @@ def test_tank_deck_holds_every_case_and_its_code():
     assert "xt0bank t0_p t0_n t0_tune low high low high vreg vdd 0 bank" in text
     assert "xt1bank t1_p t1_n t1_tune high low high low vreg vdd 0 bank" in text
     assert "vt1p t1_dp 0 sin(1.0 0.44 4.9e+09)" in text
+    assert "xt0lpf t0_tune vreg lpf" in text and "xt1wells t1_p t1_n 0 wells" in text
+    assert "1.4p" not in text
     assert len(columns) == 8
 
 
