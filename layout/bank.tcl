@@ -290,13 +290,14 @@ mos varactor_3 sg13_lv_pmos 2.0 0.5 2
 foreach bit {0 1 2 3} {
     resistor park_$bit [expr {0.5 * 2 ** $bit}] 27
 }
-capacitor unit 5.19
-capacitor fixed 6.9
+capacitor unit 5.7
+capacitor fixed 1.6
 
 # Floorplan: the tank's axis is x = 0, outp on the left and outn on the right
 set cap_x 14.2
-# Rows are 7.1 um apart because the switch rings of neighbouring rows need 0.21 um of Activ spacing (Act.b)
-set row_pitch 7.1
+# Rows are 7.2 um apart: the switch rings of neighbouring rows need 0.21 um of Activ spacing (Act.b), and the
+# units' Metal5 bottom plates 0.21 um of space (M5.b)
+set row_pitch 7.2
 set order {3 3 2 3 2 1 3 0 3 1 2 3 2 3 3}
 set strap_half 1.5
 set vss_bus -10.2

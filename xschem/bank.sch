@@ -25,10 +25,10 @@ C {lab_pin.sym} 320 -630 0 0 {name=l5 lab=outn}
 C {lab_pin.sym} 320 -570 0 0 {name=l6 lab=outn}
 C {lab_pin.sym} 320 -600 0 0 {name=l7 lab=outn}
 C {lab_pin.sym} 280 -600 0 0 {name=l8 lab=tune}
-C {sg13g2_pr/cap_cmim.sym} 600 -600 0 0 {name=CF1 model=cap_cmim w=6.9e-6 l=6.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 -600 0 0 {name=CF1 model=cap_cmim w=1.6e-6 l=1.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -630 0 0 {name=l9 lab=outp}
 C {lab_pin.sym} 600 -570 0 0 {name=l10 lab=outn}
-T {fixed cap: about 72 fF centres the bands on the extracted layout, code 0 near 5.24 GHz at tune 0.6 V, typical} 650 -660 0 0 0.2 0.2 {}
+T {fixed cap: about 4 fF, a trim that centres the range on the extracted bank with filter and wells} 650 -660 0 0 0.2 0.2 {}
 T {bit 0: 1 unit} -300 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MI0P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l15 lab=vdd}
@@ -41,11 +41,11 @@ C {lab_pin.sym} 20 170 0 0 {name=l19 lab=bandb0}
 C {lab_pin.sym} -20 200 0 0 {name=l20 lab=band0}
 C {lab_pin.sym} 20 230 0 0 {name=l21 lab=vss}
 C {lab_pin.sym} 20 200 0 0 {name=l22 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=CS0A model=cap_cmim w=5.19e-6 l=5.19e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=CS0A model=cap_cmim w=5.7e-6 l=5.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -30 0 0 {name=l23 lab=outp}
 C {lab_pin.sym} 200 30 0 0 {name=l24 lab=sa0}
-T {MIM: 40 fF a unit, about 45 MHz a step} 250 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 200 0 0 {name=CS0B model=cap_cmim w=5.19e-6 l=5.19e-6 m=1 spiceprefix=X}
+T {MIM: 50 fF a unit, sets the switched range, about 30 MHz a step} 250 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 200 0 0 {name=CS0B model=cap_cmim w=5.7e-6 l=5.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 170 0 0 {name=l25 lab=outn}
 C {lab_pin.sym} 200 230 0 0 {name=l26 lab=sb0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MS0 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -111,10 +111,10 @@ C {lab_pin.sym} 20 570 0 0 {name=l67 lab=bandb1}
 C {lab_pin.sym} -20 600 0 0 {name=l68 lab=band1}
 C {lab_pin.sym} 20 630 0 0 {name=l69 lab=vss}
 C {lab_pin.sym} 20 600 0 0 {name=l70 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 200 400 0 0 {name=CS1A model=cap_cmim w=5.19e-6 l=5.19e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 400 0 0 {name=CS1A model=cap_cmim w=5.7e-6 l=5.7e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 200 370 0 0 {name=l71 lab=outp}
 C {lab_pin.sym} 200 430 0 0 {name=l72 lab=sa1}
-C {sg13g2_pr/cap_cmim.sym} 200 600 0 0 {name=CS1B model=cap_cmim w=5.19e-6 l=5.19e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 600 0 0 {name=CS1B model=cap_cmim w=5.7e-6 l=5.7e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 200 570 0 0 {name=l73 lab=outn}
 C {lab_pin.sym} 200 630 0 0 {name=l74 lab=sb1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MS1 l=0.13u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -174,10 +174,10 @@ C {lab_pin.sym} 20 970 0 0 {name=l115 lab=bandb2}
 C {lab_pin.sym} -20 1000 0 0 {name=l116 lab=band2}
 C {lab_pin.sym} 20 1030 0 0 {name=l117 lab=vss}
 C {lab_pin.sym} 20 1000 0 0 {name=l118 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 200 800 0 0 {name=CS2A model=cap_cmim w=5.19e-6 l=5.19e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 800 0 0 {name=CS2A model=cap_cmim w=5.7e-6 l=5.7e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 200 770 0 0 {name=l119 lab=outp}
 C {lab_pin.sym} 200 830 0 0 {name=l120 lab=sa2}
-C {sg13g2_pr/cap_cmim.sym} 200 1000 0 0 {name=CS2B model=cap_cmim w=5.19e-6 l=5.19e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 1000 0 0 {name=CS2B model=cap_cmim w=5.7e-6 l=5.7e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 200 970 0 0 {name=l121 lab=outn}
 C {lab_pin.sym} 200 1030 0 0 {name=l122 lab=sb2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=MS2 l=0.13u w=96u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -237,10 +237,10 @@ C {lab_pin.sym} 20 1370 0 0 {name=l163 lab=bandb3}
 C {lab_pin.sym} -20 1400 0 0 {name=l164 lab=band3}
 C {lab_pin.sym} 20 1430 0 0 {name=l165 lab=vss}
 C {lab_pin.sym} 20 1400 0 0 {name=l166 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 200 1200 0 0 {name=CS3A model=cap_cmim w=5.19e-6 l=5.19e-6 m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 1200 0 0 {name=CS3A model=cap_cmim w=5.7e-6 l=5.7e-6 m=8 spiceprefix=X}
 C {lab_pin.sym} 200 1170 0 0 {name=l167 lab=outp}
 C {lab_pin.sym} 200 1230 0 0 {name=l168 lab=sa3}
-C {sg13g2_pr/cap_cmim.sym} 200 1400 0 0 {name=CS3B model=cap_cmim w=5.19e-6 l=5.19e-6 m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 1400 0 0 {name=CS3B model=cap_cmim w=5.7e-6 l=5.7e-6 m=8 spiceprefix=X}
 C {lab_pin.sym} 200 1370 0 0 {name=l169 lab=outn}
 C {lab_pin.sym} 200 1430 0 0 {name=l170 lab=sb3}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=MS3 l=0.13u w=192u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -12,7 +12,7 @@ itail vdd itail pwl(0 0 50n 0 51n 50u)
 icml vdd icml pwl(0 0 50n 0 51n 50u)
 
 * tank on band 8 at mid tune, divider into fabbuf on its own 1.0 V supply
-vtune tune 0 0.6
+vtune tune_drive 0 0.6
 vband3 band3 0 {vdd}
 vband2 band2 0 0
 vband1 band1 0 0
@@ -20,9 +20,18 @@ vband0 band0 0 0
 xcoil outp outn vreg coil
 xvco outp outn itail 0 vco
 xbank outp outn tune band3 band2 band1 band0 vreg vdd 0 bank
+xwells outp outn 0 wells
 xcmldiv outp outn div2p div2n icml vreg 0 cmldiv
 vclk vclk 0 1.0
 xfabbuf div2p div2n div2 vclk 0 fabbuf
+
+* loop filter and pump with en low on tune, as in the loop; C1 follows the source through its own 1 ohm
+rtune tune_drive tune 100
+rhold tune_drive xlpf.mid 1
+xlpf tune vreg lpf
+iicp vdd icp dc 50u
+vvclamp vclamp 0 dc 0.6
+xcp 0 vdd 0 vdd 0 0 0 vdd icp vclamp tune vdd 0 cp
 
 * a 1 ns kick across the tank stands in for the noise that starts it
 ikick outp outn pwl(0 0 300n 0 300.5n 100u 301n 100u 301.5n 0)

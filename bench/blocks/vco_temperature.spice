@@ -6,16 +6,25 @@
 * supplies and bias
 vvreg vreg 0 dc 1.0
 vvdd vdd 0 dc {vdd}
-vtune tune 0 dc {tune}
+vtune tune_drive 0 dc {tune}
 ibias 0 ibias dc 50u
 vb3 band3 0 dc {b3*vdd}
 vb2 band2 0 dc {b2*vdd}
 vb1 band1 0 dc {b1*vdd}
 vb0 band0 0 dc {b0*vdd}
 
+* loop filter and pump with en low on tune, as in the loop; C1 follows the source through its own 1 ohm
+rtune tune_drive tune 100
+rhold tune_drive xlpf.mid 1
+xlpf tune vreg lpf
+iicp vdd icp dc 50u
+vvclamp vclamp 0 dc 0.6
+xcp 0 vdd 0 vdd 0 0 0 vdd icp vclamp tune vdd 0 cp
+
 * oscillator, bank, coil and divider input
 xvco outp outn ibias 0 vco
 xbank outp outn tune band3 band2 band1 band0 vreg vdd 0 bank
+xwells outp outn 0 wells
 xcoil outp outn vreg coil
 cloadp outp 0 30f
 cloadn outn 0 30f
