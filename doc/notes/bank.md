@@ -16,8 +16,8 @@ The bank is the tank capacitance of the oscillator. It holds an always-tuned bas
 | Part | Devices | Size | Reason |
 |---|---|---|---|
 | Base varactor | MV1, MV2, sg13_lv_pmos | 33 µm / 0.5 µm, 12 fingers | sets Kvco near 210 MHz/V, and at this width it holds the slope near tune 0.6 V (see below) |
-| Fixed capacitor | CF1, cap_cmim between outp and outn | 6.9 µm square, about 72 fF | centres the bands on the extracted bank (section The extracted bank in the oscillator); 8.1 µm on the schematic alone |
-| Switched MIM | CSnA, CSnB | 5.19 µm square a unit (40 fF) | about 35 MHz a step |
+| Fixed capacitor | CF1, cap_cmim between outp and outn | 1.6 µm square, about 4 fF | a trim that centres the range on the extracted bank with the filter and the wells (section Re-centred bank) |
+| Switched MIM | CSnA, CSnB | 5.7 µm square a unit (50 fF) | sets the switched range, 21 to 40 MHz a step |
 | Series switch | MSn, sg13_lv_nmos | 24 µm a unit, in six fingers of 4 µm | 27 Ω a unit, Q about 29 at 5 GHz, so that the bank's loss stays small beside the coil's |
 | Pull-downs | MDnA, MDnB | 0.5 µm | hold the switch sources at vss while the bit is set |
 | Park resistors | RUnA, RUnB, rppd | 0.5 µm × 27 µm a unit, about 14 kΩ | hold the open switch at vss (see below) |
@@ -43,7 +43,7 @@ The bank is drawn by `layout/bank.tcl`, a Magic script that places the kit's gen
 The cell is mirror-symmetric about a vertical axis, with outp on the left and outn on the right. From the top:
 
 - The fixed MIM capacitor sits on the axis. Its top plate joins the outp strap and its bottom plate the outn strap.
-- Fifteen rows, 7.1 µm apart, hold one unit MIM capacitor a side with one 24 µm switch (six fingers of 4 µm) between them on the axis, so each switch is next to its two capacitors. Every unit is the same 5.19 µm square. From the top the rows belong to bits 3, 3, 2, 3, 2, 1, 3, 0, 3, 1, 2, 3, 2, 3, 3, which puts the centroid of every bit on the middle row, so a linear gradient along the column leaves the 1:2:4:8 ratios unchanged.
+- Fifteen rows, 7.2 µm apart, hold one unit MIM capacitor a side with one 24 µm switch (six fingers of 4 µm) between them on the axis, so each switch is next to its two capacitors. Every unit is the same 5.7 µm square. From the top the rows belong to bits 3, 3, 2, 3, 2, 1, 3, 0, 3, 1, 2, 3, 2, 3, 3, which puts the centroid of every bit on the middle row, so a linear gradient along the column leaves the 1:2:4:8 ratios unchanged.
 - A row of pull-downs and park resistors follows, the sa devices on the left and the sb devices on the right.
 - A row of gate inverters, tune gates and park switches carries only logic levels and dc, so it is not mirrored.
 - The varactor row is mirrored. The base varactor of each side is nearest the axis and the bit varactors follow outward.
@@ -64,7 +64,7 @@ Every device has its own guard ring. The script refuses a layout in which two Me
 | band0 to band3 | Metal4 | top of each bus |
 | tune, vreg, vdd, vss | Metal5 | left end of each track in the channel above the varactor row |
 
-The cell is 105.1 µm × 185.7 µm in Magic's bounding box, and signoff gives `bank.area_um2` = 19502.
+The cell is 105.1 µm × 184.6 µm in Magic's bounding box, and signoff gives `bank.area_um2` = 19381.
 
 ### Extracted capacitance
 
@@ -72,16 +72,16 @@ Capacitance of each node in `build/extracted/bank.spice` (`signoff extract signo
 
 | Node | Total (fF) | To vss (fF) |
 |---|---|---|
-| outp | 46.7 | 20.3 |
-| outn | 46.6 | 20.7 |
+| outp | 46.5 | 19.9 |
+| outn | 45.7 | 19.8 |
 | tune | 59.9 | 15.2 |
-| sa0, sb0 | 34.2, 32.4 | 18.8, 17.0 |
-| sa1, sb1 | 47.6, 44.7 | 22.2, 18.7 |
-| sa2, sb2 | 70.4, 64.5 | 29.1, 22.2 |
-| sa3, sb3 | 117.7, 95.3 | 59.5, 36.3 |
+| sa0, sb0 | 35.8, 33.9 | 18.9, 17.0 |
+| sa1, sb1 | 50.7, 47.7 | 22.5, 18.8 |
+| sa2, sb2 | 76.6, 70.5 | 29.6, 22.5 |
+| sa3, sb3 | 126.0, 103.0 | 60.8, 36.9 |
 | vg0 to vg3 | 25.3 to 31.6 | 1.3 to 2.2 |
 
-The tank nodes carry about 47 fF each, against the 20 fF a side that the schematic used to hold as an estimate. The sa3 bus has 23 fF more to ground than sb3, because the vss bus of the switch rings runs beside it. The largest couplings between bits are 11.7 fF from sa2 to sa3 and 7.4 fF from sa1 to sa2, and the largest across a switch is 29.9 fF from sa3 to sb3.
+The tank nodes carry about 46 fF each, against the 20 fF a side that the schematic used to hold as an estimate. The sa3 bus has 24 fF more to ground than sb3, because the vss bus of the switch rings runs beside it. The largest couplings between bits are 15.8 fF from sa2 to sa3 and 8.8 fF from sa1 to sa2, and the largest across a switch is 29.9 fF from sa3 to sb3. The larger units bring the buses of neighbouring rows closer to the plates of the next bit.
 
 ## Results
 
