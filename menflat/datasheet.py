@@ -47,6 +47,7 @@ CELLS = {
     "coil": "1.0 nH differential coil, a pi model outside every drawn cell",
     "vco": "NMOS cross-coupled pair with its tail source",
     "bank": "Kvco-flattened switched bank, drawn in Magic and simulated as extracted",
+    "wells": "the bank varactors' n-well junctions on the tank, the kit's well diode at their drawn size",
     "cmldiv": "CML divide-by-2",
     "fabbuf": "CML-to-CMOS converter",
     "tspc": "TSPC divide-by-2 with reset",
@@ -709,6 +710,9 @@ def build(arguments):
     for cell, count in counts.items():
         if cell == "coil":
             area_rows.append([f"`{cell}`", count, "outside the IP, not included", ""])
+            continue
+        if cell == "wells":
+            area_rows.append([f"`{cell}`", count, "inside the drawn bank, not counted again", ""])
             continue
         if cell == "bank":
             area_rows.append([f"`{cell}`", count, f"{bank_area:.0f} (drawn, {box.group(1)} × {box.group(2)} µm)", f"{bank_area * count:.0f}"])

@@ -89,7 +89,8 @@ def test_header_ports_registers_and_area(project):
     assert "| 2 | `status` | [0] | `lock` | 0 |" in text
     assert "| `ldo` | 2 | 2 (device area) | 4 |" in text
     assert "| `tspc` | 6 | 2 (device area) | 12 |" in text
-    assert "| `bank` | 1 | 19502 (drawn, 105.1 × 185.7 µm) | 19502 |" in text
+    assert "| `bank` | 1 | 19502 (drawn, 105.1 × 184.6 µm) | 19502 |" in text
+    assert "| `wells` | 1 | inside the drawn bank, not counted again |  |" in text
     assert "The logic core is not measured (no flow yet)." in text
     assert "Estimated whole IP without the coil: 0.02 mm², the logic core not included." in text
     assert "Supply | 1.14 to 1.26 V" in text and "Temperature | −40 to 125 °C" in text

@@ -94,7 +94,8 @@ left out, because the filter's C2 is sized with the tune node's parasitics.
 
 Every leaf is on transistors. A start run first holds the pump off and the reference low at the preset tune. It gives
 the oscillator frequency of the whole top from the divider release to its end (about 8 ns). The whole top runs a
-nearly fixed share off the tank deck of the fit sweep (0.05 to 0.8% in the runs below), while its gain and the gain's
+nearly fixed share off the tank deck of the fit sweep (0.05 to 0.8% in the runs below, 0.04% once the tank decks held
+the filter, the disabled pump and the well junctions; see Failures met), while its gain and the gain's
 curvature follow the tank's, so the bench scales the fit sweep's curve of the band through the start run and takes
 the tune at which the scaled curve reaches the target (the lock tune, `loop.scaled_lock_tune`). A second start run at
 the lock tune gives the time at which the first fb edge follows the release there. Where that run is more than

@@ -107,8 +107,11 @@ the calibrated band at slow, by at most 0.5 MHz. The relock keeps 0.42 µs of it
 
 ## Tank table
 
-The table comes from two runs side by side (`tank_table0` for codes 0 to 7, `tank_table1` for 8 to 15) that step the band code and tune through 100 Ω, as the logic and the
-filter drive them. Every code is taken from 0 V up through 0.3, 0.4, 0.5, 0.6, 0.7, 0.8 and 1.2 V, and each point is
+The table comes from two runs side by side (`tank_table0` for codes 0 to 7, `tank_table1` for 8 to 15) that step the band code through 100 Ω, as the logic drives it,
+and tune through 100 Ω into the loop filter and the pump with en low, as the loop holds it. The filter's C1 follows the
+same source through 1 Ω of its own, and the varactors' well junctions sit on the tank (bank note, section Tank decks).
+Driven through 100 Ω alone, tune rode at twice the carrier and the table ran up to 0.8% fast against the whole top.
+The figures of the model bench in this note predate that change and were not rerun with it. Every code is taken from 0 V up through 0.3, 0.4, 0.5, 0.6, 0.7, 0.8 and 1.2 V, and each point is
 read over a window of 0.7 ns (3 to 4 cycles). The oscillator starts 4 ns before the first window of each run. Before a window the
 run waits 0.5 ns after a 0.1 V step, 1 ns after a larger tune step and 2 ns after a band change, because the swing,
 and the frequency with it through the varactors, takes 1 to 2 ns to settle after a large change. The 0.1 V table of
