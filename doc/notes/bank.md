@@ -85,52 +85,118 @@ The tank nodes carry about 46 fF each, against the 20 fF a side that the schemat
 
 ## Results
 
-### The extracted bank in the oscillator (bench `tuning`)
+### Tank decks with the loop filter and the well junctions
 
-`signoff/menflat.toml` gives the bank its layout, so the benches `tuning`, `model` and `loop` simulate the bank that
-Magic extracts from `build/layout/bank.gds` (capacitance only), with every other cell from its schematic. The runs
-below are `MENFLAT_WORKERS=2 signoff sim signoff/menflat.toml tuning --corner CORNER`, each in its own copy of the
-working tree, and the schematic column is the same bench with `--schematic`. Frequencies are at tune 0.6 V; Kvco is the
-slope from 0.55 to 0.65 V.
+Every deck that holds the tank carries the loop filter and the pump with `en` low on tune, as the analog top wires
+them, and the varactors' well junctions on both tank nodes. These decks are the tuning bench, the model's tank table,
+band search and pushing run, the phase-noise decks, the loop's presets and fit sweeps, the spur bench's sweep, the
+bank bench and the vco block benches. The analog top holds the well junctions as well.
 
-The tables of this section and the loop runs were made while the switches were drawn in 2.4 µm fingers. The section
-Switch fingers gives the tuning runs of the present layout.
+Tune is still set through 100 Ω. The filter's C1 (28 pF behind R1, 8.4 kΩ) follows the same source through 1 Ω of
+its own, on the filter's inner node `mid`. Without that path, C1's charging current through R1 and the 100 Ω would
+offset tune after every step of the sweep and let it drift with the filter's 235 ns time constant. Every sweep point
+also reads the mean of v(tune) over its window and fails if it lies more than 2 mV from the set value
+(`tank.tune_error`), which also catches a hold that misses C1. The bench prints the largest distance as
+`tune_error_mv` (table below), under 0.2 MHz at the bench's Kvco.
 
-Per code at typical, with the fixed capacitor of 6.9 µm:
+The bank bench holds the bank's netlist alone, so its tanks carry the filter cell and 0.2 pF for the pump's
+capacitance on tune (filter note, section Design) in place of the 1.4 pF they held before.
 
-| Code | Schematic (GHz) | Extracted (GHz) | Shift (MHz) | Schematic Kvco (MHz/V) | Extracted Kvco (MHz/V) | Extracted, tune 0.3 and 0.9 V (GHz) |
-|---|---|---|---|---|---|---|
-| 0 | 5.4430 | 5.2369 | -206 | 270 | 211 | 5.1759, 5.2870 |
-| 1 | 5.3985 | 5.2093 | -189 | 268 | 214 | 5.1481, 5.2604 |
-| 2 | 5.3538 | 5.1758 | -178 | 267 | 216 | 5.1149, 5.2279 |
-| 3 | 5.3116 | 5.1516 | -160 | 265 | 217 | 5.0905, 5.2046 |
-| 4 | 5.2671 | 5.1123 | -155 | 264 | 217 | 5.0518, 5.1663 |
-| 5 | 5.2270 | 5.0865 | -141 | 262 | 218 | 5.0259, 5.1413 |
-| 6 | 5.1865 | 5.0595 | -127 | 261 | 220 | 4.9990, 5.1150 |
-| 7 | 5.1484 | 5.0368 | -112 | 259 | 222 | 4.9762, 5.0931 |
-| 8 | 5.1053 | 5.0004 | -105 | 257 | 221 | 4.9407, 5.0581 |
-| 9 | 5.0691 | 4.9766 | -92 | 254 | 223 | 4.9168, 5.0349 |
-| 10 | 5.0323 | 4.9471 | -85 | 253 | 223 | 4.8875, 5.0060 |
-| 11 | 4.9977 | 4.9264 | -71 | 251 | 224 | 4.8666, 4.9858 |
-| 12 | 4.9608 | 4.8966 | -64 | 249 | 224 | 4.8374, 4.9567 |
-| 13 | 4.9279 | 4.8745 | -53 | 248 | 225 | 4.8151, 4.9350 |
-| 14 | 4.8942 | 4.8506 | -44 | 247 | 226 | 4.7913, 4.9114 |
-| 15 | 4.8627 | 4.8312 | -32 | 245 | 227 | 4.7717, 4.8924 |
+The junctions are the kit's n-well to substrate diode `ddnwpsub` (ports NWell and bn, in `diodes.lib` of the
+`dio_tt`, `dio_ss` and `dio_ff` sections of `cornerDIO.lib`), one instance a well at the well's drawn width and length
+(`spice/wells.spice`, NWell 31/0 of the GDS that `make layout` writes). Its capacitance has an area term
+(0.070 fF/µm², grading 0.387, 0.336 V), a perimeter term (0.471 fF/µm, grading 0.284, 0.637 V) and a corner term of
+about 5.6 fF an instance at zero bias, and the kit gives it no process or temperature corner. At 1.0 V of reverse bias
+the five wells of a side measure 62.0 fF in an AC run at 5 GHz and 27 °C, 20.7 fF of it in the base varactor's well.
+Because of the corner term every well is an instance of its own: one instance of the summed area and perimeter
+would hold about 16 fF less a side.
 
-The layout lowers code 0 by 206 MHz and code 15 by 32 MHz. The tank nodes gain about 46 fF each, but most of the
-shift on the low codes comes from the open bits: while a bit is open its capacitors reach the tank through the
-switch nodes sa and sb, whose buses and rings add 33 to 119 fF each (section Extracted capacitance), so an open bit
-keeps more of its capacitance than on the schematic. A closed bit shorts those nodes, so its capacitance is nearly
-the schematic's. The steps between codes therefore shrink, from 31 to 45 MHz on the schematic to 19 to 39 MHz on the
-layout, and the span of code 0 to code 15 from 580 to 406 MHz at tune 0.6 V. Kvco falls from 245 to 270 MHz/V to 211 to 227 MHz/V,
-more than the f³ scaling of the lower frequency gives (0.89 on code 0), and it now rises from code 0 to code 15
-instead of falling. The swing of the two runs was not compared, so the cause of the rest is not isolated. The Kvco ratio stays near 1.07.
+| Well, each side | Drawn (µm) | Area (µm²) | Perimeter (µm) |
+|---|---|---|---|
+| base varactor | 12.50 × 6.21 | 77.62 | 37.42 |
+| bit 0 | 2.82 × 3.96 | 11.17 | 13.56 |
+| bit 1 | 2.82 × 4.46 | 12.58 | 14.56 |
+| bit 2 | 2.82 × 5.46 | 15.40 | 16.56 |
+| bit 3 | 3.70 × 5.46 | 20.20 | 18.32 |
+| all five | | 136.97 | 100.42 |
 
-With the schematic's 8.1 µm fixed capacitor the extracted bank put code 0 at 5.0975 GHz at tune 0.9 V at fast
-(the bench's first eleven codes ran before it was stopped; commands above, tables kept in the working tree only),
-under the 5.10 GHz of range_high, and at 5.3215 GHz at slow, where code 11 already reached 4.856 GHz at 0.3 V. The
-fixed capacitor was cut to 6.9 µm square, 26 fF less, which moves the top of the range up by about 60 MHz and the
-bottom by about 45 MHz and leaves similar margins at both ends.
+The varactors' gates could be put on the tank instead, which takes the wells off it. That turns every varactor
+around and was not tried.
+
+Both changes lower the range, the top more than the bottom. The table gives the ends of the range on the extracted
+bank of 6.9 µm fixed capacitor and 5.19 µm units, from the tank sweep of codes 0 and 15 at the bench's tunes, run by
+hand at each corner (`tank.sweep`, folders `build/run/ends-base-CORNER` and `build/run/ends-filter-typical`). The
+100 Ω column at typical is the bench run before the change (below), at slow and fast the three-corner table at the
+end of this section.
+
+| Corner | End | 100 Ω (GHz) | Filter on tune (GHz) | Filter and wells (GHz) | Change |
+|---|---|---|---|---|---|
+| typical | top, code 0 at 0.9 V | 5.2877 | 5.2614 | 5.1868 | −1.91% |
+| typical | bottom, code 15 at 0.3 V | 4.7710 | 4.7657 | 4.7102 | −1.27% |
+| slow | top | 5.4008 | | 5.3117 | −1.65% |
+| slow | bottom | 4.8104 | | 4.7608 | −1.03% |
+| fast | top | 5.1545 | | 5.0456 | −2.11% |
+| fast | bottom | 4.7066 | | 4.6401 | −1.41% |
+
+At typical the filter alone takes 0.50% off the top and 0.11% off the bottom, and the wells 1.42% and 1.16% more.
+
+### Re-centred bank (bench `tuning`)
+
+The filter and the wells left the top of the range at fast at 5.0456 GHz, under the 5.10 GHz of range_high, with the
+bottom at slow at 4.7608 GHz. A 1% margin at both ends needs the top at fast at 5.15 GHz or more and the bottom at
+slow at 4.80 GHz or less, aimed at 5.16 and 4.79 GHz so that other cells can move the tank a little. That asks for a
+ratio of 1.077 between the two, against 1.060, and cutting the fixed capacitor alone cannot give it, because it moves
+the top at fast only about 1.12 times as far as the bottom at slow. The switched units therefore grew from 5.19 to
+5.7 µm square (40 to 50 fF), which widens the switched range by about 25%: an open unit keeps only part of its
+capacitance behind the switch node's parasitics, so the closed state gains more than the open one. The fixed
+capacitor then fell from 6.9 to 1.6 µm square (72 to 4 fF), which centres the range (section Problems met,
+Re-centring).
+
+Per code at typical on the extracted bank. Before is `signoff sim signoff/menflat.toml tuning --corner typical` at
+commit e8362a8 (6.9 µm fixed capacitor, 5.19 µm units, tune through 100 Ω, no wells), after is the same bench on the
+present bank with the filter and the wells (folders `build/run/tuning-before-typical` and
+`build/run/tuning-after-typical`). Kvco is the bench's slope at 0.6 V, and the overlap is the one with the next code.
+
+| Code | Before, 0.3 V (GHz) | Before, 0.9 V (GHz) | Before, Kvco (MHz/V) | Before, overlap (MHz) | After, 0.3 V (GHz) | After, 0.9 V (GHz) | After, Kvco (MHz/V) | After, overlap (MHz) |
+|---|---|---|---|---|---|---|---|---|
+| 0 | 5.1766 | 5.2877 | 212 | 84.3 | 5.2181 | 5.3291 | 200 | 77.1 |
+| 1 | 5.1487 | 5.2609 | 215 | 79.6 | 5.1835 | 5.2952 | 202 | 70.9 |
+| 2 | 5.1154 | 5.2283 | 215 | 89.6 | 5.1424 | 5.2544 | 202 | 82.2 |
+| 3 | 5.0909 | 5.2050 | 218 | 75.6 | 5.1120 | 5.2246 | 204 | 65.0 |
+| 4 | 5.0521 | 5.1665 | 218 | 89.4 | 5.0647 | 5.1770 | 203 | 81.1 |
+| 5 | 5.0262 | 5.1415 | 220 | 88.9 | 5.0328 | 5.1458 | 205 | 80.8 |
+| 6 | 4.9992 | 5.1151 | 221 | 93.9 | 5.0003 | 5.1136 | 206 | 85.7 |
+| 7 | 4.9763 | 5.0931 | 222 | 81.6 | 4.9721 | 5.0860 | 207 | 71.3 |
+| 8 | 4.9407 | 5.0579 | 222 | 93.9 | 4.9298 | 5.0434 | 207 | 85.6 |
+| 9 | 4.9167 | 5.0346 | 224 | 88.9 | 4.9013 | 5.0154 | 208 | 79.0 |
+| 10 | 4.8874 | 5.0056 | 224 | 98.0 | 4.8661 | 4.9803 | 209 | 89.6 |
+| 11 | 4.8664 | 4.9854 | 225 | 89.7 | 4.8409 | 4.9557 | 210 | 80.2 |
+| 12 | 4.8370 | 4.9561 | 225 | 97.3 | 4.8064 | 4.9211 | 210 | 88.5 |
+| 13 | 4.8146 | 4.9343 | 226 | 96.1 | 4.7799 | 4.8949 | 212 | 86.7 |
+| 14 | 4.7907 | 4.9107 | 225 | 100.9 | 4.7514 | 4.8666 | 212 | 92.0 |
+| 15 | 4.7710 | 4.8916 | 227 |  | 4.7278 | 4.8434 | 214 |  |
+
+The steps at tune 0.6 V grew from 19.5 to 39.5 MHz to 23.5 to 47.8 MHz, the largest where bit 2 takes over from bits
+0 and 1 (code 3 to 4), and the smallest overlap fell from 75.5 to 65.1 MHz. Kvco fell by about 6%, mostly because the
+wells add capacitance that does not tune, and it still rises slightly from code 0 to code 15.
+
+The three corners after the change, `signoff sim signoff/menflat.toml tuning --corner CORNER` on the extracted bank
+(folders `build/run/tuning-after-CORNER`), with the bench's own wall and CPU times beside the other simulations in the
+eight slots:
+
+AFTER_CORNERS
+
+In the loop, `signoff sim signoff/menflat.toml loop --corner typical` on the re-centred extracted bank (folder
+`build/run/loop-after-typical`) found the whole top's start run 0.044% (156.25 MHz, band 8 at 0.691 V) and 0.039%
+(155.52 MHz, band 8 at 0.578 V) below the tank deck at the preset tune, against 0.42 to 0.44% when the tank decks drove
+tune through 100 Ω (loop note, section Failures met). The start runs put the lock tune at 0.7013 and 0.5881 V, 10 mV
+above the presets, within 0.001% of the target. The bench printed lock_error_pct 7.852 (whole run, cycles 64 to 80,
+limit 10), count_error 0, correction_sign 1, power_mw 13.22, model_error_pct 3.718 (156.25 MHz; 1.618 at 155.52 MHz)
+and twin_drift_ps 2.554, in 18.07 minutes of wall time and 36.38 CPU-minutes. The loop note's whole run on the old
+bank read 2.89% at band 8 and 0.600 V. This one starts at 0.691 V, and the cause of its slower settling was not
+traced. The loop at slow and fast, and the benches `model` and `spur`, were not run on the re-centred bank.
+
+Before the filter, the wells and the re-centring:
 
 The three corners on the extracted bank with the 6.9 µm fixed capacitor, all with the 10 ns start of the tank decks:
 
