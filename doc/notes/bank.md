@@ -313,7 +313,7 @@ Kvco at 0.45 V falls below 0.85 of its 0.6 V value on the high codes: 0.81 at ty
 
 ### The drawn bank in the tank (bench `bank`)
 
-The bench `bank` of `signoff/bank.toml` (`python3 -m menflat.bank`) gives the row on the drawn bank alone. It places the extracted bank in the 1.0 nH tank of `spice/coil.spice`, with the oscillator core and the divider input as fixed capacitors a side, and drives the two tank nodes with antiphase sines around vreg (1.0 V) at the corner's swing, through 1 Ω a side. The band inputs sit at vdd or ground through 1 kΩ, and tune comes through 100 Ω with the filter's 1.4 pF to vreg. The fundamental of the differential current over the last 8 cycles of a 4 ns run gives the tank's susceptance a side. The oscillation frequency of each code at tune 0.55 and 0.65 V is the zero of that susceptance, found in rounds of 32 tanks. The first round runs at a guessed frequency, and its estimate is the resonance of an LC with the coil's 0.5 nH a side and the measured susceptance. Every later round runs at the estimate of the round before, and its estimate is the secant's zero through the last two runs. The rounds stop as soon as no frequency moves by 2 MHz or more from one round's estimate to the next and the Kvco ratio moves by less than 0.005, under a twentieth of the smallest margin measured so far (1.117 at slow against 1.25). The secant converges faster than linearly, so the last estimate is nearer the zero than the last move. If the estimates have not settled after four rounds, the bench fails. Kvco at 0.6 V is the slope between the two tunes, and `bank.kvco_ratio` is its largest over its smallest value across the 16 codes. Every code must have a positive Kvco.
+The bench `bank` of `signoff/bank.toml` (`python3 -m menflat.bank`) gives the row on the drawn bank alone. It places the extracted bank in the 1.0 nH tank of `spice/coil.spice`, with the oscillator core and the divider input as fixed capacitors a side, and drives the two tank nodes with antiphase sines around vreg (1.0 V) at the corner's swing, through 1 Ω a side. The band inputs sit at vdd or ground through 1 kΩ, and tune comes through 100 Ω into the loop filter's cell with 0.2 pF for the pump beside it. The well junctions sit on both tank nodes. The fundamental of the differential current over the last 8 cycles of a 4 ns run gives the tank's susceptance a side. The oscillation frequency of each code at tune 0.55 and 0.65 V is the zero of that susceptance, found in rounds of 32 tanks. The first round runs at a guessed frequency, and its estimate is the resonance of an LC with the coil's 0.5 nH a side and the measured susceptance. Every later round runs at the estimate of the round before, and its estimate is the secant's zero through the last two runs. The rounds stop as soon as no frequency moves by 2 MHz or more from one round's estimate to the next and the Kvco ratio moves by less than 0.005, under a twentieth of the smallest margin measured so far (1.117 at slow against 1.25). The secant converges faster than linearly, so the last estimate is nearer the zero than the last move. If the estimates have not settled after four rounds, the bench fails. Kvco at 0.6 V is the slope between the two tunes, and `bank.kvco_ratio` is its largest over its smallest value across the 16 codes. Every code must have a positive Kvco.
 
 The fixed elements come from the schematics at the corner's swing and 5.0 GHz, run by `python3 -m menflat.bank --fixture --corner CORNER` into `build/run/bank-fixture-CORNER`. The swing is the middle of the range of single-ended peaks over the 16 codes in the vco note (section Start-up, swing and filter). The core's negative conductance does not move the zero of the susceptance, so only its capacitance enters the tank.
 
@@ -322,6 +322,17 @@ The fixed elements come from the schematics at the corner's swing and 5.0 GHz, r
 | typical | 0.44 | 1156 | −6.48 | 13.7 |
 | slow | 0.41 | 1075 | −7.03 | 13.7 |
 | fast | 0.46 | 1254 | −6.08 | 14.0 |
+
+The present bank, with the filter and the wells, in `signoff sim signoff/bank.toml bank --corner CORNER` (folders
+`build/run/bank-after-CORNER`):
+
+BANK_CORNERS
+
+The wider switched range spreads the codes over a ratio of 1.126 in frequency at tune 0.6 V, against 1.102 before,
+and a driven tank's Kvco goes roughly as f³ at a fixed tuned capacitance, so Kvco now falls more from code 0 to code 15
+in this bench. The oscillator's own Kvco, where the swing grows on the low codes, still rises slightly from code 0 to
+code 15 (section Re-centred bank), so larger bit varactors would flatten this bench at the cost of the tuning row.
+They were left as they are. The tables below are from earlier layouts.
 
 The run below is `signoff run -j 1 signoff/bank.toml` at commit 7ae5d92, which ended in SIGNOFF PASS with drc, lvs and the fault passing. Its bench folders `build/signoff/bank/spec/bank/CORNER` were copied to `build/run/signoff-bank`. All figures are from the extracted layout. The frequency is the middle of the two tunes, and a step is the change between adjacent codes.
 
@@ -406,6 +417,24 @@ From the sign-off run `build/run/signoff-tuning-typical` (old regulators, see ab
 The tables for slow and fast are printed in `command.log` of `build/run/signoff-tuning-slow` and `-fast`.
 
 ## Problems met
+
+### Re-centring
+
+- With the filter and the wells on tune and on the tank, the old bank put the top of the range at fast at 5.0456 GHz,
+  under range_high's 5.10 GHz (section Tank decks with the loop filter and the well junctions). The switched range
+  was widened and the fixed capacitor cut (section Re-centred bank).
+- A first step to 5.6 µm units and a 3.4 µm fixed capacitor gave the top at fast at 5.1380 GHz and the bottom at slow
+  at 4.7784 GHz (codes 0 and 15 only, folders `build/run/ends-v1-CORNER`), too narrow a span for both aims. From that
+  step and the one before, the units went to 5.7 µm and the fixed capacitor to 1.6 µm, which gave 5.1625 and 4.7824 GHz
+  in the same runs (`build/run/ends-v2-CORNER`, rows still 7.1 µm apart).
+- At 5.7 µm the units' Metal5 bottom plates in neighbouring rows were 0.20 µm apart and failed M5.b (0.21 µm, 28
+  places, `signoff run signoff/bank.toml --only drc,lvs`). The rows are now 7.2 µm apart.
+- A 1.2 µm fixed capacitor, tried in a copy of the layout, left no room for TopVia1 over the MIM (MIM.h) and lost its
+  top plate in LVS, so 1.6 µm stays.
+- The tuning bench then stopped on `unknown subckt: xlpf tune vreg lpf`. Its cell list in `signoff/menflat.toml` held
+  neither `lpf` nor `cp`, so the netlist that signoff writes for it left them out. Both are listed now.
+- `signoff sim` refuses a second run of one bench while another uses its folder (`another run is using
+  build/signoff/menflat.sim.tuning`). The slow and fast runs were given their own `--out` folders.
 
 The figures for the items below come from scratch schematic runs made while sizing, which were not kept, unless a run folder is named.
 
