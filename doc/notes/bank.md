@@ -328,9 +328,10 @@ The present bank, with the filter and the wells, in `signoff sim signoff/bank.to
 
 BANK_CORNERS
 
-The wider switched range spreads the codes over a ratio of 1.126 in frequency at tune 0.6 V, against 1.102 before,
-and a driven tank's Kvco goes roughly as f³ at a fixed tuned capacitance, so Kvco now falls more from code 0 to code 15
-in this bench. The oscillator's own Kvco, where the swing grows on the low codes, still rises slightly from code 0 to
+The wider switched range spreads the bench's frequencies (code 15 at 0.55 V to code 0 at 0.65 V) over a ratio of
+1.132 at typical, against 1.102 before. A driven tank's Kvco goes roughly as f³ at a fixed tuned capacitance, and
+1.132³ over 1.102³ is 1.084, close to the ratio's rise from 1.074 to 1.162, so Kvco now falls more from code 0 to
+code 15 in this bench. The oscillator's own Kvco, where the swing grows on the low codes, still rises slightly from code 0 to
 code 15 (section Re-centred bank), so larger bit varactors would flatten this bench at the cost of the tuning row.
 They were left as they are. The tables below are from earlier layouts.
 

@@ -32,6 +32,8 @@ All figures come from schematic runs with `vco`, `bank`, the coil and 30 fF a si
 | `vco_pushing` | frequency and swing for every code at vreg 0.95 and 1.05 V, tune held 0.4 V below vreg as the filter holds it |
 | `vco_temperature` | Kvco at tune 0.45, 0.6 and 0.8 V for every code at −40, 27 and 125 °C, typical process |
 
+These benches now set tune through 100 Ω into the loop filter, with the pump's `en` low, and hold the varactors' well junctions on the tank, as every tank deck does (bank note, section Tank decks with the loop filter and the well junctions). The tables of this note were run before that change, with tune straight from a source and no junctions, and were not run again.
+
 The start-up margin is the pair's negative conductance, (gm − gds)/2, over the loss conductance of the whole tank. The loss is read from an AC run of the oscillator at its balanced operating point, where the differential susceptance crosses zero. The swing is half the peak-to-peak voltage of outp over the last 3.6 ns of a 7.6 ns run. The ranges run over the 16 codes.
 
 ### Start-up, swing and filter (`vco_startup`)
@@ -63,7 +65,7 @@ Pushing misses 20 MHz/V at typical (codes 4 to 15), fast (every code) and at the
 
 ### Start in the tuning sweep
 
-Each tank deck of the tuning bench starts its band code from a current kick after the operating point, and its first point is measured from `tank.START`, 6 ns. Every point's swing is split into four equal parts, and the point fails if the swing is under 0.2 V, if the last part falls below 0.8 of the first, or if it is still more than 1% above the first. At typical with the 10 ns start, the last part ranged from 0.35% below to 0.09% above the first over every point of the 16 codes.
+Each tank deck of the tuning bench holds the loop filter and the disabled pump on tune and the well junctions on the tank (bank note), and starts its band code from a current kick after the operating point, and its first point is measured from `tank.START`, 6 ns. Every point's swing is split into four equal parts, and the point fails if the swing is under 0.2 V, if the last part falls below 0.8 of the first, or if it is still more than 1% above the first. At typical with the 10 ns start, the last part ranged from 0.35% below to 0.09% above the first over every point of the 16 codes.
 
 The start check holds tune at 0.3 V for 25 ns, so that one run gives the first point of both schedules (6 to 21 ns and 10 to 25 ns), and it finds the time from which every cycle's swing stays within 1% of its mean from 10 to 25 ns. You run it with `python3 -m menflat.tuning --start-check 0,15`. The runs below were made by hand at each corner with `SIGNOFF_NETLIST` set to a copy of the netlist that signoff wrote for the tuning bench, so the bank is the extracted one and every other cell is its schematic (folders `build/run/tank-start-CORNER`). The shift is the first point's frequency after the shorter start less that after 10 ns, both read from the same run. The check ran once with `tank.START` at 5 ns and once at 6 ns, and both gave the same swings and settling times.
 
