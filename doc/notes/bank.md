@@ -184,7 +184,17 @@ The three corners after the change, `signoff sim signoff/menflat.toml tuning --c
 (folders `build/run/tuning-after-CORNER`), with the bench's own wall and CPU times beside the other simulations in the
 eight slots:
 
-AFTER_CORNERS
+| Corner | fmin (GHz) | fmax (GHz) | Overlap (MHz) | Kvco at 0.6 V (MHz/V) | Kvco ratio | Divider errors | tune_error_mv | Wall (min) | CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|
+| typical | 4.7278 | 5.3291 | 65.067 | 199.8 to 213.9 | 1.0705 | 0 | 0.604 | 23.41 | 24.09 |
+| slow | 4.7822 | 5.4840 | 66.966 | 227.2 to 248.4 | 1.0933 | 0 | 0.820 | 10.37 | 22.49 |
+| fast | 4.6531 | 5.1622 | 60.579 | 173.8 to 181.1 | 1.0418 | 0 | 0.491 | 9.55 | 23.19 |
+
+The bottom of the range keeps 1.40% below range_low's 4.85 GHz at slow, and the top 1.22% above range_high's 5.10 GHz
+at fast, with 8 and 2 MHz beyond the aims of 4.79 and 5.16 GHz. The bench before the change, at typical beside this
+one in the same slots, took 24.70 minutes of wall time and 19.60 CPU-minutes. The filter, the pump and the wells in
+every tank deck cost about 23% more CPU time in this bench, about 4.5 CPU-minutes a corner, and the same share of
+the tank decks in the benches `model`, `loop` and `spur`, which were not timed here.
 
 In the loop, `signoff sim signoff/menflat.toml loop --corner typical` on the re-centred extracted bank (folder
 `build/run/loop-after-typical`) found the whole top's start run 0.044% (156.25 MHz, band 8 at 0.691 V) and 0.039%
@@ -326,7 +336,14 @@ The fixed elements come from the schematics at the corner's swing and 5.0 GHz, r
 The present bank, with the filter and the wells, in `signoff sim signoff/bank.toml bank --corner CORNER` (folders
 `build/run/bank-after-CORNER`):
 
-BANK_CORNERS
+| Corner | Rounds | `bank.kvco_ratio` (limit 1.25) | Kvco at 0.6 V (MHz/V) | Frequency, code 15 at 0.55 V to code 0 at 0.65 V (GHz) | Wall (min) | CPU (min) |
+|---|---|---|---|---|---|---|
+| typical, before | 2 | 1.0742 | | | 5.44 | 7.50 |
+| typical | 2 | 1.1618 | 247.8 to 287.9 | 4.7728 to 5.4028 | 18.74 | 8.71 |
+| slow | 3 | 1.2234 | 242.5 to 296.6 | 4.7806 to 5.5083 | 14.05 | 11.86 |
+BANK_FAST
+
+The row before is the same bench at commit e8362a8 (folder `build/run/bank-before-typical`), run beside the others.
 
 The wider switched range spreads the bench's frequencies (code 15 at 0.55 V to code 0 at 0.65 V) over a ratio of
 1.132 at typical, against 1.102 before. A driven tank's Kvco goes roughly as f³ at a fixed tuned capacitance, and
