@@ -44,7 +44,7 @@ C {lab_pin.sym} 20 200 0 0 {name=l22 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=CS0A model=cap_cmim w=5.7e-6 l=5.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -30 0 0 {name=l23 lab=outp}
 C {lab_pin.sym} 200 30 0 0 {name=l24 lab=sa0}
-T {MIM: 50 fF a unit, sets the switched range, about 30 MHz a step} 250 -60 0 0 0.2 0.2 {}
+T {MIM: 50 fF a unit, sets the switched range, 24 to 48 MHz a step} 250 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 200 0 0 {name=CS0B model=cap_cmim w=5.7e-6 l=5.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 170 0 0 {name=l25 lab=outn}
 C {lab_pin.sym} 200 230 0 0 {name=l26 lab=sb0}

@@ -17,7 +17,7 @@ The bank is the tank capacitance of the oscillator. It holds an always-tuned bas
 |---|---|---|---|
 | Base varactor | MV1, MV2, sg13_lv_pmos | 33 µm / 0.5 µm, 12 fingers | sets Kvco near 210 MHz/V, and at this width it holds the slope near tune 0.6 V (see below) |
 | Fixed capacitor | CF1, cap_cmim between outp and outn | 1.6 µm square, about 4 fF | a trim that centres the range on the extracted bank with the filter and the wells (section Re-centred bank) |
-| Switched MIM | CSnA, CSnB | 5.7 µm square a unit (50 fF) | sets the switched range, 21 to 40 MHz a step |
+| Switched MIM | CSnA, CSnB | 5.7 µm square a unit (50 fF) | sets the switched range, 24 to 48 MHz a step at typical |
 | Series switch | MSn, sg13_lv_nmos | 24 µm a unit, in six fingers of 4 µm | 27 Ω a unit, Q about 29 at 5 GHz, so that the bank's loss stays small beside the coil's |
 | Pull-downs | MDnA, MDnB | 0.5 µm | hold the switch sources at vss while the bit is set |
 | Park resistors | RUnA, RUnB, rppd | 0.5 µm × 27 µm a unit, about 14 kΩ | hold the open switch at vss (see below) |
@@ -350,7 +350,9 @@ The wider switched range spreads the bench's frequencies (code 15 at 0.55 V to c
 1.132³ over 1.102³ is 1.084, close to the ratio's rise from 1.074 to 1.162, so Kvco now falls more from code 0 to
 code 15 in this bench. The oscillator's own Kvco, where the swing grows on the low codes, still rises slightly from code 0 to
 code 15 (section Re-centred bank), so larger bit varactors would flatten this bench at the cost of the tuning row.
-They were left as they are. The tables below are from earlier layouts.
+They were left as they are, which leaves this row 0.027 under its limit at slow. Bit units of 0.6 µm (1.2 times the
+present ones) were drawn and passed DRC and LVS in a copy of the layout but were not simulated. The tables below are
+from earlier layouts.
 
 The run below is `signoff run -j 1 signoff/bank.toml` at commit 7ae5d92, which ended in SIGNOFF PASS with drc, lvs and the fault passing. Its bench folders `build/signoff/bank/spec/bank/CORNER` were copied to `build/run/signoff-bank`. All figures are from the extracted layout. The frequency is the middle of the two tunes, and a step is the change between adjacent codes.
 
@@ -473,7 +475,7 @@ Each of these was found by `signoff run signoff/bank.toml --only drawn` on the l
 - The unit capacitors' Metal5 tabs first ended short of their bus vias (M5.c1, M5.d), because the tab was drawn towards the wrong side of the bus.
 - The schematic's estimated wiring (CW1 and CW2, cparasitic) can't be drawn and failed LVS. It was removed, since the extracted netlist now carries the wiring. The switches of bits 2 and 3 had 38 and 76 fingers of 2.53 µm. They were given 40 and 80 fingers of 2.4 µm, the unit switch's finger at the time, with the same total width.
 - When the unit switch was first redrawn in 4 µm fingers, the gate pad rose to 3.0 µm above the row's centre, above the end of the band buses (2.5 µm above their first row). The first switch of each bit lost its gate, and `signoff extract` stopped on the LVS mismatch. Each band bus now ends 0.7 µm above the gate pad of its first switch.
-- At the old row pitch of 7.0 µm the Activ of neighbouring switch rings was 0.16 µm apart and failed Act.b (0.21 µm), because the ring's Activ reaches 0.15 µm past the generator's bounding box. The rows are now 7.1 µm apart.
+- At the old row pitch of 7.0 µm the Activ of neighbouring switch rings was 0.16 µm apart and failed Act.b (0.21 µm), because the ring's Activ reaches 0.15 µm past the generator's bounding box. The rows were then drawn 7.1 µm apart, and 7.2 µm since the units grew (section Re-centring).
 
 ### Bank bench
 
