@@ -341,7 +341,7 @@ The present bank, with the filter and the wells, in `signoff sim signoff/bank.to
 | typical, before | 2 | 1.0742 | | | 5.44 | 7.50 |
 | typical | 2 | 1.1618 | 247.8 to 287.9 | 4.7728 to 5.4028 | 18.74 | 8.71 |
 | slow | 3 | 1.2234 | 242.5 to 296.6 | 4.7806 to 5.5083 | 14.05 | 11.86 |
-BANK_FAST
+| fast | 2 | 1.0989 | 250.5 to 275.2 | 4.7426 to 5.2725 | 4.00 | 7.90 |
 
 The row before is the same bench at commit e8362a8 (folder `build/run/bank-before-typical`), run beside the others.
 
