@@ -306,7 +306,11 @@ vreg 0.985 and 0.993 V with the oscillator running.
   start runs of the whole top find (see Transistor run), about 0.1 V above the preset tune at typical. The offset
   depends on the corner: the whole top ran 0.06 to 0.07% below the target at the preset tune at slow, 0.42 to 0.44%
   at typical and 0.75 to 0.79% at fast. The twins now drift at most 3.2 ps a cycle over the counted cycles at any
-  corner (see Results).
+  corner (see Results). Every tank deck, the presets' and the fit sweep's included, now holds the filter and the
+  pump with `en` low on tune and the well junctions on the tank (bank note, section Tank decks with the loop filter
+  and the well junctions). With them the start run at typical ran 0.044% (156.25 MHz) and 0.039% (155.52 MHz) below
+  the tank deck at the preset tune, and the bench printed lock_error_pct 7.852, model_error_pct 3.718 and
+  twin_drift_ps 2.554 (bank note, section Re-centred bank). Slow and fast were not run with them.
 - The first fb edge after the release can come one div4 period (about 0.8 ns) earlier at one tune than at a nearby
   one, because the release falls on either side of a div4 edge. At typical and 155.52 MHz the start runs on band 9
   gave 6362 ps at 0.6027 V and 7092 ps at 0.7027 V. Interpolating the first fb edge between two start runs would then
