@@ -29,9 +29,9 @@ xldo_clk vdd en vref ildo_clk vclk 0 ldo
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(vreg)
+save v(outp) v(outn) v(vreg) v(tune)
 tran {step} {stop} 0 {step}
-wrdata {table} v(outp) v(outn) v(vreg)
+wrdata {table} v(outp) v(outn) v(vreg) v(tune)
 quit
 .endc
 """
@@ -44,6 +44,9 @@ TANK_SETTLE = 0.5e-9
 TANK_STEP_SETTLE = 1.0e-9
 TANK_BAND_SETTLE = 2.0e-9
 SMALL_STEP = 0.15
+# Largest distance of tune's mean in a table window from its set value. The windows of 0.7 ns read tune up to
+# 1.5 mV low at typical (0.3 MHz), against 0.8 mV in the tuning bench's longer windows.
+TANK_TUNE_ERROR = 5e-3
 # Tune points of the model's table run: 0.1 V apart where the lock points lie, and a spline in between.
 TABLE_TUNES = (0.0, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 1.2)
 
@@ -91,8 +94,13 @@ def tank_run(points, folder, name):
     body = TANK.format(bands=bands, tune_pwl=steps_pwl(rows, lambda row: f"{row[1]:g}"), step=f"{TANK_STEP:g}",
                        stop=f"{rows[-1][3]:.5g}", table=table.name)
     spice.run(spice.deck(f"menflat model: tank, {name}", body), folder, name)
-    data = measure.read_table(table, ["v(outp)", "v(outn)", "v(vreg)"])
+    data = measure.read_table(table, ["v(outp)", "v(outn)", "v(vreg)", "v(tune)"])
     differential = data["v(outp)"] - data["v(outn)"]
+
+    # Check that every window reads the tune that was set
+    errors = [tank.tune_error(data["time"], data["v(tune)"], tank.Point(tune, start, stop, False), TANK_TUNE_ERROR)
+              for _, tune, start, stop in rows]
+    print(f"{name}: tune within {max(errors) * 1e3:.3f} mV of its set value in every window", flush=True)
     return [measure.frequency(data["time"], differential, 0.0, start, stop) for _, _, start, stop in rows]
 
 
