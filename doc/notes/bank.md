@@ -97,7 +97,10 @@ its own, on the filter's inner node `mid`. Without that path, C1's charging curr
 offset tune after every step of the sweep and let it drift with the filter's 235 ns time constant. Every sweep point
 also reads the mean of v(tune) over its window and fails if it lies more than 2 mV from the set value
 (`tank.tune_error`), which also catches a hold that misses C1. The bench prints the largest distance as
-`tune_error_mv` (table below), under 0.2 MHz at the bench's Kvco.
+`tune_error_mv` (table below), under 0.2 MHz at the bench's Kvco. The model's table run checks its shorter windows
+the same way against 5 mV, and read tune up to 1.5 mV low on band 8 at typical (0.3 MHz; hand run of `fit.tank_run`,
+folder `build/run/fit-tune-check-typical`). The offset holds through the window rather than decaying, so a small
+rectified current leaves tune through the 100 Ω; in the loop the pump supplies it.
 
 The bank bench holds the bank's netlist alone, so its tanks carry the filter cell and 0.2 pF for the pump's
 capacitance on tune (filter note, section Design) in place of the 1.4 pF they held before.
@@ -204,7 +207,12 @@ above the presets, within 0.001% of the target. The bench printed lock_error_pct
 limit 10), count_error 0, correction_sign 1, power_mw 13.22, model_error_pct 3.718 (156.25 MHz; 1.618 at 155.52 MHz)
 and twin_drift_ps 2.554, in 18.07 minutes of wall time and 36.38 CPU-minutes. The loop note's whole run on the old
 bank read 2.89% at band 8 and 0.600 V. This one starts at 0.691 V, and the cause of its slower settling was not
-traced. The loop at slow and fast, and the benches `model` and `spur`, were not run on the re-centred bank.
+traced. The model bench at typical (`signoff sim signoff/menflat.toml model --corner typical`, folders
+`build/run/model-before-typical` at e8362a8 and `build/run/model-after-typical`) now locks 155.52 MHz on band 8 at
+tune 0.581 V, 7 mV from the whole top's 0.5881 V above, and 156.25 MHz on band 7 at 0.476 V with Kvco 187.5 MHz/V.
+It printed bw_min_mhz 4.472 and bw_max_mhz 4.934 (5.106 and 5.390 before), peaking_db 1.416 (1.300), rj_ps 0.5573,
+dj_ps 1.319, and 14.16 CPU-minutes against 12.25. The loop at slow and fast, the model at slow and fast, and the
+bench `spur` at slow and fast were not run on the re-centred bank.
 
 Before the filter, the wells and the re-centring:
 
