@@ -211,8 +211,10 @@ traced. The model bench at typical (`signoff sim signoff/menflat.toml model --co
 `build/run/model-before-typical` at e8362a8 and `build/run/model-after-typical`) now locks 155.52 MHz on band 8 at
 tune 0.581 V, 7 mV from the whole top's 0.5881 V above, and 156.25 MHz on band 7 at 0.476 V with Kvco 187.5 MHz/V.
 It printed bw_min_mhz 4.472 and bw_max_mhz 4.934 (5.106 and 5.390 before), peaking_db 1.416 (1.300), rj_ps 0.5573,
-dj_ps 1.319, and 14.16 CPU-minutes against 12.25. The loop at slow and fast, the model at slow and fast, and the
-bench `spur` at slow and fast were not run on the re-centred bank.
+dj_ps 1.319, and 14.16 CPU-minutes against 12.25. The bench `spur` at typical (folders `build/run/spur-before-typical`
+and `build/run/spur-after-typical`) locks at tune 0.6882 V instead of 0.5994 V and printed ref_spur_dbc −81.64
+(−89.13 before, limit −45), ripple_fref_uv 123.3 (50.5) and 4.37 CPU-minutes (4.13). The loop at slow and fast, the
+model at slow and fast, and the bench `spur` at slow and fast were not run on the re-centred bank.
 
 Before the filter, the wells and the re-centring:
 
