@@ -129,8 +129,8 @@ around and was not tried.
 Both changes lower the range, the top more than the bottom. The table gives the ends of the range on the extracted
 bank of 6.9 µm fixed capacitor and 5.19 µm units, from the tank sweep of codes 0 and 15 at the bench's tunes, run by
 hand at each corner (`tank.sweep`, folders `build/run/ends-base-CORNER` and `build/run/ends-filter-typical`). The
-100 Ω column at typical is the bench run before the change (below), at slow and fast the three-corner table at the
-end of this section.
+100 Ω column is the bench run before the change (below) at typical, the three-corner table at the end of this section
+(2.4 µm switch fingers) at slow, and the 4 µm row of section Switch fingers at fast.
 
 | Corner | End | 100 Ω (GHz) | Filter on tune (GHz) | Filter and wells (GHz) | Change |
 |---|---|---|---|---|---|
@@ -150,7 +150,8 @@ bottom at slow at 4.7608 GHz. A 1% margin at both ends needs the top at fast at 
 slow at 4.80 GHz or less, aimed at 5.16 and 4.79 GHz so that other cells can move the tank a little. That asks for a
 ratio of 1.077 between the two, against 1.060, and cutting the fixed capacitor alone cannot give it, because it moves
 the top at fast only about 1.12 times as far as the bottom at slow. The switched units therefore grew from 5.19 to
-5.7 µm square (40 to 50 fF), which widens the switched range by about 25%: an open unit keeps only part of its
+5.7 µm square (40 to 50 fF), which widens the span from code 0 to code 15 at tune 0.6 V from 407 to 491 MHz at
+typical (a ratio of 1.084 to 1.103): an open unit keeps only part of its
 capacitance behind the switch node's parasitics, so the closed state gains more than the open one. The fixed
 capacitor then fell from 6.9 to 1.6 µm square (72 to 4 fF), which centres the range (section Problems met,
 Re-centring).
@@ -196,8 +197,8 @@ eight slots:
 The bottom of the range keeps 1.40% below range_low's 4.85 GHz at slow, and the top 1.22% above range_high's 5.10 GHz
 at fast, with 8 and 2 MHz beyond the aims of 4.79 and 5.16 GHz. The bench before the change, at typical beside this
 one in the same slots, took 24.70 minutes of wall time and 19.60 CPU-minutes. The filter, the pump and the wells in
-every tank deck cost about 23% more CPU time in this bench, about 4.5 CPU-minutes a corner, and the same share of
-the tank decks in the benches `model`, `loop` and `spur`, which were not timed here.
+every tank deck cost about 23% more CPU time in this bench, about 4.5 CPU-minutes a corner. At typical the model
+bench took 16% more and the spur bench 6% more (below), and the loop bench was not run before the change.
 
 In the loop, `signoff sim signoff/menflat.toml loop --corner typical` on the re-centred extracted bank (folder
 `build/run/loop-after-typical`) found the whole top's start run 0.044% (156.25 MHz, band 8 at 0.691 V) and 0.039%
