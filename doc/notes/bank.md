@@ -129,15 +129,14 @@ around and was not tried.
 Both changes lower the range, the top more than the bottom. The table gives the ends of the range on the extracted
 bank of 6.9 µm fixed capacitor and 5.19 µm units, from the tank sweep of codes 0 and 15 at the bench's tunes, run by
 hand at each corner (`tank.sweep`, folders `build/run/ends-base-CORNER` and `build/run/ends-filter-typical`). The
-100 Ω column is the bench run before the change (below) at typical, the three-corner table at the end of this section
-(2.4 µm switch fingers) at slow, and the 4 µm row of section Switch fingers at fast.
+100 Ω column is the bench run before the change at each corner (below).
 
 | Corner | End | 100 Ω (GHz) | Filter on tune (GHz) | Filter and wells (GHz) | Change |
 |---|---|---|---|---|---|
 | typical | top, code 0 at 0.9 V | 5.2877 | 5.2614 | 5.1868 | −1.91% |
 | typical | bottom, code 15 at 0.3 V | 4.7710 | 4.7657 | 4.7102 | −1.27% |
-| slow | top | 5.4008 | | 5.3117 | −1.65% |
-| slow | bottom | 4.8104 | | 4.7608 | −1.03% |
+| slow | top | 5.4016 | | 5.3117 | −1.66% |
+| slow | bottom | 4.8097 | | 4.7608 | −1.02% |
 | fast | top | 5.1545 | | 5.0456 | −2.11% |
 | fast | bottom | 4.7066 | | 4.6401 | −1.41% |
 
@@ -195,9 +194,11 @@ eight slots:
 | fast | 4.6531 | 5.1622 | 60.579 | 173.8 to 181.1 | 1.0418 | 0 | 0.491 | 9.55 | 23.19 |
 
 The bottom of the range keeps 1.40% below range_low's 4.85 GHz at slow, and the top 1.22% above range_high's 5.10 GHz
-at fast, with 8 and 2 MHz beyond the aims of 4.79 and 5.16 GHz. The bench before the change, at typical beside this
-one in the same slots, took 24.70 minutes of wall time and 19.60 CPU-minutes. The filter, the pump and the wells in
-every tank deck cost about 23% more CPU time in this bench, about 4.5 CPU-minutes a corner. At typical the model
+at fast, with 8 and 2 MHz beyond the aims of 4.79 and 5.16 GHz. The same bench at e8362a8, run beside these in the
+same slots (folders `build/run/tuning-before-CORNER`), took 19.60, 19.00 and 20.48 CPU-minutes at typical, slow and
+fast, and gave fmin 4.7710, 4.8097 and 4.7066 GHz, fmax 5.2877, 5.4016 and 5.1545 GHz, overlap 75.5, 78.4 and
+72.5 MHz and Kvco ratio 1.068, 1.082 and 1.060. The filter, the pump and the wells in every tank deck cost 18% more
+CPU time in this bench, 10.7 CPU-minutes over the three corners. At typical the model
 bench took 16% more and the spur bench 6% more (below), and the loop bench was not run before the change.
 
 In the loop, `signoff sim signoff/menflat.toml loop --corner typical` on the re-centred extracted bank (folder
