@@ -354,8 +354,11 @@ The present bank, with the filter and the wells, in `signoff sim signoff/bank.to
 | typical | 2 | 1.1618 | 247.8 to 287.9 | 4.7728 to 5.4028 | 18.74 | 8.71 |
 | slow | 3 | 1.2234 | 242.5 to 296.6 | 4.7806 to 5.5083 | 14.05 | 11.86 |
 | fast | 2 | 1.0989 | 250.5 to 275.2 | 4.7426 to 5.2725 | 4.00 | 7.90 |
+| slow, before | 3 | 1.1167 | | | 8.58 | 12.67 |
+| fast, before | 2 | 1.0290 | | | 5.13 | 8.90 |
 
-The row before is the same bench at commit e8362a8 (folder `build/run/bank-before-typical`), run beside the others.
+The rows before are the same bench at commit e8362a8 (folders `build/run/bank-before-CORNER`), run beside the
+others. The bench's CPU time is unchanged, 28.5 CPU-minutes over the three corners against 29.1.
 
 The wider switched range spreads the bench's frequencies (code 15 at 0.55 V to code 0 at 0.65 V) over a ratio of
 1.132 at typical, against 1.102 before. A driven tank's Kvco goes roughly as f³ at a fixed tuned capacitance, and
