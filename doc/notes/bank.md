@@ -16,8 +16,8 @@ The bank is the tank capacitance of the oscillator. It holds an always-tuned bas
 | Part | Devices | Size | Reason |
 |---|---|---|---|
 | Base varactor | MV1, MV2, sg13_lv_pmos | 33 µm / 0.5 µm, 12 fingers | sets Kvco near 210 MHz/V, and at this width it holds the slope near tune 0.6 V (see below) |
-| Fixed capacitor | CF1, cap_cmim between outp and outn | 6.9 µm square, about 72 fF | centres the bands on the extracted bank (section The extracted bank in the oscillator); 8.1 µm on the schematic alone |
-| Switched MIM | CSnA, CSnB | 5.19 µm square a unit (40 fF) | about 35 MHz a step |
+| Fixed capacitor | CF1, cap_cmim between outp and outn | 1.6 µm square, about 4 fF | a trim that centres the range on the extracted bank with the filter and the wells (section Re-centred bank) |
+| Switched MIM | CSnA, CSnB | 5.7 µm square a unit (50 fF) | sets the switched range, 24 to 48 MHz a step at typical |
 | Series switch | MSn, sg13_lv_nmos | 24 µm a unit, in six fingers of 4 µm | 27 Ω a unit, Q about 29 at 5 GHz, so that the bank's loss stays small beside the coil's |
 | Pull-downs | MDnA, MDnB | 0.5 µm | hold the switch sources at vss while the bit is set |
 | Park resistors | RUnA, RUnB, rppd | 0.5 µm × 27 µm a unit, about 14 kΩ | hold the open switch at vss (see below) |
@@ -43,7 +43,7 @@ The bank is drawn by `layout/bank.tcl`, a Magic script that places the kit's gen
 The cell is mirror-symmetric about a vertical axis, with outp on the left and outn on the right. From the top:
 
 - The fixed MIM capacitor sits on the axis. Its top plate joins the outp strap and its bottom plate the outn strap.
-- Fifteen rows, 7.1 µm apart, hold one unit MIM capacitor a side with one 24 µm switch (six fingers of 4 µm) between them on the axis, so each switch is next to its two capacitors. Every unit is the same 5.19 µm square. From the top the rows belong to bits 3, 3, 2, 3, 2, 1, 3, 0, 3, 1, 2, 3, 2, 3, 3, which puts the centroid of every bit on the middle row, so a linear gradient along the column leaves the 1:2:4:8 ratios unchanged.
+- Fifteen rows, 7.2 µm apart, hold one unit MIM capacitor a side with one 24 µm switch (six fingers of 4 µm) between them on the axis, so each switch is next to its two capacitors. Every unit is the same 5.7 µm square. From the top the rows belong to bits 3, 3, 2, 3, 2, 1, 3, 0, 3, 1, 2, 3, 2, 3, 3, which puts the centroid of every bit on the middle row, so a linear gradient along the column leaves the 1:2:4:8 ratios unchanged.
 - A row of pull-downs and park resistors follows, the sa devices on the left and the sb devices on the right.
 - A row of gate inverters, tune gates and park switches carries only logic levels and dc, so it is not mirrored.
 - The varactor row is mirrored. The base varactor of each side is nearest the axis and the bit varactors follow outward.
@@ -64,7 +64,7 @@ Every device has its own guard ring. The script refuses a layout in which two Me
 | band0 to band3 | Metal4 | top of each bus |
 | tune, vreg, vdd, vss | Metal5 | left end of each track in the channel above the varactor row |
 
-The cell is 105.1 µm × 185.7 µm in Magic's bounding box, and signoff gives `bank.area_um2` = 19502.
+The cell is 105.1 µm × 184.6 µm in Magic's bounding box, and signoff gives `bank.area_um2` = 19381.
 
 ### Extracted capacitance
 
@@ -72,65 +72,153 @@ Capacitance of each node in `build/extracted/bank.spice` (`signoff extract signo
 
 | Node | Total (fF) | To vss (fF) |
 |---|---|---|
-| outp | 46.7 | 20.3 |
-| outn | 46.6 | 20.7 |
+| outp | 46.5 | 19.9 |
+| outn | 45.7 | 19.8 |
 | tune | 59.9 | 15.2 |
-| sa0, sb0 | 34.2, 32.4 | 18.8, 17.0 |
-| sa1, sb1 | 47.6, 44.7 | 22.2, 18.7 |
-| sa2, sb2 | 70.4, 64.5 | 29.1, 22.2 |
-| sa3, sb3 | 117.7, 95.3 | 59.5, 36.3 |
+| sa0, sb0 | 35.8, 33.9 | 18.9, 17.0 |
+| sa1, sb1 | 50.7, 47.7 | 22.5, 18.8 |
+| sa2, sb2 | 76.6, 70.5 | 29.6, 22.5 |
+| sa3, sb3 | 126.0, 103.0 | 60.8, 36.9 |
 | vg0 to vg3 | 25.3 to 31.6 | 1.3 to 2.2 |
 
-The tank nodes carry about 47 fF each, against the 20 fF a side that the schematic used to hold as an estimate. The sa3 bus has 23 fF more to ground than sb3, because the vss bus of the switch rings runs beside it. The largest couplings between bits are 11.7 fF from sa2 to sa3 and 7.4 fF from sa1 to sa2, and the largest across a switch is 29.9 fF from sa3 to sb3.
+The tank nodes carry about 46 fF each, against the 20 fF a side that the schematic used to hold as an estimate. The sa3 bus has 24 fF more to ground than sb3, because the vss bus of the switch rings runs beside it. The largest couplings between bits are 15.8 fF from sa2 to sa3 and 8.8 fF from sa1 to sa2, and the largest across a switch is 29.9 fF from sa3 to sb3. The larger units bring the buses of neighbouring rows closer to the plates of the next bit.
 
 ## Results
 
-### The extracted bank in the oscillator (bench `tuning`)
+### Tank decks with the loop filter and the well junctions
 
-`signoff/menflat.toml` gives the bank its layout, so the benches `tuning`, `model` and `loop` simulate the bank that
-Magic extracts from `build/layout/bank.gds` (capacitance only), with every other cell from its schematic. The runs
-below are `MENFLAT_WORKERS=2 signoff sim signoff/menflat.toml tuning --corner CORNER`, each in its own copy of the
-working tree, and the schematic column is the same bench with `--schematic`. Frequencies are at tune 0.6 V; Kvco is the
-slope from 0.55 to 0.65 V.
+Every deck that holds the tank carries the loop filter and the pump with `en` low on tune, as the analog top wires
+them, and the varactors' well junctions on both tank nodes. These decks are the tuning bench, the model's tank table,
+band search and pushing run, the phase-noise decks, the loop's presets and fit sweeps, the spur bench's sweep, the
+bank bench and the vco block benches. The analog top holds the well junctions as well.
 
-The tables of this section and the loop runs were made while the switches were drawn in 2.4 µm fingers. The section
-Switch fingers gives the tuning runs of the present layout.
+Tune is still set through 100 Ω. The filter's C1 (28 pF behind R1, 8.4 kΩ) follows the same source through 1 Ω of
+its own, on the filter's inner node `mid`. Without that path, C1's charging current through R1 and the 100 Ω would
+offset tune after every step of the sweep and let it drift with the filter's 235 ns time constant. Every sweep point
+also reads the mean of v(tune) over its window and fails if it lies more than 2 mV from the set value
+(`tank.tune_error`), which also catches a hold that misses C1. The bench prints the largest distance as
+`tune_error_mv` (table below), under 0.2 MHz at the bench's Kvco. The model's table run checks its shorter windows
+the same way against 5 mV, and read tune up to 1.5 mV low on band 8 at typical (0.3 MHz; hand run of `fit.tank_run`,
+folder `build/run/fit-tune-check-typical`). The offset holds through the window rather than decaying, so a small
+rectified current leaves tune through the 100 Ω; in the loop the pump supplies it.
 
-Per code at typical, with the fixed capacitor of 6.9 µm:
+The bank bench holds the bank's netlist alone, so its tanks carry the filter cell and 0.2 pF for the pump's
+capacitance on tune (filter note, section Design) in place of the 1.4 pF they held before.
 
-| Code | Schematic (GHz) | Extracted (GHz) | Shift (MHz) | Schematic Kvco (MHz/V) | Extracted Kvco (MHz/V) | Extracted, tune 0.3 and 0.9 V (GHz) |
-|---|---|---|---|---|---|---|
-| 0 | 5.4430 | 5.2369 | -206 | 270 | 211 | 5.1759, 5.2870 |
-| 1 | 5.3985 | 5.2093 | -189 | 268 | 214 | 5.1481, 5.2604 |
-| 2 | 5.3538 | 5.1758 | -178 | 267 | 216 | 5.1149, 5.2279 |
-| 3 | 5.3116 | 5.1516 | -160 | 265 | 217 | 5.0905, 5.2046 |
-| 4 | 5.2671 | 5.1123 | -155 | 264 | 217 | 5.0518, 5.1663 |
-| 5 | 5.2270 | 5.0865 | -141 | 262 | 218 | 5.0259, 5.1413 |
-| 6 | 5.1865 | 5.0595 | -127 | 261 | 220 | 4.9990, 5.1150 |
-| 7 | 5.1484 | 5.0368 | -112 | 259 | 222 | 4.9762, 5.0931 |
-| 8 | 5.1053 | 5.0004 | -105 | 257 | 221 | 4.9407, 5.0581 |
-| 9 | 5.0691 | 4.9766 | -92 | 254 | 223 | 4.9168, 5.0349 |
-| 10 | 5.0323 | 4.9471 | -85 | 253 | 223 | 4.8875, 5.0060 |
-| 11 | 4.9977 | 4.9264 | -71 | 251 | 224 | 4.8666, 4.9858 |
-| 12 | 4.9608 | 4.8966 | -64 | 249 | 224 | 4.8374, 4.9567 |
-| 13 | 4.9279 | 4.8745 | -53 | 248 | 225 | 4.8151, 4.9350 |
-| 14 | 4.8942 | 4.8506 | -44 | 247 | 226 | 4.7913, 4.9114 |
-| 15 | 4.8627 | 4.8312 | -32 | 245 | 227 | 4.7717, 4.8924 |
+The junctions are the kit's n-well to substrate diode `ddnwpsub` (ports NWell and bn, in `diodes.lib` of the
+`dio_tt`, `dio_ss` and `dio_ff` sections of `cornerDIO.lib`), one instance a well at the well's drawn width and length
+(`spice/wells.spice`, NWell 31/0 of the GDS that `make layout` writes). Its capacitance has an area term
+(0.070 fF/µm², grading 0.387, 0.336 V), a perimeter term (0.471 fF/µm, grading 0.284, 0.637 V) and a corner term of
+about 5.6 fF an instance at zero bias, and the kit gives it no process or temperature corner. At 1.0 V of reverse bias
+the five wells of a side measure 62.0 fF in an AC run at 5 GHz and 27 °C, 20.7 fF of it in the base varactor's well.
+Because of the corner term every well is an instance of its own: one instance of the summed area and perimeter
+would hold about 16 fF less a side.
 
-The layout lowers code 0 by 206 MHz and code 15 by 32 MHz. The tank nodes gain about 46 fF each, but most of the
-shift on the low codes comes from the open bits: while a bit is open its capacitors reach the tank through the
-switch nodes sa and sb, whose buses and rings add 33 to 119 fF each (section Extracted capacitance), so an open bit
-keeps more of its capacitance than on the schematic. A closed bit shorts those nodes, so its capacitance is nearly
-the schematic's. The steps between codes therefore shrink, from 31 to 45 MHz on the schematic to 19 to 39 MHz on the
-layout, and the span of code 0 to code 15 from 580 to 406 MHz at tune 0.6 V. Kvco falls from 245 to 270 MHz/V to 211 to 227 MHz/V,
-more than the f³ scaling of the lower frequency gives (0.89 on code 0), and it now rises from code 0 to code 15
-instead of falling. The swing of the two runs was not compared, so the cause of the rest is not isolated. The Kvco ratio stays near 1.07.
+| Well, each side | Drawn (µm) | Area (µm²) | Perimeter (µm) |
+|---|---|---|---|
+| base varactor | 12.50 × 6.21 | 77.62 | 37.42 |
+| bit 0 | 2.82 × 3.96 | 11.17 | 13.56 |
+| bit 1 | 2.82 × 4.46 | 12.58 | 14.56 |
+| bit 2 | 2.82 × 5.46 | 15.40 | 16.56 |
+| bit 3 | 3.70 × 5.46 | 20.20 | 18.32 |
+| all five | | 136.97 | 100.42 |
 
-With the schematic's 8.1 µm fixed capacitor the extracted bank put code 0 at 5.0975 GHz at tune 0.9 V at fast
-(the bench's first eleven codes ran before it was stopped; commands above, tables kept in the working tree only),
-under the 5.10 GHz of range_high, and at 5.3215 GHz at slow, where code 11 already reached 4.856 GHz at 0.3 V. The
-fixed capacitor was cut to 6.9 µm square, 26 fF less, which moves the top of the range up by about 60 MHz and the
-bottom by about 45 MHz and leaves similar margins at both ends.
+The varactors' gates could be put on the tank instead, which takes the wells off it. That turns every varactor
+around and was not tried.
+
+Both changes lower the range, the top more than the bottom. The table gives the ends of the range on the extracted
+bank of 6.9 µm fixed capacitor and 5.19 µm units, from the tank sweep of codes 0 and 15 at the bench's tunes, run by
+hand at each corner (`tank.sweep`, folders `build/run/ends-base-CORNER` and `build/run/ends-filter-typical`). The
+100 Ω column is the bench run before the change at each corner (below).
+
+| Corner | End | 100 Ω (GHz) | Filter on tune (GHz) | Filter and wells (GHz) | Change |
+|---|---|---|---|---|---|
+| typical | top, code 0 at 0.9 V | 5.2877 | 5.2614 | 5.1868 | −1.91% |
+| typical | bottom, code 15 at 0.3 V | 4.7710 | 4.7657 | 4.7102 | −1.27% |
+| slow | top | 5.4016 | | 5.3117 | −1.66% |
+| slow | bottom | 4.8097 | | 4.7608 | −1.02% |
+| fast | top | 5.1545 | | 5.0456 | −2.11% |
+| fast | bottom | 4.7066 | | 4.6401 | −1.41% |
+
+At typical the filter alone takes 0.50% off the top and 0.11% off the bottom, and the wells 1.42% and 1.16% more.
+
+### Re-centred bank (bench `tuning`)
+
+The filter and the wells left the top of the range at fast at 5.0456 GHz, under the 5.10 GHz of range_high, with the
+bottom at slow at 4.7608 GHz. A 1% margin at both ends needs the top at fast at 5.15 GHz or more and the bottom at
+slow at 4.80 GHz or less, aimed at 5.16 and 4.79 GHz so that other cells can move the tank a little. That asks for a
+ratio of 1.077 between the two, against 1.060, and cutting the fixed capacitor alone cannot give it, because it moves
+the top at fast only about 1.12 times as far as the bottom at slow. The switched units therefore grew from 5.19 to
+5.7 µm square (40 to 50 fF), which widens the span from code 0 to code 15 at tune 0.6 V from 407 to 491 MHz at
+typical (a ratio of 1.084 to 1.103): an open unit keeps only part of its
+capacitance behind the switch node's parasitics, so the closed state gains more than the open one. The fixed
+capacitor then fell from 6.9 to 1.6 µm square (72 to 4 fF), which centres the range (section Problems met,
+Re-centring).
+
+Per code at typical on the extracted bank. Before is `signoff sim signoff/menflat.toml tuning --corner typical` at
+commit e8362a8 (6.9 µm fixed capacitor, 5.19 µm units, tune through 100 Ω, no wells), after is the same bench on the
+present bank with the filter and the wells (folders `build/run/tuning-before-typical` and
+`build/run/tuning-after-typical`). Kvco is the bench's slope at 0.6 V, and the overlap is the one with the next code.
+
+| Code | Before, 0.3 V (GHz) | Before, 0.9 V (GHz) | Before, Kvco (MHz/V) | Before, overlap (MHz) | After, 0.3 V (GHz) | After, 0.9 V (GHz) | After, Kvco (MHz/V) | After, overlap (MHz) |
+|---|---|---|---|---|---|---|---|---|
+| 0 | 5.1766 | 5.2877 | 212 | 84.3 | 5.2181 | 5.3291 | 200 | 77.1 |
+| 1 | 5.1487 | 5.2609 | 215 | 79.6 | 5.1835 | 5.2952 | 202 | 70.9 |
+| 2 | 5.1154 | 5.2283 | 215 | 89.6 | 5.1424 | 5.2544 | 202 | 82.2 |
+| 3 | 5.0909 | 5.2050 | 218 | 75.6 | 5.1120 | 5.2246 | 204 | 65.0 |
+| 4 | 5.0521 | 5.1665 | 218 | 89.4 | 5.0647 | 5.1770 | 203 | 81.1 |
+| 5 | 5.0262 | 5.1415 | 220 | 88.9 | 5.0328 | 5.1458 | 205 | 80.8 |
+| 6 | 4.9992 | 5.1151 | 221 | 93.9 | 5.0003 | 5.1136 | 206 | 85.7 |
+| 7 | 4.9763 | 5.0931 | 222 | 81.6 | 4.9721 | 5.0860 | 207 | 71.3 |
+| 8 | 4.9407 | 5.0579 | 222 | 93.9 | 4.9298 | 5.0434 | 207 | 85.6 |
+| 9 | 4.9167 | 5.0346 | 224 | 88.9 | 4.9013 | 5.0154 | 208 | 79.0 |
+| 10 | 4.8874 | 5.0056 | 224 | 98.0 | 4.8661 | 4.9803 | 209 | 89.6 |
+| 11 | 4.8664 | 4.9854 | 225 | 89.7 | 4.8409 | 4.9557 | 210 | 80.2 |
+| 12 | 4.8370 | 4.9561 | 225 | 97.3 | 4.8064 | 4.9211 | 210 | 88.5 |
+| 13 | 4.8146 | 4.9343 | 226 | 96.1 | 4.7799 | 4.8949 | 212 | 86.7 |
+| 14 | 4.7907 | 4.9107 | 225 | 100.9 | 4.7514 | 4.8666 | 212 | 92.0 |
+| 15 | 4.7710 | 4.8916 | 227 |  | 4.7278 | 4.8434 | 214 |  |
+
+The steps at tune 0.6 V grew from 19.5 to 39.5 MHz to 23.5 to 47.8 MHz, the largest where bit 2 takes over from bits
+0 and 1 (code 3 to 4), and the smallest overlap fell from 75.5 to 65.1 MHz. Kvco fell by about 6%, mostly because the
+wells add capacitance that does not tune, and it still rises slightly from code 0 to code 15.
+
+The three corners after the change, `signoff sim signoff/menflat.toml tuning --corner CORNER` on the extracted bank
+(folders `build/run/tuning-after-CORNER`), with the bench's own wall and CPU times beside the other simulations in the
+eight slots:
+
+| Corner | fmin (GHz) | fmax (GHz) | Overlap (MHz) | Kvco at 0.6 V (MHz/V) | Kvco ratio | Divider errors | tune_error_mv | Wall (min) | CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|
+| typical | 4.7278 | 5.3291 | 65.067 | 199.8 to 213.9 | 1.0705 | 0 | 0.604 | 23.41 | 24.09 |
+| slow | 4.7822 | 5.4840 | 66.966 | 227.2 to 248.4 | 1.0933 | 0 | 0.820 | 10.37 | 22.49 |
+| fast | 4.6531 | 5.1622 | 60.579 | 173.8 to 181.1 | 1.0418 | 0 | 0.491 | 9.55 | 23.19 |
+
+The bottom of the range keeps 1.40% below range_low's 4.85 GHz at slow, and the top 1.22% above range_high's 5.10 GHz
+at fast, with 8 and 2 MHz beyond the aims of 4.79 and 5.16 GHz. The same bench at e8362a8, run beside these in the
+same slots (folders `build/run/tuning-before-CORNER`), took 19.60, 19.00 and 20.48 CPU-minutes at typical, slow and
+fast, and gave fmin 4.7710, 4.8097 and 4.7066 GHz, fmax 5.2877, 5.4016 and 5.1545 GHz, overlap 75.5, 78.4 and
+72.5 MHz and Kvco ratio 1.068, 1.082 and 1.060. The filter, the pump and the wells in every tank deck cost 18% more
+CPU time in this bench, 10.7 CPU-minutes over the three corners. At typical the model
+bench took 16% more and the spur bench 6% more (below), and the loop bench was not run before the change.
+
+In the loop, `signoff sim signoff/menflat.toml loop --corner typical` on the re-centred extracted bank (folder
+`build/run/loop-after-typical`) found the whole top's start run 0.044% (156.25 MHz, band 8 at 0.691 V) and 0.039%
+(155.52 MHz, band 8 at 0.578 V) below the tank deck at the preset tune, against 0.42 to 0.44% when the tank decks drove
+tune through 100 Ω (loop note, section Failures met). The start runs put the lock tune at 0.7013 and 0.5881 V, 10 mV
+above the presets, within 0.001% of the target. The bench printed lock_error_pct 7.852 (whole run, cycles 64 to 80,
+limit 10), count_error 0, correction_sign 1, power_mw 13.22, model_error_pct 3.718 (156.25 MHz; 1.618 at 155.52 MHz)
+and twin_drift_ps 2.554, in 18.07 minutes of wall time and 36.38 CPU-minutes. The loop note's whole run on the old
+bank read 2.89% at band 8 and 0.600 V. This one starts at 0.691 V, and the cause of its slower settling was not
+traced. The model bench at typical (`signoff sim signoff/menflat.toml model --corner typical`, folders
+`build/run/model-before-typical` at e8362a8 and `build/run/model-after-typical`) now locks 155.52 MHz on band 8 at
+tune 0.581 V, 7 mV from the whole top's 0.5881 V above, and 156.25 MHz on band 7 at 0.476 V with Kvco 187.5 MHz/V.
+It printed bw_min_mhz 4.472 and bw_max_mhz 4.934 (5.106 and 5.390 before), peaking_db 1.416 (1.300), rj_ps 0.5573,
+dj_ps 1.319, and 14.16 CPU-minutes against 12.25. The bench `spur` at typical (folders `build/run/spur-before-typical`
+and `build/run/spur-after-typical`) locks at tune 0.6882 V instead of 0.5994 V and printed ref_spur_dbc −81.64
+(−89.13 before, limit −45), ripple_fref_uv 123.3 (50.5) and 4.37 CPU-minutes (4.13). The loop at slow and fast, the
+model at slow and fast, and the bench `spur` at slow and fast were not run on the re-centred bank.
+
+Before the filter, the wells and the re-centring:
 
 The three corners on the extracted bank with the 6.9 µm fixed capacitor, all with the 10 ns start of the tank decks:
 
@@ -247,7 +335,7 @@ Kvco at 0.45 V falls below 0.85 of its 0.6 V value on the high codes: 0.81 at ty
 
 ### The drawn bank in the tank (bench `bank`)
 
-The bench `bank` of `signoff/bank.toml` (`python3 -m menflat.bank`) gives the row on the drawn bank alone. It places the extracted bank in the 1.0 nH tank of `spice/coil.spice`, with the oscillator core and the divider input as fixed capacitors a side, and drives the two tank nodes with antiphase sines around vreg (1.0 V) at the corner's swing, through 1 Ω a side. The band inputs sit at vdd or ground through 1 kΩ, and tune comes through 100 Ω with the filter's 1.4 pF to vreg. The fundamental of the differential current over the last 8 cycles of a 4 ns run gives the tank's susceptance a side. The oscillation frequency of each code at tune 0.55 and 0.65 V is the zero of that susceptance, found in rounds of 32 tanks. The first round runs at a guessed frequency, and its estimate is the resonance of an LC with the coil's 0.5 nH a side and the measured susceptance. Every later round runs at the estimate of the round before, and its estimate is the secant's zero through the last two runs. The rounds stop as soon as no frequency moves by 2 MHz or more from one round's estimate to the next and the Kvco ratio moves by less than 0.005, under a twentieth of the smallest margin measured so far (1.117 at slow against 1.25). The secant converges faster than linearly, so the last estimate is nearer the zero than the last move. If the estimates have not settled after four rounds, the bench fails. Kvco at 0.6 V is the slope between the two tunes, and `bank.kvco_ratio` is its largest over its smallest value across the 16 codes. Every code must have a positive Kvco.
+The bench `bank` of `signoff/bank.toml` (`python3 -m menflat.bank`) gives the row on the drawn bank alone. It places the extracted bank in the 1.0 nH tank of `spice/coil.spice`, with the oscillator core and the divider input as fixed capacitors a side, and drives the two tank nodes with antiphase sines around vreg (1.0 V) at the corner's swing, through 1 Ω a side. The band inputs sit at vdd or ground through 1 kΩ, and tune comes through 100 Ω into the loop filter's cell with 0.2 pF for the pump beside it. The well junctions sit on both tank nodes. The fundamental of the differential current over the last 8 cycles of a 4 ns run gives the tank's susceptance a side. The oscillation frequency of each code at tune 0.55 and 0.65 V is the zero of that susceptance, found in rounds of 32 tanks. The first round runs at a guessed frequency, and its estimate is the resonance of an LC with the coil's 0.5 nH a side and the measured susceptance. Every later round runs at the estimate of the round before, and its estimate is the secant's zero through the last two runs. The rounds stop as soon as no frequency moves by 2 MHz or more from one round's estimate to the next and the Kvco ratio moves by less than 0.005, under a twentieth of the smallest margin measured so far (1.117 at slow against 1.25). The secant converges faster than linearly, so the last estimate is nearer the zero than the last move. If the estimates have not settled after four rounds, the bench fails. Kvco at 0.6 V is the slope between the two tunes, and `bank.kvco_ratio` is its largest over its smallest value across the 16 codes. Every code must have a positive Kvco.
 
 The fixed elements come from the schematics at the corner's swing and 5.0 GHz, run by `python3 -m menflat.bank --fixture --corner CORNER` into `build/run/bank-fixture-CORNER`. The swing is the middle of the range of single-ended peaks over the 16 codes in the vco note (section Start-up, swing and filter). The core's negative conductance does not move the zero of the susceptance, so only its capacitance enters the tank.
 
@@ -256,6 +344,30 @@ The fixed elements come from the schematics at the corner's swing and 5.0 GHz, r
 | typical | 0.44 | 1156 | −6.48 | 13.7 |
 | slow | 0.41 | 1075 | −7.03 | 13.7 |
 | fast | 0.46 | 1254 | −6.08 | 14.0 |
+
+The present bank, with the filter and the wells, in `signoff sim signoff/bank.toml bank --corner CORNER` (folders
+`build/run/bank-after-CORNER`):
+
+| Corner | Rounds | `bank.kvco_ratio` (limit 1.25) | Kvco at 0.6 V (MHz/V) | Frequency, code 15 at 0.55 V to code 0 at 0.65 V (GHz) | Wall (min) | CPU (min) |
+|---|---|---|---|---|---|---|
+| typical, before | 2 | 1.0742 | | | 5.44 | 7.50 |
+| typical | 2 | 1.1618 | 247.8 to 287.9 | 4.7728 to 5.4028 | 18.74 | 8.71 |
+| slow | 3 | 1.2234 | 242.5 to 296.6 | 4.7806 to 5.5083 | 14.05 | 11.86 |
+| fast | 2 | 1.0989 | 250.5 to 275.2 | 4.7426 to 5.2725 | 4.00 | 7.90 |
+| slow, before | 3 | 1.1167 | | | 8.58 | 12.67 |
+| fast, before | 2 | 1.0290 | | | 5.13 | 8.90 |
+
+The rows before are the same bench at commit e8362a8 (folders `build/run/bank-before-CORNER`), run beside the
+others. The bench's CPU time is unchanged, 28.5 CPU-minutes over the three corners against 29.1.
+
+The wider switched range spreads the bench's frequencies (code 15 at 0.55 V to code 0 at 0.65 V) over a ratio of
+1.132 at typical, against 1.102 before. A driven tank's Kvco goes roughly as f³ at a fixed tuned capacitance, and
+1.132³ over 1.102³ is 1.084, close to the ratio's rise from 1.074 to 1.162, so Kvco now falls more from code 0 to
+code 15 in this bench. The oscillator's own Kvco, where the swing grows on the low codes, still rises slightly from code 0 to
+code 15 (section Re-centred bank), so larger bit varactors would flatten this bench at the cost of the tuning row.
+They were left as they are, which leaves this row 0.027 under its limit at slow. Bit units of 0.6 µm (1.2 times the
+present ones) were drawn and passed DRC and LVS in a copy of the layout but were not simulated. The tables below are
+from earlier layouts.
 
 The run below is `signoff run -j 1 signoff/bank.toml` at commit 7ae5d92, which ended in SIGNOFF PASS with drc, lvs and the fault passing. Its bench folders `build/signoff/bank/spec/bank/CORNER` were copied to `build/run/signoff-bank`. All figures are from the extracted layout. The frequency is the middle of the two tunes, and a step is the change between adjacent codes.
 
@@ -341,6 +453,24 @@ The tables for slow and fast are printed in `command.log` of `build/run/signoff-
 
 ## Problems met
 
+### Re-centring
+
+- With the filter and the wells on tune and on the tank, the old bank put the top of the range at fast at 5.0456 GHz,
+  under range_high's 5.10 GHz (section Tank decks with the loop filter and the well junctions). The switched range
+  was widened and the fixed capacitor cut (section Re-centred bank).
+- A first step to 5.6 µm units and a 3.4 µm fixed capacitor gave the top at fast at 5.1380 GHz and the bottom at slow
+  at 4.7784 GHz (codes 0 and 15 only, folders `build/run/ends-v1-CORNER`), too narrow a span for both aims. From that
+  step and the one before, the units went to 5.7 µm and the fixed capacitor to 1.6 µm, which gave 5.1625 and 4.7824 GHz
+  in the same runs (`build/run/ends-v2-CORNER`, rows still 7.1 µm apart).
+- At 5.7 µm the units' Metal5 bottom plates in neighbouring rows were 0.20 µm apart and failed M5.b (0.21 µm, 28
+  places, `signoff run signoff/bank.toml --only drc,lvs`). The rows are now 7.2 µm apart.
+- A 1.2 µm fixed capacitor, tried in a copy of the layout, left no room for TopVia1 over the MIM (MIM.h) and lost its
+  top plate in LVS, so 1.6 µm stays.
+- The tuning bench then stopped on `unknown subckt: xlpf tune vreg lpf`. Its cell list in `signoff/menflat.toml` held
+  neither `lpf` nor `cp`, so the netlist that signoff writes for it left them out. Both are listed now.
+- `signoff sim` refuses a second run of one bench while another uses its folder (`another run is using
+  build/signoff/menflat.sim.tuning`). The slow and fast runs were given their own `--out` folders.
+
 The figures for the items below come from scratch schematic runs made while sizing, which were not kept, unless a run folder is named.
 
 - Without park resistors (the weak 0.15 µm pull-downs held the open switches instead), pushing from vreg was −205 MHz/V on code 0 and −20 MHz/V on code 15 at typical. The swing rose 4.9% for 0.1 V of vreg on code 0, and the rectified level on the open switch nodes followed it. Parking the idle varactors at vss instead of vreg changed nothing (−193 MHz/V), which pointed at the switches. With 14 kΩ a unit, code 0 pushes −15 MHz/V. With 7 kΩ the figure was the same, so 14 kΩ was kept for its lower loss.
@@ -360,7 +490,7 @@ Each of these was found by `signoff run signoff/bank.toml --only drawn` on the l
 - The unit capacitors' Metal5 tabs first ended short of their bus vias (M5.c1, M5.d), because the tab was drawn towards the wrong side of the bus.
 - The schematic's estimated wiring (CW1 and CW2, cparasitic) can't be drawn and failed LVS. It was removed, since the extracted netlist now carries the wiring. The switches of bits 2 and 3 had 38 and 76 fingers of 2.53 µm. They were given 40 and 80 fingers of 2.4 µm, the unit switch's finger at the time, with the same total width.
 - When the unit switch was first redrawn in 4 µm fingers, the gate pad rose to 3.0 µm above the row's centre, above the end of the band buses (2.5 µm above their first row). The first switch of each bit lost its gate, and `signoff extract` stopped on the LVS mismatch. Each band bus now ends 0.7 µm above the gate pad of its first switch.
-- At the old row pitch of 7.0 µm the Activ of neighbouring switch rings was 0.16 µm apart and failed Act.b (0.21 µm), because the ring's Activ reaches 0.15 µm past the generator's bounding box. The rows are now 7.1 µm apart.
+- At the old row pitch of 7.0 µm the Activ of neighbouring switch rings was 0.16 µm apart and failed Act.b (0.21 µm), because the ring's Activ reaches 0.15 µm past the generator's bounding box. The rows were then drawn 7.1 µm apart, and 7.2 µm since the units grew (section Re-centring).
 
 ### Bank bench
 

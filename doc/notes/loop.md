@@ -94,7 +94,8 @@ left out, because the filter's C2 is sized with the tune node's parasitics.
 
 Every leaf is on transistors. A start run first holds the pump off and the reference low at the preset tune. It gives
 the oscillator frequency of the whole top from the divider release to its end (about 8 ns). The whole top runs a
-nearly fixed share off the tank deck of the fit sweep (0.05 to 0.8% in the runs below), while its gain and the gain's
+nearly fixed share off the tank deck of the fit sweep (0.05 to 0.8% in the runs below, 0.04% once the tank decks held
+the filter, the disabled pump and the well junctions; see Failures met), while its gain and the gain's
 curvature follow the tank's, so the bench scales the fit sweep's curve of the band through the start run and takes
 the tune at which the scaled curve reaches the target (the lock tune, `loop.scaled_lock_tune`). A second start run at
 the lock tune gives the time at which the first fb edge follows the release there. Where that run is more than
@@ -305,7 +306,11 @@ vreg 0.985 and 0.993 V with the oscillator running.
   start runs of the whole top find (see Transistor run), about 0.1 V above the preset tune at typical. The offset
   depends on the corner: the whole top ran 0.06 to 0.07% below the target at the preset tune at slow, 0.42 to 0.44%
   at typical and 0.75 to 0.79% at fast. The twins now drift at most 3.2 ps a cycle over the counted cycles at any
-  corner (see Results).
+  corner (see Results). Every tank deck, the presets' and the fit sweep's included, now holds the filter and the
+  pump with `en` low on tune and the well junctions on the tank (bank note, section Tank decks with the loop filter
+  and the well junctions). With them the start run at typical ran 0.044% (156.25 MHz) and 0.039% (155.52 MHz) below
+  the tank deck at the preset tune, and the bench printed lock_error_pct 7.852, model_error_pct 3.718 and
+  twin_drift_ps 2.554 (bank note, section Re-centred bank). Slow and fast were not run with them.
 - The first fb edge after the release can come one div4 period (about 0.8 ns) earlier at one tune than at a nearby
   one, because the release falls on either side of a div4 edge. At typical and 155.52 MHz the start runs on band 9
   gave 6362 ps at 0.6027 V and 7092 ps at 0.7027 V. Interpolating the first fb edge between two start runs would then
