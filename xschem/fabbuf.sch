@@ -109,15 +109,40 @@ C {lab_pin.sym} 1780 600 0 0 {name=l66 lab=y}
 C {lab_pin.sym} 1820 630 0 0 {name=l67 lab=vss}
 C {lab_pin.sym} 1820 600 0 0 {name=l68 lab=vss}
 T {wire} 2060 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 600 0 0 {name=C5 model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2100 600 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 2100 570 0 0 {name=l69 lab=ck}
 C {lab_pin.sym} 2100 630 0 0 {name=l70 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 900 0 0 {name=C6 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 0 900 0 0 {name=C6 model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 0 870 0 0 {name=l71 lab=a}
 C {lab_pin.sym} 0 930 0 0 {name=l72 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 900 0 0 {name=C7 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 300 900 0 0 {name=C7 model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 300 870 0 0 {name=l73 lab=ab}
 C {lab_pin.sym} 300 930 0 0 {name=l74 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 900 0 0 {name=C8 model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 600 900 0 0 {name=C8 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 600 870 0 0 {name=l75 lab=y}
 C {lab_pin.sym} 600 930 0 0 {name=l76 lab=vss}
+T {wire on the inverter, tail, bias and gate nodes, 2 to 3 fF each} 1160 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 1200 0 0 {name=C9 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1200 1170 0 0 {name=l77 lab=yb}
+C {lab_pin.sym} 1200 1230 0 0 {name=l78 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1500 1200 0 0 {name=C10 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1500 1170 0 0 {name=l79 lab=tail}
+C {lab_pin.sym} 1500 1230 0 0 {name=l80 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1800 1200 0 0 {name=C11 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1800 1170 0 0 {name=l81 lab=vbn}
+C {lab_pin.sym} 1800 1230 0 0 {name=l82 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2100 1200 0 0 {name=C12 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2100 1170 0 0 {name=l83 lab=vbp}
+C {lab_pin.sym} 2100 1230 0 0 {name=l84 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 1500 0 0 {name=C13 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 0 1470 0 0 {name=l85 lab=gn}
+C {lab_pin.sym} 0 1530 0 0 {name=l86 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 300 1500 0 0 {name=C14 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 300 1470 0 0 {name=l87 lab=gp}
+C {lab_pin.sym} 300 1530 0 0 {name=l88 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 600 1500 0 0 {name=C15 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 600 1470 0 0 {name=l89 lab=gnb}
+C {lab_pin.sym} 600 1530 0 0 {name=l90 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 900 1500 0 0 {name=C16 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 900 1470 0 0 {name=l91 lab=gpb}
+C {lab_pin.sym} 900 1530 0 0 {name=l92 lab=vss}

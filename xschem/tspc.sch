@@ -103,3 +103,25 @@ C {lab_pin.sym} 0 630 0 0 {name=l66 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 300 600 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 300 570 0 0 {name=l67 lab=qb}
 C {lab_pin.sym} 300 630 0 0 {name=l68 lab=vss}
+T {wire on every internal node, 1.5 fF each for the dynamic nodes of a drawn cell} 560 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 600 1200 0 0 {name=C3 model=cparasitic C=1.5f spiceprefix=X}
+C {lab_pin.sym} 600 1170 0 0 {name=l69 lab=p1}
+C {lab_pin.sym} 600 1230 0 0 {name=l70 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 900 1200 0 0 {name=C4 model=cparasitic C=1.5f spiceprefix=X}
+C {lab_pin.sym} 900 1170 0 0 {name=l71 lab=n1}
+C {lab_pin.sym} 900 1230 0 0 {name=l72 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1200 1200 0 0 {name=C5 model=cparasitic C=1.5f spiceprefix=X}
+C {lab_pin.sym} 1200 1170 0 0 {name=l73 lab=n2}
+C {lab_pin.sym} 1200 1230 0 0 {name=l74 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1500 1200 0 0 {name=C6 model=cparasitic C=1.5f spiceprefix=X}
+C {lab_pin.sym} 1500 1170 0 0 {name=l75 lab=s2}
+C {lab_pin.sym} 1500 1230 0 0 {name=l76 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1800 1200 0 0 {name=C7 model=cparasitic C=1.5f spiceprefix=X}
+C {lab_pin.sym} 1800 1170 0 0 {name=l77 lab=s3}
+C {lab_pin.sym} 1800 1230 0 0 {name=l78 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2100 1200 0 0 {name=C8 model=cparasitic C=1.5f spiceprefix=X}
+C {lab_pin.sym} 2100 1170 0 0 {name=l79 lab=x}
+C {lab_pin.sym} 2100 1230 0 0 {name=l80 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 1500 0 0 {name=C9 model=cparasitic C=1.5f spiceprefix=X}
+C {lab_pin.sym} 0 1470 0 0 {name=l81 lab=xn}
+C {lab_pin.sym} 0 1530 0 0 {name=l82 lab=vss}
