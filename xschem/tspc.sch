@@ -75,23 +75,23 @@ C {lab_pin.sym} 920 270 0 0 {name=l45 lab=q}
 C {lab_pin.sym} 880 300 0 0 {name=l46 lab=x}
 C {lab_pin.sym} 920 330 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 920 300 0 0 {name=l48 lab=vss}
-T {qb through its own pair from x, so the next stage loads neither q nor fabdrv; 8/4 um drives 21 um of clock gates} 1160 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=M12p l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {qb through its own pair from x, so the next stage loads neither q nor fabdrv; kept small, because a wider first inverter couples the next stage onto x and adds a ÷8 pattern to clk_fab} 1160 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=M12p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 0 {name=l49 lab=vdd}
 C {lab_pin.sym} 1180 300 0 0 {name=l50 lab=x}
 C {lab_pin.sym} 1220 330 0 0 {name=l51 lab=xn}
 C {lab_pin.sym} 1220 300 0 0 {name=l52 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 300 0 0 {name=M12n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 300 0 0 {name=M12n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 270 0 0 {name=l53 lab=xn}
 C {lab_pin.sym} 1480 300 0 0 {name=l54 lab=x}
 C {lab_pin.sym} 1520 330 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 1520 300 0 0 {name=l56 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 300 0 0 {name=M13p l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 300 0 0 {name=M13p l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 270 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 1780 300 0 0 {name=l58 lab=xn}
 C {lab_pin.sym} 1820 330 0 0 {name=l59 lab=qb}
 C {lab_pin.sym} 1820 300 0 0 {name=l60 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 300 0 0 {name=M13n l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 300 0 0 {name=M13n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 270 0 0 {name=l61 lab=qb}
 C {lab_pin.sym} 2080 300 0 0 {name=l62 lab=xn}
 C {lab_pin.sym} 2120 330 0 0 {name=l63 lab=vss}
