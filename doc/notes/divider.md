@@ -122,7 +122,7 @@ Every figure below comes from the schematics with the wire loads above, run with
 | `cmldiv` input C and G a side, e8362a8 → now (fF, mS) | 14.44, −0.009 → 14.43, −0.011 | | | | | | | `cmldiv_input` |
 | fb counting errors over 16 bands at tune 0.3, 0.6 and 0.9 V (`tuning.divide_errors`) | | 0 | | | | | | sign-off `tuning`, extracted bank, 22.2 CPU-minutes |
 
-At slow_cold and 6.2 GHz `tspc2` stopped after the release, with div8 held at vclk, while ck, div4 and clk_fab still divided. A scratch copy of the chain bench at that crossing divided fb at 5.9 GHz. The wire loads and the wider chain cost 0.23 mA more from vclk at typical and 0.24 mA at slow, about 0.23 mW, which takes ldo_clk's load from about 1.8 to 2.0 mA. Inside the loop bandwidth the vclk ripple reaches clk_fab as |d_fabric − H·d_feedback|, which with H = 1 grows from 1.49 to 1.72 ps/mV at typical and from 1.75 to 2.04 ps/mV at slow, because the feedback path is longer and the fabric path shorter. MODELDJ
+At slow_cold and 6.2 GHz `tspc2` stopped after the release, with div8 held at vclk, while ck, div4 and clk_fab still divided. A scratch copy of the chain bench at that crossing divided fb at 5.9 GHz. The wire loads and the wider chain cost 0.23 mA more from vclk at typical and 0.24 mA at slow, about 0.23 mW, which takes ldo_clk's load from about 1.8 to 2.0 mA. Inside the loop bandwidth the vclk ripple reaches clk_fab as |d_fabric − H·d_feedback|, which with H = 1 grows from 1.49 to 1.72 ps/mV at typical and from 1.75 to 2.04 ps/mV at slow, because the feedback path is longer and the fabric path shorter. The sign-off `model` bench at slow on the extracted bank (`signoff sim signoff/menflat.toml model --corner slow`, 13.4 CPU-minutes) measures the same paths at −0.91 and −3.12 ps/mV and gives `model.dj_ps` = 1.86 ps pk-pk against 3.0 ps and `model.rj_ps` = 0.93 ps rms against 1.5 ps, where its clean-clone run of d13a85b gave 1.91 and 0.81 ps.
 
 In the reset window of `divider_chain` (1 to 2 ns after the start) div8 reached 0.37 to 0.60 V at typical, fast, slow_cold and fast_passives_slow, against under 0.02 V before, while fb stayed at vclk. With the reset held for 8 ns in a scratch copy of the bench, div8 stayed under 0.022 V and `x` of `tspc2` above 0.63 V from 3 to 8 ns at fast_passives_slow and slow_cold, so the reset holds once it has settled.
 
@@ -148,6 +148,7 @@ The benches `cmldiv_range` (the divider's input sensitivity) and `fabdrv` were n
 | `tspc1` divided by 3 at 6.2 GHz at slow with a 0.07 to 0.89 V clock, and `tspc2` stopped at 3.1 GHz behind a sharp clock (scratch runs) | the 1.5 fF on each dynamic node against the first loop's 3 µm stacks | core 1.5 times wider (4.5 µm stacks, 6 µm PMOS) and the `q` inverter 6/3 µm |
 | `clk_fab` stayed low at 6.2 GHz at slow_cold with the `q` inverter at 4/2 µm, and with 8/4 µm `tspc2` stopped instead (scratch runs) | `div4` was too slow into the 18 µm `fabdrv` input at −40 °C, and a wider `q` inverter loaded `x` | `q` inverter 6/3 µm |
 | With the `qb` pair at 4/2 and 8/4 µm the fabric pattern at typical was 0.35 ps against 0.3 ps, and `clk_fab` stopped at 6.2 GHz at slow_cold (`divider_pattern` and `divider_chain` on commit 8fbdc28) | the wider first inverter of the pair loaded `x` and brought the next stage's clock load onto it | `qb` pair back to 2/1 and 4/2 µm. This costs the feedback chain at slow_cold above 5.9 GHz (see Open items) |
+| The sign-off `model` bench at slow gave `model.dj_ps` = 4.04 ps and `model.rj_ps` = 2.43 ps, from vclk sensitivities of +9.1 and +16.9 ps/mV | its walk back from clk_fab and fb took the last clock edge of either direction, and the wider `tspc1`'s clock-to-q delay at slow (about 195 ps) came within a few ps of the falling clock edge 200 ps after the rising one, so the walk back jumped a half period between the supply steps | the walk back takes the rising edge at every `tspc` clock (model note, section Block runs), with unit tests; the same run then gave 1.86 and 0.93 ps |
 
 ## Open items
 
