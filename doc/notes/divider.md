@@ -65,7 +65,7 @@ Other variants were rejected on the way, all in scratch runs at 5.6 GHz. With th
 
 ### tspc
 
-The core is a nine-transistor true single-phase flip-flop with its internal output `x` fed back to its input, so every rising edge of `ck` toggles it. `q` is `x` inverted (4/2 µm). `qb` comes from `x` through its own pair (2/1 µm, then 4/2 µm), not from `q`. Reset is an NMOS in parallel with the stage-2 data device. While `rst` is high, every `ck` high discharges stage 2, which holds `x` high and `q` low. The reset path has no PMOS, so a 1.2 V `rst` works when the cell runs on vclk. Note that the reset acts on `ck` high, so `q` is held low only while `ck` runs or stays high. In the chain above both hold during a reference loss.
+The core is a nine-transistor true single-phase flip-flop with its internal output `x` fed back to its input, so every rising edge of `ck` toggles it. `q` is `x` inverted (6/3 µm). `qb` comes from `x` through its own pair (2/1 µm, then 4/2 µm), not from `q`. Reset is an NMOS in parallel with the stage-2 data device. While `rst` is high, every `ck` high discharges stage 2, which holds `x` high and `q` low. The reset path has no PMOS, so a 1.2 V `rst` works when the cell runs on vclk. Note that the reset acts on `ck` high, so `q` is held low only while `ck` runs or stays high. In the chain above both hold during a reference loss.
 
 | Device | Size | Reason |
 |---|---|---|
@@ -152,7 +152,7 @@ The benches `cmldiv_range` (the divider's input sensitivity) and `fabdrv` were n
 
 ## Open items
 
-- At slow_cold the feedback chain divides to 5.6 GHz in `divider_chain` (5.9 GHz in a scratch copy) and `tspc2` stops at 6.2 GHz, short of the 15% margin over the top band. With the `qb` pair at 4/2 and 8/4 µm it divided there, but the fabric pattern at typical rose to 0.35 ps and clk_fab stopped instead. A stage-2 and stage-3 clock load smaller than 21 µm, or a `qb` pair that does not load `x`, is the next step.
+- At slow_cold the feedback chain divides to 5.6 GHz in `divider_chain` (5.9 GHz in a scratch copy) and `tspc2` stops at 6.2 GHz, short of the 15% margin over the top band. With the `qb` pair at 4/2 and 8/4 µm it divided there, but the fabric pattern at typical rose to 0.35 ps and clk_fab stopped instead. With the two clock PMOS of the core at 4 µm (17 µm of clock load) a scratch copy of the chain bench divided at 6.2 GHz at slow_cold and slow, but `divider_pattern` found no operating point with that netlist, so it was not adopted. That change, with the pattern bench's operating point mended, is the next step.
 - The feedback path carries 2.52 and 2.94 ps/mV of vclk at typical and slow against 0.81 and 0.90 ps/mV for the fabric path (`divider_supply`), so |d_fabric − H·d_feedback| grew by 15% with the wider chain. A shorter feedback path (the `q` inverter instead of the `qb` pair in `tspc2` to `tspc4`) would need a second cell or a chain that counts down with a set instead of a reset, and was not tried.
 - The `fabdrv` output stage falls in 67 ps at the slow process and −40 °C, a crossing, against 60 ps at slow.
 - The `fabdrv` output PMOS, whose gate goes only to vclk, leaks up to 38 µA from vdd at the fast process and 125 °C.
