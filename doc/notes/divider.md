@@ -126,7 +126,7 @@ At slow_cold and 6.2 GHz `tspc2` stopped after the release, with div8 held at vc
 
 In the reset window of `divider_chain` (1 to 2 ns after the start) div8 reached 0.37 to 0.60 V at typical, fast, slow_cold and fast_passives_slow, against under 0.02 V before, while fb stayed at vclk. With the reset held for 8 ns in a scratch copy of the bench, div8 stayed under 0.022 V and `x` of `tspc2` above 0.63 V from 3 to 8 ns at fast_passives_slow and slow_cold, so the reset holds once it has settled.
 
-The benches `cmldiv_range` (the divider's input sensitivity) and `fabdrv` were not rerun with the wire loads, and `cmldiv_input` was run at typical only. Their earlier tables are in this note's history at commit e8362a8.
+`cmldiv_range` (the divider's input sensitivity, steps of 0.23, 0.18, 0.14, 0.11, 0.08, 0.06 and 0.04 V a side) was rerun at slow_passives_fast, its weakest case, and found the same as before the wire loads: the smallest swing that divides is 0.18 V a side at 4.4 GHz and 0.14 V at 5.0 and 5.6 GHz, and the output at 0.23 V and 5.6 GHz peaks at 0.22 V differential. `fabdrv` was not rerun, its cell being unchanged, `cmldiv_input` was run at typical only, and `cmldiv_range` at the other corners was not rerun. Their earlier tables are in this note's history at commit e8362a8.
 
 ## Problems found and fixes
 
@@ -156,7 +156,7 @@ The benches `cmldiv_range` (the divider's input sensitivity) and `fabdrv` were n
 - The feedback path carries 2.52 and 2.94 ps/mV of vclk at typical and slow against 0.81 and 0.90 ps/mV for the fabric path (`divider_supply`), so |d_fabric − H·d_feedback| grew by 15% with the wider chain. A shorter feedback path (the `q` inverter instead of the `qb` pair in `tspc2` to `tspc4`) would need a second cell or a chain that counts down with a set instead of a reset, and was not tried.
 - The `fabdrv` output stage falls in 67 ps at the slow process and −40 °C, a crossing, against 60 ps at slow.
 - The `fabdrv` output PMOS, whose gate goes only to vclk, leaks up to 38 µA from vdd at the fast process and 125 °C.
-- `cmldiv` sensitivity (`cmldiv_range`) was not rerun with the wire loads on its tails and master outputs. Its weakest case before them was slow_passives_fast at 4.4 GHz, 0.18 V a side against the design's 0.23 V.
+- `cmldiv` needs 0.18 V a side at slow_passives_fast and 4.4 GHz against the design's 0.23 V, with and without the wire loads. Its other corners were not rerun with the loads.
 - The fabric clock pattern rests on the capacitance of vclk. The bench holds it with 200 pF, and the pattern grows to 0.31 ps at typical without it.
 - The reset of `tspc2` to `tspc4` was checked in the middle of a run only at typical, in the whole top on the schematics of the first-loop core (`make relock`, loop note, section Divider release on transistors). Each time it was asserted, fb went high and stayed high, and the first fb edge after the release came 6.3 to 7.3 ns later. It was not asserted mid-run at the other corners or crossings.
 - After a release, fb rises seven ÷4 periods after the first div4b edge plus about 0.7 ns of chain delay at typical. With the logic's release delay on top, the first error after a reference loss spans about 0.2 to 1.0 ns over the return phase, against one ÷4 period. Holding `tspc2` with `q` high (one count later) would centre it, and needs a set input on that stage.
