@@ -22,6 +22,8 @@ NOISE_POINTS = 20
 EDGE_STOP = 1e11
 DIVIDER_SOURCES = ["cmldiv", "cmldiv_master", "tspc_fabric", "tspc_fabric_dynamic", "tspc_feedback",
                    "tspc_feedback_dynamic", "tspc_feedback_qb"]
+# The pump's noise is folded from up to 40 / tau, where sinc^2 has fallen below 1e-4 of its peak.
+FOLD_LIMIT = 40
 PLAN_FS = {"oscillator": 100, "pump": 200, "filter": 60, "dividers_pfd_reference": 150, "bias_ldo": 100,
            "fabric": 50}
 
@@ -75,6 +77,46 @@ def worst(results, key="rj_s"):
     return max(results, key=lambda result: result[key])
 
 
+# Pump noise through the reset pulse
+def sampled_pump(table, width, reference, frequency=GRID):
+    """One-sided density (A^2/Hz) of the mean pump current that the loop sees, from the on-state density table.
+
+    Both switches pass the pump's noise for the reset pulse of the given width once a reference period, so the
+    charge of each pulse is the noise averaged over a window of that width. Sampled at fref, the density seen at
+    f is d^2 times the sum over m of S(|f - m fref|) sinc^2((f - m fref) width), with the duty d = width fref:
+    noise below fref scales by d^2 and the rest folds down. For noise that stays white to far beyond 1 / width
+    the sum gives d times the density. Folding stops at FOLD_LIMIT / width, and the table's last value is held
+    beyond its end."""
+    known, density = (np.asarray(value, float) for value in table)
+    frequency = np.asarray(frequency, float)
+    if known.ndim != 1 or known.shape != density.shape or len(known) < 2:
+        raise BudgetError("the pump table needs one density at each of two or more frequencies")
+    if np.any(known <= 0) or np.any(np.diff(known) <= 0):
+        raise BudgetError("the pump table's frequencies do not rise from above zero")
+    if not (np.all(np.isfinite(density)) and np.all(density >= 0)):
+        raise BudgetError("the pump table holds a negative or non-finite density")
+    if not (math.isfinite(width) and math.isfinite(reference) and width > 0 and reference > 0):
+        raise BudgetError(f"no pulse width {width!r} or reference {reference!r}")
+    duty = width * reference
+    if duty >= 1:
+        raise BudgetError(f"a reset pulse of {width * 1e12:.0f} ps fills the reference period")
+    if frequency[0] < known[0] * (1 - 1e-9):
+        raise BudgetError(f"the pump table starts at {known[0]:g} Hz, above {frequency[0]:g} Hz")
+    count = math.ceil(FOLD_LIMIT / duty)
+    offsets = frequency[None, :] - reference * np.arange(-count, count + 1)[:, None]
+    distance = np.abs(offsets)
+    logs = np.interp(np.log(np.clip(distance, known[0], known[-1])), np.log(known), np.log(np.maximum(density, 1e-300)))
+    weights = np.sinc(offsets * width) ** 2
+    return duty ** 2 * np.sum(np.exp(logs) * weights, axis=0)
+
+
+def free_running(oscillator, frequency):
+    """The oscillator's ISF terms and its slow path, each a phase density (rad^2/Hz) on frequency."""
+    terms = sum(white / frequency ** 2 + flicker / frequency ** 3 for white, flicker in oscillator["sources"].values())
+    slow = sum(on_grid(table, frequency) for table in oscillator["slow"].values())
+    return terms, slow
+
+
 # Linear loop
 def loop_shapes(frequency, case, fits):
     """Open loop G, closed loop H and error 1/(1+G) at one lock case."""
@@ -97,18 +139,18 @@ def fabric_densities(frequency, case, fits, noise, oscillator):
     at_fabric = 1 / FABRIC_DIVIDE ** 2
 
     # Referred to the PFD input, through N·H
-    duty = fits["pfd_reset"] * reference
-    pump = noise["pump"] * duty * (2 * math.pi / case["icp"]) ** 2
+    pump = sampled_pump(noise["pump"], fits["pfd_reset"], reference, frequency) * (2 * math.pi / case["icp"]) ** 2
     edges = {name: edge_phase(noise[name], reference, reference, frequency) for name in ("reference", "feedback")}
     closed = model.DIVIDE ** 2 * h * at_fabric
 
     # Tune and vreg move the oscillator, through the loop's high-pass
     per_volt = 1 / frequency ** 2
-    free = sum(white / frequency ** 2 + flicker / frequency ** 3 for white, flicker in oscillator["sources"].values())
+    free, slow = free_running(oscillator, frequency)
     vclk_per_volt = np.abs(fits["fabric_per_mv_vclk"] - shapes["H"] * fits["fb_per_mv_vclk"]) * 1e3
 
     return {
         "oscillator": free * e * at_fabric,
+        "oscillator_slow": slow * e * at_fabric,
         "pump": pump * closed,
         "filter": case["kvco"] ** 2 * per_volt * noise["filter"] * e * at_fabric,
         "vreg": fits["pushing"] ** 2 * per_volt * noise["vreg"] * e * at_fabric,
@@ -628,7 +670,8 @@ def loop_noise(folder, fits, trim, tune, workers=2):
     with ThreadPoolExecutor(workers) as pool:
         futures = {name: pool.submit(job) for name, job in jobs.items()}
         done = {name: future.result() for name, future in futures.items()}
-    noise = {name: on_grid(done[name]) for name in ("pump", "filter", "vreg", "vclk")}
+    noise = {name: on_grid(done[name]) for name in ("filter", "vreg", "vclk")}
+    noise["pump"] = done["pump"]
     noise["tables"] = {name: done[name] for name in ("pump", "filter", "vreg", "vclk")}
     edges = done["edges"]
     noise["edges"] = edges
@@ -691,6 +734,15 @@ def checked_oscillator(result):
             raise BudgetError(f"oscillator source {name} is not (white, flicker)") from None
         if not (math.isfinite(white) and math.isfinite(flicker) and white >= 0 and flicker >= 0):
             raise BudgetError(f"oscillator source {name} = {pair!r}")
+    if not isinstance(result.get("slow"), dict):
+        raise BudgetError("the oscillator noise gives no slow path (df/dI)")
+    for name, table in result["slow"].items():
+        try:
+            frequency, density = (np.asarray(value, float) for value in table)
+        except (TypeError, ValueError):
+            raise BudgetError(f"oscillator slow path {name} is not (frequency, density)") from None
+        if frequency.shape != density.shape or not (np.all(np.isfinite(density)) and np.all(density >= 0)):
+            raise BudgetError(f"oscillator slow path {name} holds a bad density")
     return result
 
 
@@ -713,17 +765,18 @@ def estimate(folder, fits, lock_cases, workers=2, oscillator=None, noise=None, s
             free[key] = checked_oscillator(oscillator(folder, source["code"], source["tune"], workers=workers))
         case = dict(case)
         case.setdefault("frequency", free[key]["carrier_hz"])
-        results.append(case_budget(case, fits, noise, free[key]))
+        results.append(dict(case_budget(case, fits, noise, free[key]), oscillator=free[key]))
     top = worst(results)
     return {"rj_ps": top["rj_s"] * 1e12, "case": top["case"],
             "by_source_fs": {name: value * 1e15 for name, value in top["by_source_s"].items()},
             "frequency": GRID, "densities": top["densities"], "total": top["total"], "fabric_hz": top["fabric_hz"],
-            "cases": [(result["case"], result["rj_s"] * 1e12) for result in results], "noise": noise}
+            "cases": [(result["case"], result["rj_s"] * 1e12) for result in results], "noise": noise,
+            "oscillator": top["oscillator"]}
 
 
 def plan_rows(by_source_fs):
     """The estimate grouped as the plan's random-jitter table, root sum square within a row."""
-    groups = {"oscillator": ["oscillator"], "pump": ["pump"], "filter": ["filter"],
+    groups = {"oscillator": ["oscillator", "oscillator_slow"], "pump": ["pump"], "filter": ["filter"],
               "dividers_pfd_reference": ["reference", "feedback", *DIVIDER_SOURCES],
               "bias_ldo": ["vreg", "vclk"], "fabric": ["fabric"]}
     return {row: math.sqrt(sum(by_source_fs[name] ** 2 for name in names)) for row, names in groups.items()}
@@ -738,6 +791,15 @@ def report(result):
              "  by source (fs rms): " + ", ".join(f"{name} {value:.1f}" for name, value in result["by_source_fs"].items())]
     for case, value in result["cases"]:
         lines.append(f"  {case}: {value * 1e3:.1f} fs rms")
+    oscillator = result.get("oscillator")
+    if oscillator and "tail_hz_per_a" in oscillator:
+        offsets = np.array([1e5, 1e6])
+        terms, slow = free_running(oscillator, offsets)
+        level = lambda density: 10 * math.log10(density / 2)
+        lines.append(f"  free-running oscillator, estimate: L(100 kHz) {level(terms[0] + slow[0]):.1f} dBc/Hz "
+                     f"(ISF terms {level(terms[0]):.1f}), L(1 MHz) {level(terms[1] + slow[1]):.1f} dBc/Hz "
+                     f"(ISF terms {level(terms[1]):.1f}), tail {oscillator['tail_hz_per_a'] / 1e9:.1f} GHz/A "
+                     f"({oscillator['tail_hz_per_a_falling'] / 1e9:.1f} and {oscillator['tail_hz_per_a_rising'] / 1e9:.1f})")
     return lines
 
 
@@ -842,7 +904,8 @@ def main():
             # Show the loop-side sources alone, then fail: no rj_ps is printed without the oscillator.
             missing = error
             result = estimate(folder, fits, lock_cases, arguments.workers, oscillator=silent_oscillator)
-            del result["densities"]["oscillator"], result["by_source_fs"]["oscillator"]
+            for name in ("oscillator", "oscillator_slow"):
+                del result["densities"][name], result["by_source_fs"][name]
     except (spice.SimulationError, fit.FitError, model.ModelError, BudgetError) as error:
         sys.exit(f"budget: {error}")
 
@@ -872,7 +935,7 @@ def main():
 
 def silent_oscillator(folder, code, tune, workers=2):
     """Stands in for the oscillator when its noise is missing, so the loop-side sources can still be shown."""
-    return {"carrier_hz": 5.0e9, "sources": {"none": (0.0, 0.0)}}
+    return {"carrier_hz": 5.0e9, "sources": {"none": (0.0, 0.0)}, "slow": {}}
 
 
 if __name__ == "__main__":

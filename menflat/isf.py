@@ -30,6 +30,15 @@ POINT_DECKS = 4
 FLICKER_LOW, FLICKER_HIGH = 1e3, 1e4
 HARMONICS = 6
 OFFSETS = (1e5, 1e6, 1e7)
+# Tail step for df/dI: 40 uA is about 1% of the tail, and both signs are taken.
+TAIL_STEP = 40e-6
+STEP_RAMP = 100e-12
+STEP_SETTLE = 2.5e-9
+STEP_WINDOW = 2.0e-9
+STEP_SYMMETRY = 0.25
+TAIL_SWING_LIMIT = 0.1
+SLOW_START, SLOW_STOP, SLOW_POINTS = 1e3, 1e8, 10
+SLOW_GROUPS = ("tail", "bias")
 GROUPS = [("tank", r"xcoil\."), ("pair", r"xvco\.xm[12]$"), ("tail", r"xvco\."), ("bank", r"xbank\."),
           ("divider", r"x(cmldiv|fabbuf)\."), ("bias", r"xbias\.")]
 # Keep the regulators and the bench's drive resistors apart. A held tank node shorts the path by which supply
@@ -43,13 +52,15 @@ xldo_clk vdd en vref ildo_clk vclk 0 ldo
 xicp_load icp icp 0 0 sg13_lv_nmos w=2u l=1u
 """ + tank.KICK + """* ISF kicks into outp; the twin run keeps the same breakpoints with zero current.
 iisf 0 outp pwl({kick_pwl})
+* Current steps into the tail node for df/dI, zero in the kicked runs
+istep 0 xvco.tail pwl({step_pwl})
 .option method=trap rshunt=1e9
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn)
+save v(outp) v(outn) v(xvco.tail)
 tran {step} {stop} 0 {step}
-wrdata {table} v(outp) v(outn)
+wrdata {table} v(outp) v(outn) v(xvco.tail)
 quit
 .endc
 """
@@ -90,6 +101,11 @@ quit
 
 POINTS = held_deck(CORE_WITHOUT_COIL)
 COIL = held_deck(tank.TANK_CORE)
+# The tail current's own slow noise, as the common-mode current into the held tank nodes
+SLOW_SWEEP = """noise v(sc) vnoisein dec {points} {low:g} {high:g} 1
+setplot noise{plot}
+write {name}_slow.raw
+"""
 NOISE_POINT = """alter vholdp dc = {volts_p:.6f}
 alter vholdn dc = {volts_n:.6f}
 noise v({output}) vnoisein dec 1 {low:g} {high:g} 1
@@ -251,6 +267,79 @@ def leeson(offset, carrier, quality, power, factor=1.0, temperature=300.0):
     return 10 * math.log10(2 * factor * BOLTZMANN * temperature / power * (carrier / (2 * quality * offset)) ** 2)
 
 
+def step_schedule(begin, current=TAIL_STEP):
+    """PWL of the current into the tail node and the three windows to read: before begin with no step, then with
+    current into the node, then with as much drawn out. Returns the PWL, the windows and the run's end."""
+    into = begin + STEP_RAMP + STEP_SETTLE
+    turn = into + STEP_WINDOW
+    out = turn + STEP_RAMP + STEP_SETTLE
+    windows = [(begin - STEP_WINDOW, begin), (into, turn), (out, out + STEP_WINDOW)]
+    pairs = [(0.0, 0.0), (begin, 0.0), (begin + STEP_RAMP, current), (turn, current), (turn + STEP_RAMP, -current)]
+    return " ".join(f"{time:.6e} {amps:.6e}" for time, amps in pairs), windows, out + STEP_WINDOW
+
+
+def tail_sensitivity(time, differential, windows, current=TAIL_STEP, tail=None):
+    """df/dI of the tail current in Hz/A from the three windows of step_schedule.
+
+    Current into the tail node is taken from the pair, so the tail current falls by it in the second window and
+    rises by it in the third. Returns (mean, falling, rising, settling): the slope from each sign, their mean, and
+    the largest change of frequency between the halves of a stepped window over the larger frequency step. Slopes
+    that differ by more than STEP_SYMMETRY of the larger, a window still settling, or a tail node that moved by
+    TAIL_SWING_LIMIT or more (the step found no tail node) fail."""
+    if not current > 0 or len(windows) != 3:
+        raise IsfError("a tail step needs a positive current and three windows")
+    try:
+        base, lower, higher = (measure.frequency(time, differential, 0.0, *window) for window in windows)
+        halves = []
+        for start, stop in windows[1:]:
+            middle = (start + stop) / 2
+            halves.append(measure.frequency(time, differential, 0.0, middle, stop)
+                          - measure.frequency(time, differential, 0.0, start, middle))
+        if tail is not None:
+            levels = [measure.window_mean(time, tail, *window) for window in windows]
+    except measure.MeasureError as error:
+        raise IsfError(f"tail step: {error}") from None
+    if tail is not None and max(levels) - min(levels) >= TAIL_SWING_LIMIT:
+        raise IsfError(f"the tail node moved from {min(levels):.4g} to {max(levels):.4g} V under the step")
+    falling = (lower - base) / -current
+    rising = (higher - base) / current
+    if not (math.isfinite(falling) and math.isfinite(rising)):
+        raise IsfError("the tail step gave no finite slope")
+    # Allow 20 kHz of reading error in each frequency step.
+    floor = 20e3 / current
+    if abs(falling - rising) > STEP_SYMMETRY * max(abs(falling), abs(rising)) + floor:
+        raise IsfError(f"the tail step gives {falling / 1e9:.4g} GHz/A falling and {rising / 1e9:.4g} GHz/A rising")
+    largest = max(abs(lower - base), abs(higher - base), 50e3)
+    settling = max(abs(value) for value in halves) / largest
+    if settling > 0.5:
+        raise IsfError(f"the frequency still moved by {settling:.2f} of the step inside a stepped window")
+    return 0.5 * (falling + rising), falling, rising, settling
+
+
+def slow_phase_noise(frequency, common, sensitivity):
+    """Phase density (rad^2/Hz, one-sided) of slow tail-current noise through df/dI.
+
+    common is the one-sided density (A^2/Hz) of the common-mode current (i_p + i_n) / 2 into the held tank nodes.
+    Below the carrier the tail current leaves through the pair alone, so it is twice that current, and
+    S_f = sensitivity^2 * 4 * common with S_phi = S_f / f^2."""
+    frequency, common = np.asarray(frequency, float), np.asarray(common, float)
+    if frequency.ndim != 1 or frequency.shape != common.shape or len(frequency) < 2:
+        raise IsfError("a slow density needs one value at each of two or more frequencies")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise IsfError("the slow sweep's frequencies do not rise from above zero")
+    if not (np.all(np.isfinite(common)) and np.all(common >= 0)) or not math.isfinite(sensitivity):
+        raise IsfError("a slow density or sensitivity is negative or not finite")
+    return sensitivity ** 2 * 4 * common / frequency ** 2
+
+
+def slow_at(table, offset):
+    """A slow phase density at one offset, interpolated log-log."""
+    frequency, density = table
+    if not frequency[0] * (1 - 1e-9) <= offset <= frequency[-1] * (1 + 1e-9):
+        raise IsfError(f"the slow density from {frequency[0]:g} to {frequency[-1]:g} Hz does not reach {offset:g} Hz")
+    return float(np.exp(np.interp(math.log(offset), np.log(frequency), np.log(np.maximum(density, 1e-300)))))
+
+
 def read_raw(path):
     """Vectors of an ascii ngspice raw file, real values only."""
     path = Path(path)
@@ -303,16 +392,16 @@ def group(path):
     raise IsfError(f"device {path} is in no noise group")
 
 
-def run_transient(folder, name, code, tune, stop, step, times=(), charge=0.0):
-    """outp and outn of one transient, kicked at times with the given charge."""
+def run_transient(folder, name, code, tune, stop, step, times=(), charge=0.0, step_pwl="0 0"):
+    """outp, outn and the tail node of one transient, kicked at times with the given charge."""
     table = Path(folder) / f"{name}.txt"
     # Round the stop as the deck prints it, so that the table's end is checked against the same time.
     stop = float(f"{stop:.6g}")
     body = TRANSIENT.format(bands=tank.band_sources(code), tune_pwl=f"0 {tune:g}", kick_pwl=kick_pwl(times, charge),
-                            step=f"{step:.4g}", stop=f"{stop:.6g}", table=table.name)
+                            step_pwl=step_pwl, step=f"{step:.4g}", stop=f"{stop:.6g}", table=table.name)
     started = clock.time()
     spice.run(spice.deck(f"menflat isf: {name}, band code {code}, tune {tune:g} V", body), folder, name)
-    data = measure.read_table(table, ["v(outp)", "v(outn)"], until=stop)
+    data = measure.read_table(table, ["v(outp)", "v(outn)", "v(xvco.tail)"], until=stop)
     print(f"{name}: {stop * 1e9:.1f} ns in {clock.time() - started:.0f} s", flush=True)
     return data
 
@@ -325,8 +414,11 @@ def hold_points(data, rises, count=NOISE_PHASES):
     return phases, np.interp(instants, data["time"], data["v(outp)"]), np.interp(instants, data["time"], data["v(outn)"])
 
 
-def noise_run(folder, name, template, code, tune, carrier, points, reference="0"):
-    """Per-device differential and common-mode densities at each held point: {output: [({path: (low, high, carrier)})]}."""
+def noise_run(folder, name, template, code, tune, carrier, points, reference="0", slow_sweep=False):
+    """Per-device differential and common-mode densities at each held point: {output: [({path: (low, high, carrier)})]}.
+
+    With slow_sweep, the common-mode density is also swept from SLOW_START to SLOW_STOP at the first point, and the
+    result holds it as "slow": (frequency, {path: density})."""
     blocks = []
     for index, (volts_p, volts_n) in enumerate(points):
         for output in ("sd", "sc"):
@@ -336,6 +428,9 @@ def noise_run(folder, name, template, code, tune, carrier, points, reference="0"
             blocks.append(NOISE_POINT.format(volts_p=volts_p, volts_n=volts_n, output=output, low=FLICKER_LOW,
                                              low_plot=plot, carrier_plot=plot + 2,
                                              high=FLICKER_HIGH, carrier=carrier, name=f"{name}_{index:02d}_{output}"))
+    if slow_sweep:
+        blocks.append(SLOW_SWEEP.format(points=SLOW_POINTS, low=SLOW_START, high=SLOW_STOP, plot=3 * len(blocks) + 1,
+                                        name=name))
     first_p, first_n = points[0]
     body = template.format(bands=tank.band_sources(code), tune_pwl=f"0 {tune:g}", points="".join(blocks),
                            reference=reference, volts_p=f"{first_p:.6f}", volts_n=f"{first_n:.6f}")
@@ -357,6 +452,15 @@ def noise_run(folder, name, template, code, tune, carrier, points, reference="0"
                 raise IsfError(f"{name}: the noise sweep misses {FLICKER_LOW:g} or {FLICKER_HIGH:g} Hz")
             slow, fast = device_densities(low), device_densities(high)
             result[output].append({path: (slow[path][at_low], slow[path][at_high], fast[path][0]) for path in slow})
+    if slow_sweep:
+        sweep = read_raw(Path(folder) / f"{name}_slow.raw")
+        if "frequency" not in sweep:
+            raise IsfError(f"{name}: the slow sweep is not a spectrum")
+        frequency = sweep["frequency"]
+        if abs(frequency[0] / SLOW_START - 1) > 1e-6 or abs(frequency[-1] / SLOW_STOP - 1) > 1e-6:
+            raise IsfError(f"{name}: the slow sweep runs from {frequency[0]:g} to {frequency[-1]:g} Hz, not "
+                           f"{SLOW_START:g} to {SLOW_STOP:g} Hz")
+        result["slow"] = (frequency, device_densities(sweep))
     print(f"{name}: {len(points)} held points in {clock.time() - started:.0f} s", flush=True)
     return result
 
@@ -372,16 +476,21 @@ def oscillator_noise(folder, code, tune, workers=2):
     started = clock.time()
     settings = spice.corner()
 
-    # Find the period and the swing
-    warm = run_transient(folder, "isf_warm", code, tune, START + 2e-9, 2e-12)
-    rises = measure.crossings(warm["time"], warm["v(outp)"] - warm["v(outn)"], 0.0)
-    rises = rises[rises > START - 2e-9]
+    # Find the period and the swing, then step the tail current both ways for df/dI
+    begin = START + 2e-9
+    step_pwl, windows, step_stop = step_schedule(begin)
+    warm = run_transient(folder, "isf_warm", code, tune, step_stop, 2e-12, step_pwl=step_pwl)
+    differential = warm["v(outp)"] - warm["v(outn)"]
+    rises = measure.crossings(warm["time"], differential, 0.0)
+    rises = rises[(rises > START - 2e-9) & (rises <= begin)]
     if len(rises) < 5:
         raise IsfError("the oscillator did not start")
     period = float(np.mean(np.diff(rises)))
     carrier = 1 / period
-    window = warm["time"] > START - 2e-9
+    window = (warm["time"] > START - 2e-9) & (warm["time"] <= begin)
     swing = 0.5 * float(np.ptp(warm["v(outp)"][window]))
+    sensitivity, falling, rising, step_settling = tail_sensitivity(warm["time"], differential, windows,
+                                                                   tail=warm["v(xvco.tail)"])
     capacitance = 2 / ((2 * math.pi * carrier) ** 2 * COIL_HENRY)
     qmax = capacitance * swing
     charge = KICK_SHARE * qmax
@@ -399,7 +508,8 @@ def oscillator_noise(folder, code, tune, workers=2):
         kicked_run = pool.submit(run_transient, folder, "isf_kick", code, tune, stop, step, times, charge)
         # Repeat the first few kicks at twice the charge, to check that the response is linear.
         linear = pool.submit(run_transient, folder, "isf_kick2", code, tune, linear_stop, step, linear_times, 2 * charge)
-        coil = pool.submit(noise_run, folder, "isf_coil", COIL, code, tune, carrier, [(0.0, 0.0)], reference="vreg")
+        coil = pool.submit(noise_run, folder, "isf_coil", COIL, code, tune, carrier, [(0.0, 0.0)], reference="vreg",
+                           slow_sweep=True)
         twin = twin_run.result()
         twin_rises = measure.crossings(twin["time"], twin["v(outp)"] - twin["v(outn)"], 0.0)
         phases_held, volts_p, volts_n = hold_points(twin, twin_rises)
@@ -454,28 +564,47 @@ def oscillator_noise(folder, code, tune, workers=2):
     sources = {name: tuple(value) for name, value in sources.items()}
     outside = {name: tuple(value) for name, value in outside.items()}
 
+    # Take the slow tail and bias noise through df/dI, a path that the ISF's flicker term cancels
+    slow_frequency, slow_devices = coil_run["slow"]
+    common = {}
+    for path, density in slow_devices.items():
+        name = group(path)
+        if name in SLOW_GROUPS:
+            common[name] = common.get(name, 0.0) + density
+    if not common:
+        raise IsfError("the slow sweep holds no tail or bias device")
+    slow = {name: (slow_frequency, slow_phase_noise(slow_frequency, density, sensitivity))
+            for name, density in common.items()}
+    at = int(np.argmin(np.abs(slow_frequency - 1e5)))
+    loudest = sorted(((2 * math.sqrt(density[at]), path) for path, density in slow_devices.items()
+                      if group(path) in SLOW_GROUPS), reverse=True)[:4]
+
     # Compare with Leeson for the coil's Q at the swing
     quality = float(settings.get("params", {}).get("coil_q", 11))
     resistance = quality * 2 * math.pi * carrier * COIL_HENRY
     power = (2 * swing) ** 2 / (2 * resistance)
     temperature = 273.15 + float(settings["temp"])
     leeson_dbc = {offset: leeson(offset, carrier, quality, power, temperature=temperature) for offset in OFFSETS}
-    return {"carrier_hz": carrier, "sources": sources, "isf_rms": gamma_rms, "isf_dc": gamma_dc, "qmax_c": qmax,
+    return {"carrier_hz": carrier, "sources": sources, "slow": slow, "tail_hz_per_a": sensitivity,
+            "tail_hz_per_a_falling": falling, "tail_hz_per_a_rising": rising, "tail_step_settling": step_settling,
+            "tail_noise": (slow_frequency, 4 * sum(common.values())), "slow_loudest": loudest, "isf_rms": gamma_rms, "isf_dc": gamma_dc, "qmax_c": qmax,
             "outside": outside, "corner": settings["name"], "netlists": spice.netlist_source(),
             "swing_v": swing, "kick_c": charge, "kicks": len(times), "kicks_used": int(np.count_nonzero(used)), "isf_phases": phases, "isf": gamma,
             "isf_linearity": linearity, "isf_settling": settling, "isf_fit_residual": fit_residual, "tank_q": quality, "tank_power_w": power,
             "leeson_dbc": leeson_dbc, "wall_s": clock.time() - started}
 
 
-def dbc(sources, offset):
-    """L(f) in dBc/Hz, half the one-sided phase density, summed over sources."""
+def dbc(sources, offset, slow=None):
+    """L(f) in dBc/Hz, half the one-sided phase density, summed over sources and the slow path's tables."""
     total = sum(white / offset ** 2 + flicker / offset ** 3 for white, flicker in sources.values())
+    total += sum(slow_at(table, offset) for table in (slow or {}).values())
     return 10 * math.log10(total / 2)
 
 
 def report(result):
     """Figures as name = value lines, every one an estimate, and the per-source table."""
-    lines = [f"oscillator phase noise, estimated from the ISF and from .noise at the cycle's held points",
+    lines = [f"oscillator phase noise, estimated from the ISF and from .noise at the cycle's held points, with the "
+             f"slow path through df/dI of the tail (l_ with it, isf_l_ without)",
              f"corner {result['corner']}, {result['netlists']}",
              f"carrier_hz = {result['carrier_hz']:.6g}", f"swing_v = {result['swing_v']:.4g}",
              f"qmax_pc = {result['qmax_c'] * 1e12:.4g}", f"kick_fc = {result['kick_c'] * 1e15:.4g}",
@@ -486,9 +615,21 @@ def report(result):
     for name, (white, flicker) in list(result["sources"].items()) + list(result["outside"].items()):
         note = "" if name in result["sources"] else "  kept apart, not in the total"
         lines.append(f"{name:<11} {white:<17.4e} {flicker:<21.4e} {dbc({name: (white, flicker)}, 1e6):.1f}{note}")
+    lines += [f"tail step of {TAIL_STEP * 1e6:g} uA: {result['tail_hz_per_a_falling'] / 1e9:.2f} GHz/A with the tail "
+              f"lower, {result['tail_hz_per_a_rising'] / 1e9:.2f} GHz/A with it higher, settling "
+              f"{result['tail_step_settling']:.3f}",
+              f"tail_ghz_per_a = {result['tail_hz_per_a'] / 1e9:.4g}"]
+    frequency, tail = result["tail_noise"]
+    lines.append("tail current noise (nA/sqrt(Hz)): " + ", ".join(
+        f"{offset / 1e3:g} kHz {1e9 * math.sqrt(slow_at((frequency, tail), offset)):.3g}" for offset in (1e4, 1e5, 1e6)))
+    lines.append("  largest at 100 kHz: " + ", ".join(f"{path} {amps * 1e9:.3g}" for amps, path in result["slow_loudest"]))
+    lines.append("slow path   L at 100 kHz (dBc/Hz)  at 1 MHz (dBc/Hz)")
+    for name, table in result["slow"].items():
+        lines.append(f"{name:<11} {dbc({}, 1e5, {name: table}):<22.1f} {dbc({}, 1e6, {name: table}):.1f}")
     for offset in OFFSETS:
         label = f"{offset / 1e6:g}mhz" if offset >= 1e6 else f"{offset / 1e3:g}khz"
-        lines.append(f"l_{label}_dbc = {dbc(result['sources'], offset):.2f}")
+        lines.append(f"l_{label}_dbc = {dbc(result['sources'], offset, result['slow']):.2f}")
+        lines.append(f"isf_l_{label}_dbc = {dbc(result['sources'], offset):.2f}")
         lines.append(f"leeson_{label}_dbc = {result['leeson_dbc'][offset]:.2f}")
     lines.append(f"Leeson's figures are for the coil's Q of {result['tank_q']:g} and "
                  f"{result['tank_power_w'] * 1e3:.3g} mW in the tank, with a noise factor of 1")

@@ -22,15 +22,15 @@ def flat_timing(density):
 
 def quiet_noise(**values):
     """Loop-side sources all silent but those given."""
-    noise = {name: np.zeros_like(budget.GRID) for name in ("pump", "filter", "vreg", "vclk")}
-    noise.update(reference=flat_timing(0.0), feedback=flat_timing(0.0), fabric=flat_timing(0.0))
+    noise = {name: np.zeros_like(budget.GRID) for name in ("filter", "vreg", "vclk")}
+    noise.update(pump=flat_timing(0.0), reference=flat_timing(0.0), feedback=flat_timing(0.0), fabric=flat_timing(0.0))
     noise.update({name: flat_timing(0.0) for name in budget.DIVIDER_SOURCES})
     noise.update(values)
     return noise
 
 
 def silent_oscillator():
-    return {"carrier_hz": 5.0e9, "sources": {"tank": (0.0, 0.0)}}
+    return {"carrier_hz": 5.0e9, "sources": {"tank": (0.0, 0.0)}, "slow": {}}
 
 
 # Integrals
@@ -85,7 +85,7 @@ def test_oscillator_noise_is_high_passed():
     print("free-running oscillator of -100 dBc/Hz at 1 MHz through the loop")
     white = 2 * 1e-10 * 1e12
     densities = budget.fabric_densities(budget.GRID, CASE, FITS, quiet_noise(),
-                                        {"carrier_hz": 5e9, "sources": {"tank": (white, 0.0)}})
+                                        {"carrier_hz": 5e9, "sources": {"tank": (white, 0.0)}, "slow": {}})
     free = white / budget.GRID ** 2 / 16
     shaped = densities["oscillator"] / free
     print(f"  kept at 10 kHz {shaped[0]:.2e}, at 40 MHz {shaped[-1]:.3f}")
@@ -104,14 +104,96 @@ def test_reference_noise_gains_n_squared_in_band():
     assert ratio[-1] < 32 ** 2 / 20
 
 
-def test_pump_noise_is_referred_by_two_pi_over_icp_and_duty():
-    print("pump current noise against the same noise as reference phase")
+def test_pump_noise_is_referred_by_two_pi_over_icp_and_sampled():
+    print("white pump current noise to 40/tau against the same noise as reference phase")
     current = 1e-22
-    pump = budget.fabric_densities(budget.GRID, CASE, FITS, quiet_noise(pump=np.full_like(budget.GRID, current)),
-                                   silent_oscillator())["pump"]
-    duty = FITS["pfd_reset"] * CASE["reference"]
+    width = FITS["pfd_reset"]
+    table = (np.geomspace(1e3, 100 / width, 400), np.full(400, current))
+    pump = budget.fabric_densities(budget.GRID, CASE, FITS, quiet_noise(pump=table), silent_oscillator())["pump"]
+    duty = width * CASE["reference"]
     referred = current * duty * (2 * math.pi / CASE["icp"]) ** 2
-    assert pump[0] * 16 == pytest.approx(32 ** 2 * referred, rel=1e-3)
+    print(f"  {pump[0] * 16 / (32 ** 2 * referred):.4f} of d times the density")
+    assert pump[0] * 16 == pytest.approx(32 ** 2 * referred, rel=0.01)
+
+
+# Pump noise through the reset pulse
+WIDTH, REFERENCE = 270e-12, 156.25e6
+
+
+def band_limited(top, density=1e-22):
+    """White to top and silent above it, with an edge one part in a million wide."""
+    known = np.concatenate([np.geomspace(1e3, top * (1 - 1e-6), 200), np.geomspace(top * (1 + 1e-6), 1e12, 50)])
+    return known, np.where(known < top, density, 0.0)
+
+
+def test_sampled_white_noise_to_two_and_a_half_fref():
+    print("white noise to 2.5 fref through 270 ps pulses at 156.25 MHz")
+    density, duty = 1e-22, WIDTH * REFERENCE
+    sampled = budget.sampled_pump(band_limited(2.5 * REFERENCE, density), WIDTH, REFERENCE)
+    # f - m fref lies within 2.5 fref for m = -2 to 2 at every offset up to 40 MHz, and beyond it for |m| = 3.
+    offsets = budget.GRID[None, :] - REFERENCE * np.arange(-2, 3)[:, None]
+    expected = duty ** 2 * density * np.sum(np.sinc(offsets * WIDTH) ** 2, axis=0)
+    print(f"  at 1 MHz {sampled[np.searchsorted(budget.GRID, 1e6)] / (duty * density):.4f} of d times the density, "
+          f"{sampled[np.searchsorted(budget.GRID, 1e6)] / (duty ** 2 * density):.3f} of d^2 times it")
+    assert sampled == pytest.approx(expected, rel=1e-6)
+    assert sampled[0] == pytest.approx(5 * duty ** 2 * density, rel=0.01)
+
+
+def test_sampled_white_noise_to_forty_over_tau_gives_the_duty():
+    print("white noise to 40/tau: the folding gives back d times the density")
+    density, duty = 1e-22, WIDTH * REFERENCE
+    sampled = budget.sampled_pump(band_limited(40 / WIDTH, density), WIDTH, REFERENCE)
+    print(f"  {sampled[0] / (duty * density):.4f} and {sampled[-1] / (duty * density):.4f} of d times the density")
+    assert sampled == pytest.approx(np.full_like(sampled, duty * density), rel=0.01)
+
+
+def test_sampled_flicker_below_fref_scales_by_the_duty_squared():
+    print("1/f noise up to 0.4 fref, read up to 0.1 fref")
+    coefficient, duty = 1e-15, WIDTH * REFERENCE
+    known = np.concatenate([np.geomspace(1e3, 0.4 * REFERENCE, 300), np.geomspace(0.4 * REFERENCE * 1.0001, 1e12, 50)])
+    table = known, np.where(known < 0.4 * REFERENCE, coefficient / known, 0.0)
+    sampled = budget.sampled_pump(table, WIDTH, REFERENCE)
+    below = budget.GRID <= 0.1 * REFERENCE
+    expected = duty ** 2 * np.sinc(budget.GRID * WIDTH) ** 2 * coefficient / budget.GRID
+    assert sampled[below] == pytest.approx(expected[below], rel=1e-6)
+    assert sampled[0] / (duty * coefficient / budget.GRID[0]) == pytest.approx(duty, rel=1e-3)
+
+
+def test_sampled_pump_refuses_bad_input():
+    table = (np.geomspace(1e3, 1e10, 100), np.full(100, 1e-22))
+    for width, reference in ((0.0, REFERENCE), (-1e-12, REFERENCE), (7e-9, REFERENCE), (WIDTH, 0.0),
+                             (float("nan"), REFERENCE)):
+        with pytest.raises(budget.BudgetError):
+            budget.sampled_pump(table, width, reference)
+    with pytest.raises(budget.BudgetError):
+        budget.sampled_pump((table[0], np.full(100, float("nan"))), WIDTH, REFERENCE)
+    with pytest.raises(budget.BudgetError):
+        budget.sampled_pump((table[0][::-1], table[1]), WIDTH, REFERENCE)
+    with pytest.raises(budget.BudgetError):
+        budget.sampled_pump((table[0][50:], table[1][50:]), WIDTH, REFERENCE)
+    with pytest.raises(budget.BudgetError):
+        budget.sampled_pump((table[0], table[1][:-1]), WIDTH, REFERENCE)
+
+
+def test_oscillator_slow_path_is_its_own_line():
+    print("slow path of 77 Hz/sqrt(Hz) through the loop's high-pass")
+    known = np.geomspace(1e3, 1e8, 51)
+    oscillator = dict(silent_oscillator(), slow={"tail": (known, 77.0 ** 2 / known ** 2)})
+    densities = budget.fabric_densities(budget.GRID, CASE, FITS, quiet_noise(), oscillator)
+    assert np.all(densities["oscillator"] == 0)
+    shaped = densities["oscillator_slow"] / (77.0 ** 2 / budget.GRID ** 2 / 16)
+    assert shaped[0] < 1e-4
+    assert shaped[-1] == pytest.approx(1.0, abs=0.1)
+
+
+def test_oscillator_without_a_slow_path_fails(tmp_path):
+    with pytest.raises(budget.BudgetError):
+        budget.estimate(tmp_path, FITS, [CASE], oscillator=lambda *args, **kwargs: {"carrier_hz": 5e9,
+                                                                                     "sources": {"tank": (1, 1)}},
+                        noise=quiet_noise())
+    bad = {"carrier_hz": 5e9, "sources": {"tank": (1, 1)}, "slow": {"tail": (np.ones(3), np.full(3, -1.0))}}
+    with pytest.raises(budget.BudgetError):
+        budget.estimate(tmp_path, FITS, [CASE], oscillator=lambda *args, **kwargs: bad, noise=quiet_noise())
 
 
 def test_in_band_pushing_is_removed():
@@ -147,7 +229,7 @@ def test_estimate_picks_the_worse_reference_in_both_orders(tmp_path):
     noise = quiet_noise(reference=flat_timing(1e-30))
 
     def oscillator(folder, code, tune, workers=2):
-        return {"carrier_hz": 5e9, "sources": {"tank": (1e3 if code == 11 else 1e2, 0.0)}}
+        return {"carrier_hz": 5e9, "sources": {"tank": (1e3 if code == 11 else 1e2, 0.0)}, "slow": {}}
 
     quiet = dict(CASE, code=12, case="quiet")
     loud = dict(CASE, code=11, case="loud")
@@ -163,7 +245,7 @@ def test_shared_oscillator_runs_once_at_the_last_case(tmp_path):
 
     def oscillator(folder, code, tune, workers=2):
         calls.append(code)
-        return {"carrier_hz": 5e9, "sources": {"tank": (1e2, 0.0)}}
+        return {"carrier_hz": 5e9, "sources": {"tank": (1e2, 0.0)}, "slow": {}}
 
     cases = [dict(CASE, code=12, case="first"), dict(CASE, code=11, case="last")]
     budget.estimate(tmp_path, FITS, cases, oscillator=oscillator, noise=quiet_noise(), shared_oscillator=True)
@@ -239,11 +321,12 @@ def test_edge_timing_is_noise_over_slew():
 
 # Report
 def test_plan_rows_add_in_power():
-    by_source = {"oscillator": 1.0, "pump": 2.0, "filter": 0.0, "vreg": 3.0, "vclk": 4.0, "reference": 6.0,
+    by_source = {"oscillator": 1.0, "oscillator_slow": 0.0, "pump": 2.0, "filter": 0.0, "vreg": 3.0, "vclk": 4.0, "reference": 6.0,
                  "feedback": 8.0, "fabric": 0.0}
     by_source.update({name: 0.0 for name in budget.DIVIDER_SOURCES})
     rows = budget.plan_rows(by_source)
     assert rows["bias_ldo"] == pytest.approx(5.0)
+    assert budget.plan_rows(dict(by_source, oscillator=3.0, oscillator_slow=4.0))["oscillator"] == pytest.approx(5.0)
     assert rows["dividers_pfd_reference"] == pytest.approx(10.0)
     with_tspc = budget.plan_rows(dict(by_source, cmldiv=2.0, tspc_fabric=5.0, tspc_feedback=12.0))
     assert with_tspc["dividers_pfd_reference"] == pytest.approx(math.sqrt(100 + 4 + 25 + 144))

@@ -259,3 +259,158 @@ def test_the_fewest_settled_kicks_still_cover_every_harmonic():
     values = 0.3 * np.cos(phases) - 0.2 * np.sin(2 * phases) + 0.05 * np.cos(isf.HARMONICS * phases)
     coefficients = isf.fourier(phases[:fewest], values[:fewest])
     assert isf.series(coefficients, phases) == pytest.approx(values, abs=1e-9)
+
+
+# Slow path through df/dI of the tail
+def stepped_run(falling, rising, carrier=5e9, current=isf.TAIL_STEP, tail_move=0.0, step=2e-12):
+    """A differential sine whose frequency follows the tail current of step_schedule: falling and rising in Hz/A
+    for the tail lower and higher. Current into the tail node takes it from the pair."""
+    pwl, windows, stop = isf.step_schedule(8e-9, current)
+    pairs = np.array([float(word) for word in pwl.split()]).reshape(-1, 2)
+    time = np.arange(0.0, stop + step, step)
+    into = np.interp(time, pairs[:, 0], pairs[:, 1])
+    change = -into
+    frequency = carrier + np.where(change < 0, falling, rising) * change
+    phase = 2 * math.pi * np.concatenate([[0.0], np.cumsum(0.5 * (frequency[1:] + frequency[:-1]) * step)])
+    tail = 0.5 + tail_move * into / current
+    return time, np.sin(phase), windows, tail
+
+
+def test_tail_sensitivity_of_a_known_slope():
+    print("tail at -77 GHz/A, 40 uA steps both ways")
+    time, differential, windows, tail = stepped_run(-77e9, -77e9)
+    mean, falling, rising, settling = isf.tail_sensitivity(time, differential, windows, tail=tail)
+    print(f"  {mean / 1e9:.3f} GHz/A, {falling / 1e9:.3f} falling, {rising / 1e9:.3f} rising, settling {settling:.3f}")
+    assert mean == pytest.approx(-77e9, rel=0.01)
+    assert falling == pytest.approx(-77e9, rel=0.01)
+    assert rising == pytest.approx(-77e9, rel=0.01)
+    assert settling < 0.05
+
+
+def test_tail_sensitivity_keeps_its_sign():
+    time, differential, windows, _ = stepped_run(30e9, 30e9)
+    assert isf.tail_sensitivity(time, differential, windows)[0] == pytest.approx(30e9, rel=0.01)
+
+
+def test_tail_sensitivity_fails_on_unequal_signs():
+    # A slope from one sign twice that from the other is no linear sensitivity.
+    for falling, rising in ((-40e9, -80e9), (-80e9, -40e9)):
+        time, differential, windows, _ = stepped_run(falling, rising)
+        with pytest.raises(isf.IsfError):
+            isf.tail_sensitivity(time, differential, windows)
+
+
+def test_tail_sensitivity_fails_without_a_tail_node():
+    # A step into a node of its own lifts it far; the oscillator would not see it.
+    time, differential, windows, tail = stepped_run(0.0, 0.0, tail_move=5.0)
+    with pytest.raises(isf.IsfError):
+        isf.tail_sensitivity(time, differential, windows, tail=tail)
+
+
+def test_tail_sensitivity_fails_on_a_short_run():
+    time, differential, windows, _ = stepped_run(-77e9, -77e9)
+    cut = time < windows[2][0] + 0.2e-9
+    with pytest.raises(isf.IsfError):
+        isf.tail_sensitivity(time[cut], differential[cut], windows)
+    with pytest.raises(isf.IsfError):
+        isf.tail_sensitivity(time, differential, windows[:2])
+
+
+def test_step_schedule_windows_follow_the_steps():
+    pwl, windows, stop = isf.step_schedule(8e-9, 40e-6)
+    pairs = np.array([float(word) for word in pwl.split()]).reshape(-1, 2)
+    levels = [np.interp(np.linspace(*window, 5), pairs[:, 0], pairs[:, 1]) for window in windows]
+    assert levels[0] == pytest.approx(np.zeros(5))
+    assert levels[1] == pytest.approx(np.full(5, 40e-6))
+    assert levels[2] == pytest.approx(np.full(5, -40e-6))
+    assert windows[0][1] == pytest.approx(8e-9)
+    assert stop == pytest.approx(windows[2][1])
+
+
+def test_slow_phase_noise_of_a_known_tail():
+    # 1 nA/sqrt(Hz) of tail current at -77 GHz/A is 77 Hz/sqrt(Hz) of frequency.
+    frequency = np.geomspace(1e3, 1e8, 51)
+    common = np.full(51, 1e-18 / 4)
+    density = isf.slow_phase_noise(frequency, common, -77e9)
+    assert density == pytest.approx(77.0 ** 2 / frequency ** 2, rel=1e-9)
+    assert isf.dbc({}, 1e5, {"tail": (frequency, density)}) == pytest.approx(10 * math.log10(77.0 ** 2 / 1e10 / 2),
+                                                                           abs=1e-6)
+    total = isf.dbc({"tank": (1.0, 0.0)}, 1e6, {"tail": (frequency, density)})
+    assert total == pytest.approx(10 * math.log10((77.0 ** 2 + 1.0) / 1e12 / 2), abs=1e-6)
+
+
+def test_slow_phase_noise_refuses_bad_tables():
+    frequency = np.geomspace(1e3, 1e8, 51)
+    with pytest.raises(isf.IsfError):
+        isf.slow_phase_noise(frequency, np.full(50, 1e-20), 1e9)
+    with pytest.raises(isf.IsfError):
+        isf.slow_phase_noise(frequency, np.full(51, -1e-20), 1e9)
+    with pytest.raises(isf.IsfError):
+        isf.slow_phase_noise(frequency[::-1], np.full(51, 1e-20), 1e9)
+    with pytest.raises(isf.IsfError):
+        isf.slow_phase_noise(frequency, np.full(51, 1e-20), float("nan"))
+    with pytest.raises(isf.IsfError):
+        isf.dbc({}, 1e9, {"tail": (frequency, np.full(51, 1.0))})
+
+
+def write_raw(path, frequency, devices):
+    """An ascii noise plot of one spectrum and each device's total, in A/sqrt(Hz)."""
+    names = ["frequency", "v(onoise_spectrum)"] + [f"v(onoise_{device})" for device in devices]
+    lines = ["Title: * test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(frequency)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point, value in enumerate(frequency):
+        row = [value, sum(level[point] for level in devices.values())] + [level[point] for level in devices.values()]
+        lines.append(f" {point}\t{row[0]:.15e}")
+        lines += [f"\t{number:.15e}" for number in row[1:]]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def fake_ngspice(folder, decks, sweep=None):
+    """Stands in for ngspice: keeps each deck and writes the noise plots that it asks for."""
+    def run(body, run_folder, name, **options):
+        decks.append(body)
+        for output in ("sd", "sc"):
+            write_raw(folder / f"{name}_00_{output}_low.raw", [1e3, 1e4], {"xvco.xm3": [2e-11, 1e-11]})
+            write_raw(folder / f"{name}_00_{output}_carrier.raw", [5e9], {"xvco.xm3": [1e-11]})
+        if sweep is not None:
+            write_raw(folder / f"{name}_slow.raw", sweep, {"xvco.xm3": 1e-9 / np.sqrt(sweep)})
+        return ""
+    return run
+
+
+def test_coil_deck_sweeps_the_tail_noise(tmp_path, monkeypatch):
+    print("one held point with the slow sweep: plots 1 to 6 for the point, 7 for the sweep")
+    decks = []
+    sweep = np.geomspace(isf.SLOW_START, isf.SLOW_STOP, 51)
+    monkeypatch.setattr(isf.spice, "run", fake_ngspice(tmp_path, decks, sweep))
+    monkeypatch.setattr(isf.spice, "deck", lambda title, body, *args, **options: body)
+    result = isf.noise_run(tmp_path, "isf_coil", isf.COIL, 8, 0.6, 5e9, [(0.0, 0.0)], reference="vreg",
+                           slow_sweep=True)
+    assert "setplot noise7\nwrite isf_coil_slow.raw" in decks[0]
+    assert "noise v(sc) vnoisein dec 10 1000 1e+08 1" in decks[0]
+    frequency, devices = result["slow"]
+    assert devices["xvco.xm3"] == pytest.approx(1e-18 / sweep, rel=1e-9)
+
+
+def test_coil_deck_with_a_short_sweep_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(isf.spice, "run", fake_ngspice(tmp_path, [], np.geomspace(isf.SLOW_START, 1e7, 41)))
+    monkeypatch.setattr(isf.spice, "deck", lambda title, body, *args, **options: body)
+    with pytest.raises(isf.IsfError):
+        isf.noise_run(tmp_path, "isf_coil", isf.COIL, 8, 0.6, 5e9, [(0.0, 0.0)], reference="vreg", slow_sweep=True)
+
+
+def test_coil_deck_without_its_sweep_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(isf.spice, "run", fake_ngspice(tmp_path, []))
+    monkeypatch.setattr(isf.spice, "deck", lambda title, body, *args, **options: body)
+    with pytest.raises(isf.IsfError):
+        isf.noise_run(tmp_path, "isf_coil", isf.COIL, 8, 0.6, 5e9, [(0.0, 0.0)], reference="vreg", slow_sweep=True)
+
+
+def test_held_points_make_no_slow_sweep(tmp_path, monkeypatch):
+    decks = []
+    monkeypatch.setattr(isf.spice, "run", fake_ngspice(tmp_path, decks))
+    monkeypatch.setattr(isf.spice, "deck", lambda title, body, *args, **options: body)
+    result = isf.noise_run(tmp_path, "isf_points0", isf.POINTS, 8, 0.6, 5e9, [(0.4, -0.4)])
+    assert "slow" not in result and "_slow.raw" not in decks[0]
