@@ -925,12 +925,31 @@ def main():
     if arguments.plot:
         source = spice.netlist_source()
         bank = "extracted bank" if "bank" in source and "extracted" in source else "schematic bank"
-        scope = "loop-side sources only, oscillator missing" if missing else "estimate"
-        plot(result, arguments.plot, f"Phase noise at the fabric clock, {scope}, {corner['name']}, {bank}")
+        scope = ("loop-side sources only, oscillator missing" if missing
+                 else "estimate from sensitivities and device noise")
+        try:
+            run = folder.relative_to(spice.ROOT)
+        except ValueError:
+            run = folder.name
+        plot(result, arguments.plot, f"Phase noise at the fabric clock, {scope}\n{corner['name']}, {bank}, "
+                                     f"make budget at {revision()}, run folder {run}")
         print(f"wrote {arguments.plot}")
     print(f"wall_minutes = {(clock.time() - started) / 60:.2f}")
     if missing:
         sys.exit(f"budget: {missing}")
+
+
+def revision():
+    """The work tree's commit, marked when it holds changes, for the plot's title."""
+    import subprocess
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=spice.ROOT, capture_output=True,
+                                text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=spice.ROOT,
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "an unknown commit"
+    return f"{commit} with changes" if changed else commit
 
 
 def silent_oscillator(folder, code, tune, workers=2):
