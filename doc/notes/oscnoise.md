@@ -1,10 +1,12 @@
 # Oscillator phase noise
 
-The free-running phase noise of the oscillator is estimated by `menflat/isf.py` from the impulse sensitivity function (ISF) of the running tank and from the device noise at points of its cycle. ngspice has no periodic noise analysis and its devices are silent in a transient, so every figure below is an estimate of this kind and not a simulated spectrum. The result feeds the random-jitter budget as one density for each noise source group,
+The free-running phase noise of the oscillator is estimated by `menflat/isf.py` from two paths. The impulse sensitivity function (ISF) of the running tank, weighted with the device noise at points of its cycle, gives the fast path. The frequency's sensitivity to the tail current (df/dI, from a current step in a transient), times the tail current's own slow noise, gives the slow path. ngspice has no periodic noise analysis and its devices are silent in a transient, so every figure below is an estimate from sensitivities and device noise and not a simulated spectrum. The result feeds the random-jitter budget as one density for each noise source group,
 
-S_phi(f) = white / f² + flicker / f³ (rad²/Hz, one-sided), with L(f) = S_phi(f) / 2.
+S_phi(f) = white / f² + flicker / f³ + S_f,slow(f) / f² (rad²/Hz, one-sided), with L(f) = S_phi(f) / 2,
 
-You run it by hand with `MENFLAT_CORNER=typical python3 -m menflat.isf --code 11 --tune 0.6 --out build/run/isf-typical` on the schematic netlists. On the extracted bank the model bench runs it once a corner, at the 156.25 MHz lock point, for the random-jitter estimate (budget note). The extracted figures below come from a bench `isf` that ran `python3 -m menflat.isf --code 8 --tune 0.6` under `signoff sim` while the estimate was built. That bench is not in `signoff/menflat.toml`, because the model bench runs the same estimate. From Python, `oscillator_noise(folder, code, tune, workers=2)` returns a dict with `carrier_hz`, `sources` ({group: (white, flicker)}), `isf_rms`, `isf_dc` and `qmax_c`, and also `outside` (groups kept out of the total), `swing_v`, `isf_linearity`, `isf_settling`, `isf_fit_residual`, `leeson_dbc` and `wall_s`. It runs at the corner that `spice.corner()` names and on the netlists of `spice.netlist_lines()`.
+where the slow terms are tables over frequency, because the tail mirror's filter shapes them.
+
+You run it by hand on the extracted bank with `MENFLAT_CORNER=typical MENFLAT_BANK=build/extracted/bank.spice python3 -m menflat.isf --code 8 --tune 0.6 --out build/run/isf-typical` after `make extracted`. The model bench runs it once a corner, at the 156.25 MHz lock point, for the random-jitter estimate (budget note), and prints the free-running L(100 kHz) and L(1 MHz) with and without the slow path beside `rj_ps`. From Python, `oscillator_noise(folder, code, tune, workers=2)` returns a dict with `carrier_hz`, `sources` ({group: (white, flicker)}), `slow` ({group: (frequency, S_phi)}), `tail_hz_per_a` (with `tail_hz_per_a_falling` and `tail_hz_per_a_rising` for each sign of the step), `isf_rms`, `isf_dc` and `qmax_c`, and also `outside` (groups kept out of the total), `tail_noise`, `swing_v`, `isf_linearity`, `isf_settling`, `isf_fit_residual`, `leeson_dbc` and `wall_s`. It runs at the corner that `spice.corner()` names and on the netlists of `spice.netlist_lines()`.
 
 ## Method
 
@@ -30,171 +32,100 @@ The excess phase is φ(t) = ∫ (h_d i_d + h_c i_c) dτ, with h_d = h_p − h_n,
 
 S_phi(f) = [mean(h_d²·S_d) + mean(h_c²·S_c)] / (2πf)²,
 
-with the means over the 16 held points. For a stationary source on one node this is Gamma_rms²·(i_n²/Δf) / (qmax²·(2πf)²), which is twice the L(f) of Hajimiri and Lee ("A General Theory of Phase Noise in Electrical Oscillators", IEEE JSSC, 1998, with L = Gamma_rms²·(i_n²/Δf) / (2·qmax²·Δω²)). A flicker current modulated by the cycle reaches the phase through the mean of h times its modulation, mean(h_d·√K_d)² + mean(h_c·√K_c)², over (2π)². For a stationary source that is Gamma_dc. A density carries no sign, so a modulation that keeps one sign over the cycle is assumed. The white density at the carrier stands for the noise at every harmonic of the carrier.
+with the means over the 16 held points. For a stationary source on one node this is Gamma_rms²·(i_n²/Δf) / (qmax²·(2πf)²), which is twice the L(f) of Hajimiri and Lee ("A General Theory of Phase Noise in Electrical Oscillators", IEEE JSSC, 1998, with L = Gamma_rms²·(i_n²/Δf) / (2·qmax²·Δω²)). A flicker current modulated by the cycle reaches the phase through the mean of h times its modulation, mean(h_d·√K_d)² + mean(h_c·√K_c)², over (2π)². For a stationary source that is Gamma_dc. A density carries no sign, so a modulation that keeps one sign over the cycle is assumed. That does not hold for the tail, whose current reaches the tank through the pair with a sign that changes every half cycle, so its flicker term cancels here and the slow path below carries it. The white density at the carrier stands for the noise at every harmonic of the carrier.
+
+### Slow path
+
+The tail current sets the swing, and the swing moves the frequency through the varactors, the mechanism of the oscillator's pushing (vco note, section Pushing). A slow source that moves the tail current therefore moves the frequency by
+
+S_f(f) = (df/dI)²·S_I(f), with S_phi(f) = S_f(f) / f² and L(f) = S_f(f) / (2f²).
+
+df/dI is measured in the same run that gives the period and the swing. After its first 8 ns, a current source into the tail node (`xvco.tail`, the drain of M3) steps to +40 µA, about 1% of the tail, and 4.6 ns later to −40 µA for 4.6 ns more, with 100 ps ramps. The frequency over the last 2 ns of each step is compared with the 2 ns before the first. Current into the tail node is taken from the pair, so the first step lowers the tail current and the second raises it, and each gives a slope. The step goes in below the mirror filter, because at `ibias` the filter's time constant of about 2.5 µs would need a run of microseconds. The estimate fails if the two slopes differ by more than 25% of the larger (with 20 kHz of reading error allowed), if the frequency in either half of a stepped window differs by more than half the step, or if the tail node moves by 0.1 V or more (a step that found no tail node). At typical the frequency settles with a time constant of about 0.5 ns after each step, and to within 0.3% of its final shift 2.5 ns after it.
+
+S_I(f) comes from the coil deck, whose tank nodes are both held at vreg. `.noise` sweeps the common-mode current (i_p + i_n)/2 from 1 kHz to 100 MHz at 10 points a decade. Below the carrier the tail current leaves through the pair alone, so it is twice that current. The devices of the tail group (M3, M4, R1, MC1) and of the bias cell count, and each group is a slow term of its own. The regulators also move the frequency through vreg, but that path is the budget's vreg line (pushing times vreg's noise), so it stays out of the oscillator's terms. The white term at the carrier and the slow term cover different parts of the tail's spectrum, so they are added.
 
 As a sanity check, Leeson's formula with a noise factor of 1 is given for the coil's Q at the corner (coil_q, 10 to 12) and the power in its loss, P = V_d²/(2·Q·ω0·L) with V_d the differential peak. The tests check that a resistor across an ideal tank gives Leeson's figure exactly.
 
 ### Source groups
 
-| Group | Devices | In the total |
-|---|---|---|
-| tank | coil series resistors | yes |
-| pair | vco M1, M2 | yes |
-| tail | vco M3, M4, R1, MC1 | yes |
-| bank | every device of the bank | yes |
-| divider | cmldiv and fabbuf | yes |
-| bias | the bias cell, through the tail mirror | yes |
-| regulator | ldo_osc, ldo_clk | no, reported apart |
-| bench | tune and band drive resistors, the pump's bias load | no, reported apart |
+| Group | Devices | In the ISF total | Slow path |
+|---|---|---|---|
+| tank | coil series resistors | yes | no |
+| pair | vco M1, M2 | yes | no |
+| tail | vco M3, M4, R1, MC1 | yes | yes |
+| bank | every device of the bank | yes | no |
+| divider | cmldiv and fabbuf | yes | no |
+| bias | the bias cell, through the tail mirror | yes | yes |
+| regulator | ldo_osc, ldo_clk | no, reported apart | no, the budget's vreg line |
+| bench | tune and band drive resistors, the pump's bias load | no, reported apart | no |
 
-The regulators are kept apart because a held tank node shorts the path by which supply noise reaches the phase (pushing), which the supply-jitter budget covers. The tune and band drive resistors stand in for the loop filter and the logic, whose noise belongs to their own budgets.
+The regulators are kept apart because a held tank node shorts the path by which supply noise reaches the phase (pushing), which the budget's vreg line and the supply-jitter budget cover. The tune and band drive resistors stand in for the loop filter and the logic, whose noise belongs to their own budgets.
 
 ## Results
 
-All figures are estimates, from the ISF and from `.noise` at held points, at tune 0.6 V. The schematic runs use code 11 and the extracted-bank runs code 8, each the band nearest 5.0 GHz (see the bank note). Wall times are on the shared machine with 2 processes, at a load average of 8 to 11.
+All figures are estimates from sensitivities and device noise, at tune 0.6 V on band 8, the band nearest 5.0 GHz on the extracted bank (bank note), with every other cell from its schematic.
 
 ### Typical, extracted bank
 
-Run: `signoff sim signoff/menflat.toml isf --corner typical` (bench `isf`, code 8), run folder `build/signoff/menflat.sim.isf/spec/isf/typical`, wall time 1031 s. The bank is extracted from the layout (capacitance only) and every other cell is from its schematic. In this run the linearity check still repeated all 32 kicks at twice the charge. Its largest drift (1.6%) is under the limit at which the current code leaves a kick out, so all 32 kicks count.
+Run: the command at the top of this note, run folder `build/run/isf-typical`, commit 16ff6cb, wall time 879 s on the shared machine at a load average near 8.
 
 | Figure | Value |
 |---|---|
-| Carrier | 5.0054 GHz |
-| Swing, single-ended peak | 0.444 V |
-| qmax | 0.898 pC |
-| Kick | 3.59 fC (0.4% of qmax) |
-| Gamma_rms | 0.609 |
-| Gamma_dc | −0.0026 |
-| Linearity (twice the kick, 32 kicks) | 0.21% |
-| Settling (phase drift before the next kick, over the largest shift) | 1.6% |
-| Fit residual (rms, over Gamma_rms) | 0.93% |
+| Carrier | 5.0055 GHz |
+| Swing, single-ended peak | 0.445 V |
+| qmax | 0.899 pC |
+| Kick | 3.60 fC (0.4% of qmax) |
+| Kicks used | 20 of 20 |
+| Gamma_rms | 0.607 |
+| Gamma_dc | −0.0022 |
+| Linearity (twice the kick, 4 kicks) | 0.20% |
+| Settling (phase drift before the next kick, over the largest shift) | 2.5% |
+| Fit residual (rms, over Gamma_rms) | 1.2% |
+| df/dI of the tail, mean of both signs | −76.4 GHz/A |
+| df/dI with the tail 40 µA lower, and 40 µA higher | −77.0, −75.7 GHz/A |
+| Tail current noise at 10 kHz, 100 kHz, 1 MHz | 5.69, 1.58, 0.178 nA/√Hz |
 
-| Group | white (rad²·Hz) | flicker (rad²·Hz²) | L at 1 MHz alone (dBc/Hz) |
+| Group | white (rad²·Hz) | flicker (rad²·Hz²) | L at 1 MHz alone, ISF terms (dBc/Hz) |
 |---|---|---|---|
-| tail | 4.45 | 1.18e4 | −116.5 |
-| tank | 2.22 | 2.7e-9 | −119.6 |
-| pair | 1.74 | 313 | −120.6 |
-| bank | 0.553 | 0 | −125.6 |
-| divider | 8.74e-3 | 2.1e-16 | −143.6 |
-| bias | 2.92e-4 | 4.86e4 | −136.1 |
-| regulator (apart) | 3.9e-8 | 0 | −197.1 |
-| bench (apart) | 0.297 | 0 | −128.3 |
+| tail | 4.45 | 7.98e3 | −116.5 |
+| tank | 2.19 | 1.8e-9 | −119.6 |
+| pair | 1.65 | 311 | −120.8 |
+| bank | 0.536 | 0 | −125.7 |
+| divider | 8.63e-3 | 2.2e-16 | −143.6 |
+| bias | 2.98e-4 | 3.28e4 | −137.8 |
+| regulator (apart) | 4.0e-8 | 0 | −197.0 |
+| bench (apart) | 0.299 | 0 | −128.3 |
 
-| Offset | L(f), estimate (dBc/Hz) | Leeson, Q 11, 1.14 mW, F = 1 (dBc/Hz) |
+| Slow path | L at 100 kHz alone (dBc/Hz) | L at 1 MHz alone (dBc/Hz) |
 |---|---|---|
-| 100 kHz | −93.2 | −104.2 |
-| 1 MHz | −113.5 | −124.2 |
-| 10 MHz | −133.5 | −144.2 |
+| bias | −62.9 | −101.9 |
+| tail | −66.7 | −105.5 |
 
-The extracted bank changes the estimate by under 0.1 dB. Its extra capacitance sits on the open bits' switch nodes and lowers the band, and code 8 on it lands at the same carrier as code 11 on the schematic.
-
-### Slow, extracted bank
-
-Run: `signoff sim signoff/menflat.toml isf --corner slow` (bench `isf`, code 8), run folder `build/signoff/menflat.sim.isf/spec/isf/slow`, wall time 724 s, with the linearity check on four kicks and every kick used in the fit.
-
-| Figure | Value |
-|---|---|
-| Carrier | 5.0770 GHz |
-| Swing, single-ended peak | 0.382 V |
-| qmax | 0.751 pC |
-| Kick | 3.01 fC (0.4% of qmax) |
-| Kicks used | 32 of 32 |
-| Gamma_rms | 0.546 |
-| Gamma_dc | −0.0034 |
-| Linearity (twice the kick, 4 kicks) | 0.42% |
-| Settling | 2.6% |
-| Fit residual | 0.53% |
-
-| Group | white (rad²·Hz) | flicker (rad²·Hz²) | L at 1 MHz alone (dBc/Hz) |
+| Offset | ISF terms (dBc/Hz) | With the slow path (dBc/Hz) | Leeson, Q 11, 1.14 mW, F = 1 (dBc/Hz) |
 |---|---|---|---|
-| tail | 4.81 | 2.53e4 | −116.2 |
-| tank | 3.60 | 6.5e-9 | −117.5 |
-| pair | 3.41 | 936 | −117.7 |
-| bank | 1.25 | 0 | −122.0 |
-| divider | 1.35e-2 | 3.3e-16 | −141.7 |
-| bias | 2.91e-4 | 1.32e5 | −131.8 |
-| regulator (apart) | 2.8e-8 | 0 | −198.6 |
-| bench (apart) | 0.366 | 0 | −127.4 |
+| 100 kHz | −93.4 | −61.4 | −104.3 |
+| 1 MHz | −113.5 | −100.1 | −124.3 |
+| 10 MHz | −133.6 | −131.4 | −144.3 |
 
-| Offset | L(f), estimate (dBc/Hz) | Leeson, Q 10, 0.916 mW, F = 1 (dBc/Hz) |
-|---|---|---|
-| 100 kHz | −91.4 | −101.1 |
-| 1 MHz | −111.8 | −121.1 |
-| 10 MHz | −131.8 | −141.1 |
+The slow path sets the free-running phase noise up to about 10 MHz. At 100 kHz the tail current's noise comes from the mirror's input side through its gate filter: R1 (0.76 nA/√Hz), the bias cell (its devices MM, MB, M4 and M3 at 0.69, 0.44, 0.43 and 0.42 nA/√Hz) and the diode M4 (0.38 nA/√Hz), against 0.09 nA/√Hz from the tail device M3 itself. Above the filter's corner these fall with the filter and with the bias devices' flicker, so L falls by 39 dB from 100 kHz to 1 MHz. At 10 MHz only M3 and MC1 are left, at 0.02 nA/√Hz each. The design review (finding R32) gave −77 GHz/A from a step into `itail` in a run of its own, and −62.5 and −104.8 dBc/Hz at 100 kHz and 1 MHz.
 
-At slow the swing is 14% smaller and the coil's Q is 10, so the tank and pair terms rise by about 2 and 3 dB, and the total is 1.7 dB above typical. Code 8 lands 72 MHz higher than at typical.
+The ISF terms are those of the earlier estimate to within 0.1 dB. The total of the ISF terms is 10.7 dB above Leeson's tank term with F = 1. The coil's own share is 4.7 dB above it, because the measured ISF is not the ideal sine: its peaks sit well away from the zero crossings, where a kick changes the amplitude, and the amplitude moves the frequency through the varactors. The rest, a noise factor of about 4, comes mostly from the tail transistor M3 and the pair.
 
-### Fast, extracted bank
+### Slow and fast
 
-Run: `signoff sim signoff/menflat.toml isf --corner fast` (bench `isf`, code 8), run folder `build/signoff/menflat.sim.isf/spec/isf/fast`, wall time 802 s, with the linearity check on four kicks and every kick used in the fit.
+The model bench prints the free-running figures at each corner (budget note, section Results). These come from its runs at commit 2d28c02, at the 156.25 MHz lock point:
 
-| Figure | Value |
-|---|---|
-| Carrier | 4.9079 GHz |
-| Swing, single-ended peak | 0.502 V |
-| qmax | 1.056 pC |
-| Kick | 4.23 fC (0.4% of qmax) |
-| Kicks used | 32 of 32 |
-| Gamma_rms | 0.644 |
-| Gamma_dc | −0.0027 |
-| Linearity (twice the kick, 4 kicks) | 0.16% |
-| Settling | 2.1% |
-| Fit residual | 0.86% |
-
-| Group | white (rad²·Hz) | flicker (rad²·Hz²) | L at 1 MHz alone (dBc/Hz) |
+| Corner | df/dI, mean (tail lower, higher) (GHz/A) | L(100 kHz), ISF terms and with the slow path (dBc/Hz) | L(1 MHz), the same (dBc/Hz) |
 |---|---|---|---|
-| tail | 3.55 | 4.77e3 | −117.5 |
-| tank | 1.32 | 2.1e-9 | −121.8 |
-| pair | 0.960 | 169 | −123.2 |
-| bank | 0.292 | 0 | −128.4 |
-| divider | 5.63e-3 | 8.5e-9 | −145.5 |
-| bias | 2.73e-4 | 1.73e4 | −140.6 |
-| regulator (apart) | 5.3e-8 | 3.4e-15 | −195.8 |
-| bench (apart) | 0.213 | 0 | −129.7 |
+| typical | −76.5 (−77.1, −75.8) | −93.1, −61.4 | −113.5, −100.1 |
+| slow | −74.5 (−75.2, −73.9) | −91.7, −62.1 | −112.0, −100.9 |
+| fast | −71.4 (−71.8, −71.1) | −94.2, −61.4 | −114.9, −100.1 |
 
-| Offset | L(f), estimate (dBc/Hz) | Leeson, Q 12, 1.36 mW, F = 1 (dBc/Hz) |
-|---|---|---|
-| 100 kHz | −95.0 | −107.0 |
-| 1 MHz | −115.1 | −127.0 |
-| 10 MHz | −135.1 | −147.0 |
+The per-group tables of slow and fast were not rerun with the slow path.
 
-At fast the total is 11.9 dB above Leeson's tank term, a little outside the 10 dB that a sanity check allows, because the tail's share hardly falls while the tank's falls by 2.2 dB with the larger swing and Q 12. The tail is then 58% of the white total.
+### Lowering the slow path
 
-### Typical, schematic netlists
-
-Run: `MENFLAT_CORNER=typical python3 -m menflat.isf --code 11 --tune 0.6 --out build/run/isf-typical`, wall time 514 s. This run came before the settling figure was added and before the linearity run was cut to four kicks. The other figures are computed as now.
-
-| Figure | Value |
-|---|---|
-| Carrier | 5.0026 GHz |
-| Swing, single-ended peak | 0.438 V |
-| qmax | 0.887 pC |
-| Kick | 3.55 fC (0.4% of qmax) |
-| Gamma_rms | 0.596 |
-| Gamma_dc | −0.0026 |
-| Linearity (twice the kick, 32 kicks) | 0.29% |
-| Fit residual (rms, over Gamma_rms) | 1.3% |
-
-| Group | white (rad²·Hz) | flicker (rad²·Hz²) | L at 1 MHz alone (dBc/Hz) |
-|---|---|---|---|
-| tail | 4.34 | 1.09e4 | −116.6 |
-| tank | 2.17 | 2.7e-9 | −119.6 |
-| pair | 1.74 | 363 | −120.6 |
-| bank | 0.641 | 0 | −124.9 |
-| divider | 8.57e-3 | 1.4e-15 | −143.7 |
-| bias | 2.83e-4 | 4.48e4 | −136.5 |
-| regulator (apart) | 9.3e-9 | 0 | |
-| bench (apart) | 0.345 | 0 | |
-
-| Offset | L(f), estimate (dBc/Hz) | Leeson, Q 11, 1.11 mW, F = 1 (dBc/Hz) |
-|---|---|---|
-| 100 kHz | −93.3 | −104.1 |
-| 1 MHz | −113.5 | −124.1 |
-| 10 MHz | −133.5 | −144.1 |
-
-The same run's tables, read again with the current code (one kick of 32 left out for its drift), give Gamma_rms 0.595 and Gamma_dc −0.0047. The white terms move by under 0.3%, but the flicker terms of the tail and bias rise to 3.63e4 and 1.50e5, and L at 100 kHz to −92.7 dBc/Hz. Gamma_dc is a few thousandths, so the flicker terms rest on a small difference and are uncertain by a factor of about 3. The white terms are not.
-
-The total is 10.6 dB above Leeson's tank term with F = 1. The coil's own share is 4.5 dB above it, because the measured ISF is not the ideal sine. Its peaks (−1.12 near 0.37 of a cycle after the rising crossing of outp − outn, +0.74 near 0.73) sit well away from the zero crossings, and its second harmonic is a third of its fundamental. A kick near the peak of the swing changes the amplitude, and the amplitude moves the frequency through the varactors, the same mechanism that sets the oscillator's pushing (vco note, section Pushing). The single-sided kick also carries a common-mode part. The rest, a noise factor of about 4, comes mostly from the tail transistor M3 and the pair. The flicker corner of the total, where the f⁻³ and f⁻² terms meet, is about 6 kHz, below the jitter band.
+Every large source of the slow path sits ahead of the mirror's gate filter (R1 with MC1, a corner near 62 kHz at typical), so a lower corner would cut them all. The same filter sets how fast the tail current comes up after the bias cell starts. In a hand-run deck at typical (the vco cell alone with both drains held at 1.0 V and 50 µA stepped into `ibias` at 50 ns, not kept in `bench/`), the tail reached 50% of its final 4.21 mA after 3.3 µs, 90% after 7.8 µs and 99% after 13.7 µs. The cold start calibrates the band from about 1.2 to 5.6 µs after enable, and no bench yet starts the oscillator with its filter, so the filter is not lengthened here. The random-jitter estimate with the slow path is 0.773 ps at its worst corner against the specification's 1.5 ps (budget note), and the circuit is left as it is.
 
 ## Problems met
 
@@ -205,3 +136,4 @@ The total is 10.6 dB above Leeson's tank term with F = 1. The coil's own share i
 - The extracted-bank run takes about 17 minutes a corner with 2 processes at a load average near 10, over the 10 minutes planned. The linearity run now repeats only the first four kicks and runs beside the held points, which cuts it to about a fifth.
 - The model bench must fit 10 minutes a corner, so the kicked runs now take 20 kicks at 100 steps a cycle (46 ns at a 2 ps step, against 70 ns at 1 ps), every run that needs nothing from another starts at once, and the held points run as four decks of four. On the extracted bank at typical this moved Gamma_rms from 0.6094 to 0.6057, L(1 MHz) from −113.45 to −113.53 dBc/Hz and the model's random-jitter estimate from 0.48985 to 0.48975 ps (model note, section Oscillator noise at 20 kicks).
 - Reading the held points took longer than running them: about 3.5 minutes for 64 noise plots on the extracted bank. `device_densities` compared every contribution name with every other, about 6000 names a plot. It now looks up each cut of a name in a set, which gives the same densities in 0.016 s a plot instead of 3.3 s.
+- The first model bench with the slow sweep failed on the held-point decks, which looked for a sweep that only the coil deck runs. The sweep's option in `noise_run` had the name of a local table, which set it for every deck. The option was renamed.
