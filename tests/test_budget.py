@@ -592,3 +592,30 @@ def test_divider_edges_with_one_missing_fail():
     del edges["tspc3_qb"]
     with pytest.raises(budget.BudgetError):
         budget.divider_timing(edges)
+
+
+def test_sampled_pump_matches_a_time_domain_sampling():
+    print("seeded white noise to 2.5 fref, gated by pulses and averaged per period, against the sum")
+    generator = np.random.default_rng(7)
+    steps, periods, density = 256, 2048, 1e-22
+    period = 1 / REFERENCE
+    step = period / steps
+    width = 11 * step
+    known = np.geomspace(1e3, 1e12, 400)
+    gate = (np.arange(steps) < 11).astype(float)
+    measured = []
+    for top in (2.5 * REFERENCE, 0.4999 / step):
+        powers = []
+        for trial in range(4):
+            noise = generator.standard_normal(steps * periods) * math.sqrt(density / 2 / step)
+            spectrum = np.fft.rfft(noise)
+            spectrum[np.fft.rfftfreq(len(noise), step) > top] = 0
+            noise = np.fft.irfft(spectrum, len(noise))
+            mean = (noise.reshape(periods, steps) * gate).sum(axis=1) * step / period
+            power = 2 * period * np.abs(np.fft.rfft(mean - mean.mean())) ** 2 / periods
+            powers.append(power[1:periods // 16].mean())
+        expected = budget.sampled_pump((known, np.where(known < top, density, 0.0)), width, REFERENCE,
+                                       np.array([1e5, 1e6]))[0]
+        measured.append(np.mean(powers) / expected)
+        print(f"  white to {top / 1e6:.0f} MHz: {np.mean(powers):.3e} A^2/Hz against {expected:.3e} from the sum")
+    assert measured == pytest.approx([1.0, 1.0], rel=0.15)
