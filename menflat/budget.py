@@ -890,6 +890,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     bench_time.report("budget")
     started = clock.time()
+    commit = revision()
     try:
         fits, lock_cases = lock_fits(folder, arguments.workers)
         for case in lock_cases:
@@ -932,7 +933,7 @@ def main():
         except ValueError:
             run = folder.name
         plot(result, arguments.plot, f"Phase noise at the fabric clock, {scope}\n{corner['name']}, {bank}, "
-                                     f"make budget at {revision()}, run folder {run}")
+                                     f"make budget at {commit}, run folder {run}")
         print(f"wrote {arguments.plot}")
     print(f"wall_minutes = {(clock.time() - started) / 60:.2f}")
     if missing:

@@ -3,14 +3,16 @@
 `menflat/budget.py` estimates the random jitter of the fabric clock, integrated from 10 kHz to 40 MHz, for the
 specification's random-jitter row (`model.rj_ps`). ngspice has no periodic noise analysis and its devices are silent
 in transient, so every figure here is an estimate: device noise comes from `.noise` runs at operating points of the
-blocks, the oscillator's own noise from its impulse sensitivity function (`menflat/isf.py`), and both go through the
-linear loop of the model note (section Loop equations) at the corner's fitted gain.
+blocks, the oscillator's own noise from its impulse sensitivity function and its frequency's sensitivity to the tail
+current (`menflat/isf.py`), and both go through the linear loop of the model note (section Loop equations) at the
+corner's fitted gain.
 
 You run it stand-alone with `make budget CORNER=typical`, which fits what it needs at the corner (regulators, filter,
 pump table, PFD reset pulse, the band search on a 0.6 V sweep of every code, tank sweeps of the two calibrated bands,
 the divider chain and the pushing), runs the noise decks, prints the estimate and draws
-`doc/phase_noise_CORNER.png`. The model bench calls the same `budget.estimate` after `dj_ps` on the fits it already
-has, and prints `rj_ps` with the breakdown by source.
+`build/run/budget-CORNER/phase_noise_CORNER.png`, whose title names the commit and the run folder (`make plots`
+copies it to `doc/`). The model bench calls the same `budget.estimate` after `dj_ps` on the fits it already has, and
+prints `rj_ps` with the breakdown by source and the free-running oscillator's L(100 kHz) and L(1 MHz).
 
 ## Sources and their transfers
 
@@ -21,7 +23,8 @@ and Icp and the fitted R, C1 and C2. N is 32.
 | Source | Run | Transfer to the oscillator's phase |
 |---|---|---|
 | Oscillator (tank, pair, tail, bank) | `isf.oscillator_noise` at the lock band and tune: white/f² + flicker/f³ per group | × 1/\|1+G\|² |
-| Pump | `cp_noise`: `.noise` of the tune current with up and dn both on, tune held at 0.6 V, trim 1 | × d·(2π/Icp)²·N²·\|H\|², with d = pfd_reset·fref |
+| Oscillator's slow path (`oscillator_slow`) | the same run: df/dI of the tail from a current step, times the tail current's noise from `.noise`, as a table over frequency (oscillator noise note, section Slow path) | × 1/\|1+G\|² |
+| Pump | `cp_noise`: `.noise` of the tune current with up and dn both on, tune held at 0.6 V, trim 1 | sampled by the reset pulse (below), then × (2π/Icp)²·N²·\|H\|² |
 | Filter resistor | `lpf_noise`: `.noise` on tune with the filter, bank and coil, tune held through a noiseless 1 GΩ | × (Kvco/f)²/\|1+G\|² |
 | ldo_osc and bias on vreg | `ldo_noise_vreg`: `.noise` on vreg with bias, both regulators and their loads | × (pushing/f)²/\|1+G\|² |
 | ldo_clk and bias on vclk | `ldo_noise_vclk`: the same deck on vclk | fabric timing × \|S_fab,vclk − H·S_fb,vclk\|² |
@@ -33,7 +36,17 @@ and Icp and the fitted R, C1 and C2. N is 32.
 | Feedback divider (`tspc_feedback`, `tspc_feedback_dynamic`, `tspc_feedback_qb`) | `tspc1_noise` to `tspc4_noise`: xn of tspc2 to tspc4, their n2 and x, and the qb inverters of all four with tspc1's xn, added in power within each source | × N²·\|H\|² |
 
 The pump's noise is cyclostationary. The switches pass the source and sink noise to tune only while both are on,
-for the PFD's reset pulse once a reference period, so the on-state density is scaled by that duty.
+for the PFD's reset pulse of width τ once a reference period, so each pulse delivers the noise current averaged
+over τ. Sampled at fref, the density that the loop sees at an offset f is
+
+S_eq(f) = d²·Σ_m S(|f − m·fref|)·sinc²((f − m·fref)·τ), with d = τ·fref,
+
+where S is the one-sided on-state density of `cp_noise`. Noise below fref (the term m = 0) scales by d², and noise
+above fref folds down with the sinc² weights. For a density that stays white far beyond 1/τ the sum returns d·S,
+the scaling that the budget used before. The pump's white noise falls at its internal poles well below 1/τ
+(about 3.7 GHz), so the folded terms give much less than that. The sum runs to 40/τ, and the table's last value
+(at 10 GHz) is held beyond its end, which errs high. The unit tests check white noise band-limited to 2.5·fref
+(five terms), white noise to 40/τ (d·S within 1%) and 1/f noise below fref (d²·sinc²·S).
 
 An edge source is a node held at its switching point. Its noise voltage density over the node's slew rate (from a
 transient with 40 ps input edges through 50 Ω) is a timing-noise density. The edge samples it once a period, so
@@ -43,7 +56,9 @@ figures upper bounds, the flicker part most of all.
 
 The vreg and vclk densities include the bias cell's vref noise, which reaches both rails through the regulators.
 The two are added in power although they share vref, which understates their sum by at most a factor of √2 in
-amplitude.
+amplitude. The bias cell's noise also reaches the tail current through the oscillator's mirror, which is the
+oscillator's slow path. That path counts the tail and bias devices alone, and vreg's noise reaches the frequency
+through the pushing in the vreg line only, so neither is counted twice.
 
 The jitter of a source is sqrt(∫S df)/(2π·f_fabric) over 10 kHz to 40 MHz, and the total is the root sum square
 over sources. `rj_ps` is the worse of the two lock cases (155.52 and 156.25 MHz, each band at its lock tune).
@@ -123,155 +138,100 @@ N²·|H|² as the PFD's feedback input does.
 
 ## Results
 
-These come from `make budget CORNER=typical` with MENFLAT_WORKERS=1 (run folder `build/run/budget-typical`, 27.3
-minutes with one ngspice process, schematic netlists with the schematic bank, oscillator noise from
-`menflat/isf.py` at both lock points), with the budget of commit 5f6130c. Every figure is an estimate. The two lock
-cases are 0.1 fs apart: 570.9 fs at 156.25 MHz (band 11 at tune 0.610 V, Kvco 252.6 MHz/V, Icp 395.4 µA) and
-570.8 fs at 155.52 MHz (band 12 at 0.664 V). The table gives the 156.25 MHz case.
+Every figure here is an estimate from sensitivities and device noise, on the extracted bank with every other cell
+from its schematic.
+
+### Model bench at every corner
+
+These come from `signoff sim signoff/menflat.toml model --corner CORNER` (run folders
+`build/signoff/menflat.sim.model/spec/model/CORNER`), which runs the oscillator's noise once, at the 156.25 MHz lock
+point, and uses it for both references. The first column of each corner is commit e8362a8, which scaled the pump's
+density by d and had no slow path, and the second is commit 2d28c02.
+
+| Source (fs rms, estimate) | Typical, e8362a8 | Typical, 2d28c02 | Slow, e8362a8 | Slow, 2d28c02 | Fast, e8362a8 | Fast, 2d28c02 |
+|---|---|---|---|---|---|---|
+| Oscillator, ISF terms | 72.8 | 72.8 | 85.0 | 85.4 | 62.9 | 62.9 |
+| Oscillator, slow path | | 197.2 | | 176.2 | | 193.8 |
+| Pump | 260.0 | 141.5 | 351.9 | 197.0 | 196.4 | 104.3 |
+| Filter resistor | 56.2 | 56.2 | 75.4 | 75.3 | 42.8 | 42.8 |
+| vreg (ldo_osc and bias) | 24.8 | 24.8 | 4.8 | 4.8 | 41.0 | 41.0 |
+| vclk (ldo_clk and bias) | 330.3 | 330.3 | 472.2 | 472.2 | 220.1 | 220.1 |
+| Reference and feedback inputs | 56.8, 31.1 | 56.8, 31.1 | 97.8, 48.0 | 97.8, 48.0 | 36.9, 24.4 | 36.9, 24.4 |
+| Dividers, every stage, root sum square | 346.7 | 346.7 | 506.7 | 506.9 | 243.1 | 243.1 |
+| Fabric path | 81.6 | 81.6 | 151.5 | 151.6 | 60.1 | 60.1 |
+| `rj_ps`, worst lock case | 0.5629 | 0.5551 | 0.8071 | 0.7730 | 0.3989 | 0.4111 |
+| Free-running L(100 kHz), ISF terms alone and with the slow path (dBc/Hz) | −93.1 | −93.1, −61.4 | −91.7 | −91.7, −62.1 | −94.2 | −94.2, −61.4 |
+| Free-running L(1 MHz), the same (dBc/Hz) | −113.5 | −113.5, −100.1 | −112.0 | −112.0, −100.9 | −114.9 | −114.9, −100.1 |
+
+The worst lock case is 155.52 MHz at every corner after the change (bands 9, 11 and 5), and at slow it was
+156.25 MHz before. The two references differ by under 1 fs. At slow the ISF terms moved by 0.4 fs because the band
+search of that run counted differently and the oscillator ran at another lock tune.
+
+The slow corner stays the worst, at 0.773 ps against the specification's 1.5 ps. The pump line falls to 0.54 to
+0.56 of its earlier figure, and the oscillator's slow path adds 176 to 197 fs. At fast the slow path outweighs the
+pump's fall, and `rj_ps` rises by 3%.
+
+### Pump line at typical
+
+The on-state density of `cp_noise` at typical is 164 pA/√Hz at 10 kHz, 29.5 at 1 MHz, 26 at 10 and 100 MHz, 13.6 at
+1 GHz and 22 at 10 GHz. Its flicker lies below about 1 MHz, a small part of the band that the loop passes (about
+5 MHz wide), so the white part sets the line. Split by the terms of the sum, for the 155.52 MHz case of the typical run above (reset pulse of
+269 ps, d = 0.042):
+
+| Pump line, typical (fs rms, estimate) | Value |
+|---|---|
+| Scaled by d (before) | 259.9 |
+| Sampled, as the budget now takes it | 141.4 |
+| Below fref alone (m = 0, d²) | 53.2 |
+| Folded from above fref alone | 131.0 |
+| Sampled, with the density below 1 MHz held at its 1 MHz value (no flicker) | 139.8 |
+| Sampled, with the fold stopped at the table's end (10 GHz) | 137.0 |
+
+At 1 MHz the sampled density is 0.302 of the density scaled by d (0.283 with the fold stopped at 10 GHz).
+
+### Stand-alone budget at typical
+
+`make budget CORNER=typical` (run folder `build/run/budget-typical`, extracted bank, 27.6 minutes of wall time and
+13.5 CPU-minutes on the shared machine, commit 16ff6cb) runs the oscillator's noise at both lock points. Its worst
+case is 156.25 MHz (band 8 at tune 0.600 V, Kvco 221.3 MHz/V, Icp 395.8 µA), 554.5 fs, and the 155.52 MHz case gives
+554.0 fs. `doc/phase_noise_typical.png` is its plot. All figures are estimates:
 
 | Plan's row | Plan (fs rms) | Estimate, typical (fs rms) | Sources in the estimate |
 |---|---|---|---|
-| Oscillator, outside the loop bandwidth | 100 | 69.0 | oscillator |
-| Pump thermal and flicker | 200 | 271.0 | pump |
-| Filter resistor | 60 | 60.0 | filter |
-| Dividers, PFD and reference path | 150 | 356.6 | reference 57.4, feedback 31.4, cmldiv 34.1, cmldiv_master 30.3, tspc_fabric 90.7, tspc_fabric_dynamic 132.1, tspc_feedback 173.0, tspc_feedback_dynamic 200.2, tspc_feedback_qb 158.6 |
-| Bias and LDOs | 100 | 332.1 | vclk 331.2, vreg 24.9 |
+| Oscillator, outside the loop bandwidth | 100 | 209.2 | oscillator 72.7, oscillator_slow 196.2 |
+| Pump thermal and flicker | 200 | 141.1 | pump |
+| Filter resistor | 60 | 55.9 | filter |
+| Dividers, PFD and reference path | 150 | 352.7 | reference 56.8, feedback 31.1, cmldiv 34.1, cmldiv_master 30.3, tspc_fabric 90.7, tspc_fabric_dynamic 132.1, tspc_feedback 170.5, tspc_feedback_dynamic 197.5, tspc_feedback_qb 156.1 |
+| Bias and LDOs | 100 | 331.1 | vclk 330.3, vreg 24.0 |
 | Fabric path | 50 | 81.5 | fabbuf and fabdrv |
-| Total, root sum square (limit 1500) | 310 | 570.9 | |
-
-The new divider terms and the mended fabbuf deck change the estimate as follows. The column without the new terms
-takes `cmldiv_master`, `tspc_fabric_dynamic`, `tspc_feedback_dynamic` and `tspc_feedback_qb` out of the same run's
-sum of variances, so it differs from the earlier budget through the fabbuf deck alone. The earlier budget's figures
-come from `MENFLAT_CORNER=typical python3 -m menflat.budget --out build/run/budget-typical-base --workers 1` at
-commit b7ad7b4 (27.2 minutes, schematic netlists, worst case 155.52 MHz), which gave the same 497.4 fs as the
-previous runs of that budget.
-
-| Estimate, typical (fs rms) | Earlier budget | Without the new terms | With them |
-|---|---|---|---|
-| Fabric path (fabbuf and fabdrv) | 107.5 | 81.5 | 81.5 |
-| Dividers, PFD and reference path | 208.5 | 208.8 | 356.6 |
-| Total, worst lock case | 497.4 | 492.3 | 570.9 |
+| Total, root sum square (limit 1500) | 310 | 554.5 | |
 
 The per-edge jitters behind the edge rows, over 1 kHz to 100 GHz, are:
 
-| Edge | Node taken | Held level or switching point (V) | Slew (V/ns) | Jitter per edge (fs rms) |
-|---|---|---|---|---|
-| Reference input | refb | ref at 0.618 | 24.7 | 80.4 |
-| Feedback input | fbb | fb at 0.539 | 46.8 | 43.6 |
-| fabdrv | first stage | input at 0.508 | 14.0 | 52.5 |
-| fabbuf | NMOS gate | divider outputs at 0.864 | 3.2 | 212.5 |
-| cmldiv slave | div2p − div2n | master at 0.841 | 4.9 | 124.4 |
-| cmldiv master | mp − mn | slave at 0.841 | 6.4 | 113.4 |
-| tspc1 | n2, x, q | clock 0.500, n2 0.500, x 0.508 | 31.7, 13.1, 11.6 | 81.2, 160.1, 121.1 |
-| tspc1, feedback side | xn, qb | x 0.514, xn 0.508 | 13.8, 15.0 | 153.4, 105.3 |
-| tspc2 | n2, x, xn, qb | clock 0.500, n2 0.500, x 0.514, xn 0.508 | 31.6, 13.3, 13.7, 15.5 | 81.4, 154.0, 154.1, 102.1 |
-| tspc3 | n2, x, xn, qb | as tspc2 | 31.6, 13.3, 13.7, 15.5 | 81.4, 154.0, 154.1, 102.2 |
-| tspc4 | n2, x, xn, qb | as tspc2 | 31.6, 13.2, 13.6, 18.4 | 81.4, 158.7, 153.2, 118.4 |
+| Edge | Node taken | Jitter per edge (fs rms) |
+|---|---|---|
+| Reference input | refb | 80.4 |
+| Feedback input | fbb | 43.6 |
+| fabdrv | first stage | 52.5 |
+| fabbuf | NMOS gate | 212.5 |
+| cmldiv slave, master | div2p − div2n, mp − mn | 124.4, 113.4 |
+| tspc1 | n2, x, q, xn, qb | 81.2, 160.1, 121.1, 153.4, 105.3 |
+| tspc2 | n2, x, xn, qb | 81.4, 154.0, 154.1, 102.1 |
+| tspc3 | n2, x, xn, qb | 81.4, 154.0, 154.1, 102.2 |
+| tspc4 | n2, x, xn, qb | 81.4, 158.7, 153.2, 118.4 |
 
 The estimate meets the specification's 1.5 ps with room to spare, but four rows exceed the plan's.
 
 - vclk dominates. At 10 kHz both rails carry about 600 nV/√Hz, which is the bias cell's vref flicker through the
   regulators' gain, and the fabric path and the feedback path move by −0.94 and −2.49 ps/mV of vclk (dividers run
   of the same folder). Inside the loop only their difference of 1.55 ps/mV is left, and the plan's 100 fs assumed
-  that the two would cancel. Filtering vref, or matching the two paths' sensitivity to vclk, would cut this row.
-- The dividers' row is now the second largest. The feedback-only stages give 308 fs together through N²·|H|²
-  (`tspc_feedback`, `tspc_feedback_dynamic` and `tspc_feedback_qb`). In every cell x and xn are the noisiest nodes,
-  at about 155 fs an edge each. Stage 3, which drives x, has 4/0.13 µm PMOS and 3/0.13 µm NMOS, and the xn
-  inverter (2/1 µm) is the cell's smallest, so wider devices at either node could cut the term. tspc1's n2 and x
-  add 132 fs at the fabric clock.
-- The pump's 271 fs comes mostly from its flicker (164 pA/√Hz at 10 kHz against 26 pA/√Hz at 1 MHz, both on)
-  at the PFD's reset duty of 4.2% (a reset pulse of 269 ps from the pfd run of the same folder, times fref).
-- The fabric path falls from 107.5 to 81.5 fs because fabbuf's gate no longer carries the divider's noise. The
-  fabbuf edge is 212.5 fs against 356.7 fs before.
-
-`doc/phase_noise_typical.png` shows L(f) at the fabric clock by source. It was drawn by the run above.
-
-The model bench (`menflat/model.py`) prints the same lines after `dj_ps`. To stay near 10 minutes it runs the
-oscillator's noise once, at the 156.25 MHz lock point, and uses it for both cases. Each oscillator run takes 8.5 to
-9.7 minutes, and the edge decks run one after another on one process. The divider decks added about 9 s of CPU
-time. Each deck of the two typical run folders was rerun alone with ngspice, one at a time, for these figures:
-
-| Deck | CPU time, earlier budget (s) | CPU time, this budget (s) | Noise runs in the deck |
-|---|---|---|---|
-| `fabbuf_noise` | 6.0 | 5.2 | 1 |
-| `cmldiv_noise` | 5.8 | 5.3 | 2 |
-| `tspc1_noise` | 2.6 | 4.0 | 5 |
-| `tspc2_noise` | 2.4 | 3.3 | 4 |
-| `tspc3_noise` | 3.7 | 4.8 | 4 |
-| `tspc4_noise` | 20.4 | 27.4 | 4 |
-| Total | 40.9 | 50.0 | |
-
-Every TSPC deck runs one transient for all its nodes, so a new node costs one DC sweep and one `.noise` run. That
-is 0.3 to 0.4 s in tspc1 to tspc3 and about 2.3 s in tspc4, whose deck holds the PFD.
-
-### Slow and fast
-
-At slow the estimate with every divider stage is 816.4 fs, from `MENFLAT_CORNER=slow python3 -m menflat.budget
---out build/run/budget-slow --workers 1 --shared-oscillator` (17.3 minutes and 15.3 CPU-minutes with one ngspice
-process, schematic netlists with the schematic bank, budget of commit 2377fac). The oscillator's noise was run
-once, at the 156.25 MHz lock point. The worst case is 155.52 MHz, band 13 at tune 0.596 V, and the 156.25 MHz case
-(band 12) gives 812.6 fs. The earlier budget's column is the run of commit 23aa289 with
-`--out build/run/budget-slow-dividers --workers 2` and otherwise the same command. Every figure is an estimate:
-
-| Source (fs rms, estimate) | Earlier budget | This budget | Jitter per edge, this budget (fs rms) |
-|---|---|---|---|
-| Fabric path (fabbuf and fabdrv) | 195.9 | 151.6 | fabbuf 417.4, fabdrv 76.4 |
-| cmldiv (slave) | 65.5 | 65.5 | 239.7 |
-| cmldiv_master | | 62.8 | 234.6 |
-| tspc_fabric (tspc1 q) | 128.5 | 128.5 | 173.4 |
-| tspc_fabric_dynamic (tspc1 n2 and x) | | 192.0 | 114.0, 233.2 |
-| tspc_feedback (xn of tspc2 to tspc4) | 252.6 | 252.6 | 226.1, 226.1, 224.6 |
-| tspc_feedback_dynamic (n2 and x of tspc2 to tspc4) | | 292.1 | 114.6 and 224.8, 114.6 and 224.8, 114.7 and 230.6 |
-| tspc_feedback_qb (tspc1 xn and qb, qb of tspc2 to tspc4) | | 225.3 | 218.3, 149.1, 149.3, 149.4, 158.4 |
-| Dividers, PFD and reference row | 311.0 | 523.1 (plan 150) | |
-| Total, worst lock case | 710.7 | 816.4 | |
-
-Without the four new sources the same run gives 699.7 fs, which differs from the earlier 710.7 fs through the
-fabbuf deck alone. Its other sources match the slow column below to the figure shown. The fast corner and the
-extracted bank have not been run with the new divider terms, and the rest of this section and the next predate
-them.
-
-These come from `python3 -m menflat.budget --out build/run/budget-CORNER --workers 1 --shared-oscillator` at each
-corner (the stand-alone budget with one ngspice process and the oscillator's noise run once, at the 156.25 MHz lock
-point, schematic netlists with the schematic bank, budget of commit c4e2898), 19.9 minutes at slow and 20.4 at fast, the two side by side.
-
-| Source (fs rms, estimate) | Typical | Slow | Fast |
-|---|---|---|---|
-| Oscillator | 70.3 | 78.1 | 60.8 |
-| Pump | 271.3 | 364.2 | 206.7 |
-| Filter resistor | 60.0 | 79.5 | 46.9 |
-| vreg (ldo_osc and bias) | 25.3 | 13.6 | 45.4 |
-| vclk (ldo_clk and bias) | 331.0 | 474.1 | 220.7 |
-| Reference input | 57.3 | 98.8 | 37.3 |
-| Feedback input | 31.3 | 48.4 | 24.7 |
-| Fabric path | 107.5 | 195.9 | 83.3 |
-| Total, worst lock case | 456.3 | 648.5 | 329.1 |
-| Worst lock case | 155.52 MHz, band 12 | 155.52 MHz, band 13 | 155.52 MHz, band 9 |
-
-The slow corner is the worst, at 0.65 ps against the specification's 1.5 ps. The vclk paths there move by −1.10
-(fabric) and −2.96 ps/mV (feedback), and fabbuf's gate gives 661 fs an edge.
-
-## Results on the extracted bank
-
-The model bench runs the same estimate at every corner on the extracted bank, with the oscillator's noise taken once
-at the 156.25 MHz lock point and used for both references. In the clean-clone CI run of commit 46da861
-(`bash .ci/run`, run folders `build/signoff/menflat/spec/model/CORNER`) it printed, all figures estimates:
-
-| Source (fs rms, estimate) | Typical | Slow | Fast |
-|---|---|---|---|
-| Oscillator | 73.3 | 85.8 | 63.6 |
-| Pump | 259.8 | 352.0 | 195.9 |
-| Filter resistor | 56.2 | 75.5 | 42.7 |
-| vreg (ldo_osc and bias) | 23.6 | 5.2 | 39.1 |
-| vclk (ldo_clk and bias) | 330.3 | 473.1 | 220.0 |
-| Reference input | 56.8 | 97.8 | 36.9 |
-| Feedback input | 31.1 | 48.0 | 24.4 |
-| Fabric path | 107.5 | 195.6 | 83.3 |
-| `rj_ps`, worst lock case | 0.449 | 0.641 | 0.321 |
-| Worst lock case | 155.52 MHz, band 9 | 156.25 MHz, band 11 | 155.52 MHz, band 5 |
-
-The two references differ by under 1 fs at every corner. The model bench took 86 to 88 minutes a corner in that
-run, about 20 minutes more than without the estimate, most of it the oscillator's kick and held-point runs.
+  that the two would cancel.
+- The feedback-only divider stages give 304 fs together through N²·|H|². In every TSPC cell x and xn are the
+  noisiest nodes, at about 155 fs an edge each, so wider devices at either node could cut the term.
+- The oscillator's slow path gives 196 fs. The loop removes it inside its bandwidth, but its density at 10 MHz is
+  still above the ISF terms (oscillator noise note, section Results). Its sources and why the mirror's filter is
+  not lengthened are in the same note.
+- The fabric path gives 82 fs, most of it fabbuf's gate at 212.5 fs an edge.
 
 ## What is not covered
 
@@ -298,3 +258,9 @@ would multiply one another's noise. The reference clock's own phase noise is out
   noise through fabbuf's input pair, from both latches at their regenerative balanced point, and that noise was
   counted again in the cmldiv term. The gate gave 356.7 fs an edge at typical. The deck now holds div2p and div2n
   at their DC level for the noise, and the gate gives 212.5 fs.
+- The budget scaled the pump's whole on-state density by the PFD's duty d, which is right only for noise that stays
+  white far beyond 1/τ. The pump's white noise falls well below that, so the line read 260 fs at typical, and its
+  cause was given as flicker. The density is now sampled through the reset pulse (section Sources and their
+  transfers), and the line is 141.5 fs, most of it white noise folded from above fref.
+- The oscillator's estimate missed the tail current's slow path, which an ISF term of the form mean(h·√K) cancels
+  (oscillator noise note, section Slow path). It is now its own line, `oscillator_slow`, at 197 fs at typical.
