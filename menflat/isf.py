@@ -36,6 +36,7 @@ STEP_RAMP = 100e-12
 STEP_SETTLE = 2.5e-9
 STEP_WINDOW = 2.0e-9
 STEP_SYMMETRY = 0.25
+STEP_SETTLED = 0.1
 TAIL_SWING_LIMIT = 0.1
 SLOW_START, SLOW_STOP, SLOW_POINTS = 1e3, 1e8, 10
 SLOW_GROUPS = ("tail", "bias")
@@ -283,9 +284,9 @@ def tail_sensitivity(time, differential, windows, current=TAIL_STEP, tail=None):
 
     Current into the tail node is taken from the pair, so the tail current falls by it in the second window and
     rises by it in the third. Returns (mean, falling, rising, settling): the slope from each sign, their mean, and
-    the largest change of frequency between the halves of a stepped window over the larger frequency step. Slopes
-    that differ by more than STEP_SYMMETRY of the larger, a window still settling, or a tail node that moved by
-    TAIL_SWING_LIMIT or more (the step found no tail node) fail."""
+    the largest change of frequency between the halves of a stepped window over the larger frequency step (200 kHz
+    at least). Slopes that differ by more than STEP_SYMMETRY of the larger, a settling over STEP_SETTLED, or a tail
+    node that moved by TAIL_SWING_LIMIT or more (the step found no tail node) fail."""
     if not current > 0 or len(windows) != 3:
         raise IsfError("a tail step needs a positive current and three windows")
     try:
@@ -309,9 +310,9 @@ def tail_sensitivity(time, differential, windows, current=TAIL_STEP, tail=None):
     floor = 20e3 / current
     if abs(falling - rising) > STEP_SYMMETRY * max(abs(falling), abs(rising)) + floor:
         raise IsfError(f"the tail step gives {falling / 1e9:.4g} GHz/A falling and {rising / 1e9:.4g} GHz/A rising")
-    largest = max(abs(lower - base), abs(higher - base), 50e3)
+    largest = max(abs(lower - base), abs(higher - base), 200e3)
     settling = max(abs(value) for value in halves) / largest
-    if settling > 0.5:
+    if settling > STEP_SETTLED:
         raise IsfError(f"the frequency still moved by {settling:.2f} of the step inside a stepped window")
     return 0.5 * (falling + rising), falling, rising, settling
 

@@ -262,13 +262,19 @@ def test_the_fewest_settled_kicks_still_cover_every_harmonic():
 
 
 # Slow path through df/dI of the tail
-def stepped_run(falling, rising, carrier=5e9, current=isf.TAIL_STEP, tail_move=0.0, step=2e-12):
+def stepped_run(falling, rising, carrier=5e9, current=isf.TAIL_STEP, tail_move=0.0, step=2e-12, lag=0.0):
     """A differential sine whose frequency follows the tail current of step_schedule: falling and rising in Hz/A
-    for the tail lower and higher. Current into the tail node takes it from the pair."""
+    for the tail lower and higher, reached with a time constant lag. Current into the tail node takes it from the
+    pair."""
     pwl, windows, stop = isf.step_schedule(8e-9, current)
     pairs = np.array([float(word) for word in pwl.split()]).reshape(-1, 2)
     time = np.arange(0.0, stop + step, step)
     into = np.interp(time, pairs[:, 0], pairs[:, 1])
+    if lag:
+        settled = np.zeros_like(into)
+        for index in range(1, len(into)):
+            settled[index] = settled[index - 1] + (into[index] - settled[index - 1]) * step / lag
+        into = settled
     change = -into
     frequency = carrier + np.where(change < 0, falling, rising) * change
     phase = 2 * math.pi * np.concatenate([[0.0], np.cumsum(0.5 * (frequency[1:] + frequency[:-1]) * step)])
@@ -298,6 +304,17 @@ def test_tail_sensitivity_fails_on_unequal_signs():
         time, differential, windows, _ = stepped_run(falling, rising)
         with pytest.raises(isf.IsfError):
             isf.tail_sensitivity(time, differential, windows)
+
+
+def test_tail_sensitivity_waits_for_the_swing():
+    print("the frequency follows the step with 0.5 ns, then with 2 ns")
+    time, differential, windows, _ = stepped_run(-77e9, -77e9, lag=0.5e-9)
+    mean, _, _, settling = isf.tail_sensitivity(time, differential, windows)
+    print(f"  0.5 ns: {mean / 1e9:.2f} GHz/A, settling {settling:.3f}")
+    assert mean == pytest.approx(-77e9, rel=0.02)
+    time, differential, windows, _ = stepped_run(-77e9, -77e9, lag=2e-9)
+    with pytest.raises(isf.IsfError, match="still moved"):
+        isf.tail_sensitivity(time, differential, windows)
 
 
 def test_tail_sensitivity_fails_without_a_tail_node():

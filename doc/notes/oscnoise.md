@@ -40,7 +40,7 @@ The tail current sets the swing, and the swing moves the frequency through the v
 
 S_f(f) = (df/dI)²·S_I(f), with S_phi(f) = S_f(f) / f² and L(f) = S_f(f) / (2f²).
 
-df/dI is measured in the same run that gives the period and the swing. After its first 8 ns, a current source into the tail node (`xvco.tail`, the drain of M3) steps to +40 µA, about 1% of the tail, and 4.6 ns later to −40 µA for 4.6 ns more, with 100 ps ramps. The frequency over the last 2 ns of each step is compared with the 2 ns before the first. Current into the tail node is taken from the pair, so the first step lowers the tail current and the second raises it, and each gives a slope. The step goes in below the mirror filter, because at `ibias` the filter's time constant of about 2.5 µs would need a run of microseconds. The estimate fails if the two slopes differ by more than 25% of the larger (with 20 kHz of reading error allowed), if the frequency in either half of a stepped window differs by more than half the step, or if the tail node moves by 0.1 V or more (a step that found no tail node). At typical the frequency settles with a time constant of about 0.5 ns after each step, and to within 0.3% of its final shift 2.5 ns after it.
+df/dI is measured in the same run that gives the period and the swing. After its first 8 ns, a current source into the tail node (`xvco.tail`, the drain of M3) steps to +40 µA, about 1% of the tail, and 4.6 ns later to −40 µA for 4.6 ns more, with 100 ps ramps. The frequency over the last 2 ns of each step is compared with the 2 ns before the first. Current into the tail node is taken from the pair, so the first step lowers the tail current and the second raises it, and each gives a slope. The step goes in below the mirror filter, because at `ibias` the filter's time constant of about 2.5 µs would need a run of microseconds. The estimate fails if the two slopes differ by more than 25% of the larger (with 20 kHz of reading error allowed), if the frequency in the two halves of a stepped window differs by more than a tenth of the step (or 20 kHz where the step is under 200 kHz), or if the tail node moves by 0.1 V or more (a step that found no tail node). At typical the frequency settles with a time constant of about 0.5 ns after each step, and to within 0.3% of its final shift 2.5 ns after it.
 
 S_I(f) comes from the coil deck, whose tank nodes are both held at vreg. `.noise` sweeps the common-mode current (i_p + i_n)/2 from 1 kHz to 100 MHz at 10 points a decade. Below the carrier the tail current leaves through the pair alone, so it is twice that current. The devices of the tail group (M3, M4, R1, MC1) and of the bias cell count, and each group is a slow term of its own. The regulators also move the frequency through vreg, but that path is the budget's vreg line (pushing times vreg's noise), so it stays out of the oscillator's terms. The white term at the carrier and the slow term cover different parts of the tail's spectrum, so they are added.
 
