@@ -1,6 +1,6 @@
 # vco
 
-The oscillator core is an NMOS cross-coupled pair on an NMOS tail. The coil (`spice/coil.spice`, 1.0 nH differential) sits outside the cell with its centre tap on vreg, so both drains rest at 1.0 V. The tail mirrors the 50 µA that the bias cell sources into `ibias` up to about 4.3 mA (86 times). The mirror's gate is filtered at 54 to 70 kHz over the corners, so the noise of the diode and of the filter resistor stays out of the tail. The tank capacitance and all tuning are in `bank` (see `doc/notes/bank.md`).
+The oscillator core is an NMOS cross-coupled pair on an NMOS tail. The coil (`spice/coil.spice`, 1.0 nH differential) sits outside the cell with its centre tap on vreg, so both drains rest at 1.0 V. The tail mirrors the 50 µA that the bias cell sources into `ibias` up to about 4.3 mA (86 times). The mirror's gate is filtered at 54 to 70 kHz over the corners. Above that corner the noise of the diode, the filter resistor and the bias cell falls with the filter, but up to about 1 MHz it still sets the tail current's noise and, through the frequency's sensitivity to the tail current, the oscillator's phase noise (oscillator noise note, section Slow path). The same filter brings the tail current up slowly after the bias cell starts, to 90% in about 8 µs at typical. The tank capacitance and all tuning are in `bank` (see `doc/notes/bank.md`).
 
 The swing is set by the tail current and the pair's own limiting, and the bank adds no loss to shape it. At 4.3 mA the pair runs near the edge of voltage limiting, so the swing stays within 0.38 to 0.49 V over every corner, crossing and band while the start-up margin stays above 3.6.
 
