@@ -191,8 +191,8 @@ At 1 MHz the sampled density is 0.302 of the density scaled by d (0.283 with the
 
 ### Stand-alone budget at typical
 
-`make budget CORNER=typical` (run folder `build/run/budget-typical`, extracted bank, 27.6 minutes of wall time and
-13.5 CPU-minutes on the shared machine, commit 16ff6cb) runs the oscillator's noise at both lock points. Its worst
+`make budget CORNER=typical` (run folder `build/run/budget-typical`, extracted bank, 16.6 minutes of wall time and
+13.1 CPU-minutes on the shared machine, commit d7cf486) runs the oscillator's noise at both lock points. Its worst
 case is 156.25 MHz (band 8 at tune 0.600 V, Kvco 221.3 MHz/V, Icp 395.8 µA), 554.5 fs, and the 155.52 MHz case gives
 554.0 fs. `doc/phase_noise_typical.png` is its plot. All figures are estimates:
 
