@@ -164,10 +164,11 @@ density by d and had no slow path, and the second is commit 2d28c02.
 | Free-running L(1 MHz), the same (dBc/Hz) | −113.5 | −113.5, −100.1 | −112.0 | −112.0, −100.9 | −114.9 | −114.9, −100.1 |
 
 The worst lock case is 155.52 MHz at every corner after the change (bands 9, 11 and 5), and at slow it was
-156.25 MHz before. The two references differ by under 1 fs. At slow the ISF terms moved by 0.4 fs because the band
-search of that run counted differently and the oscillator ran at another lock tune.
+156.25 MHz before. The two references differ by under 1 fs, and the table gives the worst case's sources, so at slow
+the same ISF terms read 0.4 fs higher through the other case's loop. Every transient of the oscillator's runs is the
+same in both commits.
 
-The slow corner stays the worst, at 0.773 ps against the specification's 1.5 ps. The pump line falls to 0.54 to
+The slow corner stays the worst, at 0.773 ps against the specification's 1.5 ps. The pump line falls to 0.53 to
 0.56 of its earlier figure, and the oscillator's slow path adds 176 to 197 fs. At fast the slow path outweighs the
 pump's fall, and `rj_ps` rises by 3%.
 
@@ -175,8 +176,9 @@ pump's fall, and `rj_ps` rises by 3%.
 
 The on-state density of `cp_noise` at typical is 164 pA/√Hz at 10 kHz, 29.5 at 1 MHz, 26 at 10 and 100 MHz, 13.6 at
 1 GHz and 22 at 10 GHz. Its flicker lies below about 1 MHz, a small part of the band that the loop passes (about
-5 MHz wide), so the white part sets the line. Split by the terms of the sum, for the 155.52 MHz case of the typical run above (reset pulse of
-269 ps, d = 0.042):
+5 MHz wide), so the white part sets the line. The split below was computed by hand from that run's `cp_noise` table
+and its fitted loop for the 155.52 MHz case (reset pulse of 269 ps, d = 0.042), which gives the bench's figures to
+within 0.1 fs:
 
 | Pump line, typical (fs rms, estimate) | Value |
 |---|---|
