@@ -165,7 +165,7 @@ density by d and had no slow path, and the second is commit 2d28c02.
 
 The worst lock case is 155.52 MHz at every corner after the change (bands 9, 11 and 5), and at slow it was
 156.25 MHz before. The two references differ by under 1 fs, and the table gives the worst case's sources, so at slow
-the same ISF terms read 0.4 fs higher through the other case's loop. Every transient of the oscillator's runs is the
+the same ISF terms read 0.4 fs higher through the other case's loop. The kicked runs' tables at slow are the
 same in both commits.
 
 The slow corner stays the worst, at 0.773 ps against the specification's 1.5 ps. The pump line falls to 0.53 to
