@@ -413,11 +413,11 @@ C {lab_pin.sym} 620 3600 0 0 {name=l247 lab=vss}
 T {pulls vclamp low when en is low} 640 3540 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 900 3600 0 0 {name=Rf w=1e-6 l=45e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 3570 0 0 {name=l248 lab=vrb}
-C {lab_pin.sym} 900 3630 0 0 {name=l249 lab=vref}
-T {12k, low enough that 100 nA of load leakage moves vref under 2 mV} 940 3540 0 0 0.15 0.15 {}
+C {lab_pin.sym} 900 3630 0 0 {name=l249 lab=mid}
+T {12k, first filter stage, with the MOS capacitor Cf whose leakage stays behind Rf2} 940 3540 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3600 0 0 {name=Cf l=8u w=800u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 3570 0 0 {name=l250 lab=vss}
-C {lab_pin.sym} 1180 3600 0 0 {name=l251 lab=vref}
+C {lab_pin.sym} 1180 3600 0 0 {name=l251 lab=mid}
 C {lab_pin.sym} 1220 3630 0 0 {name=l286 lab=vss}
 C {lab_pin.sym} 1220 3600 0 0 {name=l287 lab=vss}
 T {MOS capacitor, 70 pF at 0.6 V, with Rf a 130 kHz corner. Its thin oxide leaks about 30 nA at 125 C.} 1240 3540 0 0 0.15 0.15 {}
@@ -456,15 +456,15 @@ T {second inverter, twice Md3} 1240 3840 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3900 0 0 {name=Mbn l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 3870 0 0 {name=l272 lab=vrb}
 C {lab_pin.sym} 1480 3900 0 0 {name=l273 lab=dsb}
-C {lab_pin.sym} 1520 3930 0 0 {name=l274 lab=vref}
+C {lab_pin.sym} 1520 3930 0 0 {name=l274 lab=mid}
 C {lab_pin.sym} 1520 3900 0 0 {name=l275 lab=vss}
 T {bypass across Rf, the buffer charges Cf until released; 16 um, since 4 um left vref 45 mV behind vrb at slow_cold} 1540 3840 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 4200 0 0 {name=Mbp l=0.13u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 4230 0 0 {name=l276 lab=vrb}
 C {lab_pin.sym} -20 4200 0 0 {name=l277 lab=dsd}
-C {lab_pin.sym} 20 4170 0 0 {name=l278 lab=vref}
-C {lab_pin.sym} 20 4200 0 0 {name=l279 lab=vref}
-T {bypass, own well on vref so vdd ripple stays off vref} 40 4140 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 4170 0 0 {name=l278 lab=mid}
+C {lab_pin.sym} 20 4200 0 0 {name=l279 lab=mid}
+T {bypass, own well on mid so vdd ripple stays off the filter} 40 4140 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 300 4200 0 0 {name=Cw1 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 300 4170 0 0 {name=l280 lab=vref}
 C {lab_pin.sym} 300 4230 0 0 {name=l281 lab=vss}
@@ -522,15 +522,15 @@ T {holds the kick until vbg, and so the core current, is up. Without it a state 
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 4800 0 0 {name=Mbn2 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 4770 0 0 {name=l404 lab=vclamp}
 C {lab_pin.sym} 280 4800 0 0 {name=l405 lab=dsb}
-C {lab_pin.sym} 320 4830 0 0 {name=l406 lab=vref}
+C {lab_pin.sym} 320 4830 0 0 {name=l406 lab=mid}
 C {lab_pin.sym} 320 4800 0 0 {name=l407 lab=vss}
 T {second bypass, the clamp buffer helps charge Cf} 340 4740 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 4800 0 0 {name=Mbp2 l=0.13u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 4830 0 0 {name=l408 lab=vclamp}
 C {lab_pin.sym} 580 4800 0 0 {name=l409 lab=dsd}
-C {lab_pin.sym} 620 4770 0 0 {name=l410 lab=vref}
-C {lab_pin.sym} 620 4800 0 0 {name=l411 lab=vref}
-T {matches Mbp, own well on vref} 640 4740 0 0 0.15 0.15 {}
+C {lab_pin.sym} 620 4770 0 0 {name=l410 lab=mid}
+C {lab_pin.sym} 620 4800 0 0 {name=l411 lab=mid}
+T {matches Mbp, own well on mid} 640 4740 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 5400 0 0 {name=Ms3p l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 5370 0 0 {name=ln1 lab=k}
 C {lab_pin.sym} -20 5400 0 0 {name=ln2 lab=xb}
@@ -621,3 +621,23 @@ C {sg13g2_pr/cap_cmim.sym} 900 6000 0 0 {name=Cbs model=cap_cmim w=36e-6 l=36e-6
 C {lab_pin.sym} 900 5970 0 0 {name=ln55 lab=bst}
 C {lab_pin.sym} 900 6030 0 0 {name=ln56 lab=vss}
 T {1.9 pF} 940 5940 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 0 6300 0 0 {name=Rf2 w=1e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 6270 0 0 {name=ln101 lab=mid}
+C {lab_pin.sym} 0 6330 0 0 {name=ln102 lab=vref}
+T {50k, second filter stage, about 10 dB less supply ripple on vref at 1 MHz} 40 6240 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 300 6300 0 0 {name=C2 model=cap_cmim w=36e-6 l=36e-6 m=5 spiceprefix=X}
+C {lab_pin.sym} 300 6270 0 0 {name=ln103 lab=vref}
+C {lab_pin.sym} 300 6330 0 0 {name=ln104 lab=vss}
+T {9.7 pF MIM (m=5), no gate leakage on vref} 340 6240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 6300 0 0 {name=Mbn3 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 6270 0 0 {name=ln105 lab=mid}
+C {lab_pin.sym} 580 6300 0 0 {name=ln106 lab=dsb}
+C {lab_pin.sym} 620 6330 0 0 {name=ln107 lab=vref}
+C {lab_pin.sym} 620 6300 0 0 {name=ln108 lab=vss}
+T {bypass across Rf2 while Cf charges} 640 6240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 6300 0 0 {name=Mbp3 l=0.13u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 6270 0 0 {name=ln109 lab=vref}
+C {lab_pin.sym} 880 6300 0 0 {name=ln110 lab=dsd}
+C {lab_pin.sym} 920 6330 0 0 {name=ln111 lab=mid}
+C {lab_pin.sym} 920 6300 0 0 {name=ln112 lab=vref}
+T {matches Mbn3, own well on vref} 940 6240 0 0 0.15 0.15 {}
