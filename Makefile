@@ -116,7 +116,7 @@ build/netlist/ldo_open.spice: build/netlist/ldo.spice
 	@grep -q '^\.subckt ldo_open ' $@ && grep -q '^XMin d1 fbin ' $@ || (rm -f $@; echo "ldo_open: no amplifier input found in $<"; false)
 
 # regulator benches at every corner and crossing, outside CI
-LDO_BENCHES = ldo_dc ldo_loop ldo_psrr ldo_ripple ldo_start ldo_step
+LDO_BENCHES = ldo_dc ldo_loop ldo_psrr ldo_ripple ldo_start ldo_step ldo_system_psrr ldo_system_start
 ldo: netlist build/netlist/ldo_open.spice
 	for corner in typical slow fast $(CROSSINGS); do for bench in $(LDO_BENCHES); do \
 	  $(PYTHON) -m menflat.run --corner $$corner bench/blocks/$$bench.spice || exit 1; done; done
