@@ -232,7 +232,7 @@ T {matches M3} 40 2040 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 2100 0 0 {name=M5 l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 2070 0 0 {name=l130 lab=tl}
 C {lab_pin.sym} 280 2100 0 0 {name=l131 lab=nb}
-C {lab_pin.sym} 320 2130 0 0 {name=l132 lab=ts}
+C {lab_pin.sym} 320 2130 0 0 {name=l132 lab=vss}
 C {lab_pin.sym} 320 2100 0 0 {name=l133 lab=vss}
 T {20 uA tail, 2 x Mnd} 340 2040 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 2100 0 0 {name=Mn l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -279,12 +279,12 @@ C {lab_pin.sym} 880 2400 0 0 {name=l159 lab=a}
 C {lab_pin.sym} 920 2430 0 0 {name=l160 lab=xs}
 C {lab_pin.sym} 920 2400 0 0 {name=l161 lab=vss}
 T {with Ms5, pulls x low once a passes one threshold} 940 2340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2400 0 0 {name=Ms3 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2400 0 0 {name=Ms3 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 2370 0 0 {name=l162 lab=pg}
 C {lab_pin.sym} 1180 2400 0 0 {name=l163 lab=x}
-C {lab_pin.sym} 1220 2430 0 0 {name=l164 lab=k}
+C {lab_pin.sym} 1220 2430 0 0 {name=l164 lab=vss}
 C {lab_pin.sym} 1220 2400 0 0 {name=l165 lab=vss}
-T {kick, pulls pg down to the floor k while x is high, 0.5 um against leakage at 125 C} 1240 2340 0 0 0.15 0.15 {}
+T {kick, pulls pg down while x is high} 1240 2340 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2400 0 0 {name=Ms4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 2370 0 0 {name=l166 lab=x}
 C {lab_pin.sym} 1480 2400 0 0 {name=l167 lab=enb}
@@ -414,17 +414,17 @@ T {pulls vclamp low when en is low} 640 3540 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 900 3600 0 0 {name=Rf w=1e-6 l=45e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 3570 0 0 {name=l248 lab=vrb}
 C {lab_pin.sym} 900 3630 0 0 {name=l249 lab=mid}
-T {12k, first filter stage, with the MOS capacitor Cf whose leakage stays behind Rf2} 940 3540 0 0 0.15 0.15 {}
+T {12k, first filter stage, with the MOS capacitor Cf whose gate leakage stays behind Rf2} 940 3540 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3600 0 0 {name=Cf l=8u w=800u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 3570 0 0 {name=l250 lab=vss}
 C {lab_pin.sym} 1180 3600 0 0 {name=l251 lab=mid}
 C {lab_pin.sym} 1220 3630 0 0 {name=l286 lab=vss}
 C {lab_pin.sym} 1220 3600 0 0 {name=l287 lab=vss}
 T {MOS capacitor, 70 pF at 0.6 V, with Rf a 130 kHz corner. Its thin oxide leaks about 30 nA at 125 C.} 1240 3540 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1500 3600 0 0 {name=Rd w=0.5e-6 l=440e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 3600 0 0 {name=Rd w=0.5e-6 l=385e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 3570 0 0 {name=l252 lab=en}
 C {lab_pin.sym} 1500 3630 0 0 {name=l253 lab=ds}
-T {230k with Cd, bypass held about 0.7 to 1.2 us after en} 1540 3540 0 0 0.15 0.15 {}
+T {200k with Cd, bypass held about 0.6 to 0.95 us after en} 1540 3540 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 0 3900 0 0 {name=Cd model=cap_cmim w=25e-6 l=25e-6 m=7 spiceprefix=X}
 C {lab_pin.sym} 0 3870 0 0 {name=l254 lab=ds}
 C {lab_pin.sym} 0 3930 0 0 {name=l255 lab=vss}
@@ -458,7 +458,7 @@ C {lab_pin.sym} 1520 3870 0 0 {name=l272 lab=vrb}
 C {lab_pin.sym} 1480 3900 0 0 {name=l273 lab=dsb}
 C {lab_pin.sym} 1520 3930 0 0 {name=l274 lab=mid}
 C {lab_pin.sym} 1520 3900 0 0 {name=l275 lab=vss}
-T {bypass across Rf, the buffer charges Cf until released; 16 um, since 4 um left vref 45 mV behind vrb at slow_cold} 1540 3840 0 0 0.15 0.15 {}
+T {bypass across Rf, the buffer charges Cf until released. 16 um, because 4 um left vref 1.2 to 1.9 us from its 1% at the hot slow corners} 1540 3840 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 4200 0 0 {name=Mbp l=0.13u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 4230 0 0 {name=l276 lab=vrb}
 C {lab_pin.sym} -20 4200 0 0 {name=l277 lab=dsd}
@@ -513,12 +513,12 @@ C {lab_pin.sym} 1480 4500 0 0 {name=l309 lab=enb}
 C {lab_pin.sym} 1520 4530 0 0 {name=l310 lab=vss}
 C {lab_pin.sym} 1520 4500 0 0 {name=l311 lab=vss}
 T {pulls vrb and vref low when en is low} 1540 4440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 4800 0 0 {name=Ms5 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4800 0 0 {name=Ms5 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 4770 0 0 {name=l400 lab=xs}
 C {lab_pin.sym} -20 4800 0 0 {name=l401 lab=vbg}
-C {lab_pin.sym} 20 4830 0 0 {name=l402 lab=xt}
+C {lab_pin.sym} 20 4830 0 0 {name=l402 lab=vss}
 C {lab_pin.sym} 20 4800 0 0 {name=l403 lab=vss}
-T {holds the kick until vbg, and so the core current, is up. Without it a state with both pnp off holds at -40 C. 2 um / 1 um so the floor's vbg of 0.4 V releases x at slow_cold.} 40 4740 0 0 0.15 0.15 {}
+T {holds the kick until vbg, and so the core current, passes 0.20 to 0.38 V. Without it a state with both pnp off holds at -40 C.} 40 4740 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 4800 0 0 {name=Mbn2 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 4770 0 0 {name=l404 lab=vclamp}
 C {lab_pin.sym} 280 4800 0 0 {name=l405 lab=dsb}
@@ -531,113 +531,23 @@ C {lab_pin.sym} 580 4800 0 0 {name=l409 lab=dsd}
 C {lab_pin.sym} 620 4770 0 0 {name=l410 lab=mid}
 C {lab_pin.sym} 620 4800 0 0 {name=l411 lab=mid}
 T {matches Mbp, own well on mid} 640 4740 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 5400 0 0 {name=Ms3p l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 5370 0 0 {name=ln1 lab=k}
-C {lab_pin.sym} -20 5400 0 0 {name=ln2 lab=xb}
-C {lab_pin.sym} 20 5430 0 0 {name=ln3 lab=pg}
-C {lab_pin.sym} 20 5400 0 0 {name=ln4 lab=vdd}
-T {kick, PMOS half, carries it near k where Ms3 has little drive at slow_cold} 40 5340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 5400 0 0 {name=Mk l=4u w=512u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 5370 0 0 {name=ln5 lab=sk}
-C {lab_pin.sym} 280 5400 0 0 {name=ln6 lab=k}
-C {lab_pin.sym} 320 5430 0 0 {name=ln7 lab=k}
-C {lab_pin.sym} 320 5400 0 0 {name=ln8 lab=vdd}
-T {floor replica, 8 x Ma at 8 x its current, so pg stops near its settled level and vbg cannot overshoot} 340 5340 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 600 5400 0 0 {name=Rsk w=8e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 5370 0 0 {name=ln9 lab=vdd}
-C {lab_pin.sym} 600 5430 0 0 {name=ln10 lab=sk}
-T {625 ohm, Rsa / 8} 640 5340 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 900 5400 0 0 {name=Rk w=1e-6 l=33e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 900 5370 0 0 {name=ln11 lab=k}
-C {lab_pin.sym} 900 5430 0 0 {name=ln12 lab=kz}
-T {8.6k, sets the floor current to k / Rk} 940 5340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 5400 0 0 {name=Mks l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 5370 0 0 {name=ln13 lab=kz}
-C {lab_pin.sym} 1180 5400 0 0 {name=ln14 lab=x}
-C {lab_pin.sym} 1220 5430 0 0 {name=ln15 lab=vss}
-C {lab_pin.sym} 1220 5400 0 0 {name=ln16 lab=vss}
-T {replica on only during the kick} 1240 5340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 5400 0 0 {name=Mxi1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 5370 0 0 {name=ln17 lab=xb}
-C {lab_pin.sym} 1480 5400 0 0 {name=ln18 lab=x}
-C {lab_pin.sym} 1520 5430 0 0 {name=ln19 lab=vss}
-C {lab_pin.sym} 1520 5400 0 0 {name=ln20 lab=vss}
-T {x inverter, minimum size} 1540 5340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 5400 0 0 {name=Mxi2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 5370 0 0 {name=ln21 lab=vdd}
-C {lab_pin.sym} 1780 5400 0 0 {name=ln22 lab=x}
-C {lab_pin.sym} 1820 5430 0 0 {name=ln23 lab=xb}
-C {lab_pin.sym} 1820 5400 0 0 {name=ln24 lab=vdd}
-T {x inverter, twice Mxi1} 1840 5340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 5700 0 0 {name=Mja l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 5670 0 0 {name=ln25 lab=vdd}
-C {lab_pin.sym} -20 5700 0 0 {name=ln26 lab=xb}
-C {lab_pin.sym} 20 5730 0 0 {name=ln27 lab=a}
-C {lab_pin.sym} 20 5700 0 0 {name=ln28 lab=vdd}
-T {charges a during the kick, since the floor current alone takes 0.5 us through R1a and Ca} 40 5640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 5700 0 0 {name=Mjb l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 5670 0 0 {name=ln29 lab=vdd}
-C {lab_pin.sym} 280 5700 0 0 {name=ln30 lab=xb}
-C {lab_pin.sym} 320 5730 0 0 {name=ln31 lab=b}
-C {lab_pin.sym} 320 5700 0 0 {name=ln32 lab=vdd}
-T {matches Mja on b} 340 5640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 5700 0 0 {name=Mts l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 5670 0 0 {name=ln33 lab=ts}
-C {lab_pin.sym} 580 5700 0 0 {name=ln34 lab=xb}
-C {lab_pin.sym} 620 5730 0 0 {name=ln35 lab=vss}
-C {lab_pin.sym} 620 5700 0 0 {name=ln36 lab=vss}
-T {core amplifier off during the kick, so it cannot push pg off the floor} 640 5640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 5700 0 0 {name=Ms6 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 5670 0 0 {name=ln37 lab=xt}
-C {lab_pin.sym} 880 5700 0 0 {name=ln38 lab=dk}
-C {lab_pin.sym} 920 5730 0 0 {name=ln39 lab=vss}
-C {lab_pin.sym} 920 5700 0 0 {name=ln40 lab=vss}
-T {holds the kick at least 0.2 us, until a and b are near Vbe} 940 5640 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1200 5700 0 0 {name=Rdk w=0.5e-6 l=480e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 5670 0 0 {name=ln41 lab=en}
-C {lab_pin.sym} 1200 5730 0 0 {name=ln42 lab=dk}
-T {250k with Cdk} 1240 5640 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 5700 0 0 {name=Cdk model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1500 5670 0 0 {name=ln43 lab=dk}
-C {lab_pin.sym} 1500 5730 0 0 {name=ln44 lab=vss}
-T {1.9 pF} 1540 5640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 6000 0 0 {name=Mf6 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 5970 0 0 {name=ln45 lab=sf}
-C {lab_pin.sym} -20 6000 0 0 {name=ln46 lab=bst}
-C {lab_pin.sym} 20 6030 0 0 {name=ln47 lab=vss}
-C {lab_pin.sym} 20 6000 0 0 {name=ln48 lab=vss}
-T {vref buffer tail boost while Cf charges, about 2 x its tail} 40 5940 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 6000 0 0 {name=Mc6 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 5970 0 0 {name=ln49 lab=sc}
-C {lab_pin.sym} 280 6000 0 0 {name=ln50 lab=bst}
-C {lab_pin.sym} 320 6030 0 0 {name=ln51 lab=vss}
-C {lab_pin.sym} 320 6000 0 0 {name=ln52 lab=vss}
-T {clamp buffer tail boost, as Mf6} 340 5940 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 600 6000 0 0 {name=Rbs w=0.5e-6 l=400e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 5970 0 0 {name=ln53 lab=dsb}
-C {lab_pin.sym} 600 6030 0 0 {name=ln54 lab=bst}
-T {200k with Cbs, the boost fades over 0.4 us after the release, so the buffers input capacitance kicks vbg by little} 640 5940 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 900 6000 0 0 {name=Cbs model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 900 5970 0 0 {name=ln55 lab=bst}
-C {lab_pin.sym} 900 6030 0 0 {name=ln56 lab=vss}
-T {1.9 pF} 940 5940 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 0 6300 0 0 {name=Rf2 w=1e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 6270 0 0 {name=ln101 lab=mid}
-C {lab_pin.sym} 0 6330 0 0 {name=ln102 lab=vref}
-T {50k, second filter stage, about 10 dB less supply ripple on vref at 1 MHz} 40 6240 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 300 6300 0 0 {name=C2 model=cap_cmim w=36e-6 l=36e-6 m=5 spiceprefix=X}
-C {lab_pin.sym} 300 6270 0 0 {name=ln103 lab=vref}
-C {lab_pin.sym} 300 6330 0 0 {name=ln104 lab=vss}
-T {9.7 pF MIM (m=5), no gate leakage on vref} 340 6240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 6300 0 0 {name=Mbn3 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 6270 0 0 {name=ln105 lab=mid}
-C {lab_pin.sym} 580 6300 0 0 {name=ln106 lab=dsb}
-C {lab_pin.sym} 620 6330 0 0 {name=ln107 lab=vref}
-C {lab_pin.sym} 620 6300 0 0 {name=ln108 lab=vss}
-T {bypass across Rf2 while Cf charges} 640 6240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 6300 0 0 {name=Mbp3 l=0.13u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 6270 0 0 {name=ln109 lab=vref}
-C {lab_pin.sym} 880 6300 0 0 {name=ln110 lab=dsd}
-C {lab_pin.sym} 920 6330 0 0 {name=ln111 lab=mid}
-C {lab_pin.sym} 920 6300 0 0 {name=ln112 lab=vref}
-T {matches Mbn3, own well on vref} 940 6240 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 0 5400 0 0 {name=Rf2 w=1e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 5370 0 0 {name=ln101 lab=mid}
+C {lab_pin.sym} 0 5430 0 0 {name=ln102 lab=vref}
+T {50k, second filter stage, 10 dB less supply ripple on vref at 1 MHz} 40 5340 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 300 5400 0 0 {name=C2 model=cap_cmim w=36e-6 l=36e-6 m=5 spiceprefix=X}
+C {lab_pin.sym} 300 5370 0 0 {name=ln103 lab=vref}
+C {lab_pin.sym} 300 5430 0 0 {name=ln104 lab=vss}
+T {9.7 pF MIM, so no gate leakage flows through Rf2} 340 5340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 5400 0 0 {name=Mbn3 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 5370 0 0 {name=ln105 lab=mid}
+C {lab_pin.sym} 580 5400 0 0 {name=ln106 lab=dsb}
+C {lab_pin.sym} 620 5430 0 0 {name=ln107 lab=vref}
+C {lab_pin.sym} 620 5400 0 0 {name=ln108 lab=vss}
+T {bypass across Rf2 while Cf charges} 640 5340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 5400 0 0 {name=Mbp3 l=0.13u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 5370 0 0 {name=ln109 lab=vref}
+C {lab_pin.sym} 880 5400 0 0 {name=ln110 lab=dsd}
+C {lab_pin.sym} 920 5430 0 0 {name=ln111 lab=mid}
+C {lab_pin.sym} 920 5400 0 0 {name=ln112 lab=vref}
+T {matches Mbn3, own well on vref} 940 5340 0 0 0.15 0.15 {}
