@@ -534,11 +534,11 @@ T {matches Mbp, own well on mid} 640 4740 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 0 5400 0 0 {name=Rf2 w=1e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 5370 0 0 {name=ln101 lab=mid}
 C {lab_pin.sym} 0 5430 0 0 {name=ln102 lab=vref}
-T {50k, second filter stage, 10 dB less supply ripple on vref at 1 MHz} 40 5340 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 300 5400 0 0 {name=C2 model=cap_cmim w=36e-6 l=36e-6 m=5 spiceprefix=X}
+T {50k, second filter stage against the supply ripple of the buffer} 40 5340 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 300 5400 0 0 {name=C2 model=cap_cmim w=36e-6 l=36e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 300 5370 0 0 {name=ln103 lab=vref}
 C {lab_pin.sym} 300 5430 0 0 {name=ln104 lab=vss}
-T {9.7 pF MIM, so no gate leakage flows through Rf2} 340 5340 0 0 0.15 0.15 {}
+T {3.9 pF MIM, so no gate leakage flows through Rf2. 9.7 pF slowed vref so that bias and regulator start summed 1.56 us at slow in the model} 340 5340 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 5400 0 0 {name=Mbn3 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 5370 0 0 {name=ln105 lab=mid}
 C {lab_pin.sym} 580 5400 0 0 {name=ln106 lab=dsb}
