@@ -46,7 +46,7 @@ The cell draws 0.38 mA besides a 0.5 mA load and 0.71 mA besides 6 mA at typical
 
 ## Testbenches
 
-Every bench drives `vref` from 0.6 V through 10 kΩ and `ibias` with 10 µA from `vdd`. All but `ldo_oscload` load the output with a current sink, or a resistor where the output starts from 0 V. `make ldo` runs the first six at the three corners and the four crossings. `ldo_loop` includes a copy of the netlist in which `Min`'s gate is a port of its own (`build/netlist/ldo_open.spice`, which `make ldo` builds), and breaks the loop there with 1 kH and 1 F.
+Every bench drives `vref` from 0.6 V through 10 kΩ and `ibias` with 10 µA from `vdd`. All but `ldo_oscload` load the output with a current sink, or a resistor where the output starts from 0 V. `make ldo` runs all but `ldo_oscload` at the three corners and the four crossings. `ldo_loop` includes a copy of the netlist in which `Min`'s gate is a port of its own (`build/netlist/ldo_open.spice`, which `make ldo` builds), and breaks the loop there with 1 kH and 1 F.
 
 | Bench | What it measures |
 |---|---|
@@ -57,6 +57,8 @@ Every bench drives `vref` from 0.6 V through 10 kΩ and `ibias` with 10 µA from
 | `ldo_start` | `en` rising in 1 ns with 1 kΩ, 167 Ω and no load, start time to within 10 mV of final, peak supply current of the three, then `en` falling |
 | `ldo_step` | the oscillator's start, 0 to 5 mA in 1 ns: droop, time to within 10 and 2 mV, then 5 to 0 mA |
 | `ldo_oscload` | `ldo_osc` started by `en` with the oscillator, bank, coil and CML divider (into fabbuf) as its load and their bias currents starting with `en`, then a 1 ns kick that starts the tank at 0.3 µs; about 5 minutes a corner |
+| `ldo_system_psrr` | both instances on the real bias cell (`ildo_osc`, `ildo_clk` and `vref` from `bias`, the other bias outputs into diode loads, `en` on `vdd`), 1.14 V at every corner: rejection of `vreg` at 6 mA, `vclk` at 3 mA and then 1.1 mA, and of `vref`, from 0.1 to 100 MHz |
+| `ldo_system_start` | the same pair started by `en` at 0.2 µs through 1 kΩ with a 30 ns edge, `vreg` into 167 Ω and `vclk` into 909 Ω: peaks of `vbg`, `vref`, `vreg` and `vclk`, time above 1.05 V, and the start to within 1% of the value at 4.2 µs |
 
 ## Results
 
@@ -106,6 +108,22 @@ With the oscillator and divider as its load (`ldo_oscload-typical` and `ldo_oscl
 
 In `ldo_step` the droop is taken from the unloaded level, which sits 9 to 22 mV above the 5 mA level. After the step `vreg` is within 10 mV of its loaded level in under 12 ns, or after 0.33 µs at slow_passives_fast. The last 10 mV settle with the lag doublet, in 1.2 to 2.7 µs to within 2 mV. No step rings.
 
+### With the bias cell
+
+The other benches hold `vref` at an ideal 0.6 V behind 10 kΩ. In the system the bandgap's own supply ripple reaches `vref` and is multiplied by 1/0.6 at both outputs, and its start-up transient reaches the rails. The table gives both system benches with the bias cell as it was before its two-stage `vref` filter (commit `72812cb`, runs `ldo_system_psrr-before-CORNER` and `ldo_system_start-before-CORNER`) and with the filter (commit `7321b24`, runs `ldo_system_psrr-v4-CORNER` and `ldo_system_start-v4-CORNER`). Rejection is the worst point from 1 to 5 MHz for `vreg` and from 1 to 50 MHz for `vclk`, and falls at 1 MHz in every run. The start is the later of `vreg` and `vclk`.
+
+| Corner | `vreg`, 6 mA, dB | `vclk`, 3 mA, dB | `vclk`, 1.1 mA, dB | `vref` worst 1 to 50 MHz, dB | Peak `vreg` / `vclk` | Start to 1% |
+|---|---|---|---|---|---|---|
+| typical | 30.8 → 32.1 | 32.3 → 34.0 | 34.0 → 36.1 | 42.7 → 45.6 | 1.005 / 1.014 → 0.989 / 0.996 V | 0.44 → 0.33 µs |
+| slow | 28.5 → 30.3 | 30.3 → 32.7 | 32.1 → 35.3 | 40.9 → 46.4 | 0.982 / 0.991 → same | 0.82 → 0.94 µs |
+| fast | 32.3 → 32.7 | 33.6 → 34.1 | 35.3 → 35.9 | 42.4 → 44.5 | 1.071 / 1.078 → 1.047 / 1.054 V | 0.56 → 0.48 µs |
+| slow_cold | 31.9 → 32.3 | 33.3 → 34.6 | 34.9 → 36.6 | 43.1 → 46.8 | 1.109 / 1.119 → 1.080 / 1.088 V | 0.87 → 0.75 µs |
+| fast_hot_low | 28.7 → 30.0 | 30.2 → 31.9 | 31.3 → 33.3 | 40.8 → 44.1 | 0.987 / 0.996 V, unchanged | 0.58 → 0.61 µs |
+| slow_passives_fast | 27.7 → 29.3 | 29.5 → 31.8 | 31.4 → 34.5 | 39.9 → 44.6 | 1.003 / 1.015 → 0.992 / 1.004 V | 0.52 → 0.36 µs |
+| fast_passives_slow | 32.7 → 32.9 | 34.2 → 35.0 | 35.9 → 37.0 | 43.1 → 46.3 | 1.001 / 1.008 → 0.993 / 1.000 V | 0.45 → 0.34 µs |
+
+With the filter, rejection meets 30 dB on `vreg` and 32 dB on `vclk` at typical, slow, fast and the cold and slow-process crossings. It misses at two hot crossings: `vreg` gives 29.99 dB at fast_hot_low and 29.3 dB at slow_passives_fast, and `vclk` at 3 mA gives 31.9 and 31.8 dB there. With an ideal `vref` the same cell gives 31.5 and 30.9 dB for `vreg` there (`ldo_psrr`), so the remaining shortfall is the bias cell's ripple together with the regulator's own margin. The rails still pass 1.05 V during start at fast (`vclk` 1.054 V for 55 ns) and at slow_cold (1.088 V for 0.23 µs), because the bias cell's start-up still lifts `vbg` to 1.08 to 1.19 V (see the bias note).
+
 ## Failures met
 
 These were found in schematic trial runs of this version.
@@ -133,4 +151,4 @@ The benches had faults of their own, all fixed: `alter` on a source was lost on 
 - The start current peaks at 165 to 200 mA for three cells (about 55 to 67 mA each). A lower limit costs rejection through `M7`'s degeneration.
 - Only `ldo_oscload` loads the regulator with the oscillator and divider, at typical and slow; the other benches use current sinks and resistors. `ldo_clk` has not been run with fabbuf and the TSPC stages as its load.
 - The last 1% of the start settles with the lag doublet: with the oscillator as load `vreg` is 1.5 to 2% below 1.000 V 0.25 µs after `en`, 1.3 to 1.6% below at 0.75 µs and 0.9% below at 1.95 µs (typical), where `ldo_dc` puts the settled level near 0.993 V. Start within 1 µs holds for 10 mV (`ldo_start`) but not for the 1% window.
-- With the bias cell's present 1.0 V `vref` the regulator would aim at 1.67 V. It needs the 0.6 V bandgap.
+- With the bias cell in place, rejection misses 30 dB on `vreg` and 32 dB on `vclk` at fast_hot_low and slow_passives_fast (29.3 dB on `vreg` and 31.8 dB on `vclk` at slow_passives_fast, `ldo_system_psrr-v4-slow_passives_fast`), and the rails pass 1.05 V during start at fast and slow_cold (1.088 V, `ldo_system_start-v4-slow_cold`).
