@@ -43,17 +43,17 @@ A second amplifier of the same kind forces `vbg` across `Rs` (61.0 kΩ `rppd`) t
 
 ### vref
 
-`vref` has its own unity-gain follower (`Mf1` to `Mf5`), a copy of the clamp buffer on the same tap `vt`, so both outputs share the tap's centring. The follower's output `vrb` drives `vref` through 12 kΩ of `rppd` (`Rf`) onto a MOS capacitor (`Cf`, 6400 µm² of sg13_lv_nmos gate with source, drain and bulk on `vss`, about 70 pF at 0.6 V). The follower adds about 2.7 kΩ, so `vref` sees 12.4 to 17.6 kΩ of source resistance over the corners, and 100 nA drawn from it moves it by at most 1.8 mV. The filter's corner is 121 to 155 kHz. Its thin oxide leaks. A 100 µm² sg13_lv_nmos capacitor at 0.6 V, slow process and 125 °C draws 0.47 nA in an operating point run by hand, so `Cf` draws about 30 nA there, which moves `vref` by about 0.5 mV.
+`vref` has its own unity-gain follower (`Mf1` to `Mf5`), a copy of the clamp buffer on the same tap `vt`, so both outputs share the tap's centring. Its output `vrb` is filtered in two stages. The first is 12 kΩ of `rppd` (`Rf`) onto a MOS capacitor on node `mid` (`Cf`, 6400 µm² of sg13_lv_nmos gate with source, drain and bulk on `vss`, about 70 pF at 0.6 V). The second is 50 kΩ (`Rf2`) onto 3.9 pF of `cap_cmim` (`C2`) on `vref`, together with the 2 pF that each regulator puts on its `vref` pin. The follower passes about 30 mV/V of supply from DC up (its systematic offset's slope, shared with `vclamp`), and at 1 MHz and above the core's `vbg` adds ripple of its own through the capacitance of `Mr`'s drain to its well against the 61 kΩ of `R2`. The second stage takes 4 to 6 dB more of both off `vref` at 1 MHz. The MOS capacitor sits behind `Rf` alone, so its gate leakage (about 30 nA at the slow process and 125 °C, from a 100 µm² device in an operating point run by hand) moves `vref` by under 0.5 mV. The leakage-free MIM capacitor carries `vref` itself. `vref` sees about 64 kΩ of source resistance, so 100 nA drawn from it moves it by 5.6 to 7.3 mV. The regulators' inputs draw gate leakage only, and `vref` at its operating point is within 0.1 mV of the single-stage cell at every corner.
 
-The filter's time constant is about 1 µs. It must stay well under 10 µs, because a deck whose gmin and source stepping fail gets its operating point from ngspice's transient operating point, which runs for 10 µs, and a slower filter is still charging when it stops (see the failures below). `vref` is not taken from `vbg` directly because `vbg` has 61 kΩ of source resistance (`R2`), which no filter resistor can lower.
+Both filter stages together must settle well under 10 µs, because a deck whose gmin and source stepping fail gets its operating point from ngspice's transient operating point, which runs for 10 µs, and a slower filter is still charging when it stops (see the failures below). `vref` is not taken from `vbg` directly because `vbg` has 61 kΩ of source resistance (`R2`), which no filter resistor can lower.
 
-During start two transmission gates, one across `Rf` (`Mbn`, `Mbp`) and one from `vclamp` (`Mbn2`, `Mbp2`), let both followers charge `Cf` at their tail current. They open when `ds`, `en` delayed through 200 kΩ and 6.4 pF, passes the first inverter's threshold, 0.58 to 0.94 µs after `en` rises over the corners. `vref` then relaxes from the followers' level to its final value, a difference of a few millivolts. `Mbp` and `Mbp2` have their own wells on `vref`, so no junction ties `vref` to `vdd`.
+During start three transmission gates, one across `Rf` (`Mbn`, `Mbp`), one from `vclamp` onto `mid` (`Mbn2`, `Mbp2`) and one across `Rf2` (`Mbn3`, `Mbp3`), let both followers charge `Cf` and `C2` at their tail current. They open when `ds`, `en` delayed through 200 kΩ and 6.4 pF, passes the first inverter's threshold, 0.58 to 0.95 µs after `en` rises over the corners. Each gate is 16 µm NMOS and 32 µm PMOS, four times the first version, because the narrow gates left `vref` 1.6 to 1.9 µs from its 1% window at the hot slow corners once `C2` was added. `Mbp` and `Mbp2` have their wells on `mid` and `Mbp3` on `vref`, so no junction ties the filter to `vdd`.
 
 ### Start-up and enable
 
 While `en` is high and either node `a` is below one NMOS threshold or `vbg` is below 0.20 to 0.38 V (over the corners), the weak `Ms1` holds `x` high and `Ms3` pulls `pg` down. `Ms2` (gate `a`) and `Ms5` (gate `vbg`) are in series, so `x` falls only when both are up, and the amplifier then takes over. Because `vbg` is the core current times `R2`, `Ms5` senses the current itself. The core has a second solution with both `pnpMPA` off and all the current in `R1a` and `R1b`, where `a` and `b` are equal and sit above one threshold at −40 °C, so `a` alone cannot tell it from the right one. When `en` is low, `Moff` and `Moff2` hold both mirror gates at `vdd`, `Mnoff`, `Mcoff` and `Mfoff` clear the tail bias, `vclamp` and `vrb`, `Ms4` clears `x`, and `ds` discharges through `Rd`, which re-arms the bypass.
 
-The cell has 51 transistors, one MOS capacitor, 25 `pnpMPA`, 12 `rppd`, 5 `cap_cmim` and 3 wire loads. Each device's size and reason are written beside it in the schematic.
+The cell has 53 transistors, one MOS capacitor, 25 `pnpMPA`, 13 `rppd`, 6 `cap_cmim` and 3 wire loads. Each device's size and reason are written beside it in the schematic.
 
 ## Benches
 
@@ -70,7 +70,7 @@ Run a bench by hand with `python3 -m menflat.run --corner CORNER bench/blocks/bi
 
 ## Results
 
-Every figure below is from schematic simulation of the cell at commit `eec6955`. The run folder of each is `build/run/BENCH-CORNER` (for example `build/run/bias_op-slow_cold`), and the mismatch samples are `build/run/bias_op-typical-seed1` to `-seed10`. Every bench was run by hand at each corner and crossing with `python3 -m menflat.run`.
+Every figure below is from schematic simulation of the cell at commit `7321b24`, run by hand at each corner and crossing with `python3 -m menflat.run --out build/run/BENCH-v4-CORNER` (for example `build/run/bias_op-v4-slow_cold`). The mismatch samples (`build/run/bias_op-typical-seed1` to `-seed10`, `bias_start-typical-seed1` to `-seed5`) are from commit `eec6955`, before the two-stage filter, and were not repeated. The levels below are unchanged from that commit to within 0.1 mV.
 
 ### Levels and currents (`bias_op`)
 
@@ -91,9 +91,9 @@ Over every corner, crossing and supply, `vref` stays within 0.5939 to 0.6024 V (
 
 | Figure | typical | slow | fast | slow_cold | fast_hot_low | slow_passives_fast | fast_passives_slow |
 |---|---|---|---|---|---|---|---|
-| Shift of `vref` for 100 nA drawn | 1.46 mV | 1.76 mV | 1.24 mV | 1.53 mV | 1.38 mV | 1.48 mV | 1.48 mV |
-| Source resistance at 1 kHz | 14.6 kΩ | 17.6 kΩ | 12.4 kΩ | 15.3 kΩ | 13.8 kΩ | 14.8 kΩ | 14.8 kΩ |
-| Filter corner | 139 kHz | 121 kHz | 155 kHz | 135 kHz | 144 kHz | 145 kHz | 128 kHz |
+| Shift of `vref` for 100 nA drawn | 6.40 mV | 7.30 mV | 5.64 mV | 6.91 mV | 5.91 mV | 6.01 mV | 6.86 mV |
+| Source resistance at 1 kHz | 64.0 kΩ | 73.0 kΩ | 56.4 kΩ | 69.1 kΩ | 59.1 kΩ | 60.1 kΩ | 68.6 kΩ |
+| Output impedance corner | 208 kHz | 165 kHz | 260 kHz | 184 kHz | 238 kHz | 228 kHz | 185 kHz |
 
 ### Mismatch (`bias_op`, typical, seeds 1 to 10)
 
@@ -113,19 +113,19 @@ Times are from `en` at 0.23 µs. A start time is the last entry into 0.600 V ± 
 
 | Figure | typical | slow | fast | slow_cold | fast_hot_low | slow_passives_fast | fast_passives_slow |
 |---|---|---|---|---|---|---|---|
-| `vref` start | 0.34 µs | 0.39 µs | 0.43 µs | 0.61 µs | 0.45 µs | 0.45 µs | 0.22 µs |
-| `vclamp` start | 0.32 µs | 0.33 µs | 0.41 µs | 0.51 µs | 0.43 µs | 0.42 µs | 0.20 µs |
-| `icp` start | 0.31 µs | 0.43 µs | 0.28 µs | 0.36 µs | 0.35 µs | 0.40 µs | 0.37 µs |
-| Bypass released | 0.74 µs | 0.94 µs | 0.58 µs | 0.94 µs | 0.59 µs | 0.62 µs | 0.87 µs |
-| `vref` peak during start | 0.613 V | 0.596 V | 0.651 V | 0.683 V | 0.596 V | 0.615 V | 0.608 V |
-| `vref` while the clamp acts | 0.5986 to 0.5996 | 0.5956 to 0.5958 | 0.6002 to 0.6021 | 0.5943 to 0.5964 | 0.5945 to 0.5958 | 0.5981 to 0.6004 | 0.5983 to 0.5997 |
-| `vclamp` lowest after the clamp closes | 0.450 V | 0.574 V | 0.481 V | 0.459 V | 0.431 V | 0.574 V | 0.489 V |
-| `vclamp` back within ±2% | 0.86 µs | 0.53 µs | 0.52 µs | 1.21 µs | 0.76 µs | 0.32 µs | 0.78 µs |
-| Tune within 20 mV of `vclamp` | 0.73 µs | 0.22 µs | 0.46 µs | 1.18 µs | 0.71 µs | 0.19 µs | 0.64 µs |
+| `vref` start | 0.27 µs | 0.60 µs | 0.40 µs | 0.53 µs | 0.53 µs | 0.33 µs | 0.30 µs |
+| `vclamp` start | 0.26 µs | 0.59 µs | 0.40 µs | 0.50 µs | 0.52 µs | 0.31 µs | 0.30 µs |
+| `icp` start | 0.32 µs | 0.44 µs | 0.28 µs | 0.37 µs | 0.35 µs | 0.41 µs | 0.38 µs |
+| Bypass released | 0.74 µs | 0.95 µs | 0.58 µs | 0.95 µs | 0.60 µs | 0.63 µs | 0.87 µs |
+| `vref` peak during start | 0.602 V | 0.597 V | 0.637 V | 0.662 V | 0.595 V | 0.608 V | 0.604 V |
+| `vref` while the clamp acts | 0.5987 to 0.6002 | 0.5957 to 0.5961 | 0.6003 to 0.6025 | 0.5942 to 0.5954 | 0.5944 to 0.5956 | 0.5981 to 0.5998 | 0.5986 to 0.6011 |
+| `vclamp` lowest after the clamp closes | 0.451 V | 0.574 V | 0.482 V | 0.459 V | 0.433 V | 0.574 V | 0.490 V |
+| `vclamp` back within ±2% | 0.86 µs | 0.53 µs | 0.52 µs | 1.21 µs | 0.76 µs | 0.32 µs | 0.77 µs |
+| Tune within 20 mV of `vclamp` | 0.72 µs | 0.22 µs | 0.46 µs | 1.18 µs | 0.70 µs | 0.19 µs | 0.64 µs |
 | Tune within 12 mV of `vclamp` | 0.90 µs | 0.47 µs | 0.59 µs | 1.50 µs | 0.86 µs | 0.37 µs | 0.83 µs |
-| Supply current 2 µs after `en` falls | 0.15 µA | 1.51 µA | 0.06 µA | 0.05 µA | 2.90 µA | 0.47 µA | 2.35 µA |
+| Supply current 2 µs after `en` falls | 0.21 µA | 1.51 µA | 0.06 µA | 0.05 µA | 2.90 µA | 0.47 µA | 2.36 µA |
 
-Every output starts within 0.61 µs, against 1 µs. With mismatch (seeds 1 to 5 at typical, `build/run/bias_start-typical-seedN`) the latest start is 0.37 µs and `vref` peaks at up to 0.708 V (seed 5). The mismatch starts at slow_cold and slow_passives_fast were not repeated with this version of the cell. The clamp times start from a tune node at 0 V, the far end of its range. They are set mostly by the pump's clamp switch (10 µm NMOS with 0.54 V of gate drive at 1.14 V) and the filter's 8.4 kΩ and 28 pF, whose time constant alone is 0.24 µs. At the slow process and −40 °C the switch is close to its threshold and the clamp is slowest.
+Every output starts within 0.60 µs, against 1 µs. The clamp times start from a tune node at 0 V, the far end of its range. They are set mostly by the pump's clamp switch (10 µm NMOS with 0.54 V of gate drive at 1.14 V) and the filter's 8.4 kΩ and 28 pF, whose time constant alone is 0.24 µs. At the slow process and −40 °C the switch is close to its threshold and the clamp is slowest.
 
 ### Supply rejection (`bias_psrr`)
 
@@ -133,23 +133,23 @@ Ripple gain from `vdd` in dB. For `icp` it is the ripple current relative to 50 
 
 | Figure | typical | slow | fast | slow_cold | fast_hot_low | slow_passives_fast | fast_passives_slow |
 |---|---|---|---|---|---|---|---|
-| `vref` at 100 kHz | −32.5 | −30.1 | −35.4 | −34.7 | −29.8 | −29.3 | −36.0 |
-| `vref` at 1 MHz | −43.1 | −41.0 | −45.0 | −44.5 | −40.8 | −39.9 | −45.9 |
-| `vref` at 50 MHz | −64.9 | −64.9 | −65.1 | −65.2 | −64.5 | −64.4 | −65.8 |
-| `vref`, worst from 1 to 50 MHz | −43.3 | −41.1 | −43.6 | −43.4 | −41.0 | −40.1 | −44.2 |
-| `vclamp`, worst from 1 to 50 MHz | −17.9 | −20.5 | −15.3 | −14.7 | −20.3 | −20.4 | −15.2 |
+| `vref` at 100 kHz | −33.2 | −30.9 | −35.9 | −35.5 | −30.3 | −29.8 | −36.8 |
+| `vref` at 1 MHz | −48.3 | −49.6 | −47.1 | −48.9 | −47.7 | −47.6 | −48.4 |
+| `vref` at 50 MHz | −46.9 | −47.8 | −45.8 | −48.2 | −45.5 | −46.0 | −47.6 |
+| `vref`, worst from 1 to 50 MHz | −46.7 | −47.7 | −45.6 | −48.0 | −45.4 | −45.9 | −47.3 |
+| `vclamp`, worst from 1 to 50 MHz | −17.9 | −20.4 | −15.4 | −14.7 | −20.2 | −20.4 | −15.3 |
 | `vbg`, worst from 1 to 50 MHz | −15.5 | −17.8 | −13.2 | −13.0 | −17.9 | −18.2 | −12.8 |
-| `icp`, worst from 1 to 50 MHz | −7.0 | −9.6 | −6.0 | −5.6 | −8.2 | −8.2 | −6.1 |
+| `icp`, worst from 1 to 50 MHz | −7.0 | −9.6 | −5.9 | −5.5 | −8.1 | −8.2 | −6.1 |
 
-`vref` rejects ripple by at least 40.1 dB from 1 to 50 MHz, which is 12 dB less than the 650 kΩ filter gave. The follower passes about 30 mV/V of supply from DC up (its systematic offset's slope, shared with `vclamp`), and the 130 kHz filter removes only part of it at 1 MHz. In an AC run by hand at typical and 10 kHz, `vt` carries −68 dB of the ripple and `vrb` −30.8 dB, so the ripple comes from the follower, and a follower with four times longer devices changed it by less than 2 dB. Behind a regulator's gain of 1/0.6, `vref` adds at most −35.5 dB to the regulated rail at 1 MHz. A 10 mV ripple moves `vclamp`, and tune during the band search, by at most 1.8 mV.
+`vref` rejects ripple by at least 45.4 dB from 1 to 50 MHz, 5 dB more than the single 12 kΩ stage gave (40.1 dB at slow_passives_fast). Above about 5 MHz the ripple left on `vref` is coupling through the bypass gates across `Rf2` onto the 3.9 pF of `C2`, so the curve is nearly flat there. Behind a regulator's gain of 1/0.6, `vref` adds at most −41 dB to the regulated rail at 1 MHz (`ldo_system_psrr`, see the regulator note). A 10 mV ripple moves `vclamp`, and tune during the band search, by at most 1.8 mV.
 
 ### Supply step (`bias_step`)
 
-After a 10 mV step, `vbg` swings back below its final value by at most 0.25 (fast_passives_slow) of its first peak, and not at all at slow. The first peak includes the step's direct coupling, so the ratio is a check on the loop's damping, not a phase margin. No loop-gain analysis was run.
+After a 10 mV step, `vbg` swings back below its final value by at most 0.25 (fast_passives_slow) of its first peak, and by 0.005 or less at slow and slow_passives_fast. The first peak includes the step's direct coupling, so the ratio is a check on the loop's damping, not a phase margin. No loop-gain analysis was run.
 
 ### Supply ramp with `en` high (`bias_ramp`)
 
-`en` must rise after `vdd` has reached its range. If `en` is tied to a supply that ramps from 0 V in 2 µs, the core and `vclamp` start normally, but the bypass timer runs during the ramp and releases `vref` before the core has settled. One microsecond after the ramp ends `vref` is 0.583 V at typical, 0.594 V at slow, 0.563 V at fast, 0.576 V at slow_cold, 0.521 V at fast_hot_low, 0.527 V at slow_passives_fast and 0.444 V at fast_passives_slow. It then approaches its final value with the filter's time constant of about 1.3 µs, and is still 0.563 V at fast_passives_slow 2.8 µs after the ramp. In the architecture plan the sequencer raises `en`, so `en` follows the supply as long as the logic's reset holds it low during the ramp.
+`en` must rise after `vdd` has reached its range. If `en` is tied to a supply that ramps from 0 V in 2 µs, the core and `vclamp` start normally, but the bypass timer runs during the ramp and releases `vref` before the core has settled. One microsecond after the ramp ends `vref` is 0.592 V at typical, 0.600 V at slow, 0.561 V at fast, 0.593 V at slow_cold, 0.494 V at fast_hot_low, 0.506 V at slow_passives_fast and 0.405 V at fast_passives_slow. It then approaches its final value with the filter's time constant, and is still 0.540 V at fast_passives_slow 2.8 µs after the ramp. In the architecture plan the sequencer raises `en`, so `en` follows the supply as long as the logic's reset holds it low during the ramp.
 
 ### Whole chain at its operating point
 
@@ -186,12 +186,18 @@ The tank sweep deck of band code 1 (bias, both regulators, oscillator, bank, CML
 | With a 35 pF `Cf`, `vref` rejected supply ripple by only 34.6 dB at 1 MHz, and a 70 pF `Cf` charged by one follower left `vref` 9% low when the bypass opened. | The follower's own rejection is about 30 dB from DC, and one 60 µA tail cannot charge 70 pF before the bypass opens 0.58 to 0.94 µs after `en`. | 70 pF, charged by both followers during start. |
 | 2 pF on `vbg`, meant to slow its overshoot, raised `vref`'s peak and slowed the start to 1.14 µs at slow_cold. | The capacitor stored the kick's excess charge and `R2` released it slowly. | Not kept. |
 | A longer follower (inputs 96 µm × 12 µm, loads 192 µm × 8 µm) gave 2 dB less supply rejection at 1 MHz and a 1.04 µs start at slow_cold. | Its rejection is not set by the output conductance. | Not kept. |
+| With the regulators on the cell (`ldo_system_psrr-before-slow`), `vreg` rejected 28.5 dB and `vclk` 30.3 dB at 1 MHz, against 31.6 and 34.8 dB with an ideal `vref`. | `vref` carried −40.9 dB of the supply at 1 MHz, which the regulators multiply by 1/0.6. An AC run by hand showed two sources of similar size there: the follower's own 30 mV/V and the ripple on `vbg` (−25 dB at 1 MHz, rising 20 dB a decade) through `Mr`'s drain capacitance against `R2`. | The second filter stage, `Rf2` and `C2`. |
+| Three times `Cc` (5.4 pF) changed `vref`'s ripple at 1 MHz by under 0.1 dB (trial deck at slow). | `pg` already follows `vdd` within −46 dB at 1 MHz, so the ripple on `vbg` does not come through the mirror gate. | Not kept. |
+| 1.9 pF of MIM on `vt` gained only 0.9 dB at 1 MHz and slowed the 1% start of the rails to 1.5 to 1.8 µs (trial deck at slow, slow_cold and fast). | At 1 MHz the follower's own ripple dominates once `vbg` is quiet, and the capacitor slows `vbg` through `R2`. | Not kept. |
+| A start-up that pulls `pg` only down to a replica's level (a diode-connected copy of `Ma` at eight times its current into `rppd`), with the core nodes charged by matched sources during the kick, the core amplifier off during the kick, a minimum kick of 0.2 µs and a tail boost of both followers while the bypass is on, kept `vbg` under 0.70 V and both rails under 1.001 V at every corner and crossing (`ldo_system_start-v2-CORNER` at commit `8f8c724`). | The floor current spreads from 0.6 to over 1 times the settled current over the corners, because the replica's level follows `vdd` and the thresholds. Without the overshoot the followers charge `Cf` only at their tail current, and the boosted tail shifts their offset by about 6 mV until it is released. `vref` came within 2% 0.88 µs after `en` at slow (0.39 µs before, `bias_start-v2-slow`), the rails' 1% start took up to 1.74 µs (`ldo_system_start-v2-slow_passives_fast`), and in the model at slow the bias and regulator starts summed 1.74 µs (bias 813 ns, regulators 926 ns), past the sequencer's 1.2 µs wait, so the model's run ended without lock (`signoff sim ... model --corner slow`). A bigger boost shifted the offset further, a boost that faded from `en` let its release glitch reach `vref`, and a boost ended by its own early timer did the same. | Not kept. The kick start-up of the first version stays. |
+| With `C2` of 9.7 pF (commit `9acbce2`), rejection met both targets at every corner and crossing (30.2 dB on `vreg` and 32.9 dB on `vclk` at worst, at slow_passives_fast) and the rails peaked at 1.030 V at worst (slow_cold). | The larger capacitor slowed `vref` at the hot slow corners (`vref` within 2% 0.80 µs after `en` at slow, rails within 1% after 1.23 µs), and the model's bias and regulator starts summed 1.56 µs at slow, so its run again ended without lock. | `C2` halved to 3.9 pF, which gives the model 501 and 678 ns at slow and lock, at the cost of 1 to 2 dB of rejection and of the start peak. |
+| Without `C2`, with `Rf2` at 100 kΩ and the regulators' 2 pF pins alone on `vref`, rejection fell to 28.5 dB on `vreg` at slow and the rails peaked at 1.126 V at slow_cold (trial deck). | The bypass gates' own coupling onto `vref` is not filtered, and the overshoot of `vbg` reaches `vref` with nothing to slow it. | Not kept. |
 
 ## Open items
 
-- During start, `vref` peaks at 0.596 to 0.683 V over the corners (0.683 V at slow_cold, 0.708 V in one mismatch sample at typical) about 0.1 to 0.3 µs after `en`, and `vclamp` at 0.60 to 0.71 V. Both followers follow the core's overshoot while the bypass is closed. The peak was 0.64 to 0.85 V before `Cf` grew and the start-up waited for `vbg`, so it is lower but not removed. The regulators see it as a reference step above its final value.
-- `vref` rejects supply ripple by 40.1 dB at worst from 1 to 50 MHz (slow_passives_fast, near 1 MHz), 12 dB less than the 650 kΩ filter gave. A follower with better rejection of its own, or a second filter pole, would recover it.
+- During start, `vref` peaks at 0.595 to 0.662 V over the corners (0.662 V at slow_cold, `bias_start-v4-slow_cold`) because the kick lifts `vbg` to 1.02 to 1.22 V, and the rails then reach 1.088 V at slow_cold and 1.054 V at fast (`ldo_system_start-v4`), against the 1.05 V that the plan allows. Three fixes are recorded above: a start-up with a floor on the mirror gate removed the peak but delayed `vref` past the sequencer's wait, and a larger second filter capacitor removed it but delayed the start at the hot slow corners. A start that is both fast and free of overshoot still needs a kick whose depth tracks the settled mirror gate more closely than a replica into a resistor does.
+- `vref` rejects supply ripple by 45.4 dB at worst from 1 to 50 MHz (fast_hot_low). The regulators with the cell still miss 30 dB on `vreg` and 32 dB on `vclk` at fast_hot_low and slow_passives_fast (see the regulator note). The follower's own 30 mV/V is the largest term left at 1 MHz, and longer devices do not change it.
 - The clamp's settling at slow_cold (1.18 µs to 20 mV from a tune node at 0 V) is set by the pump's clamp switch, not by `vclamp`.
 - Supply current 2 µs after `en` falls is up to 2.9 µA at 125 °C. This is device leakage in the large mirrors.
 - `en` must not rise before `vdd` is in range (see the supply ramp above). A supply detector on the bypass timer would remove this condition.
-- Not run with this version of the cell: `bias_op` mismatch at any corner but typical, `bias_start` mismatch at any corner but typical, a loop-gain analysis of the core and of the vref follower, and any layout.
+- Not run with this version of the cell: any mismatch sample (the samples above are from the single-stage filter), a loop-gain analysis of the core and of the vref follower, and any layout.
