@@ -122,7 +122,7 @@ The other benches hold `vref` at an ideal 0.6 V behind 10 kΩ. In the system the
 | slow_passives_fast | 27.7 → 29.3 | 29.5 → 31.8 | 31.4 → 34.5 | 39.9 → 44.6 | 1.003 / 1.015 → 0.992 / 1.004 V | 0.52 → 0.36 µs |
 | fast_passives_slow | 32.7 → 32.9 | 34.2 → 35.0 | 35.9 → 37.0 | 43.1 → 46.3 | 1.001 / 1.008 → 0.993 / 1.000 V | 0.45 → 0.34 µs |
 
-With the filter, rejection meets 30 dB on `vreg` and 32 dB on `vclk` at typical, slow, fast and the cold and slow-process crossings. It misses at two hot crossings: `vreg` gives 29.99 dB at fast_hot_low and 29.3 dB at slow_passives_fast, and `vclk` at 3 mA gives 31.9 and 31.8 dB there. With an ideal `vref` the same cell gives 31.5 and 30.9 dB for `vreg` there (`ldo_psrr`), so the remaining shortfall is the bias cell's ripple together with the regulator's own margin. The rails still pass 1.05 V during start at fast (`vclk` 1.054 V for 55 ns) and at slow_cold (1.088 V for 0.23 µs), because the bias cell's start-up still lifts `vbg` to 1.08 to 1.19 V (see the bias note).
+With the filter, rejection meets 30 dB on `vreg` and 32 dB on `vclk` at typical, slow, fast and the cold and slow-process crossings. It misses at two hot crossings: `vreg` gives 29.99 dB at fast_hot_low and 29.3 dB at slow_passives_fast, and `vclk` at 3 mA gives 31.9 and 31.8 dB there. With an ideal `vref` the same cell gives 31.5 and 30.9 dB for `vreg` there (`ldo_psrr`), so the remaining shortfall is the bias cell's ripple together with the regulator's own margin. The filter's second capacitor is a compromise with the start. The model bench counts the regulators' start (both outputs within 2%) after the bias cell's (`vref` within 2% and `icp` within 5%), and the sum must stay inside the sequencer's 1.2 µs wait. With the filter it is 0.31 + 0.31 µs at typical, 0.50 + 0.68 µs at slow and 0.42 + 0.41 µs at fast (bench `model` at commit `7321b24`, schematic cells with the extracted bank), against 0.42 + 0.44 µs at slow before. With 9.7 pF instead of 3.9 pF the slow sum was 0.73 + 0.84 µs and the model's cold start ended without lock. The rails still pass 1.05 V during start at fast (`vclk` 1.054 V for 55 ns) and at slow_cold (1.088 V for 0.23 µs), because the bias cell's start-up still lifts `vbg` to 1.08 to 1.19 V (see the bias note).
 
 ## Failures met
 
