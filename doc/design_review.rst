@@ -325,13 +325,17 @@ plan as changed after it. "Later" marks a finding whose fix is work after the si
        fast near 5.09 GHz.
      - serious
      - Simulate the well junctions in every deck that holds the tank, and keep 1% of range margin at both ends.
-     - Later: tuning rows with the junctions, the bank note's table with and without them.
+     - The kit's n-well diode at each well's drawn size sits on both tank nodes in the analog top and in every deck
+       that holds the tank. The tuning rows at every corner in the clean-clone run named in the README, and the bank
+       note's per-code table before and after the junctions.
    * - R30
      - With wire loads on the TSPC and fabbuf internal nodes the divider chain stops at 5.6 GHz at slow, against a top
        of range of 5.40 GHz.
      - serious
      - Wire-load estimates on every divider node, and division 15% above the top of the range at 0.96 V.
-     - Later: the divider chain bench swept to 6.2 GHz at slow, slow_cold and slow_passives_fast.
+     - ``divider_chain`` with the loads, swept to 6.2 GHz at 0.96 V at every corner and crossing (divider note):
+       it divides there everywhere but slow_cold, where the feedback chain stops above 5.6 GHz, a miss that
+       ``signoff/pending`` lists.
    * - R31
      - A missing reference edge stretches a search window by a logic cycle with no loss flag: one window counted 511
        for 507 and the part locked a band off.
@@ -345,13 +349,16 @@ plan as changed after it. "Later" marks a finding whose fix is work after the si
        while the tail current moves the carrier by about −77 GHz/A. L(100 kHz) is about −62.5 dBc/Hz, not −93.3.
      - serious
      - Add the path through df/dI of the tail and bias currents and through pushing.
-     - Later: phase noise by source at typical and slow with a measured df/dI.
+     - The ISF run steps the tail current by ±40 µA for df/dI (−76.5 GHz/A at typical), and the estimate adds the
+       tail's and bias cell's slow noise through it, with a unit test of a known df/dI. L(100 kHz) is −61.4 dBc/Hz at
+       typical (oscillator noise note), and ``model.rj_ps`` carries it at every corner.
    * - R33
      - The pump's sampled noise was scaled by the PFD's duty d rather than d², so the pump line is about 1.8 times
        high.
      - minor
      - Scale by d² with sinc-weighted folding above fref.
-     - Later: a budget unit test with a pulse-sampled white source.
+     - Unit tests of the pulse sampling with white sources band-limited to 2.5 fref and to 40/τ, a flicker-like
+       source and a seeded time-domain sampling; the pump line falls from 260 to 141 fs at typical (budget note).
    * - R34
      - The committed datasheet came from a run that ended in SIGNOFF FAIL and named a temporary folder.
      - serious
@@ -363,7 +370,11 @@ plan as changed after it. "Later" marks a finding whose fix is work after the si
        1 MHz. At slow_cold the rails reach 1.119 V for 0.1 µs during start-up.
      - minor
      - Measure rejection with the bias cell, and limit the bias start-up so that no rail passes 1.05 V.
-     - Later: rejection with the bias cell at every corner, start-up at slow_cold.
+     - ``ldo_system_psrr`` and ``ldo_system_start`` hold the real bias cell at every corner and crossing (regulator
+       and bias notes). A two-stage vref filter lifts the worst rejection to 29.3 dB on vreg and 31.8 dB on vclk and
+       lowers the worst peak to 1.088 V (slow_cold), both still short of the plan and listed in
+       ``signoff/pending``. The model's supply-jitter term already took the regulators from a deck with the bias
+       cell.
    * - R36
      - The regulators' 5 nF of MOS gate each is 93% of the device area and draws 0.22 to 0.30 A at enable.
      - serious
@@ -405,7 +416,9 @@ plan as changed after it. "Later" marks a finding whose fix is work after the si
      - Re-centring the bank gives about 1.0% of margin at each end of the range, not 2%.
      - serious
      - At least 1% at both ends with the well junctions; fabbuf toggles at 3.15 GHz at slow_cold.
-     - Later: tuning rows, the divider chain swept to 15% above the top of the range.
+     - The switched units grew from 40 to 50 fF and the fixed capacitor was cut, so the tuning rows keep at least 1%
+       at both ends at every corner with the junctions and the filter (bank note, and the clean-clone run named in the
+       README). The divider chain at 15% above the top of the range as for R30.
    * - R42
      - A window counted in reference edges still spans 129 periods with one edge missing, and the loss detector on
        fb/2 fires falsely when fb runs 1.5 to 2% fast with the loop open.
@@ -530,7 +543,9 @@ stands in ``signoff/pending``.
        at 0.60 V where the transistors lock at 0.73 V.
      - serious
      - Every deck that holds the tank carries the loop filter and the disabled pump on tune.
-     - R58_RUN
+     - The tuning bench reads the mean of v(tune) in every window and fails beyond 2 mV. The loop's start run finds
+       the whole top within 0.05% of the tank deck at typical, where it was 0.42 to 0.44% off, and the model locks
+       7 mV from the whole top's lock tune (bank and loop notes).
    * - R59
      - The relock sweep's steps of a sixteenth of a reference period land on only two positions of the ÷4 period.
      - serious
