@@ -248,7 +248,7 @@ hand and with a linear phase-domain loop, and a phase-noise estimate of the firs
      - serious
      - Flatten Kvco over tune and temperature, centre calibration on the varactor's edge, or set the trim at each
        calibration.
-     - ``vco_temperature`` at typical (Kvco over tune and temperature, bank note), and ``make trim``: bandwidth
+     - ``vco_temperature`` at typical (Kvco over tune and temperature, vco note, schematic bank before the layout), and ``make trim``: bandwidth
        with one trim code per process at −40, 27 and 125 °C (model note).
    * - R23
      - With 2 nF on the regulator's output and an amplifier with its own dominant pole, two poles fall below

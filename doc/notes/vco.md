@@ -48,7 +48,7 @@ The start-up margin is the pair's negative conductance, (gm − gds)/2, over the
 | slow_passives_fast | 4.19 | 4.69 to 5.49 | 0.456 to 0.484 | 1.488 | 0.978 | 4.26 to 4.28 | 70 |
 | fast_passives_slow | 4.25 | 4.21 to 5.09 | 0.387 to 0.423 | 1.390 | 0.856 | 4.35 to 4.44 | 54 |
 
-The smallest margin is on code 15 at every corner, because the coil's loss rises as the frequency falls. The smallest swing is 0.380 V, also on code 15 at slow, against a floor of 0.35 V that leaves the CML divider 1.5 times its 0.23 V design input. The kit's models give 1.6 V as the limit on every terminal pair of an lv device (VGS_MAX to VSB_MAX). The highest voltage in the cell is a drain to the substrate, tabled above, and the gate to drain of the pair is twice the swing, under 1.0 V. The tuning bench, which covers tune 0.3 to 0.9 V, finds drain peaks up to 1.49 V at typical, 1.45 V at slow and 1.51 V at fast (code 0, see `doc/notes/bank.md`).
+The smallest margin is on code 15 at every corner, because the coil's loss rises as the frequency falls. The smallest swing is 0.380 V, also on code 15 at slow, against a floor of 0.35 V that leaves the CML divider 1.5 times its 0.23 V design input. The kit's models give 1.6 V as the limit on every terminal pair of an lv device (VGS_MAX to VSB_MAX). The highest voltage in the cell is a drain to the substrate, tabled above, and the gate to drain of the pair is twice the swing, under 1.0 V. The tuning bench on the schematic bank before the layout, over tune 0.3 to 0.9 V, found drain peaks up to 1.49 V at typical, 1.45 V at slow and 1.51 V at fast (code 0). The re-centred extracted bank has not been checked for them.
 
 ### Pushing (`vco_pushing`)
 
