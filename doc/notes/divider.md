@@ -219,6 +219,7 @@ At slow, 10 mV pk-pk on vdd moves clk_fab by 0.85 ps pk-pk, inside 1 ps. The fee
 | `tspc5` on 1.2 V passed fb through undivided at the fast process, 125 °C and 1.14 V | clock high at vclk left its clock PMOS conducting | `tspc5` on vclk |
 | `fabdrv` output stage fell in 70 ps at slow | NMOS gate driven only to vclk | NMOS 120 µm, predriver 56/28 µm |
 | Sign-off `tuning` at slow counted 31 oscillator periods in one fb period on 2 of 48 points, both at tune 0.3 V (codes 2 and 3), the first point after start | As the first regulator's vreg settled (0.89 to 0.947 to 0.939 V over 6 to 24 ns), the `fabbuf` gate bias lagged the pair's output level through its 2.3 ns time constant, and the `fabbuf` delay drifted from 196 to 183 ps, moving fb by 21 and 12 ps in two periods (a scratch copy of the tank bench with the chain's nodes saved, code 2 at slow) | open. With a 5 kΩ gate bias the same scratch run moved fb by 6.5 and 0.8 ps, with the same settled delay of 183 ps, but in `divider_chain` at slow and 5.6 GHz the clock lost swing (clk_fab edge 108 ps against 65 ps, peaks 0.92 V), so 21 kΩ was kept |
+| Whole-top and tank-deck operating points stopped converging at typical and fast (gmin and source stepping failed) with a resized chain that carried wire loads on every internal node | the fabbuf of that sizing drove `ck` from a second split-gate stage whose gates sat on the bias references through 21 kΩ; swapping that fabbuf alone for the one above made the held-tank start deck of the loop converge again, and the cause inside the stage was not isolated | the sizing was taken out; with it the chain divided at 6.2 GHz at every corner and crossing but slow_cold (5.6 GHz, `divider_chain`, schematic), and the wire loads and the 15% margin stay open |
 
 ## Open items
 
