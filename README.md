@@ -120,8 +120,8 @@ simulators, so the margin under 300 CPU-minutes is smaller than that spread.
 
 The switched bank is drawn in Magic by `layout/bank.tcl` (`make layout`), mirror-symmetric about the tank's
 differential axis, with the bits' unit capacitors in a common-centroid column and the band switches in 4 µm fingers,
-which extract to 191 devices where 2.4 µm fingers gave 251 (bank note, section Switch fingers). It is 105.1 × 185.7 µm
-(`bank.area_um2` = 19502) and is checked alone by `signoff/bank.toml`:
+which extract to 191 devices where 2.4 µm fingers gave 251 (bank note, section Switch fingers). It is 105.1 × 184.6 µm
+(`bank.area_um2` = 19381) and is checked alone by `signoff/bank.toml`:
 
 | Figure | Specification | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
@@ -134,9 +134,12 @@ Its bank bench took 29.5, 29.6 and 32.6 minutes (typical, slow, fast) beside the
 included, and 9.0, 13.1 and 8.9 CPU-minutes. The bench drives the extracted bank in the 1.0 nH tank at the corner's swing
 (bank note, section The drawn bank in the tank). `doc/bank_layout.png` is drawn from the GDS by `layout/plot.py`.
 `signoff/menflat.toml` gives the bank the same layout, so the benches `tuning`, `model` and `loop` simulate the
-extracted bank. The layout lowered the bands by 32 MHz (code 15) to 206 MHz (code 0) at typical against the
-schematic, and the fixed capacitor was cut from 8.1 to 6.9 µm square to re-centre them (bank note, section The
-extracted bank in the oscillator). The benches run by hand (`make bench`, `make model`, `make loop`, `make budget`,
+extracted bank. Every deck that holds the tank, the bank bench's included, carries the loop filter and the disabled
+pump on tune as the analog top does, and the varactors' n-well junctions on both tank nodes (`spice/wells.spice`, the
+kit's well diode at each well's drawn size), which neither the kit's MOS model nor the extraction holds. Together they
+lowered the top of the range at fast from 5.154 to 5.046 GHz, so the switched units grew from 5.19 to 5.7 µm square
+(40 to 50 fF) and the fixed capacitor was cut from 6.9 to 1.6 µm square, which keeps at least 1% of margin at both ends
+of the range at every corner (bank note, section Re-centred bank). The benches run by hand (`make bench`, `make model`, `make loop`, `make budget`,
 `make isf`, `make relock`, `make trim`) simulate the same extracted bank, which `signoff extract` writes into
 `build/extracted/bank.spice` in seconds, so their bands are the ones that sign-off judges. `BANK=schematic` runs them on
 the schematic bank instead. They write their plots into their run folders under `build/run`; `make plots` copies the
@@ -214,7 +217,7 @@ A block bench runs by hand at one corner or crossing with
 | Folder | Contents |
 |---|---|
 | `xschem/` | one schematic a leaf cell, with the reason for each size beside its device |
-| `spice/` | the coil's pi model and the analog top `menflat.spice` |
+| `spice/` | the coil's pi model, the varactor wells' junctions (`wells.spice`) and the analog top `menflat.spice` |
 | `layout/` | the Magic script that draws the bank, its EXTBlock step and its plot script |
 | `rtl/` | the sequencer, band search, lock and loss-of-reference detectors and register block |
 | `model/` | the real-number block models around the RTL, the closed-loop testbench and the nominal parameters |
@@ -247,4 +250,6 @@ every cell, because the kit has no inductor model. The bias cell has two regulat
 `ildo_clk`, because each regulator takes its own reference current.
 
 Junction areas: the kit's sg13_lv_nmos and sg13_lv_pmos subcircuits compute source and drain areas and perimeters
-from w and ng when the schematic leaves them at zero, so every schematic simulation includes junction capacitance.
+from w and ng when the schematic leaves them at zero, so every schematic simulation includes junction capacitance. The varactors' n-wells on the tank
+nodes are the exception: `spice/wells.spice` gives them the kit's `ddnwpsub` diode at each well's drawn area and
+perimeter (136.97 µm² and 100.42 µm a side), in the analog top and every deck that holds the tank.
