@@ -43,7 +43,7 @@ below names its run. `signoff/pending` lists every open item with its reason, an
 | Cold start at 155.52 MHz (µs) | ≤ 10 | 7.14 | 7.14 | 7.14 | model, bench `model` |
 | Relock after a 2 µs loss, worst of 16 phases (µs) | ≤ 1.5 | 0.96 | 1.08 | 0.96 | model, bench `model` |
 | Loss detection (reference periods) | ≤ 2 | 1.52 | 1.52 | 1.52 | model, bench `model` |
-| Random jitter, 10 kHz to 40 MHz at the fabric output (ps rms), estimate | ≤ 1.5 | 0.563 | 0.807 | 0.399 | estimate from `.noise` and the oscillator's impulse sensitivity through the model's loop, every divider stage included, extracted bank, bench `model` |
+| Random jitter, 10 kHz to 40 MHz at the fabric output (ps rms), estimate | ≤ 1.5 | 0.563 | 0.807 | 0.399 | estimate from `.noise`, the oscillator's impulse sensitivity and its measured df/dI of the tail current, and the pump's noise sampled by its reset pulse, through the model's loop, every divider stage included, extracted bank, bench `model` |
 | Supply jitter, 10 mV pk-pk on 1.2 V, worst of 1 to 50 MHz (ps pk-pk) | ≤ 3.0 | 1.34 | 1.91 | 0.98 | model, bench `model` |
 | Reference spur at the oscillator (dBc), stretch | ≤ −45 | −89.1 | −81.4 | −94.9 | settling form (behavioural oscillator and dividers, the rest transistors), extracted bank, bench `spur` |
 | Logic bench failures, cases, unknown outputs after reset | 0, ≥ 6, 0 | 0, 29, 0 | | | Icarus, bench `logic` |
