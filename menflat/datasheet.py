@@ -72,9 +72,9 @@ FIELDS = {
 }
 
 PLOTS = {
-    "tuning_typical.png": "Frequency against tune for every band code at typical, schematic before the layout, with the earlier regulators, from `make bench` in `build/run/tuning-typical` (bank note, section Tuning per code at typical, schematic before the layout).",
-    "lock_transient.png": "Tune and phase error of the settling run of `make loop CORNER=fast` in `build/run/loop-fast`, schematic with the behavioural oscillator and dividers, at commit 59f7917 before the bank's fixed capacitor was cut (loop note, section make loop).",
-    "phase_noise_typical.png": "Phase noise by source at the fabric clock at typical, an estimate from sensitivities and device noise (.noise runs, the oscillator's impulse sensitivity and its df/dI through the linear loop) from `make budget` in `build/run/budget-typical`, extracted bank (budget note, section Results).",
+    "tuning_typical.png": "Frequency against tune for every band code at typical, extracted bank with the loop filter and the well junctions on the tank, from `make plots` at commit ebba5fa in `build/run/tuning-typical`.",
+    "lock_transient.png": "Tune and phase error of the 156.25 MHz settling run at typical, schematic with the behavioural oscillator and dividers, extracted bank, from `make plots` at commit ebba5fa in `build/run/loop-typical` (loop note, section make loop).",
+    "phase_noise_typical.png": "Phase noise by source at the fabric clock at typical, an estimate from sensitivities and device noise (.noise runs, the oscillator's impulse sensitivity and its df/dI through the linear loop), extracted bank, from `make plots` at commit ebba5fa in `build/run/budget-typical` (budget note, section Results).",
     "bank_layout.png": "The drawn bank, from the GDS of `make layout` by `make layout-plot`.",
 }
 

@@ -145,9 +145,9 @@ of the range at every corner (bank note, section Re-centred bank). The benches r
 the schematic bank instead. They write their plots into their run folders under `build/run`; `make plots` copies the
 typical ones into `doc/`.
 
-The tuning curves at typical (`make bench`) are in `doc/tuning_typical.png`, from the bank note's run with the
-earlier regulators, and the lock transient of `make loop CORNER=fast` on the schematics of commit 59f7917, before the
-bank's fixed capacitor was cut (loop note, section make loop), in `doc/lock_transient.png`. Block results, with the run that made each, are in `doc/notes/`, and the design review
+The tuning curves, the lock transient of the 156.25 MHz settling run and the phase noise by source at typical, on
+the extracted bank, are in `doc/tuning_typical.png`, `doc/lock_transient.png` and `doc/phase_noise_typical.png`, from
+`make plots` at commit ebba5fa. Block results, with the run that made each, are in `doc/notes/`, and the design review
 with the test for each finding is `doc/design_review.rst`.
 
 ## Getting started

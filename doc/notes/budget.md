@@ -193,20 +193,21 @@ At 1 MHz the sampled density is 0.302 of the density scaled by d (0.283 with the
 
 ### Stand-alone budget at typical
 
-`make budget CORNER=typical` (run folder `build/run/budget-typical`, extracted bank, 16.6 minutes of wall time and
-13.1 CPU-minutes on the shared machine, commit d7cf486) runs the oscillator's noise at both lock points. Its worst
-case is 156.25 MHz (band 8 at tune 0.600 V, Kvco 221.3 MHz/V, Icp 395.8 µA), 554.5 fs, and the 155.52 MHz case gives
-554.0 fs. `doc/phase_noise_typical.png` is its plot. All figures are estimates:
+`make plots CORNER=typical` at commit ebba5fa (run folder `build/run/budget-typical`, extracted bank with the loop
+filter and the well junctions on the tank, 7.7 minutes of wall time and 11.5 CPU-minutes on the shared machine) runs
+the oscillator's noise at both lock points. Its worst case is 156.25 MHz (band 8 at tune 0.692 V, Kvco 212.1 MHz/V,
+Icp 392.5 µA), 551.1 fs, and the 155.52 MHz case gives 548.4 fs. `doc/phase_noise_typical.png` is its plot. All
+figures are estimates:
 
 | Plan's row | Plan (fs rms) | Estimate, typical (fs rms) | Sources in the estimate |
 |---|---|---|---|
-| Oscillator, outside the loop bandwidth | 100 | 209.2 | oscillator 72.7, oscillator_slow 196.2 |
-| Pump thermal and flicker | 200 | 141.1 | pump |
-| Filter resistor | 60 | 55.9 | filter |
-| Dividers, PFD and reference path | 150 | 352.7 | reference 56.8, feedback 31.1, cmldiv 34.1, cmldiv_master 30.3, tspc_fabric 90.7, tspc_fabric_dynamic 132.1, tspc_feedback 170.5, tspc_feedback_dynamic 197.5, tspc_feedback_qb 156.1 |
-| Bias and LDOs | 100 | 331.1 | vclk 330.3, vreg 24.0 |
+| Oscillator, outside the loop bandwidth | 100 | 240.1 | oscillator 80.0, oscillator_slow 226.4 |
+| Pump thermal and flicker | 200 | 139.4 | pump |
+| Filter resistor | 60 | 54.9 | filter |
+| Dividers, PFD and reference path | 150 | 351.2 | reference 56.5, feedback 30.9, cmldiv 34.1, cmldiv_master 30.3, tspc_fabric 90.7, tspc_fabric_dynamic 132.1, tspc_feedback 169.6, tspc_feedback_dynamic 196.5, tspc_feedback_qb 155.1 |
+| Bias and LDOs | 100 | 306.1 | vclk 305.7, vreg 15.6 |
 | Fabric path | 50 | 81.5 | fabbuf and fabdrv |
-| Total, root sum square (limit 1500) | 310 | 554.5 | |
+| Total, root sum square (limit 1500) | 310 | 551.1 | |
 
 The per-edge jitters behind the edge rows, over 1 kHz to 100 GHz, are:
 
@@ -225,12 +226,12 @@ The per-edge jitters behind the edge rows, over 1 kHz to 100 GHz, are:
 The estimate meets the specification's 1.5 ps with room to spare, but four rows exceed the plan's.
 
 - vclk dominates. At 10 kHz both rails carry about 600 nV/√Hz, which is the bias cell's vref flicker through the
-  regulators' gain, and the fabric path and the feedback path move by −0.94 and −2.49 ps/mV of vclk (dividers run
+  regulators' gain, and the fabric path and the feedback path move by −0.935 and −2.486 ps/mV of vclk (dividers run
   of the same folder). Inside the loop only their difference of 1.55 ps/mV is left, and the plan's 100 fs assumed
   that the two would cancel.
 - The feedback-only divider stages give 304 fs together through N²·|H|². In every TSPC cell x and xn are the
   noisiest nodes, at about 155 fs an edge each, so wider devices at either node could cut the term.
-- The oscillator's slow path gives 196 fs. The loop removes it inside its bandwidth, but its density at 10 MHz is
+- The oscillator's slow path gives 226 fs, with the tail's df/dI at −94.7 GHz/A on band 8 at the lock tune. The loop removes it inside its bandwidth, but its density at 10 MHz is
   still above the ISF terms (oscillator noise note, section Results). Its sources and why the mirror's filter is
   not lengthened are in the same note.
 - The fabric path gives 82 fs, most of it fabbuf's gate at 212.5 fs an edge.

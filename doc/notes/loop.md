@@ -140,10 +140,16 @@ them, because the count, correction and power at typical are the whole run's.
 
 `make loop` runs the two-run form at `CORNER` (typical unless you set it) with a transistor run of 40 reference
 cycles, step included, and draws tune and the phase error of the settling run into `lock_transient.png` in its run folder, on the extracted bank (`BANK=schematic` for the schematic bank). `make plots` copies the typical plot into `doc/`. A
-settling run that fails draws no plot. The plot in the repository comes from `make loop CORNER=fast`
-(`build/run/loop-fast`, schematic with the behavioural oscillator and dividers in the settling run): band 5 at
-0.661 V, lock_error_pct 0.351 from 1330 ps, and over the 40 transistor cycles count_error 0, correction_sign 1,
-power_mw 15.79 and model_error_pct 8.114, in 2.0 minutes of settling and 10.0 minutes for both transistor runs.
+settling run that fails draws no plot. The plot in the repository comes from `make plots CORNER=typical` at commit
+ebba5fa (`build/run/loop-typical`, extracted bank, behavioural oscillator and dividers in the settling run). Band 8
+was preset at 0.691 V for 156.25 MHz and 0.578 V for 155.52 MHz. The settling runs gave lock_error_pct 0.5204 from
+1600 ps and 0.4565 from 1643 ps, and the 40 transistor cycles count_error 0, correction_sign 1, power_mw 13.21,
+model_error_pct 3.698 and 2.768 and twin_drift_ps −0.7555 and −0.7244. The whole top's start runs at the lock tunes
+(0.7009 and 0.5878 V) were within 0.001% of the target, and at the preset tunes the whole top ran 0.044% and
+0.040% below the tank deck. `make loop` took 13.7 minutes of wall time and 27.3
+CPU-minutes there, with two other work trees running benches on the same 8 cores. Its lock figure comes from the
+settling run on the behavioural oscillator and dividers, so it differs from the whole transistor run that sign-off
+takes at typical (section Results).
 
 ## Results
 
