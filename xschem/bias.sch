@@ -397,10 +397,10 @@ C {lab_pin.sym} 1520 3300 0 0 {name=l237 lab=vdd}
 T {matches Mc3} 1540 3240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 3600 0 0 {name=Mc5 l=2u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3570 0 0 {name=l238 lab=sc}
-C {lab_pin.sym} -20 3600 0 0 {name=l239 lab=nb}
+C {lab_pin.sym} -20 3600 0 0 {name=l239 lab=nbf}
 C {lab_pin.sym} 20 3630 0 0 {name=l240 lab=vss}
 C {lab_pin.sym} 20 3600 0 0 {name=l241 lab=vss}
-T {60 uA tail, 6 x Mnd, recharges the tune node through the pump's clamp} 40 3540 0 0 0.15 0.15 {}
+T {60 uA tail, 6 x Mndf, recharges the tune node through the pump's clamp} 40 3540 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 300 3600 0 0 {name=Ccl model=cap_cmim w=25e-6 l=25e-6 m=8 spiceprefix=X}
 C {lab_pin.sym} 300 3570 0 0 {name=l242 lab=vclamp}
 C {lab_pin.sym} 300 3630 0 0 {name=l243 lab=vss}
@@ -503,10 +503,10 @@ C {lab_pin.sym} 920 4500 0 0 {name=l303 lab=vdd}
 T {matches Mf3} 940 4440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 4500 0 0 {name=Mf5 l=2u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 4470 0 0 {name=l304 lab=sf}
-C {lab_pin.sym} 1180 4500 0 0 {name=l305 lab=nb}
+C {lab_pin.sym} 1180 4500 0 0 {name=l305 lab=nbf}
 C {lab_pin.sym} 1220 4530 0 0 {name=l306 lab=vss}
 C {lab_pin.sym} 1220 4500 0 0 {name=l307 lab=vss}
-T {60 uA tail, slews Cf within the bypass time} 1240 4440 0 0 0.15 0.15 {}
+T {60 uA tail, 6 x Mndf, slews Cf within the bypass time} 1240 4440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 4500 0 0 {name=Mfoff l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 4470 0 0 {name=l308 lab=vrb}
 C {lab_pin.sym} 1480 4500 0 0 {name=l309 lab=enb}
@@ -551,3 +551,25 @@ C {lab_pin.sym} 880 5400 0 0 {name=ln110 lab=dsd}
 C {lab_pin.sym} 920 5430 0 0 {name=ln111 lab=mid}
 C {lab_pin.sym} 920 5400 0 0 {name=ln112 lab=vref}
 T {matches Mbn3, own well on vref} 940 5340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 5700 0 0 {name=Mnf l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 5730 0 0 {name=lf1 lab=nrf}
+C {lab_pin.sym} -20 5700 0 0 {name=lf2 lab=pg}
+C {lab_pin.sym} 20 5670 0 0 {name=lf3 lab=vdd}
+C {lab_pin.sym} 20 5700 0 0 {name=lf4 lab=vdd}
+T {follower tail bias, copy of Mn, 10 uA} 40 5640 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 300 5700 0 0 {name=Rnf w=1e-6 l=22e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 5670 0 0 {name=lf5 lab=nrf}
+C {lab_pin.sym} 300 5730 0 0 {name=lf6 lab=nbf}
+T {31k of rhigh limits the followers' tails while the kick holds pg low. With its -2300 ppm/K they get about half as much start current at -40 C as at 125 C. Cold, the kick's overshoot of vbg ends sooner and vref must not catch up with it. Hot, the start needs the whole current. 27k let the rails reach 1.059 V at fast, and 35k took the model's start at slow to 1.29 us} 340 5640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 5700 0 0 {name=Mndf l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 5670 0 0 {name=lf7 lab=nbf}
+C {lab_pin.sym} 580 5700 0 0 {name=lf8 lab=nbf}
+C {lab_pin.sym} 620 5730 0 0 {name=lf9 lab=vss}
+C {lab_pin.sym} 620 5700 0 0 {name=lf10 lab=vss}
+T {follower tail diode, matches Mnd} 640 5640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 5700 0 0 {name=Mnfoff l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 5670 0 0 {name=lf11 lab=nbf}
+C {lab_pin.sym} 880 5700 0 0 {name=lf12 lab=enb}
+C {lab_pin.sym} 920 5730 0 0 {name=lf13 lab=vss}
+C {lab_pin.sym} 920 5700 0 0 {name=lf14 lab=vss}
+T {clears nbf when en is low} 940 5640 0 0 0.15 0.15 {}
