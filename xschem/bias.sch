@@ -560,7 +560,7 @@ T {follower tail bias, copy of Mn, 10 uA} 40 5640 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 300 5700 0 0 {name=Rnf w=1e-6 l=22e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 5670 0 0 {name=lf5 lab=nrf}
 C {lab_pin.sym} 300 5730 0 0 {name=lf6 lab=nbf}
-T {31k of rhigh limits the followers' tails while the kick holds pg low. With its -2300 ppm/K they get about half as much start current at -40 C as at 125 C. Cold, the kick's overshoot of vbg ends sooner and vref must not catch up with it. Hot, the start needs the whole current. 27k let the rails reach 1.059 V at fast, and 35k took the model's start at slow to 1.29 us} 340 5640 0 0 0.15 0.15 {}
+T {31k of rhigh limits the followers' tails while the kick holds pg low. Its -2300 ppm/K cuts that current at -40 C, where the kick's overshoot of vbg ends sooner and vref must not catch up with it, and keeps it at 125 C, where the start needs it. 27k let the rails reach 1.059 V at fast, and 35k took the model's start at slow to 1.29 us} 340 5640 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 5700 0 0 {name=Mndf l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 5670 0 0 {name=lf7 lab=nbf}
 C {lab_pin.sym} 580 5700 0 0 {name=lf8 lab=nbf}
