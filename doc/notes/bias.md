@@ -31,7 +31,7 @@ The core mirror devices are 64 µm × 4 µm with 5 kΩ of `rppd` in each source.
 
 ### Amplifier
 
-The core amplifier is a five-transistor stage with an NMOS input pair (`M1`, `M2`, 16 µm × 8 µm, in weak inversion), PMOS loads of 16 µm × 2 µm and a 20 µA tail. An NMOS input works here because the inputs sit at Vbe, never below 0.50 V. Its output is `pg`, with 1.8 pF (`Cc`) to `vdd`. The tails of all three amplifiers are mirrored from the core through `Mn` and the diode `Mnd`, and `Rn` (30 kΩ) limits them to about twice their current while `pg` is pulled low at start. Without `Rn` the first version settled with `pg` at 0.08 V (see the failures below).
+The core amplifier is a five-transistor stage with an NMOS input pair (`M1`, `M2`, 16 µm × 8 µm, in weak inversion), PMOS loads of 16 µm × 2 µm and a 20 µA tail. An NMOS input works here because the inputs sit at Vbe, never below 0.50 V. Its output is `pg`, with 1.8 pF (`Cc`) to `vdd`. The tails of the core and current amplifiers are mirrored from the core through `Mn` and the diode `Mnd`, and `Rn` (30 kΩ) limits them to about twice their current while `pg` is pulled low at start. Without `Rn` the first version settled with `pg` at 0.08 V (see the failures below). The two followers have a tail bias of their own (`Mnf`, `Rnf` and `Mndf`), described under the start-up below.
 
 ### Currents
 
@@ -51,9 +51,11 @@ During start three transmission gates, one across `Rf` (`Mbn`, `Mbp`), one from 
 
 ### Start-up and enable
 
-While `en` is high and either node `a` is below one NMOS threshold or `vbg` is below 0.20 to 0.38 V (over the corners), the weak `Ms1` holds `x` high and `Ms3` pulls `pg` down. `Ms2` (gate `a`) and `Ms5` (gate `vbg`) are in series, so `x` falls only when both are up, and the amplifier then takes over. Because `vbg` is the core current times `R2`, `Ms5` senses the current itself. The core has a second solution with both `pnpMPA` off and all the current in `R1a` and `R1b`, where `a` and `b` are equal and sit above one threshold at −40 °C, so `a` alone cannot tell it from the right one. When `en` is low, `Moff` and `Moff2` hold both mirror gates at `vdd`, `Mnoff`, `Mcoff` and `Mfoff` clear the tail bias, `vclamp` and `vrb`, `Ms4` clears `x`, and `ds` discharges through `Rd`, which re-arms the bypass.
+While `en` is high and either node `a` is below one NMOS threshold or `vbg` is below 0.20 to 0.38 V (over the corners), the weak `Ms1` holds `x` high and `Ms3` pulls `pg` down. `Ms2` (gate `a`) and `Ms5` (gate `vbg`) are in series, so `x` falls only when both are up, and the amplifier then takes over. Because `vbg` is the core current times `R2`, `Ms5` senses the current itself. The core has a second solution with both `pnpMPA` off and all the current in `R1a` and `R1b`, where `a` and `b` are equal and sit above one threshold at −40 °C, so `a` alone cannot tell it from the right one. When `en` is low, `Moff` and `Moff2` hold both mirror gates at `vdd`, `Mnoff`, `Mnfoff`, `Mcoff` and `Mfoff` clear the two tail biases, `vclamp` and `vrb`, `Ms4` clears `x`, and `ds` discharges through `Rd`, which re-arms the bypass.
 
-The cell has 53 transistors, one MOS capacitor, 25 `pnpMPA`, 13 `rppd`, 6 `cap_cmim` and 3 wire loads. Each device's size and reason are written beside it in the schematic.
+The kick releases late, because node `a` rises behind `Ca` and `Q1`, so `pg` has fallen to 0.15 to 0.5 V by then and `vbg` overshoots to 1.02 to 1.21 V for about 0.3 µs while the amplifier brings `pg` back. During that time both followers slew `Cf`, `C2` and the regulators' pins towards `vt` through the bypass. How far `vref` gets before `vbg` comes back depends on the followers' start current, which their tails draw from `nbf` while `pg` is low. That current is limited by `Rnf`, 31 kΩ of `rhigh` in series with `Mnf`, a copy of `Mn`. `rhigh` falls by about 0.23%/K, so `Rnf` is about 40% larger at −40 °C than at 125 °C. Against the shared tail bias of the cell before, each follower's peak tail current during start falls from 115 to 87 µA at slow_cold, stays at 102 µA at slow and rises from 113 to 127 µA at slow_passives_fast (hand-run start decks with a probe in `Mf5`'s source). At −40 °C the overshoot ends sooner and the followers would otherwise catch it, and at 125 °C the kick comes later and the start needs the whole current to finish inside the sequencer's wait. In steady state the followers' tails are within 2% of those of the cell before, and `vref` and `vclamp` within 0.05 mV. The window is narrow. 27 kΩ let the rails reach 1.059 V at fast, and 35 kΩ took the model's bias and regulator start at slow to 1.29 µs (see the failures below).
+
+The cell has 56 transistors, one MOS capacitor, 25 `pnpMPA`, 13 `rppd`, one `rhigh`, 6 `cap_cmim` and 3 wire loads. Each device's size and reason are written beside it in the schematic.
 
 ## Benches
 
@@ -70,22 +72,22 @@ Run a bench by hand with `python3 -m menflat.run --corner CORNER bench/blocks/bi
 
 ## Results
 
-Every figure below is from schematic simulation of the cell at commit `7321b24`, run by hand at each corner and crossing with `python3 -m menflat.run --out build/run/BENCH-v4-CORNER` (for example `build/run/bias_op-v4-slow_cold`). The mismatch samples (`build/run/bias_op-typical-seed1` to `-seed10`, `bias_start-typical-seed1` to `-seed5`) are from commit `eec6955`, before the two-stage filter, and were not repeated. The levels below are unchanged from that commit to within 0.1 mV.
+Every figure below is from schematic simulation of the cell at commit `471d7f7`, run by hand at each corner and crossing with `python3 -m menflat.run --out build/run/BENCH-v5-CORNER` (for example `build/run/bias_op-v5-slow_cold`). The same benches were run on the cell before that commit as `BENCH-v4-CORNER`. The levels, the load figures and `vref`'s rejection are unchanged between the two to within 0.1 mV and 0.1 dB. The mismatch samples (`build/run/bias_op-typical-seed1` to `-seed10`, `bias_start-typical-seed1` to `-seed5`) are from commit `eec6955`, before the two-stage filter, and were not repeated.
 
 ### Levels and currents (`bias_op`)
 
 | Figure | typical | slow | fast | slow_cold | fast_hot_low | slow_passives_fast | fast_passives_slow |
 |---|---|---|---|---|---|---|---|
-| `vref` at the corner's supply | 0.5984 V | 0.5958 V | 0.6000 V | 0.5939 V | 0.5957 V | 0.5979 V | 0.5981 V |
-| `vref` over 1.14 to 1.26 V | 0.5966 to 0.6001 | 0.5958 to 0.6003 | 0.5976 to 0.6000 | 0.5939 to 0.5966 | 0.5957 to 0.6001 | 0.5979 to 0.6024 | 0.5957 to 0.5981 |
-| `vclamp` at the corner's supply | 0.5993 V | 0.5963 V | 0.6019 V | 0.5941 V | 0.6032 V | 0.5983 V | 0.6002 V |
-| `vclamp` over 1.14 to 1.26 V | 0.5975 to 0.6010 | 0.5963 to 0.6008 | 0.5994 to 0.6019 | 0.5941 to 0.5967 | 0.6032 to 0.6078 | 0.5983 to 0.6029 | 0.5978 to 0.6002 |
+| `vref` at the corner's supply | 0.5984 V | 0.5958 V | 0.6000 V | 0.5940 V | 0.5957 V | 0.5979 V | 0.5981 V |
+| `vref` over 1.14 to 1.26 V | 0.5966 to 0.6001 | 0.5958 to 0.6003 | 0.5976 to 0.6000 | 0.5940 to 0.5966 | 0.5957 to 0.6001 | 0.5979 to 0.6024 | 0.5957 to 0.5981 |
+| `vclamp` at the corner's supply | 0.5993 V | 0.5963 V | 0.6019 V | 0.5941 V | 0.6031 V | 0.5983 V | 0.6003 V |
+| `vclamp` over 1.14 to 1.26 V | 0.5975 to 0.6010 | 0.5963 to 0.6008 | 0.5995 to 0.6019 | 0.5941 to 0.5968 | 0.6031 to 0.6078 | 0.5983 to 0.6029 | 0.5979 to 0.6003 |
 | `icp` | 50.1 µA | 44.3 µA | 56.4 µA | 45.9 µA | 54.7 µA | 54.3 µA | 46.1 µA |
 | `itail`, `icml` | 49.7, 49.7 µA | 43.9, 43.9 µA | 56.1, 56.0 µA | 45.5, 45.3 µA | 54.3, 54.3 µA | 53.8, 53.8 µA | 45.8, 45.7 µA |
-| `ildo_osc`, `ildo_clk` | 10.0 µA | 8.85 µA | 11.3 µA | 9.16 µA | 10.9 µA | 10.9 µA | 9.21 µA |
-| Supply current, outputs included | 349 µA | 300 µA | 402 µA | 324 µA | 374 µA | 362 µA | 336 µA |
+| `ildo_osc`, `ildo_clk` | 10.0 µA | 8.85 µA | 11.3 µA | 9.16 µA | 10.9 µA | 10.8 µA | 9.21 µA |
+| Supply current, outputs included | 358 µA | 308 µA | 413 µA | 331 µA | 384 µA | 371 µA | 344 µA |
 
-Over every corner, crossing and supply, `vref` stays within 0.5939 to 0.6024 V (−1.02% to +0.40%) and `vclamp` within 0.5941 to 0.6078 V (−0.98% to +1.30%), against ±2%. Because `vref` now comes from a follower like `vclamp`, it moves with the supply by up to 4.5 mV over the range, as `vclamp` does. The vref follower adds 60 µA to the supply current.
+Over every corner, crossing and supply, `vref` stays within 0.5939 to 0.6024 V (−1.02% to +0.40%) and `vclamp` within 0.5941 to 0.6078 V (−0.98% to +1.30%), against ±2%. Because `vref` now comes from a follower like `vclamp`, it moves with the supply by up to 4.5 mV over the range, as `vclamp` does. The vref follower adds 60 µA to the supply current, and the followers' own tail bias 8 to 11 µA.
 
 ### Load and filter (`bias_load`)
 
@@ -113,19 +115,19 @@ Times are from `en` at 0.23 µs. A start time is the last entry into 0.600 V ± 
 
 | Figure | typical | slow | fast | slow_cold | fast_hot_low | slow_passives_fast | fast_passives_slow |
 |---|---|---|---|---|---|---|---|
-| `vref` start | 0.27 µs | 0.60 µs | 0.40 µs | 0.53 µs | 0.53 µs | 0.33 µs | 0.30 µs |
-| `vclamp` start | 0.26 µs | 0.59 µs | 0.40 µs | 0.50 µs | 0.52 µs | 0.31 µs | 0.30 µs |
-| `icp` start | 0.32 µs | 0.44 µs | 0.28 µs | 0.37 µs | 0.35 µs | 0.41 µs | 0.38 µs |
+| `vref` start | 0.32 µs | 0.47 µs | 0.37 µs | 0.41 µs | 0.34 µs | 0.55 µs | 0.45 µs |
+| `vclamp` start | 0.32 µs | 0.46 µs | 0.36 µs | 0.38 µs | 0.33 µs | 0.53 µs | 0.44 µs |
+| `icp` start | 0.32 µs | 0.45 µs | 0.29 µs | 0.33 µs | 0.36 µs | 0.42 µs | 0.39 µs |
 | Bypass released | 0.74 µs | 0.95 µs | 0.58 µs | 0.95 µs | 0.60 µs | 0.63 µs | 0.87 µs |
-| `vref` peak during start | 0.602 V | 0.597 V | 0.637 V | 0.662 V | 0.595 V | 0.608 V | 0.604 V |
-| `vref` while the clamp acts | 0.5987 to 0.6002 | 0.5957 to 0.5961 | 0.6003 to 0.6025 | 0.5942 to 0.5954 | 0.5944 to 0.5956 | 0.5981 to 0.5998 | 0.5986 to 0.6011 |
-| `vclamp` lowest after the clamp closes | 0.451 V | 0.574 V | 0.482 V | 0.459 V | 0.433 V | 0.574 V | 0.490 V |
-| `vclamp` back within ±2% | 0.86 µs | 0.53 µs | 0.52 µs | 1.21 µs | 0.76 µs | 0.32 µs | 0.77 µs |
+| `vref` peak during start | 0.601 V | 0.597 V | 0.620 V | 0.596 V | 0.601 V | 0.631 V | 0.602 V |
+| `vref` while the clamp acts | 0.5987 to 0.5999 | 0.5959 to 0.5965 | 0.6003 to 0.6024 | 0.5942 to 0.5952 | 0.5962 to 0.5991 | 0.5987 to 0.6045 | 0.5986 to 0.6011 |
+| `vclamp` lowest after the clamp closes | 0.451 V | 0.574 V | 0.482 V | 0.458 V | 0.433 V | 0.574 V | 0.489 V |
+| `vclamp` back within ±2% | 0.86 µs | 0.52 µs | 0.52 µs | 1.22 µs | 0.75 µs | 0.32 µs | 0.78 µs |
 | Tune within 20 mV of `vclamp` | 0.72 µs | 0.22 µs | 0.46 µs | 1.18 µs | 0.70 µs | 0.19 µs | 0.64 µs |
-| Tune within 12 mV of `vclamp` | 0.90 µs | 0.47 µs | 0.59 µs | 1.50 µs | 0.86 µs | 0.37 µs | 0.83 µs |
-| Supply current 2 µs after `en` falls | 0.21 µA | 1.51 µA | 0.06 µA | 0.05 µA | 2.90 µA | 0.47 µA | 2.36 µA |
+| Tune within 12 mV of `vclamp` | 0.90 µs | 0.47 µs | 0.59 µs | 1.50 µs | 0.86 µs | 0.36 µs | 0.83 µs |
+| Supply current 2 µs after `en` falls | 0.36 µA | 1.52 µA | 0.06 µA | 0.05 µA | 2.91 µA | 0.47 µA | 2.36 µA |
 
-Every output starts within 0.60 µs, against 1 µs. The clamp times start from a tune node at 0 V, the far end of its range. They are set mostly by the pump's clamp switch (10 µm NMOS with 0.54 V of gate drive at 1.14 V) and the filter's 8.4 kΩ and 28 pF, whose time constant alone is 0.24 µs. At the slow process and −40 °C the switch is close to its threshold and the clamp is slowest.
+Every output starts within 0.55 µs, against 1 µs. `vref`'s start peak moved from 0.662 V at slow_cold (`bias_start-v4-slow_cold`) to 0.631 V at slow_passives_fast, where the weakest `rhigh` (bcs) at 125 °C gives the followers the most start current. It stays above 0.612 V for about 0.2 µs there and is back inside ±2% by 0.55 µs. The clamp times start from a tune node at 0 V, the far end of its range. They are set mostly by the pump's clamp switch (10 µm NMOS with 0.54 V of gate drive at 1.14 V) and the filter's 8.4 kΩ and 28 pF, whose time constant alone is 0.24 µs. At the slow process and −40 °C the switch is close to its threshold and the clamp is slowest.
 
 ### Supply rejection (`bias_psrr`)
 
@@ -133,27 +135,27 @@ Ripple gain from `vdd` in dB. For `icp` it is the ripple current relative to 50 
 
 | Figure | typical | slow | fast | slow_cold | fast_hot_low | slow_passives_fast | fast_passives_slow |
 |---|---|---|---|---|---|---|---|
-| `vref` at 100 kHz | −33.2 | −30.9 | −35.9 | −35.5 | −30.3 | −29.8 | −36.8 |
-| `vref` at 1 MHz | −48.3 | −49.6 | −47.1 | −48.9 | −47.7 | −47.6 | −48.4 |
+| `vref` at 100 kHz | −33.2 | −30.9 | −35.9 | −35.6 | −30.2 | −29.8 | −36.9 |
+| `vref` at 1 MHz | −48.2 | −49.5 | −47.0 | −48.9 | −47.6 | −47.5 | −48.4 |
 | `vref` at 50 MHz | −46.9 | −47.8 | −45.8 | −48.2 | −45.5 | −46.0 | −47.6 |
-| `vref`, worst from 1 to 50 MHz | −46.7 | −47.7 | −45.6 | −48.0 | −45.4 | −45.9 | −47.3 |
-| `vclamp`, worst from 1 to 50 MHz | −17.9 | −20.4 | −15.4 | −14.7 | −20.2 | −20.4 | −15.3 |
-| `vbg`, worst from 1 to 50 MHz | −15.5 | −17.8 | −13.2 | −13.0 | −17.9 | −18.2 | −12.8 |
-| `icp`, worst from 1 to 50 MHz | −7.0 | −9.6 | −5.9 | −5.5 | −8.1 | −8.2 | −6.1 |
+| `vref`, worst from 1 to 50 MHz | −46.7 | −47.6 | −45.6 | −48.0 | −45.4 | −45.9 | −47.3 |
+| `vclamp`, worst from 1 to 50 MHz | −17.7 | −20.2 | −15.1 | −14.8 | −20.0 | −20.2 | −15.2 |
+| `vbg`, worst from 1 to 50 MHz | −15.2 | −17.6 | −12.9 | −13.0 | −17.6 | −18.0 | −12.7 |
+| `icp`, worst from 1 to 50 MHz | −6.7 | −9.5 | −5.5 | −5.1 | −8.0 | −8.0 | −5.7 |
 
-`vref` rejects ripple by at least 45.4 dB from 1 to 50 MHz, 5 dB more than the single 12 kΩ stage gave (40.1 dB at slow_passives_fast). Above about 5 MHz the ripple left on `vref` is coupling through the bypass gates across `Rf2` onto the 3.9 pF of `C2`, so the curve is nearly flat there. Behind a regulator's gain of 1/0.6, `vref` adds at most −41 dB to the regulated rail at 1 MHz (`ldo_system_psrr`, see the regulator note). A 10 mV ripple moves `vclamp`, and tune during the band search, by at most 1.8 mV.
+The followers' own tail bias leaves `vref` unchanged to within 0.1 dB, and moves `vclamp`, `vbg` and `icp` up by 0.1 to 0.4 dB. `vref` rejects ripple by at least 45.4 dB from 1 to 50 MHz, 5 dB more than the single 12 kΩ stage gave (40.1 dB at slow_passives_fast). Above about 5 MHz the ripple left on `vref` is coupling through the bypass gates across `Rf2` onto the 3.9 pF of `C2`, so the curve is nearly flat there. Behind a regulator's gain of 1/0.6, `vref` adds at most −41 dB to the regulated rail at 1 MHz (`ldo_system_psrr`, see the regulator note). A 10 mV ripple moves `vclamp`, and tune during the band search, by at most 1.8 mV.
 
 ### Supply step (`bias_step`)
 
-After a 10 mV step, `vbg` swings back below its final value by at most 0.25 (fast_passives_slow) of its first peak, and by 0.005 or less at slow and slow_passives_fast. The first peak includes the step's direct coupling, so the ratio is a check on the loop's damping, not a phase margin. No loop-gain analysis was run.
+After a 10 mV step, `vbg` swings back below its final value by at most 0.26 (fast_passives_slow) of its first peak, and by 0.004 or less at slow and slow_passives_fast. The first peak includes the step's direct coupling, so the ratio is a check on the loop's damping, not a phase margin. No loop-gain analysis was run.
 
 ### Supply ramp with `en` high (`bias_ramp`)
 
-`en` must rise after `vdd` has reached its range. If `en` is tied to a supply that ramps from 0 V in 2 µs, the core and `vclamp` start normally, but the bypass timer runs during the ramp and releases `vref` before the core has settled. One microsecond after the ramp ends `vref` is 0.592 V at typical, 0.600 V at slow, 0.561 V at fast, 0.593 V at slow_cold, 0.494 V at fast_hot_low, 0.506 V at slow_passives_fast and 0.405 V at fast_passives_slow. It then approaches its final value with the filter's time constant, and is still 0.540 V at fast_passives_slow 2.8 µs after the ramp. In the architecture plan the sequencer raises `en`, so `en` follows the supply as long as the logic's reset holds it low during the ramp.
+`en` must rise after `vdd` has reached its range. If `en` is tied to a supply that ramps from 0 V in 2 µs, the core and `vclamp` start normally, but the bypass timer runs during the ramp and releases `vref` before the core has settled. One microsecond after the ramp ends `vref` is 0.592 V at typical, 0.600 V at slow, 0.561 V at fast, 0.592 V at slow_cold, 0.494 V at fast_hot_low, 0.507 V at slow_passives_fast and 0.414 V at fast_passives_slow. It then approaches its final value with the filter's time constant, and is still 0.543 V at fast_passives_slow 2.8 µs after the ramp. In the architecture plan the sequencer raises `en`, so `en` follows the supply as long as the logic's reset holds it low during the ramp.
 
 ### Whole chain at its operating point
 
-The tank sweep deck of band code 1 (bias, both regulators, oscillator, bank, CML divider, fabbuf, tspc1 to tspc4 and fabdrv, with the regulator and dividers as merged in the main tree) was run by hand as a plain operating point at each corner, with this cell's netlist in place of the old one and the corner headers that `menflat/spice.py` writes. Without this change the same deck gave `vref` 0.365 V at slow and 0.130 V (typical) and 0.138 V (fast), and both regulators regulated far below 1.0 V.
+The tank sweep deck of band code 1 (bias, both regulators, oscillator, bank, CML divider, fabbuf, tspc1 to tspc4 and fabdrv, with the regulator and dividers as merged in the main tree) was run by hand as a plain operating point at each corner with the cell of commit `7321b24` (not repeated since, and the operating point is the same to within 0.1 mV), with that netlist in place of the old one and the corner headers that `menflat/spice.py` writes. Without this change the same deck gave `vref` 0.365 V at slow and 0.130 V (typical) and 0.138 V (fast), and both regulators regulated far below 1.0 V.
 
 | Corner | `vref` | `vbg` | `vreg` | `vclk` | How ngspice reached it |
 |---|---|---|---|---|---|
@@ -192,10 +194,15 @@ The tank sweep deck of band code 1 (bias, both regulators, oscillator, bank, CML
 | A start-up that pulls `pg` only down to a replica's level (a diode-connected copy of `Ma` at eight times its current into `rppd`), with the core nodes charged by matched sources during the kick, the core amplifier off during the kick, a minimum kick of 0.2 µs and a tail boost of both followers while the bypass is on, kept `vbg` under 0.70 V and both rails under 1.001 V at every corner and crossing (`ldo_system_start-v2-CORNER` at commit `8f8c724`). | The floor current spreads from 0.6 to over 1 times the settled current over the corners, because the replica's level follows `vdd` and the thresholds. Without the overshoot the followers charge `Cf` only at their tail current, and the boosted tail shifts their offset by about 6 mV until it is released. `vref` came within 2% 0.88 µs after `en` at slow (0.39 µs before, `bias_start-v2-slow`), the rails' 1% start took up to 1.74 µs (`ldo_system_start-v2-slow_passives_fast`), and in the model at slow the bias and regulator starts summed 1.74 µs (bias 813 ns, regulators 926 ns), past the sequencer's 1.2 µs wait, so the model's run ended without lock (`signoff sim ... model --corner slow`). A bigger boost shifted the offset further, a boost that faded from `en` let its release glitch reach `vref`, and a boost ended by its own early timer did the same. | Not kept. The kick start-up of the first version stays. |
 | With `C2` of 9.7 pF (commit `9acbce2`), rejection met both targets at every corner and crossing (30.2 dB on `vreg` and 32.9 dB on `vclk` at worst, at slow_passives_fast) and the rails peaked at 1.030 V at worst (slow_cold). | The larger capacitor slowed `vref` at the hot slow corners (`vref` within 2% 0.80 µs after `en` at slow, rails within 1% after 1.23 µs), and the model's bias and regulator starts summed 1.56 µs at slow, so its run again ended without lock. | `C2` halved to 3.9 pF, which gives the model 501 and 678 ns at slow and lock, at the cost of 1 to 2 dB of rejection and of the start peak. |
 | Without `C2`, with `Rf2` at 100 kΩ and the regulators' 2 pF pins alone on `vref`, rejection fell to 28.5 dB on `vreg` at slow and the rails peaked at 1.126 V at slow_cold (trial deck). | The bypass gates' own coupling onto `vref` is not filtered, and the overshoot of `vbg` reaches `vref` with nothing to slow it. | Not kept. |
+| During start `vref` reached 0.662 V at slow_cold and 0.637 V at fast, and the regulators 1.088 and 1.054 V (`bias_start-v4-slow_cold`, `ldo_system_start-v4-fast`). | The kick lifts `vbg` to 1.02 to 1.22 V for about 0.3 µs. At −40 °C the followers slew `Cf` and `C2` through the bypass fast enough to reach 0.6 V while `vbg` is still high, and then follow it. At 125 °C the kick comes later and the same followers only just finish inside the sequencer's wait. | The followers' tails come from their own diode `Mndf`, fed by `Mnf` through `Rnf`, 31 kΩ of `rhigh`, whose −0.23%/K cuts their start current at −40 °C and keeps it at 125 °C. `vref` now peaks at 0.596 to 0.631 V and the rails at 1.040 V at most (`ldo_system_start-v5-CORNER`), and the model's bias and regulator starts sum to 0.71 to 1.13 µs (`regulators-v5-CORNER`). |
+| Changing the kick itself moved the overshoot from one corner to another. `Ms2` on `b` gave 1.196 V at fast, a parallel `vbg` sense and a weaker `Ms3` (0.5 µm × 2 µm) gave 1.20 to 1.21 V at fast and left `vref` unsettled at fast_passives_slow, `Ms2` and `Ms5` four times wider gave 1.135 V at slow_cold, and `Ca` of 0.9 pF or none gave 1.13 V at slow_cold (trial decks at every corner). | The overshoot is set by when the kick releases against the rise of `a`, which each change shifts differently at hot and cold, while nothing limits how far `vref` follows `vbg`. | Not kept. |
+| `Rn` of 10 kΩ, `Cc` of 0.9 pF and a doubled core amplifier tail (`M5`) each left a rail at 1.09 to 1.26 V at slow_cold, fast or fast_passives_slow (trial decks). | Each speeds the core's start and the followers' slew together. | Not kept. |
+| A 78 pF MIM capacitor in place of `Cf` kept both rails under 1.007 V, but the rails' 1% start took 2.1 to 2.7 µs at the hot corners and the model's starts summed 3.6 µs at slow (trial deck). | The MIM needs about 40% more charge to reach 0.6 V than the MOS capacitor, which is in depletion below about 0.3 V. | Not kept. |
+| The followers' tail bias behind its own `rppd`: 30 kΩ left 1.084 V at slow_cold, 35 kΩ gave 1.034 V but 1.36 µs of model start at slow, and 40 kΩ gave 1.002 V but 1.51 µs (trial decks). | `rppd` barely moves with temperature, while the cold corners need less start current than the hot ones. | `rhigh`, whose negative coefficient gives the difference. 27 kΩ of it let the rails reach 1.059 V at fast, and 35 kΩ took the model's start at slow to 1.29 µs, so 31 kΩ sits in the middle. |
 
 ## Open items
 
-- During start, `vref` peaks at 0.595 to 0.662 V over the corners (0.662 V at slow_cold, `bias_start-v4-slow_cold`) because the kick lifts `vbg` to 1.02 to 1.22 V, and the rails then reach 1.088 V at slow_cold and 1.054 V at fast (`ldo_system_start-v4`), against the 1.05 V that the plan allows. Three fixes are recorded above: a start-up with a floor on the mirror gate removed the peak but delayed `vref` past the sequencer's wait, and a larger second filter capacitor removed it but delayed the start at the hot slow corners. A start that is both fast and free of overshoot still needs a kick whose depth tracks the settled mirror gate more closely than a replica into a resistor does.
+- During start `vref` peaks at 0.596 to 0.631 V over the corners (0.631 V at slow_passives_fast, `bias_start-v5-slow_passives_fast`) and the rails at 1.040 V at most (`ldo_system_start-v5-slow_passives_fast`), 10 mV inside the plan's 1.05 V. The margin rests on the start current of the followers, which keeps the rails below 1.05 V and the start inside the sequencer's wait only for `Rnf` between the 27 and 35 kΩ that each failed one of them, and on the kick's overshoot, which the cell still has. The start was run only at each corner's own supply and without mismatch. A start that is both fast and free of overshoot still needs a kick whose depth tracks the settled mirror gate.
 - `vref` rejects supply ripple by 45.4 dB at worst from 1 to 50 MHz (fast_hot_low). The regulators with the cell still miss 30 dB on `vreg` and 32 dB on `vclk` at fast_hot_low and slow_passives_fast (see the regulator note). The follower's own 30 mV/V is the largest term left at 1 MHz, and longer devices do not change it.
 - The clamp's settling at slow_cold (1.18 µs to 20 mV from a tune node at 0 V) is set by the pump's clamp switch, not by `vclamp`.
 - Supply current 2 µs after `en` falls is up to 2.9 µA at 125 °C. This is device leakage in the large mirrors.

@@ -110,19 +110,21 @@ In `ldo_step` the droop is taken from the unloaded level, which sits 9 to 22 mV 
 
 ### With the bias cell
 
-The other benches hold `vref` at an ideal 0.6 V behind 10 kΩ. In the system the bandgap's own supply ripple reaches `vref` and is multiplied by 1/0.6 at both outputs, and its start-up transient reaches the rails. The table gives both system benches with the bias cell as it was before its two-stage `vref` filter (commit `72812cb`, runs `ldo_system_psrr-before-CORNER` and `ldo_system_start-before-CORNER`) and with the filter (commit `7321b24`, runs `ldo_system_psrr-v4-CORNER` and `ldo_system_start-v4-CORNER`). Rejection is the worst point from 1 to 5 MHz for `vreg` and from 1 to 50 MHz for `vclk`, and falls at 1 MHz in every run. The start is the later of `vreg` and `vclk`.
+The other benches hold `vref` at an ideal 0.6 V behind 10 kΩ. In the system the bandgap's own supply ripple reaches `vref` and is multiplied by 1/0.6 at both outputs, and its start-up transient reaches the rails. The table gives both system benches with the bias cell before and after its followers got a tail bias of their own (commit `471d7f7`, see the bias note), as runs `ldo_system_psrr-v4-CORNER` and `ldo_system_start-v4-CORNER` before and `-v5-CORNER` after, all schematic. Rejection is the worst point from 1 to 5 MHz for `vreg` and from 1 to 50 MHz for `vclk`, and falls at 1 MHz in every run. The start is the later of `vreg` and `vclk`. The last column comes from the model's own regulator deck, run by hand as `regulators-v4-CORNER` and `regulators-v5-CORNER`: the bias start (`vref` within 2% and `icp` within 5%) and the regulator start (both outputs within 2%), each from `en`.
 
-| Corner | `vreg`, 6 mA, dB | `vclk`, 3 mA, dB | `vclk`, 1.1 mA, dB | `vref` worst 1 to 50 MHz, dB | Peak `vreg` / `vclk` | Start to 1% |
-|---|---|---|---|---|---|---|
-| typical | 30.8 → 32.1 | 32.3 → 34.0 | 34.0 → 36.1 | 42.7 → 45.6 | 1.005 / 1.014 → 0.989 / 0.996 V | 0.44 → 0.33 µs |
-| slow | 28.5 → 30.3 | 30.3 → 32.7 | 32.1 → 35.3 | 40.9 → 46.4 | 0.982 / 0.991 → same | 0.82 → 0.94 µs |
-| fast | 32.3 → 32.7 | 33.6 → 34.1 | 35.3 → 35.9 | 42.4 → 44.5 | 1.071 / 1.078 → 1.047 / 1.054 V | 0.56 → 0.48 µs |
-| slow_cold | 31.9 → 32.3 | 33.3 → 34.6 | 34.9 → 36.6 | 43.1 → 46.8 | 1.109 / 1.119 → 1.080 / 1.088 V | 0.87 → 0.75 µs |
-| fast_hot_low | 28.7 → 30.0 | 30.2 → 31.9 | 31.3 → 33.3 | 40.8 → 44.1 | 0.987 / 0.996 V, unchanged | 0.58 → 0.61 µs |
-| slow_passives_fast | 27.7 → 29.3 | 29.5 → 31.8 | 31.4 → 34.5 | 39.9 → 44.6 | 1.003 / 1.015 → 0.992 / 1.004 V | 0.52 → 0.36 µs |
-| fast_passives_slow | 32.7 → 32.9 | 34.2 → 35.0 | 35.9 → 37.0 | 43.1 → 46.3 | 1.001 / 1.008 → 0.993 / 1.000 V | 0.45 → 0.34 µs |
+| Corner | `vreg`, 6 mA, dB | `vclk`, 3 mA, dB | `vclk`, 1.1 mA, dB | Peak `vreg` / `vclk` | Time above 1.05 V | Start to 1% | Model's bias + regulator start |
+|---|---|---|---|---|---|---|---|
+| typical | 32.11 → 32.11 | 33.97 → 33.97 | 36.1 → 36.1 | 0.989 / 0.996 → 0.989 / 0.996 V | 0 → 0 ns | 0.33 → 0.48 µs | 308 + 309 → 330 + 384 ns |
+| slow | 30.25 → 30.26 | 32.68 → 32.69 | 35.3 → 35.3 | 0.982 / 0.991 → 0.982 / 0.991 V | 0 → 0 ns | 0.94 → 0.90 µs | 501 + 678 → 446 + 572 ns |
+| fast | 32.69 → 32.68 | 34.11 → 34.10 | 35.9 → 35.9 | 1.047 / 1.054 → 1.020 / 1.026 V | 55 → 0 ns | 0.48 → 0.43 µs | 416 + 411 → 381 + 367 ns |
+| slow_cold | 32.97 → 32.98 | 34.56 → 34.56 | 36.6 → 36.6 | 1.080 / 1.088 → 0.980 / 0.985 V | 228 → 0 ns | 0.75 → 0.48 µs | 587 + 579 → 349 + 413 ns |
+| fast_hot_low | 29.99 → 29.99 | 31.95 → 31.95 | 33.3 → 33.3 | 0.987 / 0.996 → 0.989 / 1.001 V | 0 → 0 ns | 0.61 → 0.42 µs | 489 + 552 → 353 + 368 ns |
+| slow_passives_fast | 29.32 → 29.33 | 31.77 → 31.78 | 34.5 → 34.4 | 0.992 / 1.004 → 1.027 / 1.040 V | 0 → 0 ns | 0.36 → 0.63 µs | 397 + 360 → 577 + 549 ns |
+| fast_passives_slow | 33.53 → 33.53 | 35.03 → 35.03 | 37.0 → 37.0 | 0.993 / 1.000 → 0.993 / 0.999 V | 0 → 0 ns | 0.34 → 0.53 µs | 310 + 331 → 448 + 479 ns |
 
-With the filter, rejection meets 30 dB on `vreg` and 32 dB on `vclk` at typical, slow, fast and the cold and slow-process crossings. It misses at two hot crossings: `vreg` gives 29.99 dB at fast_hot_low and 29.3 dB at slow_passives_fast, and `vclk` at 3 mA gives 31.9 and 31.8 dB there. With an ideal `vref` the same cell gives 31.5 and 30.9 dB for `vreg` there (`ldo_psrr`), so the remaining shortfall is the bias cell's ripple together with the regulator's own margin. The filter's second capacitor is a compromise with the start. The model bench counts the regulators' start (both outputs within 2%) after the bias cell's (`vref` within 2% and `icp` within 5%), and the sum must stay inside the sequencer's 1.2 µs wait. With the filter it is 0.31 + 0.31 µs at typical, 0.50 + 0.68 µs at slow and 0.42 + 0.41 µs at fast (bench `model` at commit `7321b24`, schematic cells with the extracted bank), against 0.42 + 0.44 µs at slow before. With 9.7 pF instead of 3.9 pF the slow sum was 0.73 + 0.84 µs and the model's cold start ended without lock. The rails still pass 1.05 V during start at fast (`vclk` 1.054 V for 55 ns) and at slow_cold (1.088 V for 0.23 µs), because the bias cell's start-up still lifts `vbg` to 1.08 to 1.19 V (see the bias note).
+Neither rail passes 1.05 V at any corner or crossing. The highest peak is 1.040 V on `vclk` at slow_passives_fast, where the followers get the most start current. Rejection is unchanged to within 0.01 dB, so `vreg` still misses 30 dB at slow_passives_fast (29.33 dB) and fast_hot_low (29.99 dB), and `vclk` at 3 mA misses 32 dB there (31.78 and 31.95 dB). With an ideal `vref` the same cell gives 30.9 and 31.5 dB for `vreg` there (`ldo_psrr`), so the shortfall is the bias cell's ripple together with the regulator's own margin.
+
+The sequencer raises `en_bias` and `en_ldo` together and starts the band search 96 logic cycles later, 1.23 µs at 155.52 MHz, since the logic clock is the reference divided by two. The model sets its regulators ready `bias_start` + `ldo_start` after `en` and only then starts its oscillator. Both times come from the same deck and count from the same `en` edge, so the sum counts the bias start twice and is a conservative bound. At slow it is 0.45 + 0.57 µs, against 0.50 + 0.68 µs before, and the model's cold start locks in 7.14 µs (bench `model` at commit `471d7f7`, schematic cells with the extracted bank). With 9.7 pF for `C2` the slow sum was 0.73 + 0.84 µs and the model's cold start ended without lock.
 
 ## Failures met
 
@@ -139,6 +141,7 @@ These were found in schematic trial runs of this version.
 | `vreg` 2.4% high at light load at fast_hot_low | `x` sat at 0.15 to 0.18 V, where `M10` leaves saturation, because a 100 µm `M7` still carried 28 to 47 µA there. | `M7` halved to 50 µm. A 0.2 µm length made it worse, since the kit's devices lose threshold with length. |
 | A lag made of a PMOS diode with its own current sources instead of `Rlo` gave 37 dB at 1 MHz at typical | The PMOS current source from `vdd` coupled supply ripple into `x` that happened to cancel the pass device's. With a 2 µm source the rejection fell to 27 dB. | Not kept, because it is a cancellation that depends on a gds. |
 | 1.5% offset at the slow corner and 0.5 mA | `x` sits 0.2 V below the NMOS mirror's diode at light load and the mirrors' output resistance is low. | `M9` and `M10` sized so that `d3` lies inside the range of `x`. Mirrors of 1 µm length halved the offset but cost 20° of phase margin. |
+| With the bias cell, the rails reached 1.088 V at slow_cold (0.23 µs above 1.05 V) and 1.054 V at fast during start (`ldo_system_start-v4-slow_cold`, `-fast`) | The regulators follow `vref`, and `vref` followed the bias cell's start-up overshoot to 0.662 V. A start-up floor on the bias cell's mirror gate (1.001 V) and a 9.7 pF second filter capacitor (1.030 V) both pushed the model's bias and regulator start past the sequencer's wait at slow. | The bias cell's followers got a tail bias of their own behind `rhigh`, which limits their start current at the cold corners (see the bias note). The rails now peak at 1.040 V at worst. |
 
 The benches had faults of their own, all fixed: `alter` on a source was lost on the `reset` that followed, so `ldo_dc` first reported a shutdown at 1.01 V, and a `meas` on a band edge failed when the step never crossed it.
 
@@ -151,4 +154,4 @@ The benches had faults of their own, all fixed: `alter` on a source was lost on 
 - The start current peaks at 165 to 200 mA for three cells (about 55 to 67 mA each). A lower limit costs rejection through `M7`'s degeneration.
 - Only `ldo_oscload` loads the regulator with the oscillator and divider, at typical and slow; the other benches use current sinks and resistors. `ldo_clk` has not been run with fabbuf and the TSPC stages as its load.
 - The last 1% of the start settles with the lag doublet: with the oscillator as load `vreg` is 1.5 to 2% below 1.000 V 0.25 µs after `en`, 1.3 to 1.6% below at 0.75 µs and 0.9% below at 1.95 µs (typical), where `ldo_dc` puts the settled level near 0.993 V. Start within 1 µs holds for 10 mV (`ldo_start`) but not for the 1% window.
-- With the bias cell in place, rejection misses 30 dB on `vreg` and 32 dB on `vclk` at fast_hot_low and slow_passives_fast (29.3 dB on `vreg` and 31.8 dB on `vclk` at slow_passives_fast, `ldo_system_psrr-v4-slow_passives_fast`), and the rails pass 1.05 V during start at fast and slow_cold (1.088 V, `ldo_system_start-v4-slow_cold`).
+- With the bias cell in place, rejection misses 30 dB on `vreg` and 32 dB on `vclk` at fast_hot_low and slow_passives_fast (29.33 dB on `vreg` and 31.78 dB on `vclk` at slow_passives_fast, `ldo_system_psrr-v5-slow_passives_fast`). The rails' start peak is 1.040 V at worst (`ldo_system_start-v5-slow_passives_fast`), 10 mV inside 1.05 V.
