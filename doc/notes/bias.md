@@ -127,7 +127,7 @@ Times are from `en` at 0.23 µs. A start time is the last entry into 0.600 V ± 
 | Tune within 12 mV of `vclamp` | 0.90 µs | 0.47 µs | 0.59 µs | 1.50 µs | 0.86 µs | 0.36 µs | 0.83 µs |
 | Supply current 2 µs after `en` falls | 0.36 µA | 1.52 µA | 0.06 µA | 0.05 µA | 2.91 µA | 0.47 µA | 2.36 µA |
 
-Every output starts within 0.55 µs, against 1 µs. `vref`'s start peak moved from 0.662 V at slow_cold (`bias_start-v4-slow_cold`) to 0.631 V at slow_passives_fast, where the weakest `rhigh` (bcs) at 125 °C gives the followers the most start current. It stays above 0.612 V for about 0.2 µs there and is back inside ±2% by 0.55 µs. The clamp times start from a tune node at 0 V, the far end of its range. They are set mostly by the pump's clamp switch (10 µm NMOS with 0.54 V of gate drive at 1.14 V) and the filter's 8.4 kΩ and 28 pF, whose time constant alone is 0.24 µs. At the slow process and −40 °C the switch is close to its threshold and the clamp is slowest.
+Every output starts within 0.55 µs, against 1 µs. `vref`'s start peak moved from 0.662 V at slow_cold (`bias_start-v4-slow_cold`) to 0.631 V at slow_passives_fast, where the weakest `rhigh` (bcs) at 125 °C gives the followers the most start current. It stays above 0.612 V for about 0.2 µs there and is back inside ±2% by 0.55 µs. With the regulators on the cell (`ldo_system_start`, see the regulator note) five mismatch samples at each of slow_passives_fast, fast and slow_cold (`ldo_system_start-v5-CORNER-seed1` to `-seed5`) put the rails at 1.047 V at most (slow_passives_fast, seed 4). The corners fix the supply, so the other end of the supply range was run by hand with `vdd` overridden in the same deck: 1.056 V at slow_passives_fast with 1.26 V and 1.058 V at fast with 1.14 V, above 1.05 V for 89 and 72 ns, against 1.006 and 1.092 V with the cell before. The clamp times start from a tune node at 0 V, the far end of its range. They are set mostly by the pump's clamp switch (10 µm NMOS with 0.54 V of gate drive at 1.14 V) and the filter's 8.4 kΩ and 28 pF, whose time constant alone is 0.24 µs. At the slow process and −40 °C the switch is close to its threshold and the clamp is slowest.
 
 ### Supply rejection (`bias_psrr`)
 
@@ -199,10 +199,11 @@ The tank sweep deck of band code 1 (bias, both regulators, oscillator, bank, CML
 | `Rn` of 10 kΩ, `Cc` of 0.9 pF and a doubled core amplifier tail (`M5`) each left a rail at 1.09 to 1.26 V at slow_cold, fast or fast_passives_slow (trial decks). | Each speeds the core's start and the followers' slew together. | Not kept. |
 | A 78 pF MIM capacitor in place of `Cf` kept both rails under 1.007 V, but the rails' 1% start took 2.1 to 2.7 µs at the hot corners and the model's starts summed 3.6 µs at slow (trial deck). | The MIM needs about 40% more charge to reach 0.6 V than the MOS capacitor, which is in depletion below about 0.3 V. | Not kept. |
 | The followers' tail bias behind its own `rppd`: 30 kΩ left 1.084 V at slow_cold, 35 kΩ gave 1.034 V but 1.36 µs of model start at slow, and 40 kΩ gave 1.002 V but 1.51 µs (trial decks). | `rppd` barely moves with temperature, while the cold corners need less start current than the hot ones. | `rhigh`, whose negative coefficient gives the difference. 27 kΩ of it let the rails reach 1.059 V at fast, and 35 kΩ took the model's start at slow to 1.29 µs, so 31 kΩ sits in the middle. |
+| With `Rnf` of 31 kΩ `rhigh` the rails stay at or below 1.040 V at every corner and crossing, but reach 1.056 V at slow_passives_fast with 1.26 V and 1.058 V at fast with 1.14 V (hand-run `ldo_system_start` with `vdd` overridden). | The start current through `Rnf` rises with the headroom over `Mndf`, so it follows the supply as well as the temperature, and the hot corner with fast resistors at 1.26 V gets about twice what slow gets at 1.14 V. At fast and 1.14 V the kick overshoots as before (1.07 V) and the cold followers still catch part of it. | Kept, since it meets 1.05 V at every corner and crossing and keeps the model's start inside the wait. A start current that is limited independently of the supply and the resistor corner is still needed for the whole range. |
 
 ## Open items
 
-- During start `vref` peaks at 0.596 to 0.631 V over the corners (0.631 V at slow_passives_fast, `bias_start-v5-slow_passives_fast`) and the rails at 1.040 V at most (`ldo_system_start-v5-slow_passives_fast`), 10 mV inside the plan's 1.05 V. The margin rests on the start current of the followers, which keeps the rails below 1.05 V and the start inside the sequencer's wait only for `Rnf` between the 27 and 35 kΩ that each failed one of them, and on the kick's overshoot, which the cell still has. The start was run only at each corner's own supply and without mismatch. A start that is both fast and free of overshoot still needs a kick whose depth tracks the settled mirror gate.
+- During start `vref` peaks at 0.596 to 0.631 V over the corners (0.631 V at slow_passives_fast, `bias_start-v5-slow_passives_fast`) and the rails at 1.040 V at most (`ldo_system_start-v5-slow_passives_fast`), 10 mV inside the plan's 1.05 V. The margin rests on the start current of the followers, which keeps the rails below 1.05 V and the start inside the sequencer's wait only for `Rnf` between the 27 and 35 kΩ that each failed one of them, and on the kick's overshoot, which the cell still has. At the other end of the supply range the rails reach 1.056 V (slow_passives_fast, 1.26 V) and 1.058 V (fast, 1.14 V), and five mismatch samples reach 1.047 V at slow_passives_fast. A start that is both fast and free of overshoot still needs a kick whose depth tracks the settled mirror gate.
 - `vref` rejects supply ripple by 45.4 dB at worst from 1 to 50 MHz (fast_hot_low). The regulators with the cell still miss 30 dB on `vreg` and 32 dB on `vclk` at fast_hot_low and slow_passives_fast (see the regulator note). The follower's own 30 mV/V is the largest term left at 1 MHz, and longer devices do not change it.
 - The clamp's settling at slow_cold (1.18 µs to 20 mV from a tune node at 0 V) is set by the pump's clamp switch, not by `vclamp`.
 - Supply current 2 µs after `en` falls is up to 2.9 µA at 125 °C. This is device leakage in the large mirrors.
