@@ -371,10 +371,12 @@ plan as changed after it. "Later" marks a finding whose fix is work after the si
      - minor
      - Measure rejection with the bias cell, and limit the bias start-up so that no rail passes 1.05 V.
      - ``ldo_system_psrr`` and ``ldo_system_start`` hold the real bias cell at every corner and crossing (regulator
-       and bias notes). A two-stage vref filter lifts the worst rejection to 29.3 dB on vreg and 31.8 dB on vclk and
-       lowers the worst peak to 1.088 V (slow_cold), both still short of the plan and listed in
-       ``signoff/pending``. The model's supply-jitter term already took the regulators from a deck with the bias
-       cell.
+       and bias notes). A two-stage vref filter lifts the worst rejection to 29.3 dB on vreg and 31.8 dB on vclk. The
+       followers' own tail bias behind rhigh limits their start current at the cold corners, so the rails peak at
+       1.040 V at worst over the corners and crossings, and the model's bias and regulator start at slow is 1.02 µs.
+       At the other end of the supply range the rails still reach 1.058 V in runs by hand. The rejection and that
+       peak are listed in ``signoff/pending``. The model's supply-jitter term already took the regulators from a deck
+       with the bias cell.
    * - R36
      - The regulators' 5 nF of MOS gate each is 93% of the device area and draws 0.22 to 0.30 A at enable.
      - serious
