@@ -126,7 +126,7 @@ pump-currents: netlist
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 CROSSINGS = slow_cold fast_hot_low slow_passives_fast fast_passives_slow
-CROSSING_BENCHES = bias_op ldo_psrr vco_startup divider_chain pfd_recovery cp_currents lpf_values
+CROSSING_BENCHES = bias_op ldo_psrr vco_startup vco_tail_start divider_chain pfd_recovery cp_currents lpf_values
 
 crossings: netlist
 	@mkdir -p build/run
@@ -135,6 +135,18 @@ crossings: netlist
 	    && echo "$$bench at $$corner: ran, log build/run/crossing-$$bench-$$corner.log" \
 	    || echo "$$bench at $$corner: FAILED, log build/run/crossing-$$bench-$$corner.log"; \
 	done; done
+
+# the oscillator tail's start through its gate filter at every corner and crossing, outside CI
+TAIL_START_CORNERS = typical slow fast $(CROSSINGS)
+.PHONY: tail-start
+
+tail-start: netlist
+	@mkdir -p build/run
+	@for corner in $(TAIL_START_CORNERS); do \
+	  $(PYTHON) -m menflat.run --corner $$corner bench/blocks/vco_tail_start.spice >build/run/vco_tail_start-$$corner.log 2>&1 \
+	    || { echo "vco_tail_start at $$corner: FAILED, log build/run/vco_tail_start-$$corner.log"; exit 1; }; \
+	  echo "vco_tail_start at $$corner: $$(grep -E '^tail_(final|start_50|start_90|start_99) =' build/run/vco_tail_start-$$corner.log | tr '\n' ' ')"; \
+	done
 
 # pfd start states at every corner and crossing, outside CI
 PFD_START_CORNERS = typical slow fast $(CROSSINGS)
