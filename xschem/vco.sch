@@ -19,28 +19,46 @@ C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=outn}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=outp}
 C {lab_pin.sym} 320 30 0 0 {name=l7 lab=tail}
 C {lab_pin.sym} 320 0 0 0 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M3 l=1u w=4u ng=2 m=86 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M3 l=1u w=4u ng=2 m=88 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l9 lab=tail}
 C {lab_pin.sym} -20 300 0 0 {name=l10 lab=nbias}
-C {lab_pin.sym} 20 330 0 0 {name=l11 lab=vss}
+C {lab_pin.sym} 20 330 0 0 {name=l11 lab=tail_source}
 C {lab_pin.sym} 20 300 0 0 {name=l12 lab=vss}
-T {tail: 86 x the diode, 4.3 mA from 50 uA} 50 240 0 0 0.2 0.2 {}
+T {tail: 88 x the diode, 4.25 mA from 50 uA. Two units over 86 keep the mean current in oscillation where it was before R3 and R4} 50 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 500 0 0 {name=R3 w=1e-6 l=6e-6 model=rppd body=vss spiceprefix=X b=0 m=88}
+C {lab_pin.sym} 0 470 0 0 {name=l27 lab=tail_source}
+C {lab_pin.sym} 0 530 0 0 {name=l28 lab=vss}
+T {tail source: 88 x R4, about 18 ohm and 78 mV. Cuts the tail's gm for gate noise by a third} 50 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=M4 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 270 0 0 {name=l13 lab=ibias}
 C {lab_pin.sym} 280 300 0 0 {name=l14 lab=ibias}
-C {lab_pin.sym} 320 330 0 0 {name=l15 lab=vss}
+C {lab_pin.sym} 320 330 0 0 {name=l15 lab=diode_source}
 C {lab_pin.sym} 320 300 0 0 {name=l16 lab=vss}
 T {diode: takes the 50 uA from bias} 350 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 300 0 0 {name=R1 w=0.5e-6 l=300e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 500 0 0 {name=R4 w=1e-6 l=6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 470 0 0 {name=l29 lab=diode_source}
+C {lab_pin.sym} 300 530 0 0 {name=l30 lab=vss}
+T {diode source: the unit of R3} 350 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 300 0 0 {name=R1 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 270 0 0 {name=l17 lab=ibias}
-C {lab_pin.sym} 600 330 0 0 {name=l18 lab=nbias}
-T {filter: 156 kohm} 650 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MC1 l=10u w=10u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 600 330 0 0 {name=l18 lab=filter}
+T {filter, first section: 21 kohm} 650 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MC1 l=10u w=10u ng=1 m=18 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 270 0 0 {name=l19 lab=vss}
-C {lab_pin.sym} 780 300 0 0 {name=l20 lab=nbias}
+C {lab_pin.sym} 780 300 0 0 {name=l20 lab=filter}
 C {lab_pin.sym} 820 330 0 0 {name=l25 lab=vss}
 C {lab_pin.sym} 820 300 0 0 {name=l26 lab=vss}
-T {filter: 1200 um2 of gate, about 16 pF, corner 54 to 70 kHz} 850 240 0 0 0.2 0.2 {}
+T {filter, first section: 1800 um2 of gate} 850 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1100 300 0 0 {name=R2 w=0.5e-6 l=150e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1100 270 0 0 {name=l31 lab=filter}
+C {lab_pin.sym} 1100 330 0 0 {name=l32 lab=nbias}
+T {filter, second section: 78 kohm. Its own noise passes one pole only, so it is sized with MC2} 1150 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 300 0 0 {name=MC2 l=3u w=10u ng=1 m=60 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 270 0 0 {name=l33 lab=vss}
+C {lab_pin.sym} 1280 300 0 0 {name=l34 lab=nbias}
+C {lab_pin.sym} 1320 330 0 0 {name=l35 lab=vss}
+C {lab_pin.sym} 1320 300 0 0 {name=l36 lab=vss}
+T {filter, second section: 1800 um2 of gate. 3 um long, so its channel adds little noise on the tail gate} 1350 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 600 0 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=l21 lab=outp}
 C {lab_pin.sym} 600 30 0 0 {name=l22 lab=vss}

@@ -30,6 +30,7 @@ bload_reg vreg vss i='ireg * min(1, max(0, v(vreg) / 0.8))'
 bload_clk vclk vss i='iclk * min(1, max(0, v(vclk) / 0.8))'
 
 * bias loads: the tail mirror's and the CML divider's diodes
-xtail itail itail vss vss sg13_lv_nmos w=4u l=1u ng=2
+xtail itail itail tail_source vss sg13_lv_nmos w=4u l=1u ng=2
+xtailsource tail_source vss vss rppd w=1e-6 l=6e-6 b=0
 xcml icml icml vss vss sg13_lv_nmos w=2u l=0.3u ng=1
 .ends oscdiv

@@ -1,6 +1,6 @@
 # vco
 
-The oscillator core is an NMOS cross-coupled pair on an NMOS tail. The coil (`spice/coil.spice`, 1.0 nH differential) sits outside the cell with its centre tap on vreg, so both drains rest at 1.0 V. The tail mirrors the 50 µA that the bias cell sources into `ibias` up to about 4.3 mA (86 times). The mirror's gate is filtered at 54 to 70 kHz over the corners. Above that corner the noise of the diode, the filter resistor and the bias cell falls with the filter, but up to about 1 MHz it still sets the tail current's noise and, through the frequency's sensitivity to the tail current, the oscillator's phase noise (oscillator noise note, section Slow path). The same filter brings the tail current up slowly after the bias cell starts, to 90% in about 8 µs at typical. The tank capacitance and all tuning are in `bank` (see `doc/notes/bank.md`).
+The oscillator core is an NMOS cross-coupled pair on an NMOS tail. The coil (`spice/coil.spice`, 1.0 nH differential) sits outside the cell with its centre tap on vreg, so both drains rest at 1.0 V. The tail mirrors the 50 µA that the bias cell sources into `ibias` up to about 4.25 mA (88 units against the diode's one). Both mirror devices carry a source resistor of the same unit, and the mirror's gate is filtered by two RC sections. The resistors cut the tail's transconductance for noise on its gate by about a third, and the second section cuts the noise of the diode, the first resistor and the bias cell by a further 20 dB a decade above its corner. What is left below about 1 MHz still sets the tail current's noise and, through the frequency's sensitivity to the tail current, the oscillator's slow phase noise (oscillator noise note, section Lowering the slow path). The same filter sets how fast the tail current comes up after the bias cell starts, to 90% in 7.2 µs at typical (`vco_tail_start`). The tank capacitance and all tuning are in `bank` (see `doc/notes/bank.md`).
 
 The swing is set by the tail current and the pair's own limiting, and the bank adds no loss to shape it. At 4.3 mA the pair runs near the edge of voltage limiting, so the swing stays within 0.38 to 0.49 V over every corner, crossing and band while the start-up margin stays above 3.6.
 
@@ -13,13 +13,16 @@ The swing is set by the tail current and the pair's own limiting, and the bank a
 | Device | Size | Reason |
 |---|---|---|
 | M1, M2 pair | 448 µm / 0.13 µm, 112 fingers | a start-up margin of 3 at slow on the least tail current; a wider pair adds capacitance faster than gm |
-| M3 tail | 4 µm / 1 µm, 2 fingers, m=86 | 86 times the diode, 4.3 mA |
+| M3 tail | 4 µm / 1 µm, 2 fingers, m=88 | 4.25 mA from the diode's 50 µA. Two units over 86 keep the mean tail current in oscillation, and with it the swing, where it was before R3 and R4 (`vco_startup` at typical) |
 | M4 diode | 4 µm / 1 µm, 2 fingers | takes ibias |
-| R1 | rppd 0.5 µm × 300 µm, about 156 kΩ | with MC1, a corner near 60 kHz |
-| MC1 | sg13_lv_nmos 10 µm × 10 µm, m=12, gate on the mirror gate | about 16 pF, as the measured corner implies, so the gate is held in inversion by the mirror bias |
+| R3, R4 | rppd 1 µm × 6 µm, m=88 under the tail and m=1 under the diode | about 18 Ω under the tail, 78 mV at typical. They cut the tail's transconductance for noise on its gate to about 0.65 of the device's own. In oscillation the tail device keeps at least 0.46 V across it (code 15, typical and slow), against a saturation voltage of 0.33 V at slow |
+| R1 | rppd 0.5 µm × 40 µm, about 21 kΩ | first filter section |
+| MC1 | sg13_lv_nmos 10 µm × 10 µm, m=18, gate on the filter's middle node | 1800 µm² of gate for the first section. Its channel noise is filtered by the second section |
+| R2 | rppd 0.5 µm × 150 µm, about 78 kΩ | second filter section. Its noise reaches the tail's gate through one pole only, so its length and MC2's area were chosen together |
+| MC2 | sg13_lv_nmos 10 µm × 3 µm, m=60, gate on the tail's gate | 1800 µm² of gate. The 3 µm length keeps the channel resistance, whose noise sits directly on the tail's gate, low |
 | C2, C3 | cparasitic 10 fF a side | tank wiring in the cell |
 
-The bias cell sees the same 50 µA load as before. The supply current that ldo_osc delivers to the oscillator rises from about 3.2 mA to 4.3 to 4.4 mA.
+The bias cell sees the same 50 µA load, with its output about 90 mV higher than before (0.61 V at typical), which lowers the current it delivers by under 1%. The supply current that ldo_osc delivers to the oscillator rises from about 3.2 mA to 4.3 to 4.4 mA.
 
 ## Results
 
@@ -28,6 +31,7 @@ All figures come from schematic runs with `vco`, `bank`, the coil and 30 fF a si
 | Bench | What it runs |
 |---|---|
 | `vco_startup` | for every code at tune 0.6 V: the operating point and an AC run for the start-up margin, a transient for the swing and the highest voltages, then an AC run of the mirror-gate filter |
+| `vco_tail_start` | the cell alone with both drains held at 1.0 V and 50 µA stepped into `ibias` at 50 ns: the time from the step to 50, 90 and 99% of the settled tail current |
 | `vco_tuning` | frequency and swing for every code at 11 tune points |
 | `vco_pushing` | frequency and swing for every code at vreg 0.95 and 1.05 V, tune held 0.4 V below vreg as the filter holds it |
 | `vco_temperature` | Kvco at tune 0.45, 0.6 and 0.8 V for every code at −40, 27 and 125 °C, typical process |
