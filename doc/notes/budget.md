@@ -231,9 +231,12 @@ The estimate meets the specification's 1.5 ps with room to spare, but four rows 
   that the two would cancel.
 - The feedback-only divider stages give 304 fs together through N²·|H|². In every TSPC cell x and xn are the
   noisiest nodes, at about 155 fs an edge each, so wider devices at either node could cut the term.
-- The oscillator's slow path gives 226 fs, with the tail's df/dI at −94.7 GHz/A on band 8 at the lock tune. The loop removes it inside its bandwidth, but its density at 10 MHz is
-  still above the ISF terms (oscillator noise note, section Results). Its sources and why the mirror's filter is
-  not lengthened are in the same note.
+- The oscillator's slow path gives 226 fs, with the tail's df/dI at −94.7 GHz/A on band 8 at the lock tune. The loop
+  removes it inside its bandwidth, but its density from about 100 kHz to 3 MHz is not removed. The two-section tail
+  filter of commit e0f6f04 lowers it to 146.9 fs, with the oscillator's ISF terms at 85.2 fs and `rj_ps` at
+  0.525 ps (`make budget CORNER=typical` at that commit, run folder `build/run/budget-typical`, extracted bank,
+  estimate). The plan's oscillator row is then 169.8 fs against 100. Its sources and the tries behind the filter are
+  in the oscillator noise note, section Lowering the slow path.
 - The fabric path gives 82 fs, most of it fabbuf's gate at 212.5 fs an edge.
 
 ## What is not covered

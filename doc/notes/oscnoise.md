@@ -24,7 +24,7 @@ By the symmetry of the circuit the ISF of outn is that of outp half a cycle late
 
 The tank nodes are held by voltage sources at 16 points of one cycle of the twin run, in four decks of four points that run side by side, and `.noise` (without KLU) gives every device's share of the current into the two hold sources. Two H sources form the differential current (i_p − i_n)/2 and the common-mode current (i_p + i_n)/2, and each is analysed at 1 kHz and 10 kHz, for the flicker coefficient K of S(f) = W + K/f, and at the carrier, for the white density. The coil is left out of these held points, because it would short two nodes held at different levels. Its resistance is linear and stationary, so its noise comes from one more deck in which both tank nodes are held at vreg.
 
-The two frequencies for flicker lie below the 54 to 70 kHz corner of the tail mirror's gate filter. The noise of the bias cell, the diode and the filter resistor reaches the tail only below that corner, so the flicker term overstates their share at larger offsets.
+The two frequencies for flicker lie below the corner of the tail mirror's gate filter (64 kHz at typical, `vco_startup`). The noise of the bias cell, the diode and the filter resistors reaches the tail only below that corner, so the flicker term overstates their share at larger offsets.
 
 ### Combination
 
@@ -40,9 +40,9 @@ The tail current sets the swing, and the swing moves the frequency through the v
 
 S_f(f) = (df/dI)²·S_I(f), with S_phi(f) = S_f(f) / f² and L(f) = S_f(f) / (2f²).
 
-df/dI is measured in the same run that gives the period and the swing. After its first 8 ns, a current source into the tail node (`xvco.tail`, the drain of M3) steps to +40 µA, about 1% of the tail, and 4.6 ns later to −40 µA for 4.6 ns more, with 100 ps ramps. The frequency over the last 2 ns of each step is compared with the 2 ns before the first. Current into the tail node is taken from the pair, so the first step lowers the tail current and the second raises it, and each gives a slope. The step goes in below the mirror filter, because at `ibias` the filter's time constant of about 2.5 µs would need a run of microseconds. The estimate fails if the two slopes differ by more than 25% of the larger (with 20 kHz of reading error allowed), if the frequency in the two halves of a stepped window differs by more than a tenth of the step (or 20 kHz where the step is under 200 kHz), or if the tail node moves by 0.1 V or more (a step that found no tail node). At typical the frequency settles with a time constant of about 0.5 ns after each step, and to within 0.3% of its final shift 2.5 ns after it.
+df/dI is measured in the same run that gives the period and the swing. After its first 8 ns, a current source into the tail node (`xvco.tail`, the drain of M3) steps to +40 µA, about 1% of the tail, and 4.6 ns later to −40 µA for 4.6 ns more, with 100 ps ramps. The frequency over the last 2 ns of each step is compared with the 2 ns before the first. Current into the tail node is taken from the pair, so the first step lowers the tail current and the second raises it, and each gives a slope. The step goes in below the mirror filter, because at `ibias` the filter, which takes about 3 µs to bring the tail to half its current, would need a run of microseconds. The estimate fails if the two slopes differ by more than 25% of the larger (with 20 kHz of reading error allowed), if the frequency in the two halves of a stepped window differs by more than a tenth of the step (or 20 kHz where the step is under 200 kHz), or if the tail node moves by 0.1 V or more (a step that found no tail node). At typical the frequency settles with a time constant of about 0.5 ns after each step, and to within 0.3% of its final shift 2.5 ns after it.
 
-S_I(f) comes from the coil deck, whose tank nodes are both held at vreg. `.noise` sweeps the common-mode current (i_p + i_n)/2 from 1 kHz to 100 MHz at 10 points a decade. Below the carrier the tail current leaves through the pair alone, so it is twice that current. The devices of the tail group (M3, M4, R1, MC1) and of the bias cell count, and each group is a slow term of its own. The regulators also move the frequency through vreg, but that path is the budget's vreg line (pushing times vreg's noise), so it stays out of the oscillator's terms. The white term at the carrier and the slow term cover different parts of the tail's spectrum, so they are added.
+S_I(f) comes from the coil deck, whose tank nodes are both held at vreg. `.noise` sweeps the common-mode current (i_p + i_n)/2 from 1 kHz to 100 MHz at 10 points a decade. Below the carrier the tail current leaves through the pair alone, so it is twice that current. The devices of the tail group (M3, M4, R1 to R4, MC1 and MC2) and of the bias cell count, and each group is a slow term of its own. The regulators also move the frequency through vreg, but that path is the budget's vreg line (pushing times vreg's noise), so it stays out of the oscillator's terms. The white term at the carrier and the slow term cover different parts of the tail's spectrum, so they are added.
 
 As a sanity check, Leeson's formula with a noise factor of 1 is given for the coil's Q at the corner (coil_q, 10 to 12) and the power in its loss, P = V_d²/(2·Q·ω0·L) with V_d the differential peak. The tests check that a resistor across an ideal tank gives Leeson's figure exactly.
 
@@ -52,7 +52,7 @@ As a sanity check, Leeson's formula with a noise factor of 1 is given for the co
 |---|---|---|---|
 | tank | coil series resistors | yes | no |
 | pair | vco M1, M2 | yes | no |
-| tail | vco M3, M4, R1, MC1 | yes | yes |
+| tail | vco M3, M4, R1 to R4, MC1, MC2 | yes | yes |
 | bank | every device of the bank | yes | no |
 | divider | cmldiv and fabbuf | yes | no |
 | bias | the bias cell, through the tail mirror | yes | yes |
@@ -63,9 +63,42 @@ The regulators are kept apart because a held tank node shorts the path by which 
 
 ## Results
 
-All figures are estimates from sensitivities and device noise, at tune 0.6 V on band 8, the band nearest 5.0 GHz on the extracted bank (bank note), with every other cell from its schematic.
+All figures are estimates from sensitivities and device noise, on the extracted bank (bank note) with every other cell from its schematic.
 
-### Typical, extracted bank
+### Typical, extracted bank, two-section filter
+
+`make isf CORNER=typical` (band code 11 at tune 0.6 V, run folder `build/run/isf-typical`) ran at commit 88de053 with the single-section filter and at commit e0f6f04 with the two-section filter and the degenerated mirror (vco note). Each took about 2.5 minutes of wall time and 4 to 5 CPU-minutes.
+
+| Figure | Single section, 88de053 | Two sections, e0f6f04 |
+|---|---|---|
+| Carrier | 4.8981 GHz | 4.9001 GHz |
+| Swing, single-ended peak | 0.435 V | 0.433 V |
+| Gamma_rms | 0.625 | 0.627 |
+| df/dI of the tail, mean (tail lower, higher) | −85.6 (−86.3, −84.9) GHz/A | −87.1 (−87.7, −86.5) GHz/A |
+| Tail current noise at 10 kHz, 100 kHz, 1 MHz | 5.69, 1.58, 0.148 nA/√Hz | 5.17, 1.32, 0.081 nA/√Hz |
+| Tail group, white | 4.54 rad²·Hz | 5.57 rad²·Hz |
+| L(100 kHz), ISF terms and with the slow path | −92.6, −60.4 dBc/Hz | −92.0, −61.8 dBc/Hz |
+| L(1 MHz), the same | −113.3, −100.7 dBc/Hz | −112.8, −105.2 dBc/Hz |
+| L(10 MHz), the same | −133.4, −130.9 dBc/Hz | −132.9, −131.9 dBc/Hz |
+| Slow path alone, bias and tail, L(1 MHz) | −103.5, −104.5 dBc/Hz | −109.5, −108.6 dBc/Hz |
+
+The slow path falls by 4.5 dB at 1 MHz. The tail group's white term rises by 23%, because R3 adds its own thermal noise at the carrier's harmonics, so the ISF terms at 1 MHz rise by 0.5 dB. At 100 kHz the largest sources are still those of the bias cell (MM, MB, M4 and M3 at 0.69, 0.39, 0.38 and 0.37 nA/√Hz).
+
+The random-jitter estimate of `make budget CORNER=typical` at commit e0f6f04 (run folder `build/run/budget-typical`, 8.3 minutes of wall time and 12.5 CPU-minutes) is compared below with that of `make plots` at commit ebba5fa (budget note, section Stand-alone budget at typical). Both take the worst lock case, 156.25 MHz on band 8.
+
+| Figure (estimate) | ebba5fa | e0f6f04 |
+|---|---|---|
+| `rj_ps` | 0.5511 | 0.5246 |
+| oscillator, ISF terms | 80.0 fs | 85.2 fs |
+| oscillator_slow | 226.4 fs | 146.9 fs |
+| Plan's oscillator row (plan 100 fs) | 240.1 fs | 169.8 fs |
+| Free-running L(100 kHz), with the slow path | −59.5 dBc/Hz | −60.9 dBc/Hz |
+| Free-running L(1 MHz), with the slow path | −99.8 dBc/Hz | −104.4 dBc/Hz |
+| df/dI of the tail at the lock point | −94.7 GHz/A | −96.1 GHz/A |
+
+### Typical, extracted bank, single-section filter
+
+These figures are for the circuit before the two-section filter, at tune 0.6 V on band 8, the band nearest 5.0 GHz on the extracted bank.
 
 Run: the command at the top of this note, run folder `build/run/isf-typical`, commit 16ff6cb, wall time 879 s on the shared machine at a load average near 8.
 
@@ -111,7 +144,7 @@ The slow path sets the free-running phase noise up to about 10 MHz. At 100 kHz t
 
 The ISF terms are those of the earlier estimate to within 0.1 dB. The total of the ISF terms is 10.7 dB above Leeson's tank term with F = 1. The coil's own share is 4.7 dB above it, because the measured ISF is not the ideal sine: its peaks sit well away from the zero crossings, where a kick changes the amplitude, and the amplitude moves the frequency through the varactors. The rest, a noise factor of about 4, comes mostly from the tail transistor M3 and the pair.
 
-### Slow and fast
+### Slow and fast, single-section filter
 
 The model bench prints the free-running figures at each corner (budget note, section Results). These come from its runs at commit 2d28c02, at the 156.25 MHz lock point:
 
@@ -121,11 +154,41 @@ The model bench prints the free-running figures at each corner (budget note, sec
 | slow | −74.5 (−75.2, −73.9) | −91.7, −62.1 | −112.0, −100.9 |
 | fast | −71.4 (−71.8, −71.1) | −94.2, −61.4 | −114.9, −100.1 |
 
-The per-group tables of slow and fast were not rerun with the slow path.
+The per-group tables of slow and fast were not rerun with the slow path, and neither corner was rerun with the two-section filter.
 
 ### Lowering the slow path
 
-Every large source of the slow path sits ahead of the mirror's gate filter (R1 with MC1, a corner near 62 kHz at typical), so a lower corner would cut them all. The same filter sets how fast the tail current comes up after the bias cell starts. In a hand-run deck at typical (the vco cell alone with both drains held at 1.0 V and 50 µA stepped into `ibias` at 50 ns, not kept in `bench/`), the tail reached 50% of its final 4.21 mA after 3.3 µs, 90% after 7.8 µs and 99% after 13.7 µs. The cold start calibrates the band from about 1.2 to 5.6 µs after enable, and no bench yet starts the oscillator with its filter, so the filter is not lengthened here. The random-jitter estimate with the slow path is 0.773 ps at its worst corner against the specification's 1.5 ps (budget note), and the circuit is left as it is.
+Every large source of the slow path sits ahead of the mirror's gate, so a filter with a lower corner would cut them all. The same filter sets how fast the tail current comes up after the bias cell starts, and the cold start's band search counts from about 1.2 to 5.6 µs after enable. `vco_tail_start` (vco note) measures that start, so a change was kept only if the tail came up no later at every corner.
+
+The slow path's jitter behind the loop depends on its density from about 100 kHz to 3 MHz. For the single-section filter, a split by device gave R1 122 fs, the bias cell's devices 169 fs together, the tail M3 57 fs, MC1 51 fs and the diode M4 33 fs. Two points set the design. Noise from ahead of the filter (the bias cell, the diode and the first resistor) falls with every section that it passes, while the last resistor's noise passes only the last section. For a given time constant, that resistor's noise on the gate falls only with a larger capacitor or a smaller transconductance of the tail. The tail's gate is therefore filtered in two sections, with the second section as large as the first, and both mirror devices carry a source resistor, which cuts the tail's transconductance for noise on its gate to about 0.65 of its own.
+
+The variants below were hand-run at typical, each as `vco_tail_start` and the coil deck of the estimate (code 11, tune 0.6 V, extracted bank), with the slow path's jitter taken through a fixed loop (Kvco 212.1 MHz/V, Icp 392.5 µA, 8.4 kΩ, 28 pF and 1.4 pF). On the single-section circuit that loop gave 224.4 fs, against the 226.4 fs of the budget at ebba5fa. The decks were not kept. MOS capacitance is given as gate area, and every filter resistor is rppd 0.5 µm wide. In the two-section variants the first section's gate is 10 µm long and the second's 3 µm, except in the two equal sections, where both are 10 µm long.
+
+| Variant | Start to 50, 90, 99% (µs) | Slow path (fs, estimate) |
+|---|---|---|
+| Single section, R1 300 µm, 1200 µm² of 10 µm long gate (before) | 3.27, 7.72, 13.71 | 224.4 |
+| The same with the capacitor at 3 µm length | 3.17, 7.61, 13.59 | 219.7 |
+| Two equal sections, 150 µm and 600 µm² each | 2.53, 5.72, 10.00 | 312.8 |
+| Tail and diode at 2 µm length, single section | 3.72, 9.02, 16.17 | 164.5 |
+| Source resistors alone (18 Ω under the tail), single section | 2.83, 7.06, 12.88 | 186.8 |
+| Two sections without source resistors, 40 µm with 1200 µm², 100 µm with 2400 µm² | 3.10, 7.16, 12.63 | 191.9 |
+| Two sections, 40 µm with 1800 µm², 150 µm with 1800 µm², with source resistors (kept) | 3.06, 7.24, 13.00 | 144.3 |
+
+Two equal sections of the same total cut the bias cell's share, but the second resistor's noise rose to 225 fs on its own. A longer tail lowers the transconductance as well, but its larger gate slows the start. Two sections without source resistors that start as fast as before stayed near 190 fs with the same 3600 µm² of gate as the kept circuit. The kept circuit adds 2400 µm² of MOS gate to the cell and starts sooner at every corner and crossing:
+
+| Corner | Single section (µs) | Two sections (µs) |
+|---|---|---|
+| typical | 3.27, 7.72, 13.71 | 3.06, 7.24, 13.00 |
+| slow | 3.44, 8.26, 14.77 | 3.30, 7.87, 14.17 |
+| fast | 3.05, 7.18, 12.71 | 2.82, 6.67, 11.96 |
+| slow_cold | 3.87, 8.70, 15.19 | 3.42, 7.90, 14.11 |
+| fast_hot_low | 2.67, 6.69, 12.08 | 2.66, 6.43, 11.55 |
+| slow_passives_fast | 2.83, 6.80, 12.16 | 2.78, 6.59, 11.82 |
+| fast_passives_slow | 3.71, 8.73, 15.45 | 3.34, 7.96, 14.32 |
+
+The times are from the step into `ibias` to 50, 90 and 99% of the settled tail current. The single-section figures at typical, slow and fast are from `vco_tail_start` at commit 1d6fa0c, and those at the crossings from the same deck on that commit's netlist, run by hand. The two-section figures are from `make tail-start` at commit e0f6f04.
+
+In the budget at typical the slow path falls from 226.4 to 146.9 fs, and `rj_ps` from 0.551 to 0.525 ps (section Typical, extracted bank, two-section filter). What is left comes mostly from the bias cell below 1 MHz (about 115 fs in the variant run), then the second resistor R2 (about 70 fs) and the tail M3 (about 37 fs). A further cut would need a quieter bias output for `ibias`, or a tail whose current moves the carrier less.
 
 ## Problems met
 

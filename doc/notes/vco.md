@@ -54,6 +54,40 @@ The start-up margin is the pair's negative conductance, (gm − gds)/2, over the
 
 The smallest margin is on code 15 at every corner, because the coil's loss rises as the frequency falls. The smallest swing is 0.380 V, also on code 15 at slow, against a floor of 0.35 V that leaves the CML divider 1.5 times its 0.23 V design input. The kit's models give 1.6 V as the limit on every terminal pair of an lv device (VGS_MAX to VSB_MAX). The highest voltage in the cell is a drain to the substrate, tabled above, and the gate to drain of the pair is twice the swing, under 1.0 V. The tuning bench on the schematic bank before the layout, over tune 0.3 to 0.9 V, found drain peaks up to 1.49 V at typical, 1.45 V at slow and 1.51 V at fast (code 0). The re-centred extracted bank has not been checked for them.
 
+### Tail start (`vco_tail_start`)
+
+The deck holds both drains at 1.0 V with no tank and steps 50 µA into `ibias` at 50 ns, so the tail current rises only as fast as the mirror's gate filter lets it. It prints the settled current (`tail_final`, at 39.9 µs), its drift over the last 10 µs, and the times from the step to 50, 90 and 99% of the settled current (`tail_start_50`, `tail_start_90`, `tail_start_99`). You run it at every corner and crossing with `make tail-start`. The figures below come from commit e0f6f04, and the single-section filter before it is compared in the oscillator noise note (section Lowering the slow path).
+
+| Corner | Settled tail (mA) | 50% (µs) | 90% (µs) | 99% (µs) |
+|---|---|---|---|---|
+| typical | 4.253 | 3.06 | 7.24 | 13.00 |
+| slow | 4.229 | 3.30 | 7.87 | 14.17 |
+| fast | 4.273 | 2.82 | 6.67 | 11.96 |
+| slow_cold | 4.192 | 3.42 | 7.90 | 14.11 |
+| fast_hot_low | 4.190 | 2.66 | 6.43 | 11.55 |
+| slow_passives_fast | 4.243 | 2.78 | 6.59 | 11.82 |
+| fast_passives_slow | 4.244 | 3.34 | 7.96 | 14.32 |
+
+The cold start's band search counts from about 1.2 to 5.6 µs after enable, so the tail is still below 90% of its current while the bands are compared.
+
+### Two-section tail filter at typical
+
+`vco_startup` and `vco_tuning` ran by hand at typical on the schematic bank (`python3 -m menflat.run --corner typical bench/blocks/NAME.spice`), at commit 88de053 with the single section and at commit e0f6f04 with two sections and the source resistors.
+
+| Figure | 88de053 | e0f6f04 |
+|---|---|---|
+| Tail at the operating point | 4.216 mA | 4.250 mA |
+| Start-up margin over the 16 codes | 4.531 to 5.775 | 4.556 to 5.806 |
+| Swing, single-ended peak | 0.4219 to 0.4680 V | 0.4215 to 0.4682 V |
+| Highest drain voltage, and drain to tail | 1.471, 0.947 V | 1.472, 0.948 V |
+| Supply current from vreg | 4.316 to 4.344 mA | 4.315 to 4.339 mA |
+| Filter corner | 61.5 kHz | 64.1 kHz |
+| Frequency change over 16 codes and 11 tune points (`vco_tuning`) | | −0.97 to +0.14 MHz |
+| Swing and supply current change (`vco_tuning`) | | −0.10 to +0.08%, −0.15 to +0.06% |
+| Kvco change at 0.6 V | | −0.20 to 0% |
+
+No device on the tank nodes changed, so the sign-off tuning bench was not rerun. `vco_startup` took 40 s and `vco_tuning` 7.3 minutes of CPU time each.
+
 ### Pushing (`vco_pushing`)
 
 Pushing is df/dvreg from vreg 0.95 to 1.05 V, with tune held 0.4 V below vreg as the filter holds it (`vco_pushing`). The swing column gives how much the swing moves for each volt of vreg.
