@@ -70,7 +70,7 @@ The deck holds both drains at 1.0 V with no tank and steps 50 µA into `ibias` a
 
 The cold start's band search counts from about 1.2 to 5.6 µs after enable, so the tail is still below 90% of its current while the bands are compared.
 
-### Two-section tail filter at typical
+### Two-section tail filter
 
 `vco_startup` and `vco_tuning` ran by hand at typical on the schematic bank (`python3 -m menflat.run --corner typical bench/blocks/NAME.spice`), at commit 88de053 with the single section and at commit e0f6f04 with two sections and the source resistors.
 
@@ -85,6 +85,13 @@ The cold start's band search counts from about 1.2 to 5.6 µs after enable, so t
 | Frequency change over 16 codes and 11 tune points (`vco_tuning`) | | −0.97 to +0.14 MHz |
 | Swing and supply current change (`vco_tuning`) | | −0.10 to +0.08%, −0.15 to +0.06% |
 | Kvco change at 0.6 V | | −0.20 to 0% |
+
+`vco_startup` at slow and fast, run by hand in the same way on both netlists, gave:
+
+| Corner | Start-up margin, 88de053 | Start-up margin, e0f6f04 | Swing, 88de053 (V) | Swing, e0f6f04 (V) | Filter corner, 88de053 and e0f6f04 (kHz) |
+|---|---|---|---|---|---|
+| slow | 3.567 to 4.953 | 3.590 to 4.985 | 0.3781 to 0.4445 | 0.3793 to 0.4458 | 57.0, 59.3 |
+| fast | 5.383 to 6.393 | 5.389 to 6.400 | 0.4533 to 0.4790 | 0.4506 to 0.4773 | 65.9, 68.4 |
 
 No device on the tank nodes changed, so the sign-off tuning bench was not rerun. `vco_startup` took 40 s and `vco_tuning` 7.3 minutes of CPU time each.
 
