@@ -1,6 +1,6 @@
 # vco
 
-The oscillator core is an NMOS cross-coupled pair on an NMOS tail. The coil (`spice/coil.spice`, 1.0 nH differential) sits outside the cell with its centre tap on vreg, so both drains rest at 1.0 V. The tail mirrors the 50 µA that the bias cell sources into `ibias` up to about 4.3 mA (86 times). The mirror's gate is filtered at 54 to 70 kHz over the corners. Above that corner the noise of the diode, the filter resistor and the bias cell falls with the filter, but up to about 1 MHz it still sets the tail current's noise and, through the frequency's sensitivity to the tail current, the oscillator's phase noise (oscillator noise note, section Slow path). The same filter brings the tail current up slowly after the bias cell starts, to 90% in about 8 µs at typical. The tank capacitance and all tuning are in `bank` (see `doc/notes/bank.md`).
+The oscillator core is an NMOS cross-coupled pair on an NMOS tail. The coil (`spice/coil.spice`, 1.0 nH differential) sits outside the cell with its centre tap on vreg, so both drains rest at 1.0 V. The tail mirrors the 50 µA that the bias cell sources into `ibias` up to about 4.25 mA (88 units against the diode's one). Both mirror devices carry a source resistor of the same unit, and the mirror's gate is filtered by two RC sections. The resistors cut the tail's transconductance for noise on its gate by about a third, and the second section cuts the noise of the diode, the first resistor and the bias cell by a further 20 dB a decade above its corner. What is left below about 1 MHz still sets the tail current's noise and, through the frequency's sensitivity to the tail current, the oscillator's slow phase noise (oscillator noise note, section Lowering the slow path). The same filter sets how fast the tail current comes up after the bias cell starts, to 90% in 7.2 µs at typical (`vco_tail_start`). The tank capacitance and all tuning are in `bank` (see `doc/notes/bank.md`).
 
 The swing is set by the tail current and the pair's own limiting, and the bank adds no loss to shape it. At 4.3 mA the pair runs near the edge of voltage limiting, so the swing stays within 0.38 to 0.49 V over every corner, crossing and band while the start-up margin stays above 3.6.
 
@@ -13,13 +13,16 @@ The swing is set by the tail current and the pair's own limiting, and the bank a
 | Device | Size | Reason |
 |---|---|---|
 | M1, M2 pair | 448 µm / 0.13 µm, 112 fingers | a start-up margin of 3 at slow on the least tail current; a wider pair adds capacitance faster than gm |
-| M3 tail | 4 µm / 1 µm, 2 fingers, m=86 | 86 times the diode, 4.3 mA |
+| M3 tail | 4 µm / 1 µm, 2 fingers, m=88 | 4.25 mA from the diode's 50 µA. Two units over 86 keep the mean tail current in oscillation, and with it the swing, where it was before R3 and R4 (`vco_startup` at typical) |
 | M4 diode | 4 µm / 1 µm, 2 fingers | takes ibias |
-| R1 | rppd 0.5 µm × 300 µm, about 156 kΩ | with MC1, a corner near 60 kHz |
-| MC1 | sg13_lv_nmos 10 µm × 10 µm, m=12, gate on the mirror gate | about 16 pF, as the measured corner implies, so the gate is held in inversion by the mirror bias |
+| R3, R4 | rppd 1 µm × 6 µm, m=88 under the tail and m=1 under the diode | about 18 Ω under the tail, 78 mV at typical. They cut the tail's transconductance for noise on its gate to about 0.65 of the device's own. In oscillation the tail device keeps at least 0.46 V across it (code 15, typical and slow), against a saturation voltage of 0.33 V at slow |
+| R1 | rppd 0.5 µm × 40 µm, about 21 kΩ | first filter section |
+| MC1 | sg13_lv_nmos 10 µm × 10 µm, m=18, gate on the filter's middle node | 1800 µm² of gate for the first section. Its channel noise is filtered by the second section |
+| R2 | rppd 0.5 µm × 150 µm, about 78 kΩ | second filter section. Its noise reaches the tail's gate through one pole only, so its length and MC2's area were chosen together |
+| MC2 | sg13_lv_nmos 10 µm × 3 µm, m=60, gate on the tail's gate | 1800 µm² of gate. The 3 µm length keeps the channel resistance, whose noise sits directly on the tail's gate, low |
 | C2, C3 | cparasitic 10 fF a side | tank wiring in the cell |
 
-The bias cell sees the same 50 µA load as before. The supply current that ldo_osc delivers to the oscillator rises from about 3.2 mA to 4.3 to 4.4 mA.
+The bias cell sees the same 50 µA load, with its output about 90 mV higher than before (0.61 V at typical), which lowers the current it delivers by under 1%. The supply current that ldo_osc delivers to the oscillator rises from about 3.2 mA to 4.3 to 4.4 mA.
 
 ## Results
 
@@ -28,6 +31,7 @@ All figures come from schematic runs with `vco`, `bank`, the coil and 30 fF a si
 | Bench | What it runs |
 |---|---|
 | `vco_startup` | for every code at tune 0.6 V: the operating point and an AC run for the start-up margin, a transient for the swing and the highest voltages, then an AC run of the mirror-gate filter |
+| `vco_tail_start` | the cell alone with both drains held at 1.0 V and 50 µA stepped into `ibias` at 50 ns: the time from the step to 50, 90 and 99% of the settled tail current |
 | `vco_tuning` | frequency and swing for every code at 11 tune points |
 | `vco_pushing` | frequency and swing for every code at vreg 0.95 and 1.05 V, tune held 0.4 V below vreg as the filter holds it |
 | `vco_temperature` | Kvco at tune 0.45, 0.6 and 0.8 V for every code at −40, 27 and 125 °C, typical process |
@@ -49,6 +53,47 @@ The start-up margin is the pair's negative conductance, (gm − gds)/2, over the
 | fast_passives_slow | 4.25 | 4.21 to 5.09 | 0.387 to 0.423 | 1.390 | 0.856 | 4.35 to 4.44 | 54 |
 
 The smallest margin is on code 15 at every corner, because the coil's loss rises as the frequency falls. The smallest swing is 0.380 V, also on code 15 at slow, against a floor of 0.35 V that leaves the CML divider 1.5 times its 0.23 V design input. The kit's models give 1.6 V as the limit on every terminal pair of an lv device (VGS_MAX to VSB_MAX). The highest voltage in the cell is a drain to the substrate, tabled above, and the gate to drain of the pair is twice the swing, under 1.0 V. The tuning bench on the schematic bank before the layout, over tune 0.3 to 0.9 V, found drain peaks up to 1.49 V at typical, 1.45 V at slow and 1.51 V at fast (code 0). The re-centred extracted bank has not been checked for them.
+
+### Tail start (`vco_tail_start`)
+
+The deck holds both drains at 1.0 V with no tank and steps 50 µA into `ibias` at 50 ns, so the tail current rises only as fast as the mirror's gate filter lets it. It prints the settled current (`tail_final`, at 39.9 µs), its drift over the last 10 µs, and the times from the step to 50, 90 and 99% of the settled current (`tail_start_50`, `tail_start_90`, `tail_start_99`). You run it at every corner and crossing with `make tail-start`. The figures below come from commit e0f6f04, and the single-section filter before it is compared in the oscillator noise note (section Lowering the slow path).
+
+| Corner | Settled tail (mA) | 50% (µs) | 90% (µs) | 99% (µs) |
+|---|---|---|---|---|
+| typical | 4.253 | 3.06 | 7.24 | 13.00 |
+| slow | 4.229 | 3.30 | 7.87 | 14.17 |
+| fast | 4.273 | 2.82 | 6.67 | 11.96 |
+| slow_cold | 4.192 | 3.42 | 7.90 | 14.11 |
+| fast_hot_low | 4.190 | 2.66 | 6.43 | 11.55 |
+| slow_passives_fast | 4.243 | 2.78 | 6.59 | 11.82 |
+| fast_passives_slow | 4.244 | 3.34 | 7.96 | 14.32 |
+
+The cold start's band search counts from about 1.2 to 5.6 µs after enable, so the tail is still below 90% of its current while the bands are compared.
+
+### Two-section tail filter
+
+`vco_startup` and `vco_tuning` ran by hand at typical on the schematic bank (`python3 -m menflat.run --corner typical bench/blocks/NAME.spice`), at commit 88de053 with the single section and at commit e0f6f04 with two sections and the source resistors.
+
+| Figure | 88de053 | e0f6f04 |
+|---|---|---|
+| Tail at the operating point | 4.216 mA | 4.250 mA |
+| Start-up margin over the 16 codes | 4.531 to 5.775 | 4.556 to 5.806 |
+| Swing, single-ended peak | 0.4219 to 0.4680 V | 0.4215 to 0.4682 V |
+| Highest drain voltage, and drain to tail | 1.471, 0.947 V | 1.472, 0.948 V |
+| Supply current from vreg | 4.316 to 4.344 mA | 4.315 to 4.339 mA |
+| Filter corner | 61.5 kHz | 64.1 kHz |
+| Frequency change over 16 codes and 11 tune points (`vco_tuning`) | | −0.97 to +0.14 MHz |
+| Swing and supply current change (`vco_tuning`) | | −0.10 to +0.08%, −0.15 to +0.06% |
+| Kvco change at 0.6 V | | −0.20 to 0% |
+
+`vco_startup` at slow and fast, run by hand in the same way on both netlists, gave:
+
+| Corner | Start-up margin, 88de053 | Start-up margin, e0f6f04 | Swing, 88de053 (V) | Swing, e0f6f04 (V) | Filter corner, 88de053 and e0f6f04 (kHz) |
+|---|---|---|---|---|---|
+| slow | 3.567 to 4.953 | 3.590 to 4.985 | 0.3781 to 0.4445 | 0.3793 to 0.4458 | 57.0, 59.3 |
+| fast | 5.383 to 6.393 | 5.389 to 6.400 | 0.4533 to 0.4790 | 0.4506 to 0.4773 | 65.9, 68.4 |
+
+No device on the tank nodes changed, so the sign-off tuning bench was not rerun. `vco_startup` took 40 s and `vco_tuning` 7.3 minutes of CPU time each.
 
 ### Pushing (`vco_pushing`)
 
