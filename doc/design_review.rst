@@ -284,7 +284,8 @@ hand and with a linear phase-domain loop, and a phase-noise estimate of the firs
        at 1 MHz.
      - serious
      - Filter the tail mirror's gate below 100 kHz with MOS capacitance, aim at a figure of merit of 185 dB.
-     - ``vco_startup`` measures the filter corner (54 to 70 kHz) at every corner and crossing. The oscillator's
+     - ``vco_startup`` measures the filter corner (59 to 68 kHz at slow, typical and fast) at every corner and
+       crossing. The oscillator's
        phase noise by source, estimated from its impulse sensitivity and ``.noise`` at held points of the cycle,
        puts the tail at 4.45 of the white total of 8.97 rad²·Hz at typical on the extracted bank (oscillator
        noise note), and ``model.rj_ps`` carries it through the loop at every corner (budget note).
@@ -349,9 +350,12 @@ plan as changed after it. "Later" marks a finding whose fix is work after the si
        while the tail current moves the carrier by about −77 GHz/A. L(100 kHz) is about −62.5 dBc/Hz, not −93.3.
      - serious
      - Add the path through df/dI of the tail and bias currents and through pushing.
-     - The ISF run steps the tail current by ±40 µA for df/dI (−76.5 GHz/A at typical), and the estimate adds the
-       tail's and bias cell's slow noise through it, with a unit test of a known df/dI. L(100 kHz) is −61.4 dBc/Hz at
-       typical (oscillator noise note), and ``model.rj_ps`` carries it at every corner.
+     - The ISF run steps the tail current by ±40 µA for df/dI, and the estimate adds the tail's and bias cell's
+       slow noise through it, with a unit test of a known df/dI; ``model.rj_ps`` carries it at every corner. A
+       second section of the mirror's gate filter and source resistors under the mirror cut the slow path from 226
+       to 147 fs at typical (``make budget``, extracted bank, estimate), and ``vco_tail_start`` at every corner and
+       crossing shows that the tail starts no slower. L(100 kHz) and L(1 MHz) are −61.8 and −105.2 dBc/Hz at
+       typical (oscillator noise note).
    * - R33
      - The pump's sampled noise was scaled by the PFD's duty d rather than d², so the pump line is about 1.8 times
        high.

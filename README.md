@@ -233,7 +233,7 @@ A block bench runs by hand at one corner or crossing with
 
 | Cell | Ports | Supply | Function |
 |---|---|---|---|
-| `vco` | outp outn ibias vss | coil centre tap at vreg | NMOS cross-coupled pair, 4.3 mA tail, mirror gate filtered near 60 kHz |
+| `vco` | outp outn ibias vss | coil centre tap at vreg | NMOS cross-coupled pair, 4.25 mA tail from a source-degenerated mirror, two-section gate filter near 64 kHz |
 | `bank` | outp outn tune band3 band2 band1 band0 vreg vdd vss | vreg, gates at 1.2 V | base varactor and four binary bits of cap_cmim and tuned varactor |
 | `cmldiv` | inp inn outp outn ibias vreg vss | vreg | CML ÷2 |
 | `fabbuf` | inp inn ck ibias vclk vss | vclk | CML to CMOS, biased from the CML divider's mirror |
