@@ -679,7 +679,12 @@ def divider_fit(folder, vreg, vclk):
                            saved=saved, step=f"{DIVIDER_STEP:g}", stop=f"{stop:.6g}")
     spice.run(spice.deck("menflat model: divider delays and supply sensitivity", body), folder, "dividers", minutes=40)
     data = measure.read_table(folder / "dividers.txt", saved.split())
-    return divider_figures(data, drivers(instances), volts)
+    return divider_figures(data, drivers(instances), volts, clock_nets(instances))
+
+
+def clock_nets(instances):
+    """Nets on a tspc clock input, whose falling edges launch nothing."""
+    return frozenset(ports["ck"] for _, cell, ports in instances if cell == "tspc")
 
 
 def edge_times(data, net):
@@ -700,7 +705,7 @@ def edge_times(data, net):
     return times[order], flags[order]
 
 
-def walk_back(edge, net, sources, edges, oscillator):
+def walk_back(edge, net, sources, edges, oscillator, clocked=frozenset()):
     """Follow an output edge back through the chain to the oscillator's rising crossing that launched it."""
     while net != oscillator:
         output = net[0] if isinstance(net, tuple) else net
@@ -713,6 +718,13 @@ def walk_back(edge, net, sources, edges, oscillator):
         if len(before) == 0:
             raise FitError(f"no edge on {net} before {edge * 1e9:.3f} ns")
         edge = times[before[-1]]
+
+        # Take a tspc clock's rising edge, since its clock-to-q delay can pass half a clock period at slow.
+        if net in clocked and not rising[before[-1]]:
+            earlier = before[rising[before]]
+            if len(earlier) == 0:
+                raise FitError(f"no rising edge on {net} before {edge * 1e9:.3f} ns")
+            edge = times[earlier[-1]]
         if net == oscillator and not rising[before[-1]]:
             earlier = before[rising[before]]
             if len(earlier) == 0:
@@ -733,7 +745,7 @@ def time_interval_error(edges, period):
     return float(np.max(error) - np.min(error))
 
 
-def divider_figures(data, sources, volts):
+def divider_figures(data, sources, volts, clocked=frozenset()):
     oscillator = ("outp", "outn")
     edges = {oscillator: edge_times(data, oscillator)}
     for inputs in sources.values():
@@ -756,10 +768,11 @@ def divider_figures(data, sources, volts):
             if len(inside) == 0:
                 raise FitError(f"no {label} edge in the {name} interval")
             delays[name][label] = float(np.mean([time - walk_back(time, "clk_fab" if label == "fabric" else "fb", sources,
-                                                                   edges, oscillator) for time in inside]))
+                                                                   edges, oscillator, clocked) for time in inside]))
         if name == "nominal":
             inside = tap[(tap > window[0]) & (tap <= window[1])]
-            results["tap_delay"] = float(np.mean([time - walk_back(time, "tap", sources, edges, oscillator) for time in inside]))
+            results["tap_delay"] = float(np.mean([time - walk_back(time, "tap", sources, edges, oscillator, clocked)
+                                                  for time in inside]))
             results["fabric_pattern"] = time_interval_error(fabric[(fabric > window[0]) & (fabric <= window[1])],
                                                             4 / DIVIDER_FREQUENCY)
     results["fb_delay"] = delays["nominal"]["fb"]

@@ -263,6 +263,30 @@ def test_walk_back_follows_the_launching_edges():
         fit.walk_back(1.12e-9, "tap", sources, edges, ("outp", "outn"))
 
 
+def test_walk_back_takes_the_rising_clock_of_a_slow_tspc():
+    print("a tspc output 195 ps after its rising clock walks back past the falling clock 5 ps before it")
+    period = 200e-12
+    oscillator = np.arange(0, 40) * period / 2
+    rising = np.arange(40) % 2 == 0
+    edges = {("outp", "outn"): (oscillator, rising),
+             "div2": (np.array([0.25e-9, 0.44e-9, 0.65e-9]), np.array([True, False, True])),
+             "div4": (np.array([0.445e-9]), np.array([True]))}
+    sources = {"div2": ("outp", "outn"), "div4": ("div2",)}
+    origin = fit.walk_back(0.445e-9, "div4", sources, edges, ("outp", "outn"), frozenset({"div2"}))
+    assert origin == pytest.approx(0.2e-9)
+    assert fit.walk_back(0.445e-9, "div4", sources, edges, ("outp", "outn")) == pytest.approx(0.4e-9)
+    edges["div2"] = (np.array([0.45e-9]), np.array([False]))
+    with pytest.raises(fit.FitError):
+        fit.walk_back(0.5e-9, "div4", sources, edges, ("outp", "outn"), frozenset({"div2"}))
+
+
+def test_clock_nets_are_the_tspc_clocks():
+    instances = [("xcmldiv", "cmldiv", {"inp": "outp", "inn": "outn", "outp": "div2p", "outn": "div2n"}),
+                 ("xtspc1", "tspc", {"ck": "div2", "q": "div4", "qb": "div4b"}),
+                 ("xtspc2", "tspc", {"ck": "div4b", "q": "div8", "qb": "div8b"})]
+    assert fit.clock_nets(instances) == frozenset({"div2", "div4b"})
+
+
 def test_read_sweep_rejects_a_short_table(tmp_path):
     path = tmp_path / "sweep.txt"
     path.write_text(" v-sweep i(vtune)\n 0 1e-4\n 0.1 1e-4\n")

@@ -122,15 +122,28 @@ C {sg13g2_pr/cap_cpara.sym} 1800 600 0 0 {name=C2 model=cparasitic C=2f spicepre
 C {lab_pin.sym} 1800 570 0 0 {name=l79 lab=inn}
 C {lab_pin.sym} 1800 630 0 0 {name=l80 lab=vss}
 T {uneven on purpose, breaks the start-up symmetry} 2060 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 600 0 0 {name=C3 model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2100 600 0 0 {name=C3 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 2100 570 0 0 {name=l81 lab=mp}
 C {lab_pin.sym} 2100 630 0 0 {name=l82 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 900 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 0 900 0 0 {name=C4 model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 0 870 0 0 {name=l83 lab=mn}
 C {lab_pin.sym} 0 930 0 0 {name=l84 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 900 0 0 {name=C5 model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 300 900 0 0 {name=C5 model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 300 870 0 0 {name=l85 lab=outp}
 C {lab_pin.sym} 300 930 0 0 {name=l86 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 900 0 0 {name=C6 model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 600 900 0 0 {name=C6 model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 600 870 0 0 {name=l87 lab=outn}
 C {lab_pin.sym} 600 930 0 0 {name=l88 lab=vss}
+T {wire on the tails, 2 fF each} 1760 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1800 1200 0 0 {name=C7 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1800 1170 0 0 {name=l89 lab=am}
+C {lab_pin.sym} 1800 1230 0 0 {name=l90 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2100 1200 0 0 {name=C8 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2100 1170 0 0 {name=l91 lab=bm}
+C {lab_pin.sym} 2100 1230 0 0 {name=l92 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 1500 0 0 {name=C9 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 0 1470 0 0 {name=l93 lab=as}
+C {lab_pin.sym} 0 1530 0 0 {name=l94 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 300 1500 0 0 {name=C10 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 300 1470 0 0 {name=l95 lab=bs}
+C {lab_pin.sym} 300 1530 0 0 {name=l96 lab=vss}

@@ -35,7 +35,7 @@ xlp fbl fb vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1
 xln fbl fb 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1
 
 .control
-foreach f 4.4e9 5.0e9 5.6e9
+foreach f 4.4e9 5.0e9 5.6e9 6.2e9
   alterparam fin=$f
   reset
   tran 3p 52n 0 3p
