@@ -10,13 +10,13 @@ C {opin.sym} -300 -120 0 0 {name=p3 lab=q}
 C {opin.sym} -300 -80 0 0 {name=p4 lab=qb}
 C {iopin.sym} -300 -40 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -300 0 0 0 {name=p6 lab=vss}
-T {stage 1, follows x while ck is low, PMOS 2x for the stack} -40 -110 0 0 0.2 0.2 {}
+T {stage 1, follows x while ck is low, PMOS 2x for the stack; clock PMOS 4 um to keep the clock load at 17 um} -40 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.13u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=x}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=p1}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M2 l=0.13u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=p1}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=ck}
 C {lab_pin.sym} 320 30 0 0 {name=l7 lab=n1}
@@ -26,8 +26,8 @@ C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=n1}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=x}
 C {lab_pin.sym} 620 30 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 620 0 0 0 {name=l12 lab=vss}
-T {stage 2, precharged while ck is low, 4.5 um stack discharges n2 at 3.1 GHz at ss with the wire loads} 860 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=M4 l=0.13u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {stage 2, precharged while ck is low, 4.5 um stack discharges n2 at 3.1 GHz at ss with the wire loads; 4 um precharge PMOS} 860 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=M4 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=ck}
 C {lab_pin.sym} 920 30 0 0 {name=l15 lab=n2}
@@ -125,3 +125,9 @@ C {lab_pin.sym} 2100 1230 0 0 {name=l80 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 0 1500 0 0 {name=C9 model=cparasitic C=1.5f spiceprefix=X}
 C {lab_pin.sym} 0 1470 0 0 {name=l81 lab=xn}
 C {lab_pin.sym} 0 1530 0 0 {name=l82 lab=vss}
+T {keeper, holds x high while it is high. A clock resting between the rails makes tspc1 a ring at its balance point, and without the keeper the whole top found no operating point} 2360 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 300 0 0 {name=M14 l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 270 0 0 {name=l83 lab=vdd}
+C {lab_pin.sym} 2380 300 0 0 {name=l84 lab=xn}
+C {lab_pin.sym} 2420 330 0 0 {name=l85 lab=x}
+C {lab_pin.sym} 2420 300 0 0 {name=l86 lab=vdd}
