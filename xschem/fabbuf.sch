@@ -97,14 +97,14 @@ C {lab_pin.sym} 1220 570 0 0 {name=l57 lab=yb}
 C {lab_pin.sym} 1180 600 0 0 {name=l58 lab=gnb}
 C {lab_pin.sym} 1220 630 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 1220 600 0 0 {name=l60 lab=vss}
-T {second split-gate stage from y, so the clock keeps its duty cycle at every corner; drives 21 um of tspc1 clock gates} 1460 490 0 0 0.2 0.2 {}
+T {second split-gate stage from y, so the clock keeps its duty cycle at every corner} 1460 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 600 0 0 {name=M8p l=0.13u w=18u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 570 0 0 {name=l61 lab=vclk}
 C {lab_pin.sym} 1480 600 0 0 {name=l62 lab=gp2}
-C {lab_pin.sym} 1520 630 0 0 {name=l63 lab=ck}
+C {lab_pin.sym} 1520 630 0 0 {name=l63 lab=cki}
 C {lab_pin.sym} 1520 600 0 0 {name=l64 lab=vclk}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 600 0 0 {name=M8n l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 570 0 0 {name=l65 lab=ck}
+C {lab_pin.sym} 1820 570 0 0 {name=l65 lab=cki}
 C {lab_pin.sym} 1780 600 0 0 {name=l66 lab=gn2}
 C {lab_pin.sym} 1820 630 0 0 {name=l67 lab=vss}
 C {lab_pin.sym} 1820 600 0 0 {name=l68 lab=vss}
@@ -165,3 +165,17 @@ C {lab_pin.sym} 1200 1830 0 0 {name=l210 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1500 1800 0 0 {name=C20 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1500 1770 0 0 {name=l211 lab=gp2}
 C {lab_pin.sym} 1500 1830 0 0 {name=l212 lab=vss}
+T {clock buffer into the 17 um of tspc1 clock gates. Its trip point sits below the level at which the split-gate stage rests, so ck rests low when the divider has no input; a clock resting between the rails made tspc1 a ring at its balance point, and the whole top found no operating point} 2360 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 600 0 0 {name=M9p l=0.13u w=14u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 570 0 0 {name=l213 lab=vclk}
+C {lab_pin.sym} 2380 600 0 0 {name=l214 lab=cki}
+C {lab_pin.sym} 2420 630 0 0 {name=l215 lab=ck}
+C {lab_pin.sym} 2420 600 0 0 {name=l216 lab=vclk}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 600 0 0 {name=M9n l=0.13u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 570 0 0 {name=l217 lab=ck}
+C {lab_pin.sym} 2680 600 0 0 {name=l218 lab=cki}
+C {lab_pin.sym} 2720 630 0 0 {name=l219 lab=vss}
+C {lab_pin.sym} 2720 600 0 0 {name=l220 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3000 600 0 0 {name=C21 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 3000 570 0 0 {name=l221 lab=cki}
+C {lab_pin.sym} 3000 630 0 0 {name=l222 lab=vss}
