@@ -26,18 +26,18 @@ C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=n1}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=x}
 C {lab_pin.sym} 620 30 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 620 0 0 0 {name=l12 lab=vss}
-T {stage 2, precharged while ck is low, 4.5 um stack discharges n2 at 3.1 GHz at ss with the wire loads; 4 um precharge PMOS} 860 -110 0 0 0.2 0.2 {}
+T {stage 2, precharged while ck is low, 4 um precharge PMOS. The 6 um stack must pull n2 down before stage 3 discharges x: with 4.5 um, as in stage 3, x dipped to 0.17 V before each rise at slow_cold and qb passed the dip on as a clock edge} 860 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=M4 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=ck}
 C {lab_pin.sym} 920 30 0 0 {name=l15 lab=n2}
 C {lab_pin.sym} 920 0 0 0 {name=l16 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M5 l=0.13u w=4.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M5 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l17 lab=n2}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=ck}
 C {lab_pin.sym} 1220 30 0 0 {name=l19 lab=s2}
 C {lab_pin.sym} 1220 0 0 0 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=M6 l=0.13u w=4.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=M6 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 0 {name=l21 lab=s2}
 C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=n1}
 C {lab_pin.sym} 1520 30 0 0 {name=l23 lab=vss}
@@ -48,7 +48,7 @@ C {lab_pin.sym} 1820 -30 0 0 {name=l25 lab=s2}
 C {lab_pin.sym} 1780 0 0 0 {name=l26 lab=rst}
 C {lab_pin.sym} 1820 30 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 1820 0 0 0 {name=l28 lab=vss}
-T {stage 3, same sizes as stage 2, 6 um PMOS for the load of x} 2060 -110 0 0 0.2 0.2 {}
+T {stage 3, 4.5 um stack, 6 um PMOS for the load of x} 2060 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=M8 l=0.13u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 2080 0 0 0 {name=l30 lab=n2}
