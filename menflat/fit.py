@@ -679,7 +679,7 @@ def divider_fit(folder, vreg, vclk):
                            saved=saved, step=f"{DIVIDER_STEP:g}", stop=f"{stop:.6g}")
     spice.run(spice.deck("menflat model: divider delays and supply sensitivity", body), folder, "dividers", minutes=40)
     data = measure.read_table(folder / "dividers.txt", saved.split())
-    return divider_figures(data, drivers(instances), volts, clock_nets(instances))
+    return divider_figures(data, drivers(instances), volts, clock_nets(instances), inverted_nets(instances))
 
 
 def clock_nets(instances):
@@ -705,7 +705,12 @@ def edge_times(data, net):
     return times[order], flags[order]
 
 
-def walk_back(edge, net, sources, edges, oscillator, clocked=frozenset()):
+def inverted_nets(instances):
+    """Differential inputs of fabbuf, whose rising crossings launch nothing, because fabbuf inverts."""
+    return frozenset((ports["inp"], ports["inn"]) for _, cell, ports in instances if cell == "fabbuf")
+
+
+def walk_back(edge, net, sources, edges, oscillator, clocked=frozenset(), inverted=frozenset()):
     """Follow an output edge back through the chain to the oscillator's rising crossing that launched it."""
     while net != oscillator:
         output = net[0] if isinstance(net, tuple) else net
@@ -724,6 +729,13 @@ def walk_back(edge, net, sources, edges, oscillator, clocked=frozenset()):
             earlier = before[rising[before]]
             if len(earlier) == 0:
                 raise FitError(f"no rising edge on {net} before {edge * 1e9:.3f} ns")
+            edge = times[earlier[-1]]
+
+        # Take the falling crossing at fabbuf's input, since fabbuf's delay passes half a period at slow.
+        if net in inverted and rising[before[-1]]:
+            earlier = before[~rising[before]]
+            if len(earlier) == 0:
+                raise FitError(f"no falling crossing on {net} before {edge * 1e9:.3f} ns")
             edge = times[earlier[-1]]
         if net == oscillator and not rising[before[-1]]:
             earlier = before[rising[before]]
@@ -745,7 +757,7 @@ def time_interval_error(edges, period):
     return float(np.max(error) - np.min(error))
 
 
-def divider_figures(data, sources, volts, clocked=frozenset()):
+def divider_figures(data, sources, volts, clocked=frozenset(), inverted=frozenset()):
     oscillator = ("outp", "outn")
     edges = {oscillator: edge_times(data, oscillator)}
     for inputs in sources.values():
@@ -768,10 +780,11 @@ def divider_figures(data, sources, volts, clocked=frozenset()):
             if len(inside) == 0:
                 raise FitError(f"no {label} edge in the {name} interval")
             delays[name][label] = float(np.mean([time - walk_back(time, "clk_fab" if label == "fabric" else "fb", sources,
-                                                                   edges, oscillator, clocked) for time in inside]))
+                                                                   edges, oscillator, clocked, inverted)
+                                                 for time in inside]))
         if name == "nominal":
             inside = tap[(tap > window[0]) & (tap <= window[1])]
-            results["tap_delay"] = float(np.mean([time - walk_back(time, "tap", sources, edges, oscillator, clocked)
+            results["tap_delay"] = float(np.mean([time - walk_back(time, "tap", sources, edges, oscillator, clocked, inverted)
                                                   for time in inside]))
             results["fabric_pattern"] = time_interval_error(fabric[(fabric > window[0]) & (fabric <= window[1])],
                                                             4 / DIVIDER_FREQUENCY)

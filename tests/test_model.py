@@ -280,6 +280,31 @@ def test_walk_back_takes_the_rising_clock_of_a_slow_tspc():
         fit.walk_back(0.5e-9, "div4", sources, edges, ("outp", "outn"), frozenset({"div2"}))
 
 
+def test_walk_back_takes_the_falling_crossing_into_fabbuf():
+    print("a ck edge 212 ps after the falling div2 crossing walks back past the rising crossing 12 ps before it")
+    period = 200e-12
+    oscillator = np.arange(0, 40) * period / 2
+    rising = np.arange(40) % 2 == 0
+    pair = ("div2p", "div2n")
+    edges = {("outp", "outn"): (oscillator, rising),
+             pair: (np.array([0.25e-9, 0.45e-9, 0.65e-9]), np.array([True, False, True])),
+             "ck": (np.array([0.662e-9]), np.array([True]))}
+    sources = {"div2p": ("outp", "outn"), "ck": pair}
+    origin = fit.walk_back(0.662e-9, "ck", sources, edges, ("outp", "outn"), inverted=frozenset({pair}))
+    assert origin == pytest.approx(0.4e-9)
+    assert fit.walk_back(0.662e-9, "ck", sources, edges, ("outp", "outn")) == pytest.approx(0.6e-9)
+    edges[pair] = (np.array([0.65e-9]), np.array([True]))
+    with pytest.raises(fit.FitError):
+        fit.walk_back(0.662e-9, "ck", sources, edges, ("outp", "outn"), inverted=frozenset({pair}))
+
+
+def test_inverted_nets_are_the_fabbuf_inputs():
+    instances = [("xcmldiv", "cmldiv", {"inp": "outp", "inn": "outn", "outp": "div2p", "outn": "div2n"}),
+                 ("xfabbuf", "fabbuf", {"inp": "div2p", "inn": "div2n", "ck": "div2"}),
+                 ("xtspc1", "tspc", {"ck": "div2", "q": "div4", "qb": "div4b"})]
+    assert fit.inverted_nets(instances) == frozenset({("div2p", "div2n")})
+
+
 def test_clock_nets_are_the_tspc_clocks():
     instances = [("xcmldiv", "cmldiv", {"inp": "outp", "inn": "outn", "outp": "div2p", "outn": "div2n"}),
                  ("xtspc1", "tspc", {"ck": "div2", "q": "div4", "qb": "div4b"}),

@@ -31,6 +31,7 @@ xload clk_fab 0 cap_cmim w=11.4u l=11.4u
 xlp fbl fb vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1
 xln fbl fb 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1
 
+* fabbuf inverts, so each rising ck is launched by a falling divider crossing
 .control
 
 * run at the nominal supplies
@@ -49,7 +50,7 @@ meas tran fab_div4 when v(div4)=$&clock fall=1 td=$&window
 let window = fab_div4 - 350p
 meas tran fab_ck when v(ck)=$&clock rise=1 td=$&window
 let window = fab_ck - 350p
-meas tran fab_div when ddiv=0 rise=1 td=$&window
+meas tran fab_div when ddiv=0 fall=1 td=$&window
 meas tran fb_out when v(fb)=$&clock rise=1 td=26n
 let window = fb_out - 600p
 meas tran fb_tapb when v(tapb)=$&clock rise=1 td=$&window
@@ -60,7 +61,7 @@ meas tran fb_div4b when v(div4b)=$&clock rise=1 td=$&window
 let window = fb_div4b - 350p
 meas tran fb_ck when v(ck)=$&clock rise=1 td=$&window
 let window = fb_ck - 350p
-meas tran fb_div when ddiv=0 rise=1 td=$&window
+meas tran fb_div when ddiv=0 fall=1 td=$&window
 let nominal_fab = (fab_out - fab_div) * 1e12
 let nominal_fb = (fb_out - fb_div) * 1e12
 let nominal_drv = (fab_out - fab_div4) * 1e12
@@ -87,7 +88,7 @@ meas tran fab_div4 when v(div4)=$&clock fall=1 td=$&window
 let window = fab_div4 - 350p
 meas tran fab_ck when v(ck)=$&clock rise=1 td=$&window
 let window = fab_ck - 350p
-meas tran fab_div when ddiv=0 rise=1 td=$&window
+meas tran fab_div when ddiv=0 fall=1 td=$&window
 meas tran fb_out when v(fb)=$&clock rise=1 td=26n
 let window = fb_out - 600p
 meas tran fb_tapb when v(tapb)=$&clock rise=1 td=$&window
@@ -98,7 +99,7 @@ meas tran fb_div4b when v(div4b)=$&clock rise=1 td=$&window
 let window = fb_div4b - 350p
 meas tran fb_ck when v(ck)=$&clock rise=1 td=$&window
 let window = fb_ck - 350p
-meas tran fb_div when ddiv=0 rise=1 td=$&window
+meas tran fb_div when ddiv=0 fall=1 td=$&window
 let vclk_up_fab = (fab_out - fab_div) * 1e12
 let vclk_up_fb = (fb_out - fb_div) * 1e12
 let vclk_up_drv = (fab_out - fab_div4) * 1e12
@@ -125,7 +126,7 @@ meas tran fab_div4 when v(div4)=$&clock fall=1 td=$&window
 let window = fab_div4 - 350p
 meas tran fab_ck when v(ck)=$&clock rise=1 td=$&window
 let window = fab_ck - 350p
-meas tran fab_div when ddiv=0 rise=1 td=$&window
+meas tran fab_div when ddiv=0 fall=1 td=$&window
 meas tran fb_out when v(fb)=$&clock rise=1 td=26n
 let window = fb_out - 600p
 meas tran fb_tapb when v(tapb)=$&clock rise=1 td=$&window
@@ -136,7 +137,7 @@ meas tran fb_div4b when v(div4b)=$&clock rise=1 td=$&window
 let window = fb_div4b - 350p
 meas tran fb_ck when v(ck)=$&clock rise=1 td=$&window
 let window = fb_ck - 350p
-meas tran fb_div when ddiv=0 rise=1 td=$&window
+meas tran fb_div when ddiv=0 fall=1 td=$&window
 let vclk_down_fab = (fab_out - fab_div) * 1e12
 let vclk_down_fb = (fb_out - fb_div) * 1e12
 let vclk_down_drv = (fab_out - fab_div4) * 1e12
@@ -163,7 +164,7 @@ meas tran fab_div4 when v(div4)=$&clock fall=1 td=$&window
 let window = fab_div4 - 350p
 meas tran fab_ck when v(ck)=$&clock rise=1 td=$&window
 let window = fab_ck - 350p
-meas tran fab_div when ddiv=0 rise=1 td=$&window
+meas tran fab_div when ddiv=0 fall=1 td=$&window
 meas tran fb_out when v(fb)=$&clock rise=1 td=26n
 let window = fb_out - 600p
 meas tran fb_tapb when v(tapb)=$&clock rise=1 td=$&window
@@ -174,7 +175,7 @@ meas tran fb_div4b when v(div4b)=$&clock rise=1 td=$&window
 let window = fb_div4b - 350p
 meas tran fb_ck when v(ck)=$&clock rise=1 td=$&window
 let window = fb_ck - 350p
-meas tran fb_div when ddiv=0 rise=1 td=$&window
+meas tran fb_div when ddiv=0 fall=1 td=$&window
 let vdd_up_fab = (fab_out - fab_div) * 1e12
 let vdd_up_fb = (fb_out - fb_div) * 1e12
 let vdd_up_drv = (fab_out - fab_div4) * 1e12
@@ -201,7 +202,7 @@ meas tran fab_div4 when v(div4)=$&clock fall=1 td=$&window
 let window = fab_div4 - 350p
 meas tran fab_ck when v(ck)=$&clock rise=1 td=$&window
 let window = fab_ck - 350p
-meas tran fab_div when ddiv=0 rise=1 td=$&window
+meas tran fab_div when ddiv=0 fall=1 td=$&window
 meas tran fb_out when v(fb)=$&clock rise=1 td=26n
 let window = fb_out - 600p
 meas tran fb_tapb when v(tapb)=$&clock rise=1 td=$&window
@@ -212,7 +213,7 @@ meas tran fb_div4b when v(div4b)=$&clock rise=1 td=$&window
 let window = fb_div4b - 350p
 meas tran fb_ck when v(ck)=$&clock rise=1 td=$&window
 let window = fb_ck - 350p
-meas tran fb_div when ddiv=0 rise=1 td=$&window
+meas tran fb_div when ddiv=0 fall=1 td=$&window
 let vdd_down_fab = (fab_out - fab_div) * 1e12
 let vdd_down_fb = (fb_out - fb_div) * 1e12
 let vdd_down_drv = (fab_out - fab_div4) * 1e12
