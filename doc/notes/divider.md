@@ -13,7 +13,7 @@ The tank drives `cmldiv` directly, at its own common mode of vreg. `cmldiv` halv
 | `tspc5` | fbb | fb2 | fb2b | vclk |
 | `tspc_ref` | ref | ref2 | ref2b | 1.2 V |
 
-Each feedback stage is clocked by the previous `qb` and fb is taken from `qb` of `tspc4`, so the chain counts up and fb rises when the count wraps. While `hold` is high, `tspc2` to `tspc4` sit with `q` low and `qb` high, fb high, and the next rising fb edge comes eight `tspc1` periods after release, 31.0 to 40.5 oscillator periods in the `divider_chain` runs below. That is the state just after a rising fb edge. The reset holds because each held stage sees its clock high (`qb` of the stage before), and the reset discharges stage 2 on a high clock. `tspc2` sees div4b running during the loss and is held by its clock's high phases.
+Each feedback stage is clocked by the previous `qb` and fb is taken from `qb` of `tspc4`, so the chain counts up and fb rises when the count wraps. While `hold` is high, `tspc2` to `tspc4` sit with `q` low and `qb` high, fb high, and the next rising fb edge comes eight `tspc1` periods after release, 31.3 to 48.4 oscillator periods in the `divider_chain` runs below. That is the state just after a rising fb edge. The reset holds because each held stage sees its clock high (`qb` of the stage before), and the reset discharges stage 2 on a high clock. `tspc2` sees div4b running during the loss and is held by its clock's high phases.
 
 The first loop clocked each stage from the previous `q` and took fb from `q`. Its reset state was the one just before a rising fb edge: on release fb rose at the first div4 edge, within a nanosecond.
 
@@ -41,11 +41,20 @@ The device sizes are unchanged from the first loop, so the clock followers' gate
 
 ### fabbuf
 
-At the slow process and −40 °C on 0.96 V, an inverter biased at its own trip point has both devices near or below threshold and too little gain at 2.8 GHz. The first loop's `fabbuf` (a self-biased inverter fed through a coupling capacitor) stopped there, and so did a version with a preamplifier in front of the same inverter (scratch runs). The new cell never biases a device at the trip point.
+At the slow process and −40 °C on 0.96 V, an inverter biased at its own trip point has both devices near or below threshold and too little gain at 3.1 GHz. The cell therefore never biases a device at the trip point.
 
 1. An NMOS pair with a mirrored tail and rppd loads amplifies the CML output on vclk. Its tail takes 12 units from the `cmldiv` bias diode, so `fabbuf` has an `ibias` port on the same node as `cmldiv`.
-2. Each pair output drives an inverter whose NMOS and PMOS gates are coupled separately through 96 fF of `cap_cmim` and biased through 21 kΩ from two diode references, one NMOS and one PMOS, each at its own threshold. On the high half of the swing the NMOS conducts and on the low half the PMOS, each driven by the swing above its own threshold. The inverter devices are 4.5 times their references, so the quiescent currents of the two halves match at every corner.
-3. The output stage of 18/6 µm, which drives the clock gates of `tspc1`, is a second split-gate inverter. Its gates are coupled from `y` through their own 96 fF and biased from the same references. A plain inverter after `y` switches where `y` crosses its own trip point, which is not the middle of the swing of `y`, and the clock's duty cycle then moves with the corner (see Problems found and fixes).
+2. Each pair output drives an inverter whose NMOS and PMOS gates are coupled separately through 96 fF of `cap_cmim` and biased through 21 kΩ from two diode references, one NMOS and one PMOS, each at its own threshold. On the high half of the swing the NMOS conducts and on the low half the PMOS. The devices are 4.5 times their references, so the quiescent currents of the two halves match at every corner. The inverter on `y` feeds the output stage, and the one on `yb` is a matched load.
+3. A second split-gate inverter of 18/6 µm, coupled from `y` through its own 96 fF and biased from the same references, drives `cki`. It switches on each half of the swing of `y` about its own mean, so the clock's duty cycle does not move with the corner.
+4. A buffer of 14/10 µm drives `ck` into the clock gates of `tspc1` (18.5 µm). Its trip point lies below the level at which the split-gate stage rests.
+
+The buffer sets the state of the chain when the divider has no input, as in every deck that starts from an operating point with the tank held at vreg. The split-gate stage then rests between the rails, because its two halves carry equal currents by design: `cki` sits at 0.49 to 0.62 V over the corners. Clocked at that level, `tspc1` is a three-stage ring at its balance point, and `tspc2` to `tspc5` follow it there, and ngspice found no operating point for the whole top (see Problems found and fixes). The buffer turns the resting `cki` into a low `ck`, and `tspc1` rests in a static state with stage 1 following `x` and stage 2 precharged. Note that the buffer inverts, so a falling crossing of the `cmldiv` output launches each rising `ck`.
+
+| Resting `ck` with no input (V) | typical | slow | fast | slow_cold | fast_hot_low | slow_passives_fast | fast_passives_slow |
+|---|---|---|---|---|---|---|---|
+| `ck` | 0.028 | 0.043 | 0.013 | 0.379 | 0.024 | 0.030 | 0.017 |
+
+These come from the operating point of `cmldiv`, `fabbuf` and a `tspc` with both inputs of `cmldiv` at 1.0 V and the rails at 1.0 V (scratch deck, schematic). At slow_cold the buffer's trip point comes closest to the resting `cki`, and `ck` rests at 0.38 V.
 
 | Device | Size | Reason |
 |---|---|---|
@@ -53,31 +62,39 @@ At the slow process and −40 °C on 0.96 V, an inverter biased at its own trip 
 | input pair | 8/0.13 µm | low load on `cmldiv`, whose swing is smallest at the slow process and 125 °C |
 | loads | rppd 0.5 × 3.6 µm, about 2 kΩ | about 0.5 V swing at ss |
 | references | NMOS 1/0.13 µm, PMOS 3/0.13 µm, each with rppd 0.5 × 20 µm (about 11 kΩ) | about 30 µA, just above threshold |
-| coupling | `cap_cmim` 8 × 8 µm (96 fF), four | about 8 times the gate they drive |
-| gate bias | rppd 0.5 × 40 µm (about 21 kΩ), four | 2.3 ns with the coupling, long against a 357 ps period |
-| split-gate inverters | 13.5/0.13 µm PMOS, 4.5/0.13 µm NMOS, two | 4.5 times the references; the second is a matched load |
-| output coupling | `cap_cmim` 8 × 8 µm (96 fF), two, and rppd 0.5 × 40 µm, two | the first stage's coupling and bias, repeated |
-| output split-gate inverter | 18/6 µm | drives the 21 µm of `tspc1` clock gates rail to rail at 3.1 GHz |
+| coupling | `cap_cmim` 8 × 8 µm (96 fF), six | several times the gate each drives |
+| gate bias | rppd 0.5 × 40 µm (about 21 kΩ), six | 2.3 ns with the coupling, long against a 323 ps period |
+| split-gate inverters | 13.5/0.13 µm PMOS, 4.5/0.13 µm NMOS, two | 4.5 times the references |
+| output split-gate inverter | 18/6 µm | drives the buffer |
+| buffer | 14/10 µm | drives `tspc1` rail to rail at 3.1 GHz and rests `ck` low |
 
-Wire loads: 5 fF on `ck` (the route to `tspc1`), 4 fF on each pair output, 3 fF on `y` and `yb`, and 2 fF on the tail, both references and every coupled gate.
+Wire loads: 5 fF on `ck` (the route to `tspc1`), 4 fF on each pair output, 3 fF on `y` and `yb`, and 2 fF on `cki`, the tail, both references and every coupled gate.
 
-Other variants were rejected on the way, all in scratch runs at 5.6 GHz. With the pair outputs DC-coupled into inverters, the pair's low level stayed at 0.41 to 0.50 V and ck stuck high at slow, slow_cold and fast_hot_low. With the split-gate inverter driving a 24/8 µm output stage, slow_passives_fast lost the clock's swing, and with one more inverter between them slow_cold lost `tspc1`, probably because the extra stage narrowed the short half of the clock. The final cell has the 18/6 µm output stage and a narrower input pair.
+Other variants were rejected in scratch runs at 5.6 GHz. With the pair outputs DC-coupled into inverters, the pair's low level stayed at 0.41 to 0.50 V and ck stuck high at slow, slow_cold and fast_hot_low. A plain inverter driven from `y` switches at its own trip point rather than at the middle of the swing of `y`, and the clock lost one half at one corner or another. The buffer after the second split-gate stage sees a clock of nearly full swing, so its trip point costs little of the duty cycle.
 
 ### tspc
 
 The core is a nine-transistor true single-phase flip-flop with its internal output `x` fed back to its input, so every rising edge of `ck` toggles it. `q` is `x` inverted (6/3 µm). `qb` comes from `x` through its own pair (2/1 µm, then 4/2 µm), not from `q`. Reset is an NMOS in parallel with the stage-2 data device. While `rst` is high, every `ck` high discharges stage 2, which holds `x` high and `q` low. The reset path has no PMOS, so a 1.2 V `rst` works when the cell runs on vclk. Note that the reset acts on `ck` high, so `q` is held low only while `ck` runs or stays high. In the chain above both hold during a reference loss.
 
+A small PMOS gated by `xn` keeps `x` high once it is high. While `ck` is low, `x` has no DC path but leakage, and the keeper holds the reset state, so a held stage settles within the 2 ns reset of `divider_chain`. It does not act while `x` is low, so a slow clock (fb for `tspc5`, the reference for `tspc_ref`) cannot disturb a held low `x`.
+
+Stage 2 must pull `n2` down before stage 3 discharges `x`. When its stack was as wide as that of stage 3, `x` dipped to 0.17 V at slow_cold before each rise, and the `qb` pair passed the dip on to the next stage as a clock edge.
+
 | Device | Size | Reason |
 |---|---|---|
-| stage 1 PMOS (2, stacked) | 6/0.13 µm | twice the NMOS for the stack |
+| stage 1 PMOS, data | 6/0.13 µm | twice the NMOS for the stack |
+| stage 1 PMOS, clock | 4/0.13 µm | lighter clock load |
 | stage 1 NMOS | 3/0.13 µm | |
-| stage 2 and 3 NMOS stacks | 4.5/0.13 µm | discharge in half a period at 3.1 GHz at ss with the wire loads |
-| stage 2 and 3 PMOS | 6/0.13 µm | |
+| stage 2 precharge PMOS | 4/0.13 µm | lighter clock load |
+| stage 2 NMOS stack | 6/0.13 µm | discharges `n2` ahead of stage 3 at slow_cold |
+| stage 3 NMOS stack | 4.5/0.13 µm | discharges `x` in half a period at 3.1 GHz at ss with the wire loads |
+| stage 3 PMOS | 6/0.13 µm | load of `x` |
 | reset NMOS | 1.5/0.13 µm | discharges stage 2 in one high clock phase |
+| keeper | PMOS 0.5/0.3 µm | holds `x` high with `ck` at rest, weak enough for `tspc1` to toggle at 6.2 GHz at slow |
 | `q` inverter | 6/3 µm | drives `fabdrv` (18 µm) at 1.55 GHz at ss and −40 °C |
-| `qb` pair | 2/1 µm, 4/2 µm | drives the next stage's 21 µm of clock gates |
+| `qb` pair | 2/1 µm, 4/2 µm | drives the next stage's 18.5 µm of clock gates |
 
-Every internal node carries 1.5 fF of `cparasitic` and `q` and `qb` 2 fF each. The core is 1.5 times that of the first loop. With these loads the first-loop core divided by 3 at 6.2 GHz at slow on a clock of 0.07 to 0.89 V from `fabbuf`, and behind a sharp 3.1 GHz clock its second stage (`tspc2`) stopped (scratch runs). The clock load is now 21 µm. The `qb` pair keeps its first sizes: with 4/2 and 8/4 µm the next stage's clock load reached `x` through the wider first inverter, and the fabric pattern at typical grew from 0.23 to 0.35 ps (scratch runs of `divider_pattern`).
+Every internal node carries 1.5 fF of `cparasitic` and `q` and `qb` 2 fF each. The clock load is 18.5 µm. The `qb` pair keeps its first sizes: with a wider first inverter the next stage's clock load reached `x`, and the fabric pattern at typical grew from 0.23 to 0.35 ps (scratch runs of `divider_pattern`). A `qb` pair of 3/1.5 µm and 6/3 µm made the feedback chain divide at slow_cold before the stage-2 change, but clk_fab then peaked at 0.42 V.
 
 ### fabdrv
 
@@ -94,39 +111,39 @@ The predriver runs on vclk (12/6 µm, then 56/28 µm), and a single inverter of 
 
 ## Results
 
-Every figure below comes from the schematics with the wire loads above, run with `python3 -m menflat.run --corner CORNER bench/blocks/BENCH.spice`. The earlier figures come from the same benches on the schematics of commit e8362a8, which had no wire loads on the internal nodes of `tspc` and `fabbuf`. Unless a bench says otherwise, vreg and vclk are 0.96 V sources behind 1 Ω, `ibias` is 50 µA, and the tank stand-in is a sine of 0.23 V a side around vreg behind 100 Ω. clk_fab drives a `cap_cmim` of 11.4 × 11.4 µm (200 fF) and fb a minimum inverter on 1.2 V.
+Every figure below comes from the schematics with the wire loads above, run with `python3 -m menflat.run --corner CORNER bench/blocks/BENCH.spice` on this note's cells, unless the row names other cells. Unless a bench says otherwise, vreg and vclk are 0.96 V sources behind 1 Ω, `ibias` is 50 µA, and the tank stand-in is a sine of 0.23 V a side around vreg behind 100 Ω. clk_fab drives a `cap_cmim` of 11.4 × 11.4 µm (200 fF) and fb a minimum inverter on 1.2 V. "Before" is the chain of the main branch before this work, whose cells are those of commit e8362a8.
 
-- `divider_chain` runs the chain at 4.4, 5.0, 5.6 and 6.2 GHz, holding `tspc2` to `tspc4` in reset for the first 2 ns, and counts every stage over the last 30 ns. A stage divides when its ratio is exact to 1 part in 10³. 6.2 GHz is 15% above the top band at slow (5.40 GHz). The peak and trough are the highest and lowest levels of ck, div4, div8 and fb over the last 32 ns, worst of the four signals and of the frequencies that divide, against a rail of 0.958 V after the 1 Ω.
+- `divider_chain` runs the chain at 4.4, 5.0, 5.6 and 6.2 GHz, holding `tspc2` to `tspc4` in reset for the first 2 ns, and counts every stage over the last 30 ns. A stage divides when its ratio is exact to 1 part in 10³. 6.2 GHz is 15% above the top of the range at slow (5.40 GHz). The peak and trough are the highest and lowest levels of ck, div4, div8 and fb over the last 32 ns, worst of the four signals and four frequencies, against a rail of 0.958 V after the 1 Ω.
 - `divider_supply` holds vreg and vclk at 1.0 V with 0.35 V a side and steps vclk, or the `fabdrv` vdd, by ±10 mV. It times the first clk_fab and fb edges after the step, walks each back to the `cmldiv` output edge that launched it, and gives the change over the 20 mV span. A negative figure means that the path gets faster as the supply rises.
 - `divider_pattern` times 24 clk_fab edges at 5.0 GHz with quiet supplies and vclk held by 200 pF. The pattern is the peak-to-peak of the eight positions in an fb period after the mean and slope are removed, and the alternation is the even positions less the odd ones.
-- `cmldiv_input` projects the input current on the 5 GHz fundamental while the divider runs, with `fabbuf` as its load.
-- The sign-off `tuning` bench (`signoff sim signoff/menflat.toml tuning --corner slow`, extracted bank) counts fb on every band at tune 0.3, 0.6 and 0.9 V with the regulators and bias cell in the deck.
+- The operating-point rows copy the start deck of the loop bench (whole top, tank held at vreg, pump off, `hold` high) and its closed-loop deck (pump on, four reference edges) with the transient cut to its operating point, and run them with the kit's start-up file: `PDK=ihp-sg13g2 ngspice -b deck` (scratch folders, schematic, band code 8, tune 0.6 V).
 
 | Figure | typical | slow | fast | slow_cold | fast_hot_low | slow_passives_fast | fast_passives_slow | Run |
 |---|---|---|---|---|---|---|---|---|
-| Highest frequency swept at which ck, div4, tap, fb and fb2 divide (GHz) | 6.2 | 6.2 | 6.2 | 5.6 | 6.2 | 6.2 | 6.2 | `divider_chain` |
-| Highest frequency swept at which clk_fab divides (GHz) | 6.2 | 6.2 | 6.2 | 6.2 | 6.2 | 6.2 | 6.2 | `divider_chain` |
-| Smallest peak, largest trough (V) | 0.971, 0.003 | 0.915, 0.059 | 0.971, −0.005 | 0.979, −0.005 | 0.958, 0.034 | 0.917, 0.059 | 0.972, −0.005 | `divider_chain` |
-| Release to first rising fb (oscillator periods) | 31.9 to 35.4 | 33.3 to 37.0 | 32.1 to 35.5 | 35.7 to 36.1 | 31.0 to 35.2 | 35.1 to 40.5 | 32.3 to 35.7 | `divider_chain` |
-| clk_fab rise, 10 to 90% (ps) | 49 | 63 to 66 | 38 | 59 | 41 | 60 to 61 | 40 | `divider_chain` |
-| vreg, vclk, vdd current at 5.0 GHz, e8362a8 (mA) | 1.72, 1.79, 0.63 | 1.65, 1.66, 0.62 | | | | | | `divider_chain` |
-| vreg, vclk, vdd current at 5.0 GHz (mA) | 1.72, 2.02, 0.63 | 1.65, 1.90, 0.62 | 1.78, 2.16, 0.69 | 1.58, 1.82, 0.59 | 1.86, 2.27, 0.70 | 1.66, 1.96, 0.56 | 1.77, 2.11, 0.75 | `divider_chain` |
-| Fabric path delay, `cmldiv` output to clk_fab, e8362a8 → now (ps) | 510 → 490 | 617 → 593 | | | | | | `divider_supply` |
-| Feedback path delay, `cmldiv` output to fb, e8362a8 → now (ps) | 1069 → 1143 | 1302 → 1400 | | | | | | `divider_supply` |
-| `fabdrv` share of the fabric path, e8362a8 → now (ps) | 195 → 186 | 243 → 233 | | | | | | `divider_supply` |
-| Fabric path on vclk, e8362a8 → now (ps/mV) | −0.925 → −0.805 | −1.025 → −0.900 | | | | | | `divider_supply` |
-| Feedback path on vclk, e8362a8 → now (ps/mV) | −2.41 → −2.52 | −2.775 → −2.94 | | | | | | `divider_supply` |
-| Fabric path on vdd, e8362a8 → now (ps/mV) | −0.065 → −0.060 | −0.085 → −0.085 | | | | | | `divider_supply` |
-| Feedback path on vdd, e8362a8 → now (ps/mV) | 0 → 0 | 0.005 → 0 | | | | | | `divider_supply` |
-| Fabric pattern, alternation, e8362a8 → now (ps) | 0.245, −0.153 → 0.231, 0.169 | 0.148, −0.092 → 0.145, 0.089 | | | | | | `divider_pattern` |
-| `cmldiv` input C and G a side, e8362a8 → now (fF, mS) | 14.44, −0.009 → 14.43, −0.011 | | | | | | | `cmldiv_input` |
-| fb counting errors over 16 bands at tune 0.3, 0.6 and 0.9 V (`tuning.divide_errors`) | | 0 | | | | | | sign-off `tuning`, extracted bank, 22.2 CPU-minutes |
+| Highest frequency swept at which ck, div4, clk_fab, tap, fb and fb2 all divide (GHz) | 6.2 | 6.2 | 6.2 | 6.2 | 6.2 | 6.2 | 6.2 | `divider_chain` |
+| Smallest peak, largest trough (V) | 1.006, −0.032 | 0.989, −0.014 | 1.015, −0.032 | 0.997, −0.001 | 0.982, −0.020 | 0.992, −0.016 | 1.014, −0.031 | `divider_chain` |
+| Release to first rising fb (oscillator periods) | 31.3 to 34.9 | 32.5 to 41.7 | 31.6 to 33.1 | 34.8 to 48.4 | 31.4 to 34.2 | 36.0 to 41.5 | 31.8 to 35.2 | `divider_chain` |
+| div8 in reset, highest (V) | 0.018 | 0.001 | 0.020 | 0.018 | 0.002 | 0.000 | 0.020 | `divider_chain` |
+| clk_fab rise at 5.0 GHz, 10 to 90% (ps) | 49 | 63 | 38 | 59 | 41 | 60 | 40 | `divider_chain` |
+| vreg, vclk, vdd current at 5.0 GHz, before (mA) | 1.72, 1.79, 0.63 | 1.65, 1.66, 0.62 | | | | | | `divider_chain`, cells of e8362a8 |
+| vreg, vclk, vdd current at 5.0 GHz (mA) | 1.72, 2.17, 0.63 | 1.65, 2.05, 0.61 | 1.78, 2.31, 0.69 | 1.58, 1.96, 0.59 | 1.86, 2.42, 0.70 | 1.66, 2.11, 0.56 | 1.77, 2.27, 0.75 | `divider_chain` |
+| Fabric path delay, `cmldiv` output to clk_fab, before → now (ps) | 510 → 512 | 617 → 620 | | | | | | `divider_supply` |
+| Feedback path delay, `cmldiv` output to fb, before → now (ps) | 1069 → 1138 | 1302 → 1393 | | | | | | `divider_supply` |
+| `fabdrv` share of the fabric path, before → now (ps) | 195 → 186 | 243 → 234 | | | | | | `divider_supply` |
+| Fabric path on vclk, before → now (ps/mV) | −0.925 → −0.845 | −1.025 → −0.940 | | | | | | `divider_supply` |
+| Feedback path on vclk, before → now (ps/mV) | −2.41 → −2.53 | −2.775 → −2.895 | | | | | | `divider_supply` |
+| Fabric path on vdd, before → now (ps/mV) | −0.065 → −0.060 | −0.085 → −0.085 | | | | | | `divider_supply` |
+| Feedback path on vdd, before → now (ps/mV) | 0 → 0 | 0.005 → 0 | | | | | | `divider_supply` |
+| Fabric pattern, alternation, before → now (ps) | 0.245, −0.153 → 0.263, 0.195 | | | | | | | `divider_pattern` |
+| Start deck operating point | converges | converges | converges | converges | converges | converges | converges | loop start deck |
+| Closed-loop deck operating point | converges | | converges | | | | | loop closed-loop deck |
+| fb counting errors over 16 bands at tune 0.3, 0.6 and 0.9 V (`tuning.divide_errors`) | 0 | | | | | | | sign-off `tuning`, extracted bank, 17.6 CPU-minutes |
 
-At slow_cold and 6.2 GHz `tspc2` stopped after the release, with div8 held at vclk, while ck, div4 and clk_fab still divided. A scratch copy of the chain bench at that crossing divided fb at 5.9 GHz. The wire loads and the wider chain cost 0.23 mA more from vclk at typical and 0.24 mA at slow, about 0.23 mW, which takes ldo_clk's load from about 1.8 to 2.0 mA. Inside the loop bandwidth the vclk ripple reaches clk_fab as |d_fabric − H·d_feedback|, which with H = 1 grows from 1.49 to 1.72 ps/mV at typical and from 1.75 to 2.04 ps/mV at slow, because the feedback path is longer and the fabric path shorter. The sign-off `model` bench at slow on the extracted bank (`signoff sim signoff/menflat.toml model --corner slow`, 13.4 CPU-minutes) measures the same paths at −0.91 and −3.12 ps/mV and gives `model.dj_ps` = 1.86 ps pk-pk against 3.0 ps and `model.rj_ps` = 0.93 ps rms against 1.5 ps, where its clean-clone run of d13a85b gave 1.91 and 0.81 ps.
+The "before" figures of `divider_supply` at typical were rerun on the cells of the main branch and match those of e8362a8. The sign-off `tuning` row comes from `MENFLAT_WORKERS=2 signoff sim signoff/menflat.toml tuning --corner typical` (run folder `build/signoff/tuning-typical-final`), which found every tank deck's operating point. ngspice found each operating point by gmin stepping, except the start deck at fast_hot_low, which needed source stepping, as it does with the main branch's cells.
 
-In the reset window of `divider_chain` (1 to 2 ns after the start) div8 reached 0.37 to 0.60 V at typical, fast, slow_cold and fast_passives_slow, against under 0.02 V before, while fb stayed at vclk. With the reset held for 8 ns in a scratch copy of the bench, div8 stayed under 0.022 V and `x` of `tspc2` above 0.63 V from 3 to 8 ns at fast_passives_slow and slow_cold, so the reset holds once it has settled.
+Power and supply sensitivity both grow, and a jitter estimate must take the new figures. At typical and 5.0 GHz the chain takes 4.48 mW against 4.12 mW before (0.958 V on vreg and vclk, 1.2 V on vdd): vclk carries 0.38 mA more, of which the wider core, the wire loads and the buffer are the parts. Inside the loop bandwidth the vclk ripple reaches clk_fab as |d_fabric − H·d_feedback|, which with H = 1 grows from 1.49 to 1.69 ps/mV at typical and from 1.75 to 1.96 ps/mV at slow, because the feedback path is longer and the fabric path a little less sensitive. The fabric pattern at typical stays under 0.3 ps. Neither the sign-off `model` bench nor `make budget` was rerun with these cells.
 
-`cmldiv_range` (the divider's input sensitivity, steps of 0.23, 0.18, 0.14, 0.11, 0.08, 0.06 and 0.04 V a side) was rerun at slow_passives_fast, its weakest case, and found the same as before the wire loads: the smallest swing that divides is 0.18 V a side at 4.4 GHz and 0.14 V at 5.0 and 5.6 GHz, and the output at 0.23 V and 5.6 GHz peaks at 0.22 V differential. `fabdrv` was not rerun, its cell being unchanged, `cmldiv_input` was run at typical only, and `cmldiv_range` at the other corners was not rerun. Their earlier tables are in this note's history at commit e8362a8.
+`cmldiv` and the input pair of `fabbuf` are those of commit 666d32c, so the runs of `cmldiv_range` and `cmldiv_input` made there still stand: at slow_passives_fast, the weakest case, the smallest swing that divides is 0.18 V a side at 4.4 GHz and 0.14 V at 5.0 and 5.6 GHz, and the input capacitance at typical is 14.43 fF a side. `fabdrv` is unchanged, and its table is in this note's history at commit e8362a8.
 
 ## Problems found and fixes
 
@@ -136,28 +153,32 @@ In the reset window of `divider_chain` (1 to 2 ns after the start) div8 reached 
 | Divider stayed balanced after the fix | symmetric circuit and drive, nothing to break the tie in simulation | 1 fF of extra wire load on one master output |
 | `tspc1` divided by 3 at slow and 5.5 GHz (first loop) | stage 2 precharged through a series reset PMOS while `ck` stopped 0.15 V short of ground | reset moved to an NMOS beside the stage-2 data device |
 | `fabdrv` took 185 ps at typical, all of it on vdd | whole taper on the raw rail | taper moved to vclk, one stage on vdd |
-| Slow miss of the first loop's `tuning`, `lock` and `lock_count` (28 of 48 points miscounted) | `tspc1` on the real vclk (0.98 V at slow) divided by 3; with vclk forced to 1.0 V the chain divided, and with vreg forced it still failed. `cmldiv` was not the cause | `fabbuf` redesigned for 0.96 V and the chain rewired; the chain now divides at 0.96 V at every corner and crossing (`divider_chain`) |
+| Slow miss of the first loop's `tuning`, `lock` and `lock_count` (28 of 48 points miscounted) | `tspc1` on the real vclk (0.98 V at slow) divided by 3 | `fabbuf` redesigned for 0.96 V and the chain rewired |
 | `fabbuf` stopped at the slow process and −40 °C (first loop, and the first two redesigns) | an inverter biased at its own trip point has too little gain at 2.8 GHz on 0.96 V | preamplifier and split-gate inverter biased at each device's threshold |
 | clk_fab delay alternated 580.2 and 583.6 ps on every other edge with no ripple | `fabdrv` and `tspc2` shared div4, whose load and current change with the state of `tspc2` | `fabdrv` on `q`, `tspc2` on `qb`, `qb` driven from `x` through its own pair |
 | fb released from reset rose within a nanosecond | chain clocked from `q` with fb on `q`, so reset was the state just before a rising fb edge | chain clocked from `qb`, fb on `qb` of `tspc4` |
 | `tspc5` on 1.2 V passed fb through undivided at the fast process, 125 °C and 1.14 V | clock high at vclk left its clock PMOS conducting | `tspc5` on vclk |
 | `fabdrv` output stage fell in 70 ps at slow | NMOS gate driven only to vclk | NMOS 120 µm, predriver 56/28 µm |
-| Sign-off `tuning` at slow counted 31 oscillator periods in one fb period on 2 of 48 points, both at tune 0.3 V (codes 2 and 3), the first point after start | As the first regulator's vreg settled (0.89 to 0.947 to 0.939 V over 6 to 24 ns), the `fabbuf` gate bias lagged the pair's output level through its 2.3 ns time constant, and the `fabbuf` delay drifted from 196 to 183 ps, moving fb by 21 and 12 ps in two periods (a scratch copy of the tank bench with the chain's nodes saved, code 2 at slow) | the gate bias was kept at 21 kΩ (a 5 kΩ bias cut the drift to 6.5 and 0.8 ps in the scratch run, but in `divider_chain` at slow and 5.6 GHz the clock lost swing). With the regulators of the current top and the resized chain, the sign-off `tuning` run at slow counts no error |
-| With wire loads on every internal node, the chain stopped at 6.2 GHz at slow: `fabbuf` gave `ck` of 0.51 V peak and `tspc1` stopped (`divider_chain` swept to 6.2 GHz, scratch copies at one frequency) | the split-gate stage drove the 24 µm output inverter with a near-sine of 0.34 to 0.77 V, whose middle sat above that inverter's trip point, so `ck` rose only in short pulses | split-gate devices 4.5 times their references, and the output stage made a second split-gate inverter coupled from `y` |
-| A plain inverter between `y` and the output stage gave `ck` stuck near the rails on one half at one corner or the other: 0.41 to 1.01 V at slow with 6/2 µm, −0.04 to 0.56 V with 10/2 µm, and a stuck `ck` at slow_cold with 8/2 µm (scratch runs at 6.2 GHz) | the inverter switched at its own trip point, which moves against the middle of `y` with process and temperature | the second split-gate stage, which switches on each half of the swing of `y` about its own mean |
-| `tspc1` divided by 3 at 6.2 GHz at slow with a 0.07 to 0.89 V clock, and `tspc2` stopped at 3.1 GHz behind a sharp clock (scratch runs) | the 1.5 fF on each dynamic node against the first loop's 3 µm stacks | core 1.5 times wider (4.5 µm stacks, 6 µm PMOS) and the `q` inverter 6/3 µm |
-| `clk_fab` stayed low at 6.2 GHz at slow_cold with the `q` inverter at 4/2 µm, and with 8/4 µm `tspc2` stopped instead (scratch runs) | `div4` was too slow into the 18 µm `fabdrv` input at −40 °C, and a wider `q` inverter loaded `x` | `q` inverter 6/3 µm |
-| With the `qb` pair at 4/2 and 8/4 µm the fabric pattern at typical was 0.35 ps against 0.3 ps, and `clk_fab` stopped at 6.2 GHz at slow_cold (`divider_pattern` and `divider_chain` on commit 8fbdc28) | the wider first inverter of the pair loaded `x` and brought the next stage's clock load onto it | `qb` pair back to 2/1 and 4/2 µm. This costs the feedback chain at slow_cold above 5.9 GHz (see Open items) |
-| The sign-off `model` bench at slow gave `model.dj_ps` = 4.04 ps and `model.rj_ps` = 2.43 ps, from vclk sensitivities of +9.1 and +16.9 ps/mV | its walk back from clk_fab and fb took the last clock edge of either direction, and the wider `tspc1`'s clock-to-q delay at slow (about 195 ps) came within a few ps of the falling clock edge 200 ps after the rising one, so the walk back jumped a half period between the supply steps | the walk back takes the rising edge at every `tspc` clock (model note, section Block runs), with unit tests; the same run then gave 1.86 and 0.93 ps |
+| With wire loads on every internal node, the chain stopped at 6.2 GHz at slow: `ck` peaked at 0.51 V and `tspc1` stopped | the split-gate stage drove the output inverter with a near-sine whose middle sat above that inverter's trip point | split-gate devices 4.5 times their references, and a second split-gate stage from `y` |
+| `tspc1` divided by 3 at 6.2 GHz at slow and `tspc2` stopped at 3.1 GHz (scratch runs) | 1.5 fF on each dynamic node against the first loop's 3 µm stacks | core 1.5 times wider and the `q` inverter 6/3 µm |
+| With the second split-gate stage driving `tspc1` directly, the whole top's and the tank decks' operating points failed at typical and fast: gmin stepping, source stepping and the transient operating point all failed, with every node at NaN (loop start deck) | with the tank held, the split-gate stage rests `ck` at 0.49 to 0.62 V, because its halves carry equal currents. `tspc1` clocked there is a three-stage ring at its balance point, and `tspc2` to `tspc5` follow. With the clock of `tspc1` on ground, or on an ideal 0.1, 0.25 or 0.9 V, the start deck converged, and on 0.555 or 0.75 V it failed | a buffer after the split-gate stage whose trip point lies below the resting level, so `ck` rests low. With the buffer, the start deck and the tank decks of band codes 1, 2, 3 and 5 at typical also converge without the keeper of `tspc` |
+| Skewing the output stage to rest `ck` at a rail instead of adding a buffer | with the NMOS at 12 µm `ck` rested at 0.09 V, but the start deck still failed at typical, and the chain stopped at 6.2 GHz at slow (`ck` peaked at 0.69 V). Taps on the NMOS reference and a weaker PMOS bias did the same. Skews the other way (PMOS 21 to 36 µm or NMOS 3 to 5 µm) rested `ck` at 0.68 to 0.91 V and `tspc1` miscounted at slow (scratch runs) | not adopted. The split-gate stage's gate swing leaves no room for a skew at slow |
+| A keeper on `x` alone made the start deck converge at every corner, but the sign-off `tuning` run at typical found no operating point on band code 1 | `tspc2` to `tspc4` are not held in the tank decks, so a `tspc1` at its balance point still takes them along. Stronger keepers (0.6/0.2 µm and up) stopped `tspc1` or `tspc3` at slow, and a PMOS always on (0.3/0.5 µm) raised a held low `x` and stopped `tspc5` at typical and fast | the buffer, with the 0.5/0.3 µm keeper gated by `xn` |
+| `tspc3` miscounted at slow_cold at 5.9 GHz, while `tspc2` still counted | `x` of `tspc2` dipped to 0.17 V before each rise, because stage 3 discharged it before stage 2 pulled `n2` down, and the `qb` pair passed the dip on as a clock edge | stage-2 stack 6 µm, stage 3 kept at 4.5 µm. A stage-3 stack of 3 µm stopped `tspc1` at slow |
+| At slow_cold and 6.2 GHz `tspc2` stopped with the clock PMOS of the 1.5 times core (6 µm) | clock load of 21 µm on the `qb` pair | clock PMOS 4 µm, clock load 18.5 µm with the wider stage-2 stack |
+| div8 reached 0.37 to 0.60 V in the reset window at four corners with the 1.5 times core | the wider core held its reset more slowly after the start | the keeper on `x`, and div8 stays under 0.021 V |
+| `divider_supply` gave a fabric path of 312 ps at typical after the buffer was added | the bench walked `ck` back to the rising `cmldiv` crossing, but `fabbuf` now inverts and its delay of 181 ps (212 ps at slow) comes near half a div2 period | the bench takes the falling crossing, and so does the model's walk back at the input of `fabbuf` |
+| The sign-off `model` bench at slow gave `model.dj_ps` = 4.04 ps from vclk sensitivities of +9.1 and +16.9 ps/mV | the walk back took the last clock edge of either direction, and the wider `tspc1`'s clock-to-q delay came within a few ps of the falling clock edge | the walk back takes the rising edge at every `tspc` clock (model note, section Block runs) |
 
 ## Open items
 
-- At slow_cold the feedback chain divides to 5.6 GHz in `divider_chain` (5.9 GHz in a scratch copy) and `tspc2` stops at 6.2 GHz, short of the 15% margin over the top band. With the `qb` pair at 4/2 and 8/4 µm it divided there, but the fabric pattern at typical rose to 0.35 ps and clk_fab stopped instead. With the two clock PMOS of the core at 4 µm (17 µm of clock load) a scratch copy of the chain bench divided at 6.2 GHz at slow_cold and slow, but `divider_pattern` found no operating point with that netlist, so it was not adopted. That change, with the pattern bench's operating point mended, is the next step.
-- The feedback path carries 2.52 and 2.94 ps/mV of vclk at typical and slow against 0.81 and 0.90 ps/mV for the fabric path (`divider_supply`), so |d_fabric − H·d_feedback| grew by 15% with the wider chain. A shorter feedback path (the `q` inverter instead of the `qb` pair in `tspc2` to `tspc4`) would need a second cell or a chain that counts down with a set instead of a reset, and was not tried.
+- At slow_cold `ck` rests at 0.38 V, against 0.013 to 0.043 V at the other corners, because the buffer's trip point comes closest to the resting `cki` there. The start deck converged at slow_cold, but the tank decks were run at typical only.
+- The supply sensitivity grew: |d_fabric − H·d_feedback| is 1.69 ps/mV at typical and 1.96 ps/mV at slow with H = 1, against 1.49 and 1.75 before. The sign-off `model` bench and the random-jitter estimate were not rerun. A shorter feedback path (the `q` inverter instead of the `qb` pair in `tspc2` to `tspc4`) would need a second cell or a chain that counts down with a set instead of a reset, and was not tried.
+- The chain takes 0.38 mA more from vclk at typical than before, which takes ldo_clk's load from about 1.8 to 2.2 mA.
+- The whole top was checked for its operating point only. Neither the loop nor the relock bench was run with these cells.
 - The `fabdrv` output stage falls in 67 ps at the slow process and −40 °C, a crossing, against 60 ps at slow.
 - The `fabdrv` output PMOS, whose gate goes only to vclk, leaks up to 38 µA from vdd at the fast process and 125 °C.
-- `cmldiv` needs 0.18 V a side at slow_passives_fast and 4.4 GHz against the design's 0.23 V, with and without the wire loads. Its other corners were not rerun with the loads.
-- The fabric clock pattern rests on the capacitance of vclk. The bench holds it with 200 pF, and the pattern grows to 0.31 ps at typical without it.
-- The reset of `tspc2` to `tspc4` was checked in the middle of a run only at typical, in the whole top on the schematics of the first-loop core (`make relock`, loop note, section Divider release on transistors). Each time it was asserted, fb went high and stayed high, and the first fb edge after the release came 6.3 to 7.3 ns later. It was not asserted mid-run at the other corners or crossings.
+- `cmldiv` needs 0.18 V a side at slow_passives_fast and 4.4 GHz against the design's 0.23 V, with and without the wire loads.
+- The fabric clock pattern rests on the capacitance of vclk. The bench holds it with 200 pF, and the pattern grew to 0.31 ps at typical without it (commit e8362a8).
+- The reset of `tspc2` to `tspc4` was checked in the middle of a run only at typical, in the whole top on the schematics of the first-loop core (`make relock`, loop note, section Divider release on transistors).
 - After a release, fb rises seven ÷4 periods after the first div4b edge plus about 0.7 ns of chain delay at typical. With the logic's release delay on top, the first error after a reference loss spans about 0.2 to 1.0 ns over the return phase, against one ÷4 period. Holding `tspc2` with `q` high (one count later) would centre it, and needs a set input on that stage.
-- The wider core holds its reset more slowly after the start: div8 reaches 0.37 to 0.60 V in the first 2 ns of `divider_chain` at four corners. A reset NMOS of 4.5 µm, like the stage-2 data device, held `x` of `tspc2` above 0.74 V, but was tried only in scratch runs.

@@ -31,7 +31,9 @@ the bias cell and, where the block sits behind one, from a regulator. Stimuli co
 The divider deck takes its instances from the analog top (`spice/menflat.spice`), so it follows any change of the
 divider wiring. A delay is found by walking an output edge back through the chain, stage by stage, to the rising
 oscillator crossing that launched it. At a `tspc` clock only a rising edge is taken, because at slow the first
-stage's clock-to-q delay comes within a few ps of the falling clock edge.
+stage's clock-to-q delay comes within a few ps of the falling clock edge. At the input of `fabbuf`, which inverts,
+only the falling crossing is taken, because its delay (181 ps at typical, 212 ps at slow in `divider_supply`) passes
+half a div2 period at 5 GHz.
 
 ## Run order and time
 
