@@ -10,7 +10,7 @@ C {opin.sym} -300 -120 0 0 {name=p3 lab=q}
 C {opin.sym} -300 -80 0 0 {name=p4 lab=qb}
 C {iopin.sym} -300 -40 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -300 0 0 0 {name=p6 lab=vss}
-T {stage 1, follows x while ck is low, PMOS 2x for the stack; clock PMOS 4 um to keep the clock load at 17 um} -40 -110 0 0 0.2 0.2 {}
+T {stage 1, follows x while ck is low, PMOS 2x for the stack; clock PMOS 4 um for a clock load of 18.5 um} -40 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.13u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=x}
@@ -125,7 +125,7 @@ C {lab_pin.sym} 2100 1230 0 0 {name=l80 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 0 1500 0 0 {name=C9 model=cparasitic C=1.5f spiceprefix=X}
 C {lab_pin.sym} 0 1470 0 0 {name=l81 lab=xn}
 C {lab_pin.sym} 0 1530 0 0 {name=l82 lab=vss}
-T {keeper, holds x high while it is high. A clock resting between the rails makes tspc1 a ring at its balance point, and without the keeper the whole top found no operating point} 2360 190 0 0 0.2 0.2 {}
+T {keeper, holds x high while ck rests, so a held stage keeps its reset state; weak enough for tspc1 to toggle at 6.2 GHz at slow} 2360 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 300 0 0 {name=M14 l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 270 0 0 {name=l83 lab=vdd}
 C {lab_pin.sym} 2380 300 0 0 {name=l84 lab=xn}
