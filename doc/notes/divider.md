@@ -48,7 +48,7 @@ At the slow process and −40 °C on 0.96 V, an inverter biased at its own trip 
 3. A second split-gate inverter of 18/6 µm, coupled from `y` through its own 96 fF and biased from the same references, drives `cki`. It switches on each half of the swing of `y` about its own mean, so the clock's duty cycle does not move with the corner.
 4. A buffer of 14/10 µm drives `ck` into the clock gates of `tspc1` (18.5 µm). Its trip point lies below the level at which the split-gate stage rests.
 
-The buffer sets the state of the chain when the divider has no input, as in every deck that starts from an operating point with the tank held at vreg. The split-gate stage then rests between the rails, because its two halves carry equal currents by design: `cki` sits at 0.49 to 0.62 V over the corners. Clocked at that level, `tspc1` is a three-stage ring at its balance point, and `tspc2` to `tspc5` follow it there, and ngspice found no operating point for the whole top (see Problems found and fixes). The buffer turns the resting `cki` into a low `ck`, and `tspc1` rests in a static state with stage 1 following `x` and stage 2 precharged. Note that the buffer inverts, so a falling crossing of the `cmldiv` output launches each rising `ck`.
+The buffer sets the state of the chain when the divider has no input, as in every deck that starts from an operating point with the tank held at vreg. The split-gate stage then rests between the rails, because its two halves carry equal currents by design: `cki` sits at 0.49 to 0.62 V over the corners. Clocked at that level, `tspc1` is a three-stage ring at its balance point, and `tspc2` to `tspc5` follow it there, and ngspice found no operating point for the whole top (see Problems found and fixes). The buffer turns the resting `cki` into a low `ck`, and `tspc1` rests in a static state with stage 1 following `x` and stage 2 precharged. Note that `fabbuf` inverts, so a falling crossing of the `cmldiv` output launches each rising `ck`.
 
 | Resting `ck` with no input (V) | typical | slow | fast | slow_cold | fast_hot_low | slow_passives_fast | fast_passives_slow |
 |---|---|---|---|---|---|---|---|
