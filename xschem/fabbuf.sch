@@ -165,7 +165,7 @@ C {lab_pin.sym} 1200 1830 0 0 {name=l210 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1500 1800 0 0 {name=C20 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1500 1770 0 0 {name=l211 lab=gp2}
 C {lab_pin.sym} 1500 1830 0 0 {name=l212 lab=vss}
-T {clock buffer into the 18 um of tspc1 clock gates. Its trip point sits below the level at which the split-gate stage rests, so ck rests low when the divider has no input; a clock resting between the rails made tspc1 a ring at its balance point, and the whole top found no operating point} 2360 490 0 0 0.2 0.2 {}
+T {clock buffer into the 18.5 um of tspc1 clock gates. Its trip point sits below the level at which the split-gate stage rests, so ck rests low when the divider has no input; a clock resting between the rails made tspc1 a ring at its balance point, and the whole top found no operating point} 2360 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 600 0 0 {name=M9p l=0.13u w=14u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 570 0 0 {name=l213 lab=vclk}
 C {lab_pin.sym} 2380 600 0 0 {name=l214 lab=cki}

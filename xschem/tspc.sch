@@ -10,7 +10,7 @@ C {opin.sym} -300 -120 0 0 {name=p3 lab=q}
 C {opin.sym} -300 -80 0 0 {name=p4 lab=qb}
 C {iopin.sym} -300 -40 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -300 0 0 0 {name=p6 lab=vss}
-T {stage 1, follows x while ck is low, PMOS 2x for the stack; clock PMOS 4 um for a clock load of 18 um} -40 -110 0 0 0.2 0.2 {}
+T {stage 1, follows x while ck is low, PMOS 2x for the stack; clock PMOS 4 um for a clock load of 18.5 um} -40 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.13u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=x}
@@ -26,7 +26,7 @@ C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=n1}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=x}
 C {lab_pin.sym} 620 30 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 620 0 0 0 {name=l12 lab=vss}
-T {stage 2, precharged while ck is low, 4 um precharge PMOS. The 6 um stack must pull n2 down before the 4 um stack of stage 3 discharges x: with equal stacks x dipped to 0.17 V before each rise at slow_cold and qb passed the dip on as a clock edge} 860 -110 0 0 0.2 0.2 {}
+T {stage 2, precharged while ck is low, 4 um precharge PMOS. The 6 um stack must pull n2 down before stage 3 discharges x: with 4.5 um, as in stage 3, x dipped to 0.17 V before each rise at slow_cold and qb passed the dip on as a clock edge} 860 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=M4 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=ck}
@@ -48,18 +48,18 @@ C {lab_pin.sym} 1820 -30 0 0 {name=l25 lab=s2}
 C {lab_pin.sym} 1780 0 0 0 {name=l26 lab=rst}
 C {lab_pin.sym} 1820 30 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 1820 0 0 0 {name=l28 lab=vss}
-T {stage 3, 4 um stack, 6 um PMOS for the load of x} 2060 -110 0 0 0.2 0.2 {}
+T {stage 3, 4.5 um stack, 6 um PMOS for the load of x} 2060 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=M8 l=0.13u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 2080 0 0 0 {name=l30 lab=n2}
 C {lab_pin.sym} 2120 30 0 0 {name=l31 lab=x}
 C {lab_pin.sym} 2120 0 0 0 {name=l32 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M9 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M9 l=0.13u w=4.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l33 lab=x}
 C {lab_pin.sym} -20 300 0 0 {name=l34 lab=ck}
 C {lab_pin.sym} 20 330 0 0 {name=l35 lab=s3}
 C {lab_pin.sym} 20 300 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=M10 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=M10 l=0.13u w=4.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 270 0 0 {name=l37 lab=s3}
 C {lab_pin.sym} 280 300 0 0 {name=l38 lab=n2}
 C {lab_pin.sym} 320 330 0 0 {name=l39 lab=vss}
