@@ -113,7 +113,7 @@ The predriver runs on vclk (12/6 µm, then 56/28 µm), and a single inverter of 
 
 Every figure below comes from the schematics with the wire loads above, run with `python3 -m menflat.run --corner CORNER bench/blocks/BENCH.spice` on this note's cells, unless the row names other cells. Unless a bench says otherwise, vreg and vclk are 0.96 V sources behind 1 Ω, `ibias` is 50 µA, and the tank stand-in is a sine of 0.23 V a side around vreg behind 100 Ω. clk_fab drives a `cap_cmim` of 11.4 × 11.4 µm (200 fF) and fb a minimum inverter on 1.2 V. "Before" is the chain of the main branch before this work, whose cells are those of commit e8362a8.
 
-- `divider_chain` runs the chain at 4.4, 5.0, 5.6 and 6.2 GHz, holding `tspc2` to `tspc4` in reset for the first 2 ns, and counts every stage over the last 30 ns. A stage divides when its ratio is exact to 1 part in 10³. 6.2 GHz is 15% above the top of the range at slow (5.40 GHz). The peak and trough are the highest and lowest levels of ck, div4, div8 and fb over the last 32 ns, worst of the four signals and four frequencies, against a rail of 0.958 V after the 1 Ω.
+- `divider_chain` runs the chain at 4.4, 5.0, 5.6 and 6.2 GHz, holding `tspc2` to `tspc4` in reset for the first 2 ns, and counts every stage over the last 30 ns. A stage divides when its ratio is exact to 1 part in 10³. 6.2 GHz is 15% above 5.40 GHz, the top of the range at slow that the design review takes, and 6.31 GHz is 15% above the 5.484 GHz that the sign-off `tuning` run finds at slow. The peak and trough are the highest and lowest levels of ck, div4, div8 and fb over the last 32 ns, worst of the four signals and four frequencies, against a rail of 0.958 V after the 1 Ω.
 - `divider_supply` holds vreg and vclk at 1.0 V with 0.35 V a side and steps vclk, or the `fabdrv` vdd, by ±10 mV. It times the first clk_fab and fb edges after the step, walks each back to the `cmldiv` output edge that launched it, and gives the change over the 20 mV span. A negative figure means that the path gets faster as the supply rises.
 - `divider_pattern` times 24 clk_fab edges at 5.0 GHz with quiet supplies and vclk held by 200 pF. The pattern is the peak-to-peak of the eight positions in an fb period after the mean and slope are removed, and the alternation is the even positions less the odd ones.
 - The operating-point rows copy the start deck of the loop bench (whole top, tank held at vreg, pump off, `hold` high) and its closed-loop deck (pump on, four reference edges) with the transient cut to its operating point, and run them with the kit's start-up file: `PDK=ihp-sg13g2 ngspice -b deck` (scratch folders, schematic, band code 8, tune 0.6 V).
@@ -121,6 +121,7 @@ Every figure below comes from the schematics with the wire loads above, run with
 | Figure | typical | slow | fast | slow_cold | fast_hot_low | slow_passives_fast | fast_passives_slow | Run |
 |---|---|---|---|---|---|---|---|---|
 | Highest frequency swept at which ck, div4, clk_fab, tap, fb and fb2 all divide (GHz) | 6.2 | 6.2 | 6.2 | 6.2 | 6.2 | 6.2 | 6.2 | `divider_chain` |
+| At 6.31 GHz, 15% above the top of the range at slow in the sign-off `tuning` run (5.484 GHz) | divides | divides | divides | tap, fb and fb2 miscount | divides | divides | divides | `divider_chain` swept at 6.31 GHz alone (scratch copy) |
 | Smallest peak, largest trough (V) | 1.006, −0.032 | 0.989, −0.014 | 1.015, −0.032 | 0.997, −0.001 | 0.982, −0.020 | 0.992, −0.016 | 1.014, −0.031 | `divider_chain` |
 | Release to first rising fb (oscillator periods) | 31.3 to 34.9 | 32.5 to 41.7 | 31.6 to 33.1 | 34.8 to 48.4 | 31.4 to 34.2 | 36.0 to 41.5 | 31.8 to 35.2 | `divider_chain` |
 | div8 in reset, highest (V) | 0.018 | 0.001 | 0.020 | 0.018 | 0.002 | 0.000 | 0.020 | `divider_chain` |
@@ -137,11 +138,11 @@ Every figure below comes from the schematics with the wire loads above, run with
 | Fabric pattern, alternation, before → now (ps) | 0.245, −0.153 → 0.263, 0.195 | | | | | | | `divider_pattern` |
 | Start deck operating point | converges | converges | converges | converges | converges | converges | converges | loop start deck |
 | Closed-loop deck operating point | converges | | converges | | | | | loop closed-loop deck |
-| fb counting errors over 16 bands at tune 0.3, 0.6 and 0.9 V (`tuning.divide_errors`) | 0 | | | | | | | sign-off `tuning`, extracted bank, 17.6 CPU-minutes |
+| fb counting errors over 16 bands at tune 0.3, 0.6 and 0.9 V (`tuning.divide_errors`) | 0 | 0 | 0 | | | | | sign-off `tuning`, extracted bank, 17.6, 15.4 and 16.1 CPU-minutes |
 
-The "before" figures of `divider_supply` at typical were rerun on the cells of the main branch and match those of e8362a8. The sign-off `tuning` row comes from `MENFLAT_WORKERS=2 signoff sim signoff/menflat.toml tuning --corner typical` (run folder `build/signoff/tuning-typical-final`), which found every tank deck's operating point. ngspice found each operating point by gmin stepping, except the start deck at fast_hot_low, which needed source stepping, as it does with the main branch's cells.
+The "before" figures of `divider_supply` at typical were rerun on the cells of the main branch and match those of e8362a8. The sign-off `tuning` row comes from `MENFLAT_WORKERS=2 signoff sim signoff/menflat.toml tuning --corner CORNER --out build/signoff/tuning-CORNER-final`, which found every tank deck's operating point at typical, slow and fast. Sign-off has no crossings, so the tank decks were not run at slow_cold. ngspice found each operating point by gmin stepping, except the start deck at fast_hot_low, which needed source stepping, as it does with the main branch's cells.
 
-Power and supply sensitivity both grow, and a jitter estimate must take the new figures. At typical and 5.0 GHz the chain takes 4.48 mW against 4.12 mW before (0.958 V on vreg and vclk, 1.2 V on vdd): vclk carries 0.38 mA more, of which the wider core, the wire loads and the buffer are the parts. Inside the loop bandwidth the vclk ripple reaches clk_fab as |d_fabric − H·d_feedback|, which with H = 1 grows from 1.49 to 1.69 ps/mV at typical and from 1.75 to 1.96 ps/mV at slow, because the feedback path is longer and the fabric path a little less sensitive. The fabric pattern at typical stays under 0.3 ps. Neither the sign-off `model` bench nor `make budget` was rerun with these cells.
+Power and supply sensitivity both grow, and a jitter estimate must take the new figures. At typical and 5.0 GHz the chain takes 4.48 mW against 4.12 mW before (0.958 V on vreg and vclk, 1.2 V on vdd): vclk carries 0.38 mA more for the wider core, the wire loads and the buffer. Inside the loop bandwidth the vclk ripple reaches clk_fab as |d_fabric − H·d_feedback|, which with H = 1 grows from 1.49 to 1.69 ps/mV at typical and from 1.75 to 1.96 ps/mV at slow, because the feedback path is longer and the fabric path a little less sensitive. The fabric pattern at typical stays under 0.3 ps. Neither the sign-off `model` bench nor `make budget` was rerun with these cells.
 
 `cmldiv` and the input pair of `fabbuf` are those of commit 666d32c, so the runs of `cmldiv_range` and `cmldiv_input` made there still stand: at slow_passives_fast, the weakest case, the smallest swing that divides is 0.18 V a side at 4.4 GHz and 0.14 V at 5.0 and 5.6 GHz, and the input capacitance at typical is 14.43 fF a side. `fabdrv` is unchanged, and its table is in this note's history at commit e8362a8.
 
@@ -172,10 +173,11 @@ Power and supply sensitivity both grow, and a jitter estimate must take the new 
 
 ## Open items
 
-- At slow_cold `ck` rests at 0.38 V, against 0.013 to 0.043 V at the other corners, because the buffer's trip point comes closest to the resting `cki` there. The start deck converged at slow_cold, but the tank decks were run at typical only.
+- At slow_cold the feedback chain divides at 6.2 GHz but not at 6.31 GHz, 15% above the top of the range that the sign-off `tuning` run finds at slow (5.484 GHz): `tspc3` miscounts. Three changes were tried in scratch copies of `divider_chain`: a stage-3 stack of 4 µm divided at 6.31 GHz but miscounted at 5.0 and 5.6 GHz, a stage-2 data device of 7.5 µm alone still miscounted at 6.31 GHz, and a stage-2 stack of 7.5 µm divided at 6.31 GHz but `tspc1` miscounted at 5.6 GHz. Every other corner and crossing divides at 6.31 GHz.
+- At slow_cold `ck` rests at 0.38 V, against 0.013 to 0.043 V at the other corners, because the buffer's trip point comes closest to the resting `cki` there. The start deck converged at slow_cold, but the tank decks were run at typical, slow and fast only, because sign-off has no crossings.
 - The supply sensitivity grew: |d_fabric − H·d_feedback| is 1.69 ps/mV at typical and 1.96 ps/mV at slow with H = 1, against 1.49 and 1.75 before. The sign-off `model` bench and the random-jitter estimate were not rerun. A shorter feedback path (the `q` inverter instead of the `qb` pair in `tspc2` to `tspc4`) would need a second cell or a chain that counts down with a set instead of a reset, and was not tried.
 - The chain takes 0.38 mA more from vclk at typical than before, which takes ldo_clk's load from about 1.8 to 2.2 mA.
-- The whole top was checked for its operating point only. Neither the loop nor the relock bench was run with these cells.
+- The closed-loop deck of the whole top was checked for its operating point only. Neither the loop nor the relock bench was run with these cells.
 - The `fabdrv` output stage falls in 67 ps at the slow process and −40 °C, a crossing, against 60 ps at slow.
 - The `fabdrv` output PMOS, whose gate goes only to vclk, leaks up to 38 µA from vdd at the fast process and 125 °C.
 - `cmldiv` needs 0.18 V a side at slow_passives_fast and 4.4 GHz against the design's 0.23 V, with and without the wire loads.
