@@ -334,9 +334,11 @@ plan as changed after it. "Later" marks a finding whose fix is work after the si
        of range of 5.40 GHz.
      - serious
      - Wire-load estimates on every divider node, and division 15% above the top of the range at 0.96 V.
-     - Later: the divider chain bench swept to 6.2 GHz at every corner and crossing with the loads. A first sizing
-       divided there everywhere but slow_cold, but its fabbuf kept the whole top's operating point from converging,
-       so it was taken out (divider note).
+     - The divider chain bench swept to 6.2 GHz divides at every corner and crossing with wire loads on every node
+       of tspc, fabbuf and cmldiv. At 6.31 GHz, 15% above the top of the range that the tuning run finds at slow,
+       slow_cold still miscounts in ``tspc3`` (divider note, ``signoff/pending``). fabbuf drives tspc1 through a
+       buffer that rests ck low with no input, so the loop's start deck converges at every corner and crossing, its
+       closed-loop deck at typical and fast, and the tuning bench at every corner with no divide errors.
    * - R31
      - A missing reference edge stretches a search window by a logic cycle with no loss flag: one window counted 511
        for 507 and the part locked a band off.
@@ -424,7 +426,8 @@ plan as changed after it. "Later" marks a finding whose fix is work after the si
      - At least 1% at both ends with the well junctions; fabbuf toggles at 3.15 GHz at slow_cold.
      - The switched units grew from 40 to 50 fF and the fixed capacitor was cut, so the tuning rows keep at least 1%
        at both ends at every corner with the junctions and the filter (bank note, and the clean-clone run named in the
-       README). The divider chain at 15% above the top of the range is later work, as for R30.
+       README). fabbuf drives tspc1 rail to rail at 3.15 GHz at slow_cold (−0.10 to 1.08 V, divider chain at 6.31 GHz,
+       divider note). The feedback chain there is open, as for R30.
    * - R42
      - A window counted in reference edges still spans 129 periods with one edge missing, and the loss detector on
        fb/2 fires falsely when fb runs 1.5 to 2% fast with the loop open.
