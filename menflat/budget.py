@@ -434,6 +434,11 @@ xfbload qb 0 cparasitic C=5f
 """,
 }
 
+# The loading cell's keeper closes a ring through its three stages, which has no DC solution while a sweep holds
+# its clock near the trip point, so its x is held high until the dividing transient.
+TSPC_NEXT = {"xtspc1": "xnext", "xtspc2": "xnext", "xtspc3": "xnext", "xtspc4": "xtspc5"}
+TSPC_NEXT_HOLD = "vhold_next hold_next 0 dc {vclk}\nrhold_next hold_next {next}.x 1e-3 noisy=0\n"
+
 # Stages on the edge that a rising clock launches when x rises: node held, clock level during the noise (None
 # where the clock itself is swept) and whether the taken node falls. For n2, x is held low, so n1 is high and
 # stage 2 is an inverter from the clock. Stage 3 runs with the clock high and n2 held.
@@ -571,8 +576,9 @@ def tspc_edge(folder, stage, vclk):
     nodes = TSPC_NODES[stage]
     held = dict.fromkeys(TSPC_STAGES[node][0] for node in nodes)
     holds = "".join(TSPC_HOLD.format(node=node, stage=instance) for node in held)
+    loads = TSPC_LOADS[instance] + TSPC_NEXT_HOLD.format(vclk=f"{vclk:.5g}", next=TSPC_NEXT[instance])
     body = TSPC_EDGE.format(vclk=f"{vclk:.5g}", high=period / 2 - 40e-12, period=period, stage=instance,
-                            holds=holds, loads=TSPC_LOADS[instance])
+                            holds=holds, loads=loads)
 
     # Hold the node ahead, then sweep it, or the clock, to the taken node's switching point
     phases = {}
@@ -592,7 +598,7 @@ def tspc_edge(folder, stage, vclk):
     # Take every slew from one dividing transient with the holds open
     start, stop = 0.1e-9 + 2 * period, 0.1e-9 + 6 * period
     output = "q" if stage == 1 else f"{instance}.xn"
-    after = [f"tran 1p {stop + 0.1e-9:g}"]
+    after = ["alter rhold_next = 1e12", f"tran 1p {stop + 0.1e-9:g}"]
     for node in nodes:
         sign = "-" if TSPC_STAGES[node][2] else ""
         after += [f"let slope_{node} = {sign}deriv(v({tspc_node(instance, node)}))",

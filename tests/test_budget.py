@@ -497,6 +497,8 @@ def test_tspc_deck_takes_every_stage_of_the_active_edge(monkeypatch):
     for node in ("x", "n2", "xn"):
         assert f"rhold_{node} hold_{node} xtspc2.{node} 1e12 noisy=0" in deck["body"]
     assert "xnext qb 0" in deck["body"]
+    assert "rhold_next hold_next xnext.x 1e-3 noisy=0" in deck["body"]
+    assert deck["after"].index("alter rhold_next = 1e12") < deck["after"].index("tran 1p")
 
     n2, x, xn, qb = (phases[node] for node in ("n2", "x", "xn", "qb"))
     assert n2[1] == "xtspc2.n2" and "alter vhold_x dc = 0" in n2[0] and "dc vin 0 1 1m" in n2[0][-1]
@@ -523,6 +525,7 @@ def test_tspc1_takes_q_into_fabdrv_and_its_feedback_inverters(monkeypatch):
     assert list(deck["phases"]) == ["n2", "x", "q", "xn", "qb"]
     assert deck["phases"]["q"][1] == "q"
     assert "xfabdrv q clk_fab" in deck["body"]
+    assert "rhold_next hold_next xnext.x 1e-3" in deck["body"]
     assert "trig v(q) val=0.5 fall=2" in deck["after"]
     assert np.allclose(timing["q"][1], 1e-16 / 1.44e20)
 
