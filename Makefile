@@ -8,7 +8,7 @@ CELLS = vco bank cmldiv fabbuf tspc fabdrv pfd cp lpf ldo bias
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 CONFIGS = $(wildcard signoff/*.toml)
 
-.PHONY: all deps netlist extracted plots bench loop unit test clean review supply-delay ldo-psrr ldo pump-currents crossings logic model trim layout layout-plot datasheet flow budget isf relock
+.PHONY: all deps netlist extracted plots bench loop unit calibrate test clean review supply-delay ldo-psrr ldo pump-currents crossings logic model trim layout layout-plot datasheet flow budget isf relock
 
 all: netlist
 
@@ -179,6 +179,10 @@ flow:
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
+# machine speed: one frozen tank deck at typical, run alone before sign-off
+calibrate: deps netlist
+	$(PYTHON) -m menflat.calibrate run --out build/calibration
+
 # unit tests, then every sign-off configuration side by side, menflat first. The benches share one pool of core
 # slots (menflat/slots.py), so the simulators never outnumber the cores whatever -j each run is given. The
 # planted faults run in copies of the project and reach the same pool through MENFLAT_SLOTS.
@@ -189,7 +193,7 @@ export MENFLAT_SLOTS ?= $(CURDIR)/build/slots
 SIGNOFF_FIRST = signoff/menflat.toml
 SIGNOFF_RUNS = $(SIGNOFF_FIRST) $(filter-out $(SIGNOFF_FIRST) %.limits.toml,$(CONFIGS))
 
-test: netlist layout unit
+test: netlist layout unit calibrate
 	@rm -rf $(MENFLAT_SLOTS)
 	@for config in $(SIGNOFF_RUNS); do \
 	  name=$$(basename $$config .toml); \
@@ -198,6 +202,7 @@ test: netlist layout unit
 	    | tee build/signoff-$$name.log | sed -u "s/^/[$$name] /" & \
 	  sleep 5; \
 	done; wait
+	$(PYTHON) -m menflat.calibrate report --run build/signoff --calibration build/calibration/calibration.txt
 	@status=0; for config in $(SIGNOFF_RUNS); do \
 	  name=$$(basename $$config .toml); \
 	  echo "$$name: $$(tail -n 1 build/signoff-$$name.log)"; \
