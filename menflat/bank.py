@@ -16,6 +16,8 @@ CODES = tuple(range(16))
 VREG = 1.0
 CYCLES = 8
 STOP = 4e-9
+# A driven tank reads 0.1% low at 4 ps against 2 ps at every code alike, so the Kvco ratio moves by 0.001
+STEP = 4e-12
 WORKERS = 2
 
 # Rounds stop once the ratio moves by under RATIO_SETTLED and every frequency by under FREQUENCY_SETTLED from
@@ -152,7 +154,7 @@ def tank_deck(cases, fixture):
 def control(columns, table):
     start = STOP - (CYCLES + 2) * 0.25e-9
     return [".option method=trap", ".control", "set wr_singlescale", "set wr_vecnames",
-            f"tran 2p {STOP:g} {start:.4g} 2p", f"wrdata {table} {' '.join(columns)}", ".endc"]
+            f"tran {STEP:g} {STOP:g} {start:.4g} {STEP:g}", f"wrdata {table} {' '.join(columns)}", ".endc"]
 
 
 def run_tanks(cases, fixture, folder, name):

@@ -27,7 +27,9 @@ AVERAGE_CROSSINGS = 6
 DRIFT_LIMIT = 0.05
 NOISE_PHASES = 16
 POINT_DECKS = 4
-FLICKER_LOW, FLICKER_HIGH = 1e3, 1e4
+# Each held point takes one sweep a decade a point down from the carrier: its lowest two points give the flicker,
+# and the carrier the white density. A sweep costs an operating point, and the points on it little.
+FLICKER_DECADES = 7
 HARMONICS = 6
 OFFSETS = (1e5, 1e6, 1e7)
 # Tail step for df/dI: 40 uA is about 1% of the tail, and both signs are taken.
@@ -107,12 +109,9 @@ write {name}_slow.raw
 """
 NOISE_POINT = """alter vholdp dc = {volts_p:.6f}
 alter vholdn dc = {volts_n:.6f}
-noise v({output}) vnoisein dec 1 {low:g} {high:g} 1
-setplot noise{low_plot}
-write {name}_low.raw
-noise v({output}) vnoisein lin 1 {carrier:.6g} {carrier:.6g} 1
-setplot noise{carrier_plot}
-write {name}_carrier.raw
+noise v({output}) vnoisein dec 1 {low:.9g} {carrier:.9g} 1
+setplot noise{plot}
+write {name}.raw
 """
 
 
@@ -256,7 +255,12 @@ def phase_noise(sensitivity_d, sensitivity_c, white_d, white_c, flicker_d, flick
     return float(white), float(flicker)
 
 
-def flicker_fit(low, high, f_low=FLICKER_LOW, f_high=FLICKER_HIGH):
+def flicker_band(carrier):
+    """The two frequencies of the flicker fit for a carrier: its lowest two sweep points."""
+    return carrier / 10 ** FLICKER_DECADES, carrier / 10 ** (FLICKER_DECADES - 1)
+
+
+def flicker_fit(low, high, f_low, f_high):
     """K of S(f) = W + K / f from densities at two frequencies; a rise with frequency gives zero."""
     return max(0.0, (low - high) / (1 / f_low - 1 / f_high))
 
@@ -421,14 +425,12 @@ def noise_run(folder, name, template, code, tune, carrier, points, reference="0"
     blocks = []
     for index, (volts_p, volts_n) in enumerate(points):
         for output in ("sd", "sc"):
-            # Plots are numbered on through the deck: a sweep makes a spectrum and its integral, one frequency
-            # a spectrum alone.
-            plot = 3 * len(blocks) + 1
-            blocks.append(NOISE_POINT.format(volts_p=volts_p, volts_n=volts_n, output=output, low=FLICKER_LOW,
-                                             low_plot=plot, carrier_plot=plot + 2,
-                                             high=FLICKER_HIGH, carrier=carrier, name=f"{name}_{index:02d}_{output}"))
+            # Plots are numbered on through the deck: a sweep makes a spectrum and its integral.
+            blocks.append(NOISE_POINT.format(volts_p=volts_p, volts_n=volts_n, output=output,
+                                             low=flicker_band(carrier)[0], plot=2 * len(blocks) + 1,
+                                             carrier=carrier, name=f"{name}_{index:02d}_{output}"))
     if slow_sweep:
-        blocks.append(SLOW_SWEEP.format(points=SLOW_POINTS, low=SLOW_START, high=SLOW_STOP, plot=3 * len(blocks) + 1,
+        blocks.append(SLOW_SWEEP.format(points=SLOW_POINTS, low=SLOW_START, high=SLOW_STOP, plot=2 * len(blocks) + 1,
                                         name=name))
     first_p, first_n = points[0]
     body = template.format(bands=tank.band_sources(code), tune_pwl=f"0 {tune:g}", points="".join(blocks),
@@ -440,17 +442,16 @@ def noise_run(folder, name, template, code, tune, carrier, points, reference="0"
     result = {"sd": [], "sc": []}
     for index in range(len(points)):
         for output in ("sd", "sc"):
-            low = read_raw(Path(folder) / f"{name}_{index:02d}_{output}_low.raw")
-            high = read_raw(Path(folder) / f"{name}_{index:02d}_{output}_carrier.raw")
-            if "frequency" not in low or "frequency" not in high:
+            plot = read_raw(Path(folder) / f"{name}_{index:02d}_{output}.raw")
+            if "frequency" not in plot:
                 raise IsfError(f"{name}: a written noise plot is not a spectrum")
-            frequencies = low["frequency"]
-            at_low = int(np.argmin(np.abs(frequencies - FLICKER_LOW)))
-            at_high = int(np.argmin(np.abs(frequencies - FLICKER_HIGH)))
-            if abs(frequencies[at_low] / FLICKER_LOW - 1) > 1e-6 or abs(frequencies[at_high] / FLICKER_HIGH - 1) > 1e-6:
-                raise IsfError(f"{name}: the noise sweep misses {FLICKER_LOW:g} or {FLICKER_HIGH:g} Hz")
-            slow, fast = device_densities(low), device_densities(high)
-            result[output].append({path: (slow[path][at_low], slow[path][at_high], fast[path][0]) for path in slow})
+            frequencies = plot["frequency"]
+            wanted = [*flicker_band(carrier), carrier]
+            if len(frequencies) != FLICKER_DECADES + 1 or any(
+                    abs(frequencies[at] / value - 1) > 1e-6 for at, value in zip((0, 1, -1), wanted)):
+                raise IsfError(f"{name}: the noise sweep misses {', '.join(f'{value:.6g}' for value in wanted)} Hz")
+            densities = device_densities(plot)
+            result[output].append({path: (values[0], values[1], values[-1]) for path, values in densities.items()})
     if slow_sweep:
         sweep = read_raw(Path(folder) / f"{name}_slow.raw")
         if "frequency" not in sweep:
@@ -478,7 +479,7 @@ def oscillator_noise(folder, code, tune, workers=2):
     # Find the period and the swing, then step the tail current both ways for df/dI
     begin = START + 2e-9
     step_pwl, windows, step_stop = step_schedule(begin)
-    warm = run_transient(folder, "isf_warm", code, tune, step_stop, 2e-12, step_pwl=step_pwl)
+    warm = run_transient(folder, "isf_warm", code, tune, step_stop, tank.STEP, step_pwl=step_pwl)
     differential = warm["v(outp)"] - warm["v(outn)"]
     rises = measure.crossings(warm["time"], differential, 0.0)
     rises = rises[(rises > START - 2e-9) & (rises <= begin)]
@@ -553,8 +554,9 @@ def oscillator_noise(folder, code, tune, workers=2):
             continue
         white_d = [value[2] for value in table["sd"]]
         white_c = [value[2] for value in table["sc"]]
-        flicker_d = [flicker_fit(value[0], value[1]) for value in table["sd"]]
-        flicker_c = [flicker_fit(value[0], value[1]) for value in table["sc"]]
+        band = flicker_band(carrier)
+        flicker_d = [flicker_fit(value[0], value[1], *band) for value in table["sd"]]
+        flicker_c = [flicker_fit(value[0], value[1], *band) for value in table["sc"]]
         white, flicker = phase_noise(h_d, h_c, white_d, white_c, flicker_d, flicker_c)
         target = outside if name in dict(OUTSIDE) else sources
         total = target.setdefault(name, [0.0, 0.0])

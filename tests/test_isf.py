@@ -170,8 +170,23 @@ def test_phase_noise_refuses_bad_densities():
 def test_flicker_fit_of_known_density():
     white, coefficient = 1e-22, 1e-18
     density = lambda frequency: white + coefficient / frequency
-    assert isf.flicker_fit(density(1e3), density(1e4)) == pytest.approx(coefficient, rel=1e-9)
-    assert isf.flicker_fit(density(1e4), density(1e3)) == 0.0
+    assert isf.flicker_fit(density(1e3), density(1e4), 1e3, 1e4) == pytest.approx(coefficient, rel=1e-9)
+    assert isf.flicker_fit(density(1e4), density(1e3), 1e3, 1e4) == 0.0
+    low, high = isf.flicker_band(5e9)
+    assert (low, high) == pytest.approx((500.0, 5000.0))
+    assert isf.flicker_fit(density(low), density(high), low, high) == pytest.approx(coefficient, rel=1e-9)
+
+
+def test_noise_sweep_that_misses_the_carrier_fails(tmp_path, monkeypatch):
+    print("a held point's sweep that stops short of the carrier fails")
+    def run(body, run_folder, name, **options):
+        for output in ("sd", "sc"):
+            write_raw(tmp_path / f"{name}_00_{output}.raw", np.geomspace(500.0, 5e8, 7), {"xvco.xm3": [1e-11] * 7})
+        return ""
+    monkeypatch.setattr(isf.spice, "run", run)
+    monkeypatch.setattr(isf.spice, "deck", lambda title, body, *args, **options: body)
+    with pytest.raises(isf.IsfError):
+        isf.noise_run(tmp_path, "isf_points0", isf.POINTS, 8, 0.6, 5e9, [(0.0, 0.0)])
 
 
 def test_dbc_is_half_the_density():
@@ -389,8 +404,8 @@ def fake_ngspice(folder, decks, sweep=None):
     def run(body, run_folder, name, **options):
         decks.append(body)
         for output in ("sd", "sc"):
-            write_raw(folder / f"{name}_00_{output}_low.raw", [1e3, 1e4], {"xvco.xm3": [2e-11, 1e-11]})
-            write_raw(folder / f"{name}_00_{output}_carrier.raw", [5e9], {"xvco.xm3": [1e-11]})
+            write_raw(folder / f"{name}_00_{output}.raw", np.geomspace(500.0, 5e9, 8),
+                      {"xvco.xm3": [2e-11] + [1e-11] * 7})
         if sweep is not None:
             write_raw(folder / f"{name}_slow.raw", sweep, {"xvco.xm3": 1e-9 / np.sqrt(sweep)})
         return ""
@@ -398,14 +413,18 @@ def fake_ngspice(folder, decks, sweep=None):
 
 
 def test_coil_deck_sweeps_the_tail_noise(tmp_path, monkeypatch):
-    print("one held point with the slow sweep: plots 1 to 6 for the point, 7 for the sweep")
+    print("one held point with the slow sweep: plots 1 to 4 for the point, 5 for the sweep")
     decks = []
     sweep = np.geomspace(isf.SLOW_START, isf.SLOW_STOP, 51)
     monkeypatch.setattr(isf.spice, "run", fake_ngspice(tmp_path, decks, sweep))
     monkeypatch.setattr(isf.spice, "deck", lambda title, body, *args, **options: body)
     result = isf.noise_run(tmp_path, "isf_coil", isf.COIL, 8, 0.6, 5e9, [(0.0, 0.0)], reference="vreg",
                            slow_sweep=True)
-    assert "setplot noise7\nwrite isf_coil_slow.raw" in decks[0]
+    assert "setplot noise5\nwrite isf_coil_slow.raw" in decks[0]
+    assert "noise v(sd) vnoisein dec 1 500 5e+09 1\nsetplot noise1\nwrite isf_coil_00_sd.raw" in decks[0]
+    assert "setplot noise3\nwrite isf_coil_00_sc.raw" in decks[0]
+    point = result["sd"][0]["xvco.xm3"]
+    assert point == pytest.approx((4e-22, 1e-22, 1e-22), rel=1e-9)
     assert "noise v(sc) vnoisein dec 10 1000 1e+08 1" in decks[0]
     frequency, devices = result["slow"]
     assert devices["xvco.xm3"] == pytest.approx(1e-18 / sweep, rel=1e-9)
