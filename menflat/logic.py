@@ -18,7 +18,8 @@ CASES = ROOT / "tests" / "cases"
 
 MODEL_FILES = ["menflat_params.sv", "supplies.sv", "oscillator.sv", "dividers.sv", "pfd.sv", "pump.sv",
                "loop_filter.sv", "menflat_model.sv"]
-RTL_FILES = ["synchronizer.sv", "window_counter.sv", "loss_detector.sv", "gap_detector.sv", "menflat_logic.sv"]
+RTL_FILES = ["synchronizer.sv", "window_counter.sv", "loss_detector.sv", "gap_detector.sv",
+             "short_period_detector.sv", "menflat_logic.sv"]
 
 LOCK_ERROR = 20e-12
 KEEP_COUNT = 510
@@ -159,7 +160,8 @@ def simulate(program, folder, plusargs, stop_us=None):
 def parse_events(path):
     """The bench's event log: reference and fb edges, phase errors and pin changes."""
     events = {"ref": [], "fb": [], "error": [], "changes": {}, "period": None, "enable": None,
-              "missing": None, "return": None, "step": None, "dropped": [], "windows": []}
+              "missing": None, "return": None, "step": None, "dropped": [], "windows": [], "extra": [],
+              "gaps": [], "shorts": []}
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         fields = line.split()
         try:
@@ -174,6 +176,14 @@ def parse_events(path):
                 events["step"] = (float(fields[1]), float(fields[2]))
             elif kind in ("ref", "fb", "dropped"):
                 events[kind].append(float(fields[1]))
+            elif kind == "extra":
+                events["extra"].append((float(fields[1]), float(fields[2])))
+            elif kind == "gap":
+                if fields[2] not in ("rise", "fall"):
+                    raise ValueError(fields[2])
+                events["gaps"].append((float(fields[1]), fields[2]))
+            elif kind == "short":
+                events["shorts"].append(float(fields[1]))
             elif kind == "window":
                 events["windows"].append((float(fields[1]), int(fields[2]), int(fields[3]), int(fields[4])))
             elif kind == "error":
@@ -196,9 +206,8 @@ def final_error(errors, count=16):
     return sum(tail) / count
 
 
-def settle_time(errors, lock_changes, start, end, limit=LOCK_ERROR):
-    """Time after start from which lock stays high and the phase error stays within limit of its final value."""
-    final = final_error(errors)
+def lock_rise(lock_changes):
+    """The rise of lock after which it stays high to the end of the run."""
     level, rise = 0, None
     for when, value in sorted(lock_changes):
         if value and not level:
@@ -208,6 +217,13 @@ def settle_time(errors, lock_changes, start, end, limit=LOCK_ERROR):
         level = value
     if not level or rise is None:
         raise LogicError("lock is not high at the end of the run")
+    return rise
+
+
+def settle_time(errors, lock_changes, start, end, limit=LOCK_ERROR):
+    """Time after start from which lock stays high and the phase error stays within limit of its final value."""
+    final = final_error(errors)
+    rise = lock_rise(lock_changes)
     last_bad = start
     for when, error in errors:
         if when > start and abs(error - final) > limit:
@@ -235,6 +251,35 @@ def step_reruns(windows):
         if before[2:] == after[2:]:
             reruns += 1
     return reruns
+
+
+def flags_before_window(events, kind):
+    """Gap or short-period flags raised before the first search window opened."""
+    if not events["windows"]:
+        raise LogicError("no search window in the event log")
+    first = events["windows"][0][0]
+    times = [when for when, _ in events["gaps"]] if kind == "gaps" else events[kind]
+    return sum(1 for when in times if when < first)
+
+
+def drop_spacing(events):
+    """Periods between successive dropped reference edges."""
+    dropped = events["dropped"]
+    return [(after - before) / events["period"] for before, after in zip(dropped, dropped[1:])]
+
+
+def lock_rise_errors(events):
+    """The phase error of the last comparison before each rise of lock, as the bench's assertion reads it."""
+    errors = sorted(events["error"])
+    found = []
+    for when, value in sorted(events["changes"].get("lock", [])):
+        if not value:
+            continue
+        before = [error for time, error in errors if time <= when]
+        if not before:
+            raise LogicError(f"lock rose at {when:.4e} s before any phase comparison")
+        found.append(before[-1])
+    return found
 
 
 def codes_changed(events, since):
@@ -316,6 +361,66 @@ def run_model(params, scenario, folder, **options):
     return {"errors": errors, "before": before[-1]}
 
 
+# reference jitter sweep
+
+def jitter_run(program, folder, fref, jitter_ps, seed, stop_us=14.0):
+    """One cold start with independent reference edge jitter on the nominal model."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    plusargs = {"params": NOMINAL, "log": "events.txt", "fref": repr(fref), "stop_us": stop_us,
+                "jitter_ps": jitter_ps, "jitter_seed": seed}
+    figures, assertions, _ = simulate(program, folder, plusargs, stop_us)
+    for name in ("band", "lock"):
+        if name not in figures:
+            raise LogicError(f"the run in {folder} printed no {name}")
+    events = parse_events(folder / "events.txt")
+    return {"band": int(figures["band"]), "lock": int(figures["lock"]), "rise_errors": lock_rise_errors(events),
+            "reruns": step_reruns(events["windows"]), "assertions": len(assertions)}
+
+
+def jitter_summary(runs, band, limit=LOCK_ERROR):
+    """Worst error at a rise of lock over a set of runs, the rises over the limit, and runs off band or unlocked."""
+    if not runs:
+        raise LogicError("no jitter runs to sum up")
+    errors = [abs(error) for run in runs for error in run["rise_errors"]]
+    if not errors:
+        raise LogicError("lock never rose in the jitter runs")
+    return {"runs": len(runs), "rises": len(errors), "worst_ps": max(errors) * 1e12,
+            "rms_ps": math.sqrt(sum(error ** 2 for error in errors) / len(errors)) * 1e12,
+            "over": sum(1 for error in errors if error > limit),
+            "off_band": sum(1 for run in runs if run["band"] != band),
+            "unlocked": sum(1 for run in runs if not run["lock"]),
+            "reruns": sum(run["reruns"] for run in runs)}
+
+
+def jitter_sweep(out, levels, frefs, seeds):
+    """Cold starts at each jitter level, reference and seed; print each run and each level's summary."""
+    out = Path(out)
+    program = compile_sources(out, "menflat_tb")
+    entries = read_parameters(NOMINAL)
+    jobs = [(level, fref, seed) for level in levels for fref in frefs for seed in range(1, seeds + 1)]
+    print(f"{len(jobs)} cold starts on {workers_wanted()} threads", flush=True)
+    with ThreadPoolExecutor(workers_wanted()) as pool:
+        runs = [pool.submit(jitter_run, program, out / f"jitter_{level:g}ps_{fref / 1e6:.2f}_{seed}", fref, level, seed)
+                for level, fref, seed in jobs]
+        results = {}
+        for (level, fref, seed), run in zip(jobs, runs):
+            result = run.result()
+            results.setdefault((level, fref), []).append(result)
+            errors = ", ".join(f"{error * 1e12:+.1f}" for error in result["rise_errors"]) or "none"
+            print(f"jitter {level:g} ps, {fref / 1e6:.2f} MHz, seed {seed}: band {result['band']}, lock {result['lock']}, "
+                  f"error at lock rise {errors} ps", flush=True)
+    summaries = {}
+    for (level, fref), level_runs in results.items():
+        summary = jitter_summary(level_runs, search_band(entries, fref))
+        summaries[(level, fref)] = summary
+        print(f"summary {level:g} ps at {fref / 1e6:.2f} MHz: {summary['runs']} runs, worst {summary['worst_ps']:.1f} ps "
+              f"and rms {summary['rms_ps']:.1f} ps at lock rise, {summary['over']} rises over "
+              f"{LOCK_ERROR * 1e12:.0f} ps, {summary['off_band']} off band, {summary['unlocked']} unlocked, "
+              f"{summary['reruns']} steps re-run", flush=True)
+    return summaries
+
+
 # sign-off bench
 
 def read_case(path):
@@ -337,7 +442,9 @@ CASE_KEYS = {"fref", "stop_us", "override", "trim", "pump_off", "gap_at_us", "ga
              "max_lock_us", "max_fail_us", "max_relock_us", "max_detect_periods", "expect_codes_held",
              "max_release_offset_ns", "expect_release_edges", "max_count_error", "drift_hz", "drift_us",
              "drift_after_lock_us", "expect_band_changes_after_lock", "expect_trim", "expect_trim_changes",
-             "drop_at_us", "drop_window", "expect_step_reruns"}
+             "drop_at_us", "drop_window", "expect_step_reruns", "drop_count", "drop_stride", "extra_at_us",
+             "extra_window", "extra_phase", "extra_width_ns", "jitter_ps", "jitter_seed",
+             "expect_gaps_before_window", "expect_shorts_before_window", "max_lock_rise_us", "known_miss"}
 
 
 def count_error(counts, entries, fref):
@@ -380,7 +487,9 @@ def run_case(path, folder, say=print):
 
     plusargs = {"params": params.resolve(), "log": "events.txt", "fref": repr(fref), "stop_us": stop_us}
     for name in ("override", "trim", "pump_off", "gap_at_us", "gap_after_lock_us", "gap_us", "return_phase",
-                 "register_test", "drift_hz", "drift_us", "drift_after_lock_us", "drop_at_us", "drop_window"):
+                 "register_test", "drift_hz", "drift_us", "drift_after_lock_us", "drop_at_us", "drop_window",
+                 "drop_count", "drop_stride", "extra_at_us", "extra_window", "extra_phase", "extra_width_ns",
+                 "jitter_ps", "jitter_seed"):
         if name in case:
             plusargs[name] = case[name]
 
@@ -430,6 +539,13 @@ def run_case(path, folder, say=print):
             check(lock_us <= float(case["max_lock_us"]), f"lock took {lock_us:.3f} us, limit {case['max_lock_us']} us")
         except LogicError as error:
             failures.append(f"no lock: {error}")
+    if "max_lock_rise_us" in case:
+        try:
+            rise_us = (lock_rise(lock_changes) - enable) * 1e6
+            say(f"  lock rose for good {rise_us:.3f} us after enable")
+            check(rise_us <= float(case["max_lock_rise_us"]), f"lock rose {rise_us:.3f} us after enable, limit {case['max_lock_rise_us']} us")
+        except LogicError as error:
+            failures.append(f"no lock: {error}")
     if "max_fail_us" in case:
         fails = [when for when, value in events["changes"].get("cal_fail", []) if value]
         check(bool(fails) and (fails[0] - enable) * 1e6 <= float(case["max_fail_us"]),
@@ -464,7 +580,26 @@ def run_case(path, folder, say=print):
         check(released < 0.1, f"dividers released {released:.2f} periods after the returning edge, not on it")
         check(abs(enabled - 1) < 0.1, f"pump enabled {enabled:.2f} periods after the returning edge, not on the second")
     if "drop_at_us" in case:
-        check(len(events["dropped"]) == 1, f"{len(events['dropped'])} reference edges dropped, expected 1")
+        wanted = int(case.get("drop_count", 1))
+        check(len(events["dropped"]) == wanted, f"{len(events['dropped'])} reference edges dropped, expected {wanted}")
+        stride = int(case.get("drop_stride", 1))
+        check(all(abs(spacing - stride) < 0.1 for spacing in drop_spacing(events)),
+              f"dropped edges {drop_spacing(events)} periods apart, expected {stride}")
+    if "extra_at_us" in case:
+        check(len(events["extra"]) == 1, f"{len(events['extra'])} extra reference pulses, expected 1")
+        if events["extra"]:
+            say(f"  extra pulse of {events['extra'][0][1] * 1e9:.2f} ns at {events['extra'][0][0] * 1e6:.4f} us")
+    if "expect_gaps_before_window" in case:
+        early = flags_before_window(events, "gaps")
+        say(f"  {early} gap flags before the first window, {len(events['gaps'])} in all")
+        check(early == int(case["expect_gaps_before_window"]), f"{early} gap flags before the first window")
+    if "expect_shorts_before_window" in case:
+        early = flags_before_window(events, "shorts")
+        say(f"  {early} short-period flags before the first window, {len(events['shorts'])} in all")
+        check(early == int(case["expect_shorts_before_window"]), f"{early} short-period flags before the first window")
+    if "jitter_ps" in case:
+        rises = lock_rise_errors(events)
+        say("  lock rose with " + (", ".join(f"{error * 1e12:+.1f}" for error in rises) or "no") + " ps of error")
     if "expect_step_reruns" in case:
         windows = events["windows"]
         check(bool(windows), "no search windows in the event log")
@@ -477,13 +612,34 @@ def run_case(path, folder, say=print):
 
 
 def case_report(path, folder):
-    """One case's progress lines and failed checks, for a worker thread."""
+    """One case's progress lines, failed checks and listed reason for a miss, for a worker thread.
+
+    A case that could not run fails even when it is listed as a known miss."""
     lines = []
     try:
+        listed = read_case(path).get("known_miss")
+        if listed is not None and not listed:
+            raise LogicError(f"{path}: known_miss needs a reason")
         problems = run_case(path, folder, lines.append)
     except LogicError as error:
-        problems = [f"could not run: {error}"]
-    return lines, problems
+        return lines, [f"could not run: {error}"], None
+    return lines, problems, listed
+
+
+def tally(reports):
+    """Failures and listed misses of the case reports: a listed case that passes is a failure."""
+    failures, missed, listed = 0, [], []
+    for name, (_, problems, reason) in reports:
+        if reason is None:
+            failures += len(problems)
+            if problems:
+                missed.append(name)
+        elif problems:
+            listed.append(name)
+        else:
+            failures += 1
+            missed.append(name)
+    return failures, missed, listed
 
 
 def workers_wanted():
@@ -515,6 +671,10 @@ def main():
     model.add_argument("scenario", choices=["cold_start", "relock", "phase_step"])
     model.add_argument("--params", default=str(NOMINAL))
     model.add_argument("--option", action="append", default=[], help="NAME=VALUE")
+    jitter = sub.add_parser("jitter", help="cold starts with reference jitter, fixed seeds")
+    jitter.add_argument("--level", type=float, action="append", required=True, help="rms jitter in ps")
+    jitter.add_argument("--fref", type=float, action="append", default=None, help="reference in Hz")
+    jitter.add_argument("--seeds", type=int, default=16)
     arguments = parser.parse_args()
 
     out = Path(arguments.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "run" / "logic")
@@ -535,6 +695,13 @@ def main():
                 print(f"{name} = {value:.6g}")
         return
 
+    if arguments.command == "jitter":
+        try:
+            jitter_sweep(out, arguments.level, arguments.fref or [155.52e6, 156.25e6], arguments.seeds)
+        except LogicError as error:
+            sys.exit(f"jitter: {error}")
+        return
+
     started = time.time()
     paths = sorted(CASES.glob("*.txt"))
     if arguments.case:
@@ -545,22 +712,25 @@ def main():
     # Run the cases side by side, each vvp in a core slot, and report them in case order.
     workers = workers_wanted()
     print(f"{len(paths)} cases on {workers} threads", flush=True)
-    failures = 0
-    missed = []
+    reports = []
     with ThreadPoolExecutor(workers) as pool:
         runs = [pool.submit(case_report, path, out / path.stem) for path in paths]
         for path, run in zip(paths, runs):
-            lines, problems = run.result()
+            lines, problems, reason = run.result()
+            reports.append((path.stem, (lines, problems, reason)))
             print(f"case {path.stem}", flush=True)
             for line in lines:
                 print(line, flush=True)
+            label = "FAIL" if reason is None else "MISS"
             for problem in problems:
-                print(f"  FAIL {problem}", flush=True)
-            if problems:
-                failures += len(problems)
-                missed.append(path.stem)
-            else:
+                print(f"  {label} {problem}", flush=True)
+            if reason is not None:
+                print(f"  listed as a known miss: {reason}", flush=True)
+                if not problems:
+                    print("  FAIL the case passed, so it is no longer a known miss", flush=True)
+            elif not problems:
                 print("  pass", flush=True)
+    failures, missed, listed = tally(reports)
 
     print("reset test", flush=True)
     try:
@@ -572,7 +742,10 @@ def main():
 
     if missed:
         print("missed cases: " + ", ".join(missed))
+    if listed:
+        print("known misses: " + ", ".join(listed))
     print(f"failures = {failures}")
+    print(f"known_misses = {len(listed)}")
     print(f"cases = {len(paths)}")
     print(f"unknown_outputs = {unknown}")
     print(f"wall_minutes = {(time.time() - started) / 60:.2f}")

@@ -10,14 +10,15 @@ module menflat_tb;
   string params_path, log_path;
   real drift_hz, drift_us, drift_after_lock_us;
   real fref, stop_us, gap_at_us, gap_after_lock_us, gap_us, return_phase, step_at_us, step_after_lock_us, step_s;
-  int override_band, trim_code, pump_off, register_test, drop_window;
-  real drop_at_us;
+  int override_band, trim_code, pump_off, register_test, drop_window, drop_count, drop_stride;
+  int extra_window, jitter_seed;
+  real drop_at_us, extra_at_us, extra_phase, extra_width_ns, jitter_ps;
 
   // reference
   logic ref_clock = 0;
-  real period, gap_start, gap_end, step_time, missing_time, return_time, drop_time;
-  bit in_gap, gap_done, step_done, drop_done;
-  int windows;
+  real period, gap_start, gap_end, step_time, missing_time, return_time, drop_time, drop_next, extra_time;
+  bit in_gap, gap_done, step_done, extra_done;
+  int windows, dropped;
 
   // logic and model
   logic reset_n, register_write;
@@ -71,10 +72,28 @@ module menflat_tb;
     if (!$value$plusargs("drift_after_lock_us=%f", drift_after_lock_us)) drift_after_lock_us = -1.0;
     if (!$value$plusargs("drop_at_us=%f", drop_at_us)) drop_at_us = -1.0;
     if (!$value$plusargs("drop_window=%d", drop_window)) drop_window = 0;
+    if (!$value$plusargs("drop_count=%d", drop_count)) drop_count = 1;
+    if (!$value$plusargs("drop_stride=%d", drop_stride)) drop_stride = 1;
+    if (!$value$plusargs("extra_at_us=%f", extra_at_us)) extra_at_us = -1.0;
+    if (!$value$plusargs("extra_window=%d", extra_window)) extra_window = 0;
+    if (!$value$plusargs("extra_phase=%f", extra_phase)) extra_phase = 0.75;
+    if (!$value$plusargs("extra_width_ns=%f", extra_width_ns)) extra_width_ns = 0.3;
+    if (!$value$plusargs("jitter_ps=%f", jitter_ps)) jitter_ps = 0.0;
+    if (!$value$plusargs("jitter_seed=%d", jitter_seed)) jitter_seed = 1;
     period = 1.0 / fref;
     gap_start = gap_at_us >= 0.0 ? gap_at_us * 1e-6 : 1.0;
     step_time = step_at_us >= 0.0 ? step_at_us * 1e-6 : 1.0;
     drop_time = drop_at_us >= 0.0 && drop_window == 0 ? drop_at_us * 1e-6 : 1.0;
+    extra_time = extra_at_us >= 0.0 && extra_window == 0 ? extra_at_us * 1e-6 : 1.0;
+    if (drop_count < 1 || drop_stride < 1 || extra_phase <= 0.0 || extra_phase >= 1.0 || extra_width_ns <= 0.0
+        || jitter_ps < 0.0 || jitter_ps > 200.0) begin
+      $display("model error: a drop, extra pulse or jitter setting is out of range");
+      $finish;
+    end
+    if (extra_phase * period + extra_width_ns * 1e-9 > 0.95 * period) begin
+      $display("model error: the extra pulse runs into the next reference edge");
+      $finish;
+    end
 
     if (load(params_path) != 0) begin
       $display("model error: parameter file %s rejected", params_path);
@@ -89,13 +108,15 @@ module menflat_tb;
   end
 
   // Generate the reference on an ideal grid. A gap suppresses edges and shifts the grid by the
-  // return phase, and a phase step shifts it once.
+  // return phase, and a phase step shifts it once. Jitter moves each edge on its own, drawn
+  // from a normal distribution with a fixed seed.
   initial begin
-    real next_edge;
+    real next_edge, jitter, high;
     #1;
     next_edge = period;
     forever begin
-      #((next_edge - now_s()) * 1e12);
+      jitter = jitter_ps > 0.0 ? $dist_normal(jitter_seed, 0, $rtoi(jitter_ps * 1000.0)) * 1e-15 : 0.0;
+      #((next_edge + jitter - now_s()) * 1e12);
       if (!gap_done && next_edge >= gap_start) begin
         if (!in_gap) begin
           in_gap = 1;
@@ -118,15 +139,31 @@ module menflat_tb;
         if (step_s > 0.0) #(step_s * 1e12);
         $fdisplay(log_file, "step %.6e %.6e", next_edge, step_s);
       end
-      // drop one single edge, with no shift of the grid
-      if (!drop_done && !in_gap && next_edge >= drop_time) begin
-        drop_done = 1;
+      // drop drop_count edges drop_stride periods apart, with no shift of the grid
+      if (dropped < drop_count && !in_gap && next_edge >= drop_time
+          && (dropped == 0 || next_edge >= drop_next - 0.5 * period)) begin
+        dropped++;
+        drop_next = next_edge + drop_stride * period;
         $fdisplay(log_file, "dropped %.6e", next_edge);
       end else if (!in_gap) begin
         ref_clock = 1;
         $fdisplay(log_file, "ref %.6e", now_s());
-        #(period * 0.5e12);
-        ref_clock = 0;
+        // An extra pulse rises extra_phase of a period after this edge. When it would fall in
+        // the high half, this pulse ends halfway to it, so that it adds exactly one rising edge.
+        if (!extra_done && next_edge >= extra_time) begin
+          extra_done = 1;
+          high = extra_phase < 0.5 ? 0.5 * extra_phase * period : 0.5 * period;
+          #(high * 1e12);
+          ref_clock = 0;
+          #((extra_phase * period - high) * 1e12);
+          ref_clock = 1;
+          $fdisplay(log_file, "extra %.6e %.6e", now_s(), extra_width_ns * 1e-9);
+          #(extra_width_ns * 1e3);
+          ref_clock = 0;
+        end else begin
+          #(period * 0.5e12);
+          ref_clock = 0;
+        end
       end
       next_edge = next_edge + period;
     end
@@ -145,7 +182,13 @@ module menflat_tb;
     windows++;
     $fdisplay(log_file, "window %.6e %0d %0d %0d", now_s(), logic_top.band, logic_top.bit_index, logic_top.final_count);
     if (drop_window > 0 && windows == drop_window && drop_at_us >= 0.0) drop_time = now_s() + drop_at_us * 1e-6;
+    if (extra_window > 0 && windows == extra_window && extra_at_us >= 0.0) extra_time = now_s() + extra_at_us * 1e-6;
   end
+
+  // log the reference fault flags of the search
+  always @(posedge logic_top.rise_gap) $fdisplay(log_file, "gap %.6e rise", now_s());
+  always @(posedge logic_top.fall_gap) $fdisplay(log_file, "gap %.6e fall", now_s());
+  always @(posedge logic_top.short_period) $fdisplay(log_file, "short %.6e", now_s());
 
   // ramp the tank by drift_hz over drift_us after lock
   initial begin

@@ -56,7 +56,7 @@ module menflat_logic (
   sequence_state_t state;
   logic [7:0] timer;
   logic [1:0] bit_index;
-  logic final_count, step_lost, retried, close_request;
+  logic final_count, step_lost, step_counted, retried, close_request;
   logic tap_window;
   logic [9:0] step_count;
 
@@ -73,8 +73,8 @@ module menflat_logic (
   logic tap_done, fb_done, tap_done_synced, fb_done_synced;
   logic loss, loss_count, pump_enable, closed, closed_synced, loss_synced;
   logic loss_count_1, loss_count_2, loss_count_seen, loss_seen, loss_pending;
-  logic [1:0] gap_count, gap_count_1, gap_count_2, gap_count_seen;
-  logic gap_seen, gap_pending;
+  logic rise_gap, fall_gap, rise_gap_synced, fall_gap_synced, short_period, short_period_synced;
+  logic reference_fault;
   logic wide_1, wide_2, wide_3, wide_seen;
 
   // counters in their own clock domains
@@ -107,15 +107,19 @@ module menflat_logic (
   assign loss_seen = loss_count_2 != loss_count_seen;
   assign loss_pending = loss_count_1 != loss_count_2 || loss_seen;
 
-  // single missing reference edge, seen once in the same way
-  gap_detector gap_detect (.reference, .tap, .reset_n, .gap_count);
+  // Missing and extra reference edges. Each detector holds its flag from the first fault after
+  // a window opens until the next window opens, so any number of faults re-runs the step.
+  gap_detector gap_detect (.reference, .tap, .reset_n, .window(tap_window), .rise_gap, .fall_gap);
 
-  always_ff @(posedge clock or negedge reset_n)
-    if (!reset_n) {gap_count_1, gap_count_2, gap_count_seen} <= '0;
-    else {gap_count_seen, gap_count_2, gap_count_1} <= {gap_count_2, gap_count_1, gap_count};
+  short_period_detector short_detect (.reference, .tap, .reset_n, .window(tap_window), .short_period);
 
-  assign gap_seen = gap_count_2 != gap_count_seen;
-  assign gap_pending = gap_count_1 != gap_count_2 || gap_seen;
+  synchronizer rise_gap_sync (.clock, .reset_n, .data(rise_gap), .synced(rise_gap_synced));
+  synchronizer fall_gap_sync (.clock, .reset_n, .data(fall_gap), .synced(fall_gap_synced));
+  synchronizer short_period_sync (.clock, .reset_n, .data(short_period), .synced(short_period_synced));
+
+  // A counter that timed out had no tap to clear the flags at the opening, so its step ignores
+  // them and ends on a count of zero.
+  assign reference_fault = step_counted && (rise_gap_synced || fall_gap_synced || short_period_synced);
 
   // Sample wide on both reference falling edges of each logic cycle, half a period clear of
   // the PFD's update and of the logic clock edge.
@@ -160,6 +164,7 @@ module menflat_logic (
       bit_index <= 2'd3;
       final_count <= 1'b0;
       step_lost <= 1'b0;
+      step_counted <= 1'b0;
       retried <= 1'b0;
       close_request <= 1'b0;
       tap_window <= 1'b0;
@@ -181,7 +186,7 @@ module menflat_logic (
       cal_fail <= 1'b0;
     end else begin
       timer <= timer + 1'b1;
-      if (loss_seen || gap_seen) step_lost <= 1'b1;
+      if (loss_seen) step_lost <= 1'b1;
 
       case (state)
         // start bias and regulators, and clamp tune
@@ -228,15 +233,17 @@ module menflat_logic (
           if (!tap_done_synced || timer == DONE_TIMEOUT - 1) begin
             timer <= '0;
             step_count <= tap_done_synced ? '0 : tap_count;
+            step_counted <= !tap_done_synced;
             state <= STEP_SETTLE;
           end
 
-        // A loss or a missing edge seen by the end of the settle re-runs the step with the same code.
+        // A loss, a missing edge or an extra edge seen by the end of the settle re-runs the step
+        // with the same code.
         STEP_SETTLE:
-          if (timer >= SETTLE_CYCLES - 1 && !loss_pending && !gap_pending) begin
+          if (timer >= SETTLE_CYCLES - 1 && !loss_pending) begin
             timer <= '0;
             step_lost <= 1'b0;
-            if (step_lost) begin
+            if (step_lost || reference_fault) begin
               state <= STEP_WAIT;
             end else if (final_count) begin
               cal_done <= 1'b1;

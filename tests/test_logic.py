@@ -224,5 +224,89 @@ def test_workers_from_environment(monkeypatch):
 
 
 def test_case_report_collects_failure(tmp_path):
-    lines, problems = logic.case_report(write(tmp_path, "case.txt", "fref = 155.52e6\nexpect_lok = 1\n"), tmp_path / "run")
-    assert lines == [] and len(problems) == 1 and problems[0].startswith("could not run")
+    lines, problems, reason = logic.case_report(write(tmp_path, "case.txt", "fref = 155.52e6\nexpect_lok = 1\n"),
+                                                tmp_path / "run")
+    assert lines == [] and len(problems) == 1 and problems[0].startswith("could not run") and reason is None
+
+
+def test_events_flags_and_extra(tmp_path):
+    text = (f"period {PERIOD:.6e}\ngap 4.0e-07 rise\ngap 4.1e-07 fall\nshort 9.0e-07\nwindow 1.3e-06 8 3 0\n"
+            f"extra 1.7e-06 3e-10\ngap 2.0e-06 rise\nshort 2.1e-06\n")
+    events = logic.parse_events(write(tmp_path, "events.txt", text))
+    assert events["extra"] == [(1.7e-06, 3e-10)]
+    assert logic.flags_before_window(events, "gaps") == 2
+    assert logic.flags_before_window(events, "shorts") == 1
+    late = logic.parse_events(write(tmp_path, "late.txt", f"period {PERIOD:.6e}\nwindow 1.3e-06 8 3 0\ngap 1.4e-06 fall\n"))
+    assert logic.flags_before_window(late, "gaps") == 0
+
+
+@pytest.mark.parametrize("line", ["gap 4.0e-07\n", "gap 4.0e-07 both\n", "extra 1.7e-06\n", "short x\n"])
+def test_events_garbled_flag_fails(tmp_path, line):
+    with pytest.raises(logic.LogicError):
+        logic.parse_events(write(tmp_path, "events.txt", f"period {PERIOD}\n{line}"))
+
+
+def test_flags_without_window_fail(tmp_path):
+    events = logic.parse_events(write(tmp_path, "events.txt", f"period {PERIOD:.6e}\ngap 4.0e-07 rise\n"))
+    with pytest.raises(logic.LogicError):
+        logic.flags_before_window(events, "gaps")
+
+
+def test_drop_spacing_known_answer(tmp_path):
+    text = f"period {PERIOD:.6e}\ndropped 1.0e-06\ndropped {1.0e-06 + 2 * PERIOD:.9e}\n"
+    events = logic.parse_events(write(tmp_path, "events.txt", text))
+    assert logic.drop_spacing(events) == [pytest.approx(2.0, abs=1e-3)]
+
+
+def test_lock_rise_errors_known_answer(tmp_path):
+    text = (f"period {PERIOD:.6e}\nerror 1.0e-06 -3.0e-11\nerror 1.1e-06 1.2e-11\nlock 1.15e-06 1\n"
+            f"error 1.2e-06 5.0e-12\nlock 1.3e-06 0\nerror 1.4e-06 -8.0e-12\nlock 1.45e-06 1\n")
+    events = logic.parse_events(write(tmp_path, "events.txt", text))
+    assert logic.lock_rise_errors(events) == [pytest.approx(1.2e-11), pytest.approx(-8.0e-12)]
+    assert logic.lock_rise(events["changes"]["lock"]) == pytest.approx(1.45e-06)
+
+
+def test_lock_rise_without_comparison_fails(tmp_path):
+    events = logic.parse_events(write(tmp_path, "events.txt", f"period {PERIOD:.6e}\nlock 1.0e-06 1\n"))
+    with pytest.raises(logic.LogicError):
+        logic.lock_rise_errors(events)
+    with pytest.raises(logic.LogicError):
+        logic.lock_rise([(1.0e-06, 1), (2.0e-06, 0)])
+
+
+def test_jitter_summary_known_answer():
+    runs = [{"band": 8, "lock": 1, "rise_errors": [12e-12], "reruns": 0},
+            {"band": 8, "lock": 1, "rise_errors": [-25e-12], "reruns": 1},
+            {"band": 9, "lock": 0, "rise_errors": [], "reruns": 0}]
+    summary = logic.jitter_summary(runs, 8)
+    assert summary["worst_ps"] == pytest.approx(25.0)
+    assert summary["rms_ps"] == pytest.approx(((144 + 625) / 2) ** 0.5)
+    assert (summary["runs"], summary["rises"], summary["over"]) == (3, 2, 1)
+    assert (summary["off_band"], summary["unlocked"], summary["reruns"]) == (1, 1, 1)
+    with pytest.raises(logic.LogicError):
+        logic.jitter_summary([], 8)
+    with pytest.raises(logic.LogicError):
+        logic.jitter_summary(runs[2:], 8)
+
+
+def test_tally_known_misses():
+    reports = [("clean", ([], [], None)), ("broken", ([], ["band 9, expected 8", "no lock"], None)),
+               ("listed", ([], ["assertion failed"], "reason")), ("listed_passing", ([], [], "reason"))]
+    failures, missed, listed = logic.tally(reports)
+    assert failures == 3
+    assert missed == ["broken", "listed_passing"]
+    assert listed == ["listed"]
+
+
+def test_listed_case_that_cannot_run_fails(tmp_path):
+    path = write(tmp_path, "case.txt", "fref = 155.52e6\nexpect_lok = 1\nknown_miss = reason\n")
+    lines, problems, reason = logic.case_report(path, tmp_path / "run")
+    assert reason is None and problems[0].startswith("could not run")
+    failures, _, listed = logic.tally([("case", (lines, problems, reason))])
+    assert failures == 1 and listed == []
+
+
+def test_known_miss_without_reason_fails(tmp_path):
+    path = write(tmp_path, "case.txt", "fref = 155.52e6\nknown_miss =\n")
+    _, problems, reason = logic.case_report(path, tmp_path / "run")
+    assert reason is None and "needs a reason" in problems[0]
