@@ -11,8 +11,8 @@ The clocks have their periods at the 156.25 MHz reference, the faster of the two
 | Clock | Port | Period | Registers |
 |---|---|---|---|
 | `clock` | `clock` (ref/2) | 12.8 ns | sequencer, lock qualifier, registers, synchronisers |
-| `reference` | `reference` | 6.4 ns | reference Gray counts of the loss and gap detectors, divider release, `wide` samples on the falling edge |
-| `tap` | `tap` (divide-by-16 tap) | 3.2 ns | tap counter and gap detector, both edges |
+| `reference` | `reference` | 6.4 ns | reference Gray counts of the loss and gap detectors, the short-period detector's tap samples and adder, divider release, `wide` samples on the falling edge |
+| `tap` | `tap` (divide-by-16 tap) | 3.2 ns | tap counter, gap detector and the short-period detector's Gray counts, both edges |
 | `fb` | `fb` | 6.4 ns | feedback counter, on the falling edge |
 | `fb2` | `fb2` (fb/2) | 12.8 ns | loss-of-reference samplers, both edges |
 
@@ -60,17 +60,17 @@ The bench prints these figures, and fails with no figure printed when the flow s
 
 ## Results
 
-`signoff sim signoff/menflat.toml flow --corner typical` at commit bbe6930 took 6.0 minutes of wall time and 5.9 minutes of CPU time, with the other work on the machine sharing the core slots (run folder `build/signoff/menflat.sim.flow/spec/flow/typical`, timing reports kept in `build/run/signoff-flow-gap-timing`). The figures are from the extracted layout of the routed design.
+`signoff sim signoff/menflat.toml flow --corner typical` at commit 78dc5ed, with the short-period detector and the latched gap flags, took 3.7 minutes of wall time and 3.6 minutes of CPU time (run folder `build/signoff/menflat.sim.flow/spec/flow/typical`). The figures are from the extracted layout of the routed design.
 
 | Figure | Value | Corner |
 |---|---|---|
-| `setup_slack_ns` | 0.712 | slow |
-| `hold_slack_ns` | 0.096 | fast |
+| `setup_slack_ns` | 0.831 | slow |
+| `hold_slack_ns` | 0.101 | fast |
 | `route_violations` | 0 | |
 | `electrical_violations` | 0 | both |
-| `core_area_um2` | 30,714 | |
+| `core_area_um2` | 36,107 | |
 
-The worst setup path is still the tap counter's increment (`fall_count[1]` to `fall_count[9]`), so the tap clock binds as design review finding R3 expects. The worst setup slack of each path group at slow is 0.712 ns for `tap`, 1.224 ns for `reference` (the `wide` input), 4.18 ns for `fb2`, 4.36 ns for `fb`, 6.92 ns for `clock` and 6.08 ns for recovery. The worst hold slack at fast is 0.096 ns, on the reference Gray count of the loss detector, and 0.097 ns in the `clock` group, on the gap flag's synchroniser. Synthesis gives 777 cells, and the routed design has 17,344 µm² of cells, 56% of the core. The gap detector added the core area over the 26,917 µm² of commit 5f005d5, because the core is sized from the cells at 45%. The detailed router carried one or two violations from its 4th to its 19th iteration and cleared them in the 20th, which is most of the longer run time.
+The worst setup path is still the tap counter's increment (to `tap_counter.rise_count[8]`), so the tap clock binds as design review finding R3 expects. The worst setup slack of each path group at slow is 0.831 ns for `tap`, 1.204 ns for `reference` (the `wide` input), 4.08 ns for `fb2`, 4.45 ns for `fb`, 7.08 ns for `clock` and 5.42 ns for recovery, and the short-period detector's adder is not among the three worst paths of the `reference` group. The worst hold slack at fast is 0.101 ns, on a register read output of the `clock` group. Synthesis gives 896 cells, and the routed design has 20,499 µm² of cells, 57% of the core. The short-period detector and the window flops of the gap detector added the core area over the 30,714 µm² of commit bbe6930, because the core is sized from the cells at 45%.
 
 The same bench at commit 92ce01f, whose gap detector compared the sum of both halves of the tap, missed setup by 0.197 ns at slow (see Failures met).
 
@@ -89,8 +89,8 @@ The core was tried at three utilisations with the flow otherwise as committed. E
 
 ## Known limits
 
-- The tap clock is timed at the divide-by-16 rate of a 5.0 GHz oscillator. The search also counts bands away from the target, and the tap counter's 0.712 ns of slow-corner slack holds it up to a tap period of about 2.49 ns (an oscillator near 6.4 GHz).
-- The gap detector's Gray count enters each half of the tap domain through two flops, and its flags enter the logic clock through two more, so it adds no crossing that rests on phase. Two crossings rely on phase rather than on a synchroniser, and the asynchronous groups leave them untimed: the `wide` samples on the reference's falling edge feed the logic clock's registers, and `fb2` samples the reference's Gray count. Their timing depends on the phase that `tspc_ref` and the dividers give the clocks outside the logic.
+- The tap clock is timed at the divide-by-16 rate of a 5.0 GHz oscillator. The search also counts bands away from the target, and the tap counter's 0.831 ns of slow-corner slack holds it up to a tap period of about 2.37 ns (an oscillator near 6.8 GHz).
+- The gap detector's Gray count and the window enter each half of the tap domain through two flops, the short-period detector's tap counts and the window enter the reference domain through two flops, and the flags of both enter the logic clock through two more, so neither adds a crossing that rests on phase. Two crossings rely on phase rather than on a synchroniser, and the asynchronous groups leave them untimed: the `wide` samples on the reference's falling edge feed the logic clock's registers, and `fb2` samples the reference's Gray count. Their timing depends on the phase that `tspc_ref` and the dividers give the clocks outside the logic.
 - The wiring spread is a ±11% scale on one set of OpenRCX rules, not separate extraction corners.
 - The bench doesn't run KLayout DRC on the GDS or LVS.
 

@@ -1,6 +1,6 @@
 # Logic and model
 
-The control logic of menflat is synthesisable SystemVerilog in `rtl/`, clocked by `ref2`, the reference divided by two (77.76 or 78.125 MHz). It starts the bias cell and the regulators, finds the band by counting the divide-by-16 tap against the reference, closes the loop through the same divider release that it uses after a reference loss, and flags lock. Four more clock domains sit beside the logic clock: the tap counter and the gap detector (both edges of `tap`, 311 MHz), the feedback counter (`fb`), the loss-of-reference counter (both edges of `fb2`) and the release flops on `ref`. Every flop has an asynchronous reset, and there are no latches and no initial blocks.
+The control logic of menflat is synthesisable SystemVerilog in `rtl/`, clocked by `ref2`, the reference divided by two (77.76 or 78.125 MHz). It starts the bias cell and the regulators, finds the band by counting the divide-by-16 tap against the reference, closes the loop through the same divider release that it uses after a reference loss, and flags lock. Four more clock domains sit beside the logic clock: the tap counter, the gap detector and the tap counts of the short-period detector (both edges of `tap`, 311 MHz), the feedback counter (`fb`), the loss-of-reference counter (both edges of `fb2`), and the release flops and the short-period detector's samples on `ref`. Every flop has an asynchronous reset, and there are no latches and no initial blocks.
 
 The real-number model in `model/` stands in for the analog top, so you can run the RTL in closed loop in Icarus. Its parameters come from a parameter file, and `model/params_nominal.txt` holds the design values of the architecture.
 
@@ -9,7 +9,7 @@ The real-number model in `model/` stands in for the analog top, so you can run t
 | Pin | Direction | Domain | Function |
 |---|---|---|---|
 | `clock` | input | | `ref2` from tspc_ref, the logic clock |
-| `reference` | input | | the reference itself (`ref` of the analog top), for the release flops, the loss detector and the gap detector |
+| `reference` | input | | the reference itself (`ref` of the analog top), for the release flops, the loss detector, the gap detector and the short-period detector |
 | `reset_n` | input | asynchronous | resets every flop |
 | `tap`, `fb`, `fb2` | input | own clocks | divide-by-16 tap, feedback and feedback divided by two from the analog top |
 | `wide` | input | asynchronous | PFD flag, sampled on both reference falling edges of each logic cycle |
@@ -34,7 +34,7 @@ The analog top calls the reference `ref`, which is a keyword in SystemVerilog, s
 
 ## Sequence
 
-Writing `enable` raises `en_bias`, `en_ldo` and `clamp` with the pump off. After 96 logic cycles the search sets band 8 and then works from the MSB down. Each step waits 8 reference cycles and then counts both edges of `tap` over a window of 128 reference cycles, where 512 is on target and one count is 9.7 MHz at the oscillator. A step keeps its bit when the count is 510 or more. A step whose window saw a reference loss or a single missing reference edge runs again with the same code. The final code is counted once more, and calibration fails when that count is 506 or less on code 0 or 518 or more on code 15. The loop then stays open with `clamp` high.
+Writing `enable` raises `en_bias`, `en_ldo` and `clamp` with the pump off. After 96 logic cycles the search sets band 8 and then works from the MSB down. Each step waits 8 reference cycles and then counts both edges of `tap` over a window of 128 reference cycles, where 512 is on target and one count is 9.7 MHz at the oscillator. A step keeps its bit when the count is 510 or more. A step whose window saw a reference loss, a missing reference edge or an extra one runs again with the same code. The final code is counted once more, and calibration fails when that count is 506 or less on code 0 or 518 or more on code 15. The loop then stays open with `clamp` high.
 
 Otherwise `clamp` falls and the logic asks the release flops to close the loop. They hold the dividers for one reference period, release them on the next reference edge and enable the pump on the edge after, exactly as after a loss. Lock is flagged at the end of a window of 128 reference cycles in which every `wide` sample was low and the feedback counter saw 128 `fb` edges. The feedback counter counts the falling edges of `fb`, which lie half a period from the reference edges in lock, so the window boundaries stay clear of them while the phase settles. Lock drops at the first `wide` sample, and at once when the loss flag rises. If lock has not come 512 reference cycles after the loop closed, the search runs once more from the 96-cycle wait, and a second miss sets `cal_fail`. The first search that ends without `cal_fail` also sets the pump trim code, as described under Pump trim.
 
@@ -64,15 +64,53 @@ The reference edges are counted in a two-bit Gray code on `ref`. Each edge of `f
 
 The flag opens the pump at once through `en_cp` and raises `hold`, which keeps tspc2 to tspc4 in the state just after a rising `fb` edge. The first returning reference edge releases the dividers, so the first `fb` edge comes one reference period later. The second returning edge clears the flag and enables the pump. The codes cannot change during the loss because the logic clock stops with the reference, and a loss seen during a search step makes that step run again with the same code. A code decision also waits while a loss is still passing through the logic's synchroniser.
 
-## Missing reference edge
+## Missing and extra reference edges
 
-The logic clock is `ref2`, so a single missing reference edge stretches one logic cycle to three reference periods, and a search window then counts four tap edges too many. The loss detector does not see it, because a gap of two periods holds three `fb2` edges only when `fb` runs fast, and a flag at two edges would fire falsely whenever `fb` runs 1.5 to 2% fast with the loop open. Without another detector the last step at 155.52 MHz counted 511 on band 9 instead of 507, and the part locked on band 9 at tune 0.833 V instead of band 8 at 0.633 V (case `missing_edge_last_155` on the RTL before the gap detector).
+The logic clock is `ref2`, so a missing reference edge stretches a logic cycle by one reference period and an extra edge shortens one by as much. A search window of 64 logic cycles then spans 129 or 127 periods, and its count is 4 too high or too low, about 39 MHz. The loss detector does not see a single missing edge, because a gap of two periods holds three `fb2` edges only when `fb` runs fast, and a flag at two edges would fire falsely whenever `fb` runs 1.5 to 2% fast with the loop open. It sees no extra edge at all. Two detectors on the tap therefore watch the reference during the search, and a step whose window saw either of them flag runs again with the same code.
+
+Without them the search ends one band off with no flag. The RTL before the gap detector turned a count of 507 on band 9 into 511 in the last step at 155.52 MHz, and the part locked on band 9 at tune 0.833 V instead of band 8 at 0.633 V (`missing_edge_last_155`). The RTL before the short-period detector and the latched gap flags ended on band 8 instead of 7 with two edges missing one present edge apart in the first step at 156.25 MHz (count 509 to 517), on band 9 instead of 8 with the same in the last step at 155.52 MHz, on band 7 instead of 8 with one extra pulse in the first step at 155.52 MHz (511 to 507), and on band 6 instead of 7 with the same in the last step at 156.25 MHz (see Results).
+
+### Gap detector
 
 The gap detector (`rtl/gap_detector.sv`) counts both edges of `tap` since the last reference edge and flags a missing edge when the count reaches 7. Each reference edge advances a two-bit Gray count, which each half of the detector (rising and falling edges of `tap`) brings in through two flops of its own and restarts on. The two halves therefore restart on neighbouring tap edges, and the count of both edges is quantised to one edge. It reaches 7 on the edge that brings that edge's own half to 4, so each half flags at 4 of its own edges and neither reads the other. One reference period holds four tap edges on target, so a normal period counts at most 5 up to 25% fast and at most 6 up to 50% fast. Two periods hold eight, so a missing edge is flagged as long as the oscillator is less than 12.5% slow. The search cases stay within 8% of target (`tank_slow` at 0.92, and 551 of 512 in the first window of `fast_fb_155`).
 
-Each half's flag toggles a bit of its own, because both halves often flag the same gap and a shared toggle could then return before the logic clock saw it. The logic reads the two bits through three flops, as it reads the loss toggle, and a flag seen during a search step sets the step's lost bit, so the step runs again with the same code. A code decision waits while a flag is still in the synchroniser. One re-run adds a step wait and a window, about 0.9 µs, and in the cases lock came 0.97 to 1.09 µs later than without the missing edge.
+Each half's flag is a level of its own. It rises at the first gap after a window opens and holds until the next window opens, which the half sees through two more flops of its own, so any number of gaps re-runs the step. The first detector toggled a bit at each gap instead, and two gaps one present edge apart toggled it twice between two samples of the logic clock, which then read no change (R43). Both counts start saturated at 4, so only a restart by a reference edge can lead to a flag. Counts that started at zero flagged at every cold start at 155.52 MHz, because the Gray sample reset to 00 let the fourth tap edge after the oscillator started reach the flag (R45).
 
-The detector is not used outside the search. In lock the loss detector catches a missing edge, and the lock qualifier does not read the gap flag.
+### Short-period detector
+
+The short-period detector (`rtl/short_period_detector.sv`) counts the rising and the falling edges of `tap` in two three-bit Gray codes and samples both on every reference edge through two flops. The difference of two successive samples is the number of tap edges in that reference period, both kinds counted, and a period with 2 or fewer is short.
+
+| Period | Tap edges, both kinds | Oscillator |
+|---|---|---|
+| normal | 4 on target, at least 3 | down to 25% slow |
+| one of the two parts split by an extra edge | at most 2 | up to 25% fast |
+| two periods across a missing edge | 8 on target | |
+
+The two parts of a split period hold 4 or 5 edges together up to 25% fast, so one of them holds at most 2, whatever the phase and width of the extra pulse. The counts cross from the tap to the reference through two flops, and no path runs between the two edges of `tap`, which is what failed timing in the first gap detector. The difference is registered two periods after the period that it counts, so the adder has a whole period even when that period was short. The flag is armed at the first window, since before it the oscillator may not run and every period would look short, and it holds from the first short period after a window opens until the next window opens, as the gap flags do.
+
+A filter of about 1.3 ns at the input of `tspc_ref` was the other way to keep an extra pulse out of the window (R44). It would pass a wider pulse, and it is an analog change. The re-run needs neither, and the PFD, the release flops and both detectors keep the raw reference, so the release is not delayed by a filter's width (R55).
+
+### Reading the flags
+
+The logic reads the two gap flags and the short-period flag through two flops each, at the end of the settle after the count. A fault in the last logic cycle of a window raised its flag at most 3.25 reference periods after the close in the runs (see Results), and the step decides seven logic cycles, 14 periods, after the close. A step whose counter timed out ignores the flags, because a stopped tap could not clear them when its window opened, and it ends on its count of zero, so a dead oscillator still ends in `cal_fail`. One re-run adds a step wait and a window, about 0.9 µs, and in the cases lock came 0.95 to 1.09 µs later than without the fault.
+
+The flags are not read outside the search. In lock the loss detector catches a missing edge, and the lock qualifier reads neither detector. While `hold` stops the tap for the divider release, the short-period flag rises, and the next window clears it.
+
+## Reference jitter
+
+The lock flag's assertion, that lock never rises with a phase error over 20 ps, holds for independent reference edge jitter up to 5 ps rms. The qualifier sees only `wide` and the counts, so lock rises on whichever comparison ends its window, and that comparison carries the edge's own jitter. The loop does not follow edge-to-edge jitter, so the error at the rise is close to one draw of it, with an rms of 0.92 to 0.95 of the jitter's in the runs below, plus a residual of a few picoseconds (0.5 and −1.4 ps in the cold starts without jitter). At 5 ps, 20 ps is four standard deviations, which about 6 rises in 100,000 exceed. At 7 ps, the largest level at which every run below stayed under 20 ps, it is 2.9 deviations, exceeded about 4 times in 1000.
+
+| Jitter, rms | Runs | Error at the rise of lock, worst | rms | Rises over 20 ps |
+|---|---|---|---|---|
+| 3 ps | 32 | 6.5 ps | 2.8 ps | 0 |
+| 5 ps | 32 | 10.5 ps | 4.6 ps | 0 |
+| 7 ps | 32 | 14.6 ps | 6.4 ps | 0 |
+| 10 ps | 32 | 20.6 ps | 9.2 ps | 1 |
+| 15 ps | 32 | 30.7 ps | 13.8 ps | 4 |
+| 20 ps | 32 | 40.8 ps | 18.4 ps | 8 |
+| 30 ps | 32 | 60.9 ps | 27.7 ps | 18 |
+
+Each level is 16 cold starts at each reference with seeds 1 to 16 (`python3 -m menflat.logic --out DIR jitter --level 3 --level 5 --level 7 --level 10 --level 15 --level 20 --level 30 --seeds 16` at commit 78dc5ed, one thread, 6.4 minutes). The same seeds serve every level, so the levels scale one set of deviates, and the worst error grows in proportion. Every run ended on the band of the search, with lock and with no step re-run, so neither detector flagged falsely at 30 ps. The cases `jitter_3ps_155` and `jitter_3ps_156` pass, and `jitter_30ps_155` and `jitter_30ps_156` stay in as known misses.
 
 ## Model
 
@@ -95,15 +133,24 @@ The parameter file has a comment header and one `NAME I J VALUE` entry a line in
 
 ## Running
 
-`make logic` runs every case in `tests/cases/` and the reset test, with run folders under `build/run/logic`. `signoff sim signoff/menflat.toml logic` runs the sign-off bench `logic`, which prints `failures`, `cases` and `unknown_outputs`. Each case is a small file of `NAME = VALUE` settings that the bench passes to the testbench as plusargs, with the checks it expects, and an unknown setting stops the bench. A case's `trim` setting is written as an override, in the same way as the model's `trim` option below. A case that fails stays in and is listed as missed.
+`make logic` runs every case in `tests/cases/` and the reset test, with run folders under `build/run/logic`. `signoff sim signoff/menflat.toml logic` runs the sign-off bench `logic`, which prints `failures`, `known_misses`, `cases` and `unknown_outputs`. Each case is a small file of `NAME = VALUE` settings that the bench passes to the testbench as plusargs, with the checks it expects, and an unknown setting stops the bench. A case's `trim` setting is written as an override, in the same way as the model's `trim` option below. A case that fails stays in and is listed as missed. A case whose failure is understood and accepted carries `known_miss` with the reason. The bench still runs its checks and prints each failed one as a miss, lists the case under known misses and counts it in `known_misses`, not in `failures`. A listed case that passes, or that cannot run, counts as a failure, so the list cannot go stale.
 
-The cases run side by side on a pool of threads, one for each core slot (`MENFLAT_CORES`), or `MENFLAT_WORKERS` threads when that is set. Each `vvp` waits for a slot of its own, and the bench prints every case in file order once it has finished. These settings drop a single reference edge and count the search steps that run again:
+The cases run side by side on a pool of threads, one for each core slot (`MENFLAT_CORES`), or `MENFLAT_WORKERS` threads when that is set. Each `vvp` waits for a slot of its own, and the bench prints every case in file order once it has finished. These settings disturb the reference and check what the search and the lock flag make of it:
 
 | Setting | Meaning |
 |---|---|
 | `drop_at_us` | drop the first reference edge at or after this time, with no shift of the edges after it |
 | `drop_window` | count `drop_at_us` from the opening of this search window instead of from time zero (1 to 4 for the steps, 5 for the final count) |
+| `drop_count`, `drop_stride` | drop this many edges (1), each this many periods after the one before (1); 2 and 2 drop edges k and k + 2 |
+| `extra_at_us`, `extra_window` | add one extra pulse after the first edge at or after this time, counted as for a drop |
+| `extra_phase`, `extra_width_ns` | the extra pulse rises this fraction of a period after that edge (0.75) and lasts this long (0.3 ns) |
+| `jitter_ps`, `jitter_seed` | move every reference edge by its own normal deviate of this rms, from this seed (1) |
 | `expect_step_reruns` | the number of search windows that repeat the step before them |
+| `expect_gaps_before_window`, `expect_shorts_before_window` | the number of gap and short-period flags raised before the first search window |
+| `max_lock_rise_us` | the limit on the last rise of lock after `enable`, for cases whose phase error never settles within 20 ps |
+| `known_miss` | the reason why the case is expected to fail |
+
+When the extra pulse would rise in the high half of the reference, the regular pulse ends halfway to it, so that the pulse adds exactly one rising edge at every phase. The testbench logs every dropped edge, extra pulse and rise of a detector's flag, and the bench checks that the case's drops and pulse took place.
 
 The testbench logs each opening of the tap window with the band, the bit under test and the final-count flag. A window re-runs a step when its bit and flag equal those of the window before it. A retried search starts again at bit 3, so it does not count. To run `fb` fast with no edge missing, a case shifts the tank (`tank_shift_code`, `tank_shift_hz`). With band 15 at 32·fref + 2%, every window with the loop open sees `fb` at least 2% fast.
 
@@ -113,7 +160,10 @@ The model bench calls `menflat.logic.run_model(params, scenario, folder, **optio
 python3 -m menflat.logic --out build/run/cold model cold_start --option fref_hz=155.52e6
 python3 -m menflat.logic --out build/run/relock model relock --option return_phase=0.5 --option loss_us=2
 python3 -m menflat.logic --out build/run/step model phase_step --option band=8 --option step_s=1e-9 --option cycles=40
+python3 -m menflat.logic --out build/run/jitter jitter --level 3 --level 30 --seeds 16
 ```
+
+The `jitter` command runs a cold start at each level of reference jitter, each reference (`--fref`, both by default) and each seed from 1, and prints the phase error at each rise of lock and, for each level, the worst and rms error at the rise, the rises over 20 ps and the runs that ended off band or without lock.
 
 | Scenario | Options | Returns |
 |---|---|---|
@@ -129,7 +179,7 @@ Any compile error, model error, failed assertion, missing figure or run that sto
 
 ## Results
 
-These are runs of the sign-off bench `logic` on the model with the nominal design values, `signoff sim signoff/menflat.toml logic --corner typical` at commit f6eb129 with `MENFLAT_WORKERS=2` (run folders `build/signoff/menflat.sim.logic/spec/logic/typical/CASE`, kept as `build/run/signoff-logic-gap-2/CASE`). The bench printed failures 0, cases 29 and unknown outputs 0, in 0.38 minutes of wall time and 0.59 minutes of Icarus CPU time. Every case runs at the pump's reset trim code 1 unless the case forces one.
+These are runs of the sign-off bench `logic` on the model with the nominal design values, `signoff sim signoff/menflat.toml logic --corner typical` at commit e77f2ff with `MENFLAT_WORKERS=2` (run folders `build/signoff/menflat.sim.logic/spec/logic/typical/CASE`). The bench printed failures 0, known misses 2, cases 83 and unknown outputs 0, in 1.05 minutes of wall time and 2.04 minutes of Icarus CPU time. Every case runs at the pump's reset trim code 1 unless the case forces one.
 
 | Case | What it shows | Result |
 |---|---|---|
@@ -156,16 +206,34 @@ These are runs of the sign-off bench `logic` on the model with the nominal desig
 | `trim_rule_low` | pump trim at 156.25 MHz, 2 µs loss in lock (S3) | band 7, trim stays 1, no code change through the loss, relock 0.967 µs |
 | `trim_rule_retry` | pump trim through a retry, pump held off (S3) | trim stays 1 through both searches and `cal_fail` |
 | `trim_override` | trim 0 forced at 155.52 MHz | trim 0 on band 8, locks |
+| `missing_pair_first_155_1` to `_4`, `missing_pair_first_156_1` to `_4` | edges k and k + 2 dropped 0.086, 0.252, 0.550 and 0.715 µs into the first window (R43) | one step re-run, band 8 and 7, lock 8.115 and 7.962 µs |
+| `missing_pair_last_155_1` to `_4`, `missing_pair_last_156_1` to `_4` | the same in the last window (R43) | one step re-run, band 8 and 7, lock 7.999 and 7.962 µs |
+| `missing_pair_recount_155_1` to `_4`, `missing_pair_recount_156_1` to `_4` | the same in the final count (R43) | one re-run of the count, band 8 and 7, lock 8.115 and 7.962 µs |
+| `extra_pulse_first_155_*`, `extra_pulse_first_156_*` | one extra pulse of 300 or 1000 ps at a quarter, a half or three quarters of a period, 0.4 µs into the first window (R44, R55) | one step re-run, band 8 and 7, lock 8.095 and 7.942 µs |
+| `extra_pulse_last_155_*`, `extra_pulse_last_156_*` | the same in the last window (R44, R55) | one step re-run, band 8 and 7, lock 7.980 and 8.058 µs |
+| `early_gap_155`, `early_gap_156` | cold start (R45) | no gap or short-period flag before the first window, no step re-run, band 8 and 7, lock 7.02 and 6.99 µs |
+| `jitter_3ps_155`, `jitter_3ps_156` | 3 ps rms of reference jitter, seed 7 (R46) | band 8 and 7, no step re-run, lock rose with +4.0 and +2.1 ps of error, lock 7.02 and 6.99 µs |
+| `jitter_30ps_155`, `jitter_30ps_156` | 30 ps rms of reference jitter, seed 7 (R46) | known miss: lock rose with +35.4 and +33.5 ps of error, on band 8 and 7 with no step re-run, and stayed up from 7.02 and 6.99 µs |
 
 The six missing-edge cases run on the RTL before the gap detector (commit b7ad7b4, with this bench) all locked with no step re-run. `missing_edge_last_155` ended on band 9 and `missing_edge_first_156` on band 8, one band off, and the other four ended on the right band because the extra four counts did not cross the threshold (run folders `build/oldrtl_run/CASE`).
+
+The 48 pair and pulse cases were also run on the RTL of commit b3eb98b, before the latched flags and the short-period detector, with this bench and testbench (`python3 -m menflat.logic --case ...` with two threads, on a copy of the tree). None of them re-ran a step. Eight ended one band off with no flag (`missing_pair_first_156_*` on band 8, `missing_pair_last_155_*` on band 9), and so did twelve pulse cases (`extra_pulse_first_155_*` on band 7, `extra_pulse_last_156_*` on band 6). The same settings were swept more widely outside the bench on both RTLs.
+
+| Sweep | Runs | RTL of b3eb98b | This RTL |
+|---|---|---|---|
+| edges k and k + 2 dropped at 24 positions from 0.02 to 0.78 µs into the first window, the last window and the final count, both references | 144 | 64 with no re-run, 19 of them one band off (10 of 24 positions in the first step at 156.25 MHz) | every step re-run, right band |
+| one extra pulse of 300 or 1000 ps at a quarter, a half and three quarters of a period, at 8 positions from 0.03 to 0.71 µs into the first and the last window, both references | 192 | no re-run, 96 one band off | every step re-run, right band |
+| one missing edge, a pair, or one extra pulse of 300 ps at a quarter or three quarters, on the first edge and the last three edges before the close of the last window, both references | 40 | not run | every step re-run, right band; flags at most 3.25 periods after the window closed, the next window 22 to 24 periods after it |
+
+With counts that started at zero in a copy of this RTL, `early_gap_155` saw a gap flag at 1.058 µs, about 13 ns after the regulators started, and failed, while `early_gap_156` saw none. Both cases pass with the saturated start.
 
 A relock at each of 16 return phases (0 to 15/16 of a period, `menflat.model.time_figures` at commit bbe6930 with trim 1) takes 0.965 µs every time, with no code change and the pump open 1.53 periods after the missing edge. The divider release makes the restart independent of the return phase, and relock ends with the first clean lock window after the return.
 
 The reset test (`model/reset_tb.sv`) asserts `reset_n` with every clock stopped, then releases it with the clocks running, and checks every output bit 22 times: none is X or Z.
 
-`yosys -p "read_slang rtl/*.sv --top menflat_logic; synth -flatten -top menflat_logic"` synthesises the RTL at commit bbe6930 with no latch, to 710 generic cells, 173 of them flops (yosys 0.69).
+`yosys -p "read_slang rtl/*.sv --top menflat_logic; synth -flatten -top menflat_logic"` synthesises the RTL at commit 78dc5ed with no latch, to 795 generic cells, 204 of them flops (yosys 0.69), against 710 and 173 at commit b3eb98b. The flow bench at commit 78dc5ed meets timing with 0.831 ns of setup slack at slow and 0.101 ns of hold slack at fast (flow note, section Results).
 
-The fault `tests/faults/keep_threshold.patch` clears a search bit only on a count of 506 or less. With it applied to a copy of commit f6eb129, the bench ends one band low in frequency in 14 cases (both cold starts, `band0_near`, `gap_in_search`, the six missing-edge cases, `trim_override` and the three `trim_rule` cases) and prints 14 failures (`python3 -m menflat.logic` with one thread, 1.46 minutes, run folder `build/run/fault-keep-threshold-2`).
+The fault `tests/faults/keep_threshold.patch` clears a search bit only on a count of 506 or less. With it applied to a copy of commit 78dc5ed, the bench ends one band low in frequency in 66 cases (both cold starts, both `early_gap` and both `jitter_3ps` cases, `band0_near`, `gap_in_search`, the six missing-edge cases, the 48 pair and pulse cases, `trim_override` and the three `trim_rule` cases), prints 66 failures and lists the two 30 ps jitter cases as known misses (`python3 -m menflat.logic` with one thread, 2.08 minutes, on a copy of the tree).
 
 ### Event-stepped oscillator against the 10 ps model
 
@@ -199,8 +267,10 @@ Icarus runs one thread, so its CPU time is its wall time on a free core. The wal
 - Lock after 64 reference cycles, the rule that the design review replaced, passed the nine cases that were run with it on copies (both cold starts, `band15_high`, `band0_high`, `gap_in_search`, `pump_off`, `loss_in_lock`, `band15_high_trim0`, `loss_in_lock_trim0`), with at most 14 ps at the rise of lock in the first seven. The 128-cycle rule rests on the review's own cases, which the model with fitted parameters must show.
 - The logic cases show the trim rule on the nominal tank only, at bands 7 and 8. That band 8 marks a fast part comes from the schematic trim runs of the model note (section Trim and temperature runs), and at the crossings of passives against transistors the band moves by several codes, so a part there can take the other code.
 - The model has no supply rejection, no mismatch between the up and down currents beyond its tables and no leakage of the PFD's dynamic nodes during a loss.
-- The gap detector misses an edge when the oscillator runs more than 12.5% slow, and it would flag falsely above 50% fast. The cases drop one edge at a time, in the middle of a window, on the nominal tank only.
-- A missing edge outside the search is left to the loss detector. Two edges missing in the same window, or a missing edge while `hold` stops the tap, are not covered by a case.
+- The gap detector misses an edge when the oscillator runs more than 12.5% slow, and it would flag falsely above 50% fast. The short-period detector would flag falsely more than 25% slow and may miss an extra edge more than 25% fast. The fault cases run on the nominal tank only.
+- The cases add one extra pulse at a time. A second extra edge within two periods of the first could leave the short-period detector's adder less than a period to settle.
+- A missing edge outside the search is left to the loss detector. No case puts an extra edge outside the search or a missing edge while `hold` stops the tap.
+- The lock flag's 20 ps assertion holds for reference jitter up to 5 ps rms (see Reference jitter).
 - The clocks `ref2`, `ref`, `tap`, `fb` and `fb2` are asynchronous groups in the flow (see the flow note), `wide` and the loss flag are asynchronous inputs, and the flag also clears the lock flop asynchronously.
 
 ## Failures met
@@ -214,6 +284,10 @@ Icarus runs one thread, so its CPU time is its wall time on a free core. The wal
 | In the clean-clone CI run of 46da861 the bench ran 23 cases and counted 2 failures, `isf_noise_plot` and `isf_noise_plot_short`, while the 21 logic cases passed | The oscillator-noise tests had put two ngspice tables directly in `tests/cases/`, and the bench takes every `tests/cases/*.txt` as a case | The tables moved to `tests/cases/isf/`, and other tests keep their inputs in subfolders. `signoff sim signoff/menflat.toml logic --corner typical` after the move gave failures 0, cases 21, unknown outputs 0 in 7.0 minutes |
 | Every case failed with `vvp` unable to open its program when `--out` was a relative path (as in `make logic`) | `vvp` runs in the case's folder and was given the program's path relative to the project | The runner gives `vvp` the program's absolute path |
 | Icarus rejected the table lookup | Icarus 13 does not pass unpacked arrays to functions | The lookup reads the package's tables by index |
-| One missing reference edge in the last step at 155.52 MHz turned a count of 507 on band 9 into 511, and the part locked on band 9 at tune 0.833 V with no flag (R31) | A window counts logic cycles of `ref2`, and a missing edge stretches one cycle by a reference period, which the loss detector on `fb2` cannot see | The gap detector on the tap flags the edge and the step runs again, see Missing reference edge |
+| One missing reference edge in the last step at 155.52 MHz turned a count of 507 on band 9 into 511, and the part locked on band 9 at tune 0.833 V with no flag (R31) | A window counts logic cycles of `ref2`, and a missing edge stretches one cycle by a reference period, which the loss detector on `fb2` cannot see | The gap detector on the tap flags the edge and the step runs again, see Missing and extra reference edges |
 | In the first gap detector a normal reference period counted 6 tap edges (`cold_start_156`, `band0_near`, `fast_fb_155`), one short of the flag | Both halves restarted from one synchroniser on the rising edge, so a reference edge just after a rising tap edge moved both restarts a whole tap period later | Each half has its own two flops, so the restarts differ by at most one edge. A monitor of the count on a copy of the testbench then read at most 5 in every case without a missing edge, and 8 at every missing edge |
+| Two reference edges missing one present edge apart in a search step went unseen, and the search ended one band off with no flag in 19 of 144 positions (R43) | Each half of the gap detector toggled a bit at each gap. The two gaps toggled it twice within 12.8 ns while the missing edges stretched the logic clock, so both toggles fell between two samples | Each half's flag is a level that holds from the first gap after a window opens until the next window opens |
+| One extra reference pulse in a search step ended the window a period early, 4 counts low, and the search ended one band off with no flag in 96 of 192 runs (R44) | An extra edge shortens a logic cycle of `ref2`, and neither the loss detector nor the gap detector sees it | The short-period detector counts both edges of the tap per reference period from Gray samples taken on the reference, and a short period re-runs the step |
+| The gap detector flagged at every cold start at 155.52 MHz, 13 ns after the regulators started, and only START's clear of the lost bit about 0.2 µs later masked it (R45) | The counts reset to zero and the Gray sample to 00, so the fourth tap edge after the oscillator started reached the flag | The counts start saturated at 4, and only a restart by a reference edge leads to a flag |
+| With 30 ps of reference jitter, lock rose with 35.4 and 33.5 ps of error, and the cases' lock time came out as 13.95 µs (R46) | The comparison on which lock rises carries its edge's jitter, and a settling time that waits for the error to stay within 20 ps never ends | The note states the jitter for which the assertion holds, the 30 ps cases are known misses, and cases with jitter read the lock time from the flag (`max_lock_rise_us`) |
 | The flow missed setup by 0.197 ns at the slow corner on the gap detector | The flag compared the sum of both halves, so the falling half's count reached the rising half's toggle within half a tap period (1.6 ns), less the skew between the two clock edges | Each half flags at 4 of its own edges, which is the same edge as a sum of 7, and the paths between the two edges of `tap` are gone |
