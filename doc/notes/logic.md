@@ -224,6 +224,7 @@ The 48 pair and pulse cases were also run on the RTL of commit b3eb98b, before t
 | edges k and k + 2 dropped at 24 positions from 0.02 to 0.78 µs into the first window, the last window and the final count, both references | 144 | 64 with no re-run, 19 of them one band off (10 of 24 positions in the first step at 156.25 MHz) | every step re-run, right band |
 | one extra pulse of 300 or 1000 ps at a quarter, a half and three quarters of a period, at 8 positions from 0.03 to 0.71 µs into the first and the last window, both references | 192 | no re-run, 96 one band off | every step re-run, right band |
 | one missing edge, a pair, or one extra pulse of 300 ps at a quarter or three quarters, on the first edge and the last three edges before the close of the last window, both references | 40 | not run | every step re-run, right band; flags at most 3.25 periods after the window closed, the next window 22 to 24 periods after it |
+| the tank scaled to 0.80 and 1.20 at 155.52 MHz, with no fault or with one extra pulse of 300 ps at a quarter, a half and three quarters of a period at 4 positions in the first window | 26 | not run | no step re-run without the pulse, one with it |
 
 With counts that started at zero in a copy of this RTL, `early_gap_155` saw a gap flag at 1.058 µs, about 13 ns after the regulators started, and failed, while `early_gap_156` saw none. Both cases pass with the saturated start.
 
