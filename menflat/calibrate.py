@@ -11,9 +11,9 @@ from menflat import datasheet, measure, spice, tank, tuning
 
 CODE = 8
 # The deck's CPU time on the machine whose clean-clone run set the sign-off time budget, estimated from this
-# machine's 67.8 s and the tuning bench of that run's commit at typical, 21.4 CPU-minutes there and 20.37 here
-# (sign-off time note)
-REFERENCE_SECONDS = 71.2
+# machine's mean of five runs, 67.4 s (63.5 to 73.4), and the tuning bench of that run's commit at typical, 21.4
+# CPU-minutes there and 20.37 here (sign-off time note)
+REFERENCE_SECONDS = 70.8
 BUDGET_CPU_MINUTES = 300.0
 FREQUENCY_RANGE = (4.6e9, 5.4e9)
 CPU_LINE = re.compile(rf"^{re.escape(spice.CPU_NOTE)} (\S+)$", re.M)
