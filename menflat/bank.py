@@ -15,7 +15,7 @@ TUNES = (0.55, 0.65)
 CODES = tuple(range(16))
 VREG = 1.0
 CYCLES = 8
-STOP = 4e-9
+STOP = 3.2e-9
 # A driven tank reads 0.1% low at 4 ps against 2 ps at every code alike, so the Kvco ratio moves by 0.001
 STEP = 4e-12
 WORKERS = 2

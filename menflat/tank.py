@@ -9,7 +9,8 @@ import numpy as np
 
 from menflat import measure, spice
 
-START = 6e-9
+# The first point waits for the oscillator and the dividers: after 5 ns the points read within 0.1 MHz of those after 6 ns
+START = 5e-9
 REFERENCE_START = 10e-9
 SETTLED_SHARE = 0.01
 SETTLE = 0.6e-9
