@@ -5,18 +5,22 @@ import os
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from menflat import datasheet, measure, spice, tank, tuning
+import numpy as np
+
+from menflat import budget, datasheet, measure, spice, tank, tuning
 
 CODE = 8
+# Copies side by side, whose median is taken: one run's CPU time moves by several percent
+COPIES = 3
 # The deck's CPU time on the machine whose clean-clone run set the sign-off time budget, estimated from this
 # machine's mean of five runs, 67.4 s (63.5 to 73.4), and the tuning bench of that run's commit at typical, 21.4
 # CPU-minutes there and 20.37 here (sign-off time note)
 REFERENCE_SECONDS = 70.8
 BUDGET_CPU_MINUTES = 300.0
 FREQUENCY_RANGE = (4.6e9, 5.4e9)
-CPU_LINE = re.compile(rf"^{re.escape(spice.CPU_NOTE)} (\S+)$", re.M)
 SUMMARY = re.compile(r"^calibration_(cpu|wall)_seconds = (\S+)$", re.M)
 
 
@@ -26,13 +30,10 @@ class CalibrationError(Exception):
 
 def deck_cpu(log):
     """CPU seconds that spice.run wrote at the end of a deck's log; a log without it, or garbled, fails."""
-    found = CPU_LINE.findall(Path(log).read_text())
-    if len(found) != 1:
-        raise CalibrationError(f"{log}: no single CPU line")
     try:
-        seconds = float(found[0])
-    except ValueError:
-        raise CalibrationError(f"{log}: the CPU line does not parse") from None
+        seconds = budget.read_value(Path(log).read_text(), re.escape(spice.CPU_NOTE))
+    except budget.BudgetError as error:
+        raise CalibrationError(f"{log}: {error}") from None
     if not seconds > 0:
         raise CalibrationError(f"{log}: the CPU time is not a time")
     return seconds
@@ -76,20 +77,9 @@ def write(path=DECK, commit="unknown"):
     Path(path).write_text("\n".join([*parts, body.strip(), ".end"]) + "\n")
 
 
-def run(folder, deck=DECK):
-    """The frozen deck at typical, alone on the machine: its CPU and wall seconds."""
-    text = Path(deck).read_text()
-    if text.count(HEADER) != 1:
-        raise CalibrationError(f"{deck}: no single '{HEADER}' line")
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_CORNER"):
-        os.environ.pop(name, None)
-    text = text.replace(HEADER, "\n".join(spice.header_lines("typical")))
-    folder = Path(folder)
-    started = time.monotonic()
+def run_once(text, folder):
+    """One run of the deck: its CPU seconds, after a check that the oscillator runs where it should."""
     spice.run(text, folder, "calibration")
-    wall = time.monotonic() - started
-
-    # Check the deck ran as it should, so a broken deck gives no speed
     point = next(point for point in tank.schedule(tuning.TUNES, tuning.DIVIDE_TUNES) if point.tune == 0.6)
     data = measure.read_table(folder / TABLE, ["v(outp)", "v(outn)"])
     frequency = measure.frequency(data["time"], data["v(outp)"] - data["v(outn)"], 0.0, point.start, point.stop)
@@ -97,11 +87,30 @@ def run(folder, deck=DECK):
     if not low <= frequency <= high:
         raise CalibrationError(f"band {CODE} runs at {frequency / 1e9:.4f} GHz at 0.6 V, outside "
                                f"{low / 1e9:g} to {high / 1e9:g} GHz")
-    cpu = deck_cpu(folder / "calibration.log")
+    return deck_cpu(folder / "calibration.log"), frequency
+
+
+def run(folder, deck=DECK, copies=COPIES):
+    """The frozen deck at typical, several copies side by side on an otherwise idle machine: the median CPU
+    seconds and the wall seconds."""
+    text = Path(deck).read_text()
+    if text.count(HEADER) != 1:
+        raise CalibrationError(f"{deck}: no single '{HEADER}' line")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_CORNER"):
+        os.environ.pop(name, None)
+    text = text.replace(HEADER, "\n".join(spice.header_lines("typical")))
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    started = time.monotonic()
+    with ThreadPoolExecutor(copies) as pool:
+        runs = list(pool.map(lambda index: run_once(text, folder / f"run{index}"), range(copies)))
+    wall = time.monotonic() - started
+    cpu = float(np.median([seconds for seconds, _ in runs]))
     lines = [f"calibration_cpu_seconds = {cpu:.2f}", f"calibration_wall_seconds = {wall:.2f}",
-             f"calibration_frequency_ghz = {frequency / 1e9:.4f}"]
+             "calibration_runs_cpu_seconds = " + " ".join(f"{seconds:.2f}" for seconds, _ in runs),
+             f"calibration_frequency_ghz = {runs[0][1] / 1e9:.4f}"]
     (folder / "calibration.txt").write_text("\n".join(lines) + "\n")
-    return cpu, wall
+    return cpu, wall, [seconds for seconds, _ in runs]
 
 
 def report(run_folder, cpu):
@@ -149,9 +158,9 @@ def main(argv=None):
             print(f"wrote {DECK.relative_to(spice.ROOT)}")
         elif arguments.command == "run":
             print(f"calibration deck: {DECK.relative_to(spice.ROOT)}, band {CODE} at typical", flush=True)
-            cpu, wall = run(arguments.out)
-            print(f"calibration deck: {cpu:.1f} CPU-s, {wall:.1f} s wall ({REFERENCE_SECONDS:g} CPU-s on the "
-                  f"budget's machine)")
+            cpu, wall, runs = run(arguments.out)
+            print(f"calibration deck: {cpu:.1f} CPU-s, the median of {', '.join(f'{value:.1f}' for value in runs)}, "
+                  f"{wall:.1f} s wall ({REFERENCE_SECONDS:g} CPU-s on the budget's machine)")
         else:
             cpu, wall = read_summary(arguments.calibration)
             lines, _, _ = report(arguments.run, cpu)

@@ -84,3 +84,15 @@ def test_deck_without_header_line_fails(tmp_path):
     deck.write_text("* broken\n.end\n")
     with pytest.raises(calibrate.CalibrationError):
         calibrate.run(tmp_path / "run", deck)
+
+
+def test_median_of_the_copies(tmp_path, monkeypatch):
+    print("the deck's figure is the median of its copies, in either order, and the summary reads back")
+    deck = tmp_path / "deck.spice"
+    deck.write_text(f"* deck\n{calibrate.HEADER}\n.end\n")
+    for order in ((90.0, 60.0, 70.0), (60.0, 70.0, 90.0)):
+        times = iter(order)
+        monkeypatch.setattr(calibrate, "run_once", lambda text, folder: (next(times), 5.1e9))
+        cpu, _, runs = calibrate.run(tmp_path / "run", deck)
+        assert cpu == 70.0 and runs == list(order)
+        assert calibrate.read_summary(tmp_path / "run" / "calibration.txt")[0] == 70.0
