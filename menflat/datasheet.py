@@ -31,7 +31,8 @@ PORTS = {
     "band1": ("input", "1.2 V", "band code"),
     "band0": ("input", "1.2 V", "band code, least significant bit; a set bit adds capacitance, so frequency falls as the code rises"),
     "trim1": ("input", "1.2 V", "pump current code, most significant bit"),
-    "trim0": ("input", "1.2 V", "pump current code; codes 0 to 3 give 336, 400, 476 and 566 µA"),
+    "trim0": ("input", "1.2 V", "pump current code; codes 0 to 3 aim at 336, 400, 476 and 566 µA (pump note: "
+                                "332.6 to 565.9 µA at typical)"),
     "hold": ("input", "1.2 V", "holds tspc2 to tspc4 in the state just after a rising fb edge"),
     "clk_fab": ("output", "1.2 V", "fabric clock, the oscillator divided by 4, into 200 fF"),
     "fb": ("output", "vclk", "feedback, the oscillator divided by 32"),
@@ -62,7 +63,7 @@ FIELDS = {
     "enable": ("enable", "starts the sequence; clearing it stops the IP"),
     "override_enable": ("band_override_en", "skips the band search and uses band_override"),
     "override_band": ("band_override", "band code forced while band_override_en is set"),
-    "trim_override": ("icp_trim", "pump current code used while trim_override_en is set (336, 400, 476, 566 µA)"),
+    "trim_override": ("icp_trim", "pump current code used while trim_override_en is set (aims of 336, 400, 476 and 566 µA)"),
     "trim_override_enable": ("trim_override_en", "drives the pump at icp_trim; otherwise the pump runs at code 1"),
     "lock_flag": ("lock", "the loop is locked"),
     "loss_synced": ("lor", "the reference is lost"),
