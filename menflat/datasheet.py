@@ -73,9 +73,9 @@ FIELDS = {
 }
 
 PLOTS = {
-    "tuning_typical.png": "Frequency against tune for every band code at typical, extracted bank with the loop filter and the well junctions on the tank, from `make plots` at commit ebba5fa in `build/run/tuning-typical`.",
+    "tuning_typical.png": "Frequency against tune for every band code at typical, extracted bank with the loop filter and the well junctions on the tank, from `make bench CORNER=typical` at commit 758f097 in `build/run/tuning-typical`.",
     "lock_transient.png": "Tune and phase error of the 156.25 MHz settling run at typical, schematic with the behavioural oscillator and dividers, extracted bank, from `make plots` at commit ebba5fa in `build/run/loop-typical` (loop note, section make loop).",
-    "phase_noise_typical.png": "Phase noise by source at the fabric clock at typical, an estimate from sensitivities and device noise (.noise runs, the oscillator's impulse sensitivity and its df/dI through the linear loop), extracted bank, from `make plots` at commit ebba5fa in `build/run/budget-typical` (budget note, section Results).",
+    "phase_noise_typical.png": "Phase noise by source at the fabric clock at typical, an estimate from sensitivities and device noise (.noise runs, the oscillator's impulse sensitivity and its df/dI through the linear loop), extracted bank, from `make budget CORNER=typical` at commit 758f097, with changes to documents alone uncommitted, in `build/run/budget-typical` (budget note, section Results).",
     "bank_layout.png": "The drawn bank, from the GDS of `make layout` by `make layout-plot`.",
 }
 
