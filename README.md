@@ -26,95 +26,77 @@ below names its run. `signoff/pending` lists every open item with its reason, an
 
 | Figure | Specification | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
-| Lowest frequency reached, tune 0.3 to 0.9 V (GHz) | ≤ 4.85 | 4.771 | 4.810 | 4.707 | extracted bank, bench `tuning` |
-| Highest frequency reached (GHz) | ≥ 5.10 | 5.288 | 5.402 | 5.154 | extracted bank, bench `tuning` |
-| Smallest overlap of adjacent bands (MHz) | ≥ 0 | 75.5 | 78.4 | 72.5 | extracted bank, bench `tuning` |
-| Kvco ratio across the 16 bands at 0.6 V | ≤ 1.25 | 1.068 | 1.082 | 1.060 | extracted bank, bench `tuning` |
+| Lowest frequency reached, tune 0.3 to 0.9 V (GHz) | ≤ 4.85 | 4.730 | 4.782 | 4.657 | extracted bank, bench `tuning` |
+| Highest frequency reached (GHz) | ≥ 5.10 | 5.331 | 5.484 | 5.166 | extracted bank, bench `tuning` |
+| Smallest overlap of adjacent bands (MHz) | ≥ 0 | 65.5 | 67.1 | 61.2 | extracted bank, bench `tuning` |
+| Kvco ratio across the 16 bands at 0.6 V | ≤ 1.25 | 1.070 | 1.089 | 1.049 | extracted bank, bench `tuning` |
 | Divider errors over 16 bands at 0.3, 0.6 and 0.9 V | 0 | 0 | 0 | 0 | extracted bank, bench `tuning` |
-| Largest phase error over the last 16 cycles, % of the initial error, worse of both references | ≤ 10 | 2.76 | 1.66 | 0.49 | typical: whole transistor run of 80 cycles at 156.25 MHz; slow and fast: settling run of 120 cycles (behavioural oscillator and dividers); extracted bank |
+| Largest phase error over the last 16 cycles, % of the initial error, worse of both references | ≤ 10 | 5.23 | 0.49 | 0.96 | typical: whole transistor run of 80 cycles at 156.25 MHz; slow and fast: settling run of 120 cycles (behavioural oscillator and dividers); extracted bank |
 | Count error over the last 10 cycles | 0 | 0 | 0 | 0 | typical: whole transistor run; slow and fast: transistor run, both references; extracted bank |
 | Correction sign | 1 | 1 | 1 | 1 | as the count error |
-| Power at 5.0 GHz in lock, fabric load included (mW) | ≤ 35 | 13.21 | 11.04 | 15.75 | typical: whole transistor run; slow and fast: transistor run; extracted bank |
-| Model against transistors after a 150 ps phase step, largest difference (% of the step) | ≤ 20 | 5.81 | 4.28 | 4.06 | transistor run and its twin, both references, started in lock, extracted bank, model fitted at the corner |
-| Twin run's drift per cycle over the counted cycles, largest (ps) | < 5 (plan) | 2.80 | 3.46 | 2.51 | twin transistor run without the step, both references, extracted bank |
-| Pump mismatch, worst of 10 mismatch samples (%) | ≤ 5 | 1.31 | | | schematic, bench `pump`, worst over the corners |
-| Loop bandwidth, smallest and largest (MHz) | 3.5 to 6.5 | 5.11 to 5.39 | 5.54 to 5.87 | 4.86 to 5.05 | model, bench `model` |
-| Peaking (dB) | ≤ 2.0 | 1.30 | 1.08 | 1.58 | model, bench `model` |
+| Power at 5.0 GHz in lock, fabric load included (mW) | ≤ 35 | 13.70 | 11.56 | 16.26 | typical: whole transistor run; slow and fast: transistor run; extracted bank |
+| Model against transistors after a 150 ps phase step, largest difference (% of the step) | ≤ 20 | 3.28 | 4.58 | 3.32 | transistor run and its twin, both references, started in lock, extracted bank, model fitted at the corner |
+| Twin run's drift per cycle over the counted cycles, largest (ps) | < 5 (plan) | 2.80 | 3.25 | 2.49 | twin transistor run without the step, both references, extracted bank |
+| Pump mismatch, worst of 10 mismatch samples (%) | ≤ 5 | 1.31 | | | schematic, bench `pump`, worst over the corners (slow, sample 8) |
+| Loop bandwidth, smallest and largest (MHz) | 3.5 to 6.5 | 4.74 to 5.03 | 5.17 to 5.47 | 4.34 to 4.70 | model, bench `model` |
+| Peaking (dB) | ≤ 2.0 | 1.36 | 1.12 | 1.70 | model, bench `model` |
 | Cold start at 155.52 MHz (µs) | ≤ 10 | 7.14 | 7.14 | 7.14 | model, bench `model` |
-| Relock after a 2 µs loss, worst of 16 phases (µs) | ≤ 1.5 | 0.96 | 1.08 | 0.96 | model, bench `model` |
+| Relock after a 2 µs loss, worst of 16 phases (µs) | ≤ 1.5 | 1.08 | 1.08 | 0.96 | model, bench `model` |
 | Loss detection (reference periods) | ≤ 2 | 1.52 | 1.52 | 1.52 | model, bench `model` |
-| Random jitter, 10 kHz to 40 MHz at the fabric output (ps rms), estimate | ≤ 1.5 | 0.563 | 0.807 | 0.399 | estimate from `.noise`, the oscillator's impulse sensitivity and its measured df/dI of the tail current, and the pump's noise sampled by its reset pulse, through the model's loop, every divider stage included, extracted bank, bench `model` |
-| Supply jitter, 10 mV pk-pk on 1.2 V, worst of 1 to 50 MHz (ps pk-pk) | ≤ 3.0 | 1.34 | 1.91 | 0.98 | model, bench `model` |
-| Reference spur at the oscillator (dBc), stretch | ≤ −45 | −89.1 | −81.4 | −94.9 | settling form (behavioural oscillator and dividers, the rest transistors), extracted bank, bench `spur` |
-| Logic bench failures, cases, unknown outputs after reset | 0, ≥ 6, 0 | 0, 29, 0 | | | Icarus, bench `logic` |
-| Setup and hold slack at slow and fast with a 5% derate (ns), routing violations | ≥ 0, ≥ 0, 0 | 0.712 (slow), 0.096 (fast), 0 | | | routed and extracted logic, OpenROAD, bench `flow` |
-| Logic core area (µm²), recorded | | 30714 | | | OpenROAD floorplan, bench `flow` |
+| Random jitter, 10 kHz to 40 MHz at the fabric output (ps rms), estimate | ≤ 1.5 | 0.507 | 0.826 | 0.366 | estimate from `.noise`, the oscillator's impulse sensitivity and its measured df/dI of the tail current, and the pump's noise sampled by its reset pulse, through the model's loop, every divider stage included, extracted bank, bench `model` |
+| Supply jitter, 10 mV pk-pk on 1.2 V, worst of 1 to 50 MHz (ps pk-pk) | ≤ 3.0 | 1.24 | 1.85 | 0.92 | model, bench `model` |
+| Reference spur at the oscillator (dBc), stretch | ≤ −45 | −82.0 | −83.9 | −86.0 | settling form (behavioural oscillator and dividers, the rest transistors), extracted bank, bench `spur` |
+| Logic bench failures, cases, unknown outputs after reset | 0, ≥ 6, 0 | 0, 83, 0 | | | Icarus, bench `logic`; 2 cases stand as listed misses (`lock_flag_jitter` in `signoff/pending`) |
+| Setup and hold slack at slow and fast with a 5% derate (ns), routing violations | ≥ 0, ≥ 0, 0 | 0.831 (slow), 0.101 (fast), 0 | | | routed and extracted logic, OpenROAD, bench `flow` |
+| Logic core area (µm²), recorded | | 36107 | | | OpenROAD floorplan, bench `flow` |
 
-The figures above come from one run of `bash .ci/run` in a clean clone of commit 51f616a with an empty HOME, run
-folders `build/signoff/menflat/spec/BENCH/CORNER`. It took 41 minutes on this machine's 8 cores, and both
+The figures above come from one run of `bash .ci/run` in a clean clone of commit 758f097 with an empty HOME, run
+folders `build/signoff/menflat/spec/BENCH/CORNER`. It took 37 minutes on this machine's 8 cores, and both
 `signoff/menflat.toml` and `signoff/bank.toml` ended in SIGNOFF PASS. `doc/datasheet.md` is generated from that run.
 
-The transistor loop at typical is the whole analog top on transistors from the divider release (1669 ps of initial
-error) for 80 reference cycles, long enough to leave the last 16 under 5% of the start (loop note, section Whole
-run). At slow and fast the settling run and the 13-cycle transistor run take its place, each at both references, and
-the transistor runs start at the whole top's lock tune with the twin's drift printed. The model's figures use pump
-trim code 1 at every process (model note, section Trim rule). Four faults are planted: `pump_replica_finger` (pump
-mismatch), `filter_c1_unit` (C1 of the loop filter drawn with one of its four units, peaking of the model),
-`logic_keep_threshold` (logic bench) and `bank_switch_half` (LVS of the drawn bank). The run of 51f616a caught all
-four: 14 logic failures, pump mismatch up to 7.86% at slow, peaking from 3.98 to 5.29 dB against 2.0, and an LVS
-mismatch.
+The transistor loop at typical is the whole analog top on transistors from the divider release (1071 ps of initial
+error) for 80 reference cycles (loop note, section Whole run). At slow and fast the settling run and the 13-cycle
+transistor run take its place, each at both references, and the transistor runs start at the whole top's lock tune
+with the twin's drift printed. The model's figures use pump trim code 1 at every process (model note, section Trim
+rule). Four faults are planted: `pump_replica_finger` (pump mismatch), `filter_c1_unit` (C1 of the loop filter drawn
+with one of its four units, peaking of the model), `logic_keep_threshold` (logic bench) and `bank_switch_half` (LVS
+of the drawn bank). The run of 758f097 caught all four: 66 logic failures, pump mismatch up to 7.86% at slow, peaking
+from 4.10 to 5.55 dB against 2.0, and an LVS mismatch.
 
 ### Sign-off time
 
-Every ngspice and Icarus run of every bench waits for one of a fixed pool of core slots (`menflat/slots.py`, one slot a
-core, shared by both configurations and by the planted faults' copies through `MENFLAT_SLOTS`), so the simulators never
-outnumber the cores, whatever `-j` signoff is given. `make test` starts `signoff/menflat.toml` first and
-`signoff/bank.toml` beside it, each with `-j 64`, so that every bench-corner starts at once and the slots decide which
-simulator runs next. The slots have levels: the typical whole transistor run, the longest chain, goes first, then every
-other run of the loop bench, then the model bench (whose tank table and ISF runs form a chain of several minutes), the
-flow, the pump samples and the logic cases, and last the tuning, spur and bank benches, whose many short runs fill the
-cores to the end. Every bench prints its wall time and the CPU time of its simulators on its last lines
-(`bench_wall_minutes`, `bench_cpu_minutes`), every ngspice run writes its own CPU time at the end of its log, and
-`.ci/run` prints its own wall time.
+Every ngspice and Icarus run waits for one of a fixed pool of core slots, so the simulators never outnumber the
+cores, and the slots' levels start the longest chains first (sign-off time note). Before the sign-off runs, `make
+test` runs three copies of a frozen tank deck side by side and takes their median CPU time as the machine's speed.
+After them it prints every bench's wall and CPU time, also in units of that deck, and `.ci/run` prints the deck's
+figure beside its own wall time. A run on another machine compares with the table below through the ratio of the two
+deck times.
 
-The benches of the clean-clone run of 51f616a printed these times. Benches ran side by side on 8 cores with every
-slot busy until the faults' reruns, so a bench's wall time includes its waits for slots. The times of the clean-clone
-run of 6c18720, before the cuts below, stand beside them.
+The clean-clone run of 758f097 printed these times, with the calibration deck at 60.2 CPU-seconds (copies of 59.7,
+61.2 and 60.2). Benches ran side by side with every slot busy until the faults' reruns, so a bench's wall time
+includes its waits for slots.
 
-| Bench | Wall time a corner (min), typical, slow, fast | CPU time, all corners (min) | 6c18720: CPU time (min) |
+| Bench | Wall time a corner (min), typical, slow, fast | CPU time, all corners (min) | In calibration decks |
 |---|---|---|---|
-| `loop` | 20.6, 12.6, 18.1 | 88.8 | 109.6 |
-| `tuning` | 32.0, 27.4, 31.2 | 66.4 | 88.1 |
-| `model` | 17.6, 16.2, 19.2 | 43.5 | 54.4 |
-| `bank` (`signoff/bank.toml`) | 29.5, 29.6, 32.6 | 31.0 | 38.6 |
-| `spur` | 29.2, 27.6, 34.3 | 13.1 | 13.6 |
-| `flow` | 7.2 | 6.9 | 7.1 |
-| `logic` | 15.0 | 0.8 | 0.7 |
-| `pump`, 10 samples a corner | up to 12.7 | 0.7 | 0.7 |
-| fault `filter_c1_unit`: `model` | 5.4, 5.7, 6.6 | 45.4 | about 55 |
-| faults `pump_replica_finger` and `logic_keep_threshold` | up to 0.9 | 1.9 | |
+| `loop` | 18.8, 12.5, 12.5 | 84.3 | 83.9 |
+| `tuning` | 29.4, 26.8, 27.9 | 69.1 | 68.8 |
+| `model` | 15.6, 17.7, 17.8 | 40.1 | 39.9 |
+| `spur` | 28.1, 26.2, 25.5 | 13.9 | 13.8 |
+| `bank` (`signoff/bank.toml`) | 28.8, 24.9, 21.1 | 13.6 | 13.5 |
+| `flow` | 3.3 | 3.1 | 3.1 |
+| `logic` | 13.3 | 2.0 | 2.0 |
+| `pump`, 10 samples a corner | up to 12.6 | 0.6 | 0.6 |
+| fault `filter_c1_unit`: `model` | 5.4, 6.1, 5.4 | 41.5 | 41.3 |
+| faults `logic_keep_threshold` and `pump_replica_finger` | up to 4.8 | 2.5 | 2.5 |
 
-The spec benches used 251 CPU-minutes and the faults' reruns 47, 299 in all against the sign-off time budget's 300.
-CI took 41 minutes on 8 cores against 45: the menflat spec check 34 minutes, its faults 7 minutes (the model bench
-took at most 6.6 minutes a corner under its fault, against 10), and the build, unit tests and bank checks the rest.
-The longest chain, the typical loop bench with its whole transistor run, took 20.6 minutes against 35. The changes
-since 6c18720 are below; each one that changes what a bench measures was first run at one corner against the figures
-before it, in its bench's note:
-
-- every simulator run writes its own CPU time in its log, and the slots give every bench-corner a level, so that the
-  loop bench's chains start first and the short runs of the tuning, spur and bank benches fill the cores to the end;
-- tuning reads the divider in fb half periods over 10.5 ns windows and its frequency points over 1.7 ns, 47.9 ns a
-  deck against 68.2 (bank note, section Divider points in half periods);
-- the loop finds its lock tune from one start run and the fit sweep scaled through it, and steps its transistor runs
-  at up to 5 ps (loop note, sections Transistor run and Time step of the transistor runs);
-- the model's divider deck runs at 2 ps steps, its PFD deck at up to 20 ps, its tank table as two runs side by side
-  and its ISF at 50 steps a cycle (model note, sections Run order and time and Oscillator noise at 20 kicks);
-- the bank bench's runs last 4 ns instead of 5 (bank note, section The drawn bank in the tank).
-
-A second clean-clone run, of d13a85b (the commits after 51f616a change docs, tests and the datasheet generator), ended in SIGNOFF PASS for both configurations in 39 minutes, with 260 CPU-minutes of spec runs and 39 of fault reruns, 299 in all.
-
-The CPU time of one deck varied by up to a third from run to run on this machine, with the load of the other
-simulators, so the margin under 300 CPU-minutes is smaller than that spread.
+The spec runs used 227 CPU-minutes and the faults' reruns 44, 271 in all against the sign-off time budget's 300. CI
+took 37 minutes on 8 cores against 45, and the longest chain, the typical loop bench with its whole transistor run,
+18.8 minutes against 35. The model bench took at most 6.1 minutes a corner under its fault, against 10. In units of the
+calibration deck the run used 270 decks, against the budget's 254 decks, a figure estimated for the machine that set
+it (sign-off time note), and it stands in `signoff/pending`. The deck itself read 73.6 CPU-seconds in the clean-clone
+run of dca32ef one hour earlier on this machine, and every bench's CPU time moved with it, so a single run of it
+carries that spread. The cuts that gave back the time of the tank decks' filter and wells, and the earlier ones, are in
+the sign-off time note.
 
 ### Drawn bank
 
@@ -126,12 +108,12 @@ which extract to 191 devices where 2.4 µm fingers gave 251 (bank note, section 
 | Figure | Specification | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
 | DRC errors, LVS | 0, matched | 0, matched | | | extracted layout, `signoff run signoff/bank.toml` |
-| Kvco at tune 0.6 V, largest over smallest across the 16 codes | ≤ 1.25 | 1.074 | 1.117 | 1.029 | extracted layout, bench `bank` |
+| Kvco at tune 0.6 V, largest over smallest across the 16 codes | ≤ 1.25 | 1.161 | 1.222 | 1.098 | extracted layout, bench `bank` |
 
-These figures come from `signoff run signoff/bank.toml` in the clean-clone run of commit 51f616a (run folders
+These figures come from `signoff run signoff/bank.toml` in the clean-clone run of commit 758f097 (run folders
 `build/signoff/bank/spec/bank/CORNER`), which ended in SIGNOFF PASS with the layout fault `bank_switch_half` caught.
-Its bank bench took 29.5, 29.6 and 32.6 minutes (typical, slow, fast) beside the menflat benches, waits for slots
-included, and 9.0, 13.1 and 8.9 CPU-minutes. The bench drives the extracted bank in the 1.0 nH tank at the corner's swing
+Its bank bench took 28.8, 24.9 and 21.1 minutes (typical, slow, fast) beside the menflat benches, waits for slots
+included, and 3.9, 5.6 and 4.1 CPU-minutes. The bench drives the extracted bank in the 1.0 nH tank at the corner's swing
 (bank note, section The drawn bank in the tank). `doc/bank_layout.png` is drawn from the GDS by `layout/plot.py`.
 `signoff/menflat.toml` gives the bank the same layout, so the benches `tuning`, `model` and `loop` simulate the
 extracted bank. Every deck that holds the tank, the bank bench's included, carries the loop filter and the disabled
@@ -146,8 +128,9 @@ the schematic bank instead. They write their plots into their run folders under 
 typical ones into `doc/`.
 
 The tuning curves, the lock transient of the 156.25 MHz settling run and the phase noise by source at typical, on
-the extracted bank, are in `doc/tuning_typical.png`, `doc/lock_transient.png` and `doc/phase_noise_typical.png`, from
-`make plots` at commit ebba5fa. Block results, with the run that made each, are in `doc/notes/`, and the design review
+the extracted bank, are in `doc/tuning_typical.png` (`make bench CORNER=typical` at commit 758f097),
+`doc/lock_transient.png` (`make plots` at commit ebba5fa) and `doc/phase_noise_typical.png` (`make budget
+CORNER=typical` at commit 758f097, an estimate). Block results, with the run that made each, are in `doc/notes/`, and the design review
 with the test for each finding is `doc/design_review.rst`.
 
 ## Getting started
@@ -161,8 +144,13 @@ Two commands do all the set-up on a fresh clone:
 
 ```
 make loop     # netlists and the extracted bank, then 40 transistor cycles and the settling run at typical
-make test     # unit tests of the measurement code, then signoff run on every configuration in signoff/
+make test     # unit tests, the calibration deck, then signoff run on every configuration in signoff/
 ```
+
+`make loop` took 13.7 minutes of wall time and 27.3 CPU-minutes at commit ebba5fa on this machine's 8 cores, with two
+other benches running beside it (loop note, section make loop). On a second machine of the same kind, shared with
+other simulations, it took 39 minutes (design review, R52). Its lock figure comes from the settling run on the behavioural oscillator and
+dividers, so it differs from the figure of the whole transistor run that sign-off takes at typical.
 
 Other targets:
 
@@ -177,6 +165,7 @@ Other targets:
 | `make trim` | bandwidth with one trim code per process at −40, 27 and 125 °C, and band hold across temperature |
 | `make logic` | the logic bench and the reset test in Icarus |
 | `make unit` | the unit tests alone |
+| `make calibrate` | the frozen calibration deck alone, whose CPU time measures the machine (sign-off time note) |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges |
 | `make relock` | the whole analog top on transistors through a reference loss and the divider release, at four return phases, after a phase sweep of the release, at typical and 156.25 MHz (`RELOCK_REFERENCES="156.25e6 155.52e6"` for both), into build/run/relock-CORNER; outside CI |
 | `make ldo`, `make pfd-start` | the regulator benches and the PFD start-state bench at every corner and crossing |
@@ -203,7 +192,7 @@ A block bench runs by hand at one corner or crossing with
 | `en_cp` | input | 1.2 V | pump enable; low opens both pump switches |
 | `clamp` | input | 1.2 V | ties tune to vclamp (0.6 V) during the band search |
 | `band3` to `band0` | input | 1.2 V | band code; a set bit adds capacitance, so frequency falls as the code rises |
-| `trim1`, `trim0` | input | 1.2 V | pump current 336, 400, 476 or 566 µA |
+| `trim1`, `trim0` | input | 1.2 V | pump current code, aimed at 336, 400, 476 or 566 µA (pump note: 332.6, 395.1, 478.1 and 565.9 µA at typical and tune 0.6 V) |
 | `hold` | input | 1.2 V | holds tspc2 to tspc4 in the state just after a rising fb edge |
 | `clk_fab` | output | 1.2 V | fabric clock, oscillator ÷ 4, into 200 fF |
 | `fb` | output | vclk | feedback, oscillator ÷ 32 |
