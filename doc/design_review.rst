@@ -89,10 +89,11 @@ that comes with a part not yet built (those parts stand in ``signoff/pending``).
      - The slow pole (zero at 0.68 MHz) leaves 9 to 10% of a step after 80 cycles at the lowest loop gain, and the
        pump's static offset adds 7.5 ps, 12 to 17% in all against the 10% lock row.
      - serious
-     - The transistor loop runs 120 reference cycles from a phase error of 300 ps or more, and the two-run form is
-       used where a corner would pass 30 minutes.
-     - Now: bench ``loop`` (``loop.lock_error_pct`` after 120 cycles at every corner, the two-run form at slow and
-       fast) with its wall times (loop note), and the model's phase step of 320 ps at each corner's trimmed gain,
+     - The settling run lasts 120 reference cycles from a phase error of 300 ps or more, and the two-run form is
+       used where a corner would pass 30 minutes. The whole transistor run at typical starts from the divider
+       release instead and lasts 80 cycles (R39).
+     - Now: bench ``loop`` (``loop.lock_error_pct`` from the whole run of 80 cycles at typical and the settling runs
+       of 120 cycles at slow and fast) with its wall times (loop note), and the model's phase step of 320 ps at each corner's trimmed gain,
        read at 80, 100 and 120 cycles and printed by bench ``model`` (model note; by hand on the fits of one CI run,
        at most 5.1% after 80 cycles and 1.9% after 120, with no pump mismatch in the model).
    * - R10
@@ -129,7 +130,9 @@ Three more cases were found by reading the plan and the specification, without s
        PFD's stored state.
      - Now: fb is taken from qb of tspc4, whose reset state is the one just after a rising fb edge
        (``divider_chain``); the model keeps the PFD state across a loss (logic bench ``loss_in_lock``, first fb
-       0.48 to 0.67 ns after one period). Later: a transistor relock run, open in ``signoff/pending``.
+       0.48 to 0.67 ns after one period), and ``make relock``, the transistor relock run by hand (loop note, section
+       Divider release on transistors). Its first error still exceeds one ÷4 period, listed as
+       ``relock_first_error``.
    * - S2
      - A band chosen at −40 °C, accepted at a count 29 MHz low, locks near 0.75 V and leaves about 31 MHz of range to
        0.9 V. A tank drift of more than 38 ppm/°C over 165 °C then runs tune out of range, and no new search is
@@ -238,10 +241,10 @@ hand and with a linear phase-domain loop, and a phase-noise estimate of the firs
      - ``lock_typical`` is a transistor row, and a 10-cycle transistor run counted over its whole length includes
        the oscillator's start and the first fb edge after release.
      - serious
-     - The whole transistor run of 120 cycles stays at typical. At slow and fast the transistor run lasts 13 cycles
-       with the step after the third, counted over the last ten.
-     - Bench ``loop``: the whole 120-cycle transistor run at typical, and at slow and fast a 13-cycle
-       transistor run with the step after the third cycle, counted over the last ten.
+     - The whole transistor run stays at typical, 80 cycles from the divider release (R39). At slow and fast the
+       transistor run lasts 13 cycles with the step after the third, counted over the last ten.
+     - Bench ``loop``: the whole 80-cycle transistor run at typical, and at slow and fast a 13-cycle transistor
+       run with the step after the third cycle, counted over the last ten.
    * - R22
      - Kvco spans 2.2 times over the lock window at the slow process and −40 °C and 3.1 times at the fast process
        across temperature, against 1.85 for the whole bandwidth window, so one trim code per process can't fit.
@@ -319,7 +322,8 @@ plan as changed after it. "Later" marks a finding whose fix is work after the si
      - Every bench prints its wall time and its simulators' CPU time, every ngspice run writes its own in its log,
        CI prints its own wall time, and the README keeps the table of the last clean-clone run. The clean-clone CI of
        51f616a took 41 minutes on 8 cores and 299 CPU-minutes with the faults' reruns, after the cuts listed in the
-       README (section Sign-off time); the clean-clone CI of 6c18720 before them took 56 minutes and about 370.
+       sign-off time note; the clean-clone CI of 6c18720 before them took 56 minutes and about 370. The run named in
+       the README took 37 minutes and 271 CPU-minutes.
    * - R29
      - The varactors' n-wells sit on the tank nodes, and neither the kit's MOS model nor the extraction gives them a
        junction. The kit's well diode at the drawn size lowers f0 by 1.3 to 1.4%, which puts the top of the range at
@@ -327,8 +331,9 @@ plan as changed after it. "Later" marks a finding whose fix is work after the si
      - serious
      - Simulate the well junctions in every deck that holds the tank, and keep 1% of range margin at both ends.
      - The kit's n-well diode at each well's drawn size sits on both tank nodes in the analog top and in every deck
-       that holds the tank. The tuning rows at every corner in the clean-clone run named in the README, and the bank
-       note's per-code table before and after the junctions.
+       that holds the tank. The tuning rows at every corner in the clean-clone run named in the README (lowest
+       4.782 GHz at slow, highest 5.166 GHz at fast, against the 4.80 and 5.15 GHz of 1% margin), and the bank note's
+       per-code table before and after the junctions.
    * - R30
      - With wire loads on the TSPC and fabbuf internal nodes the divider chain stops at 5.6 GHz at slow, against a top
        of range of 5.40 GHz.
@@ -394,8 +399,8 @@ plan as changed after it. "Later" marks a finding whose fix is work after the si
        cycle and 225 to 231 ps over 13 cycles at typical.
      - serious
      - Trace the offset and start the counted cycles in lock with the twin's drift under 5 ps a cycle.
-     - The loop bench prints the twin's drift per cycle at every corner (``twin_drift_ps``, 2.29 ps at typical in
-       the clean-clone run named in the README). The cause was the preset's tank deck, whose tune is driven through
+     - The loop bench prints the twin's drift per cycle at every corner (``twin_drift_ps``, 2.80 ps at typical and
+       3.25 ps at worst, at slow, in the clean-clone run named in the README). The cause was the preset's tank deck, whose tune is driven through
        100 Ω, against the loop filter in the whole top (loop note).
    * - R38
      - A time budget of 250 CPU-minutes could not hold, and a fault on a model row would rerun a 43 CPU-minute
@@ -413,8 +418,11 @@ plan as changed after it. "Later" marks a finding whose fix is work after the si
      - serious
      - The typical whole run starts from the divider release (about 1.6 ns) and runs as many cycles as leave the
        last 16 under 5% of the start.
-     - The whole run of 80 cycles from 1669 ps: 2.99% over its last 16 cycles in the clean-clone run named in the
-       README, its error table and wall time in the loop note.
+     - The whole run of 80 cycles in the clean-clone run named in the README starts from 1071 ps and reads 5.23% over
+       its last 16 cycles, against the row's 10%. The first fb edge after the release now comes 6495 ps after it,
+       against 7012 ps at commit a256a20, so the first error fell from 1669 ps while the slow settling tail did not:
+       the error is still −56 to −27 ps over the last 16 cycles, above the 5% that set the run's length (loop note,
+       section Results).
    * - R40
      - Regulators of 0.5 nF cost about 20 dB of rejection with the present topology.
      - serious
@@ -447,8 +455,9 @@ Review of relock, calibration and area
 Held-out runs on the project after the sign-off time budget: 194 logic cases on the RTL and its model, the transistor
 relock at typical and slow against the model's relock edge by edge, a clean-clone CI on a second machine of the same
 kind, and an area and supply-jitter analysis from the netlists and the model's equations. R53 to R61 come from two
-later readings of the plan as changed after it. "Later" marks a finding whose fix is not built yet; each such part
-stands in ``signoff/pending``.
+later readings of the plan as changed after it. "Later" marks a finding whose fix is not built yet. R47 to R49, R51,
+R53 and R54 belong to the relock work that follows, and R50 and R57 to the area redesign. The figures that they leave
+short stand in ``signoff/pending`` (``relock_first_error``, ``ldo_area``).
 
 .. list-table::
    :header-rows: 1
@@ -463,26 +472,34 @@ stands in ``signoff/pending``.
      - Two missing reference edges one present edge apart inside a search step toggle each half of the gap detector
        twice between two samples of the logic clock, so the step is not re-run and the part locks a band off.
      - serious
-     - A gap event latches until the step reads it.
-     - Later: logic cases with two missing edges in the first step, the last step and the recount, at both
-       references.
+     - Each half of the gap detector holds a flag from the first gap after a window opens until the next window
+       opens, and the step reads it after its count.
+     - Now: the 24 logic cases ``missing_pair_*``, edges k and k + 2 dropped at four positions in the first window,
+       the last window and the final count at both references. Each re-runs one step and locks on the right band;
+       on the RTL before the change none re-ran and eight ended a band off (logic note, section Results).
    * - R44
      - One extra reference pulse in a search step ends the window one logic cycle early (−4 counts), and the band
        comes out one code off with no flag.
      - serious
-     - Re-run the step on a short reference period, or filter short pulses at the input of ``tspc_ref`` alone.
-     - Later: logic cases with one extra pulse of 0.3 and 1.0 ns at three positions, in the first and last steps.
+     - A short-period detector counts the tap's edges in each reference period on the raw reference, and a
+       period with two or fewer re-runs the step. No filter is used.
+     - Now: the 24 logic cases ``extra_pulse_*``, one pulse of 0.3 or 1.0 ns at a quarter, a half and three
+       quarters of a period in the first and last windows at both references. Each re-runs one step and locks on
+       the right band; on the RTL before the change none re-ran and twelve ended a band off.
    * - R45
      - The gap detector flags 13 ns after the regulators start in every 155.52 MHz cold start, masked only by the
        0.19 µs before START clears it.
      - minor
-     - The detector starts saturated.
-     - Later: a cold-start case that asserts no gap flag before the first window.
+     - The detector's counts start saturated, so only a restart after a reference edge can lead to a flag.
+     - Now: logic cases ``early_gap_155`` and ``early_gap_156`` assert no flag before the first window. With
+       counts that start at zero, ``early_gap_155`` fails at 1.058 µs.
    * - R46
      - With 30 to 100 ps of reference edge jitter lock rose with 27 to 71 ps of error.
      - minor
-     - The logic note states the reference jitter for which the 20 ps lock assertion holds.
-     - Later: logic cases with 3 and 30 ps of reference jitter.
+     - The logic note states the reference jitter for which the 20 ps lock assertion holds: 5 ps rms.
+     - Now: logic cases ``jitter_3ps_155`` and ``jitter_3ps_156`` pass (lock rose with 4.0 and 2.1 ps of error),
+       and ``jitter_30ps_155`` and ``jitter_30ps_156`` stay in as listed misses (35.4 and 33.5 ps). 16 seeds at
+       each reference and level from 3 to 30 ps give the figure (logic note, section Reference jitter).
    * - R47
      - The first up pulse after the pump is enabled is lost on transistors, so the relock error grows for two to
        three cycles and crosses zero 12 cycles after the model's.
@@ -515,11 +532,15 @@ stands in ``signoff/pending``.
      - Take the term from the bench that the model names, or explain the difference.
      - Later: the model's fit printed beside the bench's figure.
    * - R52
-     - A clean-clone CI on a second machine of the same kind took 85 minutes and 557 CPU-minutes against 41 and 299.
+     - A clean-clone CI on a second machine of the same kind took 85 minutes and 557 CPU-minutes against 41 and 299,
+       and ``make loop`` took 39 minutes there with other simulations sharing the machine, against about 12.
      - serious
      - New benches and sweeps of more than a few CPU-minutes are make targets outside CI, and every change gives
        back the CI time that it adds.
-     - CI's printed wall and CPU times.
+     - Now: CI's printed wall and CPU times. The filter, wells and wire loads of the tank and divider decks took CI to
+       320 CPU-minutes and 47 minutes (clean-clone run of b3eb98b); 4 ps steps in the divider and bank decks, one
+       noise sweep a held point, a 5 ns tank start and 3.2 ns bank runs gave it back, and the run named in the README
+       took 271 CPU-minutes and 37 minutes (sign-off time note).
    * - R53
      - A 1.2 ns cut on both up and dn stops legitimate acquisition and relock pulses, and a cut made by resetting the
        PFD stalls with fb late.
@@ -534,13 +555,18 @@ stands in ``signoff/pending``.
    * - R55
      - A reference filter ahead of the release flops would delay the release by its own width.
      - moderate
-     - Filter the input of ``tspc_ref`` alone, or re-run the step on a short period.
-     - Later: the first error of ``make relock``.
+     - Re-run the step on a short period. The PFD, the release flops and both detectors keep the raw reference.
+     - Now: the ``extra_pulse_*`` cases above, and ``loss_in_lock``, which still releases the dividers on the first
+       returning edge and enables the pump on the second. ``make relock`` was not run again, since the release
+       path did not change.
    * - R56
      - On the second machine the time budget is already exceeded, and the longest chain takes 31 to 39 minutes.
      - serious
      - CI prints the CPU time of a fixed calibration deck, and budget rows are read in its units.
-     - Later: CI's printed calibration, wall and CPU times.
+     - Now: ``make test`` runs three copies of the frozen deck ``bench/calibration/tank_typical.spice`` before sign-off
+       and prints every bench's CPU time in its units after it, and ``.ci/run`` prints the deck's figure beside its
+       wall time. The run named in the README used 270 decks of 60.2 CPU-seconds against the budget's 254, a figure
+       estimated for the budget's machine, which stands in ``signoff/pending`` (sign-off time note).
    * - R57
      - The area target's rows add to 0.22 to 0.24 mm², and widening fabdrv's output stage alone cannot reach 30 ps.
      - minor
@@ -552,9 +578,10 @@ stands in ``signoff/pending``.
        at 0.60 V where the transistors lock at 0.73 V.
      - serious
      - Every deck that holds the tank carries the loop filter and the disabled pump on tune.
-     - The tuning bench reads the mean of v(tune) in every window and fails beyond 2 mV. The loop's start run finds
-       the whole top within 0.05% of the tank deck at typical, where it was 0.42 to 0.44% off, and the model locks
-       7 mV from the whole top's lock tune (bank and loop notes).
+     - The tuning bench reads the mean of v(tune) in every window and fails beyond 2 mV. In the clean-clone run named
+       in the README the loop's start runs find the whole top 0.045 to 0.046% below the tank deck at typical, 0.020
+       to 0.024% at slow and 0.069 to 0.070% at fast, within 0.1% at every corner, where it was 0.42 to 0.44% off at
+       typical. The model locks 156.25 MHz at 0.684 V where the whole top locks at 0.692 V (bank and loop notes).
    * - R59
      - The relock sweep's steps of a sixteenth of a reference period land on only two positions of the ÷4 period.
      - serious

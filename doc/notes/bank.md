@@ -113,7 +113,7 @@ Both changes lower the range, the top more than the bottom. The table gives the 
 
 The tuning bench reads the divider in half periods of fb. Each stage of the chain after cmldiv is a divide-by-2 TSPC cell that toggles on its input's rising edge, so each half period of fb is one whole period of the stage ahead, 16 oscillator cycles. A point divides right when it holds at least two half periods, its edges alternate rise and fall, and each half counts 16 cycles (`measure.half_periods`, `tank.divider_halves`). A divider that slips a cycle shows a half of 15 or 17, or two edges of one sense in a row. Three edges are enough, 10.2 ns at the bottom of the range (4.707 GHz, fast), so `tank.DIVIDE_POINT` is 10.5 ns. A window that holds two whole periods at any phase would need three periods, 20.4 ns at fast. The rise and fall delays of tspc4 differ, so a half sits a little off a whole number of cycles. The bench prints the largest offset, and a half would be misread only at 0.5 of a cycle. In the first run with half periods (`signoff sim signoff/menflat.toml tuning --corner typical`, extracted bank before the re-centring) every window held two or three half periods, and the largest offset was 0.21 of a cycle.
 
-The frequency points (`tank.POINT`) last 1.7 ns, about 8 cycles, and give only Kvco at 0.6 V and the per-code table between the divider points. Each deck lasts 47.9 ns from its start at 6 ns (vco note, section Start in the tuning sweep). A point this short moves with the way the time steps fall against the waveform. Points of 3.4 ns moved the Kvco ratio by 0.005 between two runs of one deck, and 8-cycle points move it about twice as much, against a margin of 0.18 at the time.
+The frequency points (`tank.POINT`) last 1.7 ns, about 8 cycles, and give only Kvco at 0.6 V and the per-code table between the divider points. Each deck lasts 46.9 ns from its start at 5 ns (vco note, section Start in the tuning sweep). A point this short moves with the way the time steps fall against the waveform. Points of 3.4 ns moved the Kvco ratio by 0.005 between two runs of one deck, and 8-cycle points move it about twice as much, against a margin of 0.18 at the time.
 
 ### Re-centred bank (bench `tuning`)
 
@@ -162,7 +162,7 @@ The model bench (`signoff sim signoff/menflat.toml model --corner typical`, fold
 
 ### The drawn bank in the tank (bench `bank`)
 
-The bench `bank` of `signoff/bank.toml` (`python3 -m menflat.bank`) gives the row on the drawn bank alone. It places the extracted bank in the 1.0 nH tank of `spice/coil.spice`, with the oscillator core and the divider input as fixed capacitors a side, and drives the two tank nodes with antiphase sines around vreg (1.0 V) at the corner's swing, through 1 Ω a side. The band inputs sit at vdd or ground through 1 kΩ, and tune comes through 100 Ω into the loop filter's cell with 0.2 pF for the pump beside it. The well junctions sit on both tank nodes. The fundamental of the differential current over the last 8 cycles of a 4 ns run gives the tank's susceptance a side. Each tank settles for 2.4 ns before that window, because the drive holds both tank nodes through 1 Ω, the coil's current offset decays with L/R of about 0.2 ns, and the tune node's filter has 0.14 ns.
+The bench `bank` of `signoff/bank.toml` (`python3 -m menflat.bank`) gives the row on the drawn bank alone. It places the extracted bank in the 1.0 nH tank of `spice/coil.spice`, with the oscillator core and the divider input as fixed capacitors a side, and drives the two tank nodes with antiphase sines around vreg (1.0 V) at the corner's swing, through 1 Ω a side. The band inputs sit at vdd or ground through 1 kΩ, and tune comes through 100 Ω into the loop filter's cell with 0.2 pF for the pump beside it. The well junctions sit on both tank nodes. The fundamental of the differential current over the last 8 cycles of a 3.2 ns run at 4 ps steps gives the tank's susceptance a side. Each tank settles for 1.6 ns before that window, because the drive holds both tank nodes through 1 Ω, the coil's current offset decays with L/R of about 0.2 ns, and the tune node's filter has 0.14 ns. Runs of 4 ns at 2 ps steps gave `bank.kvco_ratio` 1.2234 at slow, 4 ns at 4 ps 1.2224 and 3.2 ns at 4 ps 1.2220 (`signoff sim signoff/bank.toml bank --corner slow`, sign-off time note).
 
 The oscillation frequency of each code at tune 0.55 and 0.65 V is the zero of that susceptance, found in rounds of 32 tanks. The first round runs at a guessed frequency, and its estimate is the resonance of an LC with the coil's 0.5 nH a side and the measured susceptance. Every later round runs at the estimate of the round before, and its estimate is the secant's zero through the last two runs. The rounds stop as soon as no frequency moves by 2 MHz or more from one round's estimate to the next and the Kvco ratio moves by less than 0.005. The secant converges faster than linearly, so the last estimate is nearer the zero than the last move. If the estimates have not settled after four rounds, the bench fails. Kvco at 0.6 V is the slope between the two tunes, and `bank.kvco_ratio` is its largest over its smallest value across the 16 codes. Every code must have a positive Kvco. signoff runs the corners of a command bench side by side, and each corner of this bench runs two ngspice processes, so `signoff run` must be started with `-j 1` on this machine to stay within two processes.
 

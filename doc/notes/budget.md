@@ -143,34 +143,28 @@ from its schematic.
 
 ### Model bench at every corner
 
-These come from `signoff sim signoff/menflat.toml model --corner CORNER` (run folders
-`build/signoff/menflat.sim.model/spec/model/CORNER`), which runs the oscillator's noise once, at the 156.25 MHz lock
-point, and uses it for both references. The first column of each corner is commit e8362a8, which scaled the pump's
-density by d and had no slow path, and the second is commit 2d28c02.
+These come from the bench `model` in the clean-clone CI run of commit 758f097 (run folders
+`build/signoff/menflat/spec/model/CORNER`), which runs the oscillator's noise once, at the 156.25 MHz lock point, and
+uses it for both references. The table gives the worst lock case's sources.
 
-| Source (fs rms, estimate) | Typical, e8362a8 | Typical, 2d28c02 | Slow, e8362a8 | Slow, 2d28c02 | Fast, e8362a8 | Fast, 2d28c02 |
-|---|---|---|---|---|---|---|
-| Oscillator, ISF terms | 72.8 | 72.8 | 85.0 | 85.4 | 62.9 | 62.9 |
-| Oscillator, slow path | | 197.2 | | 176.2 | | 193.8 |
-| Pump | 260.0 | 141.5 | 351.9 | 197.0 | 196.4 | 104.3 |
-| Filter resistor | 56.2 | 56.2 | 75.4 | 75.3 | 42.8 | 42.8 |
-| vreg (ldo_osc and bias) | 24.8 | 24.8 | 4.8 | 4.8 | 41.0 | 41.0 |
-| vclk (ldo_clk and bias) | 330.3 | 330.3 | 472.2 | 472.2 | 220.1 | 220.1 |
-| Reference and feedback inputs | 56.8, 31.1 | 56.8, 31.1 | 97.8, 48.0 | 97.8, 48.0 | 36.9, 24.4 | 36.9, 24.4 |
-| Dividers, every stage, root sum square | 346.7 | 346.7 | 506.7 | 506.9 | 243.1 | 243.1 |
-| Fabric path | 81.6 | 81.6 | 151.5 | 151.6 | 60.1 | 60.1 |
-| `rj_ps`, worst lock case | 0.5629 | 0.5551 | 0.8071 | 0.7730 | 0.3989 | 0.4111 |
-| Free-running L(100 kHz), ISF terms alone and with the slow path (dBc/Hz) | −93.1 | −93.1, −61.4 | −91.7 | −91.7, −62.1 | −94.2 | −94.2, −61.4 |
-| Free-running L(1 MHz), the same (dBc/Hz) | −113.5 | −113.5, −100.1 | −112.0 | −112.0, −100.9 | −114.9 | −114.9, −100.1 |
+| Source (fs rms, estimate) | Typical | Slow | Fast |
+|---|---|---|---|
+| Oscillator, ISF terms | 87.4 | 95.7 | 72.7 |
+| Oscillator, slow path | 153.6 | 123.7 | 148.6 |
+| Pump | 136.3 | 193.2 | 98.8 |
+| Filter resistor | 53.6 | 73.5 | 39.8 |
+| vreg (ldo_osc and bias) | 18.8 | 50.4 | 6.3 |
+| vclk (ldo_clk and bias) | 334.6 | 474.8 | 220.4 |
+| Reference and feedback inputs | 56.4, 30.9 | 97.3, 47.8 | 36.6, 24.2 |
+| Dividers, every stage, root sum square | 282.2 | 498.2 | 201.3 |
+| Fabric path | 92.5 | 356.5 | 66.6 |
+| `rj_ps`, worst lock case | 0.5073 | 0.8259 | 0.3663 |
+| Worst lock case | 155.52 MHz, band 8 | 155.52 MHz, band 11 | 155.52 MHz, band 4 |
+| Free-running L(100 kHz), ISF terms alone and with the slow path (dBc/Hz) | −91.9, −61.0 | −91.1, −62.5 | −93.5, −61.4 |
+| Free-running L(1 MHz), the same (dBc/Hz) | −112.2, −104.4 | −111.2, −106.1 | −114.1, −104.5 |
 
-The worst lock case is 155.52 MHz at every corner after the change (bands 9, 11 and 5), and at slow it was
-156.25 MHz before. The two references differ by under 1 fs, and the table gives the worst case's sources, so at slow
-the same ISF terms read 0.4 fs higher through the other case's loop. The kicked runs' tables at slow are the
-same in both commits.
-
-The slow corner stays the worst, at 0.773 ps against the specification's 1.5 ps. The pump line falls to 0.53 to
-0.56 of its earlier figure, and the oscillator's slow path adds 176 to 197 fs. At fast the slow path outweighs the
-pump's fall, and `rj_ps` rises by 3%.
+The slow corner stays the worst, at 0.826 ps against the specification's 1.5 ps. There vclk, the dividers and the fabric
+path lead.
 
 ### Pump line at typical
 
@@ -193,21 +187,21 @@ At 1 MHz the sampled density is 0.302 of the density scaled by d (0.283 with the
 
 ### Stand-alone budget at typical
 
-`make plots CORNER=typical` at commit ebba5fa (run folder `build/run/budget-typical`, extracted bank with the loop
-filter and the well junctions on the tank, 7.7 minutes of wall time and 11.5 CPU-minutes on the shared machine) runs
-the oscillator's noise at both lock points. Its worst case is 156.25 MHz (band 8 at tune 0.692 V, Kvco 212.1 MHz/V,
-Icp 392.5 µA), 551.1 fs, and the 155.52 MHz case gives 548.4 fs. `doc/phase_noise_typical.png` is its plot. All
-figures are estimates:
+`make budget CORNER=typical` at commit 758f097 (run folder `build/run/budget-typical`, extracted bank with the loop
+filter and the well junctions on the tank, wire loads on every divider node and the two-section tail filter, 9.8
+minutes of wall time and 15.1 CPU-minutes beside a tuning run) runs the oscillator's noise at both lock points. Its
+worst case is 156.25 MHz (band 8 at tune 0.683 V, Kvco 212.9 MHz/V, Icp 392.8 µA), 507.0 fs, and the 155.52 MHz case
+gives 504.5 fs. `doc/phase_noise_typical.png` is its plot. All figures are estimates:
 
 | Plan's row | Plan (fs rms) | Estimate, typical (fs rms) | Sources in the estimate |
 |---|---|---|---|
-| Oscillator, outside the loop bandwidth | 100 | 240.1 | oscillator 80.0, oscillator_slow 226.4 |
-| Pump thermal and flicker | 200 | 139.4 | pump |
-| Filter resistor | 60 | 54.9 | filter |
-| Dividers, PFD and reference path | 150 | 351.2 | reference 56.5, feedback 30.9, cmldiv 34.1, cmldiv_master 30.3, tspc_fabric 90.7, tspc_fabric_dynamic 132.1, tspc_feedback 169.6, tspc_feedback_dynamic 196.5, tspc_feedback_qb 155.1 |
-| Bias and LDOs | 100 | 306.1 | vclk 305.7, vreg 15.6 |
-| Fabric path | 50 | 81.5 | fabbuf and fabdrv |
-| Total, root sum square (limit 1500) | 310 | 551.1 | |
+| Oscillator, outside the loop bandwidth | 100 | 169.7 | oscillator 85.0, oscillator_slow 146.8 |
+| Pump thermal and flicker | 200 | 139.5 | pump |
+| Filter resistor | 60 | 55.0 | filter |
+| Dividers, PFD and reference path | 150 | 290.7 | reference 56.6, feedback 31.0, cmldiv 34.7, cmldiv_master 31.6, tspc_fabric 58.7, tspc_fabric_dynamic 30.5, tspc_feedback 194.5, tspc_feedback_dynamic 49.5, tspc_feedback_qb 183.0 |
+| Bias and LDOs | 100 | 335.8 | vclk 335.3, vreg 18.3 |
+| Fabric path | 50 | 92.4 | fabbuf and fabdrv |
+| Total, root sum square (limit 1500) | 310 | 507.0 | |
 
 The per-edge jitters behind the edge rows, over 1 kHz to 100 GHz, are:
 
@@ -216,28 +210,25 @@ The per-edge jitters behind the edge rows, over 1 kHz to 100 GHz, are:
 | Reference input | refb | 80.4 |
 | Feedback input | fbb | 43.6 |
 | fabdrv | first stage | 52.5 |
-| fabbuf | NMOS gate | 212.5 |
-| cmldiv slave, master | div2p − div2n, mp − mn | 124.4, 113.4 |
-| tspc1 | n2, x, q, xn, qb | 81.2, 160.1, 121.1, 153.4, 105.3 |
-| tspc2 | n2, x, xn, qb | 81.4, 154.0, 154.1, 102.1 |
-| tspc3 | n2, x, xn, qb | 81.4, 154.0, 154.1, 102.2 |
-| tspc4 | n2, x, xn, qb | 81.4, 158.7, 153.2, 118.4 |
+| fabbuf | NMOS gate | 250.1 |
+| cmldiv slave, master | div2p − div2n, mp − mn | 126.5, 117.9 |
+| tspc1 | n2, x, q, xn, qb | 52.5, 50.1, 85.8, 172.7, 158.7 |
+| tspc2 | n2, x, xn, qb | 52.5, 49.9, 173.8, 155.3 |
+| tspc3 | n2, x, xn, qb | 52.5, 49.9, 173.8, 155.6 |
+| tspc4 | n2, x, xn, qb | 52.6, 50.0, 169.5, 125.4 |
 
 The estimate meets the specification's 1.5 ps with room to spare, but four rows exceed the plan's.
 
 - vclk dominates. At 10 kHz both rails carry about 600 nV/√Hz, which is the bias cell's vref flicker through the
-  regulators' gain, and the fabric path and the feedback path move by −0.935 and −2.486 ps/mV of vclk (dividers run
-  of the same folder). Inside the loop only their difference of 1.55 ps/mV is left, and the plan's 100 fs assumed
+  regulators' gain, and the fabric path and the feedback path move by −0.855 and −2.612 ps/mV of vclk (dividers run
+  of the same folder). Inside the loop only their difference of 1.76 ps/mV is left, and the plan's 100 fs assumed
   that the two would cancel.
-- The feedback-only divider stages give 304 fs together through N²·|H|². In every TSPC cell x and xn are the
-  noisiest nodes, at about 155 fs an edge each, so wider devices at either node could cut the term.
-- The oscillator's slow path gives 226 fs, with the tail's df/dI at −94.7 GHz/A on band 8 at the lock tune. The loop
-  removes it inside its bandwidth, but its density from about 100 kHz to 3 MHz is not removed. The two-section tail
-  filter of commit e0f6f04 lowers it to 146.9 fs, with the oscillator's ISF terms at 85.2 fs and `rj_ps` at
-  0.525 ps (`make budget CORNER=typical` at that commit, run folder `build/run/budget-typical`, extracted bank,
-  estimate). The plan's oscillator row is then 169.8 fs against 100. Its sources and the tries behind the filter are
-  in the oscillator noise note, section Lowering the slow path.
-- The fabric path gives 82 fs, most of it fabbuf's gate at 212.5 fs an edge.
+- The feedback-only divider stages give about 270 fs together through N²·|H|², most of it the xn and qb nodes of
+  tspc2 to tspc4 at 125 to 174 fs an edge, so wider devices at those nodes could cut the term.
+- The oscillator's slow path gives 147 fs, with the tail's df/dI at −96.0 GHz/A on band 8 at the lock tune. The loop
+  removes it inside its bandwidth, but its density from about 100 kHz to 3 MHz is not removed. Its sources and the
+  tries behind the two-section filter are in the oscillator noise note, section Lowering the slow path.
+- The fabric path gives 92 fs, most of it fabbuf's gate at 250 fs an edge.
 
 ## What is not covered
 

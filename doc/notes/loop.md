@@ -52,7 +52,8 @@ be compared with the same case.
 
 ## Whole run
 
-The whole run starts from the divider release, about 1670 ps from lock at typical, and lasts 80 reference cycles, so
+The whole run starts from the divider release, 1071 ps from lock at typical in the run of 758f097 (1670 ps at commit
+a256a20, section Results), and lasts 80 reference cycles, so
 `lock_error_pct` is read over cycles 64 to 80. The earlier whole run of 120 cycles in the clean-clone CI (extracted
 bank) read at most 2.7% of its start over cycles 64 to 80 and 1.5% over cycles 84 to 100. The 80-cycle run below read
 2.89% over cycles 64 to 80, after an undershoot to −102 ps near cycle 42 that decays slowly. The same run read 5.5%
@@ -153,149 +154,51 @@ takes at typical (section Results).
 
 ## Results
 
-From `signoff sim signoff/menflat.toml loop --corner typical` at commit a256a20, extracted bank, run folder
-`build/signoff/menflat.sim.loop/spec/loop/typical`, with other benches running beside it:
+From the clean-clone CI run of commit 758f097 (`bash .ci/run`, run folders `build/signoff/menflat/spec/loop/CORNER`,
+extracted bank, every bench of both configurations sharing the 8 cores):
 
-| Reference | Run | Band, start tune | Figures | Wall time |
-|---|---|---|---|---|
-| 156.25 MHz | whole, 80 cycles | 8, 0.6003 V | lock_error_pct 2.889 from 1669 ps, count_error 0, correction_sign 1, power_mw 13.21 | 21.2 min |
-| 156.25 MHz | transistor and twin, beside the whole run | 8, 0.7072 V | model_error_pct 5.537, twin_drift_ps 2.056 | 8.8 min |
-| 155.52 MHz | settling | 9, 0.6027 V | lock_error_pct 0.997 from 907 ps (final error 9.0 ps) | 1.1 min |
-| 155.52 MHz | transistor and twin | 9, 0.7026 V | count_error 0, correction_sign 1 (−41.9 mV against the twin), power_mw 13.2, model_error_pct 5.598, twin_drift_ps 2.288 | 8.6 min |
-
-The bench printed lock_error_pct 2.889, count_error 0, correction_sign 1 and power_mw 13.21 (whole run),
-model_error_pct 5.598 and twin_drift_ps 2.288 (155.52 MHz). It took 24.1 minutes of wall time and 46.3 CPU-minutes of
-ngspice: 1.5 CPU-minutes for the preset, 31.9 for the 156.25 MHz process (whole run and the runs beside it) and 12.9
-for the 155.52 MHz process. The longest chain, the preset and the whole run, took 24.1 minutes. The whole run held
-its slot for 21.2 minutes.
-
-The stepped preset chose the bands of the last clean-clone CI, with tunes 1 and 2 mV higher:
-
-| Reference | Band | Preset tune | Tank deck at 0.6 V | Last CI (16-band sweep) |
-|---|---|---|---|---|
-| 156.25 MHz | 8 | 0.6003 V | 4.9999 GHz | 8, 0.599 V |
-| 155.52 MHz | 9 | 0.6027 V | 4.9761 GHz | 9, 0.601 V |
-
-The stepped runs use the model's tank deck, whose fabric buffer drives a 5 fF load in place of the TSPC chain of the
-sweep deck, and they count each point over 2 ns rather than 3.4 ns. On band 8 the two decks agreed within 0.3 MHz at
-0.45, 0.6 and 0.8 V in runs by hand (typical, extracted bank).
-
-The start runs of the whole top gave these lock tunes, and the twin runs that started there drifted as follows:
-
-| Reference | Whole top at the preset tune | Lock tune | Its start run | Twin drift per counted cycle (ps) |
-|---|---|---|---|---|
-| 156.25 MHz | 4.97786 GHz, −0.443% | 0.7072 V | 5.00005 GHz, first fb edge 7012 ps after the release | 0.84, 2.06, 0.84, 1.28, 0.10, 0.81, −0.26, 0.50, −0.52, −0.10 |
-| 155.52 MHz | 4.95585 GHz, −0.418% | 0.7026 V | 4.97664 GHz, first fb edge 7092 ps after the release | 0.97, 2.29, 0.88, 1.40, 0.21, 0.82, −0.18, 0.47, −0.46, −0.05 |
-
-Both start runs at the lock tune were within 0.02% of the target, so the secant step added after this run was not
-taken at typical. The same command repeated at commit b741fe5, with the secant step, gave the same bands, tunes and
-figures to the printed digit in 22.3 minutes of wall time and 48.1 CPU-minutes (whole run 20.8 minutes). The twin's
-first cycle drifted 8.3 ps at 156.25 MHz and 8.5 ps at 155.52 MHz, against 38 ps before, and the twin fell behind by
-20.8 and 22.3 ps over 13 cycles, against 225 to 231 ps. Its phase settles from 0 to the static error of about 20 ps.
-`model_error_pct` fell from 10.01 and 9.909 to 5.537 and 5.598. Tune − vreg still climbs about 28 mV over the twin's
-13 cycles (−305 to −277 mV at 156.25 MHz, window means over the first and last cycle), against 72 mV before, while the
-phase drifts under 1 ps a cycle at the end. Its cause is open.
-
-From `signoff sim signoff/menflat.toml loop --corner fast` with the secant step (commit 9400139, whose loop code
-differs from commit 2f9139b only in help text), extracted bank, in `build/signoff/menflat.sim.loop/spec/loop/fast`:
-
-| Reference | Run | Band, start tune | Figures | Wall time |
-|---|---|---|---|---|
-| 156.25 MHz | settling | 4, 0.6140 V | lock_error_pct 0.461 from 1486 ps (final error 6.8 ps) | 1.1 min |
-| 156.25 MHz | transistor and twin | 4, 0.8150 V | count_error 0, correction_sign 1 (−39.7 mV against the twin), power_mw 15.75, model_error_pct 3.439, twin_drift_ps 1.917 | 4.2 min |
-| 155.52 MHz | settling | 5, 0.6068 V | lock_error_pct 0.4731 from 1531 ps (final error 7.2 ps) | 1.2 min |
-| 155.52 MHz | transistor and twin | 5, 0.7996 V | count_error 0, correction_sign 1 (−38.8 mV against the twin), power_mw 15.74, model_error_pct 4.084, twin_drift_ps 2.208 | 8.4 min |
-
-The bench printed lock_error_pct 0.4731, count_error 0, correction_sign 1, power_mw 15.75, model_error_pct 4.084 and
-twin_drift_ps 2.208, in 15.7 minutes of wall time and 29.9 CPU-minutes of ngspice. The last CI gave model_error_pct
-11.21 and 10.19 at fast. At fast the whole top ran 0.787% (156.25 MHz) and 0.754% (155.52 MHz) below the target at
-the preset tune, so the lock tune lay about 0.2 V above it, beyond the second start run. Because the gain falls with
-tune, the first start runs at the lock tune were 0.0582% and 0.0516% fast. The secant step moved the lock tune from
-0.8290 to 0.8150 V and from 0.8120 to 0.7996 V, and the start runs there were 0.0027% slow. The twins drifted as
-follows:
-
-| Reference | Twin drift per counted cycle (ps) |
-|---|---|
-| 156.25 MHz | 1.61, 1.92, 0.42, 1.08, −0.14, 0.63, −0.48, 0.37, −0.68, 0.58 |
-| 155.52 MHz | 1.98, 2.21, 0.75, 1.38, 0.04, 0.86, −0.39, 0.53, −0.55, 0.01 |
-
-An earlier fast run at commit a256a20, without the secant step and so started at 0.8290 and 0.8120 V, gave the same
-settling, count, correction and power figures, twin_drift_ps −1.709 and −1.235, and model_error_pct 5.275 and 6.24
-(16.0 minutes of wall time, 29.6 CPU-minutes). Its twins, started 0.05% fast, ended 5.2 ps early (156.25 MHz) and
-near 0 ps (155.52 MHz) after 13 cycles. With the secant step they end near +18 and +21 ps.
-
-From `signoff sim signoff/menflat.toml loop --corner slow` at commit 2f9139b, with the secant step, extracted bank,
-in `build/signoff/menflat.sim.loop/spec/loop/slow`:
-
-| Reference | Run | Band, start tune | Figures | Wall time |
-|---|---|---|---|---|
-| 156.25 MHz | settling | 10, 0.5626 V | lock_error_pct 1.741 from 1086 ps (final error 18.9 ps) | 1.1 min |
-| 156.25 MHz | transistor and twin | 10, 0.5774 V | count_error 0, correction_sign 1 (−45.2 mV against the twin), power_mw 11.04, model_error_pct 5.136, twin_drift_ps 3.098 | 4.2 min |
-| 155.52 MHz | settling | 11, 0.5660 V | lock_error_pct 1.501 from 1136 ps (final error 17.0 ps) | 1.1 min |
-| 155.52 MHz | transistor and twin | 11, 0.5791 V | count_error 0, correction_sign 1 (−44.4 mV against the twin), power_mw 11.03, model_error_pct 5.059, twin_drift_ps 3.178 | 8.1 min |
-
-The bench printed lock_error_pct 1.741, count_error 0, correction_sign 1, power_mw 11.04, model_error_pct 5.136 and
-twin_drift_ps 3.178, in 15.7 minutes of wall time and 28.7 CPU-minutes of ngspice. At slow the whole top ran only
-0.069% (156.25 MHz) and 0.062% (155.52 MHz) below the target at the preset tune, the start runs at the lock tune were
-within 0.0015% of the target, and no secant step was taken. The first fb edge jumped by a div4 period here too
-(6512 ps at 0.5626 V, 7230 ps at 0.6626 V, on band 10). `model_error_pct` rose from 4.216 and 4.295 in the last CI to
-5.059 and 5.136. The twins drifted as follows:
-
-| Reference | Twin drift per counted cycle (ps) |
-|---|---|
-| 156.25 MHz | 0.94, 2.31, 2.19, 3.10, 1.86, 2.28, 1.11, 1.66, 0.56, 0.86 |
-| 155.52 MHz | 0.94, 2.27, 2.26, 3.18, 1.82, 2.33, 1.05, 1.70, 0.60, 1.19 |
-
-At every corner the drift that is left comes from the static phase error settling, because the first reference edge
-is placed on the first fb edge: the twin ends near +20 ps at typical, +31 ps at slow and +18 to +21 ps at fast after
-13 cycles, with the phase still moving by about 1 ps a cycle at the end.
-
-## Earlier runs with the 16-band preset
-
-From `signoff sim signoff/menflat.toml loop --corner typical` on the extracted bank (run folder
-`build/signoff/menflat.sim.loop/spec/loop/typical`), 55 minutes in all, with other benches running beside it:
-
-| Reference | Form | Band, preset tune | Figures | Wall time |
-|---|---|---|---|---|
-| 156.25 MHz | whole run | 8, 0.599 V | lock_error_pct 0.429 from 1670 ps, count_error 0, correction_sign 1, power_mw 13.21 | 49.3 min |
-| 156.25 MHz | step runs beside it | 8, 0.599 V | model_error_pct 10.01 | 10.6 min |
-| 155.52 MHz | settling run | 9, 0.601 V | lock_error_pct 1.022 from 909 ps (final error 9.3 ps) | 2.9 min |
-| 155.52 MHz | transistor run and twin | 9, 0.601 V | count_error 0, correction_sign 1, power_mw 13.19, model_error_pct 9.909 | 10.8 min |
-
-The bench printed lock_error_pct 1.022 (155.52 MHz, settling run), power_mw 13.21 and model_error_pct 10.01
-(156.25 MHz). At 155.52 MHz the stand-in's divider delay was 6363 ps.
-
-In the clean-clone CI run of commit 46da861 (run folders `build/signoff/menflat/spec/loop/CORNER`) the bench gave,
-for 155.52 and 156.25 MHz, extracted bank:
-
-| Corner | lock_error_pct | count_error | correction_sign | power_mw | model_error_pct |
+| Corner | Reference | Run | Band, start tune | Figures | Wall time |
 |---|---|---|---|---|---|
-| typical | 1.022 (settling), 0.429 (whole run) | 0, 0 | 1, 1 | 13.19, 13.21 | 9.909, 10.01 |
-| slow | 1.574, 1.672 (settling) | 0, 0 | 1, 1 | 11.03, 11.04 | 4.216, 4.295 |
-| fast | 0.476, 0.499 (settling) | 0, 0 | 1, 1 | 15.74, 15.75 | 11.21, 10.19 |
+| typical | 156.25 MHz | whole, 80 cycles | 8, 0.681 V | lock_error_pct 5.232 from 1071 ps, count_error 0, correction_sign 1, power_mw 13.70 | 17.5 min |
+| typical | 156.25 MHz | transistor and twin, beside the whole run | 8, 0.6919 V | model_error_pct 3.283, twin_drift_ps 2.345 | |
+| typical | 155.52 MHz | settling | 8, 0.568 V | lock_error_pct 1.089 from 1131 ps (final error 12.3 ps) | 1.4 min |
+| typical | 155.52 MHz | transistor and twin | 8, 0.5792 V | count_error 0, correction_sign 1 (−45.8 mV against the twin), power_mw 13.67, model_error_pct 1.641, twin_drift_ps 2.801 | 7.8 min |
+| slow | 156.25 MHz | settling | 10, 0.590 V | lock_error_pct 0.494 from 1794 ps (final error 8.9 ps) | 1.6 min |
+| slow | 156.25 MHz | transistor and twin | 10, 0.5920 V | count_error 0, correction_sign 1 (−42.8 mV), power_mw 11.56, model_error_pct 4.58, twin_drift_ps 3.169 | 6.0 min |
+| slow | 155.52 MHz | settling | 11, 0.619 V | lock_error_pct 0.3077 from 1842 ps (final error 4.9 ps) | 1.5 min |
+| slow | 155.52 MHz | transistor and twin | 11, 0.6203 V | count_error 0, correction_sign 1 (−41.3 mV), power_mw 11.55, model_error_pct 3.66, twin_drift_ps 3.248 | 6.7 min |
+| fast | 156.25 MHz | settling | 4, 0.697 V | lock_error_pct 0.4382 from 1214 ps (final error 4.4 ps) | 1.5 min |
+| fast | 156.25 MHz | transistor and twin | 4, 0.7171 V | count_error 0, correction_sign 1 (−49.3 mV), power_mw 16.26, model_error_pct 3.323, twin_drift_ps 1.833 | 4.4 min |
+| fast | 155.52 MHz | settling | 4, 0.567 V | lock_error_pct 0.9642 from 1272 ps (final error 11.7 ps) | 1.5 min |
+| fast | 155.52 MHz | transistor and twin | 4, 0.5876 V | count_error 0, correction_sign 1 (−51.7 mV), power_mw 16.23, model_error_pct 2.355, twin_drift_ps 2.494 | 7.2 min |
 
-The slow and fast benches took about 34 minutes each. At typical the whole run took 86.6 minutes with every other
-bench of the configuration running beside it, against the whole run's own limit of 90 minutes at that commit (49.3
-minutes in the `signoff sim` run above). The limit has since been raised to 150 minutes.
+The bench took 18.8, 12.5 and 12.5 minutes of wall time and 39.1, 21.5 and 23.7 CPU-minutes at typical, slow and fast.
+The whole run's error is still settling at its end, from −56 to −27 ps over its last 16 cycles, so it reads 5.23% of
+its first error. That first error fell from 1669 ps at commit a256a20 to 1071 ps, because the first fb edge now comes
+6495 ps after the release against 7012 ps, while the slow part of the settling did not change (design review R39).
 
-## Earlier schematic runs
+The whole top's start runs at the preset tune ran this far from the tank deck at the same tune, which shows that the
+tank decks hold tune as the loop does (design review R58):
 
-From `signoff sim signoff/menflat.toml loop --corner CORNER` (run folders
-`build/signoff/menflat.sim.loop/spec/loop/CORNER`, two ngspice processes at a time). The settling figures come from
-the behavioural oscillator and dividers with the rest of the schematic; every other figure is schematic.
-
-| Corner | Run | Band, start tune | Initial error | Figures | Wall time |
+| Corner | Reference | Whole top at the preset tune | Tank deck | Difference | Start run at the lock tune, off the target |
 |---|---|---|---|---|---|
-| typical | whole | 8, 0.603 V | 1580 ps | lock_error_pct 0.477, count_error 0, correction_sign 1, power_mw 13.22 | 31.3 min |
-| typical | transistor and twin, beside the whole run | 8, 0.603 V | 150 ps step | model_error_pct 2.845 | 4.8 min |
-| slow | settling | 10, 0.569 V | 1077 ps | lock_error_pct 1.803 (final error 19.4 ps) | 1.6 min |
-| slow | transistor and twin | 10, 0.568 V | 150 ps step | count_error 0, correction_sign 1 (−41.4 mV against the twin), power_mw 11.04, model_error_pct 3.433 | 4.5 min |
-| fast | settling | 5, 0.661 V | 1330 ps | lock_error_pct 0.351 (final error 4.7 ps) | 1.5 min |
-| fast | transistor and twin | 5, 0.661 V | 150 ps step | count_error 0, correction_sign 1 (−46.4 mV against the twin), power_mw 15.78, model_error_pct 8.114 | 5.0 min |
+| typical | 156.25 MHz | 4.99778 GHz at 0.6814 V | 5.00007 GHz | −0.046% | −0.0007% |
+| typical | 155.52 MHz | 4.97438 GHz at 0.5679 V | 4.97664 GHz | −0.045% | +0.0009% |
+| slow | 156.25 MHz | 4.99961 GHz at 0.5904 V | 5.00082 GHz | −0.024% | −0.0001% |
+| slow | 155.52 MHz | 4.97643 GHz at 0.6194 V | 4.97742 GHz | −0.020% | +0.0002% |
+| fast | 156.25 MHz | 4.99615 GHz at 0.6965 V | 4.99966 GHz | −0.070% | −0.0020% |
+| fast | 155.52 MHz | 4.97303 GHz at 0.5666 V | 4.97648 GHz | −0.069% | +0.0009% |
 
-With the preset sweep of 16 bands, slow and fast took about 14 minutes each. The divider delay from the start run
-was 6498 ps at slow and 6772 ps at fast (one feedback period and 0.10 to 0.37 ns of delay through the chain, design review S1), and
-vreg 0.985 and 0.993 V with the oscillator running.
+The twins drifted as follows over their counted cycles (ps):
+
+| Corner | 156.25 MHz | 155.52 MHz |
+|---|---|---|
+| typical | 1.23, 2.34, 1.13, 1.46, 0.32, 0.95, −0.09, 0.56, −0.40, 0.12 | 2.12, 2.80, 1.26, 1.64, 0.41, 0.84, −0.15, 0.39, −0.49, 0.13 |
+| slow | 0.28, 1.85, 2.17, 3.17, 2.13, 2.44, 1.37, 1.80, 0.83, 1.06 | −0.32, 1.62, 2.24, 3.25, 2.39, 2.55, 1.60, 1.92, 1.03, 1.35 |
+| fast | 1.37, 1.83, 0.45, 1.13, −0.15, 0.61, −0.51, 0.37, −0.68, 0.26 | 2.05, 2.49, 0.90, 1.61, 0.34, 0.96, −0.11, 0.62, −0.38, 0.29 |
+
+The drift that is left comes from the static phase error settling, because the first reference edge is placed on
+the first fb edge, with the phase still moving by about 1 ps a cycle at the end.
 
 ## Failures met
 
@@ -397,20 +300,6 @@ The measurement code fails rather than passing these cases, each with a unit tes
 | Start runs whose lock tune lies more than 0.3 V from the preset tune, or that give one frequency | the bench fails |
 | A gain that bends between the start runs | the secant step brings the lock tune within 0.02% |
 | A preset run whose table ends early | the preset fails |
-
-## Earlier whole runs
-
-Before the two-run form, `signoff run signoff/menflat.toml` ran the whole transistor loop at every corner (schematic,
-run folders `build/signoff/menflat/spec/loop/CORNER`, with `.ic` on the PFD):
-
-| Corner | Band, preset tune | Initial error | lock_error_pct | count_error | correction_sign | power_mw | Wall time |
-|---|---|---|---|---|---|---|---|
-| typical | 7, 0.656 V | 1215 ps | 1.09 | 0 | 1 | 10.23 | 50.3 min |
-| slow | 4, 0.568 V | 1309 ps | 210.7 | −4 | 1 | 7.33 | 46.8 min |
-| fast | 8, 0.594 V | 971 ps | 1.18 | 0 | 1 | 12.47 | 51.7 min |
-
-With every leaf on transistors the deck has 338 MOS devices and took about 14.6 ms a time point at 4 ps steps, so
-120 cycles (about 195,000 points) took about 48 minutes.
 
 ## Time step of the transistor runs
 

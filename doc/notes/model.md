@@ -108,6 +108,24 @@ section Tank table, with the same values. The two runs changed the slow table: c
 (the second run, which now starts from the kick) by up to 1.6 MHz at the 0.1 V steps of the spread table, and band 11,
 the calibrated band at slow, by at most 0.5 MHz. The relock keeps 0.42 µs of its margin.
 
+### Third cut: divider and ISF steps at 4 ps, one noise sweep a held point
+
+The filter and wells on the tank decks and the wire loads on the dividers made the bench 1.5 to 2.5 CPU-minutes a
+corner longer, and a fault reruns it at every corner, so three more steps gave time back (sign-off time note):
+
+- The divider deck runs at 4 ps steps. Run by hand at typical (`fit.divider_fit` with vreg 0.9915 V and vclk
+  0.9949 V), every delay moved by +0.09 to +0.24 ps and every supply sensitivity by 0.001 ps/mV or less, and the deck
+  took 70.5 CPU-seconds against 137.7.
+- The ISF's first run, which gives the period, the swing and df/dI, takes the tank decks' 4 ps step instead of 2 ps.
+  df/dI of the tail moved from −91.58 to −91.44 GHz/A and the period by 0.11% (schematic bank, band 8 at 0.684 V).
+- Each held point takes one noise sweep an output, from the carrier over 10⁷ up to the carrier (oscillator noise
+  note, section Device noise), which halves the operating points that ngspice solves.
+
+In the clean-clone runs of commits b3eb98b and dca32ef, before and after these steps, the bench printed `rj_ps`
+0.5074 and 0.5073, 0.826 and 0.8259, and 0.3663 and 0.3663 at typical, slow and fast, and `dj_ps` 1.241 and 1.242,
+1.850 and 1.854, and 0.923 and 0.917. Bandwidth, peaking, cold start, relock and loss detection were the same to the
+printed digit.
+
 ## Tank table
 
 The table comes from two runs side by side (`tank_table0` for codes 0 to 7, `tank_table1` for 8 to 15) that step the band code through 100 Ω, as the logic drives it,
@@ -229,15 +247,15 @@ each with the trim code that the trim rule gives for that reference's calibrated
 
 ## Trim rule
 
-Every part runs the pump at trim code 1, the reset value. With the redesigned regulators, bias cell, divider path and
-bank, the fitted model gives these bandwidths with code 1 at the calibrated lock points of both references and on
-every band at tune 0.6 V (bench `model`, fits of the integration runs at each corner, schematic):
+Every part runs the pump at trim code 1, the reset value. The fitted model gives these bandwidths with code 1 at the
+calibrated lock points of both references and on every band at tune 0.6 V (bench `model` in the clean-clone run of
+commit 758f097, extracted bank, the rest schematic):
 
 | Corner | Calibrated bands (155.52, 156.25 MHz) | Bandwidth (MHz) | Peaking (dB) |
 |---|---|---|---|
-| typical | 9, 8 | 5.21 to 5.58 | 1.27 |
-| slow | 11, 10 | 5.64 to 5.95 | 1.05 |
-| fast | 5, 5 | 4.78 to 5.38 | 1.58 |
+| typical | 8, 8 | 4.742 to 5.027 | 1.363 |
+| slow | 11, 10 | 5.172 to 5.469 | 1.120 |
+| fast | 4, 4 | 4.341 to 4.697 | 1.702 |
 
 A rule that chose code 2 from the band gave 6.79 to 7.14 MHz at slow (bands 10 and 11 take code 2 under the earlier
 rule) and 5.79 to 6.54 MHz at fast (code 2 for bands below 8), over the 6.5 MHz limit in both, so the rule was
@@ -265,203 +283,39 @@ and the PFD on the 1.2 V rail are not included, because their delays move ref an
 
 ## Results per corner
 
-### On the extracted bank, before and after the time cut
+### In the clean-clone run of 758f097
 
-These come from `signoff sim signoff/menflat.toml model --corner typical` before the time cut (commit b7ad7b4, run
-folder `build/signoff/base/spec/model/typical` of a copy of that tree) and after it (commit 6ab7160, run folder
-`build/signoff/after/spec/model/typical`), section Run order and time. The bank is extracted from its layout and
-every other cell is simulated from its schematic. The fits are from transistors, and the bandwidth, peaking, supply
-jitter and time-domain figures from the model. The random jitter is an estimate.
+These come from the bench `model` in the clean-clone CI run of commit 758f097 (run folders
+`build/signoff/menflat/spec/model/CORNER`). The bank is extracted from its layout and every other cell is simulated
+from its schematic. The fits are from transistors, and the bandwidth, peaking, supply jitter and time-domain figures
+from the model. The random jitter and the phase noise are estimates.
 
-Every block fit except the tank table came out the same in both runs:
-
-| Fit | Typical |
-|---|---|
-| vreg, vclk, vclamp (V) | 0.9915, 0.9948, 0.5993 |
-| Bias and regulator start (ns) | 386, 267 |
-| Rejection of vreg, vclk at 1, 5, 20, 50 MHz (dB) | 32.8, 34.2; 36.3, 38.6; 40.8, 39.2; 34.5, 39.8 |
-| R, C1, C2 (worst residual) | 8474 Ω, 27.99 pF, 1.603 pF (3.2%) |
-| Pump up, down at 0.6 V, trim 0 to 3 (µA) | 333.1, 333.4; 395.6, 395.9; 478.8, 479.0; 566.7, 566.9 |
-| Pump recovery after en (ns) | 21.6 |
-| Shortest PFD pulse; wide threshold up, dn (ps) | 269; 490, 724 |
-| fb, tap and fabric delay from the oscillator (ps) | 1028.870, 705.909, 661.169 |
-| Fabric, feedback path per mV of vclk; of the 1.2 V rail; of vreg (ps/mV) | −0.936, −2.487; −0.092, −0.006; −0.115, −0.119 |
-| Fabric edge pattern with no ripple (ps pk-pk) | 0.028 |
-
-| Figure | Specification | Before | After |
+| Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| Pushing on band 8 at its lock tune (MHz/V) | | −24.7 | −25.3 |
-| 155.52 MHz lock point: band (count), tune, Kvco, Icp, bandwidth, peaking | | 9 (511), 0.602 V, 221.5 MHz/V, 395.7 µA, 5.26 MHz, 1.28 dB | 9 (511), 0.604 V, 221.6 MHz/V, 395.6 µA, 5.27 MHz, 1.28 dB |
-| 156.25 MHz lock point: band (count), tune, Kvco, Icp, bandwidth, peaking | | 8 (512), 0.600 V, 221.3 MHz/V, 395.8 µA, 5.26 MHz, 1.28 dB | 8 (511), 0.600 V, 221.3 MHz/V, 395.8 µA, 5.26 MHz, 1.28 dB |
-| `model.bw_min_mhz` | ≥ 3.5 | 5.078 (band 0) | 5.109 (band 0) |
-| `model.bw_max_mhz` | ≤ 6.5 | 5.387 (band 15) | 5.381 (band 11) |
-| `model.peaking_db` | ≤ 2.0 | 1.305 (band 0) | 1.300 (band 0) |
-| `model.dj_ps` | ≤ 3.0 | 1.334 | 1.336 |
-| Its terms at 2.19 MHz, 155.52 MHz lock point: vclk, vreg, 1.2 V rail, pushing, pattern (ps) | | 0.369, 0.017, 0.869, 0.052, 0.028 | 0.369, 0.017, 0.869, 0.053, 0.028 |
-| `model.rj_ps`, estimate, worst at the 155.52 MHz lock point | ≤ 1.5 | 0.4898 | 0.4898 |
-| Its 156.25 MHz lock point (fs rms) | | 489.3 | 489.3 |
-| By source: oscillator, pump, filter, vreg, vclk (fs rms) | | 73.3, 259.8, 56.2, 23.6, 330.3 | 72.7, 259.9, 56.2, 24.1, 330.3 |
-| By source: reference, feedback, fabric, cmldiv, tspc_fabric, tspc_feedback (fs rms) | | 56.8, 31.1, 107.5, 34.1, 90.7, 170.5 | 56.8, 31.1, 107.5, 34.1, 90.7, 170.6 |
-| `model.cold_start_us` | ≤ 10 | 7.137 | 7.137 |
-| `model.relock_us` (worst return phase) | ≤ 1.5 | 0.9646 (15/16) | 0.9646 (15/16) |
-| `model.codes_changed` | 0 | 0 | 0 |
-| `model.lor_detect_periods` | ≤ 2 | 1.519 | 1.519 |
-| Phase step, lowest-gain band 0, at 80, 100, 120 cycles (%) | | 5.08, 2.57, 1.32 (163.651 MHz, 5.08 MHz) | 5.09, 2.59, 1.34 (163.639 MHz, 5.11 MHz) |
-| Phase step, band 9 at 155.52 MHz (%) | | 4.42, 2.21, 1.12 | 4.46, 2.24, 1.14 |
-| Phase step, band 8 at 156.25 MHz (%) | | 4.49, 2.25, 1.14 | 4.48, 2.25, 1.14 |
-| Static error before the step (ps) | | 0.20 | 0.20 |
-| Bench wall time; CPU of its simulators (min) | | 38.43; 40.52 | 11.48; 21.65 |
+| vreg, vclk, vclamp (V) | 0.9915, 0.9949, 0.5993 | 0.9860, 0.9906, 0.5963 | 0.9950, 0.9977, 0.6019 |
+| Bias and regulator start (ns) | 330, 384 | 446, 572 | 381, 367 |
+| Rejection of vreg, vclk at 1 and 50 MHz (dB) | 34.4, 36.2; 35.1, 40.4 | 31.0, 33.9; 34.7, 40.8 | 35.4, 36.7; 35.2, 39.7 |
+| R, C1, C2 | 8474 Ω, 27.99 pF, 1.603 pF | 9481 Ω, 30.81 pF, 1.706 pF | 7580 Ω, 25.18 pF, 1.534 pF |
+| Pump up at 0.6 V, trim 0 to 3 (µA) | 333.1, 395.6, 478.8, 566.7 | 285.7, 340.3, 410.6, 487.1 | 395.4, 468.7, 569.0, 672.4 |
+| Pump recovery after en (ns) | 21.6 | 25.3 | 18.3 |
+| Shortest PFD pulse; wide threshold up, dn (ps) | 269; 491, 725 | 383; 546, 786 | 196; 451, 624 |
+| fb, tap and fabric delay (ps) | 1298.248, 948.177, 662.855 | 1578.460, 1136.348, 783.547 | 1065.068, 790.695, 561.714 |
+| Fabric, feedback path per mV of vclk; 1.2 V rail; vreg (ps/mV) | −0.855, −2.612; −0.088, −0.006; −0.140, −0.139 | −0.985, −3.066; −0.119, −0.007; −0.146, −0.143 | −0.665, −2.007; −0.063, −0.002; −0.122, −0.123 |
+| Pushing at the 156.25 MHz lock point (MHz/V) | 20.9 | 48.8 | 7.7 |
+| Lock points, 155.52 and 156.25 MHz: band, tune | 8, 0.572 V; 8, 0.684 V | 11, 0.617 V; 10, 0.588 V | 4, 0.568 V; 4, 0.699 V |
+| `model.bw_min_mhz` | 4.742 | 5.172 | 4.341 |
+| `model.bw_max_mhz` | 5.027 | 5.469 | 4.697 |
+| `model.peaking_db` | 1.363 | 1.12 | 1.702 |
+| `model.dj_ps` | 1.242 | 1.854 | 0.9172 |
+| `model.rj_ps` | 0.5073 | 0.8259 | 0.3663 |
+| `model.cold_start_us` | 7.137 | 7.137 | 7.137 |
+| `model.relock_us` | 1.08 | 1.08 | 0.9646 |
+| `model.lor_detect_periods` | 1.521 | 1.516 | 1.519 |
+| Free-running L(100 kHz), L(1 MHz), estimate (dBc/Hz) | −61.0, −104.4 | −62.5, −106.1 | −61.4, −104.5 |
+| Bench wall, CPU (min) | 15.61, 13.78 | 17.73, 12.58 | 17.83, 13.71 |
 
-| Band at 0.6 V, trim 1 | Kvco before, after (MHz/V) | Bandwidth before, after (MHz) | Peaking before, after (dB) |
-|---|---|---|---|
-| 0 | 213.7, 215.0 | 5.08, 5.11 | 1.30, 1.30 |
-| 1 | 215.5, 217.2 | 5.12, 5.16 | 1.30, 1.29 |
-| 2 | 217.6, 219.1 | 5.17, 5.21 | 1.29, 1.28 |
-| 3 | 220.0, 218.0 | 5.23, 5.18 | 1.28, 1.29 |
-| 4 | 218.6, 220.3 | 5.20, 5.24 | 1.29, 1.28 |
-| 5 | 219.6, 222.3 | 5.22, 5.29 | 1.28, 1.27 |
-| 6 | 220.6, 221.0 | 5.24, 5.25 | 1.28, 1.28 |
-| 7 | 222.4, 223.8 | 5.29, 5.32 | 1.27, 1.27 |
-| 8 | 221.3, 221.3 | 5.26, 5.26 | 1.28, 1.28 |
-| 9 | 221.5, 221.3 | 5.27, 5.26 | 1.28, 1.28 |
-| 10 | 224.5, 224.1 | 5.34, 5.33 | 1.26, 1.27 |
-| 11 | 224.8, 226.3 | 5.35, 5.38 | 1.26, 1.26 |
-| 12 | 224.0, 220.4 | 5.33, 5.24 | 1.27, 1.28 |
-| 13 | 224.2, 223.1 | 5.33, 5.31 | 1.27, 1.27 |
-| 14 | 225.4, 222.9 | 5.36, 5.30 | 1.26, 1.27 |
-| 15 | 226.5, 225.1 | 5.39, 5.35 | 1.26, 1.26 |
-
-Tank frequency (GHz) before, 0 to 1.2 V in 0.1 V steps, one deck a code:
-
-| Code | 0.0 | 0.1 | 0.2 | 0.3 | 0.4 | 0.5 | 0.6 | 0.7 | 0.8 | 0.9 | 1.0 | 1.1 | 1.2 |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0 | 5.1534 | 5.1558 | 5.1621 | 5.1757 | 5.1942 | 5.2153 | 5.2368 | 5.2573 | 5.2742 | 5.2875 | 5.2981 | 5.3049 | 5.3067 |
-| 1 | 5.1260 | 5.1284 | 5.1345 | 5.1477 | 5.1664 | 5.1875 | 5.2091 | 5.2298 | 5.2473 | 5.2611 | 5.2718 | 5.2789 | 5.2807 |
-| 2 | 5.0934 | 5.0957 | 5.1016 | 5.1145 | 5.1329 | 5.1539 | 5.1757 | 5.1966 | 5.2144 | 5.2285 | 5.2398 | 5.2470 | 5.2487 |
-| 3 | 5.0694 | 5.0717 | 5.0773 | 5.0902 | 5.1086 | 5.1295 | 5.1515 | 5.1727 | 5.1907 | 5.2050 | 5.2166 | 5.2242 | 5.2258 |
-| 4 | 5.0314 | 5.0336 | 5.0391 | 5.0514 | 5.0694 | 5.0903 | 5.1121 | 5.1334 | 5.1517 | 5.1666 | 5.1789 | 5.1867 | 5.1881 |
-| 5 | 5.0059 | 5.0080 | 5.0134 | 5.0256 | 5.0436 | 5.0645 | 5.0863 | 5.1077 | 5.1265 | 5.1418 | 5.1541 | 5.1621 | 5.1635 |
-| 6 | 4.9794 | 4.9815 | 4.9867 | 4.9987 | 5.0165 | 5.0373 | 5.0593 | 5.0808 | 5.0998 | 5.1154 | 5.1282 | 5.1361 | 5.1375 |
-| 7 | 4.9569 | 4.9588 | 4.9640 | 4.9759 | 4.9937 | 5.0146 | 5.0367 | 5.0584 | 5.0775 | 5.0937 | 5.1063 | 5.1145 | 5.1157 |
-| 8 | 4.9222 | 4.9241 | 4.9290 | 4.9405 | 4.9578 | 4.9782 | 5.0000 | 5.0218 | 5.0417 | 5.0586 | 5.0722 | 5.0804 | 5.0816 |
-| 9 | 4.8986 | 4.9004 | 4.9053 | 4.9165 | 4.9339 | 4.9544 | 4.9763 | 4.9981 | 5.0182 | 5.0352 | 5.0490 | 5.0575 | 5.0586 |
-| 10 | 4.8697 | 4.8716 | 4.8763 | 4.8873 | 4.9044 | 4.9247 | 4.9468 | 4.9689 | 4.9891 | 5.0063 | 5.0204 | 5.0288 | 5.0297 |
-| 11 | 4.8490 | 4.8508 | 4.8554 | 4.8665 | 4.8835 | 4.9040 | 4.9259 | 4.9483 | 4.9686 | 4.9861 | 5.0003 | 5.0086 | 5.0094 |
-| 12 | 4.8200 | 4.8219 | 4.8264 | 4.8372 | 4.8539 | 4.8743 | 4.8964 | 4.9186 | 4.9393 | 4.9571 | 4.9715 | 4.9798 | 4.9805 |
-| 13 | 4.7980 | 4.7997 | 4.8042 | 4.8148 | 4.8317 | 4.8521 | 4.8742 | 4.8965 | 4.9174 | 4.9352 | 4.9500 | 4.9582 | 4.9587 |
-| 14 | 4.7744 | 4.7762 | 4.7805 | 4.7911 | 4.8078 | 4.8282 | 4.8503 | 4.8727 | 4.8935 | 4.9118 | 4.9264 | 4.9346 | 4.9351 |
-| 15 | 4.7549 | 4.7566 | 4.7610 | 4.7716 | 4.7883 | 4.8087 | 4.8309 | 4.8534 | 4.8744 | 4.8928 | 4.9074 | 4.9156 | 4.9158 |
-
-Tank frequency (GHz) after, at the eight tunes of the table run:
-
-| Code | 0.0 | 0.3 | 0.4 | 0.5 | 0.6 | 0.7 | 0.8 | 1.2 |
-|---|---|---|---|---|---|---|---|---|
-| 0 | 5.1534 | 5.1757 | 5.1938 | 5.2150 | 5.2364 | 5.2573 | 5.2746 | 5.3076 |
-| 1 | 5.1261 | 5.1479 | 5.1659 | 5.1872 | 5.2088 | 5.2300 | 5.2475 | 5.2818 |
-| 2 | 5.0934 | 5.1144 | 5.1327 | 5.1536 | 5.1754 | 5.1967 | 5.2145 | 5.2498 |
-| 3 | 5.0693 | 5.0902 | 5.1081 | 5.1293 | 5.1513 | 5.1724 | 5.1911 | 5.2265 |
-| 4 | 5.0317 | 5.0515 | 5.0691 | 5.0899 | 5.1120 | 5.1333 | 5.1518 | 5.1890 |
-| 5 | 5.0060 | 5.0255 | 5.0432 | 5.0641 | 5.0862 | 5.1078 | 5.1267 | 5.1640 |
-| 6 | 4.9794 | 4.9988 | 5.0163 | 5.0371 | 5.0591 | 5.0807 | 5.0999 | 5.1382 |
-| 7 | 4.9569 | 4.9761 | 4.9935 | 5.0144 | 5.0366 | 5.0585 | 5.0780 | 5.1163 |
-| 8 | 4.9230 | 4.9404 | 4.9575 | 4.9781 | 4.9999 | 5.0218 | 5.0420 | 5.0824 |
-| 9 | 4.8987 | 4.9167 | 4.9336 | 4.9540 | 4.9757 | 4.9978 | 5.0183 | 5.0590 |
-| 10 | 4.8699 | 4.8875 | 4.9041 | 4.9244 | 4.9465 | 4.9687 | 4.9893 | 5.0304 |
-| 11 | 4.8490 | 4.8666 | 4.8833 | 4.9035 | 4.9258 | 4.9482 | 4.9689 | 5.0100 |
-| 12 | 4.8202 | 4.8373 | 4.8537 | 4.8742 | 4.8960 | 4.9181 | 4.9393 | 4.9813 |
-| 13 | 4.7980 | 4.8151 | 4.8315 | 4.8520 | 4.8737 | 4.8963 | 4.9176 | 4.9591 |
-| 14 | 4.7745 | 4.7910 | 4.8076 | 4.8279 | 4.8501 | 4.8722 | 4.8938 | 4.9356 |
-| 15 | 4.7550 | 4.7715 | 4.7881 | 4.8086 | 4.8304 | 4.8532 | 4.8747 | 4.9161 |
-
-### On the redesigned cells
-
-These come from `signoff sim signoff/menflat.toml model --corner CORNER` in an integration tree with the redesigned
-bias cell, regulators, divider path, oscillator, bank, PFD and pump (run folders
-`build/signoff/menflat.sim.model/spec/model/CORNER` of that tree, schematic fits, model figures). Those runs used the
-earlier band rule for the trim. The bandwidth and peaking for trim code 1 were computed afterwards with
-`model.cases` and `model.bandwidth_figures` from the same runs' `model_params.txt`.
-
-| Figure | Specification | Typical | Slow | Fast |
-|---|---|---|---|---|
-| Calibrated band at 155.52 / 156.25 MHz | | 9 / 8 | 11 / 10 | 5 / 5 |
-| model.bw_min_mhz, trim 1 | ≥ 3.5 | 5.213 | 5.643 | 4.781 |
-| model.bw_max_mhz, trim 1 | ≤ 6.5 | 5.580 | 5.946 | 5.379 |
-| model.peaking_db, trim 1 | ≤ 2.0 | 1.273 | 1.054 | 1.584 |
-| model.bw_max_mhz under the earlier rule (trim 2 at band 8 or above) | ≤ 6.5 | 6.765 | 7.135 | 5.379 |
-| model.dj_ps (earlier rule) | ≤ 3.0 | 1.337 | 1.892 | 1.027 |
-| model.cold_start_us | ≤ 10 | 7.137 | 7.137 | 7.137 |
-| model.relock_us | ≤ 1.5 | 0.965 | 0.965 | 0.965 |
-| model.codes_changed | 0 | 0 | 0 | 0 |
-| model.lor_detect_periods | ≤ 2 | 1.52 | 1.52 | 1.52 |
-| Bench wall time (min) | | 27.4 | 28.4 | 27.5 |
-
-The supply jitter at slow is worst at 1.00 MHz (vclk paths 0.61 ps, paths on the 1.2 V rail 1.18 ps), and
-the redesigned regulators' rejection of 34 to 40 dB brings it from 10.75 ps at typical on the earlier cells to
-1.34 ps. The time-domain figures are the same at every corner to the digits shown, because lock is qualified over
-whole windows of reference cycles and the loop settles well inside the first of them.
-
-### On the earlier cells
-
-The figures below are from `signoff sim signoff/menflat.toml model --corner CORNER`, one corner at a time, on the
-schematic netlists. The run folders were `build/signoff/menflat.sim.model/spec/model/CORNER` (kept as
-`build/run/signoff-model-typical-2`, `build/run/signoff-model-slow-2` and `build/run/signoff-model-fast-1`). The
-fits are from transistors, and the bandwidth, peaking and supply jitter are from the model. The slow and fast runs
-used the bench at commit 9b53ca9 and the typical run commit 6b3c022, which differ only in tidying. An earlier
-typical run at commit 8a9f243 (`build/run/signoff-model-typical-1`) gave the same figures.
-
-| Fit | Typical | Slow | Fast |
-|---|---|---|---|
-| vreg, vclk (V) | 0.975, 1.001 | 0.931, 0.965 | 1.021, 1.042 |
-| Rejection of vreg at 1, 5, 50 MHz (dB) | 16.5, 15.2, 12.2 | 20.3, 18.5, 15.2 | 14.4, 13.6, 11.0 |
-| Rejection of vclk at 1, 5, 50 MHz (dB) | 13.6, 12.8, 8.1 | 15.5, 14.4, 9.8 | 12.5, 11.9, 8.1 |
-| Bias and regulator start (ns) | 474, 471 | 601, 602 | 367, 355 |
-| R, C1, C2 | 8.48 kΩ, 28.0 pF, 1.41 pF | 9.49 kΩ, 30.8 pF, 1.50 pF | 7.59 kΩ, 25.2 pF, 1.35 pF |
-| Pump up and down at 0.6 V, trim 1 (µA) | 412.9, 413.2 | 347.3, 347.6 | 492.9, 493.3 |
-| Pump recovery after en (ns) | 56.4 | 67.7 | 47.0 |
-| Shortest PFD pulse; wide threshold up, dn (ps) | 226; 458, 690 | 323; 701, 939 | 165; 327, 497 |
-| fb and tap delay from the oscillator (ps) | 754, 636 | chain does not divide | 715, 635 |
-| Fabric, feedback path per mV of vclk (ps/mV) | −1.44, −2.19 | chain does not divide | −1.01, −1.49 |
-| Fabric path per mV of the 1.2 V rail; per mV of vreg (ps/mV) | −0.082; −0.26 | chain does not divide | −0.056; −0.16 |
-| Fabric edge pattern with no ripple (ps pk-pk) | 3.45 | chain does not divide | 2.88 |
-| Pushing from vreg, tune moving with vreg (MHz/V) | 3.2 (band 7) | 58.9 (band 4) | −31.2 (band 8) |
-
-| Figure | Specification | Typical | Slow | Fast |
-|---|---|---|---|---|
-| Calibrated band, lock tune at 155.52 / 156.25 MHz | | 7, 0.537 V / 7, 0.652 V | 5, 0.663 V / 4, 0.566 V | 9, 0.678 V / 8, 0.590 V |
-| Trim code from the rule | | 1 | 1 | 2 |
-| model.bw_min_mhz | ≥ 3.5 | 4.795 (band 14 at 0.6 V) | 4.961 (155.52 MHz lock point) | 5.677 (band 0 at 0.6 V) |
-| model.bw_max_mhz | ≤ 6.5 | 5.078 (155.52 MHz lock point) | 5.612 (band 15 at 0.6 V) | 5.973 (band 7 at 0.6 V) |
-| model.peaking_db | ≤ 2.0 | 1.301 (band 14 at 0.6 V) | 1.099 (155.52 MHz lock point) | 1.368 (band 0 at 0.6 V) |
-| model.dj_ps | ≤ 3.0 | 10.75 (50 MHz) | not printed | 8.083 (50 MHz) |
-| Bench wall time (min) | | 16.1 | 14.5 | 15.5 |
-
-At slow the divider chain does not divide the 5.0 GHz drive with the regulators' 0.931 V and 0.965 V (fabbuf's
-output swings 0.31 to 0.99 V and tspc1 toggles only now and then), which is the divider miss that the sign-off
-tuning bench shows at slow. The model then has no divider delays, so the bench leaves `dj_ps` and the time-domain
-figures unprinted and says why, and their rows read as not measured.
-
-The bandwidth rows are met at all three corners, with the trim code that the rule gives (1 at typical and slow, 2
-at fast), and the slow and fast figures agree with the trim run for ss at 125 °C and ff at −40 °C.
-
-The typical supply jitter is 10.75 ps at 50 MHz against 3.0 ps: 5.83 ps from the vclk paths behind 8.1 dB of
-rejection, 3.45 ps of fabric pattern, 0.82 ps from the fabdrv output stage on the 1.2 V rail, 0.65 ps from the
-CML divider on vreg and 0.005 ps of pushing. With the regulator targets of the plan (32 dB on vclk, 30 dB on vreg)
-and the fabric pattern at 0.3 ps, the same sensitivities would give about 1.6 ps. The figure therefore waits on the
-regulator's rejection and on the isolation of the fabric tap from the feedback divider. At fast the figure is
-8.08 ps at 50 MHz (4.11 ps from vclk, 2.88 ps of pattern, 0.56 ps from the 1.2 V rail, 0.47 ps from vreg and
-0.06 ps of pushing). Pushing is −31.2 MHz/V at fast and 58.9 MHz/V at slow against the 20 MHz/V of the plan, but
-behind ldo_osc and the loop it stays under 0.1 ps.
-
-The time-domain figures need `menflat.logic`, which is not on this branch, so the bench printed none of them. The
-same calls were run with the runner of the logic branch (commit 9de19fc) in a scratch copy outside the project, on
-the typical fit (`build/run/signoff-model-typical-1/model_params.txt`, trim 1): cold start 7.14 µs at 155.52 MHz,
-relock 0.965 µs at worst (return phase 15/16), no code changed, and loss detected 1.51 reference periods after the
-missing edge. The 17 model runs took 13.2 minutes, which the bench will add to its wall time. On the fast fit
-(`build/run/signoff-model-fast-1/model_params.txt`, trim 2) the same runs gave a cold start of 7.02 µs, relock
-0.965 µs at worst (return phase 15/16), no code changed and detection after 1.52 reference periods, in 7.4 minutes.
-Both lock times fall on whole reference periods (1110 and 1092 periods for the cold starts, 150 for the relocks),
-because lock is qualified over 128 reference cycles once the error has settled. The slow corner has no fit file, so
-it was not run.
+The bench's earlier tables, on the earlier cells and before the time cut of section Run order and time, are in the
+repository's history.
 
 ## Trim and temperature runs (S2, S3)
 

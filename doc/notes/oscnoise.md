@@ -22,7 +22,7 @@ By the symmetry of the circuit the ISF of outn is that of outp half a cycle late
 
 ### Device noise
 
-The tank nodes are held by voltage sources at 16 points of one cycle of the twin run, in four decks of four points that run side by side, and `.noise` (without KLU) gives every device's share of the current into the two hold sources. Two H sources form the differential current (i_p − i_n)/2 and the common-mode current (i_p + i_n)/2, and each is analysed at 1 kHz and 10 kHz, for the flicker coefficient K of S(f) = W + K/f, and at the carrier, for the white density. The coil is left out of these held points, because it would short two nodes held at different levels. Its resistance is linear and stationary, so its noise comes from one more deck in which both tank nodes are held at vreg.
+The tank nodes are held by voltage sources at 16 points of one cycle of the twin run, in four decks of four points that run side by side, and `.noise` (without KLU) gives every device's share of the current into the two hold sources. Two H sources form the differential current (i_p − i_n)/2 and the common-mode current (i_p + i_n)/2, and each is analysed in one sweep from the carrier over 10⁷ up to the carrier, a point a decade. The sweep's two lowest points (about 500 Hz and 5 kHz) give the flicker coefficient K of S(f) = W + K/f, and the carrier gives the white density. Each `.noise` analysis solves its own operating point, which costs far more than the points on its sweep, so one sweep a point and output takes half the time of a flicker sweep and a carrier point (sign-off time note). Before commit fe56bb2 the flicker came from 1 and 10 kHz. The coil is left out of these held points, because it would short two nodes held at different levels. Its resistance is linear and stationary, so its noise comes from one more deck in which both tank nodes are held at vreg.
 
 The two frequencies for flicker lie below the corner of the tail mirror's gate filter (64 kHz at typical, `vco_startup`). The noise of the bias cell, the diode and the filter resistors reaches the tail only below that corner, so the flicker term overstates their share at larger offsets.
 
@@ -84,17 +84,21 @@ All figures are estimates from sensitivities and device noise, on the extracted 
 
 The slow path falls by 4.5 dB at 1 MHz. The tail group's white term rises by 23%, because R3 adds its own thermal noise at the carrier's harmonics, so the ISF terms at 1 MHz rise by 0.5 dB. At 100 kHz the largest sources are still those of the bias cell (MM, MB, M4 and M3 at 0.69, 0.39, 0.38 and 0.37 nA/√Hz).
 
-The random-jitter estimate of `make budget CORNER=typical` at commit e0f6f04 (run folder `build/run/budget-typical`, 8.3 minutes of wall time and 12.5 CPU-minutes) is compared below with that of `make plots` at commit ebba5fa (budget note, section Stand-alone budget at typical). Both take the worst lock case, 156.25 MHz on band 8.
+The random-jitter estimate of `make budget CORNER=typical` at commit e0f6f04 (run folder `build/run/budget-typical`, 8.3 minutes of wall time and 12.5 CPU-minutes) is compared below with that of `make plots` at commit ebba5fa, before the second filter section, and with `make budget CORNER=typical` at commit 758f097, after the divider wire loads and the single noise sweep a held point (budget note, section Stand-alone budget at typical). All take the worst lock case, 156.25 MHz on band 8.
 
-| Figure (estimate) | ebba5fa | e0f6f04 |
-|---|---|---|
-| `rj_ps` | 0.5511 | 0.5246 |
-| oscillator, ISF terms | 80.0 fs | 85.2 fs |
-| oscillator_slow | 226.4 fs | 146.9 fs |
-| Plan's oscillator row (plan 100 fs) | 240.1 fs | 169.8 fs |
-| Free-running L(100 kHz), with the slow path | −59.5 dBc/Hz | −60.9 dBc/Hz |
-| Free-running L(1 MHz), with the slow path | −99.8 dBc/Hz | −104.4 dBc/Hz |
-| df/dI of the tail at the lock point | −94.7 GHz/A | −96.1 GHz/A |
+| Figure (estimate) | ebba5fa | e0f6f04 | 758f097 |
+|---|---|---|---|
+| `rj_ps` | 0.5511 | 0.5246 | 0.5070 |
+| oscillator, ISF terms | 80.0 fs | 85.2 fs | 85.0 fs |
+| oscillator_slow | 226.4 fs | 146.9 fs | 146.8 fs |
+| Plan's oscillator row (plan 100 fs) | 240.1 fs | 169.8 fs | 169.7 fs |
+| Free-running L(100 kHz), with the slow path | −59.5 dBc/Hz | −60.9 dBc/Hz | −61.0 dBc/Hz |
+| Free-running L(1 MHz), with the slow path | −99.8 dBc/Hz | −104.4 dBc/Hz | −104.4 dBc/Hz |
+| df/dI of the tail at the lock point | −94.7 GHz/A | −96.1 GHz/A | −96.0 GHz/A |
+
+The single sweep a held point left the estimate as it was. The model bench at typical printed the ISF terms at
+100 kHz at −91.9 dBc/Hz in both, L(100 kHz) −60.9 and −61.0 dBc/Hz and `rj_ps` 0.5074 and 0.5073 in the clean-clone
+runs of commits b3eb98b and dca32ef, before and after it.
 
 ### Typical, extracted bank, single-section filter
 

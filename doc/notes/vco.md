@@ -110,7 +110,7 @@ Pushing misses 20 MHz/V at typical (codes 4 to 15), fast (every code) and at the
 
 ### Start in the tuning sweep
 
-Each tank deck of the tuning bench holds the loop filter and the disabled pump on tune and the well junctions on the tank (bank note), and starts its band code from a current kick after the operating point, and its first point is measured from `tank.START`, 6 ns. Every point's swing is split into four equal parts, and the point fails if the swing is under 0.2 V, if the last part falls below 0.8 of the first, or if it is still more than 1% above the first. At typical with the 10 ns start, the last part ranged from 0.35% below to 0.09% above the first over every point of the 16 codes.
+Each tank deck of the tuning bench holds the loop filter and the disabled pump on tune and the well junctions on the tank (bank note), and starts its band code from a current kick after the operating point, and its first point is measured from `tank.START`, 5 ns. Every point's swing is split into four equal parts, and the point fails if the swing is under 0.2 V, if the last part falls below 0.8 of the first, or if it is still more than 1% above the first. At typical with the 10 ns start, the last part ranged from 0.35% below to 0.09% above the first over every point of the 16 codes.
 
 The start check holds tune at 0.3 V for 25 ns, so that one run gives the first point of both schedules (6 to 21 ns and 10 to 25 ns), and it finds the time from which every cycle's swing stays within 1% of its mean from 10 to 25 ns. You run it with `python3 -m menflat.tuning --start-check 0,15`. The runs below were made by hand at each corner with `SIGNOFF_NETLIST` set to a copy of the netlist that signoff wrote for the tuning bench, so the bank is the extracted one and every other cell is its schematic (folders `build/run/tank-start-CORNER`). The shift is the first point's frequency after the shorter start less that after 10 ns, both read from the same run. The check ran once with `tank.START` at 5 ns and once at 6 ns, and both gave the same swings and settling times.
 
@@ -123,7 +123,7 @@ The start check holds tune at 0.3 V for 25 ns, so that one run gives the first p
 | fast | 0 | 2.047 | 2.16 | 5.051151 | +0.4 | +0.9 | 32, 32 | 32 |
 | fast | 15 | 1.922 | 2.33 | 4.707054 | −2.0 | −0.7 | 32 | 32 |
 
-Code 15 settles last, because its start-up margin is the smallest. The shift hardly changes between a 5 ns and a 6 ns start, so it does not come from the swing. vreg still falls by about 0.2 mV between 1 and 6 ns (code 15 at typical), which is a likely cause that was not isolated. A start of 5 ns would leave less than twice the slowest settling time (2.52 ns), so the start is 6 ns, 2.4 times that time. The check fails when the swing settles after `tank.START` or when the divider miscounts in either window. It took 1.3 to 1.5 CPU-minutes a corner for the two codes (0.7 to 2.6 minutes of wall time).
+Code 15 settles last, because its start-up margin is the smallest. The shift hardly changes between a 5 ns and a 6 ns start, so it does not come from the swing. vreg still falls by about 0.2 mV between 1 and 6 ns (code 15 at typical), which is a likely cause that was not isolated. The start was 6 ns, 2.4 times the slowest settling time (2.52 ns), until it was cut to 5 ns, just under twice that time, to give back sign-off time. The tank decks of codes 0 and 15 at slow and fast then read every point within 0.1 MHz of the clean-clone run of commit dca32ef, which started them at 6 ns, and passed the swing check with no divide error (`tank.run_code` by hand, sign-off time note). The check fails when the swing settles after `tank.START` or when the divider miscounts in either window. It took 1.3 to 1.5 CPU-minutes a corner for the two codes (0.7 to 2.6 minutes of wall time).
 
 ## Problems met
 
@@ -133,4 +133,4 @@ Code 15 settles last, because its start-up margin is the smallest. The shift har
 - At the larger swing the varactors' slope moved to higher tune, so that Kvco at 0.6 V fell to about 120 MHz/V with a 22 µm base varactor and rose by 1.3 to 1.7 times towards 0.8 V. The base varactor was made twice as wide and the bit varactors narrower (see `doc/notes/bank.md`), which put the slope back near 0.6 V.
 - Pushing from vreg is open (table above). Three diagnostic runs at typical, codes 0 and 15, not kept, narrowed the cause. A tail of 2 µm length (half the channel-length modulation) changed the pushing by under 4 MHz/V, and the tail node stayed above 0.47 V at its lowest, so the tail is not the path. With the pair's bulk tied to its source, pushing grew to −116 and −85 MHz/V, so the pair's junctions and body effect supply a positive share that partly cancels the rest. Parking the idle varactors at vss left code 0 at −193 MHz/V before the bank's park resistors came back (see `doc/notes/bank.md`). What remains is the swing's dependence on vreg acting on the varactors. An amplitude loop that holds the swing against the tank's own common mode would remove it, and no fixed sizing does, because the sign turns over with temperature.
 - The frequency count needs a steady swing. The count starts at 4 ns, and trap integration at 4 ps reads about 0.16% low against 2 ps steps, a systematic offset of the whole table.
-- An amplitude loop would set the swing independent of corner and band and would allow a larger tail at start-up. It was not built, because its settling has to fit inside the 6 ns start of the tuning sweep, and because an unfiltered control path would undo the mirror filter.
+- An amplitude loop would set the swing independent of corner and band and would allow a larger tail at start-up. It was not built, because its settling has to fit inside the 5 ns start of the tuning sweep, and because an unfiltered control path would undo the mirror filter.
