@@ -105,14 +105,14 @@ class Sweep:
     tune_error: float = 0.0
 
 
-def schedule(tunes, divide_tunes):
+def schedule(tunes, divide_tunes, start=None):
     """Tune steps of one run: each point settles, then is measured.
 
     The first point waits for the oscillator and the dividers to start. A divider point lasts more than one and a
     half feedback periods at the bottom of the range, so it holds three fb edges, two half periods, at least."""
     points, time = [], 0.0
     for index, tune in enumerate(tunes):
-        settle = START if index == 0 else SETTLE
+        settle = (START if start is None else start) if index == 0 else SETTLE
         length = settle + (DIVIDE_POINT if tune in divide_tunes else POINT)
         points.append(Point(tune, time + settle, time + length, tune in divide_tunes))
         time += length

@@ -75,7 +75,7 @@ def test_frozen_deck_holds_every_cell(tmp_path):
     for cell in ("vco", "bank", "cmldiv", "tspc", "ldo", "bias", "lpf", "cp", "coil", "wells"):
         assert f".subckt {cell} " in text.lower()
     assert "vband3 band3_drive 0 {vdd}" in text and "wrdata calibration_table.txt" in text
-    assert ".include" not in text
+    assert ".include" not in text and "sch_path" not in text
 
 
 def test_deck_without_header_line_fails(tmp_path):
