@@ -851,3 +851,185 @@ def pushing_fit(folder, code, tune, vreg):
     pushing = (high - low) / (2 * SUPPLY_STEP)
     print(f"pushing on band {code}: {pushing / 1e6:.1f} MHz/V", flush=True)
     return pushing
+
+
+# Tail current's start through the mirror's gate filter, with the drains held at 1.0 V: the bias cell starts from
+# en, and the tail current is read against its settled value from the operating point.
+TAIL_START = """
+vsupply vdd 0 {{vdd}}
+ven en 0 dc {{vdd}} pwl(0 0 {enable} 0 {enable_end} {{vdd}})
+xbias vdd en icp itail icml ildo_osc ildo_clk vref vclamp 0 bias
+vdrainp drainp 0 1.0
+vdrainn drainn 0 1.0
+vsensep drainp outp 0
+vsensen drainn outn 0
+xvco outp outn itail 0 vco
+.option method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+op
+echo "settled tail $&i(vsensep) $&i(vsensen) nbias $&v(xvco.nbias)"
+tran 2n {stop} 0 5n
+let tail = i(vsensep) + i(vsensen)
+wrdata tail_start.txt tail v(xvco.nbias)
+quit
+.endc
+"""
+TAIL_ENABLE_AT = 200e-9
+TAIL_EDGE = 30e-9
+TAIL_STOP = 16.4e-6
+# Table of the tail's share against time from en for the model, and the shares at which the held-tail run reads the
+# oscillator. Below the lowest share the model holds the shift of that share.
+TAIL_TABLE_STEP = 100e-9
+TAIL_TABLE_POINTS = 161
+TAIL_SHARES = (0.25, 0.40, 0.55, 0.70, 0.85, 0.95, 1.00)
+# Oscillator with its gate held at the levels of the start run, one share at a time: the settled share first, then
+# down. A smaller tail changes the swing, which settles in about 2 ns (settling check in tail_shifts).
+TAIL_HELD = tank.TANK_HEAD + """xldo_osc vdd en vref ildo_osc vreg 0 ldo
+xldo_clk vdd en vref ildo_clk vclk 0 ldo
+""" + tank.TANK_CORE + """xdiv2load div2 0 cparasitic C=5f
+vhold xvco.nbias 0 pwl({hold_pwl})
+""" + tank.KICK + """.option method=trap rshunt=1e9
+.control
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn) v(tune)
+tran {step} {stop} 0 {step}
+wrdata tail_held.txt v(outp) v(outn) v(tune)
+quit
+.endc
+"""
+TAIL_HELD_CODE = 8
+TAIL_HELD_SETTLE = 2.0e-9
+TAIL_HELD_WINDOW = 1.6e-9
+# Largest change of frequency between the halves of a window, as a share of the window's distance from the settled
+# point (0.5 MHz at least)
+TAIL_HELD_SETTLED = 0.1
+
+
+def tail_start(folder):
+    """The tail current's start from en: time after en's mid-edge (s), tail current over its settled value, and the
+    mirror gate's voltage, with the settled current (A) and gate voltage from the operating point."""
+    folder = Path(folder)
+    table = folder / "tail_start.txt"
+    table.unlink(missing_ok=True)
+    body = TAIL_START.format(enable=f"{TAIL_ENABLE_AT:g}", enable_end=f"{TAIL_ENABLE_AT + TAIL_EDGE:g}",
+                             stop=f"{TAIL_STOP:g}")
+    log = spice.run(spice.deck("menflat model: tail start", body), folder, "tail_start")
+    found = re.findall(r"^settled tail (\S+) (\S+) nbias (\S+)\s*$", log, re.M)
+    if len(found) != 1:
+        raise FitError("the tail start deck printed no settled line")
+    try:
+        plus, minus, gate = (float(word) for word in found[0])
+    except ValueError:
+        raise FitError(f"the settled line is garbled: {found[0]}") from None
+    settled = plus + minus
+    if not settled > 0:
+        raise FitError(f"the settled tail current is {settled:g} A")
+    data = measure.read_table(table, ["tail", "v(xvco.nbias)"], until=TAIL_STOP)
+    return {"time": data["time"] - (TAIL_ENABLE_AT + TAIL_EDGE / 2), "share": data["tail"] / settled,
+            "gate": data["v(xvco.nbias)"], "settled": settled, "settled_gate": gate}
+
+
+def share_table(start, step=TAIL_TABLE_STEP, points=TAIL_TABLE_POINTS):
+    """The model's table of the tail's share at step intervals from en, {(0, k): share}."""
+    times = step * np.arange(points)
+    if start["time"][-1] < times[-1]:
+        raise FitError(f"the tail start run ends {start['time'][-1] * 1e6:.2f} us after en, before the table's "
+                       f"{times[-1] * 1e6:.2f} us")
+    shares = np.interp(times, start["time"], start["share"], left=0.0)
+    return {(0, k): float(value) for k, value in enumerate(shares)}
+
+
+def filter_time_constant(start):
+    """Time constant (s) of the tail's last approach to its settled value, from its last rises through 90% and 99%."""
+    time, share = start["time"], start["share"]
+    moments = []
+    for level in (0.90, 0.99):
+        below = np.nonzero(share < level)[0]
+        if len(below) == 0 or below[-1] == len(share) - 1:
+            raise FitError(f"the tail does not stay above {level:.0%} of its settled current by the end of the run")
+        index = below[-1]
+        moments.append(np.interp(level, share[index:index + 2], time[index:index + 2]))
+    if not moments[1] > moments[0]:
+        raise FitError("the tail passes 99% before 90%")
+    return float((moments[1] - moments[0]) / np.log(10))
+
+
+def gate_levels(start, shares=TAIL_SHARES):
+    """The mirror gate's voltage where the start run first reaches each share, and the settled voltage at 1."""
+    levels = []
+    for share in shares:
+        if share >= 1.0:
+            levels.append(start["settled_gate"])
+            continue
+        above = np.nonzero(start["share"] >= share)[0]
+        if len(above) == 0 or above[0] == 0:
+            raise FitError(f"the tail start run never rises through a share of {share:g}")
+        index = above[0]
+        levels.append(float(np.interp(share, start["share"][index - 1:index + 1], start["gate"][index - 1:index + 1])))
+    return levels
+
+
+def tail_schedule(levels):
+    """(level, start, stop) windows of the held-tail run: the oscillator's start first, then a settling gap each."""
+    rows, time = [], 0.0
+    for index, level in enumerate(levels):
+        time += tank.START if index == 0 else TAIL_HELD_SETTLE
+        rows.append((level, time, time + TAIL_HELD_WINDOW))
+        time += TAIL_HELD_WINDOW
+    return rows
+
+
+def tail_shifts(time, differential, rows, shares):
+    """The frequency at the first window, the settled share of 1, and the shift (Hz) from it at every share, from
+    the windows of tail_schedule in the order of shares. A window whose halves differ by more than
+    TAIL_HELD_SETTLED of its shift fails."""
+    if len(rows) != len(shares) or shares[0] != 1.0:
+        raise FitError("the held-tail windows must match the shares, the settled share first")
+    settled, shifts = None, {}
+    for (level, start, stop), share in zip(rows, shares):
+        middle = (start + stop) / 2
+        try:
+            whole = measure.frequency(time, differential, 0.0, start, stop)
+            first = measure.frequency(time, differential, 0.0, start, middle)
+            second = measure.frequency(time, differential, 0.0, middle, stop)
+        except measure.MeasureError as error:
+            raise FitError(f"held tail at a share of {share:g} ({level:.4f} V): {error}") from None
+        settled = whole if settled is None else settled
+        shift = whole - settled
+        if abs(second - first) > max(TAIL_HELD_SETTLED * abs(shift), 0.5e6):
+            raise FitError(f"held tail at a share of {share:g}: the frequency moved by {(second - first) / 1e6:.2f} MHz "
+                           f"inside its window")
+        shifts[share] = shift
+    return settled, shifts
+
+
+def tail_fit(folder, code=TAIL_HELD_CODE, tune=0.6):
+    """The tail's start and the oscillator's shift against the tail's share, for the model, on one band."""
+    folder = Path(folder)
+    start = tail_start(folder)
+    order = sorted(TAIL_SHARES, reverse=True)
+    rows = tail_schedule(gate_levels(start, order))
+    pairs = []
+    for index, (level, _, stop) in enumerate(rows):
+        begin = 0.0 if index == 0 else rows[index - 1][2] + 50e-12
+        pairs += [(begin, level), (stop, level)]
+    table = folder / "tail_held.txt"
+    table.unlink(missing_ok=True)
+    stop = rows[-1][2] + 50e-12
+    body = TAIL_HELD.format(bands=tank.band_sources(code), tune_pwl=f"0 {tune:g}", step=f"{TANK_STEP:g}",
+                            stop=f"{stop:.5g}", hold_pwl=" ".join(f"{time:.5g} {volts:.6f}" for time, volts in pairs))
+    spice.run(spice.deck(f"menflat model: held tail on band {code}", body), folder, "tail_held")
+    data = measure.read_table(table, ["v(outp)", "v(outn)", "v(tune)"], until=stop)
+    errors = [tank.tune_error(data["time"], data["v(tune)"], tank.Point(tune, start, stop, False), TANK_TUNE_ERROR)
+              for _, start, stop in rows]
+    settled, shifts = tail_shifts(data["time"], data["v(outp)"] - data["v(outn)"], rows, order)
+    tau = filter_time_constant(start)
+    print(f"tail: settled {start['settled'] * 1e3:.4f} mA, filter time constant {tau * 1e6:.2f} us; band {code} at "
+          f"{settled / 1e9:.4f} GHz held settled, tune within {max(errors) * 1e3:.3f} mV", flush=True)
+    print("  shift at tail shares " + ", ".join(f"{share:g}: {shifts[share] / 1e6:+.1f} MHz" for share in TAIL_SHARES),
+          flush=True)
+    return {"tail_share": share_table(start), "tail_shift": {(0, k): shifts[share] for k, share in enumerate(TAIL_SHARES)},
+            "tail_tau": tau, "tail_start": start, "tail_code": code, "tail_settled_hz": settled}

@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 NOMINAL = ROOT / "model" / "params_nominal.txt"
 CASES = ROOT / "tests" / "cases"
 
-MODEL_FILES = ["menflat_params.sv", "supplies.sv", "oscillator.sv", "dividers.sv", "pfd.sv", "pump.sv",
+MODEL_FILES = ["menflat_params.sv", "supplies.sv", "tail.sv", "oscillator.sv", "dividers.sv", "pfd.sv", "pump.sv",
                "loop_filter.sv", "menflat_model.sv"]
 RTL_FILES = ["synchronizer.sv", "window_counter.sv", "loss_detector.sv", "gap_detector.sv",
              "short_period_detector.sv", "menflat_logic.sv"]
@@ -286,6 +286,32 @@ def codes_changed(events, since):
     return sum(1 for kind in ("band", "trim") for when, _ in events["changes"].get(kind, []) if when >= since)
 
 
+def first_rise(events, pin):
+    """The first rise of a logged pin."""
+    rises = [when for when, value in events["changes"].get(pin, []) if value]
+    if not rises:
+        raise LogicError(f"{pin} never rose")
+    return rises[0]
+
+
+def search_windows(events):
+    """(open, close, band) of every search window, from tap_window's edges and the band logged at each opening. The
+    last window may still be open when the run ends, with None as its close."""
+    edges = events["changes"].get("tap_window", [])
+    opens = [when for when, value in edges if value]
+    # The reset level is logged too, before any window opens.
+    closes = [when for when, value in edges if not value and opens and when > opens[0]]
+    if len(opens) != len(events["windows"]) or len(closes) not in (len(opens), len(opens) - 1):
+        raise LogicError(f"{len(opens)} window openings, {len(closes)} closings and {len(events['windows'])} logged "
+                         f"windows do not pair")
+    windows = []
+    for begin, end, logged in zip(opens, closes + [None], events["windows"]):
+        if end is not None and not begin < end or abs(logged[0] - begin) > 1e-12:
+            raise LogicError(f"the window that opens at {begin:.4e} s closes at {end} s")
+        windows.append((begin, end, logged[1]))
+    return windows
+
+
 def release_offset(events):
     """First fb edge after the returning reference edge, less one period (S1: about zero)."""
     back = events["return"]
@@ -338,9 +364,18 @@ def run_model(params, scenario, folder, **options):
     end = stop_us * 1e-6
 
     if scenario == "cold_start":
-        return {"cold_start_us": settle_time(events["error"], events["changes"].get("lock", []), events["enable"], end) * 1e6,
-                "band": int(figures["band"]), "cal_fail": int(figures["cal_fail"]),
-                "trim": int(figures["trim"])}
+        result = {"band": int(figures["band"]), "cal_fail": int(figures["cal_fail"]), "trim": int(figures["trim"]),
+                  "windows": search_windows(events), "en_bias_at": first_rise(events, "en_bias")}
+        try:
+            result["cold_start_us"] = settle_time(events["error"], events["changes"].get("lock", []), events["enable"],
+                                                  end) * 1e6
+        except LogicError as error:
+            changes = ", ".join(f"{'rose' if value else 'fell'} at {when * 1e6:.2f} us"
+                                for when, value in events["changes"].get("lock", [])) or "never rose"
+            result["cold_start_failure"] = (f"{error}: band {result['band']}, lock {changes}, tune "
+                                            f"{figures.get('tune', math.nan):.3f} V and cal_fail {result['cal_fail']} "
+                                            f"at {stop_us:g} us")
+        return result
     if scenario == "relock":
         back = events["return"]
         if back is None:

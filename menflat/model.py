@@ -29,9 +29,10 @@ STEP_READINGS = (80, 100, 120)
 # Trim rule: the band that calibration finds tells a fast part from the others (see the model note).
 TRIM_CODE = 1
 
-TABLES = {"tank_hz": (16, 13), "icp_up": (4, 13), "icp_dn": (4, 13)}
+TABLES = {"tank_hz": (16, 13), "icp_up": (4, 13), "icp_dn": (4, 13), "tail_share": (1, fit.TAIL_TABLE_POINTS),
+          "tail_shift": (1, len(fit.TAIL_SHARES))}
 SCALARS = ("filter_r", "filter_c1", "filter_c2", "pfd_reset", "wide_threshold", "fb_delay", "tap_delay", "cp_enable",
-           "ldo_start", "bias_start", "vclamp", "vreg")
+           "ldo_start", "bias_start", "vclamp", "vreg", "tail_tau")
 
 
 class ModelError(ValueError):
@@ -284,9 +285,13 @@ def time_figures(params_path, folder, trim, run=None, pool=None):
     results = each(pool, lambda job: run(str(params_path), job[0], job[1], **job[2]), jobs)
 
     cold = results[0]
-    figures = {"cold_start_us": need(cold, "cold_start_us", "cold_start")}
     if need(cold, "cal_fail", "cold_start"):
         raise ModelError("calibration failed in the cold start")
+    figures = {"search_windows": cold.get("windows"), "en_bias_at": need(cold, "en_bias_at", "cold_start")}
+    if "cold_start_failure" in cold:
+        figures["cold_start_failure"] = cold["cold_start_failure"]
+    else:
+        figures["cold_start_us"] = need(cold, "cold_start_us", "cold_start")
     relocks, changes, detects = [], [], []
     for result, phase in zip(results[1:], phases):
         relocks.append((need(result, "relock_us", "relock"), phase))
@@ -463,7 +468,7 @@ def measure_blocks(folder, pool):
     its supplies, so it comes back as a future of its own with the fits of the other blocks."""
     runs = {name: pool.submit(function, folder) for name, function in (
         ("tank", fit.tank_table), ("regulators", fit.regulator_fit), ("filter", fit.filter_fit),
-        ("pump", fit.pump_table), ("enable", fit.enable_fit), ("pfd", fit.pfd_fit))}
+        ("pump", fit.pump_table), ("enable", fit.enable_fit), ("pfd", fit.pfd_fit), ("tail", fit.tail_fit))}
     fits = {}
 
     print("regulators and bias: levels, start and rejection", flush=True)
@@ -488,6 +493,8 @@ def measure_blocks(folder, pool):
           f"and {fits['wide_dn'] * 1e12:.0f} ps (dn)", flush=True)
     print(f"tank: 16 band codes, tune 0 to 1.2 V from {len(fit.TABLE_TUNES)} points a code in one run", flush=True)
     fits["tank_hz"] = runs["tank"].result()
+    print("tail: start through the mirror's gate filter, and the oscillator with the tail held", flush=True)
+    fits.update(runs["tail"].result())
     return fits, dividers
 
 
@@ -526,19 +533,90 @@ def print_random_jitter(finish, failures):
 
 
 def print_time_figures(pending, failures):
+    """Print the time-domain figures and return them, or None where they were not computed."""
     try:
-        for name, value in pending.result().items():
-            if name == "relock_phase":
-                print(f"  worst relock at return phase {value:.4f} of a reference period")
-            else:
-                print(f"{name} = {value:.4g}")
+        figures = pending.result()
     except MissingRunner as error:
         # Leave the four figures unprinted, so that their rows read as not measured while the others are judged.
         print(f"time-domain figures not printed: {error}")
+        return None
     except ModelError as error:
         failures.append(f"time-domain figures not computed: {error}")
+        return None
     except Exception as error:
         failures.append(f"the real-number model failed: {error}")
+        return None
+    for name, value in figures.items():
+        if name == "relock_phase":
+            print(f"  worst relock at return phase {value:.4f} of a reference period")
+        elif name == "cold_start_failure":
+            print(f"cold start at 155.52 MHz did not lock: {value}")
+            failures.append(f"the cold start did not lock ({value})")
+        elif name not in ("search_windows", "en_bias_at"):
+            print(f"{name} = {value:.4g}")
+    return figures
+
+
+# Band search against the tail's start
+def tail_shift_at(shifts, share, shares=fit.TAIL_SHARES):
+    """Oscillator shift (Hz) at a tail share, as the model's oscillator takes it: held below the lowest share,
+    straight between shares, and the last segment carried on above the settled share."""
+    share = np.asarray(share, float)
+    values = np.array([shifts[(0, k)] for k in range(len(shares))])
+    inside = np.interp(share, shares, values)
+    above = values[-1] + (share - shares[-1]) * (values[-1] - values[-2]) / (shares[-1] - shares[-2])
+    return np.where(share > shares[-1], above, inside)
+
+
+def search_offsets(start, shifts, windows, en_bias_at, points=201):
+    """The oscillator's distance from its settled frequency in each search window, with the tail where the start
+    run leaves it: (band, open and close after en_bias, share at both, shift at both, mean shift over the window)
+    for each window."""
+    if not windows:
+        raise ModelError("the cold start logged no search window")
+    time, share = np.asarray(start["time"], float), np.asarray(start["share"], float)
+    rows = []
+    for begin, end, band in windows:
+        if end is None:
+            rows.append({"band": band, "open_us": (begin - en_bias_at) * 1e6, "close_us": None})
+            continue
+        since = np.linspace(begin - en_bias_at, end - en_bias_at, points)
+        if since[0] < 0:
+            raise ModelError(f"a search window opens {-since[0] * 1e6:.3f} us before en_bias rises")
+        if since[-1] > time[-1]:
+            raise ModelError(f"a search window closes {since[-1] * 1e6:.2f} us after en_bias, past the tail start run")
+        held = np.interp(since, time, share)
+        moved = tail_shift_at(shifts, held)
+        rows.append({"band": band, "open_us": since[0] * 1e6, "close_us": since[-1] * 1e6, "share_open": held[0],
+                     "share_close": held[-1], "shift_open": moved[0], "shift_close": moved[-1],
+                     "shift_mean": float(np.mean(moved))})
+    return rows
+
+
+def print_search(figures, fits, failures):
+    """The oscillator in each search window of the cold start, and search_offset_mhz, the largest mean distance."""
+    if not figures or not figures.get("search_windows"):
+        failures.append("no search window from the cold start, so search_offset_mhz is not computed")
+        return
+    try:
+        rows = search_offsets(fits["tail_start"], fits["tail_shift"], figures["search_windows"], figures["en_bias_at"])
+    except ModelError as error:
+        failures.append(f"search_offset_mhz not computed: {error}")
+        return
+    print(f"band search of the cold start at 155.52 MHz, with the tail as its start run leaves it and the shift of the "
+          f"held-tail run on band {fits['tail_code']}:")
+    for number, row in enumerate(rows, 1):
+        if row["close_us"] is None:
+            print(f"  window {number}, band {row['band']}: opens {row['open_us']:.2f} us after en_bias and is still open "
+                  f"when the run ends, so it counts nothing")
+            continue
+        settled = frequency_at(fits, row["band"], SEARCH_TUNE)
+        print(f"  window {number}, band {row['band']}: {row['open_us']:.2f} to {row['close_us']:.2f} us after en_bias, "
+              f"tail {row['share_open']:.4f} to {row['share_close']:.4f} of its settled current, "
+              f"{(settled + row['shift_open']) / 1e9:.4f} to {(settled + row['shift_close']) / 1e9:.4f} GHz against "
+              f"{settled / 1e9:.4f} GHz settled, mean {row['shift_mean'] / 1e6:+.2f} MHz")
+    worst = max((row for row in rows if row["close_us"] is not None), key=lambda row: abs(row["shift_mean"]))
+    print(f"search_offset_mhz = {abs(worst['shift_mean']) / 1e6:.4g}")
 
 
 def main():
@@ -610,7 +688,7 @@ def main():
 
             # Random jitter, estimated from .noise and impulse sensitivity
             print_random_jitter(random_jitter, failures)
-            print_time_figures(times, failures)
+            print_search(print_time_figures(times, failures), fits, failures)
 
             # Phase step at the part's trim, read as the lock row reads it (R9)
             report_phase_step(params_path, folder / "phase_step", failures, pending=steps)

@@ -25,11 +25,13 @@ module menflat_model (
   localparam real REF2_DELAY = 100.0;
 
   logic bias_ready, regulators_ready, clock4, up, dn;
-  real vreg_level, vclamp_level, tune, current, error;
+  real vreg_level, vclamp_level, tune, current, error, tail;
 
   supplies supply (.en_bias, .en_ldo, .bias_ready, .regulators_ready, .vreg_level, .vclamp_level);
 
-  oscillator vco (.running(regulators_ready), .band({band3, band2, band1, band0}), .tune, .clock4);
+  tail_current tail_filter (.en_bias, .clamp, .share(tail));
+
+  oscillator vco (.running(regulators_ready), .band({band3, band2, band1, band0}), .tune, .tail, .clock4);
 
   dividers divider (.clock4, .hold, .fb, .tap, .fb2);
 

@@ -6,6 +6,9 @@ package menflat_params;
   localparam int TRIMS = 4;
   localparam int TUNES = 13;
   localparam real TUNE_STEP = 0.1;
+  localparam int TAIL_POINTS = 161;
+  localparam real TAIL_STEP = 100e-9;
+  localparam int TAIL_SHARES = 7;
 
   real tank_hz [CODES][TUNES];
   real icp_up [TRIMS][TUNES];
@@ -15,10 +18,15 @@ package menflat_params;
   real fb_delay, tap_delay;
   real cp_enable, ldo_start, bias_start;
   real vclamp, vreg;
+  real tail_share [TAIL_POINTS];
+  real tail_shift [TAIL_SHARES];
+  real tail_tau;
 
   bit tank_set [CODES][TUNES];
   bit up_set [TRIMS][TUNES];
   bit dn_set [TRIMS][TUNES];
+  bit share_set [TAIL_POINTS];
+  bit shift_set [TAIL_SHARES];
   bit [13:0] scalar_set;
 
   // first non-blank character of a line read by $fgets, which fills the low bytes
@@ -43,6 +51,8 @@ package menflat_params;
       up_set[t][k] = 0;
       dn_set[t][k] = 0;
     end
+    foreach (share_set[k]) share_set[k] = 0;
+    foreach (shift_set[k]) shift_set[k] = 0;
 
     fd = $fopen(path, "r");
     if (fd == 0) begin
@@ -72,6 +82,12 @@ package menflat_params;
       end else if (name == "icp_dn" && i >= 0 && i < TRIMS && j >= 0 && j < TUNES) begin
         icp_dn[i][j] = value;
         dn_set[i][j] = 1;
+      end else if (name == "tail_share" && i == 0 && j >= 0 && j < TAIL_POINTS) begin
+        tail_share[j] = value;
+        share_set[j] = 1;
+      end else if (name == "tail_shift" && i == 0 && j >= 0 && j < TAIL_SHARES) begin
+        tail_shift[j] = value;
+        shift_set[j] = 1;
       end
       else if (name == "filter_r") begin filter_r = value; scalar_set[0] = 1; end
       else if (name == "filter_c1") begin filter_c1 = value; scalar_set[1] = 1; end
@@ -85,6 +101,7 @@ package menflat_params;
       else if (name == "bias_start") begin bias_start = value; scalar_set[9] = 1; end
       else if (name == "vclamp") begin vclamp = value; scalar_set[10] = 1; end
       else if (name == "vreg") begin vreg = value; scalar_set[11] = 1; end
+      else if (name == "tail_tau") begin tail_tau = value; scalar_set[12] = 1; end
       else begin
         $display("model error: unknown parameter %0s %0d %0d", name, i, j);
         problems++;
@@ -93,8 +110,20 @@ package menflat_params;
     $fclose(fd);
 
     // every entry must be present
-    if (scalar_set[11:0] != 12'hfff) begin
-      $display("model error: scalar parameters missing, mask %b", scalar_set[11:0]);
+    if (scalar_set[12:0] != 13'h1fff) begin
+      $display("model error: scalar parameters missing, mask %b", scalar_set[12:0]);
+      problems++;
+    end
+    if (scalar_set[12] && !(tail_tau > 0.0)) begin
+      $display("model error: tail_tau must be positive");
+      problems++;
+    end
+    foreach (share_set[k]) if (!share_set[k]) begin
+      $display("model error: tail_share 0 %0d missing", k);
+      problems++;
+    end
+    foreach (shift_set[k]) if (!shift_set[k]) begin
+      $display("model error: tail_shift 0 %0d missing", k);
       problems++;
     end
     foreach (tank_set[c, k]) if (!tank_set[c][k]) begin
@@ -140,5 +169,40 @@ package menflat_params;
 
   function automatic real pump_down(input int trim, input real tune);
     return along_tune(DOWN, trim, tune);
+  endfunction
+
+  // tail share at which each tail_shift entry was read
+  function automatic real shift_share(input int k);
+    case (k)
+      0: return 0.25;
+      1: return 0.40;
+      2: return 0.55;
+      3: return 0.70;
+      4: return 0.85;
+      5: return 0.95;
+      default: return 1.00;
+    endcase
+  endfunction
+
+  // tail share at a time after en_bias, held at the last entry past the table's end
+  function automatic real tail_share_at(input real since);
+    real position;
+    int index;
+    position = since / TAIL_STEP;
+    if (position <= 0.0) return tail_share[0];
+    if (position >= TAIL_POINTS - 1) return tail_share[TAIL_POINTS - 1];
+    index = $rtoi(position);
+    return tail_share[index] + (position - index) * (tail_share[index + 1] - tail_share[index]);
+  endfunction
+
+  // Oscillator shift (Hz) at a tail share: held below the lowest share, and the last segment
+  // carried on above the settled one.
+  function automatic real tail_frequency_shift(input real share);
+    int index;
+    if (share <= shift_share(0)) return tail_shift[0];
+    index = 0;
+    while (index < TAIL_SHARES - 2 && share > shift_share(index + 1)) index++;
+    return tail_shift[index] + (share - shift_share(index)) / (shift_share(index + 1) - shift_share(index))
+           * (tail_shift[index + 1] - tail_shift[index]);
   endfunction
 endpackage

@@ -292,6 +292,9 @@ module menflat_tb;
   always @(hold) $fdisplay(log_file, "hold %.6e %0d", now_s(), hold);
   always @(band) $fdisplay(log_file, "band %.6e %0d", now_s(), band);
   always @(trim) $fdisplay(log_file, "trim %.6e %0d", now_s(), trim);
+  always @(en_bias) $fdisplay(log_file, "en_bias %.6e %0d", now_s(), en_bias);
+  always @(clamp) $fdisplay(log_file, "clamp %.6e %0d", now_s(), clamp);
+  always @(logic_top.tap_window) $fdisplay(log_file, "tap_window %.6e %0d", now_s(), logic_top.tap_window);
   always @(logic_top.step_count)
     if (logic_top.step_count != 0) $fdisplay(log_file, "count %.6e %0d %0d", now_s(), logic_top.band, logic_top.step_count);
   always @(cal_fail) $fdisplay(log_file, "cal_fail %.6e %0d", now_s(), cal_fail);

@@ -5,6 +5,7 @@ module oscillator (
   input  logic       running,
   input  logic [3:0] band,
   input  real        tune,
+  input  real        tail,
   output logic       clock4
 );
   import menflat_params::*;
@@ -43,7 +44,7 @@ module oscillator (
   endtask
 
   // Integrate to each change with the old frequency, then take the new one.
-  always @(running or band or tune or offset) begin
+  always @(running or band or tune or tail or offset) begin
     advance();
     if (!running) begin
       phase = 0.0;
@@ -51,7 +52,7 @@ module oscillator (
       threshold = 2.0;
       scheduled = scheduled + 1;
     end else begin
-      frequency = tank_frequency(band, tune) + offset;
+      frequency = tank_frequency(band, tune) + tail_frequency_shift(tail) + offset;
       if (frequency <= 0.0) begin
         $display("model error: tank frequency %g Hz on band %0d at tune %.3f V", frequency, band, tune);
         $finish;

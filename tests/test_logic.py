@@ -310,3 +310,34 @@ def test_known_miss_without_reason_fails(tmp_path):
     path = write(tmp_path, "case.txt", "fref = 155.52e6\nknown_miss =\n")
     _, problems, reason = logic.case_report(path, tmp_path / "run")
     assert reason is None and "needs a reason" in problems[0]
+
+
+def test_search_windows_pair_the_edges_and_skip_the_reset_level(tmp_path):
+    text = (f"period {PERIOD:.6e}\ntap_window 0 0\nen_bias 4.5e-08 1\ntap_window 1.3e-06 1\nwindow 1.3e-06 8 3 0\n"
+            f"tap_window 2.1e-06 0\ntap_window 2.3e-06 1\nwindow 2.3e-06 12 2 0\ntap_window 3.1e-06 0\n")
+    events = logic.parse_events(write(tmp_path, "events.txt", text))
+    assert logic.search_windows(events) == [(1.3e-06, 2.1e-06, 8), (2.3e-06, 3.1e-06, 12)]
+    assert logic.first_rise(events, "en_bias") == pytest.approx(4.5e-08)
+
+
+def test_search_windows_keep_a_last_window_open_at_the_end(tmp_path):
+    text = (f"period {PERIOD:.6e}\ntap_window 1.3e-06 1\nwindow 1.3e-06 8 3 0\ntap_window 2.1e-06 0\n"
+            f"tap_window 2.3e-06 1\nwindow 2.3e-06 12 2 0\n")
+    events = logic.parse_events(write(tmp_path, "events.txt", text))
+    assert logic.search_windows(events) == [(1.3e-06, 2.1e-06, 8), (2.3e-06, None, 12)]
+
+
+@pytest.mark.parametrize("lines", ["tap_window 1.3e-06 1\ntap_window 2.1e-06 0\ntap_window 2.2e-06 0\n"
+                                   "window 1.3e-06 8 3 0\n",
+                                   "tap_window 1.3e-06 1\ntap_window 2.1e-06 0\n",
+                                   "tap_window 1.3e-06 1\nwindow 1.4e-06 8 3 0\ntap_window 2.1e-06 0\n"])
+def test_search_windows_that_do_not_pair_fail(tmp_path, lines):
+    events = logic.parse_events(write(tmp_path, "events.txt", f"period {PERIOD:.6e}\n{lines}"))
+    with pytest.raises(logic.LogicError):
+        logic.search_windows(events)
+
+
+def test_first_rise_of_a_pin_that_never_rose_fails(tmp_path):
+    events = logic.parse_events(write(tmp_path, "events.txt", f"period {PERIOD:.6e}\nen_bias 0 0\n"))
+    with pytest.raises(logic.LogicError, match="never rose"):
+        logic.first_rise(events, "en_bias")

@@ -10,7 +10,7 @@ from menflat import fit, model
 
 def nominal_params(kvco=200e6, icp=400e-6):
     """Straight tank lines with a known slope, 40 MHz between bands, and flat pump currents."""
-    params = {"tank_hz": {}, "icp_up": {}, "icp_dn": {}}
+    params = {"tank_hz": {}, "icp_up": {}, "icp_dn": {}, "tail_share": {}, "tail_shift": {}}
     for code in range(16):
         for step, tune in enumerate(model.TUNES):
             params["tank_hz"][(code, step)] = 5.30e9 - 40e6 * code + kvco * (tune - 0.6)
@@ -20,7 +20,9 @@ def nominal_params(kvco=200e6, icp=400e-6):
             params["icp_dn"][(trim, step)] = icp * 1.19 ** (trim - 1)
     params.update(filter_r=8.4e3, filter_c1=28e-12, filter_c2=1.4e-12, pfd_reset=150e-12, wide_threshold=0.5e-9,
                   fb_delay=600e-12, tap_delay=500e-12, cp_enable=50e-9, ldo_start=1e-6, bias_start=0.5e-6,
-                  vclamp=0.6, vreg=1.0)
+                  vclamp=0.6, vreg=1.0, tail_tau=2.5e-6)
+    params["tail_share"] = {(0, k): 1.0 for k in range(fit.TAIL_TABLE_POINTS)}
+    params["tail_shift"] = {(0, k): 300e6 * (1 - share) for k, share in enumerate(fit.TAIL_SHARES)}
     return params
 
 
@@ -334,7 +336,8 @@ def stand_in_runner(relock_by_phase=None, missing=None):
     def run(params, scenario, folder, **options):
         calls.append((scenario, options))
         if scenario == "cold_start":
-            result = {"cold_start_us": 7.1, "band": 7, "cal_fail": 0}
+            result = {"cold_start_us": 7.1, "band": 7, "cal_fail": 0, "windows": [(1.3e-6, 2.1e-6, 8)],
+                      "en_bias_at": 0.05e-6}
         elif scenario == "relock":
             phase = options["return_phase"]
             value = relock_by_phase(phase) if relock_by_phase else 1.0
@@ -757,3 +760,153 @@ def test_a_failed_or_missing_run_side_by_side_fails_or_is_named(capsys):
     model.print_time_figures(pending, failures)
     out = capsys.readouterr().out
     assert "cold_start_us = 7.1" in out and "relock_us = 1.2" in out and "relock_phase =" not in out
+
+
+# Tail start and the band search
+def first_order_start(tau=0.3e-6, delay=0.2e-6, stop=16.4e-6, step=2e-9, gate=0.6):
+    """A tail that rises as 1 - exp(-(t - delay) / tau), with a gate voltage that follows it."""
+    time = np.arange(-0.2e-6, stop, step)
+    share = np.where(time > delay, 1 - np.exp(-np.maximum(time - delay, 0) / tau), 0.0)
+    return {"time": time, "share": share, "gate": gate * np.sqrt(share), "settled": 4e-3, "settled_gate": gate}
+
+
+def test_share_table_samples_the_start_from_en():
+    table = fit.share_table(first_order_start())
+    assert len(table) == fit.TAIL_TABLE_POINTS
+    assert table[(0, 0)] == 0.0 and table[(0, 2)] == pytest.approx(0.0, abs=1e-9)
+    assert table[(0, 5)] == pytest.approx(1 - math.exp(-1), abs=2e-3)
+    assert table[(0, fit.TAIL_TABLE_POINTS - 1)] == pytest.approx(1.0, abs=1e-9)
+
+
+def test_share_table_of_a_short_run_fails():
+    with pytest.raises(fit.FitError, match="ends"):
+        fit.share_table(first_order_start(stop=10e-6))
+
+
+def test_filter_time_constant_known_answer():
+    for tau in (0.3e-6, 2.5e-6):
+        assert fit.filter_time_constant(first_order_start(tau=tau)) == pytest.approx(tau, rel=0.01)
+
+
+def test_filter_time_constant_of_an_unsettled_start_fails():
+    with pytest.raises(fit.FitError, match="99%"):
+        fit.filter_time_constant(first_order_start(tau=5e-6))
+
+
+def test_gate_levels_where_the_start_reaches_each_share():
+    levels = fit.gate_levels(first_order_start(), (1.0, 0.64, 0.25))
+    assert levels == pytest.approx([0.6, 0.48, 0.30], abs=1e-3)
+
+
+def test_gate_levels_of_a_start_that_never_rises_fails():
+    start = first_order_start()
+    start["share"] = 0.5 * start["share"]
+    with pytest.raises(fit.FitError, match="0.55"):
+        fit.gate_levels(start)
+
+
+def held_oscillator(shifts, settled=5.0e9):
+    """A differential sine whose frequency steps by each shift in its window of tail_schedule."""
+    rows = fit.tail_schedule([0.6 - 0.05 * index for index in range(len(shifts))])
+    time = np.arange(0.0, rows[-1][2] + 50e-12, 2e-12)
+    frequency = np.full_like(time, settled)
+    for (_, start, stop), shift in zip(rows, shifts):
+        frequency[time >= start - fit.TAIL_HELD_SETTLE / 2] = settled + shift
+    phase = 2 * np.pi * np.cumsum(frequency) * 2e-12
+    return time, np.sin(phase), rows
+
+
+def test_tail_shifts_known_answer_of_both_signs():
+    shares = (1.0, 0.7, 0.25)
+    for shifts in ((0.0, 120e6, 200e6), (0.0, -80e6, 30e6)):
+        time, differential, rows = held_oscillator(shifts)
+        settled, found = fit.tail_shifts(time, differential, rows, shares)
+        assert settled == pytest.approx(5.0e9, rel=1e-4)
+        for share, shift in zip(shares, shifts):
+            assert found[share] == pytest.approx(shift, abs=1.5e6)
+
+
+def test_tail_shifts_fail_on_a_window_that_still_moves_or_a_bad_order():
+    time, differential, rows = held_oscillator((0.0, 120e6, 200e6))
+    # Windows that straddle each step
+    early = fit.TAIL_HELD_SETTLE / 2 + fit.TAIL_HELD_WINDOW / 2
+    moving = [(level, start - early, stop - early) for level, start, stop in rows]
+    with pytest.raises(fit.FitError, match="moved"):
+        fit.tail_shifts(time, differential, moving, (1.0, 0.7, 0.25))
+    with pytest.raises(fit.FitError, match="settled share first"):
+        fit.tail_shifts(time, differential, rows, (0.7, 1.0, 0.25))
+
+
+def shift_table(function):
+    return {(0, k): function(share) for k, share in enumerate(fit.TAIL_SHARES)}
+
+
+def test_tail_shift_holds_below_the_lowest_share_and_carries_on_above_one():
+    shifts = shift_table(lambda share: 300e6 * (1 - share))
+    assert model.tail_shift_at(shifts, 0.10) == pytest.approx(225e6)
+    assert model.tail_shift_at(shifts, 0.475) == pytest.approx(157.5e6)
+    assert model.tail_shift_at(shifts, 1.002) == pytest.approx(-0.6e6)
+
+
+def test_search_offsets_known_answer():
+    start = first_order_start(tau=0.3e-6, delay=0.2e-6)
+    shifts = shift_table(lambda share: 300e6 * (1 - share))
+    windows = [(1.05e-6, 1.85e-6, 8), (2.0e-6, 2.8e-6, 12)]
+    rows = model.search_offsets(start, shifts, windows, 0.05e-6)
+    assert [row["band"] for row in rows] == [8, 12]
+    assert rows[0]["open_us"] == pytest.approx(1.0) and rows[0]["close_us"] == pytest.approx(1.8)
+    assert rows[0]["share_open"] == pytest.approx(1 - math.exp(-0.8 / 0.3), abs=1e-3)
+    # mean of 300 MHz exp(-(t - 0.2 us) / 0.3 us) from 1.0 to 1.8 us
+    mean = 300e6 * 0.3 / 0.8 * (math.exp(-0.8 / 0.3) - math.exp(-1.6 / 0.3))
+    assert rows[0]["shift_mean"] == pytest.approx(mean, rel=0.01)
+    assert rows[1]["shift_mean"] < rows[0]["shift_mean"] / 10
+
+
+def test_search_offsets_bad_windows_fail():
+    start = first_order_start()
+    shifts = shift_table(lambda share: 300e6 * (1 - share))
+    rows = model.search_offsets(start, shifts, [(1.05e-6, 1.85e-6, 8), (2.0e-6, None, 12)], 0.05e-6)
+    assert rows[1]["close_us"] is None and rows[0]["shift_mean"] > 0
+    for windows, message in (([], "no search window"), ([(0.01e-6, 0.8e-6, 8)], "before en_bias"),
+                             ([(16e-6, 17e-6, 8)], "past the tail start run")):
+        with pytest.raises(model.ModelError, match=message):
+            model.search_offsets(start, shifts, windows, 0.05e-6)
+
+
+def test_print_search_takes_the_largest_mean_in_both_orders(capsys):
+    start = first_order_start(tau=0.3e-6, delay=0.2e-6)
+    fits = nominal_params()
+    fits.update(tail_start=start, tail_shift=shift_table(lambda share: -300e6 * (1 - share)), tail_code=8)
+    early, late = (1.05e-6, 1.85e-6, 8), (3.0e-6, 3.8e-6, 12)
+    for windows in ([early, late], [late, early]):
+        failures = []
+        model.print_search({"search_windows": windows, "en_bias_at": 0.05e-6}, fits, failures)
+        out = capsys.readouterr().out
+        mean = 300e6 * 0.3 / 0.8 * (math.exp(-0.8 / 0.3) - math.exp(-1.6 / 0.3))
+        assert failures == []
+        printed = [line.split(" = ")[1] for line in out.splitlines() if line.startswith("search_offset_mhz = ")]
+        assert len(printed) == 1 and float(printed[0]) == pytest.approx(mean / 1e6, rel=0.01)
+    failures = []
+    model.print_search({"search_windows": [], "en_bias_at": 0.05e-6}, fits, failures)
+    assert failures and "search_offset_mhz" in failures[0]
+
+
+def test_time_figures_keep_the_windows_of_a_cold_start_that_did_not_lock(tmp_path):
+    run, _ = stand_in_runner()
+
+    def unlocked(params, scenario, folder, **options):
+        result = run(params, scenario, folder, **options)
+        if scenario == "cold_start":
+            del result["cold_start_us"]
+            result["cold_start_failure"] = "lock is not high at the end of the run: band 12"
+        return result
+
+    figures = model.time_figures(tmp_path / "p.txt", tmp_path, 2, unlocked)
+    assert "cold_start_us" not in figures and "band 12" in figures["cold_start_failure"]
+    assert figures["search_windows"] == [(1.3e-6, 2.1e-6, 8)]
+    from concurrent.futures import Future
+    failures = []
+    pending = Future()
+    pending.set_result(figures)
+    model.print_time_figures(pending, failures)
+    assert any("did not lock" in failure for failure in failures)
