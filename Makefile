@@ -136,7 +136,7 @@ crossings: netlist
 	    || echo "$$bench at $$corner: FAILED, log build/run/crossing-$$bench-$$corner.log"; \
 	done; done
 
-# the oscillator tail's start through its gate filter at every corner and crossing, outside CI
+# the oscillator tail's start through its gate filter, and with the filter shorted, at every corner and crossing, outside CI
 TAIL_START_CORNERS = typical slow fast $(CROSSINGS)
 .PHONY: tail-start
 
@@ -145,7 +145,7 @@ tail-start: netlist
 	@for corner in $(TAIL_START_CORNERS); do \
 	  $(PYTHON) -m menflat.run --corner $$corner bench/blocks/vco_tail_start.spice >build/run/vco_tail_start-$$corner.log 2>&1 \
 	    || { echo "vco_tail_start at $$corner: FAILED, log build/run/vco_tail_start-$$corner.log"; exit 1; }; \
-	  echo "vco_tail_start at $$corner: $$(grep -E '^tail_(final|start_50|start_90|start_99) =' build/run/vco_tail_start-$$corner.log | tr '\n' ' ')"; \
+	  echo "vco_tail_start at $$corner: $$(grep -E '^(tail_(final|start_50|start_90|start_99)|bypass_(start_90|start_99|start_999|excess)) =' build/run/vco_tail_start-$$corner.log | tr '\n' ' ')"; \
 	done
 
 # pfd start states at every corner and crossing, outside CI

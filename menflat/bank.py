@@ -233,7 +233,7 @@ def fixture_deck(frequency, swing):
     lines = ["* supplies and bias currents",
              f"vvreg vreg 0 {VREG}", f"vvclk vclk 0 {VREG}", "vvdd vdd 0 {vdd}",
              "icore vdd core_ibias 50u", "idiv vdd div_ibias 50u",
-             *drive("core", frequency, swing), "xvco core_p core_n core_ibias 0 vco",
+             *drive("core", frequency, swing), "xvco core_p core_n core_ibias 0 vdd 0 vco",
              *drive("div", frequency, swing), "xdiv div_p div_n divp divn div_ibias vreg 0 cmldiv",
              "xbuf divp divn ck div_ibias vclk 0 fabbuf"]
     columns = [f"v({name}_{node})" for name in ("core", "div") for node in ("dp", "p", "dn", "n")]

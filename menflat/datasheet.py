@@ -789,7 +789,8 @@ def build(arguments):
         "## Operation",
         "",
         "After reset you write `enable` in `ctrl`. The logic raises `en_bias` and `en_ldo` and holds tune at 0.6 V "
-        "through `clamp` with the pump off. After 96 logic cycles it searches the band from the most significant bit, "
+        "through `clamp` with the pump off, and `clamp` also shorts the oscillator's tail filter so that the tail settles. "
+        "After 128 logic cycles it searches the band from the most significant bit, "
         "counting both edges of `tap` over 128 reference cycles a step, counts the final code once more, releases the "
         "clamp and closes the loop through the divider release. `lock` is asserted after 128 reference cycles with no "
         "wide pulse and equal reference and feedback counts, and it drops at the first wide pulse.",

@@ -808,7 +808,7 @@ vreg vreg 0 pwl(0 {low} {step_at} {low} {step_end} {high})
 vtune tune_drive vreg {offset}
 """ + tank.TUNE_LOAD + """xbias vdd en icp itail icml ildo_osc ildo_clk vref vclamp 0 bias
 xcoil outp outn vreg coil
-xvco outp outn itail 0 vco
+xvco outp outn itail 0 vdd 0 vco
 xbank outp outn tune band3 band2 band1 band0 vreg vdd 0 bank
 xwells outp outn 0 wells
 xcmldiv outp outn div2p div2n icml vreg 0 cmldiv
@@ -854,16 +854,19 @@ def pushing_fit(folder, code, tune, vreg):
 
 
 # Tail current's start through the mirror's gate filter, with the drains held at 1.0 V: the bias cell starts from
-# en, and the tail current is read against its settled value from the operating point.
+# en with clamp, which shorts the filter while tune is clamped, as the sequencer starts them, and the tail current is
+# read against its settled value with the filter in, from the operating point. A second run with clamp low gives the
+# filter's own time constant, with which the tail settles once the clamp is released.
 TAIL_START = """
 vsupply vdd 0 {{vdd}}
 ven en 0 dc {{vdd}} pwl(0 0 {enable} 0 {enable_end} {{vdd}})
+vclampin clamp 0 dc 0 pwl(0 0 {enable} 0 {enable_end} {{vdd}})
 xbias vdd en icp itail icml ildo_osc ildo_clk vref vclamp 0 bias
 vdrainp drainp 0 1.0
 vdrainn drainn 0 1.0
 vsensep drainp outp 0
 vsensen drainn outn 0
-xvco outp outn itail 0 vco
+xvco outp outn itail clamp vdd 0 vco
 .option method=trap
 .control
 set wr_singlescale
@@ -873,6 +876,11 @@ echo "settled tail $&i(vsensep) $&i(vsensen) nbias $&v(xvco.nbias)"
 tran 2n {stop} 0 5n
 let tail = i(vsensep) + i(vsensen)
 wrdata tail_start.txt tail v(xvco.nbias)
+destroy all
+alter @vclampin[pwl] = [ 0 0 1 0 ]
+tran 2n {stop} 0 5n
+let tail = i(vsensep) + i(vsensen)
+wrdata tail_filter.txt tail v(xvco.nbias)
 quit
 .endc
 """
@@ -909,11 +917,13 @@ TAIL_HELD_SETTLED = 0.1
 
 
 def tail_start(folder):
-    """The tail current's start from en: time after en's mid-edge (s), tail current over its settled value, and the
-    mirror gate's voltage, with the settled current (A) and gate voltage from the operating point."""
+    """The tail current's start from en, as the sequencer starts it and with the filter alone: for each, the time
+    after en's mid-edge (s), the tail current over its settled value and the mirror gate's voltage, with the
+    settled current (A) and gate voltage from the operating point."""
     folder = Path(folder)
-    table = folder / "tail_start.txt"
-    table.unlink(missing_ok=True)
+    tables = [folder / "tail_start.txt", folder / "tail_filter.txt"]
+    for table in tables:
+        table.unlink(missing_ok=True)
     body = TAIL_START.format(enable=f"{TAIL_ENABLE_AT:g}", enable_end=f"{TAIL_ENABLE_AT + TAIL_EDGE:g}",
                              stop=f"{TAIL_STOP:g}")
     log = spice.run(spice.deck("menflat model: tail start", body), folder, "tail_start")
@@ -927,9 +937,12 @@ def tail_start(folder):
     settled = plus + minus
     if not settled > 0:
         raise FitError(f"the settled tail current is {settled:g} A")
-    data = measure.read_table(table, ["tail", "v(xvco.nbias)"], until=TAIL_STOP)
-    return {"time": data["time"] - (TAIL_ENABLE_AT + TAIL_EDGE / 2), "share": data["tail"] / settled,
-            "gate": data["v(xvco.nbias)"], "settled": settled, "settled_gate": gate}
+    runs = []
+    for table in tables:
+        data = measure.read_table(table, ["tail", "v(xvco.nbias)"], until=TAIL_STOP)
+        runs.append({"time": data["time"] - (TAIL_ENABLE_AT + TAIL_EDGE / 2), "share": data["tail"] / settled,
+                     "gate": data["v(xvco.nbias)"], "settled": settled, "settled_gate": gate})
+    return runs
 
 
 def share_table(start, step=TAIL_TABLE_STEP, points=TAIL_TABLE_POINTS):
@@ -943,18 +956,18 @@ def share_table(start, step=TAIL_TABLE_STEP, points=TAIL_TABLE_POINTS):
 
 
 def filter_time_constant(start):
-    """Time constant (s) of the tail's last approach to its settled value, from its last rises through 90% and 99%."""
+    """Time constant (s) of the tail's last approach to its settled value, from its last rises through 80% and 95%."""
     time, share = start["time"], start["share"]
     moments = []
-    for level in (0.90, 0.99):
+    for level in (0.80, 0.95):
         below = np.nonzero(share < level)[0]
         if len(below) == 0 or below[-1] == len(share) - 1:
             raise FitError(f"the tail does not stay above {level:.0%} of its settled current by the end of the run")
         index = below[-1]
         moments.append(np.interp(level, share[index:index + 2], time[index:index + 2]))
     if not moments[1] > moments[0]:
-        raise FitError("the tail passes 99% before 90%")
-    return float((moments[1] - moments[0]) / np.log(10))
+        raise FitError("the tail passes 95% before 80%")
+    return float((moments[1] - moments[0]) / np.log(4))
 
 
 def gate_levels(start, shares=TAIL_SHARES):
@@ -1009,7 +1022,7 @@ def tail_shifts(time, differential, rows, shares):
 def tail_fit(folder, code=TAIL_HELD_CODE, tune=0.6):
     """The tail's start and the oscillator's shift against the tail's share, for the model, on one band."""
     folder = Path(folder)
-    start = tail_start(folder)
+    start, alone = tail_start(folder)
     order = sorted(TAIL_SHARES, reverse=True)
     rows = tail_schedule(gate_levels(start, order))
     pairs = []
@@ -1026,7 +1039,7 @@ def tail_fit(folder, code=TAIL_HELD_CODE, tune=0.6):
     errors = [tank.tune_error(data["time"], data["v(tune)"], tank.Point(tune, start, stop, False), TANK_TUNE_ERROR)
               for _, start, stop in rows]
     settled, shifts = tail_shifts(data["time"], data["v(outp)"] - data["v(outn)"], rows, order)
-    tau = filter_time_constant(start)
+    tau = filter_time_constant(alone)
     print(f"tail: settled {start['settled'] * 1e3:.4f} mA, filter time constant {tau * 1e6:.2f} us; band {code} at "
           f"{settled / 1e9:.4f} GHz held settled, tune within {max(errors) * 1e3:.3f} mV", flush=True)
     print("  shift at tail shares " + ", ".join(f"{share:g}: {shifts[share] / 1e6:+.1f} MHz" for share in TAIL_SHARES),

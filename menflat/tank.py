@@ -27,7 +27,7 @@ VECTORS = ["v(outp)", "v(outn)", "v(fb)", "v(vclk)", "v(vreg)", "v(tune)", "i(vs
 
 # The tank and the first divider, shared with the model's tank fit.
 TANK_CORE = """xcoil outp outn vreg coil
-xvco outp outn itail 0 vco
+xvco outp outn itail 0 vdd 0 vco
 xbank outp outn tune band3 band2 band1 band0 vreg vdd 0 bank
 xwells outp outn 0 wells
 xcmldiv outp outn div2p div2n icml vreg 0 cmldiv

@@ -26,7 +26,7 @@ module menflat_logic (
 );
   localparam logic [1:0] CTRL = 2'd0, TRIM = 2'd1, STATUS = 2'd2;
 
-  localparam int START_CYCLES = 96;
+  localparam int START_CYCLES = 128;
   localparam int STEP_WAIT_CYCLES = 4;
   localparam int WINDOW_CYCLES = 64;
   localparam int SETTLE_CYCLES = 4;

@@ -10,7 +10,7 @@ xldo_clk vdd en_ldo vref ildo_clk vclk vss ldo
 
 * tank
 xcoil outp outn vreg coil
-xvco outp outn itail vss vco
+xvco outp outn itail clamp vdd vss vco
 xbank outp outn tune band3 band2 band1 band0 vreg vdd vss bank
 xwells outp outn vss wells
 

@@ -789,8 +789,8 @@ def test_filter_time_constant_known_answer():
 
 
 def test_filter_time_constant_of_an_unsettled_start_fails():
-    with pytest.raises(fit.FitError, match="99%"):
-        fit.filter_time_constant(first_order_start(tau=5e-6))
+    with pytest.raises(fit.FitError, match="95%"):
+        fit.filter_time_constant(first_order_start(tau=8e-6))
 
 
 def test_gate_levels_where_the_start_reaches_each_share():

@@ -10,8 +10,8 @@ BENCH = spice.ROOT / "bench" / "blocks" / "vco_tail_start.spice"
 TAU = 2e-6
 FINAL = 4e-3
 
-# Each drain sinks half of a first-order rise that starts with the bias step at 51 ns.
-STANDIN = """.subckt vco outp outn ibias vss
+# Each drain sinks half of a first-order rise that starts with the bias step at 51 ns, with or without the bypass.
+STANDIN = """.subckt vco outp outn ibias clamp vdd vss
 rdiode ibias vss 10k
 bp outp vss i={level}*(1-exp(-max(time-51n,0)/{tau}))
 bn outn vss i={level}*(1-exp(-max(time-51n,0)/{tau}))
@@ -20,7 +20,7 @@ bn outn vss i={level}*(1-exp(-max(time-51n,0)/{tau}))
 
 
 def run_bench(folder, level):
-    body = STANDIN.format(level=level, tau=TAU) + BENCH.read_text()
+    body = ".param vdd=1.2\n" + STANDIN.format(level=level, tau=TAU) + BENCH.read_text()
     print(f"running the tail start bench on a stand-in of {level * 2e3:g} mA", flush=True)
     return spice.run(f"* tail start on a stand-in\n{body}\n.end\n", folder, "tail_start")
 
@@ -39,6 +39,9 @@ def test_times_of_a_first_order_rise(tmp_path):
     assert figure(log, "tail_start_50") == pytest.approx(TAU * math.log(2), rel=0.01)
     assert figure(log, "tail_start_90") == pytest.approx(TAU * math.log(10), rel=0.01)
     assert figure(log, "tail_start_99") == pytest.approx(TAU * math.log(100), rel=0.01)
+    assert figure(log, "bypass_start_90") == pytest.approx(TAU * math.log(10), rel=0.01)
+    assert figure(log, "bypass_start_999") == pytest.approx(TAU * math.log(1000), rel=0.01)
+    assert figure(log, "bypass_excess") == pytest.approx(0.0, abs=1e-6)
 
 
 def test_a_tail_that_never_starts_fails(tmp_path):

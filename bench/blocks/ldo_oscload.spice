@@ -18,7 +18,7 @@ vband2 band2 0 0
 vband1 band1 0 0
 vband0 band0 0 0
 xcoil outp outn vreg coil
-xvco outp outn itail 0 vco
+xvco outp outn itail 0 vdd 0 vco
 xbank outp outn tune band3 band2 band1 band0 vreg vdd 0 bank
 xwells outp outn 0 wells
 xcmldiv outp outn div2p div2n icml vreg 0 cmldiv

@@ -22,7 +22,7 @@ vvclamp vclamp 0 dc 0.6
 xcp 0 vdd 0 vdd 0 0 0 vdd icp vclamp tune vdd 0 cp
 
 * oscillator, bank, coil and divider input
-xvco outp outn ibias 0 vco
+xvco outp outn ibias 0 vdd 0 vco
 xbank outp outn tune band3 band2 band1 band0 vreg vdd 0 bank
 xwells outp outn 0 wells
 xcoil outp outn vreg coil
