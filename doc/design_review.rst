@@ -597,3 +597,8 @@ short stand in ``signoff/pending`` (``relock_first_error``, ``ldo_area``).
      - serious
      - The later release and the pump held enabled through a loss, shown at slow as well as typical.
      - Later: ``make relock`` at typical and slow.
+   * - R62
+     - The band search counted the oscillator 84 to 209 MHz fast while its tail still rose through the gate filter.
+     - fatal
+     - ``clamp`` shorts the filter, whose capacitors barely leak, and the search waits 128 logic cycles.
+     - Now: row ``search_tail``.

@@ -26,7 +26,7 @@ C {lab_pin.sym} 20 270 0 0 {name=l9 lab=tail}
 C {lab_pin.sym} -20 300 0 0 {name=l10 lab=nbias}
 C {lab_pin.sym} 20 330 0 0 {name=l11 lab=tail_source}
 C {lab_pin.sym} 20 300 0 0 {name=l12 lab=vss}
-T {tail: 88 x the diode, 4.25 mA from 50 uA. Two units over 86 keep the mean current in oscillation where it was before R3 and R4} 50 240 0 0 0.2 0.2 {}
+T {tail: 88 x the diode, 4.3 mA from 50 uA. Two units over 86 keep the mean current in oscillation where it was before R3 and R4} 50 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 500 0 0 {name=R3 w=1e-6 l=6e-6 model=rppd body=vss spiceprefix=X b=0 m=88}
 C {lab_pin.sym} 0 470 0 0 {name=l27 lab=tail_source}
 C {lab_pin.sym} 0 530 0 0 {name=l28 lab=vss}

@@ -128,9 +128,9 @@ the schematic bank instead. They write their plots into their run folders under 
 typical ones into `doc/`.
 
 The tuning curves, the lock transient of the 156.25 MHz settling run and the phase noise by source at typical, on
-the extracted bank, are in `doc/tuning_typical.png` (`make bench CORNER=typical` at commit 758f097),
+the extracted bank, are in `doc/tuning_typical.png` (`make bench CORNER=typical` at commit b97e159),
 `doc/lock_transient.png` (`make plots` at commit ebba5fa) and `doc/phase_noise_typical.png` (`make budget
-CORNER=typical` at commit 758f097, an estimate). Block results, with the run that made each, are in `doc/notes/`, and the design review
+CORNER=typical` at commit b97e159, an estimate). Block results, with the run that made each, are in `doc/notes/`, and the design review
 with the test for each finding is `doc/design_review.rst`.
 
 ## Getting started
@@ -190,7 +190,7 @@ A block bench runs by hand at one corner or crossing with
 | `ref` | input | 1.2 V | reference clock, 155.52 or 156.25 MHz |
 | `en_bias`, `en_ldo` | input | 1.2 V | start the bias cell and both regulators |
 | `en_cp` | input | 1.2 V | pump enable; low opens both pump switches |
-| `clamp` | input | 1.2 V | ties tune to vclamp (0.6 V) during the band search |
+| `clamp` | input | 1.2 V | ties tune to vclamp (0.6 V) and shorts the oscillator's tail filter during the band search |
 | `band3` to `band0` | input | 1.2 V | band code; a set bit adds capacitance, so frequency falls as the code rises |
 | `trim1`, `trim0` | input | 1.2 V | pump current code, aimed at 336, 400, 476 or 566 µA (pump note: 332.6, 395.1, 478.1 and 565.9 µA at typical and tune 0.6 V) |
 | `hold` | input | 1.2 V | holds tspc2 to tspc4 in the state just after a rising fb edge |
@@ -222,7 +222,7 @@ A block bench runs by hand at one corner or crossing with
 
 | Cell | Ports | Supply | Function |
 |---|---|---|---|
-| `vco` | outp outn ibias vss | coil centre tap at vreg | NMOS cross-coupled pair, 4.25 mA tail from a source-degenerated mirror, two-section gate filter near 64 kHz |
+| `vco` | outp outn ibias clamp vdd vss | coil centre tap at vreg | NMOS cross-coupled pair, 4.3 mA tail from a source-degenerated mirror, two-section gate filter of PMOS gates near 65 kHz, shorted while `clamp` is high |
 | `bank` | outp outn tune band3 band2 band1 band0 vreg vdd vss | vreg, gates at 1.2 V | base varactor and four binary bits of cap_cmim and tuned varactor |
 | `cmldiv` | inp inn outp outn ibias vreg vss | vreg | CML ÷2 |
 | `fabbuf` | inp inn ck ibias vclk vss | vclk | CML to CMOS, biased from the CML divider's mirror |

@@ -187,21 +187,21 @@ At 1 MHz the sampled density is 0.302 of the density scaled by d (0.283 with the
 
 ### Stand-alone budget at typical
 
-`make budget CORNER=typical` at commit 758f097 (run folder `build/run/budget-typical`, extracted bank with the loop
-filter and the well junctions on the tank, wire loads on every divider node and the two-section tail filter, 9.8
-minutes of wall time and 15.1 CPU-minutes beside a tuning run) runs the oscillator's noise at both lock points. Its
-worst case is 156.25 MHz (band 8 at tune 0.683 V, Kvco 212.9 MHz/V, Icp 392.8 µA), 507.0 fs, and the 155.52 MHz case
-gives 504.5 fs. `doc/phase_noise_typical.png` is its plot. All figures are estimates:
+`make budget CORNER=typical` at commit b97e159 (run folder `build/run/budget-typical`, extracted bank with the loop
+filter and the well junctions on the tank, wire loads on every divider node and the two-section tail filter on PMOS
+gates, 18.8 minutes of wall time and 29.6 CPU-minutes beside a tuning run) runs the oscillator's noise at both lock
+points. Its worst case is 156.25 MHz (band 8 at tune 0.704 V, Kvco 213.5 MHz/V, Icp 392.0 µA), 506.7 fs, and the
+155.52 MHz case gives 504.2 fs. `doc/phase_noise_typical.png` is its plot. All figures are estimates:
 
 | Plan's row | Plan (fs rms) | Estimate, typical (fs rms) | Sources in the estimate |
 |---|---|---|---|
-| Oscillator, outside the loop bandwidth | 100 | 169.7 | oscillator 85.0, oscillator_slow 146.8 |
-| Pump thermal and flicker | 200 | 139.5 | pump |
-| Filter resistor | 60 | 55.0 | filter |
+| Oscillator, outside the loop bandwidth | 100 | 168.4 | oscillator 84.5, oscillator_slow 145.7 |
+| Pump thermal and flicker | 200 | 139.9 | pump |
+| Filter resistor | 60 | 55.1 | filter |
 | Dividers, PFD and reference path | 150 | 290.7 | reference 56.6, feedback 31.0, cmldiv 34.7, cmldiv_master 31.6, tspc_fabric 58.7, tspc_fabric_dynamic 30.5, tspc_feedback 194.5, tspc_feedback_dynamic 49.5, tspc_feedback_qb 183.0 |
-| Bias and LDOs | 100 | 335.8 | vclk 335.3, vreg 18.3 |
+| Bias and LDOs | 100 | 335.8 | vclk 335.3, vreg 18.2 |
 | Fabric path | 50 | 92.4 | fabbuf and fabdrv |
-| Total, root sum square (limit 1500) | 310 | 507.0 | |
+| Total, root sum square (limit 1500) | 310 | 506.7 | |
 
 The per-edge jitters behind the edge rows, over 1 kHz to 100 GHz, are:
 
@@ -225,7 +225,7 @@ The estimate meets the specification's 1.5 ps with room to spare, but four rows 
   that the two would cancel.
 - The feedback-only divider stages give about 270 fs together through N²·|H|², most of it the xn and qb nodes of
   tspc2 to tspc4 at 125 to 174 fs an edge, so wider devices at those nodes could cut the term.
-- The oscillator's slow path gives 147 fs, with the tail's df/dI at −96.0 GHz/A on band 8 at the lock tune. The loop
+- The oscillator's slow path gives 146 fs, with the tail's df/dI at −95.9 GHz/A on band 8 at the lock tune. The loop
   removes it inside its bandwidth, but its density from about 100 kHz to 3 MHz is not removed. Its sources and the
   tries behind the two-section filter are in the oscillator noise note, section Lowering the slow path.
 - The fabric path gives 92 fs, most of it fabbuf's gate at 250 fs an edge.

@@ -124,7 +124,7 @@ The other benches hold `vref` at an ideal 0.6 V behind 10 kΩ. In the system the
 
 Neither rail passes 1.05 V at any corner or crossing. The highest peak is 1.040 V on `vclk` at slow_passives_fast, where the followers get the most start current. Five mismatch samples there reach 1.047 V, and at the other end of the supply range, which the corners do not cover, the rails reach 1.056 V at slow_passives_fast with 1.26 V and 1.058 V at fast with 1.14 V (see the bias note). Rejection is unchanged to within 0.01 dB, so `vreg` still misses 30 dB at slow_passives_fast (29.33 dB) and fast_hot_low (29.99 dB), and `vclk` at 3 mA misses 32 dB there (31.78 and 31.95 dB). With an ideal `vref` the same cell gives 30.9 and 31.5 dB for `vreg` there (`ldo_psrr`), so the shortfall is the bias cell's ripple together with the regulator's own margin.
 
-The sequencer raises `en_bias` and `en_ldo` together and starts the band search 96 logic cycles later, 1.23 µs at 155.52 MHz, since the logic clock is the reference divided by two. The model sets its regulators ready `bias_start` + `ldo_start` after `en` and only then starts its oscillator. Both times come from the same deck and count from the same `en` edge, so the sum counts the bias start twice and is a conservative bound. At slow it is 0.45 + 0.57 µs, against 0.50 + 0.68 µs before, and the model's cold start locks in 7.14 µs (bench `model` at commit `471d7f7`, schematic cells with the extracted bank). With 9.7 pF for `C2` the slow sum was 0.73 + 0.84 µs and the model's cold start ended without lock.
+The sequencer raises `en_bias` and `en_ldo` together and starts the band search 128 logic cycles later, 1.65 µs at 155.52 MHz, since the logic clock is the reference divided by two (it waited 96 cycles, 1.23 µs, until the oscillator's tail filter was shorted during the search, vco note). The model sets its regulators ready `bias_start` + `ldo_start` after `en` and only then starts its oscillator. Both times come from the same deck and count from the same `en` edge, so the sum counts the bias start twice and is a conservative bound. At slow it is 0.45 + 0.57 µs, against 0.50 + 0.68 µs before, and the model's cold start locks in 7.14 µs (bench `model` at commit `471d7f7`, schematic cells with the extracted bank). With 9.7 pF for `C2` the slow sum was 0.73 + 0.84 µs and the model's cold start ended without lock.
 
 ## Failures met
 

@@ -34,9 +34,9 @@ The analog top calls the reference `ref`, which is a keyword in SystemVerilog, s
 
 ## Sequence
 
-Writing `enable` raises `en_bias`, `en_ldo` and `clamp` with the pump off. After 96 logic cycles the search sets band 8 and then works from the MSB down. Each step waits 8 reference cycles and then counts both edges of `tap` over a window of 128 reference cycles, where 512 is on target and one count is 9.7 MHz at the oscillator. A step keeps its bit when the count is 510 or more. A step whose window saw a reference loss, a missing reference edge or an extra one runs again with the same code. The final code is counted once more, and calibration fails when that count is 506 or less on code 0 or 518 or more on code 15. The loop then stays open with `clamp` high.
+Writing `enable` raises `en_bias`, `en_ldo` and `clamp` with the pump off. `clamp` also shorts the oscillator's tail filter (vco note), so the tail settles while the bias cell and the regulators start. After 128 logic cycles, 1.65 µs at 155.52 MHz, the search sets band 8 and then works from the MSB down. Each step waits 8 reference cycles and then counts both edges of `tap` over a window of 128 reference cycles, where 512 is on target and one count is 9.7 MHz at the oscillator. A step keeps its bit when the count is 510 or more. A step whose window saw a reference loss, a missing reference edge or an extra one runs again with the same code. The final code is counted once more, and calibration fails when that count is 506 or less on code 0 or 518 or more on code 15. The loop then stays open with `clamp` high.
 
-Otherwise `clamp` falls and the logic asks the release flops to close the loop. They hold the dividers for one reference period, release them on the next reference edge and enable the pump on the edge after, exactly as after a loss. Lock is flagged at the end of a window of 128 reference cycles in which every `wide` sample was low and the feedback counter saw 128 `fb` edges. The feedback counter counts the falling edges of `fb`, which lie half a period from the reference edges in lock, so the window boundaries stay clear of them while the phase settles. Lock drops at the first `wide` sample, and at once when the loss flag rises. If lock has not come 512 reference cycles after the loop closed, the search runs once more from the 96-cycle wait, and a second miss sets `cal_fail`. The first search that ends without `cal_fail` also sets the pump trim code, as described under Pump trim.
+Otherwise `clamp` falls and the logic asks the release flops to close the loop. They hold the dividers for one reference period, release them on the next reference edge and enable the pump on the edge after, exactly as after a loss. Lock is flagged at the end of a window of 128 reference cycles in which every `wide` sample was low and the feedback counter saw 128 `fb` edges. The feedback counter counts the falling edges of `fb`, which lie half a period from the reference edges in lock, so the window boundaries stay clear of them while the phase settles. Lock drops at the first `wide` sample, and at once when the loss flag rises. If lock has not come 512 reference cycles after the loop closed, the search runs once more from the 128-cycle wait, and a second miss sets `cal_fail`. The first search that ends without `cal_fail` also sets the pump trim code, as described under Pump trim.
 
 A window is opened and closed by a level that passes through two flops in the counter's domain, and the counter returns a done level through two flops in the logic domain. The falling-edge half of the tap counter has its own two flops on the falling edge, so the two halves of the window end on different edges and the sum resolves one edge. The logic waits for done to follow each change of the window before the next. Should a counter clock never run, a timeout of 16 cycles gives a count of zero, so a dead oscillator ends in `cal_fail`.
 
@@ -98,19 +98,19 @@ The flags are not read outside the search. In lock the loss detector catches a m
 
 ## Reference jitter
 
-The lock flag's assertion, that lock never rises with a phase error over 20 ps, holds for independent reference edge jitter up to 5 ps rms. The qualifier sees only `wide` and the counts, so lock rises on whichever comparison ends its window, and that comparison carries the edge's own jitter. The loop does not follow edge-to-edge jitter, so the error at the rise is close to one draw of it, with an rms of 0.92 to 0.95 of the jitter's in the runs below, plus a residual of a few picoseconds (0.5 and −1.4 ps in the cold starts without jitter). At 5 ps, 20 ps is four standard deviations, which about 6 rises in 100,000 exceed. At 7 ps, the largest level at which every run below stayed under 20 ps, it is 2.9 deviations, exceeded about 4 times in 1000.
+The lock flag's assertion, that lock never rises with a phase error over 20 ps, held in every run below up to 7 ps rms of independent reference edge jitter. The qualifier sees only `wide` and the counts, so lock rises on whichever comparison ends its window, and that comparison carries the edge's own jitter. The loop does not follow edge-to-edge jitter, so the error at the rise is close to one draw of it plus a residual of a few picoseconds (−0.7 and −2.2 ps in the cold starts without jitter). The rms at the rise is 1.0 to 1.1 times the jitter's at 155.52 MHz and 1.3 to 1.6 times at 156.25 MHz, where the same 16 seeds gave larger draws at the rise. At 5 ps, 20 ps is 3.2 times the rms of both references together, which about 1 rise in 700 would exceed.
 
 | Jitter, rms | Runs | Error at the rise of lock, worst | rms | Rises over 20 ps |
 |---|---|---|---|---|
-| 3 ps | 32 | 6.5 ps | 2.8 ps | 0 |
-| 5 ps | 32 | 10.5 ps | 4.6 ps | 0 |
-| 7 ps | 32 | 14.6 ps | 6.4 ps | 0 |
-| 10 ps | 32 | 20.6 ps | 9.2 ps | 1 |
-| 15 ps | 32 | 30.7 ps | 13.8 ps | 4 |
-| 20 ps | 32 | 40.8 ps | 18.4 ps | 8 |
-| 30 ps | 32 | 60.9 ps | 27.7 ps | 18 |
+| 3 ps | 32 | 7.2 ps | 4.0 ps | 0 |
+| 5 ps | 32 | 12.1 ps | 6.2 ps | 0 |
+| 7 ps | 32 | 17.2 ps | 8.4 ps | 0 |
+| 10 ps | 32 | 24.9 ps | 11.8 ps | 2 |
+| 15 ps | 32 | 37.7 ps | 17.6 ps | 9 |
+| 20 ps | 32 | 50.5 ps | 23.3 ps | 12 |
+| 30 ps | 32 | 76.7 ps | 34.7 ps | 17 |
 
-Each level is 16 cold starts at each reference with seeds 1 to 16 (`python3 -m menflat.logic --out DIR jitter --level 3 --level 5 --level 7 --level 10 --level 15 --level 20 --level 30 --seeds 16` at commit 78dc5ed, one thread, 6.4 minutes). The same seeds serve every level, so the levels scale one set of deviates, and the worst error grows in proportion. Every run ended on the band of the search, with lock and with no step re-run, so neither detector flagged falsely at 30 ps. The cases `jitter_3ps_155` and `jitter_3ps_156` pass, and `jitter_30ps_155` and `jitter_30ps_156` stay in as known misses.
+Each level is 16 cold starts at each reference with seeds 1 to 16 (`python3 -m menflat.logic --out DIR jitter --level 3 --level 5 --level 7 --level 10 --level 15 --level 20 --level 30 --seeds 16` at commit b97e159, one thread, 4.7 minutes). The same seeds serve every level, so the levels scale one set of deviates, and the worst error grows in proportion. Every run ended on the band of the search, with lock and with no step re-run, so neither detector flagged falsely at 30 ps. The cases `jitter_3ps_155`, `jitter_3ps_156`, `jitter_30ps_155` and `jitter_30ps_156` pass. The two 30 ps cases were listed misses until the search moved to 128 logic cycles after enable, which moved the comparison on which lock rises to other draws of their seeds.
 
 ## Model
 
@@ -119,7 +119,8 @@ Each block of the analog top is a module in `model/`, with its parameters read b
 | Module | Behaviour |
 |---|---|
 | `supplies` | the bias is ready `bias_start` after `en_bias`; the regulators give `vreg` `ldo_start` after the later of `en_ldo` and the bias |
-| `oscillator` | steps by events: at every change of `running`, band, tune or `offset` it integrates phase to that moment with the old frequency from the `tank_hz` table (16 codes, tune 0 to 1.2 V, linear between points) and schedules the next toggle of the divide-by-4 clock, two cycles on, with the new one; a bench may ramp its `offset` to stand for a change of temperature |
+| `tail_current` | the tail's share of its settled current: `tail_share` against the time since `en_bias` while `clamp` is high, then a relaxation to 1 with `tail_tau`, updated every 20 ns |
+| `oscillator` | steps by events: at every change of `running`, band, tune, the tail's share or `offset` it integrates phase to that moment with the old frequency from the `tank_hz` table (16 codes, tune 0 to 1.2 V, linear between points) plus `tail_shift` at the tail's share, and schedules the next toggle of the divide-by-4 clock, two cycles on, with the new one; a bench may ramp its `offset` to stand for a change of temperature |
 | `dividers` | count the divide-by-4 clock to `fb` and `tap` after `fb_delay` and `tap_delay`, `fb2` on the falling edge of `fb`; `hold` sets the state just after a rising `fb` edge |
 | `pfd` | tristate detector whose flops keep their state for as long as an edge is missing; both pulses end `pfd_reset` after the second edge; `wide` samples the pulses `wide_threshold` after the first edge |
 | `pump` | up and down currents from the `icp_up` and `icp_dn` tables at the present tune and trim, zero with `en` low or `clamp` high, updated every 100 ps while a pulse runs; the sink recovers as 1 − exp(−3t/`cp_enable`) after `en` rises |
@@ -129,7 +130,7 @@ The oscillator is exact for a tune that is constant between updates, so how ofte
 
 The bench `model/menflat_tb.sv` asserts that the band and trim codes never change while `lock` or `lor` is high or while the bench holds the reference off, and that `lock` never rises with a phase error over 20 ps. The regulators' supply rejection is not modelled.
 
-The parameter file has a comment header and one `NAME I J VALUE` entry a line in SI units. `model/params_nominal.txt` is written by `menflat.logic` from the architecture's design values (Kvco 200 MHz/V over 0 to 1.2 V, band 0 at 5.29 GHz and 40 MHz a band at 0.6 V, Icp 336 to 566 µA, R 8.4 kΩ, C1 28 pF, C2 1.4 pF, reset delay 150 ps, `wide` threshold 0.5 ns, `vclamp` 0.6 V, `vreg` 1.0 V). Values that the architecture does not give are taken from the block notes at typical (`fb_delay` 0.754 ns from the divider note, `cp_enable` 51 ns from the pump note), estimated (`tap_delay` 0.68 ns, one TSPC stage ahead of `fb`), or set so that both starts fit the 96-cycle wait (0.5 µs each). The pump currents fall to zero at the rail where the source or the sink has no headroom.
+The parameter file has a comment header and one `NAME I J VALUE` entry a line in SI units. `model/params_nominal.txt` is typed from the architecture's design values (Kvco 200 MHz/V over 0 to 1.2 V, band 0 at 5.29 GHz and 40 MHz a band at 0.6 V, Icp 336 to 566 µA, R 8.4 kΩ, C1 28 pF, C2 1.4 pF, reset delay 150 ps, `wide` threshold 0.5 ns, `vclamp` 0.6 V, `vreg` 1.0 V). Values that the architecture does not give are taken from the block notes at typical (`fb_delay` 0.754 ns from the divider note, `cp_enable` 51 ns from the pump note), estimated (`tap_delay` 0.68 ns, one TSPC stage ahead of `fb`), or set so that both starts fit the sequencer's wait (0.5 µs each). Its tail is settled from `en_bias`, so the cases count the settled tank, with the shift of −77 GHz/A on a 4.25 mA tail and the filter's time constant of about 2.5 µs for the tables that the model bench fits at each corner. The pump currents fall to zero at the rail where the source or the sink has no headroom.
 
 ## Running
 

@@ -27,6 +27,8 @@ the bias cell and, where the block sits behind one, from a regulator. Stimuli co
 | `dividers` | the divider-path instances of the analog top, driven by a 5.0 GHz sine of 0.3 V a side through 100 Ω; vclk, the 1.2 V rail and vreg each stepped by ±10 mV in turn | `fb_delay`, `tap_delay`, delay per mV of each supply on the fabric and feedback paths, the fabric clock's edge pattern |
 | `tank_table0`, `tank_table1` | bias, both regulators, coil, oscillator, bank, CML divider and fabbuf, band code and tune stepped in each run, codes 0 to 7 and 8 to 15 | `tank_hz`: 16 codes at 8 tunes from 0 to 1.2 V, spread to the 0.1 V table by a spline (section Tank table) |
 | `pushing` | bias, coil, oscillator, bank and CML divider, vreg stepped by ±10 mV with tune moving with it | frequency per volt of vreg on the band calibrated at 156.25 MHz, at its lock tune |
+| `tail_start` | bias and oscillator cell with both drains held at 1.0 V, `en` and `clamp` raised together at 0.2 µs, then the same start with `clamp` low | `tail_share`, the tail current over its settled value every 0.1 µs for 16 µs from `en`; `tail_tau`, the filter's own time constant from the second run's rise from 80 to 95% |
+| `tail_held` | bias, both regulators, coil, oscillator, bank, CML divider and fabbuf on band 8 at tune 0.6 V, with the mirror's gate held at the start run's levels for tail shares of 1, 0.95, 0.85, 0.70, 0.55, 0.40 and 0.25 | `tail_shift`, the oscillator's shift from its settled frequency at each share (section Tail) |
 
 The divider deck takes its instances from the analog top (`spice/menflat.spice`), so it follows any change of the
 divider wiring. A delay is found by walking an output edge back through the chain, stage by stage, to the rising
@@ -44,7 +46,7 @@ simulators at once than that number. A run starts as soon as what it needs is in
 
 | Stage | Runs, side by side | Needs |
 |---|---|---|
-| 1 | `tank_table0`, `tank_table1`, `regulators`, `filter`, `pump`, `enable`, `pfd` | nothing |
+| 1 | `tank_table0`, `tank_table1`, `regulators`, `filter`, `pump`, `enable`, `pfd`, `tail_start` then `tail_held` | nothing |
 | 2 | `dividers` | vreg and vclk from `regulators` |
 | 3 | `pushing`, the oscillator's ISF and held points, the loop-side noise decks of the jitter estimate | the lock cases, from the tank table, the pump and the filter |
 | 4 | cold start, 16 relocks and 3 phase steps on the real-number model in Icarus | the parameter file, so every fit |
@@ -223,6 +225,38 @@ The kicked runs were later cut to 50 steps a cycle (4 ps), the tank deck's own s
 
 The oscillator line is 73 fs of the 563 fs estimate at typical, so a change of 0.27% in Gamma_rms moves the estimate by
 well under 0.1%, inside the 2% set for the cut.
+
+## Tail
+
+The oscillator runs faster on a short tail, and its tail comes up through the mirror's gate filter, which the vco
+cell shorts while `clamp` is high (vco note). The model's `tail_current` block gives the oscillator the tail's share
+of its settled current: while `clamp` is high it plays `tail_share` against the time since `en_bias` rose, and once
+`clamp` falls it relaxes from where it was to 1 with `tail_tau`. The oscillator adds `tail_shift` at that share to
+the tank table's frequency, straight between the held shares, held at the lowest share below 0.25 and carried on
+along the last segment above 1. Both tables are measured at the corner, the shift on band 8 alone. Each held share
+waits 2 ns for the swing to settle and is read over 1.6 ns. A window whose halves differ by more than a tenth of its
+shift (0.5 MHz at least) fails the fit, and the settled share's frequency is printed beside the tank table's.
+
+After the model's cold start the bench takes each search window from the model's event log and prints the oscillator
+in it as the transistor runs give it: the tail's share from `tail_start` at the window's opening and closing, the
+frequency there, and the mean shift over the window. The largest mean is `search_offset_mhz`, the row `search_tail`
+of `signoff/menflat.toml` (at most 4 MHz, a tenth of a band step). On the circuit before the filter was shorted
+(commit 81978bc) the first search at typical counted the oscillator 84 to 209 MHz high, ended on band 14 where the
+settled table calls for band 8, and the cold start did not lock in 14 µs. The runs of commit b97e159 at each corner
+are `make model CORNER=typical` and `signoff sim signoff/menflat.toml model --corner slow` and `--corner fast`. The
+slow run's folder was overwritten by the fast one, so its tail figures come from `fit.tail_fit` run by hand at slow on
+the same netlists, and its last two columns from the slow run itself:
+
+| Corner | Settled tail (mA), `tail_tau` (µs) | Shift at a share of 0.95, 0.85, 0.55, 0.25 (MHz) | Tail at the first window | `search_offset_mhz` | `cold_start_us` |
+|---|---|---|---|---|---|
+| typical | 4.253, 2.51 | +20.3, +63.6, +194.5, +199.7 | 0.9998 to 1.0006 | 0.233 | 7.562 |
+| slow | 3.744, 3.46 | +17.1, +50.3, +108.5, +69.8 | 0.9863 to 0.9987 | 1.835 | 7.665 |
+| fast | 4.825, 1.99 | +19.6, +63.3, +227.8, +321.3 | 1.0010 | 0.407 | 7.549 |
+
+The start run holds the drains at 1.0 V, so its tail differs from the one in oscillation by a few percent (4.25 mA
+against about 4.30 mA in `vco_startup` at typical), and the share is taken against the start run's own settled
+current. The bench adds the start run (two transients of 16 µs, about 10 CPU-seconds) and the held-tail run (28 ns of
+tank, 60 to 100 CPU-seconds) at each corner.
 
 ## Loop equations
 

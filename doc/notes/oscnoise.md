@@ -84,17 +84,19 @@ All figures are estimates from sensitivities and device noise, on the extracted 
 
 The slow path falls by 4.5 dB at 1 MHz. The tail group's white term rises by 23%, because R3 adds its own thermal noise at the carrier's harmonics, so the ISF terms at 1 MHz rise by 0.5 dB. At 100 kHz the largest sources are still those of the bias cell (MM, MB, M4 and M3 at 0.69, 0.39, 0.38 and 0.37 nA/√Hz).
 
-The random-jitter estimate of `make budget CORNER=typical` at commit e0f6f04 (run folder `build/run/budget-typical`, 8.3 minutes of wall time and 12.5 CPU-minutes) is compared below with that of `make plots` at commit ebba5fa, before the second filter section, and with `make budget CORNER=typical` at commit 758f097, after the divider wire loads and the single noise sweep a held point (budget note, section Stand-alone budget at typical). All take the worst lock case, 156.25 MHz on band 8.
+The random-jitter estimate of `make budget CORNER=typical` at commit e0f6f04 (run folder `build/run/budget-typical`, 8.3 minutes of wall time and 12.5 CPU-minutes) is compared below with that of `make plots` at commit ebba5fa, before the second filter section, with `make budget CORNER=typical` at commit 758f097, after the divider wire loads and the single noise sweep a held point, and at commit b97e159, with the filter's capacitors on PMOS gates and its bypass (budget note, section Stand-alone budget at typical). All take the worst lock case, 156.25 MHz on band 8.
 
-| Figure (estimate) | ebba5fa | e0f6f04 | 758f097 |
-|---|---|---|---|
-| `rj_ps` | 0.5511 | 0.5246 | 0.5070 |
-| oscillator, ISF terms | 80.0 fs | 85.2 fs | 85.0 fs |
-| oscillator_slow | 226.4 fs | 146.9 fs | 146.8 fs |
-| Plan's oscillator row (plan 100 fs) | 240.1 fs | 169.8 fs | 169.7 fs |
-| Free-running L(100 kHz), with the slow path | −59.5 dBc/Hz | −60.9 dBc/Hz | −61.0 dBc/Hz |
-| Free-running L(1 MHz), with the slow path | −99.8 dBc/Hz | −104.4 dBc/Hz | −104.4 dBc/Hz |
-| df/dI of the tail at the lock point | −94.7 GHz/A | −96.1 GHz/A | −96.0 GHz/A |
+| Figure (estimate) | ebba5fa | e0f6f04 | 758f097 | b97e159 |
+|---|---|---|---|---|
+| `rj_ps` | 0.5511 | 0.5246 | 0.5070 | 0.5067 |
+| oscillator, ISF terms | 80.0 fs | 85.2 fs | 85.0 fs | 84.5 fs |
+| oscillator_slow | 226.4 fs | 146.9 fs | 146.8 fs | 145.7 fs |
+| Plan's oscillator row (plan 100 fs) | 240.1 fs | 169.8 fs | 169.7 fs | 168.4 fs |
+| Free-running L(100 kHz), with the slow path | −59.5 dBc/Hz | −60.9 dBc/Hz | −61.0 dBc/Hz | −60.9 dBc/Hz |
+| Free-running L(1 MHz), with the slow path | −99.8 dBc/Hz | −104.4 dBc/Hz | −104.4 dBc/Hz | −104.5 dBc/Hz |
+| df/dI of the tail at the lock point | −94.7 GHz/A | −96.1 GHz/A | −96.0 GHz/A | −95.9 GHz/A |
+
+At typical the PMOS gates hold the filter's capacitance, so the slow path stays where it was. Their capacitance follows the gate voltage, so the filter's corner moves over the corners more than it did: 43 kHz at slow and 85 kHz at fast against 59 and 68 kHz with the NMOS gates (vco note). The switches that short the filter are open in lock, and their devices are in the tail group of the estimate above.
 
 The single sweep a held point left the estimate as it was. The model bench at typical printed the ISF terms at
 100 kHz at −91.9 dBc/Hz in both, L(100 kHz) −60.9 and −61.0 dBc/Hz and `rj_ps` 0.5074 and 0.5073 in the clean-clone

@@ -1,6 +1,8 @@
 # vco
 
-The oscillator core is an NMOS cross-coupled pair on an NMOS tail. The coil (`spice/coil.spice`, 1.0 nH differential) sits outside the cell with its centre tap on vreg, so both drains rest at 1.0 V. The tail mirrors the 50 µA that the bias cell sources into `ibias` up to about 4.25 mA (88 units against the diode's one). Both mirror devices carry a source resistor of the same unit, and the mirror's gate is filtered by two RC sections. The resistors cut the tail's transconductance for noise on its gate by about a third, and the second section cuts the noise of the diode, the first resistor and the bias cell by a further 20 dB a decade above its corner. What is left below about 1 MHz still sets the tail current's noise and, through the frequency's sensitivity to the tail current, the oscillator's slow phase noise (oscillator noise note, section Lowering the slow path). The same filter sets how fast the tail current comes up after the bias cell starts, to 90% in 7.2 µs at typical (`vco_tail_start`). The tank capacitance and all tuning are in `bank` (see `doc/notes/bank.md`).
+The oscillator core is an NMOS cross-coupled pair on an NMOS tail. The coil (`spice/coil.spice`, 1.0 nH differential) sits outside the cell with its centre tap on vreg, so both drains rest at 1.0 V. The tail mirrors the 50 µA that the bias cell sources into `ibias` up to about 4.3 mA (88 units against the diode's one). Both mirror devices carry a source resistor of the same unit, and the mirror's gate is filtered by two RC sections. The resistors cut the tail's transconductance for noise on its gate by about a third, and the second section cuts the noise of the diode, the first resistor and the bias cell by a further 20 dB a decade above its corner. What is left below about 1 MHz still sets the tail current's noise and, through the frequency's sensitivity to the tail current, the oscillator's slow phase noise (oscillator noise note, section Lowering the slow path). The tank capacitance and all tuning are in `bank` (see `doc/notes/bank.md`).
+
+The filter's capacitors are PMOS gates in depletion, with source, drain and well on vss, because a thin NMOS gate leaks enough to drop 0.3 to 5% of the tail across the filter's resistors. The filter would take 6 to 8 µs to let the tail up to 90% of its current, longer than the whole band search, so two transmission gates short both resistors while `clamp` is high. The sequencer raises `clamp` with `en_bias` and drops it when it closes the loop, so the tail follows the diode within 0.1% 1.2 to 2.7 µs after the bias current arrives, and the search counts the oscillator within 1.9 MHz of its settled frequency at every corner and crossing (section The band search). In lock the gates are open and the filter is whole.
 
 The swing is set by the tail current and the pair's own limiting, and the bank adds no loss to shape it. At 4.3 mA the pair runs near the edge of voltage limiting, so the swing stays within 0.38 to 0.49 V over every corner, crossing and band while the start-up margin stays above 3.6.
 
@@ -8,21 +10,26 @@ The swing is set by the tail current and the pair's own limiting, and the bank a
 |---|---|---|
 | outp, outn | out | tank nodes, to the coil ends, `bank` and the divider input |
 | ibias | in | 50 µA from bias into a diode-connected NMOS |
+| clamp | in | high while the sequencer clamps tune: shorts the tail filter |
+| vdd | inout | 1.2 V, for the clamp inverter and the PMOS switches' well |
 | vss | inout | ground |
 
 | Device | Size | Reason |
 |---|---|---|
 | M1, M2 pair | 448 µm / 0.13 µm, 112 fingers | a start-up margin of 3 at slow on the least tail current; a wider pair adds capacitance faster than gm |
-| M3 tail | 4 µm / 1 µm, 2 fingers, m=88 | 4.25 mA from the diode's 50 µA. Two units over 86 keep the mean tail current in oscillation, and with it the swing, where it was before R3 and R4 (`vco_startup` at typical) |
+| M3 tail | 4 µm / 1 µm, 2 fingers, m=88 | about 4.3 mA from the diode's 50 µA. Two units over 86 keep the mean tail current in oscillation, and with it the swing, where it was before R3 and R4 (`vco_startup` at typical) |
 | M4 diode | 4 µm / 1 µm, 2 fingers | takes ibias |
 | R3, R4 | rppd 1 µm × 6 µm, m=88 under the tail and m=1 under the diode | about 18 Ω under the tail, 78 mV at typical. They cut the tail's transconductance for noise on its gate to about 0.65 of the device's own. In oscillation the tail device keeps at least 0.46 V across it (code 15, typical and slow), against a saturation voltage of 0.33 V at slow |
 | R1 | rppd 0.5 µm × 40 µm, about 21 kΩ | first filter section |
-| MC1 | sg13_lv_nmos 10 µm × 10 µm, m=18, gate on the filter's middle node | 1800 µm² of gate for the first section. Its channel noise is filtered by the second section |
+| MC1 | sg13_lv_pmos 10 µm × 10 µm, m=54, gate on the filter's middle node | 21 pF at typical, as the 1800 µm² of NMOS gate before it. In depletion its capacitance follows the gate voltage, about 27% more at slow and 13% less at fast |
 | R2 | rppd 0.5 µm × 150 µm, about 78 kΩ | second filter section. Its noise reaches the tail's gate through one pole only, so its length and MC2's area were chosen together |
-| MC2 | sg13_lv_nmos 10 µm × 3 µm, m=60, gate on the tail's gate | 1800 µm² of gate. The 3 µm length keeps the channel resistance, whose noise sits directly on the tail's gate, low |
+| MC2 | sg13_lv_pmos 10 µm × 10 µm, m=54, gate on the tail's gate | as MC1. Its 54 gates leak about 0.3 nA at typical, where the NMOS gate of the same capacitance leaked 22 nA through R1 and R2 |
+| MS1, MS2 | sg13_lv_nmos and sg13_lv_pmos 8 µm / 0.13 µm, across R1 | equal widths, so the charge of their opposite gate edges cancels when `clamp` falls (the tail steps by under 0.1%). The PMOS carries the slow corners, where the NMOS has about 0.5 V of gate drive at the filter's 0.65 V |
+| MS3, MS4 | as MS1 and MS2, from `ibias` to the tail's gate | across R1 and R2 together |
+| MI1, MI2 | 1 µm and 2 µm / 0.13 µm | `clamp` inverter for MS2 and MS4, on vdd |
 | C2, C3 | cparasitic 10 fF a side | tank wiring in the cell |
 
-The bias cell sees the same 50 µA load, with its output about 90 mV higher than before (0.61 V at typical), which lowers the current it delivers by under 1%. The supply current that ldo_osc delivers to the oscillator rises from about 3.2 mA to 4.3 to 4.4 mA.
+The bias cell sees a 50 µA load, with its output at about 0.61 V at typical. The supply current that ldo_osc delivers to the oscillator is 4.3 to 4.4 mA. The PMOS switches' wells sit on vdd, so no well hangs on a bias node.
 
 ## Results
 
@@ -31,69 +38,62 @@ All figures come from schematic runs with `vco`, `bank`, the coil and 30 fF a si
 | Bench | What it runs |
 |---|---|
 | `vco_startup` | for every code at tune 0.6 V: the operating point and an AC run for the start-up margin, a transient for the swing and the highest voltages, then an AC run of the mirror-gate filter |
-| `vco_tail_start` | the cell alone with both drains held at 1.0 V and 50 µA stepped into `ibias` at 50 ns: the time from the step to 50, 90 and 99% of the settled tail current |
+| `vco_tail_start` | the cell alone with both drains held at 1.0 V and 50 µA stepped into `ibias` at 50 ns: the time from the step to 50, 90 and 99% of the settled tail current with `clamp` low, then the same start with `clamp` raised at the step |
 | `vco_tuning` | frequency and swing for every code at 11 tune points |
 | `vco_pushing` | frequency and swing for every code at vreg 0.95 and 1.05 V, tune held 0.4 V below vreg as the filter holds it |
 | `vco_temperature` | Kvco at tune 0.45, 0.6 and 0.8 V for every code at −40, 27 and 125 °C, typical process |
 
-These benches now set tune through 100 Ω into the loop filter, with the pump's `en` low, and hold the varactors' well junctions on the tank, as every tank deck does (bank note, section Tank decks with the loop filter and the well junctions). The tables of this note were run before that change, with tune straight from a source and no junctions, and were not run again.
+These benches set tune through 100 Ω into the loop filter, with the pump's `en` low, and hold the varactors' well junctions on the tank, as every tank deck does (bank note, section Tank decks with the loop filter and the well junctions). The tables of `vco_pushing` below were run before that change, with tune straight from a source and no junctions, and before the filter's PMOS capacitors, and were not run again.
 
 The start-up margin is the pair's negative conductance, (gm − gds)/2, over the loss conductance of the whole tank. The loss is read from an AC run of the oscillator at its balanced operating point, where the differential susceptance crosses zero. The swing is half the peak-to-peak voltage of outp over the last 3.6 ns of a 7.6 ns run. The ranges run over the 16 codes.
 
 ### Start-up, swing and filter (`vco_startup`)
 
+The runs below are at commit b97e159, one at each corner and crossing.
+
 | Corner | Tail at the operating point (mA) | Start-up margin | Swing, single-ended peak (V) | Highest drain voltage (V) | Highest drain to tail (V) | Supply current from vreg (mA) | Filter corner (kHz) |
 |---|---|---|---|---|---|---|---|
-| typical | 4.22 | 4.57 to 5.43 | 0.423 to 0.459 | 1.444 | 0.927 | 4.31 to 4.36 | 62 |
-| slow | 4.18 | 3.62 to 4.58 | 0.380 to 0.432 | 1.414 | 0.879 | 4.26 to 4.31 | 57 |
-| fast | 4.26 | 5.42 to 6.10 | 0.455 to 0.473 | 1.465 | 0.955 | 4.36 to 4.39 | 66 |
-| slow_cold | 4.08 | 4.56 to 5.62 | 0.408 to 0.468 | 1.431 | 0.946 | 4.24 to 4.32 | 57 |
-| fast_hot_low | 4.24 | 4.36 to 5.03 | 0.401 to 0.417 | 1.419 | 0.845 | 4.28 to 4.29 | 63 |
-| slow_passives_fast | 4.19 | 4.69 to 5.49 | 0.456 to 0.484 | 1.488 | 0.978 | 4.26 to 4.28 | 70 |
-| fast_passives_slow | 4.25 | 4.21 to 5.09 | 0.387 to 0.423 | 1.390 | 0.856 | 4.35 to 4.44 | 54 |
+| typical | 4.30 | 4.59 to 5.85 | 0.425 to 0.471 | 1.476 | 0.953 | 4.36 to 4.39 | 65 |
+| slow | 4.26 | 3.61 to 5.01 | 0.381 to 0.448 | 1.448 | 0.910 | 4.32 to 4.35 | 43 |
+| fast | 4.34 | 5.45 to 6.47 | 0.456 to 0.482 | 1.493 | 0.973 | 4.41 to 4.43 | 85 |
+| slow_cold | 4.20 | 4.62 to 6.19 | 0.410 to 0.494 | 1.487 | 1.000 | 4.30 to 4.36 | 61 |
+| fast_hot_low | 4.39 | 4.39 to 5.39 | 0.402 to 0.424 | 1.438 | 0.859 | 4.42 to 4.43 | 64 |
+| slow_passives_fast | 4.27 | 4.66 to 5.85 | 0.457 to 0.491 | 1.509 | 0.994 | 4.32 to 4.35 | 55 |
+| fast_passives_slow | 4.33 | 4.25 to 5.55 | 0.385 to 0.439 | 1.431 | 0.888 | 4.39 to 4.44 | 68 |
 
-The smallest margin is on code 15 at every corner, because the coil's loss rises as the frequency falls. The smallest swing is 0.380 V, also on code 15 at slow, against a floor of 0.35 V that leaves the CML divider 1.5 times its 0.23 V design input. The kit's models give 1.6 V as the limit on every terminal pair of an lv device (VGS_MAX to VSB_MAX). The highest voltage in the cell is a drain to the substrate, tabled above, and the gate to drain of the pair is twice the swing, under 1.0 V. The tuning bench on the schematic bank before the layout, over tune 0.3 to 0.9 V, found drain peaks up to 1.49 V at typical, 1.45 V at slow and 1.51 V at fast (code 0). The re-centred extracted bank has not been checked for them.
+The smallest margin is on code 15 at every corner, because the coil's loss rises as the frequency falls. The smallest swing is 0.381 V, also on code 15 at slow, against a floor of 0.35 V that leaves the CML divider 1.5 times its 0.23 V design input. The kit's models give 1.6 V as the limit on every terminal pair of an lv device (VGS_MAX to VSB_MAX). The highest voltage in the cell is a drain to the substrate, tabled above, and the gate to drain of the pair is twice the swing, under 1.0 V. The filter's corner follows the PMOS capacitance with the gate voltage: 43 kHz at slow, where the gate sits at 0.65 V, and 85 kHz at fast, at 0.58 V, against 57 to 70 kHz with the NMOS gates. The tuning bench on the schematic bank before the layout, over tune 0.3 to 0.9 V, found drain peaks up to 1.49 V at typical, 1.45 V at slow and 1.51 V at fast (code 0). The re-centred extracted bank has not been checked for them.
 
 ### Tail start (`vco_tail_start`)
 
-The deck holds both drains at 1.0 V with no tank and steps 50 µA into `ibias` at 50 ns, so the tail current rises only as fast as the mirror's gate filter lets it. It prints the settled current (`tail_final`, at 39.9 µs), its drift over the last 10 µs, and the times from the step to 50, 90 and 99% of the settled current (`tail_start_50`, `tail_start_90`, `tail_start_99`). You run it at every corner and crossing with `make tail-start`. The figures below come from commit e0f6f04, and the single-section filter before it is compared in the oscillator noise note (section Lowering the slow path).
+The deck holds both drains at 1.0 V with no tank and steps 50 µA into `ibias` at 50 ns. With `clamp` low the tail current rises only as fast as the mirror's gate filter lets it. It prints the settled current (`tail_final`, at 39.9 µs), its drift over the last 10 µs, and the times from the step to 50, 90 and 99% of the settled current (`tail_start_50`, `tail_start_90`, `tail_start_99`). It then runs the same start with `clamp` raised at the step and prints the times to 90, 99 and 99.9% of the same settled current (`bypass_start_90`, `bypass_start_99`, `bypass_start_999`) and how far above it the shorted filter's tail settles (`bypass_excess`), which is the leakage drop across R1 and R2. You run it at every corner and crossing with `make tail-start`. The figures below come from commit b97e159.
 
-| Corner | Settled tail (mA) | 50% (µs) | 90% (µs) | 99% (µs) |
+| Corner | Settled tail (mA) | Filter: 50, 90, 99% (µs) | Shorted: 90, 99, 99.9% (µs) | Shorted tail above settled (%) |
 |---|---|---|---|---|
-| typical | 4.253 | 3.06 | 7.24 | 13.00 |
-| slow | 4.229 | 3.30 | 7.87 | 14.17 |
-| fast | 4.273 | 2.82 | 6.67 | 11.96 |
-| slow_cold | 4.192 | 3.42 | 7.90 | 14.11 |
-| fast_hot_low | 4.190 | 2.66 | 6.43 | 11.55 |
-| slow_passives_fast | 4.243 | 2.78 | 6.59 | 11.82 |
-| fast_passives_slow | 4.244 | 3.34 | 7.96 | 14.32 |
+| typical | 4.300 | 3.16, 7.19, 13.04 | 0.71, 1.21, 1.63 | 0.058 |
+| slow | 4.263 | 3.67, 9.36, 18.09 | 1.00, 1.87, 2.69 | 0.022 |
+| fast | 4.345 | 2.70, 5.87, 10.37 | 0.55, 0.89, 1.16 | 0.100 |
+| slow_cold | 4.204 | 3.60, 7.83, 13.99 | 0.82, 1.38, 1.86 | 0.017 |
+| fast_hot_low | 4.396 | 2.68, 6.71, 12.65 | 0.76, 1.33, 1.69 | 0.228 |
+| slow_passives_fast | 4.270 | 3.08, 7.71, 14.71 | 0.95, 1.75, 2.51 | 0.015 |
+| fast_passives_slow | 4.336 | 3.20, 7.06, 12.58 | 0.58, 0.95, 1.24 | 0.115 |
 
-The cold start's band search counts from about 1.2 to 5.6 µs after enable, so the tail is still below 90% of its current while the bands are compared.
+The shorted filter's start is set by the diode's transconductance against the two capacitors' 42 pF and the tail's gate, and by the charge those take from 50 µA. It is slowest at slow, where the PMOS gates hold the most charge and the diode the least transconductance.
 
-### Two-section tail filter
+### The band search
 
-`vco_startup` and `vco_tuning` ran by hand at typical on the schematic bank (`python3 -m menflat.run --corner typical bench/blocks/NAME.spice`), at commit 88de053 with the single section and at commit e0f6f04 with two sections and the source resistors.
+The model bench gives the tail's start at its corner from a run of the bias cell and this cell with `en` and `clamp` raised together, as the sequencer raises them, and the oscillator's shift against the tail's share of its settled current from a tank run with the mirror gate held at the start run's levels (band 8, tune 0.6 V, model note, section Tail). It prints the oscillator's distance from its settled frequency in each window of the model's cold start at 155.52 MHz, and the largest mean over a window is the row `search_tail` (`model.search_offset_mhz`, at most 4 MHz, a tenth of a band step). The table gives the same computation at every corner and crossing from `fit.tail_fit` run by hand at commit b97e159, whose run folders were not kept, with the windows of the nominal model's cold start, which opens its first window 1.70 µs after `en_bias`. The shift is positive where the tail is short.
 
-| Figure | 88de053 | e0f6f04 |
-|---|---|---|
-| Tail at the operating point | 4.216 mA | 4.250 mA |
-| Start-up margin over the 16 codes | 4.531 to 5.775 | 4.556 to 5.806 |
-| Swing, single-ended peak | 0.4219 to 0.4680 V | 0.4215 to 0.4682 V |
-| Highest drain voltage, and drain to tail | 1.471, 0.947 V | 1.472, 0.948 V |
-| Supply current from vreg | 4.316 to 4.344 mA | 4.315 to 4.339 mA |
-| Filter corner | 61.5 kHz | 64.1 kHz |
-| Frequency change over 16 codes and 11 tune points (`vco_tuning`) | | −0.97 to +0.14 MHz |
-| Swing and supply current change (`vco_tuning`) | | −0.10 to +0.08%, −0.15 to +0.06% |
-| Kvco change at 0.6 V | | −0.20 to 0% |
+| Corner | Tail at the first window's opening | Shift there (MHz) | Mean over the first window (MHz) | Largest mean over the five windows (MHz) |
+|---|---|---|---|---|
+| typical | 0.9998 | +0.10 | −0.15 | −0.23 |
+| slow | 0.9863 | +4.67 | +1.84 | +1.84 |
+| fast | 1.0010 | −0.40 | −0.40 | −0.41 |
+| slow_cold | 0.9972 | +1.02 | +0.27 | +0.27 |
+| fast_hot_low | 1.0002 | −0.08 | −0.64 | −0.89 |
+| slow_passives_fast | 0.9902 | +4.07 | +1.52 | +1.52 |
+| fast_passives_slow | 1.0011 | −0.39 | −0.41 | −0.42 |
 
-`vco_startup` at slow and fast, run by hand in the same way on both netlists, gave:
-
-| Corner | Start-up margin, 88de053 | Start-up margin, e0f6f04 | Swing, 88de053 (V) | Swing, e0f6f04 (V) | Filter corner, 88de053 and e0f6f04 (kHz) |
-|---|---|---|---|---|---|
-| slow | 3.567 to 4.953 | 3.590 to 4.985 | 0.3781 to 0.4445 | 0.3793 to 0.4458 | 57.0, 59.3 |
-| fast | 5.383 to 6.393 | 5.389 to 6.400 | 0.4533 to 0.4790 | 0.4506 to 0.4773 | 65.9, 68.4 |
-
-No device on the tank nodes changed, so the sign-off tuning bench was not rerun. `vco_startup` took 40 s and `vco_tuning` 7.3 minutes of CPU time each.
+After the first window the shorted tail sits 0.02 to 0.23% above its settled current, which the windows read as up to 0.9 MHz low. Once the loop closes, the tail relaxes to its settled value with the filter's own time constant, and the loop follows it.
 
 ### Pushing (`vco_pushing`)
 
@@ -127,6 +127,7 @@ Code 15 settles last, because its start-up margin is the smallest. The shift har
 
 ## Problems met
 
+- The cold start at 155.52 MHz ended on a wrong band and did not lock. The search opened its first window 1.3 µs after `en_bias`, while the filter let the tail up to 90% only after 6.4 to 8.0 µs, and a short tail runs the oscillator fast (about 200 MHz at a quarter to half of the tail at typical). With the tail's start in the model (commit 81978bc), the windows at typical counted the oscillator 84 to 209 MHz above its settled frequency and the search ended on band 14 where the settled tank called for band 8. The filter is now shorted while tune is clamped. Three tries led there. An NMOS switch alone, 4 and 16 µm wide, had about 0.45 V of gate drive at the slow corners and left the tail 25% and 5% short at slow_cold 1.29 µs after `en_bias`, so the PMOS half was added. With the NMOS filter gates the shorted filter set the tail 0.3 to 5.2% above its settled current (gate leakage of 0.5 to 2.4 nA per 100 µm² across R1 and R2, fast_hot_low worst), so the capacitors became PMOS gates. The 96-cycle wait still left the first window at slow 5.8 MHz high on average, so the sequencer waits 128 logic cycles.
 - The start-up margin was 2.07 at slow with 3.05 mA on a 256 µm pair. Without the bank's loss, slow code 15 still had only 2.46 at 4 mA and 2.85 at 5 mA, because a coil of Q 10 at 4.5 GHz alone loads the tank by about 3.9 mS, and a quarter more comes from the pair's gds and the bank. Doubling the bank's switches took the bank's share down by about 5%, and a 448 µm pair gives more gm for each milliampere than 256 µm. With both, 4.3 mA gives a margin of 3.62 at slow, and every other corner and crossing has more (scratch sizing runs at slow and fast, not kept, and the table above).
 - At 5 mA on the 256 µm pair the drain reached 1.58 V at slow process with fast passives, close to the 1.6 V limit of the kit's models. The tail was set at 4.3 mA, the least that keeps the margin above 3.5 at slow, for this reason.
 - In a scratch sizing deck the mirror filter's MOS capacitor was first connected the wrong way round (drain on the mirror gate, gate on ground), so the mirror gate was unfiltered and coupled to the tail's 2f ripple through Cgd. The capacitor's gate is now on the mirror gate, and the filter's corner is measured in `vco_startup` at every corner.
