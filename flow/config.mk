@@ -16,9 +16,10 @@ export MENFLAT_SDC = $(SDC_FILE)
 export CORNERS = slow fast
 
 # Floorplan and placement. At 55% and 70% the router carried one violation through nine
-# iterations before it cleared, so the core is left at 45%.
+# iterations before it cleared, so the core is left at 45%, and at a density of 0.65 the
+# logic with the 128-cycle start wait did the same at 45%.
 export CORE_UTILIZATION = 45
-export PLACE_DENSITY = 0.65
+export PLACE_DENSITY = 0.60
 
 # Liberty caps fanout at 8, clock nets included, so leaves take 8 sinks at most. The
 # H-tree over this small core has 18 um segments, and at 100 um between buffers its root

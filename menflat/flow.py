@@ -28,7 +28,8 @@ STA_SECONDS = 600
 SLACK = re.compile(r"^\s*(-?\d+(?:\.\d+)?)\s+slack\s+\((MET|VIOLATED)\)\s*$")
 VIOLATION = re.compile(r"^\s*violation type:\s*\S")
 ROUTER_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.?\s*$")
-LIMIT_ROW = re.compile(r"^\s*\S+\s+(-?\d+(?:\.\d+)?\s+){3}\(VIOLATED\)\s*$")
+# Pin, limit, value and slack; OpenSTA leaves the slack of a fanout row blank.
+LIMIT_ROW = re.compile(r"^\s*\S+\s+(-?\d+(?:\.\d+)?\s+){2,3}\(VIOLATED\)\s*$")
 CORE_AREA = re.compile(r"\[INFO IFP-0102\]\s+Core area:\s+(\d+(?:\.\d+)?)\s+um\^2\s*$")
 
 

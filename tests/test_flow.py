@@ -133,7 +133,7 @@ max fanout
 Pin                                   Limit Fanout  Slack
 ---------------------------------------------------------
 clkbuf_0_clock/X                          8     16     -8 (VIOLATED)
-_0612_/Y                                  8      9     -1 (VIOLATED)
+_1023_/Y                                  8      9        (VIOLATED)
 
 """
 
@@ -146,9 +146,10 @@ def test_electrical_violations_clean():
     assert flow.electrical_violations("") == 0
 
 
-def test_electrical_violations_garbled_fails():
+@pytest.mark.parametrize("old, new", [("8     16     -8", "8"), ("8      9  ", "8      x  ")])
+def test_electrical_violations_garbled_fails(old, new):
     with pytest.raises(flow.FlowError):
-        flow.electrical_violations(ELECTRICAL.replace("-8 (VIOLATED)", "(VIOLATED)"))
+        flow.electrical_violations(ELECTRICAL.replace(old, new))
 
 
 def stub_flow(tmp_path, body):

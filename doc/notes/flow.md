@@ -60,23 +60,33 @@ The bench prints these figures, and fails with no figure printed when the flow s
 
 ## Results
 
-`signoff sim signoff/menflat.toml flow --corner typical` at commit 78dc5ed, with the short-period detector and the latched gap flags, took 3.7 minutes of wall time and 3.6 minutes of CPU time (run folder `build/signoff/menflat.sim.flow/spec/flow/typical`). The figures are from the extracted layout of the routed design.
+`python3 -m menflat.flow` run by hand on the tree of this note's commit, with the sequencer's 128-cycle start wait and a placement density of 0.60, took 4.6 minutes of wall time and of CPU time (run folder outside the project, not kept). The figures are from the extracted layout of the routed design.
 
 | Figure | Value | Corner |
 |---|---|---|
-| `setup_slack_ns` | 0.831 | slow |
-| `hold_slack_ns` | 0.101 | fast |
+| `setup_slack_ns` | 0.735 | slow |
+| `hold_slack_ns` | 0.097 | fast |
 | `route_violations` | 0 | |
 | `electrical_violations` | 0 | both |
 | `core_area_um2` | 36,107 | |
 
-The worst setup path is still the tap counter's increment (to `tap_counter.rise_count[8]`), so the tap clock binds as design review finding R3 expects. The worst setup slack of each path group at slow is 0.831 ns for `tap`, 1.204 ns for `reference` (the `wide` input), 4.08 ns for `fb2`, 4.45 ns for `fb`, 7.08 ns for `clock` and 5.42 ns for recovery, and the short-period detector's adder is not among the three worst paths of the `reference` group. The worst hold slack at fast is 0.101 ns, on a register read output of the `clock` group. Synthesis gives 896 cells, and the routed design has 20,499 µm² of cells, 57% of the core. The short-period detector and the window flops of the gap detector added the core area over the 30,714 µm² of commit bbe6930, because the core is sized from the cells at 45%.
+The worst setup path is still the tap counter's increment (to `tap_counter.rise_count[9]`), so the tap clock binds as design review finding R3 expects. The worst setup slack of each path group at slow is 0.735 ns for `tap`, 1.192 ns for `reference` (the `wide` input), 3.91 ns for `fb2`, 4.22 ns for `fb`, 7.06 ns for `clock` and 5.93 ns for recovery. The worst hold slack at fast is 0.097 ns, from `loss_detect.close_release` in the `reference` group. Synthesis gives 880 cells, and the routed design has 20,318 µm² of cells, 56% of the core.
 
 The same bench at commit 92ce01f, whose gap detector compared the sum of both halves of the tap, missed setup by 0.197 ns at slow (see Failures met).
 
 ## Core utilisation
 
 The core was tried at three utilisations with the flow otherwise as committed. Each run routed clean, but at 55% and 70% the detailed router carried one violation through nine iterations before it cleared, and at 70% routing took 4.9 minutes. Wall times were taken with other work on the machine, so they vary by a minute. The flow is left at 45%.
+
+The logic of the 128-cycle start wait met the same router behaviour at 45% and a placement density of 0.65: one violation carried through ten iterations before it cleared, routing took 14 minutes of the bench's 17.5 in the clean-clone CI of commit 13bcad5, and a fanout of 9 on the loss flag's net (eight cells and the `lor` port) was left over Liberty's 8 at slow. The runs below were made by hand on that logic, each beside other work:
+
+| Setting | Core area | Setup slack | Hold slack | Router iterations | Electrical violations | Bench wall time |
+|---|---|---|---|---|---|---|
+| 45%, density 0.65, `set_max_fanout 8` in the SDC | 36,107 µm² | 0.752 ns | 0.097 ns | 15 | 1 | 12.5 min |
+| 40%, density 0.65 | 40,581 µm² | 0.724 ns | 0.099 ns | 13 | 0 | 7.9 min |
+| 45%, density 0.60 (kept) | 36,107 µm² | 0.735 ns | 0.097 ns | 4 | 0 | 4.6 min |
+
+The explicit fanout limit changed nothing, so it was not kept.
 
 | `CORE_UTILIZATION` | Core area | Cells on the core | Setup slack | Hold slack | Router iterations | Bench wall time |
 |---|---|---|---|---|---|---|
@@ -89,7 +99,7 @@ The core was tried at three utilisations with the flow otherwise as committed. E
 
 ## Known limits
 
-- The tap clock is timed at the divide-by-16 rate of a 5.0 GHz oscillator. The search also counts bands away from the target, and the tap counter's 0.831 ns of slow-corner slack holds it up to a tap period of about 2.37 ns (an oscillator near 6.8 GHz).
+- The tap clock is timed at the divide-by-16 rate of a 5.0 GHz oscillator. The search also counts bands away from the target, and the tap counter's 0.735 ns of slow-corner slack holds it up to a tap period of about 2.47 ns (an oscillator near 6.5 GHz).
 - The gap detector's Gray count and the window enter each half of the tap domain through two flops, the short-period detector's tap counts and the window enter the reference domain through two flops, and the flags of both enter the logic clock through two more, so neither adds a crossing that rests on phase. Two crossings rely on phase rather than on a synchroniser, and the asynchronous groups leave them untimed: the `wide` samples on the reference's falling edge feed the logic clock's registers, and `fb2` samples the reference's Gray count. Their timing depends on the phase that `tspc_ref` and the dividers give the clocks outside the logic.
 - The wiring spread is a ±11% scale on one set of OpenRCX rules, not separate extraction corners.
 - The bench doesn't run KLayout DRC on the GDS or LVS.

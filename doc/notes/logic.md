@@ -180,41 +180,41 @@ Any compile error, model error, failed assertion, missing figure or run that sto
 
 ## Results
 
-These are runs of the sign-off bench `logic` on the model with the nominal design values, `signoff sim signoff/menflat.toml logic --corner typical` at commit e77f2ff with `MENFLAT_WORKERS=2` (run folders `build/signoff/menflat.sim.logic/spec/logic/typical/CASE`). The bench printed failures 0, known misses 2, cases 83 and unknown outputs 0, in 1.05 minutes of wall time and 2.04 minutes of Icarus CPU time. Every case runs at the pump's reset trim code 1 unless the case forces one.
+These are runs of the sign-off bench `logic` on the model with the nominal design values, in the clean-clone CI of commit 13bcad5 (run folders `build/signoff/menflat/spec/logic/typical/CASE`). The bench printed failures 0, known misses 0, cases 83 and unknown outputs 0, in 37.1 minutes of wall time, most of it waiting for core slots, and 7.2 minutes of Icarus CPU time. Every case runs at the pump's reset trim code 1 unless the case forces one.
 
 | Case | What it shows | Result |
 |---|---|---|
-| `cold_start_155` | search at 155.52 MHz | band 8, counts within 0.32 of 16 f/fref, no step re-run, lock 7.02 µs after enable |
-| `cold_start_156` | search at 156.25 MHz | band 7, counts within 0.31, no step re-run, lock 6.99 µs |
+| `cold_start_155` | search at 155.52 MHz | band 8, counts within 0.80 of 16 f/fref, no step re-run, lock 7.55 µs after enable |
+| `cold_start_156` | search at 156.25 MHz | band 7, counts within 0.31, no step re-run, lock 7.40 µs |
 | `band_override` | band 9 forced, search skipped | band 9 only, locks |
 | `tank_slow` | oscillator at 0.92 (R8) | code 0, `cal_fail` within 8 µs, pump off |
-| `band15_high` | band 15 at 32·fref + 40 MHz (R8) | band 15, lock 7.18 µs |
-| `band0_high` | band 0 at 32·fref + 20 MHz (R8) | band 1 (20 MHz low, within one count of the threshold), lock 7.03 µs |
-| `band0_near` | band 0 at 32·fref + 10 MHz (R8) | band 0, lock 7.02 µs |
+| `band15_high` | band 15 at 32·fref + 40 MHz (R8) | band 15, lock 7.70 µs |
+| `band0_high` | band 0 at 32·fref + 20 MHz (R8) | band 1 (20 MHz low, within one count of the threshold), lock 7.43 µs |
+| `band0_near` | band 0 at 32·fref + 10 MHz (R8) | band 0, lock 7.43 µs |
 | `gap_in_search` | 2 µs gap in the first step (R7) | the step runs again, loss-free band 8, locks |
-| `missing_edge_first_155`, `missing_edge_first_156` | one reference edge dropped 0.4 µs into the first window (R31, R42) | one step re-run, band 8 and 7, lock 8.11 and 7.96 µs |
-| `missing_edge_last_155`, `missing_edge_last_156` | the same in the last search window (R31, R42) | one step re-run, band 8 and 7, lock 8.01 and 7.96 µs |
-| `missing_edge_recount_155`, `missing_edge_recount_156` | the same in the final count (R31, R42) | one re-run of the count, band 8 and 7, lock 8.11 and 7.96 µs |
+| `missing_edge_first_155`, `missing_edge_first_156` | one reference edge dropped 0.4 µs into the first window (R31, R42) | one step re-run, band 8 and 7, lock 8.40 and 8.49 µs |
+| `missing_edge_last_155`, `missing_edge_last_156` | the same in the last search window (R31, R42) | one step re-run, band 8 and 7, lock 8.40 and 8.37 µs |
+| `missing_edge_recount_155`, `missing_edge_recount_156` | the same in the final count (R31, R42) | one re-run of the count, band 8 and 7, lock 8.40 and 8.37 µs |
 | `fast_fb_155`, `fast_fb_156` | band 15 at 32·fref + 2%, no edge missing (R42) | no step re-run, first window counts 551, band 15 counts 522 and `cal_fail` rises (R8), no lock |
 | `pump_off` | band 8 at 39 MHz off, pump held off (R6) | lock never rises |
-| `loss_in_lock` | 2 µs loss in lock (R10, S1, R26) | pump open 1.53 periods after the missing edge, codes held, first `fb` 0.56 ns after one period, release on the first and pump on the second returning edge, relock 0.965 µs |
+| `loss_in_lock` | 2 µs loss in lock (R10, S1, R26) | pump open 1.53 periods after the missing edge, codes held, first `fb` 0.55 ns after one period, release on the first and pump on the second returning edge, relock 0.965 µs |
 | `override_unreachable` | band 0 forced far above target (R7) | no lock, `cal_fail` after the retry, pump off |
 | `registers` | reset values, writes, read-only status, the trim code in lock | no register errors |
-| `band15_high_trim0` | band 15 at 32·fref + 40 MHz with trim 0 forced (R8, R24) | band 15, lock 7.29 µs |
+| `band15_high_trim0` | band 15 at 32·fref + 40 MHz with trim 0 forced (R8, R24) | band 15, lock 7.70 µs |
 | `loss_in_lock_trim0`, `loss_in_lock_trim3` | the loss case at both trim ends, forced (R10, R24) | relock 0.965 µs at both |
 | `drift_up`, `drift_down` | tank moved ±40 MHz after lock (S2, test value) | band held, lock stays, tune 0.43 and 0.83 V |
 | `trim_rule_high` | pump trim at 155.52 MHz, 2 µs loss in lock (S3) | band 8, trim stays 1, no code change through the loss, relock 0.965 µs |
 | `trim_rule_low` | pump trim at 156.25 MHz, 2 µs loss in lock (S3) | band 7, trim stays 1, no code change through the loss, relock 0.967 µs |
 | `trim_rule_retry` | pump trim through a retry, pump held off (S3) | trim stays 1 through both searches and `cal_fail` |
 | `trim_override` | trim 0 forced at 155.52 MHz | trim 0 on band 8, locks |
-| `missing_pair_first_155_1` to `_4`, `missing_pair_first_156_1` to `_4` | edges k and k + 2 dropped 0.086, 0.252, 0.550 and 0.715 µs into the first window (R43) | one step re-run, band 8 and 7, lock 8.115 and 7.962 µs |
-| `missing_pair_last_155_1` to `_4`, `missing_pair_last_156_1` to `_4` | the same in the last window (R43) | one step re-run, band 8 and 7, lock 7.999 and 7.962 µs |
-| `missing_pair_recount_155_1` to `_4`, `missing_pair_recount_156_1` to `_4` | the same in the final count (R43) | one re-run of the count, band 8 and 7, lock 8.115 and 7.962 µs |
-| `extra_pulse_first_155_*`, `extra_pulse_first_156_*` | one extra pulse of 300 or 1000 ps at a quarter, a half or three quarters of a period, 0.4 µs into the first window (R44, R55) | one step re-run, band 8 and 7, lock 8.095 and 7.942 µs |
-| `extra_pulse_last_155_*`, `extra_pulse_last_156_*` | the same in the last window (R44, R55) | one step re-run, band 8 and 7, lock 7.980 and 8.058 µs |
-| `early_gap_155`, `early_gap_156` | cold start (R45) | no gap or short-period flag before the first window, no step re-run, band 8 and 7, lock 7.02 and 6.99 µs |
-| `jitter_3ps_155`, `jitter_3ps_156` | 3 ps rms of reference jitter, seed 7 (R46) | band 8 and 7, no step re-run, lock rose with +4.0 and +2.1 ps of error, lock 7.02 and 6.99 µs |
-| `jitter_30ps_155`, `jitter_30ps_156` | 30 ps rms of reference jitter, seed 7 (R46) | known miss: lock rose with +35.4 and +33.5 ps of error, on band 8 and 7 with no step re-run, and stayed up from 7.02 and 6.99 µs |
+| `missing_pair_first_155_1` to `_4`, `missing_pair_first_156_1` to `_4` | edges k and k + 2 dropped 0.086, 0.252, 0.550 and 0.715 µs into the first window (R43) | one step re-run, band 8 and 7, lock 8.410 and 8.371 µs |
+| `missing_pair_last_155_1` to `_4`, `missing_pair_last_156_1` to `_4` | the same in the last window (R43) | one step re-run, band 8 and 7, lock 8.410 and 8.371 µs |
+| `missing_pair_recount_155_1` to `_4`, `missing_pair_recount_156_1` to `_4` | the same in the final count (R43) | one re-run of the count, band 8 and 7, lock 8.410 and 8.371 µs |
+| `extra_pulse_first_155_*`, `extra_pulse_first_156_*` | one extra pulse of 300 or 1000 ps at a quarter, a half or three quarters of a period, 0.4 µs into the first window (R44, R55) | one step re-run, band 8 and 7, lock 8.391 and 8.352 µs |
+| `extra_pulse_last_155_*`, `extra_pulse_last_156_*` | the same in the last window (R44, R55) | one step re-run, band 8 and 7, lock 8.391 and 8.352 µs |
+| `early_gap_155`, `early_gap_156` | cold start (R45) | no gap or short-period flag before the first window, no step re-run, band 8 and 7, lock 7.55 and 7.40 µs |
+| `jitter_3ps_155`, `jitter_3ps_156` | 3 ps rms of reference jitter, seed 7 (R46) | band 8 and 7, no step re-run, lock rose with +0.6 and −3.4 ps of error, lock 7.55 and 7.40 µs |
+| `jitter_30ps_155`, `jitter_30ps_156` | 30 ps rms of reference jitter, seed 7 (R46) | lock rose with +12.2 and −13.9 ps of error, on band 8 and 7 with no step re-run, and stayed up from 7.55 and 7.41 µs |
 
 The six missing-edge cases run on the RTL before the gap detector (commit b7ad7b4, with this bench) all locked with no step re-run. `missing_edge_last_155` ended on band 9 and `missing_edge_first_156` on band 8, one band off, and the other four ended on the right band because the extra four counts did not cross the threshold (run folders `build/oldrtl_run/CASE`).
 
@@ -233,9 +233,9 @@ A relock at each of 16 return phases (0 to 15/16 of a period, `menflat.model.tim
 
 The reset test (`model/reset_tb.sv`) asserts `reset_n` with every clock stopped, then releases it with the clocks running, and checks every output bit 22 times: none is X or Z.
 
-`yosys -p "read_slang rtl/*.sv --top menflat_logic; synth -flatten -top menflat_logic"` synthesises the RTL at commit 78dc5ed with no latch, to 795 generic cells, 204 of them flops (yosys 0.69), against 710 and 173 at commit b3eb98b. The flow bench at commit 78dc5ed meets timing with 0.831 ns of setup slack at slow and 0.101 ns of hold slack at fast (flow note, section Results).
+`yosys -p "read_slang rtl/*.sv --top menflat_logic; synth -flatten -top menflat_logic"` synthesises the RTL at commit 78dc5ed with no latch, to 795 generic cells, 204 of them flops (yosys 0.69), against 710 and 173 at commit b3eb98b. The flow bench on the logic with the 128-cycle start wait meets timing with 0.735 ns of setup slack at slow and 0.097 ns of hold slack at fast (flow note, section Results).
 
-The fault `tests/faults/keep_threshold.patch` clears a search bit only on a count of 506 or less. With it applied to a copy of commit 78dc5ed, the bench ends one band low in frequency in 66 cases (both cold starts, both `early_gap` and both `jitter_3ps` cases, `band0_near`, `gap_in_search`, the six missing-edge cases, the 48 pair and pulse cases, `trim_override` and the three `trim_rule` cases), prints 66 failures and lists the two 30 ps jitter cases as known misses (`python3 -m menflat.logic` with one thread, 2.08 minutes, on a copy of the tree).
+The fault `tests/faults/keep_threshold.patch` clears a search bit only on a count of 506 or less. Under it, in the clean-clone CI of commit 13bcad5, the bench ended one band low in frequency in 68 cases (both cold starts, both `early_gap` cases, the four jitter cases, `band0_near`, `gap_in_search`, the six missing-edge cases, the 48 pair and pulse cases, `trim_override` and the three `trim_rule` cases) and printed 68 failures.
 
 ### Event-stepped oscillator against the 10 ps model
 
