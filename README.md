@@ -26,33 +26,35 @@ below names its run. `signoff/pending` lists every open item with its reason, an
 
 | Figure | Specification | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
-| Lowest frequency reached, tune 0.3 to 0.9 V (GHz) | ≤ 4.85 | 4.730 | 4.782 | 4.657 | extracted bank, bench `tuning` |
-| Highest frequency reached (GHz) | ≥ 5.10 | 5.331 | 5.484 | 5.166 | extracted bank, bench `tuning` |
-| Smallest overlap of adjacent bands (MHz) | ≥ 0 | 65.5 | 67.1 | 61.2 | extracted bank, bench `tuning` |
-| Kvco ratio across the 16 bands at 0.6 V | ≤ 1.25 | 1.070 | 1.089 | 1.049 | extracted bank, bench `tuning` |
+| Lowest frequency reached, tune 0.3 to 0.9 V (GHz) | ≤ 4.85 | 4.726 | 4.781 | 4.651 | extracted bank, bench `tuning` |
+| Highest frequency reached (GHz) | ≥ 5.10 | 5.325 | 5.481 | 5.157 | extracted bank, bench `tuning` |
+| Smallest overlap of adjacent bands (MHz) | ≥ 0 | 64.7 | 66.7 | 60.0 | extracted bank, bench `tuning` |
+| Kvco ratio across the 16 bands at 0.6 V | ≤ 1.25 | 1.070 | 1.089 | 1.051 | extracted bank, bench `tuning` |
 | Divider errors over 16 bands at 0.3, 0.6 and 0.9 V | 0 | 0 | 0 | 0 | extracted bank, bench `tuning` |
-| Largest phase error over the last 16 cycles, % of the initial error, worse of both references | ≤ 10 | 5.23 | 0.49 | 0.96 | typical: whole transistor run of 80 cycles at 156.25 MHz; slow and fast: settling run of 120 cycles (behavioural oscillator and dividers); extracted bank |
+| Largest phase error over the last 16 cycles, % of the initial error, worse of both references | ≤ 10 | 5.58 | 0.42 | 1.42 | typical: whole transistor run of 80 cycles at 156.25 MHz; slow and fast: settling run of 120 cycles (behavioural oscillator and dividers); extracted bank |
 | Count error over the last 10 cycles | 0 | 0 | 0 | 0 | typical: whole transistor run; slow and fast: transistor run, both references; extracted bank |
 | Correction sign | 1 | 1 | 1 | 1 | as the count error |
-| Power at 5.0 GHz in lock, fabric load included (mW) | ≤ 35 | 13.70 | 11.56 | 16.26 | typical: whole transistor run; slow and fast: transistor run; extracted bank |
-| Model against transistors after a 150 ps phase step, largest difference (% of the step) | ≤ 20 | 3.28 | 4.58 | 3.32 | transistor run and its twin, both references, started in lock, extracted bank, model fitted at the corner |
-| Twin run's drift per cycle over the counted cycles, largest (ps) | < 5 (plan) | 2.80 | 3.25 | 2.49 | twin transistor run without the step, both references, extracted bank |
+| Power at 5.0 GHz in lock, fabric load included (mW) | ≤ 35 | 13.76 | 11.58 | 16.36 | typical: whole transistor run; slow and fast: transistor run; extracted bank |
+| Model against transistors after a 150 ps phase step, largest difference (% of the step) | ≤ 20 | 4.17 | 4.66 | 3.90 | transistor run and its twin, both references, started in lock, extracted bank, model fitted at the corner |
+| Twin run's drift per cycle over the counted cycles, largest (ps) | < 5 (plan) | 2.73 | 3.41 | 2.85 | twin transistor run without the step, both references, extracted bank |
 | Pump mismatch, worst of 10 mismatch samples (%) | ≤ 5 | 1.31 | | | schematic, bench `pump`, worst over the corners (slow, sample 8) |
-| Loop bandwidth, smallest and largest (MHz) | 3.5 to 6.5 | 4.74 to 5.03 | 5.17 to 5.47 | 4.34 to 4.70 | model, bench `model` |
-| Peaking (dB) | ≤ 2.0 | 1.36 | 1.12 | 1.70 | model, bench `model` |
-| Cold start at 155.52 MHz (µs) | ≤ 10 | 7.14 | 7.14 | 7.14 | model, bench `model` |
+| Loop bandwidth, smallest and largest (MHz) | 3.5 to 6.5 | 4.52 to 4.89 | 5.14 to 5.51 | 4.12 to 4.48 | model, bench `model` |
+| Peaking (dB) | ≤ 2.0 | 1.41 | 1.12 | 1.76 | model, bench `model` |
+| Cold start at 155.52 MHz (µs) | ≤ 10 | 7.56 | 7.67 | 7.55 | model, bench `model` |
+| Oscillator's largest mean distance from its settled frequency in a band-search window (MHz), the project's row `search_tail` | ≤ 4 | 0.23 | 1.84 | 0.41 | tail start and held-tail transistor runs, windows of the model's cold start, bench `model` |
 | Relock after a 2 µs loss, worst of 16 phases (µs) | ≤ 1.5 | 1.08 | 1.08 | 0.96 | model, bench `model` |
 | Loss detection (reference periods) | ≤ 2 | 1.52 | 1.52 | 1.52 | model, bench `model` |
-| Random jitter, 10 kHz to 40 MHz at the fabric output (ps rms), estimate | ≤ 1.5 | 0.507 | 0.826 | 0.366 | estimate from `.noise`, the oscillator's impulse sensitivity and its measured df/dI of the tail current, and the pump's noise sampled by its reset pulse, through the model's loop, every divider stage included, extracted bank, bench `model` |
-| Supply jitter, 10 mV pk-pk on 1.2 V, worst of 1 to 50 MHz (ps pk-pk) | ≤ 3.0 | 1.24 | 1.85 | 0.92 | model, bench `model` |
-| Reference spur at the oscillator (dBc), stretch | ≤ −45 | −82.0 | −83.9 | −86.0 | settling form (behavioural oscillator and dividers, the rest transistors), extracted bank, bench `spur` |
-| Logic bench failures, cases, unknown outputs after reset | 0, ≥ 6, 0 | 0, 83, 0 | | | Icarus, bench `logic`; 2 cases stand as listed misses (`lock_flag_jitter` in `signoff/pending`) |
-| Setup and hold slack at slow and fast with a 5% derate (ns), routing violations | ≥ 0, ≥ 0, 0 | 0.831 (slow), 0.101 (fast), 0 | | | routed and extracted logic, OpenROAD, bench `flow` |
+| Random jitter, 10 kHz to 40 MHz at the fabric output (ps rms), estimate | ≤ 1.5 | 0.504 | 0.824 | 0.372 | estimate from `.noise`, the oscillator's impulse sensitivity and its measured df/dI of the tail current, and the pump's noise sampled by its reset pulse, through the model's loop, every divider stage included, extracted bank, bench `model` |
+| Supply jitter, 10 mV pk-pk on 1.2 V, worst of 1 to 50 MHz (ps pk-pk) | ≤ 3.0 | 1.26 | 1.86 | 0.92 | model, bench `model` |
+| Reference spur at the oscillator (dBc), stretch | ≤ −45 | −81.2 | −84.5 | −83.7 | settling form (behavioural oscillator and dividers, the rest transistors), extracted bank, bench `spur` |
+| Logic bench failures, cases, unknown outputs after reset | 0, ≥ 6, 0 | 0, 83, 0 | | | Icarus, bench `logic` |
+| Setup and hold slack at slow and fast with a 5% derate (ns), routing violations | ≥ 0, ≥ 0, 0 | 0.735 (slow), 0.097 (fast), 0 | | | routed and extracted logic, OpenROAD, bench `flow` |
 | Logic core area (µm²), recorded | | 36107 | | | OpenROAD floorplan, bench `flow` |
 
-The figures above come from one run of `bash .ci/run` in a clean clone of commit 758f097 with an empty HOME, run
-folders `build/signoff/menflat/spec/BENCH/CORNER`. It took 37 minutes on this machine's 8 cores, and both
+The figures above come from one run of `bash .ci/run` in a clean clone of commit 6f6add4 with an empty HOME, run
+folders `build/signoff/menflat/spec/BENCH/CORNER`. It took 87 minutes on this machine's 8 cores, and both
 `signoff/menflat.toml` and `signoff/bank.toml` ended in SIGNOFF PASS. `doc/datasheet.md` is generated from that run.
+The analog and model figures of the clean-clone run of 13bcad5 before it were the same to the last digit.
 
 The transistor loop at typical is the whole analog top on transistors from the divider release (1071 ps of initial
 error) for 80 reference cycles (loop note, section Whole run). At slow and fast the settling run and the 13-cycle
@@ -60,8 +62,8 @@ transistor run take its place, each at both references, and the transistor runs 
 with the twin's drift printed. The model's figures use pump trim code 1 at every process (model note, section Trim
 rule). Four faults are planted: `pump_replica_finger` (pump mismatch), `filter_c1_unit` (C1 of the loop filter drawn
 with one of its four units, peaking of the model), `logic_keep_threshold` (logic bench) and `bank_switch_half` (LVS
-of the drawn bank). The run of 758f097 caught all four: 66 logic failures, pump mismatch up to 7.86% at slow, peaking
-from 4.10 to 5.55 dB against 2.0, and an LVS mismatch.
+of the drawn bank). The run of 6f6add4 caught all four: 68 logic failures, pump mismatch up to 7.86% at slow, peaking
+from 4.11 to 5.70 dB against 2.0, and an LVS mismatch.
 
 ### Sign-off time
 
@@ -72,31 +74,31 @@ After them it prints every bench's wall and CPU time, also in units of that deck
 figure beside its own wall time. A run on another machine compares with the table below through the ratio of the two
 deck times.
 
-The clean-clone run of 758f097 printed these times, with the calibration deck at 60.2 CPU-seconds (copies of 59.7,
-61.2 and 60.2). Benches ran side by side with every slot busy until the faults' reruns, so a bench's wall time
-includes its waits for slots.
+The clean-clone run of 6f6add4 printed these times, with the calibration deck at 112.5 CPU-seconds (copies of 110.1,
+112.7 and 112.6), on a machine of this kind that ran the deck 1.87 times as long as the one of the run before, of
+758f097 (60.2 CPU-seconds). Benches ran side by side with every slot busy until the faults' reruns, so a bench's wall
+time includes its waits for slots.
 
 | Bench | Wall time a corner (min), typical, slow, fast | CPU time, all corners (min) | In calibration decks |
 |---|---|---|---|
-| `loop` | 18.8, 12.5, 12.5 | 84.3 | 83.9 |
-| `tuning` | 29.4, 26.8, 27.9 | 69.1 | 68.8 |
-| `model` | 15.6, 17.7, 17.8 | 40.1 | 39.9 |
-| `spur` | 28.1, 26.2, 25.5 | 13.9 | 13.8 |
-| `bank` (`signoff/bank.toml`) | 28.8, 24.9, 21.1 | 13.6 | 13.5 |
-| `flow` | 3.3 | 3.1 | 3.1 |
-| `logic` | 13.3 | 2.0 | 2.0 |
-| `pump`, 10 samples a corner | up to 12.6 | 0.6 | 0.6 |
-| fault `filter_c1_unit`: `model` | 5.4, 6.1, 5.4 | 41.5 | 41.3 |
-| faults `logic_keep_threshold` and `pump_replica_finger` | up to 4.8 | 2.5 | 2.5 |
+| `loop` | 39.9, 31.3, 35.2 | 183.0 | 97.5 |
+| `tuning` | 65.8, 65.8, 65.6 | 171.3 | 91.3 |
+| `model` | 39.4, 36.6, 36.2 | 92.4 | 49.3 |
+| `spur` | 54.2, 59.0, 71.5 | 29.2 | 15.5 |
+| `bank` (`signoff/bank.toml`) | 45.2, 59.4, 49.0 | 28.4 | 15.2 |
+| `flow` | 29.1 | 6.3 | 3.3 |
+| `logic` | 36.3 | 6.1 | 3.3 |
+| `pump`, 10 samples a corner | up to 29.2 | 1.3 | 0.6 |
+| fault `filter_c1_unit`: `model` | 12.7, 11.4, 11.1 | 87.4 | 46.6 |
+| faults `logic_keep_threshold` and `pump_replica_finger` | up to 7.2 | 6.6 | 3.6 |
 
-The spec runs used 227 CPU-minutes and the faults' reruns 44, 271 in all against the sign-off time budget's 300. CI
-took 37 minutes on 8 cores against 45, and the longest chain, the typical loop bench with its whole transistor run,
-18.8 minutes against 35. The model bench took at most 6.1 minutes a corner under its fault, against 10. In units of the
-calibration deck the run used 270 decks, against the budget's 254 decks, a figure estimated for the machine that set
-it (sign-off time note), and it stands in `signoff/pending`. The deck itself read 73.6 CPU-seconds in the clean-clone
-run of dca32ef one hour earlier on this machine, and every bench's CPU time moved with it, so a single run of it
-carries that spread. The cuts that gave back the time of the tank decks' filter and wells, and the earlier ones, are in
-the sign-off time note.
+The spec runs used 518 CPU-minutes and the faults' reruns 94, 612 in all, 326 calibration decks against the budget's
+254. CI took 87 minutes on 8 cores, which the deck's ratio puts at about 55 minutes on the budget's machine against
+45, and the longest chain, the typical loop bench, 39.9 minutes. The model bench took at most 12.7 minutes a corner
+under its fault, against 10. Against the run of 758f097 the model bench's tail runs add about 3 decks a run, 6 with
+the fault's rerun, while the benches that did not change used 12 to 33% more decks than there (tuning 91.3 against
+68.8), so on this machine the deck ran relatively faster than the benches. The budget in decks stands open in
+`signoff/pending`, and the sign-off time note has the comparison.
 
 ### Drawn bank
 
@@ -110,10 +112,10 @@ which extract to 191 devices where 2.4 µm fingers gave 251 (bank note, section 
 | DRC errors, LVS | 0, matched | 0, matched | | | extracted layout, `signoff run signoff/bank.toml` |
 | Kvco at tune 0.6 V, largest over smallest across the 16 codes | ≤ 1.25 | 1.161 | 1.222 | 1.098 | extracted layout, bench `bank` |
 
-These figures come from `signoff run signoff/bank.toml` in the clean-clone run of commit 758f097 (run folders
+These figures come from `signoff run signoff/bank.toml` in the clean-clone run of commit 6f6add4 (run folders
 `build/signoff/bank/spec/bank/CORNER`), which ended in SIGNOFF PASS with the layout fault `bank_switch_half` caught.
-Its bank bench took 28.8, 24.9 and 21.1 minutes (typical, slow, fast) beside the menflat benches, waits for slots
-included, and 3.9, 5.6 and 4.1 CPU-minutes. The bench drives the extracted bank in the 1.0 nH tank at the corner's swing
+Its bank bench took 45.2, 59.4 and 49.0 minutes (typical, slow, fast) beside the menflat benches, waits for slots
+included, and 8.6, 11.8 and 8.0 CPU-minutes on the slower machine of that run. The bench drives the extracted bank in the 1.0 nH tank at the corner's swing
 (bank note, section The drawn bank in the tank). `doc/bank_layout.png` is drawn from the GDS by `layout/plot.py`.
 `signoff/menflat.toml` gives the bank the same layout, so the benches `tuning`, `model` and `loop` simulate the
 extracted bank. Every deck that holds the tank, the bank bench's included, carries the loop filter and the disabled

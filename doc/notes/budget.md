@@ -143,27 +143,27 @@ from its schematic.
 
 ### Model bench at every corner
 
-These come from the bench `model` in the clean-clone CI run of commit 758f097 (run folders
+These come from the bench `model` in the clean-clone CI run of commit 6f6add4 (run folders
 `build/signoff/menflat/spec/model/CORNER`), which runs the oscillator's noise once, at the 156.25 MHz lock point, and
 uses it for both references. The table gives the worst lock case's sources.
 
 | Source (fs rms, estimate) | Typical | Slow | Fast |
 |---|---|---|---|
-| Oscillator, ISF terms | 87.4 | 95.7 | 72.7 |
-| Oscillator, slow path | 153.6 | 123.7 | 148.6 |
-| Pump | 136.3 | 193.2 | 98.8 |
-| Filter resistor | 53.6 | 73.5 | 39.8 |
-| vreg (ldo_osc and bias) | 18.8 | 50.4 | 6.3 |
-| vclk (ldo_clk and bias) | 334.6 | 474.8 | 220.4 |
-| Reference and feedback inputs | 56.4, 30.9 | 97.3, 47.8 | 36.6, 24.2 |
-| Dividers, every stage, root sum square | 282.2 | 498.2 | 201.3 |
-| Fabric path | 92.5 | 356.5 | 66.6 |
-| `rj_ps`, worst lock case | 0.5073 | 0.8259 | 0.3663 |
-| Worst lock case | 155.52 MHz, band 8 | 155.52 MHz, band 11 | 155.52 MHz, band 4 |
-| Free-running L(100 kHz), ISF terms alone and with the slow path (dBc/Hz) | −91.9, −61.0 | −91.1, −62.5 | −93.5, −61.4 |
-| Free-running L(1 MHz), the same (dBc/Hz) | −112.2, −104.4 | −111.2, −106.1 | −114.1, −104.5 |
+| Oscillator, ISF terms | 83.5 | 95.4 | 69.7 |
+| Oscillator, slow path | 143.1 | 98.1 | 166.8 |
+| Pump | 136.3 | 194.5 | 96.3 |
+| Filter resistor | 53.6 | 74.1 | 38.4 |
+| vreg (ldo_osc and bias) | 23.2 | 51.7 | 6.8 |
+| vclk (ldo_clk and bias) | 334.6 | 475.1 | 220.0 |
+| Reference and feedback inputs | 56.4, 30.9 | 97.4, 47.8 | 36.5, 24.1 |
+| Dividers, every stage, root sum square | 282.1 | 498.8 | 200.3 |
+| Fabric path | 92.5 | 356.5 | 66.5 |
+| `rj_ps`, worst lock case | 0.5036 | 0.8235 | 0.3719 |
+| Worst lock case | 155.52 MHz, band 8 | 155.52 MHz, band 11 | 156.25 MHz, band 3 |
+| Free-running L(100 kHz), ISF terms alone and with the slow path (dBc/Hz) | −92.3, −61.5 | −91.1, −64.2 | −94.2, −61.1 |
+| Free-running L(1 MHz), the same (dBc/Hz) | −112.6, −105.0 | −111.2, −107.5 | −114.7, −103.9 |
 
-The slow corner stays the worst, at 0.826 ps against the specification's 1.5 ps. There vclk, the dividers and the fabric
+The slow corner stays the worst, at 0.824 ps against the specification's 1.5 ps. There vclk, the dividers and the fabric
 path lead.
 
 ### Pump line at typical

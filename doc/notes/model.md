@@ -317,12 +317,13 @@ and the PFD on the 1.2 V rail are not included, because their delays move ref an
 
 ## Results per corner
 
-### In the clean-clone run of 758f097
+### In the clean-clone run of 6f6add4
 
-These come from the bench `model` in the clean-clone CI run of commit 758f097 (run folders
+These come from the bench `model` in the clean-clone CI run of commit 6f6add4 (run folders
 `build/signoff/menflat/spec/model/CORNER`). The bank is extracted from its layout and every other cell is simulated
 from its schematic. The fits are from transistors, and the bandwidth, peaking, supply jitter and time-domain figures
-from the model. The random jitter and the phase noise are estimates.
+from the model. The random jitter and the phase noise are estimates. The bench's wall times include its waits for
+core slots on a machine whose calibration deck took 112.6 CPU-seconds, against 60.2 in the run of 758f097 before it.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
@@ -335,18 +336,19 @@ from the model. The random jitter and the phase noise are estimates.
 | Shortest PFD pulse; wide threshold up, dn (ps) | 269; 491, 725 | 383; 546, 786 | 196; 451, 624 |
 | fb, tap and fabric delay (ps) | 1298.248, 948.177, 662.855 | 1578.460, 1136.348, 783.547 | 1065.068, 790.695, 561.714 |
 | Fabric, feedback path per mV of vclk; 1.2 V rail; vreg (ps/mV) | −0.855, −2.612; −0.088, −0.006; −0.140, −0.139 | −0.985, −3.066; −0.119, −0.007; −0.146, −0.143 | −0.665, −2.007; −0.063, −0.002; −0.122, −0.123 |
-| Pushing at the 156.25 MHz lock point (MHz/V) | 20.9 | 48.8 | 7.7 |
-| Lock points, 155.52 and 156.25 MHz: band, tune | 8, 0.572 V; 8, 0.684 V | 11, 0.617 V; 10, 0.588 V | 4, 0.568 V; 4, 0.699 V |
-| `model.bw_min_mhz` | 4.742 | 5.172 | 4.341 |
-| `model.bw_max_mhz` | 5.027 | 5.469 | 4.697 |
-| `model.peaking_db` | 1.363 | 1.12 | 1.702 |
-| `model.dj_ps` | 1.242 | 1.854 | 0.9172 |
-| `model.rj_ps` | 0.5073 | 0.8259 | 0.3663 |
-| `model.cold_start_us` | 7.137 | 7.137 | 7.137 |
+| Pushing at the 156.25 MHz lock point (MHz/V) | 25.8 | 50.5 | 8.2 |
+| Lock points, 155.52 and 156.25 MHz: band, tune | 8, 0.593 V; 7, 0.490 V | 11, 0.625 V; 10, 0.596 V | 4, 0.613 V; 3, 0.513 V |
+| `model.bw_min_mhz` | 4.518 | 5.142 | 4.123 |
+| `model.bw_max_mhz` | 4.891 | 5.506 | 4.478 |
+| `model.peaking_db` | 1.407 | 1.124 | 1.763 |
+| `model.dj_ps` | 1.26 | 1.859 | 0.9225 |
+| `model.rj_ps` | 0.5036 | 0.8235 | 0.3719 |
+| `model.cold_start_us` | 7.562 | 7.665 | 7.549 |
+| `model.search_offset_mhz` | 0.2331 | 1.835 | 0.4071 |
 | `model.relock_us` | 1.08 | 1.08 | 0.9646 |
-| `model.lor_detect_periods` | 1.521 | 1.516 | 1.519 |
-| Free-running L(100 kHz), L(1 MHz), estimate (dBc/Hz) | −61.0, −104.4 | −62.5, −106.1 | −61.4, −104.5 |
-| Bench wall, CPU (min) | 15.61, 13.78 | 17.73, 12.58 | 17.83, 13.71 |
+| `model.lor_detect_periods` | 1.521 | 1.517 | 1.514 |
+| Free-running L(100 kHz), L(1 MHz), estimate (dBc/Hz) | −61.5, −105.0 | −64.2, −107.5 | −61.1, −103.9 |
+| Bench wall, CPU (min) | 39.41, 33.05 | 36.63, 28.90 | 36.24, 30.54 |
 
 The bench's earlier tables, on the earlier cells and before the time cut of section Run order and time, are in the
 repository's history.

@@ -96,7 +96,7 @@ The random-jitter estimate of `make budget CORNER=typical` at commit e0f6f04 (ru
 | Free-running L(1 MHz), with the slow path | −99.8 dBc/Hz | −104.4 dBc/Hz | −104.4 dBc/Hz | −104.5 dBc/Hz |
 | df/dI of the tail at the lock point | −94.7 GHz/A | −96.1 GHz/A | −96.0 GHz/A | −95.9 GHz/A |
 
-At typical the PMOS gates hold the filter's capacitance, so the slow path stays where it was. Their capacitance follows the gate voltage, so the filter's corner moves over the corners more than it did: 43 kHz at slow and 85 kHz at fast against 59 and 68 kHz with the NMOS gates (vco note). The switches that short the filter are open in lock, and their devices are in the tail group of the estimate above.
+At typical the PMOS gates hold the filter's capacitance, so the slow path stays where it was. Their capacitance follows the gate voltage, so the filter's corner moves over the corners more than it did: 43 kHz at slow and 85 kHz at fast against 59 and 68 kHz with the NMOS gates (vco note). In the model bench of the clean-clone CI of commit 6f6add4 the slow path behind the loop is 143.1, 98.1 and 166.8 fs at typical, slow and fast, against 153.6, 123.7 and 148.6 fs in that of 758f097 (budget note), and `rj_ps` is 0.5036, 0.8235 and 0.3719 ps (estimates). The switches that short the filter are open in lock, and their devices are in the tail group of the estimate above.
 
 The single sweep a held point left the estimate as it was. The model bench at typical printed the ISF terms at
 100 kHz at −91.9 dBc/Hz in both, L(100 kHz) −60.9 and −61.0 dBc/Hz and `rj_ps` 0.5074 and 0.5073 in the clean-clone

@@ -72,6 +72,23 @@ its 1 ns shorter start, took 85.2 and 69.1 CPU-minutes, 1.23 times as long in th
 units of the deck the two runs used 263 and 270 decks against the budget's 254. The README keeps the table of the
 later run, and the budget in decks stands open in `signoff/pending`.
 
+## The tail runs, and a slower machine
+
+The model bench now runs the oscillator's tail start (two transients of the bias cell and the vco cell, 8 to 14
+CPU-seconds) and a held-tail tank run of 28 ns (96 to 104 CPU-seconds) at each corner, for its tail tables and the
+row `search_tail` (model note, section Tail), about 3 decks a run of the bench and 6 with the fault's rerun. No time
+was given back for them.
+
+The clean-clone runs of commits 13bcad5 and 6f6add4 ran on a machine of this kind whose calibration deck took 114.2
+and 112.5 CPU-seconds, 1.9 times the 60.2 of the run of 758f097. The second ended in SIGNOFF PASS after 87 minutes,
+with 518 CPU-minutes of spec runs and 94 of fault reruns, 326 decks. The benches that this change did not touch used
+more decks than in the run of 758f097: tuning 91.3 against 68.8, loop 97.5 against 83.9, spur 15.5 against 13.8 and
+bank 15.2 against 13.5. The deck runs as three copies on an otherwise idle machine, and the benches run with every
+slot busy, so on that machine the deck understated the benches' time by 12 to 33%. In the run of 13bcad5 the flow
+bench failed: its logic routed only after 14 minutes, and its parser could not read a fanout row (flow note, section
+Core utilisation). With a placement density of 0.60 the flow used 6.3 CPU-minutes in the run of 6f6add4, 3.3 decks,
+against 3.1 before.
+
 ## Earlier cuts
 
 The clean-clone run of commit 6c18720 took 56 minutes and about 370 CPU-minutes, and that of 51f616a 41 minutes and 299,
